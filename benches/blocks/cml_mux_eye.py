@@ -1,0 +1,89 @@
+"""Eye, bit check and edges of the CML mux output written by cml_mux_tb.spice."""
+import os
+import sys
+
+import numpy as np
+
+UI = 0.5e-9
+START = 8e-9
+WORDS = 70
+
+
+def prbs7(count, state=0x7F):
+    bits = []
+    for _ in range(count):
+        bits.append((state >> 6) & 1)
+        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
+    return bits
+
+
+def load(path):
+    table = np.loadtxt(path)
+    return table[:, 0], table[:, 1::2]
+
+
+def fold(t, v, bits, stop):
+    # every latency and sampling phase on a 10 ps grid, referred to the clock source
+    first = int(np.ceil(START / UI))
+    last = int(np.floor((stop - UI) / UI))
+    slots = np.arange(first, last)
+    phases = np.arange(0, UI, 10e-12)
+    best = None
+    for latency in range(24):
+        index = slots - latency
+        valid = (index >= 0) & (index < len(bits))
+        expected = np.array(bits)[index[valid]] * 2 - 1
+        rows = []
+        for phase in phases:
+            margin = np.interp(slots[valid] * UI + phase, t, v) * expected
+            rows.append((phase, int((margin <= 0).sum()), float(margin.min())))
+        open_count = sum(1 for row in rows if row[1] == 0)
+        score = (open_count, max(row[2] for row in rows))
+        if best is None or score > best[0]:
+            best = (score, latency, rows, int(valid.sum()))
+    (open_count, height), latency, rows, counted = best
+    return dict(latency_ui=latency, eye_width_ui=open_count * 10e-12 / UI,
+                eye_height_mv=height * 1000, bit_errors=min(row[1] for row in rows),
+                bits_counted=counted)
+
+
+def edges(t, v):
+    keep = t > START
+    t, v = t[keep], v[keep]
+    high, low = np.percentile(v, 97), np.percentile(v, 3)
+    lower, upper = low + 0.1 * (high - low), low + 0.9 * (high - low)
+
+    def crossings(level, rising):
+        s = v - level
+        if rising:
+            i = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+        else:
+            i = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+        return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+    def spans(starts, ends):
+        out = []
+        for start in starts:
+            later = ends[ends > start]
+            if len(later) and later[0] - start < 300e-12:
+                out.append(later[0] - start)
+        return np.array(out)
+
+    rise = spans(crossings(lower, True), crossings(upper, True))
+    fall = spans(crossings(upper, False), crossings(lower, False))
+    return dict(rise_mean_ps=rise.mean() * 1e12, rise_max_ps=rise.max() * 1e12,
+                fall_mean_ps=fall.mean() * 1e12, fall_max_ps=fall.max() * 1e12)
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    t, columns = load(os.path.join(folder, "mux_wave.txt"))
+    v = columns[:, 0] - columns[:, 1]
+    figures = fold(t, v, prbs7(2 * WORDS), t[-1] - 2.5e-9)
+    figures.update(edges(t, v))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

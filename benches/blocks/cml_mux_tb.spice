@@ -1,0 +1,87 @@
+CML 2:1 mux on the corrected 1 GHz clock, PRBS7 at 2 Gb/s
+
+* data transition phase after each clock edge, and corrector code
+.param phase=400p code=15
+
+* supplies, one for each block
+vvdd_dcc vdd_dcc 0 {vdd}
+vvdd_clk vdd_clk 0 {vdd}
+vvdd_mux vdd_mux 0 {vdd}
+vvdd_src vdd_src 0 {vdd}
+vvss vss 0 0
+
+* 1 GHz clock behind 50 ohm
+vclk clk_src vss pulse(0 {vdd} 0 50p 50p 450p 1n)
+rclk clk_src clk1g 50
+
+* corrector code, binary CMOS levels
+vcode0 code0 vss {vdd*(floor(code/1)-2*floor(code/2))}
+vcode1 code1 vss {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2 vss {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3 code3 vss {vdd*(floor(code/8)-2*floor(code/16))}
+vcode4 code4 vss {vdd*(floor(code/16)-2*floor(code/32))}
+xdcc clk1g code0 code1 code2 code3 code4 ck1g vdd_dcc vss dcc
+cw_ck1g ck1g vss 10f $ estimated wire load
+
+* bias currents from the bias block
+iclk vdd_clk ib_clk 100u
+imux vdd_mux ib_mux 100u
+
+xclk ck1g ck1gp ck1gn ib_clk vdd_clk vss clk_cml
+xmux lane0 lane1 ck1gp ck1gn outp outn ib_mux vdd_mux vss cml_mux2
+
+* PRBS7 lanes from inverters, d0 carries the even bits
+vd0 src0 vss pwl(
++ 0 0 3.97n 0 4.03n {vdd} 9.97n {vdd} 10.03n 0 10.97n 0 11.03n {vdd} 15.97n {vdd} 16.03n 0
++ 17.97n 0 18.03n {vdd} 21.97n {vdd} 22.03n 0 22.97n 0 23.03n {vdd} 23.97n {vdd} 24.03n 0
++ 24.97n 0 25.03n {vdd} 27.97n {vdd} 28.03n 0 31.97n 0 32.03n {vdd} 33.97n {vdd} 34.03n 0
++ 34.97n 0 35.03n {vdd} 37.97n {vdd} 38.03n 0 38.97n 0 39.03n {vdd} 39.97n {vdd} 40.03n 0
++ 41.97n 0 42.03n {vdd} 43.97n {vdd} 44.03n 0 46.97n 0 47.03n {vdd} 47.97n {vdd} 48.03n 0
++ 48.97n 0 49.03n {vdd} 49.97n {vdd} 50.03n 0 50.97n 0 51.03n {vdd} 52.97n {vdd} 53.03n 0
++ 57.97n 0 58.03n {vdd} 58.97n {vdd} 59.03n 0 59.97n 0 60.03n {vdd} 63.97n {vdd} 64.03n 0
++ 66.97n 0 67.03n {vdd}) td={phase}
+xsrc0n lane0 src0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrc0p lane0 src0 vdd_src vdd_src sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_lane0 lane0 vss 10f $ estimated wire load
+vd1 src1 vss pwl(
++ 0 0 2.97n 0 3.03n {vdd} 5.97n {vdd} 6.03n 0 6.97n 0 7.03n {vdd} 8.97n {vdd} 9.03n 0
++ 9.97n 0 10.03n {vdd} 11.97n {vdd} 12.03n 0 13.97n 0 14.03n {vdd} 14.97n {vdd} 15.03n 0
++ 16.97n 0 17.03n {vdd} 17.97n {vdd} 18.03n 0 18.97n 0 19.03n {vdd} 19.97n {vdd} 20.03n 0
++ 21.97n 0 22.03n {vdd} 22.97n {vdd} 23.03n 0 26.97n 0 27.03n {vdd} 27.97n {vdd} 28.03n 0
++ 29.97n 0 30.03n {vdd} 32.97n {vdd} 33.03n 0 34.97n 0 35.03n {vdd} 35.97n {vdd} 36.03n 0
++ 36.97n 0 37.03n {vdd} 38.97n {vdd} 39.03n 0 39.97n 0 40.03n {vdd} 40.97n {vdd} 41.03n 0
++ 43.97n 0 44.03n {vdd} 44.97n {vdd} 45.03n 0 47.97n 0 48.03n {vdd} 49.97n {vdd} 50.03n 0
++ 51.97n 0 52.03n {vdd} 53.97n {vdd} 54.03n 0 54.97n 0 55.03n {vdd} 55.97n {vdd} 56.03n 0
++ 56.97n 0 57.03n {vdd} 57.97n {vdd} 58.03n 0 58.97n 0 59.03n {vdd} 59.97n {vdd} 60.03n 0
++ 66.97n 0 67.03n {vdd}) td={phase}
+xsrc1n lane1 src1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrc1p lane1 src1 vdd_src vdd_src sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_lane1 lane1 vss 10f $ estimated wire load
+
+* delay line input, gates and wire
+cload_p outp vss 30f
+cload_n outn vss 30f
+
+.control
+set num_threads=1
+tran 2p 70n
+let vod = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2
+meas tran out_cm_v avg vcm from=8n to=68n
+meas tran out_max_v max vod from=8n to=68n
+meas tran out_min_v min vod from=8n to=68n
+let out_swing_mvppd = (out_max_v - out_min_v) * 1000
+print out_swing_mvppd
+meas tran dcc_current avg i(vvdd_dcc) from=8n to=68n
+let dcc_ma = -dcc_current * 1000
+print dcc_ma
+meas tran clk_cml_current avg i(vvdd_clk) from=8n to=68n
+let clk_cml_ma = -clk_cml_current * 1000
+print clk_cml_ma
+meas tran cml_mux2_current avg i(vvdd_mux) from=8n to=68n
+let cml_mux2_ma = -cml_mux2_current * 1000
+print cml_mux2_ma
+linearize v(outp) v(outn) v(ck1gp) v(ck1gn) v(ck1g) v(clk1g) v(lane0) v(lane1)
+wrdata mux_wave.txt v(outp) v(outn) v(ck1gp) v(ck1gn) v(ck1g) v(clk1g) v(lane0) v(lane1)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""dewtap transmitter lane: channel, measurement and model."""
