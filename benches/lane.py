@@ -139,7 +139,7 @@ def eye_plot(path, t, v, t_first, count, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(4.5, 3), dpi=80)
     span = 2 * UI
     for k in range(count - 1):
         start = t_first + k * UI - UI
@@ -148,7 +148,7 @@ def eye_plot(path, t, v, t_first, count, title):
                   alpha=0.5)
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("far-end differential (mV)")
-    axes.set_title(title, fontsize=9)
+    axes.set_title(title, fontsize=8)
     axes.grid(True, lw=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -203,10 +203,10 @@ def main():
     power = measure.average_power(ts, -current, vdd, *window)
 
     eye_plot(work / "eye.png", t, v, t_first, COUNTED_BITS,
-             f"dewtap lane, schematic, {corner}, PRBS7 {COUNTED_BITS} bits, preset {PRESET}")
+             f"lane, schematic, {corner}, PRBS7 {COUNTED_BITS} bits, {PRESET}")
     if args.plot:
         eye_plot(args.plot, t, v, t_first, COUNTED_BITS,
-                 f"dewtap lane, schematic, {corner}, PRBS7 {COUNTED_BITS} bits, preset {PRESET}")
+                 f"lane, schematic, {corner}, PRBS7 {COUNTED_BITS} bits, {PRESET}")
 
     print(f"bit_errors = {errors}")
     print(f"bits_counted = {len(sent)}")

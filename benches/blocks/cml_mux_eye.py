@@ -1,3 +1,4 @@
+# run as python3 cml_mux_eye.py FOLDER, FOLDER holding the mux_wave.txt that cml_mux_tb.spice wrote
 """Eye, bit check and edges of the CML mux output written by cml_mux_tb.spice."""
 import os
 import sys

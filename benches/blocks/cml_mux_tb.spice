@@ -1,4 +1,8 @@
 CML 2:1 mux on the corrected 1 GHz clock, PRBS7 at 2 Gb/s
+.include ../../build/corners/tt_025C_1v80.spice
+.include ../../analog/dcc.spice
+.include ../../analog/clk_cml.spice
+.include ../../analog/cml_mux2.spice
 
 * data transition phase after each clock edge, and corrector code
 .param phase=400p code=15

@@ -1,3 +1,4 @@
+# run from the project root as python3 benches/blocks/cml_mux_window.py --header build/corners/tt_025C_1v80.spice --work /tmp/mux_window
 """Capture window of the CML mux: cml_mux_tb.spice run over the data phase."""
 import argparse
 import os
@@ -21,6 +22,9 @@ def deck(header, netlist, phase_ps, code, words, folder):
     body = [lines[0], f".include {header}"]
     body += [f".include {path}" for path in netlist]
     for line in lines[1:]:
+        # the deck runs in its own folder, so the bench's relative includes are replaced
+        if line.startswith(".include"):
+            continue
         if line.startswith(".param phase"):
             line = f".param phase={phase_ps}p code={code}"
         body.append(line)
@@ -60,6 +64,8 @@ def main():
     args = parser.parse_args()
     if not args.header:
         parser.error("a corner header is needed (--header or SIGNOFF_HEADER)")
+    args.header = os.path.abspath(args.header)
+    args.netlist = [os.path.abspath(path) for path in args.netlist]
 
     phases = list(range(0, 1000, args.step))
     with ThreadPoolExecutor(args.jobs) as pool:

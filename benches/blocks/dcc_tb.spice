@@ -1,4 +1,7 @@
 Duty corrector, high time of the corrected clock against code
+.include ../../build/corners/tt_025C_1v80.spice
+.include ../../analog/dcc.spice
+.include ../../analog/clk_cml.spice
 
 .param code=0
 
