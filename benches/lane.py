@@ -11,8 +11,6 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-import numpy as np  # noqa: E402
-
 from dewtap import measure, prbs  # noqa: E402
 
 UI = 500e-12
@@ -160,14 +158,16 @@ def main():
     parser.add_argument("--top", action="append",
                         help="level above the leaf cells, in order (default: delay line, lane)")
     parser.add_argument("--channel", default=str(ROOT / "build/channel/channel.spice"))
-    parser.add_argument("--plot", help="write the far-end eye here as well")
     args = parser.parse_args()
-    top = [str(pathlib.Path(path).resolve()) for path in args.top] if args.top else [str(ROOT / "analog/delay_line.spice"), str(ROOT / "analog/dewtap_tx.spice")]
+    top = ([str(pathlib.Path(path).resolve()) for path in args.top] if args.top
+           else [str(ROOT / "analog/delay_line.spice"), str(ROOT / "analog/dewtap_tx.spice")])
 
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        sys.exit("lane: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it through signoff)")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not header or not netlist or not vdd:
+        sys.exit("lane: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set "
+                 "(run it through signoff)")
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="lane_"))
     work.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
@@ -198,15 +198,11 @@ def main():
     eye = measure.eye(t, v, sent, t_first, UI)
 
     ts, current = measure.read_wave(work / "supply.txt")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     window = (t_first - UI / 2, t_first + (COUNTED_BITS - 0.5) * UI)
-    power = measure.average_power(ts, -current, vdd, *window)
+    power = measure.average_power(ts, -current, float(vdd), *window)
 
     eye_plot(work / "eye.png", t, v, t_first, COUNTED_BITS,
              f"lane, schematic, {corner}, PRBS7 {COUNTED_BITS} bits, {PRESET}")
-    if args.plot:
-        eye_plot(args.plot, t, v, t_first, COUNTED_BITS,
-                 f"lane, schematic, {corner}, PRBS7 {COUNTED_BITS} bits, {PRESET}")
 
     print(f"bit_errors = {errors}")
     print(f"bits_counted = {len(sent)}")
