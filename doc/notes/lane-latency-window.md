@@ -1,0 +1,5 @@
+# Lane bench search window
+
+The lane bench finds the far-end time of the first counted bit by scanning a window of candidate times and keeping the widest run with the fewest errors. The first window was 2 to 10 ns after the bit left the serializer, set before the channel existed. The channel's own delay is 8.7 ns, so the best candidate in that window gave 56 errors in 127 bits on the behavioural stand-in.
+
+The window is now 5 to 21 ns. The transistor lane lands at 14.6 to 15.0 ns over the three corners, well inside it, and the window stays shorter than one PRBS7 period (63.5 ns), so it cannot lock one period late.
