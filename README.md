@@ -120,5 +120,6 @@ make lane` runs the lane at another corner. The project needs these tools on the
 | `benches/` | sign-off benches (`lane.py`, `driver.spice`, `channel.py`), design benches in `blocks/`, and a behavioural stand-in of the transmitter in `behavioural/` that is never signed off |
 | `dewtap/` | Python: the channel model, PRBS generators and the lane's measurements |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
+| `tools/` | `corner_header.py`, which writes the plain-ngspice corner headers that the design benches include (`make corners`) |
 | `tests/` | pytest tests of the measurements and the channel |
 | `doc/` | design review, design notes, plots |
