@@ -5,17 +5,17 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+from dewtap import prbs  # noqa: E402
+
 UI = 0.5e-9
 START = 8e-9
 WORDS = 70
 
 
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
-    return bits
+def prbs7(count):
+    """The all-ones seed, then the x^7 + x^6 + 1 register, as the bench's PWL sources were written."""
+    return [1] * 7 + [int(bit) for bit in prbs.prbs7(count - 7)]
 
 
 def load(path):

@@ -1,19 +1,20 @@
 #!/usr/bin/env python3
 """Bit order and lane timing of the serializer testbench, from its wrdata file."""
+import os
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+from dewtap import prbs  # noqa: E402
 
 WORDS_FIXED = [0x1F35, 0xE0CA]
 PRBS_WORDS = 6
 
 
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
-    return bits
+def prbs7(count):
+    """The all-ones seed, then the x^7 + x^6 + 1 register, as the bench's PWL sources were written."""
+    return [1] * 7 + [int(bit) for bit in prbs.prbs7(count - 7)]
 
 
 def words():
