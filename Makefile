@@ -6,7 +6,7 @@ CHANNEL := build/channel/channel.spice
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all deps channel corners lane test signoff plots clean
+.PHONY: all deps channel corners lane rtl test signoff plots clean
 
 all: channel corners
 
@@ -33,6 +33,38 @@ build/corners/tt_025C_1v80.spice: tools/corner_header.py
 lane: all
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 	cp $(LANE_RUN)/eye.png doc/plots/lane_eye_$(CORNER).png
+
+# control logic: a smoke test in Icarus, then synthesis for sky130hd with a cell count
+RTL_SOURCES := $(addprefix rtl/,dewtap_sync2.sv dewtap_prbs.sv dewtap_ser16to8.sv dewtap_regs.sv \
+  dewtap_trim.sv dewtap_loop.sv dewtap_sequencer.sv dewtap_ctrl.sv)
+RTL_SMOKE := rtl/smoke/dewtap_ctrl_smoke.sv
+RTL_LIBERTY = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+RTL_DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*
+RTL_SYNTH = read_liberty -lib $(RTL_LIBERTY); \
+  read_slang $(RTL_SOURCES) --top dewtap_ctrl; \
+  hierarchy -check -top dewtap_ctrl; \
+  synth -top dewtap_ctrl -flatten; \
+  select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH* t:$$_SR_*; \
+  dfflibmap -liberty $(RTL_LIBERTY) $(RTL_DONT_USE); \
+  abc -liberty $(RTL_LIBERTY) $(RTL_DONT_USE); \
+  opt_clean -purge; \
+  hierarchy -check; \
+  check -assert; \
+  select -assert-none t:$$*; \
+  tee -q -o build/rtl/cells.txt stat -liberty $(RTL_LIBERTY); \
+  write_verilog -noattr build/rtl/dewtap_ctrl.v
+
+rtl: build/rtl/dewtap_ctrl.v
+
+build/rtl/dewtap_ctrl.v: $(RTL_SOURCES) $(RTL_SMOKE)
+	@test -n "$(PDK_ROOT)" -a -n "$(PDK)" -a -f "$(RTL_LIBERTY)" || \
+	  { echo "rtl: no sky130_fd_sc_hd Liberty at '$(RTL_LIBERTY)'; set PDK_ROOT and PDK" >&2; exit 1; }
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/smoke.vvp $(RTL_SOURCES) $(RTL_SMOKE)
+	vvp -n build/rtl/smoke.vvp > build/rtl/smoke.log || { cat build/rtl/smoke.log; exit 1; }
+	@grep -q '^SMOKE PASSED' build/rtl/smoke.log || { cat build/rtl/smoke.log; exit 1; }
+	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p '$(RTL_SYNTH)'
+	@awk '/cells$$/ && !done { print "rtl: " $$1 " cells in build/rtl/dewtap_ctrl.v"; done = 1 }' build/rtl/cells.txt
 
 test: all
 	$(PYTHON) -m pytest -q tests

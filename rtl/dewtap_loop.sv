@@ -1,0 +1,222 @@
+`timescale 1ns / 1ps
+// One calibration loop (delay or duty) read through the shared comparator. Each chop phase keeps
+// its own code: a successive-approximation search per phase, then one tracker per phase on
+// alternate decisions, so the comparator's and the path's offsets land on opposite sides of the
+// balance. Every phase averages 16 decisions from its tracker's first reversal, and the loop then
+// holds the mean of the two phase averages in half steps. A re-track skips the search and starts
+// both trackers at the held code.
+
+module dewtap_loop #(
+  parameter int WIDTH          = 6,
+  parameter int SETTLE_CYCLES  = 19,
+  parameter int TIMEOUT_CYCLES = 960
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic             start,
+  input  logic             search,
+  input  logic             decision,
+  output logic             strobe,
+  output logic             phase,
+  output logic [WIDTH-1:0] code,
+  output logic             half,
+  output logic             busy,
+  output logic             timed_out,
+  output logic             rail
+);
+
+  localparam int AVERAGE       = 16;
+  localparam int SUM_WIDTH     = WIDTH + 4;
+  localparam int SETTLE_WIDTH  = $clog2(SETTLE_CYCLES);
+  localparam int TIMEOUT_WIDTH = $clog2(TIMEOUT_CYCLES);
+
+  localparam logic [WIDTH-1:0]         TOP_BIT      = WIDTH'(1) << (WIDTH - 1);
+  localparam logic [WIDTH-1:0]         FULL_SCALE   = '1;
+  localparam logic [SETTLE_WIDTH-1:0]  SETTLE_LAST  = SETTLE_WIDTH'(SETTLE_CYCLES - 1);
+  localparam logic [TIMEOUT_WIDTH-1:0] TIMEOUT_LAST = TIMEOUT_WIDTH'(TIMEOUT_CYCLES - 1);
+
+  // The next phase's code is applied as the strobe falls, and the decision of the phase before
+  // returns three cycles after its strobe, so its code is ready before its next turn.
+  initial if (SETTLE_CYCLES < 3) $error("dewtap_loop needs a settling wait of 3 cycles or more");
+
+  // per-phase state
+  logic [1:0][WIDTH-1:0]     phase_code;   // search result so far, then the tracker's code
+  logic [1:0][WIDTH-1:0]     trial_bit;    // bit under test, zero once the search is done
+  logic [1:0]                decided;
+  logic [1:0]                last_up;
+  logic [1:0]                reversed;
+  logic [1:0]                late;         // no reversal within the time-out
+  logic [1:0][4:0]           count;
+  logic [1:0][SUM_WIDTH-1:0] sum;
+
+  logic [SETTLE_WIDTH-1:0]   settle_count;
+  logic [TIMEOUT_WIDTH-1:0]  elapsed;
+  logic                      expired;
+  logic                      strobe_d1;
+  logic                      strobe_d2;
+  logic                      phase_d1;
+  logic                      phase_d2;
+
+  logic                      consume;
+  logic                      up;
+  logic [WIDTH-1:0]          current;
+  logic [WIDTH-1:0]          searched;
+  logic [WIDTH-1:0]          stepped;
+  logic [SUM_WIDTH-1:0]      accumulated;
+  logic [4:0]                counted;
+  logic                      reversal;
+  logic                      complete;
+  logic [1:0][SUM_WIDTH-1:0] used;
+  logic [SUM_WIDTH:0]        total;
+  logic [WIDTH:0]            held;
+
+  // decision of the phase tagged at its strobe
+  assign consume = busy && strobe_d2 && !complete;
+  assign up      = decision ^ phase_d2;
+  assign current = phase_code[phase_d2];
+
+  always_comb begin
+    searched = up ? current | trial_bit[phase_d2] : current;
+
+    if (up) stepped = (current == FULL_SCALE) ? current : current + 1'b1;
+    else    stepped = (current == '0) ? current : current - 1'b1;
+
+    accumulated = sum[phase_d2] + SUM_WIDTH'(current);
+    counted     = count[phase_d2] + 1'b1;
+    reversal    = decided[phase_d2] && up != last_up[phase_d2] && !expired;
+  end
+
+  // held code in half steps, rounded to the nearest half step
+  for (genvar k = 0; k < 2; k++) begin : phase_sum
+    assign used[k] = (count[k] == 5'(AVERAGE)) ? sum[k] : {phase_code[k], 4'b0000};
+  end
+
+  assign total = (SUM_WIDTH + 1)'(used[0]) + (SUM_WIDTH + 1)'(used[1]) + (SUM_WIDTH + 1)'(8);
+  assign held  = total[SUM_WIDTH:4];
+
+  assign complete = busy
+                 && (count[0] == 5'(AVERAGE) || late[0])
+                 && (count[1] == 5'(AVERAGE) || late[1]);
+
+  assign timed_out = |late;
+
+  // settling wait, strobe and applied code
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      busy         <= 1'b0;
+      strobe       <= 1'b0;
+      phase        <= 1'b0;
+      code         <= TOP_BIT;
+      half         <= 1'b0;
+      settle_count <= '0;
+    end else if (start) begin
+      busy         <= 1'b1;
+      strobe       <= 1'b0;
+      phase        <= 1'b0;
+      if (search) code <= TOP_BIT;
+      half         <= 1'b0;
+      settle_count <= SETTLE_LAST;
+    end else if (complete) begin
+      busy   <= 1'b0;
+      strobe <= 1'b0;
+      phase  <= 1'b0;
+      code   <= held[WIDTH:1];
+      half   <= held[0];
+    end else if (busy) begin
+      if (strobe) begin
+        strobe       <= 1'b0;
+        phase        <= ~phase;
+        code         <= phase_code[~phase] | trial_bit[~phase];
+        settle_count <= SETTLE_LAST;
+      end else if (settle_count == '0)
+        strobe <= 1'b1;
+      else
+        settle_count <= settle_count - 1'b1;
+    end
+
+  // chop phase at each strobe, delayed as the decision is through the synchroniser
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      strobe_d1 <= 1'b0;
+      strobe_d2 <= 1'b0;
+      phase_d1  <= 1'b0;
+      phase_d2  <= 1'b0;
+    end else if (start) begin
+      strobe_d1 <= 1'b0;
+      strobe_d2 <= 1'b0;
+    end else begin
+      strobe_d1 <= strobe;
+      strobe_d2 <= strobe_d1;
+      phase_d1  <= phase;
+      phase_d2  <= phase_d1;
+    end
+
+  // time-out for the first reversal
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      elapsed <= '0;
+      expired <= 1'b0;
+    end else if (start) begin
+      elapsed <= '0;
+      expired <= 1'b0;
+    end else if (busy && !expired) begin
+      if (elapsed == TIMEOUT_LAST) expired <= 1'b1;
+      else                         elapsed <= elapsed + 1'b1;
+    end
+
+  // search, trackers and averages
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase_code <= '0;
+      trial_bit  <= '0;
+      decided    <= '0;
+      last_up    <= '0;
+      reversed   <= '0;
+      late       <= '0;
+      count      <= '0;
+      sum        <= '0;
+      rail       <= 1'b0;
+    end else if (start) begin
+      for (int k = 0; k < 2; k++) begin
+        phase_code[k] <= search ? '0 : code;
+        trial_bit[k]  <= search ? TOP_BIT : '0;
+      end
+      decided  <= '0;
+      last_up  <= '0;
+      reversed <= '0;
+      late     <= '0;
+      count    <= '0;
+      sum      <= '0;
+      rail     <= 1'b0;
+    end else if (busy) begin
+      for (int k = 0; k < 2; k++) begin
+        if (expired && !reversed[k]) late[k] <= 1'b1;
+
+        if (consume && int'(phase_d2) == k) begin
+          if (trial_bit[k] != '0) begin
+            phase_code[k] <= searched;
+            trial_bit[k]  <= trial_bit[k] >> 1;
+            if (trial_bit[k] == WIDTH'(1) && (searched == '0 || searched == FULL_SCALE)) rail <= 1'b1;
+          end else begin
+            phase_code[k] <= stepped;
+            decided[k]    <= 1'b1;
+            last_up[k]    <= up;
+            if (stepped == '0 || stepped == FULL_SCALE) rail <= 1'b1;
+
+            // average the codes at which decisions were taken
+            if (reversed[k]) begin
+              if (count[k] != 5'(AVERAGE)) begin
+                sum[k]   <= accumulated;
+                count[k] <= counted;
+              end
+            end else if (reversal) begin
+              reversed[k] <= 1'b1;
+              sum[k]      <= SUM_WIDTH'(current);
+              count[k]    <= 5'd1;
+            end
+          end
+        end
+      end
+    end
+
+endmodule
