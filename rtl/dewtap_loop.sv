@@ -32,12 +32,13 @@ module dewtap_loop #(
 
   localparam logic [WIDTH-1:0]         TOP_BIT      = WIDTH'(1) << (WIDTH - 1);
   localparam logic [WIDTH-1:0]         FULL_SCALE   = '1;
+  localparam logic [WIDTH-1:0]         NEAR_TOP     = FULL_SCALE - 1'b1;
   localparam logic [SETTLE_WIDTH-1:0]  SETTLE_LAST  = SETTLE_WIDTH'(SETTLE_CYCLES - 1);
   localparam logic [TIMEOUT_WIDTH-1:0] TIMEOUT_LAST = TIMEOUT_WIDTH'(TIMEOUT_CYCLES - 1);
 
-  // The next phase's code is applied as the strobe falls, and the decision of the phase before
-  // returns three cycles after its strobe, so its code is ready before its next turn.
-  initial if (SETTLE_CYCLES < 3) $error("dewtap_loop needs a settling wait of 3 cycles or more");
+  // The next phase's code is applied as the strobe falls, and a decision returns three cycles
+  // after its strobe, so a phase's state is up to date well before its next turn.
+  if (SETTLE_CYCLES < 3) $error("dewtap_loop needs a settling wait of at least 3 cycles");
 
   // per-phase state
   logic [1:0][WIDTH-1:0]     phase_code;   // search result so far, then the tracker's code
@@ -49,55 +50,31 @@ module dewtap_loop #(
   logic [1:0][4:0]           count;
   logic [1:0][SUM_WIDTH-1:0] sum;
 
+  // both outcomes of the returning decision
+  logic [WIDTH-1:0]          kept_code, raised_code, lowered_code, held_code;
+  logic [WIDTH-1:0]          next_bit;
+  logic                      searching, search_ends;
+  logic                      kept_rail, dropped_rail, raised_rail, lowered_rail;
+  logic                      averaging, was_decided, was_up, was_reversed;
+  logic [SUM_WIDTH-1:0]      accumulated;
+  logic [4:0]                counted;
+
   logic [SETTLE_WIDTH-1:0]   settle_count;
   logic [TIMEOUT_WIDTH-1:0]  elapsed;
   logic                      expired;
-  logic                      strobe_d1;
-  logic                      strobe_d2;
-  logic                      phase_d1;
-  logic                      phase_d2;
-
+  logic                      strobe_d1, strobe_d2;
+  logic                      phase_d1, phase_d2;
   logic                      consume;
   logic                      up;
-  logic [WIDTH-1:0]          current;
-  logic [WIDTH-1:0]          searched;
-  logic [WIDTH-1:0]          stepped;
-  logic [SUM_WIDTH-1:0]      accumulated;
-  logic [4:0]                counted;
-  logic                      reversal;
   logic                      complete;
+  logic                      finished;
   logic [1:0][SUM_WIDTH-1:0] used;
   logic [SUM_WIDTH:0]        total;
   logic [WIDTH:0]            held;
 
-  // decision of the phase tagged at its strobe
-  assign consume = busy && strobe_d2 && !complete;
-  assign up      = decision ^ phase_d2;
-  assign current = phase_code[phase_d2];
-
-  always_comb begin
-    searched = up ? current | trial_bit[phase_d2] : current;
-
-    if (up) stepped = (current == FULL_SCALE) ? current : current + 1'b1;
-    else    stepped = (current == '0) ? current : current - 1'b1;
-
-    accumulated = sum[phase_d2] + SUM_WIDTH'(current);
-    counted     = count[phase_d2] + 1'b1;
-    reversal    = decided[phase_d2] && up != last_up[phase_d2] && !expired;
-  end
-
-  // held code in half steps, rounded to the nearest half step
-  for (genvar k = 0; k < 2; k++) begin : phase_sum
-    assign used[k] = (count[k] == 5'(AVERAGE)) ? sum[k] : {phase_code[k], 4'b0000};
-  end
-
-  assign total = (SUM_WIDTH + 1)'(used[0]) + (SUM_WIDTH + 1)'(used[1]) + (SUM_WIDTH + 1)'(8);
-  assign held  = total[SUM_WIDTH:4];
-
-  assign complete = busy
-                 && (count[0] == 5'(AVERAGE) || late[0])
-                 && (count[1] == 5'(AVERAGE) || late[1]);
-
+  assign complete  = busy
+                  && (count[0] == 5'(AVERAGE) || late[0])
+                  && (count[1] == 5'(AVERAGE) || late[1]);
   assign timed_out = |late;
 
   // settling wait, strobe and applied code
@@ -116,12 +93,13 @@ module dewtap_loop #(
       if (search) code <= TOP_BIT;
       half         <= 1'b0;
       settle_count <= SETTLE_LAST;
+    end else if (finished) begin
+      busy  <= 1'b0;
+      code  <= held[WIDTH:1];
+      half  <= held[0];
     end else if (complete) begin
-      busy   <= 1'b0;
       strobe <= 1'b0;
       phase  <= 1'b0;
-      code   <= held[WIDTH:1];
-      half   <= held[0];
     end else if (busy) begin
       if (strobe) begin
         strobe       <= 1'b0;
@@ -164,6 +142,51 @@ module dewtap_loop #(
       else                         elapsed <= elapsed + 1'b1;
     end
 
+  // Both outcomes are prepared from the phase tagged one stage earlier, so the decision leaving
+  // the synchroniser only selects between them. The phase's state cannot change in between,
+  // because its decisions are two settling waits apart.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      held_code    <= '0;
+      kept_code    <= '0;
+      raised_code  <= '0;
+      lowered_code <= '0;
+      next_bit     <= '0;
+      searching    <= 1'b0;
+      search_ends  <= 1'b0;
+      kept_rail    <= 1'b0;
+      dropped_rail <= 1'b0;
+      raised_rail  <= 1'b0;
+      lowered_rail <= 1'b0;
+      averaging    <= 1'b0;
+      was_decided  <= 1'b0;
+      was_up       <= 1'b0;
+      was_reversed <= 1'b0;
+      accumulated  <= '0;
+      counted      <= '0;
+    end else begin
+      held_code    <= phase_code[phase_d1];
+      kept_code    <= phase_code[phase_d1] | trial_bit[phase_d1];
+      raised_code  <= (phase_code[phase_d1] == FULL_SCALE) ? FULL_SCALE : phase_code[phase_d1] + 1'b1;
+      lowered_code <= (phase_code[phase_d1] == '0) ? '0 : phase_code[phase_d1] - 1'b1;
+      next_bit     <= trial_bit[phase_d1] >> 1;
+      searching    <= trial_bit[phase_d1] != '0;
+      search_ends  <= trial_bit[phase_d1] == WIDTH'(1);
+      kept_rail    <= (phase_code[phase_d1] | trial_bit[phase_d1]) == FULL_SCALE;
+      dropped_rail <= phase_code[phase_d1] == '0;
+      raised_rail  <= phase_code[phase_d1] >= NEAR_TOP;
+      lowered_rail <= phase_code[phase_d1] <= WIDTH'(1);
+      averaging    <= reversed[phase_d1] && count[phase_d1] != 5'(AVERAGE);
+      was_decided  <= decided[phase_d1];
+      was_up       <= last_up[phase_d1];
+      was_reversed <= reversed[phase_d1];
+      accumulated  <= sum[phase_d1] + SUM_WIDTH'(phase_code[phase_d1]);
+      counted      <= count[phase_d1] + 1'b1;
+    end
+
+  assign consume = busy && strobe_d2 && !complete;
+  assign up      = decision ^ phase_d2;
+
   // search, trackers and averages
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -193,30 +216,44 @@ module dewtap_loop #(
         if (expired && !reversed[k]) late[k] <= 1'b1;
 
         if (consume && int'(phase_d2) == k) begin
-          if (trial_bit[k] != '0) begin
-            phase_code[k] <= searched;
-            trial_bit[k]  <= trial_bit[k] >> 1;
-            if (trial_bit[k] == WIDTH'(1) && (searched == '0 || searched == FULL_SCALE)) rail <= 1'b1;
+          if (searching) begin
+            phase_code[k] <= up ? kept_code : held_code;
+            trial_bit[k]  <= next_bit;
+            if (search_ends && (up ? kept_rail : dropped_rail)) rail <= 1'b1;
           end else begin
-            phase_code[k] <= stepped;
+            phase_code[k] <= up ? raised_code : lowered_code;
             decided[k]    <= 1'b1;
             last_up[k]    <= up;
-            if (stepped == '0 || stepped == FULL_SCALE) rail <= 1'b1;
+            if (up ? raised_rail : lowered_rail) rail <= 1'b1;
 
-            // average the codes at which decisions were taken
-            if (reversed[k]) begin
-              if (count[k] != 5'(AVERAGE)) begin
-                sum[k]   <= accumulated;
-                count[k] <= counted;
-              end
-            end else if (reversal) begin
+            // average the codes at which the decisions were taken
+            if (averaging) begin
+              sum[k]   <= accumulated;
+              count[k] <= counted;
+            end else if (!was_reversed && was_decided && up != was_up && !expired) begin
               reversed[k] <= 1'b1;
-              sum[k]      <= SUM_WIDTH'(current);
+              sum[k]      <= SUM_WIDTH'(held_code);
               count[k]    <= 5'd1;
             end
           end
         end
       end
+    end
+
+  // held code in half steps, rounded to the nearest half step, one cycle after the last decision
+  for (genvar k = 0; k < 2; k++) begin : phase_sum
+    assign used[k] = (count[k] == 5'(AVERAGE)) ? sum[k] : {phase_code[k], 4'b0000};
+  end
+
+  assign total = (SUM_WIDTH + 1)'(used[0]) + (SUM_WIDTH + 1)'(used[1]) + (SUM_WIDTH + 1)'(8);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      held     <= '0;
+      finished <= 1'b0;
+    end else begin
+      held     <= total[SUM_WIDTH:4];
+      finished <= complete && !finished && !start;
     end
 
 endmodule

@@ -112,9 +112,16 @@ module dewtap_regs (
       preset_post[reg_wdata[1:0]] <= stage_post;
     end
 
-  assign target_pre  = preset_pre[preset];
-  assign target_main = preset_main[preset];
-  assign target_post = preset_post[preset];
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      target_pre  <= 3'd3;
+      target_main <= 6'd21;
+      target_post <= 4'd8;
+    end else begin
+      target_pre  <= preset_pre[preset];
+      target_main <= preset_main[preset];
+      target_post <= preset_post[preset];
+    end
 
   // read-back
   assign shown = reg_addr[2:1];

@@ -47,6 +47,7 @@ module dewtap_sequencer #(
 
   step_t                  step;
   step_t                  step_next;
+  logic                   trim_launch, dll_launch, dcc_launch, search_next;
   logic                   cold;          // searches run in this training
   logic                   trained;       // a cold training has ended since reset
   logic [TIMER_WIDTH-1:0] timer;
@@ -60,11 +61,11 @@ module dewtap_sequencer #(
 
   // step order
   always_comb begin
-    step_next  = step;
-    trim_start = 1'b0;
-    dll_start  = 1'b0;
-    dcc_start  = 1'b0;
-    search     = cold;
+    step_next   = step;
+    trim_launch = 1'b0;
+    dll_launch  = 1'b0;
+    dcc_launch  = 1'b0;
+    search_next = cold;
 
     case (step)
       WAIT, RUN:
@@ -73,33 +74,33 @@ module dewtap_sequencer #(
 
       PRESET:
         if (loaded || timer == TIMER_LAST) begin
-          step_next  = TRIM;
-          trim_start = 1'b1;
+          step_next   = TRIM;
+          trim_launch = 1'b1;
         end
 
       TRIM:
-        if (!trim_busy) begin
-          step_next = DLL;
-          dll_start = 1'b1;
-          search    = 1'b1;
+        if (!trim_start && !trim_busy) begin
+          step_next   = DLL;
+          dll_launch  = 1'b1;
+          search_next = 1'b1;
         end
 
       DLL:
-        if (!dll_busy) begin
-          step_next = DCC;
-          dcc_start = 1'b1;
+        if (!dll_start && !dll_busy) begin
+          step_next  = DCC;
+          dcc_launch = 1'b1;
         end
 
       DCC:
-        if (!dcc_busy) step_next = RUN;
+        if (!dcc_start && !dcc_busy) step_next = RUN;
 
       IDLE:
         if (train)
           step_next = PRESET;
         else if (!idle_request && trained) begin
-          step_next = DLL;
-          dll_start = 1'b1;
-          search    = 1'b0;
+          step_next   = DLL;
+          dll_launch  = 1'b1;
+          search_next = 1'b0;
         end else if (!idle_request)
           step_next = WAIT;
 
@@ -108,17 +109,27 @@ module dewtap_sequencer #(
     endcase
   end
 
+  // Starts are registered to keep the paths into the loops short, so each step waits one
+  // cycle for its loop's busy.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       step             <= WAIT;
+      trim_start       <= 1'b0;
+      dll_start        <= 1'b0;
+      dcc_start        <= 1'b0;
+      search           <= 1'b0;
       cold             <= 1'b0;
       trained          <= 1'b0;
       timer            <= '0;
       preset_timed_out <= 1'b0;
       cmp_sel          <= 1'b0;
     end else begin
-      step    <= step_next;
-      cmp_sel <= step_next == DCC;
+      step       <= step_next;
+      trim_start <= trim_launch;
+      dll_start  <= dll_launch;
+      dcc_start  <= dcc_launch;
+      search     <= search_next;
+      cmp_sel    <= step_next == DCC;
 
       if (step_next == PRESET && step != PRESET) begin
         cold             <= 1'b1;
@@ -135,7 +146,9 @@ module dewtap_sequencer #(
 
   // Driver units move one at a time from a segment above its target to one below, so the
   // driver's total stays at 32 units on every cycle of a preset change.
-  assign loaded = seg_pre == target_pre && seg_main == target_main && seg_post == target_post;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) loaded <= 1'b1;
+    else        loaded <= seg_pre == target_pre && seg_main == target_main && seg_post == target_post;
 
   always_comb begin
     give_pre  = seg_pre > target_pre;
