@@ -7,6 +7,12 @@ the delay line and calibrates the mux clock's duty cycle. The analog loops are r
 StrongARM comparator, and this page fixes the conventions that the logic, the loop blocks, the
 model and the benches share.
 
+The RTL is in ``rtl/``, one module a file: ``dewtap_ctrl`` (top), ``dewtap_sequencer``,
+``dewtap_loop`` (instantiated for the delay and the duty loop), ``dewtap_trim``,
+``dewtap_prbs``, ``dewtap_ser16to8``, ``dewtap_regs`` and ``dewtap_sync2``. ``make rtl`` runs a
+short smoke test in Icarus and then synthesises the RTL for sky130hd with Yosys, writing
+``build/rtl/dewtap_ctrl.v`` and its cell count.
+
 Ports
 -----
 
@@ -33,6 +39,45 @@ ready, idle, flags[5:0]                       out    trained, idle, and the flag
 
 Bit k of ``ser_data`` drives the kit output flip-flop k, and bit k of a byte is sent before bit
 k + 1, so word bit 0 reaches the pad first.
+
+Every output comes straight from a flip-flop except ``reg_rdata``, ``ready``, ``cmp_clk`` and
+``chop``. The last two are ORs of flops of which only one can be high, so they cannot glitch.
+
+Clocks and reset
+----------------
+
+A flip-flop on clk250 toggles to make ``word_clk``, and the rest of the logic runs on its rising
+edge. The 16:8 stage takes the low byte of a word on the clk250 edge half a word period after the
+word changes, and the high byte on the next rising ``word_clk`` edge, before the word changes
+again. A word written into the data register at a rising ``word_clk`` edge therefore leaves
+``ser_data`` as its low byte 4 ns later and as its high byte 8 ns later. The byte select has its
+own flop, so ``word_clk`` is never used as data.
+
+Reset is asserted asynchronously in both domains and released through a two-flop synchroniser in
+each. Every output has a known value as soon as ``rst_n`` is low, in Icarus too. While reset is
+asserted ``word_clk`` is held low, and it starts on the second clk250 edge after ``rst_n`` rises.
+A bench must therefore not count ``word_clk`` edges during reset.
+
+=====================================  ===========================
+Output                                 Value in reset
+=====================================  ===========================
+dll_code, dll_half                     32, 0 (mid scale)
+dcc_code, dcc_half                     16, 0 (mid scale)
+cmp_trim                               0
+seg_pre, seg_main, seg_post            3, 21, 8 (preset P2)
+every other output                     0
+=====================================  ===========================
+
+Data
+----
+
+Each ``word_clk`` cycle the data register takes ``tx_data``, or the next PRBS word when CTRL[2]
+is set, or zero while the logic is idle. The PRBS generator makes 16 bits a cycle, first bit in
+word bit 0, exactly as ``dewtap.prbs.prbs7()`` and ``prbs15()``: seed all ones, and every output
+bit is the new feedback bit. It restarts from the seed whenever PRBS is switched on, when PRBS7
+and PRBS15 are swapped, and when the logic leaves idle. The first PRBS7 bytes are 0x40, 0x30,
+0x14, 0x4F. The first PRBS15 byte is zero, because the sequence begins with 14 zeros, and the
+next are 0x40, 0x00, 0x30.
 
 Decision polarity
 -----------------
@@ -76,10 +121,28 @@ Address   Name          Access  Fields
 A write to COMMIT copies STAGE_LO and STAGE_HI into the named preset only when pre + main + post
 is 32 units. Otherwise the preset keeps its old value and STATUS[3] is set. A write to an address
 that is read-only or names no register is refused in the same way. STATUS[3] clears on the next
-accepted write.
+accepted write. Every write is stored at the rising ``word_clk`` edge that samples ``reg_we``, so
+a read in the following cycle sees it.
 
 Presets after reset (pre/main/post units): P0 0/32/0, P1 0/26/6, P2 3/21/8, P3 0/22/10. CTRL
 selects P2 after reset.
+
+CTRL[0] reads as 0. A train write starts a cold training from any state except training itself,
+where it is ignored. Training does not start by itself after reset.
+
+The sequencer states in STATUS[7:4] are:
+
+=====  ========  ==============================================================
+State  Name      Meaning
+=====  ========  ==============================================================
+0      WAIT      after reset, no training yet
+1      PRESET    driver units walking to the selected preset
+2      TRIM      comparator offset trim, ``cmp_zero`` asserted
+3      DLL       delay loop search and tracking, or re-tracking after idle
+4      DCC       duty loop search and tracking, or re-tracking after idle
+5      RUN       training ended, ``ready`` when every flag is clear
+6      IDLE      data stopped, every code held
+=====  ========  ==============================================================
 
 Flags
 -----
@@ -101,15 +164,101 @@ Sequence
 --------
 
 Training loads the selected preset, trims the comparator with ``cmp_zero`` asserted, locks the
-delay loop and then calibrates the duty loop. Each loop searches once in each chop phase by
-successive approximation, then runs one tracker per phase on alternate decisions. Each phase's
-average of 16 decisions starts at its tracker's first reversal, and a phase with no reversal
-within its time-out sets the loop's time-out flag. The held code is the mean of the two phase
-averages, applied in half steps. A decision is taken after a settling wait that starts when the
-code or chop phase changes (150 ns in the delay loop, 100 ns in the duty loop and the trim), and
-is paired with the chop phase that was applied at its strobe, two word_clk cycles before it
-leaves the synchroniser.
+delay loop and then calibrates the duty loop. Every step runs to its end even when an earlier one
+has set a flag, so that all flags of a failed training can be read, and the sequencer then rests
+in RUN with ``ready`` low.
 
-Idle stops data (``ser_data`` holds zero) and keeps every code. Leaving idle re-tracks both loops
-from their held codes without a search, under the same reversal rule, and asserts ``ready``
-again.
+The driver units always walk toward the selected preset, one unit a ``word_clk`` cycle from a
+segment above its target to one below. The driver's total stays at 32 units on every cycle, and
+a preset change in idle, or a COMMIT to the selected preset, is loaded without a training. The
+PRESET step waits for the walk to end, and sets flag 4 if it has not ended after 64 cycles.
+
+The trim is a five-decision successive-approximation search from a trim of zero. Each trial waits
+for its decision before the next, because the next trial depends on it. The result is held until
+the next cold training.
+
+Each loop searches once in each chop phase by successive approximation (six decisions for the
+delay loop, five for the duty loop) and then runs one tracker per phase. The two searches are
+interleaved decision by decision, exactly like the trackers, so every decision changes the chop
+phase and each phase keeps its own code throughout. A tracker steps its code by one toward its
+decision, saturating at 0 and full scale. Each phase's average of 16 decisions starts at its
+tracker's first reversal, that is the first tracker decision unlike the one before it, and takes
+the codes at which those 16 decisions were taken. The held code is the mean of the two phase
+averages, rounded to the nearest half step and applied as code plus half bit. For example, two
+trackers that dither between 28 and 29 hold 28 with the half bit set, whether the balance is at
+28.05 or at 28.95.
+
+A phase with no reversal within the loop's time-out sets the loop's time-out flag, and its
+current code then stands in for its average. The time-out is counted in ``word_clk`` cycles from
+the start of the loop, search included. A phase code that reaches 0 or full scale, either as a
+search result or as a tracker step, sets the loop's rail flag.
+
+Idle stops data (``ser_data`` holds zero within a few clk250 cycles), stops the strobes and keeps
+every code. Leaving idle re-tracks both loops, the delay loop first, from their held codes
+without a search, under the same reversal rule and time-outs, and asserts ``ready`` again. Both
+trackers start at the held code without its half bit. The preset and trim flags are kept from
+the cold training, and the loop flags are found afresh.
+
+Decision timing
+---------------
+
+A decision is taken after a settling wait that starts when the code or chop phase changes. The
+table counts ``word_clk`` edges from the edge that applies a code, with S the loop's settling
+wait in cycles.
+
+=========  ====================================================================
+Edge       Event
+=========  ====================================================================
+0          code and ``chop`` applied (``cmp_zero`` with the first trim trial, ``cmp_sel``
+           one cycle before the first duty code)
+S          ``cmp_clk`` rises, and the comparator decides on the applied code and phase
+S + 1      ``cmp_clk`` falls and the next phase's code and ``chop`` are applied
+           (in the trim, the next trial waits for the decision)
+S + 1      first synchroniser flop takes ``cmp_q``
+S + 2      decision leaves the synchroniser, paired with the phase applied at edge S
+S + 3      the phase's code is updated
+=========  ====================================================================
+
+``cmp_q`` must therefore have settled within one ``word_clk`` period of the rising edge of
+``cmp_clk``. A loop decision takes S + 1 cycles and a trim decision S + 4.
+
+Parameters
+----------
+
+=========================  =======  ===================================================
+Parameter                  Default  Meaning
+=========================  =======  ===================================================
+TRIM_SETTLE_CYCLES         13       trim settling wait (104 ns)
+DLL_SETTLE_CYCLES          19       delay loop settling wait (152 ns)
+DCC_SETTLE_CYCLES          13       duty loop settling wait (104 ns)
+DLL_TIMEOUT_CYCLES         960      delay loop time-out, 48 decisions
+DCC_TIMEOUT_CYCLES         672      duty loop time-out, 48 decisions
+PRESET_TIMEOUT_CYCLES      64       preset walk time-out
+=========================  =======  ===================================================
+
+The time-outs leave room for a tracker to slew about 17 codes after a cold search, or about 23
+codes in a re-track, before it has to reverse.
+
+Training time
+-------------
+
+At the default parameters a cold training with each tracker reversing at its second decision
+takes the cycles below, counted from the edge that enters PRESET. Every tracker decision before
+the first reversal adds one decision of its loop, and every unit that the preset walk moves adds
+one cycle.
+
+=======  ===============  ========  =========================================
+Step     Decisions        Cycles    Note
+=======  ===============  ========  =========================================
+PRESET   none             1         P2 already loaded after reset
+TRIM     5                87        5 x (13 + 4), plus 2 to start and end
+DLL      2 x (6 + 17)     926       46 x (19 + 1), plus 6 to start and end
+DCC      2 x (5 + 17)     622       44 x (13 + 1), plus 6 to start and end
+total                     1636      13.09 us at 125 MHz
+=======  ===============  ========  =========================================
+
+A return from idle without drift starts both trackers half a step or more from their phase
+balances, so one tracker of each loop needs a decision more before it reverses. In the smoke test
+that took 706 cycles in the delay loop and 510 in the duty loop, 1216 cycles (9.73 us) from the
+edge that leaves IDLE. The figures come from the smoke test in ``rtl/smoke``, whose comparator
+follows the straight-line model above with instant settling.
