@@ -9,24 +9,24 @@ module dewtap_ser16to8 (
   output logic [7:0]  ser_data
 );
 
-  logic low_byte;
+  logic high_byte;
 
-  // word_clk is a clock, so the byte select is a flop of its own that toggles with it. Keeping
-  // the divider out of every data path leaves the flow a plain generated clock.
+  // The divider takes its next state from the byte select, which toggles with it, so the word
+  // clock net reaches clock pins only and is never data.
   always_ff @(posedge clk250 or negedge rst_n)
     if (!rst_n) begin
-      word_clk <= 1'b0;
-      low_byte <= 1'b0;
+      high_byte <= 1'b1;
+      word_clk  <= 1'b0;
     end else begin
-      word_clk <= ~word_clk;
-      low_byte <= ~low_byte;
+      high_byte <= ~high_byte;
+      word_clk  <= high_byte;
     end
 
   // The low byte is taken half a word period after the word changes and the high byte on the
   // next rising word_clk edge, just before the word changes again, so no copy of it is kept.
   always_ff @(posedge clk250 or negedge rst_n)
-    if (!rst_n)        ser_data <= '0;
-    else if (low_byte) ser_data <= word[7:0];
-    else               ser_data <= word[15:8];
+    if (!rst_n)         ser_data <= '0;
+    else if (high_byte) ser_data <= word[15:8];
+    else                ser_data <= word[7:0];
 
 endmodule
