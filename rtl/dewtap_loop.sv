@@ -47,6 +47,7 @@ module dewtap_loop #(
   logic [1:0]                last_up;
   logic [1:0]                reversed;
   logic [1:0]                late;         // no reversal within the time-out
+  logic [1:0]                done;         // averaged, or late
   logic [1:0][4:0]           count;
   logic [1:0][SUM_WIDTH-1:0] sum;
 
@@ -72,9 +73,7 @@ module dewtap_loop #(
   logic [SUM_WIDTH:0]        total;
   logic [WIDTH:0]            held;
 
-  assign complete  = busy
-                  && (count[0] == 5'(AVERAGE) || late[0])
-                  && (count[1] == 5'(AVERAGE) || late[1]);
+  assign complete  = busy && &done;
   assign timed_out = |late;
 
   // settling wait, strobe and applied code
@@ -176,7 +175,7 @@ module dewtap_loop #(
       dropped_rail <= phase_code[phase_d1] == '0;
       raised_rail  <= phase_code[phase_d1] >= NEAR_TOP;
       lowered_rail <= phase_code[phase_d1] <= WIDTH'(1);
-      averaging    <= reversed[phase_d1] && count[phase_d1] != 5'(AVERAGE);
+      averaging    <= reversed[phase_d1] && !done[phase_d1];
       was_decided  <= decided[phase_d1];
       was_up       <= last_up[phase_d1];
       was_reversed <= reversed[phase_d1];
@@ -196,6 +195,7 @@ module dewtap_loop #(
       last_up    <= '0;
       reversed   <= '0;
       late       <= '0;
+      done       <= '0;
       count      <= '0;
       sum        <= '0;
       rail       <= 1'b0;
@@ -208,12 +208,16 @@ module dewtap_loop #(
       last_up  <= '0;
       reversed <= '0;
       late     <= '0;
+      done     <= '0;
       count    <= '0;
       sum      <= '0;
       rail     <= 1'b0;
     end else if (busy) begin
       for (int k = 0; k < 2; k++) begin
-        if (expired && !reversed[k]) late[k] <= 1'b1;
+        if (expired && !reversed[k]) begin
+          late[k] <= 1'b1;
+          done[k] <= 1'b1;
+        end
 
         if (consume && int'(phase_d2) == k) begin
           if (searching) begin
@@ -230,6 +234,7 @@ module dewtap_loop #(
             if (averaging) begin
               sum[k]   <= accumulated;
               count[k] <= counted;
+              if (counted == 5'(AVERAGE)) done[k] <= 1'b1;
             end else if (!was_reversed && was_decided && up != was_up && !expired) begin
               reversed[k] <= 1'b1;
               sum[k]      <= SUM_WIDTH'(held_code);
@@ -242,7 +247,7 @@ module dewtap_loop #(
 
   // held code in half steps, rounded to the nearest half step, one cycle after the last decision
   for (genvar k = 0; k < 2; k++) begin : phase_sum
-    assign used[k] = (count[k] == 5'(AVERAGE)) ? sum[k] : {phase_code[k], 4'b0000};
+    assign used[k] = late[k] ? {phase_code[k], 4'b0000} : sum[k];
   end
 
   assign total = (SUM_WIDTH + 1)'(used[0]) + (SUM_WIDTH + 1)'(used[1]) + (SUM_WIDTH + 1)'(8);
