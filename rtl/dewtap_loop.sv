@@ -1,10 +1,9 @@
 `timescale 1ns / 1ps
 // One calibration loop (delay or duty) read through the shared comparator. Each chop phase keeps
-// its own code: a successive-approximation search per phase, then one tracker per phase on
-// alternate decisions, so the comparator's and the path's offsets land on opposite sides of the
-// balance. Every phase averages 16 decisions from its tracker's first reversal, and the loop then
-// holds the mean of the two phase averages in half steps. A re-track skips the search and starts
-// both trackers at the held code.
+// its own code, with a successive-approximation search and then a tracker, and the two phases
+// take alternate decisions, so the comparator's and the path's offsets land on opposite sides of
+// the balance. Each phase averages 16 decisions from its tracker's first reversal, and the loop
+// holds the mean of the two averages in half steps.
 
 module dewtap_loop #(
   parameter int WIDTH          = 6,
@@ -52,7 +51,8 @@ module dewtap_loop #(
   logic [1:0][SUM_WIDTH-1:0] sum;
 
   // both outcomes of the returning decision
-  logic [WIDTH-1:0]          kept_code, raised_code, lowered_code, held_code;
+  logic [WIDTH-1:0]          tagged_code, tagged_bit;
+  logic [WIDTH-1:0]          current_code, kept_code, raised_code, lowered_code;
   logic [WIDTH-1:0]          next_bit;
   logic                      searching, search_ends;
   logic                      kept_rail, dropped_rail, raised_rail, lowered_rail;
@@ -141,12 +141,15 @@ module dewtap_loop #(
       else                         elapsed <= elapsed + 1'b1;
     end
 
+  assign tagged_code = phase_code[phase_d1];
+  assign tagged_bit  = trial_bit[phase_d1];
+
   // Both outcomes are prepared from the phase tagged one stage earlier, so the decision leaving
   // the synchroniser only selects between them. The phase's state cannot change in between,
   // because its decisions are two settling waits apart.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      held_code    <= '0;
+      current_code <= '0;
       kept_code    <= '0;
       raised_code  <= '0;
       lowered_code <= '0;
@@ -164,22 +167,22 @@ module dewtap_loop #(
       accumulated  <= '0;
       counted      <= '0;
     end else begin
-      held_code    <= phase_code[phase_d1];
-      kept_code    <= phase_code[phase_d1] | trial_bit[phase_d1];
-      raised_code  <= (phase_code[phase_d1] == FULL_SCALE) ? FULL_SCALE : phase_code[phase_d1] + 1'b1;
-      lowered_code <= (phase_code[phase_d1] == '0) ? '0 : phase_code[phase_d1] - 1'b1;
-      next_bit     <= trial_bit[phase_d1] >> 1;
-      searching    <= trial_bit[phase_d1] != '0;
-      search_ends  <= trial_bit[phase_d1] == WIDTH'(1);
-      kept_rail    <= (phase_code[phase_d1] | trial_bit[phase_d1]) == FULL_SCALE;
-      dropped_rail <= phase_code[phase_d1] == '0;
-      raised_rail  <= phase_code[phase_d1] >= NEAR_TOP;
-      lowered_rail <= phase_code[phase_d1] <= WIDTH'(1);
+      current_code <= tagged_code;
+      kept_code    <= tagged_code | tagged_bit;
+      raised_code  <= (tagged_code == FULL_SCALE) ? FULL_SCALE : tagged_code + 1'b1;
+      lowered_code <= (tagged_code == '0) ? '0 : tagged_code - 1'b1;
+      next_bit     <= tagged_bit >> 1;
+      searching    <= tagged_bit != '0;
+      search_ends  <= tagged_bit == WIDTH'(1);
+      kept_rail    <= (tagged_code | tagged_bit) == FULL_SCALE;
+      dropped_rail <= tagged_code == '0;
+      raised_rail  <= tagged_code >= NEAR_TOP;
+      lowered_rail <= tagged_code <= WIDTH'(1);
       averaging    <= reversed[phase_d1] && !done[phase_d1];
       was_decided  <= decided[phase_d1];
       was_up       <= last_up[phase_d1];
       was_reversed <= reversed[phase_d1];
-      accumulated  <= sum[phase_d1] + SUM_WIDTH'(phase_code[phase_d1]);
+      accumulated  <= sum[phase_d1] + SUM_WIDTH'(tagged_code);
       counted      <= count[phase_d1] + 1'b1;
     end
 
@@ -221,7 +224,7 @@ module dewtap_loop #(
 
         if (consume && int'(phase_d2) == k) begin
           if (searching) begin
-            phase_code[k] <= up ? kept_code : held_code;
+            phase_code[k] <= up ? kept_code : current_code;
             trial_bit[k]  <= next_bit;
             if (search_ends && (up ? kept_rail : dropped_rail)) rail <= 1'b1;
           end else begin
@@ -237,7 +240,7 @@ module dewtap_loop #(
               if (counted == 5'(AVERAGE)) done[k] <= 1'b1;
             end else if (!was_reversed && was_decided && up != was_up && !expired) begin
               reversed[k] <= 1'b1;
-              sum[k]      <= SUM_WIDTH'(held_code);
+              sum[k]      <= SUM_WIDTH'(current_code);
               count[k]    <= 5'd1;
             end
           end

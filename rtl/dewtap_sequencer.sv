@@ -148,7 +148,7 @@ module dewtap_sequencer #(
   // driver's total stays at 32 units on every cycle of a preset change.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) loaded <= 1'b1;
-    else        loaded <= seg_pre == target_pre && seg_main == target_main && seg_post == target_post;
+    else        loaded <= {seg_pre, seg_main, seg_post} == {target_pre, target_main, target_post};
 
   always_comb begin
     give_pre  = seg_pre > target_pre;

@@ -93,7 +93,8 @@ module dewtap_ctrl_smoke;
     #1 data = reg_rdata;
   endtask
 
-  task automatic expect_reg(input logic [3:0] address, input logic [7:0] expected, input string what);
+  task automatic expect_reg(input logic [3:0] address, input logic [7:0] expected,
+                            input string what);
     logic [7:0] data;
     read_reg(address, data);
     if (data !== expected) begin
@@ -102,7 +103,8 @@ module dewtap_ctrl_smoke;
     end
   endtask
 
-  task automatic expect_close(input string what, input real value, input real target, input real window);
+  task automatic expect_close(input string what, input real value, input real target,
+                              input real window);
     if (value - target > window || target - value > window) begin
       $display("FAIL %s = %0.2f, expected %0.2f within %0.2f", what, value, target, window);
       failures++;
