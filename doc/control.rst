@@ -250,11 +250,11 @@ one cycle.
 =======  ===============  ========  =========================================
 Step     Decisions        Cycles    Note
 =======  ===============  ========  =========================================
-PRESET   none             1         P2 already loaded after reset
+PRESET   none             2         P2 already loaded after reset
 TRIM     5                87        5 x (13 + 4), plus 2 to start and end
 DLL      2 x (6 + 17)     926       46 x (19 + 1), plus 6 to start and end
 DCC      2 x (5 + 17)     622       44 x (13 + 1), plus 6 to start and end
-total                     1636      13.09 us at 125 MHz
+total                     1637      13.10 us at 125 MHz
 =======  ===============  ========  =========================================
 
 A return from idle without drift starts both trackers half a step or more from their phase

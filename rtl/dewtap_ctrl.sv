@@ -131,6 +131,7 @@ module dewtap_ctrl #(
     .trim_busy        (trim_busy),
     .dll_busy         (dll_busy),
     .dcc_busy         (dcc_busy),
+    .flags_clear      (flags == '0),
     .trim_start       (trim_start),
     .dll_start        (dll_start),
     .dcc_start        (dcc_start),
@@ -141,6 +142,7 @@ module dewtap_ctrl #(
     .seg_post         (seg_post),
     .preset_timed_out (preset_timed_out),
     .state            (state),
+    .ready            (ready),
     .idle             (idle),
     .training         (training)
   );
@@ -205,8 +207,6 @@ module dewtap_ctrl #(
   assign cmp_clk = trim_strobe | dll_strobe | dcc_strobe;
   assign chop    = dll_phase | dcc_phase;
 
-  // status
   assign flags = {trim_rail, preset_timed_out, dcc_rail, dcc_timed_out, dll_rail, dll_timed_out};
-  assign ready = state == 4'd5 && flags == '0;
 
 endmodule

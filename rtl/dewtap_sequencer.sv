@@ -17,6 +17,7 @@ module dewtap_sequencer #(
   input  logic       trim_busy,
   input  logic       dll_busy,
   input  logic       dcc_busy,
+  input  logic       flags_clear,
 
   output logic       trim_start,
   output logic       dll_start,
@@ -28,6 +29,7 @@ module dewtap_sequencer #(
   output logic [3:0] seg_post,
   output logic       preset_timed_out,
   output logic [3:0] state,
+  output logic       ready,
   output logic       idle,
   output logic       training
 );
@@ -56,7 +58,7 @@ module dewtap_sequencer #(
   logic                   take_pre, take_main, take_post;
 
   assign state    = step;
-  assign idle     = step == IDLE;
+  assign ready    = step == RUN && flags_clear;
   assign training = step == PRESET || step == TRIM || step == DLL || step == DCC;
 
   // step order
@@ -72,8 +74,9 @@ module dewtap_sequencer #(
         if (train)             step_next = PRESET;
         else if (idle_request) step_next = IDLE;
 
+      // loaded is registered behind the registered target, so it counts from the second cycle
       PRESET:
-        if (loaded || timer == TIMER_LAST) begin
+        if ((loaded && timer != '0) || timer == TIMER_LAST) begin
           step_next   = TRIM;
           trim_launch = 1'b1;
         end
@@ -123,6 +126,7 @@ module dewtap_sequencer #(
       timer            <= '0;
       preset_timed_out <= 1'b0;
       cmp_sel          <= 1'b0;
+      idle             <= 1'b0;
     end else begin
       step       <= step_next;
       trim_start <= trim_launch;
@@ -130,6 +134,7 @@ module dewtap_sequencer #(
       dcc_start  <= dcc_launch;
       search     <= search_next;
       cmp_sel    <= step_next == DCC;
+      idle       <= step_next == IDLE;
 
       if (step_next == PRESET && step != PRESET) begin
         cold             <= 1'b1;

@@ -77,6 +77,14 @@ module dewtap_ctrl_smoke;
       failures++;
     end
 
+  // preset walk ended before the trim
+  always @(posedge word_clk)
+    if (dut.state == 4'd2 && {seg_pre, seg_main, seg_post} !==
+        {dut.target_pre, dut.target_main, dut.target_post}) begin
+      $display("FAIL trim started at %0t ns before the preset was loaded", $realtime);
+      failures++;
+    end
+
   // register port, driven away from the word clock edge
   task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
     @(negedge word_clk);
