@@ -174,8 +174,9 @@ a preset change in idle, or a COMMIT to the selected preset, is loaded without a
 PRESET step waits for the walk to end, and sets flag 4 if it has not ended after 64 cycles.
 
 The trim is a five-decision successive-approximation search from a trim of zero. Each trial waits
-for its decision before the next, because the next trial depends on it. The result is held until
-the next cold training.
+for its decision before the next, because the next trial depends on it. The search ends on the
+highest trim whose decision is still 1, so the offset left is positive and at most one trim step
+(0.5 mV at a 0.5 mV step). The result is held until the next cold training.
 
 Each loop searches once in each chop phase by successive approximation (six decisions for the
 delay loop, five for the duty loop) and then runs one tracker per phase. The two searches are
@@ -197,7 +198,8 @@ Idle stops data (``ser_data`` holds zero within a few clk250 cycles), stops the 
 every code. Leaving idle re-tracks both loops, the delay loop first, from their held codes
 without a search, under the same reversal rule and time-outs, and asserts ``ready`` again. Both
 trackers start at the held code without its half bit. The preset and trim flags are kept from
-the cold training, and the loop flags are found afresh.
+the cold training, and the loop flags are found afresh. An idle request during training takes
+effect when training ends, and leaving an idle entered before any training returns to WAIT.
 
 Decision timing
 ---------------

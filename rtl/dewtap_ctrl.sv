@@ -5,9 +5,9 @@
 // calibration, and holds every code through idle.
 
 module dewtap_ctrl #(
-  parameter int TRIM_SETTLE_CYCLES    = 13,   // 100 ns
-  parameter int DLL_SETTLE_CYCLES     = 19,   // 150 ns
-  parameter int DCC_SETTLE_CYCLES     = 13,   // 100 ns
+  parameter int TRIM_SETTLE_CYCLES    = 13,   // 104 ns
+  parameter int DLL_SETTLE_CYCLES     = 19,   // 152 ns
+  parameter int DCC_SETTLE_CYCLES     = 13,   // 104 ns
   parameter int DLL_TIMEOUT_CYCLES    = 960,  // 48 decisions
   parameter int DCC_TIMEOUT_CYCLES    = 672,  // 48 decisions
   parameter int PRESET_TIMEOUT_CYCLES = 64
