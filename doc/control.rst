@@ -176,7 +176,8 @@ PRESET step waits for the walk to end, and sets flag 4 if it has not ended after
 The trim is a five-decision successive-approximation search from a trim of zero. Each trial waits
 for its decision before the next, because the next trial depends on it. The search ends on the
 highest trim whose decision is still 1, so the offset left is positive and at most one trim step
-(0.5 mV at a 0.5 mV step). The result is held until the next cold training.
+(0.5 mV at a 0.5 mV step). It always ends after its five decisions, so it has no time-out, and
+its result is held until the next cold training.
 
 Each loop searches once in each chop phase by successive approximation (six decisions for the
 delay loop, five for the duty loop) and then runs one tracker per phase. The two searches are
