@@ -64,7 +64,9 @@ build/rtl/dewtap_ctrl.v: $(RTL_SOURCES) $(RTL_SMOKE)
 	vvp -n build/rtl/smoke.vvp > build/rtl/smoke.log || { cat build/rtl/smoke.log; exit 1; }
 	@grep -q '^SMOKE PASSED' build/rtl/smoke.log || { cat build/rtl/smoke.log; exit 1; }
 	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p '$(RTL_SYNTH)'
-	@awk '/cells$$/ && !done { print "rtl: " $$1 " cells in build/rtl/dewtap_ctrl.v"; done = 1 }' build/rtl/cells.txt
+	@awk '/cells$$/ && !done { print "rtl: " $$1 " cells in build/rtl/dewtap_ctrl.v"; done = 1 } \
+	  END { if (!done) { print "rtl: no cell count in build/rtl/cells.txt" > "/dev/stderr"; exit 1 } }' \
+	  build/rtl/cells.txt
 
 test: all
 	$(PYTHON) -m pytest -q tests
