@@ -69,6 +69,7 @@ class TrainingResult:
     trace: list
     decisions: list = field(default_factory=list)
     cold: dict = field(default_factory=dict)
+    final: dict = field(default_factory=dict)
     idle: dict = field(default_factory=dict)
     segments: tuple = (None, None, None)
 
@@ -398,10 +399,11 @@ def simulate(work_dir, test_name, job, test_module=TEST_MODULE, extra_sources=()
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
 
+    sources = [*rtl_sources(), *extra_sources]
     runner = get_runner("icarus")
     build_log = work_dir / "build.log"
     try:
-        runner.build(sources=[*rtl_sources(), *extra_sources], hdl_toplevel=top, build_dir=build_dir,
+        runner.build(sources=sources, hdl_toplevel=top, build_dir=build_dir,
                      timescale=("1ns", "1ps"), log_file=build_log, always=True)
     except (Exception, SystemExit) as error:
         raise SimulationError(f"Icarus build of {top} failed ({error}):\n{_tail(build_log)}") from None
@@ -458,7 +460,7 @@ def train(plant, work_dir, preset=2, idle_return=True, idle_us=2.0, drift=None, 
         dcc_code=final["dcc_code"], dcc_half=final["dcc_half"], trim=final["trim"],
         training_us=saved["training_us"], idle_return_us=saved["idle_return_us"],
         trace=[tuple(row) for row in saved["trace"]], decisions=saved["decisions"],
-        cold=saved["cold"], idle=saved["idle"],
+        cold=saved["cold"], final=final, idle=saved["idle"],
         segments=(final["seg_pre"], final["seg_main"], final["seg_post"]))
 
 

@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+"""Logic bench: dewtap_ctrl in Icarus, closed on the loop plant."""
+
+import os
+import sys
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from dewtap.loops import Comparator, Loop, Plant  # noqa: E402
+from dewtap.prbs import prbs7, prbs15  # noqa: E402
+from dewtap.training import FLAG_NAMES, SimulationError, serializer_bytes, simulate, train  # noqa: E402
+
+DLL_CODES = np.arange(0.0, 64.0, 0.5)
+DCC_CODES = np.arange(0.0, 32.0, 0.5)
+
+# Loop gains near the balance, and the filter time constants
+DLL_GAIN_V = 2.0e-3
+DCC_GAIN_V = 2.0e-3
+DLL_SETTLE_NS = 35.0
+DCC_SETTLE_NS = 20.0
+TRIM_STEP_V = 0.5e-3
+
+# 45 % clock at the fastest corner: 50 ps to correct at 3.62 ps a step from mid code 15.5, and
+# about 0.8 mV of sense output a picosecond
+FAST_STEP_PS = 3.62
+FAST_DCC_GAIN_V = 0.8e-3 * FAST_STEP_PS
+FAST_DUTY_BALANCE = 15.5 + 50.0 / FAST_STEP_PS
+
+COLD_TRAINING_LIMIT_US = 20.0
+HALF_STEP = 0.5
+TOLERANCE = 1e-9
+
+PRESETS = ((0, 32, 0), (0, 26, 6), (3, 21, 8), (0, 22, 10))
+
+DLL_RAIL = 1 << 1
+DCC_RAIL = 1 << 3
+TRIM_RAIL = 1 << 5
+
+
+def multiplier_signal(codes, balance, gain_v=DLL_GAIN_V, limit_v=40e-3):
+    """Filtered product of the replica pair, linear at quadrature and flattening away from it."""
+    return limit_v * np.tanh(gain_v * (balance - codes) / limit_v)
+
+
+def sense_signal(codes, balance, gain_v=DCC_GAIN_V, limit_v=150e-3):
+    """Low-passed mux clock, nearly linear in duty over the corrector's range."""
+    return limit_v * np.tanh(gain_v * (balance - codes) / limit_v)
+
+
+def make_plant(dll_balance=31.3, dcc_balance=16.2, dll_path_codes=0.0, dcc_path_codes=0.0,
+               comparator_v=0.0, dcc_gain_v=DCC_GAIN_V):
+    dll = Loop.chopped(DLL_CODES, multiplier_signal(DLL_CODES, dll_balance), dll_path_codes * DLL_GAIN_V,
+                       DLL_SETTLE_NS)
+    dcc = Loop.chopped(DCC_CODES, sense_signal(DCC_CODES, dcc_balance, dcc_gain_v), dcc_path_codes * dcc_gain_v,
+                       DCC_SETTLE_NS)
+    return Plant(dll, dcc, Comparator(comparator_v, TRIM_STEP_V))
+
+
+def flag_text(flags):
+    return "+".join(name for bit, name in enumerate(FLAG_NAMES) if flags >> bit & 1) or "none"
+
+
+def held(codes, loop):
+    return codes[f"{loop}_code"] + codes[f"{loop}_half"] / 2
+
+
+def within_half_step(value, balance):
+    return abs(value - balance) <= HALF_STEP + TOLERANCE
+
+
+class Case:
+    def __init__(self):
+        self.checks = []
+        self.figures = []
+        self.reset_unknowns = None
+
+    def check(self, name, passed):
+        self.checks.append((name, bool(passed)))
+
+    def figure(self, text):
+        self.figures.append(text)
+
+    def trained(self, codes, dll_balance, dcc_balance, label=""):
+        self.check(f"{label}ready", codes["ready"])
+        self.check(f"{label}no flag", codes["flags"] == 0)
+        self.check(f"{label}dll within half a step", within_half_step(held(codes, "dll"), dll_balance))
+        self.check(f"{label}dcc within half a step", within_half_step(held(codes, "dcc"), dcc_balance))
+        self.figure(f"{label}dll {held(codes, 'dll'):.1f} for {dll_balance:.2f}, "
+                    f"dcc {held(codes, 'dcc'):.1f} for {dcc_balance:.2f}, trim {codes['trim']}, "
+                    f"flags {flag_text(codes['flags'])}")
+
+    @property
+    def passed(self):
+        return bool(self.checks) and all(passed for _, passed in self.checks)
+
+    def missed(self):
+        return [name for name, passed in self.checks if not passed]
+
+
+# training cases
+
+def cold_training(work):
+    case = Case()
+    dll_balance, dcc_balance = 31.3, 16.2
+    result = train(make_plant(dll_balance, dcc_balance), work)
+    case.trained(result.cold, dll_balance, dcc_balance)
+    case.check("training time", result.training_us <= COLD_TRAINING_LIMIT_US)
+    case.trained(result.final, dll_balance, dcc_balance, "after idle, ")
+    case.figure(f"training {result.training_us:.2f} us, idle return {result.idle_return_us:.2f} us")
+    return case
+
+
+def offsets(comparator_codes, path_codes):
+    def run(work):
+        case = Case()
+        dll_balance, dcc_balance = 33.6, 14.7
+        comparator_v = comparator_codes * DLL_GAIN_V
+        plant = make_plant(dll_balance, dcc_balance, path_codes, path_codes, comparator_v)
+        result = train(plant, work, idle_return=False)
+        case.trained(result.cold, dll_balance, dcc_balance)
+        residual = plant.comparator.v_cmp(result.cold["trim"])
+        case.check("trim residual within a step", abs(residual) <= TRIM_STEP_V + TOLERANCE)
+        case.figure(f"comparator {comparator_v * 1e3:+.1f} mV left {residual * 1e3:+.2f} mV, "
+                    f"path {path_codes:+.0f} codes, training {result.training_us:.2f} us")
+        return case
+    return run
+
+
+def duty_at_fast_step(comparator_v):
+    def run(work):
+        case = Case()
+        dll_balance = 28.7
+        plant = make_plant(dll_balance, FAST_DUTY_BALANCE, comparator_v=comparator_v, dcc_gain_v=FAST_DCC_GAIN_V)
+        result = train(plant, work, idle_return=False)
+        case.trained(result.cold, dll_balance, FAST_DUTY_BALANCE)
+        duty_codes = [code for _, loop, _, code in result.trace if loop == "dcc"]
+        case.check("dcc never at a rail", duty_codes and 0 < min(duty_codes) and max(duty_codes) < 31)
+        residual = plant.comparator.v_cmp(result.cold["trim"])
+        case.figure(f"dcc codes {min(duty_codes, default=-1):.1f} to {max(duty_codes, default=-1):.1f}, "
+                    f"comparator {comparator_v * 1e3:.1f} mV left {residual * 1e3:+.2f} mV")
+        return case
+    return run
+
+
+def balance(value):
+    def run(work):
+        case = Case()
+        result = train(make_plant(value, value), work, idle_return=False)
+        case.trained(result.cold, value, value)
+        return case
+    return run
+
+
+def cannot_succeed(flag, **plant_args):
+    def run(work):
+        case = Case()
+        result = train(make_plant(**plant_args), work, idle_return=False)
+        case.check("never ready", not result.ready)
+        case.check(f"{flag_text(flag)} set", result.flags & flag)
+        case.figure(f"flags {flag_text(result.flags)}, dll {result.dll_applied:.1f}, "
+                    f"dcc {result.dcc_applied:.1f}, trim {result.trim}")
+        return case
+    return run
+
+
+def stuck_comparator(level_v):
+    def run(work):
+        case = Case()
+        plant = make_plant()
+        plant.comparator = Comparator(level_v, TRIM_STEP_V)
+        result = train(plant, work, idle_return=False)
+        case.check("never ready", not result.ready)
+        case.check("trim_rail set", result.flags & TRIM_RAIL)
+        case.figure(f"flags {flag_text(result.flags)}, trim {result.trim}")
+        return case
+    return run
+
+
+def idle_drift(work):
+    case = Case()
+    dll_before, dcc_before = 31.4, 28.3
+    dll_after, dcc_after = dll_before + 8, dcc_before - 5
+    plant = make_plant(dll_before, dcc_before)
+    drifted = make_plant(dll_after, dcc_after)
+    result = train(plant, work, drift=(drifted.dll, drifted.dcc), prbs="prbs7")
+    case.trained(result.cold, dll_before, dcc_before, "before idle, ")
+    case.check("idle stops data", result.idle.get("nonzero_bytes") == 0)
+    case.trained(result.final, dll_after, dcc_after, "after idle, ")
+    case.figure(f"idle return {result.idle_return_us:.2f} us")
+    return case
+
+
+def preset_while_idle(work):
+    case = Case()
+    dll_balance, dcc_balance = 30.6, 17.4
+    result = train(make_plant(dll_balance, dcc_balance), work, preset=2, idle_preset=3, prbs="prbs15")
+    cold = result.cold
+    case.check("preset 2 before idle", (cold["seg_pre"], cold["seg_main"], cold["seg_post"]) == PRESETS[2])
+    case.check("preset 3 after idle", tuple(result.segments) == PRESETS[3])
+    case.check("idle stops data", result.idle.get("nonzero_bytes") == 0)
+    case.trained(result.final, dll_balance, dcc_balance, "after idle, ")
+    case.figure(f"segments {tuple(result.segments)}")
+    return case
+
+
+# register, serializer and reset cases
+
+def refused_write(work):
+    case = Case()
+    saved = simulate(work, "register_run", {"plant": make_plant(), "limit_us": 100.0},
+                     test_module="logic_sequences")
+    for name, passed in saved["checks"].items():
+        case.check(name.replace("_", " "), passed)
+    return case
+
+
+def prbs_stream(kind):
+    length, generator, count = {"prbs7": (7, prbs7, 64), "prbs15": (15, prbs15, 512)}[kind]
+
+    def run(work):
+        case = Case()
+        data = np.frombuffer(serializer_bytes(work, count, kind), dtype=np.uint8)
+        bits = np.unpackbits(data, bitorder="little")
+        state = sum(int(bits[length - 1 - k]) << k for k in range(length))
+        expected = generator(bits.size - length, state) if state else np.ones(bits.size - length)
+        errors = int(np.count_nonzero(bits[length:] != expected))
+        case.check(f"{kind} sequence", errors == 0)
+        case.figure(f"{bits.size} bits, {errors} off the {kind} sequence")
+        return case
+    return run
+
+
+def reset_in_training(work):
+    case = Case()
+    saved = simulate(work, "reset_run", {"plant": make_plant(), "preset": 2, "reset_at_us": 3.0,
+                                         "limit_us": 100.0}, test_module="logic_sequences")
+    unknown = saved["unknown"]
+    case.reset_unknowns = sum(sum(bits.values()) for bits in unknown.values())
+    status = saved["status_after_reset"]
+    codes = saved["codes_after_retraining"]
+    case.check("no unknown output", case.reset_unknowns == 0)
+    case.check("reset taken in training", saved["training_when_reset"])
+    case.check("outputs as after the first reset", saved["same_as_first_reset"])
+    case.check("not ready or training after reset", status & 0x7 == 0)
+    case.check("trains again", codes["ready"] and codes["flags"] == 0)
+    named = sorted({name for bits in unknown.values() for name in bits})
+    case.figure(f"{case.reset_unknowns} unknown output bits{' on ' + ', '.join(named) if named else ''}, "
+                f"reset {saved['reset_after_us']:.2f} us into training")
+    if saved["differences"]:
+        case.figure("differs on " + ", ".join(sorted(saved["differences"])))
+    return case
+
+
+CASES = [
+    ("cold_training", cold_training),
+    ("offsets_plus3", offsets(+3, +3)),
+    ("offsets_minus3", offsets(-3, -3)),
+    ("offsets_comparator_plus3_path_minus3", offsets(+3, -3)),
+    ("offsets_comparator_minus3_path_plus3", offsets(-3, +3)),
+    ("duty45_fast_step_1.5mV", duty_at_fast_step(1.5e-3)),
+    ("duty45_fast_step_4.5mV", duty_at_fast_step(4.5e-3)),
+    ("balance_28.05", balance(28.05)),
+    ("balance_28.95", balance(28.95)),
+    ("dll_balance_beyond_range", cannot_succeed(DLL_RAIL, dll_balance=70.0)),
+    ("dcc_balance_beyond_range", cannot_succeed(DCC_RAIL, dcc_balance=-4.0)),
+    ("comparator_stuck_high", stuck_comparator(0.5)),
+    ("comparator_stuck_low", stuck_comparator(-0.5)),
+    ("idle_drift", idle_drift),
+    ("preset_while_idle", preset_while_idle),
+    ("refused_write", refused_write),
+    ("prbs7", prbs_stream("prbs7")),
+    ("prbs15", prbs_stream("prbs15")),
+    ("reset_in_training", reset_in_training),
+]
+
+
+def main():
+    work_root = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    failures = 0
+    crashed = []
+    reset_unknowns = None
+
+    for name, run in CASES:
+        try:
+            case = run(work_root / name)
+        except SimulationError as error:
+            crashed.append(name)
+            failures += 1
+            print(f"miss  {name}: simulation failed, {str(error).splitlines()[0]}", flush=True)
+            continue
+        except Exception:
+            crashed.append(name)
+            failures += 1
+            print(f"miss  {name}: bench error", flush=True)
+            traceback.print_exc()
+            continue
+
+        if case.reset_unknowns is not None:
+            reset_unknowns = case.reset_unknowns
+        if not case.passed:
+            failures += 1
+        verdict = "pass" if case.passed else "miss"
+        detail = "; ".join(case.figures)
+        missed = case.missed()
+        if missed:
+            detail += ("; " if detail else "") + "missed " + ", ".join(missed)
+        print(f"{verdict}  {name}: {detail}", flush=True)
+
+    print(f"failures = {failures}")
+    print(f"cases = {len(CASES)}")
+    if reset_unknowns is not None:
+        print(f"reset_unknowns = {reset_unknowns}")
+    if crashed:
+        print(f"logic bench: simulation failed in {', '.join(crashed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
