@@ -217,6 +217,8 @@ def refused_write(work):
                      test_module="logic_sequences")
     for name, passed in saved["checks"].items():
         case.check(name.replace("_", " "), passed)
+    held = sum(passed for _, passed in case.checks)
+    case.figure(f"{held} of {len(case.checks)} register checks held")
     return case
 
 
@@ -292,7 +294,10 @@ def main():
         except SimulationError as error:
             crashed.append(name)
             failures += 1
-            print(f"miss  {name}: simulation failed, {str(error).splitlines()[0]}", flush=True)
+            lines = [line.strip() for line in str(error).splitlines() if line.strip()]
+            print(f"miss  {name}: simulation failed, {lines[0]}", flush=True)
+            if len(lines) > 1:
+                print(f"      {lines[-1]}", flush=True)
             continue
         except Exception:
             crashed.append(name)
