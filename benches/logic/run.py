@@ -31,6 +31,7 @@ TRIM_STEP_V = 0.5e-3
 FAST_STEP_PS = 3.62
 FAST_DCC_GAIN_V = 0.8e-3 * FAST_STEP_PS
 FAST_DUTY_BALANCE = 15.5 + 50.0 / FAST_STEP_PS
+MID_CODE_ERROR_PS = 2.0
 
 COLD_TRAINING_LIMIT_US = 20.0
 HALF_STEP = 0.5
@@ -132,13 +133,14 @@ def offsets(comparator_codes, path_codes):
     return run
 
 
-def duty_at_fast_step(comparator_v):
+def duty_at_fast_step(comparator_v, mid_code_error_ps=0.0):
     def run(work):
         case = Case()
         dll_balance = 28.7
-        plant = make_plant(dll_balance, FAST_DUTY_BALANCE, comparator_v=comparator_v, dcc_gain_v=FAST_DCC_GAIN_V)
+        dcc_balance = FAST_DUTY_BALANCE + mid_code_error_ps / FAST_STEP_PS
+        plant = make_plant(dll_balance, dcc_balance, comparator_v=comparator_v, dcc_gain_v=FAST_DCC_GAIN_V)
         result = train(plant, work, idle_return=False)
-        case.trained(result.cold, dll_balance, FAST_DUTY_BALANCE)
+        case.trained(result.cold, dll_balance, dcc_balance)
         duty_codes = [code for _, loop, _, code in result.trace if loop == "dcc"]
         case.check("dcc never at a rail", duty_codes and 0 < min(duty_codes) and max(duty_codes) < 31)
         residual = plant.comparator.v_cmp(result.cold["trim"])
@@ -267,6 +269,7 @@ CASES = [
     ("offsets_comparator_minus3_path_plus3", offsets(-3, +3)),
     ("duty45_fast_step_1.5mV", duty_at_fast_step(1.5e-3)),
     ("duty45_fast_step_4.5mV", duty_at_fast_step(4.5e-3)),
+    ("duty45_fast_step_4.5mV_mid_code_2ps_high", duty_at_fast_step(4.5e-3, MID_CODE_ERROR_PS)),
     ("balance_28.05", balance(28.05)),
     ("balance_28.95", balance(28.95)),
     ("dll_balance_beyond_range", cannot_succeed(DLL_RAIL, dll_balance=70.0)),
