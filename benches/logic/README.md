@@ -18,6 +18,7 @@ A held code passes when code + half / 2 is within half a step of the balance tha
 | offsets_plus3, offsets_minus3 | comparator and both path offsets at +3 or -3 codes (6 mV) | ready, no flag, both codes held, trim residual within one trim step |
 | offsets_comparator_plus3_path_minus3, offsets_comparator_minus3_path_plus3 | comparator and path offsets of opposite signs | as above |
 | duty45_fast_step_1.5mV, duty45_fast_step_4.5mV | 45 % clock at 3.62 ps a step, comparator offset 1.5 mV or 4.5 mV | ready, no flag, duty code held, no duty code at 0 or 31 anywhere in the trace |
+| duty45_fast_step_4.5mV_mid_code_2ps_high | as above at 4.5 mV, with the mid code 2 ps high (balance 29.86) | as above |
 | balance_28.05, balance_28.95 | both balances at 28.05 or 28.95 | ready, no flag, both codes within half a step |
 | dll_balance_beyond_range | delay balance at code 70 | never ready, delay rail flag |
 | dcc_balance_beyond_range | duty balance at code -4 | never ready, duty rail flag |

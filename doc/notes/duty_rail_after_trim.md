@@ -6,4 +6,4 @@ The architecture allows the mid code to be off by 2 ps, which moves the balance 
 
 The cause is the trim residual. A one-bit search ends on the last trim whose decision was 1, so it leaves between zero and one whole step of positive offset, not half a step. A step of 0.5 mV therefore leaves up to 0.5 mV, while the duty budget counts on at most 0.3 mV. The high phase crosses code 30 once the residual exceeds (30 - 29.86) x 2.9 mV = 0.40 mV.
 
-Two fixes would serve, and neither lies in the bench. A comparator trim step of at most 0.3 mV keeps the residual inside the budget, and 31 steps of 0.3 mV still cover 4.5 mV of offset. Or the rail flag can be set only when a phase asks to move past its rail (a decision up at full scale or down at zero), so a tracker that reverses on the rail code does not fail the training. The case stays in the bench as a miss until one of them is made.
+Two fixes would serve, and neither lies in the bench. A comparator trim step of at most 0.3 mV keeps the residual inside the budget, although a step of 0.3 mV reaches only 4.5 mV above zero, which is 3 sigma of a 1.5 mV offset with nothing to spare. Or the rail flag can be set only when a phase asks to move past its rail (a decision up at full scale or down at zero), so a tracker that reverses on the rail code does not fail the training. The case stays in the bench as a miss until one of them is made.
