@@ -1,4 +1,5 @@
 import math
+import pickle
 
 import numpy as np
 import pytest
@@ -173,3 +174,11 @@ def test_garbled_comparator_and_plant_raise():
         plant.apply(0.0, 20.0, 10.0, 2)
     with pytest.raises(ValueError):
         plant.dll.v(20.0, 2)
+
+
+def test_plant_survives_pickling():
+    plant = settled_plant(linear_loop(30.0), linear_loop(16.0), Comparator(1e-3, 0.5e-3))
+    plant.apply(100.0, 35.0, 10.0, 1)
+    copy = pickle.loads(pickle.dumps(plant))
+    assert copy.decide(130.0, 0, 0, 2) == plant.decide(130.0, 0, 0, 2)
+    assert copy.filtered(130.0, "dll") == pytest.approx(plant.filtered(130.0, "dll"))

@@ -77,6 +77,19 @@ def unknown_outputs(dut):
     return {name: unknown_bits(getattr(dut, name)) for name in OUTPUTS if unknown_bits(getattr(dut, name))}
 
 
+async def unknown_registers(bench):
+    dut = bench.dut
+    unknown = {}
+    for address in range(16):
+        await FallingEdge(dut.word_clk)
+        dut.reg_addr.value = address
+        await Timer(1, unit="ns")
+        if unknown_bits(dut.reg_rdata):
+            unknown[f"reg_rdata at {address:#x}"] = unknown_bits(dut.reg_rdata)
+    dut.reg_addr.value = STATUS
+    return unknown
+
+
 def snapshot(dut):
     return {name: str(getattr(dut, name).value) for name in OUTPUTS if name != "word_clk"}
 
@@ -96,6 +109,7 @@ async def reset_run(dut):
     await bench.reset(cycles=4)
     await FallingEdge(dut.word_clk)
     unknown["after_first_reset"] = unknown_outputs(dut)
+    unknown["registers_after_reset"] = await unknown_registers(bench)
     bench.start_plant()
 
     # reset in the middle of training

@@ -184,6 +184,11 @@ def stuck_comparator(level_v):
     return run
 
 
+def kept_while_idle(case, result):
+    names = ("dll_code", "dll_half", "dcc_code", "dcc_half", "trim")
+    case.check("codes kept while idle", all(result.idle.get(name) == result.cold[name] for name in names))
+
+
 def idle_drift(work):
     case = Case()
     dll_before, dcc_before = 31.4, 28.3
@@ -193,6 +198,7 @@ def idle_drift(work):
     result = train(plant, work, drift=(drifted.dll, drifted.dcc), prbs="prbs7")
     case.trained(result.cold, dll_before, dcc_before, "before idle, ")
     case.check("idle stops data", result.idle.get("nonzero_bytes") == 0)
+    kept_while_idle(case, result)
     case.trained(result.final, dll_after, dcc_after, "after idle, ")
     case.figure(f"idle return {result.idle_return_us:.2f} us")
     return case
@@ -206,6 +212,7 @@ def preset_while_idle(work):
     case.check("preset 2 before idle", (cold["seg_pre"], cold["seg_main"], cold["seg_post"]) == PRESETS[2])
     case.check("preset 3 after idle", tuple(result.segments) == PRESETS[3])
     case.check("idle stops data", result.idle.get("nonzero_bytes") == 0)
+    kept_while_idle(case, result)
     case.trained(result.final, dll_balance, dcc_balance, "after idle, ")
     case.figure(f"segments {tuple(result.segments)}")
     return case
