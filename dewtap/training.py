@@ -127,7 +127,6 @@ class Harness:
         self.plant = plant
         self.trace = []
         self.decisions = []
-        self.reset_released_ns = None
 
     # clock and reset
 
@@ -159,7 +158,6 @@ class Harness:
         for _ in range(cycles):
             await FallingEdge(self.dut.clk250)
         self.dut.rst_n.value = 1
-        self.reset_released_ns = now_ns()
         await Timer(1, unit="ns")
         self.apply()
 
@@ -244,12 +242,13 @@ class Harness:
             raise SimulationError(f"STATUS reads x or z at {now_ns()} ns")
         return value
 
-    async def until_done(self, start_ns, limit_us, ready_low_seen=False):
+    async def until_done(self, start_ns, limit_us):
         """Wait until ready rises, or training ends without it; returns the time of that.
 
         ready counts only once it has been seen low since start_ns, so a return from idle is
         not taken as done before it starts.
         """
+        ready_low_seen = False
         training_seen = False
         while now_ns() - start_ns < limit_us * 1e3:
             status = await self.status()
@@ -282,6 +281,23 @@ class Harness:
         values["trim"] = signed5(values.pop("cmp_trim"))
         return values
 
+    async def register_mismatches(self):
+        """Names of the read-only registers that disagree with the ports."""
+        codes = self.codes()
+        expected = {
+            STATUS: (STATUS_READY | STATUS_IDLE, codes["ready"] * STATUS_READY | codes["idle"] * STATUS_IDLE),
+            FLAGS: (0x3F, codes["flags"]),
+            DLL: (0x7F, codes["dll_code"] | codes["dll_half"] << 6),
+            DCC: (0x3F, codes["dcc_code"] | codes["dcc_half"] << 5),
+            TRIM: (0x1F, codes["trim"] & 0x1F),
+        }
+        names = {STATUS: "STATUS", FLAGS: "FLAGS", DLL: "DLL", DCC: "DCC", TRIM: "TRIM"}
+        mismatched = []
+        for address, (mask, value) in expected.items():
+            if (await self.read(address)) & mask != value:
+                mismatched.append(names[address])
+        return mismatched
+
 
 # cocotb side
 
@@ -310,6 +326,7 @@ async def training_run(dut):
     start_ns = await bench.write(CTRL, control(job["preset"], train=True, prbs=prbs))
     end_ns = await bench.until_done(start_ns, job["limit_us"])
     cold = bench.codes()
+    cold["register_mismatches"] = await bench.register_mismatches()
     training_us = (end_ns - start_ns) / 1e3 if cold["ready"] else float("nan")
     final, idle, idle_return_us = cold, {}, float("nan")
 
@@ -334,6 +351,7 @@ async def training_run(dut):
         leave_ns = await bench.write(CTRL, control(preset, prbs=prbs))
         end_ns = await bench.until_done(leave_ns, job["limit_us"])
         final = bench.codes()
+        final["register_mismatches"] = await bench.register_mismatches()
         if final["ready"]:
             idle_return_us = (end_ns - leave_ns) / 1e3
 
@@ -350,7 +368,7 @@ async def serializer_run(dut):
     await bench.write(CTRL, control(2, prbs=job["prbs"]))
 
     captured = []
-    for cycle in range(job["count"] + job["lead_limit"]):
+    for _ in range(job["count"] + job["lead_limit"]):
         await RisingEdge(dut.clk250)
         byte = level(dut.ser_data)
         if byte is None:

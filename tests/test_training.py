@@ -67,6 +67,7 @@ def test_training_holds_the_balance(tmp_path):
     assert abs(result.dcc_applied - 17.2) <= 0.5
     assert abs(Comparator(1.2e-3, 0.5e-3).v_cmp(result.trim)) <= 0.5e-3
     assert 0 < result.training_us < 20
+    assert result.cold["register_mismatches"] == []
     loops = {loop for _, loop, _, _ in result.trace}
     assert loops == {"trim", "dll", "dcc"}
     assert all(phase in (0, 1) for _, _, phase, _ in result.trace)

@@ -90,6 +90,7 @@ class Case:
     def trained(self, codes, dll_balance, dcc_balance, label=""):
         self.check(f"{label}ready", codes["ready"])
         self.check(f"{label}no flag", codes["flags"] == 0)
+        self.check(f"{label}registers read the ports", not codes.get("register_mismatches", ["unread"]))
         self.check(f"{label}dll within half a step", within_half_step(held(codes, "dll"), dll_balance))
         self.check(f"{label}dcc within half a step", within_half_step(held(codes, "dcc"), dcc_balance))
         self.figure(f"{label}dll {held(codes, 'dll'):.1f} for {dll_balance:.2f}, "
