@@ -24,6 +24,10 @@ COMPARATOR_DELAY_NS = 0.5
 START_LIMIT_US = 2.0
 IDLE_FLUSH_CYCLES = 8
 
+# Both sequences open with zeros from their all-ones seed, so the first byte after this word
+# that is not 0xFF is the first PRBS byte.
+MARKER_WORD = 0xFFFF
+
 # registers
 CTRL = 0x0
 STATUS = 0x1
@@ -363,7 +367,9 @@ async def training_run(dut):
 async def serializer_run(dut):
     job = load_job()
     bench = Harness(dut)
-    await bench.start()
+    bench.start_clock()
+    dut.tx_data.value = MARKER_WORD
+    await bench.reset()
     await bench.wait_us(0.1)
     await bench.write(CTRL, control(2, prbs=job["prbs"]))
 
@@ -373,7 +379,7 @@ async def serializer_run(dut):
         byte = level(dut.ser_data)
         if byte is None:
             raise SimulationError(f"ser_data is x or z at {now_ns()} ns")
-        if captured or byte:
+        if captured or byte != MARKER_WORD & 0xFF:
             captured.append(byte)
         if len(captured) == job["count"]:
             break
@@ -483,7 +489,7 @@ def train(plant, work_dir, preset=2, idle_return=True, idle_us=2.0, drift=None, 
 
 
 def serializer_bytes(work_dir, count, prbs="prbs7"):
-    """count ser_data bytes on clk250, from the first byte that is not zero after PRBS is switched on."""
+    """count ser_data bytes on clk250 from the first PRBS byte after PRBS is switched on."""
     if prbs not in ("prbs7", "prbs15"):
         raise ValueError(f"prbs must be 'prbs7' or 'prbs15', got {prbs!r}")
     if int(count) != count or count < 1:

@@ -76,7 +76,7 @@ def test_training_holds_the_balance(tmp_path):
 
 
 def test_serializer_carries_prbs7(tmp_path):
-    data = np.frombuffer(serializer_bytes(tmp_path, 32), dtype=np.uint8)
-    bits = np.unpackbits(data, bitorder="little")
-    state = sum(int(bits[6 - k]) << k for k in range(7))
-    assert np.array_equal(bits[7:], prbs7(bits.size - 7, state))
+    data = serializer_bytes(tmp_path, 32)
+    assert data[:4] == bytes([0x40, 0x30, 0x14, 0x4F])
+    bits = np.unpackbits(np.frombuffer(data, dtype=np.uint8), bitorder="little")
+    assert np.array_equal(bits, prbs7(bits.size))

@@ -5,11 +5,14 @@ from cocotb.triggers import FallingEdge, Timer
 import cocotb
 
 from dewtap.training import (COMMIT, CTRL, DLL, FLAGS, OUTPUTS, STAGE_HI, STAGE_LO, STATUS, STATUS_READY,
-                             STATUS_REFUSED, STATUS_TRAINING, Harness, control, load_job, now_ns,
+                             STATUS_REFUSED, STATUS_TRAINING, Harness, control, level, load_job, now_ns,
                              save_result, unknown_bits)
 
 # after reset, pre/main/post units
 PRESETS = ((0, 32, 0), (0, 26, 6), (3, 21, 8), (0, 22, 10))
+
+# outputs in reset that are not zero
+RESET_VALUES = {"dll_code": 32, "dcc_code": 16, "seg_pre": 3, "seg_main": 21, "seg_post": 8}
 
 
 def stage_low(pre, post):
@@ -90,6 +93,10 @@ async def unknown_registers(bench):
     return unknown
 
 
+def wrong_reset_values(dut):
+    return sorted(name for name in OUTPUTS if level(getattr(dut, name)) != RESET_VALUES.get(name, 0))
+
+
 def snapshot(dut):
     return {name: str(getattr(dut, name).value) for name in OUTPUTS if name != "word_clk"}
 
@@ -105,6 +112,7 @@ async def reset_run(dut):
     for _ in range(8):
         await FallingEdge(dut.clk250)
     unknown["in_first_reset"] = unknown_outputs(dut)
+    wrong = {"first reset": wrong_reset_values(dut)}
     first = snapshot(dut)
     await bench.reset(cycles=4)
     await FallingEdge(dut.word_clk)
@@ -122,6 +130,7 @@ async def reset_run(dut):
     for _ in range(8):
         await FallingEdge(dut.clk250)
     unknown["in_second_reset"] = unknown_outputs(dut)
+    wrong["second reset"] = wrong_reset_values(dut)
     second = snapshot(dut)
     await bench.reset(cycles=4)
     await FallingEdge(dut.word_clk)
@@ -135,6 +144,7 @@ async def reset_run(dut):
 
     save_result(job, {
         "unknown": unknown,
+        "wrong_reset_values": wrong,
         "training_when_reset": training,
         "reset_after_us": (reset_ns - start_ns) / 1e3,
         "same_as_first_reset": first == second,

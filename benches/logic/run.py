@@ -239,11 +239,14 @@ def prbs_stream(kind):
         case = Case()
         data = np.frombuffer(serializer_bytes(work, count, kind), dtype=np.uint8)
         bits = np.unpackbits(data, bitorder="little")
+        errors = int(np.count_nonzero(bits != generator(bits.size)))
+        case.check(f"{kind} from its seed", errors == 0)
+
+        # the same stream from whatever state its first bits set
         state = sum(int(bits[length - 1 - k]) << k for k in range(length))
-        expected = generator(bits.size - length, state) if state else np.ones(bits.size - length)
-        errors = int(np.count_nonzero(bits[length:] != expected))
-        case.check(f"{kind} sequence", errors == 0)
-        case.figure(f"{bits.size} bits, {errors} off the {kind} sequence")
+        resumed = generator(bits.size - length, state) if state else np.ones(bits.size - length)
+        off_sequence = int(np.count_nonzero(bits[length:] != resumed))
+        case.figure(f"{bits.size} bits, {errors} off {kind} from its seed, {off_sequence} off its recurrence")
         return case
     return run
 
@@ -259,6 +262,10 @@ def reset_in_training(work):
     case.check("no unknown output", case.reset_unknowns == 0)
     case.check("reset taken in training", saved["training_when_reset"])
     case.check("outputs as after the first reset", saved["same_as_first_reset"])
+    wrong = sorted({name for names in saved["wrong_reset_values"].values() for name in names})
+    case.check("reset values as specified", not wrong)
+    if wrong:
+        case.figure("wrong in reset: " + ", ".join(wrong))
     case.check("not ready or training after reset", status & 0x7 == 0)
     case.check("trains again", codes["ready"] and codes["flags"] == 0)
     named = sorted({name for bits in unknown.values() for name in bits})

@@ -26,10 +26,10 @@ A held code passes when code + half / 2 is within half a step of the balance tha
 | idle_drift | balances 31.4 and 28.3, moved by +8 delay codes and -5 duty codes when idle starts, PRBS7 on | codes held before and after idle against their own balances, no flag, no data during idle |
 | preset_while_idle | preset 3 written while idle after training on preset 2, PRBS15 on | segments of P2 before and P3 after idle, codes held, no flag, no data during idle |
 | refused_write | presets read after reset, a commit of 31 units, writes to STATUS, FLAGS, DLL and 0x9, a commit of 32 units | presets as after reset, every bad write refused and leaving the presets and the trained driver alone, the good commit stored |
-| prbs7, prbs15 | `ser_data` bytes from the RTL's generator | every bit after the first 7 or 15 follows `dewtap.prbs` from the state that they set |
-| reset_in_training | reset held from the start, then asserted 3 us into a training | no output bit x or z in or after either reset, the same outputs after both resets, ready and training low, a second training that ends ready |
+| prbs7, prbs15 | `ser_data` bytes from the RTL's generator, 512 and 4096 bits | every bit equals `dewtap.prbs` from its all-ones seed |
+| reset_in_training | reset held from the start, then asserted 3 us into a training | no output bit x or z in or after either reset, nor in any register after the first, the reset values of the control logic page and the same outputs in both resets, ready and training low after them, a second training that ends ready |
 
-`reset_unknowns` is the number of output bits that read x or z at the four checks of the reset case.
+`reset_unknowns` is the number of output bits that read x or z at the four checks of the reset case, together with the register bits that do after the first reset.
 
 ## Planted fault
 
