@@ -12,6 +12,8 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+from dewtap.loops import Loop, Plant
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL_DIR = ROOT / "rtl"
 TOP = "dewtap_ctrl"
@@ -456,12 +458,11 @@ def train(plant, work_dir, preset=2, idle_return=True, idle_us=2.0, drift=None, 
     """Cold training of the RTL on the plant, then optionally idle and return.
 
     drift is a pair (dll, dcc) of Loops, either None, swapped into the plant when idle starts.
-    idle_preset is written to CTRL while idle, and prbs ("prbs7", "prbs15") keeps the
-    generator on throughout, so result.idle["nonzero_bytes"] tells whether idle stopped data. The codes returned are those after the return
-    from idle when there is one, and result.cold holds those at the end of cold training.
+    idle_preset is written to CTRL while idle. prbs ("prbs7", "prbs15") keeps the generator on
+    throughout, so result.idle["nonzero_bytes"] tells whether idle stopped data. The codes
+    returned are those after the return from idle when there is one, and result.cold holds
+    those at the end of cold training.
     """
-    from dewtap.loops import Loop, Plant
-
     if not isinstance(plant, Plant):
         raise TypeError(f"plant must be a Plant, got {type(plant).__name__}")
     if drift is not None:

@@ -1,8 +1,7 @@
 """Register and reset sequences of the logic bench, run inside the simulator."""
 
-from cocotb.triggers import FallingEdge, Timer
-
 import cocotb
+from cocotb.triggers import FallingEdge, Timer
 
 from dewtap.training import (COMMIT, CTRL, DLL, FLAGS, OUTPUTS, STAGE_HI, STAGE_LO, STATUS, STATUS_READY,
                              STATUS_REFUSED, STATUS_TRAINING, Harness, control, level, load_job, now_ns,

@@ -19,7 +19,7 @@ from dewtap.training import FLAG_NAMES, SimulationError, serializer_bytes, simul
 DLL_CODES = np.arange(0.0, 64.0, 0.5)
 DCC_CODES = np.arange(0.0, 32.0, 0.5)
 
-# Loop gains near the balance, and the filter time constants
+# loop gains at the balance, filter time constants
 DLL_GAIN_V = 2.0e-3
 DCC_GAIN_V = 2.0e-3
 DLL_SETTLE_NS = 35.0
