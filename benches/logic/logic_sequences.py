@@ -152,3 +152,38 @@ async def reset_run(dut):
         "codes_after_retraining": codes,
         "retraining_us": (now_ns() - again_ns) / 1e3,
     })
+
+
+@cocotb.test()
+async def idle_request_run(dut):
+    job = load_job()
+    bench = Harness(dut, job["plant"])
+    await bench.start()
+    await bench.wait_us(0.1)
+
+    # idle asked for in the middle of training
+    start_ns = await bench.write(CTRL, control(job["preset"], train=True))
+    await bench.wait_us(job["request_at_us"])
+    training_when_asked = bool((await bench.status()) & STATUS_TRAINING)
+    await bench.write(CTRL, control(job["preset"], idle=True))
+    end_ns = await bench.until_done(start_ns, job["limit_us"])
+    await bench.wait_us(0.1)
+    entered = bench.codes()
+    state = (await bench.read(STATUS)) >> 4
+    await bench.wait_us(job["idle_us"])
+    kept = bench.codes()
+
+    # leave idle
+    leave_ns = await bench.write(CTRL, control(job["preset"]))
+    await bench.until_done(leave_ns, job["limit_us"])
+    final = bench.codes()
+    final["register_mismatches"] = await bench.register_mismatches()
+
+    save_result(job, {
+        "training_when_asked": training_when_asked,
+        "training_us": (end_ns - start_ns) / 1e3,
+        "entered": entered,
+        "state": state,
+        "kept": kept,
+        "final": final,
+    })

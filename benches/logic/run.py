@@ -42,6 +42,7 @@ PRESETS = ((0, 32, 0), (0, 26, 6), (3, 21, 8), (0, 22, 10))
 DLL_RAIL = 1 << 1
 DCC_RAIL = 1 << 3
 TRIM_RAIL = 1 << 5
+IDLE_STATE = 6
 
 
 def multiplier_signal(codes, balance, gain_v=DLL_GAIN_V, limit_v=40e-3):
@@ -219,6 +220,25 @@ def preset_while_idle(work):
     return case
 
 
+def idle_asked_in_training(work):
+    case = Case()
+    dll_balance, dcc_balance = 32.2, 15.6
+    saved = simulate(work, "idle_request_run", {"plant": make_plant(dll_balance, dcc_balance), "preset": 2,
+                                                "request_at_us": 3.0, "idle_us": 1.0, "limit_us": 100.0},
+                     test_module="logic_sequences")
+    entered, kept = saved["entered"], saved["kept"]
+    case.check("asked while training", saved["training_when_asked"])
+    case.check("idle after training", entered["idle"] and not entered["ready"] and saved["state"] == IDLE_STATE)
+    case.check("no flag in idle", entered["flags"] == 0)
+    case.check("codes kept while idle", all(kept[name] == entered[name] for name in
+                                            ("dll_code", "dll_half", "dcc_code", "dcc_half", "trim")))
+    case.check("trained codes in idle", within_half_step(held(entered, "dll"), dll_balance)
+               and within_half_step(held(entered, "dcc"), dcc_balance))
+    case.trained(saved["final"], dll_balance, dcc_balance, "after idle, ")
+    case.figure(f"training ended after {saved['training_us']:.2f} us in state {saved['state']}")
+    return case
+
+
 # register, serializer and reset cases
 
 def refused_write(work):
@@ -293,6 +313,7 @@ CASES = [
     ("comparator_stuck_low", stuck_comparator(-0.5)),
     ("idle_drift", idle_drift),
     ("preset_while_idle", preset_while_idle),
+    ("idle_asked_in_training", idle_asked_in_training),
     ("refused_write", refused_write),
     ("prbs7", prbs_stream("prbs7")),
     ("prbs15", prbs_stream("prbs15")),

@@ -25,6 +25,7 @@ A held code passes when code + half / 2 is within half a step of the balance tha
 | comparator_stuck_high, comparator_stuck_low | comparator offset of +0.5 V or -0.5 V | never ready, trim rail flag |
 | idle_drift | balances 31.4 and 28.3, moved by +8 delay codes and -5 duty codes when idle starts, PRBS7 on | codes held before and after idle against their own balances, no flag, no data during idle |
 | preset_while_idle | preset 3 written while idle after training on preset 2, PRBS15 on | segments of P2 before and P3 after idle, codes held, no flag, no data during idle |
+| idle_asked_in_training | balances 32.2 and 15.6, idle written 3 us into training, left 1 us after training ends | training runs to its end and then rests in IDLE with its codes kept and no flag, ready after the return with both codes held |
 | refused_write | presets read after reset, a commit of 31 units, writes to STATUS, FLAGS, DLL and 0x9, a commit of 32 units | presets as after reset, every bad write refused and leaving the presets and the trained driver alone, the good commit stored |
 | prbs7, prbs15 | `ser_data` bytes from the RTL's generator, 512 and 4096 bits | every bit equals `dewtap.prbs` from its all-ones seed |
 | reset_in_training | reset held from the start, then asserted 3 us into a training | no output bit x or z in or after either reset, nor in any register after the first, the reset values of the control logic page and the same outputs in both resets, ready and training low after them, a second training that ends ready |
