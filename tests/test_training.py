@@ -80,3 +80,8 @@ def test_serializer_carries_prbs7(tmp_path):
     assert data[:4] == bytes([0x40, 0x30, 0x14, 0x4F])
     bits = np.unpackbits(np.frombuffer(data, dtype=np.uint8), bitorder="little")
     assert np.array_equal(bits, prbs7(bits.size))
+
+
+def test_unfinished_training_raises(tmp_path):
+    with pytest.raises(SimulationError, match="not finished"):
+        train(plant(), tmp_path, idle_return=False, limit_us=3.0)

@@ -2,7 +2,7 @@
 
 The logic bench runs `rtl/dewtap_ctrl` in Icarus under cocotb and closes both loops on the Python plant of `dewtap.loops`. At every comparator strobe the plant answers `cmp_q` from the codes, chop phase, select, zero and trim that the RTL drives. Each loop's filtered input settles toward its new value with the loop's own time constant after every change of code or chop, so a decision taken before the settling wait is over reads the old value. The plant follows the section "Decision polarity" of "Control logic and loop interface".
 
-Run it with `python3 benches/logic/run.py`. It prints one line for every case, `pass` or `miss` with its figures, and then `failures`, `cases` and `reset_unknowns`. A case whose simulation fails counts as a miss, and the bench then exits non-zero. Build folders go under `$SIGNOFF_DIR`, or `build/logic` when that is not set. A whole run takes about 45 CPU seconds.
+Run it with `python3 benches/logic/run.py`. It prints one line for every case, `pass` or `miss` with its figures, and then `failures`, `cases` and `reset_unknowns`. A case whose simulation fails counts as a miss, and the bench then exits non-zero. Build folders go under `$SIGNOFF_DIR`, or `build/logic` when that is not set. A whole run takes about 55 CPU seconds.
 
 ## Plant curves
 
