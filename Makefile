@@ -8,7 +8,7 @@ LANE_RUN := build/signoff/lane.sim.lane/spec/lane/$(CORNER)
 
 .PHONY: all deps channel corners lane rtl test signoff plots clean
 
-all: channel corners
+all: channel corners rtl
 
 deps: build/.deps
 
