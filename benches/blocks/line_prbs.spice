@@ -36,10 +36,11 @@ vc2 c2 0 {b2*vdd}
 vc3 c3 0 {b3*vdd}
 vc4 c4 0 {b4*vdd}
 vc5 c5 0 {b5*vdd}
+vhalf chalf 0 0
 
 * blocks
 xbias iref ib_clk ib_mux ib_line ib_pre ib_main ib_post ib_drv ib_dac vcm vdd_bias 0 bias
-xdac c0 c1 c2 c3 c4 c5 vcm vtune ib_dac vdd_dac 0 tune_dac
+xdac c0 c1 c2 c3 c4 c5 chalf vcm vtune ib_dac vdd_dac 0 tune_dac
 xline inp inn t0p t0n t2p t2n t4p t4n vtune ib_line vdd_line 0 delay_line
 
 * PRBS7 at 2 Gb/s, 500 mVppd around the CML mux's common mode, 50 ps edges, 50 ohm source
