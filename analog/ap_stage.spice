@@ -8,8 +8,7 @@ xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 xmpm pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* input followers, 40 um lvt at 1 mA for about 70 ohm against the Miller load of Ct
-* These drive the tuning capacitance, so their gain and input capacitance set the stage's flat gain.
+* input followers, 40 um lvt at 1 mA against the Miller load of Ct
 xmfp vdd inp drvp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmfn vdd inn drvn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmsp drvp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10
@@ -23,35 +22,48 @@ xmgn vss drvn gaten gaten sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd
 xmcp gatep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2
 xmcn gaten pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2
 
-* degenerated pair, 20 um lvt at 0.6 mA a side
-xmp outn gatep srcp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmn outp gaten srcn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* degenerated pair, 10 um lvt at 0.2 mA a side
+xmp outn gatep srcp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn outp gaten srcn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* split tails, 0.6 mA each
-xmtp srcp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
-xmtn srcn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+* split tails, 0.2 mA each
+xmtp srcp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xmtn srcn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 
-* degeneration, 515 ohm across the sources
-* Gm*Rd is about 1.3 rather than 1, which makes up the 2.4 dB lost in the two followers.
-xrs srcp srcn vss sky130_fd_pr__res_high_po w=3 l=3.5
+* degeneration, 970 ohm across the sources, low-frequency gain just under the follower loss
+xrs srcp srcn vss sky130_fd_pr__res_high_po w=3 l=7.7
 
-* loads, 624 ohm with heads
-xrdp vdd outp vss sky130_fd_pr__res_high_po w=3 l=4.5
-xrdn vdd outn vss sky130_fd_pr__res_high_po w=3 l=4.5
+* loads, two 624 ohm units in series
+* Each drain carries 0.3 mA (pair and negative capacitance), so the drop is that of the bias
+* block's common-mode replica, which runs 0.6 mA into one unit.
+xrdp vdd loadp vss sky130_fd_pr__res_high_po w=3 l=4.5
+xrdp2 loadp outp vss sky130_fd_pr__res_high_po w=3 l=4.5
+xrdn vdd loadn vss sky130_fd_pr__res_high_po w=3 l=4.5
+xrdn2 loadn outn vss sky130_fd_pr__res_high_po w=3 l=4.5
+
+* negative capacitance on the drains, cross-coupled 3 um lvt pair with 24 fF between its sources
+* It cancels the drain capacitance that is not Ct (next follower, tap follower, junctions, wire)
+* and a little more, which makes up the follower's loss into the Miller load near 1 GHz. The
+* capacitor keeps the pair out of DC, and the node stays stable while this stays below the drain's
+* total capacitance.
+xmncp outp outn ncp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmncn outn outp ncn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcnc ncp ncn sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xmnctp ncp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnctn ncn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tuning capacitance, gate side to its own drain
 * Ct is driven from the lvt follower output, which carries the gate signal at its own DC level.
-* fixed part, 45 fF
-* The fixed part is small so that the slow corner can still reach 500 ps at the low end of the code.
-xcfp drvp outn sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcfn drvn outp sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-* series MIM, 900 fF, three times the varactor's maximum
-xccp drvp varp sky130_fd_pr__cap_mim_m3_1 w=21.21 l=21.21
-xccn drvn varn sky130_fd_pr__cap_mim_m3_1 w=21.21 l=21.21
-* varactor, fourteen 5 x 0.5 um fingers, 60 to 310 fF
+* fixed part, 25 fF
+xcfp drvp outn sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+xcfn drvn outp sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+* series MIM, 500 fF, three times the varactor's maximum
+xccp drvp varp sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
+xccn drvn varn sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
+* varactor, eight 5 x 0.5 um fingers, 35 to 175 fF
 * Longer fingers have a Q below 1 at 1 GHz in the transition, so the gate length stays at 0.5 um.
-xcvp outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=14
-xcvn outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=14
+xcvp outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=8
+xcvn outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=8
 * varactor well bias from vtune, 60 kohm
 xrvp varp vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrvn varn vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
@@ -65,5 +77,7 @@ cw_srcp srcp vss 2f
 cw_srcn srcn vss 2f
 cw_outp outp vss 2f
 cw_outn outn vss 2f
+cw_ncp ncp vss 1f
+cw_ncn ncn vss 1f
 
 .ends ap_stage

@@ -43,8 +43,8 @@ xmdfp vdd d2p dumfp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 
 xmdfn vdd d2n dumfn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmdsp dumfp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10
 xmdsn dumfn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10
-xcdp dumfp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcdn dumfn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcdp dumfp vss sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+xcdn dumfn vss sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 
 * estimated wire load, stage to stage as in the line
 cw_inp inp vss 10f

@@ -6,11 +6,12 @@
 * bit is an even count of them. That keeps code + half/2 exact to the devices' matching.
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=50
 
-* span resistor, 1.07 kohm from vcm, 4.3 mV a code
+* span resistor, 930 ohm from vcm, 3.75 mV a code
 * The step scales with the resistor corner like the stage loads. The varactor is driven by the stage
 * common mode minus vtune, so vtune is set against vcm and not against ground. Code 0 gives vcm and
-* code 63 gives vcm - 0.27 V at typical.
-xrt vcm vtune vss sky130_fd_pr__res_high_po w=1 l=2.12
+* code 63 gives vcm - 0.24 V at typical. A longer span reaches the steep end of the varactor at
+* ss_100C_1v71, where one code then moves the two-stage delay by more than 6 ps.
+xrt vcm vtune vss sky130_fd_pr__res_high_po w=1 l=1.7
 
 * sinks, 2 uA a device, 4 uA a code
 xmsh sinkh ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
