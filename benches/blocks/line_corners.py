@@ -289,7 +289,7 @@ def main():
     if not header.exists():
         sys.exit(f"line_corners: no corner header {header} (python3 tools/corner_header.py build/corners)")
     vdd = corner_vdd(header)
-    folder = pathlib.Path(args.out or ROOT / "build" / "line_corners" / args.corner)
+    folder = pathlib.Path(args.out or ROOT / "build" / "line_corners" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     # delay against code
@@ -365,4 +365,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except ValueError as error:
+        sys.exit(f"line_corners: {error}")
