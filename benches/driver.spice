@@ -1,4 +1,4 @@
-dewtap driver: presets P0 and P3 into the bench load, pad capacitance
+dewtap driver: presets P0 and P3 into the bench load, launch amplitude, pad capacitance
 
 .param code_pre=0 code_main=32 code_post=0
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
@@ -9,7 +9,8 @@ vss vss 0 0
 
 * lane bias from the 100 uA reference
 iref vdd iref 100u
-xbias iref ib_clk ib_mux ib_line bias_pre bias_main bias_post bias_driver ib_dac vcm vdd vss bias
+xbias iref ib_clk ib_mux ib_line ib_rep bias_pre bias_main bias_post bias_driver ib_dac ib_ref ib_mult
++ ib_dcc vcm vdd vss bias
 
 * delay-line taps at 2 Gb/s, 1.0 V common mode, 400 mVppd, 50 ps edges behind 50 ohm
 * pattern, sent twice: ten ones, ten zeros, 10101010, 11001100
@@ -140,6 +141,8 @@ meas tran settled_high find vdiff at=$&settled_run_high > /dev/null
 meas tran settled_low find vdiff at=$&settled_run_low > /dev/null
 let deemphasis = 20*log10((first_high - first_low)/(settled_high - settled_low))
 set deemphasis_off = "$&deemphasis"
+let launch = 1000*(settled_high - settled_low)
+set launch_mvppd = "$&launch"
 
 * P3, strongest post-cursor
 alterparam code_main=22
@@ -163,6 +166,7 @@ set deemphasis_max = "$&deemphasis"
 echo "deemphasis_off_db = $deemphasis_off"
 echo "deemphasis_max_db = $deemphasis_max"
 echo "pad_cap_ff = $pad_cap"
+echo "launch_mvppd = $launch_mvppd"
 .endc
 
 .end
