@@ -1,6 +1,6 @@
 serializer testbench, logic register to two 1 Gb/s lanes
 .include ../../build/corners/tt_025C_1v80.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../build/corners/standard_cells.spice
 .include ../../analog/ckbuf.spice
 .include ../../analog/mux8to4.spice
 .include ../../analog/mux4to2.spice
