@@ -3,6 +3,8 @@ CML 2:1 mux on the corrected 1 GHz clock, PRBS7 at 2 Gb/s
 .include ../../analog/dcc.spice
 .include ../../analog/clk_cml.spice
 .include ../../analog/cml_mux2.spice
+.include ../../analog/ap_stage.spice
+.include ../../analog/delay_line.spice
 
 * data transition phase after each clock edge, and corrector code
 .param phase=400p code=15
@@ -12,6 +14,7 @@ vvdd_dcc vdd_dcc 0 {vdd}
 vvdd_clk vdd_clk 0 {vdd}
 vvdd_mux vdd_mux 0 {vdd}
 vvdd_src vdd_src 0 {vdd}
+vvdd_line vdd_line 0 {vdd}
 vvss vss 0 0
 
 * 1 GHz clock behind 50 ohm
@@ -62,9 +65,12 @@ xsrc1n lane1 src1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xsrc1p lane1 src1 vdd_src vdd_src sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_lane1 lane1 vss 10f $ estimated wire load
 
-* delay line input, gates and wire
-cload_p outp vss 30f
-cload_n outn vss 30f
+* delay line as the load, tuned near its locked code
+iline vdd_line ib_line 100u
+vtune vtune vss {vdd-0.55}
+xline outp outn t0p t0n t2p t2n t4p t4n vtune ib_line vdd_line vss delay_line
+cw_outp outp vss 10f $ estimated wire load, mux to line
+cw_outn outn vss 10f $ estimated wire load, mux to line
 
 .control
 set num_threads=1
