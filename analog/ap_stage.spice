@@ -30,7 +30,8 @@ xmn outp gaten srcn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd
 xmtp srcp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 xmtn srcn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 
-* degeneration, 970 ohm across the sources, low-frequency gain just under the follower loss
+* degeneration, 970 ohm across the sources
+* More degeneration flattens tt and ff further but lets ss peak, and 970 ohm splits the two.
 xrs srcp srcn vss sky130_fd_pr__res_high_po w=3 l=7.7
 
 * loads, two 624 ohm units in series

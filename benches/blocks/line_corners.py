@@ -75,18 +75,24 @@ def input_source(name, node, level, vdd, bits):
 
 
 STAGE = ROOT / "analog/ap_stage.spice"
+NETLIST = os.environ.get("SIGNOFF_NETLIST")
+
+
+def cells():
+    # the leaf cells from signoff's netlist when it runs the bench, else from analog/
+    if NETLIST:
+        return f".include {NETLIST}"
+    files = [STAGE] + [ROOT / f"analog/{cell}.spice" for cell in ("tune_dac", "bias", "predrv")]
+    return "\n".join(f".include {path}" for path in files)
 
 
 def deck(header, vdd, body, nodesets=""):
     bits = [1] * 7 + [int(bit) for bit in prbs7(BITS - 7)]
     return f"""* delay line at one corner
 .include {header}
-.include {STAGE}
+{cells()}
 .include {ROOT}/analog/delay_line.spice
 .include {ROOT}/analog/replica.spice
-.include {ROOT}/analog/tune_dac.spice
-.include {ROOT}/analog/bias.spice
-.include {ROOT}/analog/predrv.spice
 
 * supplies, one a block for the current figures
 vline vdd_line 0 {vdd}
@@ -231,9 +237,15 @@ def starting_point(folder, header, vdd):
     # One operating point by source stepping, given to every later run as .nodeset. The kit's
     # varactor model overflows cosh on the way to some codes' operating points when each starts
     # from nothing, and a start next to the answer avoids that.
-    text = deck(header, vdd, code_lines(0, 0, vdd) + "\nop\nprint all",
-                ".option noopiter gminsteps=0")
-    text = run(folder, "start", text)
+    # The first of these ways that finds it without a model error is taken.
+    ways = [".option noopiter gminsteps=0", "", ".option noopiter gminsteps=0 srcsteps=20"]
+    for way in ways:
+        text = run(folder, "start", deck(header, vdd, code_lines(0, 0, vdd) + "\nop\nprint all", way),
+                   fail=False)
+        if text is not None:
+            break
+    else:
+        sys.exit(f"line_corners: no clean operating point in {folder / 'start.spice'}")
     voltages = []
     for line in text.splitlines():
         match = re.match(r"^\s*([a-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
@@ -247,7 +259,7 @@ def starting_point(folder, header, vdd):
     return "\n".join(voltages)
 
 
-def run(folder, name, text):
+def run(folder, name, text, fail=True):
     path = folder / f"{name}.spice"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
@@ -256,6 +268,8 @@ def run(folder, name, text):
     bad = [line for line in output.splitlines()
            if re.search(r"\berror\b|\bfatal\b|singular|failed|timestep too small", line, re.I)]
     if done.returncode != 0 or bad:
+        if not fail:
+            return None
         sys.exit(f"line_corners: ngspice failed in {path}: {bad[:3] or done.returncode}")
     return done.stdout
 
@@ -273,7 +287,7 @@ def taps(path):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", required=True)
+    parser.add_argument("--corner", default=None)
     parser.add_argument("--headers", default=str(ROOT / "build/corners"))
     parser.add_argument("--out", default=None)
     parser.add_argument("--stage", default=None, help="another ap_stage file, for design comparisons")
@@ -285,11 +299,19 @@ def main():
         if not STAGE.exists():
             sys.exit(f"line_corners: no stage file {STAGE}")
 
-    header = pathlib.Path(args.headers) / f"{args.corner}.spice"
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+        if args.stage and NETLIST:
+            sys.exit("line_corners: --stage does not apply to signoff's netlist")
+    elif args.corner:
+        header = pathlib.Path(args.headers) / f"{args.corner}.spice"
+        folder = pathlib.Path(args.out or ROOT / "build" / "line_corners" / args.corner).resolve()
+    else:
+        sys.exit("line_corners: give --corner, or run under signoff with SIGNOFF_HEADER set")
     if not header.exists():
         sys.exit(f"line_corners: no corner header {header} (python3 tools/corner_header.py build/corners)")
     vdd = corner_vdd(header)
-    folder = pathlib.Path(args.out or ROOT / "build" / "line_corners" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     # delay against code
@@ -303,10 +325,6 @@ def main():
     delays = [row[1] for row in table]
     code, half, crossing = held_code(delays, TARGET_PS)
     step, step_code = steepest_step(delays)
-    tunes = [row[1] for row in tune]
-    ct = [row[1] for row in rows(run(folder, "ct", probe_deck(header, levels, [tunes[0], tunes[-1]])), "CT", 2)]
-    if len(ct) != 2:
-        sys.exit("line_corners: the Ct probe is incomplete")
 
     # held code
     text = run(folder, "held", deck(header, vdd, held_body(vdd, code, half), nodesets))
@@ -317,6 +335,12 @@ def main():
     source_min = min(rows(text, "SOURCES", 8)[0])
     iline, irep, idac, drain, vcm, vtune = rows(text, "OP", 6)[0]
     delay, replica, replica_input = rows(text, "DELAY", 3)[0]
+
+    # Ct at code 0, at the held code and at code 63
+    tunes = [tune[0][1], vtune, tune[-1][1]]
+    ct = [row[1] for row in rows(run(folder, "ct", probe_deck(header, levels, tunes)), "CT", 2)]
+    if len(ct) != 3:
+        sys.exit("line_corners: the Ct probe is incomplete")
     gains = [row[1] for row in rows(text, "GAIN", 2)]
     if len(gains) != 39:
         sys.exit(f"line_corners: {len(gains)} gain points, expected 39")
@@ -339,8 +363,10 @@ def main():
         "half_step_ps": with_half - without,
         "half_step_ratio": (with_half - without) / full,
         "ct_code0_ff": ct[0],
-        "ct_code63_ff": ct[-1],
-        "ct_range_pct": 100 * (ct[1] - ct[0]) / (ct[1] + ct[0]),
+        "ct_held_ff": ct[1],
+        "ct_code63_ff": ct[2],
+        "ct_low_pct": 100 * (ct[0] / ct[1] - 1),
+        "ct_high_pct": 100 * (ct[2] / ct[1] - 1),
         "gain_flatness_db": flatness(gains),
         "gain_50mhz_db": gains[0],
         "gain_1ghz_db": gains[-1],

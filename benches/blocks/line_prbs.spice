@@ -5,7 +5,7 @@
 .include ../../analog/tune_dac.spice
 .include ../../analog/bias.spice
 
-.param code=36
+.param code=40
 .param b0={code-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}
@@ -28,6 +28,10 @@ xl3 ib_pre ib_pre 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 
 xl4 ib_main ib_main 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 xl5 ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 xl6 ib_drv ib_drv 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xl7 ib_rep ib_rep 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xl8 ib_ref ib_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xl9 ib_mult ib_mult 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xl10 ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * code, static CMOS levels
 vc0 c0 0 {b0*vdd}
@@ -36,10 +40,11 @@ vc2 c2 0 {b2*vdd}
 vc3 c3 0 {b3*vdd}
 vc4 c4 0 {b4*vdd}
 vc5 c5 0 {b5*vdd}
-vhalf chalf 0 0
+vhalf chalf 0 {vdd}
 
 * blocks
-xbias iref ib_clk ib_mux ib_line ib_pre ib_main ib_post ib_drv ib_dac vcm vdd_bias 0 bias
+xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
++ ib_dcc vcm vdd_bias 0 bias
 xdac c0 c1 c2 c3 c4 c5 chalf vcm vtune ib_dac vdd_dac 0 tune_dac
 xline inp inn t0p t0n t2p t2n t4p t4n vtune ib_line vdd_line 0 delay_line
 

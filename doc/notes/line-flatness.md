@@ -1,6 +1,6 @@
 # Delay line: gain flatness
 
-The four-stage gain from t0 to t4 must stay within 1.5 dB from 50 MHz to 1 GHz at the locked code. In the first cut it drooped 6.7 dB (tt), 7.0 dB (ss) and 5.1 dB (ff). The stage now cancels its own drain parasitic with a negative capacitance, and the line is flat within 1.23 to 1.48 dB at the three corners.
+The four-stage gain from t0 to t4 must stay within 1.5 dB from 50 MHz to 1 GHz at the locked code. In the first cut it drooped 6.7 dB (tt), 7.0 dB (ss) and 5.1 dB (ff). The stage now cancels its own drain parasitic with a negative capacitance, and the line is flat within 1.21 to 1.46 dB at the three corners.
 
 ## How the stage balances
 
@@ -29,9 +29,19 @@ From `benches/blocks/line_corners.py`, schematic with estimated wire loads, the 
 
 | Corner | Held code | Two-stage delay (ps) | Flatness (dB) | Gain at 50 MHz (dB) | Gain at 1 GHz (dB) | Steepest step (ps) | Delay range (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 40.5 | 499.3 | 1.23 | -2.39 | -3.63 | 4.79 | 379 to 602 |
-| ss_100C_1v71 | 42 | 499.4 | 1.37 | -0.38 | +0.45 | 5.86 | 425 to 606 |
-| ff_n40C_1v89 | 34.5 | 500.5 | 1.48 | -6.53 | -8.01 | 3.75 | 381 to 579 |
+| tt_025C_1v80 | 40.5 | 499.2 | 1.21 | -2.42 | -3.63 | 4.80 | 379 to 602 |
+| ss_100C_1v71 | 42 | 499.1 | 1.31 | -0.27 | +0.48 | 5.86 | 424 to 606 |
+| ff_n40C_1v89 | 34.5 | 500.5 | 1.46 | -6.58 | -8.03 | 3.75 | 381 to 579 |
+
+The taps and the pre-drivers' outputs with a 500 mVppd PRBS7 at 2 Gb/s into the line, and the line's supply, at the same codes:
+
+| Corner | t0 (mVppd) | t2 (mVppd) | t4 (mVppd) | pre-driver outputs pre, main, post (mVppd) | Pair sources, lowest (V) | Line current (mA) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 408 | 528 | 424 | 1537, 780, 1529 | 0.70 | 17.1 |
+| ss_100C_1v71 | 393 | 575 | 530 | 1715, 899, 1738 | 0.48 | 17.0 |
+| ff_n40C_1v89 | 419 | 447 | 283 | 1343, 670, 1257 | 0.91 | 16.8 |
+
+The line's flat loss is largest at ff, where t4 falls to 283 mVppd. At ss the smallest tap is t0 at 393 mVppd.
 
 At ss the curve peaks (+1.0 dB near 750 MHz) and at tt and ff it droops toward 1 GHz, so the negative capacitance is over-sized at ss and under-sized at ff. The needed compensation follows the resistor corner (Ct at lock falls as Rd rises), while the MIM follows the capacitor corner, and 24 fF is the value that splits the error between the two ends. The margin at ff is small.
 
@@ -41,9 +51,9 @@ Four-stage AC runs at each version's own 500 ps code, same deck, the 24 fF capac
 
 | Corner | Without: code | Without: flatness (dB) | Without: gain at 1 GHz (dB) | With: code | With: flatness (dB) | With: gain at 1 GHz (dB) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 24 | 5.85 | -8.28 | 40.5 | 1.23 | -3.63 |
-| ss_100C_1v71 | none, 517 ps at code 0 | | | 42 | 1.37 | +0.45 |
-| ff_n40C_1v89 | 22 | 4.67 | -11.22 | 34.5 | 1.48 | -8.01 |
+| tt_025C_1v80 | 24 | 5.85 | -8.28 | 40.5 | 1.21 | -3.63 |
+| ss_100C_1v71 | none, 517 ps at code 0 | | | 42 | 1.31 | +0.48 |
+| ff_n40C_1v89 | 22 | 4.67 | -11.22 | 34.5 | 1.46 | -8.03 |
 
 The gain at 50 MHz is the same in both (-2.4 dB at tt, -6.5 dB at ff), as it should be. Without the cancellation the drain capacitance also adds delay, so at ss the line cannot come down to 500 ps at all.
 

@@ -12,7 +12,7 @@ With the flat stage (doubled loads, negative capacitance, a tuning branch about 
 | 73 fF fixed, 6 mV, offset | 488 to 651 | 22 | 350 to 520 | 52 | 5.5 |
 | 45 fF fixed, 4.5 mV | 447 to 646 | 34 | 378 to 573 | 34 | 5.8 |
 | flat stage, 4.3 mV | 425 to 658 | 37 | 381 to 594 | 30 | 6.74 |
-| flat stage, 3.75 mV | 425 to 606 | 42 | 381 to 579 | 34.5 | 5.86 |
+| flat stage, 3.75 mV | 424 to 606 | 42 | 381 to 579 | 34.5 | 5.86 |
 
 ## Half step
 
@@ -20,4 +20,12 @@ The delay loop holds the mean of its two chop-phase codes, which can be a half c
 
 ## Range of Ct
 
-The bench reads one tuning branch at the second stage's drive and drain levels at code 0 and code 63. Ct runs from 64.6 to 117.7 fF at tt (29 % either side of the middle), 62.1 to 99.4 fF at ss (23 %) and 77.4 to 133.1 fF at ff (26 %). That is short of the +/-35 % of Ct the tuning branch was first sized for. The range is set by the 6 ps step rather than by the branch, and 500 ps still lies between codes 34 and 43 at all three corners, with at least 75 ps of range on either side.
+The bench reads one tuning branch at the second stage's drive and drain levels, at code 0, at the held code and at code 63.
+
+| Corner | Ct at code 0 (fF) | Ct held (fF) | Ct at code 63 (fF) | Range about the held Ct |
+|---|---|---|---|---|
+| tt_025C_1v80 | 64.5 | 92.3 | 117.6 | -30 % to +27 % |
+| ss_100C_1v71 | 62.1 | 77.1 | 99.7 | -19 % to +29 % |
+| ff_n40C_1v89 | 77.3 | 110.2 | 133.0 | -30 % to +21 % |
+
+That is short of the +/-35 % of Ct the tuning branch was first sized for. The range is now set by the 6 ps step rather than by the branch, and 500 ps still lies between codes 34 and 43 at all three corners, with at least 75 ps of delay range on either side.
