@@ -43,7 +43,14 @@ The taps and the pre-drivers' outputs with a 500 mVppd PRBS7 at 2 Gb/s into the 
 
 The line's flat loss is largest at ff, where t4 falls to 283 mVppd. At ss the smallest tap is t0 at 393 mVppd.
 
-At ss the curve peaks (+1.0 dB near 750 MHz) and at tt and ff it droops toward 1 GHz, so the negative capacitance is over-sized at ss and under-sized at ff. The needed compensation follows the resistor corner (Ct at lock falls as Rd rises), while the MIM follows the capacitor corner, and 24 fF is the value that splits the error between the two ends. The margin at ff is small.
+The deck `benches/blocks/line_prbs.spice` (tt, 121 PRBS7 bits at 2 Gb/s, 500 mVppd in, taps loaded by 20 fF) gives the eye at each tap, as the opening from zero at the best phase. With the first-cut stage put back in the same deck at the same vtune (code 41) the t4 eye is much smaller, so the flat line also helps the taps' own eyes, although the all-pass dispersion still closes t4 to 0.92 UI.
+
+| Stage | t0 opening (mV) | t2 opening (mV) | t4 opening (mV) | t4 width (UI) |
+|---|---|---|---|---|
+| first cut | 204 | 132 | 68 | 0.76 |
+| flat stage, code 40.5 | 204 | 152 | 105 | 0.92 |
+
+At ss the curve peaks (+1.0 dB near 750 MHz) and at tt and ff it droops toward 1 GHz, so the negative capacitance is over-sized at ss and under-sized at ff, and 24 fF is the value that splits the error between the two ends. The held Ct is 77 fF at ss, 92 fF at tt and 110 fF at ff, while the MIM between the pair's sources is largest at ss, which fits that picture, but we have not separated the causes. The margin at ff is small. Above the band the four-stage gain at ss peaks at +2.6 dB between 1 and 2 GHz and a single stage falls steadily from 1 GHz to 40 GHz, so the drain node shows no sign of the negative capacitance getting close to oscillation.
 
 ## With and without the negative capacitance
 
@@ -73,4 +80,4 @@ Two further trials on attempt 5 were not taken. A longer pfet level-restoring fo
 
 ## Open points
 
-The flatness depends on the negative capacitance to about 1.1 dB for each 3 fF, and the ss and ff corners pull in opposite directions, so mismatch and the extracted layout's drain capacitance can take the margin away. A copy of the tuning branch as the capacitor of the cross-coupled pair would make the cancellation follow Ct at every code, and is the next thing to try if the extracted line misses.
+The flatness moves by about 1.1 dB for each 3 fF of negative capacitance, and the ss and ff corners pull in opposite directions, so the extracted layout's drain capacitance can take the margin away and the 24 fF will have to be set again on the extracted line. Two ways to make the cancellation follow the corners were not tried: a MOS capacitor between the pair's sources, which would follow the transistor capacitance it cancels rather than the MIM corner, and a scaled copy of the tuning branch, which would follow Ct at every code.

@@ -10,3 +10,5 @@ We compared the two chains in one AC run at tt_025C_1v80 with the deck `benches/
 | without followers | 0.0 | -11.1 | -20.1 |
 
 The followers take 12 dB of the loss at 1 GHz away, which confirms the reason for them. They do not make the line flat. What is left comes from the followers' own gain and from the capacitance that hangs on each drain besides Ct (the next follower, the tap follower, the pair's junction and the wire), which comes to about a quarter of Ct. The note on flatness gives the numbers.
+
+These figures are from the first-cut stage (one 624 ohm load, 20 um pair, 180 fF of Ct). The deck includes `analog/ap_stage.spice`, so it now runs the flat stage on the buffered side, and its `pair_only` copy keeps the first-cut sizes. The flat stage's own runs with and without its negative capacitance are in the note on flatness.
