@@ -42,14 +42,16 @@ xrdp2 loadp outp vss sky130_fd_pr__res_high_po w=3 l=4.5
 xrdn vdd loadn vss sky130_fd_pr__res_high_po w=3 l=4.5
 xrdn2 loadn outn vss sky130_fd_pr__res_high_po w=3 l=4.5
 
-* negative capacitance on the drains, cross-coupled 3 um lvt pair with 24 fF between its sources
+* negative capacitance on the drains, cross-coupled 3 um lvt pair with a MOS capacitor on each source
 * It cancels the drain capacitance that is not Ct (next follower, tap follower, junctions, wire)
 * and a little more, which makes up the follower's loss into the Miller load near 1 GHz. The
-* capacitor keeps the pair out of DC, and the node stays stable while this stays below the drain's
-* total capacitance.
+* capacitors keep the pair out of DC, and the node stays stable while this stays below the drain's
+* total capacitance. They are gate oxide rather than MIM, so they follow the transistor
+* capacitance they cancel over the process corners.
 xmncp outp outn ncp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmncn outn outp ncn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcnc ncp ncn sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xmccp vss ncp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2.1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmccn vss ncn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2.1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnctp ncp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnctn ncn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

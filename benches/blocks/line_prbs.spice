@@ -5,7 +5,7 @@
 .include ../../analog/tune_dac.spice
 .include ../../analog/bias.spice
 
-.param code=40
+.param code=43
 .param b0={code-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}
@@ -40,7 +40,7 @@ vc2 c2 0 {b2*vdd}
 vc3 c3 0 {b3*vdd}
 vc4 c4 0 {b4*vdd}
 vc5 c5 0 {b5*vdd}
-vhalf chalf 0 {vdd}
+vhalf chalf 0 0
 
 * blocks
 xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
