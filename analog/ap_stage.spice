@@ -46,8 +46,8 @@ xrdn2 loadn outn vss sky130_fd_pr__res_high_po w=3 l=4.5
 * It cancels the drain capacitance that is not Ct (next follower, tap follower, junctions, wire)
 * and a little more, which makes up the follower's loss into the Miller load near 1 GHz. The
 * capacitors keep the pair out of DC, and the node stays stable while this stays below the drain's
-* total capacitance. They are gate oxide rather than MIM, so they follow the transistor
-* capacitance they cancel over the process corners.
+* total capacitance. They are MOS rather than MIM because a MIM here over-cancels at ss and
+* under-cancels at ff.
 xmncp outp outn ncp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmncn outn outp ncn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmccp vss ncp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2.1 ad=1.16 as=1.16 pd=8.58 ps=8.58

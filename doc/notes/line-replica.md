@@ -10,9 +10,9 @@ From `benches/blocks/line_corners.py` at the held code of each corner, the line 
 
 | Corner | Held code | Line, t0 to t2 (ps) | Replica, tap to outp (ps) | Difference (ps) | Replica, inp to outp (ps) | Replica current (mA) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 40.5 | 499.2 | 499.1 | -0.1 | 517.3 | 9.9 |
-| ss_100C_1v71 | 42 | 499.1 | 499.2 | +0.1 | 522.6 | 9.9 |
-| ff_n40C_1v89 | 34.5 | 500.5 | 500.2 | -0.4 | 514.2 | 9.7 |
+| tt_025C_1v80 | 43 | 499.3 | 499.2 | -0.2 | 517.3 | 9.9 |
+| ss_100C_1v71 | 38.5 | 499.2 | 499.4 | +0.2 | 522.7 | 9.9 |
+| ff_n40C_1v89 | 41.5 | 499.5 | 499.1 | -0.4 | 513.1 | 9.7 |
 
 The tap follower adds 14 to 24 ps, which is why the reference must pass through its copy. Before the bias block had its own replica output, a plain 100 uA source fed the replica in this bench, and the difference at ff was -10 ps, because the line's constant-gm current is not 100 uA there.
 
