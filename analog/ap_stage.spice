@@ -22,7 +22,7 @@ xmgn vss drvn gaten gaten sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd
 xmcp gatep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2
 xmcn gaten pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2
 
-* degenerated pair, 10 um lvt at 0.2 mA a side
+* degenerated pair, 10 um lvt at 0.2 mA a side, narrow for a small drain junction
 xmp outn gatep srcp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn outp gaten srcn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -48,10 +48,13 @@ xrdn2 loadn outn vss sky130_fd_pr__res_high_po w=3 l=4.5
 * capacitors keep the pair out of DC, and the node stays stable while this stays below the drain's
 * total capacitance. They are MOS rather than MIM because a MIM here over-cancels at ss and
 * under-cancels at ff.
+* pair small, so that its own capacitance adds little to the drains
 xmncp outp outn ncp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmncn outn outp ncn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* capacitors set by four-stage AC runs at the locked code at all three corners
 xmccp vss ncp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2.1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmccn vss ncn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2.1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tails, 0.1 mA each
 xmnctp ncp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnctn ncn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

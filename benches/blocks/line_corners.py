@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Delay line at one corner: lock code, delay against code, flatness, tap swing and power."""
+"""Design bench of the delay line at one corner."""
 
 import argparse
 import os
@@ -45,8 +45,7 @@ def bias_instance():
             if port not in used:
                 loads.append(f"xload_{port} {port} {port} 0 0 {DIODE}")
     if "ib_rep" not in ports:
-        # bias without a replica output: a second bench reference feeds the replica
-        loads.append("iref_rep vdd_bias ib_rep 100u")
+        raise SystemExit("line_corners: the bias block has no ib_rep output for the replica")
     return "xbias " + " ".join(nodes) + " bias\n" + "\n".join(loads)
 
 
@@ -168,6 +167,19 @@ def sweep_body(vdd):
     return "\n".join(body)
 
 
+def tuning_branch():
+    # the stage's own tuning devices, renamed onto the probe's nodes
+    text = (ROOT / "analog/ap_stage.spice" if NETLIST else STAGE).read_text()
+    nodes = {"xcfp": "drive drain", "xccp": "drive var", "xcvp": "drain var 0", "xrvp": "var vtune 0"}
+    lines = []
+    for name, probe in nodes.items():
+        match = re.search(rf"^{name}\s+(\S+\s+){{{len(probe.split())}}}(.*)$", text, re.M)
+        if not match:
+            raise SystemExit(f"line_corners: no {name} in the stage for the Ct probe")
+        lines.append(f"{name} {probe} {match.group(2)}")
+    return "\n".join(lines)
+
+
 def probe_deck(header, levels, tunes):
     # Ct of one tuning branch at the stage's own levels, as the varactor sees them at each vtune
     body = []
@@ -180,10 +192,7 @@ def probe_deck(header, levels, tunes):
 vdrive drive 0 dc {levels[0]} ac 1
 vdrain drain 0 dc {levels[1]}
 vtn vtune 0 dc {tunes[0]}
-xcf drive drain sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
-xcc drive var sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
-xcv drain var 0 sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=8
-xrv var vtune 0 sky130_fd_pr__res_high_po w=0.35 l=60
+{tuning_branch()}
 
 .control
 set num_threads=1
@@ -234,10 +243,10 @@ def held_body(vdd, code, half):
 
 
 def starting_point(folder, header, vdd):
-    # One operating point by source stepping, given to every later run as .nodeset. The kit's
-    # varactor model overflows cosh on the way to some codes' operating points when each starts
-    # from nothing, and a start next to the answer avoids that.
-    # The first of these ways that finds it without a model error is taken.
+    # One operating point at code 0, given to every later run as .nodeset. The kit's varactor
+    # model overflows cosh on the way to some codes' operating points when each starts from
+    # nothing, and a start next to the answer avoids that. The first of these ways to the
+    # starting point that gets there without a model error is taken.
     ways = [".option noopiter gminsteps=0", "", ".option noopiter gminsteps=0 srcsteps=20"]
     for way in ways:
         text = run(folder, "start", deck(header, vdd, code_lines(0, 0, vdd) + "\nop\nprint all", way),

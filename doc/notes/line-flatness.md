@@ -60,11 +60,11 @@ Four-stage AC runs at each version's own 500 ps code, same deck, the capacitors 
 
 | Corner | Without: code | Without: flatness (dB) | Without: gain at 1 GHz (dB) | With: code | With: flatness (dB) | With: gain at 1 GHz (dB) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 24 | 5.85 | -8.28 | 43 | 0.53 | -2.58 |
-| ss_100C_1v71 | none, 517 ps at code 0 | | | 38.5 | 0.81 | -0.61 |
-| ff_n40C_1v89 | 22 | 4.67 | -11.22 | 41.5 | 0.85 | -5.75 |
+| tt_025C_1v80 | 24 | 5.84 | -8.29 | 43 | 0.53 | -2.58 |
+| ss_100C_1v71 | none, 516 ps at code 0 | | | 38.5 | 0.81 | -0.61 |
+| ff_n40C_1v89 | 22 | 4.65 | -11.25 | 41.5 | 0.85 | -5.75 |
 
-The gain at 50 MHz is the same in both (-2.4 dB at tt, -6.6 dB at ff), as it should be. Without the cancellation the drain capacitance also adds delay, so at ss the line cannot come down to 500 ps at all.
+The gain at 50 MHz is the same in both (-2.4 dB at tt, -6.6 dB at ff), as it should be, since the capacitors carry no DC. Without the cancellation the drain capacitance also adds delay, so at ss the line cannot come down to 500 ps at all.
 
 ## Attempts
 
