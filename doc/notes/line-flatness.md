@@ -4,7 +4,7 @@ The four-stage gain from t0 to t4 must stay within 1.5 dB from 50 MHz to 1 GHz a
 
 ## How the stage balances
 
-Each stage is Rd (s Ct a_c - Gm a_g) / (1 + s Rd (Ct + Cp)). At low frequency its gain is Gm Rd a_g, set by the degeneration. Above the all-pass pole it is a_c Ct / (Ct + Cp), further divided by the input follower driving the Miller load of Ct. In the first cut that high-frequency gain sat about 3.5 dB a stage below the low-frequency gain. A droop of that size can only be removed by raising the high-frequency side, because lowering Gm Rd to match would cost 14 dB of flat gain over four stages.
+Each stage is Rd (s Ct a_c - Gm a_g) / (1 + s Rd (Ct + Cp)). At low frequency its gain is Gm Rd a_g, set by the degeneration. Above the all-pass pole it is a_c Ct / (Ct + Cp), further divided by the input follower driving the Miller load of Ct. From the device values of a first-cut stage at typical, that high-frequency gain sat about 3.5 dB a stage below the low-frequency gain. A droop of that size has to be removed on the high-frequency side, because lowering Gm Rd to match would cost 14 dB of flat gain over four stages.
 
 The stage now carries a cross-coupled lvt pair (3 um, 0.1 mA a side) with a MOS capacitor (nfet_01v8, 4 um by 2.1 um, gate on the source, channel at ground) on each of its sources. Between the drains it looks like a negative capacitance, so it cancels most of Cp (the next stage's follower, the tap follower, the pair's junction and the wire). At 1 GHz it also has a small negative conductance, about omega^2 C^2 / gm, which makes up the follower's loss into the Miller load. Because the capacitors block DC, the pair adds nothing at low frequency and leaves the delay's phase alone. The drain node stays stable as long as the negative capacitance is below the drain's total capacitance.
 
@@ -23,7 +23,7 @@ The other changes follow from that:
 | Negative capacitance | none | 3 um lvt cross-coupled pair, a 4 um by 2.1 um MOS capacitor on each source |
 | Tuning DAC step | 4.3 mV | 3.75 mV |
 
-The drop across each load stays at 0.374 V (0.3 mA into 1248 ohm), which is what the bias block's common-mode replica copies, so the DAC span is still centred on the varactor. The doubled load halves the follower divider against Rd/2, and the smaller Ct keeps the lock at 500 ps.
+The drop across each load stays at 0.374 V (0.3 mA into 1248 ohm), which is what the bias block's common-mode replica copies, so the DAC span is still centred on the varactor. The doubled load halves the follower's output resistance against Rd/2, and the smaller Ct keeps the lock at 500 ps.
 
 ## Results
 
@@ -35,7 +35,7 @@ From `benches/blocks/line_corners.py`, schematic with estimated wire loads, the 
 | ss_100C_1v71 | 38.5 | 499.2 | 0.81 | -0.28 | -0.61 | 5.76 | 438 to 617 |
 | ff_n40C_1v89 | 41.5 | 499.5 | 0.85 | -6.56 | -5.75 | 3.83 | 354 to 556 |
 
-The curve has a broad hump near 600 MHz at tt and ss, and at ff it rises slowly to 875 MHz. The remaining spread over the corners is mostly in the low-frequency gain, which the 0.15 um pfet level-restoring follower's output conductance moves by about 1.5 dB a stage from ss to ff, and which enters the flatness only through the balance against the high-frequency side.
+The curve has a broad hump near 600 MHz at tt and ss, and at ff it rises slowly to 875 MHz. The remaining spread over the corners is mostly in the low-frequency gain, which moves by about 1.6 dB a stage from ss to ff. About 0.9 dB of that is the output conductance of the 0.15 um pfet level-restoring follower, and it enters the flatness only through the balance against the high-frequency side.
 
 The taps and the pre-drivers' outputs with a 500 mVppd PRBS7 at 2 Gb/s into the line, and the line's supply, at the same codes:
 
@@ -73,13 +73,13 @@ Each attempt was tuned at tt_025C_1v80 with a four-stage AC run (20 points, 50 M
 | Attempt | Change | Flatness at 500 ps (dB) | Note |
 |---|---|---|---|
 | 1 | capacitor across the degeneration, first-cut stage | 1.3 at 259 ps with 450 fF, 1.0 at 314 ps with Ct x1.5 | delay falls with the boost's phase lead; with Ct grown 1.5 to 2.2 times to return to 500 ps the flatness there is 7 to 9 |
-| 2 | loads doubled or tripled with the tail cut to match, capacitor across the degeneration | 5.6 (Rd x2), 3.0 to 4.1 (Rd x3), 2.3 with 7 dB of flat loss | mid-band peaking and a droop near 1 GHz remain, the boost's shape does not match the follower divider |
+| 2 | loads doubled or tripled with the tail cut to match, capacitor across the degeneration | about 5.6 (Rd x2), 3.0 to 4.1 (Rd x3), 2.3 with 7 dB of flat loss | mid-band peaking and a droop near 1 GHz remain, the boost's shape does not match the follower divider |
 | 3 | a resistor in series with that capacitor (Rd x3) | 4 to 10 | less lead, but more peaking |
 | 4 | native follower driving both Ct and the pair gate | 11 to 14 | the native device's gm over its capacitance is too low |
 | 5 | negative capacitance on the drains with 24 fF of MIM between the pair's sources, loads doubled, Ct x0.55 | 1.21 (tt), 1.31 (ss), 1.46 (ff) in the line bench | meets 1.5 dB, but ss and ff pull the best MIM value in opposite directions |
 | 6 | as 5, with a 4 um by 2.1 um MOS capacitor on each source instead of the MIM | 0.53 (tt), 0.81 (ss), 0.85 (ff) in the line bench | taken |
 
-Two further trials on attempt 5 were not taken. A longer pfet level-restoring follower (lvt, 0.4 um) cut the spread of low-frequency gain over corners from 6.5 dB to 2.7 dB, because the 0.15 um pfet's output conductance loses 1.2 dB at tt and 1.7 dB at ff. It left the pair sources at 0.35 V at ss and made the high-frequency spread worse, so the flatness at ss and ff rose to 1.6 to 3.3 dB. A wider or longer pair (15 um by 0.25 um) behaved the same way.
+Two further trials on attempt 5 were not taken. A longer pfet level-restoring follower (lvt, 0.4 um) cut the spread of low-frequency gain over corners from 6.5 dB to 2.7 dB, because the 0.15 um pfet's output conductance loses 1.2 dB at tt and 1.7 dB at ff. It left the pair sources at 0.35 V at ss and made the high-frequency spread worse, so the flatness at ff rose to 3.3 to 3.7 dB. A wider or longer pair (15 um by 0.25 um) behaved the same way.
 
 ## Open points
 
