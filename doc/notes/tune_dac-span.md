@@ -29,4 +29,4 @@ The bench reads one tuning branch at the second stage's drive and drain levels, 
 | ss_100C_1v71 | 62.1 | 74.6 | 99.7 | -17 % to +34 % |
 | ff_n40C_1v89 | 77.3 | 116.8 | 133.0 | -34 % to +14 % |
 
-The whole range is 49 to 58 % of the held Ct, short of the +/-35 % the tuning branch was first sized for, and at ff the held code sits high in it. The range is now set by the 6 ps step rather than by the branch. 500 ps still lies between codes 38.5 and 43 at all three corners, with at least 56 ps of delay range on either side (ff, above the lock).
+The whole range is 48 to 56 % of the held Ct, short of the +/-35 % the tuning branch was first sized for, and at ff the held code sits high in it. The range is now set by the 6 ps step rather than by the branch. 500 ps still lies between codes 38.5 and 43 at all three corners, with at least 56 ps of delay range on either side (ff, above the lock).
