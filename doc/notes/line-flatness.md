@@ -35,6 +35,8 @@ From `benches/blocks/line_corners.py`, schematic with estimated wire loads, the 
 | ss_100C_1v71 | 38.5 | 499.2 | 0.81 | -0.28 | -0.61 | 5.76 | 438 to 617 |
 | ff_n40C_1v89 | 41.5 | 499.5 | 0.85 | -6.56 | -5.75 | 3.83 | 354 to 556 |
 
+Run through `signoff sim signoff/lane.toml line_design`, with the sign-off header and netlist, the same bench holds codes 43.5, 40 and 42 and gives 0.47, 0.68 and 1.02 dB, so the header moves the lock by up to one code and the ff figure by 0.17 dB.
+
 The curve has a broad hump near 600 MHz at tt and ss, and at ff it rises slowly to 875 MHz. The remaining spread over the corners is mostly in the low-frequency gain, which moves by about 1.6 dB a stage from ss to ff. About 0.9 dB of that is the output conductance of the 0.15 um pfet level-restoring follower, and it enters the flatness only through the balance against the high-frequency side.
 
 The taps and the pre-drivers' outputs with a 500 mVppd PRBS7 at 2 Gb/s into the line, and the line's supply, at the same codes:
