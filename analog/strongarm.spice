@@ -1,0 +1,89 @@
+* StrongARM comparator with SR output latch and 5-bit offset trim
+.subckt strongarm inp inn clk trim0 trim1 trim2 trim3 trim4 q vdd vss
+
+* logic gates
+.subckt strongarm_inverter a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light load on the latch nodes
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice the nfet
+.ends strongarm_inverter
+
+.subckt strongarm_driver a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail and four precharge gates
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
+.ends strongarm_driver
+
+.subckt strongarm_nor2 a b y vdd vss
+xp0 y a s0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ two in series
+xp1 s0 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xn0 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one pulls down, minimum size
+xn1 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends strongarm_nor2
+
+* Trim capacitor on an integration node. Its channel is tied to the bit line, so
+* it is inverted (full gate capacitance) when the line is low and off when it is high.
+.subckt strongarm_trim_cap node line vss units=1
+xc line node line vss sky130_fd_pr__nfet_01v8 w={0.42*units} l=0.15 ad={0.122*units} as={0.122*units} pd={1.42*units} ps={1.42*units}
+.ends strongarm_trim_cap
+
+* strobe buffer
+xclk1 clk clk_b vdd vss strongarm_inverter
+xclk2 clk_b strobe vdd vss strongarm_driver
+
+* tail and input pair
+* The tail switch is weak on purpose. Its resistance degenerates the pair, so the
+* pair's overdrive, and with it the trim step, moves little over the input common mode.
+xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xin_p drain_p inp tail vss sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 40 um2 for 0.75 mV of pair mismatch
+xin_n drain_n inn tail vss sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* regenerative latch
+xlatch_np latch_n latch_p drain_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second largest offset term after the pair
+xlatch_nn latch_p latch_n drain_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlatch_pp latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ acts after the decision is set, small share of offset
+xlatch_pn latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* precharge
+xpre_lp latch_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_ln latch_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_dp drain_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the integration nodes, no memory
+xpre_dn drain_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* integration capacitors
+xcint_p drain_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ trim unit against node capacitance, and integration gain
+xcint_n drain_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* trim lines, active low on the capacitors
+xline0 trim0 line0 vdd vss strongarm_inverter
+xline1 trim1 line1 vdd vss strongarm_inverter
+xline2 trim2 line2 vdd vss strongarm_inverter
+xline3 trim3 line3 vdd vss strongarm_inverter
+xline4 trim4 line4 vdd vss strongarm_inverter
+
+* trim capacitors
+* Weights 1 to 8 slow drain_p and lower the offset, the sign bit's 16 slow drain_n.
+* The dummy unit, held off, gives both nodes 16 units of parasitic.
+xtrim0 drain_p line0 vss strongarm_trim_cap units=1
+xtrim1 drain_p line1 vss strongarm_trim_cap units=2
+xtrim2 drain_p line2 vss strongarm_trim_cap units=4
+xtrim3 drain_p line3 vss strongarm_trim_cap units=8
+xtrim_dummy drain_p vdd vss strongarm_trim_cap units=1
+xtrim4 drain_n line4 vss strongarm_trim_cap units=16
+
+* SR latch
+xset latch_n set vdd vss strongarm_inverter
+xreset latch_p reset vdd vss strongarm_inverter
+xnor_q reset held_b held vdd vss strongarm_nor2
+xnor_b set held held_b vdd vss strongarm_nor2
+xhold_dummy held held_dummy vdd vss strongarm_inverter
+
+* output
+xout held_b q vdd vss strongarm_driver
+
+* wire loads
+cw_drain_p drain_p vss 2f
+cw_drain_n drain_n vss 2f
+cw_latch_p latch_p vss 1f
+cw_latch_n latch_n vss 1f
+cw_strobe strobe vss 3f
+
+.ends strongarm
