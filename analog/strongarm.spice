@@ -21,9 +21,30 @@ xn1 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 
 * Trim capacitor on an integration node. Its channel is tied to the bit line, so
 * it is inverted (full gate capacitance) when the line is low and off when it is high.
-.subckt strongarm_trim_cap node line vss units=1
-xc line node line vss sky130_fd_pr__nfet_01v8 w={0.42*units} l=0.15 ad={0.122*units} as={0.122*units} pd={1.42*units} ps={1.42*units}
-.ends strongarm_trim_cap
+.subckt strongarm_trim1 node line vss
+xc line node line vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 fF against about 180 fF on the node
+.ends strongarm_trim1
+
+* Every weight is built from the same unit, so the code steps match.
+.subckt strongarm_trim2 node line vss
+x0 node line vss strongarm_trim1
+x1 node line vss strongarm_trim1
+.ends strongarm_trim2
+
+.subckt strongarm_trim4 node line vss
+x0 node line vss strongarm_trim2
+x1 node line vss strongarm_trim2
+.ends strongarm_trim4
+
+.subckt strongarm_trim8 node line vss
+x0 node line vss strongarm_trim4
+x1 node line vss strongarm_trim4
+.ends strongarm_trim8
+
+.subckt strongarm_trim16 node line vss
+x0 node line vss strongarm_trim8
+x1 node line vss strongarm_trim8
+.ends strongarm_trim16
 
 * strobe buffer
 xclk1 clk clk_b vdd vss strongarm_inverter
@@ -53,21 +74,29 @@ xcint_p drain_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ trim unit against node 
 xcint_n drain_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * trim lines, active low on the capacitors
+* The sign bit is not inverted, so drain_p holds trim + 16 units, offset binary,
+* against 16 fixed units on drain_n. Both nodes then carry 16 units at a trim of
+* zero, and no code step swaps units between the nodes.
 xline0 trim0 line0 vdd vss strongarm_inverter
 xline1 trim1 line1 vdd vss strongarm_inverter
 xline2 trim2 line2 vdd vss strongarm_inverter
 xline3 trim3 line3 vdd vss strongarm_inverter
-xline4 trim4 line4 vdd vss strongarm_inverter
+xline4a trim4 line4_b vdd vss strongarm_inverter
+xline4b line4_b line4 vdd vss strongarm_inverter
 
 * trim capacitors
-* Weights 1 to 8 slow drain_p and lower the offset, the sign bit's 16 slow drain_n.
-* The dummy unit, held off, gives both nodes 16 units of parasitic.
-xtrim0 drain_p line0 vss strongarm_trim_cap units=1
-xtrim1 drain_p line1 vss strongarm_trim_cap units=2
-xtrim2 drain_p line2 vss strongarm_trim_cap units=4
-xtrim3 drain_p line3 vss strongarm_trim_cap units=8
-xtrim_dummy drain_p vdd vss strongarm_trim_cap units=1
-xtrim4 drain_n line4 vss strongarm_trim_cap units=16
+xtrim0 drain_p line0 vss strongarm_trim1
+xtrim1 drain_p line1 vss strongarm_trim2
+xtrim2 drain_p line2 vss strongarm_trim4
+xtrim3 drain_p line3 vss strongarm_trim8
+xtrim4 drain_p line4 vss strongarm_trim16
+xtrim_fixed drain_n vss vss strongarm_trim16
+
+* Held off, so drain_n carries the parasitic of 31 units like drain_p
+xtrim_dummy1 drain_n vdd vss strongarm_trim1
+xtrim_dummy2 drain_n vdd vss strongarm_trim2
+xtrim_dummy4 drain_n vdd vss strongarm_trim4
+xtrim_dummy8 drain_n vdd vss strongarm_trim8
 
 * SR latch
 xset latch_n set vdd vss strongarm_inverter

@@ -2,6 +2,7 @@
 """Comparator offset, trim step and decision time on transistors, through the input mux."""
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -69,11 +70,12 @@ def standard_cells():
     return path
 
 
-def source_lines(name, node, value):
+def source_lines(name, value, shift=0.0):
     """A loop output behind the resistance and capacitance of its last filter section."""
-    return [f"v{name} {name}_src vss dc {value} pwl(0 {value} 1 {value})",
-            f"xr_{name} {name}_src {node} vss sky130_fd_pr__res_high_po w=1 l=30",
-            f"xc_{name} {node} vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22"]
+    return [f"v{name} {name}_base vss dc {value} pwl(0 {value} 1 {value})",
+            f"v{name}_shift {name}_src {name}_base {shift}",
+            f"xr_{name} {name}_src {name} vss sky130_fd_pr__res_high_po w=1 l=30",
+            f"xc_{name} {name} vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22"]
 
 
 def search_lines(label, centre, span, steps):
@@ -167,15 +169,15 @@ def control_lines(common_mode):
     return lines + [".endc"]
 
 
-def deck(header, netlist, common_mode=COMMON_MODE):
+def deck(header, netlist, common_mode=COMMON_MODE, input_shift=0.0):
     lines = ["* comparator through its input mux", f".include {header}", f".include {netlist}",
              f".include {standard_cells()}", "",
              "* supplies",
              "vvdd_cmp vdd_cmp 0 {vdd}", "vvdd_mux vdd_mux 0 {vdd}", "vvdd_logic vdd_logic 0 {vdd}",
              "vvss vss 0 0", "",
              "* delay and duty pairs"]
-    lines += source_lines("dllp", "dllp", common_mode) + source_lines("dlln", "dlln", common_mode)
-    lines += source_lines("dccp", "dccp", common_mode) + source_lines("dccn", "dccn", common_mode)
+    lines += source_lines("dllp", common_mode, input_shift) + source_lines("dlln", common_mode)
+    lines += source_lines("dccp", common_mode) + source_lines("dccn", common_mode)
     lines += ["", "* controls and trim, CMOS levels", "vsel sel vss 0", "vzero zero vss 0", "vswap swap vss 0"]
     lines += [f"vtrim{k} trim{k} vss 0" for k in range(5)]
     lines += ["", "* strobe behind 50 ohm",
@@ -200,7 +202,9 @@ def parse(log):
         try:
             values[name] = float(text)
         except ValueError:
-            raise SimulationError(f"comparator: result {name} = {text!r} is not a number") from None
+            values[name] = math.nan
+        if not math.isfinite(values[name]):
+            raise SimulationError(f"comparator: result {name} = {text!r} is not a number")
     wanted = ["vdd", "trim_code", "q_first", "rise_delay", "fall_delay", "current_cmp", "current_mux"]
     wanted += [name + end for name in SEARCHES for end in ("", "_edge")]
     missing = [name for name in wanted if name not in values]
@@ -237,11 +241,12 @@ def figures(values):
     }
 
 
-def measure(header, netlist, work_dir, common_mode=COMMON_MODE):
-    """Every figure of one run in the header's corner and sample."""
+def measure(header, netlist, work_dir, common_mode=COMMON_MODE, input_shift=0.0):
+    """Every figure of one run in the header's corner and sample. input_shift adds a known
+    voltage to dllp, for tests."""
     work = pathlib.Path(work_dir)
     work.mkdir(parents=True, exist_ok=True)
-    (work / "comparator.sp").write_text(deck(header, netlist, common_mode))
+    (work / "comparator.sp").write_text(deck(header, netlist, common_mode, input_shift))
     run = subprocess.run(["ngspice", "-b", "comparator.sp", "-o", "comparator.log"], cwd=work,
                          capture_output=True, text=True)
     log_path = work / "comparator.log"
@@ -267,33 +272,65 @@ def mismatch_header(corner_header, seed, work_dir):
     return path
 
 
+def spread(results):
+    """Summary of a mismatch run: offset sigma and the worst of every other figure."""
+    offsets = [result["offset_mv"] for result in results]
+    mean = sum(offsets) / len(offsets)
+    return {
+        "samples": len(results),
+        "offset_mean_mv": mean,
+        "offset_sigma_mv": (sum((x - mean) ** 2 for x in offsets) / (len(offsets) - 1)) ** 0.5,
+        "residual_max_mv": max(abs(result["residual_mv"]) for result in results),
+        "trim_step_min_mv": min(result["trim_step_mv"] for result in results),
+        "trim_step_max_mv": max(result["trim_step_mv"] for result in results),
+        "decision_max_ns": max(result["decision_ns"] for result in results),
+        "comparator_max_ua": max(result["comparator_ua"] for result in results),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt_025C_1v80", help="design header in build/corners")
-    parser.add_argument("--seed", type=int, help="mismatch sample of a design run")
+    parser.add_argument("--seed", type=int, help="one mismatch sample of a design run")
+    parser.add_argument("--samples", type=int, help="mismatch samples with seeds 1 to N, one run each")
     parser.add_argument("--common-mode", type=float, default=COMMON_MODE)
     args = parser.parse_args()
 
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="comparator_"))
-    else:
-        work = ROOT / "build" / "comparator" / (args.corner + (f"_seed{args.seed}" if args.seed else ""))
-        work.mkdir(parents=True, exist_ok=True)
-        header = ROOT / "build" / "corners" / f"{args.corner}.spice"
-        if not header.exists():
-            sys.exit(f"comparator: {header} is missing (python3 tools/corner_header.py build/corners)")
-        if args.seed:
-            header = mismatch_header(header, args.seed, work)
-        netlist = design_netlist(work)
-
     try:
-        result = measure(header, netlist, work, args.common_mode)
+        if header and netlist:
+            work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="comparator_"))
+            result = measure(header, netlist, work, args.common_mode)
+        else:
+            result = design_run(args)
     except SimulationError as error:
         sys.exit(str(error))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+
+
+def design_run(args):
+    """Runs outside signoff, on the headers of tools/corner_header.py."""
+    corner_header = ROOT / "build" / "corners" / f"{args.corner}.spice"
+    if not corner_header.exists():
+        raise SimulationError(f"comparator: {corner_header} is missing (python3 tools/corner_header.py build/corners)")
+    if not args.samples:
+        work = ROOT / "build" / "comparator" / (args.corner + (f"_seed{args.seed}" if args.seed else ""))
+        work.mkdir(parents=True, exist_ok=True)
+        header = mismatch_header(corner_header, args.seed, work) if args.seed else corner_header
+        return measure(header, design_netlist(work), work, args.common_mode)
+
+    if args.samples < 2:
+        raise SimulationError("comparator: a spread needs at least two samples")
+    results = []
+    for seed in range(1, args.samples + 1):
+        work = ROOT / "build" / "comparator" / f"{args.corner}_seed{seed}"
+        work.mkdir(parents=True, exist_ok=True)
+        results.append(measure(mismatch_header(corner_header, seed, work), design_netlist(work), work,
+                               args.common_mode))
+        print(f"seed {seed}: " + " ".join(f"{name} {value:.4g}" for name, value in results[-1].items()), flush=True)
+    return spread(results)
 
 
 if __name__ == "__main__":
