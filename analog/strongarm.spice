@@ -22,7 +22,7 @@ xn1 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 * Trim capacitor on an integration node. Its channel is tied to the bit line, so
 * it is inverted (full gate capacitance) when the line is low and off when it is high.
 .subckt strongarm_trim1 node line vss
-xc line node line vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 fF against about 180 fF on the node
+xc line node line vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one trim step
 .ends strongarm_trim1
 
 * Every weight is built from the same unit, so the code steps match.
@@ -50,12 +50,26 @@ x1 node line vss strongarm_trim8
 xclk1 clk clk_b vdd vss strongarm_inverter
 xclk2 clk_b strobe vdd vss strongarm_driver
 
-* tail and input pair
-* The tail switch is weak on purpose. Its resistance degenerates the pair, so the
-* pair's overdrive, and with it the trim step, moves little over the input common mode.
+* preamplifier bias, about 10 uA
+xbias_r vdd bias vss sky130_fd_pr__res_high_po w=1 l=380 $ 120 kohm
+xbias_d bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpre_tail pre_tail bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA whatever the input common mode
+
+* preamplifier
+* The latch's input pair draws its channel charge from its gates at every strobe.
+* A static preamplifier keeps that kick off the mux gates and the loop filters,
+* where its mismatch read as an offset that changed with the selected path.
+xpre_p amp_n inp pre_tail vss sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 40 um2 for 0.75 mV of pair mismatch
+xpre_n amp_p inn pre_tail vss sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xload_p vdd amp_p vss sky130_fd_pr__res_high_po w=1 l=125 $ 40 kohm, gain of 6 to 9
+xload_n vdd amp_n vss sky130_fd_pr__res_high_po w=1 l=125
+xkick_p amp_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF takes the latch kick, 5 ns with the load
+xkick_n amp_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* tail and latch input pair
 xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xin_p drain_p inp tail vss sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 40 um2 for 0.75 mV of pair mismatch
-xin_n drain_n inn tail vss sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xin_p drain_p amp_p tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mismatch divided by the preamplifier gain
+xin_n drain_n amp_n tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * regenerative latch
 xlatch_np latch_n latch_p drain_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second largest offset term after the pair
@@ -70,7 +84,7 @@ xpre_dp drain_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xpre_dn drain_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integration capacitors
-xcint_p drain_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ trim unit against node capacitance, and integration gain
+xcint_p drain_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ sets the step of one trim unit and the integration gain
 xcint_n drain_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * trim lines, active low on the capacitors
@@ -103,7 +117,6 @@ xset latch_n set vdd vss strongarm_inverter
 xreset latch_p reset vdd vss strongarm_inverter
 xnor_q reset held_b held vdd vss strongarm_nor2
 xnor_b set held held_b vdd vss strongarm_nor2
-xhold_dummy held held_dummy vdd vss strongarm_inverter
 
 * output
 xout held_b q vdd vss strongarm_driver

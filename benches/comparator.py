@@ -20,12 +20,14 @@ COMMON_MODE = 1.0
 SOURCE_OHM = 10e3
 
 # Bisections: the one at trim zero spans the whole input range, and the others are centred on
-# the threshold that a step of STEP_GUESS predicts
+# it or on the threshold that a step of STEP_GUESS predicts
 SPAN = 12e-3
 STEPS = 11
 STEP_GUESS = 0.25e-3
 FIT_SPAN = 2.5e-3
 FIT_STEPS = 8
+PATH_SPAN = 1e-3
+PATH_STEPS = 8
 TRIMMED_SPAN = 0.6e-3
 TRIMMED_STEPS = 7
 MAX_STEP = "50p"
@@ -33,11 +35,15 @@ MAX_STEP = "50p"
 # One strobe per search run: precharge from the operating point, strobe at 2 ns, read q at 10 ns
 STROBE_START = 2e-9
 STROBE_HIGH = 7.95e-9
-PERIOD = 16e-9
 READ_AT = 10e-9
+
+# Timing and current: strobes 14 word clock cycles apart, as the logic's shortest decision, with
+# the input stepped by 1 mV about its threshold in the 100 ns between them
+DECISION_PERIOD = 112e-9
 TIMING_STEP = 1e-3
 
-SEARCHES = ("threshold_zero", "threshold_low", "threshold_high", "threshold_trimmed")
+SEARCHES = ("threshold_zero", "threshold_low", "threshold_high", "threshold_duty", "threshold_swapped",
+            "threshold_trimmed")
 RESULT = re.compile(r"^result (\w+) = (\S+)\s*$", re.M)
 FAILED = re.compile(r"^\s*(error|.*\bfailed!)|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
@@ -78,7 +84,7 @@ def source_lines(name, value, shift=0.0):
             f"xc_{name} {name} vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22"]
 
 
-def search_lines(label, centre, span, steps):
+def search_lines(label, centre, span, steps, positive="dllp", negative="dlln"):
     """Bisection over the differential input at the applied trim; leaves the threshold in label."""
     return [
         f"let lo = {centre} - {span}",
@@ -88,8 +94,8 @@ def search_lines(label, centre, span, steps):
         "  let mid = (lo + hi) / 2",
         "  let vp = common + mid / 2",
         "  let vn = common - mid / 2",
-        "  alter vdllp pwl = [ 0 $&vp 1 $&vp ]",
-        "  alter vdlln pwl = [ 0 $&vn 1 $&vn ]",
+        f"  alter v{positive} pwl = [ 0 $&vp 1 $&vp ]",
+        f"  alter v{negative} pwl = [ 0 $&vn 1 $&vn ]",
         f"  tran {MAX_STEP} {READ_AT + 0.2e-9:.4g}",
         f"  meas tran qv find v(q) at={READ_AT:.4g}",
         "  if qv > vmid",
@@ -127,6 +133,16 @@ def control_lines(common_mode):
     lines += search_lines("threshold_high", f"threshold_zero + {15 * STEP_GUESS}", FIT_SPAN, FIT_STEPS)
     lines += ["let step = (threshold_high - threshold_low) / 31"]
 
+    # the duty pair in both orders at trim zero
+    lines += ["let code = 0"] + trim_lines("code")
+    lines += ["let vp = common", "alter vdllp pwl = [ 0 $&vp 1 $&vp ]", "alter vdlln pwl = [ 0 $&vp 1 $&vp ]",
+              "alter vsel dc = $&vhigh"]
+    lines += search_lines("threshold_duty", "threshold_zero", PATH_SPAN, PATH_STEPS, "dccp", "dccn")
+    lines += ["alter vswap dc = $&vhigh"]
+    lines += search_lines("threshold_swapped", "threshold_zero", PATH_SPAN, PATH_STEPS, "dccn", "dccp")
+    lines += ["let vp = common", "alter vdccp pwl = [ 0 $&vp 1 $&vp ]", "alter vdccn pwl = [ 0 $&vp 1 $&vp ]",
+              "alter vsel dc = 0", "alter vswap dc = 0"]
+
     # the logic's search with zero asserted: sign first, then bits 3 to 0 kept while the decision is 1
     lines += ["let vp = common", "alter vdllp pwl = [ 0 $&vp 1 $&vp ]", "alter vdlln pwl = [ 0 $&vp 1 $&vp ]",
               "alter vzero dc = $&vhigh", "let code = -16", "let k = 0", "while k < 5",
@@ -140,25 +156,26 @@ def control_lines(common_mode):
     lines += trim_lines("code")
     lines += search_lines("threshold_trimmed", "threshold_zero + code * step", TRIMMED_SPAN, TRIMMED_STEPS)
 
-    # decision time and supply current at the trimmed code, strobes every 16 ns
+    # decision time and supply current at the trimmed code, strobes as often as the logic gives them
     lines += [f"let vp = common + threshold_trimmed / 2 + {TIMING_STEP / 2}",
               f"let vn = common - threshold_trimmed / 2 - {TIMING_STEP / 2}",
               f"let vp_low = common + threshold_trimmed / 2 - {TIMING_STEP / 2}",
               f"let vn_low = common - threshold_trimmed / 2 + {TIMING_STEP / 2}"]
-    edges = [STROBE_START + PERIOD * k - 4e-9 for k in (1, 2)]
+    starts = [STROBE_START + DECISION_PERIOD * k for k in range(3)]
+    edges = [start + STROBE_HIGH + 2e-9 for start in starts[:2]]
     lines += [
         f"alter vdllp pwl = [ 0 $&vp_low {edges[0]:.4g} $&vp_low {edges[0] + 0.1e-9:.4g} $&vp "
         f"{edges[1]:.4g} $&vp {edges[1] + 0.1e-9:.4g} $&vp_low 1 $&vp_low ]",
         f"alter vdlln pwl = [ 0 $&vn_low {edges[0]:.4g} $&vn_low {edges[0] + 0.1e-9:.4g} $&vn "
         f"{edges[1]:.4g} $&vn {edges[1] + 0.1e-9:.4g} $&vn_low 1 $&vn_low ]",
-        f"tran {MAX_STEP} {STROBE_START + 3 * PERIOD:.4g}",
-        f"meas tran q_first find v(q) at={STROBE_START + PERIOD - 0.5e-9:.4g}",
+        f"tran {MAX_STEP} {starts[2] + STROBE_HIGH + 2e-9:.4g}",
+        f"meas tran q_first find v(q) at={starts[1] - 1e-9:.4g}",
         "meas tran t_clk_rise when v(clk)=vmid rise=2",
-        f"meas tran t_q_rise when v(q)=vmid rise=1 from={STROBE_START + PERIOD - 1e-9:.4g}",
+        f"meas tran t_q_rise when v(q)=vmid rise=1 from={starts[1] - 1e-9:.4g}",
         "meas tran t_clk_third when v(clk)=vmid rise=3",
-        f"meas tran t_q_fall when v(q)=vmid fall=1 from={STROBE_START + 2 * PERIOD - 1e-9:.4g}",
-        f"meas tran i_cmp avg i(vvdd_cmp) from={STROBE_START:.4g} to={STROBE_START + 2 * PERIOD:.4g}",
-        f"meas tran i_mux avg i(vvdd_mux) from={STROBE_START:.4g} to={STROBE_START + 2 * PERIOD:.4g}",
+        f"meas tran t_q_fall when v(q)=vmid fall=1 from={starts[2] - 1e-9:.4g}",
+        f"meas tran i_cmp avg i(vvdd_cmp) from={starts[0]:.4g} to={starts[2]:.4g}",
+        f"meas tran i_mux avg i(vvdd_mux) from={starts[0]:.4g} to={starts[2]:.4g}",
         "let rise_delay = t_q_rise - t_clk_rise",
         "let fall_delay = t_q_fall - t_clk_third",
         "let current_cmp = -i_cmp",
@@ -181,7 +198,7 @@ def deck(header, netlist, common_mode=COMMON_MODE, input_shift=0.0):
     lines += ["", "* controls and trim, CMOS levels", "vsel sel vss 0", "vzero zero vss 0", "vswap swap vss 0"]
     lines += [f"vtrim{k} trim{k} vss 0" for k in range(5)]
     lines += ["", "* strobe behind 50 ohm",
-              f"vclk clk_src vss pulse(0 {{vdd}} {STROBE_START:.4g} 50p 50p {STROBE_HIGH:.4g} {PERIOD:.4g})",
+              f"vclk clk_src vss pulse(0 {{vdd}} {STROBE_START:.4g} 50p 50p {STROBE_HIGH:.4g} {DECISION_PERIOD:.4g})",
               "rclk clk_src clk 50", "",
               "xmux dllp dlln dccp dccn sel zero swap inp inn vdd_mux vss cmp_mux",
               "xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 q vdd_cmp vss strongarm", "",
@@ -229,8 +246,12 @@ def figures(values):
     delays = [values["rise_delay"], values["fall_delay"]]
     if not all(0 < delay < STROBE_HIGH for delay in delays):
         raise SimulationError(f"comparator: decision delays {delays} are not inside the strobe")
+    paths = [values[name] for name in ("threshold_zero", "threshold_duty", "threshold_swapped")]
     return {
         "offset_mv": -values["threshold_zero"] * 1e3,
+        "duty_offset_mv": -values["threshold_duty"] * 1e3,
+        "swapped_offset_mv": -values["threshold_swapped"] * 1e3,
+        "path_spread_mv": (max(paths) - min(paths)) * 1e3,
         "trim_step_mv": step * 1e3,
         "trim_midscale_error_mv": midscale * 1e3,
         "trim_code": int(round(values["trim_code"])),

@@ -20,7 +20,7 @@ def log_text(**changes):
         "vdd": 1.8, "trim_code": 4, "q_first": 0.0, "rise_delay": 2.5e-9, "fall_delay": 2.7e-9,
         "current_cmp": 56e-6, "current_mux": 1e-9,
         "threshold_zero": -0.9e-3, "threshold_low": -0.9e-3 - 16 * STEP, "threshold_high": -0.9e-3 + 15 * STEP,
-        "threshold_trimmed": -0.02e-3,
+        "threshold_duty": -0.95e-3, "threshold_swapped": -0.86e-3, "threshold_trimmed": -0.02e-3,
     }
     values.update({name + "_edge": -0.3e-3 for name in comparator.SEARCHES})
     values.update(changes)
@@ -36,12 +36,21 @@ def test_known_offset_and_step():
     assert result["trim_midscale_error_mv"] == pytest.approx(0.0, abs=1e-9)
     assert result["residual_mv"] == pytest.approx(0.02, abs=1e-9)
     assert result["trim_code"] == 4
+    assert result["duty_offset_mv"] == pytest.approx(0.95, abs=1e-9)
+    assert result["swapped_offset_mv"] == pytest.approx(0.86, abs=1e-9)
+    assert result["path_spread_mv"] == pytest.approx(0.09, abs=1e-9)
     assert result["comparator_ua"] == pytest.approx(56.0)
 
 
 def test_step_sign_follows_the_trim_ends():
     swapped = log_text(threshold_low=-0.9e-3 + 15 * STEP, threshold_high=-0.9e-3 - 16 * STEP)
     assert comparator.figures(comparator.parse(swapped))["trim_step_mv"] < 0
+
+
+def test_path_spread_in_both_orders():
+    for duty, swapped in ((-0.7e-3, -1.1e-3), (-1.1e-3, -0.7e-3)):
+        result = comparator.figures(comparator.parse(log_text(threshold_duty=duty, threshold_swapped=swapped)))
+        assert result["path_spread_mv"] == pytest.approx(0.4, abs=1e-9)
 
 
 def test_decision_time_is_the_slower_edge_in_both_orders():

@@ -25,8 +25,8 @@ vtrim2 trim2 vss 0
 vtrim3 trim3 vss 0
 vtrim4 trim4 vss 0
 
-* strobe behind 50 ohm, 8 ns high
-vclk clk_src vss pulse(0 {vdd} 2n 50p 50p 7.95n 16n)
+* strobe behind 50 ohm, 8 ns high, as often as the logic strobes
+vclk clk_src vss pulse(0 {vdd} 2n 50p 50p 7.95n 112n)
 rclk clk_src clk 50
 
 xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 q vdd vss strongarm
@@ -128,7 +128,8 @@ let trim_low_mv = -threshold[0] * 1000
 let trim_high_mv = -threshold[31] * 1000
 print trim_step_max_mv trim_step_min_mv trim_step_mean_mv trim_low_mv trim_high_mv
 
-* decision time at trim zero for 1 mV beyond the threshold, q set opposite by the strobe before
+* decision time at trim zero for 1 mV beyond the threshold, q set opposite by the strobe before,
+* the input stepped 100 ns ahead of its strobe
 alter vtrim0 dc = 0
 alter vtrim1 dc = 0
 alter vtrim2 dc = 0
@@ -140,16 +141,16 @@ while m < 6
   let vn = common - threshold[16] / 2 - 0.5m
   let vp_low = common + threshold[16] / 2 - 0.5m
   let vn_low = common - threshold[16] / 2 + 0.5m
-  alter vinp pwl = [ 0 $&vp_low 14n $&vp_low 14.1n $&vp 30n $&vp 30.1n $&vp_low 1 $&vp_low ]
-  alter vinn pwl = [ 0 $&vn_low 14n $&vn_low 14.1n $&vn 30n $&vn 30.1n $&vn_low 1 $&vn_low ]
-  tran 20p 66n
+  alter vinp pwl = [ 0 $&vp_low 12n $&vp_low 12.1n $&vp 124n $&vp 124.1n $&vp_low 1 $&vp_low ]
+  alter vinn pwl = [ 0 $&vn_low 12n $&vn_low 12.1n $&vn 124n $&vn 124.1n $&vn_low 1 $&vn_low ]
+  tran 20p 236n
   meas tran t_clk2 when v(clk)=vmid rise=2
-  meas tran t_rise when v(q)=vmid rise=1 from=17n
+  meas tran t_rise when v(q)=vmid rise=1 from=113n
   meas tran t_clk3 when v(clk)=vmid rise=3
-  meas tran t_fall when v(q)=vmid fall=1 from=33n
-  meas tran q_held find v(q) at=32n
-  meas tran q_after find v(q) at=49n
-  meas tran idd avg i(vvdd) from=2n to=34n
+  meas tran t_fall when v(q)=vmid fall=1 from=225n
+  meas tran q_held find v(q) at=224n
+  meas tran q_after find v(q) at=235n
+  meas tran idd avg i(vvdd) from=2n to=226n
   let rise_ns = (t_rise - t_clk2) * 1e9
   let fall_ns = (t_fall - t_clk3) * 1e9
   let current_ua = -idd * 1e6
