@@ -8,7 +8,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 p
 .ends strongarm_inverter
 
 .subckt strongarm_driver a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail and four precharge gates
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strobe, output and trim lines
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
 .ends strongarm_driver
 
@@ -22,7 +22,7 @@ xn1 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 * Trim capacitor on an integration node. Its channel is tied to the bit line, so
 * it is inverted (full gate capacitance) when the line is low and off when it is high.
 .subckt strongarm_trim1 node line vss
-xc line node line vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one trim step
+xc line node line vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half a trim step
 .ends strongarm_trim1
 
 * Every weight is built from the same unit, so the code steps match.
@@ -88,29 +88,33 @@ xcint_p drain_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ sets the step of one tr
 xcint_n drain_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * trim lines, active low on the capacitors
-* The sign bit is not inverted, so drain_p holds trim + 16 units, offset binary,
-* against 16 fixed units on drain_n. Both nodes then carry 16 units at a trim of
-* zero, and no code step swaps units between the nodes.
-xline0 trim0 line0 vdd vss strongarm_inverter
-xline1 trim1 line1 vdd vss strongarm_inverter
-xline2 trim2 line2 vdd vss strongarm_inverter
-xline3 trim3 line3 vdd vss strongarm_inverter
-xline4a trim4 line4_b vdd vss strongarm_inverter
-xline4b line4_b line4 vdd vss strongarm_inverter
+* Each bit switches its units between the two nodes, so 31 units are always on and
+* the nodes' mean capacitance, which sets the step, does not move with the code.
+* The sign bit's sense is turned, so drain_p holds trim + 16 units (offset binary)
+* and drain_n the other 15 minus trim. A trim of zero leaves one unit more on
+* drain_p, half a step of offset that the trim search takes out with the rest.
+xline0 trim0 line0 vdd vss strongarm_driver
+xline1 trim1 line1 vdd vss strongarm_driver
+xline2 trim2 line2 vdd vss strongarm_driver
+xline3 trim3 line3 vdd vss strongarm_driver
+xline4_b trim4 line4_b vdd vss strongarm_driver
+xline0_b line0 line0_b vdd vss strongarm_driver
+xline1_b line1 line1_b vdd vss strongarm_driver
+xline2_b line2 line2_b vdd vss strongarm_driver
+xline3_b line3 line3_b vdd vss strongarm_driver
+xline4 line4_b line4 vdd vss strongarm_driver
 
 * trim capacitors
-xtrim0 drain_p line0 vss strongarm_trim1
-xtrim1 drain_p line1 vss strongarm_trim2
-xtrim2 drain_p line2 vss strongarm_trim4
-xtrim3 drain_p line3 vss strongarm_trim8
-xtrim4 drain_p line4 vss strongarm_trim16
-xtrim_fixed drain_n vss vss strongarm_trim16
-
-* Held off, so drain_n carries the parasitic of 31 units like drain_p
-xtrim_dummy1 drain_n vdd vss strongarm_trim1
-xtrim_dummy2 drain_n vdd vss strongarm_trim2
-xtrim_dummy4 drain_n vdd vss strongarm_trim4
-xtrim_dummy8 drain_n vdd vss strongarm_trim8
+xtrim0_p drain_p line0 vss strongarm_trim1
+xtrim1_p drain_p line1 vss strongarm_trim2
+xtrim2_p drain_p line2 vss strongarm_trim4
+xtrim3_p drain_p line3 vss strongarm_trim8
+xtrim4_p drain_p line4 vss strongarm_trim16
+xtrim0_n drain_n line0_b vss strongarm_trim1
+xtrim1_n drain_n line1_b vss strongarm_trim2
+xtrim2_n drain_n line2_b vss strongarm_trim4
+xtrim3_n drain_n line3_b vss strongarm_trim8
+xtrim4_n drain_n line4_b vss strongarm_trim16
 
 * SR latch
 xset latch_n set vdd vss strongarm_inverter
