@@ -29,7 +29,7 @@ xpd y d sp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 p
 * Transmission gate, on while en is high. Both devices pass the 0.9 to 1.4 V
 * common mode between them at every corner.
 .subckt cmp_mux_gate a y en vdd vss
-xn a en y vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low resistance against the comparator kickback
+xn a en y vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.34 kohm at worst over the range with the pfet
 xp a en_b y vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice the nfet for the lower hole mobility
 xinv en en_b vdd vss cmp_mux_inverter
 .ends cmp_mux_gate

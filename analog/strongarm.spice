@@ -52,33 +52,33 @@ xclk2 clk_b strobe vdd vss strongarm_driver
 
 * preamplifier bias, about 10 uA
 xbias_r vdd bias vss sky130_fd_pr__res_high_po w=1 l=380 $ 120 kohm
-xbias_d bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_d bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for a stiff mirror
 xpre_tail pre_tail bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA whatever the input common mode
 
 * preamplifier
 * The latch's input pair draws its channel charge from its gates at every strobe.
 * A static preamplifier keeps that kick off the mux gates and the loop filters,
 * where its mismatch read as an offset that changed with the selected path.
-xpre_p amp_n inp pre_tail vss sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 40 um2 for 0.75 mV of pair mismatch
-xpre_n amp_p inn pre_tail vss sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpre_p amp_n inp pre_tail vss sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 96 um2 for 0.5 mV of pair mismatch
+xpre_n amp_p inn pre_tail vss sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xload_p vdd amp_p vss sky130_fd_pr__res_high_po w=1 l=125 $ 40 kohm, gain of 6 to 9
 xload_n vdd amp_n vss sky130_fd_pr__res_high_po w=1 l=125
 xkick_p amp_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF takes the latch kick, 5 ns with the load
 xkick_n amp_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * tail and latch input pair
-xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ decision within 2.1 ns at ss
 xin_p drain_p amp_p tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mismatch divided by the preamplifier gain
 xin_n drain_n amp_n tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * regenerative latch
-xlatch_np latch_n latch_p drain_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second largest offset term after the pair
+xlatch_np latch_n latch_p drain_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mismatch divided by both gains ahead of it
 xlatch_nn latch_p latch_n drain_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlatch_pp latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ acts after the decision is set, small share of offset
 xlatch_pn latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * precharge
-xpre_lp latch_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_lp latch_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full precharge well inside 8 ns
 xpre_ln latch_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpre_dp drain_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the integration nodes, no memory
 xpre_dn drain_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

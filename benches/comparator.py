@@ -17,13 +17,12 @@ from dewtap.loops import Comparator  # noqa: E402
 
 CELLS = ("strongarm", "cmp_mux")
 COMMON_MODE = 1.0
-SOURCE_OHM = 10e3
 
 # Bisections: the one at trim zero spans the whole input range, and the others are centred on
 # it or on the threshold that a step of STEP_GUESS predicts
 SPAN = 12e-3
 STEPS = 11
-STEP_GUESS = 0.25e-3
+STEP_GUESS = 0.21e-3
 FIT_SPAN = 2.5e-3
 FIT_STEPS = 8
 PATH_SPAN = 1e-3
@@ -50,13 +49,6 @@ FAILED = re.compile(r"^\s*(error|.*\bfailed!)|simulation\(s\) aborted|timestep t
 
 class SimulationError(RuntimeError):
     pass
-
-
-def bits(code):
-    """Two's complement bits of a trim code, bit 0 first."""
-    if not -16 <= code <= 15:
-        raise ValueError(f"trim code {code} is outside -16 to 15")
-    return [(code & 31) >> k & 1 for k in range(5)]
 
 
 def design_netlist(work_dir):
@@ -112,9 +104,14 @@ def search_lines(label, centre, span, steps, positive="dllp", negative="dlln"):
     ]
 
 
+def bit_expression(code_vector, k):
+    """Bit k of a trim code in two's complement, as an ngspice expression; codes run from -16 to 15."""
+    return f"floor(({code_vector} + 32) / {2 ** k}) - 2 * floor(({code_vector} + 32) / {2 ** (k + 1)})"
+
+
 def trim_lines(code_vector):
-    return [f"let bit = floor(({code_vector} + 32) / {2 ** k}) - 2 * floor(({code_vector} + 32) / {2 ** (k + 1)})\n"
-            f"let level = bit * vhigh\nalter vtrim{k} dc = $&level" for k in range(5)]
+    return [f"let bit = {bit_expression(code_vector, k)}\nlet level = bit * vhigh\nalter vtrim{k} dc = $&level"
+            for k in range(5)]
 
 
 def control_lines(common_mode):
@@ -187,8 +184,11 @@ def control_lines(common_mode):
 
 
 def deck(header, netlist, common_mode=COMMON_MODE, input_shift=0.0):
-    lines = ["* comparator through its input mux", f".include {header}", f".include {netlist}",
-             f".include {standard_cells()}", "",
+    lines = ["* comparator through its input mux", f".include {header}", f".include {netlist}"]
+    if not re.search(r"^\.subckt\s+sky130_fd_sc_hd__dfxtp_1\b", pathlib.Path(netlist).read_text(errors="replace"),
+                     re.I | re.M):
+        lines.append(f".include {standard_cells()}")
+    lines += ["",
              "* supplies",
              "vvdd_cmp vdd_cmp 0 {vdd}", "vvdd_mux vdd_mux 0 {vdd}", "vvdd_logic vdd_logic 0 {vdd}",
              "vvss vss 0 0", "",
@@ -265,6 +265,9 @@ def figures(values):
 def measure(header, netlist, work_dir, common_mode=COMMON_MODE, input_shift=0.0):
     """Every figure of one run in the header's corner and sample. input_shift adds a known
     voltage to dllp, for tests."""
+    for path in (header, netlist):
+        if not pathlib.Path(path).is_file():
+            raise SimulationError(f"comparator: {path} is missing")
     work = pathlib.Path(work_dir)
     work.mkdir(parents=True, exist_ok=True)
     (work / "comparator.sp").write_text(deck(header, netlist, common_mode, input_shift))
@@ -302,6 +305,7 @@ def spread(results):
         "offset_mean_mv": mean,
         "offset_sigma_mv": (sum((x - mean) ** 2 for x in offsets) / (len(offsets) - 1)) ** 0.5,
         "residual_max_mv": max(abs(result["residual_mv"]) for result in results),
+        "path_spread_max_mv": max(result["path_spread_mv"] for result in results),
         "trim_step_min_mv": min(result["trim_step_mv"] for result in results),
         "trim_step_max_mv": max(result["trim_step_mv"] for result in results),
         "decision_max_ns": max(result["decision_ns"] for result in results),

@@ -1,3 +1,4 @@
+import math
 import os
 import pathlib
 import shutil
@@ -61,12 +62,15 @@ def test_decision_time_is_the_slower_edge_in_both_orders():
 
 
 def test_trim_bits_are_twos_complement():
-    assert comparator.bits(0) == [0, 0, 0, 0, 0]
-    assert comparator.bits(-1) == [1, 1, 1, 1, 1]
-    assert comparator.bits(-16) == [0, 0, 0, 0, 1]
-    assert comparator.bits(15) == [1, 1, 1, 1, 0]
-    with pytest.raises(ValueError):
-        comparator.bits(16)
+    def applied(code):
+        return [int(eval(comparator.bit_expression("code", k), {"floor": math.floor, "code": code}))
+                for k in range(5)]
+
+    assert applied(0) == [0, 0, 0, 0, 0]
+    assert applied(-1) == [1, 1, 1, 1, 1]
+    assert applied(-16) == [0, 0, 0, 0, 1]
+    assert applied(15) == [1, 1, 1, 1, 0]
+    assert applied(5) == [1, 0, 1, 0, 0]
 
 
 @pytest.mark.parametrize("log", [
@@ -118,13 +122,16 @@ def test_a_known_input_shift_reads_as_offset(tmp_path):
 
 
 def test_spread_takes_the_worst_in_both_orders():
-    first = {"offset_mv": 1.0, "residual_mv": 0.10, "trim_step_mv": 0.20, "decision_ns": 3.0, "comparator_ua": 50.0}
-    second = {"offset_mv": -1.0, "residual_mv": -0.25, "trim_step_mv": 0.25, "decision_ns": 2.0, "comparator_ua": 60.0}
+    first = {"offset_mv": 1.0, "residual_mv": 0.10, "trim_step_mv": 0.20, "decision_ns": 3.0, "comparator_ua": 50.0,
+             "path_spread_mv": 0.01}
+    second = {"offset_mv": -1.0, "residual_mv": -0.25, "trim_step_mv": 0.25, "decision_ns": 2.0,
+              "comparator_ua": 60.0, "path_spread_mv": 0.03}
     for results in ([first, second], [second, first]):
         summary = comparator.spread(results)
         assert summary["offset_sigma_mv"] == pytest.approx(2 ** 0.5)
         assert summary["offset_mean_mv"] == pytest.approx(0.0)
         assert summary["residual_max_mv"] == pytest.approx(0.25)
+        assert summary["path_spread_max_mv"] == pytest.approx(0.03)
         assert summary["trim_step_min_mv"] == pytest.approx(0.20)
         assert summary["trim_step_max_mv"] == pytest.approx(0.25)
         assert summary["decision_max_ns"] == pytest.approx(3.0)

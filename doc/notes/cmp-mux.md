@@ -29,13 +29,16 @@ The corner runs replace the header line of the deck with the corner's file from 
 
 The first gates were nfet_01v8 2/0.15 and pfet_01v8 4/0.15. They had 5.8 kohm at 1.0 V at typical, because both devices are near threshold in the middle of the range, so we moved to the low-threshold devices at twice the width (0.79 kohm at typical, 1.37 kohm at ss_100C_1v71).
 
-A mismatch run then showed that the comparator's offset depended on the path. At every strobe the comparator's input pair draws about 100 fC of channel charge from its gates, which pulled both inputs down by 95 mV. The inputs recovered through the gates, and the gates' own mismatch turned that recovery into a differential input of up to 6 mV during the decision. With the loop outputs modelled as 10 kohm and 1 pF, the offset read through the delay pair, the duty pair and the swapped duty pair differed by 0.87 mV (seed 7) and 2.58 mV (seed 8) at typical, and the trim, which is found with `zero` asserted, left up to 1.6 mV in the delay path.
+A mismatch run then showed that the comparator's offset depended on the path. At every strobe the latch's input pair draws about 100 fC of channel charge from its gates, which pulled both inputs down by 95 mV. The inputs recovered through the gates, and the gates' own mismatch turned that recovery into a differential input of up to 6 mV during the decision. With the loop outputs modelled as 10 kohm and 1 pF, the offset read through the delay pair, the duty pair and the swapped duty pair differed by up to 2.6 mV, and the trim, which is found with `zero` asserted, left up to 1.6 mV in the delay path.
 
-| Attempt | gates (nfet/pfet width) | comparator input capacitors | path spread, seed 7 | path spread, seed 8 |
+| Attempt | gates (nfet/pfet width) | comparator input | path spread, seed 7 | path spread, seed 8 |
 |---|---|---|---|---|
-| 1 | 4 / 8 um | none | 0.87 mV | 2.58 mV |
-| 2 | 16 / 32 um | none | 0.09 mV | 0.27 mV |
-| 3 | 16 / 32 um | 1 pF | 0.06 mV | 0.16 mV |
-| 4 | 16 / 32 um | 2 pF | 0.03 mV | 0.08 mV |
+| 1 | 4 / 8 um | latch pair on the inputs | 0.87 mV | 2.58 mV |
+| 2 | 16 / 32 um | latch pair on the inputs | 0.09 mV | 0.27 mV |
+| 3 | 16 / 32 um | as 2, with 1 pF on each input | 0.06 mV | 0.16 mV |
+| 4 | 16 / 32 um | as 2, with 2 pF on each input | 0.03 mV | 0.08 mV |
+| 5 | 16 / 32 um | static preamplifier | below 0.006 mV | below 0.006 mV |
 
-We kept attempt 4. Seeds 1 to 5 gave spreads of 0.02 to 0.04 mV with it. Note that a low source resistance made things worse, not better (1.35 mV at seed 8 with attempt 2 and about 0.7 kohm of small resistor in each source), because a short resistor mismatches more than the gate. The kick must land on well-matched capacitors, so the loop filters should end in a capacitor of a picofarad or so, as they do.
+Attempt 4 was good enough on the offset, but its 2 pF would have slowed the last section of the duty sense from 13 ns to 53 ns. In attempt 5 the comparator has a static preamplifier in front of the latch (see the comparator note), so its inputs carry a fixed gate capacitance and no kick, and the spread fell below the bisection's resolution. The wide gates were kept. Note that with the kick present a low source resistance made things worse, not better (1.35 mV at seed 8 with attempt 2 and about 0.7 kohm of short resistor in each source), because a short resistor mismatches more than the gate.
+
+The path spread is printed by `benches/comparator.py` as `path_spread_mv`. The attempts above were run with a scratch bisection of the same three paths at trim zero, with the kit's mismatch models at typical and the listed seeds.
