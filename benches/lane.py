@@ -1,30 +1,33 @@
 #!/usr/bin/env python3
-"""Lane bench: PRBS7 at 2 Gb/s through the transistor lane, pads and channel."""
+"""Model and lane benches: block benches, the model, training on the model, the transistor lane."""
 
 import argparse
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tempfile
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from dewtap import measure, prbs  # noqa: E402
+import numpy as np  # noqa: E402
+
+import pulses  # noqa: E402
+from dewtap import measure, model, prbs  # noqa: E402
 
 UI = 500e-12
 SER_PERIOD = 4e-9
-STD_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CLOCK_DUTY = 0.45
+EDGE = 50e-12
+STD_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# pre/main/post units
-PRESETS = {"P0": (0, 32, 0), "P1": (0, 26, 6), "P2": (3, 21, 8), "P3": (0, 22, 10)}
-
-# Codes held by the lane until the logic trains them. The delay code gives about 250 ps a stage
-# at typical and the duty code is the corrector's centre.
+PRESETS = model.PRESETS
 PRESET = "P2"
-DLL_CODE = 36
-DCC_CODE = 16
+BER = 1e-12
 
 SKIP_BITS = 24
 COUNTED_BITS = 127
@@ -32,15 +35,21 @@ TAIL_BITS = 8
 LATENCY_GUESS = 13e-9
 SEARCH = 8e-9
 
+# CML latch swing, 0.5 mA into 800 ohm
+CML_SWING = 0.4
+
 
 def bus(name, width, value):
     return [(f"{name}{k}", (value >> k) & 1) for k in range(width)]
 
 
-def code_pins(preset, dll_code, dcc_code):
+def code_pins(preset, dll_code, dcc_code, dll_half=0, dcc_half=0, trim=0):
+    """Static pins of the lane at its held codes; the comparator is idle while data runs."""
     pre, main, post = PRESETS[preset]
     return (bus("dll", 6, dll_code) + bus("dcc", 5, dcc_code) + bus("pre", 3, pre)
-            + bus("main", 6, main) + bus("post", 4, post))
+            + bus("main", 6, main) + bus("post", 4, post)
+            + [("dll_half", dll_half), ("dcc_half", dcc_half), ("chop", 0), ("cmp_sel", 0),
+               ("cmp_zero", 0), ("cmp_clk", 0)] + bus("trim", 5, trim & 0x1F))
 
 
 def ser_groups(words):
@@ -51,9 +60,24 @@ def ser_groups(words):
     return groups
 
 
-def data_sources(words):
+def bits_from_bytes(groups):
+    """Serial order of ser_data bytes, bit 0 of each byte first."""
+    return [group >> k & 1 for group in groups for k in range(8)]
+
+
+def reference_prbs7(first_bits, count):
+    """The bench's own PRBS7, continued from the state that the first seven bits set."""
+    first = [int(bit) for bit in first_bits[:7]]
+    if len(first) < 7:
+        raise ValueError("a PRBS7 state needs seven bits")
+    state = sum(bit << (6 - k) for k, bit in enumerate(first))
+    if state == 0:
+        raise ValueError("the first seven bits are all zero, which is no PRBS7 state")
+    return np.concatenate([np.array(first, dtype=np.uint8), prbs.prbs7(count - 7, state)])
+
+
+def data_sources(groups):
     """PWL sources into the eight output flip-flops, each byte held around its clk250 edge."""
-    groups = ser_groups(words)
     lines = []
     for k in range(8):
         level = groups[0] >> k & 1
@@ -70,7 +94,66 @@ def data_sources(words):
     return lines
 
 
-def deck(header, netlist, top, channel, words, codes, t_stop):
+def subckt_bodies(text):
+    """Ports and instance lines of each subcircuit, by name; definitions may nest."""
+    bodies = {}
+    stack = []
+    for line in pulses.logical_lines(text):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            stack.append(fields[1])
+            bodies[fields[1]] = {"ports": [f for f in fields[2:] if "=" not in f],
+                                 "instances": []}
+        elif keyword == ".ends" and stack:
+            stack.pop()
+        elif stack and keyword.startswith("x"):
+            nodes = [f for f in fields[1:] if "=" not in f]
+            bodies[stack[-1]]["instances"].append((fields[0], nodes[:-1], nodes[-1]))
+    return bodies
+
+
+def latch_conditions(text, top="dewtap_tx", instance="xtx"):
+    """.ic lines that start every serializer latch holding a zero.
+
+    Without them the operating point decides the latches' states, and the channel's long
+    tail carries that start into the counted bits.
+    """
+    bodies = subckt_bodies(text)
+    if top not in bodies:
+        raise ValueError(f"no subcircuit {top} in the netlist")
+    lines = []
+
+    def walk(block, path):
+        for name, nodes, child in bodies[block]["instances"]:
+            if child not in bodies:
+                continue
+            ports = dict(zip(bodies[child]["ports"], nodes))
+            inner = f"{path}.{name}"
+            if child.endswith("_latch"):
+                internal = {node for _, inner_nodes, _ in bodies[child]["instances"]
+                            for node in inner_nodes}
+                if "outp" in ports and "outn" in ports:
+                    lines.append(f".ic v({path}.{ports['outp']})={{vdd-{CML_SWING}}} "
+                                 f"v({path}.{ports['outn']})={{vdd}}")
+                elif "q" in ports and "store" in internal:
+                    lines.append(f".ic v({inner}.store)={{vdd}} v({path}.{ports['q']})=0")
+                else:
+                    raise ValueError(f"latch {child} has no outp/outn pair and no store node")
+            else:
+                walk(child, inner)
+
+    walk(top, instance)
+    if not lines:
+        raise ValueError(f"no serializer latch found under {top}")
+    return lines
+
+
+def deck(header, netlist, top, channel, groups, pins, t_stop):
+    text = pulses.netlist_text(netlist, top)
+    std_cells = kit_file(STD_CELLS)
     lines = [
         "* dewtap lane, PRBS7 through pads and channel",
         f".include {header}",
@@ -79,7 +162,7 @@ def deck(header, netlist, top, channel, words, codes, t_stop):
     lines += [f".include {path}" for path in top]
     lines += [
         f".include {channel}",
-        f".include {STD_CELLS}",
+        f".include {std_cells}",
         "",
         "* supplies",
         "vdd vdd 0 {vdd}",
@@ -87,27 +170,32 @@ def deck(header, netlist, top, channel, words, codes, t_stop):
         "vrx vdd_rx 0 {vdd}",
         "iref vdd iref 100u",
         "",
-        "* bench clocks behind 50 ohm",
+        "* bench clocks behind 50 ohm, clk1g 45 % high",
     ]
-    for name, period in (("clk250", 4e-9), ("clk500", 2e-9), ("clk1g", 1e-9)):
-        high = period / 2 - 50e-12
+    for name, period, duty in (("clk250", 4e-9, 0.5), ("clk500", 2e-9, 0.5),
+                               ("clk1g", 1e-9, CLOCK_DUTY)):
+        high = duty * period - EDGE
         lines.append(f"v{name} {name}_src 0 pulse(0 {{vdd}} 0 50p 50p {high * 1e12:.1f}p "
                      f"{period * 1e12:.1f}p)")
         lines.append(f"r{name} {name}_src {name} 50")
     lines += ["", "* output register of the logic, on its own supply"]
-    lines += data_sources(words)
+    lines += data_sources(groups)
     for k in range(8):
         lines.append(f"xff{k} clk250 ser_d{k} 0 0 vdd_logic vdd_logic ser{k} "
                      "sky130_fd_sc_hd__dfxtp_1")
-    lines += ["", "* static codes"]
-    for pin, value in codes:
-        lines.append(f"r{pin} {pin} {'vdd' if value else '0'} 1k")
-    pins = " ".join(pin for pin, _ in codes)
+
+    ports = pulses.subckt_ports(text, "dewtap_tx")
+    static = [(pin, value) for pin, value in pins if pin in ports]
+    lines += ["", "* static codes"] + pulses.static_pins(static)
+    nets = {f"ser{k}": f"ser{k}" for k in range(8)}
+    nets.update({"clk250": "clk250", "clk500": "clk500", "clk1g": "clk1g", "iref": "iref",
+                 "txp": "txp", "txn": "txn", "vdd": "vdd", "vss": "0"})
+    nets.update({pin: pin for pin, _ in static})
+    lines += ["", "* transmitter"]
+    lines += pulses.instance(text, "xtx", "dewtap_tx", nets,
+                             spare=lambda port: (port, []) if port == "cmp_q" else None)
+    lines += ["", "* serializer latches start holding zeros"] + latch_conditions(text)
     lines += [
-        "",
-        "* transmitter",
-        "xtx " + " ".join(f"ser{k}" for k in range(8))
-        + f" clk250 clk500 clk1g iref {pins} txp txn vdd 0 dewtap_tx",
         "",
         "* channel, far-end pads and receiver",
         "xchannel txp txn farp farn channel",
@@ -115,13 +203,9 @@ def deck(header, netlist, top, channel, words, codes, t_stop):
         "xpadfn farn vdd_rx 0 pad_esd",
         "rrx farp farn 100",
         "",
-        # The kit varactor's model overflows cosh in direct and gmin-stepped operating-point
-        # iterations at some corners, so the operating point is found by source stepping.
         ".control",
         "set num_threads=1",
-        "option noinit",
-        "option noopiter",
-        "option gminsteps=0",
+        *pulses.OP_OPTIONS,
         f"tran 2p {t_stop * 1e9:.3f}n 0 5p",
         "wrdata far.txt v(farp)-v(farn)",
         "wrdata supply.txt i(vdd)",
@@ -130,6 +214,17 @@ def deck(header, netlist, top, channel, words, codes, t_stop):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def kit_file(relative):
+    root = os.environ.get("PDK_ROOT")
+    pdk = os.environ.get("PDK", "sky130A")
+    if not root:
+        raise pulses.BenchError("PDK_ROOT is not set")
+    path = pathlib.Path(root) / pdk / relative
+    if not path.is_file():
+        raise pulses.BenchError(f"{path} is not in the kit")
+    return str(path)
 
 
 def eye_plot(path, t, v, t_first, count, title):
@@ -153,42 +248,127 @@ def eye_plot(path, t, v, t_first, count, title):
     plt.close(figure)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--top", action="append",
-                        help="level above the leaf cells, in order (default: delay line, lane)")
-    parser.add_argument("--channel", default=str(ROOT / "build/channel/channel.spice"))
-    args = parser.parse_args()
-    top = ([str(pathlib.Path(path).resolve()) for path in args.top] if args.top
-           else [str(ROOT / "analog/delay_line.spice"), str(ROOT / "analog/dewtap_tx.spice")])
+# code and byte sources
 
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not header or not netlist or not vdd:
-        sys.exit("lane: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set "
-                 "(run it through signoff)")
-    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="lane_"))
-    work.mkdir(parents=True, exist_ok=True)
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+def fixed_codes(text):
+    """Codes given on the command line, for the lane before the loop blocks exist."""
+    values = dict(dll=None, dll_half=0, dcc=None, dcc_half=0)
+    for item in text.split(","):
+        name, _, value = item.partition("=")
+        if name not in values or not value.isdigit():
+            raise pulses.BenchError(f"--codes wants dll=N,dcc=N[,dll_half=0|1,dcc_half=0|1], "
+                                    f"got {text!r}")
+        values[name] = int(value)
+    if values["dll"] is None or values["dcc"] is None:
+        raise pulses.BenchError("--codes needs both dll and dcc")
+    return pulses.Codes(PRESET, values["dll"], values["dll_half"], values["dcc"],
+                        values["dcc_half"]), None
 
+
+def trained_codes(work, header, netlist):
+    """Loop curves on transistors, then the RTL trained on the model of them."""
+    from dewtap.loops import Plant
+    from dewtap.training import train
+
+    import comparator
+    import dll_loop
+    import duty_loop
+
+    dll = dll_loop.loop(work / "dll_loop", header, netlist)
+    dcc = duty_loop.loop(work / "duty_loop", header, netlist)
+    plant = Plant(dll=dll, dcc=dcc,
+                  comparator=comparator.comparator(work / "comparator", header, netlist))
+    result = train(plant, work / "training", preset=int(PRESET[1:]), idle_return=True)
+    if not result.ready or result.flags:
+        raise pulses.BenchError(f"training did not end ready (flags {result.flags:#04x})")
+    codes = pulses.Codes(PRESET, result.dll_code, result.dll_half, result.dcc_code,
+                         result.dcc_half, result.trim)
+    return codes, result
+
+
+def rtl_bytes(work, count):
+    from dewtap.training import serializer_bytes
+
+    return [int(group) for group in serializer_bytes(work / "serializer", count=count,
+                                                     prbs="prbs7")]
+
+
+def python_bytes(count):
+    """The project's PRBS7 packed as the 16:8 stage does, for the lane before the RTL exists."""
+    words = prbs.words16(prbs.prbs7(count * 8))
+    return ser_groups(words)
+
+
+# benches
+
+def run_model(work, header, netlist, code_source):
+    start = time.process_time()
+    if code_source:
+        codes, training = fixed_codes(code_source)
+    else:
+        codes, training = trained_codes(work, header, netlist)
+    pre, main, post = PRESETS[codes.preset]
+    units = {"pre": pre, "main": main, "post": post}
+
+    blocks = pulses.measure_blocks(work / "taps", header, netlist, codes, units)
+    clock = pulses.measure_clock(work / "clock", header, netlist, codes)
+
+    far_step, increments = model.far_end_step(blocks.taps, units, blocks.far_pads)
+    far_pulse = model.pulse(far_step)
+    dj = abs(clock.duty_mismatch) / 2
+    statistical = model.statistical_eye(far_pulse, clock.rj, dj, BER)
+    noiseless = model.noiseless_eye(increments, prbs.prbs7(COUNTED_BITS), clock.duty_mismatch)
+
+    figures = {}
+    if training is not None:
+        figures["training_us"] = training.training_us
+        figures["idle_return_us"] = training.idle_return_us
+    figures.update({
+        "eye_height_mv": statistical.height * 1e3,
+        "rj_ps": clock.rj * 1e12,
+        "dj_ps": dj * 1e12,
+        "eye_ber": BER,
+        "noiseless_eye_height_mv": noiseless.height * 1e3,
+        "noiseless_eye_width_ui": noiseless.width_ui,
+        "duty_mismatch_ps": clock.duty_mismatch * 1e12,
+        "tap_spacing_pre_main_ps": blocks.tap_delay_ps["main"] - blocks.tap_delay_ps["pre"],
+        "tap_spacing_main_post_ps": blocks.tap_delay_ps["post"] - blocks.tap_delay_ps["main"],
+        "dll_applied": codes.dll_code + codes.dll_half / 2,
+        "dcc_applied": codes.dcc_code + codes.dcc_half / 2,
+    })
+    for tap in pulses.TAPS:
+        figures[f"tap_{tap}_mv_per_unit"] = blocks.tap_swing_mv[tap]
+    figures["model_cpu_seconds"] = (time.process_time() - start
+                                    + os.times().children_user + os.times().children_system)
+    return codes, noiseless, figures
+
+
+def run_lane(work, header, netlist, vdd, codes, channel, top, byte_source, corner):
     total = SKIP_BITS + COUNTED_BITS + TAIL_BITS
     total += -total % 16 + 16
-    words = prbs.words16(prbs.prbs7(total))
-    bits = prbs.bits_from_words16(words)
+    count = total // 8
+    groups = python_bytes(count) if byte_source == "python" else rtl_bytes(work, count)
+    if len(groups) < count:
+        raise pulses.BenchError(f"{len(groups)} bytes from the serializer, {count} wanted")
+    groups = groups[:count]
+    bits = reference_prbs7(bits_from_bytes(groups), total)
+
     t_skip = SER_PERIOD + SKIP_BITS * UI
     t_stop = t_skip + LATENCY_GUESS + SEARCH + (COUNTED_BITS + 2) * UI
-    codes = code_pins(PRESET, DLL_CODE, DCC_CODE)
+    pins = code_pins(codes.preset, codes.dll_code, codes.dcc_code, codes.dll_half,
+                     codes.dcc_half, codes.trim)
 
-    (work / "lane.sp").write_text(deck(header, netlist, top, args.channel, words, codes, t_stop))
-    run = subprocess.run(["ngspice", "-b", "lane.sp", "-o", "lane.log"], cwd=work)
-    cpu = os.times().children_user + os.times().children_system
-    log = (work / "lane.log").read_text(errors="replace") if (work / "lane.log").exists() else ""
+    lane_work = work / "lane"
+    lane_work.mkdir(parents=True, exist_ok=True)
+    (lane_work / "lane.sp").write_text(deck(header, netlist, top, channel, groups, pins, t_stop))
+    run = subprocess.run(["ngspice", "-b", "lane.sp", "-o", "lane.log"], cwd=lane_work)
+    log_path = lane_work / "lane.log"
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
     failed = [line for line in log.splitlines() if line.lower().startswith("error")]
-    if run.returncode != 0 or failed or not (work / "far.txt").exists():
-        sys.exit(f"lane: ngspice failed (exit {run.returncode}), see {work / 'lane.log'}")
+    if run.returncode != 0 or failed or not (lane_work / "far.txt").exists():
+        raise pulses.BenchError(f"lane: ngspice failed (exit {run.returncode}), see {log_path}")
 
-    t, v = measure.read_wave(work / "far.txt")
+    t, v = measure.read_wave(lane_work / "far.txt")
     sent = bits[SKIP_BITS:SKIP_BITS + COUNTED_BITS]
     t_lo = t_skip + LATENCY_GUESS - SEARCH
     t_hi = t_skip + LATENCY_GUESS + SEARCH
@@ -197,21 +377,70 @@ def main():
     errors = measure.count_errors(sent, received)
     eye = measure.eye(t, v, sent, t_first, UI)
 
-    ts, current = measure.read_wave(work / "supply.txt")
+    ts, current = measure.read_wave(lane_work / "supply.txt")
     window = (t_first - UI / 2, t_first + (COUNTED_BITS - 0.5) * UI)
     power = measure.average_power(ts, -current, float(vdd), *window)
 
     eye_plot(work / "eye.png", t, v, t_first, COUNTED_BITS,
-             f"lane, schematic, {corner}, PRBS7 {COUNTED_BITS} bits, {PRESET}")
+             f"lane, schematic, {corner}, PRBS7 {COUNTED_BITS} bits, {codes.preset}")
+    return {
+        "bit_errors": errors,
+        "bits_counted": len(sent),
+        "eye_height_mv": eye.height * 1e3,
+        "eye_width_ui": eye.width_ui,
+        "power_mw": power * 1e3,
+        "latency_ns": (t_first - t_skip) * 1e9,
+        "bits_simulated": round(t_stop / UI),
+    }, eye
 
-    print(f"bit_errors = {errors}")
-    print(f"bits_counted = {len(sent)}")
-    print(f"eye_height_mv = {eye.height * 1e3:.2f}")
-    print(f"eye_width_ui = {eye.width_ui:.3f}")
-    print(f"power_mw = {power * 1e3:.2f}")
-    print(f"latency_ns = {(t_first - t_skip) * 1e9:.3f}")
-    print(f"bits_simulated = {t_stop / UI:.0f}")
-    print(f"cpu_seconds = {cpu:.1f}")
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {value}")
+        elif name == "eye_ber":
+            print(f"{name} = {value:.0e}")
+        else:
+            print(f"{name} = {value:.4g}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=("model", "lane"))
+    parser.add_argument("--codes", help="fixed codes instead of training, dll=N,dcc=N")
+    parser.add_argument("--bytes", choices=("rtl", "python"), default="rtl",
+                        help="where the serializer bytes come from")
+    parser.add_argument("--top", action="append",
+                        help="level above the leaf cells, in order (default: delay line, lane)")
+    parser.add_argument("--channel", default=str(ROOT / "build/channel/channel.spice"))
+    args = parser.parse_args()
+
+    try:
+        header, netlist = pulses.signoff_environment()
+        vdd = os.environ.get("SIGNOFF_VDD")
+        if not vdd:
+            raise pulses.BenchError("SIGNOFF_VDD must be set (run it through signoff)")
+        work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="lane_"))
+        work.mkdir(parents=True, exist_ok=True)
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        top = ([str(pathlib.Path(path).resolve()) for path in args.top] if args.top
+               else pulses.line_includes(netlist) + [str(ROOT / "analog/dewtap_tx.spice")])
+        if args.bench == "lane" and not pathlib.Path(args.channel).is_file():
+            raise pulses.BenchError(f"missing channel netlist {args.channel}")
+
+        codes, noiseless, figures = run_model(work, header, netlist, args.codes)
+        if args.bench == "lane":
+            lane_figures, eye = run_lane(work, header, netlist, vdd, codes, args.channel, top,
+                                         args.bytes, corner)
+            lane_figures["model_eye_error_pct"] = (100 * abs(noiseless.height - eye.height)
+                                                   / abs(eye.height))
+            figures = {**lane_figures, **{f"model_{name}" if not name.startswith("model")
+                                          else name: value for name, value in figures.items()}}
+        figures["cpu_seconds"] = os.times().children_user + os.times().children_system \
+            + time.process_time()
+    except (pulses.BenchError, ValueError, ImportError) as error:
+        sys.exit(f"{args.bench}: {error}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,361 @@
+"""Statistical eye of the lane from tap transition responses and the backplane channel."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.signal import fftconvolve
+from scipy.special import ndtr
+
+from . import channel, measure
+
+UI = 500e-12
+
+# pre/main/post driver units
+PRESETS = {"P0": (0, 32, 0), "P1": (0, 26, 6), "P2": (3, 21, 8), "P3": (0, 22, 10)}
+RECEIVER_OHM = 100.0
+STEP = 1e-12
+WINDOW = 2 ** 19               # 524 ns on the 1 ps grid, about 1000 UI of channel tail
+NEAR_CURSORS = (8, 24)         # pre and post cursors convolved at every jitter offset
+VOLT_BINS = 8192
+JITTER_SIGMAS = 8.0
+JITTER_POINTS = 33
+EYE_PHASES = 32
+
+
+@dataclass(frozen=True)
+class Wave:
+    """Uniformly sampled waveform, t = start + n step."""
+
+    start: float
+    step: float
+    volts: np.ndarray
+
+    def times(self):
+        return self.start + self.step * np.arange(self.volts.size)
+
+    def at(self, t):
+        return np.interp(t, self.times(), self.volts, left=self.volts[0], right=self.volts[-1])
+
+
+@dataclass(frozen=True)
+class Impedance:
+    """Differential impedance against frequency, from an AC run."""
+
+    freqs: np.ndarray
+    ohms: np.ndarray
+
+    def at(self, f):
+        """Z(f) from the admittance interpolated in f, with G and C held beyond the data."""
+        admittance = 1 / self.ohms
+        conductance = np.interp(f, self.freqs, admittance.real)
+        capacitance = np.interp(f, self.freqs, admittance.imag / (2 * np.pi * self.freqs))
+        return 1 / (conductance + 2j * np.pi * np.asarray(f) * capacitance)
+
+
+@dataclass(frozen=True)
+class Tap:
+    """One tap's transition response into the bench termination, per driver unit."""
+
+    name: str
+    step_response: Wave        # full-swing step, 0 before the edge
+    source: Impedance          # driver and pads, without the termination
+    termination_ohm: float
+
+
+@dataclass(frozen=True)
+class StatisticalEye:
+    height: float
+    phase: float
+    ber: float
+    rj: float
+    dj: float
+
+
+def uniform(t, v, step=STEP, what="waveform"):
+    """A Wave on a uniform grid from a simulator's time points."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"{what}: times and values must be flat and of one length")
+    if t.size < 4:
+        raise ValueError(f"{what}: fewer than four samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError(f"{what}: non-finite sample")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise ValueError(f"{what}: time does not run forward")
+    if step <= 0:
+        raise ValueError(f"{what}: step must be positive")
+    grid = t[0] + step * np.arange(int(np.floor((t[-1] - t[0]) / step)) + 1)
+    return Wave(start=float(t[0]), step=step, volts=np.interp(grid, t, v))
+
+
+def impedance(freqs, ohms, what="impedance"):
+    freqs = np.asarray(freqs, dtype=float)
+    ohms = np.asarray(ohms, dtype=complex)
+    if freqs.ndim != 1 or freqs.shape != ohms.shape or freqs.size < 2:
+        raise ValueError(f"{what}: need matching flat arrays of two points or more")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(ohms))):
+        raise ValueError(f"{what}: non-finite point")
+    if freqs[0] <= 0 or np.any(np.diff(freqs) <= 0):
+        raise ValueError(f"{what}: frequencies must be positive and rising")
+    if np.any(ohms.real <= 0):
+        raise ValueError(f"{what}: not a passive load (Re Z <= 0)")
+    return Impedance(freqs=freqs, ohms=ohms)
+
+
+def step_response(wave, t_edge, input_rising, settle=2e-9, tolerance=0.01):
+    """s(t) = +/-(v(t_edge + t) - v(t_edge)), signed for a rising input edge.
+
+    A cross-wired tap gives a negative step, and that sign is kept.
+    """
+    if input_rising not in (True, False):
+        raise ValueError("input_rising must be True or False")
+    t = wave.times()
+    before = (t >= t_edge - settle / 4) & (t < t_edge)
+    after = (t >= t_edge) & (t <= t_edge + settle)
+    if t[0] > t_edge - settle / 4 or t[-1] < t_edge + settle or after.sum() < 8:
+        raise ValueError(f"edge at {t_edge:.4g} s needs {settle / 4:.3g} s before and "
+                         f"{settle:.3g} s after inside the waveform")
+
+    level = wave.volts[before].mean()
+    sign = 1.0 if input_rising else -1.0
+    rise = sign * (wave.volts[after] - level)
+    swing = abs(rise[-1])
+    if swing == 0:
+        raise ValueError(f"edge at {t_edge:.4g} s does not move the output")
+
+    # Settled means flat before the edge and over the last quarter after it.
+    ripple_before = np.ptp(wave.volts[before])
+    tail = rise[int(0.75 * rise.size):]
+    if ripple_before > tolerance * swing or np.ptp(tail) > tolerance * swing:
+        raise ValueError(f"edge at {t_edge:.4g} s has not settled within {settle:.3g} s")
+    return Wave(start=0.0, step=wave.step, volts=rise)
+
+
+def tap_step(rising, falling, units):
+    """Per-unit step of one tap, the mean of its rising and inverted falling edge."""
+    if units <= 0:
+        raise ValueError("a tap is measured with at least one unit")
+    if rising.step != falling.step:
+        raise ValueError("rising and falling edges on different grids")
+    size = min(rising.volts.size, falling.volts.size)
+    volts = (rising.volts[:size] + falling.volts[:size]) / 2 / units
+    return Wave(start=0.0, step=rising.step, volts=volts)
+
+
+def differential_abcd(f):
+    """(A, 2B, C/2, D) of the pair in the differential mode, from one leg's scikit-rf network."""
+    matrix = channel.network(f).a
+    return matrix[:, 0, 0], 2 * matrix[:, 0, 1], matrix[:, 1, 0] / 2, matrix[:, 1, 1]
+
+
+def far_end_gain(f, source, termination_ohm, far_pads):
+    """V_far / V_term, with the driver as a Norton source.
+
+    I = V_term (1/Zs + 1/R_term), V_far = I Zs Zl / (A Zl + B + Zs (C Zl + D)),
+    where Zl is the far-end pads in parallel with the 100 ohm receiver.
+    """
+    zs = source.at(f)
+    zl = 1 / (1 / RECEIVER_OHM + 1 / far_pads.at(f))
+    a, b, c, d = differential_abcd(f)
+    norton = 1 / zs + 1 / termination_ohm
+    return norton * zs * zl / (a * zl + b + zs * (c * zl + d))
+
+
+def far_end_step(taps, units, far_pads, step=STEP, window=WINDOW):
+    """Far-end step of a preset: s(t) = sum_k n_k s_k(t) through driver, channel and pads."""
+    if set(units) != {tap.name for tap in taps}:
+        raise ValueError(f"units {sorted(units)} do not name the taps "
+                         f"{sorted(tap.name for tap in taps)}")
+    f = np.fft.rfftfreq(window, step)
+    increments = np.zeros(f.size, dtype=complex)
+    for tap in taps:
+        if units[tap.name] == 0:
+            continue
+        near = Wave(0.0, tap.step_response.step, tap.step_response.volts)
+        on_grid = near.at(step * np.arange(window))
+
+        # The step settles, so its increments have compact support and a finite transform.
+        delta = np.diff(on_grid, prepend=0.0)
+        gain = far_end_gain(f, tap.source, tap.termination_ohm, far_pads)
+        increments += units[tap.name] * np.fft.rfft(delta) * gain
+
+    # The channel's tail reaches the end of the window, so the far-end increments are kept
+    # whole for folding and only summed here.
+    far_increments = np.fft.irfft(increments, window)
+    return Wave(0.0, step, np.cumsum(far_increments)), far_increments
+
+
+def pulse(step_wave, ui=UI):
+    """p(t) = s(t) - s(t - T): a one in a run of zeros, over the all-zeros level."""
+    shift = int(round(ui / step_wave.step))
+    volts = step_wave.volts.copy()
+    volts[shift:] -= step_wave.volts[:-shift]
+    return Wave(step_wave.start, step_wave.step, volts)
+
+
+def main_cursor_time(pulse_wave):
+    return float(pulse_wave.times()[np.argmax(pulse_wave.volts)])
+
+
+def cursors(pulse_wave, t_sample, ui=UI):
+    """c_k = p(t_sample + k T) for every k inside the waveform, with the index of k = 0."""
+    t = pulse_wave.times()
+    first = -int(np.floor((t_sample - t[0]) / ui))
+    last = int(np.floor((t[-1] - t_sample) / ui))
+    k = np.arange(first, last + 1)
+    return pulse_wave.at(t_sample + k * ui), -first
+
+
+def _shift(pdf, bins):
+    """pdf moved by a fractional number of bins, its mass split between neighbours."""
+    whole = int(np.floor(bins))
+    part = bins - whole
+    moved = np.zeros_like(pdf)
+    for offset, weight in ((whole, 1 - part), (whole + 1, part)):
+        if weight == 0:
+            continue
+        if offset >= 0:
+            moved[offset:] += weight * pdf[:pdf.size - offset]
+        else:
+            moved[:offset] += weight * pdf[-offset:]
+    return moved
+
+
+def isi_pdf(cursor_values, bin_volts, bins=VOLT_BINS):
+    """PDF of X = sum_k b_k c_k / 2 over independent equiprobable b_k = +/-1.
+
+    Each term is the two-point distribution at +/-c_k/2, so the PDF is their convolution.
+    Bin bins // 2 holds X = 0.
+    """
+    pdf = np.zeros(bins)
+    pdf[bins // 2] = 1.0
+    for c in cursor_values:
+        pdf = 0.5 * (_shift(pdf, c / 2 / bin_volts) + _shift(pdf, -c / 2 / bin_volts))
+    return pdf
+
+
+def dual_dirac(rj, dj, sigmas=JITTER_SIGMAS, points=JITTER_POINTS):
+    """Offsets and weights of +/-DJ/2 each convolved with a Gaussian of rms RJ."""
+    if rj < 0 or dj < 0 or not (np.isfinite(rj) and np.isfinite(dj)):
+        raise ValueError(f"jitter must be finite and not negative (RJ {rj}, DJ {dj})")
+    if rj == 0:
+        z, mass = np.zeros(1), np.ones(1)
+    else:
+        edges = np.linspace(-sigmas, sigmas, points + 1)
+        edges[0], edges[-1] = -np.inf, np.inf
+        mass = np.diff(ndtr(edges))
+        z = np.linspace(-sigmas, sigmas, points + 1)
+        z = (z[:-1] + z[1:]) / 2
+    if dj == 0:
+        return rj * z, mass
+    return (np.concatenate([rj * z - dj / 2, rj * z + dj / 2]),
+            np.concatenate([mass, mass]) / 2)
+
+
+def lower_quantile(pdf, grid, probability):
+    """Lowest y with P(V < y) >= probability."""
+    cdf = np.cumsum(pdf)
+    index = int(np.searchsorted(cdf, probability))
+    return grid[min(index, grid.size - 1)]
+
+
+def statistical_eye(pulse_wave, rj, dj, ber, ui=UI, phases=EYE_PHASES):
+    """Vertical opening at BER, at the best sampling phase, under dual-Dirac jitter.
+
+    At phase phi the ones are c_0(phi + tau)/2 + X(phi + tau) with tau drawn from the jitter.
+    The zeros mirror the ones, so the opening is twice the ones' BER quantile.
+    """
+    if not 0 < ber < 0.5:
+        raise ValueError(f"BER must lie between 0 and 0.5, got {ber}")
+    offsets, weights = dual_dirac(rj, dj)
+    t_main = main_cursor_time(pulse_wave)
+    pre, post = NEAR_CURSORS
+
+    span = np.abs(cursors(pulse_wave, t_main, ui)[0]).sum()
+    bin_volts = 1.2 * span / VOLT_BINS
+    grid = bin_volts * (np.arange(VOLT_BINS) - VOLT_BINS // 2)
+
+    best = None
+    for phase in ui * (np.arange(phases) - phases // 2) / phases:
+        values, zero = cursors(pulse_wave, t_main + phase, ui)
+        far = np.ones(values.size, dtype=bool)
+        far[max(zero - pre, 0):zero + post + 1] = False
+        tail = isi_pdf(values[far], bin_volts)
+
+        ones = np.zeros(VOLT_BINS)
+        for tau, weight in zip(offsets, weights):
+            near, zero_tau = cursors(pulse_wave, t_main + phase + tau, ui)
+            window = near[max(zero_tau - pre, 0):zero_tau + post + 1]
+            main = near[zero_tau]
+            others = np.delete(window, min(zero_tau, pre))
+            full = fftconvolve(isi_pdf(others, bin_volts), tail)
+            combined = full[VOLT_BINS // 2:VOLT_BINS // 2 + VOLT_BINS]
+            ones += weight * _shift(np.clip(combined, 0, None), main / 2 / bin_volts)
+
+        height = 2 * lower_quantile(ones / ones.sum(), grid, ber)
+        if best is None or height > best.height:
+            best = StatisticalEye(height=float(height), phase=float(phase), ber=ber, rj=rj, dj=dj)
+    return best
+
+
+def periodic_wave(far_increments, bits, duty_mismatch=0.0, ui=UI, step=STEP):
+    """Far-end wave of a repeated pattern whose even and odd bits differ in width.
+
+    Edge k sits at k T + delta_k with delta_k = +/-duty_mismatch / 4 (even k late), so even bits
+    last T - duty_mismatch / 2 and odd bits T + duty_mismatch / 2. An odd pattern is sent twice
+    so that the even and odd positions repeat. The increments of the step are folded onto the
+    period, because a periodic input sees the impulse response folded modulo its period.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 2 or np.any((bits != 0) & (bits != 1)):
+        raise ValueError("bits must be a flat run of 0 and 1")
+    if bits.all() or not bits.any():
+        raise ValueError("a pattern needs both ones and zeros")
+    if bits.size % 2:
+        bits = np.concatenate([bits, bits])
+    samples_per_ui = int(round(ui / step))
+    if abs(samples_per_ui * step - ui) > 1e-6 * ui:
+        raise ValueError("the UI must be a whole number of steps")
+    period = bits.size * samples_per_ui
+    if far_increments.size < period:
+        raise ValueError("the step response is shorter than one pattern period")
+
+    folded = np.zeros(period)
+    whole = far_increments.size // period * period
+    folded += far_increments[:whole].reshape(-1, period).sum(axis=0)
+    folded[:far_increments.size - whole] += far_increments[whole:]
+
+    # Edge weights, half the symbol change
+    symbols = 2.0 * bits - 1
+    change = (symbols - np.roll(symbols, 1)) / 2
+    impulses = np.zeros(period)
+    for k in np.flatnonzero(change):
+        delta = duty_mismatch / 4 if k % 2 == 0 else -duty_mismatch / 4
+        position = (k * ui + delta) / step
+        whole_step = int(np.floor(position))
+        part = position - whole_step
+        impulses[whole_step % period] += change[k] * (1 - part)
+        impulses[(whole_step + 1) % period] += change[k] * part
+
+    increments = np.fft.irfft(np.fft.rfft(impulses) * np.fft.rfft(folded), period)
+    volts = np.cumsum(increments)
+
+    # mean(v) = mean(b) s(inf) / 2 fixes the constant of the running sum
+    volts += symbols.mean() * far_increments.sum() / 2 - volts.mean()
+    return Wave(0.0, step, volts), bits
+
+
+def noiseless_eye(far_increments, bits, duty_mismatch=0.0, ui=UI, step=STEP):
+    """Eye of the repeated pattern by the lane bench's own definition (dewtap.measure)."""
+    wave, repeated = periodic_wave(far_increments, bits, duty_mismatch, ui, step)
+    count = np.asarray(bits).size
+    t = step * np.arange(3 * wave.volts.size)
+    v = np.tile(wave.volts, 3)
+
+    # Bit 0 starts at t = 0, so its centre arrives near the main cursor of a lone pulse.
+    step_wave = Wave(0.0, step, np.cumsum(far_increments))
+    t_guess = main_cursor_time(pulse(step_wave, ui)) + repeated.size * ui
+    sent = np.tile(repeated, 2)[:count]
+    t_first = measure.find_delay(t, v, sent, ui, t_guess - ui, t_guess + ui, ui / 32)
+    return measure.eye(t, v, sent, t_first, ui)
