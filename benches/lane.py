@@ -43,9 +43,9 @@ def bus(name, width, value):
     return [(f"{name}{k}", (value >> k) & 1) for k in range(width)]
 
 
-def code_pins(preset, dll_code, dcc_code, dll_half=0, dcc_half=0, trim=0):
+def code_pins(units, dll_code, dcc_code, dll_half=0, dcc_half=0, trim=0):
     """Static pins of the lane at its held codes; the comparator is idle while data runs."""
-    pre, main, post = PRESETS[preset]
+    pre, main, post = PRESETS[units] if isinstance(units, str) else units
     return (bus("dll", 6, dll_code) + bus("dcc", 5, dcc_code) + bus("pre", 3, pre)
             + bus("main", 6, main) + bus("post", 4, post)
             + [("dll_half", dll_half), ("dcc_half", dcc_half), ("chop", 0), ("cmp_sel", 0),
@@ -261,8 +261,14 @@ def fixed_codes(text):
         values[name] = int(value)
     if values["dll"] is None or values["dcc"] is None:
         raise pulses.BenchError("--codes needs both dll and dcc")
-    return pulses.Codes(PRESET, values["dll"], values["dll_half"], values["dcc"],
+    return pulses.Codes(PRESETS[PRESET], values["dll"], values["dll_half"], values["dcc"],
                         values["dcc_half"]), None
+
+
+def characterised(module, header, netlist, work):
+    """A loop or comparator characterised on transistors by its own bench module."""
+    result = module.characterise(header, netlist, work)
+    return result[0] if isinstance(result, tuple) else result
 
 
 def trained_codes(work, header, netlist):
@@ -274,15 +280,16 @@ def trained_codes(work, header, netlist):
     import dll_loop
     import duty_loop
 
-    dll = dll_loop.loop(work / "dll_loop", header, netlist)
-    dcc = duty_loop.loop(work / "duty_loop", header, netlist)
-    plant = Plant(dll=dll, dcc=dcc,
-                  comparator=comparator.comparator(work / "comparator", header, netlist))
+    plant = Plant(dll=characterised(dll_loop, header, netlist, work / "dll_loop"),
+                  dcc=characterised(duty_loop, header, netlist, work / "duty_loop"),
+                  comparator=characterised(comparator, header, netlist, work / "comparator"))
     result = train(plant, work / "training", preset=int(PRESET[1:]), idle_return=True)
     if not result.ready or result.flags:
         raise pulses.BenchError(f"training did not end ready (flags {result.flags:#04x})")
-    codes = pulses.Codes(PRESET, result.dll_code, result.dll_half, result.dcc_code,
-                         result.dcc_half, result.trim)
+    if None in result.segments or sum(result.segments) != 32:
+        raise pulses.BenchError(f"the RTL held segment units {result.segments}")
+    codes = pulses.Codes(tuple(result.segments), result.dll_code, result.dll_half,
+                         result.dcc_code, result.dcc_half, result.trim)
     return codes, result
 
 
@@ -307,8 +314,7 @@ def run_model(work, header, netlist, code_source):
         codes, training = fixed_codes(code_source)
     else:
         codes, training = trained_codes(work, header, netlist)
-    pre, main, post = PRESETS[codes.preset]
-    units = {"pre": pre, "main": main, "post": post}
+    units = dict(zip(pulses.TAPS, codes.units))
 
     blocks = pulses.measure_blocks(work / "taps", header, netlist, codes, units)
     clock = pulses.measure_clock(work / "clock", header, netlist, codes)
@@ -355,7 +361,7 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, byte_source, corne
 
     t_skip = SER_PERIOD + SKIP_BITS * UI
     t_stop = t_skip + LATENCY_GUESS + SEARCH + (COUNTED_BITS + 2) * UI
-    pins = code_pins(codes.preset, codes.dll_code, codes.dcc_code, codes.dll_half,
+    pins = code_pins(codes.units, codes.dll_code, codes.dcc_code, codes.dll_half,
                      codes.dcc_half, codes.trim)
 
     lane_work = work / "lane"
@@ -382,7 +388,8 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, byte_source, corne
     power = measure.average_power(ts, -current, float(vdd), *window)
 
     eye_plot(work / "eye.png", t, v, t_first, COUNTED_BITS,
-             f"lane, schematic, {corner}, PRBS7 {COUNTED_BITS} bits, {codes.preset}")
+             f"lane, schematic, {corner}, PRBS7 {COUNTED_BITS} bits, "
+             f"units {'/'.join(map(str, codes.units))}")
     return {
         "bit_errors": errors,
         "bits_counted": len(sent),
@@ -429,6 +436,9 @@ def main():
             raise pulses.BenchError(f"missing channel netlist {args.channel}")
 
         codes, noiseless, figures = run_model(work, header, netlist, args.codes)
+        print(f"{args.bench}: the model's eye height is an estimate at BER {BER:.0e} with "
+              f"{figures['rj_ps']:.3g} ps rms RJ and {figures['dj_ps']:.3g} ps pp DJ as a "
+              "dual-Dirac and no voltage noise", file=sys.stderr)
         if args.bench == "lane":
             lane_figures, eye = run_lane(work, header, netlist, vdd, codes, args.channel, top,
                                          args.bytes, corner)

@@ -60,7 +60,7 @@ class BenchError(RuntimeError):
 class Codes:
     """Analog codes the lane holds, with their half steps."""
 
-    preset: str
+    units: tuple               # pre, main, post
     dll_code: int
     dll_half: int
     dcc_code: int
@@ -431,6 +431,18 @@ def measure_blocks(work, header, netlist, codes, units):
     return Blocks(tuple(taps), impedances["far"], delays, swings)
 
 
+def even_odd_mismatch(rises, falls):
+    """Mean high time minus mean low time of a square wave, from its rising and falling crossings."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    falls = np.sort(np.asarray(falls, dtype=float))
+    falls = falls[falls > rises[0]]
+    high = falls[:rises.size] - rises[:falls.size]
+    low = rises[1:falls.size + 1] - falls[:rises.size - 1]
+    if high.size < 2 or low.size < 2 or np.any(high <= 0) or np.any(low <= 0):
+        raise BenchError("clock bench: the mux output does not toggle with the clock")
+    return float(np.mean(high) - np.mean(low))
+
+
 def measure_clock(work, header, netlist, codes):
     """Even minus odd UI at the CML mux output, and RJ as the clock's noise over its slew."""
     work = pathlib.Path(work)
@@ -441,15 +453,8 @@ def measure_clock(work, header, netlist, codes):
     log = run_ngspice(work, "clock_noise", clock_deck(header, netlist, codes, transient=False))
     values.update(echoed(log, ["crossing", "noise"]))
 
-    rises = np.array([values[f"rise{k}"] for k in cycles])
-    falls = np.array([values[f"fall{k}"] for k in cycles])
-    if falls[0] < rises[0]:
-        falls = falls[1:]
-    high = falls[:rises.size] - rises[:falls.size]
-    low = rises[1:] - falls[:rises.size - 1]
-    if high.size < 2 or low.size < 2 or np.any(high <= 0) or np.any(low <= 0):
-        raise BenchError("clock bench: the mux output does not toggle with the clock")
-    mismatch = float(np.mean(high) - np.mean(low))
+    mismatch = even_odd_mismatch([values[f"rise{k}"] for k in cycles],
+                                 [values[f"fall{k}"] for k in cycles])
     slew = float(np.mean([values[f"slew{k}"] for k in cycles]))
     if slew <= 0:
         raise BenchError(f"clock bench: the mux clock rises with a slope of {slew:.3g} V/s")

@@ -19,7 +19,7 @@ NEAR_CURSORS = (8, 24)         # pre and post cursors convolved at every jitter 
 VOLT_BINS = 8192
 JITTER_SIGMAS = 8.0
 JITTER_POINTS = 33
-EYE_PHASES = 32
+EYE_PHASES = 16               # over the central half UI, where the BER eye peaks
 
 
 @dataclass(frozen=True)
@@ -261,10 +261,12 @@ def lower_quantile(pdf, grid, probability):
 
 
 def statistical_eye(pulse_wave, rj, dj, ber, ui=UI, phases=EYE_PHASES):
-    """Vertical opening at BER, at the best sampling phase, under dual-Dirac jitter.
+    """Vertical opening at BER, at the best sampling phase near the main cursor, under jitter.
 
-    At phase phi the ones are c_0(phi + tau)/2 + X(phi + tau) with tau drawn from the jitter.
-    The zeros mirror the ones, so the opening is twice the ones' BER quantile.
+    At phase phi the ones are c_0(phi + tau)/2 + X(phi + tau) with tau drawn from the dual-Dirac
+    jitter and the bits independent and equiprobable. The zeros mirror the ones, so the opening
+    is twice the ones' BER quantile. No voltage noise is added, so the BER is an estimate under
+    that jitter alone.
     """
     if not 0 < ber < 0.5:
         raise ValueError(f"BER must lie between 0 and 0.5, got {ber}")
@@ -277,7 +279,7 @@ def statistical_eye(pulse_wave, rj, dj, ber, ui=UI, phases=EYE_PHASES):
     grid = bin_volts * (np.arange(VOLT_BINS) - VOLT_BINS // 2)
 
     best = None
-    for phase in ui * (np.arange(phases) - phases // 2) / phases:
+    for phase in ui / 2 * (np.arange(phases) - phases // 2) / phases:
         values, zero = cursors(pulse_wave, t_main + phase, ui)
         far = np.ones(values.size, dtype=bool)
         far[max(zero - pre, 0):zero + post + 1] = False

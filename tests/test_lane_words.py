@@ -1,6 +1,7 @@
 import importlib.util
 import pathlib
 
+import numpy as np
 import pytest
 
 from dewtap import prbs
@@ -34,3 +35,62 @@ def test_preset_codes(lane):
     assert [pins[f"post{k}"] for k in range(4)] == [0, 0, 0, 1]
     assert [pins[f"dll{k}"] for k in range(6)] == [0, 0, 1, 0, 0, 1]
     assert [pins[f"dcc{k}"] for k in range(5)] == [0, 0, 0, 0, 1]
+
+
+def test_reference_continues_the_rtl_stream(lane):
+    bits = prbs.prbs7(300)
+    rotated = np.roll(prbs.prbs7(127), -40)
+    stream = np.concatenate([rotated, rotated, rotated])[:300]
+    assert np.array_equal(lane.reference_prbs7(bits[:7], 300), bits)
+    assert np.array_equal(lane.reference_prbs7(stream[:7], 300), stream)
+
+
+def test_reference_refuses_a_zero_state(lane):
+    with pytest.raises(ValueError, match="all zero"):
+        lane.reference_prbs7([0] * 7, 20)
+    with pytest.raises(ValueError, match="seven bits"):
+        lane.reference_prbs7([1, 0, 1], 20)
+
+
+def test_bytes_go_out_bit_0_first(lane):
+    assert lane.bits_from_bytes([0x01, 0x80]) == [1, 0, 0, 0, 0, 0, 0, 0] + [0] * 7 + [1]
+
+
+LATCHES = """
+.subckt mux_a d q en enb vdd vss
+.subckt mux_a_latch d q en enb vdd vss
+xin store en d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xout q store vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends mux_a_latch
+xfirst d mid en enb vdd vss mux_a_latch
+xsecond mid q enb en vdd vss mux_a_latch
+.ends mux_a
+.subckt cml_b inp inn ck ckb outp outn vdd vss
+.subckt cml_b_latch inp inn ck ckb outp outn vdd vss
+xr vdd outp vss sky130_fd_pr__res_high_po w=1 l=2
+.ends cml_b_latch
+xm inp inn ck ckb mp mn vdd vss cml_b_latch
+.ends cml_b
+.subckt top d q ck ckb inp inn outp outn vdd vss
+xa d q ck ckb vdd vss mux_a
+xb inp inn ck ckb
++ outp outn vdd vss cml_b
+.ends top
+"""
+
+
+def test_every_latch_starts_at_zero(lane):
+    lines = lane.latch_conditions(LATCHES, top="top", instance="xt")
+    assert lines == [
+        ".ic v(xt.xa.xfirst.store)={vdd} v(xt.xa.mid)=0",
+        ".ic v(xt.xa.xsecond.store)={vdd} v(xt.xa.q)=0",
+        ".ic v(xt.xb.mp)={vdd-0.4} v(xt.xb.mn)={vdd}",
+    ]
+
+
+def test_a_latch_without_state_nodes_fails(lane):
+    text = LATCHES.replace("store", "node")
+    with pytest.raises(ValueError, match="no store node"):
+        lane.latch_conditions(text, top="top", instance="xt")
+    with pytest.raises(ValueError, match="no subcircuit"):
+        lane.latch_conditions(LATCHES, top="dewtap_tx")

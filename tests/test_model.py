@@ -196,3 +196,67 @@ def test_garbled_jitter_and_ber_raise():
         model.statistical_eye(triangle(0.2), 0.0, 0.0, ber=0.0)
     with pytest.raises(ValueError, match="0 and 1"):
         model.periodic_wave(np.zeros(2 ** 18), [0, 1, 2, 1])
+
+
+# block benches
+
+@pytest.fixture(scope="module")
+def pulses():
+    import importlib.util
+    import pathlib
+
+    path = pathlib.Path(__file__).resolve().parents[1] / "benches/pulses.py"
+    spec = importlib.util.spec_from_file_location("pulses", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+BLOCKS = """
+.subckt bias iref ib_line ib_drv
++ ib_dcc vcm vdd vss
+xm ib_line iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 $ mirror
+.ends bias
+"""
+
+
+def test_ports_across_continuation_lines(pulses):
+    assert pulses.subckt_ports(BLOCKS, "bias") == ["iref", "ib_line", "ib_drv", "ib_dcc", "vcm",
+                                                   "vdd", "vss"]
+    with pytest.raises(pulses.BenchError, match="no subcircuit"):
+        pulses.subckt_ports(BLOCKS, "dcc")
+
+
+def test_unused_bias_outputs_get_a_load(pulses):
+    lines = pulses.bias_lines(BLOCKS, "bias_pre", {"iref": "iref_pre", "ib_drv": "ib_drv_pre"})
+    assert lines[0] == "ibias_pre vdd iref_pre 100u"
+    assert lines[1] == ("xbias_pre iref_pre bias_pre_ib_line ib_drv_pre bias_pre_ib_dcc "
+                        "bias_pre_vcm vdd 0 bias")
+    loads = [line.split()[1] for line in lines[2:]]
+    assert loads == ["bias_pre_ib_line", "bias_pre_ib_dcc"]
+
+
+def test_unknown_ports_fail(pulses):
+    with pytest.raises(pulses.BenchError, match="port ib_dcc"):
+        pulses.instance(BLOCKS, "xb", "bias", {"iref": "a", "ib_line": "b", "ib_drv": "c",
+                                              "vcm": "d", "vdd": "vdd", "vss": "0"})
+    with pytest.raises(pulses.BenchError, match="no port ib_mux"):
+        pulses.instance(BLOCKS, "xb", "bias", {"iref": "a", "ib_line": "b", "ib_drv": "c",
+                                              "ib_dcc": "e", "vcm": "d", "vdd": "vdd",
+                                              "vss": "0", "ib_mux": "f"})
+
+
+def test_even_and_odd_ui(pulses):
+    rises = [1.00e-9, 2.00e-9, 3.00e-9, 4.00e-9]
+    falls = [1.46e-9, 2.46e-9, 3.46e-9, 4.46e-9]
+    assert pulses.even_odd_mismatch(rises, falls) == pytest.approx(-80e-12)
+    assert pulses.even_odd_mismatch(falls, [t + 1e-9 for t in rises]) == pytest.approx(80e-12)
+    with pytest.raises(pulses.BenchError, match="does not toggle"):
+        pulses.even_odd_mismatch(rises, [0.5e-9])
+
+
+def test_echoed_figures_must_all_be_there(pulses):
+    log = "edge noise = 0.0024\nedge slew = 2.2e10\nedge crossing = \n"
+    assert pulses.echoed(log, ["noise", "slew"]) == {"noise": 0.0024, "slew": 2.2e10}
+    with pytest.raises(pulses.BenchError, match="no value for crossing"):
+        pulses.echoed(log, ["crossing"])
