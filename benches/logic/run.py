@@ -31,6 +31,7 @@ TRIM_STEP_V = 0.5e-3
 FAST_STEP_PS = 3.62
 FAST_DCC_GAIN_V = 0.8e-3 * FAST_STEP_PS
 FAST_DUTY_BALANCE = 15.5 + 50.0 / FAST_STEP_PS
+MID_CODE_ERROR_PS = 2.0
 
 COLD_TRAINING_LIMIT_US = 20.0
 HALF_STEP = 0.5
@@ -132,13 +133,14 @@ def offsets(comparator_codes, path_codes):
     return run
 
 
-def duty_at_fast_step(comparator_v):
+def duty_at_fast_step(comparator_v, mid_code_error_ps=0.0):
     def run(work):
         case = Case()
         dll_balance = 28.7
-        plant = make_plant(dll_balance, FAST_DUTY_BALANCE, comparator_v=comparator_v, dcc_gain_v=FAST_DCC_GAIN_V)
+        dcc_balance = FAST_DUTY_BALANCE + mid_code_error_ps / FAST_STEP_PS
+        plant = make_plant(dll_balance, dcc_balance, comparator_v=comparator_v, dcc_gain_v=FAST_DCC_GAIN_V)
         result = train(plant, work, idle_return=False)
-        case.trained(result.cold, dll_balance, FAST_DUTY_BALANCE)
+        case.trained(result.cold, dll_balance, dcc_balance)
         duty_codes = [code for _, loop, _, code in result.trace if loop == "dcc"]
         case.check("dcc never at a rail", duty_codes and 0 < min(duty_codes) and max(duty_codes) < 31)
         residual = plant.comparator.v_cmp(result.cold["trim"])
@@ -182,6 +184,11 @@ def stuck_comparator(level_v):
     return run
 
 
+def kept_while_idle(case, result):
+    names = ("dll_code", "dll_half", "dcc_code", "dcc_half", "trim")
+    case.check("codes kept while idle", all(result.idle.get(name) == result.cold[name] for name in names))
+
+
 def idle_drift(work):
     case = Case()
     dll_before, dcc_before = 31.4, 28.3
@@ -191,6 +198,7 @@ def idle_drift(work):
     result = train(plant, work, drift=(drifted.dll, drifted.dcc), prbs="prbs7")
     case.trained(result.cold, dll_before, dcc_before, "before idle, ")
     case.check("idle stops data", result.idle.get("nonzero_bytes") == 0)
+    kept_while_idle(case, result)
     case.trained(result.final, dll_after, dcc_after, "after idle, ")
     case.figure(f"idle return {result.idle_return_us:.2f} us")
     return case
@@ -204,6 +212,7 @@ def preset_while_idle(work):
     case.check("preset 2 before idle", (cold["seg_pre"], cold["seg_main"], cold["seg_post"]) == PRESETS[2])
     case.check("preset 3 after idle", tuple(result.segments) == PRESETS[3])
     case.check("idle stops data", result.idle.get("nonzero_bytes") == 0)
+    kept_while_idle(case, result)
     case.trained(result.final, dll_balance, dcc_balance, "after idle, ")
     case.figure(f"segments {tuple(result.segments)}")
     return case
@@ -217,6 +226,8 @@ def refused_write(work):
                      test_module="logic_sequences")
     for name, passed in saved["checks"].items():
         case.check(name.replace("_", " "), passed)
+    held = sum(passed for _, passed in case.checks)
+    case.figure(f"{held} of {len(case.checks)} register checks held")
     return case
 
 
@@ -265,6 +276,7 @@ CASES = [
     ("offsets_comparator_minus3_path_plus3", offsets(-3, +3)),
     ("duty45_fast_step_1.5mV", duty_at_fast_step(1.5e-3)),
     ("duty45_fast_step_4.5mV", duty_at_fast_step(4.5e-3)),
+    ("duty45_fast_step_4.5mV_mid_code_2ps_high", duty_at_fast_step(4.5e-3, MID_CODE_ERROR_PS)),
     ("balance_28.05", balance(28.05)),
     ("balance_28.95", balance(28.95)),
     ("dll_balance_beyond_range", cannot_succeed(DLL_RAIL, dll_balance=70.0)),
@@ -292,7 +304,10 @@ def main():
         except SimulationError as error:
             crashed.append(name)
             failures += 1
-            print(f"miss  {name}: simulation failed, {str(error).splitlines()[0]}", flush=True)
+            lines = [line.strip() for line in str(error).splitlines() if line.strip()]
+            print(f"miss  {name}: simulation failed, {lines[0]}", flush=True)
+            if len(lines) > 1:
+                print(f"      {lines[-1]}", flush=True)
             continue
         except Exception:
             crashed.append(name)
