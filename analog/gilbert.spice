@@ -1,0 +1,139 @@
+* delay loop phase detector: linear MOS Gilbert multiplier with chop and a two-pole filter
+.subckt gilbert ap an bp bn chop outp outn ibias vdd vss
+
+* multiplier cell, lo drives the bottom pair and hi the quad
+* Each bottom device is split in two, one half for each source of its quad pair, so that the quad
+* pairs get split tails and their own degeneration.
+.subckt gilbert_cell lop lon hip hin outp outn ibias vss
+xm1a qa1 lop bs1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA near 0.2 V overdrive
+xm1b qa2 lop bs1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2a qb1 lon bs2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b qb2 lon bs2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xra bs1 bs2 vss sky130_fd_pr__res_high_po w=1.41 l=1.4 $ 600 ohm, gm R / 2 near 0.3
+xt1 bs1 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 uA
+xt2 bs2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3 outn hip qa1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ square law, gm follows the tail
+xm4 outp hin qa2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrb1 qa1 qa2 vss sky130_fd_pr__res_high_po w=1.41 l=2 $ 740 ohm, light, it also divides the product
+xm5 outp hip qb1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm6 outn hin qb2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrb2 qb1 qb2 vss sky130_fd_pr__res_high_po w=1.41 l=2
+cw_bs1 bs1 vss 1f
+cw_bs2 bs2 vss 1f
+cw_qa1 qa1 vss 1f
+cw_qa2 qa2 vss 1f
+cw_qb1 qb1 vss 1f
+cw_qb2 qb2 vss 1f
+.ends gilbert_cell
+
+* transmission gate
+.subckt gilbert_switch a b on off vdd vss
+xn a on b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 ps with a quad gate
+xp a off b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends gilbert_switch
+
+* bias diode
+xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 uA, unit of the tails
+
+* pmos mirror for the gate bias branches
+xmpm pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmplo vlo pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmphi vhi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* bottom gate level
+xdlo vlo vlo tlo vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ one bottom side
+xrlo tlo vss vss sky130_fd_pr__res_high_po w=1.41 l=9.66 $ 2.5 kohm, 0.25 V across the tails
+
+* quad gate level
+xdhi vhi vhi thi vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ two quad devices
+xrhi thi vss vss sky130_fd_pr__res_high_po w=1.41 l=22.7 $ 5.5 kohm, 0.3 V across the bottom pair
+
+* chop drive
+xchop1n chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static between decisions
+xchop1p chopb chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xchop2n chopt chopb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xchop2p chopt chopb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* port coupling, one for each gate level
+* Both ports see the same four 200 fF capacitors, so the reference and the replica output are
+* loaded alike and the gate levels do not depend on either port's common mode.
+xcaplo ap xalop sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, seven times a gate
+xcanlo an xalon sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcaphi ap xahip sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcanhi an xahin sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcbplo bp xblop sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcbnlo bn xblon sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcbphi bp xbhip sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcbnhi bn xbhin sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* replica port swap, straight in chop phase 0
+* The switches sit behind the coupling, where both ports have the same gate levels. In front of it
+* their resistance followed the two ports' different common modes, which moved the zero by 3 degrees.
+xsblopp xblop blop chopb chopt vdd vss gilbert_switch
+xsblonn xblon blon chopb chopt vdd vss gilbert_switch
+xsblopn xblop blon chopt chopb vdd vss gilbert_switch
+xsblonp xblon blop chopt chopb vdd vss gilbert_switch
+xsbhipp xbhip bhip chopb chopt vdd vss gilbert_switch
+xsbhinn xbhin bhin chopb chopt vdd vss gilbert_switch
+xsbhipn xbhip bhin chopt chopb vdd vss gilbert_switch
+xsbhinp xbhin bhip chopt chopb vdd vss gilbert_switch
+
+* reference port, the same switches held straight
+xsalopp xalop alop vdd vss vdd vss gilbert_switch
+xsalonn xalon alon vdd vss vdd vss gilbert_switch
+xsalopn xalop alon vss vdd vdd vss gilbert_switch
+xsalonp xalon alop vss vdd vdd vss gilbert_switch
+xsahipp xahip ahip vdd vss vdd vss gilbert_switch
+xsahinn xahin ahin vdd vss vdd vss gilbert_switch
+xsahipn xahip ahin vss vdd vdd vss gilbert_switch
+xsahinp xahin ahip vss vdd vdd vss gilbert_switch
+
+* gate bias
+xralop alop vlo vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm, 2.3 ns to restore the level
+xralon alon vlo vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrahip ahip vhi vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrahin ahin vhi vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrblop blop vlo vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrblon blon vlo vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrbhip bhip vhi vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrbhin bhin vhi vss sky130_fd_pr__res_high_po w=0.35 l=10
+
+* two cells with the ports exchanged
+* The bottom pair and the quad differ in delay by about 10 degrees at 500 MHz. With the ports
+* exchanged in the second cell the skew enters the two products with opposite signs, so the sum is
+* still zero at quadrature.
+xcell1 alop alon bhip bhin rawp rawn ibias vss gilbert_cell
+xcell2 blop blon ahip ahin rawp rawn ibias vss gilbert_cell
+
+* loads
+xrlp vdd rawp vss sky130_fd_pr__res_high_po w=2.85 l=33 $ 3.9 kohm, 0.75 V at 200 uA, wide for matching
+xrln vdd rawn vss sky130_fd_pr__res_high_po w=2.85 l=33
+
+* first section
+xc1p rawp vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ 1.5 pF, 6 ns on the loads
+xc1n rawn vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7
+
+* second section
+xr2p rawp outp vss sky130_fd_pr__res_high_po w=0.69 l=41.3 $ 20 kohm, light on the first section
+xr2n rawn outn vss sky130_fd_pr__res_high_po w=0.69 l=41.3
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF, 6 ns
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+
+* estimated wire load, local
+cw_xalop xalop vss 1f
+cw_xalon xalon vss 1f
+cw_xahip xahip vss 1f
+cw_xahin xahin vss 1f
+cw_xblop xblop vss 1f
+cw_xblon xblon vss 1f
+cw_xbhip xbhip vss 1f
+cw_xbhin xbhin vss 1f
+cw_vlo vlo vss 5f
+cw_vhi vhi vss 5f
+cw_rawp rawp vss 5f
+cw_rawn rawn vss 5f
+cw_chopt chopt vss 3f
+cw_chopb chopb vss 3f
+
+.ends gilbert
