@@ -1,15 +1,17 @@
 """Register and reset sequences of the logic bench, run inside the simulator."""
 
+import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
-import cocotb
-
 from dewtap.training import (COMMIT, CTRL, DLL, FLAGS, OUTPUTS, STAGE_HI, STAGE_LO, STATUS, STATUS_READY,
-                             STATUS_REFUSED, STATUS_TRAINING, Harness, control, load_job, now_ns,
+                             STATUS_REFUSED, STATUS_TRAINING, Harness, control, level, load_job, now_ns,
                              save_result, unknown_bits)
 
 # after reset, pre/main/post units
 PRESETS = ((0, 32, 0), (0, 26, 6), (3, 21, 8), (0, 22, 10))
+
+# outputs in reset that are not zero
+RESET_VALUES = {"dll_code": 32, "dcc_code": 16, "seg_pre": 3, "seg_main": 21, "seg_post": 8}
 
 
 def stage_low(pre, post):
@@ -90,6 +92,10 @@ async def unknown_registers(bench):
     return unknown
 
 
+def wrong_reset_values(dut):
+    return sorted(name for name in OUTPUTS if level(getattr(dut, name)) != RESET_VALUES.get(name, 0))
+
+
 def snapshot(dut):
     return {name: str(getattr(dut, name).value) for name in OUTPUTS if name != "word_clk"}
 
@@ -105,6 +111,7 @@ async def reset_run(dut):
     for _ in range(8):
         await FallingEdge(dut.clk250)
     unknown["in_first_reset"] = unknown_outputs(dut)
+    wrong = {"first reset": wrong_reset_values(dut)}
     first = snapshot(dut)
     await bench.reset(cycles=4)
     await FallingEdge(dut.word_clk)
@@ -122,6 +129,7 @@ async def reset_run(dut):
     for _ in range(8):
         await FallingEdge(dut.clk250)
     unknown["in_second_reset"] = unknown_outputs(dut)
+    wrong["second reset"] = wrong_reset_values(dut)
     second = snapshot(dut)
     await bench.reset(cycles=4)
     await FallingEdge(dut.word_clk)
@@ -135,6 +143,7 @@ async def reset_run(dut):
 
     save_result(job, {
         "unknown": unknown,
+        "wrong_reset_values": wrong,
         "training_when_reset": training,
         "reset_after_us": (reset_ns - start_ns) / 1e3,
         "same_as_first_reset": first == second,
@@ -142,4 +151,39 @@ async def reset_run(dut):
         "status_after_reset": status,
         "codes_after_retraining": codes,
         "retraining_us": (now_ns() - again_ns) / 1e3,
+    })
+
+
+@cocotb.test()
+async def idle_request_run(dut):
+    job = load_job()
+    bench = Harness(dut, job["plant"])
+    await bench.start()
+    await bench.wait_us(0.1)
+
+    # idle asked for in the middle of training
+    start_ns = await bench.write(CTRL, control(job["preset"], train=True))
+    await bench.wait_us(job["request_at_us"])
+    training_when_asked = bool((await bench.status()) & STATUS_TRAINING)
+    await bench.write(CTRL, control(job["preset"], idle=True))
+    end_ns = await bench.until_done(start_ns, job["limit_us"])
+    await bench.wait_us(0.1)
+    entered = bench.codes()
+    state = (await bench.read(STATUS)) >> 4
+    await bench.wait_us(job["idle_us"])
+    kept = bench.codes()
+
+    # leave idle
+    leave_ns = await bench.write(CTRL, control(job["preset"]))
+    await bench.until_done(leave_ns, job["limit_us"])
+    final = bench.codes()
+    final["register_mismatches"] = await bench.register_mismatches()
+
+    save_result(job, {
+        "training_when_asked": training_when_asked,
+        "training_us": (end_ns - start_ns) / 1e3,
+        "entered": entered,
+        "state": state,
+        "kept": kept,
+        "final": final,
     })
