@@ -4,7 +4,6 @@
 import argparse
 import os
 import pathlib
-import re
 import subprocess
 import sys
 import tempfile
@@ -50,14 +49,6 @@ def code_pins(units, dll_code, dcc_code, dll_half=0, dcc_half=0, trim=0):
             + bus("main", 6, main) + bus("post", 4, post)
             + [("dll_half", dll_half), ("dcc_half", dcc_half), ("chop", 0), ("cmp_sel", 0),
                ("cmp_zero", 0), ("cmp_clk", 0)] + bus("trim", 5, trim & 0x1F))
-
-
-def ser_groups(words):
-    """What the 16:8 stage sends: the low byte of each word, then the high byte."""
-    groups = []
-    for word in words:
-        groups += [int(word) & 0xFF, int(word) >> 8]
-    return groups
 
 
 def bits_from_bytes(groups):
@@ -300,12 +291,6 @@ def rtl_bytes(work, count):
                                                      prbs="prbs7")]
 
 
-def python_bytes(count):
-    """The project's PRBS7 packed as the 16:8 stage does, for the lane before the RTL exists."""
-    words = prbs.words16(prbs.prbs7(count * 8))
-    return ser_groups(words)
-
-
 # benches
 
 def run_model(work, header, netlist, code_source):
@@ -346,14 +331,14 @@ def run_model(work, header, netlist, code_source):
         figures[f"tap_{tap}_mv_per_unit"] = blocks.tap_swing_mv[tap]
     figures["model_cpu_seconds"] = (time.process_time() - start
                                     + os.times().children_user + os.times().children_system)
-    return codes, noiseless, figures
+    return codes, figures, increments, clock.duty_mismatch
 
 
-def run_lane(work, header, netlist, vdd, codes, channel, top, byte_source, corner):
+def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
     total = SKIP_BITS + COUNTED_BITS + TAIL_BITS
     total += -total % 16 + 16
     count = total // 8
-    groups = python_bytes(count) if byte_source == "python" else rtl_bytes(work, count)
+    groups = rtl_bytes(work, count)
     if len(groups) < count:
         raise pulses.BenchError(f"{len(groups)} bytes from the serializer, {count} wanted")
     groups = groups[:count]
@@ -390,7 +375,7 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, byte_source, corne
     eye_plot(work / "eye.png", t, v, t_first, COUNTED_BITS,
              f"lane, schematic, {corner}, PRBS7 {COUNTED_BITS} bits, "
              f"units {'/'.join(map(str, codes.units))}")
-    return {
+    return sent, {
         "bit_errors": errors,
         "bits_counted": len(sent),
         "eye_height_mv": eye.height * 1e3,
@@ -415,8 +400,6 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=("model", "lane"))
     parser.add_argument("--codes", help="fixed codes instead of training, dll=N,dcc=N")
-    parser.add_argument("--bytes", choices=("rtl", "python"), default="rtl",
-                        help="where the serializer bytes come from")
     parser.add_argument("--top", action="append",
                         help="level above the leaf cells, in order (default: delay line, lane)")
     parser.add_argument("--channel", default=str(ROOT / "build/channel/channel.spice"))
@@ -435,19 +418,25 @@ def main():
         if args.bench == "lane" and not pathlib.Path(args.channel).is_file():
             raise pulses.BenchError(f"missing channel netlist {args.channel}")
 
-        codes, noiseless, figures = run_model(work, header, netlist, args.codes)
+        codes, figures, increments, duty_mismatch = run_model(work, header, netlist, args.codes)
         print(f"{args.bench}: the model's eye height is an estimate at BER {BER:.0e} with "
               f"{figures['rj_ps']:.3g} ps rms RJ and {figures['dj_ps']:.3g} ps pp DJ as a "
               "dual-Dirac and no voltage noise", file=sys.stderr)
         if args.bench == "lane":
-            lane_figures, eye = run_lane(work, header, netlist, vdd, codes, args.channel, top,
-                                         args.bytes, corner)
+            sent, lane_figures, eye = run_lane(work, header, netlist, vdd, codes, args.channel,
+                                               top, corner)
+
+            # the model's noiseless eye of the very bits that the lane counted
+            noiseless = model.noiseless_eye(increments, sent, duty_mismatch)
+            figures["noiseless_eye_height_mv"] = noiseless.height * 1e3
+            figures["noiseless_eye_width_ui"] = noiseless.width_ui
             lane_figures["model_eye_error_pct"] = (100 * abs(noiseless.height - eye.height)
                                                    / abs(eye.height))
-            figures = {**lane_figures, **{f"model_{name}" if not name.startswith("model")
-                                          else name: value for name, value in figures.items()}}
-        figures["cpu_seconds"] = os.times().children_user + os.times().children_system \
-            + time.process_time()
+            renamed = {name if name.startswith("model") else f"model_{name}": value
+                       for name, value in figures.items()}
+            figures = {**lane_figures, **renamed}
+        times = os.times()
+        figures["cpu_seconds"] = times.children_user + times.children_system + time.process_time()
     except (pulses.BenchError, ValueError, ImportError) as error:
         sys.exit(f"{args.bench}: {error}")
     print_figures(figures)

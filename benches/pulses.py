@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dewtap import measure, model  # noqa: E402
+from dewtap import model  # noqa: E402
 
 UI = model.UI
 TAPS = ("pre", "main", "post")

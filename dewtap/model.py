@@ -12,6 +12,7 @@ UI = 500e-12
 
 # pre/main/post driver units
 PRESETS = {"P0": (0, 32, 0), "P1": (0, 26, 6), "P2": (3, 21, 8), "P3": (0, 22, 10)}
+
 RECEIVER_OHM = 100.0
 STEP = 1e-12
 WINDOW = 2 ** 19               # 524 ns on the 1 ps grid, about 1000 UI of channel tail
@@ -19,7 +20,7 @@ NEAR_CURSORS = (8, 24)         # pre and post cursors convolved at every jitter 
 VOLT_BINS = 8192
 JITTER_SIGMAS = 8.0
 JITTER_POINTS = 33
-EYE_PHASES = 16               # over the central half UI, where the BER eye peaks
+EYE_PHASES = 16                # over the central half UI, where the BER eye peaks
 
 
 @dataclass(frozen=True)
@@ -54,7 +55,7 @@ class Impedance:
 
 @dataclass(frozen=True)
 class Tap:
-    """One tap's transition response into the bench termination, per driver unit."""
+    """One tap's step response into the bench termination, per driver unit."""
 
     name: str
     step_response: Wave        # full-swing step, 0 before the edge
@@ -104,12 +105,10 @@ def impedance(freqs, ohms, what="impedance"):
 
 
 def step_response(wave, t_edge, input_rising, settle=2e-9, tolerance=0.01):
-    """s(t) = +/-(v(t_edge + t) - v(t_edge)), signed for a rising input edge.
+    """s(t) = +/-(v(t_edge + t) - v_before), signed as the output for a rising input edge.
 
     A cross-wired tap gives a negative step, and that sign is kept.
     """
-    if input_rising not in (True, False):
-        raise ValueError("input_rising must be True or False")
     t = wave.times()
     before = (t >= t_edge - settle / 4) & (t < t_edge)
     after = (t >= t_edge) & (t <= t_edge + settle)
@@ -172,16 +171,14 @@ def far_end_step(taps, units, far_pads, step=STEP, window=WINDOW):
     for tap in taps:
         if units[tap.name] == 0:
             continue
-        near = Wave(0.0, tap.step_response.step, tap.step_response.volts)
-        on_grid = near.at(step * np.arange(window))
+        on_grid = tap.step_response.at(step * np.arange(window))
 
         # The step settles, so its increments have compact support and a finite transform.
         delta = np.diff(on_grid, prepend=0.0)
         gain = far_end_gain(f, tap.source, tap.termination_ohm, far_pads)
         increments += units[tap.name] * np.fft.rfft(delta) * gain
 
-    # The channel's tail reaches the end of the window, so the far-end increments are kept
-    # whole for folding and only summed here.
+    # The increments go back too, because the periodic wave folds them onto its period.
     far_increments = np.fft.irfft(increments, window)
     return Wave(0.0, step, np.cumsum(far_increments)), far_increments
 
@@ -243,10 +240,9 @@ def dual_dirac(rj, dj, sigmas=JITTER_SIGMAS, points=JITTER_POINTS):
         z, mass = np.zeros(1), np.ones(1)
     else:
         edges = np.linspace(-sigmas, sigmas, points + 1)
+        z = (edges[:-1] + edges[1:]) / 2
         edges[0], edges[-1] = -np.inf, np.inf
         mass = np.diff(ndtr(edges))
-        z = np.linspace(-sigmas, sigmas, points + 1)
-        z = (z[:-1] + z[1:]) / 2
     if dj == 0:
         return rj * z, mass
     return (np.concatenate([rj * z - dj / 2, rj * z + dj / 2]),

@@ -18,14 +18,15 @@ def lane():
 
 
 def test_low_byte_goes_first(lane):
-    assert lane.ser_groups([0x1F35]) == [0x35, 0x1F]
+    word = 0x1F35
+    assert lane.bits_from_bytes([word & 0xFF, word >> 8]) == [word >> k & 1 for k in range(16)]
 
 
-def test_groups_carry_the_serial_order(lane):
+def test_bytes_carry_the_serial_order(lane):
     bits = prbs.prbs7(64)
-    groups = lane.ser_groups(prbs.words16(bits))
-    serial = [groups[n // 8] >> (n % 8) & 1 for n in range(64)]
-    assert serial == list(bits)
+    groups = [int(sum(int(bit) << k for k, bit in enumerate(bits[8 * n:8 * n + 8])))
+              for n in range(8)]
+    assert lane.bits_from_bytes(groups) == list(bits)
 
 
 def test_preset_codes(lane):
@@ -94,3 +95,56 @@ def test_a_latch_without_state_nodes_fails(lane):
         lane.latch_conditions(text, top="top", instance="xt")
     with pytest.raises(ValueError, match="no subcircuit"):
         lane.latch_conditions(LATCHES, top="dewtap_tx")
+
+
+class Result:
+    def __init__(self, ready=True, flags=0, segments=(3, 21, 8)):
+        self.ready, self.flags, self.segments = ready, flags, segments
+        self.dll_code, self.dll_half, self.dcc_code, self.dcc_half, self.trim = 37, 1, 27, 0, -2
+
+
+@pytest.fixture
+def loop_benches(monkeypatch):
+    import sys
+    import types
+
+    import dewtap.loops
+    import dewtap.training
+
+    seen = {}
+    for name in ("dll_loop", "duty_loop", "comparator"):
+        module = types.ModuleType(name)
+        module.characterise = (lambda header, netlist, work, name=name:
+                               (f"{name} curve", 12.5) if name != "comparator" else name)
+        monkeypatch.setitem(sys.modules, name, module)
+    monkeypatch.setattr(dewtap.loops, "Plant", lambda **parts: parts)
+
+    def train(plant, work_dir, preset, idle_return):
+        seen.update(plant=plant, preset=preset)
+        return seen["result"]
+
+    monkeypatch.setattr(dewtap.training, "train", train)
+    return seen
+
+
+def test_training_gives_the_lane_its_codes(lane, loop_benches, tmp_path):
+    loop_benches["result"] = Result()
+    codes, _ = lane.trained_codes(tmp_path, "header", "netlist")
+    assert loop_benches["plant"] == {"dll": "dll_loop curve", "dcc": "duty_loop curve",
+                                     "comparator": "comparator"}
+    assert loop_benches["preset"] == 2
+    assert (codes.units, codes.dll_code, codes.dll_half, codes.dcc_code, codes.trim) == \
+        ((3, 21, 8), 37, 1, 27, -2)
+    pins = dict(lane.code_pins(codes.units, codes.dll_code, codes.dcc_code, codes.dll_half,
+                               codes.dcc_half, codes.trim))
+    assert [pins[f"trim{k}"] for k in range(5)] == [0, 1, 1, 1, 1]
+    assert pins["dll_half"] == 1
+
+
+def test_training_with_a_flag_fails(lane, loop_benches, tmp_path):
+    loop_benches["result"] = Result(flags=0x04)
+    with pytest.raises(lane.pulses.BenchError, match="flags 0x04"):
+        lane.trained_codes(tmp_path, "header", "netlist")
+    loop_benches["result"] = Result(segments=(3, 21, 9))
+    with pytest.raises(lane.pulses.BenchError, match="segment units"):
+        lane.trained_codes(tmp_path, "header", "netlist")
