@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Tap steps, pad impedances and clock-path jitter on transistors, for the lane model."""
 
 import os
