@@ -77,7 +77,7 @@ class Blocks:
 
 @dataclass(frozen=True)
 class Clock:
-    duty_mismatch: float       # even UI minus odd UI at the CML mux output, s
+    duty_mismatch: float       # UI of lane 0 (even bits) minus UI of lane 1 at the CML mux, s
     rj: float                  # rms, s
     noise_v: float
     slew: float

@@ -300,10 +300,11 @@ def statistical_eye(pulse_wave, rj, dj, ber, ui=UI, phases=EYE_PHASES):
 def periodic_wave(far_increments, bits, duty_mismatch=0.0, ui=UI, step=STEP):
     """Far-end wave of a repeated pattern whose even and odd bits differ in width.
 
-    Edge k sits at k T + delta_k with delta_k = +/-duty_mismatch / 4 (even k late), so even bits
-    last T - duty_mismatch / 2 and odd bits T + duty_mismatch / 2. An odd pattern is sent twice
-    so that the even and odd positions repeat. The increments of the step are folded onto the
-    period, because a periodic input sees the impulse response folded modulo its period.
+    duty_mismatch is the even UI minus the odd UI. Edge k sits at k T + delta_k with
+    delta_k = -duty_mismatch / 4 for even k and +duty_mismatch / 4 for odd k, so even bits last
+    T + duty_mismatch / 2. An odd pattern is sent twice so that the even and odd positions
+    repeat. The increments of the step are folded onto the period, because a periodic input
+    sees the impulse response folded modulo its period.
     """
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size < 2 or np.any((bits != 0) & (bits != 1)):
@@ -329,7 +330,7 @@ def periodic_wave(far_increments, bits, duty_mismatch=0.0, ui=UI, step=STEP):
     change = (symbols - np.roll(symbols, 1)) / 2
     impulses = np.zeros(period)
     for k in np.flatnonzero(change):
-        delta = duty_mismatch / 4 if k % 2 == 0 else -duty_mismatch / 4
+        delta = -duty_mismatch / 4 if k % 2 == 0 else duty_mismatch / 4
         position = (k * ui + delta) / step
         whole_step = int(np.floor(position))
         part = position - whole_step

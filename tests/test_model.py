@@ -260,3 +260,13 @@ def test_echoed_figures_must_all_be_there(pulses):
     assert pulses.echoed(log, ["noise", "slew"]) == {"noise": 0.0024, "slew": 2.2e10}
     with pytest.raises(pulses.BenchError, match="no value for crossing"):
         pulses.echoed(log, ["crossing"])
+
+
+def test_even_bits_take_the_duty_mismatch():
+    # Alternating bits with the ones on even positions: the ones last T + mismatch / 2.
+    increments = np.zeros(2 ** 18)
+    increments[3000] = 0.3
+    for mismatch in (100e-12, -60e-12):
+        wave, _ = model.periodic_wave(increments, [1, 0] * 4, duty_mismatch=mismatch)
+        high = np.count_nonzero(wave.volts > 0) * STEP / 4
+        assert high == pytest.approx(UI + mismatch / 2, abs=2 * STEP)

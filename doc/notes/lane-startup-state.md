@@ -4,4 +4,4 @@ The lane's eye moved by 3.6 mV when only the operating-point method changed. The
 
 The lane deck now puts initial conditions on every serializer latch, all holding a zero: the `store` node of each CMOS latch high and its output low, and each CML latch output at vdd - 0.4 V against vdd. The bench finds the latches by walking `dewtap_tx` for subcircuits whose names end in `_latch`, and it stops with an error if a latch has neither a `store` node nor an `outp`/`outn` pair. With the conditions in place the operating point at tt_025C_1v80 holds the last CML latch at 1.40 V and 1.80 V and the pad at -139 mV (P2 sending zeros), whatever the solver would have chosen.
 
-The start is still a long run of zeros, while the model's noiseless eye is the periodic PRBS7 eye, so the lane's counted bits sit on a baseline that the model does not have. At tt_025C_1v80 with delay code 36 and duty code 16 the lane gave 146.5 mV and the model 151.9 mV (3.7 %). We have not rerun the lane under a second operating-point method with the conditions in place.
+The start is still a long run of zeros, while the model's noiseless eye is the periodic PRBS7 eye, so the lane's counted bits sit on a baseline that the model does not have. At tt_025C_1v80 with delay code 36 and duty code 16 the lane gave 146.5 mV and the model's noiseless eye of the same bits 150.6 mV (2.8 %). We have not rerun the lane under a second operating-point method with the conditions in place.
