@@ -42,6 +42,7 @@ CLOCK_PERIOD = 1e-9
 CLOCK_DUTY = 0.45
 CLOCK_STOP = 8e-9
 CLOCK_CYCLES_MEASURED = 4
+BALANCE_LIMIT = 1e-3           # differential clock output at the noise operating point
 
 # Kit nfet diode that stands in for the consumer of a bias output the bench does not use
 SPARE_LOAD = "sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58"
@@ -338,12 +339,18 @@ def clock_deck(header, netlist, codes, transient):
         for k in range(1, CLOCK_CYCLES_MEASURED + 1):
             lines += [f"echo \"edge {name}{k} = $&{name}{k}\"" for name in ("rise", "fall", "slew")]
     else:
+        # The buffer's gain at the crossing is so high that a 1 mV sweep leaves its output
+        # off balance, so the crossing is found again on a 1 uV sweep and checked.
         lines += ["option sparse", "let supply = @vdd[dc]", "dc vclk 0 $&supply 1m",
-                  "let clock = v(ck1gp)-v(ck1gn)",
-                  "meas dc crossing when clock=0 cross=1",
+                  "meas dc coarse when v(ck1gp)=v(ck1gn) cross=1",
+                  "let low = coarse - 2m", "let high = coarse + 2m",
+                  "dc vclk $&low $&high 1u",
+                  "meas dc crossing when v(ck1gp)=v(ck1gn) cross=1",
                   "echo \"edge crossing = $&crossing\"",
-                  "alter vclk dc = $&crossing",
-                  f"noise v(ck1gp,ck1gn) vclk {NOISE_SWEEP}", "setplot noise2",
+                  "alter vclk dc = $&crossing", "op",
+                  "let balance = v(ck1gp)-v(ck1gn)",
+                  "echo \"edge balance = $&balance\"",
+                  f"noise v(ck1gp,ck1gn) vclk {NOISE_SWEEP}",
                   "echo \"edge noise = $&onoise_total\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -450,7 +457,10 @@ def measure_clock(work, header, netlist, codes):
     log = run_ngspice(work, "clock", clock_deck(header, netlist, codes, transient=True))
     values = echoed(log, [f"{name}{k}" for k in cycles for name in ("rise", "fall", "slew")])
     log = run_ngspice(work, "clock_noise", clock_deck(header, netlist, codes, transient=False))
-    values.update(echoed(log, ["crossing", "noise"]))
+    values.update(echoed(log, ["crossing", "balance", "noise"]))
+    if abs(values["balance"]) > BALANCE_LIMIT:
+        raise BenchError(f"clock bench: the buffer sits {values['balance'] * 1e3:.3g} mV off "
+                         "balance at the crossing, so its noise is not read there")
 
     mismatch = even_odd_mismatch([values[f"rise{k}"] for k in cycles],
                                  [values[f"fall{k}"] for k in cycles])
