@@ -12,4 +12,4 @@ The noise deck now drives the CML clock buffer directly from the bench source, l
 | ss_100C_1v71 | 0.8826 | 8.8 | 19.1 | 0.46 |
 | ff_n40C_1v89 | 0.9012 | 28.0 | 24.3 | 1.15 |
 
-These are at delay code 36 and duty code 16. The figure leaves out the corrector's and the mux selector's own noise. Note also that the noise is read at the DC balance, where the buffer's gain is far above its gain during a 1 GHz edge, so the RJ is an estimate that we expect to be high rather than low.
+These are at delay code 36 and duty code 16. The figure leaves out the corrector's and the mux selector's own noise. Note also that the noise is read at the DC balance, where the buffer's gain is far above its gain during a 1 GHz edge, so the RJ is an estimate of the method and not a measured jitter.
