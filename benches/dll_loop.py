@@ -1,0 +1,353 @@
+"""Delay loop on transistors through dewtap_loops: comparator input, settling and decision signs."""
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from dewtap import measure  # noqa: E402
+from dewtap.loops import Loop  # noqa: E402
+
+CODES = (4, 32, 60)
+BITS = 6
+TRIM_BITS = 5
+
+EDGE = 50e-12
+MAX_STEP = 50e-12
+START_HOLD = 64e-9
+PHASE_HOLD = 64e-9
+STEP_HOLD = 64e-9
+WINDOW = 4e-9
+FIT_WINDOW = 2e-9
+CHOP_SETTLE = 30e-9
+SETTLED = 0.01
+STROBE_HIGH = 8e-9
+STROBE_LEAD = 2e-9
+
+# reference filter nodes and their mean drop below vdd, half the limiter's 1 V swing
+REFERENCE_FILTER = ("limp", "limn", "midp", "midn", "endp", "endn")
+REFERENCE_DROP = 0.5
+
+# bias outputs with no consumer in these decks
+UNUSED_BIAS = ("ib_mux", "ib_line", "ib_pre", "ib_main", "ib_post", "ib_drv", "ib_dcc")
+
+LOOP_PORTS = ("clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 "
+              "cmp_q ib_rep ib_ref ib_mult vdd 0 dewtap_loops")
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or left a result that cannot be read."""
+
+
+def default_top():
+    """Levels above the leaf cells: the replica holds two ap_stage."""
+    return [str(ROOT / "analog/replica.spice"), str(ROOT / "analog/dewtap_loops.spice")]
+
+
+def code_bits(code, width=BITS):
+    if int(code) != code or not 0 <= code < 2 ** width:
+        raise ValueError(f"code must be an integer from 0 to {2 ** width - 1}, got {code!r}")
+    return [(int(code) >> k) & 1 for k in range(width)]
+
+
+def trim_bits(trim):
+    if int(trim) != trim or not -16 <= trim <= 15:
+        raise ValueError(f"trim must be an integer from -16 to 15, got {trim!r}")
+    return code_bits(int(trim) & 0x1F, TRIM_BITS)
+
+
+def pwl(levels, times):
+    """PWL text for a CMOS line that takes levels[k] (0, 1 or a parameter name) from times[k] on."""
+    def volts(level):
+        return "{vdd}" if level == 1 else "0" if level == 0 else "{" + level + "*vdd}"
+
+    points = [(0.0, levels[0])]
+    for level, time in zip(levels[1:], times[1:]):
+        if level != points[-1][1]:
+            points.append((time, points[-1][1]))
+            points.append((time + EDGE, level))
+    return "pwl(" + " ".join(f"{t * 1e9:.4f}n {volts(b)}" for t, b in points) + ")"
+
+
+def timeline():
+    """Chop edge, end of phase 1, end of a run that reads the last decision, end of the step run."""
+    toggle = START_HOLD
+    phase_end = toggle + PHASE_HOLD
+    return toggle, phase_end, phase_end + STROBE_HIGH, phase_end + STEP_HOLD
+
+
+def deck(header, netlist, top, codes, step_code, trim=0):
+    """One ngspice run through every code from its own operating point.
+
+    Each code is held in chop phase 0 with a strobe at the end. The first and last codes are then
+    held in phase 1 with another strobe, and the last steps on to step_code, whose own run gives
+    the value it settles to.
+    """
+    toggle, phase_end, read_end, step_end = timeline()
+    lines = ["* delay loop through dewtap_loops", f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in top]
+    lines += ["", ".param code=0 step=0"]
+    for k in range(BITS):
+        lines.append(f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}")
+        lines.append(f".param next{k}={{floor(step/{2 ** k})-2*floor(step/{2 ** (k + 1)})}}")
+    lines += [
+        "",
+        "* supply and reference current",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 100u",
+        "",
+        "* bias, unused outputs into diode loads",
+        "xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult",
+        "+ ib_dcc vcm vdd 0 bias",
+    ]
+    for name in UNUSED_BIAS:
+        lines.append(f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 "
+                     "ad=2.32 as=2.32 pd=16.58 ps=16.58")
+    lines += [
+        "",
+        "* 500 MHz bench clock behind 50 ohm",
+        "vclk500 clk500_src 0 pulse(0 {vdd} 0 50p 50p 950p 2n)",
+        "rclk500 clk500_src clk500 50",
+        "",
+        # The delay loop's figures do not depend on the duty pair, and a running 1 GHz clock
+        # would double the CPU time, so the mux clock buffer is held at static CML levels.
+        "* mux clock buffer at static levels",
+        "rclk1g ck1g 0 50",
+        "xclk ck1g ck1gp ck1gn ib_clk vdd 0 clk_cml",
+        "",
+        "* tuning DAC, code lines from the logic behind 50 ohm",
+    ]
+    for k in range(BITS):
+        lines.append(f"vcode{k} code{k}_src 0 {pwl([f'bit{k}', f'next{k}'], [0.0, phase_end])}")
+        lines.append(f"rcode{k} code{k}_src code{k} 50")
+    strobes = [toggle - STROBE_LEAD, phase_end - STROBE_LEAD]
+    strobe_levels = [0]
+    strobe_times = [0.0]
+    for rise in strobes:
+        strobe_levels += [1, 0]
+        strobe_times += [rise, rise + STROBE_HIGH]
+    lines += [
+        "rhalf half 0 50",
+        "xdac code0 code1 code2 code3 code4 code5 half vcm vtune ib_dac vdd 0 tune_dac",
+        "",
+        "* chop, strobe, select, zero and trim",
+        f"vchop chop_src 0 {pwl([0, 1], [0.0, toggle])}",
+        "rchop chop_src chop 50",
+        f"vstrobe cmp_clk_src 0 {pwl(strobe_levels, strobe_times)}",
+        "rstrobe cmp_clk_src cmp_clk 50",
+        "rsel cmp_sel 0 50",
+        "rzero cmp_zero 0 50",
+    ]
+    for k, bit in enumerate(trim_bits(trim)):
+        lines.append(f"rtrim{k} trim{k} {'vdd' if bit else '0'} 50")
+    lines += [
+        "",
+        "* loops",
+        "xloops " + LOOP_PORTS,
+        "",
+        # The reference filter is coupled to its output, and from a static clock it would start a
+        # full half swing away from its running average, which the multiplier takes 100 ns to
+        # forget. The operating point therefore holds the filter at that average.
+        "* reference filter at its running average",
+    ]
+    lines += [f".ic v(xloops.xref.{node})={{vdd-{REFERENCE_DROP}}}" for node in REFERENCE_FILTER]
+    lines += [
+        "",
+        # The kit varactor's model overflows cosh in direct and gmin-stepped operating-point
+        # iterations at some corners, so the operating point is found by source stepping.
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option noinit",
+        "option noopiter",
+        "option gminsteps=0",
+    ]
+    for k, code in enumerate(codes):
+        last = k == len(codes) - 1
+        end = step_end if last else read_end if k == 0 else toggle + STROBE_HIGH
+        lines += [
+            f"alterparam code = {code}",
+            f"alterparam step = {step_code if last else code}",
+            "reset",
+            f"tran {MAX_STEP * 1e12:.0f}p {end * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p",
+            f"wrdata code{code}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(work_dir, name, text, codes):
+    """Runs the deck and returns, for each code, its time and three waveform columns, and the CPU seconds."""
+    work_dir = pathlib.Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    for code in codes:
+        (work_dir / f"code{code}.txt").unlink(missing_ok=True)
+    (work_dir / f"{name}.sp").write_text(text)
+    before = os.times()
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work_dir)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    log_path = work_dir / f"{name}.log"
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    # The varactor's cosh overflow is reported while source stepping finds the operating point.
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith("error") and "out of range for cosh" not in line]
+    missing = [code for code in codes if not (work_dir / f"code{code}.txt").exists()]
+    if result.returncode != 0 or failed or missing:
+        raise BenchError(f"dll_loop: ngspice failed on {name} (exit {result.returncode}), see {log_path}")
+    waves = {}
+    for code in codes:
+        path = work_dir / f"code{code}.txt"
+        columns = [measure.read_wave(path, column) for column in (1, 2, 3)]
+        waves[code] = (columns[0][0], columns[0][1], columns[1][1], columns[2][1])
+    return waves, cpu
+
+
+def window_mean(t, v, t_end, width=WINDOW):
+    """Time average of v over [t_end - width, t_end], from the samples and both end values."""
+    t_start = t_end - width
+    if width <= 0 or t_start < t[0] or t_end > t[-1]:
+        raise BenchError(f"window {t_start * 1e9:.2f} to {t_end * 1e9:.2f} ns lies outside the run")
+    inside = (t > t_start) & (t < t_end)
+    times = np.concatenate(([t_start], t[inside], [t_end]))
+    values = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_end, t, v)]))
+    area = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
+    return float(area / width)
+
+
+def equivalent_tau(residual, elapsed):
+    """First-order time constant that leaves this share of a step after elapsed seconds.
+
+    A share below SETTLED counts as settled and gives the bound that SETTLED itself would give.
+    """
+    if abs(residual) < SETTLED:
+        return elapsed / math.log(1 / SETTLED)
+    if not 0 < residual < 1:
+        raise BenchError(f"the comparator input moved by {residual:.3g} of its step, which no "
+                         "settling filter does")
+    return elapsed / math.log(1 / residual)
+
+
+def check_codes(codes):
+    codes = tuple(int(code) for code in codes)
+    if len(codes) < 2 or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError(f"codes must be at least two rising codes, got {codes!r}")
+    for code in codes:
+        code_bits(code)
+    return codes
+
+
+def run_loop(header, netlist, work_dir, codes=CODES, trim=0, top=None, name="dll_loop"):
+    """Comparator input, decisions and settling of the delay loop at each code, on transistors.
+
+    Returns a dict with volts[(code, phase)], decisions[(code, phase)] (phase 1 at the end codes
+    only), path_v, chop_tau and code_tau in seconds, and cpu in seconds. The time constants are
+    first-order equivalents: chop_tau leaves
+    the share of the chop step seen CHOP_SETTLE after the edge, and code_tau that of the step from
+    the last code to the first.
+    """
+    codes = check_codes(codes)
+    toggle, phase_end, _, _ = timeline()
+    text = deck(header, netlist, top or default_top(), codes, codes[0], trim=trim)
+    waves, cpu = run(work_dir, name, text, codes)
+
+    volts = {}
+    decisions = {}
+    for code in codes:
+        t, vin, q, supply = waves[code]
+        ends = ((0, toggle), (1, phase_end)) if code in (codes[0], codes[-1]) else ((0, toggle),)
+        for phase, end in ends:
+            strobe = end - STROBE_LEAD
+            volts[(code, phase)] = window_mean(t, vin, strobe)
+            decisions[(code, phase)] = read_decision(t, q, supply, strobe + STROBE_HIGH - 1e-9)
+
+    # Inner codes are held in phase 0 only. Their phase 1 takes the path offset of the end codes,
+    # which the chop does not swap and which moves little with the code.
+    path = (volts[(codes[0], 0)] + volts[(codes[0], 1)] + volts[(codes[-1], 0)] + volts[(codes[-1], 1)]) / 4
+    for code in codes[1:-1]:
+        volts[(code, 1)] = 2 * path - volts[(code, 0)]
+
+    # chop edge and code step on the last code's run
+    t, vin, _, _ = waves[codes[-1]]
+    high, low = codes[-1], codes[0]
+    after_chop = window_mean(t, vin, toggle + CHOP_SETTLE, FIT_WINDOW)
+    chop_share = (after_chop - volts[(high, 1)]) / (volts[(high, 0)] - volts[(high, 1)])
+    after_step = window_mean(t, vin, phase_end + STEP_HOLD - STROBE_LEAD, FIT_WINDOW)
+    step_share = (after_step - volts[(low, 1)]) / (volts[(high, 1)] - volts[(low, 1)])
+    return {"volts": volts, "decisions": decisions, "codes": codes, "cpu": cpu, "path_v": path,
+            "chop_tau": equivalent_tau(chop_share, CHOP_SETTLE),
+            "code_tau": equivalent_tau(step_share, STEP_HOLD - STROBE_LEAD)}
+
+
+def loop_from(result):
+    """Loop curves from a run_loop result, settling with the slower of the chop and code edges."""
+    codes = result["codes"]
+    volts = result["volts"]
+    settle = max(result["chop_tau"], result["code_tau"])
+    return Loop(codes=np.array(codes, dtype=float),
+                volts=(np.array([volts[(c, 0)] for c in codes]), np.array([volts[(c, 1)] for c in codes])),
+                settle_ns=settle * 1e9)
+
+
+def characterise(header, netlist, work_dir, codes=CODES, trim=0, top=None):
+    """dewtap.loops.Loop of the delay loop at this corner and sample, and the run it came from."""
+    result = run_loop(header, netlist, work_dir, codes=codes, trim=trim, top=top)
+    return loop_from(result), result
+
+
+def chopped_balance(loop):
+    """Applied code where the chopped signal s = (v0 - v1) / 2 falls through zero."""
+    signal = (loop.volts[0] - loop.volts[1]) / 2
+    for k in range(signal.size - 1):
+        if signal[k] > 0 >= signal[k + 1]:
+            fraction = signal[k] / (signal[k] - signal[k + 1])
+            return float(loop.codes[k] + fraction * (loop.codes[k + 1] - loop.codes[k]))
+    return None
+
+
+def expected_decision(code, balance, phase):
+    """Decision that the control convention asks for: 1 for a higher code in phase 0."""
+    low = code < balance
+    return int(low) if phase == 0 else int(not low)
+
+
+def count_wrong(decisions, balance):
+    """decisions are (code, phase, q) rows."""
+    return sum(1 for code, phase, q in decisions if q != expected_decision(code, balance, phase))
+
+
+def read_decision(t, q, supply, at):
+    if not t[0] <= at <= t[-1]:
+        raise BenchError(f"cmp_q is read at {at * 1e9:.1f} ns, outside the run")
+    level = float(np.interp(at, t, q))
+    rail = float(np.interp(at, t, supply))
+    if level > 0.8 * rail:
+        return 1
+    if level < 0.2 * rail:
+        return 0
+    raise BenchError(f"cmp_q is {level:.3f} V at {at * 1e9:.1f} ns, neither a 0 nor a 1")
+
+
+def polarity_errors(result, loop):
+    """Wrong decision signs at the codes below and above the balance, in both chop phases.
+
+    The decisions are those that cmp_q took at the end of each phase hold in run_loop, driven from
+    chop and cmp_sel through dewtap_loops. Returns the count and the decisions judged.
+    """
+    balance = chopped_balance(loop)
+    if balance is None:
+        raise BenchError("the chopped delay-loop signal does not cross zero inside the codes, "
+                         "so no code lies on either side of the balance")
+    below = [code for code in result["codes"] if code < balance]
+    above = [code for code in result["codes"] if code > balance]
+    judged = [(code, phase, result["decisions"][(code, phase)])
+              for code in (below[0], above[-1]) for phase in (0, 1)]
+    return count_wrong(judged, balance), judged

@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""Line bench: the delay loop trained by the RTL on its transistor curves, then the main line at the held code."""
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+for path in (ROOT, ROOT / "benches"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+import dll_loop  # noqa: E402
+from dewtap import measure  # noqa: E402
+
+FREQUENCY = 500e6
+FLAT_LOW = 50e6
+FLAT_HIGH = 1e9
+AC_POINTS = 40
+UI = 500e-12
+PULSE_START = 1e-9
+PULSE_STOP = 5e-9
+PRESET = 2
+
+# The line rows do not depend on the duty loop, so the plant answers it with a straight curve
+# through the corrector's mid code instead of a second transistor characterisation.
+DUTY_CODES = (0.0, 31.0)
+DUTY_SIGNAL = (20e-3, -20e-3)
+DUTY_SETTLE_NS = 20.0
+
+UNUSED_BIAS = ("ib_clk", "ib_mux", "ib_rep", "ib_drv", "ib_ref", "ib_mult", "ib_dcc")
+
+# tap, pre-driver units and bias output, as in the lane
+TAPS = (("t0", 8, "ib_pre"), ("t2", 32, "ib_main"), ("t4", 16, "ib_post"))
+
+# Driver segment inputs seen by each pre-driver output, an estimate of the driver's gates.
+DRIVER_INPUT = "60f"
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or left a result that cannot be read."""
+
+
+def default_top():
+    return [str(ROOT / "analog/delay_line.spice")]
+
+
+def line_deck(header, netlist, top, code, half):
+    bits = dll_loop.code_bits(code)
+    if half not in (0, 1):
+        raise ValueError(f"half must be 0 or 1, got {half!r}")
+    lines = ["* main delay line at the held code", f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in top]
+    lines += [
+        "",
+        "* supply and reference current",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 100u",
+        "",
+        "* bias, unused outputs into diode loads",
+        "xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult",
+        "+ ib_dcc vcm vdd 0 bias",
+    ]
+    for name in UNUSED_BIAS:
+        lines.append(f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 "
+                     "ad=2.32 as=2.32 pd=16.58 ps=16.58")
+    lines += ["", "* held code from the logic"]
+    for k, bit in enumerate(bits):
+        lines.append(f"rcode{k} code{k} {'vdd' if bit else '0'} 50")
+    lines += [
+        f"rhalf half {'vdd' if half else '0'} 50",
+        "xdac code0 code1 code2 code3 code4 code5 half vcm vtune ib_dac vdd 0 tune_dac",
+        "",
+        # One UI pulse for the transient, and the unit AC drive for the two-stage delay and the
+        # four-stage gain, both at the CML mux's output level behind its 270 ohm loads.
+        "* input at the CML mux's level",
+        "vinp srcp 0 dc {vdd-0.2} ac 0.5 "
+        f"pwl(0 {{vdd-0.2}} {PULSE_START * 1e9:.3f}n {{vdd-0.2}} {(PULSE_START + 50e-12) * 1e9:.3f}n {{vdd}} "
+        f"{(PULSE_START + UI) * 1e9:.3f}n {{vdd}} {(PULSE_START + UI + 50e-12) * 1e9:.3f}n {{vdd-0.2}})",
+        "vinn srcn 0 dc {vdd-0.2} ac -0.5 "
+        f"pwl(0 {{vdd-0.2}} {PULSE_START * 1e9:.3f}n {{vdd-0.2}} {(PULSE_START + 50e-12) * 1e9:.3f}n {{vdd-0.4}} "
+        f"{(PULSE_START + UI) * 1e9:.3f}n {{vdd-0.4}} {(PULSE_START + UI + 50e-12) * 1e9:.3f}n {{vdd-0.2}})",
+        "rsrcp srcp inp 270",
+        "rsrcn srcn inn 270",
+        "",
+        "* line",
+        "xline inp inn t0p t0n t2p t2n t4p t4n vtune ib_line vdd 0 delay_line",
+        "",
+        "* pre-drivers on the taps",
+    ]
+    for tap, units, bias in TAPS:
+        lines.append(f"xpre_{tap} {tap}p {tap}n pre_{tap}p pre_{tap}n {bias} vdd 0 predrv units={units}")
+        lines.append(f"cdrv_{tap}p pre_{tap}p 0 {DRIVER_INPUT}")
+        lines.append(f"cdrv_{tap}n pre_{tap}n 0 {DRIVER_INPUT}")
+    lines += [
+        "",
+        # The kit varactor's model overflows cosh in direct and gmin-stepped operating-point
+        # iterations at some corners, so the operating point is found by source stepping.
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option noinit",
+        "option noopiter",
+        "option gminsteps=0",
+        f"ac lin {AC_POINTS} {FLAT_LOW:.6g} {FLAT_HIGH:.6g}",
+        "let h2 = (v(t2p)-v(t2n))/(v(t0p)-v(t0n))",
+        "let h4 = (v(t4p)-v(t4n))/(v(t0p)-v(t0n))",
+        "let h2_re = real(h2)",
+        "let h2_im = imag(h2)",
+        "let h4_db = db(h4)",
+        "wrdata line_ac.txt h2_re h2_im h4_db",
+        f"tran 5p {PULSE_STOP * 1e9:.3f}n 0 5p",
+        "wrdata line_pulse.txt v(t0p)-v(t0n) v(t2p)-v(t2n)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def phase_delay(frequencies, h_re, h_im, at):
+    """Phase delay of h at frequency at, from a sweep that starts well below it."""
+    phase = np.unwrap(np.arctan2(h_im, h_re))
+    if not frequencies[0] <= at <= frequencies[-1]:
+        raise BenchError(f"{at / 1e6:.0f} MHz lies outside the AC sweep")
+    return float(-np.interp(at, frequencies, phase) / (2 * math.pi * at))
+
+
+def flatness(gain_db):
+    return float(np.max(gain_db) - np.min(gain_db))
+
+
+def peak_time(t, v):
+    """Time of the largest sample, refined by a parabola through it and its neighbours."""
+    k = int(np.argmax(v))
+    if k == 0 or k == v.size - 1:
+        raise BenchError("the pulse peaks at the edge of the run")
+    t0, t1, t2 = t[k - 1:k + 2]
+    v0, v1, v2 = v[k - 1:k + 2]
+    # parabola through three unevenly spaced points
+    denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+    a = (t2 * (v1 - v0) + t1 * (v0 - v2) + t0 * (v2 - v1)) / denominator
+    b = (t2 * t2 * (v0 - v1) + t1 * t1 * (v2 - v0) + t0 * t0 * (v1 - v2)) / denominator
+    if a >= 0:
+        return float(t1)
+    return float(-b / (2 * a))
+
+
+def measure_line(header, netlist, work_dir, code, half, top=None):
+    work_dir = pathlib.Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    for name in ("line_ac.txt", "line_pulse.txt"):
+        (work_dir / name).unlink(missing_ok=True)
+    (work_dir / "line.sp").write_text(line_deck(header, netlist, top or default_top(), code, half))
+    before = os.times()
+    run = subprocess.run(["ngspice", "-b", "line.sp", "-o", "line.log"], cwd=work_dir)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    log = (work_dir / "line.log").read_text(errors="replace") if (work_dir / "line.log").exists() else ""
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith("error") and "out of range for cosh" not in line]
+    missing = [name for name in ("line_ac.txt", "line_pulse.txt") if not (work_dir / name).exists()]
+    if run.returncode != 0 or failed or missing:
+        raise BenchError(f"line: ngspice failed (exit {run.returncode}), see {work_dir / 'line.log'}")
+
+    frequency, h2_re = measure.read_wave(work_dir / "line_ac.txt", 1)
+    _, h2_im = measure.read_wave(work_dir / "line_ac.txt", 2)
+    _, h4_db = measure.read_wave(work_dir / "line_ac.txt", 3)
+    t, tap0 = measure.read_wave(work_dir / "line_pulse.txt", 1)
+    _, tap2 = measure.read_wave(work_dir / "line_pulse.txt", 2)
+    if frequency[0] > FLAT_LOW * 1.001 or frequency[-1] < FLAT_HIGH * 0.999:
+        raise BenchError(f"the AC sweep covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz only")
+    return {
+        "delay_two_stage_ps": phase_delay(frequency, h2_re, h2_im, FREQUENCY) * 1e12,
+        "gain_flatness_db": flatness(h4_db),
+        "pulse_peak_spacing_ps": (peak_time(t, tap2) - peak_time(t, tap0)) * 1e12,
+        "cpu": cpu,
+    }
+
+
+def duty_stand_in():
+    from dewtap.loops import Loop
+
+    return Loop.chopped(codes=np.array(DUTY_CODES), signal=np.array(DUTY_SIGNAL), path_v=0.0,
+                        settle_ns=DUTY_SETTLE_NS)
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        sys.exit("line: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it through signoff)")
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="line_"))
+    work.mkdir(parents=True, exist_ok=True)
+
+    import comparator
+    from dewtap.loops import Comparator, Plant
+    from dewtap.training import train
+
+    try:
+        loop, result = dll_loop.characterise(header, netlist, work / "dll_loop")
+        wrong, judged = dll_loop.polarity_errors(result, loop)
+        cmp = comparator.characterise(header, netlist, work / "comparator")
+        if not isinstance(cmp, Comparator):
+            raise BenchError(f"comparator.characterise returned a {type(cmp).__name__}")
+        plant = Plant(dll=loop, dcc=duty_stand_in(), comparator=cmp)
+        trained = train(plant, work / "training", preset=PRESET, idle_return=False)
+        figures = measure_line(header, netlist, work / "line", trained.dll_code, trained.dll_half)
+    except (BenchError, dll_loop.BenchError, RuntimeError, ValueError) as error:
+        sys.exit(f"line: {error}")
+
+    print(f"line: delay loop curves at codes {list(loop.codes)}: phase 0 "
+          f"{[round(v * 1e3, 3) for v in loop.volts[0]]} mV, phase 1 "
+          f"{[round(v * 1e3, 3) for v in loop.volts[1]]} mV, settling {loop.settle_ns:.1f} ns "
+          f"(chop {result['chop_tau'] * 1e9:.1f} ns, code {result['code_tau'] * 1e9:.1f} ns)")
+    print(f"line: comparator offset {cmp.offset_v * 1e3:.3f} mV, trim step {cmp.trim_step_v * 1e3:.3f} mV")
+    print(f"line: decisions judged (code, phase, q): {judged}")
+    print(f"line: RTL held dll_code {trained.dll_code} half {trained.dll_half}, trim {trained.trim}, "
+          f"ready {int(trained.ready)}, flags {trained.flag_names() or 'none'}, "
+          f"training {trained.training_us:.2f} us")
+    cpu = os.times()
+    print(f"line: CPU {cpu.user + cpu.system + cpu.children_user + cpu.children_system:.0f} s, of which "
+          f"delay loop {result['cpu']:.0f} s and main line {figures['cpu']:.0f} s")
+    print(f"delay_two_stage_ps = {figures['delay_two_stage_ps']:.2f}")
+    print(f"pulse_peak_spacing_ps = {figures['pulse_peak_spacing_ps']:.2f}")
+    print(f"gain_flatness_db = {figures['gain_flatness_db']:.3f}")
+    print(f"polarity_errors = {wrong}")
+
+
+if __name__ == "__main__":
+    main()

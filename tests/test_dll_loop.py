@@ -1,0 +1,140 @@
+"""Measurements of the delay-loop and line benches on signals with known answers."""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+
+import dll_loop  # noqa: E402
+import line  # noqa: E402
+from dewtap.loops import Loop  # noqa: E402
+
+
+def test_window_mean_removes_whole_periods_of_ripple():
+    t = np.linspace(0, 20e-9, 4001)
+    v = 3e-3 + 40e-3 * np.sin(2 * math.pi * 1e9 * t)
+    assert dll_loop.window_mean(t, v, 18e-9, 4e-9) == pytest.approx(3e-3, abs=1e-6)
+
+
+def test_window_mean_follows_the_end_time():
+    t = np.linspace(0, 20e-9, 2001)
+    v = t * 1e6
+    assert dll_loop.window_mean(t, v, 10e-9, 2e-9) == pytest.approx(9e-3, rel=1e-6)
+    assert dll_loop.window_mean(t, v, 20e-9, 2e-9) == pytest.approx(19e-3, rel=1e-6)
+
+
+def test_window_outside_the_run_fails():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.window_mean(t, t, 12e-9)
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.window_mean(t, t, 3e-9, 4e-9)
+
+
+@pytest.mark.parametrize("tau, elapsed", [(12e-9, 30e-9), (70e-9, 80e-9)])
+def test_equivalent_tau_of_an_exponential(tau, elapsed):
+    share = math.exp(-elapsed / tau)
+    assert dll_loop.equivalent_tau(share, elapsed) == pytest.approx(tau, rel=1e-9)
+
+
+def test_equivalent_tau_of_a_settled_step_is_a_bound():
+    assert dll_loop.equivalent_tau(0.002, 30e-9) == pytest.approx(30e-9 / math.log(100))
+    assert dll_loop.equivalent_tau(-0.004, 30e-9) == pytest.approx(30e-9 / math.log(100))
+
+
+@pytest.mark.parametrize("share", [1.0, 1.4, -0.3])
+def test_equivalent_tau_refuses_what_no_filter_does(share):
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.equivalent_tau(share, 30e-9)
+
+
+def test_code_bits_and_trim_bits():
+    assert dll_loop.code_bits(37) == [1, 0, 1, 0, 0, 1]
+    assert dll_loop.trim_bits(-1) == [1, 1, 1, 1, 1]
+    assert dll_loop.trim_bits(5) == [1, 0, 1, 0, 0]
+    for bad in (64, -1, 2.5):
+        with pytest.raises(ValueError):
+            dll_loop.code_bits(bad)
+    with pytest.raises(ValueError):
+        dll_loop.trim_bits(16)
+
+
+def test_pwl_has_an_edge_at_each_change_only():
+    text = dll_loop.pwl([0, 1, 1, 0], [0.0, 10e-9, 20e-9, 30e-9])
+    assert text == "pwl(0.0000n 0 10.0000n 0 10.0500n {vdd} 30.0000n {vdd} 30.0500n 0)"
+    assert "{bit2*vdd}" in dll_loop.pwl(["bit2", "next2"], [0.0, 5e-9])
+
+
+def loop(signal, path=0.0, codes=(4, 32, 60)):
+    return Loop.chopped(codes=np.array(codes, dtype=float), signal=np.array(signal), path_v=path,
+                        settle_ns=10.0)
+
+
+def test_chopped_balance_ignores_the_path_offset():
+    assert dll_loop.chopped_balance(loop([3e-3, -1e-3, -5e-3], path=2e-3)) == pytest.approx(25.0)
+    assert dll_loop.chopped_balance(loop([3e-3, 1e-3, -1e-3])) == pytest.approx(46.0)
+    assert dll_loop.chopped_balance(loop([-3e-3, -1e-3, -5e-3])) is None
+
+
+def result(decisions, codes=(4, 32, 60)):
+    return {"codes": codes, "decisions": decisions}
+
+
+def test_polarity_counts_each_wrong_sign():
+    curve = loop([3e-3, -1e-3, -5e-3])
+    right = {(4, 0): 1, (4, 1): 0, (60, 0): 0, (60, 1): 1, (32, 0): 1, (32, 1): 1}
+    assert dll_loop.polarity_errors(result(right), curve)[0] == 0
+
+    # a second inversion in phase 1 turns both of its decisions round
+    doubled = dict(right)
+    doubled[(4, 1)], doubled[(60, 1)] = 1, 0
+    assert dll_loop.polarity_errors(result(doubled), curve)[0] == 2
+
+    swapped = {key: 1 - value for key, value in right.items()}
+    assert dll_loop.polarity_errors(result(swapped), curve)[0] == 4
+
+
+def test_polarity_needs_a_balance_inside_the_codes():
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.polarity_errors(result({}), loop([-3e-3, -1e-3, -5e-3]))
+
+
+def test_decision_levels():
+    t = np.array([0.0, 1e-9, 2e-9])
+    supply = np.full(3, 1.8)
+    assert dll_loop.read_decision(t, np.array([0.0, 1.79, 1.8]), supply, 2e-9) == 1
+    assert dll_loop.read_decision(t, np.array([1.8, 0.01, 0.0]), supply, 2e-9) == 0
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.read_decision(t, np.array([0.9, 0.9, 0.9]), supply, 1e-9)
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.read_decision(t, np.array([0.0, 0.0, 0.0]), supply, 3e-9)
+
+
+@pytest.mark.parametrize("delay", [500e-12, 650e-12])
+def test_phase_delay_of_a_pure_delay(delay):
+    f = np.linspace(50e6, 1e9, 40)
+    h = np.exp(-2j * math.pi * f * delay)
+    assert line.phase_delay(f, h.real, h.imag, 500e6) == pytest.approx(delay, rel=1e-3)
+
+
+def test_phase_delay_outside_the_sweep_fails():
+    f = np.linspace(50e6, 400e6, 10)
+    with pytest.raises(line.BenchError):
+        line.phase_delay(f, np.ones(10), np.zeros(10), 500e6)
+
+
+def test_flatness_spans_both_orders():
+    assert line.flatness(np.array([-1.0, -2.5, -0.5])) == pytest.approx(2.0)
+    assert line.flatness(np.array([-0.5, -2.5, -1.0])) == pytest.approx(2.0)
+
+
+def test_peak_time_between_samples():
+    t = np.linspace(0, 2e-9, 21)
+    v = 1 - ((t - 1.03e-9) / 1e-9) ** 2
+    assert line.peak_time(t, v) == pytest.approx(1.03e-9, abs=1e-15)
+    with pytest.raises(line.BenchError):
+        line.peak_time(t, t)
