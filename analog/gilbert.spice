@@ -55,13 +55,22 @@ xchop1p chopb chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 xchop2n chopt chopb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xchop2p chopt chopb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* copy of the replica's output follower on the reference port
+* Port b is the replica's tap follower, whose delay into this port's load is near 40 ps. Port a
+* goes through the same device with the same sink and load, so only the replica's stages lie
+* between the two.
+xfap vdd ap fap vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the replica's tap follower
+xfan vdd an fan vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfsp fap ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 $ 0.3 mA, as in the replica
+xfsn fan ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3
+
 * port coupling, one for each gate level
-* Both ports see the same four 200 fF capacitors, so the reference and the replica output are
-* loaded alike and the gate levels do not depend on either port's common mode.
-xcaplo ap xalop sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, seven times a gate
-xcanlo an xalon sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcaphi ap xahip sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcanhi an xahin sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Both ports see the same four 200 fF capacitors, so the two followers are loaded alike and the
+* gate levels do not depend on either port's common mode.
+xcaplo fap xalop sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, seven times a gate
+xcanlo fan xalon sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcaphi fap xahip sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcanhi fan xahin sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcbplo bp xblop sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcbnlo bn xblon sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcbphi bp xbhip sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -121,6 +130,9 @@ xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF, 6 ns
 xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * estimated wire load, local
+* The follower outputs carry the replica output's own 15 fF and the 10 fF across to this block.
+cw_fap fap vss 25f
+cw_fan fan vss 25f
 cw_xalop xalop vss 1f
 cw_xalon xalon vss 1f
 cw_xahip xahip vss 1f
