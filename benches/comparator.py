@@ -2,6 +2,7 @@
 """Comparator offset, trim step and decision time on transistors, through the input mux."""
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -19,12 +20,14 @@ COMMON_MODE = 1.0
 SOURCE_OHM = 10e3
 
 # Bisections: the one at trim zero spans the whole input range, and the others are centred on
-# the threshold that a step of STEP_GUESS predicts
+# it or on the threshold that a step of STEP_GUESS predicts
 SPAN = 12e-3
 STEPS = 11
 STEP_GUESS = 0.25e-3
 FIT_SPAN = 2.5e-3
 FIT_STEPS = 8
+PATH_SPAN = 1e-3
+PATH_STEPS = 8
 TRIMMED_SPAN = 0.6e-3
 TRIMMED_STEPS = 7
 MAX_STEP = "50p"
@@ -32,11 +35,15 @@ MAX_STEP = "50p"
 # One strobe per search run: precharge from the operating point, strobe at 2 ns, read q at 10 ns
 STROBE_START = 2e-9
 STROBE_HIGH = 7.95e-9
-PERIOD = 16e-9
 READ_AT = 10e-9
+
+# Timing and current: strobes 14 word clock cycles apart, as the logic's shortest decision, with
+# the input stepped by 1 mV about its threshold in the 100 ns between them
+DECISION_PERIOD = 112e-9
 TIMING_STEP = 1e-3
 
-SEARCHES = ("threshold_zero", "threshold_low", "threshold_high", "threshold_trimmed")
+SEARCHES = ("threshold_zero", "threshold_low", "threshold_high", "threshold_duty", "threshold_swapped",
+            "threshold_trimmed")
 RESULT = re.compile(r"^result (\w+) = (\S+)\s*$", re.M)
 FAILED = re.compile(r"^\s*(error|.*\bfailed!)|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
@@ -69,14 +76,15 @@ def standard_cells():
     return path
 
 
-def source_lines(name, node, value):
+def source_lines(name, value, shift=0.0):
     """A loop output behind the resistance and capacitance of its last filter section."""
-    return [f"v{name} {name}_src vss dc {value} pwl(0 {value} 1 {value})",
-            f"xr_{name} {name}_src {node} vss sky130_fd_pr__res_high_po w=1 l=30",
-            f"xc_{name} {node} vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22"]
+    return [f"v{name} {name}_base vss dc {value} pwl(0 {value} 1 {value})",
+            f"v{name}_shift {name}_src {name}_base {shift}",
+            f"xr_{name} {name}_src {name} vss sky130_fd_pr__res_high_po w=1 l=30",
+            f"xc_{name} {name} vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22"]
 
 
-def search_lines(label, centre, span, steps):
+def search_lines(label, centre, span, steps, positive="dllp", negative="dlln"):
     """Bisection over the differential input at the applied trim; leaves the threshold in label."""
     return [
         f"let lo = {centre} - {span}",
@@ -86,8 +94,8 @@ def search_lines(label, centre, span, steps):
         "  let mid = (lo + hi) / 2",
         "  let vp = common + mid / 2",
         "  let vn = common - mid / 2",
-        "  alter vdllp pwl = [ 0 $&vp 1 $&vp ]",
-        "  alter vdlln pwl = [ 0 $&vn 1 $&vn ]",
+        f"  alter v{positive} pwl = [ 0 $&vp 1 $&vp ]",
+        f"  alter v{negative} pwl = [ 0 $&vn 1 $&vn ]",
         f"  tran {MAX_STEP} {READ_AT + 0.2e-9:.4g}",
         f"  meas tran qv find v(q) at={READ_AT:.4g}",
         "  if qv > vmid",
@@ -125,6 +133,16 @@ def control_lines(common_mode):
     lines += search_lines("threshold_high", f"threshold_zero + {15 * STEP_GUESS}", FIT_SPAN, FIT_STEPS)
     lines += ["let step = (threshold_high - threshold_low) / 31"]
 
+    # the duty pair in both orders at trim zero
+    lines += ["let code = 0"] + trim_lines("code")
+    lines += ["let vp = common", "alter vdllp pwl = [ 0 $&vp 1 $&vp ]", "alter vdlln pwl = [ 0 $&vp 1 $&vp ]",
+              "alter vsel dc = $&vhigh"]
+    lines += search_lines("threshold_duty", "threshold_zero", PATH_SPAN, PATH_STEPS, "dccp", "dccn")
+    lines += ["alter vswap dc = $&vhigh"]
+    lines += search_lines("threshold_swapped", "threshold_zero", PATH_SPAN, PATH_STEPS, "dccn", "dccp")
+    lines += ["let vp = common", "alter vdccp pwl = [ 0 $&vp 1 $&vp ]", "alter vdccn pwl = [ 0 $&vp 1 $&vp ]",
+              "alter vsel dc = 0", "alter vswap dc = 0"]
+
     # the logic's search with zero asserted: sign first, then bits 3 to 0 kept while the decision is 1
     lines += ["let vp = common", "alter vdllp pwl = [ 0 $&vp 1 $&vp ]", "alter vdlln pwl = [ 0 $&vp 1 $&vp ]",
               "alter vzero dc = $&vhigh", "let code = -16", "let k = 0", "while k < 5",
@@ -138,25 +156,26 @@ def control_lines(common_mode):
     lines += trim_lines("code")
     lines += search_lines("threshold_trimmed", "threshold_zero + code * step", TRIMMED_SPAN, TRIMMED_STEPS)
 
-    # decision time and supply current at the trimmed code, strobes every 16 ns
+    # decision time and supply current at the trimmed code, strobes as often as the logic gives them
     lines += [f"let vp = common + threshold_trimmed / 2 + {TIMING_STEP / 2}",
               f"let vn = common - threshold_trimmed / 2 - {TIMING_STEP / 2}",
               f"let vp_low = common + threshold_trimmed / 2 - {TIMING_STEP / 2}",
               f"let vn_low = common - threshold_trimmed / 2 + {TIMING_STEP / 2}"]
-    edges = [STROBE_START + PERIOD * k - 4e-9 for k in (1, 2)]
+    starts = [STROBE_START + DECISION_PERIOD * k for k in range(3)]
+    edges = [start + STROBE_HIGH + 2e-9 for start in starts[:2]]
     lines += [
         f"alter vdllp pwl = [ 0 $&vp_low {edges[0]:.4g} $&vp_low {edges[0] + 0.1e-9:.4g} $&vp "
         f"{edges[1]:.4g} $&vp {edges[1] + 0.1e-9:.4g} $&vp_low 1 $&vp_low ]",
         f"alter vdlln pwl = [ 0 $&vn_low {edges[0]:.4g} $&vn_low {edges[0] + 0.1e-9:.4g} $&vn "
         f"{edges[1]:.4g} $&vn {edges[1] + 0.1e-9:.4g} $&vn_low 1 $&vn_low ]",
-        f"tran {MAX_STEP} {STROBE_START + 3 * PERIOD:.4g}",
-        f"meas tran q_first find v(q) at={STROBE_START + PERIOD - 0.5e-9:.4g}",
+        f"tran {MAX_STEP} {starts[2] + STROBE_HIGH + 2e-9:.4g}",
+        f"meas tran q_first find v(q) at={starts[1] - 1e-9:.4g}",
         "meas tran t_clk_rise when v(clk)=vmid rise=2",
-        f"meas tran t_q_rise when v(q)=vmid rise=1 from={STROBE_START + PERIOD - 1e-9:.4g}",
+        f"meas tran t_q_rise when v(q)=vmid rise=1 from={starts[1] - 1e-9:.4g}",
         "meas tran t_clk_third when v(clk)=vmid rise=3",
-        f"meas tran t_q_fall when v(q)=vmid fall=1 from={STROBE_START + 2 * PERIOD - 1e-9:.4g}",
-        f"meas tran i_cmp avg i(vvdd_cmp) from={STROBE_START:.4g} to={STROBE_START + 2 * PERIOD:.4g}",
-        f"meas tran i_mux avg i(vvdd_mux) from={STROBE_START:.4g} to={STROBE_START + 2 * PERIOD:.4g}",
+        f"meas tran t_q_fall when v(q)=vmid fall=1 from={starts[2] - 1e-9:.4g}",
+        f"meas tran i_cmp avg i(vvdd_cmp) from={starts[0]:.4g} to={starts[2]:.4g}",
+        f"meas tran i_mux avg i(vvdd_mux) from={starts[0]:.4g} to={starts[2]:.4g}",
         "let rise_delay = t_q_rise - t_clk_rise",
         "let fall_delay = t_q_fall - t_clk_third",
         "let current_cmp = -i_cmp",
@@ -167,19 +186,19 @@ def control_lines(common_mode):
     return lines + [".endc"]
 
 
-def deck(header, netlist, common_mode=COMMON_MODE):
+def deck(header, netlist, common_mode=COMMON_MODE, input_shift=0.0):
     lines = ["* comparator through its input mux", f".include {header}", f".include {netlist}",
              f".include {standard_cells()}", "",
              "* supplies",
              "vvdd_cmp vdd_cmp 0 {vdd}", "vvdd_mux vdd_mux 0 {vdd}", "vvdd_logic vdd_logic 0 {vdd}",
              "vvss vss 0 0", "",
              "* delay and duty pairs"]
-    lines += source_lines("dllp", "dllp", common_mode) + source_lines("dlln", "dlln", common_mode)
-    lines += source_lines("dccp", "dccp", common_mode) + source_lines("dccn", "dccn", common_mode)
+    lines += source_lines("dllp", common_mode, input_shift) + source_lines("dlln", common_mode)
+    lines += source_lines("dccp", common_mode) + source_lines("dccn", common_mode)
     lines += ["", "* controls and trim, CMOS levels", "vsel sel vss 0", "vzero zero vss 0", "vswap swap vss 0"]
     lines += [f"vtrim{k} trim{k} vss 0" for k in range(5)]
     lines += ["", "* strobe behind 50 ohm",
-              f"vclk clk_src vss pulse(0 {{vdd}} {STROBE_START:.4g} 50p 50p {STROBE_HIGH:.4g} {PERIOD:.4g})",
+              f"vclk clk_src vss pulse(0 {{vdd}} {STROBE_START:.4g} 50p 50p {STROBE_HIGH:.4g} {DECISION_PERIOD:.4g})",
               "rclk clk_src clk 50", "",
               "xmux dllp dlln dccp dccn sel zero swap inp inn vdd_mux vss cmp_mux",
               "xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 q vdd_cmp vss strongarm", "",
@@ -200,7 +219,9 @@ def parse(log):
         try:
             values[name] = float(text)
         except ValueError:
-            raise SimulationError(f"comparator: result {name} = {text!r} is not a number") from None
+            values[name] = math.nan
+        if not math.isfinite(values[name]):
+            raise SimulationError(f"comparator: result {name} = {text!r} is not a number")
     wanted = ["vdd", "trim_code", "q_first", "rise_delay", "fall_delay", "current_cmp", "current_mux"]
     wanted += [name + end for name in SEARCHES for end in ("", "_edge")]
     missing = [name for name in wanted if name not in values]
@@ -225,8 +246,12 @@ def figures(values):
     delays = [values["rise_delay"], values["fall_delay"]]
     if not all(0 < delay < STROBE_HIGH for delay in delays):
         raise SimulationError(f"comparator: decision delays {delays} are not inside the strobe")
+    paths = [values[name] for name in ("threshold_zero", "threshold_duty", "threshold_swapped")]
     return {
         "offset_mv": -values["threshold_zero"] * 1e3,
+        "duty_offset_mv": -values["threshold_duty"] * 1e3,
+        "swapped_offset_mv": -values["threshold_swapped"] * 1e3,
+        "path_spread_mv": (max(paths) - min(paths)) * 1e3,
         "trim_step_mv": step * 1e3,
         "trim_midscale_error_mv": midscale * 1e3,
         "trim_code": int(round(values["trim_code"])),
@@ -237,11 +262,12 @@ def figures(values):
     }
 
 
-def measure(header, netlist, work_dir, common_mode=COMMON_MODE):
-    """Every figure of one run in the header's corner and sample."""
+def measure(header, netlist, work_dir, common_mode=COMMON_MODE, input_shift=0.0):
+    """Every figure of one run in the header's corner and sample. input_shift adds a known
+    voltage to dllp, for tests."""
     work = pathlib.Path(work_dir)
     work.mkdir(parents=True, exist_ok=True)
-    (work / "comparator.sp").write_text(deck(header, netlist, common_mode))
+    (work / "comparator.sp").write_text(deck(header, netlist, common_mode, input_shift))
     run = subprocess.run(["ngspice", "-b", "comparator.sp", "-o", "comparator.log"], cwd=work,
                          capture_output=True, text=True)
     log_path = work / "comparator.log"
@@ -267,33 +293,65 @@ def mismatch_header(corner_header, seed, work_dir):
     return path
 
 
+def spread(results):
+    """Summary of a mismatch run: offset sigma and the worst of every other figure."""
+    offsets = [result["offset_mv"] for result in results]
+    mean = sum(offsets) / len(offsets)
+    return {
+        "samples": len(results),
+        "offset_mean_mv": mean,
+        "offset_sigma_mv": (sum((x - mean) ** 2 for x in offsets) / (len(offsets) - 1)) ** 0.5,
+        "residual_max_mv": max(abs(result["residual_mv"]) for result in results),
+        "trim_step_min_mv": min(result["trim_step_mv"] for result in results),
+        "trim_step_max_mv": max(result["trim_step_mv"] for result in results),
+        "decision_max_ns": max(result["decision_ns"] for result in results),
+        "comparator_max_ua": max(result["comparator_ua"] for result in results),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt_025C_1v80", help="design header in build/corners")
-    parser.add_argument("--seed", type=int, help="mismatch sample of a design run")
+    parser.add_argument("--seed", type=int, help="one mismatch sample of a design run")
+    parser.add_argument("--samples", type=int, help="mismatch samples with seeds 1 to N, one run each")
     parser.add_argument("--common-mode", type=float, default=COMMON_MODE)
     args = parser.parse_args()
 
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="comparator_"))
-    else:
-        work = ROOT / "build" / "comparator" / (args.corner + (f"_seed{args.seed}" if args.seed else ""))
-        work.mkdir(parents=True, exist_ok=True)
-        header = ROOT / "build" / "corners" / f"{args.corner}.spice"
-        if not header.exists():
-            sys.exit(f"comparator: {header} is missing (python3 tools/corner_header.py build/corners)")
-        if args.seed:
-            header = mismatch_header(header, args.seed, work)
-        netlist = design_netlist(work)
-
     try:
-        result = measure(header, netlist, work, args.common_mode)
+        if header and netlist:
+            work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="comparator_"))
+            result = measure(header, netlist, work, args.common_mode)
+        else:
+            result = design_run(args)
     except SimulationError as error:
         sys.exit(str(error))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+
+
+def design_run(args):
+    """Runs outside signoff, on the headers of tools/corner_header.py."""
+    corner_header = ROOT / "build" / "corners" / f"{args.corner}.spice"
+    if not corner_header.exists():
+        raise SimulationError(f"comparator: {corner_header} is missing (python3 tools/corner_header.py build/corners)")
+    if not args.samples:
+        work = ROOT / "build" / "comparator" / (args.corner + (f"_seed{args.seed}" if args.seed else ""))
+        work.mkdir(parents=True, exist_ok=True)
+        header = mismatch_header(corner_header, args.seed, work) if args.seed else corner_header
+        return measure(header, design_netlist(work), work, args.common_mode)
+
+    if args.samples < 2:
+        raise SimulationError("comparator: a spread needs at least two samples")
+    results = []
+    for seed in range(1, args.samples + 1):
+        work = ROOT / "build" / "comparator" / f"{args.corner}_seed{seed}"
+        work.mkdir(parents=True, exist_ok=True)
+        results.append(measure(mismatch_header(corner_header, seed, work), design_netlist(work), work,
+                               args.common_mode))
+        print(f"seed {seed}: " + " ".join(f"{name} {value:.4g}" for name, value in results[-1].items()), flush=True)
+    return spread(results)
 
 
 if __name__ == "__main__":
