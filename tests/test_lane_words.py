@@ -148,3 +148,38 @@ def test_training_with_a_flag_fails(lane, loop_benches, tmp_path):
     loop_benches["result"] = Result(segments=(3, 21, 9))
     with pytest.raises(lane.pulses.BenchError, match="segment units"):
         lane.trained_codes(tmp_path, "header", "netlist")
+
+
+TOP = """
+.subckt dewtap_tx ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 clk250 clk500 clk1g iref
++ dll0 dll1 dll2 dll3 dll4 dll5 dcc0 dcc1 dcc2 dcc3 dcc4 pre0 pre1 pre2 main0 main1 main2 main3
++ main4 main5 post0 post1 post2 post3 dll_half dcc_half chop cmp_sel cmp_zero cmp_clk
++ trim0 trim1 trim2 trim3 trim4 cmp_q txp txn vdd vss
+xb inp inn ck ckb outp outn vdd vss cml_b
+.ends dewtap_tx
+"""
+
+
+def test_lane_deck_holds_the_loop_pins(lane, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LATCHES)
+    top = tmp_path / "top.spice"
+    top.write_text(TOP)
+    pins = lane.code_pins((3, 21, 8), 40, 17, dll_half=1, trim=5)
+    text = lane.deck("header.spice", str(netlist), [str(top)], "channel.spice", [0x40, 0x30],
+                     pins, 3e-9)
+    instance = [line for line in text.splitlines() if line.startswith("xtx ")][0]
+    assert instance.split()[-7:] == ["trim4", "cmp_q", "txp", "txn", "vdd", "0", "dewtap_tx"]
+    assert "rdll_half dll_half vdd 1k" in text
+    assert "rtrim0 trim0 vdd 1k" in text and "rtrim1 trim1 0 1k" in text
+    assert "rchop chop 0 1k" in text
+    assert ".ic v(xtx.xb.mp)={vdd-0.4} v(xtx.xb.mn)={vdd}" in text
+
+
+def test_a_missing_kit_stops_the_lane(lane, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(lane.pulses.BenchError, match="not in the kit"):
+        lane.kit_file(lane.STD_CELLS)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(lane.pulses.BenchError, match="PDK_ROOT"):
+        lane.kit_file(lane.STD_CELLS)
