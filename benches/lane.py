@@ -175,8 +175,12 @@ def deck(header, netlist, top, channel, groups, pins, t_stop):
         lines.append(f"xff{k} clk250 ser_d{k} 0 0 vdd_logic vdd_logic ser{k} "
                      "sky130_fd_sc_hd__dfxtp_1")
 
+    # The loop pins only matter where the top level has them, but a held half step must land.
     ports = pulses.subckt_ports(text, "dewtap_tx")
     static = [(pin, value) for pin, value in pins if pin in ports]
+    lost = [pin for pin, value in pins if value and pin not in ports and pin.endswith("_half")]
+    if lost:
+        raise pulses.BenchError(f"dewtap_tx has no pin {', '.join(lost)} for the held code")
     lines += ["", "* static codes"] + pulses.static_pins(static)
     nets = {f"ser{k}": f"ser{k}" for k in range(8)}
     nets.update({"clk250": "clk250", "clk500": "clk500", "clk1g": "clk1g", "iref": "iref",

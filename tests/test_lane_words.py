@@ -183,3 +183,13 @@ def test_a_missing_kit_stops_the_lane(lane, monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(lane.pulses.BenchError, match="PDK_ROOT"):
         lane.kit_file(lane.STD_CELLS)
+
+
+def test_a_half_step_needs_its_pin(lane, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LATCHES)
+    top = tmp_path / "top.spice"
+    top.write_text(TOP.replace(" dll_half dcc_half", ""))
+    with pytest.raises(lane.pulses.BenchError, match="no pin dll_half"):
+        lane.deck("header.spice", str(netlist), [str(top)], "channel.spice", [0x40],
+                  lane.code_pins((3, 21, 8), 40, 17, dll_half=1), 3e-9)
