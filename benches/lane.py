@@ -372,6 +372,9 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
     errors = measure.count_errors(sent, received)
     eye = measure.eye(t, v, sent, t_first, UI)
 
+    tn, vn = measure.read_wave(lane_work / "near.txt")
+    near_bits, first = bits_from_start(tn, vn, sent, t_skip, t_skip + LATENCY_GUESS)
+
     ts, current = measure.read_wave(lane_work / "supply.txt")
     window = (t_first - UI / 2, t_first + (COUNTED_BITS - 0.5) * UI)
     power = measure.average_power(ts, -current, float(vdd), *window)
@@ -379,7 +382,7 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
     eye_plot(work / "eye.png", t, v, t_first, COUNTED_BITS,
              f"lane, schematic, {corner}, PRBS7 {COUNTED_BITS} bits, "
              f"units {'/'.join(map(str, codes.units))}")
-    return sent, {
+    return sent, (near_bits, first), {
         "bit_errors": errors,
         "bits_counted": len(sent),
         "eye_height_mv": eye.height * 1e3,
@@ -388,6 +391,22 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
         "latency_ns": (t_first - t_skip) * 1e9,
         "bits_simulated": round(t_stop / UI),
     }, eye
+
+
+def bits_from_start(t, v, sent, t_lo, t_hi):
+    """Near-end bits from the first whole bit after t = 0, and the index of the first counted.
+
+    The lane sends zeros from its latches before the RTL's bytes arrive, and the model needs
+    every bit that the channel's tail carries into the counted ones.
+    """
+    t_first = measure.find_delay(t, v, sent, UI, t_lo, t_hi, UI / 32)
+    first = int(np.floor((t_first - t[0]) / UI))
+    start = t_first - first * UI
+    count = int(np.floor((t[-1] - start) / UI)) + 1
+    bits = measure.decide(measure.sample(t, v, start, UI, count))
+    if count < first + len(sent) or np.any(bits[first:first + len(sent)] != sent):
+        raise pulses.BenchError("the lane's near end does not carry the counted bits")
+    return bits, first
 
 
 def print_figures(figures):
@@ -427,14 +446,17 @@ def main():
               f"{figures['rj_ps']:.3g} ps rms RJ and {figures['dj_ps']:.3g} ps pp DJ as a "
               "dual-Dirac and no voltage noise", file=sys.stderr)
         if args.bench == "lane":
-            sent, lane_figures, eye = run_lane(work, header, netlist, vdd, codes, args.channel,
-                                               top, corner)
+            sent, (near_bits, first), lane_figures, eye = run_lane(
+                work, header, netlist, vdd, codes, args.channel, top, corner)
 
-            # the model's noiseless eye of the very bits that the lane counted
+            # The model's noiseless eye of the lane's own bits, repeated and from its start
             noiseless = model.noiseless_eye(increments, sent, duty_mismatch)
             figures["noiseless_eye_height_mv"] = noiseless.height * 1e3
             figures["noiseless_eye_width_ui"] = noiseless.width_ui
-            lane_figures["model_eye_error_pct"] = (100 * abs(noiseless.height - eye.height)
+            started = model.eye_after_zeros(increments, near_bits, first, COUNTED_BITS,
+                                            duty_mismatch)
+            figures["lane_start_eye_height_mv"] = started.height * 1e3
+            lane_figures["model_eye_error_pct"] = (100 * abs(started.height - eye.height)
                                                    / abs(eye.height))
             renamed = {name if name.startswith("model") else f"model_{name}": value
                        for name, value in figures.items()}

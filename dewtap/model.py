@@ -297,14 +297,30 @@ def statistical_eye(pulse_wave, rj, dj, ber, ui=UI, phases=EYE_PHASES):
     return best
 
 
+def edge_impulses(change, duty_mismatch, length, ui=UI, step=STEP, first=0, even=0):
+    """Impulses of weight (b_k - b_(k-1)) / 2 at the edges, on a grid of length samples.
+
+    Edge k sits at (first + k) T + delta_k with delta_k = -duty_mismatch / 4 where k - even is
+    even and +duty_mismatch / 4 elsewhere, so even bits last T + duty_mismatch / 2. An impulse
+    between two samples is split between them, and the grid wraps round.
+    """
+    impulses = np.zeros(length)
+    for k in np.flatnonzero(change):
+        delta = -duty_mismatch / 4 if (k - even) % 2 == 0 else duty_mismatch / 4
+        position = ((first + k) * ui + delta) / step
+        whole = int(np.floor(position))
+        part = position - whole
+        impulses[whole % length] += change[k] / 2 * (1 - part)
+        impulses[(whole + 1) % length] += change[k] / 2 * part
+    return impulses
+
+
 def periodic_wave(far_increments, bits, duty_mismatch=0.0, ui=UI, step=STEP):
     """Far-end wave of a repeated pattern whose even and odd bits differ in width.
 
-    duty_mismatch is the even UI minus the odd UI. Edge k sits at k T + delta_k with
-    delta_k = -duty_mismatch / 4 for even k and +duty_mismatch / 4 for odd k, so even bits last
-    T + duty_mismatch / 2. An odd pattern is sent twice so that the even and odd positions
-    repeat. The increments of the step are folded onto the period, because a periodic input
-    sees the impulse response folded modulo its period.
+    duty_mismatch is the even UI minus the odd UI. An odd pattern is sent twice so that the
+    even and odd positions repeat. The increments of the step are folded onto the period,
+    because a periodic input sees the impulse response folded modulo its period.
     """
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size < 2 or np.any((bits != 0) & (bits != 1)):
@@ -325,18 +341,8 @@ def periodic_wave(far_increments, bits, duty_mismatch=0.0, ui=UI, step=STEP):
     folded += far_increments[:whole].reshape(-1, period).sum(axis=0)
     folded[:far_increments.size - whole] += far_increments[whole:]
 
-    # Edge weights, half the symbol change
     symbols = 2.0 * bits - 1
-    change = (symbols - np.roll(symbols, 1)) / 2
-    impulses = np.zeros(period)
-    for k in np.flatnonzero(change):
-        delta = -duty_mismatch / 4 if k % 2 == 0 else duty_mismatch / 4
-        position = (k * ui + delta) / step
-        whole_step = int(np.floor(position))
-        part = position - whole_step
-        impulses[whole_step % period] += change[k] * (1 - part)
-        impulses[(whole_step + 1) % period] += change[k] * part
-
+    impulses = edge_impulses(symbols - np.roll(symbols, 1), duty_mismatch, period, ui, step)
     increments = np.fft.irfft(np.fft.rfft(impulses) * np.fft.rfft(folded), period)
     volts = np.cumsum(increments)
 
@@ -358,3 +364,42 @@ def noiseless_eye(far_increments, bits, duty_mismatch=0.0, ui=UI, step=STEP):
     sent = np.tile(repeated, 2)[:count]
     t_first = measure.find_delay(t, v, sent, ui, t_guess - ui, t_guess + ui, ui / 32)
     return measure.eye(t, v, sent, t_first, ui)
+
+
+def wave_after_zeros(far_increments, bits, duty_mismatch=0.0, ui=UI, step=STEP, lead=16,
+                     even=0):
+    """Far-end wave of bits sent after zeros for all time, bit 0 starting at lead T.
+
+    Before bit 0 the far end sits at -s(inf) / 2, and each edge adds its share of the step.
+    Bit even and every second bit from it are the even bits.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 1 or np.any((bits != 0) & (bits != 1)):
+        raise ValueError("bits must be a flat run of 0 and 1")
+    samples_per_ui = int(round(ui / step))
+    length = 1 << int(np.ceil(np.log2((lead + bits.size + 1) * samples_per_ui
+                                      + far_increments.size)))
+    symbols = 2.0 * bits - 1
+    change = np.diff(symbols, prepend=-1.0)
+    impulses = edge_impulses(change, duty_mismatch, length, ui, step, first=lead, even=even)
+    increments = np.fft.irfft(np.fft.rfft(impulses) * np.fft.rfft(far_increments, length),
+                              length)
+    return Wave(0.0, step, np.cumsum(increments) - far_increments.sum() / 2)
+
+
+def eye_after_zeros(far_increments, bits, first, count, duty_mismatch=0.0, ui=UI, step=STEP):
+    """Eye of bits[first:first + count] when all of bits follow a long run of zeros.
+
+    This is the lane bench's start, so it compares with the lane bit for bit. The bits are
+    even and odd as counted from bits[first].
+    """
+    lead = 16
+    if first < 0 or first + count > len(bits):
+        raise ValueError(f"bits {first} to {first + count} are not all in the {len(bits)} sent")
+    wave = wave_after_zeros(far_increments, bits, duty_mismatch, ui, step, lead, even=first)
+    t = wave.times()
+    step_wave = Wave(0.0, step, np.cumsum(far_increments))
+    t_guess = (lead + first) * ui + main_cursor_time(pulse(step_wave, ui))
+    sent = np.asarray(bits)[first:first + count]
+    t_first = measure.find_delay(t, wave.volts, sent, ui, t_guess - ui, t_guess + ui, ui / 32)
+    return measure.eye(t, wave.volts, sent, t_first, ui)

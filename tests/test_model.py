@@ -270,3 +270,41 @@ def test_even_bits_take_the_duty_mismatch():
         wave, _ = model.periodic_wave(increments, [1, 0] * 4, duty_mismatch=mismatch)
         high = np.count_nonzero(wave.volts > 0) * STEP / 4
         assert high == pytest.approx(UI + mismatch / 2, abs=2 * STEP)
+
+
+def echo_channel():
+    # 0.2 V at once and an echo of 0.1 V twenty UI later, on the 1 ps grid
+    increments = np.zeros(2 ** 18)
+    increments[3000] = 0.2
+    increments[3000 + 20 * 500] = 0.1
+    return increments
+
+
+def test_eye_after_zeros_sees_the_zeros_in_its_echo():
+    # Within 20 UI of the start every echo comes from the zeros before, so the levels are
+    # +/-0.1 - 0.05 and the opening is 0.2 V. Later the echo is a random bit and it is 0.1 V.
+    bits = prbs.prbs7(100)
+    early = model.eye_after_zeros(echo_channel(), bits, first=0, count=20)
+    late = model.eye_after_zeros(echo_channel(), bits, first=20, count=60)
+    assert early.height == pytest.approx(0.2, abs=1e-9)
+    assert late.height == pytest.approx(0.1, abs=1e-9)
+
+
+def test_wave_after_zeros_starts_at_the_zeros_level():
+    wave = model.wave_after_zeros(echo_channel(), prbs.prbs7(40), lead=16)
+    assert wave.volts[0] == pytest.approx(-0.15, abs=1e-9)
+
+
+def test_eye_after_zeros_counts_even_bits_from_the_first_counted():
+    increments = np.zeros(2 ** 18)
+    increments[3000] = 0.3
+    bits = [0, 0, 0] + [1, 0] * 20
+    wave = model.wave_after_zeros(increments, bits, duty_mismatch=100e-12, lead=16, even=3)
+    counted = wave.volts[(16 + 3) * 500 + 3000:(16 + 43) * 500 + 3000]
+    high = np.count_nonzero(counted > 0) * STEP / 20
+    assert high == pytest.approx(UI + 50e-12, abs=2 * STEP)
+
+
+def test_counted_bits_must_have_been_sent():
+    with pytest.raises(ValueError, match="not all in"):
+        model.eye_after_zeros(echo_channel(), prbs.prbs7(50), first=10, count=60)
