@@ -1,5 +1,5 @@
 * 5-bit duty corrector on the 1 GHz CMOS clock
-.subckt dcc ck code0 code1 code2 code3 code4 cko vdd vss
+.subckt dcc ck code0 code1 code2 code3 code4 half vtune ibias cko vdd vss
 
 * decode gates
 .subckt dcc_inverter a y vdd vss
@@ -31,35 +31,139 @@ xpb y b sp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 p
 xpc sp c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 .ends dcc_aoi21
 
-* clock path inverters
+* clock path gates
 .subckt dcc_driver_inverter a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sharp edge into the ramp
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp edges into the cells and gates
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
 .ends dcc_driver_inverter
 
-.subckt dcc_threshold_inverter a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one size on both ramps, so the thresholds match
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
-.ends dcc_threshold_inverter
+.subckt dcc_slow_inverter a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, about 40 ps a stage into its neighbour
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends dcc_slow_inverter
 
-* ramp cells
-.subckt dcc_ramp_driver start ramp vdd vss
-xup top start vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ small beside the resistor
-xr top ramp vss sky130_fd_pr__res_high_po w=1.41 l=2.4 $ 830 ohm, sets the step with the unit capacitor
-xdown ramp start vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fast reset edge
-.ends dcc_ramp_driver
+.subckt dcc_clock_nor2 a b y vdd vss
+xp0 y a s0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
+xn0 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 s0 b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn1 y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dcc_clock_nor2
 
-* The switch sits on the ramp side, because a floating bottom plate is pumped
-* through its junction and keeps loading the ramp.
-.subckt dcc_unit ramp on vss
-xsw ramp on plate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
-xc plate vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ unit step
+.subckt dcc_clock_nand2 a b y vdd vss
+xn0 y a s0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+xp0 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 s0 b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1 y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends dcc_clock_nand2
+
+* ramp cell, a copy of the delay stage's load
+* The ramp is held at the top node while the tail runs in the dummy side, then the tail is steered
+* into it, so it falls with exactly the time constant of one Rd copy and its units from a known start
+* at every code. It crosses the replica level, half the tail drop below the top node, after ln 2 time
+* constants for any swing. The top node puts that crossing at the stage drains' level, so the
+* varactors in the units see the bias of those in the line.
+.subckt dcc_cell measure ramp mid ibias vdd vss
+xt1n t1 measure vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ threshold centred as in clk_cml
+xt1p t1 measure vdd vdd sky130_fd_pr__pfet_01v8 w=4.536 l=0.15 ad=1.315 as=1.315 pd=9.652 ps=9.652
+xt2n drive_measure t1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xt2p drive_measure t1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xt3n drive_switch t1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset switch gate
+xt3p drive_switch t1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ strong pull-up opens the switch at the steer
+xc1n drive_reset measure vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xc1p drive_reset measure vdd vdd sky130_fd_pr__pfet_01v8 w=4.536 l=0.15 ad=1.315 as=1.315 pd=9.652 ps=9.652
+xsm ramp drive_measure tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ full steering from CMOS levels
+xsd dummy drive_reset tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 $ 0.6 mA
+xreset vdd drive_switch ramp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ resets code 31 within 250 ps
+xrc1 vdd top vss sky130_fd_pr__res_high_po w=3 l=4.5 $ three stage loads in parallel
+xrc2 vdd top vss sky130_fd_pr__res_high_po w=3 l=4.5
+xrc3 vdd top vss sky130_fd_pr__res_high_po w=3 l=4.5
+xrr top ramp vss sky130_fd_pr__res_high_po w=3 l=4.5 $ stage load copy, 624 ohm
+xrd top dummy vss sky130_fd_pr__res_high_po w=3 l=4.5
+
+* crossing level, a quarter of the tail through two loads
+* The replica repeats the tail and the steering device at a quarter of their width, so its current
+* keeps the tail's ratio at the same drain voltage.
+xmid1 top mid_inner vss sky130_fd_pr__res_high_po w=3 l=4.5
+xmid2 mid_inner mid vss sky130_fd_pr__res_high_po w=3 l=4.5
+xsr mid vdd tail_mid vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtr tail_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
+
+cw_ramp ramp vss 3f
+cw_dummy dummy vss 3f
+cw_tail tail vss 2f
+.ends dcc_cell
+
+* One unit is the delay stage's tuning capacitance scaled to 4.1 % in area (0.57 of a varactor finger
+* with its share of the two MIM parts), switched at the plate that the stage drives from its
+* follower.
+.subckt dcc_unit out on vtune vss units=1
+xcf out plate sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m={units} $ fixed part
+xcs plate well sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m={units} $ series MIM
+xcv out well vss sky130_fd_pr__cap_var_lvt w=2.85 l=0.5 m={units} $ varactor
+xrw well vtune vss sky130_fd_pr__res_high_po w=0.35 l=300 m={units} $ well bias, 300 kohm
+xsw plate on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units} $ a few ps against the unit
 .ends dcc_unit
 
-* input buffer
-xin1n ck_b ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the clock input
-xin1p ck_b ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin2 ck_b ck_buf vdd vss dcc_driver_inverter
+.subckt dcc_half_unit out on vtune vss
+xcf out plate sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.48
+xcs plate well sky130_fd_pr__cap_mim_m3_1 w=4.3 l=2.15
+xcv out well vss sky130_fd_pr__cap_var_lvt w=1.425 l=0.5
+xrw well vtune vss sky130_fd_pr__res_high_po w=0.35 l=300
+xsw plate on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dcc_half_unit
+
+* CML to CMOS
+* Two resistor-loaded gain stages in front of the comparator keep its threshold error below a
+* millivolt at the ramp. A threshold error delays the crossing in proportion to the cell's time
+* constant, so it would change the step.
+.subckt dcc_converter inp inn out ibias vdd vss
+xap pren inp atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xan prep inn atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xatail atail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ 0.2 mA
+xrap vdd prep vss sky130_fd_pr__res_high_po w=1 l=6.7 $ 2.5 kohm, gain of 4
+xran vdd pren vss sky130_fd_pr__res_high_po w=1 l=6.7
+xbp secn prep btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbn secp pren btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbtail btail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xrbp vdd secp vss sky130_fd_pr__res_high_po w=1 l=6.7
+xrbn vdd secn vss sky130_fd_pr__res_high_po w=1 l=6.7
+xcp mirror secp ctail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcn amp secn ctail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctail ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ 0.4 mA
+xmd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the input pair in saturation
+xmo amp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin ampb amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the comparator
+xip ampb amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv ampb out vdd vss dcc_driver_inverter
+cw_prep prep vss 1f
+cw_pren pren vss 1f
+cw_secp secp vss 1f
+cw_secn secn vss 1f
+cw_amp amp vss 1f
+.ends dcc_converter
+
+* bias diode, 100 uA, and a filtered mirror gate for each cell
+* The gate kicks of one cell's tail and comparator moved the other cell's edge by up to 40 ps, so
+* each cell's mirrors sit behind their own 20 ns filter.
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbias_rf ibias bias_fall vss sky130_fd_pr__res_high_po w=1 l=60.5 $ 20 kohm, carries no current
+xbias_cf bias_fall vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
+xbias_rr ibias bias_rise vss sky130_fd_pr__res_high_po w=1 l=60.5
+xbias_cr bias_rise vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* input buffer and measuring windows
+* Each cell measures from its own edge of ck until 150 ps after the opposite edge, so a slow corner
+* at a high code still fires inside the window, and resets in the rest of the period.
+xin ck ck_b vdd vss dcc_driver_inverter
+xinb ck_b ck_buf vdd vss dcc_driver_inverter
+xlag1 ck_buf lag1 vdd vss dcc_slow_inverter
+xlag2 lag1 lag2 vdd vss dcc_slow_inverter
+xlag3 lag2 lag3 vdd vss dcc_slow_inverter
+xlag4 lag3 ck_late vdd vss dcc_slow_inverter
+xlagb ck_late ck_late_b vdd vss dcc_inverter
+xwin_rise ck_b ck_late_b measure_rise vdd vss dcc_clock_nand2
+xwin_fall ck_buf ck_late measure_fall vdd vss dcc_clock_nand2
 
 * code inverters
 xcb0 code0 code0_b vdd vss dcc_inverter
@@ -152,87 +256,70 @@ xt30i on30_b on30 vdd vss dcc_inverter
 xt31 row3 col7 on31_b vdd vss dcc_nand2
 xt31i on31_b on31 vdd vss dcc_inverter
 
-* The falling edge of ck starts the adjustable ramp and the rising edge a fixed
-* ramp of the same cell, so the mid code leaves the duty nearly unchanged.
-* adjustable ramp, one unit capacitor per code step
-xadj ck_buf ramp_adj vdd vss dcc_ramp_driver
-xadj1 ramp_adj on1 vss dcc_unit
-xadj2 ramp_adj on2 vss dcc_unit
-xadj3 ramp_adj on3 vss dcc_unit
-xadj4 ramp_adj on4 vss dcc_unit
-xadj5 ramp_adj on5 vss dcc_unit
-xadj6 ramp_adj on6 vss dcc_unit
-xadj7 ramp_adj on7 vss dcc_unit
-xadj8 ramp_adj row1 vss dcc_unit
-xadj9 ramp_adj on9 vss dcc_unit
-xadj10 ramp_adj on10 vss dcc_unit
-xadj11 ramp_adj on11 vss dcc_unit
-xadj12 ramp_adj on12 vss dcc_unit
-xadj13 ramp_adj on13 vss dcc_unit
-xadj14 ramp_adj on14 vss dcc_unit
-xadj15 ramp_adj on15 vss dcc_unit
-xadj16 ramp_adj code4 vss dcc_unit
-xadj17 ramp_adj on17 vss dcc_unit
-xadj18 ramp_adj on18 vss dcc_unit
-xadj19 ramp_adj on19 vss dcc_unit
-xadj20 ramp_adj on20 vss dcc_unit
-xadj21 ramp_adj on21 vss dcc_unit
-xadj22 ramp_adj on22 vss dcc_unit
-xadj23 ramp_adj on23 vss dcc_unit
-xadj24 ramp_adj row3 vss dcc_unit
-xadj25 ramp_adj on25 vss dcc_unit
-xadj26 ramp_adj on26 vss dcc_unit
-xadj27 ramp_adj on27 vss dcc_unit
-xadj28 ramp_adj on28 vss dcc_unit
-xadj29 ramp_adj on29 vss dcc_unit
-xadj30 ramp_adj on30 vss dcc_unit
-xadj31 ramp_adj on31 vss dcc_unit
+* falling-edge cell, one unit per code step
+xfall measure_fall fall_ramp fall_mid bias_fall vdd vss dcc_cell
+xunit1 fall_ramp on1 vtune vss dcc_unit
+xunit2 fall_ramp on2 vtune vss dcc_unit
+xunit3 fall_ramp on3 vtune vss dcc_unit
+xunit4 fall_ramp on4 vtune vss dcc_unit
+xunit5 fall_ramp on5 vtune vss dcc_unit
+xunit6 fall_ramp on6 vtune vss dcc_unit
+xunit7 fall_ramp on7 vtune vss dcc_unit
+xunit8 fall_ramp row1 vtune vss dcc_unit
+xunit9 fall_ramp on9 vtune vss dcc_unit
+xunit10 fall_ramp on10 vtune vss dcc_unit
+xunit11 fall_ramp on11 vtune vss dcc_unit
+xunit12 fall_ramp on12 vtune vss dcc_unit
+xunit13 fall_ramp on13 vtune vss dcc_unit
+xunit14 fall_ramp on14 vtune vss dcc_unit
+xunit15 fall_ramp on15 vtune vss dcc_unit
+xunit16 fall_ramp code4 vtune vss dcc_unit
+xunit17 fall_ramp on17 vtune vss dcc_unit
+xunit18 fall_ramp on18 vtune vss dcc_unit
+xunit19 fall_ramp on19 vtune vss dcc_unit
+xunit20 fall_ramp on20 vtune vss dcc_unit
+xunit21 fall_ramp on21 vtune vss dcc_unit
+xunit22 fall_ramp on22 vtune vss dcc_unit
+xunit23 fall_ramp on23 vtune vss dcc_unit
+xunit24 fall_ramp row3 vtune vss dcc_unit
+xunit25 fall_ramp on25 vtune vss dcc_unit
+xunit26 fall_ramp on26 vtune vss dcc_unit
+xunit27 fall_ramp on27 vtune vss dcc_unit
+xunit28 fall_ramp on28 vtune vss dcc_unit
+xunit29 fall_ramp on29 vtune vss dcc_unit
+xunit30 fall_ramp on30 vtune vss dcc_unit
+xunit31 fall_ramp on31 vtune vss dcc_unit
+xunit_half fall_ramp half vtune vss dcc_half_unit
+xfall_conv fall_mid fall_ramp fall_out bias_fall vdd vss dcc_converter
 
-* The reference ramp is started from a sharp edge, as the adjustable one is, because
-* a slow input would delay its reset edge and offset the mid code.
-xthr1 ramp_adj adj_sharp vdd vss dcc_threshold_inverter
-xthr2 adj_sharp ref_in vdd vss dcc_driver_inverter
+* rising-edge cell, the falling-edge cell held at a fixed code
+* The falling edge passes one more inverter and a slower converter input than the rising edge, so
+* the held bank has 22 and a half units on, which puts the mid code within a few ps of the input
+* duty at typical. Its units never switch, so each group is simulated as one instance with m,
+* which gives the group the mismatch of a single unit.
+xrise measure_rise rise_ramp rise_mid bias_rise vdd vss dcc_cell
+xheld_on rise_ramp vdd vtune vss dcc_unit units=22
+xheld_half rise_ramp vdd vtune vss dcc_half_unit
+xrise_conv rise_mid rise_ramp rise_out bias_rise vdd vss dcc_converter
 
-* reference ramp, 17 units on
-xref ref_in ramp_ref vdd vss dcc_ramp_driver
-xref1 ramp_ref vdd vss dcc_unit
-xref2 ramp_ref vdd vss dcc_unit
-xref3 ramp_ref vdd vss dcc_unit
-xref4 ramp_ref vdd vss dcc_unit
-xref5 ramp_ref vdd vss dcc_unit
-xref6 ramp_ref vdd vss dcc_unit
-xref7 ramp_ref vdd vss dcc_unit
-xref8 ramp_ref vdd vss dcc_unit
-xref9 ramp_ref vdd vss dcc_unit
-xref10 ramp_ref vdd vss dcc_unit
-xref11 ramp_ref vdd vss dcc_unit
-xref12 ramp_ref vdd vss dcc_unit
-xref13 ramp_ref vdd vss dcc_unit
-xref14 ramp_ref vdd vss dcc_unit
-xref15 ramp_ref vdd vss dcc_unit
-xref16 ramp_ref vdd vss dcc_unit
-xref17 ramp_ref vdd vss dcc_unit
-xref18 ramp_ref vss vss dcc_unit
-xref19 ramp_ref vss vss dcc_unit
-xref20 ramp_ref vss vss dcc_unit
-xref21 ramp_ref vss vss dcc_unit
-xref22 ramp_ref vss vss dcc_unit
-xref23 ramp_ref vss vss dcc_unit
-xref24 ramp_ref vss vss dcc_unit
-xref25 ramp_ref vss vss dcc_unit
-xref26 ramp_ref vss vss dcc_unit
-xref27 ramp_ref vss vss dcc_unit
-xref28 ramp_ref vss vss dcc_unit
-xref29 ramp_ref vss vss dcc_unit
-xref30 ramp_ref vss vss dcc_unit
-xref31 ramp_ref vss vss dcc_unit
+* set and reset pulses, one gate type for both edges
+xrpulse1 rise_out rpulse1 vdd vss dcc_inverter
+xrpulse2 rpulse1 rpulse2 vdd vss dcc_inverter
+xrpulse3 rpulse2 rpulse3 vdd vss dcc_inverter
+xset rise_out rpulse3 set_b vdd vss dcc_clock_nand2
+xfpulse1 fall_out fpulse1 vdd vss dcc_inverter
+xfpulse2 fpulse1 fpulse2 vdd vss dcc_inverter
+xfpulse3 fpulse2 fpulse3 vdd vss dcc_inverter
+xreset fall_out fpulse3 reset_b vdd vss dcc_clock_nand2
 
-* threshold replica and output buffer
-xout1 ramp_ref ck_mid vdd vss dcc_threshold_inverter
-xout2 ck_mid cko vdd vss dcc_threshold_inverter $ drives the CML clock buffer
+* output latch
+xlatch_high set_b cko_low cko_high vdd vss dcc_clock_nand2
+xlatch_low reset_b cko_high cko_low vdd vss dcc_clock_nand2
+xout cko_low cko vdd vss dcc_driver_inverter $ drives the CML clock buffer
 
 * estimated wire loads
-cw_ramp_adj ramp_adj vss 5f $ estimated wire load, across the capacitor bank
-cw_ramp_ref ramp_ref vss 5f $ estimated wire load, across the capacitor bank
+cw_fall_ramp fall_ramp vss 10f $ across the unit bank
+cw_rise_ramp rise_ramp vss 10f
+cw_vtune vtune vss 10f
 
 .ends dcc

@@ -4,6 +4,9 @@ Duty corrector, high time of the corrected clock against code
 .include ../../analog/clk_cml.spice
 
 .param code=0
+.param half=0
+* tuning voltage at the delay loop's lock, from the tune_dac at the code where two stages give 500 ps
+.param vtune_lock=1.244
 
 * supplies
 vvdd_dcc vdd_dcc 0 {vdd}
@@ -21,7 +24,14 @@ vcode2 code2 vss {vdd*(floor(code/4)-2*floor(code/8))}
 vcode3 code3 vss {vdd*(floor(code/8)-2*floor(code/16))}
 vcode4 code4 vss {vdd*(floor(code/16)-2*floor(code/32))}
 
-xdcc clk1g code0 code1 code2 code3 code4 ck1g vdd_dcc vss dcc
+vhalf half vss {vdd*half}
+
+* tuning voltage behind the DAC's span resistor, and the corrector's bias reference
+vvtune vtune_src vss {vtune_lock}
+xrvtune vtune_src vtune vss sky130_fd_pr__res_high_po w=1 l=2.12
+idcc vdd_dcc ib_dcc 100u
+
+xdcc clk1g code0 code1 code2 code3 code4 half vtune ib_dcc ck1g vdd_dcc vss dcc
 cw_ck1g ck1g vss 10f $ estimated wire load
 
 * CML clock buffer and the mux clock load
