@@ -174,8 +174,10 @@ a preset change in idle, or a COMMIT to the selected preset, is loaded without a
 PRESET step waits for the walk to end, and sets flag 4 if it has not ended after 64 cycles.
 
 The trim is a five-decision successive-approximation search from a trim of zero. Each trial waits
-for its decision before the next, because the next trial depends on it. The result is held until
-the next cold training.
+for its decision before the next, because the next trial depends on it. The search ends on the
+highest trim whose decision is still 1, so the offset left is positive and at most one trim step
+(0.5 mV at a 0.5 mV step). It always ends after its five decisions, so it has no time-out, and
+its result is held until the next cold training.
 
 Each loop searches once in each chop phase by successive approximation (six decisions for the
 delay loop, five for the duty loop) and then runs one tracker per phase. The two searches are
@@ -197,7 +199,8 @@ Idle stops data (``ser_data`` holds zero within a few clk250 cycles), stops the 
 every code. Leaving idle re-tracks both loops, the delay loop first, from their held codes
 without a search, under the same reversal rule and time-outs, and asserts ``ready`` again. Both
 trackers start at the held code without its half bit. The preset and trim flags are kept from
-the cold training, and the loop flags are found afresh.
+the cold training, and the loop flags are found afresh. An idle request during training takes
+effect when training ends, and leaving an idle entered before any training returns to WAIT.
 
 Decision timing
 ---------------
@@ -250,11 +253,11 @@ one cycle.
 =======  ===============  ========  =========================================
 Step     Decisions        Cycles    Note
 =======  ===============  ========  =========================================
-PRESET   none             1         P2 already loaded after reset
+PRESET   none             2         P2 already loaded after reset
 TRIM     5                87        5 x (13 + 4), plus 2 to start and end
 DLL      2 x (6 + 17)     926       46 x (19 + 1), plus 6 to start and end
 DCC      2 x (5 + 17)     622       44 x (13 + 1), plus 6 to start and end
-total                     1636      13.09 us at 125 MHz
+total                     1637      13.10 us at 125 MHz
 =======  ===============  ========  =========================================
 
 A return from idle without drift starts both trackers half a step or more from their phase
