@@ -7,21 +7,21 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice the nfet
 .ends cml_mux2_inverter
 
-* CML latch, transparent while ck is high
-.subckt cml_mux2_latch inp inn ck ckb outp outn ibias vdd vss
-xrp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=2.3 $ 800 ohm, 0.4 V swing
-xrn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=2.3
-xdp outn inp track vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ track pair
-xdn outp inn track vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhp outn outp hold vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wider than the track pair, see latch h1
-xhn outp outn hold vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xce track ck tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clock switch
-xch hold ckb tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.3 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 0.5 mA tail
+* CML latch, transparent while ck is high, 0.25 mA a unit
+.subckt cml_mux2_latch inp inn ck ckb outp outn ibias vdd vss units=2
+xrp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=5.75 m={units} $ 1.6 kohm a unit, 0.4 V swing at any size
+xrn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=5.75 m={units}
+xdp outn inp track vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m={units} $ track pair, low current density for headroom at ss
+xdn outp inn track vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m={units}
+xhp outn outp hold vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 m={units} $ wider than the track pair, see latch h1
+xhn outp outn hold vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 m={units}
+xce track ck tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units} $ clock switch, kept small for the clock buffer's load
+xch hold ckb tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units}
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={10*units} $ tail, units of the bias diode
 .ends cml_mux2_latch
 
 * bias
-xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 100 uA diode
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ 100 uA diode, four 25 uA units
 
 * CMOS data to complementary levels
 xinv_d0a d0 d0_n vdd vss cml_mux2_inverter
@@ -31,25 +31,27 @@ xinv_d1b d1_n d1_p vdd vss cml_mux2_inverter
 
 * capture of both lanes on the falling edge of ckp
 xm0 d0_p d0_n ckp ckn m0p m0n ibias vdd vss cml_mux2_latch
-xs0 m0p m0n ckn ckp a0p a0n ibias vdd vss cml_mux2_latch
+xs0 m0p m0n ckn ckp a0p a0n ibias vdd vss cml_mux2_latch units=3 $ drives the selector
 xm1 d1_p d1_n ckp ckn m1p m1n ibias vdd vss cml_mux2_latch
-xs1 m1p m1n ckn ckp s1p s1n ibias vdd vss cml_mux2_latch
+xs1 m1p m1n ckn ckp s1p s1n ibias vdd vss cml_mux2_latch units=1 $ slow on purpose, see below
 
 * d1 is held half a period more, so it changes only while d0 is selected. This latch
-* closes on the edge that opens s1, so every hold pair is wider than its track pair to
-* regenerate before s1 moves.
-xh1 s1p s1n ckp ckn a1p a1n ibias vdd vss cml_mux2_latch
+* closes on the edge that opens s1 and selects a1, so every hold pair is wider than its
+* track pair, s1 is a single slow unit and h1 runs four units on a low load to regenerate
+* before s1 moves. At ss the CML clock crosses near 0.95 V on this edge, both clock
+* switches are weak for a moment and a1 loses part of its swing just as it is selected.
+xh1 s1p s1n ckp ckn a1p a1n ibias vdd vss cml_mux2_latch units=4
 
 * selector
-xsel_rp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=1.09 $ 270 ohm, 0.4 V swing at 1.5 mA
-xsel_rn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=1.09
-xsel_0p outn a0p sel_0 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sized for 100 ps edges
-xsel_0n outp a0n sel_0 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsel_1p outn a1p sel_1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsel_1n outp a1n sel_1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsel_c0 sel_0 ckp sel_tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ clock switch
-xsel_c1 sel_1 ckn sel_tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsel_tail sel_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.3 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 1.5 mA tail
+xsel_rp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=0.67 $ 220 ohm, 0.4 V swing at 1.8 mA
+xsel_rn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=0.67
+xsel_0p outn a0p sel_0 vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ wide, so 0.3 V of latch swing steers fully
+xsel_0n outp a0n sel_0 vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsel_1p outn a1p sel_1 vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsel_1n outp a1n sel_1 vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsel_c0 sel_0 ckp sel_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ clock switch, wider than the latches' for tail headroom
+xsel_c1 sel_1 ckn sel_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsel_tail sel_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=72 $ 1.8 mA tail
 
 * estimated wire loads
 cw_ckp ckp vss 20f $ estimated wire load, clock across the block

@@ -9,11 +9,11 @@ xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_
 + ib_dcc vcm vdd 0 bias
 
 * consumer diodes, each behind a meter
-* ref_buf, gilbert and dcc get the stage diode until their own diodes are drawn.
+* ref_buf, gilbert and dcc get the stage diode until those blocks fix their own.
 vm_clk ib_clk load_clk 0
 xd_clk load_clk load_clk 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vm_mux ib_mux load_mux 0
-xd_mux load_mux load_mux 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd_mux load_mux load_mux 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4
 vm_line ib_line load_line 0
 xd_line load_line load_line 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vm_rep ib_rep load_rep 0

@@ -1,0 +1,45 @@
+# CML mux: output edges at the slow corner
+
+The 2:1 mux must give output edges below 100 ps (10 to 90 %) at ss_100C_1v71 into the delay line's own input, which is the first stage's follower pair, the tap-0 followers and about 20 fF of wire. The mux testbench now loads the mux with `analog/delay_line.spice` itself, biased at 100 uA and tuned near its locked code, instead of 30 fF.
+
+## What failed
+
+With the first-cut mux the full testbench at ss gave 91.5 ps mean and 121.4 ps worst on rising edges and 76.5 ps and 119.5 ps on falling edges with the 30 fF load, and 96.6 ps and 116.4 ps rising with the line as load (34-word run). Every slow edge was a switch from a0 to a1. The edges that switch to a0 took about 70 ps.
+
+Three things add up at ss.
+
+- The tails were starved. The CML clock is high at only 1.165 V at ss, and the clock switches of w = 4 um and 12 um needed about 1 V of gate-source voltage, so every tail node sat near 0.13 V. The selector tail gave 1.13 mA of its 1.5 mA and each latch 0.37 mA of 0.5 mA.
+- The selector pair (12 um at up to 1.5 mA) needed more than the latches' 0.32 V of swing to steer fully, so it behaved as a linear buffer and copied every disturbance of its selected input to the output.
+- On the edge that selects a1, latch h1 closes and s1 opens, and at ss the two clock phases cross near 0.95 V on that edge, so both clock switches of h1 are weak for a moment. a1 lost 40 % of its swing just as it was selected and the output followed its recovery.
+
+## Attempts
+
+All at ss_100C_1v71 with the delay line as load, 34-word runs, worst rising and falling 10 to 90 % edges.
+
+| Version | Change | Clock edge (ps) | Rise mean / worst (ps) | Fall mean / worst (ps) |
+|---|---|---|---|---|
+| first cut | | 77 | 96.6 / 116.4 | 74.8 / 106.2 |
+| 2 | tails of 0.5 um length, latch clock switches 6 um, selector switches 24 um | 98 | 114.9 / 128.2 | 93.6 / 123.0 |
+| 3 | latch built of 0.25 mA units, s0 and h1 three units, selector switches 16 um | 83 | 97.8 / 113.6 | 76.1 / 106.0 |
+| 4 | selector pair 28 um, track and hold pairs 3 and 4.5 um a unit | 83 | 96.5 / 101.7 | 85.1 / 100.1 |
+| 5 | selector 220 ohm at 1.8 mA, its clock switches 20 um | 86 | 95.5 / 102.1 | 81.4 / 100.3 |
+| 6 | s1 a single unit, so it moves later than h1 closes | 85 | 92.7 / 98.3 | 79.6 / 97.7 |
+| 7 | h1 four units on 400 ohm | 86 | 91.9 / 96.4 | 80.0 / 96.4 |
+
+Version 2 shows the limit of this fix. The clock buffer drives every clock switch, so wider switches slow the clock and with it every output edge. Version 7 is the design. The wide selector pair steers fully on 0.3 V, and h1 is stiff enough that a1 recovers within the clock edge.
+
+## Results
+
+Full testbench (`benches/blocks/cml_mux_tb.spice`, 70 words of PRBS7, code 15, data phase 400 ps), schematic, no mismatch, version 7.
+
+| Corner | Rise mean / worst (ps) | Fall mean / worst (ps) | Output swing (mVppd) | Mux (mA) | Clock buffer (mA) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 63.0 / 65.6 | 59.9 / 65.4 | 818 | 4.59 | 1.77 |
+| ss_100C_1v71 | 88.6 / 96.4 | 80.5 / 96.1 | 857 | 4.05 | 1.66 |
+
+The mux and its clock buffer draw at most 6.55 mA (ff), inside their 8 mA. Every run counted 117 bits with no error. The slow edges at ss are still the switches to a1 (95 to 96 ps, against about 70 ps to a0), so the margin to 100 ps is small there. Note that the mux's bias diode is now four 5 um by 0.5 um units rather than one 5 um by 0.3 um device, and the bias bench loads ib_mux with the new diode.
+| ff_n40C_1v89 | 48.0 / 49.6 | 46.7 / 49.5 | 726 | 4.75 | 1.80 |
+
+## Eye width of the testbench
+
+`cml_mux_eye.py` swept the sampling phase over one UI for each latency, so an eye that straddled the grid's UI boundary was cut in two and only the larger piece was counted. The 0.60 UI that this testbench printed at ss for the first cut was that piece, since the output crossed near 215 ps on the grid. The phase now runs over two UI and the longest open run counts, capped at one UI. Without noise the output is now open over 1.0 UI (ss), 0.98 UI (tt) and 0.96 UI (ff) of the 10 ps grid.
