@@ -40,9 +40,10 @@ AC_SWEEP = "dec 20 1e6 1e11"
 NOISE_SWEEP = "dec 10 1e7 3e10"
 CLOCK_PERIOD = 1e-9
 CLOCK_DUTY = 0.45
-CLOCK_STOP = 8e-9
-CLOCK_CYCLES_MEASURED = 4
+CLOCK_STOP = 8.5e-9
+CLOCK_CYCLES_MEASURED = 5
 BALANCE_LIMIT = 1e-3           # differential clock output at the noise operating point
+SETTLED_PS = 0.2               # change of the duty residual from one cycle to the next
 
 # Kit nfet diode that stands in for the consumer of a bias output the bench does not use
 SPARE_LOAD = "sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58"
@@ -437,16 +438,28 @@ def measure_blocks(work, header, netlist, codes, units):
     return Blocks(tuple(taps), impedances["far"], delays, swings)
 
 
-def even_odd_mismatch(rises, falls):
-    """Mean high time minus mean low time of a square wave, from its rising and falling crossings."""
+def even_odd_mismatch(rises, falls, settled=SETTLED_PS * 1e-12):
+    """High time minus low time of a square wave once it has settled, from its crossings.
+
+    The corrector's output is still drifting after a few cycles, so the last three cycles'
+    differences m_k are taken as m_inf + a r^k and extrapolated (Aitken's delta-squared).
+    """
     rises = np.sort(np.asarray(rises, dtype=float))
     falls = np.sort(np.asarray(falls, dtype=float))
     falls = falls[falls > rises[0]]
     high = falls[:rises.size] - rises[:falls.size]
     low = rises[1:falls.size + 1] - falls[:rises.size - 1]
-    if high.size < 2 or low.size < 2 or np.any(high <= 0) or np.any(low <= 0):
+    if high.size < 3 or low.size < 3 or np.any(high <= 0) or np.any(low <= 0):
         raise BenchError("clock bench: the mux output does not toggle with the clock")
-    return float(np.mean(high) - np.mean(low))
+    cycles = (high[:low.size] - low)[-3:]
+    first, second = np.diff(cycles)
+    if abs(second) <= settled:
+        return float(cycles[-1])
+    ratio = second / first if first else np.inf
+    if not 0 < ratio < 1:
+        raise BenchError(f"clock bench: the mux output's duty has not settled "
+                         f"({', '.join(f'{m * 1e12:.2f}' for m in cycles)} ps)")
+    return float(cycles[-1] + second * ratio / (1 - ratio))
 
 
 def measure_clock(work, header, netlist, codes):

@@ -308,3 +308,17 @@ def test_eye_after_zeros_counts_even_bits_from_the_first_counted():
 def test_counted_bits_must_have_been_sent():
     with pytest.raises(ValueError, match="not all in"):
         model.eye_after_zeros(echo_channel(), prbs.prbs7(50), first=10, count=60)
+
+
+def test_a_settling_duty_is_extrapolated(pulses):
+    # High times 470 - 10 (0.9)^k ps in 1 ns periods settle to a mismatch of -60 ps.
+    rises = [k * 1e-9 for k in range(6)]
+    falls = [k * 1e-9 + (470 - 10 * 0.9 ** k) * 1e-12 for k in range(6)]
+    assert pulses.even_odd_mismatch(rises, falls) == pytest.approx(-60e-12, abs=1e-15)
+
+
+def test_a_duty_that_runs_away_fails(pulses):
+    rises = [k * 1e-9 for k in range(6)]
+    falls = [k * 1e-9 + (450 + 2 * k * k) * 1e-12 for k in range(6)]
+    with pytest.raises(pulses.BenchError, match="not settled"):
+        pulses.even_odd_mismatch(rises, falls)
