@@ -37,18 +37,6 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
 .ends dcc_driver_inverter
 
-.subckt dcc_slow_inverter a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, about 40 ps a stage into its neighbour
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-.ends dcc_slow_inverter
-
-.subckt dcc_clock_nor2 a b y vdd vss
-xp0 y a s0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
-xn0 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 s0 b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn1 y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends dcc_clock_nor2
-
 .subckt dcc_clock_nand2 a b y vdd vss
 xn0 y a s0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
 xp0 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,11 +45,12 @@ xp1 y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 .ends dcc_clock_nand2
 
 * ramp cell, a copy of the delay stage's load
-* The ramp is held at the top node while the tail runs in the dummy side, then the tail is steered
-* into it, so it falls with exactly the time constant of one Rd copy and its units from a known start
-* at every code. It crosses the replica level, half the tail drop below the top node, after ln 2 time
-* constants for any swing. The top node puts that crossing at the stage drains' level, so the
-* varactors in the units see the bias of those in the line.
+* The ramp is held at vdd while the tail runs in the dummy side, then the tail is steered into it,
+* so it falls from the same start at every code with a time constant of its units and one Rd copy
+* plus the shared top resistor. It crosses the replica level, half the tail drop below the top
+* node, after a share of that time constant that only resistor and current ratios set, for any
+* swing. The top node puts that crossing at the stage drains' level, so the varactors in the units
+* see the bias of those in the line.
 .subckt dcc_cell measure ramp mid ibias vdd vss
 xt1n t1 measure vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ threshold centred as in clk_cml
 xt1p t1 measure vdd vdd sky130_fd_pr__pfet_01v8 w=4.536 l=0.15 ad=1.315 as=1.315 pd=9.652 ps=9.652
@@ -144,8 +133,8 @@ cw_amp amp vss 1f
 .ends dcc_converter
 
 * bias diode, 100 uA, and a filtered mirror gate for each cell
-* The gate kicks of one cell's tail and comparator moved the other cell's edge by up to 40 ps, so
-* each cell's mirrors sit behind their own 20 ns filter.
+* Each cell's mirrors sit behind their own filter, so the gate kicks of one cell's tail and
+* comparator do not reach the other cell.
 xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbias_rf ibias bias_fall vss sky130_fd_pr__res_high_po w=1 l=60.5 $ 20 kohm, carries no current
 xbias_cf bias_fall vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
@@ -153,14 +142,18 @@ xbias_rr ibias bias_rise vss sky130_fd_pr__res_high_po w=1 l=60.5
 xbias_cr bias_rise vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * input buffer and measuring windows
-* Each cell measures from its own edge of ck until 150 ps after the opposite edge, so a slow corner
-* at a high code still fires inside the window, and resets in the rest of the period.
-xin ck ck_b vdd vss dcc_driver_inverter
-xinb ck_b ck_buf vdd vss dcc_driver_inverter
-xlag1 ck_buf lag1 vdd vss dcc_slow_inverter
-xlag2 lag1 lag2 vdd vss dcc_slow_inverter
-xlag3 lag2 lag3 vdd vss dcc_slow_inverter
-xlag4 lag3 ck_late vdd vss dcc_slow_inverter
+* The true and complementary clocks pass two stages each, the complement through an always-on
+* transmission gate, so the two cells start from the two edges of ck with the same delay.
+xin1 ck ck_in vdd vss dcc_inverter
+xin2 ck_in ck_buf vdd vss dcc_driver_inverter
+xinc ck ck_comp_in vdd vss dcc_driver_inverter
+xpass_n ck_comp_in vdd ck_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay match
+xpass_p ck_comp_in vss ck_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Each cell measures from its own edge of ck until about 100 ps after the opposite edge, so a slow
+* corner at a high code still fires inside the window and the ramp still has 300 ps to reset.
+xlag1 ck_buf lag1 vdd vss dcc_inverter
+xlag2 lag1 ck_late vdd vss dcc_inverter
 xlagb ck_late ck_late_b vdd vss dcc_inverter
 xwin_rise ck_b ck_late_b measure_rise vdd vss dcc_clock_nand2
 xwin_fall ck_buf ck_late measure_fall vdd vss dcc_clock_nand2
@@ -293,13 +286,12 @@ xunit_half fall_ramp half vtune vss dcc_half_unit
 xfall_conv fall_mid fall_ramp fall_out bias_fall vdd vss dcc_converter
 
 * rising-edge cell, the falling-edge cell held at a fixed code
-* The falling edge passes one more inverter and a slower converter input than the rising edge, so
-* the held bank has 22 and a half units on, which puts the mid code within a few ps of the input
-* duty at typical. Its units never switch, so each group is simulated as one instance with m,
+* The two edges take different gate paths to the output, so the held bank has 26 units on and its
+* half unit off, which puts the mid code within 2 ps of the input duty at typical. Its units never switch, so each group is simulated as one instance with m,
 * which gives the group the mismatch of a single unit.
 xrise measure_rise rise_ramp rise_mid bias_rise vdd vss dcc_cell
-xheld_on rise_ramp vdd vtune vss dcc_unit units=22
-xheld_half rise_ramp vdd vtune vss dcc_half_unit
+xheld_on rise_ramp vdd vtune vss dcc_unit units=26
+xheld_half rise_ramp vss vtune vss dcc_half_unit
 xrise_conv rise_mid rise_ramp rise_out bias_rise vdd vss dcc_converter
 
 * set and reset pulses, one gate type for both edges

@@ -2,10 +2,12 @@
 .subckt duty_sense ckp ckn outp outn vdd vss
 
 * first section, 12 ns
+* outp follows ckn, so outp - outn rises when the high time is short. That is the sign the duty
+* loop's convention asks of the pair in chop phase 0, where a decision of 1 asks for a higher code.
 * The low resistance and large capacitor keep the second section from loading the first, so the
 * slow pole stays near 20 ns and a decision settles within 100 ns.
-xr1p ckp midp vss sky130_fd_pr__res_high_po w=1 l=17.4 $ 6 kohm, 6 % load on the 375 ohm clock outputs
-xr1n ckn midn vss sky130_fd_pr__res_high_po w=1 l=17.4
+xr1p ckn midp vss sky130_fd_pr__res_high_po w=1 l=17.4 $ 6 kohm, 6 % load on the 375 ohm clock outputs
+xr1n ckp midn vss sky130_fd_pr__res_high_po w=1 l=17.4
 xc1p midp vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF
 xc1n midn vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 

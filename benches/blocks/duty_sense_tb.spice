@@ -75,6 +75,7 @@ while k < 3
 end
 
 * sensitivity in mV a picosecond of even/odd UI mismatch, which is twice the high-time change
+* It is negative, because the output rises when the high time is short.
 let sense_mv_per_ps = (dc[2] - dc[0]) / (2 * 100)
 print sense_mv_per_ps
 .endc

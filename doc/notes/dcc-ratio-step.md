@@ -1,0 +1,33 @@
+# Duty corrector: a step set by the locked delay stage
+
+The corrector delays each edge of the 1 GHz clock in its own ramp cell. Each cell is a copy of the delay stage's load. A res_high_po unit of the stage load (624 ohm) hangs from a top node that three such units in parallel feed from vdd, and the ramp carries units of the stage's tuning capacitance. Each unit is the stage's fixed MIM, series MIM and varactor scaled to 4.1 % in area, with its well biased from `vtune` through 300 kohm as in the stage and its switch at the plate that the stage drives from its follower. While a cell is idle a pmos holds its ramp at vdd and the tail runs in a dummy side. At its edge the tail is steered into the ramp, which falls with the time constant of its units and the two resistors, and a converter fires when the ramp crosses a replica level half the tail drop below the top node. The crossing time is a share of that time constant that resistor and current ratios alone set, so one code step is a fixed fraction of one Rd copy times one Ct copy. The delay loop locks the stage's Rd times Ct before the duty loop runs, so the step follows the locked stage instead of the resistor and capacitor corners. The top node puts the crossing at the stage drains' level, so the unit varactors see the same bias as the line's.
+
+The falling-edge cell holds the 31 unary units and the half unit, the rising-edge cell a fixed bank, and a latch takes the rising edge from one cell and the falling edge from the other. The higher the code, the later the falling edge, so the high time grows with the code. `vtune` comes from the tune_dac at the delay loop's held code, and `ibias` is the 100 uA from the bias block. The corrector draws 3.6 mA at tt.
+
+## Attempts
+
+The first cut (an RC ramp from a CMOS driver into 830 ohm and switched MIM units, read by an inverter) had a step of 2.6 to 2.9 ps at ff and 5.1 to 5.6 ps at ss.
+
+The second attempt used a differential CML pair with a stage load copy on each side and the unit bank on both outputs, whose differential crossing comes exactly ln 2 time constants after the switch. At code 31 the time constant reaches about 200 ps, and a 450 ps half period leaves about 10 % of the previous edge in the cell, which we estimated would halve the step at the top codes. Its converter also took 350 ps, so at tt the falling edge arrived after the next rising edge above code 1 (918 ps of high time at code 0). We dropped it for a cell that is reset before every edge.
+
+The third attempt reset the ramp to the top node. The top node then carried the whole ramp capacitance through the reset switch and recovered through its own resistor, so its start depended on the code. At tt with the first-cut line's lock (vtune 1.244 V) and a 50 % clock the steps fell from 3.73 ps at code 0 to 1.9 ps at code 30. Resetting the ramp to vdd removed that (attempt four).
+
+The fourth attempt measured from each edge of ck to about 250 ps after the opposite edge. The table is from `benches/blocks/dcc_tb.spice` as each code's own operating point, with the 45 % clock, the CML mux and the duty sense on the clock buffer, and vtune from the tune_dac at the line's 500 ps code (40.5 at tt, 42 at ss, 34.5 at ff).
+
+| Corner | step 0 to 1 (ps) | step 15 to 16 (ps) | step 30 to 31 (ps) | range 0 to 31 (ps) | mid code against the input (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 3.75 | 3.73 | 3.44 | 113.3 | -0.5 |
+| ss_100C_1v71 | 3.73 | 3.48 | 3.10 | 107.3 | +4.5 |
+| ff_n40C_1v89 | 3.46 | 3.27 | 3.15 | 104.5 | +1.5 |
+
+Over the corners the step at low codes stays within 3.46 to 3.75 ps, against 2.6 to 5.6 ps for the first cut, so the ratio holds. The step shrinks toward code 31 by 8 to 17 %, most at ss. With a 45 % clock the window that measured the falling edge left about 150 ps to reset the ramp, about three time constants of the reset switch at code 31, so the ramp started a little below vdd at the high codes.
+
+The fifth attempt shortened the measuring window to about 100 ps past the opposite edge, which leaves about 350 ps to reset, and generated the two cells' start edges through matched true and complement paths. At tt the steps became 3.70, 3.75 and 3.53 ps (0 to 1, 15 to 16, 30 to 31) and the range 115.0 ps. The matched start paths moved the mid code by 30 ps, which the held bank takes back with 30 and a half units.
+
+## Stepping codes inside one run
+
+With the code stepped every 2 ns inside one transient, the steps read 7.5 ps at code 0 falling to 3.4 ps at code 26 at tt, against 3.75 to 3.44 ps with each code from its own operating point. The units' wells (300 kohm against tens of fF) and the filtered mirror gates settle over tens of ns after a code change. The logic waits 100 ns after every code change, so the benches run each code from its own operating point.
+
+## Simulation
+
+A unit bank given as one instance of a subcircuit without parameters ignored `m`, and the held bank was then one unit. The unit subcircuit therefore takes a `units` parameter and passes it as `m` to each kit device.
