@@ -27,6 +27,7 @@ STEP_HOLD = 64e-9
 WINDOW = 4e-9
 FIT_WINDOW = 2e-9
 CHOP_SETTLE = 30e-9
+START_FIT = (22e-9, 40e-9, 58e-9)
 SETTLED = 0.01
 STROBE_HIGH = 8e-9
 STROBE_LEAD = 2e-9
@@ -152,9 +153,9 @@ def deck(header, netlist, top, codes, step_code, trim=0):
         "* loops",
         "xloops " + LOOP_PORTS,
         "",
-        # The reference filter is coupled to its output, and from a static clock it would start a
-        # full half swing away from its running average, which the multiplier takes 100 ns to
-        # forget. The operating point therefore holds the filter at that average.
+        # The reference filter is coupled to its output, and from a static clock it would start
+        # half a swing away from its running average, which still left 3.6 mV on the comparator
+        # input 50 ns in. The operating point therefore holds the filter at that average.
         "* reference filter at its running average",
     ]
     lines += [f".ic v(xloops.xref.{node})={{vdd-{REFERENCE_DROP}}}" for node in REFERENCE_FILTER]
@@ -223,6 +224,16 @@ def window_mean(t, v, t_end, width=WINDOW):
     return float(area / width)
 
 
+def three_point_tau(y1, y2, y3, step):
+    """Time constant of y = y_final + A exp(-t/tau) from three samples step apart."""
+    first = y1 - y2
+    second = y2 - y3
+    if first == 0 or first * second <= 0 or abs(second) >= abs(first):
+        raise BenchError(f"the comparator input did not settle like a decaying exponential "
+                         f"({y1:.6g}, {y2:.6g}, {y3:.6g} V)")
+    return step / math.log(first / second)
+
+
 def equivalent_tau(residual, elapsed):
     """First-order time constant that leaves this share of a step after elapsed seconds.
 
@@ -249,8 +260,9 @@ def run_loop(header, netlist, work_dir, codes=CODES, trim=0, top=None, name="dll
     """Comparator input, decisions and settling of the delay loop at each code, on transistors.
 
     Returns a dict with volts[(code, phase)], decisions[(code, phase)] (phase 1 at the end codes
-    only), path_v, chop_tau and code_tau in seconds, and cpu in seconds. The time constants are
-    first-order equivalents: chop_tau leaves
+    only), path_v, filter_tau, chop_tau and code_tau in seconds, and cpu in seconds. filter_tau is
+    the decay of the comparator input toward its first value from the operating point. The other
+    two are first-order equivalents: chop_tau leaves
     the share of the chop step seen CHOP_SETTLE after the edge, and code_tau that of the step from
     the last code to the first.
     """
@@ -275,23 +287,36 @@ def run_loop(header, netlist, work_dir, codes=CODES, trim=0, top=None, name="dll
     for code in codes[1:-1]:
         volts[(code, 1)] = 2 * path - volts[(code, 0)]
 
-    # chop edge and code step on the last code's run
+    # filter from the start, chop edge and code step, all on the last code's run
     t, vin, _, _ = waves[codes[-1]]
     high, low = codes[-1], codes[0]
+    start = [window_mean(t, vin, time, FIT_WINDOW) for time in START_FIT]
+    filter_tau = three_point_tau(*start, START_FIT[1] - START_FIT[0])
     after_chop = window_mean(t, vin, toggle + CHOP_SETTLE, FIT_WINDOW)
     chop_share = (after_chop - volts[(high, 1)]) / (volts[(high, 0)] - volts[(high, 1)])
     after_step = window_mean(t, vin, phase_end + STEP_HOLD - STROBE_LEAD, FIT_WINDOW)
     step_share = (after_step - volts[(low, 1)]) / (volts[(high, 1)] - volts[(low, 1)])
+
+    # A share beyond the whole step means the end values themselves had not settled in their
+    # holds, which only a filter slower than a third of a hold can do. The start then gives the
+    # only time constant that can be read.
+    if chop_share >= 1 or step_share >= 1:
+        if filter_tau < PHASE_HOLD / 3:
+            raise BenchError(f"the comparator input moved beyond its step after the chop edge or "
+                             f"the code step, with a filter of {filter_tau * 1e9:.1f} ns")
+        chop_tau = code_tau = filter_tau
+    else:
+        chop_tau = equivalent_tau(chop_share, CHOP_SETTLE)
+        code_tau = equivalent_tau(step_share, STEP_HOLD - STROBE_LEAD)
     return {"volts": volts, "decisions": decisions, "codes": codes, "cpu": cpu, "path_v": path,
-            "chop_tau": equivalent_tau(chop_share, CHOP_SETTLE),
-            "code_tau": equivalent_tau(step_share, STEP_HOLD - STROBE_LEAD)}
+            "filter_tau": filter_tau, "chop_tau": chop_tau, "code_tau": code_tau}
 
 
 def loop_from(result):
     """Loop curves from a run_loop result, settling with the slower of the chop and code edges."""
     codes = result["codes"]
     volts = result["volts"]
-    settle = max(result["chop_tau"], result["code_tau"])
+    settle = max(result["filter_tau"], result["chop_tau"], result["code_tau"])
     return Loop(codes=np.array(codes, dtype=float),
                 volts=(np.array([volts[(c, 0)] for c in codes]), np.array([volts[(c, 1)] for c in codes])),
                 settle_ns=settle * 1e9)

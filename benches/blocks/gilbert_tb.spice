@@ -52,42 +52,34 @@ set num_threads=1
 op
 let output_cm = v(dllp)
 echo output_cm = $&output_cm
-let lags = vector(3)
-let s = vector(3)
-let p = vector(3)
-let lags[0] = 80
-let lags[1] = 90
-let lags[2] = 100
-let k = 0
-while k < 3
-  let lag_now = lags[k]
-  alterparam lag = $&lag_now
+
+* chopped signal and path offset at 80, 90 and 100 degrees
+foreach lag 80 90 100
+  alterparam lag = $lag
   reset
   tran 50p 160n
   let vin = v(cmpp) - v(cmpn)
   meas tran v0 avg vin from=72n to=78n
   meas tran v1 avg vin from=152n to=158n
-  meas tran y1 avg vin from=94n to=96n
-  meas tran y2 avg vin from=109n to=111n
-  meas tran y3 avg vin from=124n to=126n
-  let s[k] = (v0 - v1) / 2
-  let p[k] = (v0 + v1) / 2
-  let sk = s[k] * 1000
-  let pk = p[k] * 1000
-  echo lag $&lag_now chopped_mv $&sk path_mv $&pk
-  if k = 0
-    let tau_ns = 15 / ln((y1 - y2) / (y2 - y3))
-    echo settle_ns = $&tau_ns
-  end
-  let k = k + 1
+  meas tran y30 avg vin from=109n to=111n
+  let chopped = (v0 - v1) / 2
+  let path = (v0 + v1) / 2
+  let share = (y30 - v1) / (v0 - v1)
+  set s$lag = $&chopped
+  set p$lag = $&path
+  set r$lag = $&share
 end
-let slope = (s[0] - s[2]) / 20 * 1000
-let zero_deg = 80 + 20 * s[0] / (s[0] - s[2])
+
+* zero, slope and the chop settling at 80 degrees
+let slope_mv_per_deg = ($s80 - $s100) / 20 * 1000
+let zero_deg = 80 + 20 * $s80 / ($s80 - $s100)
 let zero_error_ps = (zero_deg - 90) * 2000 / 360
-echo slope_mv_per_deg = $&slope
+let path_offset_mv = $p90 * 1000
+let settle_ns = 30 / ln(1 / $r80)
+echo slope_mv_per_deg = $&slope_mv_per_deg
 echo zero_deg = $&zero_deg
 echo zero_error_ps = $&zero_error_ps
-let path_mv = p[1] * 1000
-echo path_offset_mv = $&path_mv
+echo path_offset_mv = $&path_offset_mv
+echo settle_ns = $&settle_ns
 .endc
 .end

@@ -1,8 +1,8 @@
 # Delay loop: settling after a code change
 
-The loop benches measure the comparator input on transistors and hand the training logic a first-order settling time constant, `settle_ns`. The multiplier's filter has two sections of 6 ns, and after a chop edge the comparator input behaves as a first-order lag of 13 to 18 ns (12.9 ns at ff_n40C_1v89, 16.8 ns at tt_025C_1v80, 18.4 ns at ss_100C_1v71, each taken 30 ns after the edge).
+The loop benches measure the comparator input on transistors and hand the training logic a first-order settling time constant, `settle_ns`. The multiplier's filter has two sections of 6 ns, and after a chop edge the comparator input behaves as a first-order lag of 13 to 18 ns (12.9 ns at ff_n40C_1v89, 16.3 ns at tt_025C_1v80, 17.7 ns at ss_100C_1v71, each taken 30 ns after the edge in the line bench).
 
-A code change is much slower. After a step from code 60 to code 4 the comparator input first moves the wrong way for about 15 ns and then falls by about 0.08 mV a nanosecond, and 62 ns after the step 44 to 56 % of the step is still left. As a first-order lag that is 80 ns at tt_025C_1v80, 99 ns at ss_100C_1v71 and 93 ns at ff_n40C_1v89, so the code step sets `settle_ns`. The multiplier filter alone would settle in the 150 ns wait, but a lag of 80 to 100 ns leaves 15 to 22 % of a code step after it.
+A code change is much slower. After a step from code 60 to code 4 the comparator input first moves the wrong way for about 15 ns and then falls by about 0.08 mV a nanosecond, and 62 ns after the step half of the step is still left. As a first-order lag that is 92 ns at tt_025C_1v80, 91 ns at ss_100C_1v71 and 90 ns at ff_n40C_1v89, so the code step sets `settle_ns`. The multiplier filter alone settles well within the 150 ns wait, but a lag of 90 ns leaves about 19 % of a code step after it. The first-order figure is pessimistic for this shape of response, because the tail decays with about 45 ns.
 
 The cause lies in the replica. Each stage biases its varactor from the tuning line through 60 kohm, and that node carries the 900 fF series MIM and the varactor itself, about 65 ns in all. The line's stages are biased the same way, so the main line follows a new code just as slowly. A smaller bias resistor (10 kohm gives about 11 ns) would bring the code step under the filter's own settling. This is the line's design and is not changed here.
 
