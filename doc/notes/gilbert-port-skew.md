@@ -13,3 +13,15 @@ The remaining 4 degrees came from the chop switches, which then sat in front of 
 ## The replica's tap follower
 
 In the loop, port b is the replica's output, which is a tap follower as in the line, while port a took the reference at the replica's input pins. The follower's delay into the multiplier's load (about 100 fF) counts as replica delay, so the loop locked the two stages short. At the held code the main line gave 463 ps at tt_025C_1v80 and 457 ps at ss_100C_1v71. Port a now goes through a copy of that follower with the same sink and load, so both ports are one follower away from the stages.
+
+## Design bench figures
+
+`benches/blocks/gilbert_tb.spice` drives port a at the reference's level and port b through a copy of the replica's tap follower, loads the output with the comparator select and the comparator, and reads the chopped signal at 80, 90 and 100 degrees. Schematic with estimated wire loads, no mismatch:
+
+| Corner | Zero error (ps) | Slope (mV/degree) | Chop settling, first order (ns) | Output common mode (V) |
+|---|---|---|---|---|
+| tt_025C_1v80 | -0.65 | 0.157 | 14.6 | 1.12 |
+| ss_100C_1v71 | -0.29 | 0.135 | 18.9 | 0.89 |
+| ff_n40C_1v89 | 0.02 | 0.191 | 10.8 | 1.33 |
+
+Note that the output common mode falls to 0.89 V at the slow corner, where the 3.9 kohm loads are high and the supply is low. The comparator decided every judged sign correctly there, but it is characterised at 1.0 V.

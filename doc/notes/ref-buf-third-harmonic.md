@@ -26,6 +26,16 @@ With resistor loads to vdd the output common mode is vdd minus half the swing, s
 
 The bias resistor sets how fast the coupling recovers when the clock starts. With 40 kohm a loop bench had to wait well over 100 ns before the multiplier forgot the start, and 2 kohm loaded the last pole too much at ff. With 5 kohm the coupling recovers in about 6 ns.
 
+## Design bench figures
+
+`benches/blocks/ref_buf_tb.spice` loads the buffer with the replica and the multiplier, as in the loop, and takes the harmonics from ten periods after 40 ns. Schematic with estimated wire loads:
+
+| Corner | hd3_db | Amplitude (mV, peak differential) | Common mode (V) | Current (mA) |
+|---|---|---|---|---|
+| tt_025C_1v80 | -28.0 | 144 | 1.59 | 1.15 |
+| ss_100C_1v71 | -30.1 | 107 | 1.46 | 1.13 |
+| ff_n40C_1v89 | -25.5 | 181 | 1.71 | 1.18 |
+
 ## Start from a static clock
 
 From a static clock the limiter is fully steered to one side, so the coupling capacitors start half a swing away from their running average. In a loop bench that start put 25 mV on the multiplier output 10 ns in, still 3.6 mV at 50 ns. The loop benches therefore set the ladder nodes to vdd - 0.5 V in the operating point (`.ic`), which leaves about 1 mV at 10 ns and nothing measurable at 50 ns. In the lane the clock runs before training, so only the power-up sees this start.
