@@ -12,6 +12,8 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+from dewtap.loops import Loop, Plant
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL_DIR = ROOT / "rtl"
 TOP = "dewtap_ctrl"
@@ -23,6 +25,10 @@ RESET_CYCLES = 20
 COMPARATOR_DELAY_NS = 0.5
 START_LIMIT_US = 2.0
 IDLE_FLUSH_CYCLES = 8
+
+# Both sequences open with zeros from their all-ones seed, so the first byte after this word
+# that is not 0xFF is the first PRBS byte.
+MARKER_WORD = 0xFFFF
 
 # registers
 CTRL = 0x0
@@ -127,7 +133,6 @@ class Harness:
         self.plant = plant
         self.trace = []
         self.decisions = []
-        self.reset_released_ns = None
 
     # clock and reset
 
@@ -159,7 +164,6 @@ class Harness:
         for _ in range(cycles):
             await FallingEdge(self.dut.clk250)
         self.dut.rst_n.value = 1
-        self.reset_released_ns = now_ns()
         await Timer(1, unit="ns")
         self.apply()
 
@@ -244,12 +248,13 @@ class Harness:
             raise SimulationError(f"STATUS reads x or z at {now_ns()} ns")
         return value
 
-    async def until_done(self, start_ns, limit_us, ready_low_seen=False):
+    async def until_done(self, start_ns, limit_us):
         """Wait until ready rises, or training ends without it; returns the time of that.
 
         ready counts only once it has been seen low since start_ns, so a return from idle is
         not taken as done before it starts.
         """
+        ready_low_seen = False
         training_seen = False
         while now_ns() - start_ns < limit_us * 1e3:
             status = await self.status()
@@ -282,6 +287,23 @@ class Harness:
         values["trim"] = signed5(values.pop("cmp_trim"))
         return values
 
+    async def register_mismatches(self):
+        """Names of the read-only registers that disagree with the ports."""
+        codes = self.codes()
+        expected = {
+            STATUS: (STATUS_READY | STATUS_IDLE, codes["ready"] * STATUS_READY | codes["idle"] * STATUS_IDLE),
+            FLAGS: (0x3F, codes["flags"]),
+            DLL: (0x7F, codes["dll_code"] | codes["dll_half"] << 6),
+            DCC: (0x3F, codes["dcc_code"] | codes["dcc_half"] << 5),
+            TRIM: (0x1F, codes["trim"] & 0x1F),
+        }
+        names = {STATUS: "STATUS", FLAGS: "FLAGS", DLL: "DLL", DCC: "DCC", TRIM: "TRIM"}
+        mismatched = []
+        for address, (mask, value) in expected.items():
+            if (await self.read(address)) & mask != value:
+                mismatched.append(names[address])
+        return mismatched
+
 
 # cocotb side
 
@@ -310,6 +332,7 @@ async def training_run(dut):
     start_ns = await bench.write(CTRL, control(job["preset"], train=True, prbs=prbs))
     end_ns = await bench.until_done(start_ns, job["limit_us"])
     cold = bench.codes()
+    cold["register_mismatches"] = await bench.register_mismatches()
     training_us = (end_ns - start_ns) / 1e3 if cold["ready"] else float("nan")
     final, idle, idle_return_us = cold, {}, float("nan")
 
@@ -334,6 +357,7 @@ async def training_run(dut):
         leave_ns = await bench.write(CTRL, control(preset, prbs=prbs))
         end_ns = await bench.until_done(leave_ns, job["limit_us"])
         final = bench.codes()
+        final["register_mismatches"] = await bench.register_mismatches()
         if final["ready"]:
             idle_return_us = (end_ns - leave_ns) / 1e3
 
@@ -345,17 +369,19 @@ async def training_run(dut):
 async def serializer_run(dut):
     job = load_job()
     bench = Harness(dut)
-    await bench.start()
+    bench.start_clock()
+    dut.tx_data.value = MARKER_WORD
+    await bench.reset()
     await bench.wait_us(0.1)
     await bench.write(CTRL, control(2, prbs=job["prbs"]))
 
     captured = []
-    for cycle in range(job["count"] + job["lead_limit"]):
+    for _ in range(job["count"] + job["lead_limit"]):
         await RisingEdge(dut.clk250)
         byte = level(dut.ser_data)
         if byte is None:
             raise SimulationError(f"ser_data is x or z at {now_ns()} ns")
-        if captured or byte:
+        if captured or byte != MARKER_WORD & 0xFF:
             captured.append(byte)
         if len(captured) == job["count"]:
             break
@@ -432,12 +458,11 @@ def train(plant, work_dir, preset=2, idle_return=True, idle_us=2.0, drift=None, 
     """Cold training of the RTL on the plant, then optionally idle and return.
 
     drift is a pair (dll, dcc) of Loops, either None, swapped into the plant when idle starts.
-    idle_preset is written to CTRL while idle, and prbs ("prbs7", "prbs15") keeps the
-    generator on throughout, so result.idle["nonzero_bytes"] tells whether idle stopped data. The codes returned are those after the return
-    from idle when there is one, and result.cold holds those at the end of cold training.
+    idle_preset is written to CTRL while idle. prbs ("prbs7", "prbs15") keeps the generator on
+    throughout, so result.idle["nonzero_bytes"] tells whether idle stopped data. The codes
+    returned are those after the return from idle when there is one, and result.cold holds
+    those at the end of cold training.
     """
-    from dewtap.loops import Loop, Plant
-
     if not isinstance(plant, Plant):
         raise TypeError(f"plant must be a Plant, got {type(plant).__name__}")
     if drift is not None:
@@ -465,7 +490,7 @@ def train(plant, work_dir, preset=2, idle_return=True, idle_us=2.0, drift=None, 
 
 
 def serializer_bytes(work_dir, count, prbs="prbs7"):
-    """count ser_data bytes on clk250, from the first byte that is not zero after PRBS is switched on."""
+    """count ser_data bytes on clk250 from the first PRBS byte after PRBS is switched on."""
     if prbs not in ("prbs7", "prbs15"):
         raise ValueError(f"prbs must be 'prbs7' or 'prbs15', got {prbs!r}")
     if int(count) != count or count < 1:

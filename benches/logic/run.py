@@ -19,7 +19,7 @@ from dewtap.training import FLAG_NAMES, SimulationError, serializer_bytes, simul
 DLL_CODES = np.arange(0.0, 64.0, 0.5)
 DCC_CODES = np.arange(0.0, 32.0, 0.5)
 
-# Loop gains near the balance, and the filter time constants
+# loop gains at the balance, filter time constants
 DLL_GAIN_V = 2.0e-3
 DCC_GAIN_V = 2.0e-3
 DLL_SETTLE_NS = 35.0
@@ -42,6 +42,7 @@ PRESETS = ((0, 32, 0), (0, 26, 6), (3, 21, 8), (0, 22, 10))
 DLL_RAIL = 1 << 1
 DCC_RAIL = 1 << 3
 TRIM_RAIL = 1 << 5
+IDLE_STATE = 6
 
 
 def multiplier_signal(codes, balance, gain_v=DLL_GAIN_V, limit_v=40e-3):
@@ -90,6 +91,7 @@ class Case:
     def trained(self, codes, dll_balance, dcc_balance, label=""):
         self.check(f"{label}ready", codes["ready"])
         self.check(f"{label}no flag", codes["flags"] == 0)
+        self.check(f"{label}registers read the ports", not codes.get("register_mismatches", ["unread"]))
         self.check(f"{label}dll within half a step", within_half_step(held(codes, "dll"), dll_balance))
         self.check(f"{label}dcc within half a step", within_half_step(held(codes, "dcc"), dcc_balance))
         self.figure(f"{label}dll {held(codes, 'dll'):.1f} for {dll_balance:.2f}, "
@@ -218,6 +220,25 @@ def preset_while_idle(work):
     return case
 
 
+def idle_asked_in_training(work):
+    case = Case()
+    dll_balance, dcc_balance = 32.2, 15.6
+    saved = simulate(work, "idle_request_run", {"plant": make_plant(dll_balance, dcc_balance), "preset": 2,
+                                                "request_at_us": 3.0, "idle_us": 1.0, "limit_us": 100.0},
+                     test_module="logic_sequences")
+    entered, kept = saved["entered"], saved["kept"]
+    case.check("asked while training", saved["training_when_asked"])
+    case.check("idle after training", entered["idle"] and not entered["ready"] and saved["state"] == IDLE_STATE)
+    case.check("no flag in idle", entered["flags"] == 0)
+    case.check("codes kept while idle", all(kept[name] == entered[name] for name in
+                                            ("dll_code", "dll_half", "dcc_code", "dcc_half", "trim")))
+    case.check("trained codes in idle", within_half_step(held(entered, "dll"), dll_balance)
+               and within_half_step(held(entered, "dcc"), dcc_balance))
+    case.trained(saved["final"], dll_balance, dcc_balance, "after idle, ")
+    case.figure(f"training ended after {saved['training_us']:.2f} us in state {saved['state']}")
+    return case
+
+
 # register, serializer and reset cases
 
 def refused_write(work):
@@ -238,11 +259,14 @@ def prbs_stream(kind):
         case = Case()
         data = np.frombuffer(serializer_bytes(work, count, kind), dtype=np.uint8)
         bits = np.unpackbits(data, bitorder="little")
+        errors = int(np.count_nonzero(bits != generator(bits.size)))
+        case.check(f"{kind} from its seed", errors == 0)
+
+        # the same stream from whatever state its first bits set
         state = sum(int(bits[length - 1 - k]) << k for k in range(length))
-        expected = generator(bits.size - length, state) if state else np.ones(bits.size - length)
-        errors = int(np.count_nonzero(bits[length:] != expected))
-        case.check(f"{kind} sequence", errors == 0)
-        case.figure(f"{bits.size} bits, {errors} off the {kind} sequence")
+        resumed = generator(bits.size - length, state) if state else np.ones(bits.size - length)
+        off_sequence = int(np.count_nonzero(bits[length:] != resumed))
+        case.figure(f"{bits.size} bits, {errors} off {kind} from its seed, {off_sequence} off its recurrence")
         return case
     return run
 
@@ -258,6 +282,10 @@ def reset_in_training(work):
     case.check("no unknown output", case.reset_unknowns == 0)
     case.check("reset taken in training", saved["training_when_reset"])
     case.check("outputs as after the first reset", saved["same_as_first_reset"])
+    wrong = sorted({name for names in saved["wrong_reset_values"].values() for name in names})
+    case.check("reset values as specified", not wrong)
+    if wrong:
+        case.figure("wrong in reset: " + ", ".join(wrong))
     case.check("not ready or training after reset", status & 0x7 == 0)
     case.check("trains again", codes["ready"] and codes["flags"] == 0)
     named = sorted({name for bits in unknown.values() for name in bits})
@@ -285,6 +313,7 @@ CASES = [
     ("comparator_stuck_low", stuck_comparator(-0.5)),
     ("idle_drift", idle_drift),
     ("preset_while_idle", preset_while_idle),
+    ("idle_asked_in_training", idle_asked_in_training),
     ("refused_write", refused_write),
     ("prbs7", prbs_stream("prbs7")),
     ("prbs15", prbs_stream("prbs15")),

@@ -77,6 +77,14 @@ module dewtap_ctrl_smoke;
       failures++;
     end
 
+  // preset walk ended before the trim
+  always @(posedge word_clk)
+    if (dut.state == 4'd2 && {seg_pre, seg_main, seg_post} !==
+        {dut.target_pre, dut.target_main, dut.target_post}) begin
+      $display("FAIL trim started at %0t ns before the preset was loaded", $realtime);
+      failures++;
+    end
+
   // register port, driven away from the word clock edge
   task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
     @(negedge word_clk);
@@ -93,7 +101,8 @@ module dewtap_ctrl_smoke;
     #1 data = reg_rdata;
   endtask
 
-  task automatic expect_reg(input logic [3:0] address, input logic [7:0] expected, input string what);
+  task automatic expect_reg(input logic [3:0] address, input logic [7:0] expected,
+                            input string what);
     logic [7:0] data;
     read_reg(address, data);
     if (data !== expected) begin
@@ -102,7 +111,8 @@ module dewtap_ctrl_smoke;
     end
   endtask
 
-  task automatic expect_close(input string what, input real value, input real target, input real window);
+  task automatic expect_close(input string what, input real value, input real target,
+                              input real window);
     if (value - target > window || target - value > window) begin
       $display("FAIL %s = %0.2f, expected %0.2f within %0.2f", what, value, target, window);
       failures++;
