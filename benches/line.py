@@ -213,10 +213,12 @@ def main():
     except (BenchError, dll_loop.BenchError, RuntimeError, ValueError) as error:
         sys.exit(f"line: {error}")
 
-    print(f"line: delay loop curves at codes {list(loop.codes)}: phase 0 "
-          f"{[round(v * 1e3, 3) for v in loop.volts[0]]} mV, phase 1 "
-          f"{[round(v * 1e3, 3) for v in loop.volts[1]]} mV, settling {loop.settle_ns:.1f} ns "
-          f"(chop {result['chop_tau'] * 1e9:.1f} ns, code {result['code_tau'] * 1e9:.1f} ns)")
+    codes = [int(code) for code in loop.codes]
+    phase0 = [round(float(v) * 1e3, 3) for v in loop.volts[0]]
+    phase1 = [round(float(v) * 1e3, 3) for v in loop.volts[1]]
+    print(f"line: delay loop curves at codes {codes}: phase 0 {phase0} mV, phase 1 {phase1} mV, "
+          f"settling {loop.settle_ns:.1f} ns (filter {result['filter_tau'] * 1e9:.1f} ns, "
+          f"chop {result['chop_tau'] * 1e9:.1f} ns, code {result['code_tau'] * 1e9:.1f} ns)")
     print(f"line: comparator offset {cmp.offset_v * 1e3:.3f} mV, trim step {cmp.trim_step_v * 1e3:.3f} mV")
     print(f"line: decisions judged (code, phase, q): {judged}")
     print(f"line: RTL held dll_code {trained.dll_code} half {trained.dll_half}, trim {trained.trim}, "
