@@ -260,27 +260,40 @@ def fixed_codes(text):
                         values["dcc_half"]), None
 
 
-def characterised(module, header, netlist, work):
-    """A loop or comparator characterised on transistors by its own bench module."""
-    result = module.characterise(header, netlist, work)
+def characterised(result):
+    """The loop or comparator from a bench module's characterise(), which may add its runs."""
     return result[0] if isinstance(result, tuple) else result
 
 
 def trained_codes(work, header, netlist):
-    """Loop curves on transistors, then the RTL trained on the model of them."""
+    """Loop curves on transistors, then the RTL trained on the model of them.
+
+    The corrector's step follows the tuned stage, so the duty loop is characterised at the code
+    that the delay loop holds, which a first training against the duty bench's stand-in finds.
+    """
     from dewtap.loops import Plant
     from dewtap.training import train
 
     import comparator
     import dll_loop
+    import duty
     import duty_loop
 
-    plant = Plant(dll=characterised(dll_loop, header, netlist, work / "dll_loop"),
-                  dcc=characterised(duty_loop, header, netlist, work / "duty_loop"),
-                  comparator=characterised(comparator, header, netlist, work / "comparator"))
-    result = train(plant, work / "training", preset=int(PRESET[1:]), idle_return=True)
+    preset = int(PRESET[1:])
+    dll = characterised(dll_loop.characterise(header, netlist, work / "dll_loop"))
+    cmp = characterised(comparator.characterise(header, netlist, work / "comparator"))
+    locked = train(Plant(dll=dll, dcc=duty.stand_in(), comparator=cmp), work / "training_dll",
+                   preset=preset, idle_return=False)
+    dcc = characterised(duty_loop.characterise(header, netlist, work / "duty_loop",
+                                               locked.dll_code, locked.dll_half))
+    result = train(Plant(dll=dll, dcc=dcc, comparator=cmp), work / "training", preset=preset,
+                   idle_return=True)
     if not result.ready or result.flags:
         raise pulses.BenchError(f"training did not end ready (flags {result.flags:#04x})")
+    cold = (result.cold.get("dll_code"), result.cold.get("dll_half"))
+    if cold != (locked.dll_code, locked.dll_half):
+        raise pulses.BenchError(f"the delay loop held {cold} with the duty curve and "
+                                f"{(locked.dll_code, locked.dll_half)} without it")
     if None in result.segments or sum(result.segments) != 32:
         raise pulses.BenchError(f"the RTL held segment units {result.segments}")
     codes = pulses.Codes(tuple(result.segments), result.dll_code, result.dll_half,

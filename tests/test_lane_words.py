@@ -98,9 +98,11 @@ def test_a_latch_without_state_nodes_fails(lane):
 
 
 class Result:
-    def __init__(self, ready=True, flags=0, segments=(3, 21, 8)):
+    def __init__(self, ready=True, flags=0, segments=(3, 21, 8), dll=(37, 1)):
         self.ready, self.flags, self.segments = ready, flags, segments
-        self.dll_code, self.dll_half, self.dcc_code, self.dcc_half, self.trim = 37, 1, 27, 0, -2
+        self.dll_code, self.dll_half = dll
+        self.dcc_code, self.dcc_half, self.trim = 27, 0, -2
+        self.cold = {"dll_code": 37, "dll_half": 1}
 
 
 @pytest.fixture
@@ -111,17 +113,25 @@ def loop_benches(monkeypatch):
     import dewtap.loops
     import dewtap.training
 
-    seen = {}
-    for name in ("dll_loop", "duty_loop", "comparator"):
-        module = types.ModuleType(name)
-        module.characterise = (lambda header, netlist, work, name=name:
-                               (f"{name} curve", 12.5) if name != "comparator" else name)
+    seen = {"plants": [], "duty_at": None}
+    modules = {name: types.ModuleType(name) for name in ("dll_loop", "duty_loop", "comparator",
+                                                          "duty")}
+    modules["dll_loop"].characterise = lambda header, netlist, work: ("dll curve", {})
+    modules["comparator"].characterise = lambda header, netlist, work: "comparator"
+    modules["duty"].stand_in = lambda: "stand-in"
+
+    def duty_characterise(header, netlist, work, dll_code, dll_half):
+        seen["duty_at"] = (dll_code, dll_half)
+        return "duty curve", {}
+
+    modules["duty_loop"].characterise = duty_characterise
+    for name, module in modules.items():
         monkeypatch.setitem(sys.modules, name, module)
     monkeypatch.setattr(dewtap.loops, "Plant", lambda **parts: parts)
 
     def train(plant, work_dir, preset, idle_return):
-        seen.update(plant=plant, preset=preset)
-        return seen["result"]
+        seen["plants"].append((plant, preset, idle_return))
+        return Result(dll=(37, 1)) if plant["dcc"] == "stand-in" else seen["result"]
 
     monkeypatch.setattr(dewtap.training, "train", train)
     return seen
@@ -130,9 +140,10 @@ def loop_benches(monkeypatch):
 def test_training_gives_the_lane_its_codes(lane, loop_benches, tmp_path):
     loop_benches["result"] = Result()
     codes, _ = lane.trained_codes(tmp_path, "header", "netlist")
-    assert loop_benches["plant"] == {"dll": "dll_loop curve", "dcc": "duty_loop curve",
-                                     "comparator": "comparator"}
-    assert loop_benches["preset"] == 2
+    assert loop_benches["duty_at"] == (37, 1)
+    assert loop_benches["plants"] == [
+        ({"dll": "dll curve", "dcc": "stand-in", "comparator": "comparator"}, 2, False),
+        ({"dll": "dll curve", "dcc": "duty curve", "comparator": "comparator"}, 2, True)]
     assert (codes.units, codes.dll_code, codes.dll_half, codes.dcc_code, codes.trim) == \
         ((3, 21, 8), 37, 1, 27, -2)
     pins = dict(lane.code_pins(codes.units, codes.dll_code, codes.dcc_code, codes.dll_half,
@@ -147,6 +158,11 @@ def test_training_with_a_flag_fails(lane, loop_benches, tmp_path):
         lane.trained_codes(tmp_path, "header", "netlist")
     loop_benches["result"] = Result(segments=(3, 21, 9))
     with pytest.raises(lane.pulses.BenchError, match="segment units"):
+        lane.trained_codes(tmp_path, "header", "netlist")
+    moved = Result()
+    moved.cold = {"dll_code": 38, "dll_half": 0}
+    loop_benches["result"] = moved
+    with pytest.raises(lane.pulses.BenchError, match="without it"):
         lane.trained_codes(tmp_path, "header", "netlist")
 
 
