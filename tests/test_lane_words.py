@@ -1,6 +1,7 @@
 import importlib.util
 import pathlib
 
+import numpy as np
 import pytest
 
 from dewtap import prbs
@@ -17,14 +18,15 @@ def lane():
 
 
 def test_low_byte_goes_first(lane):
-    assert lane.ser_groups([0x1F35]) == [0x35, 0x1F]
+    word = 0x1F35
+    assert lane.bits_from_bytes([word & 0xFF, word >> 8]) == [word >> k & 1 for k in range(16)]
 
 
-def test_groups_carry_the_serial_order(lane):
+def test_bytes_carry_the_serial_order(lane):
     bits = prbs.prbs7(64)
-    groups = lane.ser_groups(prbs.words16(bits))
-    serial = [groups[n // 8] >> (n % 8) & 1 for n in range(64)]
-    assert serial == list(bits)
+    groups = [int(sum(int(bit) << k for k, bit in enumerate(bits[8 * n:8 * n + 8])))
+              for n in range(8)]
+    assert lane.bits_from_bytes(groups) == list(bits)
 
 
 def test_preset_codes(lane):
@@ -34,3 +36,176 @@ def test_preset_codes(lane):
     assert [pins[f"post{k}"] for k in range(4)] == [0, 0, 0, 1]
     assert [pins[f"dll{k}"] for k in range(6)] == [0, 0, 1, 0, 0, 1]
     assert [pins[f"dcc{k}"] for k in range(5)] == [0, 0, 0, 0, 1]
+
+
+def test_reference_continues_the_rtl_stream(lane):
+    bits = prbs.prbs7(300)
+    rotated = np.roll(prbs.prbs7(127), -40)
+    stream = np.concatenate([rotated, rotated, rotated])[:300]
+    assert np.array_equal(lane.reference_prbs7(bits[:7], 300), bits)
+    assert np.array_equal(lane.reference_prbs7(stream[:7], 300), stream)
+
+
+def test_reference_refuses_a_zero_state(lane):
+    with pytest.raises(ValueError, match="all zero"):
+        lane.reference_prbs7([0] * 7, 20)
+    with pytest.raises(ValueError, match="seven bits"):
+        lane.reference_prbs7([1, 0, 1], 20)
+
+
+def test_bytes_go_out_bit_0_first(lane):
+    assert lane.bits_from_bytes([0x01, 0x80]) == [1, 0, 0, 0, 0, 0, 0, 0] + [0] * 7 + [1]
+
+
+LATCHES = """
+.subckt mux_a d q en enb vdd vss
+.subckt mux_a_latch d q en enb vdd vss
+xin store en d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xout q store vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends mux_a_latch
+xfirst d mid en enb vdd vss mux_a_latch
+xsecond mid q enb en vdd vss mux_a_latch
+.ends mux_a
+.subckt cml_b inp inn ck ckb outp outn vdd vss
+.subckt cml_b_latch inp inn ck ckb outp outn vdd vss
+xr vdd outp vss sky130_fd_pr__res_high_po w=1 l=2
+.ends cml_b_latch
+xm inp inn ck ckb mp mn vdd vss cml_b_latch
+.ends cml_b
+.subckt top d q ck ckb inp inn outp outn vdd vss
+xa d q ck ckb vdd vss mux_a
+xb inp inn ck ckb
++ outp outn vdd vss cml_b
+.ends top
+"""
+
+
+def test_every_latch_starts_at_zero(lane):
+    lines = lane.latch_conditions(LATCHES, top="top", instance="xt")
+    assert lines == [
+        ".ic v(xt.xa.xfirst.store)={vdd} v(xt.xa.mid)=0",
+        ".ic v(xt.xa.xsecond.store)={vdd} v(xt.xa.q)=0",
+        ".ic v(xt.xb.mp)={vdd-0.4} v(xt.xb.mn)={vdd}",
+    ]
+
+
+def test_a_latch_without_state_nodes_fails(lane):
+    text = LATCHES.replace("store", "node")
+    with pytest.raises(ValueError, match="no store node"):
+        lane.latch_conditions(text, top="top", instance="xt")
+    with pytest.raises(ValueError, match="no subcircuit"):
+        lane.latch_conditions(LATCHES, top="dewtap_tx")
+
+
+class Result:
+    def __init__(self, ready=True, flags=0, segments=(3, 21, 8), dll=(37, 1)):
+        self.ready, self.flags, self.segments = ready, flags, segments
+        self.dll_code, self.dll_half = dll
+        self.dcc_code, self.dcc_half, self.trim = 27, 0, -2
+        self.cold = {"dll_code": 37, "dll_half": 1}
+
+
+@pytest.fixture
+def loop_benches(monkeypatch):
+    import sys
+    import types
+
+    import dewtap.loops
+    import dewtap.training
+
+    seen = {"plants": [], "duty_at": None}
+    modules = {name: types.ModuleType(name) for name in ("dll_loop", "duty_loop", "comparator",
+                                                          "duty")}
+    modules["dll_loop"].characterise = lambda header, netlist, work: ("dll curve", {})
+    modules["comparator"].characterise = lambda header, netlist, work: "comparator"
+    modules["duty"].stand_in = lambda: "stand-in"
+
+    def duty_characterise(header, netlist, work, dll_code, dll_half):
+        seen["duty_at"] = (dll_code, dll_half)
+        return "duty curve", {}
+
+    modules["duty_loop"].characterise = duty_characterise
+    for name, module in modules.items():
+        monkeypatch.setitem(sys.modules, name, module)
+    monkeypatch.setattr(dewtap.loops, "Plant", lambda **parts: parts)
+
+    def train(plant, work_dir, preset, idle_return):
+        seen["plants"].append((plant, preset, idle_return))
+        return Result(dll=(37, 1)) if plant["dcc"] == "stand-in" else seen["result"]
+
+    monkeypatch.setattr(dewtap.training, "train", train)
+    return seen
+
+
+def test_training_gives_the_lane_its_codes(lane, loop_benches, tmp_path):
+    loop_benches["result"] = Result()
+    codes, _ = lane.trained_codes(tmp_path, "header", "netlist")
+    assert loop_benches["duty_at"] == (37, 1)
+    assert loop_benches["plants"] == [
+        ({"dll": "dll curve", "dcc": "stand-in", "comparator": "comparator"}, 2, False),
+        ({"dll": "dll curve", "dcc": "duty curve", "comparator": "comparator"}, 2, True)]
+    assert (codes.units, codes.dll_code, codes.dll_half, codes.dcc_code, codes.trim) == \
+        ((3, 21, 8), 37, 1, 27, -2)
+    pins = dict(lane.code_pins(codes.units, codes.dll_code, codes.dcc_code, codes.dll_half,
+                               codes.dcc_half, codes.trim))
+    assert [pins[f"trim{k}"] for k in range(5)] == [0, 1, 1, 1, 1]
+    assert pins["dll_half"] == 1
+
+
+def test_training_with_a_flag_fails(lane, loop_benches, tmp_path):
+    loop_benches["result"] = Result(flags=0x04)
+    with pytest.raises(lane.pulses.BenchError, match="flags 0x04"):
+        lane.trained_codes(tmp_path, "header", "netlist")
+    loop_benches["result"] = Result(segments=(3, 21, 9))
+    with pytest.raises(lane.pulses.BenchError, match="segment units"):
+        lane.trained_codes(tmp_path, "header", "netlist")
+    moved = Result()
+    moved.cold = {"dll_code": 38, "dll_half": 0}
+    loop_benches["result"] = moved
+    with pytest.raises(lane.pulses.BenchError, match="without it"):
+        lane.trained_codes(tmp_path, "header", "netlist")
+
+
+TOP = """
+.subckt dewtap_tx ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 clk250 clk500 clk1g iref
++ dll0 dll1 dll2 dll3 dll4 dll5 dcc0 dcc1 dcc2 dcc3 dcc4 pre0 pre1 pre2 main0 main1 main2 main3
++ main4 main5 post0 post1 post2 post3 dll_half dcc_half chop cmp_sel cmp_zero cmp_clk
++ trim0 trim1 trim2 trim3 trim4 cmp_q txp txn vdd vss
+xb inp inn ck ckb outp outn vdd vss cml_b
+.ends dewtap_tx
+"""
+
+
+def test_lane_deck_holds_the_loop_pins(lane, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LATCHES)
+    top = tmp_path / "top.spice"
+    top.write_text(TOP)
+    pins = lane.code_pins((3, 21, 8), 40, 17, dll_half=1, trim=5)
+    text = lane.deck("header.spice", str(netlist), [str(top)], "channel.spice", [0x40, 0x30],
+                     pins, 3e-9)
+    instance = [line for line in text.splitlines() if line.startswith("xtx ")][0]
+    assert instance.split()[-7:] == ["trim4", "cmp_q", "txp", "txn", "vdd", "0", "dewtap_tx"]
+    assert "rdll_half dll_half vdd 1k" in text
+    assert "rtrim0 trim0 vdd 1k" in text and "rtrim1 trim1 0 1k" in text
+    assert "rchop chop 0 1k" in text
+    assert ".ic v(xtx.xb.mp)={vdd-0.4} v(xtx.xb.mn)={vdd}" in text
+
+
+def test_a_missing_kit_stops_the_lane(lane, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(lane.pulses.BenchError, match="not in the kit"):
+        lane.kit_file(lane.STD_CELLS)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(lane.pulses.BenchError, match="PDK_ROOT"):
+        lane.kit_file(lane.STD_CELLS)
+
+
+def test_a_half_step_needs_its_pin(lane, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LATCHES)
+    top = tmp_path / "top.spice"
+    top.write_text(TOP.replace(" dll_half dcc_half", ""))
+    with pytest.raises(lane.pulses.BenchError, match="no pin dll_half"):
+        lane.deck("header.spice", str(netlist), [str(top)], "channel.spice", [0x40],
+                  lane.code_pins((3, 21, 8), 40, 17, dll_half=1), 3e-9)
