@@ -1,11 +1,13 @@
 * dewtap transmitter lane, top level
 .subckt dewtap_tx ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 clk250 clk500 clk1g iref
-+ dll0 dll1 dll2 dll3 dll4 dll5 dcc0 dcc1 dcc2 dcc3 dcc4
++ dll0 dll1 dll2 dll3 dll4 dll5 dll_half dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half
 + pre0 pre1 pre2 main0 main1 main2 main3 main4 main5 post0 post1 post2 post3
++ chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_q
 + txp txn vdd vss
 
 * bias
-xbias iref ib_clk ib_mux ib_line ib_pre ib_main ib_post ib_drv ib_dac vcm vdd vss bias
+xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult ib_dcc
++ vcm vdd vss bias
 
 * CMOS serializer, 8:4 on clk250 and 4:2 on clk500
 xck250 clk250 ck250p ck250n vdd vss ckbuf
@@ -15,13 +17,17 @@ xmux8 ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 ck250p ck250n lane4_0 lane4_1 lane
 xmux4 lane4_0 lane4_1 lane4_2 lane4_3 ck500p ck500n lane2_0 lane2_1 vdd vss mux4to2
 
 * duty-corrected 1 GHz clock and CML 2:1 mux
-xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 ck1g vdd vss dcc
+xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half vtune ib_dcc ck1g vdd vss dcc
 xclk ck1g ck1gp ck1gn ib_clk vdd vss clk_cml
 xmux2 lane2_0 lane2_1 ck1gp ck1gn serp sern ib_mux vdd vss cml_mux2
 
 * all-pass delay line and its tuning DAC
 xline serp sern t0p t0n t2p t2n t4p t4n vtune ib_line vdd vss delay_line
-xdac dll0 dll1 dll2 dll3 dll4 dll5 vcm vtune ib_dac vdd vss tune_dac
+xdac dll0 dll1 dll2 dll3 dll4 dll5 dll_half vcm vtune ib_dac vdd vss tune_dac
+
+* delay and duty loops, read through one comparator
+xloops clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_q
++ ib_rep ib_ref ib_mult vdd vss dewtap_loops
 
 * pre-drivers, t0 pre-cursor, t2 main, t4 post-cursor
 xpre_pre t0p t0n prep pren ib_pre vdd vss predrv units=8
@@ -56,5 +62,7 @@ cw_lane2_1 lane2_1 vss 10f
 cw_ck1g ck1g vss 10f
 cw_serp serp vss 10f
 cw_sern sern vss 10f
-cw_vtune vtune vss 20f
+cw_vtune vtune vss 40f
+cw_ck1gp ck1gp vss 15f
+cw_ck1gn ck1gn vss 15f
 .ends dewtap_tx
