@@ -72,6 +72,11 @@ xline outp outn t0p t0n t2p t2n t4p t4n vtune ib_line vdd_line vss delay_line
 cw_outp outp vss 10f $ estimated wire load, mux to line
 cw_outn outn vss 10f $ estimated wire load, mux to line
 
+* source-stepped operating point
+* The line's varactor overflows cosh in the direct and gmin-stepped iterations.
+.option noopiter
+.option gminsteps=0
+
 .control
 set num_threads=1
 tran 2p 70n
