@@ -28,7 +28,7 @@ vm_drv ib_drv load_drv 0
 xd_drv load_drv load_drv drv_source 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xd_drvs drv_source vdd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vm_dac ib_dac load_dac 0
-xd_dac load_dac load_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
+xd_dac load_dac load_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=50
 vm_ref ib_ref load_ref 0
 xd_ref load_ref load_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vm_mult ib_mult load_mult 0

@@ -4,7 +4,7 @@ The first bias block mirrored the 100 uA reference through an nmos diode into a 
 
 ## Design
 
-Both halves of the reference are now self-biased cascodes. The bench current flows through a 3 kohm res_high_po between the cascode gates and the mirror gates, so the 0.3 V across it holds every mirror device at the same drain voltage whatever the load. The pmos side had to move to pfet_01v8_lvt, because the pmos Vsg, the 0.3 V drop and the nmos cascode do not fit in 1.71 V with the standard device at ss. The constant-gm cell got the same self-biased cascode on its pmos side, so ib_line, ib_rep and the common-mode replica copy the cell exactly. With the cascode and the old 4.99 um resistor the cell gave 110 uA at typical, so the resistor was lengthened to 5.28 um.
+Both halves of the reference are now self-biased cascodes. The bench current flows through a 2.8 kohm res_high_po between the cascode gates and the mirror gates, so the 0.28 V across it holds every mirror device at the same drain voltage whatever the load. The pmos side had to move to pfet_01v8_lvt, because the pmos Vsg, the 0.3 V drop and the nmos cascode do not fit in 1.71 V with the standard device at ss. The constant-gm cell got the same self-biased cascode on its pmos side, so ib_line, ib_rep and the common-mode replica copy the cell exactly. With the cascode and the old 4.99 um resistor the cell gave 110 uA at typical, so the resistor was lengthened to 5.28 um.
 
 Note that the iref pin now sits at 1.12 to 1.25 V instead of 0.83 V, because it is the cascode gate.
 
@@ -20,7 +20,7 @@ From `benches/blocks/bias_tb.spice` with each corner's header, schematic, no mis
 | ib_mux (the mux's new diode) | 100.41 | 100.14 | 100.70 |
 | ib_pre, ib_main, ib_post | 100.42 | 100.14 | 100.70 |
 | ib_drv | 100.09 | 99.68 | 100.41 |
-| ib_dac | 100.29 | 100.00 | 100.58 |
+| ib_dac (the DAC's diode of 50 units) | 100.41 | 100.14 | 100.70 |
 | ib_ref, ib_mult, ib_dcc | 100.29 | 100.00 | 100.58 |
 | ib_line, ib_rep (constant-gm) | 100.07 | 101.49 | 96.61 |
 | ib_mult over the compliance sweep | 99.68 to 100.72 | 98.80 to 100.39 | 99.96 to 101.06 |

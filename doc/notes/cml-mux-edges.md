@@ -30,15 +30,21 @@ Version 2 shows the limit of this fix. The clock buffer drives every clock switc
 
 ## Results
 
-Full testbench (`benches/blocks/cml_mux_tb.spice`, 70 words of PRBS7, code 15, data phase 400 ps), schematic, no mismatch, version 7.
+Full testbench (`benches/blocks/cml_mux_tb.spice`, 70 words of PRBS7, code 15, data phase 400 ps), schematic, no mismatch, version 7, with the first-cut delay line as load.
 
 | Corner | Rise mean / worst (ps) | Fall mean / worst (ps) | Output swing (mVppd) | Mux (mA) | Clock buffer (mA) |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | 63.0 / 65.6 | 59.9 / 65.4 | 818 | 4.59 | 1.77 |
 | ss_100C_1v71 | 88.6 / 96.4 | 80.5 / 96.1 | 857 | 4.05 | 1.66 |
 
+With the delay line of the line part's current design (merged into this branch afterwards) the ss run gave 87.2 / 95.1 ps rising and 79.1 / 94.9 ps falling, 858 mVppd, 117 bits without error.
+
 The mux and its clock buffer draw at most 6.55 mA (ff), inside their 8 mA. Every run counted 117 bits with no error. The slow edges at ss are still the switches to a1 (95 to 96 ps, against about 70 ps to a0), so the margin to 100 ps is small there. Note that the mux's bias diode is now four 5 um by 0.5 um units rather than one 5 um by 0.3 um device, and the bias bench loads ib_mux with the new diode.
 | ff_n40C_1v89 | 48.0 / 49.6 | 46.7 / 49.5 | 726 | 4.75 | 1.80 |
+
+## Capture window
+
+`benches/blocks/cml_mux_window.py` swept the data phase from 0 to 900 ps in 100 ps steps (20-word runs) at ss_100C_1v71, with the line as load, for the first cut and for version 7. Both captured every phase without error, and both move to the neighbouring clock cycle between 900 ps and 100 ps (the latency falls by 2 UI at 0 ps), so the window is unchanged at this resolution. Eye height at the mux output rose from 314 mV to 405 mV.
 
 ## Eye width of the testbench
 
