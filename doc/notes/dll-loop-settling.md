@@ -7,3 +7,7 @@ A code change is much slower. After a step from code 60 to code 4 the comparator
 The cause lies in the replica. Each stage biases its varactor from the tuning line through 60 kohm, and that node carries the 900 fF series MIM and the varactor itself, about 65 ns in all. The line's stages are biased the same way, so the main line follows a new code just as slowly. A smaller bias resistor (10 kohm gives about 11 ns) would bring the code step under the filter's own settling. This is the line's design and is not changed here.
 
 In the first version of the bench the code was stepped inside one transient, 60 ns a code. It read 2.3 mV at code 32 in chop phase 0, where a run from that code's own operating point gives -0.66 mV, and part of that error was the reference's start (see the reference buffer's note). Each code now starts from its own operating point, where the varactor bias has settled.
+
+## With the negative-capacitance stage and the comparator's preamplifier
+
+With the delay stage that carries the negative-capacitance pair the code step settles faster, as a first-order lag of 51 ns at tt_025C_1v80, 60 ns at ss_100C_1v71 and 48 ns at ff_n40C_1v89. The multiplier's own settling grew instead. From the operating point the comparator input now decays with 18 to 24 ns, and 20 to 28 ns after a chop edge, against 10 to 15 ns and 13 to 18 ns before. The comparator's preamplifier pair (32 um by 1.25 um) adds roughly as much capacitance as the second section's own 0.3 pF behind 20 kohm. A second section of 10 kohm would bring it back to about 6 ns, but that was not simulated, so the multiplier still has 20 kohm.
