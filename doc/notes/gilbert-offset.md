@@ -18,8 +18,8 @@ Chopped signal s(code) and path offset at the comparator input, line bench, sche
 | tt_025C_1v80, sample 1 | 4.25 | 0.62 | -4.20 | 0.2 | ready | 35.5 | 473.4 |
 | tt_025C_1v80, sample 2 | 5.12 | 1.00 | -4.35 | -13.3 | rail and time-out | 31.5 | 469.7 |
 | tt_025C_1v80, sample 3 | 4.00 | 0.73 | -3.37 | 4.2 | rail and time-out | 31.5 | 460.8 |
-| tt_025C_1v80 | 5.66 | 2.05 | -3.20 | 0.2 | ready | 43.0 | 497.6 |
-| ss_100C_1v71 | 1.69 | 0.59 | -2.29 | 0.1 | ready | 37.5 | 493.0 |
+| tt_025C_1v80 | 5.66 | 2.05 | -3.20 | 0.1 | ready | 43.0 | 497.6 |
+| ss_100C_1v71 | 1.69 | 0.59 | -2.29 | 0.0 | ready | 37.5 | 493.0 |
 | ff_n40C_1v89 | 9.06 | 2.37 | -3.62 | 0.1 | ready | 43.0 | 503.4 |
 | tt_025C_1v80, sample 1 | 5.24 | 2.05 | -2.73 | -5.0 | rail and time-out | 36.0 | 445.0 |
 | tt_025C_1v80, sample 2 | 5.83 | 2.11 | -3.22 | 6.4 | rail and time-out | 31.5 | 431.4 |
