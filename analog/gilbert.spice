@@ -124,9 +124,11 @@ xc1p rawp vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ 1.5 pF, 6 ns on the loa
 xc1n rawn vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7
 
 * second section
-xr2p rawp outp vss sky130_fd_pr__res_high_po w=0.69 l=41.3 $ 20 kohm, light on the first section
-xr2n rawn outn vss sky130_fd_pr__res_high_po w=0.69 l=41.3
-xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF, 6 ns
+* The comparator's preamplifier adds about 0.3 pF on each output, as much as the capacitor here,
+* so the resistor is sized for 6 ns with both.
+xr2p rawp outp vss sky130_fd_pr__res_high_po w=0.69 l=20.1 $ 10 kohm
+xr2n rawn outn vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF, also takes the comparator kickback
 xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * estimated wire load, local

@@ -10,4 +10,4 @@ In the first version of the bench the code was stepped inside one transient, 60 
 
 ## With the negative-capacitance stage and the comparator's preamplifier
 
-With the delay stage that carries the negative-capacitance pair the code step settles faster, as a first-order lag of 51 ns at tt_025C_1v80, 60 ns at ss_100C_1v71 and 48 ns at ff_n40C_1v89. The multiplier's own settling grew instead. From the operating point the comparator input now decays with 18 to 24 ns, and 20 to 28 ns after a chop edge, against 10 to 15 ns and 13 to 18 ns before. The comparator's preamplifier pair (32 um by 1.25 um) adds roughly as much capacitance as the second section's own 0.3 pF behind 20 kohm. A second section of 10 kohm would bring it back to about 6 ns, but that was not simulated, so the multiplier still has 20 kohm.
+With the delay stage that carries the negative-capacitance pair the code step settles faster, as a first-order lag of 51 ns at tt_025C_1v80, 60 ns at ss_100C_1v71 and 48 ns at ff_n40C_1v89. The multiplier's own settling grew instead. From the operating point the comparator input now decays with 18 to 24 ns, and 20 to 28 ns after a chop edge, against 10 to 15 ns and 13 to 18 ns before. The comparator's preamplifier pair (32 um by 1.25 um) adds roughly as much capacitance as the second section's own 0.3 pF, which then sat behind 20 kohm. The second section now has 10 kohm. In the line bench the comparator input then decays with 14.6 ns (tt_025C_1v80), 14.7 ns (ss_100C_1v71) and 11.8 ns (ff_n40C_1v89) from the operating point, 16.8, 19.6 and 13.7 ns after a chop edge, and the code step sets `settle_ns` at 43.3, 45.2 and 41.6 ns.

@@ -8,7 +8,7 @@ The quad's threshold mismatch is the largest part. Each quad pair puts a DC curr
 
 ## Figures
 
-Chopped signal s(code) and path offset at the comparator input, line bench, schematic. The first six rows ran with the first-cut delay stage and comparator, the last six with the delay stage that carries the negative-capacitance pair and the comparator with its preamplifier.
+Chopped signal s(code) and path offset at the comparator input, line bench, schematic. The first six rows ran with the first-cut delay stage and comparator, the last six with the delay stage that carries the negative-capacitance pair and the comparator with its preamplifier, before the multiplier's second section went from 20 to 10 kohm. With 10 kohm the nominal runs gave 497.6 ps (tt_025C_1v80), 491.4 ps (ss_100C_1v71) and 503.4 ps (ff_n40C_1v89), and the mismatch samples were not run again.
 
 | Run | s(4) (mV) | s(32) (mV) | s(60) (mV) | path offset (mV) | Training | Held code | delay_two_stage_ps |
 |---|---|---|---|---|---|---|---|

@@ -16,12 +16,12 @@ In the loop, port b is the replica's output, which is a tap follower as in the l
 
 ## Design bench figures
 
-`benches/blocks/gilbert_tb.spice` drives port a at the reference's level and port b through a copy of the replica's tap follower, loads the output with the comparator select and the comparator, and reads the chopped signal at 80, 90 and 100 degrees. Schematic with estimated wire loads, no mismatch:
+`benches/blocks/gilbert_tb.spice` drives port a at the reference's level and port b through a copy of the replica's tap follower, loads the output with the comparator select and the comparator, and reads the chopped signal at 80, 90 and 100 degrees. Schematic with estimated wire loads, no mismatch, with the comparator that has its preamplifier:
 
 | Corner | Zero error (ps) | Slope (mV/degree) | Chop settling, first order (ns) | Output common mode (V) |
 |---|---|---|---|---|
-| tt_025C_1v80 | -0.65 | 0.157 | 14.6 | 1.12 |
-| ss_100C_1v71 | -0.29 | 0.135 | 18.9 | 0.89 |
-| ff_n40C_1v89 | 0.02 | 0.191 | 10.8 | 1.33 |
+| tt_025C_1v80 | -0.64 | 0.155 | 15.5 | 1.12 |
+| ss_100C_1v71 | -0.29 | 0.134 | 18.3 | 0.89 |
+| ff_n40C_1v89 | 0.03 | 0.191 | 12.3 | 1.33 |
 
 Note that the output common mode falls to 0.89 V at the slow corner, where the 3.9 kohm loads are high and the supply is low. The comparator decided every judged sign correctly there, but it is characterised at 1.0 V.
