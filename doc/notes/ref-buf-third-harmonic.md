@@ -33,8 +33,8 @@ The bias resistor sets how fast the coupling recovers when the clock starts. Wit
 | Corner | hd3_db | Amplitude (mV, peak differential) | Common mode (V) | Current (mA) |
 |---|---|---|---|---|
 | tt_025C_1v80 | -28.0 | 144 | 1.59 | 1.15 |
-| ss_100C_1v71 | -30.1 | 107 | 1.46 | 1.13 |
-| ff_n40C_1v89 | -25.5 | 181 | 1.71 | 1.18 |
+| ss_100C_1v71 | -30.0 | 107 | 1.46 | 1.13 |
+| ff_n40C_1v89 | -25.4 | 181 | 1.71 | 1.18 |
 
 ## Start from a static clock
 
