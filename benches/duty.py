@@ -166,9 +166,9 @@ def main():
           f"{[round(h * 1e12, 2) for h in sweep['high']]} ps from a 450 ps input")
     print(f"duty: measured steps {[(code, round(step * 1e12, 2)) for code, step in sweep['steps']]} ps, "
           f"the smallest {sweep['step_min'] * 1e12:.2f} ps")
-    print(f"duty: duty loop curves at codes {list(duty.codes)}: phase 0 "
-          f"{[round(v * 1e3, 3) for v in duty.volts[0]]} mV, phase 1 "
-          f"{[round(v * 1e3, 3) for v in duty.volts[1]]} mV")
+    print(f"duty: duty loop curves at codes {[int(code) for code in duty.codes]}: phase 0 "
+          f"{[round(float(v) * 1e3, 3) for v in duty.volts[0]]} mV, phase 1 "
+          f"{[round(float(v) * 1e3, 3) for v in duty.volts[1]]} mV")
     print(f"duty: comparator offset {cmp.offset_v * 1e3:.3f} mV, trim step {cmp.trim_step_v * 1e3:.3f} mV")
     print(f"duty: decisions judged (code, phase, q): {judged}")
     print(f"duty: RTL held dcc_code {trained.dcc_code} half {trained.dcc_half}, trim {trained.trim}, "

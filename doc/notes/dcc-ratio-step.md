@@ -20,9 +20,27 @@ The fourth attempt measured from each edge of ck to about 250 ps after the oppos
 | ss_100C_1v71 | 3.73 | 3.48 | 3.10 | 107.3 | +4.5 |
 | ff_n40C_1v89 | 3.46 | 3.27 | 3.15 | 104.5 | +1.5 |
 
-Over the corners the step at low codes stays within 3.46 to 3.75 ps, against 2.6 to 5.6 ps for the first cut, so the ratio holds. The step shrinks toward code 31 by 8 to 17 %, most at ss. With a 45 % clock the window that measured the falling edge left about 150 ps to reset the ramp, about three time constants of the reset switch at code 31, so the ramp started a little below vdd at the high codes.
+Over the corners the step at low codes stays within 3.46 to 3.75 ps, against 2.6 to 5.6 ps for the first cut, so the ratio holds. The step shrinks toward code 31 by 8 to 17 %, most at ss. With a 45 % clock the window that measured the falling edge left about 150 ps to reset the ramp, which we estimate at about three time constants of the reset switch at code 31, so the ramp would start a little below vdd at the high codes.
 
-The fifth attempt shortened the measuring window to about 100 ps past the opposite edge, which leaves about 350 ps to reset, and generated the two cells' start edges through matched true and complement paths. At tt the steps became 3.70, 3.75 and 3.53 ps (0 to 1, 15 to 16, 30 to 31) and the range 115.0 ps. The matched start paths moved the mid code by 30 ps, which the held bank takes back with 30 and a half units.
+The fifth attempt shortened the measuring window to about 100 ps past the opposite edge, which leaves about 350 ps to reset, and generated the two cells' start edges through matched true and complement paths. The matched start paths moved the mid code by 30 ps, which the held bank takes back with 26 units (its half unit off). Same bench and codes as above:
+
+| Corner | step 0 to 1 (ps) | step 15 to 16 (ps) | step 30 to 31 (ps) | range 0 to 31 (ps) | mid code against the input (ps) | half step (share of a step) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 3.70 | 3.75 | 3.53 | 115.0 | -2.4 | 0.37 |
+| ss_100C_1v71 | 3.96 | 3.85 | 3.54 | 118.2 | +1.5 | 0.40 |
+| ff_n40C_1v89 | 3.45 | 3.29 | 3.30 | 104.0 | +4.4 | 0.34 |
+
+## Where it stands
+
+The step stays at or below 4 ps at every corner (3.96 ps at most, at ss). The lower bound of 3.62 ps and the 2 ps centring are still missed: the smallest step is 3.53 ps at tt, 3.54 ps at ss and 3.29 ps at ff, and the mid code sits -2.4, +1.5 and +4.4 ps from the input. These two stay pending with these figures. The spread between corners is now 3.29 to 3.96 ps, against 2.6 to 5.6 ps for the first cut. Three parts of it are not set by the ratio and are not tuned out yet:
+
+- The crossing level follows the bias block's plain 100 uA times the copy's resistor, while the line's drains follow its constant-gm current, so the unit varactors sit up to a few tens of mV away from the line's bias at ss and ff.
+- The converter's threshold error delays the crossing in proportion to the cell's time constant.
+- The fixed capacitance on the ramp (reset switch, steering drain, converter input, wire) does not scale with the units.
+
+The step also shrinks by 6 to 8 % from the middle to code 31 at tt and ss, for a reason not found yet. The half unit gives 0.34 to 0.40 of a step instead of 0.5, because its switch is as large as a whole unit's and its parts are small beside their fixed parasitics. Scaling the half unit up by about 1.35 should bring it to half a step; that has not been run.
+
+The mid code is set by the gate delays of the two edge paths and the held bank, which follow the process corner differently from the ramp, so it moves by 7 ps between tt and ff.
 
 ## Stepping codes inside one run
 
