@@ -83,21 +83,23 @@ cw_dummy dummy vss 3f
 cw_tail tail vss 2f
 .ends dcc_cell
 
-* One unit is the delay stage's tuning capacitance scaled to 4.1 % in area (0.57 of a varactor finger
-* with its share of the two MIM parts), switched at the plate that the stage drives from its
-* follower.
+* One unit is the delay stage's tuning capacitance scaled to 5.7 % in area (0.45 of one of its
+* varactor fingers with its share of the two MIM parts), switched at the plate that the stage
+* drives from its follower.
 .subckt dcc_unit out on vtune vss units=1
-xcf out plate sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m={units} $ fixed part
-xcs plate well sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m={units} $ series MIM
-xcv out well vss sky130_fd_pr__cap_var_lvt w=2.85 l=0.5 m={units} $ varactor
+xcf out plate sky130_fd_pr__cap_mim_m3_1 w=0.853 l=0.853 m={units} $ fixed part
+xcs plate well sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82 m={units} $ series MIM
+xcv out well vss sky130_fd_pr__cap_var_lvt w=2.25 l=0.5 m={units} $ varactor
 xrw well vtune vss sky130_fd_pr__res_high_po w=0.35 l=300 m={units} $ well bias, 300 kohm
 xsw plate on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units} $ a few ps against the unit
 .ends dcc_unit
 
+* The half unit has 0.56 of a unit's area, because its switch is as large as a unit's and at half
+* the area it gave only 0.37 of a step.
 .subckt dcc_half_unit out on vtune vss
-xcf out plate sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.48
-xcs plate well sky130_fd_pr__cap_mim_m3_1 w=4.3 l=2.15
-xcv out well vss sky130_fd_pr__cap_var_lvt w=1.425 l=0.5
+xcf out plate sky130_fd_pr__cap_mim_m3_1 w=0.853 l=0.478
+xcs plate well sky130_fd_pr__cap_mim_m3_1 w=3.82 l=2.14
+xcv out well vss sky130_fd_pr__cap_var_lvt w=1.26 l=0.5
 xrw well vtune vss sky130_fd_pr__res_high_po w=0.35 l=300
 xsw plate on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dcc_half_unit
@@ -286,11 +288,11 @@ xunit_half fall_ramp half vtune vss dcc_half_unit
 xfall_conv fall_mid fall_ramp fall_out bias_fall vdd vss dcc_converter
 
 * rising-edge cell, the falling-edge cell held at a fixed code
-* The two edges take different gate paths to the output, so the held bank has 26 units on and its
+* The two edges take different gate paths to the output, so the held bank has 25 units on and its
 * half unit off, which puts the mid code within 2 ps of the input duty at typical. Its units never switch, so each group is simulated as one instance with m,
 * which gives the group the mismatch of a single unit.
 xrise measure_rise rise_ramp rise_mid bias_rise vdd vss dcc_cell
-xheld_on rise_ramp vdd vtune vss dcc_unit units=26
+xheld_on rise_ramp vdd vtune vss dcc_unit units=25
 xheld_half rise_ramp vss vtune vss dcc_half_unit
 xrise_conv rise_mid rise_ramp rise_out bias_rise vdd vss dcc_converter
 

@@ -1,4 +1,6 @@
 Duty corrector, high time of the corrected clock against code, 45 % input
+* Run it beside a .spiceinit with signoff's settings (set ngbehavior=hsa), because the corrector
+* reads a different step without them.
 .include ../../build/corners/tt_025C_1v80.spice
 .include ../../analog/dcc.spice
 .include ../../analog/clk_cml.spice

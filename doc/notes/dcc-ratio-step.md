@@ -1,6 +1,6 @@
 # Duty corrector: a step set by the locked delay stage
 
-The corrector delays each edge of the 1 GHz clock in its own ramp cell. Each cell is a copy of the delay stage's load. A res_high_po unit of the stage load (624 ohm) hangs from a top node that three such units in parallel feed from vdd, and the ramp carries units of the stage's tuning capacitance. Each unit is the stage's fixed MIM, series MIM and varactor scaled to 4.1 % in area, with its well biased from `vtune` through 300 kohm as in the stage and its switch at the plate that the stage drives from its follower. While a cell is idle a pmos holds its ramp at vdd and the tail runs in a dummy side. At its edge the tail is steered into the ramp, which falls with the time constant of its units and the two resistors, and a converter fires when the ramp crosses a replica level half the tail drop below the top node. The crossing time is a share of that time constant that resistor and current ratios alone set, so one code step is a fixed fraction of one Rd copy times one Ct copy. The delay loop locks the stage's Rd times Ct before the duty loop runs, so the step follows the locked stage instead of the resistor and capacitor corners. The top node puts the crossing at the stage drains' level, so the unit varactors see the same bias as the line's.
+The corrector delays each edge of the 1 GHz clock in its own ramp cell. Each cell is a copy of the delay stage's load. A res_high_po unit of the stage load (624 ohm) hangs from a top node that three such units in parallel feed from vdd, and the ramp carries units of the stage's tuning capacitance. Each unit is the stage's fixed MIM, series MIM and varactor scaled to 5.7 % in area, with its well biased from `vtune` through 300 kohm as in the stage and its switch at the plate that the stage drives from its follower. While a cell is idle a pmos holds its ramp at vdd and the tail runs in a dummy side. At its edge the tail is steered into the ramp, which falls with the time constant of its units and the two resistors, and a converter fires when the ramp crosses a replica level half the tail drop below the top node. The crossing time is a share of that time constant that resistor and current ratios alone set, so one code step is a fixed fraction of one Rd copy times one Ct copy. The delay loop locks the stage's Rd times Ct before the duty loop runs, so the step follows the locked stage instead of the resistor and capacitor corners. The top node puts the crossing at the stage drains' level, so the unit varactors see the same bias as the line's.
 
 The falling-edge cell holds the 31 unary units and the half unit, the rising-edge cell a fixed bank, and a latch takes the rising edge from one cell and the falling edge from the other. The higher the code, the later the falling edge, so the high time grows with the code. `vtune` comes from the tune_dac at the delay loop's held code, and `ibias` is the 100 uA from the bias block. The corrector draws 3.6 mA at tt.
 
@@ -30,17 +30,29 @@ The fifth attempt shortened the measuring window to about 100 ps past the opposi
 | ss_100C_1v71 | 3.96 | 3.85 | 3.54 | 118.2 | +1.5 | 0.40 |
 | ff_n40C_1v89 | 3.45 | 3.29 | 3.30 | 104.0 | +4.4 | 0.34 |
 
+## The sign-off run's simulator mode
+
+signoff starts ngspice with `set ngbehavior=hsa` in its `.spiceinit`, and the design benches above ran without it. The same deck of the fifth attempt gave 389.5 ps of high time at code 0 at tt in plain ngspice and 353.4 ps inside `signoff sim`, and the duty bench read steps of 4.36, 4.96 and 4.64 ps there (range 149.5 ps, mid code -21 ps). We did not find which device model reads differently in that mode. The design runs since then use a `.spiceinit` with signoff's lines.
+
+The sixth attempt scaled the unit for that mode (5.7 % of the stage's tuning capacitance in area, 0.45 of a varactor finger) and gave the half unit 0.56 of a unit's area. Same bench and codes as above, with signoff's `.spiceinit`, the held bank at 27 units:
+
+| Corner | step 0 to 1 (ps) | step 15 to 16 (ps) | step 30 to 31 (ps) | range 0 to 31 (ps) | mid code against the input (ps) | half step (share of a step) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 3.19 | 3.77 | 3.63 | 113.1 | -13.6 | 0.47 |
+| ss_100C_1v71 | 3.61 | 4.11 | 3.84 | 123.2 | -15.8 | 0.50 |
+| ff_n40C_1v89 | 2.75 | 3.33 | 3.24 | 99.4 | -3.0 | 0.50 |
+
+One held unit moves the mid code by 7.4 ps at tt, so the held bank is now 25 units, which should put tt and ss within about 1 ps and ff near +11 ps. Only the duty bench at tt has been run with 25 units.
+
 ## Where it stands
 
-The step stays at or below 4 ps at every corner (3.96 ps at most, at ss). The lower bound of 3.62 ps and the 2 ps centring are still missed: the smallest step is 3.53 ps at tt, 3.54 ps at ss and 3.29 ps at ff, and the mid code sits -2.4, +1.5 and +4.4 ps from the input. These two stay pending with these figures. The spread between corners is now 3.29 to 3.96 ps, against 2.6 to 5.6 ps for the first cut. Three parts of it are not set by the ratio and are not tuned out yet:
+The step limits and the 2 ps centring are still missed after these attempts, and they stay pending with the figures of the sixth attempt. In signoff's mode the step runs from 2.75 ps (ff, code 0 to 1) to 4.11 ps (ss, code 15 to 16), against 2.6 to 5.6 ps for the first cut, and the range from 99 ps (ff) to 123 ps (ss). The ratio takes out most of the resistor and capacitor corners, and these parts of the spread are not set by it and are not tuned out yet:
 
 - The crossing level follows the bias block's plain 100 uA times the copy's resistor, while the line's drains follow its constant-gm current, so the unit varactors sit up to a few tens of mV away from the line's bias at ss and ff.
 - The converter's threshold error delays the crossing in proportion to the cell's time constant.
 - The fixed capacitance on the ramp (reset switch, steering drain, converter input, wire) does not scale with the units.
 
-The step also shrinks by 6 to 8 % from the middle to code 31 at tt and ss, for a reason not found yet. The half unit gives 0.34 to 0.40 of a step instead of 0.5, because its switch is as large as a whole unit's and its parts are small beside their fixed parasitics. Scaling the half unit up by about 1.35 should bring it to half a step; that has not been run.
-
-The mid code is set by the gate delays of the two edge paths and the held bank, which follow the process corner differently from the ramp, so it moves by 7 ps between tt and ff.
+The first step (code 0 to 1) is 15 % below the middle ones at every corner, and the step shrinks by 4 to 7 % from the middle to code 31, for reasons not found yet. The mid code is set by the gate delays of the two edge paths and the held bank, which follow the process corner differently from the ramp, so it moves by about 12 ps between ss and ff.
 
 ## Stepping codes inside one run
 
