@@ -1,4 +1,9 @@
+import pathlib
+import sys
+
 import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches" / "blocks"))
 
 from line_measure import flatness, held_code, rows, steepest_step, swing
 
