@@ -111,8 +111,11 @@ def measure_pad(header, netlist, work_dir, dll_code, dll_half, held, top=None):
     cpu = duty_loop.run(work_dir, "pad", pad_deck(header, netlist, top, dll_code, dll_half, codes),
                         ["pad.txt"])
     t, v = measure.read_wave(pathlib.Path(work_dir) / "pad.txt", 1)
-    raw = ui_mismatch(t, v, HOLD - UIS_READ * UI - UI, HOLD)
-    corrected = ui_mismatch(t, v, 2 * HOLD - UIS_READ * UI - UI, 2 * HOLD)
+    # A window of count + 1 unit intervals holds count + 1 crossings only when they happen to
+    # line up with its ends, so each window is two intervals wider than the crossings it needs.
+    window = (UIS_READ + 2) * UI
+    raw = ui_mismatch(t, v, HOLD - window, HOLD)
+    corrected = ui_mismatch(t, v, 2 * HOLD - window, 2 * HOLD)
     return {"raw": raw, "corrected": corrected, "cpu": cpu}
 
 

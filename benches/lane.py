@@ -211,6 +211,30 @@ def deck(header, netlist, top, channel, groups, pins, t_stop):
     return "\n".join(lines) + "\n"
 
 
+def trace_plot(path, trace, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(3, 1, figsize=(5, 4.2), dpi=80, sharex=True)
+    for axis, loop, label in zip(axes, ("trim", "dll", "dcc"),
+                                 ("comparator trim", "delay code", "duty code")):
+        for phase, colour in ((0, "tab:blue"), (1, "tab:orange")):
+            rows = [(t, code) for t, name, chop, code in trace if name == loop and chop == phase]
+            if rows:
+                times, values = zip(*rows)
+                axis.step(times, values, where="post", color=colour, lw=0.8,
+                          label=f"chop phase {phase}")
+        axis.set_ylabel(label, fontsize=8)
+        axis.grid(True, lw=0.3)
+    axes[0].legend(fontsize=7, loc="upper right")
+    axes[-1].set_xlabel("simulated time in the logic bench (us)")
+    axes[0].set_title(f"training on the model, schematic curves, {corner}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def kit_file(relative):
     root = os.environ.get("PDK_ROOT")
     pdk = os.environ.get("PDK", "sky130A")
@@ -329,6 +353,7 @@ def run_model(work, header, netlist, code_source):
 
     figures = {}
     if training is not None:
+        trace_plot(work / "training.png", training.trace, os.environ.get("SIGNOFF_CORNER", ""))
         figures["training_us"] = training.training_us
         figures["idle_return_us"] = training.idle_return_us
     figures.update({
@@ -450,7 +475,9 @@ def main():
         work.mkdir(parents=True, exist_ok=True)
         corner = os.environ.get("SIGNOFF_CORNER", "unknown")
         top = ([str(pathlib.Path(path).resolve()) for path in args.top] if args.top
-               else pulses.line_includes(netlist) + [str(ROOT / "analog/dewtap_tx.spice")])
+               else pulses.line_includes(netlist)
+               + [str(ROOT / "analog/replica.spice"), str(ROOT / "analog/dewtap_loops.spice"),
+                  str(ROOT / "analog/dewtap_tx.spice")])
         if args.bench == "lane" and not pathlib.Path(args.channel).is_file():
             raise pulses.BenchError(f"missing channel netlist {args.channel}")
 

@@ -191,7 +191,7 @@ def line_source():
             "cw_inp inp 0 10f", "cw_inn inn 0 10f"]
 
 
-def taps_deck(header, netlist, codes, units):
+def taps_deck(header, netlist, codes, units, analysis):
     includes = line_includes(netlist)
     text = netlist_text(netlist, includes)
     lines = ["* dewtap tap steps: line, pre-drivers, driver and pads into 100 ohm",
@@ -256,15 +256,19 @@ def taps_deck(header, netlist, codes, units):
     lines.append("iprobe_far farn farp dc 0 ac 1")
 
     differences = " ".join(f"v(outp_{tap})-v(outn_{tap})" for tap in TAPS)
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", *OP_OPTIONS,
-              f"ac {AC_SWEEP}"]
-    for name in (*TAPS, "far"):
-        node = "far" if name == "far" else "out"
-        suffix = "" if name == "far" else f"_{name}"
-        lines += [f"let z_{name} = v({node}p{suffix})-v({node}n{suffix})",
-                  f"wrdata ac_{name}.txt real(z_{name}) imag(z_{name})"]
-    lines += [f"tran 1p {T_STOP * 1e9:.3f}n 0 2p", f"wrdata taps.txt {differences}",
-              ".endc", ".end"]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", *OP_OPTIONS]
+    if analysis == "ac":
+        lines.append(f"ac {AC_SWEEP}")
+        for name in (*TAPS, "far"):
+            node = "far" if name == "far" else "out"
+            suffix = "" if name == "far" else f"_{name}"
+            lines += [f"let z_{name} = v({node}p{suffix})-v({node}n{suffix})",
+                      f"wrdata ac_{name}.txt real(z_{name}) imag(z_{name})"]
+    elif analysis == "tran":
+        lines += [f"tran 1p {T_STOP * 1e9:.3f}n 0 2p", f"wrdata taps.txt {differences}"]
+    else:
+        raise ValueError(f"taps deck: no analysis {analysis!r}")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -405,7 +409,10 @@ def measure_blocks(work, header, netlist, codes, units):
     """Tap steps per unit, source impedances and far-end pads at the held codes."""
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    run_ngspice(work, "taps", taps_deck(header, netlist, codes, units))
+    # The varactor overflows cosh in a second operating point after the AC run, so the two
+    # analyses run in separate decks.
+    run_ngspice(work, "taps_ac", taps_deck(header, netlist, codes, units, "ac"))
+    run_ngspice(work, "taps", taps_deck(header, netlist, codes, units, "tran"))
 
     impedances = {}
     for name in (*TAPS, "far"):
