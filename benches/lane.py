@@ -4,7 +4,6 @@
 import argparse
 import os
 import pathlib
-import subprocess
 import sys
 import tempfile
 import time
@@ -393,13 +392,11 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
 
     lane_work = work / "lane"
     lane_work.mkdir(parents=True, exist_ok=True)
-    (lane_work / "lane.sp").write_text(deck(header, netlist, top, channel, groups, pins, t_stop))
-    run = subprocess.run(["ngspice", "-b", "lane.sp", "-o", "lane.log"], cwd=lane_work)
-    log_path = lane_work / "lane.log"
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    failed = [line for line in log.splitlines() if line.lower().startswith("error")]
-    if run.returncode != 0 or failed or not (lane_work / "far.txt").exists():
-        raise pulses.BenchError(f"lane: ngspice failed (exit {run.returncode}), see {log_path}")
+    code, _, failed, log_path = pulses.ngspice(
+        lane_work, "lane", deck(header, netlist, top, channel, groups, pins, t_stop))
+    if code != 0 or failed or not (lane_work / "far.txt").exists():
+        raise pulses.BenchError(f"lane: ngspice failed (exit {code}"
+                                f"{', ' + failed[0].strip() if failed else ''}), see {log_path}")
 
     t, v = measure.read_wave(lane_work / "far.txt")
     sent = bits[SKIP_BITS:SKIP_BITS + COUNTED_BITS]

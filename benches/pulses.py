@@ -345,10 +345,15 @@ def clock_deck(header, netlist, codes, transient):
             lines += [f"echo \"edge {name}{k} = $&{name}{k}\"" for name in ("rise", "fall", "slew")]
     else:
         # The buffer's gain at the crossing is so high that a 1 mV sweep leaves its output
-        # off balance, so the crossing is found again on a 1 uV sweep and checked.
-        lines += ["option sparse", "let supply = @vdd[dc]", "dc vclk 0 $&supply 1m",
+        # off balance, so the crossing is found again on finer sweeps down to 1 uV and checked.
+        # Each sweep spans a few steps of the one before, because every DC point costs an
+        # operating point of the whole clock path.
+        lines += ["option sparse", "let supply = @vdd[dc]", "dc vclk 0 $&supply 5m",
                   "meas dc coarse when v(ck1gp)=v(ck1gn) cross=1",
-                  "let low = coarse - 2m", "let high = coarse + 2m",
+                  "let low = coarse - 10m", "let high = coarse + 10m",
+                  "dc vclk $&low $&high 50u",
+                  "meas dc middle when v(ck1gp)=v(ck1gn) cross=1",
+                  "let low = middle - 100u", "let high = middle + 100u",
                   "dc vclk $&low $&high 1u",
                   "meas dc crossing when v(ck1gp)=v(ck1gn) cross=1",
                   "echo \"edge crossing = $&crossing\"",
@@ -361,7 +366,35 @@ def clock_deck(header, netlist, codes, transient):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(work, name, deck):
+def failures(text, fallback=False):
+    """Error and failed-measure lines of an ngspice log.
+
+    Under gmin stepping the varactor's cosh overflow is printed from operating-point iterations
+    that the stepping then leaves, so those lines count only after the stepping has completed.
+    """
+    lines = text.splitlines()
+    settled = 0
+    if fallback:
+        done = [k for k, line in enumerate(lines) if "gmin stepping completed" in line.lower()]
+        settled = done[-1] if done else len(lines)
+    failed = []
+    for k, line in enumerate(lines):
+        lower = line.lower()
+        if lower.startswith("error") and not (k < settled and "out of range for cosh" in lower):
+            failed.append(line)
+        elif "meas" in lower and "failed" in lower:
+            failed.append(line)
+    return failed
+
+
+def operating_point_failed(text):
+    lower = text.lower()
+    return "source stepping failed" in lower or "solution failed" in lower
+
+
+def ngspice(work, name, deck):
+    """Run a deck; where source stepping finds no operating point, run it again on gmin stepping."""
+    work = pathlib.Path(work)
     path = work / f"{name}.sp"
     path.write_text(deck)
     log = work / f"{name}.log"
@@ -369,10 +402,23 @@ def run_ngspice(work, name, deck):
                             text=True)
     text = result.stdout + result.stderr
     log.write_text(text)
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "meas" in line.lower() and "failed" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}"
+    failed = failures(text)
+    if (result.returncode != 0 or failed) and operating_point_failed(text):
+        fallback = "\n".join(line for line in deck.splitlines()
+                              if line.strip() not in ("option noopiter", "option gminsteps=0"))
+        path.write_text(fallback + "\n")
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True,
+                                text=True)
+        text = result.stdout + result.stderr
+        log.write_text(text)
+        failed = failures(text, fallback=True)
+    return result.returncode, text, failed, log
+
+
+def run_ngspice(work, name, deck):
+    code, text, failed, log = ngspice(work, name, deck)
+    if code != 0 or failed:
+        raise BenchError(f"{name}: ngspice failed (exit {code}"
                          f"{', ' + failed[0].strip() if failed else ''}), see {log}")
     return text
 
