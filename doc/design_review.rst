@@ -25,9 +25,8 @@ table says that it has not run yet.
        4 % of Ct, the follower output resistance below Rd/6, and the pair sources above 0.3 V at
        ss_100C_1v71.
      - The AC run at typical of the four-stage chain with and without followers, in the design
-       note on buffering the delay line: -8.5 dB against -20.1 dB at 1 GHz. The first-cut line is
-       still 5.1 to 7.0 dB from flat in its design bench, and the line bench's flatness row has
-       not run yet.
+       note on buffering the delay line: -8.5 dB against -20.1 dB at 1 GHz. The line bench's
+       ``gain_flatness`` row at the code the logic holds, at every corner (see L1 and A1).
    * - R2
      - A 2:1 latch mux sends two bits per clock period. With the 8:4 stage on 500 MHz and the 4:2
        stage on 1 GHz every pair of bits is sent twice and half the PRBS never reaches the pad.
@@ -43,8 +42,9 @@ table says that it has not run yet.
      - blocks the duty row with mismatch, risks the delay row
      - One search and one tracker for each chop phase. The held code is the mean of the two phase
        codes, and each decision is paired with its chop phase through the synchroniser latency.
-     - Logic bench cases with offsets of +/-3 codes, and the mismatch rows of the line and duty
-       benches. None of these has run yet.
+     - Logic bench cases with offsets of +/-3 codes (pass), and the mismatch rows of the line
+       and duty benches, which still miss because the multiplier's own offset is larger than the
+       loop's signal near quadrature (listed as pending).
    * - R4
      - The varactor swings 5.3 to 1 over a 0.4 V transition that moves with corner and with the
        stage common mode. A plain 6-bit DAC gives 10 to 16 ps of two-stage delay a code and locks
@@ -52,9 +52,9 @@ table says that it has not run yet.
      - risks the delay row
      - A fixed MIM capacitor in parallel with the varactor branch limits tuning to +/-35 % of Ct,
        and the DAC span follows the stage common mode. The steepest step stays below 6 ps.
-     - The line bench's code step at the held code, and the model bench's delay against code at
-       every corner. Neither has run yet. The delay against code of the first-cut line is in the
-       line's design notes.
+     - The line's design bench prints delay against code and the steepest step at every corner
+       (4.86, 5.76 and 3.83 ps at tt, ss and ff). The tuning range about the held Ct is short of
+       +/-35 % at every corner and is listed as pending.
    * - R5
      - A loop search on transistors costs 6.6 us of simulated time a sample, so the loop benches
        alone would take 400 to 660 CPU minutes against a budget of 170.
@@ -69,7 +69,8 @@ table says that it has not run yet.
      - risks the duty row
      - The duty sense and the multiplier output filter are two-pole, with sections of 6 to 15 ns,
        and ripple has its own budget line.
-     - The duty bench at every corner, which has not run yet.
+     - The duty sense's design bench prints the ripple at the strobe (0.08 to 0.15 mV), and the
+       duty bench runs at every corner.
    * - R7
      - If the line and duty benches ran their own search while the lane took its codes from the
        logic, a split pair could be resolved two ways 31.6 ps apart, and logic that paired
@@ -77,15 +78,16 @@ table says that it has not run yet.
      - risks the delay and duty rows
      - Every loop row is measured at the code that the shipping logic holds, run in Icarus on
        curves that the bench measured on transistors at that corner and sample.
-     - The line, duty and lane benches, once the logic is in. Not run yet. The first lane holds
-       fixed codes.
+     - The line, duty, model and lane benches, each of which runs the RTL in Icarus on curves it
+       measured on transistors at its corner and sample, then measures at the RTL's codes.
    * - R8
      - A third harmonic 20 dB down shifts the lock by about 3 ps with a linear multiplier, and by
        40 to 45 ps if the multiplier's quad switches.
      - risks the delay row
      - Both multiplier ports stay linear, and the reference buffer keeps its third harmonic at
        least 22 dB down. The budget carries 3 ps for it.
-     - The line bench, which has not run yet.
+     - The reference buffer's design bench prints the third harmonic (28.0, 30.0 and 25.4 dB
+       down at tt, ss and ff), and the line bench holds the delay row.
    * - R9
      - Five bits give 31 steps, so +/-60 ps with steps of at most 4 ps leaves every step between
        3.87 and 4.0 ps. Binary weights with 1 % unit mismatch spread a step by 5.6 %, and the
@@ -94,5 +96,133 @@ table says that it has not run yet.
      - The corrector is unary with 31 steps set by a ratio. The comparator's offset sigma stays
        at or below 1.5 mV. Step and range are stretch rows at each corner and the 12 ps row stays
        binding. A six-bit corrector was not taken, because the specification sets five bits.
-     - The duty bench's step and range rows and the logic bench's rail flags, neither run yet.
-       The first-cut corrector's step and range at the three corners are in its design notes.
+     - The duty bench's step and range rows and the logic bench's rail flags. The corrector's
+       step is still outside 3.62 to 4.0 ps at ss and ff and is listed as pending.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+Three cases were found by reading the plan against the specification, and each held when worked
+through again. The logic bench cases named below are synthetic plants in Icarus. The loop benches
+run on the schematic at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With no offset and a balance at code 28.05, a one-bit tracker dithers between 28 and 29 in
+       both chop phases, exactly as for a balance at 28.95. Rounding the mean of 28.5 to a whole
+       code is then up to 0.95 step wrong, 7.8 ps of UI mismatch from a 3.9 ps corrector step
+       and 6 ps of two-stage delay from a 6 ps DAC step.
+     - blocks the duty row, risks the delay row
+     - The corrector and the tuning DAC each carry a half-step cell beside the code, and the
+       logic applies the mean of the two phase averages in half steps.
+     - Logic bench cases ``balance_28.05`` and ``balance_28.95`` (both pass, held at 28.0 and
+       29.0). The half cells measure 0.47 to 0.50 of a corrector step and 0.50 to 0.51 of a DAC
+       step at the three corners in their design benches.
+   * - S2
+     - One ``chop`` output drives both the multiplier's swap and the swap in ``cmp_mux``. If both
+       acted on the delay loop, chop phase 1 would see two inversions plus the logic's own, so
+       its search would run to the rail and the held code would be tens of picoseconds off.
+     - blocks the delay row on the real lane
+     - The multiplier swaps its replica port only and ``cmp_mux`` swaps the duty pair only, so
+       each loop has one inversion in each phase.
+     - Rows ``delay_loop_polarity`` and ``duty_loop_polarity`` of the lane configuration, from
+       the line and duty benches, which drive the loops through ``dewtap_loops`` (the lane's own
+       loop netlist) from ``chop`` and ``cmp_sel`` to the decision in both phases.
+   * - S3
+     - The clock's duty drifts from 45 % to 47 % while the lane is idle. On return each tracker
+       starts 5 codes away, and an average over all 16 pairs takes in the slewing, about 15/16
+       of a code. No flag is set.
+     - blocks the duty and delay rows after idle
+     - Each phase's 16-decision average starts at its tracker's first reversal, and a phase with
+       no reversal within its time-out sets the loop's time-out flag.
+     - Logic bench case ``idle_drift`` (8 delay codes and 5 duty codes of drift, passes).
+
+Findings from the first lane and the review of the changes
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The first-cut line drooped 5.1 to 7.0 dB from 50 MHz to 1 GHz at its 500 ps code, with
+       about 44 fF on each drain against 180 fF of Ct, Ct driven one follower ahead of the gate
+       and Gm Rd near 1.3.
+     - blocks gain flatness
+     - Each drain carries a cross-coupled pair with MOS capacitors on its sources, a negative
+       capacitance that cancels the drain parasitic and the follower divider together. Rd was
+       doubled, the pair shrunk and Ct reduced to suit. Six attempts are in the design note on
+       the line's flatness.
+     - Row ``gain_flatness`` of the line bench at the code the logic holds, at every corner.
+   * - L2
+     - The RC-ramp corrector's step ran from 2.6 ps at ff to 5.6 ps at ss, so a 45 % clock could
+       not be corrected at ff.
+     - blocks the duty row
+     - Each edge is delayed by a ramp built from copies of the stage's load and tuned
+       capacitance, with the varactor wells on the locked tuning voltage. The step now spans
+       2.75 to 4.11 ps over the corners, still outside 3.62 to 4.0 ps after six attempts.
+     - Rows ``ui_mismatch``, ``dcc_step`` and ``dcc_range`` of the duty bench.
+   * - L3
+     - Three files named the kit by a fixed path.
+     - portability
+     - Every path into the kit is built from ``$PDK_ROOT`` and ``$PDK``, and a missing file
+       stops with a clear error.
+     - ``tests/test_corner_header.py``, which runs the header tool with ``PDK_ROOT`` at an empty
+       folder.
+   * - L4
+     - The driver ran short of its 16 mA and launched 0.70 to 0.80 Vppd.
+     - eye margin
+     - The bias mirrors are cascoded. The reference outputs are within 0.71 % of 100 uA at every
+       corner. The two constant-gm outputs are 96.6 uA at ff, because they follow 1/R squared
+       on purpose.
+     - The driver bench prints ``launch_mvppd`` at every corner, and the bias block's design
+       bench prints every output.
+   * - L5
+     - The CML mux's edges at ss were 91 ps mean and 121 ps worst into 30 fF.
+     - risks the eye width
+     - Unit-sized latches, a wider selector and a lower load at 1.8 mA. The edges at ss are now
+       88.6 ps mean and 96.4 ps worst with the delay line itself as the load.
+     - The mux's design bench, and the lane at ss.
+   * - L6, A4
+     - The lane costs 3.3 to 6 CPU seconds a simulated bit, and the plan's CPU budget did not
+       hold the drawn block or the faults.
+     - CI time
+     - The budget was redone at about 200 CPU minutes. It is not met yet, because the loop
+       characterisations run inside the model, lane, line and duty benches take 4 to 18 CPU
+       minutes a run.
+     - The wall and CPU time of each bench in the CI log.
+   * - A1
+     - A follower at Rd/6 loses 1.2 dB a stage at 1 GHz against the Miller load of the next
+       stage, 4 dB over the line, before any gain mismatch.
+     - blocks gain flatness
+     - The negative capacitance on the drains (L1) also cancels the divider. The four-stage AC
+       runs with and without it are in the line's flatness note.
+     - Row ``gain_flatness``.
+   * - A2
+     - With 1.5 mV of comparator offset and a 3.55 ps step at ff, one chop phase of a 45 % clock
+       pins at code 31 and never reverses.
+     - blocks the duty row at ff
+     - The comparator's offset is trimmed with its inputs shorted in ``cmp_mux`` before the
+       searches. Its trim step is 0.21 mV, so the search leaves at most 0.21 mV. A step of about
+       0.5 mV could not leave 0.3 mV, because a one-bit search leaves up to one whole step.
+     - Logic bench cases at the fast corner's step with 1.5 and 4.5 mV of offset (pass). The
+       case with the mid code 2 ps high at the plan's 0.5 mV step misses and is listed.
+   * - A3
+     - Interpolation between two edges a locked delay apart follows the edge rate, not the
+       delay, and jumps at the midpoint.
+     - risks the duty row
+     - Not used. The corrector's ramps are built from copies of the tuned stage (L2).
+     - Rows ``dcc_step`` and ``dcc_range``.

@@ -1,0 +1,8 @@
+# Duty bench: the pad window
+
+The duty bench reads the even/odd UI mismatch of a 1010 pattern at the pad from the last nine
+zero crossings before each code change. The window was nine unit intervals long, so it held nine
+crossings only when the crossings happened to line up with its ends. At ss_100C_1v71 and in the
+typical mismatch samples the bench stopped with `only 8 pad crossings between 1.50 and 6.00 ns,
+9 needed`, while at tt it had found nine. The window is now eleven unit intervals long, two more
+than the crossings it needs, and the mismatch is still taken from the last nine crossings.
