@@ -22,7 +22,7 @@ PRESET_UNITS = {0: (0, 32, 0), 1: (0, 26, 6), 2: (3, 21, 8), 3: (0, 22, 10)}
 MID_CODE = (15, 1)
 
 # pad run: the mid code first, then the held code, each read over its last UIS_READ unit intervals
-HOLD = 6e-9
+HOLD = 8e-9
 UIS_READ = 8
 PAD_STEP = 5e-12
 UI = 500e-12

@@ -3,9 +3,10 @@
 dewtap is a 2 Gb/s NRZ current-mode transmitter lane for SKY130 at 1.8 V. It takes 16-bit words at
 125 MHz from a line-card ASIC, serializes them at half rate, and drives a 100 ohm copper backplane
 pair through a three-tap FFE. The taps are spaced by tunable first-order all-pass stages rather
-than flip-flops, and a 16 mA segmented CML driver with 50 ohm loads sums them at the pad. This
-first lane holds fixed codes (preset P2, a delay code of about 250 ps a stage, the duty
-corrector's centre code). The delay and duty loops, their logic and the statistical model follow.
+than flip-flops, and a 16 mA segmented CML driver with 50 ohm loads sums them at the pad. The lane
+trains itself: the logic trims the comparator, locks two replica stages in quadrature at 500 MHz
+through a Gilbert multiplier, and calibrates the duty cycle of the half-rate mux clock, each loop
+with one search and one tracker per chop phase. A Python model gives the statistical eye.
 
 ```
  ser_data[7:0] @250M      clk250        clk500         clk1g -> [dcc] -> [clk_cml]
@@ -103,23 +104,24 @@ repository's root:
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages, builds the channel netlist, runs the whole transistor lane at tt_025C_1v80, prints its figures and writes `doc/plots/lane_eye_tt_025C_1v80.png` |
-| `make test` | installs the Python packages, builds the channel netlist and runs the tests (`pytest`) |
+| `make lane` | installs the Python packages, builds the channel netlist and the logic, characterises the loops, trains the RTL on the model, runs the whole transistor lane at tt_025C_1v80 at the held codes, prints its figures and writes `doc/plots/lane_eye_tt_025C_1v80.png` |
+| `make test` | installs the Python packages, builds the channel netlist and the logic, and runs the tests (`pytest`) |
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `CORNER=ss_100C_1v71
 make lane` runs the lane at another corner. The project needs these tools on the PATH: `signoff`
-(the project's sign-off command), ngspice 45, python3 with pip, and the SKY130 PDK under
-`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of
+(the project's sign-off command), ngspice 45, Icarus Verilog, Yosys with `read_slang`, python3
+with pip (cocotb comes from `requirements.txt`), and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `analog/` | one SPICE subcircuit a block on the SKY130 kit, and `dewtap_tx.spice`, the top level |
-| `benches/` | sign-off benches (`lane.py`, `driver.spice`, `channel.py`), design benches in `blocks/`, and a behavioural stand-in of the transmitter in `behavioural/` that is never signed off |
-| `dewtap/` | Python: the channel model, PRBS generators and the lane's measurements |
+| `analog/` | one SPICE subcircuit a block on the SKY130 kit; `delay_line.spice`, `replica.spice`, `dewtap_loops.spice` and `dewtap_tx.spice` are the levels above the leaves |
+| `rtl/` | `dewtap_ctrl` in SystemVerilog: sequencer, loop engine, trim, PRBS, 16:8 stage, registers; `make rtl` synthesises it for sky130hd |
+| `benches/` | sign-off benches (`lane.py` for the model and lane benches, `line.py`, `duty.py`, `driver.spice`, `channel.py`, `logic/`), loop characterisations (`dll_loop.py`, `duty_loop.py`, `comparator.py`, `pulses.py`), design benches in `blocks/`, and a behavioural stand-in in `behavioural/` that is never signed off |
+| `dewtap/` | Python: the channel, the statistical model, the loop plant, the training harness that runs the RTL in Icarus, PRBS generators and the lane's measurements |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `tools/` | `corner_header.py`, which writes the plain-ngspice corner headers that the design benches include (`make corners`) |
-| `tests/` | pytest tests of the measurements and the channel |
-| `doc/` | design review, design notes, plots |
+| `tests/` | pytest tests of the measurements, the model, the plant and harness, the loop characterisations, and the fault patches in `faults/` |
+| `doc/` | control logic and registers, design review, design notes, plots |
