@@ -126,10 +126,20 @@ def run(work_dir, name, text, outputs):
     (work_dir / f"{name}.sp").write_text(text)
     before = os.times()
     result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work_dir)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     log_path = work_dir / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
+
+    # Where source stepping finds no operating point (the corrector's varactor units at ff), the
+    # deck runs once more on gmin stepping.
+    lower = log.lower()
+    if result.returncode != 0 and ("source stepping failed" in lower or "solution failed" in lower):
+        fallback = [line for line in text.splitlines()
+                    if line.strip() not in ("option noopiter", "option gminsteps=0")]
+        (work_dir / f"{name}.sp").write_text("\n".join(fallback) + "\n")
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work_dir)
+        log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     # The varactor's cosh overflow is reported while source stepping finds the operating point.
     failed = [line for line in log.splitlines()
               if line.lower().startswith("error") and "out of range for cosh" not in line]

@@ -17,8 +17,8 @@ DC, leave a nearly singular matrix (`singular matrix: check node xdcc.xunit7.xcv
 keeper on each plate did not change it, because the singular node is inside the varactor model.
 Gmin stepping (the deck without `noopiter` and `gminsteps=0`) converged, and the measured edges
 were regular (rise and fall a cycle apart to within 0.5 ps). Every block bench that goes through
-`pulses.ngspice`, and the lane deck, now runs once more on gmin stepping where source stepping
-finds no operating point. In that second run the cosh overflow lines printed before the gmin
+`pulses.ngspice`, the lane deck and the duty loop's decks (whose pad run at ff stopped the same
+way) now run once more on gmin stepping where source stepping finds no operating point. In that second run the cosh overflow lines printed before the gmin
 stepping completes are iteration messages and are not counted as failures. Every other error
 line still fails the bench.
 
