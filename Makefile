@@ -33,6 +33,7 @@ build/corners/tt_025C_1v80.spice: tools/corner_header.py
 lane: all
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 	cp $(LANE_RUN)/eye.png doc/plots/lane_eye_$(CORNER).png
+	cp $(LANE_RUN)/training.png doc/plots/training_$(CORNER).png
 
 # control logic: a smoke test in Icarus, then synthesis for sky130hd with a cell count
 RTL_SOURCES := $(addprefix rtl/,dewtap_sync2.sv dewtap_prbs.sv dewtap_ser16to8.sv dewtap_regs.sv \

@@ -25,77 +25,80 @@ with one search and one tracker per chop phase. A Python model gives the statist
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/lane.toml` of this revision, on the
-schematics with estimated wire loads (nothing is drawn yet), at the three corners of the
-specification: tt_025C_1v80, ss_100C_1v71 (1.71 V, 100 C, resistors and capacitors high) and
-ff_n40C_1v89 (1.89 V, -40 C, low). The lane bench sends 203 bits of PRBS7 through the whole
-transistor lane, the channel and the far-end pads in ngspice and compares 127 of them with the bits
-sent, so it proves no low error rate. ngspice's devices are noiseless in transient, so the eye is
-the noiseless eye of that pattern. The Worst column is the worst value over the corners that the
-row names.
+Every figure below comes from one `.ci/run` on a clean clone of revision ebb973f (its `signoff
+run signoff/lane.toml`), on the schematics with estimated wire loads (nothing is drawn yet), at the
+three corners of the specification: tt_025C_1v80, ss_100C_1v71 (1.71 V, 100 C, resistors and
+capacitors high) and ff_n40C_1v89 (1.89 V, -40 C, low). Loop rows are measured at the codes that
+the RTL held after training in Icarus on curves that each bench measured on transistors at its
+corner. The lane bench sends 203 bits of the RTL's PRBS7 through the whole transistor lane (loop
+blocks included), the channel and the far-end pads in ngspice from a 45 % bench clock, and compares
+127 of them with its own PRBS7, so it proves no low error rate. ngspice's devices are noiseless in
+transient, so the lane's eye is the noiseless eye of that pattern. The model's eye is an estimate
+at a BER of 1e-12 with the RJ and DJ it states as a dual-Dirac pair and no voltage noise.
 
-| Row | Limit | Worst | Corner | Status | Source | Bench |
+After that run the duty bench was changed twice (each code held 8 ns instead of 6 at the pad, and
+gmin stepping where source stepping finds no operating point), because it had stopped at ss, at ff
+and in the first mismatch sample. Its figures at those points are not measured yet.
+
+| Row | Limit | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 | Status | Bench |
 |---|---|---|---|---|---|---|
-| prbs_typical | 0 bit errors | 0 of 127 | tt_025C_1v80 | met | schematic | lane |
-| prbs_typical_bits | at least 127 bits | 127 | tt_025C_1v80 | met | schematic | lane |
-| prbs_every_corner | 0 bit errors | 0 of 127 at each corner | all three | met | schematic | lane |
-| prbs_every_corner_bits | at least 127 bits | 127 | all three | met | schematic | lane |
-| eye_height_slow | at least 60 mV | 167.1 mV | ss_100C_1v71 | met on the schematic, extracted line not drawn yet | schematic | lane |
-| eye_width_slow | at least 0.55 UI | 0.797 UI | ss_100C_1v71 | met on the schematic, extracted line not drawn yet | schematic | lane |
-| eye_width_slow_stretch | at least 0.62 UI (stretch) | 0.797 UI | ss_100C_1v71 | met on the schematic | schematic | lane |
-| lane_power | at most 200 mW | 97.5 mW | tt_025C_1v80 | met | schematic | lane |
-| model_agreement | at most 20 % |  |  | pending, no model yet |  |  |
-| delay_two_stage | 470 to 530 ps |  |  | pending, no line bench yet |  |  |
-| pulse_peak_spacing | printed (stretch) |  |  | pending, no line bench yet |  |  |
-| gain_flatness | at most 1.5 dB |  |  | pending, no line bench yet (first cut 5.1 to 7.0 dB in its design bench) |  |  |
-| ui_mismatch | at most 12 ps |  |  | pending, no duty bench yet |  |  |
-| ui_mismatch_with_mismatch | at most 12 ps, 3 samples |  |  | pending, no duty bench yet |  |  |
-| ui_mismatch_uncorrected | printed (stretch) |  |  | pending, no duty bench yet |  |  |
-| dcc_step | at most 4 ps (stretch) |  |  | pending, no duty bench yet |  |  |
-| dcc_range | at least 120 ps (stretch) |  |  | pending, no duty bench yet |  |  |
-| deemphasis_max | at least 8 dB | 8.46 dB | ff_n40C_1v89 | met | schematic | driver |
-| deemphasis_off | at most 0.1 dB | 0.012 dB | ff_n40C_1v89 | met | schematic | driver |
-| pad_capacitance | at least 200 fF | 213.6 fF | ff_n40C_1v89 | met | schematic | driver |
-| cold_training | at most 20 us |  |  | pending, no model yet |  |  |
-| cold_training_stretch | at most 8 us (stretch) |  |  | pending, no model yet |  |  |
-| idle_return | printed (stretch) |  |  | pending, no model yet |  |  |
-| model_eye_height, model_rj, model_dj | printed (stretch) |  |  | pending, no model yet |  |  |
-| channel_loss | 14 to 14.5 dB | 14.20 dB | tt_025C_1v80 | met | channel model | channel |
-| channel_pulse_fit | at most 5 % | 0.035 % | tt_025C_1v80 | met | channel model and its ngspice fit | channel |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns |  |  | pending, no logic yet |  |  |
-| flow_routing, flow_setup_slack, flow_hold_slack, flow_derate, flow_period_fast_clock, flow_period_logic_clock | as locked |  |  | pending, no flow yet |  |  |
+LANE_ROWS
+| delay_two_stage, nominal (ps) | 470 to 530 | 497.6 | 493.0 | 503.4 | met at nominal | line |
+| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 446.9, 440.2, 426.6 | 470.9, 468.4, 465.1 | 489.2, 485.3, 441.3 | missed, pending | line |
+| pulse_peak_spacing (ps) | printed (stretch) | 374.8 | 341.7 | 412.6 | printed | line |
+| gain_flatness (dB) | at most 1.5 | 0.497 | 0.710 | 0.990 | met | line |
+| delay_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | line |
+| ui_mismatch (ps) | at most 12 | 21.40 | bench stopped (pad window) | bench stopped (operating point) | missed, pending | duty |
+| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | sample 1 stopped (pad window) | | | missed, pending | duty |
+| ui_mismatch_uncorrected (ps) | printed (stretch) | 73.76 | | | printed | duty |
+| dcc_step (ps) | at most 4 (stretch) | 3.866 | | | met at tt | duty |
+| dcc_range (ps) | at least 120 (stretch) | 114.9 | | | missed at tt | duty |
+| duty_loop_polarity (decisions) | 0 | 1 | | | missed, pending | duty |
+| deemphasis_max (dB) | at least 8 | 8.49 | 8.60 | 8.46 | met | driver |
+| deemphasis_off (dB) | at most 0.1 | -0.004 | 0.008 | 0.012 | met | driver |
+| pad_capacitance (fF) | at least 200 | 251.5 | 290.2 | 213.6 | met | driver |
+| launch amplitude, P0 (mVppd) | printed | 788 | 842 | 735 | printed | driver |
+| cold_training (us) | at most 20 | 13.11 | 13.11 | 13.11 | met | model |
+| cold_training_stretch (us) | at most 8 (stretch) | 13.11 | 13.11 | 13.11 | missed | model |
+| idle_return (us) | printed (stretch) | 9.69 | 9.74 | 9.58 | printed | model |
+| model_eye_height (mV), BER 1e-12 | printed (stretch) | 124.4 | 138.5 | 111.7 | printed | model |
+| model_rj (ps rms) | printed (stretch) | 1.24 | 0.50 | 1.29 | printed | model |
+| model_dj (ps pp) | printed (stretch) | 1.12 | 5.36 | 17.57 | printed | model |
+| held delay and duty codes | | 43.0, 25.0 | 37.5, 27.0 | 43.0, 18.0 | | model |
+| channel_loss (dB) | 14 to 14.5 | 14.20 | | | met | channel |
+| channel_pulse_fit (%) | at most 5 | 0.035 | | | met | channel |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 1 failure of 21 cases, 0 unknowns | | | one case missed, pending | logic |
+| flow rows | as locked | | | | not built, pending | |
 
-The far-end eye at tt_025C_1v80 from the lane bench of that run (schematic, PRBS7, 127 bits,
-preset P2), and the channel's insertion loss from the channel model:
+The logic bench runs the RTL in Icarus on synthetic plants, so no corner applies to it. Its one
+miss is a case beyond the specification's list: a 45 % clock at the fast corner's 3.62 ps step,
+4.5 mV of comparator offset and the mid code 2 ps high, where a 0.5 mV trim step leaves +0.50 mV
+and the high chop phase reaches code 31. The designed comparator's trim step is 0.21 mV.
+
+The far-end eye at tt_025C_1v80 from the lane bench of that run, the training trace from the model
+bench at tt_025C_1v80 (the RTL in Icarus on the loop curves measured on transistors at that corner),
+and the channel's insertion loss from the channel model:
 
 ![far-end eye at typical](doc/plots/lane_eye_tt_025C_1v80.png)
+![training trace at typical](doc/plots/training_tt_025C_1v80.png)
 ![channel insertion loss](doc/plots/channel_loss.png)
-
-| Corner | Eye height (mV) | Eye width (UI) | Power (mW) | Latency to far end (ns) |
-|---|---|---|---|---|
-| tt_025C_1v80 | 153.3 | 0.828 | 97.5 | 14.77 |
-| ss_100C_1v71 | 167.1 | 0.797 | 90.0 | 14.99 |
-| ff_n40C_1v89 | 135.6 | 0.828 | 103.0 | 14.62 |
-
-The lane holds preset P2 (3/21/8 units), delay code 36 (about 250 ps a stage at typical) and duty
-code 16 at every corner. Eye width is the span of sampling phases, in steps of 1/64 UI, where the
-lowest one stays above the highest zero.
-
 
 Supply current at typical by block, from each block's own design bench with 100 uA bias inputs
 (schematic), against the budget of the architecture:
 
 | Block | mA | Budget (mA) |
 |---|---|---|
-| driver, preset P0 | 15.1 | 16 |
-| pre-drivers, pre, main and post | 10.4 | 12 |
-| delay line, four stages, tap followers and dummies | 19.4 | 20 |
-| CML mux and CML clock buffer | 5.6 | 8 |
-| CMOS muxes, clock buffers and duty corrector | 1.0 | 5 |
-| bias and tuning DAC | 1.9 | 3 |
-| sum | 53.4 (96 mW) | 64 without the replica and reference buffer |
+| driver, preset P0 | 15.5 | 16 |
+| pre-drivers, pre, main and post | 10.4 (first lane's figure, not rerun) | 12 |
+| delay line, four stages, tap followers and dummies | 17.1 | 20 |
+| replica | 9.9 | 14 with the reference buffer |
+| reference buffer | 1.15 | |
+| CML mux and CML clock buffer | 6.4 | 8 |
+| duty corrector | 3.6 | 5 with the CMOS muxes and clock buffers |
+| comparator and its input mux | 0.03 | 3 with the multiplier, DACs, sense and bias |
 
-The lane bench measures 97.5 mW for the whole lane at typical, which agrees with the sum.
+The lane bench's power figure is the whole lane at typical from its 1.8 V supply, without the
+logic and the bench receiver.
 
 ## Set-up and use
 
