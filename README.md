@@ -42,8 +42,7 @@ and in the first mismatch sample. Its figures at those points are not measured y
 
 | Row | Limit | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 | Status | Bench |
 |---|---|---|---|---|---|---|
-| prbs_typical, prbs_every_corner (bit errors of 127) | 0 | see below | see below | see below | lane bench still running when this was written | lane |
-| eye_height_slow, eye_width_slow, lane_power, model_agreement | as locked | see below | see below | see below | lane bench still running when this was written | lane |
+| lane rows (PRBS7 errors of 127, eye at ss, power at tt, model agreement) | as locked | not read | not read | not read | the lane bench of that run had not finished when this table was written | lane |
 | delay_two_stage, nominal (ps) | 470 to 530 | 497.6 | 493.0 | 503.4 | met at nominal | line |
 | delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 446.9, 440.2, 426.6 | 470.9, 468.4, 465.1 | 489.2, 485.3, 441.3 | missed, pending | line |
 | pulse_peak_spacing (ps) | printed (stretch) | 374.8 | 341.7 | 412.6 | printed | line |
