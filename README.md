@@ -42,7 +42,13 @@ and in the first mismatch sample. Its figures at those points are not measured y
 
 | Row | Limit | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 | Status | Bench |
 |---|---|---|---|---|---|---|
-| lane rows (PRBS7 errors of 127, eye at ss, power at tt, model agreement) | as locked | not read | not read | not read | the lane bench of that run had not finished when this table was written | lane |
+| bit_errors (of bits_counted) | 0 | 0 | 0 | 0 | met | lane |
+| bits_counted | at least 127 | 127 | 127 | 127 | met | lane |
+| eye_height (mV) | at least 60 at ss | 144.0 | 157.9 | 131.3 | met at ss on the schematic, extracted line not drawn | lane |
+| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.906 | 0.875 | 0.875 | met at ss on the schematic | lane |
+| power (mW) | at most 200 at tt | 123.0 | 114.2 | 129.6 | met | lane |
+| model_eye_error (%) | at most 20 | 2.15 | 0.41 | 3.23 | met | lane |
+| lane CPU (s), model part included |  | 3929 | 3662 | 3963 |  | lane |
 | delay_two_stage, nominal (ps) | 470 to 530 | 497.6 | 493.0 | 503.4 | met at nominal | line |
 | delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 446.9, 440.2, 426.6 | 470.9, 468.4, 465.1 | 489.2, 485.3, 441.3 | missed, pending | line |
 | pulse_peak_spacing (ps) | printed (stretch) | 374.8 | 341.7 | 412.6 | printed | line |
