@@ -101,23 +101,34 @@ class Loop:
 
 
 class Comparator:
-    """StrongARM decision with its own offset and signed trim."""
+    """StrongARM decision with its own offset, signed trim and trim half step.
 
-    def __init__(self, offset_v, trim_step_v):
+    half_step_v defaults to half of trim_step_v, as the half-step cell is one unit of the code's
+    two a step.
+    """
+
+    def __init__(self, offset_v, trim_step_v, half_step_v=None):
         self.offset_v = _finite_number(offset_v, "offset_v")
         self.trim_step_v = _finite_number(trim_step_v, "trim_step_v")
         if self.trim_step_v <= 0:
             raise ValueError("trim_step_v must be positive, because a higher trim lowers the offset")
+        if half_step_v is None:
+            half_step_v = self.trim_step_v / 2
+        self.half_step_v = _finite_number(half_step_v, "half_step_v")
+        if not 0 < self.half_step_v < self.trim_step_v:
+            raise ValueError(f"half_step_v must lie between zero and the trim step, got {self.half_step_v}")
 
-    def v_cmp(self, trim):
-        """v_cmp(trim) = v_os - trim * step."""
+    def v_cmp(self, trim, trim_half=0):
+        """v_cmp(trim, half) = v_os - trim * step - half * half_step."""
         if isinstance(trim, bool) or int(trim) != trim or not TRIM_LOW <= trim <= TRIM_HIGH:
             raise ValueError(f"trim must be an integer from {TRIM_LOW} to {TRIM_HIGH}, got {trim!r}")
-        return self.offset_v - trim * self.trim_step_v
+        if trim_half not in (0, 1):
+            raise ValueError(f"trim_half must be 0 or 1, got {trim_half!r}")
+        return self.offset_v - trim * self.trim_step_v - trim_half * self.half_step_v
 
-    def decide(self, v_in, trim):
-        """1 when v_in + v_cmp(trim) > 0."""
-        return int(_finite_number(v_in, "v_in") + self.v_cmp(trim) > 0)
+    def decide(self, v_in, trim, trim_half=0):
+        """1 when v_in + v_cmp(trim, half) > 0."""
+        return int(_finite_number(v_in, "v_in") + self.v_cmp(trim, trim_half) > 0)
 
 
 class _Filter:
@@ -207,6 +218,7 @@ class Plant:
             return 0.0
         return v_dcc if cmp_sel else v_dll
 
-    def decide(self, time_ns, cmp_sel, cmp_zero, cmp_trim):
+    def decide(self, time_ns, cmp_sel, cmp_zero, cmp_trim, cmp_trim_half=0):
         """cmp_q at a strobe at time_ns."""
-        return self.comparator.decide(self.comparator_input(time_ns, cmp_sel, cmp_zero), cmp_trim)
+        return self.comparator.decide(self.comparator_input(time_ns, cmp_sel, cmp_zero), cmp_trim,
+                                      cmp_trim_half)

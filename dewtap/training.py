@@ -53,7 +53,7 @@ STATUS_REFUSED = 1 << 3
 FLAG_NAMES = ("dll_timeout", "dll_rail", "dcc_timeout", "dcc_rail", "preset_timeout", "trim_rail")
 
 OUTPUTS = ("word_clk", "reg_rdata", "ser_data", "cmp_clk", "cmp_sel", "cmp_zero", "chop", "cmp_trim",
-           "dll_code", "dll_half", "dcc_code", "dcc_half", "seg_pre", "seg_main", "seg_post",
+           "cmp_trim_half", "dll_code", "dll_half", "dcc_code", "dcc_half", "seg_pre", "seg_main", "seg_post",
            "ready", "idle", "flags")
 
 
@@ -78,6 +78,7 @@ class TrainingResult:
     final: dict = field(default_factory=dict)
     idle: dict = field(default_factory=dict)
     segments: tuple = (None, None, None)
+    trim_half: int = 0
 
     @property
     def dll_applied(self):
@@ -86,6 +87,10 @@ class TrainingResult:
     @property
     def dcc_applied(self):
         return self.dcc_code + self.dcc_half / 2
+
+    @property
+    def trim_applied(self):
+        return self.trim + self.trim_half / 2
 
     def flag_names(self):
         return [name for bit, name in enumerate(FLAG_NAMES) if self.flags >> bit & 1]
@@ -194,12 +199,13 @@ class Harness:
         while True:
             await RisingEdge(dut.cmp_clk)
             time_ns = now_ns()
-            cmp_sel, cmp_zero, trim = level(dut.cmp_sel), level(dut.cmp_zero), level(dut.cmp_trim)
+            cmp_sel, cmp_zero = level(dut.cmp_sel), level(dut.cmp_zero)
+            trim, trim_half = level(dut.cmp_trim), level(dut.cmp_trim_half)
             codes = self.applied()
-            if None in (cmp_sel, cmp_zero, trim) or codes is None:
+            if None in (cmp_sel, cmp_zero, trim, trim_half) or codes is None:
                 raise SimulationError(f"comparator strobed at {time_ns} ns with an unknown select, trim or code")
             trim = signed5(trim)
-            decision = self.plant.decide(time_ns, cmp_sel, cmp_zero, trim)
+            decision = self.plant.decide(time_ns, cmp_sel, cmp_zero, trim, trim_half)
 
             dll_code, dcc_code, chop = codes
             if cmp_zero:
@@ -280,11 +286,12 @@ class Harness:
         dut = self.dut
         values = {name: level(getattr(dut, name))
                   for name in ("ready", "idle", "flags", "dll_code", "dll_half", "dcc_code", "dcc_half",
-                               "cmp_trim", "seg_pre", "seg_main", "seg_post")}
+                               "cmp_trim", "cmp_trim_half", "seg_pre", "seg_main", "seg_post")}
         missing = [name for name, value in values.items() if value is None]
         if missing:
             raise SimulationError(f"x or z on {', '.join(missing)} at {now_ns()} ns")
         values["trim"] = signed5(values.pop("cmp_trim"))
+        values["trim_half"] = values.pop("cmp_trim_half")
         return values
 
     async def register_mismatches(self):
@@ -295,7 +302,7 @@ class Harness:
             FLAGS: (0x3F, codes["flags"]),
             DLL: (0x7F, codes["dll_code"] | codes["dll_half"] << 6),
             DCC: (0x3F, codes["dcc_code"] | codes["dcc_half"] << 5),
-            TRIM: (0x1F, codes["trim"] & 0x1F),
+            TRIM: (0x3F, codes["trim"] & 0x1F | codes["trim_half"] << 5),
         }
         names = {STATUS: "STATUS", FLAGS: "FLAGS", DLL: "DLL", DCC: "DCC", TRIM: "TRIM"}
         mismatched = []
@@ -483,6 +490,7 @@ def train(plant, work_dir, preset=2, idle_return=True, idle_us=2.0, drift=None, 
         ready=bool(final["ready"]), flags=final["flags"],
         dll_code=final["dll_code"], dll_half=final["dll_half"],
         dcc_code=final["dcc_code"], dcc_half=final["dcc_half"], trim=final["trim"],
+        trim_half=final["trim_half"],
         training_us=saved["training_us"], idle_return_us=saved["idle_return_us"],
         trace=[tuple(row) for row in saved["trace"]], decisions=saved["decisions"],
         cold=saved["cold"], final=final, idle=saved["idle"],

@@ -31,6 +31,7 @@ cmp_sel                                       out    0 selects the delay loop, 1
 cmp_zero                                      out    1 shorts the comparator inputs for the offset trim
 chop                                          out    chop phase of the decision being taken
 cmp_trim[4:0]                                 out    comparator offset trim, two's complement
+cmp_trim_half                                 out    comparator offset trim half step
 dll_code[5:0], dll_half                       out    tuning DAC code and its half step
 dcc_code[4:0], dcc_half                       out    duty corrector code and its half step
 seg_pre[2:0], seg_main[5:0], seg_post[3:0]    out    driver segment units of the loaded preset
@@ -63,7 +64,7 @@ Output                                 Value in reset
 =====================================  ===========================
 dll_code, dll_half                     32, 0 (mid scale)
 dcc_code, dcc_half                     16, 0 (mid scale)
-cmp_trim                               0
+cmp_trim, cmp_trim_half                0
 seg_pre, seg_main, seg_post            3, 21, 8 (preset P2)
 every other output                     0
 =====================================  ===========================
@@ -87,15 +88,19 @@ Both loops are wired so that, in chop phase 0, a decision of 1 asks for a higher
 In chop phase 1 the analog path is swapped once (the multiplier's replica port in the delay loop,
 the sensed pair in ``cmp_mux`` for the duty loop), so a decision of 1 asks for a lower code, and
 the logic inverts it. With ``cmp_zero`` asserted a decision of 1 means that the comparator's
-offset is positive, and a higher ``cmp_trim`` lowers that offset.
+offset is positive, and a higher ``cmp_trim`` lowers that offset. ``cmp_trim_half`` lowers it by
+half a trim step more.
 
 The comparator input as the model sees it is therefore
 
-    v(code, phase) = (-1)^phase s(code) + v_path + v_cmp(trim)
+    v(code, phase) = (-1)^phase s(code) + v_path + v_cmp(trim, half)
+
+    v_cmp(trim, half) = v_os - trim x step - half x half_step
 
 where s(code) falls through zero at the loop's balance, v_path is the multiplier's or the
-sense's own offset, which the chop does not swap, and v_cmp(trim) = v_os - trim x step is the
-comparator's. The decision is 1 when v is positive.
+sense's own offset, which the chop does not swap, and v_cmp is the comparator's. The half step
+is one trim unit where a code step moves two, so it lies close to step / 2. The decision is 1
+when v is positive.
 
 Registers
 ---------
@@ -110,7 +115,7 @@ Address   Name          Access  Fields
 0x2       FLAGS         ro      flags[5:0]
 0x3       DLL           ro      [5:0] dll_code, [6] dll_half
 0x4       DCC           ro      [4:0] dcc_code, [5] dcc_half
-0x5       TRIM          ro      [4:0] cmp_trim
+0x5       TRIM          ro      [4:0] cmp_trim, [5] cmp_trim_half
 0x6       STAGE_LO      rw      [2:0] pre units, [6:3] post units
 0x7       STAGE_HI      rw      [5:0] main units
 0x8       COMMIT        w       [1:0] preset that takes the staged units
@@ -155,7 +160,7 @@ Bit   Meaning
 2     duty loop time-out
 3     duty loop rail (a phase code at 0 or 31)
 4     preset load time-out
-5     comparator trim at its rail (-16 or +15)
+5     comparator trim at its rail (-16, or +15 with the half step)
 ====  ==================================================================
 
 ``ready`` is asserted only when training has ended with every flag clear.
@@ -173,11 +178,15 @@ segment above its target to one below. The driver's total stays at 32 units on e
 a preset change in idle, or a COMMIT to the selected preset, is loaded without a training. The
 PRESET step waits for the walk to end, and sets flag 4 if it has not ended after 64 cycles.
 
-The trim is a five-decision successive-approximation search from a trim of zero. Each trial waits
-for its decision before the next, because the next trial depends on it. The search ends on the
-highest trim whose decision is still 1, so the offset left is positive and at most one trim step
-(0.5 mV at a 0.5 mV step). It always ends after its five decisions, so it has no time-out, and
-its result is held until the next cold training.
+The trim is a six-decision successive-approximation search from a trim of zero. Five decisions
+find the code, sign bit first, and the sixth tries the half step on top of the code found, so
+the half step is searched like a sixth bit below the code. Each trial waits for its decision
+before the next, because the next trial depends on it. The search ends on the highest trim
+whose decision is still 1, so the offset left is positive and at most half a trim step (0.25 mV
+at a 0.5 mV step). For example, 4.5 mV of offset at a 0.5 mV step ends on trim 8 with the half
+step set, which leaves 0.25 mV. The search always ends after its six decisions, so it has no
+time-out, and its result is held through idle and the return from idle until the next cold
+training.
 
 Each loop searches once in each chop phase by successive approximation (six decisions for the
 delay loop, five for the duty loop) and then runs one tracker per phase. The two searches are
@@ -254,10 +263,10 @@ one cycle.
 Step     Decisions        Cycles    Note
 =======  ===============  ========  =========================================
 PRESET   none             2         P2 already loaded after reset
-TRIM     5                87        5 x (13 + 4), plus 2 to start and end
+TRIM     6                104       6 x (13 + 4), plus 2 to start and end
 DLL      2 x (6 + 17)     926       46 x (19 + 1), plus 6 to start and end
 DCC      2 x (5 + 17)     622       44 x (13 + 1), plus 6 to start and end
-total                     1637      13.10 us at 125 MHz
+total                     1654      13.23 us at 125 MHz
 =======  ===============  ========  =========================================
 
 A return from idle without drift starts both trackers half a step or more from their phase

@@ -27,6 +27,7 @@ module dewtap_ctrl #(
   output logic        cmp_zero,
   output logic        chop,
   output logic [4:0]  cmp_trim,
+  output logic        cmp_trim_half,
   output logic [5:0]  dll_code,
   output logic        dll_half,
   output logic [4:0]  dcc_code,
@@ -92,29 +93,30 @@ module dewtap_ctrl #(
 
   // registers
   dewtap_regs registers (
-    .clk          (word_clk),
-    .rst_n        (word_rst_n),
-    .reg_addr     (reg_addr),
-    .reg_wdata    (reg_wdata),
-    .reg_we       (reg_we),
-    .reg_rdata    (reg_rdata),
-    .train        (train),
-    .idle_request (idle_request),
-    .prbs_on      (prbs_on),
-    .prbs15       (prbs15),
-    .target_pre   (target_pre),
-    .target_main  (target_main),
-    .target_post  (target_post),
-    .ready        (ready),
-    .idle         (idle),
-    .training     (training),
-    .state        (state),
-    .flags        (flags),
-    .dll_code     (dll_code),
-    .dll_half     (dll_half),
-    .dcc_code     (dcc_code),
-    .dcc_half     (dcc_half),
-    .cmp_trim     (cmp_trim)
+    .clk           (word_clk),
+    .rst_n         (word_rst_n),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_we        (reg_we),
+    .reg_rdata     (reg_rdata),
+    .train         (train),
+    .idle_request  (idle_request),
+    .prbs_on       (prbs_on),
+    .prbs15        (prbs15),
+    .target_pre    (target_pre),
+    .target_main   (target_main),
+    .target_post   (target_post),
+    .ready         (ready),
+    .idle          (idle),
+    .training      (training),
+    .state         (state),
+    .flags         (flags),
+    .dll_code      (dll_code),
+    .dll_half      (dll_half),
+    .dcc_code      (dcc_code),
+    .dcc_half      (dcc_half),
+    .cmp_trim      (cmp_trim),
+    .cmp_trim_half (cmp_trim_half)
   );
 
   // sequencer
@@ -153,15 +155,16 @@ module dewtap_ctrl #(
   dewtap_trim #(
     .SETTLE_CYCLES (TRIM_SETTLE_CYCLES)
   ) trim (
-    .clk      (word_clk),
-    .rst_n    (word_rst_n),
-    .start    (trim_start),
-    .decision (decision),
-    .strobe   (trim_strobe),
-    .zero     (cmp_zero),
-    .trim     (cmp_trim),
-    .busy     (trim_busy),
-    .rail     (trim_rail)
+    .clk       (word_clk),
+    .rst_n     (word_rst_n),
+    .start     (trim_start),
+    .decision  (decision),
+    .strobe    (trim_strobe),
+    .zero      (cmp_zero),
+    .trim      (cmp_trim),
+    .trim_half (cmp_trim_half),
+    .busy      (trim_busy),
+    .rail      (trim_rail)
   );
 
   dewtap_loop #(

@@ -27,7 +27,8 @@ module dewtap_regs (
   input  logic       dll_half,
   input  logic [4:0] dcc_code,
   input  logic       dcc_half,
-  input  logic [4:0] cmp_trim
+  input  logic [4:0] cmp_trim,
+  input  logic       cmp_trim_half
 );
 
   localparam logic [3:0] ADDR_CTRL     = 4'h0;
@@ -133,7 +134,7 @@ module dewtap_regs (
       ADDR_FLAGS:    reg_rdata = {2'b00, flags};
       ADDR_DLL:      reg_rdata = {1'b0, dll_half, dll_code};
       ADDR_DCC:      reg_rdata = {2'b00, dcc_half, dcc_code};
-      ADDR_TRIM:     reg_rdata = {3'b000, cmp_trim};
+      ADDR_TRIM:     reg_rdata = {2'b00, cmp_trim_half, cmp_trim};
       ADDR_STAGE_LO: reg_rdata = {1'b0, stage_post, stage_pre};
       ADDR_STAGE_HI: reg_rdata = {2'b00, stage_main};
       4'h8, 4'hA, 4'hC, 4'hE:

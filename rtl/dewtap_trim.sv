@@ -1,5 +1,6 @@
 `timescale 1ns / 1ps
-// Comparator offset trim: five-decision search with the comparator inputs shorted
+// Comparator offset trim: six-decision search with the comparator inputs shorted, five for the
+// signed code and one for the half step
 
 module dewtap_trim #(
   parameter int SETTLE_CYCLES = 13
@@ -11,6 +12,7 @@ module dewtap_trim #(
   output logic       strobe,
   output logic       zero,
   output logic [4:0] trim,
+  output logic       trim_half,
   output logic       busy,
   output logic       rail
 );
@@ -22,13 +24,14 @@ module dewtap_trim #(
 
   step_t                   step;
   logic [SETTLE_WIDTH-1:0] settle_count;
-  logic [4:0]              result;      // offset binary, 16 is a trim of zero
-  logic [4:0]              trial_bit;
+  logic [5:0]              result;      // {code, half} in offset binary, 32 is a trim of zero
+  logic [5:0]              trial_bit;
   logic                    strobe_d1;
   logic                    strobe_d2;
 
   // Each trial waits for its decision, because the next trial depends on it. A decision of 1
-  // means the offset is positive, and a higher trim lowers it.
+  // means the offset is positive, and a higher trim lowers it. The sixth trial adds the half step
+  // to the code found, so the search leaves at most half a step of positive offset.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       busy         <= 1'b0;
@@ -37,6 +40,7 @@ module dewtap_trim #(
       strobe       <= 1'b0;
       zero         <= 1'b0;
       trim         <= '0;
+      trim_half    <= 1'b0;
       result       <= '0;
       trial_bit    <= '0;
       rail         <= 1'b0;
@@ -47,8 +51,9 @@ module dewtap_trim #(
       strobe       <= 1'b0;
       zero         <= 1'b1;
       trim         <= '0;
+      trim_half    <= 1'b0;
       result       <= '0;
-      trial_bit    <= 5'b10000;
+      trial_bit    <= 6'b100000;
       rail         <= 1'b0;
     end else if (busy)
       case (step)
@@ -73,12 +78,12 @@ module dewtap_trim #(
 
         APPLY:
           if (trial_bit == '0) begin
-            trim <= result ^ 5'b10000;
+            {trim, trim_half} <= result ^ 6'b100000;
             zero <= 1'b0;
             busy <= 1'b0;
-            rail <= result == 5'd0 || result == 5'd31;
+            rail <= result == 6'd0 || result == 6'd63;
           end else begin
-            trim         <= (result | trial_bit) ^ 5'b10000;
+            {trim, trim_half} <= (result | trial_bit) ^ 6'b100000;
             settle_count <= SETTLE_LAST;
             step         <= SETTLE;
           end

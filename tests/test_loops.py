@@ -64,6 +64,21 @@ def test_trim_lowers_the_offset():
     assert comparator.decide(0.0, 4) == 0
 
 
+def test_half_step_lowers_the_offset_by_half_a_step():
+    comparator = Comparator(offset_v=1.2e-3, trim_step_v=0.5e-3)
+    assert comparator.half_step_v == pytest.approx(0.25e-3)
+    assert comparator.v_cmp(2, 1) == pytest.approx(-0.05e-3)
+    assert comparator.decide(0.0, 2, 0) == 1
+    assert comparator.decide(0.0, 2, 1) == 0
+    measured = Comparator(offset_v=1.2e-3, trim_step_v=0.5e-3, half_step_v=0.24e-3)
+    assert measured.v_cmp(2, 1) == pytest.approx(-0.04e-3)
+    with pytest.raises(ValueError):
+        comparator.v_cmp(0, 2)
+    for half_step in (0.0, 0.5e-3, float("nan")):
+        with pytest.raises(ValueError):
+            Comparator(0.0, 0.5e-3, half_step_v=half_step)
+
+
 def test_trim_outside_five_bits_raises():
     comparator = Comparator(0.0, 0.5e-3)
     comparator.v_cmp(-16)
@@ -78,6 +93,8 @@ def test_zero_reads_only_the_comparator():
     assert plant.decide(500.0, 0, 1, 1) == 1
     assert plant.decide(500.0, 0, 1, 3) == 0
     assert plant.decide(500.0, 0, 0, 3) == 1
+    assert plant.decide(500.0, 0, 1, 1, 1) == 1
+    assert plant.decide(500.0, 0, 1, 2, 1) == 0
 
 
 def test_select_picks_the_loop():

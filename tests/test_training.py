@@ -65,7 +65,9 @@ def test_training_holds_the_balance(tmp_path):
     assert result.flags == 0
     assert abs(result.dll_applied - 30.3) <= 0.5
     assert abs(result.dcc_applied - 17.2) <= 0.5
-    assert abs(Comparator(1.2e-3, 0.5e-3).v_cmp(result.trim)) <= 0.5e-3
+    residual = Comparator(1.2e-3, 0.5e-3).v_cmp(result.trim, result.trim_half)
+    assert 0 <= residual <= 0.25e-3
+    assert (result.trim, result.trim_half) == (2, 0)
     assert 0 < result.training_us < 20
     assert result.cold["register_mismatches"] == []
     loops = {loop for _, loop, _, _ in result.trace}

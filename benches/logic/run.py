@@ -95,7 +95,7 @@ class Case:
         self.check(f"{label}dll within half a step", within_half_step(held(codes, "dll"), dll_balance))
         self.check(f"{label}dcc within half a step", within_half_step(held(codes, "dcc"), dcc_balance))
         self.figure(f"{label}dll {held(codes, 'dll'):.1f} for {dll_balance:.2f}, "
-                    f"dcc {held(codes, 'dcc'):.1f} for {dcc_balance:.2f}, trim {codes['trim']}, "
+                    f"dcc {held(codes, 'dcc'):.1f} for {dcc_balance:.2f}, trim {codes['trim'] + codes['trim_half'] / 2:+.1f}, "
                     f"flags {flag_text(codes['flags'])}")
 
     @property
@@ -127,8 +127,8 @@ def offsets(comparator_codes, path_codes):
         plant = make_plant(dll_balance, dcc_balance, path_codes, path_codes, comparator_v)
         result = train(plant, work, idle_return=False)
         case.trained(result.cold, dll_balance, dcc_balance)
-        residual = plant.comparator.v_cmp(result.cold["trim"])
-        case.check("trim residual within a step", abs(residual) <= TRIM_STEP_V + TOLERANCE)
+        residual = plant.comparator.v_cmp(result.cold["trim"], result.cold["trim_half"])
+        case.check("trim residual within half a step", -TOLERANCE <= residual <= TRIM_STEP_V / 2 + TOLERANCE)
         case.figure(f"comparator {comparator_v * 1e3:+.1f} mV left {residual * 1e3:+.2f} mV, "
                     f"path {path_codes:+.0f} codes, training {result.training_us:.2f} us")
         return case
@@ -145,7 +145,7 @@ def duty_at_fast_step(comparator_v, mid_code_error_ps=0.0):
         case.trained(result.cold, dll_balance, dcc_balance)
         duty_codes = [code for _, loop, _, code in result.trace if loop == "dcc"]
         case.check("dcc never at a rail", duty_codes and 0 < min(duty_codes) and max(duty_codes) < 31)
-        residual = plant.comparator.v_cmp(result.cold["trim"])
+        residual = plant.comparator.v_cmp(result.cold["trim"], result.cold["trim_half"])
         case.figure(f"dcc codes {min(duty_codes, default=-1):.1f} to {max(duty_codes, default=-1):.1f}, "
                     f"comparator {comparator_v * 1e3:.1f} mV left {residual * 1e3:+.2f} mV")
         return case
@@ -168,7 +168,7 @@ def cannot_succeed(flag, **plant_args):
         case.check("never ready", not result.ready)
         case.check(f"{flag_text(flag)} set", result.flags & flag)
         case.figure(f"flags {flag_text(result.flags)}, dll {result.dll_applied:.1f}, "
-                    f"dcc {result.dcc_applied:.1f}, trim {result.trim}")
+                    f"dcc {result.dcc_applied:.1f}, trim {result.trim_applied:+.1f}")
         return case
     return run
 
@@ -181,13 +181,13 @@ def stuck_comparator(level_v):
         result = train(plant, work, idle_return=False)
         case.check("never ready", not result.ready)
         case.check("trim_rail set", result.flags & TRIM_RAIL)
-        case.figure(f"flags {flag_text(result.flags)}, trim {result.trim}")
+        case.figure(f"flags {flag_text(result.flags)}, trim {result.trim_applied:+.1f}")
         return case
     return run
 
 
 def kept_while_idle(case, result):
-    names = ("dll_code", "dll_half", "dcc_code", "dcc_half", "trim")
+    names = ("dll_code", "dll_half", "dcc_code", "dcc_half", "trim", "trim_half")
     case.check("codes kept while idle", all(result.idle.get(name) == result.cold[name] for name in names))
 
 
@@ -231,7 +231,8 @@ def idle_asked_in_training(work):
     case.check("idle after training", entered["idle"] and not entered["ready"] and saved["state"] == IDLE_STATE)
     case.check("no flag in idle", entered["flags"] == 0)
     case.check("codes kept while idle", all(kept[name] == entered[name] for name in
-                                            ("dll_code", "dll_half", "dcc_code", "dcc_half", "trim")))
+                                            ("dll_code", "dll_half", "dcc_code", "dcc_half", "trim",
+                                             "trim_half")))
     case.check("trained codes in idle", within_half_step(held(entered, "dll"), dll_balance)
                and within_half_step(held(entered, "dcc"), dcc_balance))
     case.trained(saved["final"], dll_balance, dcc_balance, "after idle, ")

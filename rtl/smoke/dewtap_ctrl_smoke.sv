@@ -16,6 +16,7 @@ module dewtap_ctrl_smoke;
   logic [7:0]  ser_data;
   logic        cmp_clk, cmp_sel, cmp_zero, chop;
   logic [4:0]  cmp_trim;
+  logic        cmp_trim_half;
   logic [5:0]  dll_code;
   logic        dll_half;
   logic [4:0]  dcc_code;
@@ -40,14 +41,18 @@ module dewtap_ctrl_smoke;
   real cmp_offset   = 3.1;
   real trim_step    = 0.5;
 
+  function automatic real trimmed_offset();
+    return cmp_offset - ($signed(cmp_trim) + 0.5 * cmp_trim_half) * trim_step;
+  endfunction
+
   function automatic real comparator_input();
     real code, balance, path, sign;
-    if (cmp_zero) return cmp_offset - $signed(cmp_trim) * trim_step;
+    if (cmp_zero) return trimmed_offset();
     code    = cmp_sel ? dcc_code + 0.5 * dcc_half : dll_code + 0.5 * dll_half;
     balance = cmp_sel ? dcc_balance : dll_balance;
     path    = cmp_sel ? dcc_path : dll_path;
     sign    = chop ? -1.0 : 1.0;
-    return sign * (balance - code) + path + cmp_offset - $signed(cmp_trim) * trim_step;
+    return sign * (balance - code) + path + trimmed_offset();
   endfunction
 
   always @(posedge cmp_clk) cmp_q <= #1 comparator_input() > 0.0;
@@ -56,7 +61,8 @@ module dewtap_ctrl_smoke;
   realtime last_change = 0;
   int strobes = 0;
 
-  always @(dll_code, dll_half, dcc_code, dcc_half, chop, cmp_sel, cmp_zero, cmp_trim)
+  always @(dll_code, dll_half, dcc_code, dcc_half, chop, cmp_sel, cmp_zero, cmp_trim,
+           cmp_trim_half)
     last_change = $realtime;
 
   always @(posedge cmp_clk) begin
@@ -178,7 +184,7 @@ module dewtap_ctrl_smoke;
     rst_n = 1'b0;
     #50;
     if ($isunknown({word_clk, reg_rdata, ser_data, cmp_clk, cmp_sel, cmp_zero, chop, cmp_trim,
-                    dll_code, dll_half, dcc_code, dcc_half, seg_pre, seg_main, seg_post, ready,
+                    cmp_trim_half, dll_code, dll_half, dcc_code, dcc_half, seg_pre, seg_main, seg_post, ready,
                     idle, flags})) begin
       $display("FAIL an output is unknown in reset");
       failures++;
@@ -223,7 +229,7 @@ module dewtap_ctrl_smoke;
       $display("FAIL cold training ended with ready %b, flags %b", ready, flags);
       failures++;
     end
-    expect_close("trim", $signed(cmp_trim), cmp_offset / trim_step, 1.0);
+    expect_close("trim residual", trimmed_offset(), 0.25 * trim_step, 0.25 * trim_step);
     expect_close("dll held", dll_code + 0.5 * dll_half, dll_balance, 0.5);
     expect_close("dcc held", dcc_code + 0.5 * dcc_half, dcc_balance, 0.5);
 
