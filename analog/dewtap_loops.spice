@@ -1,6 +1,6 @@
 * delay and duty loops from the reference to the comparator decision
 .subckt dewtap_loops clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk
-+ trim0 trim1 trim2 trim3 trim4 cmp_q ib_rep ib_ref ib_mult vdd vss
++ trim0 trim1 trim2 trim3 trim4 trim_half cmp_q ib_rep ib_ref ib_mult vdd vss
 
 * reference into the replica
 xref clk500 refp refn ib_ref vdd vss ref_buf
@@ -18,7 +18,7 @@ xsense ck1gp ck1gn dccp dccn vdd vss duty_sense
 * The swap input of the select acts on the duty pair only, so the one chop signal inverts each
 * loop exactly once.
 xselect dllp dlln dccp dccn cmp_sel cmp_zero chop cmpp cmpn vdd vss cmp_mux
-xcmp cmpp cmpn cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_q vdd vss strongarm
+xcmp cmpp cmpn cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half cmp_q vdd vss strongarm
 
 * estimated wire load, reference and replica
 cw_clk500 clk500 vss 20f
@@ -48,6 +48,7 @@ cw_trim1 trim1 vss 10f
 cw_trim2 trim2 vss 10f
 cw_trim3 trim3 vss 10f
 cw_trim4 trim4 vss 10f
+cw_trim_half trim_half vss 10f
 cw_cmp_q cmp_q vss 10f
 
 .ends dewtap_loops

@@ -2,7 +2,7 @@
 .subckt dewtap_tx ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 clk250 clk500 clk1g iref
 + dll0 dll1 dll2 dll3 dll4 dll5 dll_half dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half
 + pre0 pre1 pre2 main0 main1 main2 main3 main4 main5 post0 post1 post2 post3
-+ chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_q
++ chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half cmp_q
 + txp txn vdd vss
 
 * bias
@@ -26,8 +26,8 @@ xline serp sern t0p t0n t2p t2n t4p t4n vtune ib_line vdd vss delay_line
 xdac dll0 dll1 dll2 dll3 dll4 dll5 dll_half vcm vtune ib_dac vdd vss tune_dac
 
 * delay and duty loops, read through one comparator
-xloops clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_q
-+ ib_rep ib_ref ib_mult vdd vss dewtap_loops
+xloops clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half
++ cmp_q ib_rep ib_ref ib_mult vdd vss dewtap_loops
 
 * pre-drivers, t0 pre-cursor, t2 main, t4 post-cursor
 xpre_pre t0p t0n prep pren ib_pre vdd vss predrv units=8

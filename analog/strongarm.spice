@@ -1,5 +1,5 @@
-* StrongARM comparator with SR output latch and 5-bit offset trim
-.subckt strongarm inp inn clk trim0 trim1 trim2 trim3 trim4 q vdd vss
+* StrongARM comparator with SR output latch, 5-bit offset trim and a trim half step
+.subckt strongarm inp inn clk trim0 trim1 trim2 trim3 trim4 trim_half q vdd vss
 
 * logic gates
 .subckt strongarm_inverter a y vdd vss
@@ -22,7 +22,7 @@ xn1 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 * Trim capacitor on an integration node. Its channel is tied to the bit line, so
 * it is inverted (full gate capacitance) when the line is low and off when it is high.
 .subckt strongarm_trim1 node line vss
-xc line node line vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half a trim step
+xc line node line vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half a trim step
 .ends strongarm_trim1
 
 * Every weight is built from the same unit, so the code steps match.
@@ -91,8 +91,10 @@ xcint_n drain_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * Each bit switches its units between the two nodes, so 31 units are always on and
 * the nodes' mean capacitance, which sets the step, does not move with the code.
 * The sign bit's sense is turned, so drain_p holds trim + 16 units (offset binary)
-* and drain_n the other 15 minus trim. A trim of zero leaves one unit more on
-* drain_p, half a step of offset that the trim search takes out with the rest.
+* and drain_n the other 15 minus trim. The half-step unit on drain_n is on while
+* trim_half is low, which balances the nodes at a trim of zero, and turning it off
+* lowers the offset by half a step. An off unit still loads its node through its
+* overlap, so drain_p carries one unit that is always off, to match the count.
 xline0 trim0 line0 vdd vss strongarm_driver
 xline1 trim1 line1 vdd vss strongarm_driver
 xline2 trim2 line2 vdd vss strongarm_driver
@@ -103,6 +105,8 @@ xline1_b line1 line1_b vdd vss strongarm_driver
 xline2_b line2 line2_b vdd vss strongarm_driver
 xline3_b line3 line3_b vdd vss strongarm_driver
 xline4 line4_b line4 vdd vss strongarm_driver
+xline_half_b trim_half line_half_b vdd vss strongarm_driver
+xline_half line_half_b line_half vdd vss strongarm_driver
 
 * trim capacitors
 xtrim0_p drain_p line0 vss strongarm_trim1
@@ -115,6 +119,8 @@ xtrim1_n drain_n line1_b vss strongarm_trim2
 xtrim2_n drain_n line2_b vss strongarm_trim4
 xtrim3_n drain_n line3_b vss strongarm_trim8
 xtrim4_n drain_n line4_b vss strongarm_trim16
+xtrim_half drain_n line_half vss strongarm_trim1
+xtrim_off drain_p vdd vss strongarm_trim1
 
 * SR latch
 xset latch_n set vdd vss strongarm_inverter

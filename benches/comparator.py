@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Comparator offset, trim step and decision time on transistors, through the input mux."""
+"""Comparator offset, trim step, trim half step and decision time on transistors, through the input mux."""
 
 import argparse
 import math
@@ -22,27 +22,31 @@ COMMON_MODE = 1.0
 # it or on the threshold that a step of STEP_GUESS predicts
 SPAN = 12e-3
 STEPS = 11
-STEP_GUESS = 0.21e-3
-FIT_SPAN = 2.5e-3
-FIT_STEPS = 8
+STEP_GUESS = 0.5e-3
+FIT_SPAN = 1.2e-3
+FIT_STEPS = 7
+HALF_SPAN = 0.15e-3
+HALF_STEPS = 5
 PATH_SPAN = 1e-3
 PATH_STEPS = 8
 TRIMMED_SPAN = 0.6e-3
 TRIMMED_STEPS = 7
 MAX_STEP = "50p"
 
-# One strobe per search run: precharge from the operating point, strobe at 2 ns, read q at 10 ns
-STROBE_START = 2e-9
+# One strobe per search run: precharge from the operating point, strobe at 0.5 ns, read q at 5.5 ns.
+# The decision takes about 2.2 ns at ss for 1 mV, and 5 ns leaves room for the slower regeneration
+# of inputs within microvolts of the threshold at the end of a bisection.
+STROBE_START = 0.5e-9
 STROBE_HIGH = 7.95e-9
-READ_AT = 10e-9
+READ_AT = 5.5e-9
 
 # Timing and current: strobes 14 word clock cycles apart, as the logic's shortest decision, with
 # the input stepped by 1 mV about its threshold in the 100 ns between them
 DECISION_PERIOD = 112e-9
 TIMING_STEP = 1e-3
 
-SEARCHES = ("threshold_zero", "threshold_low", "threshold_high", "threshold_duty", "threshold_swapped",
-            "threshold_trimmed")
+TRIM_SEARCHES = ("threshold_zero", "threshold_low", "threshold_high", "threshold_half")
+SEARCHES = TRIM_SEARCHES + ("threshold_duty", "threshold_swapped", "threshold_trimmed")
 RESULT = re.compile(r"^result (\w+) = (\S+)\s*$", re.M)
 FAILED = re.compile(r"^\s*(error|.*\bfailed!)|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
@@ -109,26 +113,36 @@ def bit_expression(code_vector, k):
     return f"floor(({code_vector} + 32) / {2 ** k}) - 2 * floor(({code_vector} + 32) / {2 ** (k + 1)})"
 
 
-def trim_lines(code_vector):
-    return [f"let bit = {bit_expression(code_vector, k)}\nlet level = bit * vhigh\nalter vtrim{k} dc = $&level"
-            for k in range(5)]
+def trim_lines(code_vector, half_vector=None):
+    lines = [f"let bit = {bit_expression(code_vector, k)}\nlet level = bit * vhigh\nalter vtrim{k} dc = $&level"
+             for k in range(5)]
+    if half_vector is not None:
+        lines.append(f"let level = {half_vector} * vhigh\nalter vtrim_half dc = $&level")
+    return lines
 
 
-def control_lines(common_mode):
+def control_lines(common_mode, full=True):
     lines = [".control", "set num_threads=1",
              "let vhigh = @vvdd_cmp[dc]", "let vmid = vhigh / 2", f"let common = {common_mode}",
              "echo result vdd = $&vhigh"]
-    names = ["lo", "hi", "n", "mid", "vp", "vn", "bit", "level", "code", "trial", "k", "step"]
+    names = ["lo", "hi", "n", "mid", "vp", "vn", "bit", "level", "code", "half", "trial", "trial_half", "k",
+             "step", "half_step"]
     names += [name + end for name in SEARCHES for end in ("", "_edge")]
     lines += [f"let {name} = 0" for name in names]
 
-    # thresholds at zero and at both ends of the trim, zero off
-    lines += ["let code = 0"] + trim_lines("code") + search_lines("threshold_zero", "0", SPAN, STEPS)
+    # thresholds at zero, at both ends of the trim and at zero with the half step, zero off
+    lines += ["let code = 0", "let half = 0"] + trim_lines("code", "half")
+    lines += search_lines("threshold_zero", "0", SPAN, STEPS)
     lines += ["let code = -16"] + trim_lines("code")
     lines += search_lines("threshold_low", f"threshold_zero - {16 * STEP_GUESS}", FIT_SPAN, FIT_STEPS)
     lines += ["let code = 15"] + trim_lines("code")
     lines += search_lines("threshold_high", f"threshold_zero + {15 * STEP_GUESS}", FIT_SPAN, FIT_STEPS)
     lines += ["let step = (threshold_high - threshold_low) / 31"]
+    lines += ["let code = 0", "let half = 1"] + trim_lines("code", "half")
+    lines += search_lines("threshold_half", "threshold_zero + step / 2", HALF_SPAN, HALF_STEPS)
+    lines += ["let half_step = threshold_half - threshold_zero", "let half = 0"] + trim_lines("code", "half")
+    if not full:
+        return lines + [".endc"]
 
     # the duty pair in both orders at trim zero
     lines += ["let code = 0"] + trim_lines("code")
@@ -140,18 +154,22 @@ def control_lines(common_mode):
     lines += ["let vp = common", "alter vdccp pwl = [ 0 $&vp 1 $&vp ]", "alter vdccn pwl = [ 0 $&vp 1 $&vp ]",
               "alter vsel dc = 0", "alter vswap dc = 0"]
 
-    # the logic's search with zero asserted: sign first, then bits 3 to 0 kept while the decision is 1
+    # the logic's search with zero asserted: sign first, then bits 3 to 0 and last the half step,
+    # each kept while the decision is 1
     lines += ["let vp = common", "alter vdllp pwl = [ 0 $&vp 1 $&vp ]", "alter vdlln pwl = [ 0 $&vp 1 $&vp ]",
-              "alter vzero dc = $&vhigh", "let code = -16", "let k = 0", "while k < 5",
-              "  if k = 0", "    let trial = 0", "  else", "    let trial = code + 2 ^ (4 - k)", "  end"]
-    lines += ["  " + line for line in "\n".join(trim_lines("trial")).split("\n")]
+              "alter vzero dc = $&vhigh", "let code = -16", "let half = 0", "let k = 0", "while k < 6",
+              "  let trial_half = 0",
+              "  if k = 0", "    let trial = 0", "  else", "    let trial = code + 2 ^ (4 - k)", "  end",
+              "  if k = 5", "    let trial = code", "    let trial_half = 1", "  end"]
+    lines += ["  " + line for line in "\n".join(trim_lines("trial", "trial_half")).split("\n")]
     lines += [f"  tran {MAX_STEP} {READ_AT + 0.2e-9:.4g}", f"  meas tran qv find v(q) at={READ_AT:.4g}",
-              "  if qv > vmid", "    let code = trial", "  end", "  let k = k + 1", "end",
-              "echo result trim_code = $&code", "alter vzero dc = 0"]
+              "  if qv > vmid", "    let code = trial", "    let half = trial_half", "  end", "  let k = k + 1", "end",
+              "echo result trim_code = $&code", "echo result trim_half = $&half", "alter vzero dc = 0"]
 
     # residual at the code found
-    lines += trim_lines("code")
-    lines += search_lines("threshold_trimmed", "threshold_zero + code * step", TRIMMED_SPAN, TRIMMED_STEPS)
+    lines += trim_lines("code", "half")
+    lines += search_lines("threshold_trimmed", "threshold_zero + code * step + half * half_step", TRIMMED_SPAN,
+                          TRIMMED_STEPS)
 
     # decision time and supply current at the trimmed code, strobes as often as the logic gives them
     lines += [f"let vp = common + threshold_trimmed / 2 + {TIMING_STEP / 2}",
@@ -183,7 +201,7 @@ def control_lines(common_mode):
     return lines + [".endc"]
 
 
-def deck(header, netlist, common_mode=COMMON_MODE, input_shift=0.0):
+def deck(header, netlist, common_mode=COMMON_MODE, input_shift=0.0, full=True):
     lines = ["* comparator through its input mux", f".include {header}", f".include {netlist}"]
     if not re.search(r"^\.subckt\s+sky130_fd_sc_hd__dfxtp_1\b", pathlib.Path(netlist).read_text(errors="replace"),
                      re.I | re.M):
@@ -196,20 +214,20 @@ def deck(header, netlist, common_mode=COMMON_MODE, input_shift=0.0):
     lines += source_lines("dllp", common_mode, input_shift) + source_lines("dlln", common_mode)
     lines += source_lines("dccp", common_mode) + source_lines("dccn", common_mode)
     lines += ["", "* controls and trim, CMOS levels", "vsel sel vss 0", "vzero zero vss 0", "vswap swap vss 0"]
-    lines += [f"vtrim{k} trim{k} vss 0" for k in range(5)]
+    lines += [f"vtrim{k} trim{k} vss 0" for k in range(5)] + ["vtrim_half trim_half vss 0"]
     lines += ["", "* strobe behind 50 ohm",
               f"vclk clk_src vss pulse(0 {{vdd}} {STROBE_START:.4g} 50p 50p {STROBE_HIGH:.4g} {DECISION_PERIOD:.4g})",
               "rclk clk_src clk 50", "",
               "xmux dllp dlln dccp dccn sel zero swap inp inn vdd_mux vss cmp_mux",
-              "xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 q vdd_cmp vss strongarm", "",
+              "xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 trim_half q vdd_cmp vss strongarm", "",
               "* synchroniser flop of the logic as the load",
               "xsync vss q vss vss vdd_logic vdd_logic q_sync sky130_fd_sc_hd__dfxtp_1",
               "cw_q q vss 10f", ""]
-    lines += control_lines(common_mode) + [".end"]
+    lines += control_lines(common_mode, full) + [".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse(log):
+def parse(log, full=True):
     """Results of one run; raises on a failed simulation or a missing or unreadable result."""
     failure = next((line for line in log.splitlines() if FAILED.search(line)), None)
     if failure is not None:
@@ -222,17 +240,19 @@ def parse(log):
             values[name] = math.nan
         if not math.isfinite(values[name]):
             raise SimulationError(f"comparator: result {name} = {text!r} is not a number")
-    wanted = ["vdd", "trim_code", "q_first", "rise_delay", "fall_delay", "current_cmp", "current_mux"]
-    wanted += [name + end for name in SEARCHES for end in ("", "_edge")]
+    wanted = ["vdd"]
+    if full:
+        wanted += ["trim_code", "trim_half", "q_first", "rise_delay", "fall_delay", "current_cmp", "current_mux"]
+    wanted += [name + end for name in (SEARCHES if full else TRIM_SEARCHES) for end in ("", "_edge")]
     missing = [name for name in wanted if name not in values]
     if missing:
         raise SimulationError(f"comparator: the run gave no {', '.join(missing)}")
     return values
 
 
-def figures(values):
-    """Offset, step and the other figures from one run's results."""
-    for name in SEARCHES:
+def trim_figures(values):
+    """Offset at trim zero, code step and half step from the four trim thresholds."""
+    for name in TRIM_SEARCHES:
         if values[name + "_edge"] > -1e-6:
             raise SimulationError(f"comparator: {name} ({values[name] * 1e3:.3f} mV) lies at the edge "
                                   "of its search span")
@@ -240,6 +260,21 @@ def figures(values):
     # q = 1 when v(inp) - v(inn) + offset > 0, so each offset is minus its threshold
     step = (values["threshold_high"] - values["threshold_low"]) / 31
     midscale = values["threshold_low"] + 16 * step - values["threshold_zero"]
+    return {
+        "offset_mv": -values["threshold_zero"] * 1e3,
+        "trim_step_mv": step * 1e3,
+        "trim_half_step_mv": (values["threshold_half"] - values["threshold_zero"]) * 1e3,
+        "trim_midscale_error_mv": midscale * 1e3,
+    }
+
+
+def figures(values):
+    """Offset, step and the other figures from one run's results."""
+    result = trim_figures(values)
+    for name in SEARCHES:
+        if values[name + "_edge"] > -1e-6:
+            raise SimulationError(f"comparator: {name} ({values[name] * 1e3:.3f} mV) lies at the edge "
+                                  "of its search span")
 
     if values["q_first"] > values["vdd"] / 2:
         raise SimulationError("comparator: the first timing strobe decided 1 on an input below its threshold")
@@ -247,43 +282,45 @@ def figures(values):
     if not all(0 < delay < STROBE_HIGH for delay in delays):
         raise SimulationError(f"comparator: decision delays {delays} are not inside the strobe")
     paths = [values[name] for name in ("threshold_zero", "threshold_duty", "threshold_swapped")]
-    return {
-        "offset_mv": -values["threshold_zero"] * 1e3,
+    result.update({
         "duty_offset_mv": -values["threshold_duty"] * 1e3,
         "swapped_offset_mv": -values["threshold_swapped"] * 1e3,
         "path_spread_mv": (max(paths) - min(paths)) * 1e3,
-        "trim_step_mv": step * 1e3,
-        "trim_midscale_error_mv": midscale * 1e3,
         "trim_code": int(round(values["trim_code"])),
+        "trim_half": int(round(values["trim_half"])),
         "residual_mv": -values["threshold_trimmed"] * 1e3,
         "decision_ns": max(delays) * 1e9,
         "comparator_ua": values["current_cmp"] * 1e6,
         "mux_ua": values["current_mux"] * 1e6,
-    }
+    })
+    return result
 
 
-def measure(header, netlist, work_dir, common_mode=COMMON_MODE, input_shift=0.0):
-    """Every figure of one run in the header's corner and sample. input_shift adds a known
-    voltage to dllp, for tests."""
+def measure(header, netlist, work_dir, common_mode=COMMON_MODE, input_shift=0.0, full=True):
+    """Every figure of one run in the header's corner and sample, or with full false only those of
+    trim_figures(). input_shift adds a known voltage to dllp, for tests."""
     for path in (header, netlist):
         if not pathlib.Path(path).is_file():
             raise SimulationError(f"comparator: {path} is missing")
     work = pathlib.Path(work_dir)
     work.mkdir(parents=True, exist_ok=True)
-    (work / "comparator.sp").write_text(deck(header, netlist, common_mode, input_shift))
+    (work / "comparator.sp").write_text(deck(header, netlist, common_mode, input_shift, full))
     run = subprocess.run(["ngspice", "-b", "comparator.sp", "-o", "comparator.log"], cwd=work,
                          capture_output=True, text=True)
     log_path = work / "comparator.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     if run.returncode != 0:
         raise SimulationError(f"comparator: ngspice exited with {run.returncode}, see {log_path}")
-    return figures(parse(log))
+    values = parse(log, full)
+    return figures(values) if full else trim_figures(values)
 
 
 def characterise(header, netlist, work_dir, common_mode=COMMON_MODE):
-    """The comparator as the loop plant sees it: offset at trim zero and the step of one trim code."""
-    result = measure(header, netlist, work_dir, common_mode)
-    return Comparator(offset_v=result["offset_mv"] * 1e-3, trim_step_v=result["trim_step_mv"] * 1e-3)
+    """The comparator as the loop plant sees it: offset at trim zero, the step of one trim code and
+    the half step. The duty paths, the search and the timing are left to the full run."""
+    result = measure(header, netlist, work_dir, common_mode, full=False)
+    return Comparator(offset_v=result["offset_mv"] * 1e-3, trim_step_v=result["trim_step_mv"] * 1e-3,
+                      half_step_v=result["trim_half_step_mv"] * 1e-3)
 
 
 def mismatch_header(corner_header, seed, work_dir):
@@ -308,6 +345,8 @@ def spread(results):
         "path_spread_max_mv": max(result["path_spread_mv"] for result in results),
         "trim_step_min_mv": min(result["trim_step_mv"] for result in results),
         "trim_step_max_mv": max(result["trim_step_mv"] for result in results),
+        "trim_half_step_min_mv": min(result["trim_half_step_mv"] for result in results),
+        "trim_half_step_max_mv": max(result["trim_half_step_mv"] for result in results),
         "decision_max_ns": max(result["decision_ns"] for result in results),
         "comparator_max_ua": max(result["comparator_ua"] for result in results),
     }

@@ -39,7 +39,7 @@ REFERENCE_DROP = 0.5
 # bias outputs with no consumer in these decks
 UNUSED_BIAS = ("ib_mux", "ib_line", "ib_pre", "ib_main", "ib_post", "ib_drv", "ib_dcc")
 
-LOOP_PORTS = ("clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 "
+LOOP_PORTS = ("clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half "
               "cmp_q ib_rep ib_ref ib_mult vdd 0 dewtap_loops")
 
 
@@ -148,6 +148,7 @@ def deck(header, netlist, top, codes, step_code, trim=0):
     ]
     for k, bit in enumerate(trim_bits(trim)):
         lines.append(f"rtrim{k} trim{k} {'vdd' if bit else '0'} 50")
+    lines.append("rtrim_half trim_half 0 50")
     lines += [
         "",
         "* loops",

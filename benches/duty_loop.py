@@ -44,7 +44,7 @@ SWEEP_STEP = 5e-12
 
 UNUSED_BIAS = ("ib_line", "ib_pre", "ib_main", "ib_post", "ib_drv")
 
-LOOP_PORTS = ("clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 "
+LOOP_PORTS = ("clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half "
               "cmp_q ib_rep ib_ref ib_mult vdd 0 dewtap_loops")
 
 SETTLE_NS = 21.0
@@ -302,7 +302,7 @@ def loop_deck(header, netlist, top, dll_code, dll_half, codes, sense_ic):
         "rsel cmp_sel vdd 50",
         "rzero cmp_zero 0 50",
     ]
-    lines += [static_line(f"trim{k}", 0) for k in range(5)]
+    lines += [static_line(f"trim{k}", 0) for k in range(5)] + [static_line("trim_half", 0)]
     lines += ["", "* loops", "xloops " + LOOP_PORTS, ""]
     lines += ["* sense capacitors near their running mean"]
     nodes = {"midp": "xloops.xsense.midp", "midn": "xloops.xsense.midn", "outp": "xloops.dccp",

@@ -41,13 +41,13 @@ def bus(name, width, value):
     return [(f"{name}{k}", (value >> k) & 1) for k in range(width)]
 
 
-def code_pins(units, dll_code, dcc_code, dll_half=0, dcc_half=0, trim=0):
+def code_pins(units, dll_code, dcc_code, dll_half=0, dcc_half=0, trim=0, trim_half=0):
     """Static pins of the lane at its held codes; the comparator is idle while data runs."""
     pre, main, post = PRESETS[units] if isinstance(units, str) else units
     return (bus("dll", 6, dll_code) + bus("dcc", 5, dcc_code) + bus("pre", 3, pre)
             + bus("main", 6, main) + bus("post", 4, post)
             + [("dll_half", dll_half), ("dcc_half", dcc_half), ("chop", 0), ("cmp_sel", 0),
-               ("cmp_zero", 0), ("cmp_clk", 0)] + bus("trim", 5, trim & 0x1F))
+               ("cmp_zero", 0), ("cmp_clk", 0)] + bus("trim", 5, trim & 0x1F) + [("trim_half", trim_half)])
 
 
 def bits_from_bytes(groups):

@@ -12,15 +12,18 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import comparator  # noqa: E402
 
-STEP = 0.22e-3
+STEP = 0.5e-3
+HALF_STEP = 0.24e-3
 
 
 def log_text(**changes):
-    """A run's log with thresholds for an offset of +0.9 mV and a step of 0.22 mV."""
+    """A run's log with thresholds for an offset of +0.9 mV, a step of 0.5 mV and a half step of
+    0.24 mV."""
     values = {
-        "vdd": 1.8, "trim_code": 4, "q_first": 0.0, "rise_delay": 2.5e-9, "fall_delay": 2.7e-9,
+        "vdd": 1.8, "trim_code": 1, "trim_half": 1, "q_first": 0.0, "rise_delay": 2.5e-9, "fall_delay": 2.7e-9,
         "current_cmp": 56e-6, "current_mux": 1e-9,
         "threshold_zero": -0.9e-3, "threshold_low": -0.9e-3 - 16 * STEP, "threshold_high": -0.9e-3 + 15 * STEP,
+        "threshold_half": -0.9e-3 + HALF_STEP,
         "threshold_duty": -0.95e-3, "threshold_swapped": -0.86e-3, "threshold_trimmed": -0.02e-3,
     }
     values.update({name + "_edge": -0.3e-3 for name in comparator.SEARCHES})
@@ -33,14 +36,40 @@ def log_text(**changes):
 def test_known_offset_and_step():
     result = comparator.figures(comparator.parse(log_text()))
     assert result["offset_mv"] == pytest.approx(0.9, abs=1e-9)
-    assert result["trim_step_mv"] == pytest.approx(0.22, abs=1e-9)
+    assert result["trim_step_mv"] == pytest.approx(0.5, abs=1e-9)
+    assert result["trim_half_step_mv"] == pytest.approx(0.24, abs=1e-9)
     assert result["trim_midscale_error_mv"] == pytest.approx(0.0, abs=1e-9)
     assert result["residual_mv"] == pytest.approx(0.02, abs=1e-9)
-    assert result["trim_code"] == 4
+    assert (result["trim_code"], result["trim_half"]) == (1, 1)
     assert result["duty_offset_mv"] == pytest.approx(0.95, abs=1e-9)
     assert result["swapped_offset_mv"] == pytest.approx(0.86, abs=1e-9)
     assert result["path_spread_mv"] == pytest.approx(0.09, abs=1e-9)
     assert result["comparator_ua"] == pytest.approx(56.0)
+
+
+def test_trim_figures_need_only_the_trim_thresholds():
+    names = ["vdd"] + [name + end for name in comparator.TRIM_SEARCHES for end in ("", "_edge")]
+    trim_only = "\n".join(line for line in log_text().splitlines()
+                          if not line.startswith("result") or line.split()[1] in names)
+    with pytest.raises(comparator.SimulationError, match="gave no"):
+        comparator.parse(trim_only)
+    result = comparator.trim_figures(comparator.parse(trim_only, full=False))
+    assert set(result) == {"offset_mv", "trim_step_mv", "trim_half_step_mv", "trim_midscale_error_mv"}
+    assert result["trim_half_step_mv"] == pytest.approx(0.24, abs=1e-9)
+    with pytest.raises(comparator.SimulationError, match="edge"):
+        comparator.trim_figures(comparator.parse(log_text(threshold_half_edge=0.0), full=False))
+
+
+def test_characterise_carries_the_half_step(tmp_path, monkeypatch):
+    def measured(header, netlist, work_dir, common_mode, full):
+        assert not full
+        return {"offset_mv": 0.9, "trim_step_mv": 0.5, "trim_half_step_mv": 0.24, "trim_midscale_error_mv": 0.0}
+
+    monkeypatch.setattr(comparator, "measure", measured)
+    plant = comparator.characterise("header", "netlist", tmp_path)
+    assert plant.offset_v == pytest.approx(0.9e-3)
+    assert plant.trim_step_v == pytest.approx(0.5e-3)
+    assert plant.half_step_v == pytest.approx(0.24e-3)
 
 
 def test_step_sign_follows_the_trim_ends():
@@ -118,14 +147,16 @@ def test_a_known_input_shift_reads_as_offset(tmp_path):
     netlist = comparator.design_netlist(tmp_path)
     result = comparator.measure(header, netlist, tmp_path, input_shift=2e-3)
     assert result["offset_mv"] == pytest.approx(2.0, abs=0.1)
-    assert 0.15 < result["trim_step_mv"] < 0.3
+    assert 0.45 < result["trim_step_mv"] < 0.55
+    assert result["trim_half_step_mv"] == pytest.approx(result["trim_step_mv"] / 2, rel=0.1)
+    assert 0 <= result["residual_mv"] <= result["trim_half_step_mv"] + 0.01
 
 
 def test_spread_takes_the_worst_in_both_orders():
-    first = {"offset_mv": 1.0, "residual_mv": 0.10, "trim_step_mv": 0.20, "decision_ns": 3.0, "comparator_ua": 50.0,
-             "path_spread_mv": 0.01}
-    second = {"offset_mv": -1.0, "residual_mv": -0.25, "trim_step_mv": 0.25, "decision_ns": 2.0,
-              "comparator_ua": 60.0, "path_spread_mv": 0.03}
+    first = {"offset_mv": 1.0, "residual_mv": 0.10, "trim_step_mv": 0.20, "trim_half_step_mv": 0.11,
+             "decision_ns": 3.0, "comparator_ua": 50.0, "path_spread_mv": 0.01}
+    second = {"offset_mv": -1.0, "residual_mv": -0.25, "trim_step_mv": 0.25, "trim_half_step_mv": 0.12,
+              "decision_ns": 2.0, "comparator_ua": 60.0, "path_spread_mv": 0.03}
     for results in ([first, second], [second, first]):
         summary = comparator.spread(results)
         assert summary["offset_sigma_mv"] == pytest.approx(2 ** 0.5)
@@ -134,5 +165,7 @@ def test_spread_takes_the_worst_in_both_orders():
         assert summary["path_spread_max_mv"] == pytest.approx(0.03)
         assert summary["trim_step_min_mv"] == pytest.approx(0.20)
         assert summary["trim_step_max_mv"] == pytest.approx(0.25)
+        assert summary["trim_half_step_min_mv"] == pytest.approx(0.11)
+        assert summary["trim_half_step_max_mv"] == pytest.approx(0.12)
         assert summary["decision_max_ns"] == pytest.approx(3.0)
         assert summary["comparator_max_ua"] == pytest.approx(60.0)

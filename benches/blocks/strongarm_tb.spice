@@ -1,4 +1,4 @@
-StrongARM comparator, threshold at every trim code and decision time over the common mode
+StrongARM comparator, threshold at every trim code, the trim half step and decision time over the common mode
 .include ../../build/corners/tt_025C_1v80.spice
 .include ../../build/corners/standard_cells.spice
 .include ../../analog/strongarm.spice
@@ -24,12 +24,13 @@ vtrim1 trim1 vss 0
 vtrim2 trim2 vss 0
 vtrim3 trim3 vss 0
 vtrim4 trim4 vss 0
+vtrim_half trim_half vss 0
 
 * strobe behind 50 ohm, 8 ns high, as often as the logic strobes
 vclk clk_src vss pulse(0 {vdd} 2n 50p 50p 7.95n 112n)
 rclk clk_src clk 50
 
-xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 q vdd vss strongarm
+xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 trim_half q vdd vss strongarm
 cw_q q vss 10f
 
 * synchroniser flop of the logic as the load
@@ -41,6 +42,12 @@ let vhigh = @vvdd[dc]
 let vmid = vhigh / 2
 let common = 1.0
 let threshold = vector(32)
+let threshold_half = vector(3)
+let half_codes = vector(3)
+let half_codes[0] = 0
+let half_codes[1] = 16
+let half_codes[2] = 31
+let j = 0
 let lo = 0
 let hi = 0
 let mid = 0
@@ -84,10 +91,10 @@ while k < 32
   end
   if k = 0
     let centre = 0
-    let span = 8m
-    let steps = 12
+    let span = 12m
+    let steps = 13
   else
-    let centre = threshold[k - 1] + 0.25m
+    let centre = threshold[k - 1] + 0.5m
     let span = 0.5m
     let steps = 8
   end
@@ -127,6 +134,56 @@ let trim_step_mean_mv = (threshold[31] - threshold[0]) / 31 * 1000
 let trim_low_mv = -threshold[0] * 1000
 let trim_high_mv = -threshold[31] * 1000
 print trim_step_max_mv trim_step_min_mv trim_step_mean_mv trim_low_mv trim_high_mv
+
+* half step at trims -16, 0 and 15: the threshold's rise when trim_half is set
+alter vtrim_half dc = $&vhigh
+while j < 3
+  let k = half_codes[j]
+  let code = k - 16
+  let b = 0
+  let rest = k + 16
+  while b < 5
+    let bit = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    let level = bit * vhigh
+    alter vtrim$&b dc = $&level
+    let b = b + 1
+  end
+  let centre = threshold[k] + 0.25m
+  let span = 0.25m
+  let steps = 7
+  let lo = centre - span
+  let hi = centre + span
+  let n = 0
+  while n < steps
+    let mid = (lo + hi) / 2
+    let vp = common + mid / 2
+    let vn = common - mid / 2
+    alter vinp pwl = [ 0 $&vp 1 $&vp ]
+    alter vinn pwl = [ 0 $&vn 1 $&vn ]
+    tran 50p 10.2n
+    meas tran qv find v(q) at=10n
+    if qv > vmid
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let n = n + 1
+  end
+  let threshold_half[j] = (lo + hi) / 2
+  let edge = abs(threshold_half[j] - centre) - span + 2 * span / 2 ^ steps
+  if edge > 0
+    echo half-step threshold at trim $&code lies at the edge of its search
+  end
+  let half_mv = (threshold_half[j] - threshold[k]) * 1000
+  echo trim $&code half_step_mv $&half_mv
+  let j = j + 1
+end
+let half_low_mv = (threshold_half[0] - threshold[0]) * 1000
+let half_zero_mv = (threshold_half[1] - threshold[16]) * 1000
+let half_high_mv = (threshold_half[2] - threshold[31]) * 1000
+print half_low_mv half_zero_mv half_high_mv
+alter vtrim_half dc = 0
 
 * decision time at trim zero for 1 mV beyond the threshold, q set opposite by the strobe before,
 * the input stepped 100 ns ahead of its strobe
