@@ -22,10 +22,10 @@ xn1 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 * Trim capacitor on an integration node. Its channel is tied to the bit line, so
 * it is inverted (full gate capacitance) when the line is low and off when it is high.
 .subckt strongarm_trim1 node line vss
-xc line node line vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half a trim step
+xc line node line vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a quarter trim step
 .ends strongarm_trim1
 
-* Every weight is built from the same unit, so the code steps match.
+* Every weight is built from the same unit, so the code steps and the half step match.
 .subckt strongarm_trim2 node line vss
 x0 node line vss strongarm_trim1
 x1 node line vss strongarm_trim1
@@ -45,6 +45,11 @@ x1 node line vss strongarm_trim4
 x0 node line vss strongarm_trim8
 x1 node line vss strongarm_trim8
 .ends strongarm_trim16
+
+.subckt strongarm_trim32 node line vss
+x0 node line vss strongarm_trim16
+x1 node line vss strongarm_trim16
+.ends strongarm_trim32
 
 * strobe buffer
 xclk1 clk clk_b vdd vss strongarm_inverter
@@ -88,39 +93,43 @@ xcint_p drain_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ sets the step of one tr
 xcint_n drain_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * trim lines, active low on the capacitors
-* Each bit switches its units between the two nodes, so 31 units are always on and
-* the nodes' mean capacitance, which sets the step, does not move with the code.
-* The sign bit's sense is turned, so drain_p holds trim + 16 units (offset binary)
-* and drain_n the other 15 minus trim. The half-step unit on drain_n is on while
-* trim_half is low, which balances the nodes at a trim of zero, and turning it off
-* lowers the offset by half a step. An off unit still loads its node through its
-* overlap, so drain_p carries one unit that is always off, to match the count.
+* The half step is the lowest bit of one six-bit ladder, so every bit, the half step
+* included, switches its units between the two nodes. 63 units are then always on,
+* the nodes' mean capacitance does not move with the code, and a half step moves one
+* unit where a code step moves two. The sign bit's sense is turned, so drain_p holds
+* 2 trim + half + 32 units (offset binary) and drain_n the other 31 minus that.
+xline_half trim_half line_half vdd vss strongarm_driver
 xline0 trim0 line0 vdd vss strongarm_driver
 xline1 trim1 line1 vdd vss strongarm_driver
 xline2 trim2 line2 vdd vss strongarm_driver
 xline3 trim3 line3 vdd vss strongarm_driver
 xline4_b trim4 line4_b vdd vss strongarm_driver
+xline_half_b line_half line_half_b vdd vss strongarm_driver
 xline0_b line0 line0_b vdd vss strongarm_driver
 xline1_b line1 line1_b vdd vss strongarm_driver
 xline2_b line2 line2_b vdd vss strongarm_driver
 xline3_b line3 line3_b vdd vss strongarm_driver
 xline4 line4_b line4 vdd vss strongarm_driver
-xline_half_b trim_half line_half_b vdd vss strongarm_driver
-xline_half line_half_b line_half vdd vss strongarm_driver
 
 * trim capacitors
-xtrim0_p drain_p line0 vss strongarm_trim1
-xtrim1_p drain_p line1 vss strongarm_trim2
-xtrim2_p drain_p line2 vss strongarm_trim4
-xtrim3_p drain_p line3 vss strongarm_trim8
-xtrim4_p drain_p line4 vss strongarm_trim16
-xtrim0_n drain_n line0_b vss strongarm_trim1
-xtrim1_n drain_n line1_b vss strongarm_trim2
-xtrim2_n drain_n line2_b vss strongarm_trim4
-xtrim3_n drain_n line3_b vss strongarm_trim8
-xtrim4_n drain_n line4_b vss strongarm_trim16
-xtrim_half drain_n line_half vss strongarm_trim1
-xtrim_off drain_p vdd vss strongarm_trim1
+xtrim_half_p drain_p line_half vss strongarm_trim1
+xtrim0_p drain_p line0 vss strongarm_trim2
+xtrim1_p drain_p line1 vss strongarm_trim4
+xtrim2_p drain_p line2 vss strongarm_trim8
+xtrim3_p drain_p line3 vss strongarm_trim16
+xtrim4_p drain_p line4 vss strongarm_trim32
+xtrim_half_n drain_n line_half_b vss strongarm_trim1
+xtrim0_n drain_n line0_b vss strongarm_trim2
+xtrim1_n drain_n line1_b vss strongarm_trim4
+xtrim2_n drain_n line2_b vss strongarm_trim8
+xtrim3_n drain_n line3_b vss strongarm_trim16
+xtrim4_n drain_n line4_b vss strongarm_trim32
+
+* A trim of zero leaves one unit more on at drain_p and one more off at drain_n,
+* because an off unit still loads its node through its overlap. A unit held on at
+* drain_n and one held off at drain_p balance both counts.
+xtrim_on_n drain_n vss vss strongarm_trim1
+xtrim_off_p drain_p vdd vss strongarm_trim1
 
 * SR latch
 xset latch_n set vdd vss strongarm_inverter

@@ -149,7 +149,8 @@ def test_a_known_input_shift_reads_as_offset(tmp_path):
     assert result["offset_mv"] == pytest.approx(2.0, abs=0.1)
     assert 0.45 < result["trim_step_mv"] < 0.55
     assert result["trim_half_step_mv"] == pytest.approx(result["trim_step_mv"] / 2, rel=0.1)
-    assert 0 <= result["residual_mv"] <= result["trim_half_step_mv"] + 0.01
+    # the search runs with the inputs shorted, so the shift stays in the residual read through dllp
+    assert 0 <= result["residual_mv"] - 2.0 <= result["trim_half_step_mv"] + 0.01
 
 
 def test_spread_takes_the_worst_in_both_orders():
