@@ -32,6 +32,9 @@ PATH_STEPS = 8
 TRIMMED_SPAN = 0.6e-3
 TRIMMED_STEPS = 7
 MAX_STEP = "50p"
+# The search strobes read only the final level of q. Their thresholds came out identical with a
+# 50 ps and a 100 ps limit at tt_025C_1v80, and the longer limit saves a fifth of the run.
+SEARCH_MAX_STEP = "100p"
 
 # One strobe per search run: precharge from the operating point, strobe at 0.5 ns, read q at 5.5 ns.
 # The decision takes about 2.2 ns at ss for 1 mV, and 5 ns leaves room for the slower regeneration
@@ -92,7 +95,7 @@ def search_lines(label, centre, span, steps, positive="dllp", negative="dlln"):
         "  let vn = common - mid / 2",
         f"  alter v{positive} pwl = [ 0 $&vp 1 $&vp ]",
         f"  alter v{negative} pwl = [ 0 $&vn 1 $&vn ]",
-        f"  tran {MAX_STEP} {READ_AT + 0.2e-9:.4g}",
+        f"  tran {SEARCH_MAX_STEP} {READ_AT + 0.2e-9:.4g}",
         f"  meas tran qv find v(q) at={READ_AT:.4g}",
         "  if qv > vmid",
         "    let hi = mid",
@@ -162,7 +165,7 @@ def control_lines(common_mode, full=True):
               "  if k = 0", "    let trial = 0", "  else", "    let trial = code + 2 ^ (4 - k)", "  end",
               "  if k = 5", "    let trial = code", "    let trial_half = 1", "  end"]
     lines += ["  " + line for line in "\n".join(trim_lines("trial", "trial_half")).split("\n")]
-    lines += [f"  tran {MAX_STEP} {READ_AT + 0.2e-9:.4g}", f"  meas tran qv find v(q) at={READ_AT:.4g}",
+    lines += [f"  tran {SEARCH_MAX_STEP} {READ_AT + 0.2e-9:.4g}", f"  meas tran qv find v(q) at={READ_AT:.4g}",
               "  if qv > vmid", "    let code = trial", "    let half = trial_half", "  end", "  let k = k + 1", "end",
               "echo result trim_code = $&code", "echo result trim_half = $&half", "alter vzero dc = 0"]
 

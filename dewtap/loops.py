@@ -103,8 +103,8 @@ class Loop:
 class Comparator:
     """StrongARM decision with its own offset, signed trim and trim half step.
 
-    half_step_v defaults to half of trim_step_v, as the half-step cell is one unit of the code's
-    two a step.
+    half_step_v defaults to half of trim_step_v, because the half step moves one trim unit where a
+    code step moves two.
     """
 
     def __init__(self, offset_v, trim_step_v, half_step_v=None):

@@ -7,6 +7,7 @@
 | inp, inn | in | comparator inputs from `cmp_mux` |
 | clk | in | strobe `cmp_clk`, decision on the rising edge, high for one 8 ns cycle |
 | trim0 ... trim4 | in | offset trim, two's complement, trim4 the sign; a higher trim lowers the offset |
+| trim_half | in | half a trim step more, below trim0 |
 | q | out | decision, held between strobes |
 | vdd, vss | supply | 1.8 V |
 
@@ -16,35 +17,39 @@ The latch's input pair draws its channel charge, about 100 fC, from its gates at
 
 ## Trim
 
-The trim adds capacitance to one integration node, which slows that node and so acts like an input offset. Each unit is an nfet 0.42/0.21 whose gate is on an integration node and whose source and drain are on a bit line. When the line is low, the channel is inverted and the unit adds its whole gate capacitance, and when the line is high the unit is off. Every bit has 2^k units on each node, driven by a line and its complement, so each bit moves its units from one node to the other and 31 units are always on. The mean capacitance of the two nodes, which sets the step, is then the same at every code, and one code step moves two units. The sign bit's sense is turned, so `drain_p` holds trim + 16 units (offset binary) and `drain_n` the other 15 - trim. A trim of zero thus leaves one unit more on `drain_p`, half a step of negative offset that the search takes out with the rest. Every weight is built from the same unit cell.
+The trim adds capacitance to one integration node, which slows that node and so acts like an input offset. Each unit is an nfet 0.42/0.29 whose gate is on an integration node and whose source and drain are on a bit line. When the line is low, the channel is inverted and the unit adds its whole gate capacitance, and when the line is high the unit is off. The trim is one six-bit ladder whose lowest bit is `trim_half` and whose upper five bits are the signed code. Bit k of the ladder has 2^k units on each node, driven by a line and its complement, so each bit moves its units from one node to the other and 63 units are always on. The mean capacitance of the two nodes, which sets the step, is then the same at every code, a code step moves two units and the half step moves one. The sign bit's sense is turned, so `drain_p` holds 2 trim + half + 32 units (offset binary) and `drain_n` the other 31 minus that. Every weight is built from the same unit cell.
 
-We chose a step near 0.2 mV rather than 0.5 mV. The logic's search keeps the last trim at which the decision was still 1, so it leaves anything between zero and one whole step of positive offset, not half a step. The 0.3 mV residual allowed after the trim therefore needs every step to stay below 0.3 mV, at every corner and code. Because the step is set at the latch, behind the preamplifier, it no longer follows the input common mode, and the preamplifier's gain and the latch's own sensitivity move in opposite directions over the corners.
+At a trim of zero `drain_p` would carry one unit more that is on and `drain_n` one more that is off. An off unit still loads its node through its overlap, so both counts matter, and one unit held on at `drain_n` and one held off at `drain_p` balance them. For example, a trim of 3 with the half step set puts 39 switched units on `drain_p` and 24 on `drain_n`, and lowers the offset by 3.5 steps.
+
+The logic searches the code from the sign bit down and then tries the half step on top of the code found, keeping each trial while the decision is 1. A one-bit search leaves between zero and one whole step of positive offset, so with the five bits alone a 0.5 mV step would leave up to 0.5 mV. The sixth decision takes the half step when the offset left is larger than it, so what remains is at most the larger of the half step and the step less the half step, 0.27 mV at the most at every corner. The 0.3 mV allowed after the trim is then held with a step near 0.5 mV, which spans about +8 to -7.7 mV, more than five times the 1.5 mV offset sigma allowed. Because the step is set at the latch, behind the preamplifier, it does not follow the input common mode, and the preamplifier's gain and the latch's own sensitivity move in opposite directions over the corners.
 
 ## Input common mode
 
-The comparator decides within 1.4 ns at typical for any input common mode from 0.8 to 1.5 V, and the decision time moves by less than 0.02 ns over that range, because the preamplifier's tail is a current source and its output common mode is set by the supply. The trim step moves with the preamplifier's gain. The gilbert and duty_sense outputs sit near 0.9 to 1.05 V. The characterisation runs at 1.0 V. The mux gates were checked from 0.9 to 1.4 V.
+The comparator decides within 1.6 ns at typical for any input common mode from 0.8 to 1.5 V, and the decision time moves by less than 0.02 ns over that range, because the preamplifier's tail is a current source and its output common mode is set by the supply. The trim step moves with the preamplifier's gain. The gilbert and duty_sense outputs sit near 0.9 to 1.05 V. The characterisation runs at 1.0 V. The mux gates were checked from 0.9 to 1.4 V.
 
 ## Results
 
-The design bench `benches/blocks/strongarm_tb.spice` drives the comparator without mismatch from two 10 kohm and 1 pF sources and loads `q` with the logic's synchroniser flop. It finds the threshold at every trim code by bisection, then strobes every 112 ns (the logic's shortest decision interval) with the input 1 mV on either side of the threshold at six common modes from 0.8 to 1.5 V. The decision time runs from `clk` at half supply to `q` at half supply, from the opposite state, and is the slower edge. The current is the mean over two decisions, and most of it is the static current of the preamplifier and its bias. The deck was run at the other corners by replacing its header line. It takes 270 to 340 CPU seconds a corner. The ss and ff rows were run with the earlier preamplifier pair of 32/1.25, and only the typical row was repeated with the final pair of 48/2 (before it, typical gave a mean step of 0.210 mV and a largest step of 0.221 mV).
+The design bench `benches/blocks/strongarm_tb.spice` drives the comparator without mismatch from two 10 kohm and 1 pF sources and loads `q` with the logic's synchroniser flop. It finds the threshold at every trim code by bisection, then the threshold with the half step set at trims -16, 0 and 15, and then strobes every 112 ns (the logic's shortest decision interval) with the input 1 mV on either side of the threshold at six common modes from 0.8 to 1.5 V. The decision time runs from `clk` at half supply to `q` at half supply, from the opposite state, and is the slower edge. The current is the mean over two decisions, and most of it is the static current of the preamplifier and its bias. The deck was run at the other corners by replacing its header line. It took 465 CPU seconds at tt_025C_1v80, 500 at ss_100C_1v71 and 598 at ff_n40C_1v89.
 
-| Corner | mean step | smallest step | largest step | offset at trim -16 | offset at trim 15 | decision, 1 mV | current |
-|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.208 mV | 0.197 mV | 0.221 mV | +3.23 mV | -3.23 mV | 1.36 ns | 32 uA |
-| ss_100C_1v71 | 0.203 mV | 0.186 mV | 0.209 mV | +3.15 mV | -3.15 mV | 2.04 ns | 27 uA |
-| ff_n40C_1v89 | 0.221 mV | 0.213 mV | 0.229 mV | +3.43 mV | -3.43 mV | 0.92 ns | 39 uA |
+| Corner | mean step | smallest step | largest step | half step | offset at trim -16 | offset at trim 15 | offset at trim 0 | decision, 1 mV | current |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.498 mV | 0.436 mV | 0.514 mV | 0.244 to 0.252 mV | +7.97 mV | -7.47 mV | +0.03 mV | 1.53 ns | 32 to 33 uA |
+| ss_100C_1v71 | 0.497 mV | 0.440 mV | 0.510 mV | 0.244 to 0.248 mV | +7.95 mV | -7.45 mV | +0.03 mV | 2.28 ns | 27 to 29 uA |
+| ff_n40C_1v89 | 0.505 mV | 0.432 mV | 0.518 mV | 0.248 to 0.260 mV | +8.09 mV | -7.58 mV | +0.04 mV | 1.03 ns | 38 to 40 uA |
 
-`q` held its level through the precharge after every decision. With the 0.3 mV residual allowed, the largest step leaves 0.07 mV of margin at ff_n40C_1v89.
+`q` held its level through the precharge after every decision. The smallest step is at every corner the sign bit's carry from trim -1 to 0, 12 to 15 % below the mean, where the 32 units of the sign bit swap with the 30 units of the lower bits. The next smallest was 0.482 mV (trim 7 to 8). A small step does not raise the residual. The search leaves at most the larger of the half step and a step less the half step, which is 0.27 mV at ff_n40C_1v89 (0.518 - 0.248 mV), against 0.3 mV allowed. With the half step set the trim reaches -7.7 mV at typical.
 
-The mismatch figures come from `benches/comparator.py`, which reads the comparator through `cmp_mux` with every loop output behind 10 kohm and 1 pF at 1.0 V. In one ngspice run it finds by bisection the threshold at trim zero through the delay pair, through the duty pair in both orders, and at trims -16 and 15 (the step is their difference over 31 codes). It then runs the logic's own search with `zero` asserted (the sign first, then bits 3 to 0, each kept while the decision is 1), and measures the offset left at the code found through the delay pair. Last, it strobes every 112 ns with 1 mV on either side of the trimmed threshold for the decision time and the current. A design run with `--samples N` turns on the kit's mismatch models (seeds 1 to N) in the corner header of `build/corners`. A run takes about 66 CPU seconds.
+The mismatch figures come from `benches/comparator.py`, which reads the comparator through `cmp_mux` with every loop output behind 10 kohm and 1 pF at 1.0 V. In one ngspice run it finds by bisection the threshold at trim zero through the delay pair, at trims -16 and 15 (the step is their difference over 31 codes), at trim zero with the half step, and at trim zero through the duty pair in both orders. It then runs the logic's own search with `zero` asserted (the sign first, then bits 3 to 0, then the half step, each kept while the decision is 1), and measures the offset left at the trim found through the delay pair. Last, it strobes every 112 ns with 1 mV on either side of the trimmed threshold for the decision time and the current. A design run with `--samples N` turns on the kit's mismatch models (seeds 1 to N) in the corner header of `build/corners`. Each search strobes once at 0.5 ns and reads `q` at 5.5 ns, which leaves more than twice the slowest decision for inputs within microvolts of the threshold. The thresholds read at 5.5 ns and at 10 ns agreed within the bisection's resolution at tt_025C_1v80 and ss_100C_1v71, checked with the trim of attempt 7 below, whose decision was 0.1 ns faster.
 
-| Corner | samples | offset mean | offset sigma | largest residual after the search | step | path spread | decision, 1 mV | current |
-|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 10 | -0.25 mV | 0.99 mV | 0.21 mV | 0.205 to 0.214 mV | below 0.004 mV | 1.36 ns | 32 uA |
-| ss_100C_1v71 | 3 | -0.72 mV | 1.09 mV | 0.11 mV | 0.201 to 0.205 mV | below 0.004 mV | 2.05 ns | 27 uA |
-| ff_n40C_1v89 | 3 | -0.58 mV | 0.90 mV | 0.20 mV | 0.213 to 0.218 mV | below 0.004 mV | 0.92 ns | 39 uA |
+| Corner | samples | offset mean | offset sigma | largest residual after the search | step | half step | path spread | decision, 1 mV | current |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 10 | -0.12 mV | 0.98 mV | 0.23 mV | 0.488 to 0.512 mV | 0.240 to 0.264 mV | below 0.008 mV | 1.54 ns | 33 uA |
+| ss_100C_1v71 | 3 | -0.58 mV | 1.08 mV | 0.18 mV | 0.489 to 0.500 mV | 0.240 to 0.245 mV | below 0.004 mV | 2.29 ns | 28 uA |
+| ff_n40C_1v89 | 3 | -0.42 mV | 0.90 mV | 0.22 mV | 0.496 to 0.509 mV | 0.250 to 0.262 mV | below 0.004 mV | 1.04 ns | 40 uA |
 
-Every residual was positive and below the step, as the search leaves it, and the trim codes found ran from -10 to 5 at typical. Through `signoff sim signoff/lane.toml comparator --corner tt_025C_1v80`, without mismatch, the bench gave an offset of -0.10 mV (the half step that a trim of zero leaves), a step of 0.209 mV, a residual of 0.095 mV at trim -1 and 1.35 ns. The path spread is the largest difference between the offsets read through the delay pair, the duty pair and the swapped duty pair, and the bisection resolves 4 uV there. The mux draws no more than 0.015 uA. Three samples give only a rough sigma, so the rows at the extreme corners mainly show the trim and the timing under mismatch.
+Every residual was positive and below the half step, as the search leaves it. At typical the trims found ran from -4 to 2, and four of the ten samples kept the half step. The path spread is the largest difference between the offsets read through the delay pair, the duty pair and the swapped duty pair, and the bisection resolves 4 uV there. Without mismatch at typical the bench gave an offset of +0.03 mV, a step of 0.498 mV, a half step of 0.235 mV (the design bench's 0.244 mV, within the 9 uV that this bisection resolves on each of its two thresholds), trim 0 without the half step, a residual of 0.034 mV and 1.53 ns. The mux draws no more than 0.015 uA. Three samples give only a rough sigma, so the rows at the extreme corners mainly show the trim and the timing under mismatch. These are from the schematic with estimated wire loads, as is every figure in this note.
+
+The model and lane benches take only the offset, the step and the half step, through `characterise()`, which runs the first four bisections alone (30 strobes). In the model bench at tt_025C_1v80 it gave an offset of +0.03 mV, a step of 0.498 mV and a half step of 0.235 mV, and training ended ready in 13.24 us with trim 0 and no half step. The same call took 25.5 CPU seconds on the same header and cells, where the whole run took about 67 before. Its search strobes run with a 100 ps step limit, which gave the same thresholds to the last bit as 50 ps and saves a fifth of the time (31.7 CPU seconds at 50 ps), and the timing strobes keep 50 ps. The mismatch rows above were run at 50 ps.
 
 ## Design failures
 
@@ -54,7 +59,7 @@ Each figure below is from a run at tt_025C_1v80 unless it names a corner.
 
 **Offset of the first sizes.** With the latch pair on the inputs and 16 seeds at 1.1 V, the offset sigma was 1.22 mV with a pair of 24/1 and latch nfets of 4/0.3, 0.97 mV with a pair of 32/1.25, and 0.89 mV with latch nfets of 6/0.5 as well.
 
-**Uneven trim steps.** The trim was tried four times before the present one, at 1.0 V. Attempt 1 was read through the mux at five codes and at the code that the search found, the others with the design bench's sweep over every code.
+**Uneven trim steps.** The trim was tried four times before the scheme kept now (attempt 5), at 1.0 V. Attempt 1 was read through the mux at five codes and at the code that the search found, the others with the design bench's sweep over every code.
 
 | Attempt | trim | largest step | smallest step | mean step |
 |---|---|---|---|---|
@@ -63,7 +68,17 @@ Each figure below is from a run at tt_025C_1v80 unless it names a corner.
 | 3 | as 2, every weight built from one unit cell | 0.236 mV | 0.201 mV | 0.221 mV |
 | 4 | as 3 behind the preamplifier, larger unit | 0.264 mV (code -16) | 0.158 mV (code -1 to 0) | 0.226 mV |
 
-A wide device does not hold the same gate capacitance as the same width in unit devices, which made the step at the sign bit's carry larger in attempts 1 and 2. Building the weights from fingers (nf) of one device stopped ngspice, because the BSIM4 parameter check failed for those devices, so the weights are built from unit cells by hierarchy. In attempt 4 the mean capacitance of `drain_p` grew by 31 units over the codes, so the step fell from 0.264 mV at the bottom to 0.201 mV at the top, and the 16 fixed units on a supply line did not match the 16 switched units on a driven line, which left a step of 0.158 mV at the carry. The present trim switches every unit between the two nodes with one driver per line, which keeps the mean capacitance and the line drivers the same at every code.
+A wide device does not hold the same gate capacitance as the same width in unit devices, which made the step at the sign bit's carry larger in attempts 1 and 2. Building the weights from fingers (nf) of one device stopped ngspice, because the BSIM4 parameter check failed for those devices, so the weights are built from unit cells by hierarchy. In attempt 4 the mean capacitance of `drain_p` grew by 31 units over the codes, so the step fell from 0.264 mV at the bottom to 0.201 mV at the top, and the 16 fixed units on a supply line did not match the 16 switched units on a driven line, which left a step of 0.158 mV at the carry. Attempt 5 switched every unit between the two nodes with one driver per line, which kept the mean capacitance and the line drivers the same at every code (0.197 to 0.221 mV, the design bench's first table before this change). The present trim keeps that scheme.
+
+**Residual and range of the five-bit trim.** With the five bits alone and a step of 0.21 mV, the search left at most 0.21 mV but the trim spanned only +3.23 to -3.23 mV at typical, short of the 4.5 mV case of the logic bench. A step of 0.5 mV spans enough, but a one-bit search leaves up to a whole step, and 0.50 mV left let the high duty phase reach code 31 in that case (the duty loop rail note has the figures). A half step below the code holds both. It was tried three times. Attempts 6 and 7 come from a short bisection of the comparator alone behind the design bench's sources, nominal, at trims -16, 0 and 15, and attempt 7 also from the design bench at typical.
+
+| Attempt | half step | unit | step (tt, ss, ff) | half step | offset at trim zero |
+|---|---|---|---|---|---|
+| 6 | one unit on `drain_n`, on while `trim_half` is low | 0.42/0.5 | 0.494, 0.488, 0.508 mV | 0.254 mV (tt, at trim zero) | +0.13 mV at all three corners |
+| 7 | as 6, with one unit held off at `drain_p` | 0.42/0.5 | 0.493 mV mean, 0.439 to 0.506 mV (tt, design bench) | 0.209 mV at trim -16, 0.248 at 0, 0.295 at 15 (tt) | +0.03 mV |
+| 8 (present) | lowest bit of a six-bit ladder, one unit moved between the nodes | 0.42/0.29 | 0.498, 0.497, 0.505 mV | 0.244 to 0.259 mV at trims -16, 0 and 15, every corner | +0.03 mV (tt, ss), +0.04 mV (ff) |
+
+In attempt 6 the off units did not balance at trim zero (16 on `drain_n` against 15 on `drain_p`), and an off unit still loads its node through its overlap. In attempt 7 the half-step unit changed one node's capacitance alone, so its effect followed that node's capacitance, which moves with the code (the half step rose by 41 % from trim -16 to 15). A code step moves a unit between the nodes, and the two nodes' changes cancel to first order, which is why the code steps stayed even. With 0.295 mV of half step at trim 15 the search could leave up to 0.295 mV, too close to 0.3 mV, and more at ff. Attempt 8 moves the half step between the nodes like every other bit, with units of half the switched capacitance. Units of 0.42/0.25 gave a step of 0.433 mV and 0.42/0.28 gave 0.482 mV at typical in the same short bisection, and 0.42/0.29 was taken.
 
 **Offset sigma behind the first preamplifier.** With a preamplifier pair of 32/1.25 the offset sigma was 1.38 mV over 10 samples at typical (one sample at -3.2 mV), against 1.5 mV allowed and a trim range of about 3.2 mV. A pair of 64/2.5 halved the two largest samples, so the pair dominated. We took 48/2, which gave 0.99 mV over the same 10 seeds in a short bisection at trim zero, as a compromise with the load on the loop filters.
 
