@@ -68,9 +68,9 @@ Each figure below is from a run at tt_025C_1v80 unless it names a corner.
 | 3 | as 2, every weight built from one unit cell | 0.236 mV | 0.201 mV | 0.221 mV |
 | 4 | as 3 behind the preamplifier, larger unit | 0.264 mV (code -16) | 0.158 mV (code -1 to 0) | 0.226 mV |
 
-A wide device does not hold the same gate capacitance as the same width in unit devices, which made the step at the sign bit's carry larger in attempts 1 and 2. Building the weights from fingers (nf) of one device stopped ngspice, because the BSIM4 parameter check failed for those devices, so the weights are built from unit cells by hierarchy. In attempt 4 the mean capacitance of `drain_p` grew by 31 units over the codes, so the step fell from 0.264 mV at the bottom to 0.201 mV at the top, and the 16 fixed units on a supply line did not match the 16 switched units on a driven line, which left a step of 0.158 mV at the carry. Attempt 5 switched every unit between the two nodes with one driver per line, which kept the mean capacitance and the line drivers the same at every code (0.197 to 0.221 mV, the design bench's first table before this change). The present trim keeps that scheme.
+A wide device does not hold the same gate capacitance as the same width in unit devices, which made the step at the sign bit's carry larger in attempts 1 and 2. Building the weights from fingers (nf) of one device stopped ngspice, because the BSIM4 parameter check failed for those devices, so the weights are built from unit cells by hierarchy. In attempt 4 the mean capacitance of `drain_p` grew by 31 units over the codes, so the step fell from 0.264 mV at the bottom to 0.201 mV at the top, and the 16 fixed units on a supply line did not match the 16 switched units on a driven line, which left a step of 0.158 mV at the carry. Attempt 5 switched every unit between the two nodes with one driver per line, which kept the mean capacitance and the line drivers the same at every code. With units of 0.42/0.21 the design bench gave steps of 0.197 to 0.221 mV at typical (mean 0.208 mV), 0.186 to 0.209 mV at ss_100C_1v71 and 0.213 to 0.229 mV at ff_n40C_1v89. The present trim keeps that scheme.
 
-**Residual and range of the five-bit trim.** With the five bits alone and a step of 0.21 mV, the search left at most 0.21 mV but the trim spanned only +3.23 to -3.23 mV at typical, short of the 4.5 mV case of the logic bench. A step of 0.5 mV spans enough, but a one-bit search leaves up to a whole step, and 0.50 mV left let the high duty phase reach code 31 in that case (the duty loop rail note has the figures). A half step below the code holds both. It was tried three times. Attempts 6 and 7 come from a short bisection of the comparator alone behind the design bench's sources, nominal, at trims -16, 0 and 15, and attempt 7 also from the design bench at typical.
+**Residual and range of the five-bit trim.** With the five bits alone and a step of 0.21 mV, the search left at most 0.21 mV but the trim spanned only +3.23 to -3.23 mV at typical, short of the 4.5 mV case of the logic bench. A step of 0.5 mV spans enough, but a one-bit search leaves up to a whole step, and 0.50 mV left let the high duty phase reach code 31 in that case (the note Duty loop rail after the comparator trim has the figures). A half step below the code holds both. It was tried three times. The figures of attempts 6 to 8 come from a short bisection of the comparator alone behind the design bench's sources, nominal, at trims -16, 0 and 15 (with the half step at trim zero only in attempt 6), and those of attempt 7 also from the design bench at typical. The design bench's figures of attempt 8 are in the results above.
 
 | Attempt | half step | unit | step (tt, ss, ff) | half step | offset at trim zero |
 |---|---|---|---|---|---|
