@@ -8,3 +8,39 @@ Resizing the transmission gate or the second inverter moved it by less than 3 ps
 We set the PMOS of the first inverters to 2.7 times the NMOS width. The CML high time is then
 within 1.2 ps of the CMOS input at tt, 7 ps below it at ss_100C_1v71 and 2.4 ps above it at
 ff_n40C_1v89.
+
+## Edge symmetry
+
+The duty sense reads the mean of the CML clock, and the mux switches at its crossings. The two
+agree only when the falling edge of `ckp - ckn` mirrors the rising edge. In the first buffer the
+true gate came from two inverters and the complement from one inverter and a transmission gate.
+Their rising and falling edges differed, so at one clock edge the pair gates overlapped and at the
+other they left a gap. The differential rising edge started early and finished fast, while the
+falling edge started late and ended in a slow tail. The mean then read 6.7 to 7.1 ps more high
+time than the crossings, at every corner, which the loop would have turned into 13 to 14 ps of
+UI mismatch.
+
+The buffer now splits the clock into two nodes as before, aligns them with a pair of cross-coupled
+keepers of a quarter of the split drive, and drives each pair gate from its own inverter of the
+same size. Each edge of the CML clock is then made by the same pull-up and pull-down devices,
+one on each side, so the two edges mirror each other. The inverter after `true1` got a PMOS of
+2.7 times its NMOS, as in the first stage, which brought the crossing high time back to within
+0.2 ps of the old buffer at tt.
+
+The table is from a scratch deck with the bias block, `clk_cml`, `cml_mux2` on a static 1/0
+pattern and 20 fF on each clock output, driven from a 1 GHz clock behind 50 ohm through three
+inverters (the last the size of the corrector's output driver), with 500 ps of input high time.
+The duty sense was left off, because from the operating point its first nodes sit at the two
+static clock levels and load the outputs unevenly for tens of ns. The mean is turned into high
+time with the settled levels of the differential clock. Schematic with estimated wire loads,
+nominal.
+
+| Corner | CML high time minus CMOS high time, first buffer (ps) | same, present buffer (ps) | mean minus crossings, first buffer (ps of high time) | same, present buffer (ps) | mux output even/odd minus clock even/odd, present buffer (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | -0.5 | +0.2 | +6.7 | +1.4 | +0.8 |
+| ss_100C_1v71 | -6.3 | -6.8 | +7.0 | +2.5 | +4.4 |
+| ff_n40C_1v89 | +3.3 | +3.7 | +7.1 | 0.0 | -0.5 |
+
+With the present buffer a loop that nulls the mean leaves the mux output at -2.0 ps (tt), -0.6 ps
+(ss) and -0.5 ps (ff) of even/odd mismatch, before the sense's own offset and the corrector's
+quantization.
