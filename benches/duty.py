@@ -21,9 +21,10 @@ PRESET = 2
 PRESET_UNITS = {0: (0, 32, 0), 1: (0, 26, 6), 2: (3, 21, 8), 3: (0, 22, 10)}
 MID_CODE = (15, 1)
 
-# pad run: the mid code first, then the held code, each read over its last UIS_READ unit intervals
-HOLD = 8e-9
-UIS_READ = 8
+# pad runs, the mid code and the held code, each from its own operating point and read over its
+# last UIS_READ unit intervals
+PAD_STOP = 6.5e-9
+UIS_READ = 6
 PAD_STEP = 5e-12
 UI = 500e-12
 
@@ -43,28 +44,34 @@ def bus(name, width, value):
     return [(f"{name}{k}", (value >> k) & 1) for k in range(width)]
 
 
-def pad_deck(header, netlist, top, dll_code, dll_half, codes):
+def pad_deck(header, netlist, top, dll_code, dll_half, codes, sense_starts):
     """Clock through the corrector, CML mux on a 1010 pattern, line, pre-drivers, driver and pads.
 
-    codes are (dcc_code, dcc_half) pairs applied one after another for HOLD each.
+    codes are (dcc_code, dcc_half) pairs, each run from its own operating point, because the
+    corrector's unit wells and mirror gates take tens of ns to follow a code change. The sense
+    starts settled at each code, because from the operating point its first nodes would load the
+    two clock outputs unevenly and move the clock's crossings.
     """
     pre, main, post = PRESET_UNITS[PRESET]
     lines = ["* duty corrector to the pad, 1010 at 2 Gb/s", f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in top]
-    lines += [""] + duty_loop.bias_lines(unused=("ib_rep", "ib_ref", "ib_mult")) + [""]
+    lines += ["", ".param code=0", ".param half=0"]
+    lines += [f".param {node}_ic=1" for node in duty_loop.SENSE_NODES]
+    for k in range(duty_loop.BITS):
+        lines.append(f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}")
+    lines += [""] + duty_loop.bias_lines() + [""]
     lines += duty_loop.clock_lines() + [""]
     lines += duty_loop.dac_lines(dll_code, dll_half) + [""]
-    times = [k * HOLD for k in range(len(codes))]
     lines.append("* corrector code lines from the logic behind 50 ohm")
     for k in range(duty_loop.BITS):
-        levels = [duty_loop.code_bits(code)[k] for code, _ in codes]
-        lines.append(f"vdcc{k} dcc{k}_src 0 {duty_loop.pwl(levels, times)}")
+        lines.append(f"vdcc{k} dcc{k}_src 0 {{bit{k}*vdd}}")
         lines.append(f"rdcc{k} dcc{k}_src dcc{k} 50")
-    lines.append(f"vdcc_half dcc_half_src 0 {duty_loop.pwl([half for _, half in codes], times)}")
+    lines.append("vdcc_half dcc_half_src 0 {half*vdd}")
     lines.append("rdcc_half dcc_half_src dcc_half 50")
     lines += [""] + duty_loop.clock_path_lines() + [""]
-    lines += ["* duty sense on the clock buffer as in the lane",
-              "xsense ck1gp ck1gn sense_p sense_n vdd 0 duty_sense", "",
+    lines += ["* duty sense on the clock buffer as in the lane, its capacitors at their settled values",
+              "xsense ck1gp ck1gn sense_p sense_n vdd 0 duty_sense",
+              ".ic v(xsense.midp)={midp_ic} v(xsense.midn)={midn_ic} v(sense_p)={outp_ic} v(sense_n)={outn_ic}", "",
               "* delay line, pre-drivers and the segmented driver at the preset",
               "xline serp sern t0p t0n t2p t2n t4p t4n vtune ib_line vdd 0 delay_line"]
     for tap, units, bias, name in TAPS:
@@ -76,10 +83,15 @@ def pad_deck(header, netlist, top, dll_code, dll_half, codes):
               "xpadp txp vdd 0 pad_esd",
               "xpadn txn vdd 0 pad_esd",
               "rload txp txn 100", ""]
-    stop = len(codes) * HOLD
+    lines += duty_loop.load_lines(("ib_rep", "ib_ref", "ib_mult")) + [""]
     lines += duty_loop.control_lines()
-    lines += [f"tran {PAD_STEP * 1e12:.0f}p {stop * 1e9:.3f}n 0 {PAD_STEP * 1e12:.0f}p",
-              "wrdata pad.txt v(txp)-v(txn)", ".endc", ".end"]
+    for index, (code, half) in enumerate(codes):
+        start = duty_loop.sense_start_at(sense_starts, code + half / 2)
+        lines += [f"alterparam {node}_ic = {start[node]:.6f}" for node in duty_loop.SENSE_NODES]
+        lines += [f"alterparam code = {code}", f"alterparam half = {half}", "reset",
+                  f"tran {PAD_STEP * 1e12:.0f}p {PAD_STOP * 1e9:.3f}n 0 {PAD_STEP * 1e12:.0f}p",
+                  f"wrdata pad{index}.txt v(txp)-v(txn)", "destroy all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -104,19 +116,21 @@ def ui_mismatch(t, v, start, stop, count=UIS_READ):
     return float(abs(np.mean(intervals[0::2]) - np.mean(intervals[1::2])))
 
 
-def measure_pad(header, netlist, work_dir, dll_code, dll_half, held, top=None):
-    """UI mismatch at the pad at the mid code and at the held code, in one run."""
+def measure_pad(header, netlist, work_dir, dll_code, dll_half, held, sense_starts, top=None):
+    """UI mismatch at the pad at the mid code and at the held code."""
     codes = [MID_CODE, held]
     top = top or [str(ROOT / "analog/delay_line.spice")]
-    cpu = duty_loop.run(work_dir, "pad", pad_deck(header, netlist, top, dll_code, dll_half, codes),
-                        ["pad.txt"])
-    t, v = measure.read_wave(pathlib.Path(work_dir) / "pad.txt", 1)
+    text = pad_deck(header, netlist, top, dll_code, dll_half, codes, sense_starts)
+    cpu = duty_loop.run(work_dir, "pad", text,
+                        [f"pad{index}.txt" for index in range(len(codes))])
     # A window of count + 1 unit intervals holds count + 1 crossings only when they happen to
     # line up with its ends, so each window is two intervals wider than the crossings it needs.
     window = (UIS_READ + 2) * UI
-    raw = ui_mismatch(t, v, HOLD - window, HOLD)
-    corrected = ui_mismatch(t, v, 2 * HOLD - window, 2 * HOLD)
-    return {"raw": raw, "corrected": corrected, "cpu": cpu}
+    found = []
+    for index in range(len(codes)):
+        t, v = measure.read_wave(pathlib.Path(work_dir) / f"pad{index}.txt", 1)
+        found.append(ui_mismatch(t, v, PAD_STOP - window, PAD_STOP))
+    return {"raw": found[0], "corrected": found[1], "cpu": cpu}
 
 
 def stand_in():
@@ -159,7 +173,7 @@ def main():
             raise BenchError(f"the delay loop held {trained.dll_code} + {trained.dll_half}/2 with the duty "
                              f"curve and {locked.dll_code} + {locked.dll_half}/2 without it")
         pad = measure_pad(header, netlist, work / "pad", trained.dll_code, trained.dll_half,
-                          (trained.dcc_code, trained.dcc_half))
+                          (trained.dcc_code, trained.dcc_half), duty_result["sense_start"])
     except (BenchError, duty_loop.BenchError, dll_loop.BenchError, RuntimeError, ValueError) as error:
         sys.exit(f"duty: {error}")
 
@@ -172,6 +186,8 @@ def main():
     print(f"duty: duty loop curves at codes {[int(code) for code in duty.codes]}: phase 0 "
           f"{[round(float(v) * 1e3, 3) for v in duty.volts[0]]} mV, phase 1 "
           f"{[round(float(v) * 1e3, 3) for v in duty.volts[1]]} mV")
+    print(f"duty: comparator input drift before each strobe (code, phase): "
+          f"{[(code, phase, round(rate * 1e-6, 3)) for (code, phase), rate in duty_result['drift'].items()]} mV/ns")
     print(f"duty: comparator offset {cmp.offset_v * 1e3:.3f} mV, trim step {cmp.trim_step_v * 1e3:.3f} mV")
     print(f"duty: decisions judged (code, phase, q): {judged}")
     print(f"duty: RTL held dcc_code {trained.dcc_code} half {trained.dcc_half}, trim {trained.trim}, "

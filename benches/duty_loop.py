@@ -26,9 +26,8 @@ CLOCK_HIGH = 450e-12
 # comparator input, at the ends of the range and on both sides of the 45 % clock's balance
 CODES = (16, 31)
 MAX_STEP = 20e-12
-PHASE0_HOLD = 40e-9
-PHASE1_HOLD = 8e-9
-STROBE_HIGH = 4e-9
+STROBE_AT = 3e-9
+STROBE_HIGH = 2.5e-9
 APERTURE = 100e-12
 DECISION_AT = 2e-9
 
@@ -38,7 +37,7 @@ STROBE_PHASE = 0.4e-9
 
 # corrector sweep, the steps at both ends and across the middle
 SWEEP_CODES = (0, 1, 15, 16, 30, 31)
-SWEEP_STOP = 3.2e-9
+SWEEP_STOP = 2.8e-9
 SWEEP_READ = 1.3e-9
 SWEEP_STEP = 5e-12
 
@@ -73,12 +72,22 @@ def clock_lines():
             "rclk1g clk1g_src clk1g 50"]
 
 
-def bias_lines(unused=UNUSED_BIAS):
-    lines = ["* supply, reference current and bias",
-             "vdd vdd 0 {vdd}",
-             "iref vdd iref 100u",
-             "xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult",
-             "+ ib_dcc vcm vdd 0 bias"]
+def bias_lines():
+    return ["* supply, reference current and bias",
+            "vdd vdd 0 {vdd}",
+            "iref vdd iref 100u",
+            "xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult",
+            "+ ib_dcc vcm vdd 0 bias"]
+
+
+def load_lines(unused=UNUSED_BIAS):
+    """Diode loads on the unused bias outputs.
+
+    Every deck places these after the blocks it shares with the other duty decks, because a
+    mismatch sample draws its devices in netlist order, and the same order gives the corrector,
+    the clock buffer and the mux the same draw in the sweep, the loop and the pad runs.
+    """
+    lines = ["* unused bias outputs"]
     for name in unused:
         lines.append(f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 "
                      "ad=2.32 as=2.32 pd=16.58 ps=16.58")
@@ -101,6 +110,9 @@ def clock_path_lines(data=("vdd", "0")):
             "xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half vtune ib_dcc ck1g vdd 0 dcc",
             "cw_ck1g ck1g 0 10f",
             "xclk ck1g ck1gp ck1gn ib_clk vdd 0 clk_cml",
+            "* The corrector's output latch starts high, as the bench clock's low level leaves it, so",
+            "* every run begins from the same state.",
+            ".ic v(xdcc.cko_low)=0 v(xdcc.cko_high)={vdd}",
             f"rmux_d0 mux_d0 {data[0]} 50",
             f"rmux_d1 mux_d1 {data[1]} 50",
             "xmux2 mux_d0 mux_d1 ck1gp ck1gn serp sern ib_mux vdd 0 cml_mux2",
@@ -161,7 +173,7 @@ def sweep_deck(header, netlist, dll_code, dll_half, codes=SWEEP_CODES):
     lines.append(".param code=0")
     for k in range(BITS):
         lines.append(f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}")
-    lines += [""] + bias_lines(UNUSED_BIAS + ("ib_rep", "ib_ref", "ib_mult")) + [""]
+    lines += [""] + bias_lines() + [""]
     lines += clock_lines() + [""]
     lines += dac_lines(dll_code, dll_half) + [""]
     lines.append("* corrector code lines from the logic behind 50 ohm")
@@ -172,11 +184,23 @@ def sweep_deck(header, netlist, dll_code, dll_half, codes=SWEEP_CODES):
     lines += [""] + clock_path_lines() + [""]
     lines += ["* duty sense as the clock buffer's second load",
               "xsense ck1gp ck1gn sense_p sense_n vdd 0 duty_sense", ""]
+    lines += load_lines(UNUSED_BIAS + ("ib_rep", "ib_ref", "ib_mult")) + [""]
+    # Both sense sides start at the buffer's mid level, so the sense loads the two clock outputs
+    # alike and settled_clock has only a small pull to take out.
+    levels = []
+    for node in (0, 1):
+        from_mean, from_vdd = sense_dc(1.0, 0.0)[node], sense_dc(0.0, 1.0)[node]
+        levels.append(f"{{{from_mean + from_vdd:.5f}*vdd-{from_mean * CLOCK_DROP:.5f}}}")
+    lines += ["* sense capacitors at the clock buffer's mid level",
+              f".ic v(xsense.midp)={levels[0]} v(xsense.midn)={levels[0]}",
+              f".ic v(sense_p)={levels[1]} v(sense_n)={levels[1]}", ""]
     lines += control_lines()
     for code in codes:
         lines += [f"alterparam code = {code}", "reset",
                   f"tran {SWEEP_STEP * 1e12:.0f}p {SWEEP_STOP * 1e9:.3f}n 0 {SWEEP_STEP * 1e12:.0f}p",
-                  f"wrdata sweep{code}.txt v(ck1g) v(vdd) v(ck1gp) v(ck1gn)", "destroy all"]
+                  f"wrdata sweep{code}.txt v(ck1g) v(vdd) v(ck1gp) v(ck1gn) v(xsense.midp) v(xsense.midn) "
+                  "v(sense_p) v(sense_n)",
+                  "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -212,70 +236,196 @@ def steps(codes, highs):
 
 
 def corrector_sweep(header, netlist, work_dir, dll_code, dll_half, codes=SWEEP_CODES):
-    """High time of the corrected clock at each code, and the steps and range it gives."""
+    """High time of the corrected clock at each code, the steps and range it gives, and the clock."""
     codes = tuple(int(code) for code in codes)
     for code in codes:
         code_bits(code)
     cpu = run(work_dir, "sweep", sweep_deck(header, netlist, dll_code, dll_half, codes),
               [f"sweep{code}.txt" for code in codes])
     highs = []
-    means = {}
+    clocks = {}
     levels = []
     for code in codes:
         path = pathlib.Path(work_dir) / f"sweep{code}.txt"
         t, clock = measure.read_wave(path, 1)
-        _, supply = measure.read_wave(path, 2)
-        _, clock_p = measure.read_wave(path, 3)
-        _, clock_n = measure.read_wave(path, 4)
+        columns = [measure.read_wave(path, column)[1] for column in range(2, 9)]
+        supply, clock_p, clock_n, mid_p, mid_n, out_p, out_n = columns
         level = float(np.median(supply)) / 2
         levels.append(level)
         # the second period, after the operating point's first edges
         highs.append(high_time(t, clock, level, SWEEP_READ, SWEEP_READ + PERIOD))
-        means[code] = (period_mean(t, clock_p, SWEEP_STOP - PERIOD), period_mean(t, clock_n, SWEEP_STOP - PERIOD))
+        clocks[code] = settled_clock(t, clock_p, clock_n, mid_p, mid_n, 2 * level)
+        clocks[code]["scale"] = sense_scale(t, ((clock_n, mid_p, out_p), (clock_p, mid_n, out_n)))
+        # sense nodes of the sweep at its start and at the settled period's start, for sense_start
+        clocks[code]["sweep_sense"] = {
+            name: (float(wave[0]), float(np.interp(SWEEP_STOP - PERIOD, t, wave)))
+            for name, wave in (("midp", mid_p), ("midn", mid_n), ("outp", out_p), ("outn", out_n))}
     step_list = steps(codes, highs)
     if 0 not in codes or 31 not in codes:
         raise ValueError("the sweep must hold codes 0 and 31 for the range")
     return {"codes": codes, "high": highs, "steps": step_list,
             "step_max": max(step for _, step in step_list),
             "step_min": min(step for _, step in step_list),
-            "range": highs[codes.index(31)] - highs[codes.index(0)], "clock_means": means,
+            "range": highs[codes.index(31)] - highs[codes.index(0)], "clocks": clocks,
             "vdd": 2 * levels[0], "cpu": cpu}
 
 
-def period_mean(t, v, start, period=PERIOD):
-    if start < t[0] or start + period > t[-1]:
-        raise BenchError(f"one period from {start * 1e9:.2f} ns lies outside the run")
-    return dll_loop.window_mean(t, v, start + period, period)
+# sense start
+
+# Sense elements as drawn, per side: first section, second section and the pull-up. The out node
+# also carries the select's input and the wire across to it.
+SENSE_R1 = 6e3
+SENSE_C1 = 2.005e-12
+SENSE_R2 = 20e3
+SENSE_C2 = 0.69e-12
+SENSE_RUP = 230e3
+
+# The clock buffer's load resistor against the first sense resistor. A sense that has not
+# settled pulls the clock output by this share of its first node's error.
+CLOCK_PULL = 375.0 / 6e3
+
+START_STEP = 1e-12
+
+# mid level of the clock buffer's outputs below vdd, the tail current through the shared load
+# and half the side load
+CLOCK_DROP = 0.8
+
+
+def settled_clock(t, clock_p, clock_n, mid_p, mid_n, vdd):
+    """One period of each clock output as a settled sense would leave it, from phase 0.
+
+    The sweep starts the sense from the operating point, so its first nodes lie far from the
+    clock's mean and their current shifts the clock outputs. Each output is moved back by
+    CLOCK_PULL of the difference between its sense node's settled value and its mean over the
+    period.
+    """
+    start = SWEEP_STOP - PERIOD
+    grid = start + np.arange(0.0, PERIOD, START_STEP)
+    waves = []
+    for clock, mid in ((clock_p, mid_n), (clock_n, mid_p)):
+        measured = dll_loop.window_mean(t, clock, SWEEP_STOP, PERIOD)
+        mid_mean = dll_loop.window_mean(t, mid, SWEEP_STOP, PERIOD)
+        shift = 0.0
+        for _ in range(4):
+            shift = CLOCK_PULL / (1 + CLOCK_PULL) * (sense_dc(measured + shift, vdd)[0] - mid_mean)
+        waves.append(np.interp(grid, t, clock) + shift)
+    return {"p": waves[0], "n": waves[1], "step": START_STEP, "vdd": vdd}
+
+
+def sense_scale(t, sides):
+    """Time scale of the sense against its drawn elements, fitted to the sweep's own record.
+
+    Each side's first node obeys dm/dt = (u - m) / (R1 C1) - (m - o) / (R2 C1). Its change over
+    each sample interval is fitted to the drawn right-hand side times one factor, whose inverse
+    scales every time constant of the sense at this corner.
+    """
+    rates, drives = [], []
+    for clock, mid, out in sides:
+        change = np.diff(mid)
+        drive = ((clock - mid) / SENSE_R1 - (mid - out) / SENSE_R2) / SENSE_C1
+        rates.append(change)
+        drives.append((drive[1:] + drive[:-1]) / 2 * np.diff(t))
+    rates, drives = np.concatenate(rates), np.concatenate(drives)
+    factor = float(np.dot(drives, rates) / np.dot(drives, drives))
+    if not 0.5 < factor < 2:
+        raise BenchError(f"the sense's first nodes moved {factor:.3g} times as fast as its drawn "
+                         "elements give, which no corner does")
+    return 1 / factor
+
+
+def sense_dc(mean, vdd):
+    """First and output node of one sense side held at the clock's mean."""
+    g1, g2, gup = 1 / SENSE_R1, 1 / SENSE_R2, 1 / SENSE_RUP
+    # nodal equations: g1 (mean - m) = g2 (m - o), g2 (m - o) = gup (o - vdd)
+    matrix = np.array([[g1 + g2, -g2], [-g2, g2 + gup]])
+    return tuple(np.linalg.solve(matrix, np.array([g1 * mean, gup * vdd])))
+
+
+def sense_matrices(scale=1.0, source_r=0.0):
+    """State matrix and input vectors of one sense side, x = (first node, output node)."""
+    c1, c2 = SENSE_C1 * scale, SENSE_C2 * scale
+    g1, g2, gup = 1 / (SENSE_R1 + source_r), 1 / SENSE_R2, 1 / SENSE_RUP
+    a = np.array([[-(g1 + g2) / c1, g2 / c1], [g2 / c2, -(g2 + gup) / c2]])
+    return a, np.array([g1 / c1, 0.0]), np.array([0.0, gup / c2])
+
+
+def trapezoid(a, step):
+    identity = np.eye(2)
+    left = np.linalg.inv(identity - a * step / 2)
+    return left @ (identity + a * step / 2), left * step
+
+
+def sense_periodic(wave, step, vdd, scale=1.0):
+    """First and output node of one sense side at phase 0 of a periodic clock output.
+
+    The sense is linear, so its periodic state follows from one period of the drive: x(T) = M
+    x(0) + g, solved for x(T) = x(0) with trapezoidal steps. scale multiplies every time
+    constant.
+    """
+    a, b, c = sense_matrices(scale)
+    forward, source_gain = trapezoid(a, step)
+    drive = np.append(wave, wave[0])
+    state = np.zeros(2)
+    monodromy = np.eye(2)
+    for k in range(wave.size):
+        state = forward @ state + source_gain @ (b * (drive[k] + drive[k + 1]) / 2 + c * vdd)
+        monodromy = forward @ monodromy
+    return np.linalg.solve(np.eye(2) - monodromy, state)
+
+
+def sense_start_at(starts, code):
+    """Sense start at any applied code, along the line through the two characterised codes.
+
+    The sense's settled state follows the clock's mean, which follows the high time and so the
+    code, and an error of a few mV in the start only moves the clock outputs by CLOCK_PULL of it.
+    """
+    low, high = sorted(starts)[0], sorted(starts)[-1]
+    share = (code - low) / (high - low)
+    return {node: starts[low][node] + share * (starts[high][node] - starts[low][node])
+            for node in SENSE_NODES}
+
+
+def sense_start(clock):
+    """Sense capacitor voltages at t = 0 that reach the settled state when the clock is periodic.
+
+    Every run starts the corrector from its operating point, whose first clock edges come late,
+    so the start is not the periodic state at phase 0. The sweep recorded the sense through that
+    same start. The linear sense carries any difference of start values through the first
+    periods by its own decay alone, so the start is the sweep's own start plus the settled state's
+    lead over the sweep, taken back through that decay. The clock output's load resistor joins
+    the first sense resistor for that difference, because a sense error also pulls the clock.
+    outp follows ckn, and outn follows ckp.
+    """
+    lead = SWEEP_STOP - PERIOD
+    a, _, _ = sense_matrices(clock["scale"], source_r=CLOCK_PULL * SENSE_R1)
+    forward, _ = trapezoid(a, clock["step"])
+    decay = np.linalg.matrix_power(forward, int(round(lead / clock["step"])))
+    start = {}
+    for side, wave in (("p", clock["n"]), ("n", clock["p"])):
+        settled = sense_periodic(wave, clock["step"], clock["vdd"], clock["scale"])
+        recorded = clock["sweep_sense"]
+        begin = np.array([recorded["mid" + side][0], recorded["out" + side][0]])
+        reached = np.array([recorded["mid" + side][1], recorded["out" + side][1]])
+        start["mid" + side], start["out" + side] = begin + np.linalg.solve(decay, settled - reached)
+    return start
 
 
 # comparator input through dewtap_loops
 
-# Sense node lifts toward vdd, from the resistor string 6, 20 and 230 kohm of one sense side.
-# The pull-up current runs through both series resistors, so each node sits that share of the
-# way from the clock output's mean up to vdd.
-SENSE_LIFT = {"mid": 6.0 / 256.0, "out": 26.0 / 256.0}
+SENSE_NODES = {"midp": "xloops.xsense.midp", "midn": "xloops.xsense.midn", "outp": "xloops.dccp",
+               "outn": "xloops.dccn"}
 
 
-def sense_operating_point(sweep, code):
-    """Sense capacitor voltages that start the run at the running mean of the nearest swept code.
+def loop_deck(header, netlist, top, dll_code, dll_half, runs, sense_ic):
+    """Each code and chop phase from its own operating point, then one strobe.
 
-    The sense settles with a 21 ns pole, so starting near its final value saves most of the hold.
-    outp follows ckn and outn follows ckp.
+    A chop edge charge-shares the sense outputs with the select's nodes, and the sense takes tens
+    of ns to recover, so each phase starts with chop already at its level.
     """
-    nearest = min(sweep["codes"], key=lambda c: abs(c - code))
-    mean_p, mean_n = sweep["clock_means"][nearest]
-    vdd = sweep["vdd"]
-    return {"midp": mean_n + SENSE_LIFT["mid"] * (vdd - mean_n),
-            "midn": mean_p + SENSE_LIFT["mid"] * (vdd - mean_p),
-            "outp": mean_n + SENSE_LIFT["out"] * (vdd - mean_n),
-            "outn": mean_p + SENSE_LIFT["out"] * (vdd - mean_p)}
-
-
-def loop_deck(header, netlist, top, dll_code, dll_half, codes, sense_ic):
-    """Each code from its own operating point: phase 0, a strobe, chop, phase 1, a strobe."""
     lines = ["* duty loop through dewtap_loops", f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in top]
-    lines += ["", ".param code=16"]
+    lines += ["", ".param code=16", ".param chop=0"]
+    lines += [f".param {node}_ic=1" for node in SENSE_NODES]
     for k in range(BITS):
         lines.append(f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}")
     lines += [""] + bias_lines() + [""] + clock_lines() + [""]
@@ -286,40 +436,33 @@ def loop_deck(header, netlist, top, dll_code, dll_half, codes, sense_ic):
         lines.append(f"rdcc{k} dcc{k}_src dcc{k} 50")
     lines.append(static_line("dcc_half", 0))
     lines += [""] + clock_path_lines() + [""]
-    strobe0 = STROBE_PHASE + round(PHASE0_HOLD / 8e-9) * 8e-9
-    toggle = strobe0 + STROBE_HIGH + 1e-9
-    strobe1 = STROBE_PHASE + round((toggle + PHASE1_HOLD) / 8e-9) * 8e-9
-    stop = strobe1 + DECISION_AT + 0.5e-9
-    strobe_levels = [0, 1, 0, 1, 0]
-    strobe_times = [0.0, strobe0, strobe0 + STROBE_HIGH, strobe1, strobe1 + STROBE_HIGH]
+    strobe = STROBE_PHASE + STROBE_AT
+    stop = strobe + DECISION_AT + 0.2e-9
     lines += [
         "* delay loop reference held static, the duty loop selected",
         "rclk500 clk500 0 50",
-        f"vchop chop_src 0 {pwl([0, 1], [0.0, toggle])}",
+        "vchop chop_src 0 {chop*vdd}",
         "rchop chop_src chop 50",
-        f"vstrobe cmp_clk_src 0 {pwl(strobe_levels, strobe_times)}",
+        f"vstrobe cmp_clk_src 0 {pwl([0, 1, 0], [0.0, strobe, strobe + STROBE_HIGH])}",
         "rstrobe cmp_clk_src cmp_clk 50",
         "rsel cmp_sel vdd 50",
         "rzero cmp_zero 0 50",
     ]
     lines += [static_line(f"trim{k}", 0) for k in range(5)]
     lines += ["", "* loops", "xloops " + LOOP_PORTS, ""]
-    lines += ["* sense capacitors near their running mean"]
-    nodes = {"midp": "xloops.xsense.midp", "midn": "xloops.xsense.midn", "outp": "xloops.dccp",
-             "outn": "xloops.dccn"}
-    lines += [f".ic v({path})={{{node}_ic}}" for node, path in nodes.items()]
+    lines += load_lines() + [""]
+    lines += ["* sense capacitors at their settled values"]
+    lines += [f".ic v({path})={{{node}_ic}}" for node, path in SENSE_NODES.items()]
     lines += [""] + control_lines()
-    for code in codes:
-        for node in ("midp", "midn", "outp", "outn"):
-            lines.append(f"alterparam {node}_ic = {sense_ic[code][node]:.5f}")
-        lines += [f"alterparam code = {code}", "reset",
+    for code, phase in runs:
+        for node in SENSE_NODES:
+            lines.append(f"alterparam {node}_ic = {sense_ic[code][node]:.6f}")
+        lines += [f"alterparam code = {code}", f"alterparam chop = {phase}", "reset",
                   f"tran {MAX_STEP * 1e12:.0f}p {stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p",
-                  f"wrdata loop{code}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
+                  f"wrdata loop{code}_{phase}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
                   "destroy all"]
     lines += [".endc", ".end"]
-    text = "\n".join(lines) + "\n"
-    params = "".join(f".param {node}_ic=1\n" for node in ("midp", "midn", "outp", "outn"))
-    return text.replace(".param code=16\n", ".param code=16\n" + params), (strobe0, strobe1)
+    return "\n".join(lines) + "\n", strobe
 
 
 def mean_before(t, v, at, width=APERTURE):
@@ -341,27 +484,33 @@ def characterise(header, netlist, work_dir, dll_code, dll_half, sweep=None, code
         code_bits(code)
     if sweep is None:
         sweep = corrector_sweep(header, netlist, work_dir / "sweep", dll_code, dll_half)
-    sense_ic = {code: sense_operating_point(sweep, code) for code in codes}
-    text, (strobe0, strobe1) = loop_deck(header, netlist, top or default_top(), dll_code, dll_half,
-                                         codes, sense_ic)
-    cpu = run(work_dir, "duty_loop", text, [f"loop{code}.txt" for code in codes])
+    missing = [code for code in codes if code not in sweep["clocks"]]
+    if missing:
+        raise ValueError(f"the sweep holds no clock for codes {missing}")
+    sense_ic = {code: sense_start(sweep["clocks"][code]) for code in codes}
+    runs = [(code, phase) for code in codes for phase in (0, 1)]
+    text, strobe = loop_deck(header, netlist, top or default_top(), dll_code, dll_half, runs, sense_ic)
+    cpu = run(work_dir, "duty_loop", text, [f"loop{code}_{phase}.txt" for code, phase in runs])
 
     volts = {}
     decisions = {}
-    for code in codes:
-        path = work_dir / f"loop{code}.txt"
+    drift = {}
+    for code, phase in runs:
+        path = work_dir / f"loop{code}_{phase}.txt"
         t, vin = measure.read_wave(path, 1)
         _, q = measure.read_wave(path, 2)
         _, supply = measure.read_wave(path, 3)
-        for phase, strobe in ((0, strobe0), (1, strobe1)):
-            volts[(code, phase)] = mean_before(t, vin, strobe)
-            decisions[(code, phase)] = dll_loop.read_decision(t, q, supply, strobe + DECISION_AT)
+        decisions[(code, phase)] = dll_loop.read_decision(t, q, supply, strobe + DECISION_AT)
+        volts[(code, phase)] = mean_before(t, vin, strobe)
+        # movement of the one-period mean over the last period before the strobe
+        drift[(code, phase)] = (mean_before(t, vin, strobe, PERIOD)
+                                - mean_before(t, vin, strobe - PERIOD, PERIOD)) / PERIOD
     loop = Loop(codes=np.array(codes, dtype=float),
                 volts=(np.array([volts[(c, 0)] for c in codes]), np.array([volts[(c, 1)] for c in codes])),
                 settle_ns=SETTLE_NS)
     path_v = sum(volts.values()) / len(volts)
     return loop, {"codes": codes, "volts": volts, "decisions": decisions, "path_v": path_v,
-                  "sweep": sweep, "cpu": cpu + sweep["cpu"]}
+                  "drift": drift, "sense_start": sense_ic, "sweep": sweep, "cpu": cpu + sweep["cpu"]}
 
 
 def polarity_errors(result, loop):

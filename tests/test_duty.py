@@ -98,12 +98,65 @@ def test_ui_mismatch_counts_both_halves_alike():
         duty.ui_mismatch(t, v, 0, t[-1], count=7)
 
 
+def settled_sweep_clock(level_p, level_n, vdd=1.8, step=1e-12):
+    """A clock record whose outputs hold still and whose sense already sat at its settled values."""
+    size = int(round(duty_loop.PERIOD / step))
+    clock = {"p": np.full(size, level_p), "n": np.full(size, level_n), "step": step, "vdd": vdd, "scale": 1.0}
+    mid_p, out_p = duty_loop.sense_dc(level_n, vdd)
+    mid_n, out_n = duty_loop.sense_dc(level_p, vdd)
+    clock["sweep_sense"] = {"midp": (mid_p, mid_p), "midn": (mid_n, mid_n), "outp": (out_p, out_p),
+                            "outn": (out_n, out_n)}
+    return clock
+
+
+def test_sense_periodic_of_a_still_clock_is_its_dc():
+    wave = np.full(1000, 1.05)
+    assert duty_loop.sense_periodic(wave, 1e-12, 1.8) == pytest.approx(duty_loop.sense_dc(1.05, 1.8), abs=1e-6)
+
+
+def test_sense_periodic_reads_the_mean_of_a_square_clock():
+    t, v = square(500e-12, cycles=1)
+    wave = 0.7 + 0.6 * v
+    mid, out = duty_loop.sense_periodic(wave, 1e-12, 1.8)
+    mid_dc, out_dc = duty_loop.sense_dc(float(np.mean(wave)), 1.8)
+    assert out == pytest.approx(out_dc, abs=0.5e-3)
+    # the first node still carries the ripple of its 12 ns section
+    assert abs(mid - mid_dc) < 15e-3
+
+
+def test_sense_start_of_a_settled_sweep_is_unchanged():
+    clock = settled_sweep_clock(1.10, 1.00)
+    start = duty_loop.sense_start(clock)
+    for node, (begin, _) in clock["sweep_sense"].items():
+        assert start[node] == pytest.approx(begin, abs=1e-6)
+
+
 def test_sense_start_follows_ckn_on_outp():
-    sweep = {"codes": (16, 31), "clock_means": {16: (1.10, 1.00), 31: (1.20, 0.90)}, "vdd": 1.8}
-    start = duty_loop.sense_operating_point(sweep, 30)
-    assert start["midp"] == pytest.approx(0.90 + duty_loop.SENSE_LIFT["mid"] * 0.90)
-    assert start["outn"] == pytest.approx(1.20 + duty_loop.SENSE_LIFT["out"] * 0.60)
-    assert start["outp"] < start["outn"]
+    start = duty_loop.sense_start(settled_sweep_clock(1.00, 1.10))
+    assert start["outp"] > start["outn"]
+    assert start["midp"] > start["midn"]
+
+
+def test_sense_start_takes_back_the_sweep_lag():
+    clock = settled_sweep_clock(1.05, 1.05)
+    settled = clock["sweep_sense"]["outp"][0]
+    # the sweep started 10 mV low on outp and had not caught up at the settled period
+    clock["sweep_sense"]["outp"] = (settled - 10e-3, settled - 8e-3)
+    start = duty_loop.sense_start(clock)
+    assert settled - 10e-3 < start["outp"] < settled + 2e-3
+
+
+def test_settled_clock_takes_out_the_pull_of_an_unsettled_sense():
+    t = np.arange(0, duty_loop.SWEEP_STOP + 1e-12, 1e-12)
+    flat = np.full(t.size, 1.0)
+    mid_settled = duty_loop.sense_dc(1.0, 1.8)[0]
+    settled = duty_loop.settled_clock(t, flat, flat, np.full(t.size, mid_settled), np.full(t.size, mid_settled), 1.8)
+    assert settled["p"] == pytest.approx(np.full(settled["p"].size, 1.0), abs=1e-6)
+    # a sense node held 0.1 V low drew current from the clock output, which is moved back up
+    pulled = duty_loop.settled_clock(t, flat, flat, np.full(t.size, mid_settled - 0.1),
+                                     np.full(t.size, mid_settled), 1.8)
+    assert pulled["n"][0] > 1.0
+    assert pulled["p"][0] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_polarity_errors_count_wrong_signs():
@@ -126,3 +179,17 @@ def test_polarity_errors_need_a_balance_inside():
 def test_missing_wave_file_fails(tmp_path):
     with pytest.raises(ValueError):
         duty_loop.measure.read_wave(tmp_path / "sweep.txt", 1)
+
+
+def test_sense_scale_reads_a_slower_sense():
+    step = 5e-12
+    t = np.arange(0, 3e-9, step)
+    clock = 1.0 + 0.3 * np.sign(np.sin(2 * np.pi * t / 1e-9))
+    # first node of a sense 1.3 times slower than drawn, output held
+    mid = np.empty_like(t)
+    mid[0] = 0.9
+    out = np.full(t.size, 1.0)
+    for k in range(t.size - 1):
+        rate = ((clock[k] - mid[k]) / duty_loop.SENSE_R1 - (mid[k] - out[k]) / duty_loop.SENSE_R2) / duty_loop.SENSE_C1
+        mid[k + 1] = mid[k] + rate * step / 1.3
+    assert duty_loop.sense_scale(t, [(clock, mid, out)]) == pytest.approx(1.3, rel=0.02)

@@ -9,3 +9,9 @@ which served at tt. At ss the next run still found only eight crossings between 
 because the pattern reaches the pad 2.18 ns after the start (the first crossing), so a 6 ns hold
 leaves only 3.8 ns of toggling. Each code is now held for 8 ns, which leaves 5.8 ns, and the
 mismatch is still taken from the last nine crossings before the code changes.
+
+Each code now runs from its own operating point instead of following the mid code in one run,
+because the corrector's unit wells and mirror gates take tens of ns to follow a code change (see
+the corrector's design note), and a held code read 5 ns after the change was not the settled
+one. Each run lasts 6.5 ns and the mismatch is taken from the last seven crossings, in a window
+of eight unit intervals from 2.5 ns on, which leaves the pattern's late start at ss outside it.
