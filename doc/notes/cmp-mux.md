@@ -42,3 +42,14 @@ A mismatch run then showed that the comparator's offset depended on the path. At
 Attempt 4 was good enough on the offset, but its 2 pF would have slowed the last section of the duty sense from 13 ns to 53 ns. In attempt 5 the comparator has a static preamplifier in front of the latch (see the comparator note), so its inputs carry a fixed gate capacitance and no kick, and the spread fell below the bisection's resolution. The wide gates were kept. Note that with the kick present a low source resistance made things worse, not better (1.35 mV at seed 8 with attempt 2 and about 0.7 kohm of short resistor in each source), because a short resistor mismatches more than the gate.
 
 The path spread is printed by `benches/comparator.py` as `path_spread_mv`. The attempts above were run with a scratch bisection of the same three paths at trim zero, with the kit's mismatch models at typical and the listed seeds.
+
+## Chop edges and the duty sense
+
+A chop edge swaps the duty pair on the comparator inputs. The comparator-side nodes then
+charge-share with the sense outputs, and while the gates switch both swap paths conduct for a
+moment, because each gate's pfet is driven through its own small inverter. In a duty-loop run at
+tt (schematic with estimated wire loads, nominal, code 16) the sense output fell from 44 mV to
+5 mV within 1 ns of the edge and recovered with the sense's own poles. The logic waits 100 ns
+after each chop edge, which we estimate leaves about 0.1 mV of the loss at the decision. The duty-loop
+characterisation runs each chop phase from its own operating point for this reason. Break-before-
+make enables would remove most of the loss and are not built yet.

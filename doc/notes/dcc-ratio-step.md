@@ -61,3 +61,20 @@ With the code stepped every 2 ns inside one transient, the steps read 7.5 ps at 
 ## Simulation
 
 A unit bank given as one instance of a subcircuit without parameters ignored `m`, and the held bank was then one unit. The unit subcircuit therefore takes a `units` parameter and passes it as `m` to each kit device.
+
+## Figures in the duty bench with the present clock path
+
+The corrector is unchanged since the sixth attempt with 25 held units. The duty bench's sweep
+(`signoff sim -j 1 --samples 0 signoff/lane.toml duty --corner ...`, schematic with estimated wire
+loads, nominal, each code from its own operating point, the delay loop's own held code) read the
+high time at the corrector output from the 45 % clock. The mid code is taken halfway between codes
+15 and 16, against the 450 ps input.
+
+| Corner | delay loop code | step 0 to 1 (ps) | step 15 to 16 (ps) | step 30 to 31 (ps) | range 0 to 31 (ps) | mid code against the input (ps) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 43 | 3.25 | 3.88 | 3.67 | 114.94 | +0.5 |
+| ss_100C_1v71 | 37 + 1/2 | 3.48 | 3.96 | 3.73 | 119.30 | +0.5 |
+| ff_n40C_1v89 | 43 | 3.03 | 3.41 | 3.26 | 102.62 | +8.6 |
+
+The step window and the centring are still missed at ff, and the first step is still the smallest
+at every corner.

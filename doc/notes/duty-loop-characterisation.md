@@ -20,8 +20,8 @@ Three things kept the sense away from its settled state.
   well the run starts.
 - A chop edge charge-shares the sense outputs with the select's nodes, and while the gates switch,
   both swap paths conduct for a moment. At code 16 the sense output fell from 44 mV to 5 mV within
-  1 ns of the edge. In the training the logic waits 100 ns after each chop edge, which leaves
-  about 0.1 mV of that loss, but a characterisation that reads phase 1 a few ns after the edge
+  1 ns of the edge. In the training the logic waits 100 ns after each chop edge, which we
+  estimate leaves about 0.1 mV of that loss, but a characterisation that reads phase 1 a few ns after the edge
   reads a fraction of the signal.
 
 ## What the bench does now

@@ -23,3 +23,61 @@ The sixth attempt misses the 12 ps row by 0.13 ps. Two causes are known. The sen
 The characterisation also reads the phase-0 value at code 16 while it is still moving. The sense starts from node voltages estimated from the clock buffer's mean a few ns after the operating point, and the two phase values give path offsets of +3.1 mV at code 16 and -5.2 mV at code 31, which a settled sense would make equal. The difference can move the chopped balance by up to about half a code. A longer first hold would remove it and costs about 6 CPU s a ns.
 
 The bench takes about 14.5 CPU minutes a run against 4: 140 s for the delay loop, 498 s for the corrector sweep and the two 59 ns duty-loop runs, 133 s for the pad and the rest for the comparator and two trainings in Icarus.
+
+## With the mirrored clock edges and a settled characterisation
+
+Three changes followed. The CML clock buffer's two edges now mirror each other (see the edge
+symmetry section of the note on its duty offset), the characterisation starts the sense at its
+settled state and runs each code and chop phase on its own (see the note on the duty loop
+characterisation), and the pad runs each code from its own operating point with the sense
+started settled (see the note on the pad window). Before the last change the pad runs started
+their sense at the operating point, and its uneven load moved the clock's crossings. At tt, codes
+24 and 28 + 1/2 then read -2.78 and +17.16 ps at the pad, against -13.84 and +5.94 ps with the
+sense started settled.
+
+A scratch run of the pad deck at tt (delay loop code 43, the sense started settled, schematic with
+estimated wire loads, nominal) gives the even/odd mismatch, signed as the even interval minus the
+odd one, at the CML clock, at the CML mux output and at the pad:
+
+| Code | CML clock (ps) | mux output (ps) | pad (ps) |
+|---|---|---|---|
+| 15 + 1/2 | -88.68 | -88.49 | -52.39 |
+| 24 | -24.41 | -23.69 | -13.84 |
+| 28 + 1/2 | +8.37 | +9.41 | +5.94 |
+| 31 | +26.72 | +27.90 | +17.78 |
+
+The mux adds about 1 ps, and the line, pre-drivers and driver at preset P2 pass about 0.6 of the
+mux output's mismatch to the pad, without an offset of their own. The pad is balanced near code
+27.4, where the sense is balanced too.
+
+The duty bench (`signoff sim -j 1 --samples 0 signoff/lane.toml duty --corner ...`, schematic
+with estimated wire loads, nominal) then gave:
+
+| Figure | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| delay loop held code | 43, half 0 | 37, half 1 | 43, half 0 |
+| comparator input, code 16 (phase 0, phase 1) | +47.52, -47.52 mV | +60.35, -60.35 mV | +29.00, -29.00 mV |
+| comparator input, code 31 (phase 0, phase 1) | -13.59, +13.59 mV | -8.89, +8.89 mV | -17.74, +17.74 mV |
+| drift before the strobe, largest | 0.020 mV/ns | 0.014 mV/ns | 0.021 mV/ns |
+| polarity_errors | 0 | 0 | 0 |
+| duty loop held code | 27, half 1 | 29, half 1 | 25, half 1 |
+| ui_mismatch_raw_ps (mid code) | 51.73 | 23.42 | 107.69 |
+| ui_mismatch_ps (held code) | 2.00 | 3.32 | 13.60 |
+| CPU of the bench (delay loop, duty loop, pad) | 492 s (172, 163, 72) | 522 s (170, 170, 93) | 546 s (112, 231, 125) |
+
+The 12 ps row is met at tt and ss and missed at ff by 1.6 ps. At ff the line, pre-drivers and
+driver pass 2.3 times the mux output's even/odd mismatch to the pad, against 0.6 at tt, and add
+the equivalent of 3.3 ps at the mux output. A scratch pad run at ff (delay loop code 43, the sense
+started settled) read:
+
+| Code | CML clock (ps) | mux output (ps) | pad (ps) |
+|---|---|---|---|
+| 22 + 1/2 | -17.55 | -18.02 | -40.76 |
+| 25 + 1/2 | +2.30 | +1.94 | +13.60 |
+| 28 + 1/2 | +21.98 | +21.74 | +49.74 |
+
+The loop holds the CML clock within 2.3 ps of its crossing balance at ff, which is what the sense
+can see. One half step of the corrector is 3.4 ps of clock mismatch there and 7.7 ps at the pad,
+so the held code alone can leave up to 3.9 ps at the pad, and the pad's own offset takes the rest.
+The pad balance lies near code 24.75 at ff and 27.4 at tt. Moving the sense's balance toward it
+would take a fixed offset in the sense, set by the line and driver, and it is not made here.
