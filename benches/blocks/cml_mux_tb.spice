@@ -5,9 +5,14 @@ CML 2:1 mux on the corrected 1 GHz clock, PRBS7 at 2 Gb/s
 .include ../../analog/cml_mux2.spice
 .include ../../analog/ap_stage.spice
 .include ../../analog/delay_line.spice
+.include ../../analog/tune_dac.spice
+.include ../../analog/bias.spice
 
-* data transition phase after each clock edge, and corrector code
+* data transition phase after each clock edge, corrector code, and the delay loop code where two
+* stages give 500 ps
 .param phase=400p code=15
+.param half=0
+.param dll_code=40 dll_half=1
 
 * supplies, one for each block
 vvdd_dcc vdd_dcc 0 {vdd}
@@ -15,7 +20,30 @@ vvdd_clk vdd_clk 0 {vdd}
 vvdd_mux vdd_mux 0 {vdd}
 vvdd_src vdd_src 0 {vdd}
 vvdd_line vdd_line 0 {vdd}
+vvdd_bias vdd_bias 0 {vdd}
 vvss vss 0 0
+
+* bias block from the 100 uA reference, unused outputs into diode loads
+iref vdd_bias iref 100u
+xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
++ ib_dcc vcm vdd_bias vss bias
+xload_ib_rep ib_rep ib_rep vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_ib_pre ib_pre ib_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_ib_main ib_main ib_main vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_ib_post ib_post ib_post vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_ib_drv ib_drv ib_drv vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_ib_ref ib_ref ib_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_ib_mult ib_mult ib_mult vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* tuning DAC at the delay loop's code, for the line and the corrector
+vdll0 dll0 vss {vdd*(floor(dll_code/1)-2*floor(dll_code/2))}
+vdll1 dll1 vss {vdd*(floor(dll_code/2)-2*floor(dll_code/4))}
+vdll2 dll2 vss {vdd*(floor(dll_code/4)-2*floor(dll_code/8))}
+vdll3 dll3 vss {vdd*(floor(dll_code/8)-2*floor(dll_code/16))}
+vdll4 dll4 vss {vdd*(floor(dll_code/16)-2*floor(dll_code/32))}
+vdll5 dll5 vss {vdd*(floor(dll_code/32)-2*floor(dll_code/64))}
+vdll_half dll_half vss {vdd*dll_half}
+xdac dll0 dll1 dll2 dll3 dll4 dll5 dll_half vcm vtune ib_dac vdd_bias vss tune_dac
 
 * 1 GHz clock behind 50 ohm
 vclk clk_src vss pulse(0 {vdd} 0 50p 50p 450p 1n)
@@ -27,12 +55,9 @@ vcode1 code1 vss {vdd*(floor(code/2)-2*floor(code/4))}
 vcode2 code2 vss {vdd*(floor(code/4)-2*floor(code/8))}
 vcode3 code3 vss {vdd*(floor(code/8)-2*floor(code/16))}
 vcode4 code4 vss {vdd*(floor(code/16)-2*floor(code/32))}
-xdcc clk1g code0 code1 code2 code3 code4 ck1g vdd_dcc vss dcc
+vhalf half vss {vdd*half}
+xdcc clk1g code0 code1 code2 code3 code4 half vtune ib_dcc ck1g vdd_dcc vss dcc
 cw_ck1g ck1g vss 10f $ estimated wire load
-
-* bias currents from the bias block
-iclk vdd_clk ib_clk 100u
-imux vdd_mux ib_mux 100u
 
 xclk ck1g ck1gp ck1gn ib_clk vdd_clk vss clk_cml
 xmux lane0 lane1 ck1gp ck1gn outp outn ib_mux vdd_mux vss cml_mux2
@@ -65,9 +90,7 @@ xsrc1n lane1 src1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xsrc1p lane1 src1 vdd_src vdd_src sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_lane1 lane1 vss 10f $ estimated wire load
 
-* delay line as the load, tuned near its locked code
-iline vdd_line ib_line 100u
-vtune vtune vss {vdd-0.55}
+* delay line as the load, at the delay loop's code
 xline outp outn t0p t0n t2p t2n t4p t4n vtune ib_line vdd_line vss delay_line
 cw_outp outp vss 10f $ estimated wire load, mux to line
 cw_outn outn vss 10f $ estimated wire load, mux to line

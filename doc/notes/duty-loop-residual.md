@@ -81,3 +81,30 @@ can see. One half step of the corrector is 3.4 ps of clock mismatch there and 7.
 so the held code alone can leave up to 3.9 ps at the pad, and the pad's own offset takes the rest.
 The pad balance lies near code 24.75 at ff and 27.4 at tt. Moving the sense's balance toward it
 would take a fixed offset in the sense, set by the line and driver, and it is not made here.
+
+## Mismatch samples
+
+With mismatch (`signoff sim -j 1 signoff/lane.toml duty --corner ...`, samples 1 to 3 at tt and 1 at
+ss, schematic with estimated wire loads) every sample stopped after the characterisation, because
+the chopped signal was still positive at code 31, so no code lay on either side of the balance and
+the RTL could not have held one. The corrector's high time at the sweep codes was shorter than at
+nominal in every sample, by 10 to 39 ps:
+
+| Run | high time at code 0 / 16 / 31 (ps) | comparator input at code 16 / 31, phase 0 (mV) |
+|---|---|---|
+| tt nominal | 393.9 / 452.4 / 508.8 | +47.52 / -13.59 |
+| tt sample 1 | 364.2 / 415.9 / 470.2 | +86.23 / +29.69 |
+| tt sample 2 | 369.8 / 419.6 / 469.4 | +84.16 / +31.75 |
+| tt sample 3 | 383.9 / 430.4 / 478.5 | +71.19 / +16.62 |
+| ss nominal | 391.2 / 452.5 / 510.5 | +60.35 / -8.89 |
+| ss sample 1 | 370.5 / 421.0 / 473.6 | +99.20 / +37.92 |
+
+At tt the loop balanced near code 27.4 at nominal, 13 ps of high time below code 31, so a
+sample whose corrector loses more than about 13 ps of high time near the top codes cannot be
+corrected. That all
+the samples move the same way points at more than random mismatch. A scratch sweep of the
+corrector alone (codes 0, 1, 16 and 31, delay loop code 43, tt) with the mismatch switch of the
+kit set but its mismatch factor at zero read 385.7, 388.9, 440.9 and 498.3 ps, which is 8 to 11 ps
+below nominal with no random part at all. The same sweep in sample 1 with the held bank drawn as 25
+separate units read 366.5, 369.4, 418.3 and 472.5 ps, so the single draw of the held bank is not
+the cause either. Which device models move with the switch alone is not found yet.
