@@ -105,6 +105,7 @@ corrected. That all
 the samples move the same way points at more than random mismatch. A scratch sweep of the
 corrector alone (codes 0, 1, 16 and 31, delay loop code 43, tt) with the mismatch switch of the
 kit set but its mismatch factor at zero read 385.7, 388.9, 440.9 and 498.3 ps, which is 8 to 11 ps
-below nominal with no random part at all. The same sweep in sample 1 with the held bank drawn as 25
+below nominal with no random part at all. The same deck without the switch reads the nominal
+figures. The same sweep in sample 1 with the held bank drawn as 25
 separate units read 366.5, 369.4, 418.3 and 472.5 ps, so the single draw of the held bank is not
 the cause either. Which device models move with the switch alone is not found yet.
