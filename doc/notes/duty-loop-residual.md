@@ -101,11 +101,12 @@ nominal in every sample, by 10 to 39 ps:
 
 At tt the loop balanced near code 27.4 at nominal, 13 ps of high time below code 31, so a
 sample whose corrector loses more than about 13 ps of high time near the top codes cannot be
-corrected. That all
-the samples move the same way points at more than random mismatch. A scratch sweep of the
-corrector alone (codes 0, 1, 16 and 31, delay loop code 43, tt) with the mismatch switch of the
-kit set but its mismatch factor at zero read 385.7, 388.9, 440.9 and 498.3 ps, which is 8 to 11 ps
-below nominal with no random part at all. The same deck without the switch reads the nominal
-figures. The same sweep in sample 1 with the held bank drawn as 25
-separate units read 366.5, 369.4, 418.3 and 472.5 ps, so the single draw of the held bank is not
-the cause either. Which device models move with the switch alone is not found yet.
+corrected. All the samples
+moved the same way, which the few draws do not explain yet. A scratch sweep of the corrector
+alone (codes 0, 1, 16 and 31, delay loop code 43, tt, the draw of sample 1) with the kit's
+mismatch switch set but its mismatch factor at zero read 385.7, 388.9, 440.9 and 498.3 ps, 8 to
+11 ps below nominal, and the same deck without the switch reads the nominal figures. The kit's
+varactor model draws its mismatch from the switch alone, without the factor, so that run carries
+the varactors' mismatch and nothing else: the unit varactors account for roughly a third of the
+shift in that sample. The same sweep in sample 1 with the held bank drawn as 25 separate units
+read 366.5, 369.4, 418.3 and 472.5 ps, so the held bank's single draw is not the cause.
