@@ -107,6 +107,6 @@ alone (codes 0, 1, 16 and 31, delay loop code 43, tt, the draw of sample 1) with
 mismatch switch set but its mismatch factor at zero read 385.7, 388.9, 440.9 and 498.3 ps, 8 to
 11 ps below nominal, and the same deck without the switch reads the nominal figures. The kit's
 varactor model draws its mismatch from the switch alone, without the factor, so that run carries
-the varactors' mismatch and nothing else: the unit varactors account for roughly a third of the
-shift in that sample. The same sweep in sample 1 with the held bank drawn as 25 separate units
+the mismatch of the varactors (and of any other model that ignores the factor) and none of the
+transistors'. The unit varactors then account for roughly a third of the shift in that sample. The same sweep in sample 1 with the held bank drawn as 25 separate units
 read 366.5, 369.4, 418.3 and 472.5 ps, so the held bank's single draw is not the cause.
