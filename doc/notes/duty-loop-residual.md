@@ -84,8 +84,8 @@ would take a fixed offset in the sense, set by the line and driver, and it is no
 
 ## Mismatch samples
 
-With mismatch (`signoff sim -j 1 signoff/lane.toml duty --corner ...`, samples 1 to 3 at tt and 1 at
-ss, schematic with estimated wire loads) every sample stopped after the characterisation, because
+With mismatch (`signoff sim -j 1 signoff/lane.toml duty --corner ...`, samples 1 to 3 at tt and at ss,
+schematic with estimated wire loads; ff was not run with mismatch) every sample stopped after the characterisation, because
 the chopped signal was still positive at code 31, so no code lay on either side of the balance and
 the RTL could not have held one. The corrector's high time at the sweep codes was shorter than at
 nominal in every sample, by 10 to 39 ps:
@@ -98,6 +98,8 @@ nominal in every sample, by 10 to 39 ps:
 | tt sample 3 | 383.9 / 430.4 / 478.5 | +71.19 / +16.62 |
 | ss nominal | 391.2 / 452.5 / 510.5 | +60.35 / -8.89 |
 | ss sample 1 | 370.5 / 421.0 / 473.6 | +99.20 / +37.92 |
+| ss sample 2 | 371.2 / 422.4 / 472.2 | +97.50 / +39.40 |
+| ss sample 3 | 381.0 / 431.8 / 482.5 | +84.83 / +22.53 |
 
 At tt the loop balanced near code 27.4 at nominal, 13 ps of high time below code 31, so a
 sample whose corrector loses more than about 13 ps of high time near the top codes cannot be
