@@ -1,6 +1,7 @@
 """Statistical eye of the lane from tap transition responses and the backplane channel."""
 
 from dataclasses import dataclass
+from functools import cached_property
 
 import numpy as np
 from scipy.signal import fftconvolve
@@ -31,8 +32,14 @@ class Wave:
     step: float
     volts: np.ndarray
 
+    @cached_property
+    def _grid(self):
+        grid = self.start + self.step * np.arange(self.volts.size)
+        grid.flags.writeable = False
+        return grid
+
     def times(self):
-        return self.start + self.step * np.arange(self.volts.size)
+        return self._grid
 
     def at(self, t):
         return np.interp(t, self.times(), self.volts, left=self.volts[0], right=self.volts[-1])
@@ -228,7 +235,18 @@ def isi_pdf(cursor_values, bin_volts, bins=VOLT_BINS):
     pdf = np.zeros(bins)
     pdf[bins // 2] = 1.0
     for c in cursor_values:
-        pdf = 0.5 * (_shift(pdf, c / 2 / bin_volts) + _shift(pdf, -c / 2 / bin_volts))
+        moved = np.zeros(bins)
+        for shift in (c / 2 / bin_volts, -c / 2 / bin_volts):
+            whole = int(np.floor(shift))
+            part = shift - whole
+            for offset, weight in ((whole, 0.5 * (1 - part)), (whole + 1, 0.5 * part)):
+                if weight == 0:
+                    continue
+                if offset >= 0:
+                    moved[offset:] += weight * pdf[:bins - offset]
+                else:
+                    moved[:offset] += weight * pdf[-offset:]
+        pdf = moved
     return pdf
 
 
