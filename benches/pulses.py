@@ -35,6 +35,7 @@ T_RISE = 1.0e-9
 T_FALL = 5.0e-9
 T_STOP = 8.6e-9
 SETTLE = 3.0e-9
+TAPS_MAX_STEP = 10e-12
 
 AC_SWEEP = "dec 20 1e6 1e11"
 NOISE_SWEEP = "dec 10 1e7 3e10"
@@ -42,6 +43,7 @@ CLOCK_PERIOD = 1e-9
 CLOCK_DUTY = 0.45
 CLOCK_STOP = 8.5e-9
 CLOCK_CYCLES_MEASURED = 5
+CLOCK_MAX_STEP = 2e-12
 BALANCE_LIMIT = 1e-3           # differential clock output at the noise operating point
 SETTLED_PS = 0.2               # change of the duty residual from one cycle to the next
 
@@ -51,6 +53,9 @@ SPARE_LOAD = "sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.5
 # The kit varactor's model overflows cosh in direct and gmin-stepped operating-point
 # iterations, so every deck finds its operating point by source stepping.
 OP_OPTIONS = ["option noinit", "option noopiter", "option gminsteps=0"]
+
+# KLU for transients only, because it breaks .noise
+TRANSIENT_OPTIONS = ["option klu"]
 
 
 class BenchError(RuntimeError):
@@ -265,7 +270,10 @@ def taps_deck(header, netlist, codes, units, analysis):
             lines += [f"let z_{name} = v({node}p{suffix})-v({node}n{suffix})",
                       f"wrdata ac_{name}.txt real(z_{name}) imag(z_{name})"]
     elif analysis == "tran":
-        lines += [f"tran 1p {T_STOP * 1e9:.3f}n 0 2p", f"wrdata taps.txt {differences}"]
+        outputs = " ".join(f"v(out{side}_{tap})" for tap in TAPS for side in "pn")
+        lines += [*TRANSIENT_OPTIONS, f"save {outputs}",
+                  f"tran 1p {T_STOP * 1e9:.3f}n 0 {TAPS_MAX_STEP * 1e12:g}p",
+                  f"wrdata taps.txt {differences}"]
     else:
         raise ValueError(f"taps deck: no analysis {analysis!r}")
     lines += [".endc", ".end"]
@@ -334,7 +342,12 @@ def clock_deck(header, netlist, codes, transient):
     lines += ["", ".control", "set num_threads=1", *OP_OPTIONS]
     if transient:
         first = CLOCK_STOP - (CLOCK_CYCLES_MEASURED + 0.5) * CLOCK_PERIOD
-        lines += [f"tran 1p {CLOCK_STOP * 1e9:.3f}n 0 2p", "let mux = v(serp)-v(sern)",
+        # This deck stays on the default solver and the 2 ps step. Under KLU its first time
+        # step fails on the duty corrector's floating varactor plates, and a longer step moves
+        # the extrapolated duty residual by 0.9 to 3.9 ps.
+        lines += ["save v(serp) v(sern) v(ck1gp) v(ck1gn)",
+                  f"tran 1p {CLOCK_STOP * 1e9:.3f}n 0 {CLOCK_MAX_STEP * 1e12:g}p",
+                  "let mux = v(serp)-v(sern)",
                   "let clock = v(ck1gp)-v(ck1gn)", "let clock_slope = deriv(clock)"]
         for k in range(1, CLOCK_CYCLES_MEASURED + 1):
             lines += [f"meas tran rise{k} when mux=0 rise={k} from={first * 1e9:.3f}n",
