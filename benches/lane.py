@@ -4,9 +4,9 @@
 import argparse
 import os
 import pathlib
+import re
 import sys
 import tempfile
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -22,6 +22,7 @@ SER_PERIOD = 4e-9
 CLOCK_DUTY = 0.45
 EDGE = 50e-12
 STD_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FLIP_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 
 PRESETS = model.PRESETS
 PRESET = "P2"
@@ -30,8 +31,9 @@ BER = 1e-12
 SKIP_BITS = 24
 COUNTED_BITS = 127
 TAIL_BITS = 8
-LATENCY_GUESS = 13e-9
-SEARCH = 8e-9
+LATENCY_GUESS = 15e-9
+SEARCH = 3e-9
+MAX_STEP = 7e-12
 
 # CML latch swing, 0.5 mA into 800 ohm
 CML_SWING = 0.4
@@ -141,18 +143,30 @@ def latch_conditions(text, top="dewtap_tx", instance="xtx"):
     return lines
 
 
+def decision_load(port):
+    """cmp_q into the first flip-flop of the logic's synchroniser, on the logic supply.
+
+    That flip-flop runs on word_clk, which the bench does not have, so clk250 clocks it.
+    """
+    if port != "cmp_q":
+        return None
+    return port, ["cw_cmp_q cmp_q 0 10f",
+                  f"xcmp_sync clk250 cmp_q 0 0 vdd_logic vdd_logic cmp_q_sync {FLIP_FLOP}"]
+
+
 def deck(header, netlist, top, channel, groups, pins, t_stop):
     text = pulses.netlist_text(netlist, top)
-    std_cells = kit_file(STD_CELLS)
     lines = [
         "* dewtap lane, PRBS7 through pads and channel",
         f".include {header}",
         f".include {netlist}",
     ]
     lines += [f".include {path}" for path in top]
+    lines += [f".include {channel}", ""]
+
+    # Only the flip-flop is taken from the cell library, whose parse costs about 13 CPU s.
+    lines += [f"* {FLIP_FLOP} from {kit_file(STD_CELLS)}"] + kit_subckt(STD_CELLS, FLIP_FLOP)
     lines += [
-        f".include {channel}",
-        f".include {std_cells}",
         "",
         "* supplies",
         "vdd vdd 0 {vdd}",
@@ -171,8 +185,7 @@ def deck(header, netlist, top, channel, groups, pins, t_stop):
     lines += ["", "* output register of the logic, on its own supply"]
     lines += data_sources(groups)
     for k in range(8):
-        lines.append(f"xff{k} clk250 ser_d{k} 0 0 vdd_logic vdd_logic ser{k} "
-                     "sky130_fd_sc_hd__dfxtp_1")
+        lines.append(f"xff{k} clk250 ser_d{k} 0 0 vdd_logic vdd_logic ser{k} {FLIP_FLOP}")
 
     # The loop pins only matter where the top level has them, but a held half step must land.
     ports = pulses.subckt_ports(text, "dewtap_tx")
@@ -186,8 +199,7 @@ def deck(header, netlist, top, channel, groups, pins, t_stop):
                  "txp": "txp", "txn": "txn", "vdd": "vdd", "vss": "0"})
     nets.update({pin: pin for pin, _ in static})
     lines += ["", "* transmitter"]
-    lines += pulses.instance(text, "xtx", "dewtap_tx", nets,
-                             spare=lambda port: (port, []) if port == "cmp_q" else None)
+    lines += pulses.instance(text, "xtx", "dewtap_tx", nets, spare=decision_load)
     lines += ["", "* serializer latches start holding zeros"] + latch_conditions(text)
     lines += [
         "",
@@ -200,7 +212,9 @@ def deck(header, netlist, top, channel, groups, pins, t_stop):
         ".control",
         "set num_threads=1",
         *pulses.OP_OPTIONS,
-        f"tran 2p {t_stop * 1e9:.3f}n 0 5p",
+        *pulses.TRANSIENT_OPTIONS,
+        "save v(farp) v(farn) v(txp) v(txn) i(vdd)",
+        f"tran 2p {t_stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:g}p",
         "wrdata far.txt v(farp)-v(farn)",
         "wrdata supply.txt i(vdd)",
         "wrdata near.txt v(txp)-v(txn)",
@@ -245,6 +259,17 @@ def kit_file(relative):
     return str(path)
 
 
+def kit_subckt(relative, name):
+    """Lines of one subcircuit of a kit file, from .subckt to .ends."""
+    path = kit_file(relative)
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*",
+                      pathlib.Path(path).read_text(errors="replace"),
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise pulses.BenchError(f"no subcircuit {name} in {path}")
+    return found.group(0).splitlines()
+
+
 def eye_plot(path, t, v, t_first, count, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -283,12 +308,31 @@ def fixed_codes(text):
                         values["dcc_half"]), None
 
 
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+class CpuLaps:
+    """CPU seconds of each named part of a bench, as figures."""
+
+    def __init__(self):
+        self.figures = {}
+        self.mark = cpu_seconds()
+
+    def lap(self, name):
+        now = cpu_seconds()
+        self.figures[f"{name}_cpu_seconds"] = now - self.mark
+        self.mark = now
+
+
 def characterised(result):
     """The loop or comparator from a bench module's characterise(), which may add its runs."""
     return result[0] if isinstance(result, tuple) else result
 
 
-def trained_codes(work, header, netlist):
+def trained_codes(work, header, netlist, laps=None):
     """Loop curves on transistors, then the RTL trained on the model of them.
 
     The corrector's step follows the tuned stage, so the duty loop is characterised at the code
@@ -302,15 +346,21 @@ def trained_codes(work, header, netlist):
     import duty
     import duty_loop
 
+    laps = laps or CpuLaps()
     preset = int(PRESET[1:])
     dll = characterised(dll_loop.characterise(header, netlist, work / "dll_loop"))
+    laps.lap("dll_loop")
     cmp = characterised(comparator.characterise(header, netlist, work / "comparator"))
+    laps.lap("comparator")
     locked = train(Plant(dll=dll, dcc=duty.stand_in(), comparator=cmp), work / "training_dll",
                    preset=preset, idle_return=False)
+    laps.lap("training_dll")
     dcc = characterised(duty_loop.characterise(header, netlist, work / "duty_loop",
                                                locked.dll_code, locked.dll_half))
+    laps.lap("duty_loop")
     result = train(Plant(dll=dll, dcc=dcc, comparator=cmp), work / "training", preset=preset,
                    idle_return=True)
+    laps.lap("training")
     if not result.ready or result.flags:
         raise pulses.BenchError(f"training did not end ready (flags {result.flags:#04x})")
     cold = (result.cold.get("dll_code"), result.cold.get("dll_half"))
@@ -334,15 +384,18 @@ def rtl_bytes(work, count):
 # benches
 
 def run_model(work, header, netlist, code_source):
-    start = time.process_time()
+    start = cpu_seconds()
+    laps = CpuLaps()
     if code_source:
         codes, training = fixed_codes(code_source)
     else:
-        codes, training = trained_codes(work, header, netlist)
+        codes, training = trained_codes(work, header, netlist, laps)
     units = dict(zip(pulses.TAPS, codes.units))
 
     blocks = pulses.measure_blocks(work / "taps", header, netlist, codes, units)
+    laps.lap("taps")
     clock = pulses.measure_clock(work / "clock", header, netlist, codes)
+    laps.lap("clock")
 
     far_step, increments = model.far_end_step(blocks.taps, units, blocks.far_pads)
     far_pulse = model.pulse(far_step)
@@ -370,8 +423,9 @@ def run_model(work, header, netlist, code_source):
     })
     for tap in pulses.TAPS:
         figures[f"tap_{tap}_mv_per_unit"] = blocks.tap_swing_mv[tap]
-    figures["model_cpu_seconds"] = (time.process_time() - start
-                                    + os.times().children_user + os.times().children_system)
+    laps.lap("eye_model")
+    figures.update(laps.figures)
+    figures["model_cpu_seconds"] = cpu_seconds() - start
     return codes, figures, increments, clock.duty_mismatch
 
 
@@ -392,11 +446,13 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
 
     lane_work = work / "lane"
     lane_work.mkdir(parents=True, exist_ok=True)
+    start = cpu_seconds()
     code, _, failed, log_path = pulses.ngspice(
         lane_work, "lane", deck(header, netlist, top, channel, groups, pins, t_stop))
     if code != 0 or failed or not (lane_work / "far.txt").exists():
         raise pulses.BenchError(f"lane: ngspice failed (exit {code}"
                                 f"{', ' + failed[0].strip() if failed else ''}), see {log_path}")
+    transient_cpu = cpu_seconds() - start
 
     t, v = measure.read_wave(lane_work / "far.txt")
     sent = bits[SKIP_BITS:SKIP_BITS + COUNTED_BITS]
@@ -425,6 +481,7 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
         "power_mw": power * 1e3,
         "latency_ns": (t_first - t_skip) * 1e9,
         "bits_simulated": round(t_stop / UI),
+        "lane_transient_cpu_seconds": transient_cpu,
     }, eye
 
 
@@ -498,8 +555,7 @@ def main():
             renamed = {name if name.startswith("model") else f"model_{name}": value
                        for name, value in figures.items()}
             figures = {**lane_figures, **renamed}
-        times = os.times()
-        figures["cpu_seconds"] = times.children_user + times.children_system + time.process_time()
+        figures["cpu_seconds"] = cpu_seconds()
     except (pulses.BenchError, ValueError, ImportError) as error:
         sys.exit(f"{args.bench}: {error}")
     print_figures(figures)

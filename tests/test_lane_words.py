@@ -192,6 +192,23 @@ def test_lane_deck_holds_the_loop_pins(lane, tmp_path):
     assert ".ic v(xtx.xb.mp)={vdd-0.4} v(xtx.xb.mn)={vdd}" in text
 
 
+def test_lane_deck_loads_the_decision_and_saves_what_it_writes(lane, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LATCHES)
+    top = tmp_path / "top.spice"
+    top.write_text(TOP)
+    pins = lane.code_pins((3, 21, 8), 40, 17)
+    lines = lane.deck("header.spice", str(netlist), [str(top)], "channel.spice", [0x40, 0x30],
+                      pins, 3e-9).splitlines()
+    assert "xcmp_sync clk250 cmp_q 0 0 vdd_logic vdd_logic cmp_q_sync " \
+        "sky130_fd_sc_hd__dfxtp_1" in lines
+    saved = [line.split()[1:] for line in lines if line.startswith("save ")]
+    written = [line.split(maxsplit=2)[2] for line in lines if line.startswith("wrdata ")]
+    assert len(saved) == 1 and written
+    for vectors in written:
+        assert all(vector in saved[0] for vector in vectors.replace("-", " ").split())
+
+
 def test_a_missing_kit_stops_the_lane(lane, monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(lane.pulses.BenchError, match="not in the kit"):
@@ -209,3 +226,17 @@ def test_a_half_step_needs_its_pin(lane, tmp_path):
     with pytest.raises(lane.pulses.BenchError, match="no pin dll_half"):
         lane.deck("header.spice", str(netlist), [str(top)], "channel.spice", [0x40],
                   lane.code_pins((3, 21, 8), 40, 17, dll_half=1), 3e-9)
+
+
+def test_one_cell_is_taken_from_the_library(lane, monkeypatch, tmp_path):
+    library = tmp_path / "sky130A" / lane.STD_CELLS
+    library.parent.mkdir(parents=True)
+    library.write_text(".subckt cell_a A Y\nX0 A Y nfet\n.ends\n"
+                       f".SUBCKT {lane.FLIP_FLOP} CLK D VGND VNB VPB VPWR Q\nX0 D Q nfet\n"
+                       "+ w=1\n.ENDS\n.subckt cell_b A Y\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "sky130A")
+    assert lane.kit_subckt(lane.STD_CELLS, lane.FLIP_FLOP) == [
+        f".SUBCKT {lane.FLIP_FLOP} CLK D VGND VNB VPB VPWR Q", "X0 D Q nfet", "+ w=1", ".ENDS"]
+    with pytest.raises(lane.pulses.BenchError, match="no subcircuit"):
+        lane.kit_subckt(lane.STD_CELLS, "cell_c")
