@@ -1,0 +1,53 @@
+# CPU of the lane transient
+
+The lane bench runs the whole transistor lane from its operating point to 98.5 ns: one word period, the 24 skipped bits, the far-end latency search and the 127 counted bits. It runs on KLU with a 7 ps maximum step, saves only the five vectors it writes (`v(farp)`, `v(farn)`, `v(txp)`, `v(txn)`, `i(vdd)`) and takes the one kit flip-flop it needs from the cell library instead of including the library. At tt_025C_1v80 the transient costs 874 CPU s, half of the 5 ps run it replaces, and gives the same eye to 0.011 mV and the same width.
+
+Before, the bench stopped at 101.5 ns with a 5 ps step, on ngspice's default Sparse solver, keeping every node of the lane in memory. At tt that took about 1730 CPU s of the bench's 1967 s, which is about 2500 to 2800 s on the CI machine.
+
+## Where the time goes
+
+Before the first time step ngspice spends about 70 CPU s expanding and parsing the netlist, and 13 s of that was the cell library, which the bench used for nine flip-flops. The operating point takes about 17 s. Everything else is the transient, where about three quarters of each Newton iteration goes to loading the devices and the rest to factoring and solving the matrix. KLU cuts the factor and solve time to a quarter, but loading stays the same, so the only other way to save time is to take fewer time points. With a 5 ps or 7 ps maximum step nearly every point is set by the maximum step, not by the truncation error.
+
+A longer step delays every edge of the transmitter a little, and the far end shows the same delay. We measure it as the mean shift of the near-end and far-end zero crossings against the reference run. The eye is read on a grid of 64 phases around a start found to UI/32, so a shift of about 0.7 ps moves the reference's last closed phase at the right edge of the eye (-0.85 mV) past zero. The eye width then gains a whole phase (0.016 UI). That phase sets the step, not the eye height.
+
+## Runs
+
+All figures below are from tt_025C_1v80, nominal, on the schematic with estimated wire loads, at delay code 43 and duty code 25, with ngspice-45. CPU seconds are ngspice's own, except in the two lane bench rows, which give the bench's figures. The short runs stop at 20 ns and give the shift of the ten near-end crossings in that span. "Load" marks runs that have the flip-flop on `cmp_q`.
+
+| Run | Stop (ns) | Step (ps) | Solver and options | CPU (s) | Eye height (mV) | Eye width (UI) | Near-end shift (ps) |
+|---|---|---|---|---|---|---|---|
+| reference, lane bench | 101.5 | 5 | Sparse, all vectors | about 1730 | 144.545 | 0.8906 | 0 |
+| short | 20 | 5 | Sparse, all vectors | 427 | | | |
+| short | 20 | 5 | KLU, five vectors | 297 | | | 0.003 |
+| short, load | 20 | 10 | KLU, five vectors, `trtol=1` | 244 | | | 0.82 |
+| short, load | 20 | 7 | KLU, five vectors | 247 | | | 0.30 |
+| short, load | 20 | 7 | KLU, five vectors, `bypass=1` | 221 | | | -0.96 |
+| full, load | 101.5 | 10 | KLU, five vectors | 746 | 144.584 | 0.9063 | 1.09 |
+| lane bench, load | 98.5 | 7 | KLU, five vectors | 874 | 144.556 | 0.8906 | 0.35 |
+
+Every full run had 0 errors in 127 bits and a latency of 15.086 ns. The power moved by less than 0.01 mW (122.95 mW). KLU alone does not change the waveform, since the 20 ns runs on Sparse and on KLU differ by at most 0.07 mV at the far end. The 10 ps run is the one that fails, because its width is one phase wider than the reference while its height is 0.04 mV away. The 7 ps run's far-end shift is 0.40 ps.
+
+The model's eye error follows from the lane's eye and the block benches, so it moves with both. It was 2.249 % in the reference lane bench and 2.27 % in the final one, where the tap deck also runs at a longer step (see the note on the model bench's CPU).
+
+We also parsed the deck without an analysis, with and without the cell library. That took 68.6 CPU s with the library and 55.6 s without it.
+
+## Simulated span
+
+The far-end latency is 14.4 to 15.1 ns over the three corners, so the search now spans 15 +/- 3 ns instead of 13 +/- 8 ns, which saves 3 ns. The 24 skipped bits still come ahead of the counted ones, because the channel's tail needs them to settle.
+
+## Other corners
+
+At ss and ff we ran the final bench at the codes that the last CI held, and a reference deck built from the final one with the old settings (Sparse, every vector kept, 5 ps, 101.5 ns, `cmp_q` open). The figures are nominal, on the schematic with estimated wire loads. At ss the source-stepped operating point fails under KLU, so the final bench ran its deck a second time on gmin stepping, and that second run's CPU is in the figure. The ss reference used gmin stepping too.
+
+| Corner | Codes | Run | Eye height (mV) | Eye width (UI) | Errors | Latency (ns) | Transient CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | dll 43, dcc 25 | reference | 144.545 | 0.8906 | 0 | 15.086 | about 1730 |
+| tt_025C_1v80 | dll 43, dcc 25 | final | 144.556 | 0.8906 | 0 | 15.086 | 874 |
+| ss_100C_1v71 | dll 37.5, dcc 27 | reference | 158.346 | 0.8594 | 0 | 14.359 | 1395 |
+| ss_100C_1v71 | dll 37.5, dcc 27 | final | 158.563 | 0.8594 | 0 | 14.359 | 799 |
+| ff_n40C_1v89 | dll 43, dcc 18 | reference | | | | | |
+| ff_n40C_1v89 | dll 43, dcc 18 | final | 131.683 | 0.9063 | 0 | 14.859 | 922 |
+
+At ss the median shift of the crossings is 0.67 ps at the near end and 1.37 ps at the far end, larger than at tt, and a few crossings move by up to 14 ps. Even so, the eye height moved by 0.22 mV and the width did not change. The CPU of the ss and ff references is ngspice's alone, while the tt figure is the bench's less its model part.
+
+The last CI run's eyes at the same codes (144.0, 157.9 and 131.3 mV, 0.906, 0.875 and 0.875 UI) are not a reference for this comparison. At tt its eye differs from our reference deck by 0.5 mV and one phase of width, and we have not traced what differed.
