@@ -1,6 +1,6 @@
 # CPU of the lane transient
 
-The lane bench runs the whole transistor lane from its operating point to 98.5 ns: one word period, the 24 skipped bits, the far-end latency search and the 127 counted bits. It runs on KLU with a 7 ps maximum step, saves only the five vectors it writes (`v(farp)`, `v(farn)`, `v(txp)`, `v(txn)`, `i(vdd)`) and takes the one kit flip-flop it needs from the cell library instead of including the library. At tt_025C_1v80 the transient costs 874 CPU s, half of the 5 ps run it replaces, and gives the same eye to 0.011 mV and the same width.
+The lane bench runs the whole transistor lane from its operating point to 98.5 ns: one word period, the 24 skipped bits, the far-end latency search and the 127 counted bits. It runs on KLU with a 7 ps maximum step, saves only the five vectors it writes (`v(farp)`, `v(farn)`, `v(txp)`, `v(txn)`, `i(vdd)`) and takes the one kit flip-flop it needs from the cell library instead of including the library. At tt_025C_1v80 the transient costs 800 CPU s, less than half of the 5 ps run it replaces, and gives the same eye to 0.011 mV and the same width. At ss and ff it costs 799 and 922 CPU s against 1395 and 1695 s, with the eye within 0.22 mV and the same width.
 
 Before, the bench stopped at 101.5 ns with a 5 ps step, on ngspice's default Sparse solver, keeping every node of the lane in memory. At tt that took about 1730 CPU s of the bench's 1967 s, which is about 2500 to 2800 s on the CI machine.
 
@@ -12,7 +12,7 @@ A longer step delays every edge of the transmitter a little, and the far end sho
 
 ## Runs
 
-All figures below are from tt_025C_1v80, nominal, on the schematic with estimated wire loads, at delay code 43 and duty code 25, with ngspice-45. CPU seconds are ngspice's own, except in the two lane bench rows, which give the bench's figures. The short runs stop at 20 ns and give the shift of the ten near-end crossings in that span. "Load" marks runs that have the flip-flop on `cmp_q`.
+All figures below are from tt_025C_1v80, nominal, on the schematic with estimated wire loads, at delay code 43 and duty code 25, with ngspice-45. CPU seconds are ngspice's own, except in the lane bench rows, which give the bench's figures. The last two rows differ only in how the flip-flop reaches the deck, and their waveforms are the same point for point. The short runs stop at 20 ns and give the shift of the ten near-end crossings in that span. "Load" marks runs that have the flip-flop on `cmp_q`.
 
 | Run | Stop (ns) | Step (ps) | Solver and options | CPU (s) | Eye height (mV) | Eye width (UI) | Near-end shift (ps) |
 |---|---|---|---|---|---|---|---|
@@ -23,7 +23,8 @@ All figures below are from tt_025C_1v80, nominal, on the schematic with estimate
 | short, load | 20 | 7 | KLU, five vectors | 247 | | | 0.30 |
 | short, load | 20 | 7 | KLU, five vectors, `bypass=1` | 221 | | | -0.96 |
 | full, load | 101.5 | 10 | KLU, five vectors | 746 | 144.584 | 0.9063 | 1.09 |
-| lane bench, load | 98.5 | 7 | KLU, five vectors | 874 | 144.556 | 0.8906 | 0.35 |
+| lane bench, load, whole library | 98.5 | 7 | KLU, five vectors | 874 | 144.556 | 0.8906 | 0.35 |
+| lane bench, load, one flip-flop | 98.5 | 7 | KLU, five vectors | 800 | 144.556 | 0.8906 | 0.35 |
 
 Every full run had 0 errors in 127 bits and a latency of 15.086 ns. The power moved by less than 0.01 mW (122.95 mW). KLU alone does not change the waveform, since the 20 ns runs on Sparse and on KLU differ by at most 0.07 mV at the far end. The 10 ps run is the one that fails, because its width is one phase wider than the reference while its height is 0.04 mV away. The 7 ps run's far-end shift is 0.40 ps.
 
@@ -42,12 +43,12 @@ At ss and ff we ran the final bench at the codes that the last CI held, and a re
 | Corner | Codes | Run | Eye height (mV) | Eye width (UI) | Errors | Latency (ns) | Transient CPU (s) |
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | dll 43, dcc 25 | reference | 144.545 | 0.8906 | 0 | 15.086 | about 1730 |
-| tt_025C_1v80 | dll 43, dcc 25 | final | 144.556 | 0.8906 | 0 | 15.086 | 874 |
+| tt_025C_1v80 | dll 43, dcc 25 | final | 144.556 | 0.8906 | 0 | 15.086 | 800 |
 | ss_100C_1v71 | dll 37.5, dcc 27 | reference | 158.346 | 0.8594 | 0 | 14.359 | 1395 |
 | ss_100C_1v71 | dll 37.5, dcc 27 | final | 158.563 | 0.8594 | 0 | 14.359 | 799 |
-| ff_n40C_1v89 | dll 43, dcc 18 | reference | | | | | |
+| ff_n40C_1v89 | dll 43, dcc 18 | reference | 131.662 | 0.9063 | 0 | 14.859 | 1695 |
 | ff_n40C_1v89 | dll 43, dcc 18 | final | 131.683 | 0.9063 | 0 | 14.859 | 922 |
 
-At ss the median shift of the crossings is 0.67 ps at the near end and 1.37 ps at the far end, larger than at tt, and a few crossings move by up to 14 ps. Even so, the eye height moved by 0.22 mV and the width did not change. The CPU of the ss and ff references is ngspice's alone, while the tt figure is the bench's less its model part.
+At ss the median shift of the crossings is 0.67 ps at the near end and 1.37 ps at the far end, larger than at tt, and a few crossings move by up to 14 ps. Even so, the eye height moved by 0.22 mV and the width did not change. The CPU of the ss and ff references is ngspice's alone, while the tt figure is the bench's less its model part. The CI machine took about 1.6 times as long as this one for the old transient at tt and about 1.85 times at ss, so the new transient should take about 1300 to 1500 CPU s there, ss being the closest to 1500 s.
 
 The last CI run's eyes at the same codes (144.0, 157.9 and 131.3 mV, 0.906, 0.875 and 0.875 UI) are not a reference for this comparison. At tt its eye differs from our reference deck by 0.5 mV and one phase of width, and we have not traced what differed.
