@@ -49,6 +49,6 @@ At ss and ff we ran the final bench at the codes that the last CI held, and a re
 | ff_n40C_1v89 | dll 43, dcc 18 | reference | 131.662 | 0.9063 | 0 | 14.859 | 1695 |
 | ff_n40C_1v89 | dll 43, dcc 18 | final | 131.683 | 0.9063 | 0 | 14.859 | 922 |
 
-At ss the median shift of the crossings is 0.67 ps at the near end and 1.37 ps at the far end, larger than at tt, and a few crossings move by up to 14 ps. Even so, the eye height moved by 0.22 mV and the width did not change. The CPU of the ss and ff references is ngspice's alone, while the tt figure is the bench's less its model part. The CI machine took about 1.6 times as long as this one for the old transient at tt and about 1.85 times at ss, so the new transient should take about 1300 to 1500 CPU s there, ss being the closest to 1500 s.
+At ss the median shift of the crossings is 0.67 ps at the near end and 1.37 ps at the far end, larger than at tt, and a few crossings move by up to 14 ps. Even so, the eye height moved by 0.22 mV and the width did not change. The CPU of the ss and ff references is ngspice's alone, while the tt figure is the bench's less its model part. The CI machine took about 1.6 times as long as this one for the old transient at tt and ff and about 1.85 times at ss, so there the new transient should take about 1300 CPU s at tt and close to 1500 s at ss and ff.
 
 The last CI run's eyes at the same codes (144.0, 157.9 and 131.3 mV, 0.906, 0.875 and 0.875 UI) are not a reference for this comparison. At tt its eye differs from our reference deck by 0.5 mV and one phase of width, and we have not traced what differed.
