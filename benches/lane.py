@@ -370,7 +370,7 @@ def trained_codes(work, header, netlist, laps=None):
     if None in result.segments or sum(result.segments) != 32:
         raise pulses.BenchError(f"the RTL held segment units {result.segments}")
     codes = pulses.Codes(tuple(result.segments), result.dll_code, result.dll_half,
-                         result.dcc_code, result.dcc_half, result.trim)
+                         result.dcc_code, result.dcc_half, result.trim, result.trim_half)
     return codes, result
 
 
@@ -442,7 +442,7 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
     t_skip = SER_PERIOD + SKIP_BITS * UI
     t_stop = t_skip + LATENCY_GUESS + SEARCH + (COUNTED_BITS + 2) * UI
     pins = code_pins(codes.units, codes.dll_code, codes.dcc_code, codes.dll_half,
-                     codes.dcc_half, codes.trim)
+                     codes.dcc_half, codes.trim, codes.trim_half)
 
     lane_work = work / "lane"
     lane_work.mkdir(parents=True, exist_ok=True)

@@ -72,6 +72,7 @@ class Codes:
     dcc_code: int
     dcc_half: int
     trim: int = 0
+    trim_half: int = 0
 
 
 @dataclass(frozen=True)

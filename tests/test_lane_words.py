@@ -101,7 +101,7 @@ class Result:
     def __init__(self, ready=True, flags=0, segments=(3, 21, 8), dll=(37, 1)):
         self.ready, self.flags, self.segments = ready, flags, segments
         self.dll_code, self.dll_half = dll
-        self.dcc_code, self.dcc_half, self.trim = 27, 0, -2
+        self.dcc_code, self.dcc_half, self.trim, self.trim_half = 27, 0, -2, 1
         self.cold = {"dll_code": 37, "dll_half": 1}
 
 
@@ -144,11 +144,12 @@ def test_training_gives_the_lane_its_codes(lane, loop_benches, tmp_path):
     assert loop_benches["plants"] == [
         ({"dll": "dll curve", "dcc": "stand-in", "comparator": "comparator"}, 2, False),
         ({"dll": "dll curve", "dcc": "duty curve", "comparator": "comparator"}, 2, True)]
-    assert (codes.units, codes.dll_code, codes.dll_half, codes.dcc_code, codes.trim) == \
-        ((3, 21, 8), 37, 1, 27, -2)
+    assert (codes.units, codes.dll_code, codes.dll_half, codes.dcc_code, codes.trim,
+            codes.trim_half) == ((3, 21, 8), 37, 1, 27, -2, 1)
     pins = dict(lane.code_pins(codes.units, codes.dll_code, codes.dcc_code, codes.dll_half,
-                               codes.dcc_half, codes.trim))
+                               codes.dcc_half, codes.trim, codes.trim_half))
     assert [pins[f"trim{k}"] for k in range(5)] == [0, 1, 1, 1, 1]
+    assert pins["trim_half"] == 1
     assert pins["dll_half"] == 1
 
 
