@@ -2,29 +2,37 @@
 .subckt gilbert ap an bp bn chop outp outn ibias vdd vss
 
 * multiplier cell, lo drives the bottom pair and hi the quad
-* Each bottom device is split in two, one half for each source of its quad pair, so that the quad
-* pairs get split tails and their own degeneration.
+* The quad pairs are not degenerated. Degeneration lowers the product and the quad's offset
+* current alike, so it buys linear range but never a better ratio of signal to offset.
 .subckt gilbert_cell lop lon hip hin outp outn ibias vss
-xm1a qa1 lop bs1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA near 0.2 V overdrive
-xm1b qa2 lop bs1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2a qb1 lon bs2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2b qb2 lon bs2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xra bs1 bs2 vss sky130_fd_pr__res_high_po w=1.41 l=1.4 $ 600 ohm, gm R / 2 near 0.3
+xm1 qa lop bs1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 uA, small, its offset never reaches the coupled quad
+xm2 qb lon bs2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xra bs1 bs2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ 1.2 kohm, 80 % tail swing from the reference
 xt1 bs1 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 uA
 xt2 bs2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3 outn hip qa1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ square law, gm follows the tail
-xm4 outp hin qa2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrb1 qa1 qa2 vss sky130_fd_pr__res_high_po w=1.41 l=2 $ 740 ohm, light, it also divides the product
-xm5 outp hip qb1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm6 outn hin qb2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrb2 qb1 qb2 vss sky130_fd_pr__res_high_po w=1.41 l=2
+xm3 outn hip qa vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, twice the area against threshold mismatch
+xm4 outp hin qa vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm5 outp hip qb vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm6 outn hin qb vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_bs1 bs1 vss 1f
 cw_bs2 bs2 vss 1f
-cw_qa1 qa1 vss 1f
-cw_qa2 qa2 vss 1f
-cw_qb1 qb1 vss 1f
-cw_qb2 qb2 vss 1f
+cw_qa qa vss 2f
+cw_qb qb vss 2f
 .ends gilbert_cell
+
+* port gain stage
+* Both ports use this stage with the same load, so their delays match. The delay is set by the
+* load resistor and the couplings it drives, not by the pair.
+.subckt gilbert_amp inp inn outp outn ibias vdd vss
+xmp outn inp src vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gain near 6 into 1 kohm
+xmn outp inn src vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt src ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 $ 0.8 mA
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm, pole near 1 GHz, output at 1.4 V
+xrln vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=3.14
+cw_src src vss 2f
+cw_outp outp vss 10f
+cw_outn outn vss 10f
+.ends gilbert_amp
 
 * transmission gate
 .subckt gilbert_switch a b on off vdd vss
@@ -42,12 +50,12 @@ xmplo vlo pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.5
 xmphi vhi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * bottom gate level
-xdlo vlo vlo tlo vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ one bottom side
+xdlo vlo vlo tlo vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one bottom side
 xrlo tlo vss vss sky130_fd_pr__res_high_po w=1.41 l=9.66 $ 2.5 kohm, 0.25 V across the tails
 
 * quad gate level
-xdhi vhi vhi thi vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ two quad devices
-xrhi thi vss vss sky130_fd_pr__res_high_po w=1.41 l=22.7 $ 5.5 kohm, 0.3 V across the bottom pair
+xdhi vhi vhi thi vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ two quad devices
+xrhi thi vss vss sky130_fd_pr__res_high_po w=1.41 l=29.6 $ 7 kohm, 0.4 V across the bottom pair at its full swing
 
 * chop drive
 xchop1n chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static between decisions
@@ -64,17 +72,21 @@ xfan vdd an fan vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.5
 xfsp fap ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 $ 0.3 mA, as in the replica
 xfsn fan ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3
 
+* port gain stages
+xampa fap fan gap gan ibias vdd vss gilbert_amp
+xampb bp bn gbp gbn ibias vdd vss gilbert_amp
+
 * port coupling, one for each gate level
-* Both ports see the same four 200 fF capacitors, so the two followers are loaded alike and the
-* gate levels do not depend on either port's common mode.
-xcaplo fap xalop sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, seven times a gate
-xcanlo fan xalon sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcaphi fap xahip sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcanhi fan xahin sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcbplo bp xblop sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcbnlo bn xblon sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcbphi bp xbhip sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcbnhi bn xbhin sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Both gain stages drive the same four capacitors, so they are loaded alike and the gate levels do
+* not depend on either port's common mode.
+xcaplo gap xalop sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, six times the bottom gate
+xcanlo gan xalon sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcaphi gap xahip sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 400 fF, three times the two quad gates
+xcanhi gan xahin sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xcbplo gbp xblop sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcbnlo gbn xblon sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcbphi gbp xbhip sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xcbnhi gbn xbhin sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
 * replica port swap, straight in chop phase 0
 * The switches sit behind the coupling, where both ports have the same gate levels. In front of it
@@ -116,11 +128,11 @@ xcell1 alop alon bhip bhin rawp rawn ibias vss gilbert_cell
 xcell2 blop blon ahip ahin rawp rawn ibias vss gilbert_cell
 
 * loads
-xrlp vdd rawp vss sky130_fd_pr__res_high_po w=2.85 l=33 $ 3.9 kohm, 0.75 V at 200 uA, wide for matching
-xrln vdd rawn vss sky130_fd_pr__res_high_po w=2.85 l=33
+xrlp vdd rawp vss sky130_fd_pr__res_high_po w=5.7 l=41.4 $ 2.2 kohm, 0.45 V at 200 uA, wide for matching
+xrln vdd rawn vss sky130_fd_pr__res_high_po w=5.7 l=41.4
 
 * first section
-xc1p rawp vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ 1.5 pF, 6 ns on the loads
+xc1p rawp vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ 1.5 pF, 3.3 ns on the loads
 xc1n rawn vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7
 
 * second section

@@ -1,42 +1,58 @@
-# Multiplier: own offset against its signal (open)
+# Multiplier: own offset against its signal
 
-The chop cancels the multiplier's own offset in the held code, but each chop phase tracks to the code where the chopped signal equals that offset. Those two phase codes must stay off the rails, and the signal must stay nearly straight between them. In the loop the chopped signal changes by only 0.11 to 0.19 mV a code near the balance, while the offset of the multiplier output has a sigma of several millivolts, so in most mismatch samples the phase codes reach 0 and 63.
+The chop cancels the multiplier's own offset in the held code, but each chop phase tracks to the code where the chopped signal equals that offset. Those two phase codes must stay off the rails, and the signal must stay nearly straight between them. With the first multiplier the chopped signal changed by only 0.11 to 0.19 mV a code near the balance, while the offset of the multiplier output had a sigma of several millivolts, so in most mismatch samples the phase codes reached 0 and 63 and the delay loop timed out.
 
 ## Where the offset comes from
 
-The quad's threshold mismatch is the largest part. Each quad pair puts a DC current of its gm times its offset voltage on the outputs, and nothing multiplies it away, because the two quad pairs of a cell have independent offsets. The load resistors add about 2 mV. The signal is far smaller than the standing currents, because both ports carry only 80 to 125 mV peak differential and the quad's gm follows the square root of its tail current.
+The quad's threshold mismatch is the largest part. Each quad pair puts a DC current of its gm times its offset voltage on the outputs, and nothing multiplies it away, because the two quad pairs of a cell have independent offsets. The load resistors carry the whole standing current, so their mismatch adds the next largest part. The offset of the bottom pair does not reach the output, because the quad gates are coupled and carry no DC difference.
+
+For a square-law quad the chopped signal against the quad's offset is about (m / 2) Vq / Vos, where m is the bottom pair's modulation of its tail current, Vq the peak differential signal on the quad gates and Vos the quad pair's offset voltage. Degeneration of the quad lowers signal and offset current alike only as far as it buys linear range, so it does not help. What helps is signal on both ports: in the first multiplier the ports carried 125 and 80 mVppd behind 200 fF couplings, which left about 50 and 32 mV peak at the gates and m near 0.2.
+
+## The design
+
+Each port now has a gain stage in front of its coupling, so the gates see about 265 mV peak differential from the reference and 130 mV from the replica, and the bottom pairs modulate their tails by 40 to 80 %.
+
+| Part | Size | Reason |
+|---|---|---|
+| port gain stage | lvt pair 16 um by 0.15 um, 0.8 mA tail, 1 kohm loads | gain near 6 with its pole near 1 GHz, set by the loads alone |
+| bottom pair | 8 um by 0.5 um at 100 uA, 1.2 kohm between the split tails | linear at the reference's full swing |
+| quad | 8 um by 1 um at 50 uA, common source, no degeneration | twice the first area, overdrive near 0.25 V |
+| quad coupling | 400 fF | the larger quad gate |
+| loads | 2.5 kohm, 5.7 um by 41.4 um | 1.3 V output common mode at typical, wide for matching |
+
+The two gain stages are the same circuit with the same loads, since the budget allows only 5 ps of port skew. Each stage's delay is set by its load resistor and the capacitance it drives, and both drive the same couplings and switches. Port a still passes the copy of the replica's tap follower ahead of its stage, so both followers drive one stage input.
+
+The reference port drives its quads into compression. That is harmless as long as the quad does not switch, because only the products of matching harmonics reach the filter output, and the gain stages' pole lowers the reference's third harmonic before the quad.
 
 ## Figures
 
-Chopped signal s(code) and path offset at the comparator input, line bench, schematic. The first six rows ran with the first-cut delay stage and comparator, the last six with the delay stage that carries the negative-capacitance pair and the comparator with its preamplifier, before the multiplier's second section went from 20 to 10 kohm. With 10 kohm the nominal runs gave 497.6 ps (tt_025C_1v80), 491.4 ps (ss_100C_1v71) and 503.4 ps (ff_n40C_1v89), and the mismatch samples were not run again.
+Multiplier design bench (`benches/blocks/gilbert_tb.spice` drive, typical, schematic with estimated wire loads): slope 1.06 mV per degree against 0.155 before, zero error 0.92 ps. The offset at the comparator input from the operating point has an rms of 3.5 mV over ten mismatch draws, which is 3.4 degrees. With mismatch the zero moved by -1.1 and -0.1 ps in two draws, so the gain stages keep the port skew well inside its 5 ps.
+
+| Attempt (design bench, typical) | Offset rms (mV) | Slope (mV/degree) | Offset in degrees, one sigma |
+|---|---|---|---|
+| first multiplier: quad 8 um by 0.5 um, 200 fF coupling, no gain stage | 7.0 | 0.157 | 45 |
+| gain stages, quad 8 um by 1 um, 2.85 um wide loads, twelve draws | 3.7 | 1.06 | 3.5 |
+| the same with a quad of 16 um by 2 um, ten draws | 2.6 | not run | |
+| the same with a quad of 12 um by 1.5 um and 5.7 um wide loads, ten draws | 2.4 | 0.557 | 4.3 |
+| gain stages, quad 8 um by 1 um, 5.7 um wide loads (built), ten draws | 3.5 | 1.04 | 3.4 |
+
+A larger quad halves its mismatch but loads the coupling, so the signal falls nearly as much, as it did without the gain stages.
+
+In the line bench the loop now trains with every phase code near the balance. Chopped signal s(code) and path offset at the comparator input, line bench, schematic with estimated wire loads:
 
 | Run | s(4) (mV) | s(32) (mV) | s(60) (mV) | path offset (mV) | Training | Held code | delay_two_stage_ps |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 4.53 | 0.58 | -4.42 | 0.0 | ready | 35.0 | 496.3 |
-| ss_100C_1v71 | 1.49 | 0.10 | -3.03 | 0.0 | ready | 32.0 | 494.5 |
-| ff_n40C_1v89 | 7.41 | 0.53 | -4.84 | 0.0 | ready | 35.0 | 503.5 |
-| tt_025C_1v80, sample 1 | 4.25 | 0.62 | -4.20 | 0.2 | ready | 35.5 | 473.4 |
-| tt_025C_1v80, sample 2 | 5.12 | 1.00 | -4.35 | -13.3 | rail and time-out | 31.5 | 469.7 |
-| tt_025C_1v80, sample 3 | 4.00 | 0.73 | -3.37 | 4.2 | rail and time-out | 31.5 | 460.8 |
-| tt_025C_1v80 | 5.66 | 2.05 | -3.20 | 0.1 | ready | 43.0 | 497.6 |
-| ss_100C_1v71 | 1.69 | 0.59 | -2.29 | 0.0 | ready | 37.5 | 493.0 |
-| ff_n40C_1v89 | 9.06 | 2.37 | -3.62 | 0.1 | ready | 43.0 | 503.4 |
-| tt_025C_1v80, sample 1 | 5.24 | 2.05 | -2.73 | -5.0 | rail and time-out | 36.0 | 445.0 |
-| tt_025C_1v80, sample 2 | 5.83 | 2.11 | -3.22 | 6.4 | rail and time-out | 31.5 | 431.4 |
-| tt_025C_1v80, sample 3 | 4.80 | 1.83 | -2.42 | 14.9 | rail and time-out | 31.5 | 426.6 |
+| tt_025C_1v80 | 41.2 | 15.0 | -23.1 | 0.3 | ready | 43.0 | 497.56 |
+| tt_025C_1v80, sample 1 | 36.1 | 13.5 | -20.1 | 2.1 | ready | 43.0 | 474.18 |
+| tt_025C_1v80, sample 2 | 44.7 | 16.5 | -24.3 | 2.3 | ready | 43.0 | 486.16 |
+| tt_025C_1v80, sample 3 | 35.2 | 13.1 | -18.1 | 4.4 | ready | 43.5 | 478.36 |
+| ss_100C_1v71 | 11.1 | 3.6 | -15.2 | 0.2 | ready | 37.5 | 493.03 |
+| ss_100C_1v71, sample 1 | 9.4 | 2.8 | -13.9 | 2.1 | ready | 37.0 | 482.18 |
+| ss_100C_1v71, sample 2 | 12.0 | 4.0 | -16.0 | 2.6 | ready | 37.5 | 487.99 |
+| ss_100C_1v71, sample 3 | 10.7 | 3.9 | -12.5 | 5.4 | ready | 36.5 | 478.12 |
+| ff_n40C_1v89 | 55.6 | 14.5 | -22.4 | 0.0 | ready | 42.5 | 501.85 |
+| ff_n40C_1v89, sample 1 | 49.1 | 13.2 | -19.9 | 1.3 | ready | 43.0 | 484.53 |
+| ff_n40C_1v89, sample 2 | 63.7 | 19.3 | -20.2 | 1.1 | ready | 45.5 | 499.38 |
+| ff_n40C_1v89, sample 3 | 44.8 | 10.1 | -19.7 | 2.9 | ready | 41.5 | 479.68 |
 
-## Three attempts
-
-The offset was read from the operating point of the multiplier alone with mismatch, eight seeds at typical, and the slope from its design bench (125 mVppd on port a and 80 mVppd on port b, as in the loop).
-
-| Attempt | Offset sigma (mV) | Slope (mV/degree) | Offset in degrees, one sigma |
-|---|---|---|---|
-| as built: quad 8 um by 0.5 um, 200 fF coupling, 600 ohm bottom degeneration | 7.0 | 0.157 | 45 |
-| quad 16 um by 1 um, 400 fF coupling | 4.4 | 0.116 | 38 |
-| the same without bottom degeneration | 4.4 | 0.128 | 34 |
-
-A larger quad halves its mismatch but loads the coupling, so the signal falls nearly as much. The ports would also carry three times the load, so neither change was taken. In the loop at typical the slope is 0.18 mV a code, so keeping both phase codes within ten codes of the balance at three sigma asks for an offset sigma near 0.6 mV, ten times below any of these.
-
-## What would close it
-
-The ratio of signal to offset grows with the product of the two port amplitudes at the gates, so the ports need three to four times the swing. A matched gain stage in front of each port's coupling would give that without loading the replica, and the quad would then need heavier degeneration to stay linear. Another way is to include the multiplier in the offset trim, by trimming the comparator on the multiplier output with the reference stopped, which needs a trim range near 20 mV. Both are changes to the plan and are not made here.
+Every sample is inside 470 to 530 ps, and no decision had the wrong sign. The path offset is at most 5.4 mV (ss sample 3), which is about nine codes at the slow corner's slope near the balance, so both phase codes stay well away from the rails. At typical every sample held within half a code of the nominal code, yet the line read 11 to 23 ps short, so that spread comes from the line's own mismatch against the replica, which the loop cannot see, and not from the multiplier. With the first multiplier, sample 1 at typical had also reached ready, at 35.5 against 35.0, and read 473.4 ps against 496.3 ps.
