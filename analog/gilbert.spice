@@ -55,7 +55,7 @@ xrlo tlo vss vss sky130_fd_pr__res_high_po w=1.41 l=9.66 $ 2.5 kohm, 0.25 V acro
 
 * quad gate level
 xdhi vhi vhi thi vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ two quad devices
-xrhi thi vss vss sky130_fd_pr__res_high_po w=1.41 l=29.6 $ 7 kohm, 0.4 V across the bottom pair at its full swing
+xrhi thi vss vss sky130_fd_pr__res_high_po w=1.41 l=29.6 $ 0.35 to 0.38 V across the bottom pair at its full swing
 
 * chop drive
 xchop1n chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static between decisions

@@ -22,11 +22,11 @@ Each port now has a gain stage in front of its coupling, so the gates see about 
 
 The two gain stages are the same circuit with the same loads, since the budget allows only 5 ps of port skew. Each stage's delay is set by its load resistor and the capacitance it drives, and both drive the same couplings and switches. Port a still passes the copy of the replica's tap follower ahead of its stage, so both followers drive one stage input.
 
-The reference port drives its quads into compression. That is harmless as long as the quad does not switch, because only the products of matching harmonics reach the filter output, and the gain stages' pole lowers the reference's third harmonic before the quad.
+The two stages draw 0.8 mA each, so the multiplier takes 1.6 mA (2.9 mW at typical) more than before. The reference port drives its quads into compression. That is harmless as long as the quad does not switch, because only the products of matching harmonics reach the filter output, and the gain stages' pole lowers the reference's third harmonic before the quad.
 
 ## Figures
 
-Multiplier design bench (`benches/blocks/gilbert_tb.spice` drive, typical, schematic with estimated wire loads): slope 1.06 mV per degree against 0.155 before, zero error 0.92 ps. The offset at the comparator input from the operating point has an rms of 3.5 mV over ten mismatch draws, which is 3.4 degrees. With mismatch the zero moved by -1.1 and -0.1 ps in two draws, so the gain stages keep the port skew well inside its 5 ps.
+Multiplier design bench (`benches/blocks/gilbert_tb.spice` drive, typical, schematic with estimated wire loads): slope 1.03 mV per degree against 0.155 before, zero error 0.92 ps. The offset at the comparator input from the operating point has an rms of 3.5 mV over ten mismatch draws, which is 3.4 degrees. With mismatch the zero moved by -1.1 and -0.1 ps in two draws, so the gain stages keep the port skew well inside its 5 ps.
 
 | Attempt (design bench, typical) | Offset rms (mV) | Slope (mV/degree) | Offset in degrees, one sigma |
 |---|---|---|---|
@@ -34,7 +34,7 @@ Multiplier design bench (`benches/blocks/gilbert_tb.spice` drive, typical, schem
 | gain stages, quad 8 um by 1 um, 2.85 um wide loads, twelve draws | 3.7 | 1.06 | 3.5 |
 | the same with a quad of 16 um by 2 um, ten draws | 2.6 | not run | |
 | the same with a quad of 12 um by 1.5 um and 5.7 um wide loads, ten draws | 2.4 | 0.557 | 4.3 |
-| gain stages, quad 8 um by 1 um, 5.7 um wide loads (built), ten draws | 3.5 | 1.04 | 3.4 |
+| gain stages, quad 8 um by 1 um, 5.7 um wide loads (built), ten draws | 3.5 | 1.03 | 3.4 |
 
 A larger quad halves its mismatch but loads the coupling, so the signal falls nearly as much, as it did without the gain stages.
 

@@ -16,12 +16,12 @@ In the loop, port b is the replica's output, which is a tap follower as in the l
 
 ## Design bench figures
 
-`benches/blocks/gilbert_tb.spice` drives port a at the reference's level and port b through a copy of the replica's tap follower, loads the output with the comparator select and the comparator, and reads the chopped signal at 80, 90 and 100 degrees. Schematic with estimated wire loads, no mismatch, with the comparator that has its preamplifier:
+`benches/blocks/gilbert_tb.spice` drives port a at the reference's level and port b through a copy of the replica's tap follower, loads the output with the comparator select and the comparator, and reads the chopped signal at 80, 90 and 100 degrees. Schematic with estimated wire loads, no mismatch, multiplier with its port gain stages:
 
 | Corner | Zero error (ps) | Slope (mV/degree) | Chop settling, first order (ns) | Output common mode (V) |
 |---|---|---|---|---|
-| tt_025C_1v80 | -0.64 | 0.155 | 15.5 | 1.12 |
-| ss_100C_1v71 | -0.29 | 0.134 | 18.3 | 0.89 |
-| ff_n40C_1v89 | 0.03 | 0.191 | 12.3 | 1.33 |
+| tt_025C_1v80 | 0.92 | 1.03 | 16.7 | 1.37 |
+| ss_100C_1v71 | 0.67 | 0.78 | 20.0 | 1.20 |
+| ff_n40C_1v89 | -0.39 | 1.10 | 13.8 | 1.54 |
 
-Note that the output common mode falls to 0.89 V at the slow corner, where the 3.9 kohm loads are high and the supply is low. The comparator decided every judged sign correctly there, but it is characterised at 1.0 V.
+The gain stages sit behind both followers and are loaded alike, and in two mismatch draws at typical the zero moved by -1.1 and -0.1 ps. Note that the output common mode reaches 1.54 V at the fast corner, above the 1.4 V to which the select's transmission gates were sized, while the comparator is characterised at 1.0 V. The select passed it and no decision had the wrong sign at ff_n40C_1v89 in the line bench, but a larger load would bring it back into that range at the cost of headroom at the slow corner.
