@@ -21,14 +21,20 @@ TRIM_BITS = 5
 
 EDGE = 50e-12
 MAX_STEP = 50e-12
-START_HOLD = 64e-9
-PHASE_HOLD = 64e-9
-STEP_HOLD = 64e-9
+START_HOLD = 40e-9
+PHASE_HOLD = 40e-9
+STEP_HOLD = 40e-9
 WINDOW = 4e-9
 FIT_WINDOW = 2e-9
 CHOP_SETTLE = 30e-9
-START_FIT = (22e-9, 40e-9, 58e-9)
+START_FIT = (14e-9, 24e-9, 34e-9)
 SETTLED = 0.01
+
+# Each held value is extrapolated from three windows this far apart, ending at the strobe. The
+# comparator input decays with 13 to 17 ns, and 40 ns holds read this way agree with 48 ns holds
+# within 0.2 mV, where a plain reading at 40 ns is still 2 to 6 mV short.
+SETTLE_SPACING = 8e-9
+DECAYING = 0.8
 STROBE_HIGH = 8e-9
 STROBE_LEAD = 2e-9
 
@@ -224,6 +230,21 @@ def window_mean(t, v, t_end, width=WINDOW):
     return float(area / width)
 
 
+def settled_mean(t, v, t_end):
+    """Final value of v, extrapolated from three window means that end at t_end.
+
+    The extrapolation assumes y = y_final + A exp(-t/tau). Where the three means do not decay
+    like that (the input has already settled, or it rings), the last mean is returned as read.
+    """
+    y1, y2, y3 = (window_mean(t, v, t_end - k * SETTLE_SPACING) for k in (2, 1, 0))
+    first = y2 - y1
+    second = y3 - y2
+    if first == 0 or not 0 < second / first < DECAYING:
+        return y3
+    ratio = second / first
+    return y3 + second * ratio / (1 - ratio)
+
+
 def three_point_tau(y1, y2, y3, step):
     """Time constant of y = y_final + A exp(-t/tau) from three samples step apart."""
     first = y1 - y2
@@ -259,8 +280,8 @@ def check_codes(codes):
 def run_loop(header, netlist, work_dir, codes=CODES, trim=0, top=None, name="dll_loop"):
     """Comparator input, decisions and settling of the delay loop at each code, on transistors.
 
-    Returns a dict with volts[(code, phase)], decisions[(code, phase)] (phase 1 at the end codes
-    only), path_v, filter_tau, chop_tau and code_tau in seconds, and cpu in seconds. filter_tau is
+    Returns a dict with volts[(code, phase)] (each extrapolated to its settled value),
+    decisions[(code, phase)] (phase 1 at the end codes only), path_v, filter_tau, chop_tau and code_tau in seconds, and cpu in seconds. filter_tau is
     the decay of the comparator input toward its first value from the operating point. The other
     two are first-order equivalents: chop_tau leaves
     the share of the chop step seen CHOP_SETTLE after the edge, and code_tau that of the step from
@@ -278,7 +299,7 @@ def run_loop(header, netlist, work_dir, codes=CODES, trim=0, top=None, name="dll
         ends = ((0, toggle), (1, phase_end)) if code in (codes[0], codes[-1]) else ((0, toggle),)
         for phase, end in ends:
             strobe = end - STROBE_LEAD
-            volts[(code, phase)] = window_mean(t, vin, strobe)
+            volts[(code, phase)] = settled_mean(t, vin, strobe)
             decisions[(code, phase)] = read_decision(t, q, supply, strobe + STROBE_HIGH - 1e-9)
 
     # Inner codes are held in phase 0 only. Their phase 1 takes the path offset of the end codes,

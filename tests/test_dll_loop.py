@@ -35,6 +35,22 @@ def test_window_outside_the_run_fails():
         dll_loop.window_mean(t, t, 3e-9, 4e-9)
 
 
+@pytest.mark.parametrize("tau", [10e-9, 17e-9])
+def test_settled_mean_extrapolates_a_decaying_exponential(tau):
+    t = np.linspace(0, 60e-9, 12001)
+    v = 5e-3 - 7e-3 * np.exp(-t / tau) + 1e-3 * np.sin(2 * math.pi * 1e9 * t)
+    assert dll_loop.settled_mean(t, v, 38e-9) == pytest.approx(5e-3, abs=2e-6)
+    assert abs(dll_loop.window_mean(t, v, 38e-9) - 5e-3) > 5e-5
+
+
+def test_settled_mean_reads_a_settled_or_ringing_input_as_it_is():
+    t = np.linspace(0, 60e-9, 6001)
+    flat = np.full(t.size, 2e-3)
+    assert dll_loop.settled_mean(t, flat, 38e-9) == pytest.approx(2e-3)
+    ringing = 2e-3 + 0.2e-3 * np.sin(2 * math.pi * 40e6 * t)
+    assert dll_loop.settled_mean(t, ringing, 38e-9) == pytest.approx(dll_loop.window_mean(t, ringing, 38e-9))
+
+
 @pytest.mark.parametrize("tau, elapsed", [(12e-9, 30e-9), (70e-9, 80e-9)])
 def test_equivalent_tau_of_an_exponential(tau, elapsed):
     share = math.exp(-elapsed / tau)

@@ -11,3 +11,39 @@ In the first version of the bench the code was stepped inside one transient, 60 
 ## With the negative-capacitance stage and the comparator's preamplifier
 
 With the delay stage that carries the negative-capacitance pair the code step settles faster, as a first-order lag of 51 ns at tt_025C_1v80, 60 ns at ss_100C_1v71 and 48 ns at ff_n40C_1v89. The multiplier's own settling grew instead. From the operating point the comparator input now decays with 18 to 24 ns, and 20 to 28 ns after a chop edge, against 10 to 15 ns and 13 to 18 ns before. The comparator's preamplifier pair (32 um by 1.25 um) adds roughly as much capacitance as the second section's own 0.3 pF, which then sat behind 20 kohm. The second section now has 10 kohm. In the line bench the comparator input then decays with 14.6 ns (tt_025C_1v80), 14.7 ns (ss_100C_1v71) and 11.8 ns (ff_n40C_1v89) from the operating point, 16.8, 19.6 and 13.7 ns after a chop edge, and the code step sets `settle_ns` at 43.3, 45.2 and 41.6 ns.
+
+## With the gain-stage multiplier, and shorter holds
+
+The delay-loop characterisation ran 172 to 213 CPU s of the line bench's 262 to 333 s, and it also runs inside the model, lane and duty benches. Its deck simulates 400 ns in all (each code from its own operating point, 64 ns holds), and the circuit costs about 0.5 CPU s a simulated nanosecond at the 50 ps maximum step. The time step is set by the reference's edges (a median of 23 ps), not by the maximum step.
+
+The holds are now 40 ns, and each held value is extrapolated from three 4 ns window means, 8 ns apart, that end at the strobe, as the final value of a decaying exponential. Where the three means do not decay (a settled or ringing input), the last mean is taken as read. The deck now simulates 256 ns.
+
+Comparator input at the end codes, line-bench deck at nominal, schematic with estimated wire loads (tt_025C_1v80 and ff_n40C_1v89, in mV):
+
+| Reading | tt v(4, 0) | tt v(4, 1) | tt v(60, 0) | tt v(60, 1) | ff v(4, 0) | ff v(60, 0) |
+|---|---|---|---|---|---|---|
+| 64 ns holds, read at the strobe | 41.93 | -40.49 | -23.23 | 22.99 | 55.75 | -22.59 |
+| 64 ns holds, extrapolated | 42.73 | -42.74 | -24.32 | 24.39 | 56.40 | -23.04 |
+| 48 ns holds, read at the strobe | 40.52 | -36.68 | -21.38 | 20.67 | 54.10 | -21.21 |
+| 48 ns holds, extrapolated | 42.72 | -42.73 | -24.23 | 24.32 | 55.93 | -22.96 |
+| 40 ns phase 0, extrapolated from the 48 ns run | 42.69 | | -24.16 | | 55.86 | -23.04 |
+| 32 ns phase 0, extrapolated from the 48 ns run | 41.82 | | -25.10 | | 55.64 | -23.25 |
+
+So the 64 ns holds were still 1 to 2 mV short, and the extrapolation from 40 ns agrees with that from 48 and 64 ns within 0.2 mV, while 32 ns leaves up to 0.8 mV. Two other ways were tried and left out. A 100 ps maximum step saved about 20 % but read code 32 1.0 mV (tt) and 1.6 mV (ff) low against the 50 ps step, and KLU saved about 4 %.
+
+The code step is now read 38 ns after it, against 62 ns before, so its first-order equivalent grows from 43 to 47 ns to about 60 ns, because the response starts the wrong way. That makes `settle_ns` pessimistic for the training plant.
+
+| Line bench, tt_025C_1v80 | Delay loop (CPU s) | Whole bench (CPU s) | Held code | delay_two_stage_ps |
+|---|---|---|---|---|
+| nominal, 64 ns holds | 203 | 317 | 43.0 | 497.56 |
+| nominal, 40 ns holds | 88 | 152 | 42.5 | 495.16 |
+| sample 1, 64 ns holds | 198 | 319 | 43.0 | 474.18 |
+| sample 1, 40 ns holds | 104 | 179 | 43.0 | 474.18 |
+| sample 2, 64 ns holds | 203 | 315 | 43.0 | 486.16 |
+| sample 2, 40 ns holds | 100 | 170 | 43.0 | 486.16 |
+| sample 3, 64 ns holds | 213 | 333 | 43.5 | 478.36 |
+| sample 3, 40 ns holds | 83 | 152 | 44.0 | 480.52 |
+
+With 40 ns holds the line bench gave, at nominal and in samples 1 to 3, 491.44, 479.82, 486.51 and 478.12 ps at ss_100C_1v71 (held codes 37.0, 36.0, 37.0, 36.5) and 501.85, 486.26, 499.38 and 478.14 ps at ff_n40C_1v89 (42.5, 43.5, 45.5, 41.0), every run ready with no wrong decision sign. Those runs shared the machine with other work, and the delay loop took 79 to 127 CPU s of 161 to 243 s, so CPU figures from a loaded machine read high.
+
+The characterisation stays above 60 CPU s. That would take holds near 25 ns, under two time constants of the comparator input, where the extrapolation already misses by up to 0.8 mV at 32 ns. The multiplier filter and the replica's varactor bias would have to settle several times faster first.
