@@ -10,15 +10,15 @@ For a square-law quad the chopped signal against the quad's offset is about (m /
 
 ## The design
 
-Each port now has a gain stage in front of its coupling, so the gates see about 265 mV peak differential from the reference and 130 mV from the replica, and the bottom pairs modulate their tails by 40 to 80 %.
+Each port now has a gain stage in front of its coupling, so the gates see about 265 mV peak differential from the reference and 130 mV from the replica (design bench, typical). From the sizes, the bottom pairs then swing their tails by roughly 40 to 80 %.
 
 | Part | Size | Reason |
 |---|---|---|
-| port gain stage | lvt pair 16 um by 0.15 um, 0.8 mA tail, 1 kohm loads | gain near 6 with its pole near 1 GHz, set by the loads alone |
+| port gain stage | lvt pair 16 um by 0.15 um, 0.8 mA tail, 1 kohm loads | gain near 6, its pole (near 1 GHz) set by the loads alone |
 | bottom pair | 8 um by 0.5 um at 100 uA, 1.2 kohm between the split tails | linear at the reference's full swing |
-| quad | 8 um by 1 um at 50 uA, common source, no degeneration | twice the first area, overdrive near 0.25 V |
+| quad | 8 um by 1 um at 50 uA, common source, no degeneration | twice the first area |
 | quad coupling | 400 fF | the larger quad gate |
-| loads | 2.5 kohm, 5.7 um by 41.4 um | 1.3 V output common mode at typical, wide for matching |
+| loads | 2.2 kohm, 5.7 um by 41.4 um | output common mode 1.37 V at typical (1.20 V at ss, 1.54 V at ff), wide for matching |
 
 The two gain stages are the same circuit with the same loads, since the budget allows only 5 ps of port skew. Each stage's delay is set by its load resistor and the capacitance it drives, and both drive the same couplings and switches. Port a still passes the copy of the replica's tap follower ahead of its stage, so both followers drive one stage input.
 
@@ -36,7 +36,7 @@ Multiplier design bench (`benches/blocks/gilbert_tb.spice` drive, typical, schem
 | the same with a quad of 12 um by 1.5 um and 5.7 um wide loads, ten draws | 2.4 | 0.557 | 4.3 |
 | gain stages, quad 8 um by 1 um, 5.7 um wide loads (built), ten draws | 3.5 | 1.03 | 3.4 |
 
-A larger quad halves its mismatch but loads the coupling, so the signal falls nearly as much, as it did without the gain stages.
+A larger quad lowers its mismatch but loads the coupling, so the signal falls nearly as much, as it did without the gain stages.
 
 In the line bench the loop now trains with every phase code near the balance. Chopped signal s(code) and path offset at the comparator input, line bench, schematic with estimated wire loads:
 
