@@ -14,7 +14,7 @@ With the delay stage that carries the negative-capacitance pair the code step se
 
 ## With the gain-stage multiplier, and shorter holds
 
-The delay-loop characterisation ran 172 to 213 CPU s of the line bench's 262 to 333 s, and it also runs inside the model, lane and duty benches. Its deck simulates 400 ns in all (each code from its own operating point, 64 ns holds), and the circuit costs about 0.5 CPU s a simulated nanosecond at the 50 ps maximum step. The time step is set by the reference's edges (a median of 23 ps), not by the maximum step.
+The delay-loop characterisation ran 172 to 213 CPU s of the line bench's 262 to 333 s, and it also runs inside the model, lane and duty benches. Its deck simulates 400 ns in all (each code from its own operating point, 64 ns holds), and the circuit costs about 0.5 CPU s a simulated nanosecond at the 50 ps maximum step. The maximum step rarely binds, because the simulator's own step has a median of 23 ps all through the run.
 
 The holds are now 40 ns, and each held value is extrapolated from three 4 ns window means, 8 ns apart, that end at the strobe, as the final value of a decaying exponential. Where the three means do not decay (a settled or ringing input), the last mean is taken as read. The deck now simulates 256 ns.
 
