@@ -24,14 +24,14 @@ Comparator input at the end codes, line-bench deck at nominal, schematic with es
 |---|---|---|---|---|---|---|
 | 64 ns holds, read at the strobe | 41.93 | -40.49 | -23.23 | 22.99 | 55.75 | -22.59 |
 | 64 ns holds, extrapolated | 42.73 | -42.74 | -24.32 | 24.39 | 56.40 | -23.04 |
-| 48 ns holds, read at the strobe | 40.52 | -36.68 | -21.38 | 20.67 | 54.10 | -21.21 |
-| 48 ns holds, extrapolated | 42.72 | -42.73 | -24.23 | 24.32 | 55.93 | -22.96 |
+| 48 ns holds with KLU, read at the strobe | 40.52 | -36.68 | -21.38 | 20.67 | 54.10 | -21.21 |
+| 48 ns holds with KLU, extrapolated | 42.72 | -42.73 | -24.23 | 24.32 | 55.93 | -22.96 |
 | 40 ns phase 0, extrapolated from the 48 ns run | 42.69 | | -24.16 | | 55.86 | -23.04 |
 | 32 ns phase 0, extrapolated from the 48 ns run | 41.82 | | -25.10 | | 55.64 | -23.25 |
 
-So the 64 ns holds were still 1 to 2 mV short, and the extrapolation from 40 ns agrees with that from 48 and 64 ns within 0.2 mV, while 32 ns leaves up to 0.8 mV. Two other ways were tried and left out. A 100 ps maximum step saved about 20 % but read code 32 1.0 mV (tt) and 1.6 mV (ff) low against the 50 ps step, and KLU saved about 4 %.
+So the 64 ns holds were still 1 to 2 mV short, and the extrapolation from 40 ns agrees with that from 48 and 64 ns within 0.2 mV, while 32 ns leaves up to 0.8 mV. Two other ways were tried and left out. A 100 ps maximum step saved about 20 % but read code 32 1.0 mV (tt) and 1.6 mV (ff) low against the 50 ps step, and KLU saved under 5 %, which is within the spread that the machine's load gives.
 
-The code step is now read 38 ns after it, against 62 ns before, so its first-order equivalent grows from 43 to 47 ns to about 60 ns, because the response starts the wrong way. That makes `settle_ns` pessimistic for the training plant.
+The code step is now read 38 ns after it, against 62 ns before, so its first-order equivalent grows from 42 to 47 ns to 59 to 62 ns over the corners and samples, because the response starts the wrong way. That makes `settle_ns` pessimistic for the training plant.
 
 | Line bench, tt_025C_1v80 | Delay loop (CPU s) | Whole bench (CPU s) | Held code | delay_two_stage_ps |
 |---|---|---|---|---|
