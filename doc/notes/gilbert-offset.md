@@ -56,3 +56,14 @@ In the line bench the loop now trains with every phase code near the balance. Ch
 | ff_n40C_1v89, sample 3 | 44.8 | 10.1 | -19.7 | 2.9 | ready | 41.5 | 479.68 |
 
 Every sample is inside 470 to 530 ps, and no decision had the wrong sign. The path offset is at most 5.4 mV (ss sample 3), which is about nine codes at the slow corner's slope near the balance, so both phase codes stay well away from the rails. At typical every sample held within half a code of the nominal code, yet the line read 11 to 23 ps short, so that spread comes from the line's own mismatch against the replica, which the loop cannot see, and not from the multiplier. With the first multiplier, sample 1 at typical had also reached ready, at 35.5 against 35.0, and read 473.4 ps against 496.3 ps.
+
+## Open: the duty bench moved
+
+The duty bench reads the duty pair through the same select and comparator while the multiplier sits on the select's other input. At tt_025C_1v80 nominal (schematic with estimated wire loads, both runs with the 40 ns delay-loop holds) it gave these figures with the two multipliers:
+
+| Multiplier | Duty loop phase 0 at codes 16, 31 (mV) | Phase 1 (mV) | Held dcc code | ui_mismatch_ps | ui_mismatch_raw_ps | duty polarity_errors |
+|---|---|---|---|---|---|---|
+| first | 41.06, -18.12 | -10.33, 11.63 | 24.5 | 18.63 | 72.54 | 1 |
+| with gain stages | 18.91, -40.52 | -8.09, 14.03 | 21.0 | 34.86 | 70.87 | 0 |
+
+The chopped duty signal moved by about 12 mV at both codes, although the duty pair's own path is unchanged. The multiplier output now sits 0.25 V higher on the select's open gates, and the duty loop's characterisation is known not to be settled at its strobe, so either could carry it. This was not run further.
