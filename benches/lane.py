@@ -355,6 +355,12 @@ def trained_codes(work, header, netlist, laps=None):
     locked = train(Plant(dll=dll, dcc=duty.stand_in(), comparator=cmp), work / "training_dll",
                    preset=preset, idle_return=False)
     laps.lap("training_dll")
+
+    # The duty corrector's step follows the held tuning code, so a delay loop that did not lock
+    # leaves nothing to characterise the duty loop at.
+    lost = [name for name in locked.flag_names() if name.startswith(("dll", "trim"))]
+    if lost:
+        raise pulses.BenchError(f"the delay loop did not lock on the model ({', '.join(lost)})")
     dcc = characterised(duty_loop.characterise(header, netlist, work / "duty_loop",
                                                locked.dll_code, locked.dll_half))
     laps.lap("duty_loop")

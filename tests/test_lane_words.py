@@ -104,6 +104,11 @@ class Result:
         self.dcc_code, self.dcc_half, self.trim, self.trim_half = 27, 0, -2, 1
         self.cold = {"dll_code": 37, "dll_half": 1}
 
+    def flag_names(self):
+        from dewtap.training import FLAG_NAMES
+
+        return [name for bit, name in enumerate(FLAG_NAMES) if self.flags >> bit & 1]
+
 
 @pytest.fixture
 def loop_benches(monkeypatch):
@@ -131,7 +136,9 @@ def loop_benches(monkeypatch):
 
     def train(plant, work_dir, preset, idle_return):
         seen["plants"].append((plant, preset, idle_return))
-        return Result(dll=(37, 1)) if plant["dcc"] == "stand-in" else seen["result"]
+        if plant["dcc"] == "stand-in":
+            return seen.get("locked") or Result(dll=(37, 1))
+        return seen["result"]
 
     monkeypatch.setattr(dewtap.training, "train", train)
     return seen
@@ -165,6 +172,14 @@ def test_training_with_a_flag_fails(lane, loop_benches, tmp_path):
     loop_benches["result"] = moved
     with pytest.raises(lane.pulses.BenchError, match="without it"):
         lane.trained_codes(tmp_path, "header", "netlist")
+
+
+def test_an_unlocked_delay_loop_stops_before_the_duty_loop(lane, loop_benches, tmp_path):
+    loop_benches["locked"] = Result(flags=0x03)
+    loop_benches["result"] = Result()
+    with pytest.raises(lane.pulses.BenchError, match="dll_timeout, dll_rail"):
+        lane.trained_codes(tmp_path, "header", "netlist")
+    assert loop_benches["duty_at"] is None
 
 
 TOP = """
