@@ -20,11 +20,13 @@ xpass_p comp1 vss split_comp vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 
 * split alignment
 * The two split paths are not mirror images, and a skew between the pair gates turns into
 * unequal edges of the CML clock, whose mean the duty sense then reads as duty. Cross-coupled
-* keepers pull the split nodes through the middle together.
-xkeep_tn split_comp split_true vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a quarter of the split drive
-xkeep_tp split_comp split_true vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xkeep_cn split_true split_comp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkeep_cp split_true split_comp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* keepers pull the split nodes through the middle together. They are long, so their loop gain
+* stays below one and the buffer has no hysteresis: at 0.15 um they latched the split nodes,
+* which left the CML output fully steered right up to a 10 mV wide trip band.
+xkeep_tn split_comp split_true vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, below the latch point
+xkeep_tp split_comp split_true vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xkeep_cn split_true split_comp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkeep_cp split_true split_comp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * pair gate drivers
 * Both drivers are the same size, so each edge of the CML clock is set by one pull-up and one

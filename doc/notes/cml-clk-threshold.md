@@ -44,3 +44,13 @@ nominal.
 With the present buffer a loop that nulls the mean leaves the mux output at -2.0 ps (tt), -0.6 ps
 (ss) and -0.5 ps (ff) of even/odd mismatch, before the sense's own offset and the corrector's
 quantization.
+
+## Keepers without hysteresis
+
+With keepers of 0.15 um length the split nodes latched. A DC sweep of the buffer's input at
+typical (the model bench's noise deck with the bias block and the CML mux as load, schematic)
+showed the CML output at -597 mV or +597 mV everywhere, with a rising trip at 0.893 V and a
+falling trip at 0.883 V, so the model bench found no linear point at which to read the clock's
+noise and stopped ("the buffer sits 597 mV off balance at the crossing"). The keepers are now
+0.6 um long. Their loop gain stays below one, and the same sweep crosses zero continuously at
+0.8875 V in both directions with a gain near 700. Keepers of 0.3 um still left a 0.5 mV band.
