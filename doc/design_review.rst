@@ -43,8 +43,10 @@ table says that it has not run yet.
      - One search and one tracker for each chop phase. The held code is the mean of the two phase
        codes, and each decision is paired with its chop phase through the synchroniser latency.
      - Logic bench cases with offsets of +/-3 codes (pass), and the mismatch rows of the line
-       and duty benches, which still miss because the multiplier's own offset is larger than the
-       loop's signal near quadrature (listed as pending).
+       and duty benches. The delay row holds in all nine line-bench samples since the multiplier
+       got a matched gain stage on each port (its offset is 3.4 degrees at one sigma instead of
+       45). The duty row's samples stop, because the corrector loses 10 to 39 ps of high time
+       under mismatch and the 45 % clock's balance then lies beyond code 31 (listed as pending).
    * - R4
      - The varactor swings 5.3 to 1 over a 0.4 V transition that moves with corner and with the
        stage common mode. A plain 6-bit DAC gives 10 to 16 ps of two-stage delay a code and locks
@@ -200,9 +202,11 @@ Findings from the first lane and the review of the changes
      - The lane costs 3.3 to 6 CPU seconds a simulated bit, and the plan's CPU budget did not
        hold the drawn block or the faults.
      - CI time
-     - The budget was redone at about 200 CPU minutes. It is not met yet, because the loop
-       characterisations run inside the model, lane, line and duty benches take 4 to 18 CPU
-       minutes a run.
+     - The budget was redone at about 200 CPU minutes. The whole-lane transient runs on KLU at
+       a 7 ps step (800 to 922 CPU s a corner on the design machine, half its former cost), the
+       duty loop is characterised from a settled sense and the delay loop from 40 ns holds. The
+       budget is not met yet: the loop characterisations still take 83 to 231 CPU s a run and
+       the duty bench about 500 s.
      - The wall and CPU time of each bench in the CI log.
    * - A1
      - A follower at Rd/6 loses 1.2 dB a stage at 1 GHz against the Miller load of the next
@@ -216,10 +220,12 @@ Findings from the first lane and the review of the changes
        pins at code 31 and never reverses.
      - blocks the duty row at ff
      - The comparator's offset is trimmed with its inputs shorted in ``cmp_mux`` before the
-       searches. Its trim step is 0.21 mV, so the search leaves at most 0.21 mV. A step of about
-       0.5 mV could not leave 0.3 mV, because a one-bit search leaves up to one whole step.
-     - Logic bench cases at the fast corner's step with 1.5 and 4.5 mV of offset (pass). The
-       case with the mid code 2 ps high at the plan's 0.5 mV step misses and is listed.
+       searches. A one-bit search leaves up to one whole step, so the 5-bit trim of about 0.5 mV
+       a step has a half-step bit below it (``cmp_trim_half``), and a sixth decision leaves at
+       most half a step. The comparator's design bench gives steps of 0.498 to 0.505 mV, half
+       steps of 0.244 to 0.260 mV and a worst residual of 0.27 mV at ff.
+     - Logic bench cases at the fast corner's step with 1.5 and 4.5 mV of offset, including the
+       case with the mid code 2 ps high (all pass).
    * - A3
      - Interpolation between two edges a locked delay apart follows the edge rate, not the
        delay, and jumps at the midpoint.
