@@ -406,26 +406,41 @@ def operating_point_failed(text):
     return "source stepping failed" in lower or "solution failed" in lower
 
 
+def without(deck, options):
+    return "\n".join(line for line in deck.splitlines() if line.strip() not in options) + "\n"
+
+
 def ngspice(work, name, deck):
-    """Run a deck; where source stepping finds no operating point, run it again on gmin stepping."""
+    """Run a deck; where source stepping finds no operating point, run it again on gmin stepping.
+
+    Where KLU then stops at the first time point, as it can on the duty corrector's floating
+    varactor plates, the deck runs once more on the default solver.
+    """
     work = pathlib.Path(work)
     path = work / f"{name}.sp"
-    path.write_text(deck)
     log = work / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True,
-                            text=True)
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    failed = failures(text)
-    if (result.returncode != 0 or failed) and operating_point_failed(text):
-        fallback = "\n".join(line for line in deck.splitlines()
-                              if line.strip() not in ("option noopiter", "option gminsteps=0"))
-        path.write_text(fallback + "\n")
+    stepping = ("option noopiter", "option gminsteps=0")
+    attempts = [(deck, False), (without(deck, stepping), True)]
+    if any(line.strip() in TRANSIENT_OPTIONS for line in deck.splitlines()):
+        plain = without(deck, TRANSIENT_OPTIONS)
+        attempts += [(plain, False), (without(plain, stepping), True)]
+    for attempt, (text_in, fallback) in enumerate(attempts):
+        path.write_text(text_in)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True,
                                 text=True)
         text = result.stdout + result.stderr
         log.write_text(text)
-        failed = failures(text, fallback=True)
+        failed = failures(text, fallback=fallback)
+        if result.returncode == 0 and not failed:
+            break
+        later = attempts[attempt + 1:]
+        if not later:
+            break
+        if operating_point_failed(text) and later[0][1]:
+            continue
+        if "timestep too small" in text.lower() and len(later) >= 2:
+            continue
+        break
     return result.returncode, text, failed, log
 
 

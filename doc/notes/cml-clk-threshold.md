@@ -54,3 +54,22 @@ falling trip at 0.883 V, so the model bench found no linear point at which to re
 noise and stopped ("the buffer sits 597 mV off balance at the crossing"). The keepers are now
 0.6 um long. Their loop gain stays below one, and the same sweep crosses zero continuously at
 0.8875 V in both directions with a gain near 700. Keepers of 0.3 um still left a 0.5 mV band.
+
+## Withdrawn: the lane's hand-off into the CML mux
+
+The buffer with mirrored edges was characterised in the duty bench, which sends a static 1/0
+pattern through the mux, and never ran in the whole lane before it was merged. In the sign-off
+run the lane at tt_025C_1v80 then sent 16 wrong bits of 127 at the near end, each a zero after a
+one that took the one's level, so the mux captured its 1 Gb/s lanes on the wrong side of their
+data eye. Short lane runs at tt to 45 ns (the held codes, schematic) gave:
+
+| Clock buffer | Duty code | Near-end errors in 35 counted bits |
+|---|---|---|
+| mirrored edges, 0.6 um keepers | 27 + 1/2 | 8 |
+| mirrored edges, 0.6 um keepers | 25 | 7 |
+| first buffer | 27 + 1/2 | 0 |
+
+The first buffer is therefore back in the lane, and the duty figures return to those of its
+characterisation. The mirrored-edge buffer must come back together with a hand-off check in the
+lane at every corner, since its insertion delay or edge shape moves the mux clock against the
+data lanes.

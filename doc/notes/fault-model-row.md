@@ -10,11 +10,13 @@ The first slip tried was a multiplier filter capacitor ten times too large (15 p
 only makes each decision lag behind its code, which the tracker and the 16-decision average
 absorb. That patch no longer applies to the multiplier with its port gain stages and was removed.
 
-The fault now entered is a multiplier whose chop drive takes its input from vss instead of the
-chop pin (`tests/faults/gilbert_chop_unconnected.patch`). The replica port is then never swapped,
-so in chop phase 1 the delay loop has only the logic's inversion and that phase's tracker runs
-to the rail. The model bench stops after the first training, because the duty loop is
-characterised at the held tuning code and a delay loop that did not lock gives none. At
-tt_025C_1v80 (model bench on a patched copy, schematic) the bench ended with
-`the delay loop did not lock on the model (dll_timeout, dll_rail)`, so `cold_training` has no
-figure and fails.
+The second slip is a multiplier whose chop drive takes its input from vss instead of the chop pin
+(`tests/faults/gilbert_chop_unconnected.patch`). The replica port is then never swapped, so in
+chop phase 1 the delay loop has only the logic's inversion and that phase's tracker runs to the
+rail. The model bench stops after the first training, because the duty loop is characterised at
+the held tuning code and a delay loop that did not lock gives none. In the sign-off run of the
+fault at all three corners the bench ended with `the delay loop did not lock on the model
+(dll_timeout, dll_rail)`, so `cold_training` had no figure. Sign-off counts a missing figure as an
+error and not as the row going from pass to fail, so this slip is not entered as a fault either.
+A slip that is caught this way must let training end ready but slowly, beyond 20 us, and none has
+been found yet.
