@@ -25,64 +25,58 @@ with one search and one tracker per chop phase. A Python model gives the statist
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of revision ebb973f (its `signoff
+Every figure below comes from one `.ci/run` on a clean clone of revision 8ff402c (its `signoff
 run signoff/lane.toml`), on the schematics with estimated wire loads (nothing is drawn yet), at the
 three corners of the specification: tt_025C_1v80, ss_100C_1v71 (1.71 V, 100 C, resistors and
 capacitors high) and ff_n40C_1v89 (1.89 V, -40 C, low). Loop rows are measured at the codes that
 the RTL held after training in Icarus on curves that each bench measured on transistors at its
-corner. The lane bench sends 203 bits of the RTL's PRBS7 through the whole transistor lane (loop
+corner. The lane bench sends 197 bits of the RTL's PRBS7 through the whole transistor lane (loop
 blocks included), the channel and the far-end pads in ngspice from a 45 % bench clock, and compares
 127 of them with its own PRBS7, so it proves no low error rate. ngspice's devices are noiseless in
 transient, so the lane's eye is the noiseless eye of that pattern. The model's eye is an estimate
 at a BER of 1e-12 with the RJ and DJ it states as a dual-Dirac pair and no voltage noise.
 
-After that run the duty bench was changed twice (each code held 8 ns instead of 6 at the pad, and
-gmin stepping where source stepping finds no operating point), because it had stopped at ss, at ff
-and in the first mismatch sample. Its figures at those points are not measured yet.
-
 | Row | Limit | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 | Status | Bench |
 |---|---|---|---|---|---|---|
 | bit_errors (of bits_counted) | 0 | 0 | 0 | 0 | met | lane |
 | bits_counted | at least 127 | 127 | 127 | 127 | met | lane |
-| eye_height (mV) | at least 60 at ss | 144.0 | 157.9 | 131.3 | met at ss on the schematic, extracted line not drawn | lane |
-| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.906 | 0.875 | 0.875 | met at ss on the schematic | lane |
-| power (mW) | at most 200 at tt | 123.0 | 114.2 | 129.6 | met | lane |
-| model_eye_error (%) | at most 20 | 2.15 | 0.41 | 3.23 | met | lane |
-| lane CPU (s), model part included |  | 3929 | 3662 | 3963 |  | lane |
-| delay_two_stage, nominal (ps) | 470 to 530 | 497.6 | 493.0 | 503.4 | met at nominal | line |
-| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 446.9, 440.2, 426.6 | 470.9, 468.4, 465.1 | 489.2, 485.3, 441.3 | missed, pending | line |
-| pulse_peak_spacing (ps) | printed (stretch) | 374.8 | 341.7 | 412.6 | printed | line |
-| gain_flatness (dB) | at most 1.5 | 0.497 | 0.710 | 0.990 | met | line |
+| eye_height (mV) | at least 60 at ss | 143.7 | 157.4 | 131.4 | met at ss on the schematic, extracted line not drawn | lane |
+| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.8906 | 0.8594 | 0.9219 | met at ss on the schematic | lane |
+| power (mW) | at most 200 at tt | 125.8 | 116.8 | 132.6 | met | lane |
+| model_eye_error (%) | at most 20 | 2.18 | 0.63 | 3.29 | met | lane |
+| lane CPU (s), whole bench / transient |  | 1744 / 1013 | 1708 / 1037 | 2698 / 1941 |  | lane |
+| delay_two_stage, nominal (ps) | 470 to 530 | 495.16 | 489.82 | 503.44 | met | line |
+| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 474.18, 486.16, 480.52 | 478.89, 486.51, 478.12 | 486.26, 499.38, 478.14 | met | line |
+| pulse_peak_spacing (ps) | printed (stretch) | 374.30 | 341.14 | 412.60 | printed | line |
+| gain_flatness (dB) | at most 1.5 | 0.529 | 0.765 | 0.990 | met | line |
 | delay_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | line |
-| ui_mismatch (ps) | at most 12 | 21.40 | bench stopped (pad window) | bench stopped (operating point) | missed, pending | duty |
-| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | sample 1 stopped (pad window) | | | missed, pending | duty |
-| ui_mismatch_uncorrected (ps) | printed (stretch) | 73.76 | | | printed | duty |
-| dcc_step (ps) | at most 4 (stretch) | 3.866 | | | met at tt | duty |
-| dcc_range (ps) | at least 120 (stretch) | 114.9 | | | missed at tt | duty |
-| duty_loop_polarity (decisions) | 0 | 1 | | | missed, pending | duty |
-| deemphasis_max (dB) | at least 8 | 8.49 | 8.60 | 8.46 | met | driver |
-| deemphasis_off (dB) | at most 0.1 | -0.004 | 0.008 | 0.012 | met | driver |
-| pad_capacitance (fF) | at least 200 | 251.5 | 290.2 | 213.6 | met | driver |
+| ui_mismatch (ps) | at most 12 | 8.15 | 0.72 | 42.45 | missed at ff, pending | duty |
+| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | every sample stopped: balance beyond code 31 |  |  | missed, pending | duty |
+| ui_mismatch_uncorrected (ps) | printed (stretch) | 57.47 | 25.46 | 114.72 | printed | duty |
+| dcc_step (ps) | at most 4 (stretch) | 3.853 | 3.953 | 3.412 | met | duty |
+| dcc_range (ps) | at least 120 (stretch) | 114.65 | 118.39 | 102.61 | missed | duty |
+| duty_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | duty |
+| deemphasis_max (dB) | at least 8 | 8.49 | 8.6 | 8.46 | met | driver |
+| deemphasis_off (dB) | at most 0.1 | -0.00412 | 0.00804 | 0.0124 | met | driver |
+| pad_capacitance (fF) | at least 200 | 252 | 290 | 214 | met | driver |
 | launch amplitude, P0 (mVppd) | printed | 788 | 842 | 735 | printed | driver |
-| cold_training (us) | at most 20 | 13.11 | 13.11 | 13.11 | met | model |
-| cold_training_stretch (us) | at most 8 (stretch) | 13.11 | 13.11 | 13.11 | missed | model |
-| idle_return (us) | printed (stretch) | 9.69 | 9.74 | 9.58 | printed | model |
-| model_eye_height (mV), BER 1e-12 | printed (stretch) | 124.4 | 138.5 | 111.7 | printed | model |
-| model_rj (ps rms) | printed (stretch) | 1.24 | 0.50 | 1.29 | printed | model |
-| model_dj (ps pp) | printed (stretch) | 1.12 | 5.36 | 17.57 | printed | model |
-| held delay and duty codes | | 43.0, 25.0 | 37.5, 27.0 | 43.0, 18.0 | | model |
-| channel_loss (dB) | 14 to 14.5 | 14.20 | | | met | channel |
-| channel_pulse_fit (%) | at most 5 | 0.035 | | | met | channel |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 1 failure of 21 cases, 0 unknowns | | | one case missed, pending | logic |
-| flow rows | as locked | | | | not built, pending | |
+| cold_training (us) | at most 20 | 13.24 | 13.24 | 13.24 | met | model |
+| cold_training_stretch (us) | at most 8 (stretch) | 13.24 | 13.24 | 13.24 | missed | model |
+| idle_return (us) | printed (stretch) | 9.356 | 9.356 | 9.356 | printed | model |
+| model_eye_height (mV), BER 1e-12 | printed (stretch) | 124 | 137.7 | 112.8 | printed | model |
+| model_rj (ps rms) | printed (stretch) | 1.237 | 0.5001 | 1.291 | printed | model |
+| model_dj (ps pp) | printed (stretch) | 6.115 | 5.257 | 1.391 | printed | model |
+| held delay and duty codes |  | 42.5, 26.5 | 36.5, 27.5 | 43, 23.5 |  | model |
+| model bench CPU (s) |  | 726.3 | 688.9 | 733.4 |  | model |
+| channel_loss (dB) | 14 to 14.5 | 14.20 |  |  | met | channel |
+| channel_pulse_fit (%) | at most 5 | 0.035 |  |  | met | channel |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0 failures of 21 cases, 0 unknowns |  |  | met | logic |
+| flow rows | as locked |  |  |  | not built, pending |  |
 
-The logic bench runs the RTL in Icarus on synthetic plants, so no corner applies to it. Its one
-miss is a case beyond the specification's list: a 45 % clock at the fast corner's 3.62 ps step,
-4.5 mV of comparator offset and the mid code 2 ps high, where a 0.5 mV trim step leaves +0.50 mV
-and the high chop phase reaches code 31. The designed comparator's trim step is 0.21 mV.
+The logic bench runs the RTL in Icarus on synthetic plants, so no corner applies to it.
 
-The far-end eye at tt_025C_1v80 from the lane bench of that run, the training trace from the model
-bench at tt_025C_1v80 (the RTL in Icarus on the loop curves measured on transistors at that corner),
+The far-end eye at tt_025C_1v80 from the lane bench of that run, the training trace from the lane
+bench's model part at tt_025C_1v80 (the RTL in Icarus on the loop curves measured on transistors at that corner),
 and the channel's insertion loss from the channel model:
 
 ![far-end eye at typical](doc/plots/lane_eye_tt_025C_1v80.png)
@@ -102,6 +96,7 @@ Supply current at typical by block, from each block's own design bench with 100 
 | CML mux and CML clock buffer | 6.4 | 8 |
 | duty corrector | 3.6 | 5 with the CMOS muxes and clock buffers |
 | comparator and its input mux | 0.03 | 3 with the multiplier, DACs, sense and bias |
+| multiplier with its two port gain stages | about 3.0 (1.6 more than the first multiplier) | inside the 3 above, which it now fills alone |
 
 The lane bench's power figure is the whole lane at typical from its 1.8 V supply, without the
 logic and the bench receiver.
