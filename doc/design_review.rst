@@ -174,8 +174,9 @@ Findings from the first lane and the review of the changes
        not be corrected at ff.
      - blocks the duty row
      - Each edge is delayed by a ramp built from copies of the stage's load and tuned
-       capacitance, with the varactor wells on the locked tuning voltage. The step now spans
-       2.75 to 4.11 ps over the corners, still outside 3.62 to 4.0 ps after six attempts.
+       capacitance, with the varactor wells on the locked tuning voltage. The steps span 3.03 to
+       3.96 ps over the corners in the duty bench (largest 3.41 to 3.95 ps in the sign-off run of
+       8ff402c), still outside 3.62 to 4.0 ps after six attempts.
      - Rows ``ui_mismatch``, ``dcc_step`` and ``dcc_range`` of the duty bench.
    * - L3
      - Three files named the kit by a fixed path.
