@@ -52,3 +52,7 @@ At ss and ff we ran the final bench at the codes that the last CI held, and a re
 At ss the median shift of the crossings is 0.67 ps at the near end and 1.37 ps at the far end, larger than at tt, and a few crossings move by up to 14 ps. Even so, the eye height moved by 0.22 mV and the width did not change. The CPU of the ss and ff references is ngspice's alone, while the tt figure is the bench's less its model part. The CI machine took about 1.6 times as long as this one for the old transient at tt and ff and about 1.85 times at ss, so there the new transient should take about 1300 CPU s at tt and close to 1500 s at ss and ff.
 
 The last CI run's eyes at the same codes (144.0, 157.9 and 131.3 mV, 0.906, 0.875 and 0.875 UI) are not a reference for this comparison. At tt its eye differs from our reference deck by 0.5 mV and one phase of width, and we have not traced what differed.
+
+## KLU at the first time point
+
+In the sign-off run of 8ff402c the lane deck at ff_n40C_1v89 stopped at its first time point on KLU ("Timestep too small; initial timepoint: trouble with node dcc_half", with the duty corrector's varactor overflowing cosh), after source stepping had failed and gmin stepping had found the operating point. The bench now runs such a deck once more on the default solver, first with source stepping and then with gmin stepping. At ff that took the whole bench to 2698 CPU s (transient 1941 s) against 1708 to 1744 s at tt and ss.
