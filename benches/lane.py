@@ -327,6 +327,14 @@ class CpuLaps:
         self.mark = now
 
 
+class NotTrained(Exception):
+    """Training on the model ended without ready, so no code is held to run the rest at."""
+
+    def __init__(self, result, reason):
+        super().__init__(reason)
+        self.result = result
+
+
 def characterised(result):
     """The loop or comparator from a bench module's characterise(), which may add its runs."""
     return result[0] if isinstance(result, tuple) else result
@@ -360,7 +368,7 @@ def trained_codes(work, header, netlist, laps=None):
     # leaves nothing to characterise the duty loop at.
     lost = [name for name in locked.flag_names() if name.startswith(("dll", "trim"))]
     if lost:
-        raise pulses.BenchError(f"the delay loop did not lock on the model ({', '.join(lost)})")
+        raise NotTrained(locked, f"the delay loop did not lock on the model ({', '.join(lost)})")
     dcc = characterised(duty_loop.characterise(header, netlist, work / "duty_loop",
                                                locked.dll_code, locked.dll_half))
     laps.lap("duty_loop")
@@ -368,7 +376,7 @@ def trained_codes(work, header, netlist, laps=None):
                    idle_return=True)
     laps.lap("training")
     if not result.ready or result.flags:
-        raise pulses.BenchError(f"training did not end ready (flags {result.flags:#04x})")
+        raise NotTrained(result, f"training did not end ready (flags {result.flags:#04x})")
     cold = (result.cold.get("dll_code"), result.cold.get("dll_half"))
     if cold != (locked.dll_code, locked.dll_half):
         raise pulses.BenchError(f"the delay loop held {cold} with the duty curve and "
@@ -562,6 +570,18 @@ def main():
                        for name, value in figures.items()}
             figures = {**lane_figures, **renamed}
         figures["cpu_seconds"] = cpu_seconds()
+    except NotTrained as failure:
+        # Without ready the training time is only known to exceed the span in which ready was
+        # watched, and the eye and the transistor lane have no trained codes to run at.
+        watched = failure.result.watched_us
+        print(f"{args.bench}: {failure}; ready stayed low for the {watched:.4g} us watched, so "
+              "training_us is that span, a lower bound, and the eye and the lane are not run",
+              file=sys.stderr)
+        figures = {"training_us": watched, "training_ready": 0,
+                   "training_flags": failure.result.flags, "cpu_seconds": cpu_seconds()}
+        if args.bench == "lane":
+            figures = {f"model_{name}" if name.startswith("training") else name: value
+                       for name, value in figures.items()}
     except (pulses.BenchError, ValueError, ImportError) as error:
         sys.exit(f"{args.bench}: {error}")
     print_figures(figures)

@@ -24,6 +24,7 @@ CLK250_NS = 4
 RESET_CYCLES = 20
 COMPARATOR_DELAY_NS = 0.5
 START_LIMIT_US = 2.0
+WATCH_US = 40.0   # twice the cold training limit
 IDLE_FLUSH_CYCLES = 8
 
 # Both sequences open with zeros from their all-ones seed, so the first byte after this word
@@ -79,6 +80,7 @@ class TrainingResult:
     idle: dict = field(default_factory=dict)
     segments: tuple = (None, None, None)
     trim_half: int = 0
+    watched_us: float = float("nan")
 
     @property
     def dll_applied(self):
@@ -341,6 +343,16 @@ async def training_run(dut):
     cold = bench.codes()
     cold["register_mismatches"] = await bench.register_mismatches()
     training_us = (end_ns - start_ns) / 1e3 if cold["ready"] else float("nan")
+    if not cold["ready"]:
+        # ready is watched on to the end of the span, so a training without it is known to
+        # take longer than that span
+        while now_ns() - start_ns < job["watch_us"] * 1e3 and not level(dut.ready):
+            await RisingEdge(dut.word_clk)
+        if level(dut.ready):
+            training_us = (now_ns() - start_ns) / 1e3
+            cold = bench.codes()
+            cold["register_mismatches"] = await bench.register_mismatches()
+    watched_us = (now_ns() - start_ns) / 1e3
     final, idle, idle_return_us = cold, {}, float("nan")
 
     if cold["ready"] and job["idle_return"]:
@@ -369,7 +381,8 @@ async def training_run(dut):
             idle_return_us = (end_ns - leave_ns) / 1e3
 
     save_result(job, {"cold": cold, "final": final, "idle": idle, "training_us": training_us,
-                "idle_return_us": idle_return_us, "trace": bench.trace, "decisions": bench.decisions})
+                "watched_us": watched_us, "idle_return_us": idle_return_us, "trace": bench.trace,
+                "decisions": bench.decisions})
 
 
 @cocotb.test()
@@ -461,7 +474,7 @@ def simulate(work_dir, test_name, job, test_module=TEST_MODULE, extra_sources=()
 
 
 def train(plant, work_dir, preset=2, idle_return=True, idle_us=2.0, drift=None, idle_preset=None,
-          prbs=None, limit_us=100.0):
+          prbs=None, limit_us=100.0, watch_us=None):
     """Cold training of the RTL on the plant, then optionally idle and return.
 
     drift is a pair (dll, dcc) of Loops, either None, swapped into the plant when idle starts.
@@ -478,11 +491,14 @@ def train(plant, work_dir, preset=2, idle_return=True, idle_us=2.0, drift=None, 
     control(preset, prbs=prbs)
     if idle_preset is not None:
         control(idle_preset)
-    if not idle_us > 0 or not limit_us > 0:
-        raise ValueError("idle_us and limit_us must be positive")
+    if watch_us is None:
+        watch_us = min(WATCH_US, limit_us)
+    if not idle_us > 0 or not limit_us > 0 or not 0 < watch_us <= limit_us:
+        raise ValueError("idle_us and limit_us must be positive, and watch_us within limit_us")
 
     job = {"plant": plant, "preset": preset, "idle_return": bool(idle_return), "idle_us": float(idle_us),
-           "drift": drift, "idle_preset": idle_preset, "prbs": prbs, "limit_us": float(limit_us)}
+           "drift": drift, "idle_preset": idle_preset, "prbs": prbs, "limit_us": float(limit_us),
+           "watch_us": float(watch_us)}
     saved = simulate(work_dir, "training_run", job)
 
     final = saved["final"]
@@ -491,7 +507,8 @@ def train(plant, work_dir, preset=2, idle_return=True, idle_us=2.0, drift=None, 
         dll_code=final["dll_code"], dll_half=final["dll_half"],
         dcc_code=final["dcc_code"], dcc_half=final["dcc_half"], trim=final["trim"],
         trim_half=final["trim_half"],
-        training_us=saved["training_us"], idle_return_us=saved["idle_return_us"],
+        training_us=saved["training_us"], watched_us=saved["watched_us"],
+        idle_return_us=saved["idle_return_us"],
         trace=[tuple(row) for row in saved["trace"]], decisions=saved["decisions"],
         cold=saved["cold"], final=final, idle=saved["idle"],
         segments=(final["seg_pre"], final["seg_main"], final["seg_post"]))

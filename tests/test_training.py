@@ -87,3 +87,10 @@ def test_serializer_carries_prbs7(tmp_path):
 def test_unfinished_training_raises(tmp_path):
     with pytest.raises(SimulationError, match="not finished"):
         train(plant(), tmp_path, idle_return=False, limit_us=3.0)
+
+def test_training_without_ready_is_watched(tmp_path):
+    result = train(plant(dll_balance=70.0), tmp_path, idle_return=False, watch_us=25.0)
+    assert not result.ready
+    assert "dll_rail" in result.flag_names() or "dll_timeout" in result.flag_names()
+    assert np.isnan(result.training_us)
+    assert 25.0 <= result.watched_us < 25.1
