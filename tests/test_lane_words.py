@@ -162,7 +162,7 @@ def test_training_gives_the_lane_its_codes(lane, loop_benches, tmp_path):
 
 def test_training_with_a_flag_fails(lane, loop_benches, tmp_path):
     loop_benches["result"] = Result(flags=0x04)
-    with pytest.raises(lane.pulses.BenchError, match="flags 0x04"):
+    with pytest.raises(lane.NotTrained, match="flags 0x04"):
         lane.trained_codes(tmp_path, "header", "netlist")
     loop_benches["result"] = Result(segments=(3, 21, 9))
     with pytest.raises(lane.pulses.BenchError, match="segment units"):
@@ -177,9 +177,10 @@ def test_training_with_a_flag_fails(lane, loop_benches, tmp_path):
 def test_an_unlocked_delay_loop_stops_before_the_duty_loop(lane, loop_benches, tmp_path):
     loop_benches["locked"] = Result(flags=0x03)
     loop_benches["result"] = Result()
-    with pytest.raises(lane.pulses.BenchError, match="dll_timeout, dll_rail"):
+    with pytest.raises(lane.NotTrained, match="dll_timeout, dll_rail") as failure:
         lane.trained_codes(tmp_path, "header", "netlist")
     assert loop_benches["duty_at"] is None
+    assert failure.value.result is loop_benches["locked"]
 
 
 TOP = """
@@ -256,3 +257,27 @@ def test_one_cell_is_taken_from_the_library(lane, monkeypatch, tmp_path):
         f".SUBCKT {lane.FLIP_FLOP} CLK D VGND VNB VPB VPWR Q", "X0 D Q nfet", "+ w=1", ".ENDS"]
     with pytest.raises(lane.pulses.BenchError, match="no subcircuit"):
         lane.kit_subckt(lane.STD_CELLS, "cell_c")
+
+
+def test_a_lane_that_never_trains_prints_its_watched_span(lane, tmp_path, monkeypatch, capsys):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(lane.pulses, "line_includes", lambda netlist: [])
+    stuck = Result(ready=False, flags=0x03)
+    stuck.watched_us = 40.0
+
+    def never_trains(*args):
+        raise lane.NotTrained(stuck, "the delay loop did not lock on the model (dll_timeout, dll_rail)")
+
+    monkeypatch.setattr(lane, "run_model", never_trains)
+    monkeypatch.setattr("sys.argv", ["lane.py", "model"])
+    lane.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["training_us"] == "40"
+    assert printed["training_ready"] == "0"
+    assert printed["training_flags"] == "3"
+    assert "eye_height_mv" not in printed
