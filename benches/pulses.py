@@ -44,6 +44,7 @@ CLOCK_DUTY = 0.45
 CLOCK_STOP = 8.5e-9
 CLOCK_CYCLES_MEASURED = 5
 CLOCK_MAX_STEP = 2e-12
+CROSSING_STEPS = (100e-3, 10e-3, 1e-3, 100e-6, 10e-6, 1e-6)
 BALANCE_LIMIT = 1e-3           # differential clock output at the noise operating point
 SETTLED_PS = 0.2               # change of the duty residual from one cycle to the next
 
@@ -56,6 +57,11 @@ OP_OPTIONS = ["option noinit", "option noopiter", "option gminsteps=0"]
 
 # KLU for transients only, because it breaks .noise
 TRANSIENT_OPTIONS = ["option klu"]
+
+# Under KLU the duty corrector's switched-off plates, which see only junction leakage at DC, leave
+# a singular matrix. A 1 Tohm shunt on every node (1 pS, a junction's default gmin) gives them a
+# DC level, so decks with the corrector add it wherever they run on KLU.
+SHUNT_OPTIONS = ["option rshunt=1e12"]
 
 
 class BenchError(RuntimeError):
@@ -343,10 +349,9 @@ def clock_deck(header, netlist, codes, transient):
     lines += ["", ".control", "set num_threads=1", *OP_OPTIONS]
     if transient:
         first = CLOCK_STOP - (CLOCK_CYCLES_MEASURED + 0.5) * CLOCK_PERIOD
-        # This deck stays on the default solver and the 2 ps step. Under KLU its first time
-        # step fails on the duty corrector's floating varactor plates, and a longer step moves
-        # the extrapolated duty residual by 0.9 to 3.9 ps.
-        lines += ["save v(serp) v(sern) v(ck1gp) v(ck1gn)",
+        # The 2 ps step stays, because a longer one moves the extrapolated duty residual by 0.9
+        # to 3.9 ps.
+        lines += [*TRANSIENT_OPTIONS, *SHUNT_OPTIONS, "save v(serp) v(sern) v(ck1gp) v(ck1gn)",
                   f"tran 1p {CLOCK_STOP * 1e9:.3f}n 0 {CLOCK_MAX_STEP * 1e12:g}p",
                   "let mux = v(serp)-v(sern)",
                   "let clock = v(ck1gp)-v(ck1gn)", "let clock_slope = deriv(clock)"]
@@ -360,17 +365,17 @@ def clock_deck(header, netlist, codes, transient):
     else:
         # The buffer's gain at the crossing is so high that a 1 mV sweep leaves its output
         # off balance, so the crossing is found again on finer sweeps down to 1 uV and checked.
-        # Each sweep spans a few steps of the one before, because every DC point costs an
-        # operating point of the whole clock path.
-        lines += ["option sparse", "let supply = @vdd[dc]", "dc vclk 0 $&supply 5m",
-                  "meas dc coarse when v(ck1gp)=v(ck1gn) cross=1",
-                  "let low = coarse - 10m", "let high = coarse + 10m",
-                  "dc vclk $&low $&high 50u",
-                  "meas dc middle when v(ck1gp)=v(ck1gn) cross=1",
-                  "let low = middle - 100u", "let high = middle + 100u",
-                  "dc vclk $&low $&high 1u",
-                  "meas dc crossing when v(ck1gp)=v(ck1gn) cross=1",
-                  "echo \"edge crossing = $&crossing\"",
+        # Every DC point costs a source-stepped operating point of the clock path (about 0.1 s),
+        # so each sweep has 21 points across two steps of the one before.
+        lines += ["option sparse", "let supply = @vdd[dc]",
+                  f"dc vclk 0 $&supply {CROSSING_STEPS[0] * 1e3:g}m",
+                  "meas dc crossing when v(ck1gp)=v(ck1gn) cross=1"]
+        for wide, fine in zip(CROSSING_STEPS, CROSSING_STEPS[1:]):
+            lines += [f"let low = crossing - {wide * 1e6:g}u",
+                      f"let high = crossing + {wide * 1e6:g}u",
+                      f"dc vclk $&low $&high {fine * 1e6:g}u",
+                      "meas dc crossing when v(ck1gp)=v(ck1gn) cross=1"]
+        lines += ["echo \"edge crossing = $&crossing\"",
                   "alter vclk dc = $&crossing", "op",
                   "let balance = v(ck1gp)-v(ck1gn)",
                   "echo \"edge balance = $&balance\"",
@@ -413,8 +418,7 @@ def without(deck, options):
 def ngspice(work, name, deck):
     """Run a deck; where source stepping finds no operating point, run it again on gmin stepping.
 
-    Where KLU then stops at the first time point, as it can on the duty corrector's floating
-    varactor plates, the deck runs once more on the default solver.
+    Where KLU then stops at the first time point, the deck runs once more on the default solver.
     """
     work = pathlib.Path(work)
     path = work / f"{name}.sp"
@@ -422,7 +426,7 @@ def ngspice(work, name, deck):
     stepping = ("option noopiter", "option gminsteps=0")
     attempts = [(deck, False), (without(deck, stepping), True)]
     if any(line.strip() in TRANSIENT_OPTIONS for line in deck.splitlines()):
-        plain = without(deck, TRANSIENT_OPTIONS)
+        plain = without(deck, TRANSIENT_OPTIONS + SHUNT_OPTIONS)
         attempts += [(plain, False), (without(plain, stepping), True)]
     for attempt, (text_in, fallback) in enumerate(attempts):
         path.write_text(text_in)

@@ -322,3 +322,47 @@ def test_a_duty_that_runs_away_fails(pulses):
     falls = [k * 1e-9 + (450 + 2 * k * k) * 1e-12 for k in range(6)]
     with pytest.raises(pulses.BenchError, match="not settled"):
         pulses.even_odd_mismatch(rises, falls)
+
+
+CLOCK_BLOCKS = """
+.subckt bias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
++ ib_dcc vcm vdd vss
+.ends bias
+.subckt tune_dac code0 code1 code2 code3 code4 code5 half vcm vtune ibias vdd vss
+.ends tune_dac
+.subckt dcc ck code0 code1 code2 code3 code4 half vtune ibias cko vdd vss
+.ends dcc
+.subckt clk_cml ck ckp ckn ibias vdd vss
+.ends clk_cml
+.subckt cml_mux2 d0 d1 ckp ckn outp outn ibias vdd vss
+.ends cml_mux2
+.subckt delay_line inp inn t0p t0n t2p t2n t4p t4n vtune ibias vdd vss
+.ends delay_line
+"""
+
+
+def clock_decks(pulses, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CLOCK_BLOCKS)
+    codes = pulses.Codes((3, 21, 8), 42, 1, 26, 1)
+    return [pulses.clock_deck(tmp_path / "header.spice", netlist, codes, transient).splitlines()
+            for transient in (True, False)]
+
+
+def test_crossing_sweeps_close_in_to_a_microvolt(pulses, tmp_path):
+    _, noise = clock_decks(pulses, tmp_path)
+    sweeps = [k for k, line in enumerate(noise) if line.startswith("dc vclk")]
+    assert [noise[k].split()[-1] for k in sweeps] == ["100m", "10000u", "1000u", "100u", "10u", "1u"]
+    widths = [line.split()[-1] for line in noise if line.startswith("let high = crossing + ")]
+    assert widths == ["100000u", "10000u", "1000u", "100u", "10u"]
+    assert noise.index("alter vclk dc = $&crossing") > sweeps[-1]
+
+
+def test_clock_transient_runs_on_klu_with_the_shunt(pulses, tmp_path):
+    transient, noise = clock_decks(pulses, tmp_path)
+    tran = next(k for k, line in enumerate(transient) if line.startswith("tran "))
+    for option in pulses.TRANSIENT_OPTIONS + pulses.SHUNT_OPTIONS:
+        assert transient.index(option) < tran
+        assert option not in noise
+    plain = pulses.without("\n".join(transient), pulses.TRANSIENT_OPTIONS + pulses.SHUNT_OPTIONS)
+    assert "klu" not in plain and "rshunt" not in plain
