@@ -213,7 +213,6 @@ def deck(header, netlist, top, channel, groups, pins, t_stop):
         "set num_threads=1",
         *pulses.OP_OPTIONS,
         *pulses.TRANSIENT_OPTIONS,
-        *pulses.SHUNT_OPTIONS,
         "save v(farp) v(farn) v(txp) v(txn) i(vdd)",
         f"tran 2p {t_stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:g}p",
         "wrdata far.txt v(farp)-v(farn)",

@@ -58,9 +58,10 @@ OP_OPTIONS = ["option noinit", "option noopiter", "option gminsteps=0"]
 # KLU for transients only, because it breaks .noise
 TRANSIENT_OPTIONS = ["option klu"]
 
-# Under KLU the duty corrector's switched-off plates, which see only junction leakage at DC, leave
-# a singular matrix. A 1 Tohm shunt on every node (1 pS, a junction's default gmin) gives them a
-# DC level, so decks with the corrector add it wherever they run on KLU.
+# Under KLU the duty corrector's switched-off plates, which see only junction leakage at DC, can
+# leave a singular matrix. A 1 Tohm shunt on every node (1 pS, a junction's default gmin) gives
+# them a DC level. It moves the tuning line's operating point by about 0.1 mV, so it is only
+# tried once KLU has failed without it.
 SHUNT_OPTIONS = ["option rshunt=1e12"]
 
 
@@ -349,9 +350,10 @@ def clock_deck(header, netlist, codes, transient):
     lines += ["", ".control", "set num_threads=1", *OP_OPTIONS]
     if transient:
         first = CLOCK_STOP - (CLOCK_CYCLES_MEASURED + 0.5) * CLOCK_PERIOD
-        # The 2 ps step stays, because a longer one moves the extrapolated duty residual by 0.9
-        # to 3.9 ps.
-        lines += [*TRANSIENT_OPTIONS, *SHUNT_OPTIONS, "save v(serp) v(sern) v(ck1gp) v(ck1gn)",
+        # This deck stays on the default solver and the 2 ps step. The extrapolated duty
+        # residual moves by 0.4 to 5.2 ps on KLU with the shunt, and by 0.9 to 3.9 ps with a
+        # longer step.
+        lines += ["save v(serp) v(sern) v(ck1gp) v(ck1gn)",
                   f"tran 1p {CLOCK_STOP * 1e9:.3f}n 0 {CLOCK_MAX_STEP * 1e12:g}p",
                   "let mux = v(serp)-v(sern)",
                   "let clock = v(ck1gp)-v(ck1gn)", "let clock_slope = deriv(clock)"]
@@ -415,10 +417,20 @@ def without(deck, options):
     return "\n".join(line for line in deck.splitlines() if line.strip() not in options) + "\n"
 
 
+def with_shunt(deck):
+    lines = []
+    for line in deck.splitlines():
+        lines.append(line)
+        if line.strip() in TRANSIENT_OPTIONS:
+            lines += SHUNT_OPTIONS
+    return "\n".join(lines) + "\n"
+
+
 def ngspice(work, name, deck):
     """Run a deck; where source stepping finds no operating point, run it again on gmin stepping.
 
-    Where KLU then stops at the first time point, the deck runs once more on the default solver.
+    Where KLU then stops at the first time point, the deck runs again on KLU with the node shunt,
+    and after that on the default solver.
     """
     work = pathlib.Path(work)
     path = work / f"{name}.sp"
@@ -426,8 +438,10 @@ def ngspice(work, name, deck):
     stepping = ("option noopiter", "option gminsteps=0")
     attempts = [(deck, False), (without(deck, stepping), True)]
     if any(line.strip() in TRANSIENT_OPTIONS for line in deck.splitlines()):
-        plain = without(deck, TRANSIENT_OPTIONS + SHUNT_OPTIONS)
-        attempts += [(plain, False), (without(plain, stepping), True)]
+        shunted = with_shunt(deck)
+        plain = without(deck, TRANSIENT_OPTIONS)
+        attempts += [(shunted, False), (without(shunted, stepping), True),
+                     (plain, False), (without(plain, stepping), True)]
     for attempt, (text_in, fallback) in enumerate(attempts):
         path.write_text(text_in)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True,

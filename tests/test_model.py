@@ -1,3 +1,6 @@
+import pathlib
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -358,11 +361,26 @@ def test_crossing_sweeps_close_in_to_a_microvolt(pulses, tmp_path):
     assert noise.index("alter vclk dc = $&crossing") > sweeps[-1]
 
 
-def test_clock_transient_runs_on_klu_with_the_shunt(pulses, tmp_path):
-    transient, noise = clock_decks(pulses, tmp_path)
-    tran = next(k for k, line in enumerate(transient) if line.startswith("tran "))
+def test_clock_transient_stays_on_the_default_solver(pulses, tmp_path):
+    transient, _ = clock_decks(pulses, tmp_path)
     for option in pulses.TRANSIENT_OPTIONS + pulses.SHUNT_OPTIONS:
-        assert transient.index(option) < tran
-        assert option not in noise
-    plain = pulses.without("\n".join(transient), pulses.TRANSIENT_OPTIONS + pulses.SHUNT_OPTIONS)
-    assert "klu" not in plain and "rshunt" not in plain
+        assert option not in transient
+
+
+def test_klu_deck_tries_the_shunt_before_the_default_solver(pulses, tmp_path, monkeypatch):
+    logs = ["Warning: source stepping failed\n",
+            "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"x\"\n",
+            "No. of Data Rows : 59\n"]
+    decks = []
+
+    def fake_run(command, cwd, capture_output, text):
+        decks.append((pathlib.Path(cwd) / command[-1]).read_text())
+        return subprocess.CompletedProcess(command, 1 if len(decks) < 3 else 0, logs[len(decks) - 1], "")
+
+    monkeypatch.setattr(pulses.subprocess, "run", fake_run)
+    deck = "\n".join([".control", *pulses.OP_OPTIONS, *pulses.TRANSIENT_OPTIONS, "tran 1p 1n", ".endc"])
+    code, _, failed, _ = pulses.ngspice(tmp_path, "lane", deck)
+    assert code == 0 and not failed and len(decks) == 3
+    assert "option noopiter" in decks[0] and "option noopiter" not in decks[1]
+    assert "rshunt" not in decks[0] + decks[1]
+    assert "option klu\noption rshunt=1e12" in decks[2] and "option noopiter" in decks[2]
