@@ -22,9 +22,18 @@ way) now run once more on gmin stepping where source stepping finds no operating
 stepping completes are iteration messages and are not counted as failures. Every other error
 line still fails the bench.
 
+The lane deck runs on KLU, where these plates also leave a singular matrix. There it is run
+again with a 1 Tohm shunt on every node before it goes to the default solver (see the note on the
+corrector's plates and KLU).
+
 ## Clock crossing sweep at ss
 The noise deck finds the CML clock buffer's crossing by a DC sweep of its input, and each DC point
 costs a whole source-stepped operating point of the clock path (about 0.12 s). A 1 mV sweep over
 the supply and a 1 uV sweep over 4 mV took 5,700 points, and at ss_100C_1v71 the run had used 11
 CPU minutes without finishing. The sweep is now 5 mV over the supply, 50 uV over 20 mV and 1 uV
 over 200 uV, about 960 points, and reaches the same 1 uV resolution at the crossing.
+
+That still cost about 86 CPU s at tt. The search now starts with 100 mV steps over the supply and
+then runs five sweeps of 21 points, each across two steps of the one before, down to 1 uV steps,
+126 points in all. It finds the same crossing, balance and noise (see the note on the model
+bench's CPU).

@@ -55,4 +55,13 @@ The last CI run's eyes at the same codes (144.0, 157.9 and 131.3 mV, 0.906, 0.87
 
 ## KLU at the first time point
 
-In the sign-off run of 8ff402c the lane deck at ff_n40C_1v89 stopped at its first time point on KLU ("Timestep too small; initial timepoint: trouble with node dcc_half", with the duty corrector's varactor overflowing cosh), after source stepping had failed and gmin stepping had found the operating point. The bench now runs such a deck once more on the default solver, first with source stepping and then with gmin stepping. At ff that took the whole bench to 2698 CPU s (transient 1941 s) against 1708 to 1744 s at tt and ss.
+In the sign-off run of 8ff402c the lane deck at ff_n40C_1v89 stopped at its first time point on KLU ("Timestep too small; initial timepoint: trouble with node dcc_half", with the duty corrector's varactor overflowing cosh), after source stepping had failed and gmin stepping had found the operating point. The bench then ran the deck once more on the default solver, first with source stepping and then with gmin stepping, which took the whole bench to 2698 CPU s (transient 1941 s) against 1708 to 1744 s at tt and ss.
+
+The cause is the corrector's switched-off plates, which have no DC path under KLU (see the note on the corrector's plates and KLU). Where KLU stops at the first time point, `pulses.ngspice` now runs the deck on KLU again with a 1 Tohm shunt on every node, first with source stepping and then with gmin stepping, and only after that on the default solver. At tt and ss nothing changes, because the deck never gets that far.
+
+| Run at ff_n40C_1v89, nominal, schematic with estimated wire loads | Eye height (mV) | Eye width (UI) | Errors | Transient CPU (s) |
+|---|---|---|---|---|
+| sign-off run of 8ff402c, Sparse after the KLU attempts (CI machine) | 131.4 | 0.9219 | 0 | 1941 |
+| lane bench, KLU with the shunt from the first attempt | 131.6 | 0.9219 | 0 | 926.8 |
+
+The second row ran at the codes the model part held (delay 43, duty 23.5), the same as in the sign-off run, with four to six other simulations sharing the machine. Its power (132.6 mW) and latency (14.85 ns) match the sign-off run's. The two failed attempts ahead of the shunted one cost about 47 CPU s (scratch runs of the same deck to 0.3 ns: 7.8 s to the failed source stepping, 38.8 s to the failed first time point after gmin stepping).
