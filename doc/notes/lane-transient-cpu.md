@@ -63,5 +63,6 @@ The cause is the corrector's switched-off plates, which have no DC path under KL
 |---|---|---|---|---|
 | sign-off run of 8ff402c, Sparse after the KLU attempts (CI machine) | 131.4 | 0.9219 | 0 | 1941 |
 | lane bench, KLU with the shunt from the first attempt | 131.6 | 0.9219 | 0 | 926.8 |
+| lane bench, KLU, then gmin stepping, then KLU with the shunt | 131.6 | 0.9219 | 0 | 930.8 |
 
-The second row ran at the codes the model part held (delay 43, duty 23.5), the same as in the sign-off run, with four to six other simulations sharing the machine. Its power (132.6 mW) and latency (14.85 ns) match the sign-off run's. The two failed attempts ahead of the shunted one cost about 47 CPU s (scratch runs of the same deck to 0.3 ns: 7.8 s to the failed source stepping, 38.8 s to the failed first time point after gmin stepping).
+The last two rows ran at the codes the model part held (delay 43, duty 23.5), the same as in the sign-off run, with four to six other simulations sharing the machine. The middle row had the shunt in its first deck, and the last row is the bench as it stands, whose third attempt runs that same deck. Their power (132.6 mW) and latency (14.85 ns) match the sign-off run's. The last row's whole bench took 1310 CPU s, of which 376.7 s were the model part, and its model figures are those of the model bench before these changes. The two failed attempts ahead of the shunted one cost about 47 CPU s (scratch runs of the same deck to 0.3 ns: 7.8 s to the failed source stepping, 38.8 s to the failed first time point after gmin stepping).

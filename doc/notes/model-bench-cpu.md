@@ -46,12 +46,12 @@ Under KLU the run stops at its first time step, with the varactors' cosh out of 
 
 The noise deck found the CML clock buffer's crossing with three DC sweeps (5 mV over the supply, 50 uV over 20 mV, 1 uV over 200 uV), about 960 points. Each point is a whole source-stepped operating point of the clock path, about 0.09 CPU s, so the deck took about 86 CPU s of the 198.5 s clock part at tt. It now sweeps 100 mV steps over the supply and then five sweeps of 21 points each, every one across two steps of the sweep before, down to 1 uV steps, which is 126 points. A scratch run of the deck at tt_025C_1v80 took 14.8 CPU s and gave the same crossing (0.888533 V), balance (-18.153 uV) and output noise (25.5372 mV) as the old deck, and the bench's `rj_ps` did not move at any corner.
 
-| Model bench, nominal, schematic with estimated wire loads | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 |
+| Model bench (ff: the lane bench's model part), nominal, schematic with estimated wire loads | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | clock part before (CPU s) | 198.5 | 207.1 | 191.6 |
-| clock part now (CPU s) | 143.0 | 128.4 | |
+| clock part now (CPU s) | 143.0 | 128.4 | 113.8 |
 | model part before (CPU s) | 398.3 | 452.8 | 409.1 |
-| model part now (CPU s) | 380.1 | 368.6 | |
+| model part now (CPU s) | 380.1 | 368.6 | 376.7 |
 
 Every other figure of the model bench came out exactly as before at each corner (training 13.24 us, held codes 42.5 / 26.5, 36.5 / 27.5 and 43 / 23.5, eye heights 124, 137.7 and 112.8 mV, RJ 1.237, 0.5001 and 1.291 ps, duty residuals 12.23, 10.51 and 2.782 ps). The runs "now" shared the machine with four to six other simulations, and the parts that did not change read up to 1.4 times their earlier CPU there (duty loop 103.8 and 144.4 s at tt), so the saving on a quiet machine is about 70 CPU s at each corner, the noise deck's share.
 
@@ -60,7 +60,7 @@ Every other figure of the model bench came out exactly as before at each corner 
 - The clock-path transient on KLU, with the node shunt that KLU needs for the corrector's plates. It took the clock part to 101.6 s at tt and 102.5 s at ss, but moved the extrapolated duty residual by 5.2 ps at ss (see the note on the corrector's plates and KLU).
 - A keeper resistor on each corrector plate, which shrank the step by a third (same note).
 - KLU in the duty loop's decks. Each of their runs follows a `reset`, and on KLU two of the four loop runs at tt stopped at their first time point. A scratch run of one loop run without the `reset` passed on KLU, read the same comparator input (42.232 mV at code 16, phase 0) and took 26.7 CPU s against 34.1 s on Sparse. Splitting the codes into one ngspice run each would lose the single mismatch draw that a sample keeps across `reset` inside one run, so the decks keep their runs together on Sparse.
-- A `.options klu` card in the delay loop's deck, whose `reset` dropped the KLU option that had been tried there before. It gave exactly the same comparator inputs, decisions and time constants at tt, in 84.2 CPU s against 65.6 s on Sparse.
+- A `.options klu` card in the delay loop's deck (an `option klu` inside `.control` is dropped by its `reset`). It gave exactly the same comparator inputs, decisions and time constants at tt, in 84.2 CPU s against 65.6 s on Sparse.
 - The duty bench's pad runs at a 10 ps step instead of 5 ps. The corrected mismatch moved from 8.147 to 8.445 ps at tt, from 0.717 to 0.654 ps at ss and from 42.446 to 36.061 ps at ff, for 55 to 65 CPU s against 72 to 88 s.
 - An earlier read of the duty loop's decision. At ss cmp_q still moves 1.6 ns after the strobe, so the 2 ns wait stays.
 
