@@ -1,3 +1,6 @@
+import pathlib
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -322,3 +325,62 @@ def test_a_duty_that_runs_away_fails(pulses):
     falls = [k * 1e-9 + (450 + 2 * k * k) * 1e-12 for k in range(6)]
     with pytest.raises(pulses.BenchError, match="not settled"):
         pulses.even_odd_mismatch(rises, falls)
+
+
+CLOCK_BLOCKS = """
+.subckt bias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
++ ib_dcc vcm vdd vss
+.ends bias
+.subckt tune_dac code0 code1 code2 code3 code4 code5 half vcm vtune ibias vdd vss
+.ends tune_dac
+.subckt dcc ck code0 code1 code2 code3 code4 half vtune ibias cko vdd vss
+.ends dcc
+.subckt clk_cml ck ckp ckn ibias vdd vss
+.ends clk_cml
+.subckt cml_mux2 d0 d1 ckp ckn outp outn ibias vdd vss
+.ends cml_mux2
+.subckt delay_line inp inn t0p t0n t2p t2n t4p t4n vtune ibias vdd vss
+.ends delay_line
+"""
+
+
+def clock_decks(pulses, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CLOCK_BLOCKS)
+    codes = pulses.Codes((3, 21, 8), 42, 1, 26, 1)
+    return [pulses.clock_deck(tmp_path / "header.spice", netlist, codes, transient).splitlines()
+            for transient in (True, False)]
+
+
+def test_crossing_sweeps_close_in_to_a_microvolt(pulses, tmp_path):
+    _, noise = clock_decks(pulses, tmp_path)
+    sweeps = [k for k, line in enumerate(noise) if line.startswith("dc vclk")]
+    assert [noise[k].split()[-1] for k in sweeps] == ["100m", "10000u", "1000u", "100u", "10u", "1u"]
+    widths = [line.split()[-1] for line in noise if line.startswith("let high = crossing + ")]
+    assert widths == ["100000u", "10000u", "1000u", "100u", "10u"]
+    assert noise.index("alter vclk dc = $&crossing") > sweeps[-1]
+
+
+def test_clock_transient_stays_on_the_default_solver(pulses, tmp_path):
+    transient, _ = clock_decks(pulses, tmp_path)
+    for option in pulses.TRANSIENT_OPTIONS + pulses.SHUNT_OPTIONS:
+        assert option not in transient
+
+
+def test_klu_deck_tries_the_shunt_before_the_default_solver(pulses, tmp_path, monkeypatch):
+    logs = ["Warning: source stepping failed\n",
+            "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"x\"\n",
+            "No. of Data Rows : 59\n"]
+    decks = []
+
+    def fake_run(command, cwd, capture_output, text):
+        decks.append((pathlib.Path(cwd) / command[-1]).read_text())
+        return subprocess.CompletedProcess(command, 1 if len(decks) < 3 else 0, logs[len(decks) - 1], "")
+
+    monkeypatch.setattr(pulses.subprocess, "run", fake_run)
+    deck = "\n".join([".control", *pulses.OP_OPTIONS, *pulses.TRANSIENT_OPTIONS, "tran 1p 1n", ".endc"])
+    code, _, failed, _ = pulses.ngspice(tmp_path, "lane", deck)
+    assert code == 0 and not failed and len(decks) == 3
+    assert "option noopiter" in decks[0] and "option noopiter" not in decks[1]
+    assert "rshunt" not in decks[0] + decks[1]
+    assert "option klu\noption rshunt=1e12" in decks[2] and "option noopiter" in decks[2]
