@@ -168,8 +168,9 @@ def deck(header, netlist, top, codes, step_code, trim=0):
     lines += [f".ic v(xloops.xref.{node})={{vdd-{REFERENCE_DROP}}}" for node in REFERENCE_FILTER]
     lines += [
         "",
-        # The kit varactor's model overflows cosh in direct and gmin-stepped operating-point
-        # iterations at some corners, so the operating point is found by source stepping.
+        # The reset before each code drops these options, so every operating point comes from
+        # direct iteration and gmin stepping, and the kit varactor's cosh overflow is reported
+        # on the way (see the note on the corrector plates under KLU).
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -205,7 +206,7 @@ def run(work_dir, name, text, codes):
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     log_path = work_dir / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    # The varactor's cosh overflow is reported while source stepping finds the operating point.
+    # The varactor's cosh overflow is reported while the operating point is found.
     failed = [line for line in log.splitlines()
               if line.lower().startswith("error") and "out of range for cosh" not in line]
     missing = [code for code in codes if not (work_dir / f"code{code}.txt").exists()]

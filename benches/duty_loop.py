@@ -125,7 +125,8 @@ def pwl(levels, times):
 
 
 def control_lines():
-    """Operating point by source stepping, because the kit varactor's model overflows cosh."""
+    """Control block start. A reset drops the operating-point options again, so a deck that resets
+    before each code finds its operating points by direct iteration and gmin stepping."""
     return [".control", "set num_threads=1", "set wr_singlescale", "option noinit",
             "option noopiter", "option gminsteps=0"]
 
@@ -152,7 +153,7 @@ def run(work_dir, name, text, outputs):
         log = log_path.read_text(errors="replace") if log_path.exists() else ""
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    # The varactor's cosh overflow is reported while source stepping finds the operating point.
+    # The varactor's cosh overflow is reported while the operating point is found.
     failed = [line for line in log.splitlines()
               if line.lower().startswith("error") and "out of range for cosh" not in line]
     missing = [output for output in outputs if not (work_dir / output).exists()]
