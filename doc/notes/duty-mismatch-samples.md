@@ -15,8 +15,8 @@ netlist order, so seed N draws what the bench's sample N draws. Seed 1 gave 364.
 470.17 ps at codes 0, 16 and 31, the bench's sample 1 figures to the hundredth.
 
 To attribute the shift, the seven kit devices of the sweep deck (nfet_01v8, nfet_01v8_lvt,
-pfet_01v8, pfet_01v8_lvt, res_high_po, cap_mim_m3_1, cap_var_lvt, and nfet_03v3_nvt for the pad
-runs) were copied under new names in which every draw is multiplied by a switch of its own, one
+pfet_01v8, pfet_01v8_lvt, res_high_po, cap_mim_m3_1 and cap_var_lvt) and, for the pad runs, the
+line's nfet_03v3_nvt followers were copied under new names in which every draw is multiplied by a switch of its own, one
 for each device class and region of the netlist.
 Setting a switch to 0 or -1 removes or flips that draw without moving the draws of the other
 devices (checked on a deck of 40 resistors and 40 transistors). A sweep takes 35 to 75 CPU s.
