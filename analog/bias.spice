@@ -46,7 +46,7 @@ xmcdcc ib_dcc pcas ddcc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11
 * The line current follows 1/R squared and the mobility, so gm times R of the stages holds over corners.
 * The pmos side is a self-biased cascode like the reference, so the outputs copy the cell exactly.
 xmg1 gmn gmn vss vss sky130_fd_pr__nfet_01v8 w=3.45 l=1 ad=1.0 as=1.0 pd=7.48 ps=7.48
-xmg2 gmk gmn gmrb vss sky130_fd_pr__nfet_01v8 w=3.45 l=1 ad=1.0 as=1.0 pd=7.48 ps=7.48 m=4
+xmg2 gmk gmn gmrb vss sky130_fd_pr__nfet_01v8 w=3.45 l=1 ad=1.0 as=1.0 pd=7.48 ps=7.48 m=4 mult=4
 xrgm gmrb vss vss sky130_fd_pr__res_high_po w=1 l=5.28
 xmg3 gdrain3 gmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmgc3 gmp gmk gdrain3 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -62,7 +62,7 @@ xc1n drive_reset measure vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 
 xc1p drive_reset measure vdd vdd sky130_fd_pr__pfet_01v8 w=4.536 l=0.15 ad=1.315 as=1.315 pd=9.652 ps=9.652
 xsm ramp drive_measure tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ full steering from CMOS levels
 xsd dummy drive_reset tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 $ 0.6 mA
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12 $ 0.6 mA
 xreset vdd drive_switch ramp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ resets code 31 within 250 ps
 xrc1 vdd top vss sky130_fd_pr__res_high_po w=3 l=4.5 $ three stage loads in parallel
 xrc2 vdd top vss sky130_fd_pr__res_high_po w=3 l=4.5
@@ -76,7 +76,7 @@ xrd top dummy vss sky130_fd_pr__res_high_po w=3 l=4.5
 xmid1 top mid_inner vss sky130_fd_pr__res_high_po w=3 l=4.5
 xmid2 mid_inner mid vss sky130_fd_pr__res_high_po w=3 l=4.5
 xsr mid vdd tail_mid vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xtr tail_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
+xtr tail_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 
 cw_ramp ramp vss 3f
 cw_dummy dummy vss 3f
@@ -87,11 +87,11 @@ cw_tail tail vss 2f
 * varactor fingers with its share of the two MIM parts), switched at the plate that the stage
 * drives from its follower.
 .subckt dcc_unit out on vtune vss units=1
-xcf out plate sky130_fd_pr__cap_mim_m3_1 w=0.853 l=0.853 m={units} $ fixed part
-xcs plate well sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82 m={units} $ series MIM
+xcf out plate sky130_fd_pr__cap_mim_m3_1 w=0.853 l=0.853 m={units} mult={units} $ fixed part
+xcs plate well sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82 m={units} mult={units} $ series MIM
 xcv out well vss sky130_fd_pr__cap_var_lvt w=2.25 l=0.5 m={units} $ varactor
-xrw well vtune vss sky130_fd_pr__res_high_po w=0.35 l=300 m={units} $ well bias, 300 kohm
-xsw plate on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units} $ a few ps against the unit
+xrw well vtune vss sky130_fd_pr__res_high_po w=0.35 l=300 m={units} mult={units} $ well bias, 300 kohm
+xsw plate on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units} mult={units} $ a few ps against the unit
 .ends dcc_unit
 
 * The half unit has 0.56 of a unit's area, because its switch is as large as a unit's and at half
@@ -111,17 +111,17 @@ xsw plate on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 .subckt dcc_converter inp inn out ibias vdd vss
 xap pren inp atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xan prep inn atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xatail atail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ 0.2 mA
+xatail atail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ 0.2 mA
 xrap vdd prep vss sky130_fd_pr__res_high_po w=1 l=6.7 $ 2.5 kohm, gain of 4
 xran vdd pren vss sky130_fd_pr__res_high_po w=1 l=6.7
 xbp secn prep btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbn secp pren btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbtail btail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xbtail btail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 xrbp vdd secp vss sky130_fd_pr__res_high_po w=1 l=6.7
 xrbn vdd secn vss sky130_fd_pr__res_high_po w=1 l=6.7
 xcp mirror secp ctail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcn amp secn ctail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xctail ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ 0.4 mA
+xctail ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4 $ 0.4 mA
 xmd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the input pair in saturation
 xmo amp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin ampb amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the comparator

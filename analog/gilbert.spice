@@ -26,7 +26,7 @@ cw_qb qb vss 2f
 .subckt gilbert_amp inp inn outp outn ibias vdd vss
 xmp outn inp src vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gain near 6 into 1 kohm
 xmn outp inn src vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmt src ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 $ 0.8 mA
+xmt src ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8 $ 0.8 mA
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm, pole near 1 GHz, output at 1.4 V
 xrln vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=3.14
 cw_src src vss 2f
@@ -54,7 +54,7 @@ xdlo vlo vlo tlo vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 
 xrlo tlo vss vss sky130_fd_pr__res_high_po w=1.41 l=9.66 $ 2.5 kohm, 0.25 V across the tails
 
 * quad gate level
-xdhi vhi vhi thi vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ two quad devices
+xdhi vhi vhi thi vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ two quad devices
 xrhi thi vss vss sky130_fd_pr__res_high_po w=1.41 l=29.6 $ 0.35 to 0.38 V across the bottom pair at its full swing
 
 * chop drive
@@ -69,8 +69,8 @@ xchop2p chopt chopb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 * between the two.
 xfap vdd ap fap vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the replica's tap follower
 xfan vdd an fan vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xfsp fap ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 $ 0.3 mA, as in the replica
-xfsn fan ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3
+xfsp fap ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3 $ 0.3 mA, as in the replica
+xfsn fan ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3
 
 * port gain stages
 xampa fap fan gap gan ibias vdd vss gilbert_amp

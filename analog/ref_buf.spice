@@ -22,7 +22,7 @@ xpairp limn ck_true tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=
 xpairn limp ck_comp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * tail
-xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 $ 1 mA
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10 $ 1 mA
 
 * loads
 xrlp vdd limp vss sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm, 1 V of swing a side
