@@ -1,4 +1,4 @@
-* CML 2:1 mux, d0 sent while ckp is high and d1 while ckp is low
+* CML 2:1 mux, d0 sent while ckp is low and d1 while ckp is high
 .subckt cml_mux2 d0 d1 ckp ckn outp outn ibias vdd vss
 
 * CMOS inverter
@@ -29,18 +29,20 @@ xinv_d0b d0_n d0_p vdd vss cml_mux2_inverter
 xinv_d1a d1 d1_n vdd vss cml_mux2_inverter
 xinv_d1b d1_n d1_p vdd vss cml_mux2_inverter
 
-* capture of both lanes on the falling edge of ckp
-xm0 d0_p d0_n ckp ckn m0p m0n ibias vdd vss cml_mux2_latch
-xs0 m0p m0n ckn ckp a0p a0n ibias vdd vss cml_mux2_latch units=3 $ drives the selector
-xm1 d1_p d1_n ckp ckn m1p m1n ibias vdd vss cml_mux2_latch
-xs1 m1p m1n ckn ckp s1p s1n ibias vdd vss cml_mux2_latch units=1 $ slow on purpose, see below
+* capture of both lanes on the rising edge of ckp
+* The lanes reach the latches 150 to 250 ps after each clk500 edge, close to the falling edge
+* of ckp at every corner, so the rising edge is taken. It lies near the middle of their eye.
+xm0 d0_p d0_n ckn ckp m0p m0n ibias vdd vss cml_mux2_latch
+xs0 m0p m0n ckp ckn a0p a0n ibias vdd vss cml_mux2_latch units=3 $ drives the selector
+xm1 d1_p d1_n ckn ckp m1p m1n ibias vdd vss cml_mux2_latch
+xs1 m1p m1n ckp ckn s1p s1n ibias vdd vss cml_mux2_latch units=1 $ slow on purpose, see below
 
 * d1 is held half a period more, so it changes only while d0 is selected. This latch
 * closes on the edge that opens s1 and selects a1, so every hold pair is wider than its
 * track pair, s1 is a single slow unit and h1 runs four units on a low load to regenerate
 * before s1 moves. At ss the CML clock crosses near 0.95 V on this edge, both clock
 * switches are weak for a moment and a1 loses part of its swing just as it is selected.
-xh1 s1p s1n ckp ckn a1p a1n ibias vdd vss cml_mux2_latch units=4
+xh1 s1p s1n ckn ckp a1p a1n ibias vdd vss cml_mux2_latch units=4
 
 * selector
 xsel_rp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=0.67 $ 220 ohm, 0.4 V swing at 1.8 mA
@@ -49,8 +51,8 @@ xsel_0p outn a0p sel_0 vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.
 xsel_0n outp a0n sel_0 vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xsel_1p outn a1p sel_1 vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xsel_1n outp a1n sel_1 vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xsel_c0 sel_0 ckp sel_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ clock switch, wider than the latches' for tail headroom
-xsel_c1 sel_1 ckn sel_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsel_c0 sel_0 ckn sel_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ clock switch, wider than the latches' for tail headroom
+xsel_c1 sel_1 ckp sel_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsel_tail sel_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=72 $ 1.8 mA tail
 
 * estimated wire loads
