@@ -10,7 +10,9 @@ CML 2:1 mux on the corrected 1 GHz clock, PRBS7 at 2 Gb/s
 
 * data transition phase after each clock edge, corrector code, and the delay loop code where two
 * stages give 500 ps
-.param phase=400p code=15
+* The lanes from mux4to2 change 80 to 190 ps after the bench clock edge in the whole lane, so the
+* phase sits there.
+.param phase=130p code=15
 .param half=0
 .param dll_code=40 dll_half=1
 

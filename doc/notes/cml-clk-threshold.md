@@ -55,13 +55,20 @@ noise and stopped ("the buffer sits 597 mV off balance at the crossing"). The ke
 0.6 um long. Their loop gain stays below one, and the same sweep crosses zero continuously at
 0.8875 V in both directions with a gain near 700. Keepers of 0.3 um still left a 0.5 mV band.
 
-## Withdrawn: the lane's hand-off into the CML mux
+At ff_n40C_1v89 the same deck (from the lane bench's run at that corner, delay code 43) swept up
+and down in 10 uV steps crosses zero at 0.89929 V both ways, so there is no hysteresis there
+either, but the gain at the crossing reaches 17,000. The model bench divides the buffer's output
+noise at that point by the clock's slew, so its RJ at ff grew from 1.29 ps rms with the first
+buffer to 9.2 ps. In that deck keepers of 0.8 um lowered the output noise only from 152 to 139 mV rms, so
+most of the gain does not come from the keepers. The RJ row is printed, not limited.
 
-The buffer with mirrored edges was characterised in the duty bench, which sends a static 1/0
-pattern through the mux, and never ran in the whole lane before it was merged. In the sign-off
-run the lane at tt_025C_1v80 then sent 16 wrong bits of 127 at the near end, each a zero after a
-one that took the one's level, so the mux captured its 1 Gb/s lanes on the wrong side of their
-data eye. Short lane runs at tt to 45 ns (the held codes, schematic) gave:
+## The lane's hand-off into the CML mux
+
+The buffer with mirrored edges was first characterised in the duty bench only, which sends a
+static 1/0 pattern through the mux, and it was merged before it ran in the whole lane. In the
+sign-off run the lane at tt_025C_1v80 then sent 16 wrong bits of 127 at the near end, each a zero
+after a one that took the one's level. Short lane runs at tt to 45 ns (the held codes, schematic)
+gave:
 
 | Clock buffer | Duty code | Near-end errors in 35 counted bits |
 |---|---|---|
@@ -69,7 +76,8 @@ data eye. Short lane runs at tt to 45 ns (the held codes, schematic) gave:
 | mirrored edges, 0.6 um keepers | 25 | 7 |
 | first buffer | 27 + 1/2 | 0 |
 
-The first buffer is therefore back in the lane, and the duty figures return to those of its
-characterisation. The mirrored-edge buffer must come back together with a hand-off check in the
-lane at every corner, since its insertion delay or edge shape moves the mux clock against the
-data lanes.
+The buffer was withdrawn for a while. The cause lay in the mux, which captured its lanes on the
+falling edge of `ckp`, close to where mux4to2 changes them. The first buffer left 36 ps of hold
+there at tt, and the mirrored one, 55 ps slower, put the edge on the transitions (see the note on
+the CML mux's capture edge). The mux now captures on the rising edge, at least 368 ps from the
+transitions on either side at every corner, and the mirrored-edge buffer is back in the lane.

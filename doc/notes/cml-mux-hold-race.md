@@ -9,3 +9,9 @@ in two steps, and its slowest 10-90 edge at the 2 Gb/s output was 147 ps.
 
 We widened the hold pair of every latch to 6 um, so h1 regenerates before s1 moves. At tt the
 held level no longer dips, and the slowest output edge fell to 62 ps rise and 55 ps fall.
+
+Since the mux captures its lanes on the rising edge of ckp (see the note on the capture edge), h1
+closes and s1 opens on the rising edge instead. With the mirrored-edge clock buffer the output
+edges that select a1 took 78 to 79 ps (10 to 90 %) at ss_100C_1v71 in the mux testbench, so the
+sizes are unchanged. The slow edges at ss are now the other ones (see the note on the output
+edges).

@@ -14,4 +14,4 @@ The ripple at the strobe is at most 0.15 mV, about 0.3 ps of UI mismatch, inside
 
 ## The clock's shape reads as duty
 
-With a 500 ps input the sense still reads 9 to 15 mV, 15 to 32 ps of UI mismatch. The zero crossings of `ck1gp - ck1gn` give 506 ps of high time at tt, which accounts for 7 mV. The rest comes from the shape of the edges. At tt the differential clock spends 456 ps above +0.5 V and only 422 ps below -0.5 V, so its mean leans positive even where its crossings are balanced. The loop nulls the mean, not the crossings, so it held the CML clock about 7 ps of high time short of the crossing balance at tt. That is about 14 ps of UI mismatch at the clock against the 3 ps line for CML clock level mismatch in the budget. The cause lay in `clk_cml`, whose two gate drives did not switch the pair symmetrically. A buffer whose gates are driven by matched inverters behind cross-coupled keepers read 0 to 2.5 ps of high time away from the crossings over the corners, but it broke the lane's hand-off into the CML mux and was withdrawn, so the first buffer and its offset are in the lane (see the note on the CML clock buffer's duty offset).
+With a 500 ps input the sense still reads 9 to 15 mV, 15 to 32 ps of UI mismatch. The zero crossings of `ck1gp - ck1gn` give 506 ps of high time at tt, which accounts for 7 mV. The rest comes from the shape of the edges. At tt the differential clock spends 456 ps above +0.5 V and only 422 ps below -0.5 V, so its mean leans positive even where its crossings are balanced. The loop nulls the mean, not the crossings, so it held the CML clock about 7 ps of high time short of the crossing balance at tt. That is about 14 ps of UI mismatch at the clock against the 3 ps line for CML clock level mismatch in the budget. The cause lay in `clk_cml`, whose two gate drives did not switch the pair symmetrically. The present buffer drives its pair gates from matched inverters behind cross-coupled keepers, and its mean lies 0 to 2.5 ps of high time from the crossings over the corners (see the note on the CML clock buffer's duty offset).
