@@ -12,12 +12,8 @@ xinv_true1n true1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0
 xinv_true1p true1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.268 l=0.15 ad=0.658 as=0.658 pd=5.116 ps=5.116
 xinv_true2n split_true true1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the keepers and one gate driver
 xinv_true2p split_true true1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.536 l=0.15 ad=1.315 as=1.315 pd=9.652 ps=9.652 $ 2.7 times the nfet, so the split crossing keeps the input's high time
-* The complement's first inverter is 15 % wider than the true path's second, so that at ss
-* the pair gates cross at the same level on both clock edges. With equal sizes the CML clock
-* crossed 70 mV lower on its falling edge at ss, which starved the mux selector's tail there
-* and slowed every output edge made on that clock edge to 110 ps.
-xinv_comp1n comp1 ck vss vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.560 as=0.560 pd=4.44 ps=4.44 $ light load on ck
-xinv_comp1p comp1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=5.211 l=0.15 ad=1.511 as=1.511 pd=11.00 ps=11.00
+xinv_comp1n comp1 ck vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ light load on ck
+xinv_comp1p comp1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=4.536 l=0.15 ad=1.315 as=1.315 pd=9.652 ps=9.652
 xpass_n comp1 vdd split_comp vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ delay match
 xpass_p comp1 vss split_comp vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 

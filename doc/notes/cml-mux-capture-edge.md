@@ -14,10 +14,11 @@ The first mux captured on the falling edge of `ckp`, and that edge lies close to
 | tt_025C_1v80, dll 43, dcc 25 | mirrored edges | falling | 195 to 200 | rising -18 to -3, falling +7 to +26 | none | 13 |
 | ss_100C_1v71, dll 37, dcc 29 + 1/2 | mirrored edges | rising | 873 to 875 | +368 to +406 | 594 / 368 | 0 |
 | ff_n40C_1v89, dll 43, dcc 25 + 1/2 | mirrored edges | rising | 547 to 551 | -418 to -369 | 369 / 582 | 0 |
+| tt_025C_1v80, dll 42, dcc 27 + 1/2 | mirrored edges | rising | 690 | -469 and +488 | 469 / 488 | 0 of 63 |
 
 With the first buffer the mux worked on 36 ps of hold. The mirrored-edge buffer has one more gate in each path and delays the clock by another 55 ps, so the capture edge landed on the transitions. A lane that rose crossed just before the edge and was read right, while a lane that fell crossed just after it and was still read as a one. These are the 13 errors of the scratch deck and the 16 near-end errors of the sign-off lane at tt.
 
-The rising edge lies half a clock period away, near the middle of the eye. In the table the lanes change 368 ps after it at ss and 369 ps before it at ff, and the eye is 1 ns wide, so the margin is at least 368 ps on each side at the two outer corners. The corrector moves the falling edge of `ckp`, not the rising one, so the duty code leaves the capture edge in place. `benches/blocks/cml_mux_handoff.py` at the ends of the code range read the same margins: 594 / 369 ps of setup and hold at ss with duty code 31 + 1/2, and 370 / 584 ps at ff with code 0, again with no error in 63 bits.
+The rising edge lies half a clock period away, near the middle of the eye. In the table the lanes change 368 ps after it at ss and 369 ps before it at ff, so the margin is at least 368 ps on each side at every corner, with 469 / 488 ps at tt. The corrector moves the falling edge of `ckp`, not the rising one, so the duty code leaves the capture edge in place. `benches/blocks/cml_mux_handoff.py` at the ends of the code range read the same margins: 594 / 369 ps of setup and hold at ss with duty code 31 + 1/2, and 370 / 584 ps at ff with code 0, again with no error in 63 bits.
 
 ## Fix
 

@@ -49,3 +49,20 @@ The mux and its clock buffer draw at most 6.55 mA (ff), inside their 8 mA. Every
 ## Eye width of the testbench
 
 `cml_mux_eye.py` swept the sampling phase over one UI for each latency, so an eye that straddled the grid's UI boundary was cut in two and only the larger piece was counted. The 0.60 UI that this testbench printed at ss for the first cut was that piece, since the output crossed near 215 ps on the grid. The phase now runs over two UI and the longest open run counts, capped at one UI. Without noise the output is now open over 1.0 UI (ss), 0.98 UI (tt) and 0.96 UI (ff) of the 10 ps grid.
+
+## With the mirrored-edge clock buffer and the rising-edge capture
+
+The testbench now places the data 130 ps after the clock edge, where mux4to2 puts it in the lane (see the note on the capture edge). At ss_100C_1v71 (code 15, delay line as load, 70 words, schematic, nominal) every slow output edge was made on the falling edge of `ckp`, whichever latch it selected. That edge crossed lower than the rising one, so the selector's tail sat lower at the crossing, as in the first cut.
+
+| Clock buffer | Capture edge | Rise mean / worst (ps) | Fall mean / worst (ps) | Worst on the rising / falling `ckp` edge (ps) | `ckp` crossing level, rising / falling (V) |
+|---|---|---|---|---|---|
+| first | rising | 76.2 / 102.5 | 86.6 / 102.6 | 68.4 / 102.6 | |
+| mirrored edges | falling | 96.8 / 104.7 | 90.0 / 104.3 | 82.2 / 104.7 | |
+| mirrored edges | rising | 87.3 / 111.6 | 97.0 / 111.3 | 79.1 / 111.6 | 0.993 / 0.922 |
+| mirrored edges, complement inverter 15 % wider | rising | 92.6 / 98.3 | 94.2 / 98.1 | 91.7 / 98.2 | 0.951 / 0.953 |
+
+Every run counted 117 bits without error. The two split paths of `clk_cml` are not identical and the keepers do not align them fully, so at ss the pair gates crossed at 0.84 V on one edge and 1.01 V on the other (a clock-only deck with 60 fF on the mux output), and the CML clock at 0.993 / 0.922 V. The lane keeps the buffer with equal split inverters, so its slowest edges at ss are 111.6 ps rising and 111.3 ps falling, over the 100 ps line. The lane's eye at ss stays open (156.7 mV and 0.859 UI, see the note on the capture edge).
+
+### Not in the lane: a wider complement inverter
+
+A complement inverter 50 % wider swapped the crossing levels (0.887 / 1.010 V), 25 % wider left 0.928 / 0.972 V and 15 % wider balanced them (0.950 / 0.953 V), which gave the last row of the table. The same 15 % left 24 mV between the two levels at tt and 48 mV at ff, where the selector tail has 0.36 V and 0.58 V at the crossing. At ff, though, the duty bench (`signoff sim -j 1 --samples 0 signoff/lane.toml duty --corner ff_n40C_1v89`, schematic, nominal) held code 26 + 1/2 instead of 25 + 1/2 and read 22.25 ps of UI mismatch at the pad (raw 102.91 ps, step 3.413 ps, range 102.62 ps, no polarity error, 236 CPU s), most likely because the unequal edges at ff move the clock's mean against its crossings. The balance that the edges want at ss is not the one that the duty sense wants at ff, so a fix has to act on one corner's cause without moving the other. Two ways are left to try: a selector tail with more headroom at ss (a larger clock switch loads the buffer, see version 2), or split paths that match over the corners instead of a width trimmed at one of them.
