@@ -9,19 +9,19 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 p
 
 * CML latch, transparent while ck is high, 0.25 mA a unit
 .subckt cml_mux2_latch inp inn ck ckb outp outn ibias vdd vss units=2
-xrp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=5.75 m={units} $ 1.6 kohm a unit, 0.4 V swing at any size
-xrn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=5.75 m={units}
-xdp outn inp track vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m={units} $ track pair, low current density for headroom at ss
-xdn outp inn track vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m={units}
-xhp outn outp hold vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 m={units} $ wider than the track pair, see latch h1
-xhn outp outn hold vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 m={units}
-xce track ck tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units} $ clock switch, kept small for the clock buffer's load
-xch hold ckb tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units}
-xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={10*units} $ tail, units of the bias diode
+xrp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=5.75 m={units} mult={units} $ 1.6 kohm a unit, 0.4 V swing at any size
+xrn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=5.75 m={units} mult={units}
+xdp outn inp track vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m={units} mult={units} $ track pair, low current density for headroom at ss
+xdn outp inn track vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m={units} mult={units}
+xhp outn outp hold vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 m={units} mult={units} $ wider than the track pair, see latch h1
+xhn outp outn hold vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 m={units} mult={units}
+xce track ck tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units} mult={units} $ clock switch, kept small for the clock buffer's load
+xch hold ckb tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units} mult={units}
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={10*units} mult={10*units} $ tail, units of the bias diode
 .ends cml_mux2_latch
 
 * bias
-xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ 100 uA diode, four 25 uA units
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ 100 uA diode, four 25 uA units
 
 * CMOS data to complementary levels
 xinv_d0a d0 d0_n vdd vss cml_mux2_inverter
@@ -53,7 +53,7 @@ xsel_1p outn a1p sel_1 vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.
 xsel_1n outp a1n sel_1 vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xsel_c0 sel_0 ckn sel_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ clock switch, wider than the latches' for tail headroom
 xsel_c1 sel_1 ckp sel_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsel_tail sel_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=72 $ 1.8 mA tail
+xsel_tail sel_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=72 mult=72 $ 1.8 mA tail
 
 * estimated wire loads
 cw_ckp ckp vss 20f $ estimated wire load, clock across the block
