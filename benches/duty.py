@@ -23,7 +23,9 @@ MID_CODE = (15, 1)
 
 # pad runs, the mid code and the held code, each from its own operating point and read over its
 # last UIS_READ unit intervals
-PAD_STOP = 6.5e-9
+# The mux's capture latches start metastable while the bench clock is still, and at tt one wrong
+# bit from that start reaches the pad near 3 ns, so the read starts at 3.5 ns.
+PAD_STOP = 7.5e-9
 UIS_READ = 6
 PAD_STEP = 5e-12
 UI = 500e-12
