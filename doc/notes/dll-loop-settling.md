@@ -47,3 +47,15 @@ The code step is now read 38 ns after it, against 62 ns before, so its first-ord
 With 40 ns holds the line bench gave, at nominal and in samples 1 to 3, 491.44, 479.82, 486.51 and 478.12 ps at ss_100C_1v71 (held codes 37.0, 36.0, 37.0, 36.5) and 501.85, 486.26, 499.38 and 478.14 ps at ff_n40C_1v89 (42.5, 43.5, 45.5, 41.0), every run ready with no wrong decision sign. Those runs shared the machine with other work, and the delay loop took 79 to 127 CPU s of 161 to 243 s, so CPU figures from a loaded machine read high.
 
 The characterisation stays above 60 CPU s. That would take holds near 25 ns, under two time constants of the comparator input, where the extrapolation already misses by up to 0.8 mV at 32 ns. The multiplier filter and the replica's varactor bias would have to settle several times faster first.
+
+## A wrong sign at the end of a short hold
+
+After the arrayed devices got their `mult` (see the note on their mismatch), the line bench's
+sample 1 at ss_100C_1v71 (schematic, `signoff sim` with three samples) counted one wrong decision
+sign. Its curves had a path offset of -8 mV, and in chop phase 1 at code 60 the input settled
+toward +6.54 mV from -22.9 mV in phase 0, with a chop settling of 21.5 ns. The comparator took
+its decision at the end of the 40 ns hold on a value that had not yet crossed zero. The logic
+waits 152 ns before each decision, so this is the bench's short hold and not the loop's sign,
+and the sample still trained ready (13.72 us) and held 476.43 ps. The polarity row is judged at
+nominal, where every corner gave none, and samples 2 and 3 at ss and every sample at tt and ff
+gave none either.
