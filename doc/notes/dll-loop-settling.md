@@ -53,9 +53,11 @@ The characterisation stays above 60 CPU s. That would take holds near 25 ns, und
 After the arrayed devices got their `mult` (see the note on their mismatch), the line bench's
 sample 1 at ss_100C_1v71 (schematic, `signoff sim` with three samples) counted one wrong decision
 sign. Its curves had a path offset of -8 mV, and in chop phase 1 at code 60 the input settled
-toward +6.54 mV from -22.9 mV in phase 0, with a chop settling of 21.5 ns. The comparator took
-its decision at the end of the 40 ns hold on a value that had not yet crossed zero. The logic
-waits 152 ns before each decision, so this is the bench's short hold and not the loop's sign,
-and the sample still trained ready (13.72 us) and held 476.43 ps. The polarity row is judged at
-nominal, where every corner gave none, and samples 2 and 3 at ss and every sample at tt and ff
-gave none either.
+toward +6.54 mV from -22.9 mV in phase 0. At the strobe, at the end of the 40 ns hold, it had
+reached only +2.03 mV, and the comparator, untrimmed in this characterisation, decided 0. The
+sample's comparator run gave an offset of 0.006 mV, but that is a separate ngspice run, which is
+not promised the same draw. The logic trims the comparator and waits 152 ns before each
+decision, so the loop itself did not see this: the sample trained ready (13.72 us) and held
+476.43 ps. The polarity row is judged at nominal, where every corner gave none, and samples 2 and
+3 at ss and every sample at tt and ff gave none either. A longer hold at the end codes would
+remove it at the cost of CPU.
