@@ -316,7 +316,13 @@ def run_loop(header, netlist, work_dir, codes=CODES, trim=0, top=None, name="dll
     start = [window_mean(t, vin, time, FIT_WINDOW) for time in START_FIT]
     filter_tau = three_point_tau(*start, START_FIT[1] - START_FIT[0])
     after_chop = window_mean(t, vin, toggle + CHOP_SETTLE, FIT_WINDOW)
-    chop_share = (after_chop - volts[(high, 1)]) / (volts[(high, 0)] - volts[(high, 1)])
+    chop_step = volts[(high, 0)] - volts[(high, 1)]
+    chop_share = (after_chop - volts[(high, 1)]) / chop_step if chop_step else 0.0
+
+    # A chop edge that moves the input by less than SETTLED of the code swing leaves nothing to
+    # settle (a chop that does not swap the port), and its share would be read from noise.
+    if abs(chop_step) < SETTLED * abs(volts[(high, 0)] - volts[(low, 0)]):
+        chop_share = 0.0
     after_step = window_mean(t, vin, phase_end + STEP_HOLD - STROBE_LEAD, FIT_WINDOW)
     step_share = (after_step - volts[(low, 1)]) / (volts[(high, 1)] - volts[(low, 1)])
 

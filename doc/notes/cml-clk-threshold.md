@@ -62,6 +62,23 @@ noise at that point by the clock's slew, so its RJ at ff grew from 1.29 ps rms w
 buffer to 9.2 ps. In that deck keepers of 0.8 um lowered the output noise only from 152 to 139 mV rms, so
 most of the gain does not come from the keepers. The RJ row is printed, not limited.
 
+With the 250 ohm level shift that was tried and not kept (see the note on the mux edges) a smaller deck sweeps the buffer's
+input up and then down: the bias block with diode loads on its unused outputs, `clk_cml` driven
+from a DC source behind 50 ohm, and the CML mux with fixed lanes as its load. The crossing is found
+on 10 mV steps, then 100 uV, then swept in 1 uV steps over 200 uV either side, upwards and then
+downwards. Schematic with estimated wire loads, nominal.
+
+| Corner | Crossing, up / down (V) | Gain at the crossing, 250 ohm | same, 310 ohm |
+|---|---|---|---|
+| tt_025C_1v80 | 0.887273 / 0.887273 | 108 | 64 |
+| ss_100C_1v71 | 0.881605 / 0.881605 | 51 | 33 |
+| ff_n40C_1v89 | 0.899287 / 0.899287 | 843 | 802 |
+
+Both directions cross at the same input at every corner, so the buffer has no hysteresis. The
+gain is the slope of `ckp - ckn` against the input at the crossing. This deck reads 802 at ff for
+the buffer that gave 17,000 in the model bench's noise deck. We have not found where the two
+decks differ.
+
 ## The lane's hand-off into the CML mux
 
 The buffer with mirrored edges was first characterised in the duty bench only, which sends a

@@ -36,3 +36,11 @@ no figure and show as errors.
 With the patch, `signoff sim` of the model bench at tt_025C_1v80 (schematic, nominal) printed
 `training_us = 40`, `training_ready = 0` and `training_flags = 3` (dll_timeout and dll_rail) in
 68 CPU s, and judged cold_training as missed at 40 us against 20.
+
+In the first clean-clone CI run with this fault the model bench at ff_n40C_1v89 stopped in the
+delay loop's characterisation instead. With the chop drive on vss the chop edge moved the input by
+only 0.41 mV (-23.30 mV before it, -22.89 mV after it settled, at code 60), so the share of that
+step left 30 ns after the edge read as -0.25 and the bench refused it as a settling that no filter
+gives. A chop edge that moves the input by less than 1 % of the code swing now counts as settled.
+With that, the fault's model bench printed `training_us = 40` at all three corners (signoff sim,
+schematic, nominal, 67 to 70 CPU s each).
