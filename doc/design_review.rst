@@ -174,9 +174,12 @@ Findings from the first lane and the review of the changes
        not be corrected at ff.
      - blocks the duty row
      - Each edge is delayed by a ramp built from copies of the stage's load and tuned
-       capacitance, with the varactor wells on the locked tuning voltage. The steps span 3.03 to
-       3.96 ps over the corners in the duty bench (largest 3.41 to 3.95 ps in the sign-off run of
-       8ff402c), still outside 3.62 to 4.0 ps after six attempts.
+       capacitance, with the varactor wells on the locked tuning voltage. The largest steps are
+       3.41 to 3.95 ps over the corners in the sign-off run of f0e552e, still outside 3.62 to
+       4.0 ps after six attempts. With the mirrored-edge clock buffer the corrected UI mismatch is
+       0.23, 5.82 and 8.10 ps at tt, ss and ff in that run. Under device mismatch every sample at
+       tt still stops with its balance beyond code 31 (three attempts in the note on the duty
+       loop's mismatch samples).
      - Rows ``ui_mismatch``, ``dcc_step`` and ``dcc_range`` of the duty bench.
    * - L3
      - Three files named the kit by a fixed path.
@@ -196,18 +199,22 @@ Findings from the first lane and the review of the changes
    * - L5
      - The CML mux's edges at ss were 91 ps mean and 121 ps worst into 30 fF.
      - risks the eye width
-     - Unit-sized latches, a wider selector and a lower load at 1.8 mA. The edges at ss are now
-       88.6 ps mean and 96.4 ps worst with the delay line itself as the load.
-     - The mux's design bench, and the lane at ss.
+     - Unit-sized latches, a wider selector and a lower load at 1.8 mA gave 88.6 ps mean and
+       96.4 ps worst with the delay line itself as the load. The mirrored-edge clock buffer and the
+       rising-edge capture that the duty row needs brought the worst edge at ss to 111.6 ps, and
+       the two fixes tried (a wider complement inverter, a lower level shift) each broke the duty
+       row at ff, so the row stays pending.
+     - The mux's design bench (not run in CI), and the lane at ss.
    * - L6, A4
      - The lane costs 3.3 to 6 CPU seconds a simulated bit, and the plan's CPU budget did not
        hold the drawn block or the faults.
      - CI time
      - The budget was redone at about 200 CPU minutes. The whole-lane transient runs on KLU at
-       a 7 ps step (800 to 922 CPU s a corner on the design machine, half its former cost), the
-       duty loop is characterised from a settled sense and the delay loop from 40 ns holds. The
-       budget is not met yet: the loop characterisations still take 83 to 231 CPU s a run and
-       the duty bench about 500 s.
+       a 7 ps step, with a node shunt before it falls back to the default solver, the duty loop is
+       characterised from a settled sense, the delay loop from 40 ns holds, and the model's noise
+       deck finds its crossing on 126 operating points. In the sign-off run of f0e552e CI took
+       1406 s on 8 cores, but the lane's model part (350 to 385 CPU s), the model bench (298 to
+       357 s) and the duty bench (257 to 305 s) are still above 4 minutes a run.
      - The wall and CPU time of each bench in the CI log.
    * - A1
      - A follower at Rd/6 loses 1.2 dB a stage at 1 GHz against the Miller load of the next

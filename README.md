@@ -25,7 +25,7 @@ with one search and one tracker per chop phase. A Python model gives the statist
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of revision 8ff402c (its `signoff
+Every figure below comes from one `.ci/run` on a clean clone of revision f0e552e (its `signoff
 run signoff/lane.toml`), on the schematics with estimated wire loads (nothing is drawn yet), at the
 three corners of the specification: tt_025C_1v80, ss_100C_1v71 (1.71 V, 100 C, resistors and
 capacitors high) and ff_n40C_1v89 (1.89 V, -40 C, low). Loop rows are measured at the codes that
@@ -40,21 +40,21 @@ at a BER of 1e-12 with the RJ and DJ it states as a dual-Dirac pair and no volta
 |---|---|---|---|---|---|---|
 | bit_errors (of bits_counted) | 0 | 0 | 0 | 0 | met | lane |
 | bits_counted | at least 127 | 127 | 127 | 127 | met | lane |
-| eye_height (mV) | at least 60 at ss | 143.7 | 157.4 | 131.4 | met at ss on the schematic, extracted line not drawn | lane |
-| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.8906 | 0.8594 | 0.9219 | met at ss on the schematic | lane |
-| power (mW) | at most 200 at tt | 125.8 | 116.8 | 132.6 | met | lane |
-| model_eye_error (%) | at most 20 | 2.18 | 0.63 | 3.29 | met | lane |
-| lane CPU (s), whole bench / transient |  | 1744 / 1013 | 1708 / 1037 | 2698 / 1941 |  | lane |
+| eye_height (mV) | at least 60 at ss | 143.3 | 156.8 | 131.1 | met at ss on the schematic, extracted line not drawn | lane |
+| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.8906 | 0.8594 | 0.9062 | met at ss on the schematic | lane |
+| power (mW) | at most 200 at tt | 125.9 | 116.9 | 132.8 | met | lane |
+| model_eye_error (%) | at most 20 | 1.957 | 0.2607 | 3.091 | met | lane |
+| lane CPU (s), whole bench / transient |  | 1078 / 724 | 1097 / 744 | 1156 / 769 |  | lane |
 | delay_two_stage, nominal (ps) | 470 to 530 | 495.16 | 489.82 | 503.44 | met | line |
-| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 474.18, 486.16, 480.52 | 478.89, 486.51, 478.12 | 486.26, 499.38, 478.14 | met | line |
-| pulse_peak_spacing (ps) | printed (stretch) | 374.30 | 341.14 | 412.60 | printed | line |
-| gain_flatness (dB) | at most 1.5 | 0.529 | 0.765 | 0.990 | met | line |
+| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 480.51, 478.53, 474.58 | 476.43, 477.83, 478.58 | 488.23, 488.93, 476.72 | met | line |
+| pulse_peak_spacing (ps) | printed (stretch) | 374.3 | 341.14 | 412.6 | printed | line |
+| gain_flatness (dB) | at most 1.5 | 0.529 | 0.765 | 0.99 | met | line |
 | delay_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | line |
-| ui_mismatch (ps) | at most 12 | 8.15 | 0.72 | 42.45 | missed at ff, pending | duty |
+| ui_mismatch (ps) | at most 12 | 0.23 | 5.82 | 8.1 | met | duty |
 | ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | every sample stopped: balance beyond code 31 |  |  | missed, pending | duty |
-| ui_mismatch_uncorrected (ps) | printed (stretch) | 57.47 | 25.46 | 114.72 | printed | duty |
-| dcc_step (ps) | at most 4 (stretch) | 3.853 | 3.953 | 3.412 | met | duty |
-| dcc_range (ps) | at least 120 (stretch) | 114.65 | 118.39 | 102.61 | missed | duty |
+| ui_mismatch_uncorrected (ps) | printed (stretch) | 58.19 | 18.29 | 106.11 | printed | duty |
+| dcc_step (ps) | at most 4 (stretch) | 3.85 | 3.954 | 3.408 | met | duty |
+| dcc_range (ps) | at least 120 (stretch) | 114.64 | 118.4 | 102.62 | missed | duty |
 | duty_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | duty |
 | deemphasis_max (dB) | at least 8 | 8.49 | 8.6 | 8.46 | met | driver |
 | deemphasis_off (dB) | at most 0.1 | -0.00412 | 0.00804 | 0.0124 | met | driver |
@@ -63,17 +63,22 @@ at a BER of 1e-12 with the RJ and DJ it states as a dual-Dirac pair and no volta
 | cold_training (us) | at most 20 | 13.24 | 13.24 | 13.24 | met | model |
 | cold_training_stretch (us) | at most 8 (stretch) | 13.24 | 13.24 | 13.24 | missed | model |
 | idle_return (us) | printed (stretch) | 9.356 | 9.356 | 9.356 | printed | model |
-| model_eye_height (mV), BER 1e-12 | printed (stretch) | 124 | 137.7 | 112.8 | printed | model |
-| model_rj (ps rms) | printed (stretch) | 1.237 | 0.5001 | 1.291 | printed | model |
-| model_dj (ps pp) | printed (stretch) | 6.115 | 5.257 | 1.391 | printed | model |
-| held delay and duty codes |  | 42.5, 26.5 | 36.5, 27.5 | 43, 23.5 |  | model |
-| model bench CPU (s) |  | 726.3 | 688.9 | 733.4 |  | model |
+| model_eye_height (mV), BER 1e-12 | printed (stretch) | 124.0 | 137.6 | 101.6 | printed | model |
+| model_rj (ps rms) | printed (stretch) | 0.5658 | 0.2763 | 9.213 | printed | model |
+| model_dj (ps pp) | printed (stretch) | 12.66 | 14.22 | 7.015 | printed | model |
+| held delay and duty codes |  | 42.5, 27.5 | 36.5, 28.5 | 43, 25.5 |  | model |
+| model bench CPU (s) |  | 303 | 298 | 357 |  | model |
 | channel_loss (dB) | 14 to 14.5 | 14.20 |  |  | met | channel |
-| channel_pulse_fit (%) | at most 5 | 0.035 |  |  | met | channel |
+| channel_pulse_fit (%) | at most 5 | 0.0349 |  |  | met | channel |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0 failures of 21 cases, 0 unknowns |  |  | met | logic |
 | flow rows | as locked |  |  |  | not built, pending |  |
 
-The logic bench runs the RTL in Icarus on synthetic plants, so no corner applies to it.
+The logic bench runs the RTL in Icarus on synthetic plants, so no corner applies to it. The model's
+RJ is the clock buffer's output noise at its DC crossing over the clock's slew. At ff_n40C_1v89 the
+mirrored-edge buffer's crossing has a small-signal gain of about 800 in a DC sweep and 17,000 in the
+model's own noise deck (see the note on the CML clock buffer's duty offset), so its 9.21 ps reads
+high against 0.57 ps at tt and 1.29 ps with the first buffer; we have not found why the two decks
+differ.
 
 The far-end eye at tt_025C_1v80 from the lane bench of that run, the training trace from the lane
 bench's model part at tt_025C_1v80 (the RTL in Icarus on the loop curves measured on transistors at that corner),
@@ -83,20 +88,25 @@ and the channel's insertion loss from the channel model:
 ![training trace at typical](doc/plots/training_tt_025C_1v80.png)
 ![channel insertion loss](doc/plots/channel_loss.png)
 
-Supply current at typical by block, from each block's own design bench with 100 uA bias inputs
-(schematic), against the budget of the architecture:
+Supply current at typical by block, from `tools/power_by_block.py` on the lane bench's run folder
+of that CI run at its held codes (dll 42.5, dcc 27.5): the whole lane deck with each block on its
+own 0 V sense source, averaged from 8 to 12 ns after the operating point (schematic, one word-clock
+period of the RTL's PRBS7), against the budget of the architecture:
 
 | Block | mA | Budget (mA) |
 |---|---|---|
-| driver, preset P0 | 15.5 | 16 |
-| pre-drivers, pre, main and post | 10.4 (first lane's figure, not rerun) | 12 |
-| delay line, four stages, tap followers and dummies | 17.1 | 20 |
-| replica | 9.9 | 14 with the reference buffer |
-| reference buffer | 1.15 | |
-| CML mux and CML clock buffer | 6.4 | 8 |
-| duty corrector | 3.6 | 5 with the CMOS muxes and clock buffers |
-| comparator and its input mux | 0.03 | 3 with the multiplier, DACs, sense and bias |
-| multiplier with its two port gain stages | about 3.0 (1.6 more than the first multiplier) | inside the 3 above, which it now fills alone |
+| driver, preset P2 | 15.88 | 16 |
+| pre-drivers: pre 2.02, main 5.52, post 3.18 | 10.73 | 12 |
+| delay line, four stages, tap followers and dummies | 17.01 | 20 |
+| replica 9.88 and reference buffer 1.15 | 11.03 | 14 |
+| CML mux 4.46 and CML clock buffer 1.77 | 6.23 | 8 |
+| duty corrector 3.61, CMOS clock buffers 0.21, CMOS muxes 0.05 | 3.86 | 5 |
+| multiplier 2.83, bias 2.09, tuning DAC 0.09, comparator 0.03, sense and input mux below 0.01 | 5.04 | 3 |
+| the bench's 100 uA reference input | 0.10 | |
+| whole lane | 69.87 (125.8 mW) | 78 (140 mW) |
+
+The multiplier's two port gain stages and the cascoded bias put the last group 2 mA over its
+budget, and the lane as a whole stays 8 mA under its own.
 
 The lane bench's power figure is the whole lane at typical from its 1.8 V supply, without the
 logic and the bench receiver.
@@ -126,6 +136,6 @@ with pip (cocotb comes from `requirements.txt`), and the SKY130 PDK under `$PDK_
 | `benches/` | sign-off benches (`lane.py` for the model and lane benches, `line.py`, `duty.py`, `driver.spice`, `channel.py`, `logic/`), loop characterisations (`dll_loop.py`, `duty_loop.py`, `comparator.py`, `pulses.py`), design benches in `blocks/`, and a behavioural stand-in in `behavioural/` that is never signed off |
 | `dewtap/` | Python: the channel, the statistical model, the loop plant, the training harness that runs the RTL in Icarus, PRBS generators and the lane's measurements |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
-| `tools/` | `corner_header.py`, which writes the plain-ngspice corner headers that the design benches include (`make corners`) |
+| `tools/` | `corner_header.py`, which writes the plain-ngspice corner headers that the design benches include (`make corners`), and `power_by_block.py`, which splits the lane's supply current by block from a lane run folder |
 | `tests/` | pytest tests of the measurements, the model, the plant and harness, the loop characterisations, and the fault patches in `faults/` |
 | `doc/` | control logic and registers, design review, design notes, plots |
