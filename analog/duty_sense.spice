@@ -18,9 +18,10 @@ xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF, also takes the com
 xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * common-mode lift
-* The clock's common mode is 0.89 V at ss_100C_1v71, below the comparator's input range. A weak
-* pull-up to vdd lifts the output by 8 % of the headroom and costs 8 % of the signal. Its mismatch
-* is not removed by the chop, so the resistors are long and wide.
+* The first clock buffer's common mode was 0.89 V at ss_100C_1v71, below the comparator's input
+* range, and the present one crosses near 0.96 V there. A weak pull-up to vdd lifts the output by
+* 8 % of the headroom and costs 8 % of the signal. Its mismatch is not removed by the chop, so the
+* resistors are long and wide.
 xrup_p vdd outp vss sky130_fd_pr__res_high_po w=0.5 l=341 $ 230 kohm
 xrup_n vdd outn vss sky130_fd_pr__res_high_po w=0.5 l=341
 

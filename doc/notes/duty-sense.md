@@ -1,6 +1,6 @@
 # Duty sense: two-pole filter and the clock's own shape
 
-The sense low-passes the CML mux clock with two RC sections of about 12 ns each (6 kohm and 2 pF, then 20 kohm and 0.65 pF), all of res_high_po and cap_mim_m3_1. The first section has the low resistance and the large capacitor so that the second barely loads it. A 230 kohm pull-up to vdd on each output lifts the common mode by 8 % of the headroom, because the clock's own common mode is 0.89 V at ss_100C_1v71, just under the comparator's 0.9 to 1.4 V. `outp` follows `ckn`, so `outp - outn` rises when the high time is short, which is the sign the duty loop needs in chop phase 0.
+The sense low-passes the CML mux clock with two RC sections of about 12 ns each (6 kohm and 2 pF, then 20 kohm and 0.65 pF), all of res_high_po and cap_mim_m3_1. The first section has the low resistance and the large capacitor so that the second barely loads it. A 230 kohm pull-up to vdd on each output lifts the common mode by 8 % of the headroom, because the first clock buffer's common mode was 0.89 V at ss_100C_1v71, just under the comparator's 0.9 to 1.4 V. The mirrored-edge buffer crosses at 0.993 and 0.922 V on its two edges at ss (the CML mux's design bench, see the note on the mux edges). `outp` follows `ckn`, so `outp - outn` rises when the high time is short, which is the sign the duty loop needs in chop phase 0.
 
 `benches/blocks/duty_sense_tb.spice` drives `clk_cml` from a 1 GHz clock behind 50 ohm at 450, 500 and 550 ps of high time and loads the sense with a transmission gate into a comparator input pair. The strobe is taken 0.4 ns after a rising edge of the bench clock. These runs used plain ngspice, without signoff's `set ngbehavior=hsa`. The table was measured before the output pair was swapped, so the signs of the DC values and of the sensitivity are reversed in the present sense.
 
