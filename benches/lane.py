@@ -2,6 +2,7 @@
 """Model and lane benches: block benches, the model, training on the model, the transistor lane."""
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -571,14 +572,17 @@ def main():
             figures = {**lane_figures, **renamed}
         figures["cpu_seconds"] = cpu_seconds()
     except NotTrained as failure:
-        # Without ready the training time is only known to exceed the span in which ready was
-        # watched, and the eye and the transistor lane have no trained codes to run at.
-        watched = failure.result.watched_us
-        print(f"{args.bench}: {failure}; ready stayed low for the {watched:.4g} us watched, so "
-              "training_us is that span, a lower bound, and the eye and the lane are not run",
-              file=sys.stderr)
-        figures = {"training_us": watched, "training_ready": 0,
-                   "training_flags": failure.result.flags, "cpu_seconds": cpu_seconds()}
+        # A cold training without ready is only known to take longer than the span in which
+        # ready was watched. A cold training that ended ready keeps its own time, and the lost
+        # ready or the flag came later. Either way no code is held to run the eye and the lane at.
+        result = failure.result
+        trained = math.isfinite(result.training_us)
+        training_us = result.training_us if trained else result.watched_us
+        bound = "" if trained else f"; ready stayed low for the {training_us:.4g} us watched, " \
+                                   "so training_us is that span, a lower bound"
+        print(f"{args.bench}: {failure}{bound}; the eye and the lane are not run", file=sys.stderr)
+        figures = {"training_us": training_us, "training_ready": int(bool(result.ready)),
+                   "training_flags": result.flags, "cpu_seconds": cpu_seconds()}
         if args.bench == "lane":
             figures = {f"model_{name}" if name.startswith("training") else name: value
                        for name, value in figures.items()}

@@ -259,7 +259,8 @@ def test_one_cell_is_taken_from_the_library(lane, monkeypatch, tmp_path):
         lane.kit_subckt(lane.STD_CELLS, "cell_c")
 
 
-def test_a_lane_that_never_trains_prints_its_watched_span(lane, tmp_path, monkeypatch, capsys):
+def untrained_run(lane, tmp_path, monkeypatch, capsys, result, reason, bench):
+    """What the bench prints when run_model raises NotTrained with this result."""
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
@@ -267,17 +268,32 @@ def test_a_lane_that_never_trains_prints_its_watched_span(lane, tmp_path, monkey
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setattr(lane.pulses, "line_includes", lambda netlist: [])
-    stuck = Result(ready=False, flags=0x03)
-    stuck.watched_us = 40.0
 
-    def never_trains(*args):
-        raise lane.NotTrained(stuck, "the delay loop did not lock on the model (dll_timeout, dll_rail)")
+    def untrained(*args):
+        raise lane.NotTrained(result, reason)
 
-    monkeypatch.setattr(lane, "run_model", never_trains)
-    monkeypatch.setattr("sys.argv", ["lane.py", "model"])
+    monkeypatch.setattr(lane, "run_model", untrained)
+    monkeypatch.setattr("sys.argv", ["lane.py", bench])
     lane.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_a_lane_that_never_trains_prints_its_watched_span(lane, tmp_path, monkeypatch, capsys):
+    stuck = Result(ready=False, flags=0x03)
+    stuck.training_us, stuck.watched_us = float("nan"), 40.0
+    printed = untrained_run(lane, tmp_path, monkeypatch, capsys, stuck,
+                            "the delay loop did not lock on the model (dll_timeout, dll_rail)", "model")
     assert printed["training_us"] == "40"
     assert printed["training_ready"] == "0"
     assert printed["training_flags"] == "3"
     assert "eye_height_mv" not in printed
+
+
+def test_a_flag_after_a_ready_cold_training_keeps_its_time(lane, tmp_path, monkeypatch, capsys):
+    flagged = Result(ready=False, flags=0x08)
+    flagged.training_us, flagged.watched_us = 13.24, 13.24
+    printed = untrained_run(lane, tmp_path, monkeypatch, capsys, flagged,
+                            "training did not end ready (flags 0x08)", "lane")
+    assert printed["model_training_us"] == "13.24"
+    assert printed["model_training_ready"] == "0"
+    assert "bit_errors" not in printed
