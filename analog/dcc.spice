@@ -1,5 +1,5 @@
 * 5-bit duty corrector on the 1 GHz CMOS clock
-.subckt dcc ck code0 code1 code2 code3 code4 half vtune ibias cko vdd vss
+.subckt dcc ck code0 code1 code2 code3 code4 half bank0 bank1 bank2 vtune ibias cko vdd vss
 
 * decode gates
 .subckt dcc_inverter a y vdd vss
@@ -89,7 +89,7 @@ cw_tail tail vss 2f
 .subckt dcc_unit out on vtune vss units=1
 xcf out plate sky130_fd_pr__cap_mim_m3_1 w=0.853 l=0.853 m={units} mult={units} $ fixed part
 xcs plate well sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82 m={units} mult={units} $ series MIM
-xcv out well vss sky130_fd_pr__cap_var_lvt w=2.25 l=0.5 m={units} $ varactor
+xcv out well vss sky130_fd_pr__cap_var_lvt w=2.25 l=0.5 vm={units} $ varactor, vm both multiplies and sets the array's mismatch
 xrw well vtune vss sky130_fd_pr__res_high_po w=0.35 l=300 m={units} mult={units} $ well bias, 300 kohm
 xsw plate on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units} mult={units} $ a few ps against the unit
 .ends dcc_unit
@@ -287,12 +287,22 @@ xunit31 fall_ramp on31 vtune vss dcc_unit
 xunit_half fall_ramp half vtune vss dcc_half_unit
 xfall_conv fall_mid fall_ramp fall_out bias_fall vdd vss dcc_converter
 
-* rising-edge cell, the falling-edge cell held at a fixed code
-* The two edges take different gate paths to the output, so the held bank has 25 units on and its
-* half unit off, which puts the mid code within 2 ps of the input duty at typical. Its units never switch, so each group is simulated as one instance with m,
-* which gives the group the mismatch of a single unit.
+* rising-edge cell, the falling-edge cell held at an offset-bank code
+* The two edges take different gate paths to the output, so bank code 4 (25 units on, the half
+* unit off) puts the mid code within 2 ps of the input duty at typical. The sequencer moves the
+* bank a unit at a time in cold training when a search ends on a rail, which recentres the fine
+* range on the balance whatever the corrector's own shift under mismatch.
 xrise measure_rise rise_ramp rise_mid bias_rise vdd vss dcc_cell
-xheld_on rise_ramp vdd vtune vss dcc_unit units=25
+xheld_on rise_ramp vdd vtune vss dcc_unit units=21 $ bank code 0
+xbank_buffer0 bank0 bank0_b vdd vss dcc_inverter
+xbank_on0 bank0_b bank_on0 vdd vss dcc_inverter
+xbank_buffer1 bank1 bank1_b vdd vss dcc_inverter
+xbank_on1 bank1_b bank_on1 vdd vss dcc_inverter
+xbank_buffer2 bank2 bank2_b vdd vss dcc_inverter
+xbank_on2 bank2_b bank_on2 vdd vss dcc_inverter
+xbank0 rise_ramp bank_on0 vtune vss dcc_unit units=1
+xbank1 rise_ramp bank_on1 vtune vss dcc_unit units=2
+xbank2 rise_ramp bank_on2 vtune vss dcc_unit units=4
 xheld_half rise_ramp vss vtune vss dcc_half_unit
 xrise_conv rise_mid rise_ramp rise_out bias_rise vdd vss dcc_converter
 

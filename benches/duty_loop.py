@@ -17,6 +17,9 @@ from dewtap import measure  # noqa: E402
 from dewtap.loops import Loop  # noqa: E402
 
 BITS = 5
+# offset bank of the corrector's held edge, reset to the middle of its 21 to 28 units
+BANK_BITS = 3
+BANK_RESET = 4
 PERIOD = 1e-9
 EDGE = 50e-12
 
@@ -104,10 +107,12 @@ def dac_lines(dll_code, dll_half):
     return lines
 
 
-def clock_path_lines(data=("vdd", "0")):
+def clock_path_lines(data=("vdd", "0"), bank=BANK_RESET):
     """Corrector, CML clock buffer and the CML mux that the clock drives in the lane."""
     return ["* corrector, CML clock buffer and the mux it clocks",
-            "xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half vtune ib_dcc ck1g vdd 0 dcc",
+            *[static_line(f"dcc_bank{k}", bank >> k & 1) for k in range(BANK_BITS)],
+            "xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half dcc_bank0 dcc_bank1 dcc_bank2 vtune ib_dcc ck1g "
+            "vdd 0 dcc",
             "cw_ck1g ck1g 0 10f",
             "xclk ck1g ck1gp ck1gn ib_clk vdd 0 clk_cml",
             "* The corrector's output latch starts high, as the bench clock's low level leaves it, so",

@@ -44,10 +44,11 @@ def bus(name, width, value):
     return [(f"{name}{k}", (value >> k) & 1) for k in range(width)]
 
 
-def code_pins(units, dll_code, dcc_code, dll_half=0, dcc_half=0, trim=0, trim_half=0):
+def code_pins(units, dll_code, dcc_code, dll_half=0, dcc_half=0, trim=0, trim_half=0, dcc_bank=4):
     """Static pins of the lane at its held codes; the comparator is idle while data runs."""
     pre, main, post = PRESETS[units] if isinstance(units, str) else units
-    return (bus("dll", 6, dll_code) + bus("dcc", 5, dcc_code) + bus("pre", 3, pre)
+    return (bus("dll", 6, dll_code) + bus("dcc", 5, dcc_code) + bus("dcc_bank", 3, dcc_bank)
+            + bus("pre", 3, pre)
             + bus("main", 6, main) + bus("post", 4, post)
             + [("dll_half", dll_half), ("dcc_half", dcc_half), ("chop", 0), ("cmp_sel", 0),
                ("cmp_zero", 0), ("cmp_clk", 0)] + bus("trim", 5, trim & 0x1F) + [("trim_half", trim_half)])
@@ -192,6 +193,9 @@ def deck(header, netlist, top, channel, groups, pins, t_stop):
     ports = pulses.subckt_ports(text, "dewtap_tx")
     static = [(pin, value) for pin, value in pins if pin in ports]
     lost = [pin for pin, value in pins if value and pin not in ports and pin.endswith("_half")]
+    reset_bank = dict(bus("dcc_bank", 3, 4))
+    lost += [pin for pin, value in pins
+             if pin in reset_bank and pin not in ports and value != reset_bank[pin]]
     if lost:
         raise pulses.BenchError(f"dewtap_tx has no pin {', '.join(lost)} for the held code")
     lines += ["", "* static codes"] + pulses.static_pins(static)
@@ -457,7 +461,7 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
     t_skip = SER_PERIOD + SKIP_BITS * UI
     t_stop = t_skip + LATENCY_GUESS + SEARCH + (COUNTED_BITS + 2) * UI
     pins = code_pins(codes.units, codes.dll_code, codes.dcc_code, codes.dll_half,
-                     codes.dcc_half, codes.trim, codes.trim_half)
+                     codes.dcc_half, codes.trim, codes.trim_half, codes.dcc_bank)
 
     lane_work = work / "lane"
     lane_work.mkdir(parents=True, exist_ok=True)

@@ -80,6 +80,7 @@ class Codes:
     dcc_half: int
     trim: int = 0
     trim_half: int = 0
+    dcc_bank: int = 4
 
 
 @dataclass(frozen=True)
@@ -321,6 +322,9 @@ def clock_deck(header, netlist, codes, transient):
             "vtune": "vtune", "ibias": "ib_dcc"}
     nets.update({f"code{k}": f"dcc{k}" for k in range(5)})
     ports = subckt_ports(text, "dcc")
+    if "bank0" in ports:
+        pins += bits("dcc_bank", 3, codes.dcc_bank)
+        nets.update({f"bank{k}": f"dcc_bank{k}" for k in range(3)})
     for optional in ("half", "vtune", "ibias"):
         if optional not in ports:
             del nets[optional]
