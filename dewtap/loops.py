@@ -7,6 +7,10 @@ import numpy as np
 TRIM_LOW = -16
 TRIM_HIGH = 15
 
+# the corrector's offset bank starts at its middle code
+BANK_RESET = 4
+BANK_HIGH = 7
+
 
 def _finite_array(values, name):
     try:
@@ -50,10 +54,12 @@ class Loop:
     """Comparator input of one loop against its applied code, in each chop phase.
 
     codes are applied codes (code + half / 2) and volts the comparator input at each of them
-    without the comparator's own offset, one array per chop phase.
+    without the comparator's own offset, one array per chop phase, taken at the offset bank's
+    reset code. bank_step is how far the balance moves, in codes, for each step of the bank code
+    (the duty loop's bank; the delay loop has none).
     """
 
-    def __init__(self, codes, volts, settle_ns):
+    def __init__(self, codes, volts, settle_ns, bank_step=1.0):
         self.codes = _finite_array(codes, "codes")
         if self.codes.size < 2:
             raise ValueError("a loop needs at least two codes")
@@ -70,19 +76,23 @@ class Loop:
         self.settle_ns = _finite_number(settle_ns, "settle_ns")
         if self.settle_ns <= 0:
             raise ValueError("settle_ns must be positive")
+        self.bank_step = _finite_number(bank_step, "bank_step")
 
     @classmethod
-    def chopped(cls, codes, signal, path_v, settle_ns):
+    def chopped(cls, codes, signal, path_v, settle_ns, bank_step=1.0):
         """Loop from its chopped signal s(code) and the path offset that the chop does not swap."""
         signal = _finite_array(signal, "signal")
         path_v = _finite_number(path_v, "path_v")
-        return cls(codes, (signal + path_v, -signal + path_v), settle_ns)
+        return cls(codes, (signal + path_v, -signal + path_v), settle_ns, bank_step)
 
-    def v(self, code, phase):
-        """v(code, phase) = (-1)^phase s(code) + v_path."""
+    def v(self, code, phase, bank=BANK_RESET):
+        """v(code, phase) = (-1)^phase s(code - (bank - reset) bank_step) + v_path."""
         if phase not in (0, 1):
             raise ValueError(f"chop phase must be 0 or 1, got {phase!r}")
-        return interpolate(_finite_number(code, "code"), self.codes, self.volts[phase])
+        if isinstance(bank, bool) or int(bank) != bank or not 0 <= bank <= BANK_HIGH:
+            raise ValueError(f"bank must be an integer from 0 to {BANK_HIGH}, got {bank!r}")
+        shifted = _finite_number(code, "code") - (bank - BANK_RESET) * self.bank_step
+        return interpolate(shifted, self.codes, self.volts[phase])
 
     def balance(self, phase, offset_v=0.0):
         """Applied code where a noiseless tracker of this phase settles.
@@ -107,8 +117,11 @@ class Comparator:
     code step moves two.
     """
 
-    def __init__(self, offset_v, trim_step_v, half_step_v=None):
+    def __init__(self, offset_v, trim_step_v, half_step_v=None, delay_ns=0.5):
         self.offset_v = _finite_number(offset_v, "offset_v")
+        self.delay_ns = _finite_number(delay_ns, "delay_ns")
+        if not 0 < self.delay_ns < 4:
+            raise ValueError(f"delay_ns must lie between zero and one clk250 period, got {self.delay_ns}")
         self.trim_step_v = _finite_number(trim_step_v, "trim_step_v")
         if self.trim_step_v <= 0:
             raise ValueError("trim_step_v must be positive, because a higher trim lowers the offset")
@@ -146,10 +159,10 @@ class _Filter:
             self.value = settle(self.value, self.target, elapsed, self.loop.settle_ns)
         self.time_ns = time_ns
 
-    def aim(self, time_ns, code, phase):
+    def aim(self, time_ns, code, phase, bank=BANK_RESET):
         first = self.time_ns is None
         self.advance(time_ns)
-        self.target = self.loop.v(code, phase)
+        self.target = self.loop.v(code, phase, bank)
         if first:
             self.value = self.target
 
@@ -178,14 +191,14 @@ class Plant:
     def dcc(self):
         return self.filters["dcc"].loop
 
-    def apply(self, time_ns, dll_code, dcc_code, chop):
-        """New applied codes (code + half / 2) and chop phase from time_ns on."""
+    def apply(self, time_ns, dll_code, dcc_code, chop, dcc_bank=BANK_RESET):
+        """New applied codes (code + half / 2), chop phase and duty bank code from time_ns on."""
         time_ns = _finite_number(time_ns, "time_ns")
         if chop not in (0, 1):
             raise ValueError(f"chop must be 0 or 1, got {chop!r}")
         self.filters["dll"].aim(time_ns, dll_code, chop)
-        self.filters["dcc"].aim(time_ns, dcc_code, chop)
-        self.applied = (float(dll_code), float(dcc_code), int(chop))
+        self.filters["dcc"].aim(time_ns, dcc_code, chop, dcc_bank)
+        self.applied = (float(dll_code), float(dcc_code), int(chop), int(dcc_bank))
 
     def drift(self, time_ns, dll=None, dcc=None):
         """Swap in new loop curves at time_ns, and the filters settle toward them."""

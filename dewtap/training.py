@@ -22,7 +22,6 @@ JOB_VARIABLE = "DEWTAP_JOB"
 
 CLK250_NS = 4
 RESET_CYCLES = 20
-COMPARATOR_DELAY_NS = 0.5
 START_LIMIT_US = 2.0
 WATCH_US = 40.0   # twice the cold training limit
 IDLE_FLUSH_CYCLES = 8
@@ -218,7 +217,7 @@ class Harness:
                 self.trace.append((time_ns / 1e3, "dll", chop, dll_code))
             self.decisions.append(decision)
 
-            await Timer(COMPARATOR_DELAY_NS, unit="ns")
+            await Timer(self.plant.comparator.delay_ns, unit="ns")
             dut.cmp_q.value = decision
 
     # register port
