@@ -90,10 +90,23 @@ def propagation_constant(f_hz):
     return np.sqrt(series_impedance(f_hz) * shunt_admittance(f_hz))
 
 
-def delay():
+def characteristic_impedance(f_hz):
+    """Zc = sqrt(Z / Y), in ohm; infinite at DC, where Y is zero."""
+    with np.errstate(divide="ignore"):
+        return np.sqrt(series_impedance(f_hz) / shunt_admittance(f_hz))
+
+
+def _length(length):
+    length = LENGTH if length is None else length
+    if not np.isfinite(length) or length < 0:
+        raise ValueError(f"channel length {length} m is not a length")
+    return length
+
+
+def delay(length=None):
     """Delay of the line at high frequency, in s."""
     capacitance_infinity, _ = _dielectric_terms()
-    return LENGTH * np.sqrt(INDUCTANCE * capacitance_infinity)
+    return _length(length) * np.sqrt(INDUCTANCE * capacitance_infinity)
 
 
 def _sinh_ratio(x):
@@ -103,44 +116,85 @@ def _sinh_ratio(x):
     return ratio
 
 
-def abcd(f_hz):
-    """A = D = cosh(gamma l), B = Zc sinh(gamma l), C = sinh(gamma l) / Zc, shape (n, 2, 2)."""
+def _scaled_sinh_ratio(x):
+    """sinh(x) exp(-x) / x = -expm1(-2x) / 2x, which is 1 at x = 0."""
+    ratio = np.ones_like(x)
+    nonzero = x != 0
+    ratio[nonzero] = -np.expm1(-2 * x[nonzero]) / (2 * x[nonzero])
+    return ratio
+
+
+def abcd(f_hz, length=None):
+    """A = D = cosh(gamma l), B = Zc sinh(gamma l), C = sinh(gamma l) / Zc, shape (n, 2, 2).
+
+    The terms overflow once Re(gamma l) passes about 710; scaled_abcd stays finite.
+    """
+    length = _length(length)
     impedance = np.atleast_1d(series_impedance(f_hz))
     admittance = np.atleast_1d(shunt_admittance(f_hz))
 
     # Zc = Z / gamma, so B and C are written with sinh(x) / x to stay finite at DC
-    x = np.atleast_1d(propagation_constant(f_hz) * LENGTH)
+    x = np.atleast_1d(propagation_constant(f_hz) * length)
     ratio = _sinh_ratio(x)
     matrix = np.empty((x.size, 2, 2), dtype=complex)
     matrix[:, 0, 0] = np.cosh(x)
-    matrix[:, 0, 1] = impedance * LENGTH * ratio
-    matrix[:, 1, 0] = admittance * LENGTH * ratio
+    matrix[:, 0, 1] = impedance * length * ratio
+    matrix[:, 1, 0] = admittance * length * ratio
     matrix[:, 1, 1] = np.cosh(x)
     return matrix
 
 
-def s_parameters(f_hz, reference_ohm=REFERENCE_OHM):
-    """S matrix of one leg, shape (n, 2, 2)."""
-    matrix = abcd(f_hz)
-    a, b = matrix[:, 0, 0], matrix[:, 0, 1]
-    c, d = matrix[:, 1, 0], matrix[:, 1, 1]
-    z0 = reference_ohm
-    denominator = a + b / z0 + c * z0 + d
+def scaled_abcd(f_hz, length=None):
+    """ABCD times exp(-gamma l), and exp(-gamma l), shapes (n, 2, 2) and (n,).
+
+    Both stay finite for any length and loss, and exp(-gamma l) goes to zero where
+    the plain terms would overflow. A load's transfer through the line is then
+    exp(-gamma l) over the scaled terms.
+    """
+    length = _length(length)
+    f_hz = np.atleast_1d(np.asarray(f_hz, dtype=float))
+    if not np.all(np.isfinite(f_hz)) or np.any(f_hz < 0):
+        raise ValueError("channel frequencies must be finite and not negative")
+    impedance = series_impedance(f_hz)
+    admittance = shunt_admittance(f_hz)
+
+    x = propagation_constant(f_hz) * length
+    decay = np.exp(-x)
+    ratio = _scaled_sinh_ratio(x)
+    matrix = np.empty((x.size, 2, 2), dtype=complex)
+    matrix[:, 0, 0] = (1 + decay ** 2) / 2
+    matrix[:, 0, 1] = impedance * length * ratio
+    matrix[:, 1, 0] = admittance * length * ratio
+    matrix[:, 1, 1] = matrix[:, 0, 0]
+    return matrix, decay
+
+
+def s_parameters(f_hz, reference_ohm=REFERENCE_OHM, length=None):
+    """S matrix of one leg, shape (n, 2, 2); reference_ohm may vary with frequency.
+
+    The line is symmetric and reciprocal (A = D, AD - BC = 1), so with every ABCD
+    term scaled by exp(-gamma l) the denominator stays of order one and
+    S21 = 2 exp(-gamma l) / (2 A + B / z0 + C z0) goes to zero instead of inf / inf.
+    """
+    matrix, decay = scaled_abcd(f_hz, length)
+    a, b, c = matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0]
+    z0 = np.broadcast_to(np.asarray(reference_ohm), a.shape)
+    denominator = 2 * a + b / z0 + c * z0
 
     s = np.empty_like(matrix)
-    s[:, 0, 0] = (a + b / z0 - c * z0 - d) / denominator
-    s[:, 0, 1] = 2 * (a * d - b * c) / denominator
-    s[:, 1, 0] = 2 / denominator
-    s[:, 1, 1] = (-a + b / z0 - c * z0 + d) / denominator
+    s[:, 0, 0] = (b / z0 - c * z0) / denominator
+    s[:, 0, 1] = 2 * decay / denominator
+    s[:, 1, 0] = s[:, 0, 1]
+    s[:, 1, 1] = s[:, 0, 0]
     return s
 
 
-def network(freqs_hz):
+def network(freqs_hz, length=None):
     """One leg as a 2-port skrf.Network referred to 50 ohm."""
     freqs_hz = np.atleast_1d(np.asarray(freqs_hz, dtype=float))
     frequency = skrf.Frequency.from_f(freqs_hz, unit="hz")
-    return skrf.Network(frequency=frequency, s=s_parameters(freqs_hz), z0=REFERENCE_OHM,
-                        name="channel")
+    return skrf.Network(frequency=frequency, s=s_parameters(freqs_hz, length=length),
+                        z0=REFERENCE_OHM, name="channel")
 
 
 def loss_db(f_hz):
