@@ -91,7 +91,7 @@ def propagation_constant(f_hz):
 
 
 def characteristic_impedance(f_hz):
-    """Zc = sqrt(Z / Y), in ohm; infinite at DC, where Y is zero."""
+    """Zc = sqrt(Z / Y), in ohm, which is infinite at DC where Y is zero."""
     with np.errstate(divide="ignore"):
         return np.sqrt(series_impedance(f_hz) / shunt_admittance(f_hz))
 
@@ -127,7 +127,7 @@ def _scaled_sinh_ratio(x):
 def abcd(f_hz, length=None):
     """A = D = cosh(gamma l), B = Zc sinh(gamma l), C = sinh(gamma l) / Zc, shape (n, 2, 2).
 
-    The terms overflow once Re(gamma l) passes about 710; scaled_abcd stays finite.
+    The terms overflow once Re(gamma l) passes about 710, where scaled_abcd still holds.
     """
     length = _length(length)
     impedance = np.atleast_1d(series_impedance(f_hz))
@@ -170,7 +170,7 @@ def scaled_abcd(f_hz, length=None):
 
 
 def s_parameters(f_hz, reference_ohm=REFERENCE_OHM, length=None):
-    """S matrix of one leg, shape (n, 2, 2); reference_ohm may vary with frequency.
+    """S matrix of one leg, shape (n, 2, 2), against a reference that may vary with frequency.
 
     The line is symmetric and reciprocal (A = D, AD - BC = 1), so with every ABCD
     term scaled by exp(-gamma l) the denominator stays of order one and
@@ -190,7 +190,7 @@ def s_parameters(f_hz, reference_ohm=REFERENCE_OHM, length=None):
 
 
 def network(freqs_hz, length=None):
-    """One leg as a 2-port skrf.Network referred to 50 ohm."""
+    """One leg as a 2-port skrf.Network referred to 50 ohm, LENGTH long unless given."""
     freqs_hz = np.atleast_1d(np.asarray(freqs_hz, dtype=float))
     frequency = skrf.Frequency.from_f(freqs_hz, unit="hz")
     return skrf.Network(frequency=frequency, s=s_parameters(freqs_hz, length=length),

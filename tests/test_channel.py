@@ -91,6 +91,15 @@ def test_long_channel_finite_on_model_grid(length):
     assert abs(s[-1, 1, 0]) < 1e-150
     assert np.all(np.abs(s) <= 1)
 
+    matrix, decay = channel.scaled_abcd(MODEL_GRID_HZ, length)
+    assert np.all(np.isfinite(matrix)) and np.all(np.isfinite(decay))
+
+
+def test_abcd_of_18_db_channel_finite():
+    # The model reads the ABCD terms that scikit-rf derives from S
+    matrix = channel.network(MODEL_GRID_HZ, 1.27 * channel.LENGTH).a
+    assert np.all(np.isfinite(matrix))
+
 
 def test_longer_channel_has_more_loss():
     assert channel.loss_db(1e9) == pytest.approx(14.2, abs=0.05)
