@@ -113,6 +113,37 @@ def test_chop_swaps_the_dcc_decision_too():
     assert plant.decide(2000.0, 1, 0, 0) == 1
 
 
+# offset bank
+
+def test_a_higher_bank_code_moves_the_balance_up():
+    loop = Loop.chopped(CODES, GAIN * (20.0 - CODES), 0.0, 20.0, bank_step=1.1)
+    assert loop.v(20.0, 0) == pytest.approx(0.0)
+    assert loop.v(21.1, 0, bank=5) == pytest.approx(0.0)
+    assert loop.v(16.7, 0, bank=1) == pytest.approx(0.0)
+    assert loop.v(20.0, 0, bank=6) == pytest.approx(GAIN * 2.2)
+    assert loop.v(20.0, 1, bank=6) == pytest.approx(-GAIN * 2.2)
+
+
+def test_bank_outside_three_bits_raises():
+    loop = linear_loop(16.0)
+    loop.v(16.0, 0, bank=0)
+    loop.v(16.0, 0, bank=7)
+    for bank in (-1, 8, 2.5, True):
+        with pytest.raises(ValueError):
+            loop.v(16.0, 0, bank=bank)
+
+
+def test_bank_moves_the_duty_loop_alone():
+    plant = settled_plant(linear_loop(30.0), linear_loop(16.0), Comparator(0.0, 0.5e-3), dll_code=30.0,
+                          dcc_code=16.0)
+    plant.apply(100.0, 30.0, 16.0, 0, dcc_bank=6)
+    assert plant.filtered(1000.0, "dll") == pytest.approx(0.0)
+    assert plant.filtered(1000.0, "dcc") == pytest.approx(GAIN * 2.0)
+    assert plant.applied == (30.0, 16.0, 0, 6)
+    with pytest.raises(ValueError):
+        plant.apply(1100.0, 30.0, 16.0, 0, dcc_bank=8)
+
+
 # settling
 
 def test_filter_settles_with_the_loop_time_constant():
