@@ -12,7 +12,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from dewtap.loops import Loop, Plant
+from dewtap.loops import BANK_RESET, Loop, Plant
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL_DIR = ROOT / "rtl"
@@ -49,12 +49,17 @@ STATUS_READY = 1 << 0
 STATUS_IDLE = 1 << 1
 STATUS_TRAINING = 1 << 2
 STATUS_REFUSED = 1 << 3
+STATUS_BANK_SHIFT = 4
+STATUS_BANK = 0x7 << STATUS_BANK_SHIFT
 
 FLAG_NAMES = ("dll_timeout", "dll_rail", "dcc_timeout", "dcc_rail", "preset_timeout", "trim_rail")
 
 OUTPUTS = ("word_clk", "reg_rdata", "ser_data", "cmp_clk", "cmp_sel", "cmp_zero", "chop", "cmp_trim",
-           "cmp_trim_half", "dll_code", "dll_half", "dcc_code", "dcc_half", "seg_pre", "seg_main", "seg_post",
-           "ready", "idle", "flags")
+           "cmp_trim_half", "dll_code", "dll_half", "dcc_code", "dcc_half", "dcc_bank", "seg_pre", "seg_main",
+           "seg_post", "ready", "idle", "flags")
+
+# codes that the plant answers to
+PLANT_INPUTS = ("dll_code", "dll_half", "dcc_code", "dcc_half", "dcc_bank", "chop")
 
 
 class SimulationError(RuntimeError):
@@ -80,6 +85,7 @@ class TrainingResult:
     segments: tuple = (None, None, None)
     trim_half: int = 0
     watched_us: float = float("nan")
+    dcc_bank: int = BANK_RESET
 
     @property
     def dll_applied(self):
@@ -160,7 +166,7 @@ class Harness:
     def start_plant(self):
         if self.plant is None:
             return
-        for name in ("dll_code", "dll_half", "dcc_code", "dcc_half", "chop"):
+        for name in PLANT_INPUTS:
             cocotb.start_soon(self.watch(getattr(self.dut, name)))
         cocotb.start_soon(self.answer())
         self.apply()
@@ -176,19 +182,21 @@ class Harness:
     # plant
 
     def applied(self):
+        """(dll, dcc, chop, dcc_bank) as the plant takes them, or None while any is x or z."""
         dut = self.dut
-        values = [level(getattr(dut, name)) for name in ("dll_code", "dll_half", "dcc_code", "dcc_half", "chop")]
+        values = [level(getattr(dut, name)) for name in PLANT_INPUTS]
         if None in values:
             return None
-        dll_code, dll_half, dcc_code, dcc_half, chop = values
-        return dll_code + dll_half / 2, dcc_code + dcc_half / 2, chop
+        dll_code, dll_half, dcc_code, dcc_half, dcc_bank, chop = values
+        return dll_code + dll_half / 2, dcc_code + dcc_half / 2, chop, dcc_bank
 
     def apply(self):
         if self.plant is None:
             return
         codes = self.applied()
         if codes is not None:
-            self.plant.apply(now_ns(), *codes)
+            dll, dcc, chop, dcc_bank = codes
+            self.plant.apply(now_ns(), dll, dcc, chop, dcc_bank=dcc_bank)
 
     async def watch(self, signal):
         while True:
@@ -208,7 +216,7 @@ class Harness:
             trim = signed5(trim)
             decision = self.plant.decide(time_ns, cmp_sel, cmp_zero, trim, trim_half)
 
-            dll_code, dcc_code, chop = codes
+            dll_code, dcc_code, chop, _ = codes
             if cmp_zero:
                 self.trace.append((time_ns / 1e3, "trim", chop, trim))
             elif cmp_sel:
@@ -287,7 +295,7 @@ class Harness:
         dut = self.dut
         values = {name: level(getattr(dut, name))
                   for name in ("ready", "idle", "flags", "dll_code", "dll_half", "dcc_code", "dcc_half",
-                               "cmp_trim", "cmp_trim_half", "seg_pre", "seg_main", "seg_post")}
+                               "dcc_bank", "cmp_trim", "cmp_trim_half", "seg_pre", "seg_main", "seg_post")}
         missing = [name for name, value in values.items() if value is None]
         if missing:
             raise SimulationError(f"x or z on {', '.join(missing)} at {now_ns()} ns")
@@ -299,7 +307,9 @@ class Harness:
         """Names of the read-only registers that disagree with the ports."""
         codes = self.codes()
         expected = {
-            STATUS: (STATUS_READY | STATUS_IDLE, codes["ready"] * STATUS_READY | codes["idle"] * STATUS_IDLE),
+            STATUS: (STATUS_READY | STATUS_IDLE | STATUS_BANK,
+                     codes["ready"] * STATUS_READY | codes["idle"] * STATUS_IDLE
+                     | codes["dcc_bank"] << STATUS_BANK_SHIFT),
             FLAGS: (0x3F, codes["flags"]),
             DLL: (0x7F, codes["dll_code"] | codes["dll_half"] << 6),
             DCC: (0x3F, codes["dcc_code"] | codes["dcc_half"] << 5),
@@ -504,7 +514,7 @@ def train(plant, work_dir, preset=2, idle_return=True, idle_us=2.0, drift=None, 
     return TrainingResult(
         ready=bool(final["ready"]), flags=final["flags"],
         dll_code=final["dll_code"], dll_half=final["dll_half"],
-        dcc_code=final["dcc_code"], dcc_half=final["dcc_half"], trim=final["trim"],
+        dcc_code=final["dcc_code"], dcc_half=final["dcc_half"], dcc_bank=final["dcc_bank"], trim=final["trim"],
         trim_half=final["trim_half"],
         training_us=saved["training_us"], watched_us=saved["watched_us"],
         idle_return_us=saved["idle_return_us"],

@@ -32,6 +32,7 @@ module dewtap_ctrl #(
   output logic        dll_half,
   output logic [4:0]  dcc_code,
   output logic        dcc_half,
+  output logic [2:0]  dcc_bank,
   output logic [2:0]  seg_pre,
   output logic [5:0]  seg_main,
   output logic [3:0]  seg_post,
@@ -58,6 +59,7 @@ module dewtap_ctrl #(
   logic        dll_phase, dcc_phase;
   logic        trim_rail, dll_rail, dcc_rail;
   logic        dll_timed_out, dcc_timed_out, preset_timed_out;
+  logic        dcc_searched, dcc_search_high, dcc_search_low;
   logic [3:0]  state;
   logic        training;
 
@@ -109,12 +111,12 @@ module dewtap_ctrl #(
     .ready         (ready),
     .idle          (idle),
     .training      (training),
-    .state         (state),
     .flags         (flags),
     .dll_code      (dll_code),
     .dll_half      (dll_half),
     .dcc_code      (dcc_code),
     .dcc_half      (dcc_half),
+    .dcc_bank      (dcc_bank),
     .cmp_trim      (cmp_trim),
     .cmp_trim_half (cmp_trim_half)
   );
@@ -133,7 +135,10 @@ module dewtap_ctrl #(
     .trim_busy        (trim_busy),
     .dll_busy         (dll_busy),
     .dcc_busy         (dcc_busy),
-    .flags_clear      (flags == '0),
+    .dcc_searched     (dcc_searched),
+    .dcc_search_high  (dcc_search_high),
+    .dcc_search_low   (dcc_search_low),
+    .loop_timed_out   (dll_timed_out || dcc_timed_out),
     .trim_start       (trim_start),
     .dll_start        (dll_start),
     .dcc_start        (dcc_start),
@@ -142,6 +147,7 @@ module dewtap_ctrl #(
     .seg_pre          (seg_pre),
     .seg_main         (seg_main),
     .seg_post         (seg_post),
+    .dcc_bank         (dcc_bank),
     .preset_timed_out (preset_timed_out),
     .state            (state),
     .ready            (ready),
@@ -172,18 +178,21 @@ module dewtap_ctrl #(
     .SETTLE_CYCLES  (DLL_SETTLE_CYCLES),
     .TIMEOUT_CYCLES (DLL_TIMEOUT_CYCLES)
   ) delay_loop (
-    .clk       (word_clk),
-    .rst_n     (word_rst_n),
-    .start     (dll_start),
-    .search    (search),
-    .decision  (decision),
-    .strobe    (dll_strobe),
-    .phase     (dll_phase),
-    .code      (dll_code),
-    .half      (dll_half),
-    .busy      (dll_busy),
-    .timed_out (dll_timed_out),
-    .rail      (dll_rail)
+    .clk         (word_clk),
+    .rst_n       (word_rst_n),
+    .start       (dll_start),
+    .search      (search),
+    .decision    (decision),
+    .strobe      (dll_strobe),
+    .phase       (dll_phase),
+    .code        (dll_code),
+    .half        (dll_half),
+    .busy        (dll_busy),
+    .timed_out   (dll_timed_out),
+    .rail        (dll_rail),
+    .searched    (),
+    .search_high (),
+    .search_low  ()
   );
 
   dewtap_loop #(
@@ -191,18 +200,21 @@ module dewtap_ctrl #(
     .SETTLE_CYCLES  (DCC_SETTLE_CYCLES),
     .TIMEOUT_CYCLES (DCC_TIMEOUT_CYCLES)
   ) duty_loop (
-    .clk       (word_clk),
-    .rst_n     (word_rst_n),
-    .start     (dcc_start),
-    .search    (search),
-    .decision  (decision),
-    .strobe    (dcc_strobe),
-    .phase     (dcc_phase),
-    .code      (dcc_code),
-    .half      (dcc_half),
-    .busy      (dcc_busy),
-    .timed_out (dcc_timed_out),
-    .rail      (dcc_rail)
+    .clk         (word_clk),
+    .rst_n       (word_rst_n),
+    .start       (dcc_start),
+    .search      (search),
+    .decision    (decision),
+    .strobe      (dcc_strobe),
+    .phase       (dcc_phase),
+    .code        (dcc_code),
+    .half        (dcc_half),
+    .busy        (dcc_busy),
+    .timed_out   (dcc_timed_out),
+    .rail        (dcc_rail),
+    .searched    (dcc_searched),
+    .search_high (dcc_search_high),
+    .search_low  (dcc_search_low)
   );
 
   // Only one loop runs at a time and the idle ones hold their strobe and phase low, so these ORs

@@ -21,7 +21,10 @@ module dewtap_loop #(
   output logic             half,
   output logic             busy,
   output logic             timed_out,
-  output logic             rail
+  output logic             rail,
+  output logic             searched,
+  output logic             search_high,
+  output logic             search_low
 );
 
   localparam int AVERAGE       = 16;
@@ -75,6 +78,7 @@ module dewtap_loop #(
 
   assign complete  = busy && &done;
   assign timed_out = |late;
+  assign searched  = busy && trial_bit == '0;
 
   // settling wait, strobe and applied code
   always_ff @(posedge clk or negedge rst_n)
@@ -192,29 +196,33 @@ module dewtap_loop #(
   // search, trackers and averages
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      phase_code <= '0;
-      trial_bit  <= '0;
-      decided    <= '0;
-      last_up    <= '0;
-      reversed   <= '0;
-      late       <= '0;
-      done       <= '0;
-      count      <= '0;
-      sum        <= '0;
-      rail       <= 1'b0;
+      phase_code  <= '0;
+      trial_bit   <= '0;
+      decided     <= '0;
+      last_up     <= '0;
+      reversed    <= '0;
+      late        <= '0;
+      done        <= '0;
+      count       <= '0;
+      sum         <= '0;
+      rail        <= 1'b0;
+      search_high <= 1'b0;
+      search_low  <= 1'b0;
     end else if (start) begin
       for (int k = 0; k < 2; k++) begin
         phase_code[k] <= search ? '0 : code;
         trial_bit[k]  <= search ? TOP_BIT : '0;
       end
-      decided  <= '0;
-      last_up  <= '0;
-      reversed <= '0;
-      late     <= '0;
-      done     <= '0;
-      count    <= '0;
-      sum      <= '0;
-      rail     <= 1'b0;
+      decided     <= '0;
+      last_up     <= '0;
+      reversed    <= '0;
+      late        <= '0;
+      done        <= '0;
+      count       <= '0;
+      sum         <= '0;
+      rail        <= 1'b0;
+      search_high <= 1'b0;
+      search_low  <= 1'b0;
     end else if (busy) begin
       for (int k = 0; k < 2; k++) begin
         if (expired && !reversed[k]) begin
@@ -227,6 +235,8 @@ module dewtap_loop #(
             phase_code[k] <= up ? kept_code : current_code;
             trial_bit[k]  <= next_bit;
             if (search_ends && (up ? kept_rail : dropped_rail)) rail <= 1'b1;
+            if (search_ends && up && kept_rail)                 search_high <= 1'b1;
+            if (search_ends && !up && dropped_rail)             search_low  <= 1'b1;
           end else begin
             phase_code[k] <= up ? raised_code : lowered_code;
             decided[k]    <= 1'b1;

@@ -2,6 +2,8 @@
 // Training sequencer: preset load, comparator trim, delay lock, duty calibration, idle and
 // re-track. Every step runs to its end so that all flags of a failed training can be read, and
 // the driver units always walk toward the selected preset, so a preset change in idle is loaded.
+// In cold training a duty search that ends on a rail steps the corrector's offset bank one code
+// toward the balance and searches again, until a search ends off the rails or the bank runs out.
 
 module dewtap_sequencer #(
   parameter int PRESET_TIMEOUT_CYCLES = 64
@@ -17,7 +19,10 @@ module dewtap_sequencer #(
   input  logic       trim_busy,
   input  logic       dll_busy,
   input  logic       dcc_busy,
-  input  logic       flags_clear,
+  input  logic       dcc_searched,
+  input  logic       dcc_search_high,
+  input  logic       dcc_search_low,
+  input  logic       loop_timed_out,
 
   output logic       trim_start,
   output logic       dll_start,
@@ -27,6 +32,7 @@ module dewtap_sequencer #(
   output logic [2:0] seg_pre,
   output logic [5:0] seg_main,
   output logic [3:0] seg_post,
+  output logic [2:0] dcc_bank,
   output logic       preset_timed_out,
   output logic [3:0] state,
   output logic       ready,
@@ -45,6 +51,7 @@ module dewtap_sequencer #(
   } step_t;
 
   localparam int TIMER_WIDTH = $clog2(PRESET_TIMEOUT_CYCLES);
+  localparam logic [2:0] BANK_RESET = 3'd4;
   localparam logic [TIMER_WIDTH-1:0] TIMER_LAST = TIMER_WIDTH'(PRESET_TIMEOUT_CYCLES - 1);
 
   step_t                  step;
@@ -56,10 +63,18 @@ module dewtap_sequencer #(
   logic                   loaded;
   logic                   give_pre, give_main, give_post;
   logic                   take_pre, take_main, take_post;
+  logic                   bank_down, bank_up;
 
   assign state    = step;
-  assign ready    = step == RUN && flags_clear;
+  // The rail flags are status. A phase whose balance lies beyond a rail never reverses and
+  // sets its loop's time-out, so only the time-outs hold ready low.
+  assign ready    = step == RUN && !loop_timed_out && !preset_timed_out;
   assign training = step == PRESET || step == TRIM || step == DLL || step == DCC;
+
+  // A search that ends at full scale leaves the balance above the fine range, and a lower bank
+  // code moves the balance down. One that ends at zero asks for a higher bank code.
+  assign bank_down = dcc_search_high && !dcc_search_low && dcc_bank != 3'd0;
+  assign bank_up   = dcc_search_low && !dcc_search_high && dcc_bank != 3'd7;
 
   // step order
   always_comb begin
@@ -95,7 +110,10 @@ module dewtap_sequencer #(
         end
 
       DCC:
-        if (!dcc_start && !dcc_busy) step_next = RUN;
+        if (!dcc_start && !dcc_busy)
+          step_next = RUN;
+        else if (!dcc_start && cold && dcc_searched && (bank_down || bank_up))
+          dcc_launch = 1'b1;
 
       IDLE:
         if (train)
@@ -127,6 +145,7 @@ module dewtap_sequencer #(
       preset_timed_out <= 1'b0;
       cmp_sel          <= 1'b0;
       idle             <= 1'b0;
+      dcc_bank         <= BANK_RESET;
     end else begin
       step       <= step_next;
       trim_start <= trim_launch;
@@ -144,6 +163,11 @@ module dewtap_sequencer #(
         timer <= timer + 1'b1;
         if (!loaded && timer == TIMER_LAST) preset_timed_out <= 1'b1;
       end
+
+      // bank from the middle at each cold duty search, then a step for each search again
+      if (dcc_launch && step == DLL && cold)           dcc_bank <= BANK_RESET;
+      else if (dcc_launch && step == DCC && bank_down) dcc_bank <= dcc_bank - 1'b1;
+      else if (dcc_launch && step == DCC && bank_up)   dcc_bank <= dcc_bank + 1'b1;
 
       if (step == IDLE && step_next == DLL) cold <= 1'b0;
       if (step == DCC && step_next == RUN)  trained <= 1'b1;

@@ -68,6 +68,7 @@ def test_training_holds_the_balance(tmp_path):
     residual = Comparator(1.2e-3, 0.5e-3).v_cmp(result.trim, result.trim_half)
     assert 0 <= residual <= 0.25e-3
     assert (result.trim, result.trim_half) == (2, 0)
+    assert result.dcc_bank == 4
     assert 0 < result.training_us < 20
     assert result.cold["register_mismatches"] == []
     loops = {loop for _, loop, _, _ in result.trace}
@@ -88,9 +89,26 @@ def test_unfinished_training_raises(tmp_path):
     with pytest.raises(SimulationError, match="not finished"):
         train(plant(), tmp_path, idle_return=False, limit_us=3.0)
 
+
 def test_training_without_ready_is_watched(tmp_path):
     result = train(plant(dll_balance=70.0), tmp_path, idle_return=False, watch_us=25.0)
     assert not result.ready
-    assert "dll_rail" in result.flag_names() or "dll_timeout" in result.flag_names()
+    assert {"dll_rail", "dll_timeout"} <= set(result.flag_names())
     assert np.isnan(result.training_us)
     assert 25.0 <= result.watched_us < 25.1
+
+
+def test_bank_brings_the_duty_balance_back(tmp_path):
+    result = train(plant(dcc_balance=33.4), tmp_path, idle_return=False)
+    assert result.ready
+    assert result.dcc_bank == 1
+    assert result.cold["dcc_bank"] == 1
+    assert abs(result.dcc_applied - 30.4) <= 0.5
+    assert result.flag_names() == ["dcc_rail"]
+    assert result.cold["register_mismatches"] == []
+    assert 0 < result.training_us < 20
+
+
+def test_bank_outputs_are_watched():
+    assert "dcc_bank" in training.OUTPUTS
+    assert "dcc_bank" in training.PLANT_INPUTS

@@ -10,8 +10,9 @@ from dewtap.training import (COMMIT, CTRL, DLL, FLAGS, OUTPUTS, STAGE_HI, STAGE_
 # after reset, pre/main/post units
 PRESETS = ((0, 32, 0), (0, 26, 6), (3, 21, 8), (0, 22, 10))
 
-# outputs in reset that are not zero
-RESET_VALUES = {"dll_code": 32, "dcc_code": 16, "seg_pre": 3, "seg_main": 21, "seg_post": 8}
+# outputs in reset that are not zero, with reg_addr parked on STATUS, whose bank field reads 4
+RESET_VALUES = {"dll_code": 32, "dcc_code": 16, "dcc_bank": 4, "seg_pre": 3, "seg_main": 21, "seg_post": 8,
+                "reg_rdata": 0x40}
 
 
 def stage_low(pre, post):
@@ -169,7 +170,7 @@ async def idle_request_run(dut):
     end_ns = await bench.until_done(start_ns, job["limit_us"])
     await bench.wait_us(0.1)
     entered = bench.codes()
-    state = (await bench.read(STATUS)) >> 4
+    status = await bench.read(STATUS)
     await bench.wait_us(job["idle_us"])
     kept = bench.codes()
 
@@ -183,7 +184,7 @@ async def idle_request_run(dut):
         "training_when_asked": training_when_asked,
         "training_us": (end_ns - start_ns) / 1e3,
         "entered": entered,
-        "state": state,
+        "status": status,
         "kept": kept,
         "final": final,
     })

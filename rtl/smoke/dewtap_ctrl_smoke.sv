@@ -21,6 +21,7 @@ module dewtap_ctrl_smoke;
   logic        dll_half;
   logic [4:0]  dcc_code;
   logic        dcc_half;
+  logic [2:0]  dcc_bank;
   logic [2:0]  seg_pre;
   logic [5:0]  seg_main;
   logic [3:0]  seg_post;
@@ -33,7 +34,8 @@ module dewtap_ctrl_smoke;
 
   always #2 clk250 = ~clk250;
 
-  // plant: balances and path offsets in codes, comparator offset and trim step in mV, 1 mV a code
+  // plant: balances and path offsets in codes, comparator offset and trim step in mV, 1 mV a code;
+  // the duty balance is given at bank code 4 and moves one code for each bank code
   real dll_balance  = 30.3;
   real dll_path     = 0.8;
   real dcc_balance  = 20.7;
@@ -49,7 +51,7 @@ module dewtap_ctrl_smoke;
     real code, balance, path, sign;
     if (cmp_zero) return trimmed_offset();
     code    = cmp_sel ? dcc_code + 0.5 * dcc_half : dll_code + 0.5 * dll_half;
-    balance = cmp_sel ? dcc_balance : dll_balance;
+    balance = cmp_sel ? dcc_balance + (int'(dcc_bank) - 4) : dll_balance;
     path    = cmp_sel ? dcc_path : dll_path;
     sign    = chop ? -1.0 : 1.0;
     return sign * (balance - code) + path + trimmed_offset();
@@ -61,7 +63,7 @@ module dewtap_ctrl_smoke;
   realtime last_change = 0;
   int strobes = 0;
 
-  always @(dll_code, dll_half, dcc_code, dcc_half, chop, cmp_sel, cmp_zero, cmp_trim,
+  always @(dll_code, dll_half, dcc_code, dcc_half, dcc_bank, chop, cmp_sel, cmp_zero, cmp_trim,
            cmp_trim_half)
     last_change = $realtime;
 
@@ -184,8 +186,8 @@ module dewtap_ctrl_smoke;
     rst_n = 1'b0;
     #50;
     if ($isunknown({word_clk, reg_rdata, ser_data, cmp_clk, cmp_sel, cmp_zero, chop, cmp_trim,
-                    cmp_trim_half, dll_code, dll_half, dcc_code, dcc_half, seg_pre, seg_main, seg_post, ready,
-                    idle, flags})) begin
+                    cmp_trim_half, dll_code, dll_half, dcc_code, dcc_half, dcc_bank, seg_pre, seg_main,
+                    seg_post, ready, idle, flags})) begin
       $display("FAIL an output is unknown in reset");
       failures++;
     end else
@@ -206,14 +208,14 @@ module dewtap_ctrl_smoke;
     write_reg(4'h6, {1'b0, 4'd8, 3'd3});
     write_reg(4'h7, 8'd20);
     write_reg(4'h8, 8'd1);
-    expect_reg(4'h1, 8'h08, "STATUS after a commit of 31 units");
+    expect_reg(4'h1, 8'h48, "STATUS after a commit of 31 units");
     expect_reg(4'hB, 8'd26, "P1 main kept");
     write_reg(4'h7, 8'd21);
-    expect_reg(4'h1, 8'h00, "STATUS after an accepted write");
+    expect_reg(4'h1, 8'h40, "STATUS after an accepted write");
     write_reg(4'h3, 8'h11);
-    expect_reg(4'h1, 8'h08, "STATUS after a write to DLL");
+    expect_reg(4'h1, 8'h48, "STATUS after a write to DLL");
     write_reg(4'h8, 8'd1);
-    expect_reg(4'h1, 8'h00, "STATUS after a commit of 32 units");
+    expect_reg(4'h1, 8'h40, "STATUS after a commit of 32 units");
     expect_reg(4'hA, {1'b0, 4'd8, 3'd3}, "P1 low committed");
     expect_reg(4'hB, 8'd21, "P1 main committed");
 
@@ -225,8 +227,8 @@ module dewtap_ctrl_smoke;
     write_reg(4'h0, 8'h21);
     wait_trained(5000, cold_time);
     $display("cold training %0.3f us, %0d strobes", cold_time / 1000.0, strobes);
-    if (!ready || flags != 0) begin
-      $display("FAIL cold training ended with ready %b, flags %b", ready, flags);
+    if (!ready || flags != 0 || dcc_bank != 4) begin
+      $display("FAIL cold training ended with ready %b, flags %b, bank %0d", ready, flags, dcc_bank);
       failures++;
     end
     expect_close("trim residual", trimmed_offset(), 0.25 * trim_step, 0.25 * trim_step);
@@ -259,20 +261,32 @@ module dewtap_ctrl_smoke;
     write_reg(4'h0, 8'h30);
     wait_trained(5000, return_time);
     $display("idle return %0.3f us, %0d strobes", return_time / 1000.0, strobes);
-    if (!ready || flags != 0) begin
-      $display("FAIL idle return ended with ready %b, flags %b", ready, flags);
+    if (!ready || flags != 0 || dcc_bank != 4) begin
+      $display("FAIL idle return ended with ready %b, flags %b, bank %0d", ready, flags, dcc_bank);
       failures++;
     end
     expect_close("dll held after idle", dll_code + 0.5 * dll_half, dll_balance, 0.5);
     expect_close("dcc held after idle", dcc_code + 0.5 * dcc_half, dcc_balance, 0.5);
 
-    // duty balance beyond the corrector's range
+    // duty balance that the bank brings into the corrector's range
+    dcc_balance = 32.4;
+    write_reg(4'h0, 8'h21);
+    wait_trained(5000, cold_time);
+    $display("training with the bank %0.3f us, bank %0d, flags %b", cold_time / 1000.0, dcc_bank,
+             flags);
+    if (!ready || dcc_bank != 1 || flags[2]) begin
+      $display("FAIL bank: ready %b, bank %0d, flags %b", ready, dcc_bank, flags);
+      failures++;
+    end
+    expect_close("dcc held with the bank", dcc_code + 0.5 * dcc_half, dcc_balance - 3.0, 0.5);
+
+    // duty balance beyond the bank's reach
     dcc_balance = 36.0;
     write_reg(4'h0, 8'h21);
     wait_trained(5000, fail_time);
-    $display("failing training %0.3f us, flags %b", fail_time / 1000.0, flags);
-    if (ready || !flags[2] || !flags[3] || flags[1:0] != 0) begin
-      $display("FAIL duty out of range: ready %b, flags %b", ready, flags);
+    $display("failing training %0.3f us, bank %0d, flags %b", fail_time / 1000.0, dcc_bank, flags);
+    if (ready || !flags[2] || !flags[3] || flags[1:0] != 0 || dcc_bank != 0) begin
+      $display("FAIL duty out of range: ready %b, bank %0d, flags %b", ready, dcc_bank, flags);
       failures++;
     end
 
