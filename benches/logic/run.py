@@ -12,9 +12,11 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from dewtap.loops import Comparator, Loop, Plant  # noqa: E402
+from dewtap.held import phase_averages  # noqa: E402
+from dewtap.loops import BANK_RESET, Comparator, Loop, Plant  # noqa: E402
 from dewtap.prbs import prbs7, prbs15  # noqa: E402
-from dewtap.training import FLAG_NAMES, SimulationError, serializer_bytes, simulate, train  # noqa: E402
+from dewtap.training import (FLAG_NAMES, STATUS_IDLE, STATUS_READY, STATUS_TRAINING, SimulationError,  # noqa: E402
+                             serializer_bytes, simulate, train)
 
 DLL_CODES = np.arange(0.0, 64.0, 0.5)
 DCC_CODES = np.arange(0.0, 32.0, 0.5)
@@ -26,6 +28,10 @@ DLL_SETTLE_NS = 35.0
 DCC_SETTLE_NS = 20.0
 TRIM_STEP_V = 0.5e-3
 
+# The trim keeps a trial only while the offset left is positive, so an offset 1 nV above a whole
+# trim step is cancelled to that nanovolt.
+EXACT_TRIM_V = 2 * TRIM_STEP_V + 1e-9
+
 # 45 % clock at the fastest corner: 50 ps to correct at 3.62 ps a step from mid code 15.5, and
 # about 0.8 mV of sense output a picosecond
 FAST_STEP_PS = 3.62
@@ -33,16 +39,22 @@ FAST_DCC_GAIN_V = 0.8e-3 * FAST_STEP_PS
 FAST_DUTY_BALANCE = 15.5 + 50.0 / FAST_STEP_PS
 MID_CODE_ERROR_PS = 2.0
 
+DLL_BALANCE = 31.3
 COLD_TRAINING_LIMIT_US = 20.0
 HALF_STEP = 0.5
 TOLERANCE = 1e-9
 
 PRESETS = ((0, 32, 0), (0, 26, 6), (3, 21, 8), (0, 22, 10))
 
+DLL_TIMEOUT = 1 << 0
 DLL_RAIL = 1 << 1
+DCC_TIMEOUT = 1 << 2
 DCC_RAIL = 1 << 3
 TRIM_RAIL = 1 << 5
-IDLE_STATE = 6
+DLL_FLAGS = DLL_TIMEOUT | DLL_RAIL
+DCC_FLAGS = DCC_TIMEOUT | DCC_RAIL
+BANK_LOW = 0
+BANK_HIGH = 7
 
 
 def multiplier_signal(codes, balance, gain_v=DLL_GAIN_V, limit_v=40e-3):
@@ -55,13 +67,19 @@ def sense_signal(codes, balance, gain_v=DCC_GAIN_V, limit_v=150e-3):
     return limit_v * np.tanh(gain_v * (balance - codes) / limit_v)
 
 
-def make_plant(dll_balance=31.3, dcc_balance=16.2, dll_path_codes=0.0, dcc_path_codes=0.0,
-               comparator_v=0.0, dcc_gain_v=DCC_GAIN_V):
+def make_plant(dll_balance=DLL_BALANCE, dcc_balance=16.2, dll_path_codes=0.0, dcc_path_codes=0.0,
+               comparator_v=0.0, dcc_gain_v=DCC_GAIN_V, bank_step=1.0):
+    """Plant with the duty balance given at the bank's reset code."""
     dll = Loop.chopped(DLL_CODES, multiplier_signal(DLL_CODES, dll_balance), dll_path_codes * DLL_GAIN_V,
                        DLL_SETTLE_NS)
     dcc = Loop.chopped(DCC_CODES, sense_signal(DCC_CODES, dcc_balance, dcc_gain_v), dcc_path_codes * dcc_gain_v,
-                       DCC_SETTLE_NS)
+                       DCC_SETTLE_NS, bank_step)
     return Plant(dll, dcc, Comparator(comparator_v, TRIM_STEP_V))
+
+
+def seen(dcc_balance, bank, bank_step=1.0):
+    """Duty balance as the corrector sees it at a bank code."""
+    return dcc_balance + (bank - BANK_RESET) * bank_step
 
 
 def flag_text(flags):
@@ -88,15 +106,31 @@ class Case:
     def figure(self, text):
         self.figures.append(text)
 
-    def trained(self, codes, dll_balance, dcc_balance, label=""):
+    def trained(self, codes, dll_balance, dcc_balance, label="", flags=0, bank=BANK_RESET):
+        """dcc_balance is the duty balance as the corrector sees it at the bank code expected."""
         self.check(f"{label}ready", codes["ready"])
-        self.check(f"{label}no flag", codes["flags"] == 0)
+        self.check(f"{label}flags {flag_text(flags)}", codes["flags"] == flags)
+        self.check(f"{label}bank {bank}", codes["dcc_bank"] == bank)
         self.check(f"{label}registers read the ports", not codes.get("register_mismatches", ["unread"]))
         self.check(f"{label}dll within half a step", within_half_step(held(codes, "dll"), dll_balance))
         self.check(f"{label}dcc within half a step", within_half_step(held(codes, "dcc"), dcc_balance))
         self.figure(f"{label}dll {held(codes, 'dll'):.1f} for {dll_balance:.2f}, "
                     f"dcc {held(codes, 'dcc'):.1f} for {dcc_balance:.2f}, trim {codes['trim'] + codes['trim_half'] / 2:+.1f}, "
-                    f"flags {flag_text(codes['flags'])}")
+                    f"bank {codes['dcc_bank']}, flags {flag_text(codes['flags'])}")
+
+    def refused(self, codes, flags, other, bank=None, label=""):
+        """Not ready, every bit of flags set and every bit of other clear."""
+        self.check(f"{label}never ready", not codes["ready"])
+        for bit, name in enumerate(FLAG_NAMES):
+            if flags >> bit & 1:
+                self.check(f"{label}{name} set", codes["flags"] >> bit & 1)
+            if other >> bit & 1:
+                self.check(f"{label}{name} clear", not codes["flags"] >> bit & 1)
+        if bank is not None:
+            self.check(f"{label}bank {bank}", codes["dcc_bank"] == bank)
+        self.figure(f"{label}flags {flag_text(codes['flags'])}, dll {held(codes, 'dll'):.1f}, "
+                    f"dcc {held(codes, 'dcc'):.1f}, bank {codes['dcc_bank']}, "
+                    f"trim {codes['trim'] + codes['trim_half'] / 2:+.1f}")
 
     @property
     def passed(self):
@@ -110,7 +144,7 @@ class Case:
 
 def cold_training(work):
     case = Case()
-    dll_balance, dcc_balance = 31.3, 16.2
+    dll_balance, dcc_balance = DLL_BALANCE, 16.2
     result = train(make_plant(dll_balance, dcc_balance), work)
     case.trained(result.cold, dll_balance, dcc_balance)
     case.check("training time", result.training_us <= COLD_TRAINING_LIMIT_US)
@@ -153,22 +187,58 @@ def duty_at_fast_step(comparator_v, mid_code_error_ps=0.0):
 
 
 def balance(value):
+    """Both balances at value, on a comparator trimmed exactly, so both trackers dither on one pair."""
     def run(work):
         case = Case()
-        result = train(make_plant(value, value), work, idle_return=False)
+        plant = make_plant(value, value, comparator_v=EXACT_TRIM_V)
+        result = train(plant, work, idle_return=False)
         case.trained(result.cold, value, value)
+        residual = plant.comparator.v_cmp(result.cold["trim"], result.cold["trim_half"])
+        text = []
+        for loop in ("dll", "dcc"):
+            averages = phase_averages(result.trace, loop)
+            case.check(f"{loop} phases on one code pair", abs(averages[0] - averages[1]) <= TOLERANCE)
+            text.append(f"{loop} phases {averages[0]:.2f} and {averages[1]:.2f}")
+        case.figure(", ".join(text) + f", comparator left {residual * 1e3:+.4f} mV")
         return case
     return run
 
 
-def cannot_succeed(flag, **plant_args):
+def duty_at_rail(dcc_balance):
+    """A duty balance that the tracker reaches by dithering on full scale and the code below."""
+    def run(work):
+        case = Case()
+        result = train(make_plant(dcc_balance=dcc_balance), work, idle_return=False)
+        case.trained(result.cold, DLL_BALANCE, dcc_balance, flags=DCC_RAIL)
+        case.figure(f"training {result.training_us:.2f} us")
+        return case
+    return run
+
+
+def bank_brings_back(dcc_balance, bank, bank_step=1.0):
+    """A duty balance beyond the fine range, which the bank brings back in cold training."""
+    def run(work):
+        case = Case()
+        plant = make_plant(dcc_balance=dcc_balance, bank_step=bank_step)
+        result = train(plant, work)
+        balance_seen = seen(dcc_balance, bank, bank_step)
+
+        # a tracker dithers on a rail when the balance lies within a code of it
+        rail = DCC_RAIL if not 1 <= balance_seen <= 30 else 0
+        case.trained(result.cold, DLL_BALANCE, balance_seen, flags=rail, bank=bank)
+        case.check("training time", result.training_us <= COLD_TRAINING_LIMIT_US)
+        case.trained(result.final, DLL_BALANCE, balance_seen, "after idle, ", flags=rail, bank=bank)
+        case.figure(f"bank step {bank_step:.1f} codes, training {result.training_us:.2f} us, "
+                    f"idle return {result.idle_return_us:.2f} us")
+        return case
+    return run
+
+
+def cannot_succeed(flags, other, bank=None, **plant_args):
     def run(work):
         case = Case()
         result = train(make_plant(**plant_args), work, idle_return=False)
-        case.check("never ready", not result.ready)
-        case.check(f"{flag_text(flag)} set", result.flags & flag)
-        case.figure(f"flags {flag_text(result.flags)}, dll {result.dll_applied:.1f}, "
-                    f"dcc {result.dcc_applied:.1f}, trim {result.trim_applied:+.1f}")
+        case.refused(result.cold, flags, other, bank)
         return case
     return run
 
@@ -179,15 +249,13 @@ def stuck_comparator(level_v):
         plant = make_plant()
         plant.comparator = Comparator(level_v, TRIM_STEP_V)
         result = train(plant, work, idle_return=False)
-        case.check("never ready", not result.ready)
-        case.check("trim_rail set", result.flags & TRIM_RAIL)
-        case.figure(f"flags {flag_text(result.flags)}, trim {result.trim_applied:+.1f}")
+        case.refused(result.cold, TRIM_RAIL | DLL_TIMEOUT | DCC_TIMEOUT, 0, BANK_RESET)
         return case
     return run
 
 
 def kept_while_idle(case, result):
-    names = ("dll_code", "dll_half", "dcc_code", "dcc_half", "trim", "trim_half")
+    names = ("dll_code", "dll_half", "dcc_code", "dcc_half", "dcc_bank", "trim", "trim_half")
     case.check("codes kept while idle", all(result.idle.get(name) == result.cold[name] for name in names))
 
 
@@ -204,6 +272,21 @@ def idle_drift(work):
     case.trained(result.final, dll_after, dcc_after, "after idle, ")
     case.figure(f"idle return {result.idle_return_us:.2f} us")
     return case
+
+
+def drift_beyond_reach(dll_move, dcc_move, flags, other, dll_before=31.4, dcc_before=28.3):
+    """A drift in idle that a tracker cannot follow within its time-out."""
+    def run(work):
+        case = Case()
+        plant = make_plant(dll_before, dcc_before)
+        drifted = make_plant(dll_before + dll_move, dcc_before + dcc_move)
+        result = train(plant, work, drift=(drifted.dll, drifted.dcc))
+        case.trained(result.cold, dll_before, dcc_before, "before idle, ")
+        kept_while_idle(case, result)
+        case.refused(result.final, flags, other, BANK_RESET, "after idle, ")
+        case.figure(f"drift {dll_move:+.1f} delay and {dcc_move:+.1f} duty codes")
+        return case
+    return run
 
 
 def preset_while_idle(work):
@@ -228,15 +311,17 @@ def idle_asked_in_training(work):
                      test_module="logic_sequences")
     entered, kept = saved["entered"], saved["kept"]
     case.check("asked while training", saved["training_when_asked"])
-    case.check("idle after training", entered["idle"] and not entered["ready"] and saved["state"] == IDLE_STATE)
+    status = saved["status"]
+    case.check("idle after training", entered["idle"] and not entered["ready"]
+               and status & (STATUS_IDLE | STATUS_READY | STATUS_TRAINING) == STATUS_IDLE)
     case.check("no flag in idle", entered["flags"] == 0)
     case.check("codes kept while idle", all(kept[name] == entered[name] for name in
-                                            ("dll_code", "dll_half", "dcc_code", "dcc_half", "trim",
-                                             "trim_half")))
+                                            ("dll_code", "dll_half", "dcc_code", "dcc_half", "dcc_bank",
+                                             "trim", "trim_half")))
     case.check("trained codes in idle", within_half_step(held(entered, "dll"), dll_balance)
                and within_half_step(held(entered, "dcc"), dcc_balance))
     case.trained(saved["final"], dll_balance, dcc_balance, "after idle, ")
-    case.figure(f"training ended after {saved['training_us']:.2f} us in state {saved['state']}")
+    case.figure(f"training ended after {saved['training_us']:.2f} us, STATUS {status:#04x} in idle")
     return case
 
 
@@ -308,11 +393,20 @@ CASES = [
     ("duty45_fast_step_4.5mV_mid_code_2ps_high", duty_at_fast_step(4.5e-3, MID_CODE_ERROR_PS)),
     ("balance_28.05", balance(28.05)),
     ("balance_28.95", balance(28.95)),
-    ("dll_balance_beyond_range", cannot_succeed(DLL_RAIL, dll_balance=70.0)),
-    ("dcc_balance_beyond_range", cannot_succeed(DCC_RAIL, dcc_balance=-4.0)),
+    ("duty_balance_30.3", duty_at_rail(30.3)),
+    ("duty_balance_30.7", duty_at_rail(30.7)),
+    ("duty_balance_31.6", bank_brings_back(31.6, 3)),
+    ("duty_bank_high", bank_brings_back(33.4, 1)),
+    ("duty_bank_low", bank_brings_back(-1.6, 7, bank_step=1.1)),
+    ("dll_balance_beyond_range", cannot_succeed(DLL_TIMEOUT | DLL_RAIL, DCC_FLAGS, dll_balance=70.0)),
+    ("dcc_balance_beyond_range", cannot_succeed(DCC_TIMEOUT | DCC_RAIL, DLL_FLAGS, BANK_HIGH, dcc_balance=-4.0)),
+    ("dcc_beyond_bank_high", cannot_succeed(DCC_TIMEOUT | DCC_RAIL, DLL_FLAGS, BANK_LOW, dcc_balance=36.0)),
     ("comparator_stuck_high", stuck_comparator(0.5)),
     ("comparator_stuck_low", stuck_comparator(-0.5)),
     ("idle_drift", idle_drift),
+    ("idle_drift_duty_to_31.6", drift_beyond_reach(0.0, 2.4, DCC_TIMEOUT | DCC_RAIL, DLL_FLAGS, dcc_before=29.2)),
+    ("idle_drift_dll_timeout", drift_beyond_reach(25.0, 0.0, DLL_TIMEOUT, DLL_RAIL | DCC_FLAGS)),
+    ("idle_drift_dcc_timeout", drift_beyond_reach(0.0, -25.7, DCC_TIMEOUT, DCC_RAIL | DLL_FLAGS)),
     ("preset_while_idle", preset_while_idle),
     ("idle_asked_in_training", idle_asked_in_training),
     ("refused_write", refused_write),
