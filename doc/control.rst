@@ -34,6 +34,7 @@ cmp_trim[4:0]                                 out    comparator offset trim, two
 cmp_trim_half                                 out    comparator offset trim half step
 dll_code[5:0], dll_half                       out    tuning DAC code and its half step
 dcc_code[4:0], dcc_half                       out    duty corrector code and its half step
+dcc_bank[2:0]                                 out    duty corrector offset bank, 21 + dcc_bank held units
 seg_pre[2:0], seg_main[5:0], seg_post[3:0]    out    driver segment units of the loaded preset
 ready, idle, flags[5:0]                       out    trained, idle, and the flags below
 ============================================  =====  ==========================================
@@ -64,6 +65,7 @@ Output                                 Value in reset
 =====================================  ===========================
 dll_code, dll_half                     32, 0 (mid scale)
 dcc_code, dcc_half                     16, 0 (mid scale)
+dcc_bank                               4 (25 held units)
 cmp_trim, cmp_trim_half                0
 seg_pre, seg_main, seg_post            3, 21, 8 (preset P2)
 every other output                     0
@@ -111,7 +113,7 @@ Address   Name          Access  Fields
 0x0       CTRL          rw      [0] train (write 1 to start a cold training), [1] idle,
                                 [2] PRBS on, [3] PRBS15 (0 gives PRBS7), [5:4] preset
 0x1       STATUS        ro      [0] ready, [1] idle, [2] training, [3] last write refused,
-                                [7:4] sequencer state
+                                [6:4] dcc_bank
 0x2       FLAGS         ro      flags[5:0]
 0x3       DLL           ro      [5:0] dll_code, [6] dll_half
 0x4       DCC           ro      [4:0] dcc_code, [5] dcc_half
@@ -135,7 +137,9 @@ selects P2 after reset.
 CTRL[0] reads as 0. A train write starts a cold training from any state except training itself,
 where it is ignored. Training does not start by itself after reset.
 
-The sequencer states in STATUS[7:4] are:
+STATUS reads 0x40 after reset, because the bank starts at code 4. The sequencer's states below
+have no register field of their own. Software tells them apart by STATUS[2:0] and FLAGS, for
+example RUN after a failed training reads ``ready`` low with a time-out flag set.
 
 =====  ========  ==============================================================
 State  Name      Meaning
@@ -145,7 +149,7 @@ State  Name      Meaning
 2      TRIM      comparator offset trim, ``cmp_zero`` asserted
 3      DLL       delay loop search and tracking, or re-tracking after idle
 4      DCC       duty loop search and tracking, or re-tracking after idle
-5      RUN       training ended, ``ready`` when every flag is clear
+5      RUN       training ended, ``ready`` unless a time-out flag is set
 6      IDLE      data stopped, every code held
 =====  ========  ==============================================================
 
@@ -163,7 +167,13 @@ Bit   Meaning
 5     comparator trim at its rail (-16, or +15 with the half step)
 ====  ==================================================================
 
-``ready`` is asserted only when training has ended with every flag clear.
+``ready`` is asserted when training has ended and every loop holds its mean. Only the time-out
+flags (bits 0, 2 and 4) hold it low. The rail flags are status, because a tracker that dithers
+between full scale and the code below it has still found its balance (a duty balance at 30.7
+holds 30.5 with flag 3 set and ``ready`` high). A phase whose balance lies beyond a rail never
+reverses, so it sets the loop's time-out flag as well. The trim rail alone does not hold
+``ready`` low either, because the chop still cancels whatever offset the trim leaves, and a
+comparator so far off that the loops cannot lock times them out.
 
 Sequence
 --------
@@ -210,6 +220,32 @@ without a search, under the same reversal rule and time-outs, and asserts ``read
 trackers start at the held code without its half bit. The preset and trim flags are kept from
 the cold training, and the loop flags are found afresh. An idle request during training takes
 effect when training ends, and leaving an idle entered before any training returns to WAIT.
+
+Offset bank
+-----------
+
+The duty corrector's rising edge carries a held bank of 21 + ``dcc_bank`` units beside its fine
+code. More bank units delay the rising edge, so one bank code moves the duty balance up by about
+one fine code. The bank lets the 31 fine steps be centred on the balance whatever the
+corrector's own shift, without a change to the fine step or its range.
+
+The bank is chosen in cold training only. The duty loop's first search starts with the bank at
+code 4. When both phases' searches have ended and one of them ended at code 31, the balance lies
+above the fine range, so the sequencer lowers the bank code by one and both phases search again
+from mid scale. A search that ended at code 0 raises the bank code by one in the same way. This
+repeats until no search ends on a rail or the bank has reached code 0 or 7, and the loop then
+tracks as usual. At the end of the bank a balance out of reach never reverses and times out.
+When one phase ends at 0 and the other at 31 the bank cannot help either, so it stays where it
+is. Every new search restarts the loop's time-out. Note that a search ends at 0 whenever the
+balance lies below code 1, so a balance between 0 and 1 raises the bank as well and is then
+held one code higher up the fine range.
+
+For example, a duty balance of 33.4 codes at bank 4 ends its searches at 31 at banks 4, 3 and 2.
+At bank 1 the balance reads 30.4, the searches end at 30, and the trackers dither between 30 and
+31. The loop holds 30.5 with the rail flag set and ``ready`` high, and the bank stays at 1.
+
+Tracking never moves the bank, so a dither between 30 and 31 leaves it alone. The bank is held
+through idle and the return from idle, and it reads in STATUS[6:4].
 
 Decision timing
 ---------------
@@ -269,8 +305,16 @@ DCC      2 x (5 + 17)     622       44 x (13 + 1), plus 6 to start and end
 total                     1654      13.23 us at 125 MHz
 =======  ===============  ========  =========================================
 
+The smoke test in ``rtl/smoke``, whose comparator follows the straight-line model above with
+instant settling, measures 13.24 us for its cold training.
+
+Each bank step adds a search in each phase, 10 duty decisions and a cycle or two to restart,
+about 144 cycles (1.15 us). The logic bench, run at commit 90d2b6b on its own plant, measured
+14.40 us for a cold training with one bank step (case duty_balance_31.6) and 16.70 us with three
+(duty_bank_high), so the four steps from code 4 to code 0 come to about 17.9 us.
+
 A return from idle without drift starts both trackers half a step or more from their phase
-balances, so one tracker of each loop needs a decision more before it reverses. In the smoke test
-that took 706 cycles in the delay loop and 510 in the duty loop, 1216 cycles (9.73 us) from the
-edge that leaves IDLE. The figures come from the smoke test in ``rtl/smoke``, whose comparator
-follows the straight-line model above with instant settling.
+balances, so one tracker of each loop needs a decision more before it reverses. The same run's
+cold_training case measured 9.36 us for that return, from the write that leaves idle to
+``ready``. The smoke test's own return takes 13.26 us, because its balances drift by 7.7 and
+4.7 codes during idle.
