@@ -17,3 +17,13 @@ The trim now has a half-step cell beside its five-bit code, as the corrector and
 | 1.5 mV, mid code centred | 2 | +0.50 mV | 2 and the half step | +0.25 mV | 16 to 30 | 29.5 | pass |
 
 The figures after the fix are from one run of `python3 benches/logic/run.py`, in which all 21 cases passed and cold training took 13.24 us (13.11 us before, one trim decision less).
+
+## Later change of the rail rule
+
+The rail flag no longer holds `ready` low. A phase that dithers between 30 and 31 has found its
+balance, so the loop holds 30.5 with the rail flag set as status, and only a time-out keeps
+`ready` low. The case above would therefore end ready even without the half step, with the duty
+rail flag set. The half step is kept, because the fast-corner duty cases also check that no duty
+code reaches 31, which keeps both phases inside the corrector's fine range. The bench's cases
+`duty_balance_30.3` and `duty_balance_30.7` cover the new rule ("Control logic and loop
+interface", section Flags).
