@@ -10,10 +10,13 @@ import subprocess
 import sys
 import tempfile
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dewtap.loops import Comparator  # noqa: E402
+from dewtap.measure import read_wave  # noqa: E402
 
 CELLS = ("strongarm", "cmp_mux")
 COMMON_MODE = 1.0
@@ -47,6 +50,12 @@ READ_AT = 5.5e-9
 # the input stepped by 1 mV about its threshold in the 100 ns between them
 DECISION_PERIOD = 112e-9
 TIMING_STEP = 1e-3
+
+# The plant's decision time is read with strobes half as far apart and the search's step limit,
+# which still leaves the inputs four of their 10 ns time constants to settle after each step. At
+# tt_025C_1v80 it read 1.544 ns against 1.531 ns at 112 ns and 50 ps, for 1 CPU s instead of 15.
+PLANT_PERIOD = 56e-9
+TIMING_FILE = "timing.txt"
 
 TRIM_SEARCHES = ("threshold_zero", "threshold_low", "threshold_high", "threshold_half")
 SEARCHES = TRIM_SEARCHES + ("threshold_duty", "threshold_swapped", "threshold_trimmed")
@@ -124,8 +133,28 @@ def trim_lines(code_vector, half_vector=None):
     return lines
 
 
+def timing_lines(threshold, period=DECISION_PERIOD, max_step=MAX_STEP):
+    """Three strobes period apart, with the input TIMING_STEP below, above and below the threshold
+    at the trim applied, written to TIMING_FILE for decision_delays()."""
+    starts = [STROBE_START + period * k for k in range(3)]
+    edges = [start + STROBE_HIGH + 2e-9 for start in starts[:2]]
+    return [
+        f"let vp = common + {threshold} / 2 + {TIMING_STEP / 2}",
+        f"let vn = common - {threshold} / 2 - {TIMING_STEP / 2}",
+        f"let vp_low = common + {threshold} / 2 - {TIMING_STEP / 2}",
+        f"let vn_low = common - {threshold} / 2 + {TIMING_STEP / 2}",
+        f"alter vdllp pwl = [ 0 $&vp_low {edges[0]:.4g} $&vp_low {edges[0] + 0.1e-9:.4g} $&vp "
+        f"{edges[1]:.4g} $&vp {edges[1] + 0.1e-9:.4g} $&vp_low 1 $&vp_low ]",
+        f"alter vdlln pwl = [ 0 $&vn_low {edges[0]:.4g} $&vn_low {edges[0] + 0.1e-9:.4g} $&vn "
+        f"{edges[1]:.4g} $&vn {edges[1] + 0.1e-9:.4g} $&vn_low 1 $&vn_low ]",
+        f"alter @vclk[pulse] = [ 0 $&vhigh {STROBE_START:.4g} 50p 50p {STROBE_HIGH:.4g} {period:.4g} ]",
+        f"tran {max_step} {starts[2] + STROBE_HIGH + 2e-9:.4g}",
+        f"wrdata {TIMING_FILE} v(clk) v(q)",
+    ]
+
+
 def control_lines(common_mode, full=True):
-    lines = [".control", "set num_threads=1",
+    lines = [".control", "set num_threads=1", "set wr_singlescale",
              "let vhigh = @vvdd_cmp[dc]", "let vmid = vhigh / 2", f"let common = {common_mode}",
              "echo result vdd = $&vhigh"]
     names = ["lo", "hi", "n", "mid", "vp", "vn", "bit", "level", "code", "half", "trial", "trial_half", "k",
@@ -145,7 +174,7 @@ def control_lines(common_mode, full=True):
     lines += search_lines("threshold_half", "threshold_zero + step / 2", HALF_SPAN, HALF_STEPS)
     lines += ["let half_step = threshold_half - threshold_zero", "let half = 0"] + trim_lines("code", "half")
     if not full:
-        return lines + [".endc"]
+        return lines + timing_lines("threshold_zero", PLANT_PERIOD, SEARCH_MAX_STEP) + [".endc"]
 
     # the duty pair in both orders at trim zero
     lines += ["let code = 0"] + trim_lines("code")
@@ -175,32 +204,14 @@ def control_lines(common_mode, full=True):
                           TRIMMED_STEPS)
 
     # decision time and supply current at the trimmed code, strobes as often as the logic gives them
-    lines += [f"let vp = common + threshold_trimmed / 2 + {TIMING_STEP / 2}",
-              f"let vn = common - threshold_trimmed / 2 - {TIMING_STEP / 2}",
-              f"let vp_low = common + threshold_trimmed / 2 - {TIMING_STEP / 2}",
-              f"let vn_low = common - threshold_trimmed / 2 + {TIMING_STEP / 2}"]
-    starts = [STROBE_START + DECISION_PERIOD * k for k in range(3)]
-    edges = [start + STROBE_HIGH + 2e-9 for start in starts[:2]]
+    lines += timing_lines("threshold_trimmed")
     lines += [
-        f"alter vdllp pwl = [ 0 $&vp_low {edges[0]:.4g} $&vp_low {edges[0] + 0.1e-9:.4g} $&vp "
-        f"{edges[1]:.4g} $&vp {edges[1] + 0.1e-9:.4g} $&vp_low 1 $&vp_low ]",
-        f"alter vdlln pwl = [ 0 $&vn_low {edges[0]:.4g} $&vn_low {edges[0] + 0.1e-9:.4g} $&vn "
-        f"{edges[1]:.4g} $&vn {edges[1] + 0.1e-9:.4g} $&vn_low 1 $&vn_low ]",
-        f"tran {MAX_STEP} {starts[2] + STROBE_HIGH + 2e-9:.4g}",
-        f"meas tran q_first find v(q) at={starts[1] - 1e-9:.4g}",
-        "meas tran t_clk_rise when v(clk)=vmid rise=2",
-        f"meas tran t_q_rise when v(q)=vmid rise=1 from={starts[1] - 1e-9:.4g}",
-        "meas tran t_clk_third when v(clk)=vmid rise=3",
-        f"meas tran t_q_fall when v(q)=vmid fall=1 from={starts[2] - 1e-9:.4g}",
-        f"meas tran i_cmp avg i(vvdd_cmp) from={starts[0]:.4g} to={starts[2]:.4g}",
-        f"meas tran i_mux avg i(vvdd_mux) from={starts[0]:.4g} to={starts[2]:.4g}",
-        "let rise_delay = t_q_rise - t_clk_rise",
-        "let fall_delay = t_q_fall - t_clk_third",
+        f"meas tran i_cmp avg i(vvdd_cmp) from={STROBE_START:.4g} to={STROBE_START + 2 * DECISION_PERIOD:.4g}",
+        f"meas tran i_mux avg i(vvdd_mux) from={STROBE_START:.4g} to={STROBE_START + 2 * DECISION_PERIOD:.4g}",
         "let current_cmp = -i_cmp",
         "let current_mux = -i_mux",
     ]
-    lines += [f"echo result {name} = $&{name}"
-              for name in ("q_first", "rise_delay", "fall_delay", "current_cmp", "current_mux")]
+    lines += [f"echo result {name} = $&{name}" for name in ("current_cmp", "current_mux")]
     return lines + [".endc"]
 
 
@@ -245,7 +256,7 @@ def parse(log, full=True):
             raise SimulationError(f"comparator: result {name} = {text!r} is not a number")
     wanted = ["vdd"]
     if full:
-        wanted += ["trim_code", "trim_half", "q_first", "rise_delay", "fall_delay", "current_cmp", "current_mux"]
+        wanted += ["trim_code", "trim_half", "current_cmp", "current_mux"]
     wanted += [name + end for name in (SEARCHES if full else TRIM_SEARCHES) for end in ("", "_edge")]
     missing = [name for name in wanted if name not in values]
     if missing:
@@ -271,19 +282,60 @@ def trim_figures(values):
     }
 
 
-def figures(values):
-    """Offset, step and the other figures from one run's results."""
+def crossings(t, v, level, rising):
+    """Times where v crosses level in one direction, interpolated between samples."""
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def decision_delays(t, clk, q, vdd):
+    """Rise and fall delays from clk to q at half supply, from the three strobes of timing_lines().
+
+    The first strobe must leave q low, the second must raise it and the third lower it, each
+    while its strobe is high.
+    """
+    t, clk, q = (np.asarray(wave, dtype=float) for wave in (t, clk, q))
+    if t.size < 2 or not t.size == clk.size == q.size or not np.all(np.isfinite(np.concatenate((t, clk, q)))):
+        raise SimulationError("comparator: the timing waves are empty, unequal or not finite")
+    level = vdd / 2
+    strobes = crossings(t, clk, level, rising=True)
+    if strobes.size != 3:
+        raise SimulationError(f"comparator: the timing run has {strobes.size} strobes, 3 expected")
+    if np.interp(strobes[1], t, q) > level:
+        raise SimulationError("comparator: the first timing strobe decided 1 on an input below its threshold")
+    delays = []
+    for strobe, rising in ((strobes[1], True), (strobes[2], False)):
+        edges = [(time, True) for time in crossings(t, q, level, True) if time > strobe]
+        edges += [(time, False) for time in crossings(t, q, level, False) if time > strobe]
+        edge = min(edges, default=None)
+        name = "rising" if rising else "falling"
+        if edge is None or edge[1] != rising or edge[0] - strobe >= STROBE_HIGH:
+            raise SimulationError(f"comparator: q has no {name} edge inside the strobe at {strobe * 1e9:.2f} ns")
+        delays.append(edge[0] - strobe)
+    return tuple(delays)
+
+
+def read_delays(work_dir, vdd):
+    path = pathlib.Path(work_dir) / TIMING_FILE
+    if not path.exists():
+        raise SimulationError(f"comparator: the run wrote no {path}")
+    try:
+        t, clk = read_wave(path, 1)
+        _, q = read_wave(path, 2)
+    except ValueError as error:
+        raise SimulationError(f"comparator: {error}") from None
+    return decision_delays(t, clk, q, vdd)
+
+
+def figures(values, delays):
+    """Offset, step and the other figures from one run's results and its two decision delays."""
     result = trim_figures(values)
     for name in SEARCHES:
         if values[name + "_edge"] > -1e-6:
             raise SimulationError(f"comparator: {name} ({values[name] * 1e3:.3f} mV) lies at the edge "
                                   "of its search span")
 
-    if values["q_first"] > values["vdd"] / 2:
-        raise SimulationError("comparator: the first timing strobe decided 1 on an input below its threshold")
-    delays = [values["rise_delay"], values["fall_delay"]]
-    if not all(0 < delay < STROBE_HIGH for delay in delays):
-        raise SimulationError(f"comparator: decision delays {delays} are not inside the strobe")
     paths = [values[name] for name in ("threshold_zero", "threshold_duty", "threshold_swapped")]
     result.update({
         "duty_offset_mv": -values["threshold_duty"] * 1e3,
@@ -293,6 +345,8 @@ def figures(values):
         "trim_half": int(round(values["trim_half"])),
         "residual_mv": -values["threshold_trimmed"] * 1e3,
         "decision_ns": max(delays) * 1e9,
+        "rise_delay_ns": delays[0] * 1e9,
+        "fall_delay_ns": delays[1] * 1e9,
         "comparator_ua": values["current_cmp"] * 1e6,
         "mux_ua": values["current_mux"] * 1e6,
     })
@@ -300,13 +354,14 @@ def figures(values):
 
 
 def measure(header, netlist, work_dir, common_mode=COMMON_MODE, input_shift=0.0, full=True):
-    """Every figure of one run in the header's corner and sample, or with full false only those of
-    trim_figures(). input_shift adds a known voltage to dllp, for tests."""
+    """Every figure of one run in the header's corner and sample, or with full false those of
+    trim_figures() and the decision time. input_shift adds a known voltage to dllp, for tests."""
     for path in (header, netlist):
         if not pathlib.Path(path).is_file():
             raise SimulationError(f"comparator: {path} is missing")
     work = pathlib.Path(work_dir)
     work.mkdir(parents=True, exist_ok=True)
+    (work / TIMING_FILE).unlink(missing_ok=True)
     (work / "comparator.sp").write_text(deck(header, netlist, common_mode, input_shift, full))
     run = subprocess.run(["ngspice", "-b", "comparator.sp", "-o", "comparator.log"], cwd=work,
                          capture_output=True, text=True)
@@ -315,15 +370,21 @@ def measure(header, netlist, work_dir, common_mode=COMMON_MODE, input_shift=0.0,
     if run.returncode != 0:
         raise SimulationError(f"comparator: ngspice exited with {run.returncode}, see {log_path}")
     values = parse(log, full)
-    return figures(values) if full else trim_figures(values)
+    delays = read_delays(work, values["vdd"])
+    if full:
+        return figures(values, delays)
+    result = trim_figures(values)
+    result["decision_ns"] = max(delays) * 1e9
+    return result
 
 
 def characterise(header, netlist, work_dir, common_mode=COMMON_MODE):
-    """The comparator as the loop plant sees it: offset at trim zero, the step of one trim code and
-    the half step. The duty paths, the search and the timing are left to the full run."""
+    """The comparator as the loop plant sees it: offset at trim zero, the step of one trim code, the
+    half step and the decision time at trim zero. The duty paths and the search are left to the
+    full run."""
     result = measure(header, netlist, work_dir, common_mode, full=False)
     return Comparator(offset_v=result["offset_mv"] * 1e-3, trim_step_v=result["trim_step_mv"] * 1e-3,
-                      half_step_v=result["trim_half_step_mv"] * 1e-3)
+                      half_step_v=result["trim_half_step_mv"] * 1e-3, delay_ns=result["decision_ns"])
 
 
 def mismatch_header(corner_header, seed, work_dir):

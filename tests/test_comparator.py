@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -20,7 +21,7 @@ def log_text(**changes):
     """A run's log with thresholds for an offset of +0.9 mV, a step of 0.5 mV and a half step of
     0.24 mV."""
     values = {
-        "vdd": 1.8, "trim_code": 1, "trim_half": 1, "q_first": 0.0, "rise_delay": 2.5e-9, "fall_delay": 2.7e-9,
+        "vdd": 1.8, "trim_code": 1, "trim_half": 1,
         "current_cmp": 56e-6, "current_mux": 1e-9,
         "threshold_zero": -0.9e-3, "threshold_low": -0.9e-3 - 16 * STEP, "threshold_high": -0.9e-3 + 15 * STEP,
         "threshold_half": -0.9e-3 + HALF_STEP,
@@ -33,8 +34,11 @@ def log_text(**changes):
     return "\n".join(lines) + "\n"
 
 
+DELAYS = (2.5e-9, 2.7e-9)
+
+
 def test_known_offset_and_step():
-    result = comparator.figures(comparator.parse(log_text()))
+    result = comparator.figures(comparator.parse(log_text()), DELAYS)
     assert result["offset_mv"] == pytest.approx(0.9, abs=1e-9)
     assert result["trim_step_mv"] == pytest.approx(0.5, abs=1e-9)
     assert result["trim_half_step_mv"] == pytest.approx(0.24, abs=1e-9)
@@ -60,34 +64,100 @@ def test_trim_figures_need_only_the_trim_thresholds():
         comparator.trim_figures(comparator.parse(log_text(threshold_half_edge=0.0), full=False))
 
 
-def test_characterise_carries_the_half_step(tmp_path, monkeypatch):
+def test_characterise_carries_the_half_step_and_the_decision_time(tmp_path, monkeypatch):
     def measured(header, netlist, work_dir, common_mode, full):
         assert not full
-        return {"offset_mv": 0.9, "trim_step_mv": 0.5, "trim_half_step_mv": 0.24, "trim_midscale_error_mv": 0.0}
+        return {"offset_mv": 0.9, "trim_step_mv": 0.5, "trim_half_step_mv": 0.24, "trim_midscale_error_mv": 0.0,
+                "decision_ns": 1.62}
 
     monkeypatch.setattr(comparator, "measure", measured)
     plant = comparator.characterise("header", "netlist", tmp_path)
     assert plant.offset_v == pytest.approx(0.9e-3)
     assert plant.trim_step_v == pytest.approx(0.5e-3)
     assert plant.half_step_v == pytest.approx(0.24e-3)
+    assert plant.delay_ns == pytest.approx(1.62)
 
 
 def test_step_sign_follows_the_trim_ends():
     swapped = log_text(threshold_low=-0.9e-3 + 15 * STEP, threshold_high=-0.9e-3 - 16 * STEP)
-    assert comparator.figures(comparator.parse(swapped))["trim_step_mv"] < 0
+    assert comparator.figures(comparator.parse(swapped), DELAYS)["trim_step_mv"] < 0
 
 
 def test_path_spread_in_both_orders():
     for duty, swapped in ((-0.7e-3, -1.1e-3), (-1.1e-3, -0.7e-3)):
-        result = comparator.figures(comparator.parse(log_text(threshold_duty=duty, threshold_swapped=swapped)))
+        result = comparator.figures(comparator.parse(log_text(threshold_duty=duty, threshold_swapped=swapped)), DELAYS)
         assert result["path_spread_mv"] == pytest.approx(0.4, abs=1e-9)
 
 
 def test_decision_time_is_the_slower_edge_in_both_orders():
-    slow_rise = comparator.figures(comparator.parse(log_text(rise_delay=3.9e-9, fall_delay=2.1e-9)))
-    slow_fall = comparator.figures(comparator.parse(log_text(rise_delay=2.1e-9, fall_delay=3.9e-9)))
+    slow_rise = comparator.figures(comparator.parse(log_text()), (3.9e-9, 2.1e-9))
+    slow_fall = comparator.figures(comparator.parse(log_text()), (2.1e-9, 3.9e-9))
     assert slow_rise["decision_ns"] == pytest.approx(3.9)
     assert slow_fall["decision_ns"] == pytest.approx(3.9)
+
+
+def timing_wave(rise, fall, first=0, edges=(True, False), vdd=1.8, period=56e-9):
+    """clk and q of the timing run: strobes at 0.5 ns and period apart, 50 ps edges on clk, 100 ps
+    on q, which leaves the first strobe at first and then takes each of edges rise or fall after
+    the next two strobes."""
+    t = np.arange(0, 0.5e-9 + 2 * period + 10e-9, 5e-12)
+    clk = np.zeros(t.size)
+    starts = [0.5e-9 + k * period for k in range(3)]
+    for start in starts:
+        clk += vdd * np.clip((t - start) / 50e-12, 0, 1) * np.clip((start + 7.95e-9 + 50e-12 - t) / 50e-12, 0, 1)
+    q = np.full(t.size, vdd * first)
+    level = first
+    for start, delay, rising in zip(starts[1:], (rise, fall), edges):
+        if rising is None:
+            continue
+        target = 1 if rising else 0
+        # a half-supply crossing exactly delay after the strobe's own
+        middle = start + 25e-12 + delay
+        ramp = np.clip((t - middle) / 100e-12 + 0.5, 0, 1)
+        q = np.where(t > middle - 50e-12, vdd * (level + (target - level) * ramp), q)
+        level = target
+    return t, clk, q
+
+
+@pytest.mark.parametrize("rise, fall", [(1.3e-9, 1.7e-9), (1.7e-9, 1.3e-9)])
+def test_decision_delays_of_a_known_wave(rise, fall):
+    t, clk, q = timing_wave(rise, fall)
+    measured = comparator.decision_delays(t, clk, q, 1.8)
+    assert measured == pytest.approx((rise, fall), abs=2e-12)
+
+
+@pytest.mark.parametrize("first, edges, match", [
+    (0, (True, None), "falling"),
+    (0, (None, False), "rising"),
+    (0, (False, True), "rising"),
+    (1, (None, False), "first timing strobe"),
+])
+def test_a_missing_or_swapped_edge_fails(first, edges, match):
+    t, clk, q = timing_wave(1.5e-9, 1.5e-9, first=first, edges=edges)
+    with pytest.raises(comparator.SimulationError, match=match):
+        comparator.decision_delays(t, clk, q, 1.8)
+
+
+def test_an_edge_after_the_strobe_or_a_missing_strobe_fails():
+    t, clk, q = timing_wave(1.5e-9, 8.5e-9)
+    with pytest.raises(comparator.SimulationError, match="falling"):
+        comparator.decision_delays(t, clk, q, 1.8)
+    t, clk, q = timing_wave(1.5e-9, 1.5e-9)
+    with pytest.raises(comparator.SimulationError, match="2 strobes"):
+        comparator.decision_delays(t, np.where(t > 100e-9, 0.0, clk), q, 1.8)
+    with pytest.raises(comparator.SimulationError):
+        comparator.decision_delays([], [], [], 1.8)
+
+
+def test_the_timing_file_is_read_and_must_exist(tmp_path):
+    t, clk, q = timing_wave(1.4e-9, 1.6e-9)
+    with pytest.raises(comparator.SimulationError, match="wrote no"):
+        comparator.read_delays(tmp_path, 1.8)
+    np.savetxt(tmp_path / comparator.TIMING_FILE, np.column_stack((t, clk, q)))
+    assert comparator.read_delays(tmp_path, 1.8) == pytest.approx((1.4e-9, 1.6e-9), abs=2e-12)
+    (tmp_path / comparator.TIMING_FILE).write_text("0 0 0\n1e-9 garbled 0\n")
+    with pytest.raises(comparator.SimulationError):
+        comparator.read_delays(tmp_path, 1.8)
 
 
 def test_trim_bits_are_twos_complement():
@@ -104,29 +174,19 @@ def test_trim_bits_are_twos_complement():
 
 @pytest.mark.parametrize("log", [
     log_text(threshold_trimmed=None),
-    log_text(rise_delay="nan_text"),
-    log_text() + "Error: measure  t_q_rise  when(WHEN) : out of interval\n",
-    log_text() + " meas tran t_q_fall when v(q)=vmid fall=1 failed!\n",
+    log_text(current_cmp="nan_text"),
+    log_text() + "Error: measure  i_cmp  avg : out of interval\n",
+    log_text() + " meas tran i_mux avg i(vvdd_mux) failed!\n",
     "",
 ])
 def test_missing_or_garbled_results_fail(log):
     with pytest.raises(comparator.SimulationError):
-        comparator.figures(comparator.parse(log))
+        comparator.figures(comparator.parse(log), DELAYS)
 
 
 def test_search_at_its_span_edge_fails():
     with pytest.raises(comparator.SimulationError, match="edge"):
-        comparator.figures(comparator.parse(log_text(threshold_zero_edge=0.0)))
-
-
-def test_unresolved_first_strobe_fails():
-    with pytest.raises(comparator.SimulationError, match="first timing strobe"):
-        comparator.figures(comparator.parse(log_text(q_first=1.8)))
-
-
-def test_delay_outside_the_strobe_fails():
-    with pytest.raises(comparator.SimulationError, match="inside the strobe"):
-        comparator.figures(comparator.parse(log_text(fall_delay=9e-9)))
+        comparator.figures(comparator.parse(log_text(threshold_zero_edge=0.0)), DELAYS)
 
 
 def test_missing_header_fails_with_a_clear_error(tmp_path):
