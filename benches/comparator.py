@@ -383,8 +383,11 @@ def characterise(header, netlist, work_dir, common_mode=COMMON_MODE):
     half step and the decision time at trim zero. The duty paths and the search are left to the
     full run."""
     result = measure(header, netlist, work_dir, common_mode, full=False)
+
+    # The training harness waits the delay in Icarus, whose time step is 1 ps and which refuses a
+    # wait that falls between steps.
     return Comparator(offset_v=result["offset_mv"] * 1e-3, trim_step_v=result["trim_step_mv"] * 1e-3,
-                      half_step_v=result["trim_half_step_mv"] * 1e-3, delay_ns=result["decision_ns"])
+                      half_step_v=result["trim_half_step_mv"] * 1e-3, delay_ns=round(result["decision_ns"], 3))
 
 
 def mismatch_header(corner_header, seed, work_dir):

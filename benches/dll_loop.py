@@ -45,6 +45,11 @@ REFERENCE_DROP = 0.5
 # bias outputs with no consumer in these decks
 UNUSED_BIAS = ("ib_mux", "ib_line", "ib_pre", "ib_main", "ib_post", "ib_drv", "ib_dcc")
 
+# Lead-in of a held-code transient, in time constants of the input's start from the operating
+# point. The start transient peaks near 8 mV about 10 ns in and decays with the filter's own time
+# constant, so after the lead-in and a hold it leaves under 0.05 mV at tt_025C_1v80.
+LEAD_TIME_CONSTANTS = 2
+
 LOOP_PORTS = ("clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half "
               "cmp_q ib_rep ib_ref ib_mult vdd 0 dewtap_loops")
 
@@ -90,20 +95,20 @@ def timeline():
     return toggle, phase_end, phase_end + STROBE_HIGH, phase_end + STEP_HOLD
 
 
-def deck(header, netlist, top, codes, step_code, trim=0):
-    """One ngspice run through every code from its own operating point.
+def circuit_lines(header, netlist, top, title, code_sources, half_source, chop_source, strobe_source, trim=0,
+                  trim_half=0, parameters=()):
+    """The loops through dewtap_loops with their bias, clocks and tuning DAC, and the logic's lines
+    as CMOS sources behind 50 ohm.
 
-    Each code is held in chop phase 0 with a strobe at the end. The first and last codes are then
-    held in phase 1 with another strobe, and the last steps on to step_code, whose own run gives
-    the value it settles to.
+    Every deck of this bench instantiates the same devices in the same order, so a mismatch
+    sample draws the same devices in each of its ngspice runs.
     """
-    toggle, phase_end, read_end, step_end = timeline()
-    lines = ["* delay loop through dewtap_loops", f".include {header}", f".include {netlist}"]
+    if trim_half not in (0, 1):
+        raise ValueError(f"trim_half must be 0 or 1, got {trim_half!r}")
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in top]
-    lines += ["", ".param code=0 step=0"]
-    for k in range(BITS):
-        lines.append(f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}")
-        lines.append(f".param next{k}={{floor(step/{2 ** k})-2*floor(step/{2 ** (k + 1)})}}")
+    if parameters:
+        lines += [""] + list(parameters)
     lines += [
         "",
         "* supply and reference current",
@@ -131,30 +136,25 @@ def deck(header, netlist, top, codes, step_code, trim=0):
         "",
         "* tuning DAC, code lines from the logic behind 50 ohm",
     ]
-    for k in range(BITS):
-        lines.append(f"vcode{k} code{k}_src 0 {pwl([f'bit{k}', f'next{k}'], [0.0, phase_end])}")
+    for k, source in enumerate(code_sources):
+        lines.append(f"vcode{k} code{k}_src 0 {source}")
         lines.append(f"rcode{k} code{k}_src code{k} 50")
-    strobes = [toggle - STROBE_LEAD, phase_end - STROBE_LEAD]
-    strobe_levels = [0]
-    strobe_times = [0.0]
-    for rise in strobes:
-        strobe_levels += [1, 0]
-        strobe_times += [rise, rise + STROBE_HIGH]
     lines += [
-        "rhalf half 0 50",
+        f"vhalf half_src 0 {half_source}",
+        "rhalf half_src half 50",
         "xdac code0 code1 code2 code3 code4 code5 half vcm vtune ib_dac vdd 0 tune_dac",
         "",
         "* chop, strobe, select, zero and trim",
-        f"vchop chop_src 0 {pwl([0, 1], [0.0, toggle])}",
+        f"vchop chop_src 0 {chop_source}",
         "rchop chop_src chop 50",
-        f"vstrobe cmp_clk_src 0 {pwl(strobe_levels, strobe_times)}",
+        f"vstrobe cmp_clk_src 0 {strobe_source}",
         "rstrobe cmp_clk_src cmp_clk 50",
         "rsel cmp_sel 0 50",
         "rzero cmp_zero 0 50",
     ]
     for k, bit in enumerate(trim_bits(trim)):
         lines.append(f"rtrim{k} trim{k} {'vdd' if bit else '0'} 50")
-    lines.append("rtrim_half trim_half 0 50")
+    lines.append(f"rtrim_half trim_half {'vdd' if trim_half else '0'} 50")
     lines += [
         "",
         "* loops",
@@ -178,6 +178,34 @@ def deck(header, netlist, top, codes, step_code, trim=0):
         "option noopiter",
         "option gminsteps=0",
     ]
+    return lines
+
+
+def strobes_pwl(rises):
+    levels = [0]
+    times = [0.0]
+    for rise in rises:
+        levels += [1, 0]
+        times += [rise, rise + STROBE_HIGH]
+    return pwl(levels, times)
+
+
+def deck(header, netlist, top, codes, step_code, trim=0):
+    """One ngspice run through every code from its own operating point.
+
+    Each code is held in chop phase 0 with a strobe at the end. The first and last codes are then
+    held in phase 1 with another strobe, and the last steps on to step_code, whose own run gives
+    the value it settles to.
+    """
+    toggle, phase_end, read_end, step_end = timeline()
+    parameters = [".param code=0 step=0"]
+    for k in range(BITS):
+        parameters.append(f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}")
+        parameters.append(f".param next{k}={{floor(step/{2 ** k})-2*floor(step/{2 ** (k + 1)})}}")
+    code_sources = [pwl([f"bit{k}", f"next{k}"], [0.0, phase_end]) for k in range(BITS)]
+    lines = circuit_lines(header, netlist, top, "delay loop through dewtap_loops", code_sources, "0",
+                          pwl([0, 1], [0.0, toggle]), strobes_pwl([toggle - STROBE_LEAD, phase_end - STROBE_LEAD]),
+                          trim=trim, parameters=parameters)
     for k, code in enumerate(codes):
         last = k == len(codes) - 1
         end = step_end if last else read_end if k == 0 else toggle + STROBE_HIGH
@@ -193,12 +221,16 @@ def deck(header, netlist, top, codes, step_code, trim=0):
     return "\n".join(lines) + "\n"
 
 
-def run(work_dir, name, text, codes):
-    """Runs the deck and returns, for each code, its time and three waveform columns, and the CPU seconds."""
+def run(work_dir, name, text, codes, stems=None):
+    """Runs the deck and returns, for each code, its time and three waveform columns, and the CPU seconds.
+
+    Each code's waves are read from its stem (code{code} unless stems maps it) with .txt.
+    """
     work_dir = pathlib.Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
+    stems = stems or {code: f"code{code}" for code in codes}
     for code in codes:
-        (work_dir / f"code{code}.txt").unlink(missing_ok=True)
+        (work_dir / f"{stems[code]}.txt").unlink(missing_ok=True)
     (work_dir / f"{name}.sp").write_text(text)
     before = os.times()
     result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work_dir)
@@ -209,12 +241,12 @@ def run(work_dir, name, text, codes):
     # The varactor's cosh overflow is reported while the operating point is found.
     failed = [line for line in log.splitlines()
               if line.lower().startswith("error") and "out of range for cosh" not in line]
-    missing = [code for code in codes if not (work_dir / f"code{code}.txt").exists()]
+    missing = [code for code in codes if not (work_dir / f"{stems[code]}.txt").exists()]
     if result.returncode != 0 or failed or missing:
         raise BenchError(f"dll_loop: ngspice failed on {name} (exit {result.returncode}), see {log_path}")
     waves = {}
     for code in codes:
-        path = work_dir / f"code{code}.txt"
+        path = work_dir / f"{stems[code]}.txt"
         columns = [measure.read_wave(path, column) for column in (1, 2, 3)]
         waves[code] = (columns[0][0], columns[0][1], columns[1][1], columns[2][1])
     return waves, cpu
@@ -405,3 +437,127 @@ def polarity_errors(result, loop):
     judged = [(code, phase, result["decisions"][(code, phase)])
               for code in (below[0], above[-1]) for phase in (0, 1)]
     return count_wrong(judged, balance), judged
+
+
+def expected_held(phase, side):
+    """Decision at a held-code point: 1 below the balance in phase 0 and above it in phase 1."""
+    return int(side == phase)
+
+
+def held_runs(points):
+    """The held-code points as transients, each a list of (phase, side, (code, half)).
+
+    points maps each chop phase to its (below, above) settings. The points at one setting share
+    a transient when their decisions differ, so the chop edge between them moves the input across
+    the balance and a point that has not settled reads the wrong sign instead of passing. Every
+    other point has a transient of its own. A code step leaves a third of itself after one
+    settling time, so no transient steps the code.
+    """
+    if set(points) != {0, 1}:
+        raise ValueError(f"points of both chop phases are needed, got phases {sorted(points)}")
+    for phase in (0, 1):
+        (code_low, half_low), (code_high, half_high) = points[phase]
+        if not code_low + half_low / 2 < code_high + half_high / 2:
+            raise ValueError(f"phase {phase} points {points[phase]!r} do not rise")
+    runs = []
+    for side in (0, 1):
+        if points[0][side] == points[1][side]:
+            runs.append([(0, side, points[0][side]), (1, side, points[1][side])])
+        else:
+            runs += [[(0, side, points[0][side])], [(1, side, points[1][side])]]
+    return runs
+
+
+def held_timeline(count, hold, lead=0.0):
+    """Start and strobe of each point of a transient that begins lead seconds before its first
+    point. The next point is applied as the strobe falls, as the logic applies its next code."""
+    starts = [lead + k * (hold + STROBE_HIGH) for k in range(count)]
+    return starts, [start + hold for start in starts]
+
+
+def held_lead(points, lead):
+    """Lead-in of a transient: lead before a first point below the balance, none above it.
+
+    The input leaves the operating point with a start transient that reads as a code below the
+    balance in either chop phase, so it can only help a point below the balance pass.
+    """
+    return lead if points[0][1] == 0 else 0.0
+
+
+def parameter_pwl(levels, times):
+    """PWL text whose times are expressions in the parameter lead."""
+    points = [("0", levels[0])]
+    for level, time in zip(levels[1:], times[1:]):
+        if level != points[-1][1]:
+            points.append((f"{{lead+{time:.6g}}}", points[-1][1]))
+            points.append((f"{{lead+{time + EDGE:.6g}}}", level))
+    return "pwl(" + " ".join(f"{t} {{{b}*vdd}}" if isinstance(b, str) else f"{t} {'{vdd}' if b else '0'}"
+                             for t, b in points) + ")"
+
+
+def held_deck(header, netlist, top, runs, hold, trim=0, trim_half=0, lead=0.0):
+    """One ngspice run through held_runs(), each transient from its own operating point with the
+    lead-in of held_lead(), each point held for hold seconds and then strobed."""
+    if not runs or any(not 1 <= len(points) <= 2 for points in runs):
+        raise ValueError("each transient holds one or two points")
+    for points in runs:
+        if len({setting for _, _, setting in points}) != 1:
+            raise ValueError(f"the points {points!r} of one transient are not at one setting")
+        code, half = points[0][2]
+        code_bits(code)
+        if half not in (0, 1):
+            raise ValueError(f"half must be 0 or 1, got {half!r}")
+    parameters = [".param code=0 half=0 first=0 second=0 lead=0"]
+    parameters += [f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}" for k in range(BITS)]
+    starts, strobes = held_timeline(2, hold)
+    strobe_levels = [0] + [1, 0] * len(strobes)
+    strobe_times = [0.0] + [time for strobe in strobes for time in (strobe, strobe + STROBE_HIGH)]
+    lines = circuit_lines(header, netlist, top, "delay loop at the held code's points",
+                          [pwl([f"bit{k}"], [0.0]) for k in range(BITS)], pwl(["half"], [0.0]),
+                          parameter_pwl(["first", "second"], starts), parameter_pwl(strobe_levels, strobe_times),
+                          trim=trim, trim_half=trim_half, parameters=parameters)
+    for index, points in enumerate(runs):
+        code, half = points[0][2]
+        phases = [phase for phase, _, _ in points]
+        start = held_lead(points, lead)
+        end = start + strobes[len(points) - 1] + STROBE_HIGH
+        lines += [
+            f"alterparam code = {code}",
+            f"alterparam half = {half}",
+            f"alterparam first = {phases[0]}",
+            f"alterparam second = {phases[-1]}",
+            f"alterparam lead = {start:.6g}",
+            "reset",
+            f"tran {MAX_STEP * 1e12:.0f}p {end * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p",
+            f"wrdata held{index}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_held(header, netlist, work_dir, runs, hold, trim=0, trim_half=0, lead=0.0, top=None):
+    """Decision and comparator input at each point of held_runs(), on transistors.
+
+    Returns the points' rows as dicts with phase, side, code, half, q and input_v (the mean over
+    the last FIT_WINDOW before the strobe), and the CPU seconds.
+    """
+    if not hold > FIT_WINDOW:
+        raise ValueError(f"a hold of {hold * 1e9:.1f} ns is shorter than the input's read window")
+    text = held_deck(header, netlist, top or default_top(), runs, hold, trim=trim, trim_half=trim_half, lead=lead)
+    waves, cpu = run(work_dir, "held", text, list(range(len(runs))),
+                     stems={index: f"held{index}" for index in range(len(runs))})
+    rows = []
+    for index, points in enumerate(runs):
+        rows += held_rows(points, hold, *waves[index], lead=held_lead(points, lead))
+    return rows, cpu
+
+
+def held_rows(points, hold, t, vin, q, supply, lead=0.0):
+    _, strobes = held_timeline(len(points), hold, lead)
+    rows = []
+    for (phase, side, (code, half)), strobe in zip(points, strobes):
+        rows.append({"phase": phase, "side": side, "code": code, "half": half,
+                     "q": read_decision(t, q, supply, strobe + STROBE_HIGH - 1e-9),
+                     "input_v": window_mean(t, vin, strobe, FIT_WINDOW)})
+    return rows

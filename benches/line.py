@@ -4,6 +4,7 @@
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tempfile
@@ -16,9 +17,10 @@ for path in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(path))
 
 import dll_loop  # noqa: E402
-from dewtap import measure  # noqa: E402
+from dewtap import held, measure  # noqa: E402
 
 FREQUENCY = 500e6
+LOW_FREQUENCY = 50e6
 FLAT_LOW = 50e6
 FLAT_HIGH = 1e9
 AC_POINTS = 40
@@ -26,6 +28,11 @@ UI = 500e-12
 PULSE_START = 1e-9
 PULSE_STOP = 5e-9
 PRESET = 2
+FULL_SCALE = 2 ** dll_loop.BITS - 1
+
+# the logic's delay-loop wait, counted in word clock cycles of two clk250 periods
+CONTROL_RTL = ROOT / "rtl/dewtap_ctrl.sv"
+WAIT_PARAMETER = "DLL_SETTLE_CYCLES"
 
 # The line rows do not depend on the duty loop, so the plant answers it with a straight curve
 # through the corrector's mid code instead of a second transistor characterisation.
@@ -134,6 +141,12 @@ def flatness(gain_db):
     return float(np.max(gain_db) - np.min(gain_db))
 
 
+def gain_at(frequencies, gain_db, at):
+    if not frequencies[0] * (1 - 1e-6) <= at <= frequencies[-1] * (1 + 1e-6):
+        raise BenchError(f"{at / 1e6:.0f} MHz lies outside the AC sweep")
+    return float(np.interp(at, frequencies, gain_db))
+
+
 def peak_time(t, v):
     """Time of the largest sample, refined by a parabola through it and its neighbours."""
     k = int(np.argmax(v))
@@ -177,9 +190,40 @@ def measure_line(header, netlist, work_dir, code, half, top=None):
     return {
         "delay_two_stage_ps": phase_delay(frequency, h2_re, h2_im, FREQUENCY) * 1e12,
         "gain_flatness_db": flatness(h4_db),
+        "lowfreq_gain_db": gain_at(frequency, h4_db, LOW_FREQUENCY),
         "pulse_peak_spacing_ps": (peak_time(t, tap2) - peak_time(t, tap0)) * 1e12,
         "cpu": cpu,
     }
+
+
+def logic_wait_ns(clk250_ns, path=CONTROL_RTL, name=WAIT_PARAMETER):
+    """Wait from a code change to the next strobe that the logic's parameter sets."""
+    text = pathlib.Path(path).read_text()
+    found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", text)
+    if len(found) != 1:
+        raise BenchError(f"{path} sets {name} {len(found)} times, once expected")
+    return int(found[0]) * 2 * clk250_ns
+
+
+def held_code_check(trace, decide):
+    """Held-code errors from a training trace.
+
+    decide(runs) takes dll_loop.held_runs() of each phase's points and returns rows with phase,
+    side and q. Returns the count of phases whose two decisions agree, the phase averages and the
+    rows.
+    """
+    averages = held.phase_averages(trace, "dll")
+    points = {phase: held.points(averages[phase], FULL_SCALE) for phase in (0, 1)}
+    rows = decide(dll_loop.held_runs(points))
+    decisions = {0: [None, None], 1: [None, None]}
+    for row in rows:
+        decisions[row["phase"]][row["side"]] = row["q"]
+    return held.errors({phase: tuple(pair) for phase, pair in decisions.items()}), averages, rows
+
+
+def children_cpu():
+    now = os.times()
+    return now.children_user + now.children_system
 
 
 def duty_stand_in():
@@ -199,18 +243,33 @@ def main():
 
     import comparator
     from dewtap.loops import Comparator, Plant
-    from dewtap.training import train
+    from dewtap.training import CLK250_NS, train
 
+    cpu = {}
     try:
         loop, result = dll_loop.characterise(header, netlist, work / "dll_loop")
         wrong, judged = dll_loop.polarity_errors(result, loop)
+        before = children_cpu()
         cmp = comparator.characterise(header, netlist, work / "comparator")
+        cpu["comparator"] = children_cpu() - before
         if not isinstance(cmp, Comparator):
             raise BenchError(f"comparator.characterise returned a {type(cmp).__name__}")
         plant = Plant(dll=loop, dcc=duty_stand_in(), comparator=cmp)
+        before = children_cpu()
         trained = train(plant, work / "training", preset=PRESET, idle_return=False)
+        cpu["training"] = children_cpu() - before
+
+        lead = dll_loop.LEAD_TIME_CONSTANTS * result["filter_tau"]
+
+        def transistors(runs):
+            rows, cpu["held"] = dll_loop.run_held(header, netlist, work / "held", runs, loop.settle_ns * 1e-9,
+                                                  trim=trained.trim, trim_half=trained.trim_half, lead=lead)
+            return rows
+
+        held_errors, averages, rows = held_code_check(trained.trace, transistors)
         figures = measure_line(header, netlist, work / "line", trained.dll_code, trained.dll_half)
-    except (BenchError, dll_loop.BenchError, RuntimeError, ValueError) as error:
+        wait_ns = logic_wait_ns(CLK250_NS)
+    except (BenchError, dll_loop.BenchError, RuntimeError, ValueError, OSError) as error:
         sys.exit(f"line: {error}")
 
     codes = [int(code) for code in loop.codes]
@@ -219,18 +278,35 @@ def main():
     print(f"line: delay loop curves at codes {codes}: phase 0 {phase0} mV, phase 1 {phase1} mV, "
           f"settling {loop.settle_ns:.1f} ns (filter {result['filter_tau'] * 1e9:.1f} ns, "
           f"chop {result['chop_tau'] * 1e9:.1f} ns, code {result['code_tau'] * 1e9:.1f} ns)")
-    print(f"line: comparator offset {cmp.offset_v * 1e3:.3f} mV, trim step {cmp.trim_step_v * 1e3:.3f} mV")
+    print(f"line: comparator offset {cmp.offset_v * 1e3:.3f} mV, trim step {cmp.trim_step_v * 1e3:.3f} mV, "
+          f"decision {cmp.delay_ns:.3f} ns")
     print(f"line: decisions judged (code, phase, q): {judged}")
-    print(f"line: RTL held dll_code {trained.dll_code} half {trained.dll_half}, trim {trained.trim}, "
-          f"ready {int(trained.ready)}, flags {trained.flag_names() or 'none'}, "
+    print(f"line: RTL held dll_code {trained.dll_code} half {trained.dll_half}, trim {trained.trim} "
+          f"half {trained.trim_half}, ready {int(trained.ready)}, flags {trained.flag_names() or 'none'}, "
           f"training {trained.training_us:.2f} us")
-    cpu = os.times()
-    print(f"line: CPU {cpu.user + cpu.system + cpu.children_user + cpu.children_system:.0f} s, of which "
-          f"delay loop {result['cpu']:.0f} s and main line {figures['cpu']:.0f} s")
+    print(f"line: the logic waits {wait_ns:.0f} ns after a code change, "
+          f"{wait_ns / loop.settle_ns:.2f} settling times")
+    residual = cmp.v_cmp(trained.trim, trained.trim_half)
+    print(f"line: phase averages {averages[0]:.3f} and {averages[1]:.3f}; held-code points, each held "
+          f"{loop.settle_ns:.1f} ns, {lead * 1e9:.1f} ns more from the operating point below the balance "
+          f"(phase, code, input on transistors, plant input with the trimmed offset, q):")
+    for row in rows:
+        applied = row["code"] + row["half"] / 2
+        print(f"line:   {row['phase']} {applied:4.1f} {row['input_v'] * 1e3:8.3f} mV "
+              f"{(loop.v(applied, row['phase']) + residual) * 1e3:8.3f} mV  {row['q']}")
+    total = os.times()
+    print(f"line: CPU {total.user + total.system + total.children_user + total.children_system:.0f} s, of which "
+          f"delay loop {result['cpu']:.0f} s, comparator {cpu['comparator']:.0f} s, "
+          f"training {cpu['training']:.0f} s, held code {cpu['held']:.0f} s and main line {figures['cpu']:.0f} s")
     print(f"delay_two_stage_ps = {figures['delay_two_stage_ps']:.2f}")
     print(f"pulse_peak_spacing_ps = {figures['pulse_peak_spacing_ps']:.2f}")
     print(f"gain_flatness_db = {figures['gain_flatness_db']:.3f}")
+    print(f"lowfreq_gain_db = {figures['lowfreq_gain_db']:.3f}")
     print(f"polarity_errors = {wrong}")
+    print(f"held_code_errors = {held_errors}")
+    print(f"comparator_delay_ns = {cmp.delay_ns:.3f}")
+    print(f"dll_settle_ns = {loop.settle_ns:.1f}")
+    print(f"dll_wait_ns = {wait_ns:.0f}")
 
 
 if __name__ == "__main__":

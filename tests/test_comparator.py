@@ -68,14 +68,15 @@ def test_characterise_carries_the_half_step_and_the_decision_time(tmp_path, monk
     def measured(header, netlist, work_dir, common_mode, full):
         assert not full
         return {"offset_mv": 0.9, "trim_step_mv": 0.5, "trim_half_step_mv": 0.24, "trim_midscale_error_mv": 0.0,
-                "decision_ns": 1.62}
+                "decision_ns": 1.6204318}
 
     monkeypatch.setattr(comparator, "measure", measured)
     plant = comparator.characterise("header", "netlist", tmp_path)
     assert plant.offset_v == pytest.approx(0.9e-3)
     assert plant.trim_step_v == pytest.approx(0.5e-3)
     assert plant.half_step_v == pytest.approx(0.24e-3)
-    assert plant.delay_ns == pytest.approx(1.62)
+    # rounded to the training simulator's 1 ps step
+    assert plant.delay_ns == 1.62
 
 
 def test_step_sign_follows_the_trim_ends():

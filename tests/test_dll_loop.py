@@ -154,3 +154,100 @@ def test_peak_time_between_samples():
     assert line.peak_time(t, v) == pytest.approx(1.03e-9, abs=1e-15)
     with pytest.raises(line.BenchError):
         line.peak_time(t, t)
+
+
+HELD = {0: ((41, 1), (43, 1)), 1: ((38, 0), (40, 0))}
+SHARED = {0: ((41, 1), (43, 1)), 1: ((41, 1), (43, 1))}
+
+
+def test_held_points_at_one_setting_share_a_transient_across_the_chop():
+    runs = dll_loop.held_runs(SHARED)
+    assert runs == [[(0, 0, (41, 1)), (1, 0, (41, 1))], [(0, 1, (43, 1)), (1, 1, (43, 1))]]
+    for points in runs:
+        decisions = [dll_loop.expected_held(phase, side) for phase, side, _ in points]
+        assert decisions[0] != decisions[1]
+
+
+def test_held_points_at_different_settings_each_start_from_their_operating_point():
+    assert dll_loop.held_runs(HELD) == [[(0, 0, (41, 1))], [(1, 0, (38, 0))], [(0, 1, (43, 1))], [(1, 1, (40, 0))]]
+    # phase 0 below and phase 1 above at one code give the same decision, so they are not chained
+    crossed = {0: ((41, 0), (43, 0)), 1: ((39, 0), (41, 0))}
+    assert all(len(points) == 1 for points in dll_loop.held_runs(crossed))
+    assert dll_loop.expected_held(0, 0) == 1 and dll_loop.expected_held(1, 0) == 0
+    assert dll_loop.expected_held(0, 1) == 0 and dll_loop.expected_held(1, 1) == 1
+
+
+def test_held_runs_refuse_bad_points():
+    with pytest.raises(ValueError):
+        dll_loop.held_runs({0: HELD[0]})
+    with pytest.raises(ValueError):
+        dll_loop.held_runs({0: ((43, 1), (41, 1)), 1: HELD[1]})
+
+
+def test_held_deck_holds_each_point_and_shares_the_characterisation_devices():
+    runs = dll_loop.held_runs(SHARED)
+    hold = 60e-9
+    text = dll_loop.held_deck("header", "cells", ["top"], runs, hold, trim=-3, trim_half=1, lead=30e-9)
+    starts, strobes = dll_loop.held_timeline(2, hold)
+    assert starts == pytest.approx([0, 68e-9])
+    assert strobes == pytest.approx([60e-9, 128e-9])
+    source = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
+    assert source["vchop"].endswith("pwl(0 {first*vdd} {lead+6.8e-08} {first*vdd} {lead+6.805e-08} {second*vdd})")
+    assert source["vcode0"].endswith("pwl(0.0000n {bit0*vdd})")
+    assert source["vhalf"].endswith("pwl(0.0000n {half*vdd})")
+    assert source["vstrobe"].endswith("pwl(0 0 {lead+6e-08} 0 {lead+6.005e-08} {vdd} {lead+6.8e-08} {vdd} "
+                                      "{lead+6.805e-08} 0 {lead+1.28e-07} 0 {lead+1.2805e-07} {vdd} {lead+1.36e-07} "
+                                      "{vdd} {lead+1.3605e-07} 0)")
+    control = text[text.index(".control"):]
+    # the transient below the balance starts 30 ns earlier
+    assert "alterparam code = 41\nalterparam half = 1\nalterparam first = 0\nalterparam second = 1\n" \
+           "alterparam lead = 3e-08\nreset\ntran 50p 166.000n 0 50p\nwrdata held0.txt" in control
+    assert "alterparam code = 43\nalterparam half = 1\nalterparam first = 0\nalterparam second = 1\n" \
+           "alterparam lead = 0\nreset\ntran 50p 136.000n 0 50p\nwrdata held1.txt" in control
+    # trim -3 is 11101 in two's complement
+    assert "rtrim0 trim0 vdd 50" in text and "rtrim1 trim1 0 50" in text and "rtrim4 trim4 vdd 50" in text
+    assert "rtrim_half trim_half vdd 50" in text
+
+    single = dll_loop.held_deck("header", "cells", ["top"], dll_loop.held_runs(HELD), hold, lead=30e-9)
+    assert single.count("tran 50p 68.000n 0 50p") == 2
+    assert single.count("tran 50p 98.000n 0 50p") == 2
+
+    characterisation = dll_loop.deck("header", "cells", ["top"], dll_loop.CODES, dll_loop.CODES[0])
+    devices = [[line for line in deck.splitlines() if line.startswith("x")] for deck in (text, characterisation)]
+    assert devices[0] == devices[1]
+
+
+def test_held_lead_only_before_a_point_below_the_balance():
+    below, above = dll_loop.held_runs(SHARED)
+    assert dll_loop.held_lead(below, 30e-9) == 30e-9
+    assert dll_loop.held_lead(above, 30e-9) == 0.0
+    assert dll_loop.held_timeline(2, 60e-9, 30e-9) == (pytest.approx([30e-9, 98e-9]), pytest.approx([90e-9, 158e-9]))
+
+
+def test_held_deck_refuses_mixed_transients():
+    with pytest.raises(ValueError):
+        dll_loop.held_deck("header", "cells", ["top"], [[(0, 0, (41, 1)), (1, 0, (40, 1))]], 60e-9)
+    with pytest.raises(ValueError):
+        dll_loop.held_deck("header", "cells", ["top"], [[(0, 0, (41, 1))] * 3], 60e-9)
+
+
+@pytest.mark.parametrize("lead", [0.0, 30e-9])
+def test_held_rows_read_each_strobe(lead):
+    points = dll_loop.held_runs(SHARED)[0]
+    hold = 40e-9
+    _, strobes = dll_loop.held_timeline(2, hold, lead)
+    t = np.linspace(0, strobes[-1] + 8e-9, 20001)
+    answers = [1, 0]
+    inputs = [2e-3, -1e-3]
+    q = np.zeros(t.size)
+    vin = np.zeros(t.size)
+    for strobe, answer, value in zip(strobes, answers, inputs):
+        q[t > strobe + 2e-9] = 1.8 * answer
+        vin[t > strobe - 30e-9] = value
+    rows = dll_loop.held_rows(points, hold, t, vin, q, np.full(t.size, 1.8), lead=lead)
+    assert [row["q"] for row in rows] == answers
+    assert [row["input_v"] for row in rows] == pytest.approx(inputs)
+    assert [(row["phase"], row["side"], row["code"], row["half"]) for row in rows] == [(0, 0, 41, 1), (1, 0, 41, 1)]
+    short = t < strobes[-1]
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.held_rows(points, hold, t[short], vin[short], q[short], np.full(short.sum(), 1.8), lead=lead)
