@@ -46,8 +46,9 @@ REFERENCE_DROP = 0.5
 UNUSED_BIAS = ("ib_mux", "ib_line", "ib_pre", "ib_main", "ib_post", "ib_drv", "ib_dcc")
 
 # Lead-in of a held-code transient, in time constants of the input's start from the operating
-# point. The start transient peaks near 8 mV about 10 ns in and decays with the filter's own time
-# constant, so after the lead-in and a hold it leaves under 0.05 mV at tt_025C_1v80.
+# point. The start transient peaks near 8 mV about 10 ns in and decays with about the filter's own
+# time constant in either direction of the code, so after the lead-in and a hold it leaves under
+# 0.1 mV at tt_025C_1v80, where a hold alone left 0.3 to 0.6 mV.
 LEAD_TIME_CONSTANTS = 2
 
 LOOP_PORTS = ("clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half "
@@ -475,15 +476,6 @@ def held_timeline(count, hold, lead=0.0):
     return starts, [start + hold for start in starts]
 
 
-def held_lead(points, lead):
-    """Lead-in of a transient: lead before a first point below the balance, none above it.
-
-    The input leaves the operating point with a start transient that reads as a code below the
-    balance in either chop phase, so it can only help a point below the balance pass.
-    """
-    return lead if points[0][1] == 0 else 0.0
-
-
 def parameter_pwl(levels, times):
     """PWL text whose times are expressions in the parameter lead."""
     points = [("0", levels[0])]
@@ -496,8 +488,8 @@ def parameter_pwl(levels, times):
 
 
 def held_deck(header, netlist, top, runs, hold, trim=0, trim_half=0, lead=0.0):
-    """One ngspice run through held_runs(), each transient from its own operating point with the
-    lead-in of held_lead(), each point held for hold seconds and then strobed."""
+    """One ngspice run through held_runs(), each transient from its own operating point after a
+    lead-in of lead seconds, each point held for hold seconds and then strobed."""
     if not runs or any(not 1 <= len(points) <= 2 for points in runs):
         raise ValueError("each transient holds one or two points")
     for points in runs:
@@ -519,14 +511,13 @@ def held_deck(header, netlist, top, runs, hold, trim=0, trim_half=0, lead=0.0):
     for index, points in enumerate(runs):
         code, half = points[0][2]
         phases = [phase for phase, _, _ in points]
-        start = held_lead(points, lead)
-        end = start + strobes[len(points) - 1] + STROBE_HIGH
+        end = lead + strobes[len(points) - 1] + STROBE_HIGH
         lines += [
             f"alterparam code = {code}",
             f"alterparam half = {half}",
             f"alterparam first = {phases[0]}",
             f"alterparam second = {phases[-1]}",
-            f"alterparam lead = {start:.6g}",
+            f"alterparam lead = {lead:.6g}",
             "reset",
             f"tran {MAX_STEP * 1e12:.0f}p {end * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p",
             f"wrdata held{index}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
@@ -549,7 +540,7 @@ def run_held(header, netlist, work_dir, runs, hold, trim=0, trim_half=0, lead=0.
                      stems={index: f"held{index}" for index in range(len(runs))})
     rows = []
     for index, points in enumerate(runs):
-        rows += held_rows(points, hold, *waves[index], lead=held_lead(points, lead))
+        rows += held_rows(points, hold, *waves[index], lead=lead)
     return rows, cpu
 
 

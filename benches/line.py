@@ -288,7 +288,7 @@ def main():
           f"{wait_ns / loop.settle_ns:.2f} settling times")
     residual = cmp.v_cmp(trained.trim, trained.trim_half)
     print(f"line: phase averages {averages[0]:.3f} and {averages[1]:.3f}; held-code points, each held "
-          f"{loop.settle_ns:.1f} ns, {lead * 1e9:.1f} ns more from the operating point below the balance "
+          f"{loop.settle_ns:.1f} ns, {lead * 1e9:.1f} ns more from an operating point "
           f"(phase, code, input on transistors, plant input with the trimmed offset, q):")
     for row in rows:
         applied = row["code"] + row["half"] / 2

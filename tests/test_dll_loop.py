@@ -199,28 +199,22 @@ def test_held_deck_holds_each_point_and_shares_the_characterisation_devices():
                                       "{lead+6.805e-08} 0 {lead+1.28e-07} 0 {lead+1.2805e-07} {vdd} {lead+1.36e-07} "
                                       "{vdd} {lead+1.3605e-07} 0)")
     control = text[text.index(".control"):]
-    # the transient below the balance starts 30 ns earlier
-    assert "alterparam code = 41\nalterparam half = 1\nalterparam first = 0\nalterparam second = 1\n" \
-           "alterparam lead = 3e-08\nreset\ntran 50p 166.000n 0 50p\nwrdata held0.txt" in control
-    assert "alterparam code = 43\nalterparam half = 1\nalterparam first = 0\nalterparam second = 1\n" \
-           "alterparam lead = 0\nreset\ntran 50p 136.000n 0 50p\nwrdata held1.txt" in control
+    for index, code in enumerate((41, 43)):
+        assert f"alterparam code = {code}\nalterparam half = 1\nalterparam first = 0\nalterparam second = 1\n" \
+               f"alterparam lead = 3e-08\nreset\ntran 50p 166.000n 0 50p\nwrdata held{index}.txt" in control
     # trim -3 is 11101 in two's complement
     assert "rtrim0 trim0 vdd 50" in text and "rtrim1 trim1 0 50" in text and "rtrim4 trim4 vdd 50" in text
     assert "rtrim_half trim_half vdd 50" in text
 
     single = dll_loop.held_deck("header", "cells", ["top"], dll_loop.held_runs(HELD), hold, lead=30e-9)
-    assert single.count("tran 50p 68.000n 0 50p") == 2
-    assert single.count("tran 50p 98.000n 0 50p") == 2
+    assert single.count("tran 50p 98.000n 0 50p") == 4
 
     characterisation = dll_loop.deck("header", "cells", ["top"], dll_loop.CODES, dll_loop.CODES[0])
     devices = [[line for line in deck.splitlines() if line.startswith("x")] for deck in (text, characterisation)]
     assert devices[0] == devices[1]
 
 
-def test_held_lead_only_before_a_point_below_the_balance():
-    below, above = dll_loop.held_runs(SHARED)
-    assert dll_loop.held_lead(below, 30e-9) == 30e-9
-    assert dll_loop.held_lead(above, 30e-9) == 0.0
+def test_held_timeline_after_a_lead_in():
     assert dll_loop.held_timeline(2, 60e-9, 30e-9) == (pytest.approx([30e-9, 98e-9]), pytest.approx([90e-9, 158e-9]))
 
 
