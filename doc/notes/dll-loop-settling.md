@@ -61,3 +61,7 @@ decision, so the loop itself did not see this: the sample trained ready (13.72 u
 476.43 ps. The polarity row is judged at nominal, where every corner gave none, and samples 2 and
 3 at ss and every sample at tt and ff gave none either. A longer hold at the end codes would
 remove it at the cost of CPU.
+
+## Settling time against the logic's wait
+
+Every part of `settle_ns` is read at the bench's corner and in its sample: the decay from the operating point, the chop edge and the code step, each from the characterisation run. The largest of the three is handed to the plant, and a constant enters only where a step has already settled below 1 % (the bound that 1 % would give). The line bench prints it as `dll_settle_ns` beside `dll_wait_ns`, the logic's wait from a code change to the next strobe, which it reads from `DLL_SETTLE_CYCLES` of `dewtap_ctrl` (19 word clock cycles of 8 ns, 152 ns). At tt_025C_1v80 nominal the code step sets 61.6 ns, so the logic waits 2.47 settling times, and a first-order lag would leave 8.5 % of a step at the strobe. The comparator's own decision time (`comparator_delay_ns`, 1.544 ns in the same run) is measured in the same way, and the training harness waits it before answering `cmp_q`.

@@ -49,7 +49,9 @@ The mismatch figures come from `benches/comparator.py`, which reads the comparat
 
 Every residual was positive and below the half step, as the search leaves it. At typical the trims found ran from -4 to 2, and four of the ten samples kept the half step. The path spread is the largest difference between the offsets read through the delay pair, the duty pair and the swapped duty pair, and the bisection resolves 4 uV there. Without mismatch at typical the bench gave an offset of +0.03 mV, a step of 0.498 mV, a half step of 0.235 mV (the design bench's 0.244 mV, within the 9 uV that this bisection resolves on each of its two thresholds), trim 0 without the half step, a residual of 0.034 mV and 1.53 ns. The mux draws no more than 0.015 uA. Three samples give only a rough sigma, so the rows at the extreme corners mainly show the trim and the timing under mismatch. These are from the schematic with estimated wire loads, as is every figure in this note.
 
-The model and lane benches take only the offset, the step and the half step, through `characterise()`, which runs the first four bisections alone (30 strobes). In the model bench at tt_025C_1v80 it gave an offset of +0.03 mV, a step of 0.498 mV and a half step of 0.235 mV, and training ended ready in 13.24 us with trim 0 and no half step. The same call took 25.5 CPU seconds on the same header and cells, where the whole run took about 67 before. Its search strobes run with a 100 ps step limit, which gave the same thresholds to the last bit as 50 ps and saves a fifth of the time (31.7 CPU seconds at 50 ps), and the timing strobes keep 50 ps. The mismatch rows above were run at 50 ps.
+The model, line, duty and lane benches take the offset, the step, the half step and the decision time through `characterise()`, which runs the first four bisections (30 strobes) and then three timing strobes at trim zero. In the model bench at tt_025C_1v80 it gave an offset of +0.03 mV, a step of 0.498 mV and a half step of 0.235 mV, and training ended ready in 13.24 us with trim 0 and no half step. The bisections took 25.5 CPU seconds on the same header and cells, where the whole run took about 67. Its search strobes run with a 100 ps step limit, which gave the same thresholds to the last bit as 50 ps and saves a fifth of the time (31.7 CPU seconds at 50 ps). The mismatch rows above were run at 50 ps.
+
+The training harness waits the decision time before it answers `cmp_q`, so the plant's wait is the one measured at the corner and in the sample. The timing strobes of `characterise()` come 56 ns apart with the 100 ps limit, which still leaves the inputs four of their 10 ns time constants after each 2 mV step, and the full run keeps the logic's 112 ns and 50 ps. The delay runs from `clk` at half supply to `q` at half supply, read from the waves in Python for both edges (the first strobe must leave `q` low, the second raise it and the third lower it, each while its strobe is high), and the slower edge is taken. The time is rounded to 1 ps for the harness, which Icarus runs in 1 ps steps and which refuses a wait between them. With the design netlist at tt_025C_1v80 nominal the rising edge took 1.466 ns and the falling edge 1.544 ns, against 1.531 ns for the slower edge at 112 ns and 50 ps and 1.551 ns at 56 ns and 50 ps, and the timing strobes cost about 1 CPU second against 15 s at the full run's settings. The line bench at tt_025C_1v80 prints `comparator_delay_ns = 1.544`.
 
 ## Design failures
 
