@@ -225,7 +225,7 @@ class Harness:
                 self.trace.append((time_ns / 1e3, "dll", chop, dll_code))
             self.decisions.append(decision)
 
-            await Timer(self.plant.comparator.delay_ns, unit="ns")
+            await Timer(self.plant.comparator.delay_ns, unit="ns", round_mode="round")
             dut.cmp_q.value = decision
 
     # register port
