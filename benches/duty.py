@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Duty bench: the duty loop trained by the RTL on its transistor curves, then the pad at the held code."""
 
+import math
 import os
 import pathlib
 import sys
@@ -19,21 +20,35 @@ from dewtap import measure  # noqa: E402
 
 PRESET = 2
 PRESET_UNITS = {0: (0, 32, 0), 1: (0, 26, 6), 2: (3, 21, 8), 3: (0, 22, 10)}
+PAD_PRESETS = (0, 2)
 MID_CODE = (15, 1)
 
-# pad runs, the mid code and the held code, each from its own operating point and read over its
-# last UIS_READ unit intervals
-# The mux's capture latches start metastable while the bench clock is still, and at tt one wrong
-# bit from that start reaches the pad near 3 ns, so the read starts at 3.5 ns.
-PAD_STOP = 7.5e-9
-UIS_READ = 6
+# The mux's capture latches hold at their metastable point while the bench clock stands still at
+# the operating point, so the line starts from a balanced input, and one wrong bit from that start
+# reaches the pad near 3 ns. The pad is therefore read from 4 ns. The lanes swap at least 0.3 ns
+# from the capture edge, at the first such time after SWAP_FROM, which puts the repeated bit at
+# the pad 1.1 to 1.2 ns later, and each run stops PAD_AFTER after the swap.
+# Starting the latches at the lanes' levels instead would start the line's varactor wells from a
+# static input, and at ff that read 30 ps more pulse-width distortion at P0.
+PAD_READ = 4.0e-9
+SWAP_FROM = 6.0e-9
+SWAP_MARGIN = 0.3e-9
+PAD_AFTER = 5.8e-9
+UIS_READ = 4
+UIS_SKIPPED = 2
 PAD_STEP = 5e-12
 UI = 500e-12
+
+# 55 % bench clock, at typical only, on the typical characterisation
+CLOCK_HIGH_55 = 550e-12
+CORNER_55 = "tt_025C_1v80"
+CODES_55 = (0, 16)
 
 # The delay loop is held before the duty loop starts, and its held code does not depend on the duty
 # curve, so the first training answers the duty loop with a straight line through the mid code.
 STAND_IN_CODES = (0.0, 31.0)
 STAND_IN_SIGNAL = (20e-3, -20e-3)
+STAND_IN_SETTLE_NS = 21.0
 
 TAPS = (("t0", 8, "ib_pre", "pre"), ("t2", 32, "ib_main", "main"), ("t4", 16, "ib_post", "post"))
 
@@ -46,23 +61,40 @@ def bus(name, width, value):
     return [(f"{name}{k}", (value >> k) & 1) for k in range(width)]
 
 
-def pad_deck(header, netlist, top, dll_code, dll_half, codes, sense_starts):
-    """Clock through the corrector, CML mux on a 1010 pattern, line, pre-drivers, driver and pads.
+def segment_pins(preset):
+    pre, main, post = PRESET_UNITS[preset]
+    return bus("pre", 3, pre) + bus("main", 6, main) + bus("post", 4, post)
 
-    codes are (dcc_code, dcc_half) pairs, each run from its own operating point, because the
-    corrector's unit wells and mirror gates take tens of ns to follow a code change. The sense
-    starts settled at each code, because from the operating point its first nodes would load the
-    two clock outputs unevenly and move the clock's crossings.
+
+def swap_time(capture_phase, after=SWAP_FROM, margin=SWAP_MARGIN):
+    """First time from after on that lies at least margin from every capture edge of the mux."""
+    period = duty_loop.PERIOD
+    since = (after - capture_phase) % period
+    if margin <= since <= period - margin:
+        return after
+    return after + (margin - since) % period
+
+
+def pad_deck(header, netlist, top, dll_code, dll_half, runs, wells=None):
+    """Clock through the corrector, CML mux on a pattern and its inverse, line, pre-drivers, driver and pads.
+
+    Each run is a dict of code, half, bank, preset, clock high time, data swap time and sense start,
+    and starts from its own operating point, because the corrector's unit wells and mirror gates
+    take tens of ns to follow a code change. The sense starts settled at each code, because from
+    the operating point its first nodes would load the two clock outputs unevenly and move the
+    clock's crossings.
     """
-    pre, main, post = PRESET_UNITS[PRESET]
-    lines = ["* duty corrector to the pad, 1010 at 2 Gb/s", f".include {header}", f".include {netlist}"]
+    lines = ["* duty corrector to the pad, a pattern and its inverse at 2 Gb/s", f".include {header}",
+             f".include {netlist}"]
     lines += [f".include {path}" for path in top]
-    lines += ["", ".param code=0", ".param half=0"]
+    lines += ["", ".param code=0", ".param half=0", f".param clock_high={duty_loop.CLOCK_HIGH}",
+              ".param swap=6e-9"]
     lines += [f".param {node}_ic=1" for node in duty_loop.SENSE_NODES]
+    lines += [f".param seg_{pin}=0" for pin, _ in segment_pins(0)]
     for k in range(duty_loop.BITS):
         lines.append(f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}")
     lines += [""] + duty_loop.bias_lines() + [""]
-    lines += duty_loop.clock_lines() + [""]
+    lines += duty_loop.clock_lines(high=None) + [""]
     lines += duty_loop.dac_lines(dll_code, dll_half) + [""]
     lines.append("* corrector code lines from the logic behind 50 ohm")
     for k in range(duty_loop.BITS):
@@ -70,7 +102,10 @@ def pad_deck(header, netlist, top, dll_code, dll_half, codes, sense_starts):
         lines.append(f"rdcc{k} dcc{k}_src dcc{k} 50")
     lines.append("vdcc_half dcc_half_src 0 {half*vdd}")
     lines.append("rdcc_half dcc_half_src dcc_half 50")
-    lines += [""] + duty_loop.clock_path_lines() + [""]
+    lines += ["", "* mux lanes, static, swapped once between two captures"]
+    lines += ["vmux_d0 mux_d0_src 0 pwl(0 {vdd} {swap} {vdd} {swap+5e-11} 0)",
+              "vmux_d1 mux_d1_src 0 pwl(0 0 {swap} 0 {swap+5e-11} {vdd})"]
+    lines += [""] + duty_loop.clock_path_lines(data=("mux_d0_src", "mux_d1_src"), bank=None) + [""]
     lines += ["* duty sense on the clock buffer as in the lane, its capacitors at their settled values",
               "xsense ck1gp ck1gn sense_p sense_n vdd 0 duty_sense",
               ".ic v(xsense.midp)={midp_ic} v(xsense.midn)={midn_ic} v(sense_p)={outp_ic} v(sense_n)={outn_ic}", "",
@@ -78,68 +113,142 @@ def pad_deck(header, netlist, top, dll_code, dll_half, codes, sense_starts):
               "xline serp sern t0p t0n t2p t2n t4p t4n vtune ib_line vdd 0 delay_line"]
     for tap, units, bias, name in TAPS:
         lines.append(f"xpre_{name} {tap}p {tap}n {name}p {name}n {bias} vdd 0 predrv units={units}")
-    segments = bus("pre", 3, pre) + bus("main", 6, main) + bus("post", 4, post)
-    lines += [f"r{pin} {pin} {'vdd' if value else '0'} 1k" for pin, value in segments]
-    lines += ["xdriver prep pren mainp mainn postp postn " + " ".join(pin for pin, _ in segments)
-              + " txp txn ib_drv vdd 0 driver",
+    pins = [pin for pin, _ in segment_pins(0)]
+    for pin in pins:
+        lines += [f"vseg_{pin} seg_{pin}_src 0 {{seg_{pin}*vdd}}", f"r{pin} seg_{pin}_src {pin} 1k"]
+    lines += ["xdriver prep pren mainp mainn postp postn " + " ".join(pins) + " txp txn ib_drv vdd 0 driver",
               "xpadp txp vdd 0 pad_esd",
               "xpadn txn vdd 0 pad_esd",
               "rload txp txn 100", ""]
     lines += duty_loop.load_lines(("ib_rep", "ib_ref", "ib_mult")) + [""]
+    if wells is not None:
+        lines += ["* unit wells at their settled means"] + duty_loop.well_params() + [""]
     lines += duty_loop.control_lines()
-    for index, (code, half) in enumerate(codes):
-        start = duty_loop.sense_start_at(sense_starts, code + half / 2)
-        lines += [f"alterparam {node}_ic = {start[node]:.6f}" for node in duty_loop.SENSE_NODES]
-        lines += [f"alterparam code = {code}", f"alterparam half = {half}", "reset",
-                  f"tran {PAD_STEP * 1e12:.0f}p {PAD_STOP * 1e9:.3f}n 0 {PAD_STEP * 1e12:.0f}p",
-                  f"wrdata pad{index}.txt v(txp)-v(txn)", "destroy all"]
+    for run in runs:
+        lines += duty_loop.well_alters(wells, run["code"], run["half"], run["bank"])
+        lines += [f"alterparam {node}_ic = {run['sense'][node]:.6f}" for node in duty_loop.SENSE_NODES]
+        lines += [f"alterparam seg_{pin} = {value}" for pin, value in segment_pins(run["preset"])]
+        lines += [f"alterparam code = {run['code']}", f"alterparam half = {run['half']}",
+                  f"alterparam bank = {run['bank']}",
+                  f"alterparam clock_high = {run['high']:.4e}", f"alterparam swap = {run['swap']:.4e}",
+                  "reset",
+                  f"tran {PAD_STEP * 1e12:.0f}p {(run['swap'] + PAD_AFTER) * 1e9:.3f}n 0 {PAD_STEP * 1e12:.0f}p",
+                  f"wrdata {run['name']}.txt v(txp)-v(txn) v(ck1g) v(vdd)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ui_mismatch(t, v, start, stop, count=UIS_READ):
-    """Even/odd unit-interval mismatch of a 1010 pattern from its last count zero crossings.
+def pad_edges(t, v, start, stop):
+    """Zero crossings of the pad between start and stop, and whether each one rises."""
+    rises, falls = duty_loop.crossings(t, v, 0.0)
+    edges = np.concatenate((rises, falls))
+    rising = np.concatenate((np.ones(rises.size, bool), np.zeros(falls.size, bool)))
+    order = np.argsort(edges)
+    edges, rising = edges[order], rising[order]
+    keep = (edges >= start) & (edges <= stop)
+    return edges[keep], rising[keep]
 
-    The intervals between neighbouring crossings alternate between the two halves of the mux
-    clock, so the mismatch is the difference of the mean even and mean odd interval, as a
-    magnitude. count must be even so that both halves are counted alike.
+
+def pattern_reading(intervals, ones, lanes):
+    """(lane 0 slot minus lane 1 slot, one-bit minus zero-bit) over a run of single bits."""
+    lane0 = np.mean(intervals[lanes == 0]) - np.mean(intervals[lanes == 1])
+    polarity = np.mean(intervals[ones]) - np.mean(intervals[~ones])
+    return float(lane0), float(polarity)
+
+
+def split_polarities(t, v, start, stop, count=UIS_READ, skipped=UIS_SKIPPED):
+    """Even/odd mismatch and pulse-width distortion of a pattern and its inverse, joined by one repeated bit.
+
+    The CML mux captures both lanes on one clock edge and sends lane 0 first, so the repeated bit
+    is lane 1's old bit followed by lane 0's new one. The bit just before it is therefore a lane 0
+    slot and the bit just after it a lane 1 slot, whichever pattern comes first and whatever the
+    polarity of the path. The reading before the repeated bit leaves out the bit just before it,
+    whose end moves as the mux's lane 0 latch takes its new bit, and takes the count bits before
+    that. The one after it leaves out skipped bits while the line settles, then takes count bits. Each
+    reading gives (lane 0 slot minus lane 1 slot) = e + p where lane 0 carries the ones and e - p
+    where it carries the zeros, so e is half their sum and p half the sum of the one-bit minus
+    zero-bit lengths.
     """
     if count < 2 or count % 2:
-        raise ValueError(f"count must be an even number of intervals, got {count}")
-    rises, falls = duty_loop.crossings(t, v, 0.0)
-    edges = np.sort(np.concatenate((rises, falls)))
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < count + 1:
-        raise BenchError(f"only {edges.size} pad crossings between {start * 1e9:.2f} and "
-                         f"{stop * 1e9:.2f} ns, {count + 1} needed")
-    intervals = np.diff(edges[-(count + 1):])
-    if np.any(intervals < UI / 2) or np.any(intervals > 3 * UI / 2):
-        raise BenchError(f"pad intervals {np.round(intervals * 1e12, 1).tolist()} ps are not a 1010 pattern")
-    return float(abs(np.mean(intervals[0::2]) - np.mean(intervals[1::2])))
+        raise ValueError(f"count must be an even number of bits, got {count}")
+    edges, rising = pad_edges(t, v, start, stop)
+    if edges.size < 2:
+        raise BenchError(f"only {edges.size} pad crossings between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    intervals = np.diff(edges)
+    ones = rising[:-1]
+    repeated = np.nonzero(intervals > 1.5 * UI)[0]
+    wrong = (intervals < UI / 2) | (intervals > 2.5 * UI)
+    if repeated.size != 1 or np.any(wrong):
+        raise BenchError(f"pad bits {np.round(intervals * 1e12, 1).tolist()} ps between {start * 1e9:.2f} and "
+                         f"{stop * 1e9:.2f} ns are not a pattern and its inverse joined by one repeated bit")
+    join = int(repeated[0])
+    first = np.arange(join - 1 - count, join - 1)
+    second = np.arange(join + 1 + skipped, join + 1 + skipped + count)
+    if first[0] < 0 or second[-1] >= intervals.size:
+        raise BenchError(f"{join} pad bits before the repeated bit and {intervals.size - join - 1} after it "
+                         f"between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, {count + 1} and {skipped + count} needed")
+    readings = []
+    for index in (first, second):
+        # lane 0 just before the repeated bit, lane 1 just after it
+        lanes = np.where(index < join, (join - 1 - index) % 2, (index - join) % 2)
+        readings.append(pattern_reading(intervals[index], ones[index], lanes))
+    (lane_a, bits_a), (lane_b, bits_b) = readings
+    return {"even_odd": (lane_a + lane_b) / 2, "distortion": (bits_a + bits_b) / 2,
+            "readings": readings, "repeated_at": float(edges[join])}
 
 
-def measure_pad(header, netlist, work_dir, dll_code, dll_half, held, sense_starts, top=None):
-    """UI mismatch at the pad at the mid code and at the held code."""
-    codes = [MID_CODE, held]
+def pad_run(name, applied, preset, sweep, starts, bank, high=duty_loop.CLOCK_HIGH):
+    """One pad run at an applied code (code + half / 2) and bank, with the sense started settled."""
+    code, half = held_split(applied)
+    corrected = duty_loop.high_at(sweep, applied, bank)
+    if high != duty_loop.CLOCK_HIGH:
+        extra = duty_loop.passed_on(sweep, high)
+        corrected += float(np.interp(applied, sweep["codes"], extra))
+    return {"name": name, "code": code, "half": half, "bank": bank, "preset": preset, "high": high,
+            "swap": swap_time(sweep["capture_phase"]), "sense": duty_loop.sense_start_at(starts, sweep, corrected),
+            "predicted_high": corrected}
+
+
+def held_split(applied):
+    code = int(math.floor(applied))
+    half = int(round(2 * (applied - code)))
+    if half not in (0, 1) or not 0 <= code <= 31:
+        raise ValueError(f"applied code {applied!r} is not a corrector code in half steps")
+    return code, half
+
+
+def measure_pad(header, netlist, work_dir, dll_code, dll_half, runs, wells=None, top=None):
+    """Even/odd mismatch and pulse-width distortion at the pad for each run, and the corrector's high time."""
     top = top or [str(ROOT / "analog/delay_line.spice")]
-    text = pad_deck(header, netlist, top, dll_code, dll_half, codes, sense_starts)
-    cpu = duty_loop.run(work_dir, "pad", text,
-                        [f"pad{index}.txt" for index in range(len(codes))])
-    # A window of count + 1 unit intervals holds count + 1 crossings only when they happen to
-    # line up with its ends, so each window is two intervals wider than the crossings it needs.
-    window = (UIS_READ + 2) * UI
-    found = []
-    for index in range(len(codes)):
-        t, v = measure.read_wave(pathlib.Path(work_dir) / f"pad{index}.txt", 1)
-        found.append(ui_mismatch(t, v, PAD_STOP - window, PAD_STOP))
-    return {"raw": found[0], "corrected": found[1], "cpu": cpu}
+    text = pad_deck(header, netlist, top, dll_code, dll_half, runs, wells)
+    cpu = duty_loop.run(work_dir, "pad", text, [f"{run['name']}.txt" for run in runs])
+    found = {}
+    for run in runs:
+        path = pathlib.Path(work_dir) / f"{run['name']}.txt"
+        t, v = measure.read_wave(path, 1)
+        _, clock = measure.read_wave(path, 2)
+        _, supply = measure.read_wave(path, 3)
+        reading = split_polarities(t, v, PAD_READ, run["swap"] + PAD_AFTER)
+        # the corrector's high time in the period that the sweep reads and near the run's end
+        level = float(np.median(supply)) / 2
+        reading["high"] = duty_loop.high_time(t, clock, level, duty_loop.SWEEP_READ,
+                                              duty_loop.SWEEP_READ + duty_loop.PERIOD)
+        end = run["swap"] + PAD_AFTER
+        reading["high_late"] = duty_loop.high_time(t, clock, level, end - 2 * duty_loop.PERIOD,
+                                                   end - duty_loop.PERIOD)
+        found[run["name"]] = reading
+    return found, cpu
 
 
 def stand_in():
     from dewtap.loops import Loop
 
     return Loop.chopped(codes=np.array(STAND_IN_CODES), signal=np.array(STAND_IN_SIGNAL), path_v=0.0,
-                        settle_ns=duty_loop.SETTLE_NS)
+                        settle_ns=STAND_IN_SETTLE_NS)
+
+
+def bank_of(result):
+    return getattr(result, "dcc_bank", duty_loop.BANK_RESET)
 
 
 def main():
@@ -149,8 +258,11 @@ def main():
         sys.exit("duty: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it through signoff)")
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="duty_"))
     work.mkdir(parents=True, exist_ok=True)
+    sample = "MC_MM_SWITCH=1" in pathlib.Path(header).read_text()
+    with_55 = os.environ.get("SIGNOFF_CORNER") == CORNER_55 and not sample
 
     import comparator
+    from dewtap import held
     from dewtap.loops import Comparator, Plant
     from dewtap.training import train
 
@@ -163,8 +275,9 @@ def main():
         # delay loop first, for the tuning voltage that sets the corrector's step
         locked = train(Plant(dll=dll, dcc=stand_in(), comparator=cmp), work / "training_dll",
                        preset=PRESET, idle_return=False)
+        clock_runs = [(code, CLOCK_HIGH_55) for code in CODES_55] if with_55 else []
         sweep = duty_loop.corrector_sweep(header, netlist, work / "duty_loop" / "sweep",
-                                          locked.dll_code, locked.dll_half)
+                                          locked.dll_code, locked.dll_half, clock_runs=clock_runs)
         duty, duty_result = duty_loop.characterise(header, netlist, work / "duty_loop",
                                                    locked.dll_code, locked.dll_half, sweep=sweep)
         wrong, judged = duty_loop.polarity_errors(duty_result, duty)
@@ -174,36 +287,88 @@ def main():
         if (trained.dll_code, trained.dll_half) != (locked.dll_code, locked.dll_half):
             raise BenchError(f"the delay loop held {trained.dll_code} + {trained.dll_half}/2 with the duty "
                              f"curve and {locked.dll_code} + {locked.dll_half}/2 without it")
-        pad = measure_pad(header, netlist, work / "pad", trained.dll_code, trained.dll_half,
-                          (trained.dcc_code, trained.dcc_half), duty_result["sense_start"])
+        bank = bank_of(trained)
+        starts = duty_result["sense_start"]
+        runs = [pad_run("mid", MID_CODE[0] + MID_CODE[1] / 2, 0, sweep, starts, bank),
+                pad_run("held", trained.dcc_applied, 0, sweep, starts, bank),
+                pad_run("held_p2", trained.dcc_applied, 2, sweep, starts, bank)]
+        if with_55:
+            # The 55 % clock's curves lie on the same lines in corrected high time as the 45 % clock's.
+            duty_55 = duty_loop.clock_loop(duty_result, duty, CLOCK_HIGH_55)
+            trained_55 = train(Plant(dll=dll, dcc=duty_55, comparator=cmp), work / "training_55",
+                               preset=PRESET, idle_return=False)
+            runs.append(pad_run("held_55", trained_55.dcc_applied, 0, sweep, starts, bank_of(trained_55),
+                                high=CLOCK_HIGH_55))
+        pad, pad_cpu = measure_pad(header, netlist, work / "pad", trained.dll_code, trained.dll_half, runs,
+                                   sweep["wells"])
+
+        averages = held.phase_averages(trained.trace, "dcc")
+        points = {phase: held.points(average, 31) for phase, average in averages.items()}
+        check = duty_loop.held_check(header, netlist, work / "held", trained.dll_code, trained.dll_half, bank,
+                                     points, sweep, starts)
+        held_errors = held.errors(check["decisions"])
     except (BenchError, duty_loop.BenchError, dll_loop.BenchError, RuntimeError, ValueError) as error:
         sys.exit(f"duty: {error}")
+
+    def ps(value):
+        return round(value * 1e12, 2)
 
     print(f"duty: delay loop held code {locked.dll_code} half {locked.dll_half}, which sets vtune "
           f"for the corrector through the tune_dac")
     print(f"duty: corrector high time at codes {list(sweep['codes'])}: "
-          f"{[round(h * 1e12, 2) for h in sweep['high']]} ps from a 450 ps input")
-    print(f"duty: measured steps {[(code, round(step * 1e12, 2)) for code, step in sweep['steps']]} ps, "
+          f"{[ps(h) for h in sweep['high']]} ps from a 450 ps input, at bank {duty_loop.BANK_RESET}")
+    print(f"duty: at code {duty_loop.BANK_CODE}, bank codes {sorted(sweep['bank_highs'])} give "
+          f"{[ps(sweep['bank_highs'][b]) for b in sorted(sweep['bank_highs'])]} ps, "
+          f"{ps(sweep['bank_shift'])} ps a bank step")
+    print(f"duty: measured steps {[(code, ps(step)) for code, step in sweep['steps']]} ps, "
           f"the smallest {sweep['step_min'] * 1e12:.2f} ps")
+    print(f"duty: comparator input at codes {list(duty_result['codes'])}: "
+          f"{[(code, phase, round(v * 1e3, 3)) for (code, phase), v in duty_result['volts'].items()]} mV")
     print(f"duty: duty loop curves at codes {[int(code) for code in duty.codes]}: phase 0 "
           f"{[round(float(v) * 1e3, 3) for v in duty.volts[0]]} mV, phase 1 "
           f"{[round(float(v) * 1e3, 3) for v in duty.volts[1]]} mV")
     print(f"duty: comparator input drift before each strobe (code, phase): "
           f"{[(code, phase, round(rate * 1e-6, 3)) for (code, phase), rate in duty_result['drift'].items()]} mV/ns")
     print(f"duty: comparator offset {cmp.offset_v * 1e3:.3f} mV, trim step {cmp.trim_step_v * 1e3:.3f} mV")
-    print(f"duty: decisions judged (code, phase, q): {judged}")
-    print(f"duty: RTL held dcc_code {trained.dcc_code} half {trained.dcc_half}, trim {trained.trim}, "
+    print(f"duty: decisions judged (code, phase, q): {judged}, balance "
+          f"{duty_loop.chopped_balance(duty):.2f} at bank {duty_loop.BANK_RESET}")
+    print(f"duty: sense time scale {duty_result['sense_scale']:.3f} of drawn, settling {duty.settle_ns:.1f} ns "
+          f"against the logic's wait of {duty_result['wait_ns']:.0f} ns")
+    print(f"duty: RTL held dcc_code {trained.dcc_code} half {trained.dcc_half} bank {bank}, trim {trained.trim}, "
           f"ready {int(trained.ready)}, flags {trained.flag_names() or 'none'}, "
           f"training {trained.training_us:.2f} us")
+    for name, reading in pad.items():
+        (lane_a, bits_a), (lane_b, bits_b) = reading["readings"]
+        run = next(run for run in runs if run["name"] == name)
+        print(f"duty: pad {name} (code {run['code']} half {run['half']} bank {run['bank']}, P{run['preset']}, "
+              f"clock {run['high'] * 1e12:.0f} ps): even/odd {ps(reading['even_odd'])} ps, distortion "
+              f"{ps(reading['distortion'])} ps, lane 0 minus lane 1 {ps(lane_a)} and {ps(lane_b)} ps "
+              f"around the repeated bit at {reading['repeated_at'] * 1e9:.2f} ns, corrector high time "
+              f"{ps(reading['high'])} ps against {ps(run['predicted_high'])} ps from the sweep and "
+              f"{ps(reading['high_late'])} ps at the end")
+    if with_55:
+        print(f"duty: 55 % clock, RTL held dcc_code {trained_55.dcc_code} half {trained_55.dcc_half} bank "
+              f"{bank_of(trained_55)}, ready {int(trained_55.ready)}, flags {trained_55.flag_names() or 'none'}")
+    print(f"duty: held-code points (code, half, phase, side, input mV, q, drift mV/ns): "
+          f"{[(c, h, phase, side, round(v * 1e3, 3), q, round(d * 1e-6, 3)) for c, h, phase, side, v, q, d in check['rows']]}"
+          f", phase averages {averages}")
     cpu = os.times()
     print(f"duty: CPU {cpu.user + cpu.system + cpu.children_user + cpu.children_system:.0f} s, of which "
-          f"delay loop {dll_result['cpu']:.0f} s, duty loop {duty_result['cpu']:.0f} s and pad "
-          f"{pad['cpu']:.0f} s")
-    print(f"ui_mismatch_ps = {pad['corrected'] * 1e12:.2f}")
-    print(f"ui_mismatch_raw_ps = {pad['raw'] * 1e12:.2f}")
+          f"delay loop {dll_result['cpu']:.0f} s, duty loop {duty_result['cpu']:.0f} s, pad "
+          f"{pad_cpu:.0f} s and held codes {check['cpu']:.0f} s")
+    print(f"ui_mismatch_ps = {abs(pad['held']['even_odd']) * 1e12:.2f}")
+    print(f"pulse_width_distortion_ps = {pad['held']['distortion'] * 1e12:.2f}")
+    print(f"ui_mismatch_raw_ps = {abs(pad['mid']['even_odd']) * 1e12:.2f}")
+    print(f"ui_mismatch_p2_ps = {abs(pad['held_p2']['even_odd']) * 1e12:.2f}")
+    if with_55:
+        print(f"ui_mismatch_55_ps = {abs(pad['held_55']['even_odd']) * 1e12:.2f}")
     print(f"dcc_step_max_ps = {sweep['step_max'] * 1e12:.3f}")
     print(f"dcc_range_ps = {sweep['range'] * 1e12:.2f}")
+    print(f"dcc_bank = {bank}")
+    print(f"dcc_bank_step_codes = {sweep['bank_step']:.3f}")
+    print(f"duty_settle_ns = {duty.settle_ns:.2f}")
     print(f"polarity_errors = {wrong}")
+    print(f"held_code_errors = {held_errors}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """Duty loop on transistors: corrector edge against code, and the comparator input through dewtap_loops."""
 
+import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -26,8 +28,8 @@ EDGE = 50e-12
 # 45 % bench clock, 450 ps between the half-supply crossings of its 50 ps edges
 CLOCK_HIGH = 450e-12
 
-# comparator input, at the ends of the range and on both sides of the 45 % clock's balance
-CODES = (16, 31)
+# comparator input at both ends of the range, so any clock from 45 % to 55 % balances between them
+CODES = (0, 31)
 MAX_STEP = 20e-12
 STROBE_AT = 3e-9
 STROBE_HIGH = 2.5e-9
@@ -38,8 +40,11 @@ DECISION_AT = 2e-9
 # flop's clock to output) after an edge of the phase-aligned bench clocks.
 STROBE_PHASE = 0.4e-9
 
-# corrector sweep, the steps at both ends and across the middle
+# corrector sweep, the steps at both ends and across the middle, and the bank either side of its
+# reset code at one fine code
 SWEEP_CODES = (0, 1, 15, 16, 30, 31)
+BANK_CODE = 16
+BANK_SWEEP = (BANK_RESET - 1, BANK_RESET + 1)
 SWEEP_STOP = 2.8e-9
 SWEEP_READ = 1.3e-9
 SWEEP_STEP = 5e-12
@@ -49,7 +54,8 @@ UNUSED_BIAS = ("ib_line", "ib_pre", "ib_main", "ib_post", "ib_drv")
 LOOP_PORTS = ("clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half "
               "cmp_q ib_rep ib_ref ib_mult vdd 0 dewtap_loops")
 
-SETTLE_NS = 21.0
+# the logic's clock, whose cycles count its settling waits
+LOGIC_PERIOD_NS = 8.0
 
 
 class BenchError(RuntimeError):
@@ -68,10 +74,11 @@ def static_line(name, level):
     return f"r{name} {name} {'vdd' if level else '0'} 50"
 
 
-def clock_lines():
-    high = CLOCK_HIGH - EDGE
-    return ["* 1 GHz bench clock behind 50 ohm, 45 % duty",
-            f"vclk1g clk1g_src 0 pulse(0 {{vdd}} 0 50p 50p {high * 1e12:.1f}p {PERIOD * 1e12:.0f}p)",
+def clock_lines(high=CLOCK_HIGH):
+    """1 GHz bench clock; high=None leaves its high time to the parameter clock_high."""
+    width = "{clock_high-5e-11}" if high is None else f"{(high - EDGE) * 1e12:.1f}p"
+    return ["* 1 GHz bench clock behind 50 ohm",
+            f"vclk1g clk1g_src 0 pulse(0 {{vdd}} 0 50p 50p {width} {PERIOD * 1e12:.0f}p)",
             "rclk1g clk1g_src clk1g 50"]
 
 
@@ -107,10 +114,22 @@ def dac_lines(dll_code, dll_half):
     return lines
 
 
+def bank_lines(bank):
+    """Offset bank lines from the logic behind 50 ohm; bank=None leaves the code to the parameter bank."""
+    if bank is not None:
+        return [static_line(f"dcc_bank{k}", bank >> k & 1) for k in range(BANK_BITS)]
+    lines = [f".param bank={BANK_RESET}"]
+    for k in range(BANK_BITS):
+        lines += [f".param bank_bit{k}={{floor(bank/{2 ** k})-2*floor(bank/{2 ** (k + 1)})}}",
+                  f"vdcc_bank{k} dcc_bank{k}_src 0 {{bank_bit{k}*vdd}}",
+                  f"rdcc_bank{k} dcc_bank{k}_src dcc_bank{k} 50"]
+    return lines
+
+
 def clock_path_lines(data=("vdd", "0"), bank=BANK_RESET):
     """Corrector, CML clock buffer and the CML mux that the clock drives in the lane."""
     return ["* corrector, CML clock buffer and the mux it clocks",
-            *[static_line(f"dcc_bank{k}", bank >> k & 1) for k in range(BANK_BITS)],
+            *bank_lines(bank),
             "xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half dcc_bank0 dcc_bank1 dcc_bank2 vtune ib_dcc ck1g "
             "vdd 0 dcc",
             "cw_ck1g ck1g 0 10f",
@@ -167,10 +186,102 @@ def run(work_dir, name, text, outputs):
     return cpu
 
 
+# corrector unit wells
+
+# Each unit's varactor well hangs on a 300 kohm resistor to vtune and follows its ramp through the
+# varactor, so once the ramps run its mean sits away from vtune and relaxes back with 5 to 12 ns.
+# The operating point holds every well at vtune, which is the settled mean only for a ramp that
+# never moves, and the corrector's high time then drifts by several ps over the first 15 ns. Each
+# deck therefore starts every well where the settled mean puts it, vtune plus its own share of
+# the ramp's mean drop below its operating point. The falling-edge ramp's operating point lies
+# at its foot, so its drop is negative.
+WELL_CODES = (0, 16, 31)
+WELL_READ = (SWEEP_STOP - PERIOD, SWEEP_STOP)
+
+
+def unit_wells(code, half, bank):
+    """(node, cell, switched on) of every unit well of the corrector at a code, half bit and bank."""
+    wells = [(f"xdcc.xunit{j}.well", "fall", j <= code) for j in range(1, 2 ** BITS)]
+    wells.append(("xdcc.xunit_half.well", "fall", bool(half)))
+    wells.append(("xdcc.xheld_on.well", "rise", True))
+    wells += [(f"xdcc.xbank{k}.well", "rise", bool(bank >> k & 1)) for k in range(BANK_BITS)]
+    wells.append(("xdcc.xheld_half.well", "rise", False))
+    return wells
+
+
+def well_params():
+    """Parameters and .ic lines that start each well at the parameter of its own name."""
+    nodes = [node for node, _, _ in unit_wells(0, 0, 0)]
+    names = [node.split(".")[1] for node in nodes]
+    lines = [f".param {name}_ic=1" for name in names]
+    lines += [f".ic v({node})={{{name}_ic}}" for node, name in zip(nodes, names)]
+    return lines
+
+
+def well_alters(wells, code, half, bank):
+    """alterparam lines that start every well settled at this code, half bit and bank."""
+    if wells is None:
+        return []
+    lines = []
+    for node, cell, on in unit_wells(code, half, bank):
+        drop = ramp_drop(wells, cell, code + half / 2)
+        start = wells["vtune"] + wells["share"][on] * drop
+        lines.append(f"alterparam {node.split('.')[1]}_ic = {start:.6f}")
+    return lines
+
+
+def ramp_drop(wells, cell, code):
+    """Mean of a ramp over a period below its operating point, the fall cell's along its code."""
+    if cell == "rise":
+        return wells["rise_drop"]
+    from dewtap.loops import interpolate
+
+    return interpolate(code, np.array(wells["codes"], dtype=float), np.array(wells["fall_drop"]))
+
+
+def coupling(well, ramp):
+    """Share of a ramp's swing that reaches a well, by least squares over one period."""
+    if np.ptp(ramp) < 1e-3:
+        raise BenchError("the ramp did not move in the period read for the well coupling")
+    ramp = ramp - np.mean(ramp)
+    return float(np.dot(well - np.mean(well), ramp) / np.dot(ramp, ramp))
+
+
+def read_wells(work_dir, codes=WELL_CODES):
+    """Well coupling of a switched-on and a switched-off unit and each ramp's mean drop, from the well runs."""
+    fall_drop, rise_drop, share = [], [], {}
+    vtune = None
+    for code in codes:
+        path = pathlib.Path(work_dir) / f"well{code}.txt"
+        t, fall = measure.read_wave(path, 1)
+        rise, well_on, well_off, tune = (measure.read_wave(path, column)[1] for column in (2, 3, 4, 5))
+        inside = (t >= WELL_READ[0]) & (t <= WELL_READ[1])
+        if np.count_nonzero(inside) < 10:
+            raise BenchError(f"the well run at code {code} holds too few points in its last period")
+        fall_drop.append(fall[0] - dll_loop.window_mean(t, fall, WELL_READ[1], PERIOD))
+        rise_drop.append(rise[0] - dll_loop.window_mean(t, rise, WELL_READ[1], PERIOD))
+        vtune = float(tune[0])
+        if code == codes[len(codes) // 2]:
+            share = {True: coupling(well_on[inside], fall[inside]), False: coupling(well_off[inside], fall[inside])}
+    for on, value in share.items():
+        if not 0 < value < 1:
+            raise BenchError(f"a switched-{'on' if on else 'off'} unit's well follows {value:.3g} of its ramp")
+    return {"codes": tuple(codes), "fall_drop": fall_drop, "rise_drop": float(np.mean(rise_drop)),
+            "share": share, "vtune": vtune}
+
+
 # corrector sweep
 
-def sweep_deck(header, netlist, dll_code, dll_half, codes=SWEEP_CODES):
-    """Each code from its own operating point, with the lane's loads on the clock buffer.
+def sweep_name(code, bank=BANK_RESET, high=CLOCK_HIGH):
+    name = f"sweep{code}" if bank == BANK_RESET else f"sweep{code}_bank{bank}"
+    return name + (".txt" if high == CLOCK_HIGH else f"_clock{high * 1e12:.0f}.txt")
+
+
+def sweep_deck(header, netlist, dll_code, dll_half, runs, wells=None):
+    """Each (code, bank) from its own operating point, with the lane's loads on the clock buffer.
+
+    Without wells the unit wells start at vtune, and each run records the ramps, the wells of
+    units 1 and 31 and vtune for read_wells. With wells every well starts settled.
 
     The corrector settles over tens of ns after a code change, so the codes are not stepped
     inside one run.
@@ -180,14 +291,14 @@ def sweep_deck(header, netlist, dll_code, dll_half, codes=SWEEP_CODES):
     for k in range(BITS):
         lines.append(f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}")
     lines += [""] + bias_lines() + [""]
-    lines += clock_lines() + [""]
+    lines += [f".param clock_high={CLOCK_HIGH}"] + clock_lines(high=None) + [""]
     lines += dac_lines(dll_code, dll_half) + [""]
     lines.append("* corrector code lines from the logic behind 50 ohm")
     for k in range(BITS):
         lines.append(f"vdcc{k} dcc{k}_src 0 {{bit{k}*vdd}}")
         lines.append(f"rdcc{k} dcc{k}_src dcc{k} 50")
     lines.append(static_line("dcc_half", 0))
-    lines += [""] + clock_path_lines() + [""]
+    lines += [""] + clock_path_lines(bank=None) + [""]
     lines += ["* duty sense as the clock buffer's second load",
               "xsense ck1gp ck1gn sense_p sense_n vdd 0 duty_sense", ""]
     lines += load_lines(UNUSED_BIAS + ("ib_rep", "ib_ref", "ib_mult")) + [""]
@@ -200,13 +311,21 @@ def sweep_deck(header, netlist, dll_code, dll_half, codes=SWEEP_CODES):
     lines += ["* sense capacitors at the clock buffer's mid level",
               f".ic v(xsense.midp)={levels[0]} v(xsense.midn)={levels[0]}",
               f".ic v(sense_p)={levels[1]} v(sense_n)={levels[1]}", ""]
+    if wells is not None:
+        lines += ["* unit wells at their settled means"] + well_params() + [""]
     lines += control_lines()
-    for code in codes:
-        lines += [f"alterparam code = {code}", "reset",
-                  f"tran {SWEEP_STEP * 1e12:.0f}p {SWEEP_STOP * 1e9:.3f}n 0 {SWEEP_STEP * 1e12:.0f}p",
-                  f"wrdata sweep{code}.txt v(ck1g) v(vdd) v(ck1gp) v(ck1gn) v(xsense.midp) v(xsense.midn) "
-                  "v(sense_p) v(sense_n)",
-                  "destroy all"]
+    for code, bank, high in runs:
+        lines += well_alters(wells, code, 0, bank)
+        lines += [f"alterparam code = {code}", f"alterparam bank = {bank}", f"alterparam clock_high = {high:.4e}",
+                  "reset",
+                  f"tran {SWEEP_STEP * 1e12:.0f}p {SWEEP_STOP * 1e9:.3f}n 0 {SWEEP_STEP * 1e12:.0f}p"]
+        if wells is None:
+            lines.append(f"wrdata well{code}.txt v(xdcc.fall_ramp) v(xdcc.rise_ramp) v(xdcc.xunit1.well) "
+                         "v(xdcc.xunit31.well) v(vtune)")
+        else:
+            lines.append(f"wrdata {sweep_name(code, bank, high)} v(ck1g) v(vdd) v(ck1gp) v(ck1gn) v(xsense.midp) "
+                         "v(xsense.midn) v(sense_p) v(sense_n)")
+        lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -241,25 +360,67 @@ def steps(codes, highs):
     return [(a, highs[index[b]] - highs[index[a]]) for a, b in pairs]
 
 
-def corrector_sweep(header, netlist, work_dir, dll_code, dll_half, codes=SWEEP_CODES):
-    """High time of the corrected clock at each code, the steps and range it gives, and the clock."""
+def capture_phase(t, clock_p, clock_n, start):
+    """Time after a bench clock edge at which ckp rises, where the CML mux captures both lanes."""
+    rises, _ = crossings(t, clock_p - clock_n, 0.0)
+    rises = rises[rises >= start]
+    if rises.size == 0:
+        raise BenchError(f"ckp never rises after {start * 1e9:.2f} ns")
+    return float(np.mod(rises[0], PERIOD))
+
+
+def bank_shift(highs, low_bank, high_bank):
+    """High time lost for each step of the bank code, from the high times at two bank codes."""
+    if high_bank <= low_bank:
+        raise ValueError(f"bank codes must rise, got {low_bank} and {high_bank}")
+    return (highs[low_bank] - highs[high_bank]) / (high_bank - low_bank)
+
+
+def corrector_sweep(header, netlist, work_dir, dll_code, dll_half, codes=SWEEP_CODES, bank_code=BANK_CODE,
+                    banks=BANK_SWEEP, clock_runs=()):
+    """High time of the corrected clock at each code, the steps, range and bank step it gives, and the clock.
+
+    The codes are swept at the bank's reset code, bank_code again at each of banks, and each
+    (code, high) of clock_runs with a bench clock of that high time.
+    """
     codes = tuple(int(code) for code in codes)
     for code in codes:
         code_bits(code)
-    cpu = run(work_dir, "sweep", sweep_deck(header, netlist, dll_code, dll_half, codes),
-              [f"sweep{code}.txt" for code in codes])
+    if bank_code not in codes:
+        raise ValueError(f"the bank is swept at code {bank_code}, which the sweep does not hold")
+    cpu = run(work_dir, "well", sweep_deck(header, netlist, dll_code, dll_half,
+                                           [(code, BANK_RESET, CLOCK_HIGH) for code in WELL_CODES]),
+              [f"well{code}.txt" for code in WELL_CODES])
+    wells = read_wells(work_dir)
+    runs = ([(code, BANK_RESET, CLOCK_HIGH) for code in codes] + [(bank_code, bank, CLOCK_HIGH) for bank in banks]
+            + [(code, BANK_RESET, high) for code, high in clock_runs])
+    cpu += run(work_dir, "sweep", sweep_deck(header, netlist, dll_code, dll_half, runs, wells),
+               [sweep_name(*run) for run in runs])
     highs = []
     clocks = {}
     levels = []
-    for code in codes:
-        path = pathlib.Path(work_dir) / f"sweep{code}.txt"
+    bank_highs = {}
+    clock_highs = {}
+    phase = None
+    for code, bank, clock_high in runs:
+        path = pathlib.Path(work_dir) / sweep_name(code, bank, clock_high)
         t, clock = measure.read_wave(path, 1)
         columns = [measure.read_wave(path, column)[1] for column in range(2, 9)]
         supply, clock_p, clock_n, mid_p, mid_n, out_p, out_n = columns
         level = float(np.median(supply)) / 2
-        levels.append(level)
         # the second period, after the operating point's first edges
-        highs.append(high_time(t, clock, level, SWEEP_READ, SWEEP_READ + PERIOD))
+        high = high_time(t, clock, level, SWEEP_READ, SWEEP_READ + PERIOD)
+        if clock_high != CLOCK_HIGH:
+            clock_highs[(code, clock_high)] = high
+            continue
+        if code == bank_code:
+            bank_highs[bank] = high
+        if bank != BANK_RESET:
+            continue
+        levels.append(level)
+        highs.append(high)
+        if code == bank_code:
+            phase = capture_phase(t, clock_p, clock_n, SWEEP_READ)
         clocks[code] = settled_clock(t, clock_p, clock_n, mid_p, mid_n, 2 * level)
         clocks[code]["scale"] = sense_scale(t, ((clock_n, mid_p, out_p), (clock_p, mid_n, out_n)))
         # sense nodes of the sweep at its start and at the settled period's start, for sense_start
@@ -269,11 +430,30 @@ def corrector_sweep(header, netlist, work_dir, dll_code, dll_half, codes=SWEEP_C
     step_list = steps(codes, highs)
     if 0 not in codes or 31 not in codes:
         raise ValueError("the sweep must hold codes 0 and 31 for the range")
+    full = highs[codes.index(31)] - highs[codes.index(0)]
+    shift = bank_shift(bank_highs, min(bank_highs), max(bank_highs))
     return {"codes": codes, "high": highs, "steps": step_list,
             "step_max": max(step for _, step in step_list),
             "step_min": min(step for _, step in step_list),
-            "range": highs[codes.index(31)] - highs[codes.index(0)], "clocks": clocks,
+            "range": full, "clocks": clocks, "bank_highs": bank_highs, "bank_shift": shift, "wells": wells,
+            "clock_highs": clock_highs,
+            "bank_step": shift / (full / 31), "capture_phase": phase,
             "vdd": 2 * levels[0], "cpu": cpu}
+
+
+def high_at(sweep, code, bank=BANK_RESET):
+    """Corrected high time at any applied code and bank, along the sweep and its bank shift."""
+    from dewtap.loops import interpolate
+
+    return (interpolate(code, np.array(sweep["codes"], dtype=float), np.array(sweep["high"]))
+            - (bank - BANK_RESET) * sweep["bank_shift"])
+
+
+def code_of_high(sweep, high):
+    """Applied code at the bank's reset code that gives this high time, extended along the end segments."""
+    from dewtap.loops import interpolate
+
+    return interpolate(high, np.array(sweep["high"]), np.array(sweep["codes"], dtype=float))
 
 
 # sense start
@@ -379,15 +559,15 @@ def sense_periodic(wave, step, vdd, scale=1.0):
     return np.linalg.solve(np.eye(2) - monodromy, state)
 
 
-def sense_start_at(starts, code):
-    """Sense start at any applied code, along the line through the two characterised codes.
+def sense_start_at(starts, sweep, high):
+    """Sense start for any corrected high time, along the line through the characterised codes.
 
-    The sense's settled state follows the clock's mean, which follows the high time and so the
-    code, and an error of a few mV in the start only moves the clock outputs by CLOCK_PULL of it.
+    The sense's settled state follows the clock's mean, which follows the high time, and an
+    error of a few mV in the start only moves the clock outputs by CLOCK_PULL of it.
     """
-    low, high = sorted(starts)[0], sorted(starts)[-1]
-    share = (code - low) / (high - low)
-    return {node: starts[low][node] + share * (starts[high][node] - starts[low][node])
+    low, top = sorted(starts)[0], sorted(starts)[-1]
+    share = (high - high_at(sweep, low)) / (high_at(sweep, top) - high_at(sweep, low))
+    return {node: starts[low][node] + share * (starts[top][node] - starts[low][node])
             for node in SENSE_NODES}
 
 
@@ -422,15 +602,16 @@ SENSE_NODES = {"midp": "xloops.xsense.midp", "midn": "xloops.xsense.midn", "outp
                "outn": "xloops.dccn"}
 
 
-def loop_deck(header, netlist, top, dll_code, dll_half, runs, sense_ic):
-    """Each code and chop phase from its own operating point, then one strobe.
+def loop_deck(header, netlist, top, dll_code, dll_half, runs, wells=None, decision_at=DECISION_AT):
+    """Each run from its own operating point with its sense started settled, then one strobe.
 
-    A chop edge charge-shares the sense outputs with the select's nodes, and the sense takes tens
-    of ns to recover, so each phase starts with chop already at its level.
+    runs are dicts of name, code, half, bank, chop phase and sense start. A chop edge
+    charge-shares the sense outputs with the select's nodes, and the sense takes tens of ns to
+    recover, so each phase starts with chop already at its level.
     """
     lines = ["* duty loop through dewtap_loops", f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in top]
-    lines += ["", ".param code=16", ".param chop=0"]
+    lines += ["", ".param code=16", ".param half=0", ".param chop=0"]
     lines += [f".param {node}_ic=1" for node in SENSE_NODES]
     for k in range(BITS):
         lines.append(f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}")
@@ -440,16 +621,17 @@ def loop_deck(header, netlist, top, dll_code, dll_half, runs, sense_ic):
     for k in range(BITS):
         lines.append(f"vdcc{k} dcc{k}_src 0 {{bit{k}*vdd}}")
         lines.append(f"rdcc{k} dcc{k}_src dcc{k} 50")
-    lines.append(static_line("dcc_half", 0))
-    lines += [""] + clock_path_lines() + [""]
+    lines.append("vdcc_half dcc_half_src 0 {half*vdd}")
+    lines.append("rdcc_half dcc_half_src dcc_half 50")
+    lines += [""] + clock_path_lines(bank=None) + [""]
     strobe = STROBE_PHASE + STROBE_AT
-    stop = strobe + DECISION_AT + 0.2e-9
+    stop = strobe + decision_at + 0.2e-9
     lines += [
         "* delay loop reference held static, the duty loop selected",
         "rclk500 clk500 0 50",
         "vchop chop_src 0 {chop*vdd}",
         "rchop chop_src chop 50",
-        f"vstrobe cmp_clk_src 0 {pwl([0, 1, 0], [0.0, strobe, strobe + STROBE_HIGH])}",
+        f"vstrobe cmp_clk_src 0 {pwl([0, 1, 0], [0.0, strobe, strobe + max(STROBE_HIGH, decision_at + 0.5e-9)])}",
         "rstrobe cmp_clk_src cmp_clk 50",
         "rsel cmp_sel vdd 50",
         "rzero cmp_zero 0 50",
@@ -459,16 +641,34 @@ def loop_deck(header, netlist, top, dll_code, dll_half, runs, sense_ic):
     lines += load_lines() + [""]
     lines += ["* sense capacitors at their settled values"]
     lines += [f".ic v({path})={{{node}_ic}}" for node, path in SENSE_NODES.items()]
+    if wells is not None:
+        lines += ["", "* unit wells at their settled means"] + well_params()
     lines += [""] + control_lines()
-    for code, phase in runs:
-        for node in SENSE_NODES:
-            lines.append(f"alterparam {node}_ic = {sense_ic[code][node]:.6f}")
-        lines += [f"alterparam code = {code}", f"alterparam chop = {phase}", "reset",
+    for run in runs:
+        lines += [f"alterparam {node}_ic = {run['sense'][node]:.6f}" for node in SENSE_NODES]
+        lines += well_alters(wells, run["code"], run["half"], run["bank"])
+        lines += [f"alterparam code = {run['code']}", f"alterparam half = {run['half']}",
+                  f"alterparam bank = {run['bank']}", f"alterparam chop = {run['phase']}", "reset",
                   f"tran {MAX_STEP * 1e12:.0f}p {stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p",
-                  f"wrdata loop{code}_{phase}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
+                  f"wrdata {run['name']}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", strobe
+
+
+def read_runs(work_dir, runs, strobe, decision_at=DECISION_AT):
+    """Decision, comparator input before the strobe and its drift over the last period, for each run."""
+    found = {}
+    for run in runs:
+        path = pathlib.Path(work_dir) / f"{run['name']}.txt"
+        t, vin = measure.read_wave(path, 1)
+        _, q = measure.read_wave(path, 2)
+        _, supply = measure.read_wave(path, 3)
+        # movement of the one-period mean over the last period before the strobe
+        drift = (mean_before(t, vin, strobe, PERIOD) - mean_before(t, vin, strobe - PERIOD, PERIOD)) / PERIOD
+        found[run["name"]] = {"q": dll_loop.read_decision(t, q, supply, strobe + decision_at),
+                              "v": mean_before(t, vin, strobe), "drift": drift}
+    return found
 
 
 def mean_before(t, v, at, width=APERTURE):
@@ -477,12 +677,76 @@ def mean_before(t, v, at, width=APERTURE):
     return dll_loop.window_mean(t, v, at, width)
 
 
-def characterise(header, netlist, work_dir, dll_code, dll_half, sweep=None, codes=CODES, top=None):
+def logic_wait_ns(path=ROOT / "rtl/dewtap_ctrl.sv"):
+    """The logic's settling wait before each duty decision, in ns of its 125 MHz clock."""
+    text = pathlib.Path(path).read_text()
+    found = re.search(r"DCC_SETTLE_CYCLES\s*=\s*(\d+)", text)
+    if not found:
+        raise BenchError(f"no DCC_SETTLE_CYCLES in {path}")
+    return int(found.group(1)) * LOGIC_PERIOD_NS
+
+
+def settling_ns(scale, wait_ns):
+    """First-order time constant that leaves the sense's own residual of a step after wait_ns.
+
+    The sense is the drawn two-pole RC with every time constant scaled by scale, driven from the
+    clock buffer's load, and the comparator reads its output node.
+    """
+    if not wait_ns > 0:
+        raise ValueError(f"the wait must be positive, got {wait_ns}")
+    a, b, _ = sense_matrices(scale, source_r=CLOCK_PULL * SENSE_R1)
+    final = -np.linalg.solve(a, b)
+    rates, vectors = np.linalg.eig(a)
+    decay = (vectors @ np.diag(np.exp(rates * wait_ns * 1e-9)) @ np.linalg.inv(vectors)).real
+    residual = float((decay @ final)[1] / final[1])
+    if not 0 < residual < 1:
+        raise BenchError(f"the sense leaves {residual:.3g} of a step after {wait_ns} ns")
+    return wait_ns / math.log(1 / residual)
+
+
+def passed_on(sweep, high):
+    """Extra corrected high time at each sweep code for a bench clock of this high time.
+
+    The corrector passes most of a longer clock's high time on. What it adds or loses on top is
+    read from the sweep's runs with that clock and carried along the code between and beyond them.
+    """
+    from dewtap.loops import interpolate
+
+    measured = sorted((code, value - high_at(sweep, code)) for (code, clock), value in sweep["clock_highs"].items()
+                      if clock == high)
+    if len(measured) < 2:
+        raise ValueError(f"the sweep holds {len(measured)} runs with a {high * 1e12:.0f} ps clock, two needed")
+    codes, extra = zip(*measured)
+    return np.array([interpolate(code, np.array(codes, dtype=float), np.array(extra)) for code in sweep["codes"]])
+
+
+def shaped_curves(volts, codes, sweep, extra_high=0.0):
+    """Comparator input of each chop phase at every sweep code, from the two characterised codes.
+
+    The sense is linear and the clock's mean follows its high time, so each phase's input lies on
+    a line in the corrector's high time through the characterised codes, and the sweep gives the
+    high time at every code. extra_high (one value, or one for each sweep code) is added to the
+    corrected high time, so the same lines give the curves of another bench clock.
+    """
+    low, top = codes[0], codes[-1]
+    high_low, high_top = high_at(sweep, low), high_at(sweep, top)
+    extra = np.broadcast_to(np.asarray(extra_high, dtype=float), (len(sweep["high"]),))
+    curves = []
+    for phase in (0, 1):
+        v_low, v_top = volts[(low, phase)], volts[(top, phase)]
+        curves.append(np.array([v_low + (v_top - v_low) * (high + more - high_low) / (high_top - high_low)
+                                for high, more in zip(sweep["high"], extra)]))
+    return np.array(sweep["codes"], dtype=float), tuple(curves)
+
+
+def characterise(header, netlist, work_dir, dll_code, dll_half, sweep=None, codes=CODES, top=None,
+                 settle_ns=None):
     """dewtap.loops.Loop of the duty loop at this corner and sample, and the runs it came from.
 
     vtune comes from the tune_dac at the delay loop's held code (dll_code, dll_half), because the
     corrector's step is set by copies of the stage's tuned capacitance. The comparator input is
-    read just before each strobe, so the sense ripple at the strobe's phase is part of it.
+    read just before each strobe, so the sense ripple at the strobe's phase is part of it. The
+    settling time comes from the sense's time scale fitted in the sweep, unless settle_ns is given.
     """
     work_dir = pathlib.Path(work_dir)
     codes = dll_loop.check_codes(codes)
@@ -494,37 +758,106 @@ def characterise(header, netlist, work_dir, dll_code, dll_half, sweep=None, code
     if missing:
         raise ValueError(f"the sweep holds no clock for codes {missing}")
     sense_ic = {code: sense_start(sweep["clocks"][code]) for code in codes}
-    runs = [(code, phase) for code in codes for phase in (0, 1)]
-    text, strobe = loop_deck(header, netlist, top or default_top(), dll_code, dll_half, runs, sense_ic)
-    cpu = run(work_dir, "duty_loop", text, [f"loop{code}_{phase}.txt" for code, phase in runs])
-
-    volts = {}
-    decisions = {}
-    drift = {}
-    for code, phase in runs:
-        path = work_dir / f"loop{code}_{phase}.txt"
-        t, vin = measure.read_wave(path, 1)
-        _, q = measure.read_wave(path, 2)
-        _, supply = measure.read_wave(path, 3)
-        decisions[(code, phase)] = dll_loop.read_decision(t, q, supply, strobe + DECISION_AT)
-        volts[(code, phase)] = mean_before(t, vin, strobe)
-        # movement of the one-period mean over the last period before the strobe
-        drift[(code, phase)] = (mean_before(t, vin, strobe, PERIOD)
-                                - mean_before(t, vin, strobe - PERIOD, PERIOD)) / PERIOD
-    loop = Loop(codes=np.array(codes, dtype=float),
-                volts=(np.array([volts[(c, 0)] for c in codes]), np.array([volts[(c, 1)] for c in codes])),
-                settle_ns=SETTLE_NS)
+    runs = [{"name": f"loop{code}_{phase}", "code": code, "half": 0, "bank": BANK_RESET, "phase": phase,
+             "sense": sense_ic[code]} for code in codes for phase in (0, 1)]
+    text, strobe = loop_deck(header, netlist, top or default_top(), dll_code, dll_half, runs, sweep.get("wells"))
+    cpu = run(work_dir, "duty_loop", text, [f"{run['name']}.txt" for run in runs])
+    found = read_runs(work_dir, runs, strobe)
+    volts = {(run["code"], run["phase"]): found[run["name"]]["v"] for run in runs}
+    decisions = {(run["code"], run["phase"]): found[run["name"]]["q"] for run in runs}
+    drift = {(run["code"], run["phase"]): found[run["name"]]["drift"] for run in runs}
+    scale = float(np.mean([sweep["clocks"][code]["scale"] for code in codes]))
+    wait = logic_wait_ns()
+    if settle_ns is None:
+        settle_ns = settling_ns(scale, wait)
+    curve_codes, curves = shaped_curves(volts, codes, sweep)
+    loop = Loop(codes=curve_codes, volts=curves, settle_ns=settle_ns, bank_step=sweep["bank_step"])
     path_v = sum(volts.values()) / len(volts)
     return loop, {"codes": codes, "volts": volts, "decisions": decisions, "path_v": path_v,
-                  "drift": drift, "sense_start": sense_ic, "sweep": sweep, "cpu": cpu + sweep["cpu"]}
+                  "drift": drift, "sense_start": sense_ic, "sweep": sweep, "settle_ns": settle_ns,
+                  "sense_scale": scale, "wait_ns": wait, "cpu": cpu + sweep["cpu"]}
+
+
+def clock_loop(result, loop, high):
+    """The duty loop of a bench clock of another high time, from the same characterisation and the sweep."""
+    extra = passed_on(result["sweep"], high)
+    curve_codes, curves = shaped_curves(result["volts"], result["codes"], result["sweep"], extra)
+    return Loop(codes=curve_codes, volts=curves, settle_ns=loop.settle_ns, bank_step=loop.bank_step)
+
+
+def chopped_balance(loop):
+    """Code where the chopped signal falls through zero, extended along the end segments.
+
+    A balance outside the codes (a bank code that the sequencer would move) still fixes which
+    side every characterised code lies on. A signal that rises with the code has the wrong sign.
+    """
+    signal = (loop.volts[0] - loop.volts[1]) / 2
+    inside = dll_loop.chopped_balance(loop)
+    if inside is not None:
+        return inside
+    if signal[0] <= signal[-1]:
+        raise BenchError("the chopped duty-loop signal does not fall with the code, so the loop "
+                         "would run away from its balance")
+    codes = loop.codes
+    if signal[-1] > 0:
+        slope = (signal[-1] - signal[-2]) / (codes[-1] - codes[-2])
+        return float(codes[-1] - signal[-1] / slope)
+    slope = (signal[1] - signal[0]) / (codes[1] - codes[0])
+    return float(codes[0] - signal[0] / slope)
 
 
 def polarity_errors(result, loop):
-    """Wrong decision signs at the codes on both sides of the balance, in both chop phases."""
-    balance = dll_loop.chopped_balance(loop)
-    if balance is None:
-        raise BenchError("the chopped duty-loop signal does not cross zero inside the codes, "
-                         "so no code lies on either side of the balance")
+    """Wrong decision signs at the characterised codes against the balance, in both chop phases."""
+    balance = chopped_balance(loop)
     judged = [(code, phase, result["decisions"][(code, phase)])
               for code in result["codes"] for phase in (0, 1)]
     return dll_loop.count_wrong(judged, balance), judged
+
+
+# held-code check after training
+
+# Within a code of the balance the input is a few mV, and at ss the comparator then takes about
+# 2 ns to decide, so the decision is read later, still inside the logic's 4 ns strobe.
+HELD_DECISION_AT = 3.5e-9
+
+def held_runs(bank, points, sweep, sense_ic):
+    """Runs at each chop phase's points below and above its held average, their senses started settled.
+
+    points maps each phase to ((code, half) below, (code, half) above), as dewtap.held.points
+    gives them.
+    """
+    if set(points) != {0, 1}:
+        raise ValueError(f"points of both chop phases are needed, got {sorted(points)}")
+    runs = []
+    for phase in (0, 1):
+        for side, (code, half) in zip(("below", "above"), points[phase]):
+            code_bits(code)
+            high = high_at(sweep, code + half / 2, bank)
+            runs.append({"name": f"held{phase}_{side}", "code": code, "half": half, "bank": bank, "phase": phase,
+                         "side": side, "sense": sense_start_at(sense_ic, sweep, high)})
+    return runs
+
+
+def held_decisions(runs, found):
+    """(below, above) decisions of each phase, for dewtap.held.errors."""
+    decisions = {0: [None, None], 1: [None, None]}
+    for run in runs:
+        decisions[run["phase"]][("below", "above").index(run["side"])] = found[run["name"]]["q"]
+    return {phase: tuple(pair) for phase, pair in decisions.items()}
+
+
+def held_check(header, netlist, work_dir, dll_code, dll_half, bank, points, sweep, sense_ic, top=None):
+    """Comparator decisions on transistors at each chop phase's points below and above its held average.
+
+    Each point runs from its own operating point with its sense started settled, as the
+    characterisation does, which takes a fifth of the transient that chained points, each waiting
+    for the sense to settle, would take.
+    """
+    runs = held_runs(bank, points, sweep, sense_ic)
+    text, strobe = loop_deck(header, netlist, top or default_top(), dll_code, dll_half, runs, sweep.get("wells"),
+                             HELD_DECISION_AT)
+    cpu = run(work_dir, "held", text, [f"{run['name']}.txt" for run in runs])
+    found = read_runs(work_dir, runs, strobe, HELD_DECISION_AT)
+    rows = [(run["code"], run["half"], run["phase"], run["side"], found[run["name"]]["v"], found[run["name"]]["q"],
+             found[run["name"]]["drift"]) for run in runs]
+    return {"decisions": held_decisions(runs, found), "rows": rows, "cpu": cpu}

@@ -69,33 +69,80 @@ def test_steps_need_a_pair():
         duty_loop.steps((0, 8, 31), [1e-12, 2e-12, 3e-12])
 
 
-@pytest.mark.parametrize("even, odd", [(520e-12, 480e-12), (480e-12, 520e-12)])
-def test_ui_mismatch_of_a_known_pattern(even, odd):
-    t, v = pattern(even, odd)
-    assert duty.ui_mismatch(t, v, 0, t[-1], count=8) == pytest.approx(40e-12, abs=0.2e-12)
+def swapped_lanes(even_odd, shift, ones_on_lane0=True, before=12, after=14, ui=500e-12, step=1e-12,
+                  edge=30e-12, swing=0.2):
+    """Pad wave of a pattern, one repeated bit and the inverse pattern, as the CML mux sends it.
+
+    Lane 0 slots are ui + even_odd / 2 long and lane 1 slots ui - even_odd / 2. Both lanes swap
+    their bits on one capture, so the repeated bit is lane 1's old bit and lane 0's new one. Every
+    rising crossing comes shift early and every falling one shift late, which makes a one-bit
+    4 shift longer than a zero-bit.
+    """
+    bits = [(k % 2 == 0) == ones_on_lane0 for k in range(2 * before)]
+    bits += [(k % 2 == 0) != ones_on_lane0 for k in range(2 * after)]
+    lengths = [ui + even_odd / 2 if k % 2 == 0 else ui - even_odd / 2 for k in range(len(bits))]
+    bounds = 1e-9 + np.cumsum(lengths)
+    t = np.arange(0, bounds[-1] + 1e-9, step)
+    level = 1.0 if bits[0] else -1.0
+    v = np.full(t.size, level * swing)
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        at = bounds[k - 1] + (-shift if bits[k] else shift)
+        v += (2 * swing if bits[k] else -2 * swing) * np.clip((t - at) / edge + 0.5, 0, 1)
+    return t, v
 
 
-def test_ui_mismatch_of_an_even_pattern_is_zero():
-    t, v = pattern(500e-12, 500e-12)
-    assert duty.ui_mismatch(t, v, 0, t[-1], count=8) == pytest.approx(0, abs=0.2e-12)
+@pytest.mark.parametrize("ones_on_lane0", [True, False])
+@pytest.mark.parametrize("even_odd, shift", [(20e-12, 3e-12), (-20e-12, -3e-12), (12e-12, -5e-12)])
+def test_polarities_separate_even_odd_and_distortion(ones_on_lane0, even_odd, shift):
+    t, v = swapped_lanes(even_odd, shift, ones_on_lane0)
+    found = duty.split_polarities(t, v, 0, t[-1])
+    assert found["even_odd"] == pytest.approx(even_odd, abs=0.2e-12)
+    assert found["distortion"] == pytest.approx(4 * shift, abs=0.2e-12)
 
 
-def test_ui_mismatch_needs_enough_crossings():
-    t, v = pattern(500e-12, 500e-12, count=4)
+def test_polarities_of_an_even_pattern_read_zero():
+    t, v = swapped_lanes(0.0, 0.0)
+    found = duty.split_polarities(t, v, 0, t[-1])
+    assert found["even_odd"] == pytest.approx(0, abs=0.1e-12)
+    assert found["distortion"] == pytest.approx(0, abs=0.1e-12)
+
+
+def test_polarities_leave_out_the_repeated_bit():
+    t, v = swapped_lanes(20e-12, 3e-12)
+    found = duty.split_polarities(t, v, 0, t[-1])
+    # lane 0 carries the ones first: e + p and then e - p
+    assert found["readings"][0][0] == pytest.approx(32e-12, abs=0.2e-12)
+    assert found["readings"][1][0] == pytest.approx(8e-12, abs=0.2e-12)
+
+
+def test_polarities_need_enough_bits_on_both_sides():
+    for before, after in ((2, 14), (12, 2)):
+        t, v = swapped_lanes(20e-12, 3e-12, before=before, after=after)
+        with pytest.raises(duty.BenchError):
+            duty.split_polarities(t, v, 0, t[-1])
+
+
+def test_polarities_refuse_a_pattern_without_a_repeated_bit():
+    t, v = swapped_lanes(20e-12, 3e-12, before=0)
     with pytest.raises(duty.BenchError):
-        duty.ui_mismatch(t, v, 0, t[-1], count=8)
+        duty.split_polarities(t, v, 0, t[-1])
 
 
-def test_ui_mismatch_refuses_a_pattern_that_is_not_1010():
-    t, v = pattern(1000e-12, 500e-12)
+def test_polarities_refuse_a_second_repeated_bit():
+    t, v = swapped_lanes(20e-12, 3e-12)
+    # one bit of the inverse pattern held over
+    cut = (t > 14.6e-9) & (t < 15.6e-9)
+    v[cut] = v[np.nonzero(cut)[0][0] - 1]
     with pytest.raises(duty.BenchError):
-        duty.ui_mismatch(t, v, 0, t[-1], count=8)
+        duty.split_polarities(t, v, 0, t[-1])
 
 
-def test_ui_mismatch_counts_both_halves_alike():
-    t, v = pattern(500e-12, 500e-12)
+def test_polarities_count_both_lanes_alike():
+    t, v = swapped_lanes(20e-12, 3e-12)
     with pytest.raises(ValueError):
-        duty.ui_mismatch(t, v, 0, t[-1], count=7)
+        duty.split_polarities(t, v, 0, t[-1], count=5)
 
 
 def settled_sweep_clock(level_p, level_n, vdd=1.8, step=1e-12):
@@ -169,11 +216,21 @@ def test_polarity_errors_count_wrong_signs():
     assert duty_loop.polarity_errors({"codes": (16, 31), "decisions": swapped}, loop)[0] == 4
 
 
-def test_polarity_errors_need_a_balance_inside():
-    loop = Loop.chopped(codes=np.array([16.0, 31.0]), signal=np.array([10e-3, 5e-3]), path_v=0.0,
+def test_polarity_errors_judge_a_balance_beyond_the_codes():
+    loop = Loop.chopped(codes=np.array([0.0, 31.0]), signal=np.array([40e-3, 5e-3]), path_v=0.0,
+                        settle_ns=20.0)
+    assert duty_loop.chopped_balance(loop) == pytest.approx(31 + 31 * 5 / 35)
+    both_low = {(0, 0): 1, (0, 1): 0, (31, 0): 1, (31, 1): 0}
+    assert duty_loop.polarity_errors({"codes": (0, 31), "decisions": both_low}, loop)[0] == 0
+    assert duty_loop.polarity_errors({"codes": (0, 31), "decisions": {k: 1 - q for k, q in both_low.items()}},
+                                     loop)[0] == 4
+
+
+def test_polarity_errors_refuse_a_signal_that_rises():
+    loop = Loop.chopped(codes=np.array([0.0, 31.0]), signal=np.array([5e-3, 10e-3]), path_v=0.0,
                         settle_ns=20.0)
     with pytest.raises(duty_loop.BenchError):
-        duty_loop.polarity_errors({"codes": (16, 31), "decisions": {}}, loop)
+        duty_loop.polarity_errors({"codes": (0, 31), "decisions": {}}, loop)
 
 
 def test_missing_wave_file_fails(tmp_path):
@@ -193,3 +250,129 @@ def test_sense_scale_reads_a_slower_sense():
         rate = ((clock[k] - mid[k]) / duty_loop.SENSE_R1 - (mid[k] - out[k]) / duty_loop.SENSE_R2) / duty_loop.SENSE_C1
         mid[k + 1] = mid[k] + rate * step / 1.3
     assert duty_loop.sense_scale(t, [(clock, mid, out)]) == pytest.approx(1.3, rel=0.02)
+
+
+def sweep_of(highs=(387e-12, 390e-12, 441e-12, 445e-12, 497e-12, 501e-12), shift=3.7e-12):
+    codes = (0, 1, 15, 16, 30, 31)
+    full = highs[-1] - highs[0]
+    return {"codes": codes, "high": list(highs), "bank_shift": shift, "bank_step": shift / (full / 31),
+            "capture_phase": 0.864e-9}
+
+
+def test_bank_shift_per_step():
+    highs = {3: 449e-12, 4: 445e-12, 5: 441.4e-12}
+    assert duty_loop.bank_shift(highs, 3, 5) == pytest.approx(3.8e-12)
+    with pytest.raises(ValueError):
+        duty_loop.bank_shift(highs, 5, 3)
+
+
+def test_high_at_follows_the_bank():
+    sweep = sweep_of()
+    assert duty_loop.high_at(sweep, 15.5) == pytest.approx(443e-12)
+    # one bank step more delays the held edge and shortens the high time
+    assert duty_loop.high_at(sweep, 15.5, bank=5) == pytest.approx(443e-12 - 3.7e-12)
+    assert duty_loop.code_of_high(sweep, 443e-12) == pytest.approx(15.5)
+
+
+def test_shaped_curves_follow_the_high_time():
+    sweep = sweep_of()
+    volts = {(0, 0): 60e-3, (0, 1): -58e-3, (31, 0): -20e-3, (31, 1): 22e-3}
+    codes, (phase0, phase1) = duty_loop.shaped_curves(volts, (0, 31), sweep)
+    assert list(codes) == [0, 1, 15, 16, 30, 31]
+    slope = -80e-3 / 114e-12
+    assert phase0[2] == pytest.approx(60e-3 + slope * 54e-12)
+    assert phase1[4] == pytest.approx(-58e-3 - slope * 110e-12)
+
+
+def test_a_longer_clock_moves_the_balance_by_the_high_time_passed_on():
+    sweep = sweep_of()
+    # the corrector passes 103 ps of the 55 % clock's extra 100 ps on at codes 0 and 16
+    sweep["clock_highs"] = {(0, 550e-12): 387e-12 + 103e-12, (16, 550e-12): 445e-12 + 103e-12}
+    volts = {(0, 0): 100e-3, (0, 1): -100e-3, (31, 0): -10e-3, (31, 1): 10e-3}
+    loop = Loop(*duty_loop.shaped_curves(volts, (0, 31), sweep), settle_ns=20.0)
+    balance = duty_loop.chopped_balance(loop)
+    longer = duty_loop.clock_loop({"volts": volts, "codes": (0, 31), "sweep": sweep}, loop, 550e-12)
+    moved = duty_loop.chopped_balance(longer)
+    assert duty_loop.high_at(sweep, balance) - duty_loop.high_at(sweep, moved) == pytest.approx(103e-12, abs=0.5e-12)
+    assert longer.settle_ns == loop.settle_ns and longer.bank_step == loop.bank_step
+
+
+def test_a_longer_clock_needs_its_own_sweep_runs():
+    sweep = sweep_of()
+    sweep["clock_highs"] = {(0, 550e-12): 490e-12}
+    with pytest.raises(ValueError):
+        duty_loop.passed_on(sweep, 550e-12)
+
+
+def test_settling_of_the_drawn_sense():
+    # The slow pole of the drawn sense with the clock buffer's load is 21.4 ns, and its faster pole
+    # leaves the step's slow part half as large again, which a first-order wait reads as 23.4 ns.
+    assert duty_loop.settling_ns(1.0, 104.0) == pytest.approx(23.4, abs=0.3)
+    assert duty_loop.settling_ns(1.32, 104.0) == pytest.approx(1.32 * duty_loop.settling_ns(1.0, 104.0 / 1.32),
+                                                              rel=1e-6)
+    with pytest.raises(ValueError):
+        duty_loop.settling_ns(1.0, 0.0)
+
+
+def test_logic_wait_is_read_from_the_logic(tmp_path):
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text("  parameter int DCC_SETTLE_CYCLES     = 13,   // 104 ns\n")
+    assert duty_loop.logic_wait_ns(rtl) == 104.0
+    rtl.write_text("  parameter int DLL_SETTLE_CYCLES = 19,\n")
+    with pytest.raises(duty_loop.BenchError):
+        duty_loop.logic_wait_ns(rtl)
+
+
+@pytest.mark.parametrize("capture, expected", [(0.1e-9, 6.4e-9), (0.864e-9, 6.164e-9), (0.688e-9, 6.0e-9),
+                                               (0.9e-9, 6.2e-9)])
+def test_swap_keeps_its_margin_from_the_capture_edge(capture, expected):
+    at = duty.swap_time(capture)
+    assert at == pytest.approx(expected, abs=1e-15)
+    since = (at - capture) % 1e-9
+    assert duty.SWAP_MARGIN - 1e-15 <= since <= 1e-9 - duty.SWAP_MARGIN + 1e-15
+
+
+def test_capture_phase_from_a_clock():
+    t = np.arange(0, 3e-9, 1e-12)
+    clock_p = np.where(np.mod(t - 0.864e-9, 1e-9) < 0.5e-9, 0.2, -0.2)
+    found = duty_loop.capture_phase(t, clock_p, np.zeros_like(t), 1.3e-9)
+    assert found == pytest.approx(0.864e-9, abs=2e-12)
+    with pytest.raises(duty_loop.BenchError):
+        duty_loop.capture_phase(t, np.zeros_like(t) + 0.1, np.zeros_like(t), 1.3e-9)
+
+
+def test_held_split_in_half_steps():
+    assert duty.held_split(27.5) == (27, 1)
+    assert duty.held_split(3.0) == (3, 0)
+    with pytest.raises(ValueError):
+        duty.held_split(32.0)
+
+
+def test_well_coupling_of_a_known_share():
+    t = np.arange(0, 1e-9, 1e-12)
+    ramp = 1.8 - 0.4 * np.clip(np.sin(2 * np.pi * t / 1e-9), 0, 1)
+    well = 1.4 + 0.22 * (ramp - 1.8) + 0.003
+    assert duty_loop.coupling(well, ramp) == pytest.approx(0.22, rel=1e-6)
+    with pytest.raises(duty_loop.BenchError):
+        duty_loop.coupling(well, np.full(t.size, 1.8))
+
+
+def test_unit_wells_follow_the_code_and_bank():
+    wells = dict((node, (cell, on)) for node, cell, on in duty_loop.unit_wells(27, 1, 4))
+    assert len(wells) == 31 + 1 + 1 + 3 + 1
+    assert wells["xdcc.xunit27.well"] == ("fall", True)
+    assert wells["xdcc.xunit28.well"] == ("fall", False)
+    assert wells["xdcc.xunit_half.well"] == ("fall", True)
+    assert [wells[f"xdcc.xbank{k}.well"][1] for k in range(3)] == [False, False, True]
+    assert wells["xdcc.xheld_half.well"] == ("rise", False)
+
+
+def test_wells_start_at_vtune_plus_their_share_of_the_drop():
+    wells = {"codes": (0, 16, 31), "fall_drop": [-0.20, -0.16, -0.12], "rise_drop": 0.18,
+             "share": {True: 0.2, False: 0.6}, "vtune": 1.4}
+    lines = dict(line.split(" = ") for line in duty_loop.well_alters(wells, 8, 0, 4))
+    assert float(lines["alterparam xunit8_ic"]) == pytest.approx(1.4 + 0.2 * -0.18)
+    assert float(lines["alterparam xunit9_ic"]) == pytest.approx(1.4 + 0.6 * -0.18)
+    assert float(lines["alterparam xheld_on_ic"]) == pytest.approx(1.4 + 0.2 * 0.18)
+    assert float(lines["alterparam xbank0_ic"]) == pytest.approx(1.4 + 0.6 * 0.18)
+    assert duty_loop.well_alters(None, 8, 0, 4) == []
