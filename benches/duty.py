@@ -23,20 +23,18 @@ PRESET_UNITS = {0: (0, 32, 0), 1: (0, 26, 6), 2: (3, 21, 8), 3: (0, 22, 10)}
 PAD_PRESETS = (0, 2)
 MID_CODE = (15, 1)
 
-# The mux's capture latches hold at their metastable point while the bench clock stands still at
-# the operating point, so the line starts from a balanced input, and one wrong bit from that start
-# reaches the pad near 3 ns. The pad is therefore read from 4 ns. The lanes swap at least 0.3 ns
-# from the capture edge, at the first such time after SWAP_FROM, which puts the repeated bit at
-# the pad 1.1 to 1.2 ns later, and each run stops PAD_AFTER after the swap.
-# Starting the latches at the lanes' levels instead would start the line's varactor wells from a
-# static input, and at ff that read 30 ps more pulse-width distortion at P0.
-PAD_READ = 4.0e-9
-SWAP_FROM = 6.0e-9
+# With the mux's latches started as in pad_deck, the pattern reaches the pad from about 2.3 ns.
+# The lanes swap at least 0.3 ns from the capture edge, at the first such time after SWAP_FROM,
+# which puts the repeated bit at the pad 1.1 to 1.2 ns later, and each run stops PAD_AFTER after
+# the swap.
+PAD_READ = 3.0e-9
+SWAP_FROM = 5.0e-9
 SWAP_MARGIN = 0.3e-9
-PAD_AFTER = 5.8e-9
-UIS_READ = 4
+PAD_AFTER = 4.8e-9
+UIS_READ = 2
+UIS_GUARD = 2
 UIS_SKIPPED = 2
-PAD_STEP = 5e-12
+PAD_STEP = 10e-12
 UI = 500e-12
 
 # 55 % bench clock, at typical only, on the typical characterisation
@@ -105,7 +103,15 @@ def pad_deck(header, netlist, top, dll_code, dll_half, runs, wells=None):
     lines += ["", "* mux lanes, static, swapped once between two captures"]
     lines += ["vmux_d0 mux_d0_src 0 pwl(0 {vdd} {swap} {vdd} {swap+5e-11} 0)",
               "vmux_d1 mux_d1_src 0 pwl(0 0 {swap} 0 {swap+5e-11} {vdd})"]
-    lines += [""] + duty_loop.clock_path_lines(data=("mux_d0_src", "mux_d1_src"), bank=None) + [""]
+    lines += [""] + duty_loop.clock_path_lines(data=("mux_d0_src", "mux_d1_src"), bank=None)
+    # The bench clock stands still at the operating point with ckp high, so the capture latches
+    # and h1 hold. The capture latches start at the lanes' levels, and h1, which the selector
+    # passes then, starts balanced, so the line starts from a balanced input and its varactor
+    # wells (60 kohm, about 36 ns) start near their settled means for a 1010 pattern.
+    lines += ["* mux latches at the lanes' levels, lane 0 high and lane 1 low, h1 balanced",
+              ".ic v(xmux2.m0p)={vdd} v(xmux2.m0n)={vdd-0.4} v(xmux2.a0p)={vdd} v(xmux2.a0n)={vdd-0.4}",
+              ".ic v(xmux2.m1p)={vdd-0.4} v(xmux2.m1n)={vdd} v(xmux2.s1p)={vdd-0.4} v(xmux2.s1n)={vdd}",
+              ".ic v(xmux2.a1p)={vdd-0.2} v(xmux2.a1n)={vdd-0.2}", ""]
     lines += ["* duty sense on the clock buffer as in the lane, its capacitors at their settled values",
               "xsense ck1gp ck1gn sense_p sense_n vdd 0 duty_sense",
               ".ic v(xsense.midp)={midp_ic} v(xsense.midn)={midn_ic} v(sense_p)={outp_ic} v(sense_n)={outn_ic}", "",
@@ -156,15 +162,15 @@ def pattern_reading(intervals, ones, lanes):
     return float(lane0), float(polarity)
 
 
-def split_polarities(t, v, start, stop, count=UIS_READ, skipped=UIS_SKIPPED):
+def split_polarities(t, v, start, stop, count=UIS_READ, guard=UIS_GUARD, skipped=UIS_SKIPPED):
     """Even/odd mismatch and pulse-width distortion of a pattern and its inverse, joined by one repeated bit.
 
     The CML mux captures both lanes on one clock edge and sends lane 0 first, so the repeated bit
     is lane 1's old bit followed by lane 0's new one. The bit just before it is therefore a lane 0
     slot and the bit just after it a lane 1 slot, whichever pattern comes first and whatever the
-    polarity of the path. The reading before the repeated bit leaves out the bit just before it,
-    whose end moves as the mux's lane 0 latch takes its new bit, and takes the count bits before
-    that. The one after it leaves out skipped bits while the line settles, then takes count bits. Each
+    polarity of the path. The reading before the repeated bit leaves out the guard bits just
+    before it, whose ends move as the mux's lane 0 latch takes its new bit, and takes the count
+    bits before those. The one after it leaves out skipped bits while the line settles, then takes count bits. Each
     reading gives (lane 0 slot minus lane 1 slot) = e + p where lane 0 carries the ones and e - p
     where it carries the zeros, so e is half their sum and p half the sum of the one-bit minus
     zero-bit lengths.
@@ -182,11 +188,11 @@ def split_polarities(t, v, start, stop, count=UIS_READ, skipped=UIS_SKIPPED):
         raise BenchError(f"pad bits {np.round(intervals * 1e12, 1).tolist()} ps between {start * 1e9:.2f} and "
                          f"{stop * 1e9:.2f} ns are not a pattern and its inverse joined by one repeated bit")
     join = int(repeated[0])
-    first = np.arange(join - 1 - count, join - 1)
+    first = np.arange(join - guard - count, join - guard)
     second = np.arange(join + 1 + skipped, join + 1 + skipped + count)
     if first[0] < 0 or second[-1] >= intervals.size:
         raise BenchError(f"{join} pad bits before the repeated bit and {intervals.size - join - 1} after it "
-                         f"between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, {count + 1} and {skipped + count} needed")
+                         f"between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, {guard + count} and {skipped + count} needed")
     readings = []
     for index in (first, second):
         # lane 0 just before the repeated bit, lane 1 just after it

@@ -44,7 +44,7 @@ STROBE_PHASE = 0.4e-9
 # reset code at one fine code
 SWEEP_CODES = (0, 1, 15, 16, 30, 31)
 BANK_CODE = 16
-BANK_SWEEP = (BANK_RESET - 1, BANK_RESET + 1)
+BANK_SWEEP = (BANK_RESET + 1,)
 SWEEP_STOP = 2.8e-9
 SWEEP_READ = 1.3e-9
 SWEEP_STEP = 5e-12
@@ -195,7 +195,7 @@ def run(work_dir, name, text, outputs):
 # deck therefore starts every well where the settled mean puts it, vtune plus its own share of
 # the ramp's mean drop below its operating point. The falling-edge ramp's operating point lies
 # at its foot, so its drop is negative.
-WELL_CODES = (0, 16, 31)
+WELL_CODES = (0, 31)
 WELL_READ = (SWEEP_STOP - PERIOD, SWEEP_STOP)
 
 
@@ -248,7 +248,10 @@ def coupling(well, ramp):
 
 
 def read_wells(work_dir, codes=WELL_CODES):
-    """Well coupling of a switched-on and a switched-off unit and each ramp's mean drop, from the well runs."""
+    """Well coupling of a switched-on and a switched-off unit and each ramp's mean drop, from the well runs.
+
+    Unit 31 is switched off at code 0 and unit 1 is switched on at code 31.
+    """
     fall_drop, rise_drop, share = [], [], {}
     vtune = None
     for code in codes:
@@ -261,8 +264,12 @@ def read_wells(work_dir, codes=WELL_CODES):
         fall_drop.append(fall[0] - dll_loop.window_mean(t, fall, WELL_READ[1], PERIOD))
         rise_drop.append(rise[0] - dll_loop.window_mean(t, rise, WELL_READ[1], PERIOD))
         vtune = float(tune[0])
-        if code == codes[len(codes) // 2]:
-            share = {True: coupling(well_on[inside], fall[inside]), False: coupling(well_off[inside], fall[inside])}
+        if code == 0:
+            share[False] = coupling(well_off[inside], fall[inside])
+        if code == 2 ** BITS - 1:
+            share[True] = coupling(well_on[inside], fall[inside])
+    if set(share) != {True, False}:
+        raise ValueError(f"the well runs must hold codes 0 and {2 ** BITS - 1}, got {codes}")
     for on, value in share.items():
         if not 0 < value < 1:
             raise BenchError(f"a switched-{'on' if on else 'off'} unit's well follows {value:.3g} of its ramp")
@@ -817,8 +824,9 @@ def polarity_errors(result, loop):
 # held-code check after training
 
 # Within a code of the balance the input is a few mV, and at ss the comparator then takes about
-# 2 ns to decide, so the decision is read later, still inside the logic's 4 ns strobe.
-HELD_DECISION_AT = 3.5e-9
+# 2 ns to decide, so the decision is read 3 ns after the strobe, still inside the logic's 4 ns
+# strobe.
+HELD_DECISION_AT = 3.0e-9
 
 def held_runs(bank, points, sweep, sense_ic):
     """Runs at each chop phase's points below and above its held average, their senses started settled.

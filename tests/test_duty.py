@@ -323,8 +323,8 @@ def test_logic_wait_is_read_from_the_logic(tmp_path):
         duty_loop.logic_wait_ns(rtl)
 
 
-@pytest.mark.parametrize("capture, expected", [(0.1e-9, 6.4e-9), (0.864e-9, 6.164e-9), (0.688e-9, 6.0e-9),
-                                               (0.9e-9, 6.2e-9)])
+@pytest.mark.parametrize("capture, expected", [(0.1e-9, 5.4e-9), (0.864e-9, 5.164e-9), (0.688e-9, 5.0e-9),
+                                               (0.9e-9, 5.2e-9)])
 def test_swap_keeps_its_margin_from_the_capture_edge(capture, expected):
     at = duty.swap_time(capture)
     assert at == pytest.approx(expected, abs=1e-15)
@@ -376,3 +376,35 @@ def test_wells_start_at_vtune_plus_their_share_of_the_drop():
     assert float(lines["alterparam xheld_on_ic"]) == pytest.approx(1.4 + 0.2 * 0.18)
     assert float(lines["alterparam xbank0_ic"]) == pytest.approx(1.4 + 0.6 * 0.18)
     assert duty_loop.well_alters(None, 8, 0, 4) == []
+
+
+def write_well_run(path, share_on, share_off, fall_foot=1.20, rise_top=1.80, vtune=1.25, step=1e-12):
+    t = np.arange(0, duty_loop.SWEEP_STOP + step / 2, step)
+    swing = np.clip(np.sin(2 * np.pi * t / duty_loop.PERIOD), 0, 1)
+    fall = fall_foot + 0.30 * swing
+    rise = rise_top - 0.35 * swing
+    well_on = vtune + share_on * (fall - fall_foot)
+    well_off = vtune + share_off * (fall - fall_foot)
+    np.savetxt(path, np.column_stack((t, fall, rise, well_on, well_off, np.full(t.size, vtune))))
+
+
+def test_read_wells_takes_each_share_from_its_own_code(tmp_path):
+    write_well_run(tmp_path / "well0.txt", share_on=0.9, share_off=0.55)
+    write_well_run(tmp_path / "well31.txt", share_on=0.18, share_off=0.9)
+    wells = duty_loop.read_wells(tmp_path)
+    assert wells["share"][True] == pytest.approx(0.18, rel=1e-3)
+    assert wells["share"][False] == pytest.approx(0.55, rel=1e-3)
+    # the ramp's mean over its last period, against its start
+    mean = 0.30 * np.mean(np.clip(np.sin(2 * np.pi * np.arange(0, 1e-9, 1e-12) / 1e-9), 0, 1))
+    assert wells["fall_drop"][0] == pytest.approx(-mean, rel=1e-2)
+    assert wells["rise_drop"] == pytest.approx(0.35 / 0.30 * mean, rel=1e-2)
+    assert wells["vtune"] == pytest.approx(1.25)
+
+
+def test_read_wells_need_both_end_codes(tmp_path):
+    write_well_run(tmp_path / "well0.txt", share_on=0.9, share_off=0.55)
+    write_well_run(tmp_path / "well16.txt", share_on=0.2, share_off=0.6)
+    with pytest.raises(ValueError):
+        duty_loop.read_wells(tmp_path, codes=(0, 16))
+    with pytest.raises(ValueError):
+        duty_loop.read_wells(tmp_path)
