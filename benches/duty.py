@@ -20,7 +20,6 @@ from dewtap import measure  # noqa: E402
 
 PRESET = 2
 PRESET_UNITS = {0: (0, 32, 0), 1: (0, 26, 6), 2: (3, 21, 8), 3: (0, 22, 10)}
-PAD_PRESETS = (0, 2)
 MID_CODE = (15, 1)
 
 # With the mux's latches started as in pad_deck, the pattern reaches the pad from about 2.3 ns.

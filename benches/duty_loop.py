@@ -16,7 +16,7 @@ for path in (ROOT, ROOT / "benches"):
 
 import dll_loop  # noqa: E402
 from dewtap import measure  # noqa: E402
-from dewtap.loops import Loop  # noqa: E402
+from dewtap.loops import Loop, interpolate  # noqa: E402
 
 BITS = 5
 # offset bank of the corrector's held edge, reset to the middle of its 21 to 28 units
@@ -234,8 +234,6 @@ def ramp_drop(wells, cell, code):
     """Mean of a ramp over a period below its operating point, the fall cell's along its code."""
     if cell == "rise":
         return wells["rise_drop"]
-    from dewtap.loops import interpolate
-
     return interpolate(code, np.array(wells["codes"], dtype=float), np.array(wells["fall_drop"]))
 
 
@@ -450,17 +448,8 @@ def corrector_sweep(header, netlist, work_dir, dll_code, dll_half, codes=SWEEP_C
 
 def high_at(sweep, code, bank=BANK_RESET):
     """Corrected high time at any applied code and bank, along the sweep and its bank shift."""
-    from dewtap.loops import interpolate
-
     return (interpolate(code, np.array(sweep["codes"], dtype=float), np.array(sweep["high"]))
             - (bank - BANK_RESET) * sweep["bank_shift"])
-
-
-def code_of_high(sweep, high):
-    """Applied code at the bank's reset code that gives this high time, extended along the end segments."""
-    from dewtap.loops import interpolate
-
-    return interpolate(high, np.array(sweep["high"]), np.array(sweep["codes"], dtype=float))
 
 
 # sense start
@@ -717,8 +706,6 @@ def passed_on(sweep, high):
     The corrector passes most of a longer clock's high time on. What it adds or loses on top is
     read from the sweep's runs with that clock and carried along the code between and beyond them.
     """
-    from dewtap.loops import interpolate
-
     measured = sorted((code, value - high_at(sweep, code)) for (code, clock), value in sweep["clock_highs"].items()
                       if clock == high)
     if len(measured) < 2:

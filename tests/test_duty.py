@@ -271,7 +271,6 @@ def test_high_at_follows_the_bank():
     assert duty_loop.high_at(sweep, 15.5) == pytest.approx(443e-12)
     # one bank step more delays the held edge and shortens the high time
     assert duty_loop.high_at(sweep, 15.5, bank=5) == pytest.approx(443e-12 - 3.7e-12)
-    assert duty_loop.code_of_high(sweep, 443e-12) == pytest.approx(15.5)
 
 
 def test_shaped_curves_follow_the_high_time():
