@@ -109,13 +109,13 @@ xsw plate on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * millivolt at the ramp. A threshold error delays the crossing in proportion to the cell's time
 * constant, so it would change the step.
 .subckt dcc_converter inp inn out ibias vdd vss
-xap pren inp atail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ regular threshold, four times the area, for a lower offset
-xan prep inn atail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xap pren inp atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xan prep inn atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xatail atail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ 0.2 mA
 xrap vdd prep vss sky130_fd_pr__res_high_po w=1 l=6.7 $ 2.5 kohm, gain of 4
 xran vdd pren vss sky130_fd_pr__res_high_po w=1 l=6.7
-xbp secn prep btail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbn secp pren btail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbp secn prep btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbn secp pren btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbtail btail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 xrbp vdd secp vss sky130_fd_pr__res_high_po w=1 l=6.7
 xrbn vdd secn vss sky130_fd_pr__res_high_po w=1 l=6.7
