@@ -202,3 +202,48 @@ delay in a path that still follows the locked stage. None of them was tried here
 The `mult` correction of attempt 7m describes the drawn devices better and changes nothing at
 nominal, so it belongs in whichever design follows. On its own it leaves seed 1 at -31.7 ps at
 code 31.
+
+## With the pad read on both polarities
+
+The duty bench now reads the pad at P0 on 1010 and 0101 in one run, starts the corrector's unit
+wells at their settled means, and draws the varactors as arrays (`vm`). See the notes on the pad
+polarities and on the corrector's wells. The figures below are from
+`signoff sim signoff/lane.toml duty --corner tt_025C_1v80 --samples 3 -j 3` on commit cc13b1e,
+schematic with estimated wire loads, with the corrector as it was before attempt 9 below. The
+logic does not drive the offset bank yet, so every run holds the bank's reset code 4. The
+even/odd mismatch is a magnitude and the pulse-width distortion is signed (one-bit minus
+zero-bit length).
+
+| Figure | nominal | sample 1 | sample 2 | sample 3 |
+|---|---|---|---|---|
+| corrector high time at code 16 (ps) | 459.04 | 445.44 | 424.29 | 427.29 |
+| balance of the 45 % clock at bank 4 (code) | 25.83 | 31.27 | 36.51 | 36.00 |
+| duty loop held code, bank | 25 + 1/2, 4 | 31, 4 | 31, 4 | 31, 4 |
+| ready, flags | ready, none | not ready, dcc_timeout and dcc_rail | not ready, dcc_timeout and dcc_rail | not ready, dcc_timeout and dcc_rail |
+| ui_mismatch_ps (P0, held code) | 4.20 | 3.27 | 73.70 | 42.58 |
+| ui_mismatch_p2_ps (P2, held code) | 3.11 | 1.96 | 46.92 | 24.35 |
+| pulse_width_distortion_ps (P0, held code) | +0.19 | -41.09 | +30.56 | -107.16 |
+| distortion at the mid code (ps) | +0.78 | -44.48 | +19.59 | -79.66 |
+| ui_mismatch_raw_ps (P0, mid code) | 94.10 | 114.16 | 178.04 | 152.00 |
+| dcc_step_max_ps | 3.905 | 3.495 | 3.875 | 3.456 |
+| dcc_range_ps | 116.65 | 109.50 | 106.60 | 102.36 |
+| dcc_bank_step_codes | 0.994 | 1.087 | 1.162 | 1.020 |
+| held_code_errors | 0 | 0 | 2 | 2 |
+| polarity_errors | 0 | 1 | 0 | 0 |
+| CPU of the bench | 790 s | 806 s | 663 s | 867 s |
+
+The corrector's own shift at code 16 is -13.6, -34.8 and -31.8 ps, about what the eight seeds of
+the first attempts gave, so drawing the varactors as arrays did not shrink it. In samples 2 and 3
+the 45 % clock balances five codes beyond code 31. Each bank step moves the balance by about a
+code, so even bank code 0, four steps down from the reset code, would leave it near code 32.
+Sample 1 lies 0.27 code beyond the rail, which one bank step would bring back. Sample 1's
+polarity error is the decision at code 31 in phase 0, where the comparator input was +1.0 mV and
+the untrimmed comparator in the loop's deck decided 0 after 1.6 ns. The bench characterises with
+the trim at zero, so an input of about a mV lies within the comparator's own offset.
+
+The pulse-width distortion's budget is 100 ps at 3 sigma. The three samples read -41.09, +30.56
+and -107.16 ps, a root mean square of 67 ps, so the budget is missed by about a factor of two.
+This part comes from the line, the pre-drivers and the driver, which the duty loop cannot see, and
+its cure is there: larger input pairs in the line and the pre-drivers, or an offset trim at each
+tap's pre-driver. At the mid code sample 3 reads 27 ps less distortion than at the held code. We
+have not found why, and the two runs differ only in the corrector's code.

@@ -1,0 +1,91 @@
+# Duty bench: the pad on both polarities, the bank step, the 55 % clock and the held codes
+
+The duty bench trains the logic on the duty loop's transistor curves and then reads the pad at the
+code the logic holds. This note describes how it reads the pad and what it adds around the
+training since the single 1010 read.
+
+## The pad read
+
+The CML mux captures both lanes on the rising edge of `ckp` and sends lane 0 first. Each pad run
+holds the lanes static behind 50 ohm with 50 ps edges, lane 0 high and lane 1 low, and swaps them
+once at least 0.3 ns from a capture edge. The mux then sends 1010, one repeated bit (lane 1's
+old bit and lane 0's new one) and 0101. The bit just before the repeated bit is always a lane 0
+slot and the one just after it a lane 1 slot, so the reading does not depend on the path's
+polarity or on which pattern comes first.
+
+For each pattern the bench takes the lane 0 slot minus the lane 1 slot and the one-bit minus the
+zero-bit length over two bits. With e the even/odd mismatch and p the pulse-width distortion, the
+pattern whose lane 0 carries the ones reads e + p and the other e - p, so e is half the sum of the
+lane readings and p half the sum of the one-minus-zero readings. A crossing moved by d makes a
+one-bit 2 d longer and a zero-bit 2 d shorter, so p reads 4 d.
+
+| Part of the run | Bits |
+|---|---|
+| before the read | from the start to 3 ns |
+| 1010 reading | two bits |
+| left out | two bits before the repeated bit, whose ends move while the lane 0 latch takes its new bit (about 30 ps on the last one) |
+| repeated bit | left out |
+| left out | two bits while the line settles |
+| 0101 reading | two bits |
+
+The swap lands at the pad 1.1 to 1.2 ns later, and each run stops 4.8 ns after the swap, about
+10 ns in all. Reading four bits a pattern instead of two moved e by at most 0.4 ps in the runs of
+the three corners, and a 10 ps time step instead of 5 ps moved e by 0.33 ps and p by 0.03 ps at
+typical, for 27 % less CPU.
+
+The pad is read at the flat preset P0, where the mux's even/odd mismatch reaches the pad in full,
+at the held code (`ui_mismatch_ps`, `pulse_width_distortion_ps`) and at the mid code 15 + 1/2
+(`ui_mismatch_raw_ps`), and at the channel preset P2 at the held code (`ui_mismatch_p2_ps`).
+
+## Starting each run settled
+
+Each run starts from its own operating point, and three slow parts are started near their
+settled state. The sense starts at its settled voltages, as before. Every corrector unit's well
+starts at its settled mean (see the note on the corrector's wells). The bench clock stands still
+at the operating point with `ckp` high, so the mux's capture latches and h1 hold there. The capture
+latches start at the lanes' levels, so no wrong bit comes out of their metastable point, and h1,
+which the selector passes at that moment, starts balanced. The line then starts from a balanced
+input and its varactor wells (60 kohm, about 36 ns) near their means for a 1010 pattern. Started
+from a static input instead, the line read 30 ps more pulse-width distortion at ff.
+
+## The offset bank
+
+The corrector sweep runs code 16 again at bank code 5. One bank step moves the high time by 3.5
+to 3.8 ps, about one fine code, and the bench hands that step, in fine codes, to the duty loop's
+plant as `bank_step` and prints it as `dcc_bank_step_codes`. The pad, the held-code runs and the
+55 % run use the bank code that the logic holds (`dcc_bank`), the reset code 4 until the logic
+drives the bank.
+
+## The loop's curves and the 55 % clock
+
+The loop is characterised on transistors at codes 0 and 31 in both chop phases. The sense is
+linear and the clock's mean follows its high time, so each phase's comparator input lies on a line
+in the corrector's high time, and the sweep gives the high time at codes 0, 1, 15, 16, 30 and 31.
+The loop's curves are that line at those codes, so any clock from 45 % to 55 % balances between
+the characterised codes, and a balance outside them (for a bank code that the sequencer would
+move) is carried along the end segments.
+
+At typical the bench also trains the logic for a 55 % bench clock. The corrector passes most of the
+clock's extra 100 ps of high time on, and the sweep runs codes 0 and 16 with the 55 % clock to read
+what it adds on top. In the first version, which took the 100 ps alone, the pad run with the 55 %
+clock found 3.75 ps more high time than predicted at code 2 + 1/2. The 55 % curves are the same
+lines at the high times of the 55 % clock, so no second characterisation on transistors is needed.
+The pad is then read with the 55 % clock at the code held for it (`ui_mismatch_55_ps`).
+
+## Settling and the held codes
+
+The settling time of the loop's plant comes from the sense's time scale that the sweep fits at the
+corner: the drawn two-pole sense, driven from the clock buffer's load, scaled by that factor,
+leaves a residual of a step after the logic's wait, and `duty_settle_ns` is the first-order time
+constant that leaves the same residual. It reads 23.5 ns at tt, 31.9 ns at ss and 17.0 ns at ff,
+against the logic's wait of 104 ns.
+
+After training, each chop phase's own held average minus and plus one code (with the half bit
+kept and the rail setting where a side would pass the rail) is run on transistors through
+`dewtap_loops`, and the two decisions of each phase must differ (`held_code_errors`). Each point
+runs from its own operating point with its sense and wells started settled, as the
+characterisation does, and the decision is read 3 ns after the strobe, because within a code of
+the balance the comparator takes about 2 ns to decide at ss. Chaining the four points in one
+transient would need each step to settle: a step of two codes has to fall below half a code, about
+1.4 settling times, so three steps take more than 100 ns at 5 to 6 CPU s a ns, against four runs
+of 6.6 ns from settled starts.
