@@ -247,3 +247,42 @@ This part comes from the line, the pre-drivers and the driver, which the duty lo
 its cure is there: larger input pairs in the line and the pre-drivers, or an offset trim at each
 tap's pre-driver. At the mid code sample 3 reads 27 ps less distortion than at the held code. We
 have not found why, and the two runs differ only in the corrector's code.
+
+## Attempt 9 with the new read
+
+Attempt 9 (both converter pairs in nfet_01v8, 8/0.3 and 8/0.15) was run again on the new bench,
+nominal at the three corners and samples 1 to 3 at tt (commit 045086b, same command and
+schematic as above). Its devices differ from the present corrector's, so its samples are other
+draws than the samples above.
+
+| Figure | nominal tt | nominal ss | nominal ff | sample 1 | sample 2 | sample 3 |
+|---|---|---|---|---|---|---|
+| corrector high time at code 16 (ps) | 459.91 | 462.28 | 465.57 | 459.48 | 428.24 | 455.33 |
+| balance at bank 4 (code) | 25.99 | | | 23.17 | 31.65 | 27.89 |
+| duty loop held code, bank | 25 + 1/2, 4 | 26 + 1/2, 4 | 24 + 1/2, 4 | 23 + 1/2, 4 | 31, 4 (not ready) | 27 + 1/2, 4 |
+| ui_mismatch_ps | 5.52 | 8.89 | 2.29 | 15.57 | 43.62 | 11.30 |
+| ui_mismatch_p2_ps | 3.76 | 3.82 | 3.14 | 10.86 | 36.82 | 6.66 |
+| pulse_width_distortion_ps | +0.24 | -0.26 | +1.68 | +1.80 | -11.35 | +73.87 |
+| ui_mismatch_raw_ps | 91.78 | 50.02 | 126.24 | 81.55 | 161.45 | 113.11 |
+| ui_mismatch_55_ps | 21.84 | | | | | |
+| dcc_step_max_ps | 3.683 | 3.716 | 3.362 | 3.426 | 3.882 | 3.626 |
+| dcc_range_ps | 112.00 | 113.04 | 100.99 | 107.13 | 107.10 | 111.17 |
+| held_code_errors | 0 | 0 | 0 | 0 | 1 | 0 |
+| CPU of the bench | 674 s | 656 s | 779 s | 540 s | 563 s | 597 s |
+
+The corrector's shift at code 16 is +0.4, -31.7 and -4.6 ps, so two samples train to ready, but
+sample 1 then reads 15.57 ps at the pad from 23 + 1/2, which the loop holds on the clock's
+balance, and sample 2 still lies beyond code 31. The range falls by 4.7 ps at tt, 5.6 ps at ss and
+3.8 ps at ff against the present corrector on the same bench, below the sign-off run's figures
+of 114.64, 118.4 and 102.62 ps, and the largest step falls to 3.36 ps at ff. So attempt 9 is not
+kept, and the corrector stays as it was.
+
+## Where it stands now
+
+The 12 ps row with mismatch is missed in samples 2 and 3 of the present corrector, because the
+corrector's own shift (-35 and -32 ps at code 16) puts the 45 % clock's balance beyond the fine
+range and beyond what the bank can take back. Even with the bank driven by the logic, a shift
+of about 30 ps needs eight bank steps down where the bank has four below its reset code. A
+sample whose loop does lock can still miss at the pad, as sample 1 of attempt 9 did, because
+the line, pre-drivers and driver add their own even/odd mismatch, which the sense on the clock
+cannot see, and their pulse-width distortion spreads far beyond its budget.

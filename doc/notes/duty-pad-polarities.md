@@ -77,8 +77,8 @@ The pad is then read with the 55 % clock at the code held for it (`ui_mismatch_5
 The settling time of the loop's plant comes from the sense's time scale that the sweep fits at the
 corner: the drawn two-pole sense, driven from the clock buffer's load, scaled by that factor,
 leaves a residual of a step after the logic's wait, and `duty_settle_ns` is the first-order time
-constant that leaves the same residual. It reads 23.5 ns at tt, 31.9 ns at ss and 17.0 ns at ff,
-against the logic's wait of 104 ns.
+constant that leaves the same residual. It reads 23.5 ns at tt, 31.9 ns at ss and 17.0 ns at ff
+(runs below), against the logic's wait of 104 ns.
 
 After training, each chop phase's own held average minus and plus one code (with the half bit
 kept and the rail setting where a side would pass the rail) is run on transistors through
@@ -89,3 +89,38 @@ the balance the comparator takes about 2 ns to decide at ss. Chaining the four p
 transient would need each step to settle: a step of two codes has to fall below half a code, about
 1.4 settling times, so three steps take more than 100 ns at 5 to 6 CPU s a ns, against four runs
 of 6.6 ns from settled starts.
+
+## Results
+
+The duty bench (`signoff sim signoff/lane.toml duty --corner ... --samples 0`, commit 46a1d5f,
+schematic with estimated wire loads, nominal) gave:
+
+| Figure | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| delay loop held code | 42 + 1/2 | 36 + 1/2 | 43 |
+| balance of the 45 % clock at bank 4 (code) | 25.83 | 26.59 | 24.42 |
+| duty loop held code, bank | 25 + 1/2, 4 | 26 + 1/2, 4 | 24 + 1/2, 4 |
+| ui_mismatch_ps (P0) | 4.20 | 10.89 | 5.41 |
+| pulse_width_distortion_ps (P0) | +0.19 | -0.25 | +1.43 |
+| ui_mismatch_p2_ps | 3.11 | 4.72 | 4.86 |
+| ui_mismatch_raw_ps (P0, mid code) | 94.10 | 51.64 | 128.04 |
+| ui_mismatch_55_ps | 15.10 (held 0, bank 4, not ready) | | |
+| dcc_step_max_ps | 3.905 | 3.946 | 3.449 |
+| dcc_range_ps | 116.65 | 118.64 | 104.77 |
+| dcc_bank_step_codes | 0.994 | 0.928 | 1.034 |
+| duty_settle_ns | 23.49 | 31.87 | 17.04 |
+| polarity_errors, held_code_errors | 0, 0 | 0, 0 | 0, 0 |
+| CPU (delay loop, duty loop, pad, held codes) | 851 s (151, 322, 211, 126) | 686 s (118, 231, 160, 143) | 909 s (116, 353, 217, 184) |
+
+With the wells started settled, the corrector's high time at each code is 12 to 17 ps longer than
+the bench read before, so the 45 % clock now balances near code 26 at tt and ss and 24 at ff,
+about three codes below where a centred range would put it. The 55 % clock's balance then lies
+about two and a half codes below code 0 at the bank's reset code. The logic does not drive the
+bank yet, so it holds code 0 with its time-out and rail flags, and the pad reads 15.10 ps. Bank
+code 7 would bring that balance to about half a code, the last step the bank has. The 55 % run also
+starts its wells from the 45 % clock's ramps, and its high time rises by 3 ps over the run, so its
+figure carries about a ps of that.
+
+The CPU figures come from a machine shared with other runs. The bench as it stood before these
+changes took 457 CPU s at tt on the same machine, against 270 s in the sign-off run, so these runs
+are about 1.7 times slower than that one.
