@@ -38,17 +38,21 @@ its settled mean, so neither reading was the lane's.
 
 Each run now starts every unit's well where its settled mean puts it, vtune plus the unit's
 share of its ramp's mean drop below the operating point. The share is read by least squares
-between a switched-on and a switched-off unit's well and the falling-edge ramp over the last
-period of three short runs (codes 0, 16 and 31, wells at vtune), which also give each ramp's mean
-drop, along the code for the falling-edge ramp. The same starts go into the corrector sweep, the
-loop's characterisation, the held-code runs and the pad runs. The three runs cost about 35 CPU s.
+between a unit's well and the falling-edge ramp over the last period of two short runs with the
+wells at vtune, unit 31 switched off at code 0 and unit 1 switched on at code 31. The same runs
+give each ramp's mean drop, along the code for the falling-edge ramp. The starts go into the
+corrector sweep, the loop's characterisation, the held-code runs and the pad runs. In the pad runs
+the corrector's high time then moves by 0.3 to 0.9 ps over 10 ns instead of several ps, and the
+sweep reads 12 to 17 ps more high time at every code than before.
 
 ## The line's varactor wells
 
 The line's stages carry the same kind of well, 60 kohm with about 600 fF, which is near 36 ns
-and far longer than a pad run. The pad runs start with the mux's capture latches at their
-metastable point, so the line starts from a balanced input and its wells start near their
-settled means. Starting those latches at the static lanes' levels instead removes the wrong bit at
-the start, but it starts the line from a static input, and at ff that read 36.97 ps of pulse-width
-distortion at P0 against 7.35 ps with the metastable start (duty bench, nominal, schematic), so it
-was not kept.
+and far longer than a pad run. At the operating point the mux sends h1's output, so the line's
+wells start wherever that latch sits. Starting all the mux latches at the static lanes' levels
+started the line from a static input, and at ff that read 36.97 ps of pulse-width distortion at
+P0 against 7.35 ps with the latches at their metastable point (duty bench, nominal, schematic,
+before the corrector's wells were started settled). The metastable start was not repeatable
+either: the same pad run at tt read +3.33 ps of even/odd mismatch after another run in the same
+ngspice session and -3.44 ps on its own. The pad runs now start the capture latches at the lanes'
+levels and h1 balanced, so the line starts from a balanced input.
