@@ -202,3 +202,87 @@ delay in a path that still follows the locked stage. None of them was tried here
 The `mult` correction of attempt 7m describes the drawn devices better and changes nothing at
 nominal, so it belongs in whichever design follows. On its own it leaves seed 1 at -31.7 ps at
 code 31.
+
+## With the pad read on both polarities
+
+The duty bench now reads the pad at P0 on 1010 and 0101 in one run, starts the corrector's unit
+wells at their settled means, and draws the varactors as arrays (`vm`). See the notes on the pad
+polarities and on the corrector's wells. The figures below are from
+`signoff sim signoff/lane.toml duty --corner tt_025C_1v80 --samples 3 -j 3` on commit cc13b1e,
+schematic with estimated wire loads, with the corrector as it was before attempt 9 below. The
+logic does not drive the offset bank yet, so every run holds the bank's reset code 4. The
+even/odd mismatch is a magnitude and the pulse-width distortion is signed (one-bit minus
+zero-bit length).
+
+| Figure | nominal | sample 1 | sample 2 | sample 3 |
+|---|---|---|---|---|
+| corrector high time at code 16 (ps) | 459.04 | 445.44 | 424.29 | 427.29 |
+| balance of the 45 % clock at bank 4 (code) | 25.83 | 31.27 | 36.51 | 36.00 |
+| duty loop held code, bank | 25 + 1/2, 4 | 31, 4 | 31, 4 | 31, 4 |
+| ready, flags | ready, none | not ready, dcc_timeout and dcc_rail | not ready, dcc_timeout and dcc_rail | not ready, dcc_timeout and dcc_rail |
+| ui_mismatch_ps (P0, held code) | 4.20 | 3.27 | 73.70 | 42.58 |
+| ui_mismatch_p2_ps (P2, held code) | 3.11 | 1.96 | 46.92 | 24.35 |
+| pulse_width_distortion_ps (P0, held code) | +0.19 | -41.09 | +30.56 | -107.16 |
+| distortion at the mid code (ps) | +0.78 | -44.48 | +19.59 | -79.66 |
+| ui_mismatch_raw_ps (P0, mid code) | 94.10 | 114.16 | 178.04 | 152.00 |
+| dcc_step_max_ps | 3.905 | 3.495 | 3.875 | 3.456 |
+| dcc_range_ps | 116.65 | 109.50 | 106.60 | 102.36 |
+| dcc_bank_step_codes | 0.994 | 1.087 | 1.162 | 1.020 |
+| held_code_errors | 0 | 0 | 2 | 2 |
+| polarity_errors | 0 | 1 | 0 | 0 |
+| CPU of the bench | 790 s | 806 s | 663 s | 867 s |
+
+The corrector's own shift at code 16 is -13.6, -34.8 and -31.8 ps, about what the eight seeds of
+the first attempts gave, so drawing the varactors as arrays did not shrink it. In samples 2 and 3
+the 45 % clock balances five codes beyond code 31. Each bank step moves the balance by about a
+code, so even bank code 0, four steps down from the reset code, would leave it near code 32.
+Sample 1 lies 0.27 code beyond the rail, which one bank step would bring back. Sample 1's
+polarity error is the decision at code 31 in phase 0, where the comparator input was +1.0 mV and
+the untrimmed comparator in the loop's deck decided 0 after 1.6 ns. The bench characterises with
+the trim at zero, so an input of about a mV lies within the comparator's own offset.
+
+The pulse-width distortion's budget is 100 ps at 3 sigma. The three samples read -41.09, +30.56
+and -107.16 ps, a root mean square of 67 ps, so the budget is missed by about a factor of two.
+This part comes from the line, the pre-drivers and the driver, which the duty loop cannot see, and
+its cure is there: larger input pairs in the line and the pre-drivers, or an offset trim at each
+tap's pre-driver. At the mid code sample 3 reads 27 ps less distortion than at the held code. We
+have not found why, and the two runs differ only in the corrector's code.
+
+## Attempt 9 with the new read
+
+Attempt 9 (both converter pairs in nfet_01v8, 8/0.3 and 8/0.15) was run again on the new bench,
+nominal at the three corners and samples 1 to 3 at tt (commit 045086b, same command and
+schematic as above). Its devices differ from the present corrector's, so its samples are other
+draws than the samples above.
+
+| Figure | nominal tt | nominal ss | nominal ff | sample 1 | sample 2 | sample 3 |
+|---|---|---|---|---|---|---|
+| corrector high time at code 16 (ps) | 459.91 | 462.28 | 465.57 | 459.48 | 428.24 | 455.33 |
+| balance at bank 4 (code) | 25.99 | | | 23.17 | 31.65 | 27.89 |
+| duty loop held code, bank | 25 + 1/2, 4 | 26 + 1/2, 4 | 24 + 1/2, 4 | 23 + 1/2, 4 | 31, 4 (not ready) | 27 + 1/2, 4 |
+| ui_mismatch_ps | 5.52 | 8.89 | 2.29 | 15.57 | 43.62 | 11.30 |
+| ui_mismatch_p2_ps | 3.76 | 3.82 | 3.14 | 10.86 | 36.82 | 6.66 |
+| pulse_width_distortion_ps | +0.24 | -0.26 | +1.68 | +1.80 | -11.35 | +73.87 |
+| ui_mismatch_raw_ps | 91.78 | 50.02 | 126.24 | 81.55 | 161.45 | 113.11 |
+| ui_mismatch_55_ps | 21.84 | | | | | |
+| dcc_step_max_ps | 3.683 | 3.716 | 3.362 | 3.426 | 3.882 | 3.626 |
+| dcc_range_ps | 112.00 | 113.04 | 100.99 | 107.13 | 107.10 | 111.17 |
+| held_code_errors | 0 | 0 | 0 | 0 | 1 | 0 |
+| CPU of the bench | 674 s | 656 s | 779 s | 540 s | 563 s | 597 s |
+
+The corrector's shift at code 16 is +0.4, -31.7 and -4.6 ps, so two samples train to ready, but
+sample 1 then reads 15.57 ps at the pad from 23 + 1/2, which the loop holds on the clock's
+balance, and sample 2 still lies beyond code 31. The range falls by 4.7 ps at tt, 5.6 ps at ss and
+3.8 ps at ff against the present corrector on the same bench, below the sign-off run's figures
+of 114.64, 118.4 and 102.62 ps, and the largest step falls to 3.36 ps at ff. So attempt 9 is not
+kept, and the corrector stays as it was.
+
+## Where it stands now
+
+The 12 ps row with mismatch is missed in samples 2 and 3 of the present corrector, because the
+corrector's own shift (-35 and -32 ps at code 16) puts the 45 % clock's balance beyond the fine
+range and beyond what the bank can take back. Even with the bank driven by the logic, a shift
+of about 30 ps needs eight bank steps down where the bank has four below its reset code. A
+sample whose loop does lock can still miss at the pad, as sample 1 of attempt 9 did, because
+the line, pre-drivers and driver add their own even/odd mismatch, which the sense on the clock
+cannot see, and their pulse-width distortion spreads far beyond its budget.
