@@ -22,6 +22,7 @@ VOLT_BINS = 8192
 JITTER_SIGMAS = 8.0
 JITTER_POINTS = 33
 EYE_PHASES = 16                # over the central half UI, where the BER eye peaks
+EDGE_FIT_MINIMUM = 16          # crossings, with at least four of each parity and direction
 
 
 @dataclass(frozen=True)
@@ -168,8 +169,23 @@ def far_end_gain(f, source, termination_ohm, far_pads):
     return norton * zs * zl / (a * zl + b + zs * (c * zl + d))
 
 
-def far_end_step(taps, units, far_pads, step=STEP, window=WINDOW):
-    """Far-end step of a preset: s(t) = sum_k n_k s_k(t) through driver, channel and pads."""
+def near_end_gain(f, source, termination_ohm, far_pads):
+    """V_near / V_term, the same Norton source into the channel's input impedance.
+
+    V_near = I Zs (A Zl + B) / (A Zl + B + Zs (C Zl + D)).
+    """
+    zs = source.at(f)
+    zl = 1 / (1 / RECEIVER_OHM + 1 / far_pads.at(f))
+    a, b, c, d = differential_abcd(f)
+    norton = 1 / zs + 1 / termination_ohm
+    return norton * zs * (a * zl + b) / (a * zl + b + zs * (c * zl + d))
+
+
+def far_end_step(taps, units, far_pads, step=STEP, window=WINDOW, gain=far_end_gain):
+    """Far-end step of a preset: s(t) = sum_k n_k s_k(t) through driver, channel and pads.
+
+    A tap of zero units adds nothing, and gain=near_end_gain gives the step at the near end.
+    """
     if set(units) != {tap.name for tap in taps}:
         raise ValueError(f"units {sorted(units)} do not name the taps "
                          f"{sorted(tap.name for tap in taps)}")
@@ -182,8 +198,8 @@ def far_end_step(taps, units, far_pads, step=STEP, window=WINDOW):
 
         # The step settles, so its increments have compact support and a finite transform.
         delta = np.diff(on_grid, prepend=0.0)
-        gain = far_end_gain(f, tap.source, tap.termination_ohm, far_pads)
-        increments += units[tap.name] * np.fft.rfft(delta) * gain
+        through = gain(f, tap.source, tap.termination_ohm, far_pads)
+        increments += units[tap.name] * np.fft.rfft(delta) * through
 
     # The increments go back too, because the periodic wave folds them onto its period.
     far_increments = np.fft.irfft(increments, window)
@@ -421,3 +437,61 @@ def eye_after_zeros(far_increments, bits, first, count, duty_mismatch=0.0, ui=UI
     sent = np.asarray(bits)[first:first + count]
     t_first = measure.find_delay(t, wave.volts, sent, ui, t_guess - ui, t_guess + ui, ui / 32)
     return measure.eye(t, wave.volts, sent, t_first, ui)
+
+
+@dataclass(frozen=True)
+class EdgeFit:
+    """Even/odd mismatch and pulse-width distortion fitted to a wave's crossings."""
+
+    even_odd: float            # mean even UI minus mean odd UI, s
+    pulse_width: float         # length of a one-bit minus that of a zero-bit, s
+    offset: float              # mean crossing time against the ideal edges, s
+    edges: int
+    rms: float                 # residual, s
+
+
+def zero_crossings(t, v):
+    """Times where v passes zero, linear between samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    above = v > 0
+    index = np.flatnonzero(above[1:] != above[:-1])
+    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def edge_fit(t, v, bits, start, first, count, ui=UI, minimum=EDGE_FIT_MINIMUM):
+    """Even/odd mismatch M and pulse-width distortion D from the crossings of counted bits.
+
+    Bit i is sampled at start + i T, so the edge into it is ideally at start + (i - 1/2) T. Each
+    crossing between bits first and first + count - 1 is modelled as that time plus a common
+    offset, minus M / 4 where bit i is even (i - first even) and plus M / 4 where it is odd, and
+    minus D / 4 into a one and plus D / 4 into a zero, so even bits last T + M / 2 and one-bits
+    T + D / 2 on average. M, D and the offset are fitted by least squares.
+    """
+    bits = np.asarray(bits)
+    if first < 1 or first + count > bits.size:
+        raise ValueError(f"bits {first} to {first + count} are not all in the {bits.size} given")
+    times = zero_crossings(t, v)
+    index = np.rint((times - start) / ui + 0.5).astype(int)
+    inside = (index > first) & (index < first + count)
+    times, index = times[inside], index[inside]
+    sent = np.flatnonzero(bits[first + 1:first + count] != bits[first:first + count - 1])
+    sent += first + 1
+    if index.size != sent.size or np.any(index != sent):
+        raise ValueError(f"{index.size} crossings against {sent.size} sent edges, or a crossing "
+                         "where no edge was sent")
+    parity = np.where((index - first) % 2 == 0, 1.0, -1.0)
+    direction = np.where(bits[index] == 1, 1.0, -1.0)
+    if (index.size < minimum or min(np.sum(parity > 0), np.sum(parity < 0)) < 4
+            or min(np.sum(direction > 0), np.sum(direction < 0)) < 4):
+        raise ValueError(f"{index.size} crossings are too few to fit the even/odd mismatch and "
+                         "the pulse-width distortion")
+    shift = times - (start + (index - 0.5) * ui)
+    design = np.column_stack([np.ones(index.size), -parity / 4, -direction / 4])
+    solution, _, rank, _ = np.linalg.lstsq(design, shift, rcond=None)
+    if rank < 3:
+        raise ValueError("the crossings' parity and direction cannot be told apart")
+    residual = shift - design @ solution
+    offset, even_odd, pulse_width = (float(value) for value in solution)
+    return EdgeFit(even_odd=even_odd, pulse_width=pulse_width, offset=offset,
+                   edges=int(index.size), rms=float(np.sqrt(np.mean(residual ** 2))))
