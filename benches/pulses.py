@@ -18,6 +18,11 @@ UI = model.UI
 TAPS = ("pre", "main", "post")
 LINE_TAPS = {"pre": "t0", "main": "t2", "post": "t4"}
 SEGMENT_BITS = {"pre": 3, "main": 6, "post": 4}
+DRIVER_UNITS = 32
+
+# A tap that the preset leaves at zero units is measured with as many as the channel preset
+# gives it, taken from the main segment, so that every preset can be modelled.
+MEASURE_UNITS = {"pre": 3, "post": 8}
 
 # pre-driver sizes as instantiated in dewtap_tx
 PREDRIVER_UNITS = {"pre": 8, "main": 32, "post": 16}
@@ -44,9 +49,19 @@ CLOCK_DUTY = 0.45
 CLOCK_STOP = 8.5e-9
 CLOCK_CYCLES_MEASURED = 5
 CLOCK_MAX_STEP = 2e-12
-CROSSING_STEPS = (100e-3, 10e-3, 1e-3, 100e-6, 10e-6, 1e-6)
-BALANCE_LIMIT = 1e-3           # differential clock output at the noise operating point
+NOISE_SUMMARY = 1000           # one summary, which holds each device's integrated noise
 SETTLED_PS = 0.2               # change of the duty residual from one cycle to the next
+
+# Residuals of the noise operating points: a ramp off its crossing level, the clock off balance,
+# the pair gate drivers off the middle of the supply, by the level searched
+RESIDUAL_LIMIT = {"rise_level": 5e-3, "fall_level": 5e-3, "clock_level": 2e-3,
+                  "drivers_level": 5e-3}
+HELD_LIMIT = 50e-3             # clock off balance where the mux is read from a held point
+
+# The sense starts on the clock's mean, 0.8 V below the supply
+SENSE_START_DROP = 0.8
+WIRE_TOPS = (ROOT / "analog/dewtap_tx.spice", ROOT / "analog/dewtap_loops.spice")
+VARACTOR = "sky130_fd_pr__cap_var_lvt"
 
 # Kit nfet diode that stands in for the consumer of a bias output the bench does not use
 SPARE_LOAD = "sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58"
@@ -94,9 +109,9 @@ class Blocks:
 @dataclass(frozen=True)
 class Clock:
     duty_mismatch: float       # UI of lane 0 (even bits) minus UI of lane 1 at the CML mux, s
-    rj: float                  # rms, s
-    noise_v: float
-    slew: float
+    rj: float                  # rms over the mux output's edges, s
+    shares: dict               # rms jitter of each block's stages, s
+    stages: dict               # each stage's (noise V rms, slopes V/s, jitter s rms)
 
 
 def logical_lines(text):
@@ -201,11 +216,25 @@ def line_source():
             (T_FALL - EDGE / 2, high), (T_FALL + EDGE / 2, low)]
     fall = [(t, high if v == low else low) for t, v in rise]
     return [f"vlinep linep_source 0 {pwl(rise)}", f"vlinen linen_source 0 {pwl(fall)}",
-            "rlinep linep_source inp 50", "rlinen linen_source inn 50",
-            "cw_inp inp 0 10f", "cw_inn inn 0 10f"]
+            "rlinep linep_source inp 50", "rlinen linen_source inn 50"]
 
 
-def taps_deck(header, netlist, codes, units, analysis):
+def measuring_units(units, tap):
+    """Segment units of the driver that measures one tap: the preset's, with the tap's own
+    segment on."""
+    measured = dict(units)
+    if measured[tap] == 0:
+        measured[tap] = MEASURE_UNITS[tap]
+        measured["main"] -= MEASURE_UNITS[tap]
+    for segment, count in measured.items():
+        if not 0 <= count < 2 ** SEGMENT_BITS[segment]:
+            raise BenchError(f"{count} units do not fit the {segment} segment")
+    if sum(measured.values()) != DRIVER_UNITS or measured[tap] <= 0:
+        raise BenchError(f"the {tap} tap cannot be measured at units {units}")
+    return measured
+
+
+def taps_deck(header, netlist, codes, units, analysis, nodesets=()):
     includes = line_includes(netlist)
     text = netlist_text(netlist, includes)
     lines = ["* dewtap tap steps: line, pre-drivers, driver and pads into 100 ohm",
@@ -225,6 +254,7 @@ def taps_deck(header, netlist, codes, units, analysis):
 
     lines += ["", "* tuning DAC at the held code"] + dac_lines(text, codes)
     lines += ["", "* line input"] + line_source()
+    lines += wire_loads({"serp": "inp", "sern": "inn", "vtune": "vtune"})
     lines += ["", "* line and pre-drivers"]
     lines += instance(text, "xline", "delay_line",
                       {"inp": "inp", "inn": "inn", "t0p": "t0p", "t0n": "t0n", "t2p": "t2p",
@@ -241,9 +271,10 @@ def taps_deck(header, netlist, codes, units, analysis):
               f"vbalance balance_source 0 {{vdd-{BALANCE_DROP}}}",
               "rbalance balance_source balance 50"]
 
-    # One driver for each tap, every one with the preset's 32 units, so the pads sit where the
-    # lane's do and each output moves with its own segment alone.
+    # One driver for each tap, every one with 32 units, so the pads sit where the lane's do and
+    # each output moves with its own segment alone.
     for tap in TAPS:
+        measured = measuring_units(units, tap)
         nets = {"vdd": "vdd", "vss": "0", "outp": f"outp_{tap}", "outn": f"outn_{tap}",
                 "iunit": f"ib_drv_{tap}"}
         for segment in TAPS:
@@ -251,7 +282,7 @@ def taps_deck(header, netlist, codes, units, analysis):
             nets[f"{segment}n"] = f"{segment}n" if segment == tap else "balance"
         pins = []
         for segment in TAPS:
-            for pin, value in bits(segment, SEGMENT_BITS[segment], units[segment]):
+            for pin, value in bits(segment, SEGMENT_BITS[segment], measured[segment]):
                 nets[pin] = f"{tap}_{pin}"
                 pins.append((f"{tap}_{pin}", value))
         lines += ["", f"* driver for the {tap} tap"] + static_pins(pins)
@@ -269,6 +300,7 @@ def taps_deck(header, netlist, codes, units, analysis):
         lines.append(f"rfar{side} out{side}_main far{side} 1g")
     lines.append("iprobe_far farn farp dc 0 ac 1")
 
+    lines += nodeset_lines(nodesets)
     differences = " ".join(f"v(outp_{tap})-v(outn_{tap})" for tap in TAPS)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", *OP_OPTIONS]
     if analysis == "ac":
@@ -289,34 +321,264 @@ def taps_deck(header, netlist, codes, units, analysis):
     return "\n".join(lines) + "\n"
 
 
-def clock_deck(header, netlist, codes, transient):
-    """The clock path into the CML mux: a transient into the line, or .noise at the crossing.
+def wire_loads(nets, tops=WIRE_TOPS):
+    """The lane's estimated wire loads on nets, from the top-level files, as bench capacitors.
 
-    The corrector only passes edges and the mux's latches sit at their metastable point in a
-    DC sweep, so the noise deck drives the CML clock buffer directly and reads its own output,
-    loaded by the mux. Its noise and slew give the RJ, which leaves out the corrector and the
-    mux selector.
+    nets maps a net of the top level to the bench's own name for it.
     """
-    includes = line_includes(netlist)
-    text = netlist_text(netlist, includes)
-    high = CLOCK_DUTY * CLOCK_PERIOD - EDGE
-    title = "duty residual at the mux" if transient else "noise at the mux crossing"
-    lines = [f"* dewtap clock path, {title}", f".include {header}", f".include {netlist}"]
-    if transient:
-        lines += [f".include {path}" for path in includes]
-    lines += ["", "vdd vdd 0 {vdd}", ""]
+    lines = []
+    for top in tops:
+        text = pathlib.Path(top).read_text(errors="replace")
+        for line in logical_lines(text):
+            fields = line.split()
+            if len(fields) == 4 and fields[0].lower().startswith("cw_") and fields[1] in nets:
+                lines.append(f"cw_{pathlib.Path(top).stem}_{fields[1]} {nets[fields[1]]} 0 "
+                             f"{fields[3]}")
+    found = {line.split()[1] for line in lines}
+    missing = sorted(set(nets.values()) - found)
+    if missing:
+        raise BenchError(f"no wire load on {', '.join(missing)} in the top-level files")
+    return lines
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One stage of the clock path, read for its own noise at its own transition.
+
+    point names the operating point that puts the stage in its transition, nodes is its output
+    (one node, or a differential pair) and devices are the instance paths of its own devices.
+    A stage of a ramp cell (cell set) is read against the first crossing after its cell's ramp
+    crosses its level, any other against every crossing. deck says which deck reads it: the clock
+    buffer's ("buffer"), the corrector's ("corrector") or the whole path's ("path").
+    """
+
+    block: str
+    name: str
+    point: str
+    nodes: tuple
+    devices: tuple
+    deck: str = "buffer"
+    cell: str = ""
+
+
+def converter_stages(cell):
+    """The corrector's stages after one ramp cell (rise or fall): its converter's three.
+
+    The ramp and its crossing level are read through the converter's first stage, whose
+    bandwidth limits the noise that reaches the decision, so that stage owns the cell's current
+    path, its units and its bias filter besides its own pair.
+    """
+    inner = f"xdcc.x{cell}"
+    units = {"rise": ["xheld_on", "xbank0", "xbank1", "xbank2", "xheld_half"],
+             "fall": [f"xunit{k}" for k in range(1, 32)] + ["xunit_half"]}[cell]
+    ramp = [f"{inner}.{device}" for device in ("xsm", "xsd", "xtail", "xreset", "xrc1", "xrc2",
+                                               "xrc3", "xrr", "xrd", "xmid1", "xmid2", "xsr",
+                                               "xtr")]
+    ramp += [f"xdcc.{unit}" for unit in units]
+    ramp += ["xdcc.xbias", f"xdcc.xbias_r{'r' if cell == 'rise' else 'f'}"]
+    converter = f"xdcc.x{cell}_conv"
+    stages = []
+    for name, nodes, devices in (
+            ("first", ("prep", "pren"), ("xap", "xan", "xatail", "xrap", "xran")),
+            ("second", ("secp", "secn"), ("xbp", "xbn", "xbtail", "xrbp", "xrbn")),
+            ("third", ("amp",), ("xcp", "xcn", "xctail", "xmd", "xmo"))):
+        owned = tuple(f"{converter}.{device}" for device in devices)
+        if name == "first":
+            owned = tuple(ramp) + owned
+        stages.append(Stage("dcc", f"{cell}_converter_{name}", "cells",
+                            tuple(f"{converter}.{node}" for node in nodes), owned, "corrector",
+                            cell))
+    return stages
+
+
+CLOCK_STAGES = (
+    Stage("clk_cml", "first_true", "clock", ("xclk.true1",),
+          ("xclk.xinv_true1n", "xclk.xinv_true1p")),
+    Stage("clk_cml", "first_comp", "clock", ("xclk.comp1",),
+          ("xclk.xinv_comp1n", "xclk.xinv_comp1p")),
+    Stage("clk_cml", "split_true", "clock", ("xclk.split_true",),
+          ("xclk.xinv_true2n", "xclk.xinv_true2p", "xclk.xkeep_cn", "xclk.xkeep_cp")),
+    Stage("clk_cml", "split_comp", "clock", ("xclk.split_comp",),
+          ("xclk.xpass_n", "xclk.xpass_p", "xclk.xkeep_tn", "xclk.xkeep_tp")),
+    Stage("clk_cml", "driver_true", "drivers", ("xclk.ck_true",),
+          ("xclk.xdrv_tn", "xclk.xdrv_tp")),
+    Stage("clk_cml", "driver_comp", "drivers", ("xclk.ck_comp",),
+          ("xclk.xdrv_cn", "xclk.xdrv_cp")),
+    Stage("clk_cml", "pair", "drivers", ("ck1gp", "ck1gn"),
+          ("xclk.xpair_p", "xclk.xpair_n", "xclk.xload_common", "xclk.xload_p",
+           "xclk.xload_n", "xclk.xtail", "xclk.xbias")),
+    *converter_stages("rise"), *converter_stages("fall"),
+    Stage("mux", "selector", "drivers", ("serp", "sern"),
+          ("xmux2.xsel_rp", "xmux2.xsel_rn", "xmux2.xsel_0p", "xmux2.xsel_0n",
+           "xmux2.xsel_1p", "xmux2.xsel_1n", "xmux2.xsel_c0", "xmux2.xsel_c1",
+           "xmux2.xsel_tail", "xmux2.xbias"), "path"),
+)
+CLOCK_BLOCKS = ("dcc", "clk_cml", "mux")
+
+
+def node_vector(nodes):
+    return f"v({nodes[0]})" if len(nodes) == 1 else f"v({nodes[0]},{nodes[1]})"
+
+
+def node_difference(nodes):
+    return f"v({nodes[0]})" if len(nodes) == 1 else f"v({nodes[0]})-v({nodes[1]})"
+
+
+def crossing_search(searches, low, high, resolution):
+    """Bisection of each source between low and high (fractions of the supply) for the level
+    where its condition changes sign, all on one op a step, then an op held at every level.
+
+    searches are (source, condition, name). Every DC point of these decks is an operating point
+    that needs a stepping, so a bisection costs a fifth of the sweeps that close in to the same
+    resolution, and searches that hold different inputs share their ops. The bookkeeping lives in
+    the constants plot, which outlives each op's own.
+    """
+    steps = int(np.ceil(np.log2((high - low) * 2.0 / resolution)))
+    lines = ["setplot const"]
+    for k, (source, _, _) in enumerate(searches):
+        lines += [f"let lo{k} = {low}*supply", f"let hi{k} = {high}*supply", f"let side{k} = 0",
+                  f"let m{k} = 0", f"alter {source} dc = lo{k}"]
+    lines.append("op")
+    lines += [f"let side{k} = {condition}" for k, (_, condition, _) in enumerate(searches)]
+    lines += ["destroy all", f"repeat {steps}"]
+    for k, (source, _, _) in enumerate(searches):
+        lines += [f"let m{k} = (lo{k} + hi{k}) / 2", f"alter {source} dc = m{k}"]
+    lines.append("op")
+    for k, (_, condition, _) in enumerate(searches):
+        lines += [f"let same = ({condition}) * side{k}", "if same > 0", f"let lo{k} = m{k}",
+                  "else", f"let hi{k} = m{k}", "end"]
+    lines += ["destroy all", "end"]
+    for k, (source, _, name) in enumerate(searches):
+        lines += [f"let {name} = (lo{k} + hi{k}) / 2", f"alter {source} dc = {name}",
+                  f"print {name}"]
+    lines.append("op")
+    for _, condition, name in searches:
+        lines += [f"let residual = {condition}", f"echo \"edge {name}_residual = $&residual\""]
+    return lines
+
+
+# How each operating point is reached: pins set, the searches (source, condition and the level
+# found), the span and resolution of the bisection, and the pins released. A ramp cell is held
+# at its measuring window's input, and its reset switch is held off as it is while the cell
+# ramps. The clock buffer's pair gate drivers are read with their inputs held together, so that
+# both drivers cross the middle of the supply as they do along an edge.
+POINTS = {
+    "cells": (["alter rpin_rise_measure = 1", "alter rpin_rise_switch = 1",
+               "alter rpin_fall_measure = 1", "alter rpin_fall_switch = 1"],
+              [("vpin_rise", "v(xdcc.rise_ramp)-v(xdcc.rise_mid)", "rise_level"),
+               ("vpin_fall", "v(xdcc.fall_ramp)-v(xdcc.fall_mid)", "fall_level")],
+              (0.3, 0.7), 20e-6,
+              ["alter rpin_rise_measure = 1e12", "alter rpin_rise_switch = 1e12",
+               "alter rpin_fall_measure = 1e12", "alter rpin_fall_switch = 1e12"]),
+    "clock": ([], [("vclk", "v(ck1gp)-v(ck1gn)", "clock_level")], (0.35, 0.65), 256e-9, []),
+    "drivers": (["alter rpin_split_true = 1", "alter rpin_split_comp = 1",
+                 "let middle = supply/2"],
+                [("vpin_split", "v(xclk.ck_true)-middle", "drivers_level")], (0.2, 0.8), 20e-6,
+                ["alter rpin_split_true = 1e12", "alter rpin_split_comp = 1e12"]),
+}
+
+# A point that the path deck takes from the buffer deck's level, and its residual there
+HELD = {"drivers": (lambda levels: [
+    "alter rpin_split_true = 1", "alter rpin_split_comp = 1",
+    f"alter vpin_split dc = {levels['drivers_level']:.9f}"], "v(ck1gp)-v(ck1gn)")}
+
+
+def operating_points(indexed, levels=None):
+    """Control lines that set each operating point, then read the noise of its stages.
+
+    indexed are (number, stage) pairs, and each stage writes its level, noise and summary under
+    its number. A point is found by bisection, and its stages' levels are read from an op held at
+    the levels found. A point in HELD is instead set from the level that the other deck found
+    (levels by name).
+    """
+    lines = []
+    for point in dict.fromkeys(stage.point for _, stage in indexed):
+        setup, searches, (low, high), resolution, release = POINTS[point]
+        members = [(index, stage) for index, stage in indexed if stage.point == point]
+        if levels is not None and point in HELD:
+            pins, residual = HELD[point]
+            lines += pins(levels) + ["op", f"let residual = {residual}",
+                                     f"echo \"edge {point}_held_residual = $&residual\""]
+        else:
+            lines += setup + crossing_search(searches, low, high, resolution)
+        for index, stage in members:
+            lines += [f"let level = {node_difference(stage.nodes)}",
+                      f"echo \"edge level{index} = $&level\""]
+        lines.append("destroy all")
+        for index, stage in members:
+            lines += [f"noise {node_vector(stage.nodes)} vclk {NOISE_SWEEP} {NOISE_SUMMARY}",
+                      f"echo \"edge noise{index} = $&onoise_total\"",
+                      f"write noise{index}.raw", "destroy all"]
+        lines += release
+    return lines
+
+
+def varactor_wells(text, instances):
+    """Flattened names of every kit varactor's well and internal plate under the given instances.
+
+    instances are (name, nets, subcircuit) of the deck's own level.
+    """
+    bodies = {}
+    stack = []
+    for line in logical_lines(text):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            stack.append(fields[1])
+            bodies[fields[1]] = {"ports": [f for f in fields[2:] if "=" not in f],
+                                 "instances": []}
+        elif keyword == ".ends" and stack:
+            stack.pop()
+        elif stack and keyword.startswith("x"):
+            nodes = [f for f in fields[1:] if "=" not in f]
+            bodies[stack[-1]]["instances"].append((fields[0], nodes[:-1], nodes[-1]))
+
+    wells = set()
+
+    def walk(name, nets, block, path):
+        inner = f"{path}.{name}" if path else name
+        if block == VARACTOR:
+            wells.add(nets[1])
+            wells.add(f"{inner}.p2")
+            return
+        if block not in bodies:
+            return
+        ports = dict(zip(bodies[block]["ports"], nets))
+        for child, child_nets, child_block in bodies[block]["instances"]:
+            resolved = [ports.get(net, f"{inner}.{net}") for net in child_nets]
+            walk(child, resolved, child_block, inner)
+
+    for name, nets, block in instances:
+        walk(name, nets, block, "")
+    return sorted(wells)
+
+
+def nodeset_lines(nodesets):
+    """.nodeset cards, a few nodes a line."""
+    items = [f"v({node})={volts:.4f}" for node, volts in sorted(dict(nodesets).items())]
+    return [".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
+
+
+def supply_bias_dac(text, codes):
     nets = {"iref": "iref", "ib_clk": "ib_clk", "ib_mux": "ib_mux", "ib_line": "ib_line",
             "ib_dac": "ib_dac", "vcm": "vcm"}
     if "ib_dcc" in subckt_ports(text, "bias"):
         nets["ib_dcc"] = "ib_dcc"
-    lines += bias_lines(text, "bias", nets)
-    lines += ["", "* tuning DAC at the held code"] + dac_lines(text, codes)
+    lines = ["vdd vdd 0 {vdd}", ""] + bias_lines(text, "bias", nets)
+    return lines + ["", "* tuning DAC at the held code"] + dac_lines(text, codes)
 
-    lines += ["", "* bench clock, 45 % high, behind 50 ohm",
-              f"vclk clk_source 0 dc 0 ac 1 pulse(0 {{vdd}} 0 {EDGE * 1e12:.0f}p "
-              f"{EDGE * 1e12:.0f}p {high * 1e12:.1f}p {CLOCK_PERIOD * 1e12:.1f}p)",
-              f"rclk clk_source {'clk1g' if transient else 'ck1g'} 50"]
 
+def bench_clock(node):
+    high = CLOCK_DUTY * CLOCK_PERIOD - EDGE
+    return ["* bench clock, 45 % high, behind 50 ohm",
+            f"vclk clk_source 0 dc 0 ac 1 pulse(0 {{vdd}} 0 {EDGE * 1e12:.0f}p "
+            f"{EDGE * 1e12:.0f}p {high * 1e12:.1f}p {CLOCK_PERIOD * 1e12:.1f}p)",
+            f"rclk clk_source {node} 50"]
+
+
+def corrector(text, codes):
     pins = bits("dcc", 5, codes.dcc_code) + [("dcc_half", codes.dcc_half)]
     nets = {"ck": "clk1g", "cko": "ck1g", "vdd": "vdd", "vss": "0", "half": "dcc_half",
             "vtune": "vtune", "ibias": "ib_dcc"}
@@ -325,17 +587,22 @@ def clock_deck(header, netlist, codes, transient):
     if "bank0" in ports:
         pins += bits("dcc_bank", 3, codes.dcc_bank)
         nets.update({f"bank{k}": f"dcc_bank{k}" for k in range(3)})
+    elif codes.dcc_bank != 4:
+        raise BenchError("the corrector has no bank pins for the held bank code")
     for optional in ("half", "vtune", "ibias"):
         if optional not in ports:
             del nets[optional]
     if "half" not in ports:
         pins = pins[:-1]
-    if transient:
-        lines += ["", "* duty corrector at the held code"] + static_pins(pins)
-        lines += instance(text, "xdcc", "dcc", nets)
-    lines += ["cw_ck1g ck1g 0 10f"]
-    lines += instance(text, "xclk", "clk_cml", {"ck": "ck1g", "ckp": "ck1gp", "ckn": "ck1gn",
-                                                "ibias": "ib_clk", "vdd": "vdd", "vss": "0"})
+    return ["* duty corrector at the held code"] + static_pins(pins) + instance(
+        text, "xdcc", "dcc", nets)
+
+
+def buffer_and_mux(text, line):
+    """CML clock buffer, the mux with fixed lanes, the sense and the lane's wire loads on them,
+    and the line behind the mux where line is set."""
+    lines = instance(text, "xclk", "clk_cml", {"ck": "ck1g", "ckp": "ck1gp", "ckn": "ck1gn",
+                                               "ibias": "ib_clk", "vdd": "vdd", "vss": "0"})
 
     # A one on lane 0 and a zero on lane 1 make the mux output a 1 GHz square wave whose high
     # and low times are the even and odd UI.
@@ -344,58 +611,135 @@ def clock_deck(header, netlist, codes, transient):
                       {"d0": "lane0", "d1": "lane1", "ckp": "ck1gp", "ckn": "ck1gn",
                        "outp": "serp", "outn": "sern", "ibias": "ib_mux", "vdd": "vdd",
                        "vss": "0"})
-    lines += ["cw_serp serp 0 10f", "cw_sern sern 0 10f"]
-    if transient:
+    if line:
         lines += instance(text, "xline", "delay_line",
                           {"inp": "serp", "inn": "sern", "t0p": "t0p", "t0n": "t0n",
                            "t2p": "t2p", "t2n": "t2n", "t4p": "t4p", "t4n": "t4n",
                            "vtune": "vtune", "ibias": "ib_line", "vdd": "vdd", "vss": "0"})
 
-    lines += ["", ".control", "set num_threads=1", *OP_OPTIONS]
-    if transient:
-        first = CLOCK_STOP - (CLOCK_CYCLES_MEASURED + 0.5) * CLOCK_PERIOD
-        # This deck stays on the default solver and the 2 ps step. The extrapolated duty
-        # residual moves by 0.4 to 5.2 ps on KLU with the shunt, and by 0.9 to 3.9 ps with a
-        # longer step.
-        lines += ["save v(serp) v(sern) v(ck1gp) v(ck1gn)",
-                  f"tran 1p {CLOCK_STOP * 1e9:.3f}n 0 {CLOCK_MAX_STEP * 1e12:g}p",
-                  "let mux = v(serp)-v(sern)",
-                  "let clock = v(ck1gp)-v(ck1gn)", "let clock_slope = deriv(clock)"]
-        for k in range(1, CLOCK_CYCLES_MEASURED + 1):
-            lines += [f"meas tran rise{k} when mux=0 rise={k} from={first * 1e9:.3f}n",
-                      f"meas tran fall{k} when mux=0 fall={k} from={first * 1e9:.3f}n",
-                      f"meas tran slew{k} find clock_slope when clock=0 rise={k} "
-                      f"from={first * 1e9:.3f}n"]
-        for k in range(1, CLOCK_CYCLES_MEASURED + 1):
-            lines += [f"echo \"edge {name}{k} = $&{name}{k}\"" for name in ("rise", "fall", "slew")]
-    else:
-        # The buffer's gain at the crossing is so high that a 1 mV sweep leaves its output
-        # off balance, so the crossing is found again on finer sweeps down to 1 uV and checked.
-        # Every DC point costs a source-stepped operating point of the clock path (about 0.1 s),
-        # so each sweep has 21 points across two steps of the one before.
-        lines += ["option sparse", "let supply = @vdd[dc]",
-                  f"dc vclk 0 $&supply {CROSSING_STEPS[0] * 1e3:g}m",
-                  "meas dc crossing when v(ck1gp)=v(ck1gn) cross=1"]
-        for wide, fine in zip(CROSSING_STEPS, CROSSING_STEPS[1:]):
-            lines += [f"let low = crossing - {wide * 1e6:g}u",
-                      f"let high = crossing + {wide * 1e6:g}u",
-                      f"dc vclk $&low $&high {fine * 1e6:g}u",
-                      "meas dc crossing when v(ck1gp)=v(ck1gn) cross=1"]
-        lines += ["echo \"edge crossing = $&crossing\"",
-                  "alter vclk dc = $&crossing", "op",
-                  "let balance = v(ck1gp)-v(ck1gn)",
-                  "echo \"edge balance = $&balance\"",
-                  f"noise v(ck1gp,ck1gn) vclk {NOISE_SWEEP}",
-                  "echo \"edge noise = $&onoise_total\""]
+    # The sense starts with both sides at the clock's mean, so it draws no differential current
+    # from the clock outputs while it settles.
+    lines += ["", "* duty sense on the CML clock, as in the lane"]
+    lines += instance(text, "xsense", "duty_sense", {"ckp": "ck1gp", "ckn": "ck1gn",
+                                                     "outp": "dccp", "outn": "dccn",
+                                                     "vdd": "vdd", "vss": "0"})
+    lines.append(".ic " + " ".join(f"v({node})={{vdd-{SENSE_START_DROP}}}"
+                                   for node in ("xsense.midp", "xsense.midn", "dccp", "dccn")))
+    lines += ["", "* the lane's wire loads"]
+    lines += wire_loads({"ck1g": "ck1g", "ck1gp": "ck1gp", "ck1gn": "ck1gn", "serp": "serp",
+                         "sern": "sern", "lane2_0": "lane0", "lane2_1": "lane1",
+                         "dccp": "dccp", "dccn": "dccn"})
+
+    # Bench sources that hold a stage's input at its transition for the noise analyses through
+    # 1 ohm, so that the stage before adds nothing. They are open (1 Tohm) otherwise.
+    lines += ["", "* noise operating points: inputs held, open in the transient",
+              "vpin_split pin_split 0 dc 0",
+              "rpin_split_true pin_split xclk.split_true 1e12",
+              "rpin_split_comp pin_split xclk.split_comp 1e12"]
+    return lines
+
+
+def buffer_noise_deck(header, netlist, codes, stages=CLOCK_STAGES):
+    """The clock buffer's stages, each at its own transition, and their output noise there.
+
+    The corrector only passes edges, so the bench clock drives the buffer here, and the line,
+    which draws no DC current, is left out.
+    """
+    text = netlist_text(netlist, [])
+    lines = ["* dewtap CML clock buffer, noise of each stage at its transition",
+             f".include {header}", f".include {netlist}", ""]
+    lines += supply_bias_dac(text, codes) + [""] + bench_clock("ck1g") + [""]
+    lines += buffer_and_mux(text, line=False)
+    lines += ["", ".control", "set num_threads=1", "set numdgt=12", "set filetype=ascii",
+              *OP_OPTIONS, "let supply = @vdd[dc]"]
+    lines += operating_points([(index, stage) for index, stage in enumerate(stages)
+                               if stage.deck == "buffer"])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def corrector_noise_deck(header, netlist, codes, stages=CLOCK_STAGES, nodesets=()):
+    """The corrector's stages, each at its own transition, and their output noise there.
+
+    The corrector is loaded by the clock buffer as in the lane. Its pins hold a ramp cell's
+    window input and its reset switch.
+    """
+    text = netlist_text(netlist, [])
+    lines = ["* dewtap duty corrector, noise of each stage at its transition",
+             f".include {header}", f".include {netlist}", ""]
+    lines += supply_bias_dac(text, codes) + [""] + bench_clock("clk1g") + [""]
+    lines += corrector(text, codes)
+    lines += instance(text, "xclk", "clk_cml", {"ck": "ck1g", "ckp": "ck1gp", "ckn": "ck1gn",
+                                                "ibias": "ib_clk", "vdd": "vdd", "vss": "0"})
+    lines += wire_loads({"ck1g": "ck1g", "ck1gp": "ck1gp", "ck1gn": "ck1gn"})
+    lines += ["", "* noise operating points: inputs held through 1 ohm, open otherwise",
+              "vpin_rise pin_rise 0 dc 0", "vpin_fall pin_fall 0 dc 0",
+              "rpin_rise_measure pin_rise xdcc.measure_rise 1e12",
+              "rpin_fall_measure pin_fall xdcc.measure_fall 1e12",
+              "vpin_high pin_high 0 {vdd}",
+              "rpin_rise_switch pin_high xdcc.xrise.drive_switch 1e12",
+              "rpin_fall_switch pin_high xdcc.xfall.drive_switch 1e12"]
+    lines += nodeset_lines(nodesets)
+    lines += ["", ".control", "set num_threads=1", "set numdgt=12", "set filetype=ascii",
+              *OP_OPTIONS, "let supply = @vdd[dc]"]
+    lines += operating_points([(index, stage) for index, stage in enumerate(stages)
+                               if stage.deck == "corrector"])
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_deck(header, netlist, codes, stages=CLOCK_STAGES, nodesets=(), levels=None):
+    """The clock path as in the lane: the mux at its transition and its output noise, then the
+    transient into the line.
+
+    The mux is set from the level that the buffer deck found. The noise comes first, because a
+    save list would leave the noise analysis without its vectors.
+    """
+    if levels is None:
+        raise BenchError("clock bench: the path deck needs the buffer deck's levels")
+    includes = line_includes(netlist)
+    text = netlist_text(netlist, includes)
+    lines = ["* dewtap clock path, duty residual at the mux and noise of its stages",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in includes] + [""]
+    lines += supply_bias_dac(text, codes) + [""] + bench_clock("clk1g") + [""]
+    lines += corrector(text, codes) + buffer_and_mux(text, line=True)
+    lines += nodeset_lines(nodesets)
+    lines += ["", ".control", "set num_threads=1", "set filetype=ascii", *OP_OPTIONS,
+              "let supply = @vdd[dc]"]
+    lines += operating_points([(index, stage) for index, stage in enumerate(stages)
+                               if stage.deck == "path"], levels)
+
+    # This deck stays on the default solver and the 2 ps step. The extrapolated duty residual
+    # moves by 0.4 to 5.2 ps on KLU with the shunt, and by 0.9 to 3.9 ps with a longer step.
+    first = CLOCK_STOP - (CLOCK_CYCLES_MEASURED + 0.5) * CLOCK_PERIOD
+    probes = clock_probes(stages)
+    lines += [f"save {' '.join(probes)}",
+              f"tran 1p {CLOCK_STOP * 1e9:.3f}n 0 {CLOCK_MAX_STEP * 1e12:g}p",
+              "let mux = v(serp)-v(sern)"]
+    for k in range(1, CLOCK_CYCLES_MEASURED + 1):
+        lines += [f"meas tran rise{k} when mux=0 rise={k} from={first * 1e9:.3f}n",
+                  f"meas tran fall{k} when mux=0 fall={k} from={first * 1e9:.3f}n"]
+    for k in range(1, CLOCK_CYCLES_MEASURED + 1):
+        lines += [f"echo \"edge {name}{k} = $&{name}{k}\"" for name in ("rise", "fall")]
+    lines += ["set wr_singlescale", f"wrdata clock_nodes.txt {' '.join(probes)}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_probes(stages):
+    ramps = {f"v(xdcc.{stage.cell}_{node})" for stage in stages if stage.cell
+             for node in ("ramp", "mid")}
+    return sorted({f"v({node})" for stage in stages for node in stage.nodes}
+                  | {"v(serp)", "v(sern)"} | ramps)
 
 
 def failures(text, fallback=False):
     """Error and failed-measure lines of an ngspice log.
 
-    Under gmin stepping the varactor's cosh overflow is printed from operating-point iterations
-    that the stepping then leaves, so those lines count only after the stepping has completed.
+    The kit varactor's cosh overflows in Newton iterations that ngspice then leaves for source or
+    gmin stepping, so such a line counts only when no stepping follows it and completes. Under
+    gmin stepping of a whole deck those lines count only after the stepping has completed.
     """
     lines = text.splitlines()
     settled = 0
@@ -405,11 +749,28 @@ def failures(text, fallback=False):
     failed = []
     for k, line in enumerate(lines):
         lower = line.lower()
-        if lower.startswith("error") and not (k < settled and "out of range for cosh" in lower):
+        if lower.startswith("error"):
+            if "out of range for cosh" in lower and (k < settled or recovered(lines, k)):
+                continue
             failed.append(line)
         elif "meas" in lower and "failed" in lower:
             failed.append(line)
     return failed
+
+
+def recovered(lines, k):
+    """Whether the iterations that printed line k were left for a stepping that completed."""
+    for line in lines[k + 1:]:
+        lower = line.lower()
+        if "stepping" not in lower:
+            if lower.startswith(("error", "doing analysis", "no. of data rows")) and \
+                    "out of range for cosh" not in lower:
+                return False
+            continue
+        if "starting" in lower:
+            continue
+        return "completed" in lower
+    return False
 
 
 def operating_point_failed(text):
@@ -485,6 +846,22 @@ def read_columns(path, count):
     return data
 
 
+def printed(log, names):
+    """Values that the deck printed as name = value, at the shell's full precision."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match and match.group(1) in names:
+            values[match.group(1)] = match.group(2)
+    result = {}
+    for name in names:
+        try:
+            result[name] = float(values[name])
+        except (KeyError, ValueError):
+            raise BenchError(f"clock bench: no value for {name}") from None
+    return result
+
+
 def echoed(log, names):
     values = {}
     for line in log.splitlines():
@@ -506,10 +883,16 @@ def measure_blocks(work, header, netlist, codes, units):
     """Tap steps per unit, source impedances and far-end pads at the held codes."""
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
+    text = netlist_text(netlist, line_includes(netlist))
+    instances = [("xline", ["inp", "inn", "t0p", "t0n", "t2p", "t2n", "t4p", "t4n", "vtune",
+                            "ib_line", "vdd", "0"], "delay_line")]
+    vtune = tuning_volts(work, header, netlist, codes)
+    nodesets = {node: vtune for node in ["vtune"] + varactor_wells(text, instances)}
+
     # The varactor overflows cosh in a second operating point after the AC run, so the two
     # analyses run in separate decks.
-    run_ngspice(work, "taps_ac", taps_deck(header, netlist, codes, units, "ac"))
-    run_ngspice(work, "taps", taps_deck(header, netlist, codes, units, "tran"))
+    run_ngspice(work, "taps_ac", taps_deck(header, netlist, codes, units, "ac", nodesets))
+    run_ngspice(work, "taps", taps_deck(header, netlist, codes, units, "tran", nodesets))
 
     impedances = {}
     for name in (*TAPS, "far"):
@@ -525,8 +908,7 @@ def measure_blocks(work, header, netlist, codes, units):
         wave = model.uniform(data[:, 0], data[:, column], what=f"{tap} tap")
         rising = model.step_response(wave, T_RISE, True, SETTLE)
         falling = model.step_response(wave, T_FALL, False, SETTLE)
-        count = max(units[tap], 1)
-        step = model.tap_step(rising, falling, count)
+        step = model.tap_step(rising, falling, measuring_units(units, tap)[tap])
 
         # Zs from Zs || R_term, as the probe saw it with the termination in place
         measured = impedances[tap]
@@ -566,26 +948,194 @@ def even_odd_mismatch(rises, falls, settled=SETTLED_PS * 1e-12):
     return float(cycles[-1] + second * ratio / (1 - ratio))
 
 
-def measure_clock(work, header, netlist, codes):
-    """Even minus odd UI at the CML mux output, and RJ as the clock's noise over its slew."""
+def device_noise(path):
+    """Each device's integrated output noise (V rms) from a noise summary, by instance path.
+
+    The summary is an ASCII raw file of the integrated-noise plot. A device's parts (channel,
+    flicker and resistance noise) follow its name after a dot or an underscore.
+    """
+    try:
+        text = pathlib.Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    names = {}
+    head, _, body = text.partition("Values:")
+    for line in head.splitlines():
+        match = re.match(r"^\s*(\d+)\s+v\((\S+)\)\s+\w+\s*$", line)
+        if match:
+            names[int(match.group(1))] = match.group(2)
+    numbers = body.split()
+    try:
+        values = [float(field) for field in numbers[1:]]
+    except ValueError:
+        raise BenchError(f"{path}: garbled values") from None
+    if not names or len(values) != len(names):
+        raise BenchError(f"{path}: {len(values)} values for {len(names)} vectors")
+    totals = {}
+    for index, name in names.items():
+        match = re.match(r"^onoise_total[._](\S+)$", name)
+        if match:
+            totals[match.group(1)] = values[index]
+
+    devices = {}
+    for name, value in totals.items():
+        cuts = [k for k, character in enumerate(name) if character in "._"]
+        if any(name[:k] in totals for k in cuts):
+            continue
+        devices[name.split(".", 1)[1] if name[1:2] == "." else name] = value
+    if not devices:
+        raise BenchError(f"{path}: no device noise in the summary")
+    return devices
+
+
+def stage_noise(devices, stage):
+    """The stage's own output noise, V rms: its devices' shares summed in quadrature."""
+    total = 0.0
+    for prefix in stage.devices:
+        mine = [value for name, value in devices.items()
+                if name == prefix or name.startswith(prefix + ".")]
+        if not mine:
+            raise BenchError(f"clock bench: no device {prefix} in the noise of stage {stage.name}")
+        total += sum(value * value for value in mine)
+    return float(np.sqrt(total))
+
+
+def crossings(t, v, level):
+    """Times and slopes where v passes level, linear between samples."""
+    above = v > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    share = (level - v[index]) / (v[index + 1] - v[index])
+    times = t[index] + share * (t[index + 1] - t[index])
+    slopes = (v[index + 1] - v[index]) / (t[index + 1] - t[index])
+    return times, slopes
+
+
+def stage_slopes(t, waves, stage, level, ramps):
+    """Slopes of the stage's output at the crossings that set the mux output's edges.
+
+    ramps are the crossing times of the stage's own ramp cell, for a corrector stage.
+    """
+    signal = waves[stage.nodes[0]] - (waves[stage.nodes[1]] if len(stage.nodes) > 1 else 0.0)
+    times, slopes = crossings(t, signal, level)
+    if not stage.cell:
+        picked = slopes
+    else:
+        picked = []
+        for ramp in ramps:
+            near = np.flatnonzero((times > ramp) & (times < ramp + CLOCK_PERIOD))
+            if not near.size:
+                raise BenchError(f"clock bench: stage {stage.name} does not cross {level:.4g} V "
+                                 "after its ramp")
+            picked.append(slopes[near[0]])
+    if len(picked) < 2:
+        raise BenchError(f"clock bench: stage {stage.name} crosses {level:.4g} V "
+                         f"{len(picked)} times in the cycles read")
+    return np.abs(np.asarray(picked, dtype=float))
+
+
+def clock_jitter(stages, noise, levels, t, waves, first):
+    """RJ of the mux output's edges from each stage's noise over its own slopes.
+
+    A corrector stage acts on the edges of its own ramp cell, half of the mux output's edges,
+    and the clock buffer and mux act on every edge. The figure is the rms over all edges.
+    """
+    window = t >= first
+    t = t[window]
+    waves = {name: wave[window] for name, wave in waves.items()}
+    ramps = {}
+    for cell in {stage.cell for stage in stages if stage.cell}:
+        signal = waves[f"xdcc.{cell}_ramp"] - waves[f"xdcc.{cell}_mid"]
+        times, slopes = crossings(t, signal, 0.0)
+        ramps[cell] = times[slopes < 0]
+
+    table = {}
+    shares = {block: 0.0 for block in CLOCK_BLOCKS}
+    for index, stage in enumerate(stages):
+        level = levels[index]
+        slopes = stage_slopes(t, waves, stage, level, ramps.get(stage.cell, ()))
+        square = float(np.mean((noise[index] / slopes) ** 2))
+        weight = 0.5 if stage.cell else 1.0
+        shares[stage.block] += weight * square
+        table[stage.name] = (noise[index], slopes, float(np.sqrt(square)))
+    shares = {block: float(np.sqrt(value)) for block, value in shares.items()}
+    rj = float(np.sqrt(sum(value ** 2 for value in shares.values())))
+    return rj, shares, table
+
+
+def clock_nodesets(text, vtune):
+    """Tuning node and every varactor well of the clock deck at the DAC's output."""
+    instances = [("xdcc", ["clk1g", "dcc0", "dcc1", "dcc2", "dcc3", "dcc4", "dcc_half",
+                           "dcc_bank0", "dcc_bank1", "dcc_bank2", "vtune", "ib_dcc", "ck1g",
+                           "vdd", "0"], "dcc"),
+                 ("xline", ["serp", "sern", "t0p", "t0n", "t2p", "t2n", "t4p", "t4n", "vtune",
+                            "ib_line", "vdd", "0"], "delay_line")]
+    return {node: vtune for node in ["vtune"] + varactor_wells(text, instances)}
+
+
+def measure_clock(work, header, netlist, codes, stages=CLOCK_STAGES):
+    """Even minus odd UI at the CML mux output, and the RJ of the path from the corrector on."""
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    cycles = range(1, CLOCK_CYCLES_MEASURED + 1)
-    log = run_ngspice(work, "clock", clock_deck(header, netlist, codes, transient=True))
-    values = echoed(log, [f"{name}{k}" for k in cycles for name in ("rise", "fall", "slew")])
-    log = run_ngspice(work, "clock_noise", clock_deck(header, netlist, codes, transient=False))
-    values.update(echoed(log, ["crossing", "balance", "noise"]))
-    if abs(values["balance"]) > BALANCE_LIMIT:
-        raise BenchError(f"clock bench: the buffer sits {values['balance'] * 1e3:.3g} mV off "
-                         "balance at the crossing, so its noise is not read there")
+    log = run_ngspice(work, "clock_buffer", buffer_noise_deck(header, netlist, codes, stages))
+    levels = printed(log, [f"{point}_level" for point in HELD])
+    text = netlist_text(netlist, line_includes(netlist))
+    nodesets = clock_nodesets(text, tuning_volts(work, header, netlist, codes))
+    corrector_nodesets = {node: volts for node, volts in nodesets.items()
+                          if not node.startswith("xline.")}
+    log += run_ngspice(work, "clock_corrector", corrector_noise_deck(
+        header, netlist, codes, stages, corrector_nodesets))
+    log += run_ngspice(work, "clock", clock_deck(header, netlist, codes, stages, nodesets, levels))
 
+    cycles = range(1, CLOCK_CYCLES_MEASURED + 1)
+    count = len(stages)
+    residuals = {f"{name}_residual": RESIDUAL_LIMIT[name]
+                 for point in {stage.point for stage in stages
+                               if stage.deck != "path" or stage.point not in HELD}
+                 for _, _, name in POINTS[point][1]}
+    residuals.update({f"{point}_held_residual": HELD_LIMIT
+                      for point in {stage.point for stage in stages
+                                    if stage.deck == "path" and stage.point in HELD}})
+    names = [f"{name}{k}" for k in cycles for name in ("rise", "fall")]
+    names += [f"level{k}" for k in range(count)] + [f"noise{k}" for k in range(count)]
+    values = echoed(log, names + sorted(residuals))
+    for name, limit in residuals.items():
+        if abs(values[name]) > limit:
+            raise BenchError(f"clock bench: the {name.rsplit('_', 1)[0].replace('_', ' ')} "
+                             f"operating point sits {values[name] * 1e3:.3g} mV off its "
+                             "transition")
+
+    noise = []
+    for index, stage in enumerate(stages):
+        own = stage_noise(device_noise(work / f"noise{index}.raw"), stage)
+        if own > values[f"noise{index}"] * (1 + 1e-6):
+            raise BenchError(f"clock bench: stage {stage.name} has more noise than its output")
+        noise.append(own)
+
+    probes = clock_probes(stages)
+    data = read_columns(work / "clock_nodes.txt", len(probes))
+    waves = {probe[2:-1]: data[:, column] for column, probe in enumerate(probes, start=1)}
+    first = CLOCK_STOP - (CLOCK_CYCLES_MEASURED + 0.5) * CLOCK_PERIOD
+    rj, shares, table = clock_jitter(stages, noise,
+                                     [values[f"level{k}"] for k in range(count)],
+                                     data[:, 0], waves, first)
     mismatch = even_odd_mismatch([values[f"rise{k}"] for k in cycles],
                                  [values[f"fall{k}"] for k in cycles])
-    slew = float(np.mean([values[f"slew{k}"] for k in cycles]))
-    if slew <= 0:
-        raise BenchError(f"clock bench: the mux clock rises with a slope of {slew:.3g} V/s")
-    return Clock(duty_mismatch=mismatch, rj=values["noise"] / slew, noise_v=values["noise"],
-                 slew=slew)
+    return Clock(duty_mismatch=mismatch, rj=rj, shares=shares, stages=table)
+
+
+def tuning_volts(work, header, netlist, codes):
+    """The tuning DAC's output at the held code, from the bias and the DAC alone."""
+    work = pathlib.Path(work)
+    text = netlist_text(netlist, [])
+    nets = {"iref": "iref", "ib_dac": "ib_dac", "vcm": "vcm"}
+    lines = ["* dewtap tuning level at the held code", f".include {header}",
+             f".include {netlist}", "", "vdd vdd 0 {vdd}"]
+    lines += bias_lines(text, "bias", nets) + dac_lines(text, codes)
+    lines += [".control", "set num_threads=1", "op", "let tune = v(vtune)",
+              "echo \"edge vtune = $&tune\"",
+              ".endc", ".end"]
+    log = run_ngspice(work, "tuning", "\n".join(lines) + "\n")
+    return echoed(log, ["vtune"])["vtune"]
 
 
 def signoff_environment():

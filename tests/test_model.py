@@ -333,7 +333,7 @@ CLOCK_BLOCKS = """
 .ends bias
 .subckt tune_dac code0 code1 code2 code3 code4 code5 half vcm vtune ibias vdd vss
 .ends tune_dac
-.subckt dcc ck code0 code1 code2 code3 code4 half vtune ibias cko vdd vss
+.subckt dcc ck code0 code1 code2 code3 code4 half bank0 bank1 bank2 vtune ibias cko vdd vss
 .ends dcc
 .subckt clk_cml ck ckp ckn ibias vdd vss
 .ends clk_cml
@@ -341,30 +341,212 @@ CLOCK_BLOCKS = """
 .ends cml_mux2
 .subckt delay_line inp inn t0p t0n t2p t2n t4p t4n vtune ibias vdd vss
 .ends delay_line
+.subckt duty_sense ckp ckn outp outn vdd vss
+.ends duty_sense
 """
 
+LEVELS = {"drivers_level": 0.852681}
 
-def clock_decks(pulses, tmp_path):
+
+def clock_decks(pulses, tmp_path, corrector=False):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CLOCK_BLOCKS)
-    codes = pulses.Codes((3, 21, 8), 42, 1, 26, 1)
-    return [pulses.clock_deck(tmp_path / "header.spice", netlist, codes, transient).splitlines()
-            for transient in (True, False)]
+    codes = pulses.Codes((3, 21, 8), 42, 1, 26, 1, dcc_bank=6)
+    header = tmp_path / "header.spice"
+    decks = (pulses.clock_deck(header, netlist, codes, levels=LEVELS).splitlines(),
+             pulses.buffer_noise_deck(header, netlist, codes).splitlines())
+    if corrector:
+        decks += (pulses.corrector_noise_deck(header, netlist, codes).splitlines(),)
+    return decks
 
 
-def test_crossing_sweeps_close_in_to_a_microvolt(pulses, tmp_path):
-    _, noise = clock_decks(pulses, tmp_path)
-    sweeps = [k for k, line in enumerate(noise) if line.startswith("dc vclk")]
-    assert [noise[k].split()[-1] for k in sweeps] == ["100m", "10000u", "1000u", "100u", "10u", "1u"]
-    widths = [line.split()[-1] for line in noise if line.startswith("let high = crossing + ")]
-    assert widths == ["100000u", "10000u", "1000u", "100u", "10u"]
-    assert noise.index("alter vclk dc = $&crossing") > sweeps[-1]
+def test_noise_searches_bisect_to_their_resolution(pulses, tmp_path):
+    path, buffer, corrector = clock_decks(pulses, tmp_path, corrector=True)
+    for deck, sources, steps in ((corrector, [("vpin_rise", "rise"), ("vpin_fall", "fall")], 16),
+                                 (buffer, [("vclk", "clock")], 22),
+                                 (buffer, [("vpin_split", "drivers")], 16)):
+        held = [deck.index(f"alter {source} dc = {point}_level") for source, point in sources]
+        assert [deck[k + 1] for k in held] == [f"print {point}_level" for _, point in sources]
+        assert deck[held[-1] + 2] == "op"
+        loop = max(k for k in range(held[0]) if deck[k].startswith("repeat "))
+        assert deck[loop] == f"repeat {steps}"
+        ops = [k for k in range(loop, held[0]) if deck[k] == "op"]
+        assert len(ops) == 1
+        for k, (source, _) in enumerate(sources):
+            assert f"alter {source} dc = m{k}" in deck[loop:ops[0]]
+
+
+def test_bisection_finds_a_known_level(pulses, tmp_path):
+    # A 1k/1k divider: the midpoint is at twice the target, within the resolution.
+    lines = pulses.crossing_search([("v1", "v(b)-0.4276543219876", "x_level")], 0.2, 0.8,
+                                   256e-9)
+    deck = tmp_path / "bisect.sp"
+    deck.write_text("* bisection\nvdd vdd 0 1.8\nv1 a 0 dc 0.1\nr1 a b 1k\nr2 b 0 1k\n"
+                    ".control\nset numdgt=12\nlet supply = @vdd[dc]\n" + "\n".join(lines)
+                    + "\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True)
+    found = pulses.printed(result.stdout + result.stderr, ["x_level"])["x_level"]
+    assert found == pytest.approx(2 * 0.4276543219876, abs=256e-9)
+
+
+def test_each_stage_is_read_at_its_own_point(pulses, tmp_path):
+    path, buffer, corrector = clock_decks(pulses, tmp_path, corrector=True)
+    assert not any(line.startswith(("xline", "xdcc")) for line in buffer)
+    assert not any(line.startswith(("xline", "xmux2")) for line in corrector)
+
+    # the window inputs and the reset switches are held while the cells are read
+    on = corrector.index("alter rpin_fall_measure = 1")
+    off = corrector.index("alter rpin_fall_measure = 1e12")
+    reads = [k for k, line in enumerate(corrector) if line.startswith("noise v(xdcc.")]
+    assert len(reads) == 6 and on < min(reads) and max(reads) < off
+    drivers = buffer.index("alter rpin_split_true = 1")
+    pair = [k for k, line in enumerate(buffer) if line.startswith("noise v(ck1gp,ck1gn)")]
+    first = [k for k, line in enumerate(buffer) if line.startswith("noise v(xclk.true1)")]
+    assert first[0] < drivers < pair[0]
+    counts = [sum(line.startswith("noise ") for line in deck)
+              for deck in (path, buffer, corrector)]
+    assert counts == [1, 7, 6] and len(pulses.CLOCK_STAGES) == 14
+    numbers = sorted(int(line[len("write noise"):-len(".raw")])
+                     for deck in (path, buffer, corrector)
+                     for line in deck if line.startswith("write noise"))
+    assert numbers == list(range(14))
+
+
+def test_transient_holds_the_mux_at_the_level_found(pulses, tmp_path):
+    path, _ = clock_decks(pulses, tmp_path)
+    assert "alter vpin_split dc = 0.852681000" in path
+    read = [k for k, line in enumerate(path) if line.startswith("noise v(serp,sern)")]
+    assert len(read) == 1
+    tran = [k for k, line in enumerate(path) if line.startswith("tran ")][0]
+    for pin in ("rpin_split_true", "rpin_split_comp"):
+        assert read[0] < path.index(f"alter {pin} = 1e12") < tran
+    saved = [k for k, line in enumerate(path) if line.startswith("save ")]
+    assert read[0] < saved[0] < tran
+    with pytest.raises(pulses.BenchError, match="levels"):
+        pulses.clock_deck(tmp_path / "header.spice", tmp_path / "cells.spice",
+                          pulses.Codes((3, 21, 8), 42, 1, 26, 1))
+
+
+def test_clock_path_is_loaded_as_in_the_lane(pulses, tmp_path):
+    path, buffer = clock_decks(pulses, tmp_path)
+    for deck in (path, buffer):
+        assert "cw_dewtap_tx_ck1gp ck1gp 0 15f" in deck
+        assert "cw_dewtap_loops_ck1gp ck1gp 0 20f" in deck
+        assert "cw_dewtap_loops_ck1gn ck1gn 0 20f" in deck
+        assert "cw_dewtap_tx_serp serp 0 10f" in deck
+        assert "xsense ck1gp ck1gn dccp dccn vdd 0 duty_sense" in deck
+    assert "rdcc_bank1 dcc_bank1 vdd 1k" in path and "rdcc_bank0 dcc_bank0 0 1k" in path
+    assert any(line.startswith("xline serp sern ") for line in path)
+
+
+def test_missing_wire_loads_fail(pulses, tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt top a b vss\ncw_a a vss 15f\n.ends top\n")
+    assert pulses.wire_loads({"a": "x"}, tops=[top]) == ["cw_top_a x 0 15f"]
+    with pytest.raises(pulses.BenchError, match="no wire load on y"):
+        pulses.wire_loads({"a": "x", "b": "y"}, tops=[top])
 
 
 def test_clock_transient_stays_on_the_default_solver(pulses, tmp_path):
-    transient, _ = clock_decks(pulses, tmp_path)
+    path, buffer = clock_decks(pulses, tmp_path)
     for option in pulses.TRANSIENT_OPTIONS + pulses.SHUNT_OPTIONS:
-        assert option not in transient
+        assert option not in path and option not in buffer
+
+
+VARACTORS = """
+.subckt cell out tune vss
+xcv out well vss sky130_fd_pr__cap_var_lvt w=1 l=0.5
+xrw well tune vss sky130_fd_pr__res_high_po w=0.35 l=60
+.ends cell
+.subckt pair a tune vss
+xc1 a tune vss cell
+xc2 a shared vss cell
+xcv a tune vss sky130_fd_pr__cap_var_lvt w=1 l=0.5
+.ends pair
+"""
+
+
+def test_varactor_wells_are_named_through_the_ports(pulses):
+    wells = pulses.varactor_wells(VARACTORS, [("xp", ["n1", "vtune", "0"], "pair")])
+    assert wells == ["vtune", "xp.xc1.well", "xp.xc1.xcv.p2", "xp.xc2.well", "xp.xc2.xcv.p2",
+                     "xp.xcv.p2"]
+    lines = pulses.nodeset_lines({node: 1.2384 for node in wells})
+    assert lines[0].startswith(".nodeset v(vtune)=1.2384 v(xp.xc1.well)=1.2384")
+    assert len(lines) == 1
+
+
+NOISE_NAMES = ["onoise_total", "onoise_total.m.xa.xn.msky130_fd_pr__nfet_01v8",
+               "onoise_total.m.xa.xn.msky130_fd_pr__nfet_01v8.id",
+               "onoise_total.m.xa.xn.msky130_fd_pr__nfet_01v8.1overf",
+               "onoise_total_r.xa.xr.rbody", "onoise_total_r.xa.xr.rbody_thermal",
+               "onoise_total_r.xab.xr.rbody", "inoise_total"]
+NOISE_VALUES = [3e-3, 2e-3, 1.9e-3, 6e-4, 1.5e-3, 1.5e-3, 1e-3, 7.0]
+
+
+def noise_summary(names, values):
+    lines = ["Title: test", "Plotname: Integrated Noise", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\tv({name})\tvoltage" for k, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{values[0]:e}"] + [f"\t{value:e}" for value in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_stage_sums_its_own_devices(pulses, tmp_path):
+    path = tmp_path / "noise0.raw"
+    path.write_text(noise_summary(NOISE_NAMES, NOISE_VALUES))
+    devices = pulses.device_noise(path)
+    assert devices == {"xa.xn.msky130_fd_pr__nfet_01v8": 2e-3, "xa.xr.rbody": 1.5e-3,
+                       "xab.xr.rbody": 1e-3}
+    stage = pulses.Stage("clk_cml", "a", "clock", ("a",), ("xa.xn", "xa.xr"))
+    # xab is not part of xa
+    assert pulses.stage_noise(devices, stage) == pytest.approx(2.5e-3)
+    with pytest.raises(pulses.BenchError, match="no device xa.xq"):
+        pulses.stage_noise(devices, pulses.Stage("clk_cml", "a", "clock", ("a",), ("xa.xq",)))
+    path.write_text(noise_summary(NOISE_NAMES[:1], NOISE_VALUES[:1]))
+    with pytest.raises(pulses.BenchError, match="no device noise"):
+        pulses.device_noise(path)
+    path.write_text(noise_summary(NOISE_NAMES, NOISE_VALUES[:-1]))
+    with pytest.raises(pulses.BenchError, match="values for"):
+        pulses.device_noise(path)
+
+
+def triangle_wave(t, rise, fall, period=1e-9, swing=0.4):
+    """Edges of rise and fall V/s through 0 V, one of each per period."""
+    phase = np.mod(t, period)
+    up = swing / rise
+    down = swing / fall
+    return np.interp(phase, [0, up, period / 2, period / 2 + down, period],
+                     [-swing / 2, swing / 2, swing / 2, -swing / 2, -swing / 2])
+
+
+def test_jitter_is_each_stage_noise_over_its_own_slopes(pulses):
+    # A buffer stage with 1 mV rms and edges of 10 and 20 mV/ps reads sqrt((0.1^2 + 0.05^2) / 2)
+    # ps on every edge, and a corrector stage with 2 mV over 4 mV/ps reads 0.5 ps on half the
+    # edges, its first crossing after its ramp's.
+    t = np.arange(0, 6e-9, 1e-12)
+    waves = {"ck": triangle_wave(t, 10e9, 20e9),
+             "xdcc.rise_ramp": triangle_wave(t + 0.2e-9, 2e9, 5e9),
+             "xdcc.rise_mid": np.zeros(t.size),
+             "xdcc.xrise_conv.amp": triangle_wave(t - 0.4e-9, 4e9, 40e9)}
+    stages = [pulses.Stage("clk_cml", "buffer", "clock", ("ck",), ("xclk.a",)),
+              pulses.Stage("dcc", "t1", "rise", ("xdcc.xrise_conv.amp",), ("xdcc.x",), "path",
+                           "rise")]
+    rj, shares, table = pulses.clock_jitter(stages, [1e-3, 2e-3], [0.0, 0.0], t, waves, 1e-9)
+    buffer = np.sqrt((0.1e-12 ** 2 + 0.05e-12 ** 2) / 2)
+    assert shares["clk_cml"] == pytest.approx(buffer, rel=1e-3)
+    assert shares["dcc"] == pytest.approx(0.5e-12 / np.sqrt(2), rel=1e-3)
+    assert shares["mux"] == 0.0
+    assert rj == pytest.approx(np.hypot(buffer, 0.5e-12 / np.sqrt(2)), rel=1e-3)
+    assert table["t1"][1] == pytest.approx(4e9, rel=1e-3)
+
+
+def test_a_stage_that_never_crosses_fails(pulses):
+    t = np.arange(0, 6e-9, 1e-12)
+    waves = {"ck": triangle_wave(t, 10e9, 20e9)}
+    stage = pulses.Stage("clk_cml", "buffer", "clock", ("ck",), ("xclk.a",))
+    with pytest.raises(pulses.BenchError, match="crosses"):
+        pulses.clock_jitter([stage], [1e-3], [0.5], t, waves, 1e-9)
 
 
 def test_klu_deck_tries_the_shunt_before_the_default_solver(pulses, tmp_path, monkeypatch):
@@ -384,3 +566,142 @@ def test_klu_deck_tries_the_shunt_before_the_default_solver(pulses, tmp_path, mo
     assert "option noopiter" in decks[0] and "option noopiter" not in decks[1]
     assert "rshunt" not in decks[0] + decks[1]
     assert "option klu\noption rshunt=1e12" in decks[2] and "option noopiter" in decks[2]
+
+
+# near end
+
+def test_near_end_divides_with_the_far_end_over_the_pair():
+    # At DC the near end sees the pair's 2 R in series with the 100 ohm receiver, so
+    # V_near = 2 (100 + 2 R) / (200 + 2 R) V_term, and V_far = V_near 100 / (100 + 2 R).
+    series = channel.RESISTANCE_DC * channel.LENGTH
+    f = np.array([0.0])
+    near = model.near_end_gain(f, resistive(100.0), 100.0, open_pads())[0]
+    far = model.far_end_gain(f, resistive(100.0), 100.0, open_pads())[0]
+    assert near.real == pytest.approx((100 + 2 * series) / (100 + series), rel=1e-6)
+    assert far.real == pytest.approx(near.real * 100 / (100 + 2 * series), rel=1e-6)
+
+
+# presets
+
+@pytest.mark.parametrize("preset", ["P0", "P1", "P2", "P3"])
+def test_every_preset_is_modelled(preset):
+    # Per-unit steps of +25 mV (main) and -25 mV (pre, post), each tap measured with its segment
+    # on, weighted by the preset's units: zero units add nothing and raise nothing.
+    source = resistive(100.0)
+    taps = [model.Tap("pre", ideal_step(-0.025), source, 100.0),
+            model.Tap("main", ideal_step(0.025, delay=600e-12), source, 100.0),
+            model.Tap("post", ideal_step(-0.025, delay=1100e-12), source, 100.0)]
+    pre, main, post = model.PRESETS[preset]
+    units = {"pre": pre, "main": main, "post": post}
+    _, increments = model.far_end_step(taps, units, open_pads())
+    series = channel.RESISTANCE_DC * channel.LENGTH
+    assert increments.sum() == pytest.approx((main - pre - post) * 0.025 * 100 / (100 + series),
+                                             rel=1e-6)
+    lone = {name: (count if name == "main" else 0) for name, count in units.items()}
+    _, main_only = model.far_end_step(taps, lone, open_pads())
+    assert main_only.sum() == pytest.approx(main * 0.025 * 100 / (100 + series), rel=1e-6)
+
+
+@pytest.mark.parametrize("preset", ["P0", "P1", "P2", "P3"])
+def test_each_tap_is_measured_with_its_segment_on(pulses, preset):
+    units = dict(zip(pulses.TAPS, model.PRESETS[preset]))
+    for tap in pulses.TAPS:
+        measured = pulses.measuring_units(units, tap)
+        assert measured[tap] > 0
+        assert sum(measured.values()) == 32
+        assert all(0 <= measured[name] < 2 ** pulses.SEGMENT_BITS[name] for name in measured)
+        if units[tap]:
+            assert measured == units
+        else:
+            assert measured[tap] == pulses.MEASURE_UNITS[tap]
+            assert measured["main"] == units["main"] - pulses.MEASURE_UNITS[tap]
+
+
+def test_units_that_fit_no_segment_fail(pulses):
+    with pytest.raises(pulses.BenchError, match="pre segment"):
+        pulses.measuring_units({"pre": 9, "main": 15, "post": 8}, "main")
+    with pytest.raises(pulses.BenchError, match="cannot be measured"):
+        pulses.measuring_units({"pre": 3, "main": 21, "post": 7}, "main")
+
+
+# even/odd mismatch and pulse-width distortion from crossings
+
+def crossing_wave(bits, even_odd, pulse_width, start=2e-9, edge=40e-12, ui=UI):
+    """A piecewise-linear wave whose crossing into bit i sits at start + (i - 1/2) T, moved by
+    -/+ even_odd / 4 by the parity of i and -/+ pulse_width / 4 into a one or a zero."""
+    points_t = [0.0]
+    points_v = [1.0 if bits[0] else -1.0]
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        shift = -even_odd / 4 if index % 2 == 0 else even_odd / 4
+        shift += -pulse_width / 4 if bits[index] else pulse_width / 4
+        centre = start + (index - 0.5) * ui + shift
+        before, after = (-1.0, 1.0) if bits[index] else (1.0, -1.0)
+        points_t += [centre - edge / 2, centre + edge / 2]
+        points_v += [before, after]
+    points_t.append(start + (len(bits) + 1) * ui)
+    points_v.append(points_v[-1])
+    t = np.arange(0.0, points_t[-1], 1e-12)
+    return t, np.interp(t, points_t, points_v)
+
+
+@pytest.mark.parametrize("even_odd, pulse_width", [(24e-12, -10e-12), (-16e-12, 30e-12)])
+def test_edge_fit_finds_known_values(even_odd, pulse_width):
+    bits = np.concatenate([[0, 0], prbs.prbs7(140)])
+    t, v = crossing_wave(bits, even_odd, pulse_width)
+    fit = model.edge_fit(t, v, bits, start=2e-9, first=2, count=127)
+    assert fit.even_odd == pytest.approx(even_odd, abs=0.05e-12)
+    assert fit.pulse_width == pytest.approx(pulse_width, abs=0.05e-12)
+    assert abs(fit.offset) < 0.05e-12
+
+
+def test_edge_fit_counts_parity_from_the_first_counted_bit():
+    # Bit 3 is the first counted, so the even bits of the wave above are the odd ones here.
+    bits = np.concatenate([[0, 0, 0], prbs.prbs7(140)])
+    t, v = crossing_wave(bits, 20e-12, 0.0)
+    fit = model.edge_fit(t, v, bits, start=2e-9, first=3, count=127)
+    assert fit.even_odd == pytest.approx(-20e-12, abs=0.05e-12)
+
+
+def test_edge_fit_reads_the_model_own_duty_mismatch():
+    increments = np.zeros(2 ** 18)
+    increments[3000] = 0.3
+    bits = np.concatenate([[0, 0, 0, 0], prbs.prbs7(140)])
+    for mismatch in (30e-12, -50e-12):
+        wave = model.wave_after_zeros(increments, bits, mismatch, lead=16, even=4)
+        start = 16 * UI + 3000 * STEP + UI / 2
+        fit = model.edge_fit(wave.times(), wave.volts, bits, start, first=4, count=127)
+        assert fit.even_odd == pytest.approx(mismatch, abs=0.1e-12)
+        assert abs(fit.pulse_width) < 0.1e-12
+
+
+def test_edge_fit_needs_enough_crossings():
+    bits = np.concatenate([[0, 0], prbs.prbs7(140)])
+    t, v = crossing_wave(bits, 10e-12, 5e-12)
+    with pytest.raises(ValueError, match="too few"):
+        model.edge_fit(t, v, bits, start=2e-9, first=2, count=12)
+
+
+def test_edge_fit_refuses_a_crossing_that_was_not_sent():
+    bits = np.concatenate([[0, 0], prbs.prbs7(140)])
+    t, v = crossing_wave(bits, 10e-12, 5e-12)
+    flipped = bits.copy()
+    flipped[40] = 1 - flipped[40]
+    with pytest.raises(ValueError, match="no edge was sent"):
+        model.edge_fit(t, v, flipped, start=2e-9, first=2, count=127)
+    with pytest.raises(ValueError, match="not all in"):
+        model.edge_fit(t, v, bits, start=2e-9, first=2, count=400)
+
+
+def test_a_cosh_overflow_counts_unless_a_stepping_recovers_it(pulses):
+    recovered = ("Error: 7.2e+06 out of range for cosh\n    in line b.xdcc.xcv.bcg\n"
+                 "Note: Starting source stepping\nNote: Source stepping completed\n"
+                 "No. of Data Rows : 28\n")
+    assert pulses.failures(recovered) == []
+    lost = recovered.replace("Note: Source stepping completed", "Warning: source stepping failed")
+    assert pulses.failures(lost) == ["Error: 7.2e+06 out of range for cosh"]
+    alone = "Error: -1.7e+10 out of range for cosh\nNo. of Data Rows : 59\n"
+    assert pulses.failures(alone) == ["Error: -1.7e+10 out of range for cosh"]
+    other = "Error: singular matrix\nNote: Starting source stepping\nNote: Source stepping completed\n"
+    assert pulses.failures(other) == ["Error: singular matrix"]
