@@ -156,7 +156,9 @@ def decision_load(port):
                   f"xcmp_sync clk250 cmp_q 0 0 vdd_logic vdd_logic cmp_q_sync {FLIP_FLOP}"]
 
 
-def deck(header, netlist, top, channel, groups, pins, t_stop):
+def deck(header, netlist, top, channel, groups, pins, t_stop, vtune=None):
+    """The lane deck; vtune, where given, sets the tuning node and the varactor wells by .nodeset
+    before the first iteration."""
     text = pulses.netlist_text(netlist, top)
     lines = [
         "* dewtap lane, PRBS7 through pads and channel",
@@ -204,7 +206,12 @@ def deck(header, netlist, top, channel, groups, pins, t_stop):
                  "txp": "txp", "txn": "txn", "vdd": "vdd", "vss": "0"})
     nets.update({pin: pin for pin, _ in static})
     lines += ["", "* transmitter"]
-    lines += pulses.instance(text, "xtx", "dewtap_tx", nets, spare=decision_load)
+    transmitter = pulses.instance(text, "xtx", "dewtap_tx", nets, spare=decision_load)
+    lines += transmitter
+    if vtune is not None:
+        fields = transmitter[0].split()
+        wells = pulses.varactor_wells(text, [(fields[0], fields[1:-1], fields[-1])])
+        lines += pulses.nodeset_lines({node: vtune for node in ["xtx.vtune"] + wells})
     lines += ["", "* serializer latches start holding zeros"] + latch_conditions(text)
     lines += [
         "",
@@ -389,7 +396,8 @@ def trained_codes(work, header, netlist, laps=None):
     if None in result.segments or sum(result.segments) != 32:
         raise pulses.BenchError(f"the RTL held segment units {result.segments}")
     codes = pulses.Codes(tuple(result.segments), result.dll_code, result.dll_half,
-                         result.dcc_code, result.dcc_half, result.trim, result.trim_half)
+                         result.dcc_code, result.dcc_half, result.trim, result.trim_half,
+                         dcc_bank=getattr(result, "dcc_bank", 4))
     return codes, result
 
 
@@ -430,6 +438,7 @@ def run_model(work, header, netlist, code_source):
     figures.update({
         "eye_height_mv": statistical.height * 1e3,
         "rj_ps": clock.rj * 1e12,
+        **{f"rj_{block}_ps": share * 1e12 for block, share in clock.shares.items()},
         "dj_ps": dj * 1e12,
         "eye_ber": BER,
         "noiseless_eye_height_mv": noiseless.height * 1e3,
@@ -439,13 +448,14 @@ def run_model(work, header, netlist, code_source):
         "tap_spacing_main_post_ps": blocks.tap_delay_ps["post"] - blocks.tap_delay_ps["main"],
         "dll_applied": codes.dll_code + codes.dll_half / 2,
         "dcc_applied": codes.dcc_code + codes.dcc_half / 2,
+        "dcc_bank": codes.dcc_bank,
     })
     for tap in pulses.TAPS:
         figures[f"tap_{tap}_mv_per_unit"] = blocks.tap_swing_mv[tap]
     laps.lap("eye_model")
     figures.update(laps.figures)
     figures["model_cpu_seconds"] = cpu_seconds() - start
-    return codes, figures, increments, clock.duty_mismatch
+    return codes, figures, (increments, blocks), clock.duty_mismatch
 
 
 def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
@@ -465,9 +475,10 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
 
     lane_work = work / "lane"
     lane_work.mkdir(parents=True, exist_ok=True)
+    vtune = pulses.tuning_volts(lane_work, header, netlist, codes)
     start = cpu_seconds()
     code, _, failed, log_path = pulses.ngspice(
-        lane_work, "lane", deck(header, netlist, top, channel, groups, pins, t_stop))
+        lane_work, "lane", deck(header, netlist, top, channel, groups, pins, t_stop, vtune))
     if code != 0 or failed or not (lane_work / "far.txt").exists():
         raise pulses.BenchError(f"lane: ngspice failed (exit {code}"
                                 f"{', ' + failed[0].strip() if failed else ''}), see {log_path}")
@@ -483,7 +494,8 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
     eye = measure.eye(t, v, sent, t_first, UI)
 
     tn, vn = measure.read_wave(lane_work / "near.txt")
-    near_bits, first = bits_from_start(tn, vn, sent, t_skip, t_skip + LATENCY_GUESS)
+    near_bits, first, near_start = bits_from_start(tn, vn, sent, t_skip, t_skip + LATENCY_GUESS)
+    near = model.edge_fit(tn, vn, near_bits, near_start, first, COUNTED_BITS)
 
     ts, current = measure.read_wave(lane_work / "supply.txt")
     window = (t_first - UI / 2, t_first + (COUNTED_BITS - 0.5) * UI)
@@ -499,13 +511,27 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
         "eye_width_ui": eye.width_ui,
         "power_mw": power * 1e3,
         "latency_ns": (t_first - t_skip) * 1e9,
+        "near_even_odd_ps": near.even_odd * 1e12,
+        "near_pulse_width_ps": near.pulse_width * 1e12,
         "bits_simulated": round(t_stop / UI),
         "lane_transient_cpu_seconds": transient_cpu,
     }, eye
 
 
+def model_near_fit(near_increments, bits, first, duty_mismatch, lead=16):
+    """The model's near-end wave of the lane's own bits, fitted as the lane's near end is."""
+    wave = model.wave_after_zeros(near_increments, bits, duty_mismatch, lead=lead, even=first)
+    t = wave.times()
+    step_wave = model.Wave(0.0, wave.step, np.cumsum(near_increments))
+    t_guess = (lead + first) * UI + model.main_cursor_time(model.pulse(step_wave, UI))
+    sent = np.asarray(bits)[first:first + COUNTED_BITS]
+    t_first = measure.find_delay(t, wave.volts, sent, UI, t_guess - UI, t_guess + UI, UI / 32)
+    return model.edge_fit(t, wave.volts, bits, t_first - first * UI, first, COUNTED_BITS)
+
+
 def bits_from_start(t, v, sent, t_lo, t_hi):
-    """Near-end bits from the first whole bit after t = 0, and the index of the first counted.
+    """Near-end bits from the first whole bit after t = 0, the index of the first counted, and the
+    sampling time of bit 0.
 
     The lane sends zeros from its latches before the RTL's bytes arrive, and the model needs
     every bit that the channel's tail carries into the counted ones.
@@ -517,7 +543,7 @@ def bits_from_start(t, v, sent, t_lo, t_hi):
     bits = measure.decide(measure.sample(t, v, start, UI, count))
     if count < first + len(sent) or np.any(bits[first:first + len(sent)] != sent):
         raise pulses.BenchError("the lane's near end does not carry the counted bits")
-    return bits, first
+    return bits, first, start
 
 
 def print_figures(figures):
@@ -554,7 +580,8 @@ def main():
         if args.bench == "lane" and not pathlib.Path(args.channel).is_file():
             raise pulses.BenchError(f"missing channel netlist {args.channel}")
 
-        codes, figures, increments, duty_mismatch = run_model(work, header, netlist, args.codes)
+        codes, figures, (increments, blocks), duty_mismatch = run_model(
+            work, header, netlist, args.codes)
         print(f"{args.bench}: the model's eye height is an estimate at BER {BER:.0e} with "
               f"{figures['rj_ps']:.3g} ps rms RJ and {figures['dj_ps']:.3g} ps pp DJ as a "
               "dual-Dirac and no voltage noise", file=sys.stderr)
@@ -571,6 +598,14 @@ def main():
             figures["lane_start_eye_height_mv"] = started.height * 1e3
             lane_figures["model_eye_error_pct"] = (100 * abs(started.height - eye.height)
                                                    / abs(eye.height))
+            lane_figures["model_eye_width_error_pct"] = (100 * abs(started.width_ui - eye.width_ui)
+                                                         / eye.width_ui)
+            units = dict(zip(pulses.TAPS, codes.units))
+            _, near_increments = model.far_end_step(blocks.taps, units, blocks.far_pads,
+                                                    gain=model.near_end_gain)
+            near = model_near_fit(near_increments, near_bits, first, duty_mismatch)
+            figures["near_even_odd_ps"] = near.even_odd * 1e12
+            figures["near_pulse_width_ps"] = near.pulse_width * 1e12
             renamed = {name if name.startswith("model") else f"model_{name}": value
                        for name, value in figures.items()}
             figures = {**lane_figures, **renamed}

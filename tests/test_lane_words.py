@@ -160,6 +160,20 @@ def test_training_gives_the_lane_its_codes(lane, loop_benches, tmp_path):
     assert pins["dll_half"] == 1
 
 
+def test_the_held_bank_reaches_the_codes(lane, loop_benches, tmp_path):
+    loop_benches["result"] = Result()
+    codes, _ = lane.trained_codes(tmp_path, "header", "netlist")
+    assert codes.dcc_bank == 4
+    banked = Result()
+    banked.dcc_bank = 6
+    loop_benches["result"] = banked
+    codes, _ = lane.trained_codes(tmp_path, "header", "netlist")
+    assert codes.dcc_bank == 6
+    pins = dict(lane.code_pins(codes.units, codes.dll_code, codes.dcc_code,
+                               dcc_bank=codes.dcc_bank))
+    assert [pins[f"dcc_bank{k}"] for k in range(3)] == [0, 1, 1]
+
+
 def test_training_with_a_flag_fails(lane, loop_benches, tmp_path):
     loop_benches["result"] = Result(flags=0x04)
     with pytest.raises(lane.NotTrained, match="flags 0x04"):
@@ -207,6 +221,32 @@ def test_lane_deck_holds_the_loop_pins(lane, tmp_path):
     assert "rtrim0 trim0 vdd 1k" in text and "rtrim1 trim1 0 1k" in text
     assert "rchop chop 0 1k" in text
     assert ".ic v(xtx.xb.mp)={vdd-0.4} v(xtx.xb.mn)={vdd}" in text
+
+
+def test_lane_deck_sets_the_varactor_wells(lane, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LATCHES + ".subckt stage a tune vss\n"
+                       "xcv a well vss sky130_fd_pr__cap_var_lvt w=1 l=0.5\n"
+                       "xrw well tune vss sky130_fd_pr__res_high_po w=0.35 l=60\n.ends stage\n")
+    top = tmp_path / "top.spice"
+    top.write_text(TOP.replace("xb inp inn ck ckb outp outn vdd vss cml_b",
+                               "xb inp inn ck ckb outp outn vdd vss cml_b\nxs txp vtune vss stage"))
+    pins = lane.code_pins((3, 21, 8), 40, 17)
+    text = lane.deck("header.spice", str(netlist), [str(top)], "channel.spice", [0x40, 0x30],
+                     pins, 3e-9, vtune=1.25)
+    assert ".nodeset v(xtx.vtune)=1.2500 v(xtx.xs.well)=1.2500 v(xtx.xs.xcv.p2)=1.2500" in text
+    plain = lane.deck("header.spice", str(netlist), [str(top)], "channel.spice", [0x40, 0x30],
+                      pins, 3e-9)
+    assert ".nodeset" not in plain
+
+
+def test_near_end_fit_of_the_model_reads_its_own_mismatch(lane):
+    increments = np.zeros(2 ** 18)
+    increments[3000] = 0.3
+    bits = np.concatenate([[0] * 5, prbs.prbs7(160)])
+    fit = lane.model_near_fit(increments, bits, 5, -40e-12)
+    assert fit.even_odd == pytest.approx(-40e-12, abs=0.1e-12)
+    assert abs(fit.pulse_width) < 0.1e-12
 
 
 def test_lane_deck_loads_the_decision_and_saves_what_it_writes(lane, tmp_path):

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Supply current of each block of the lane, from the lane deck with one sense source a block.
 
-Usage: power_by_block.py RUN_DIR DLL DCC [WORK_DIR]
+Usage: power_by_block.py RUN_DIR DLL DCC [WORK_DIR] [--bank BANK]
 
 RUN_DIR is a lane or model run folder of `signoff sim` (its header.spice and cells.spice), DLL and
-DCC the held codes (halves as .5). Each block instance of dewtap_tx and dewtap_loops takes vdd
+DCC the held codes (halves as .5), BANK the corrector's held offset bank (default 4, the reset). Each block instance of dewtap_tx and dewtap_loops takes vdd
 through its own 0 V source, and the currents are averaged over the last word-clock period of a
 short run from the operating point, so the CMOS blocks' switching is in them.
 """
@@ -53,11 +53,19 @@ def split_supply(path, work):
 
 
 def main():
-    if len(sys.argv) not in (4, 5):
+    arguments = sys.argv[1:]
+    bank = 4
+    if "--bank" in arguments:
+        at = arguments.index("--bank")
+        if at + 1 >= len(arguments) or not arguments[at + 1].isdigit():
+            sys.exit(__doc__)
+        bank = int(arguments[at + 1])
+        del arguments[at:at + 2]
+    if len(arguments) not in (3, 4) or not 0 <= bank < 8:
         sys.exit(__doc__)
-    run = pathlib.Path(sys.argv[1]).resolve()
-    dll, dcc = float(sys.argv[2]), float(sys.argv[3])
-    work = pathlib.Path(sys.argv[4] if len(sys.argv) == 5 else "build/power").resolve()
+    run = pathlib.Path(arguments[0]).resolve()
+    dll, dcc = float(arguments[1]), float(arguments[2])
+    work = pathlib.Path(arguments[3] if len(arguments) == 4 else "build/power").resolve()
     work.mkdir(parents=True, exist_ok=True)
     header, netlist = str(run / "header.spice"), str(run / "cells.spice")
 
@@ -65,7 +73,8 @@ def main():
     top, top_blocks = split_supply(ROOT / "analog/dewtap_tx.spice", work)
     includes = pulses.line_includes(netlist) + [str(ROOT / "analog/replica.spice"), loops, top]
     units = lane.PRESETS[lane.PRESET]
-    pins = lane.code_pins(units, int(dll), int(dcc), round(2 * (dll % 1)), round(2 * (dcc % 1)))
+    pins = lane.code_pins(units, int(dll), int(dcc), round(2 * (dll % 1)), round(2 * (dcc % 1)),
+                          dcc_bank=bank)
     text = lane.deck(header, netlist, includes, str(ROOT / "build/channel/channel.spice"),
                      lane.rtl_bytes(work, 16), pins, STOP)
 
