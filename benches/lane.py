@@ -156,9 +156,7 @@ def decision_load(port):
                   f"xcmp_sync clk250 cmp_q 0 0 vdd_logic vdd_logic cmp_q_sync {FLIP_FLOP}"]
 
 
-def deck(header, netlist, top, channel, groups, pins, t_stop, vtune=None):
-    """The lane deck; vtune, where given, sets the tuning node and the varactor wells by .nodeset
-    before the first iteration."""
+def deck(header, netlist, top, channel, groups, pins, t_stop):
     text = pulses.netlist_text(netlist, top)
     lines = [
         "* dewtap lane, PRBS7 through pads and channel",
@@ -206,12 +204,7 @@ def deck(header, netlist, top, channel, groups, pins, t_stop, vtune=None):
                  "txp": "txp", "txn": "txn", "vdd": "vdd", "vss": "0"})
     nets.update({pin: pin for pin, _ in static})
     lines += ["", "* transmitter"]
-    transmitter = pulses.instance(text, "xtx", "dewtap_tx", nets, spare=decision_load)
-    lines += transmitter
-    if vtune is not None:
-        fields = transmitter[0].split()
-        wells = pulses.varactor_wells(text, [(fields[0], fields[1:-1], fields[-1])])
-        lines += pulses.nodeset_lines({node: vtune for node in ["xtx.vtune"] + wells})
+    lines += pulses.instance(text, "xtx", "dewtap_tx", nets, spare=decision_load)
     lines += ["", "* serializer latches start holding zeros"] + latch_conditions(text)
     lines += [
         "",
@@ -475,10 +468,9 @@ def run_lane(work, header, netlist, vdd, codes, channel, top, corner):
 
     lane_work = work / "lane"
     lane_work.mkdir(parents=True, exist_ok=True)
-    vtune = pulses.tuning_volts(lane_work, header, netlist, codes)
     start = cpu_seconds()
     code, _, failed, log_path = pulses.ngspice(
-        lane_work, "lane", deck(header, netlist, top, channel, groups, pins, t_stop, vtune))
+        lane_work, "lane", deck(header, netlist, top, channel, groups, pins, t_stop))
     if code != 0 or failed or not (lane_work / "far.txt").exists():
         raise pulses.BenchError(f"lane: ngspice failed (exit {code}"
                                 f"{', ' + failed[0].strip() if failed else ''}), see {log_path}")

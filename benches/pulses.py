@@ -234,7 +234,7 @@ def measuring_units(units, tap):
     return measured
 
 
-def taps_deck(header, netlist, codes, units, analysis, nodesets=()):
+def taps_deck(header, netlist, codes, units, analysis):
     includes = line_includes(netlist)
     text = netlist_text(netlist, includes)
     lines = ["* dewtap tap steps: line, pre-drivers, driver and pads into 100 ohm",
@@ -300,7 +300,6 @@ def taps_deck(header, netlist, codes, units, analysis, nodesets=()):
         lines.append(f"rfar{side} out{side}_main far{side} 1g")
     lines.append("iprobe_far farn farp dc 0 ac 1")
 
-    lines += nodeset_lines(nodesets)
     differences = " ".join(f"v(outp_{tap})-v(outn_{tap})" for tap in TAPS)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", *OP_OPTIONS]
     if analysis == "ac":
@@ -886,16 +885,10 @@ def measure_blocks(work, header, netlist, codes, units):
     """Tap steps per unit, source impedances and far-end pads at the held codes."""
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    text = netlist_text(netlist, line_includes(netlist))
-    instances = [("xline", ["inp", "inn", "t0p", "t0n", "t2p", "t2n", "t4p", "t4n", "vtune",
-                            "ib_line", "vdd", "0"], "delay_line")]
-    vtune = tuning_volts(work, header, netlist, codes)
-    nodesets = {node: vtune for node in ["vtune"] + varactor_wells(text, instances)}
-
     # The varactor overflows cosh in a second operating point after the AC run, so the two
     # analyses run in separate decks.
-    run_ngspice(work, "taps_ac", taps_deck(header, netlist, codes, units, "ac", nodesets))
-    run_ngspice(work, "taps", taps_deck(header, netlist, codes, units, "tran", nodesets))
+    run_ngspice(work, "taps_ac", taps_deck(header, netlist, codes, units, "ac"))
+    run_ngspice(work, "taps", taps_deck(header, netlist, codes, units, "tran"))
 
     impedances = {}
     for name in (*TAPS, "far"):

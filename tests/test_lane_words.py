@@ -223,23 +223,6 @@ def test_lane_deck_holds_the_loop_pins(lane, tmp_path):
     assert ".ic v(xtx.xb.mp)={vdd-0.4} v(xtx.xb.mn)={vdd}" in text
 
 
-def test_lane_deck_sets_the_varactor_wells(lane, tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(LATCHES + ".subckt stage a tune vss\n"
-                       "xcv a well vss sky130_fd_pr__cap_var_lvt w=1 l=0.5\n"
-                       "xrw well tune vss sky130_fd_pr__res_high_po w=0.35 l=60\n.ends stage\n")
-    top = tmp_path / "top.spice"
-    top.write_text(TOP.replace("xb inp inn ck ckb outp outn vdd vss cml_b",
-                               "xb inp inn ck ckb outp outn vdd vss cml_b\nxs txp vtune vss stage"))
-    pins = lane.code_pins((3, 21, 8), 40, 17)
-    text = lane.deck("header.spice", str(netlist), [str(top)], "channel.spice", [0x40, 0x30],
-                     pins, 3e-9, vtune=1.25)
-    assert ".nodeset v(xtx.vtune)=1.2500 v(xtx.xs.well)=1.2500 v(xtx.xs.xcv.p2)=1.2500" in text
-    plain = lane.deck("header.spice", str(netlist), [str(top)], "channel.spice", [0x40, 0x30],
-                      pins, 3e-9)
-    assert ".nodeset" not in plain
-
-
 def test_near_end_fit_of_the_model_reads_its_own_mismatch(lane):
     increments = np.zeros(2 ** 18)
     increments[3000] = 0.3
