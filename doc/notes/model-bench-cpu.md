@@ -65,3 +65,16 @@ Every other figure of the model bench came out exactly as before at each corner 
 - An earlier read of the duty loop's decision. At ss cmp_q still moves 1.6 ns after the strobe, so the 2 ns wait stays.
 
 The duty bench is unchanged and still takes 316, 312 and 366 CPU s at tt, ss and ff (duty bench, nominal, on the machine of the runs above), of which 65 to 78 s are the delay loop, 132 to 183 s the corrector sweep and the loop runs, and 72 to 88 s the pad runs.
+
+## Per-stage noise of the clock path
+
+The clock part now runs four decks: the tuning level (under 1 s), the clock buffer's noise (bisections to its balance and to the drivers' middle, seven noise runs), the corrector's noise (one bisection for both ramp cells, six noise runs) and the whole path (the mux's noise at a held point, then the transient). Every DC point of the corrector's deck needs a stepping past the kit varactor's overflow (about 1.4 CPU s each under ngspice's own order, 3.3 s under source stepping), so the searches are bisections, and both cells share each of their 16 operating points.
+
+| Model bench at tt_025C_1v80, schematic, nominal, on a machine shared with four to six other simulations | ed90c72 (former RJ) | bd6c421 |
+|---|---|---|
+| clock part (CPU s) | 212.7 | 221.2 |
+| taps (CPU s) | 13.5 | 15.9 |
+| eye model (CPU s) | 12.5 | 9.3 |
+| model bench (CPU s) | 589.1 | 570.0 |
+
+The loop characterisations, which are not part of these decks, took 128.8 and 190.0 s in the first run and 115.4 and 171.6 s in the second, so the machine's load moves every figure by about 10 %. On the same load the clock part grew by about 8 s. Before the corrector's deck took ngspice's own order it took 78 s of wall time at tt, against 33 s after.
