@@ -44,7 +44,7 @@ Model bench at tt_025C_1v80 on bd6c421 (and the same figures on f7b38ee), nomina
 
 Each corrector stage acts on half of the mux output's edges, so its share of the rms is its figure over the square root of two. The bench printed `rj_dcc_ps` 1.669, `rj_clk_cml_ps` 0.2055, `rj_mux_ps` 0.04195 and `rj_ps` 1.682, against 0.5658 ps by the former method at this corner (CI of f0e552e). The points were reached within 0.40 mV (rising ramp), 0.06 mV (falling ramp), 2.7 uV (clock balance) and 0.05 mV (pair gate drivers), and the mux's held point left the clock 17.5 mV off balance.
 
-At ff_n40C_1v89 (model bench on f7b38ee, delay code 43, duty code 27.5, bank 4) the same method gives `rj_ps` 1.441, of which `rj_dcc_ps` 1.434, `rj_clk_cml_ps` 0.1403 and `rj_mux_ps` 0.03099, against 9.213 ps by the former method. The corrector's first stages read 2.19 mV over 1.66 and 1.58 mV/ps (1.33 and 1.39 ps), and the buffer's stages 0.02 to 0.08 ps. At sf_100C_1v71 (13c4fc0) it gave 1.758 ps. At ss_100C_1v71 the model bench stopped after training (see the note on the decks' operating points), so no RJ was read there.
+At ff_n40C_1v89 (model bench on f7b38ee, delay code 43, duty code 27.5, bank 4) the same method gives `rj_ps` 1.441, of which `rj_dcc_ps` 1.434, `rj_clk_cml_ps` 0.1403 and `rj_mux_ps` 0.03099, against 9.213 ps by the former method. The corrector's first stages read 2.19 mV over 1.66 and 1.58 mV/ps (1.33 and 1.39 ps), and the buffer's stages 0.02 to 0.08 ps. At sf_100C_1v71 (13c4fc0) it gave 1.758 ps. At ss_100C_1v71 the model bench on f7b38ee stopped after training, before any block deck: the duty loop's phase codes reached code 31 and timed out (flags 0x0c, cold codes delay 36.5 and duty 31), so no RJ was read there.
 
 ## Against a kT/C estimate
 

@@ -19,4 +19,4 @@ Lane bench at tt_025C_1v80 on f7b38ee, nominal, schematic with estimated wire lo
 | near-end even/odd mismatch (ps) | -17.34 | -16.09 |
 | near-end pulse-width distortion (ps) | 2.769 | 3.227 |
 
-The model's even/odd figure at the mux was -30.06 ps, so the near end at P2 shows it scaled by about 0.54 in the model and 0.58 on transistors, against 0.31 for small errors in the design review's arithmetic (B4); the lane's duty note measured about 0.6 at larger ones. The model has no offset in its tap steps, so its pulse-width distortion comes from the FFE's data-dependent edges alone, and the transistors' 2.8 ps lies within half a picosecond of it. Only the eye width reads the model's timing directly, and it comes out one phase step (1/64 UI) narrower in a 0.875 UI eye.
+The model's even/odd figure at the mux was -30.06 ps, so the near end at P2 shows it scaled by about 0.54 in the model and 0.58 on transistors, against 0.31 for small errors in the design review's arithmetic (B4); the lane's duty note measured about 0.6 at larger ones. The model has no offset in its tap steps, so its pulse-width distortion comes from the FFE's data-dependent edges alone, and the transistors' 2.8 ps lies within half a picosecond of it. Only the eye width reads the model's timing directly, and it comes out two phase steps (2/64 UI) narrower than the 0.875 UI of the transistors.

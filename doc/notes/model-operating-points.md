@@ -45,4 +45,4 @@ At sf_100C_1v71 the model bench trained and ran every deck to its figures, both 
 | `model_cpu_seconds` | 521.8 | 634.6 |
 | `cpu_seconds` | 523.6 | 636.6 |
 
-At fs_n40C_1v89 the model bench on ed90c72 stopped after training, before any block deck: the duty loop's phase codes reached the rail (flags 0x08, `dcc_rail`), and ready stayed low for the 40 us watched (cold codes: delay 44.5, duty 30.5). It printed `training_us` 40 (the span watched, a lower bound), `training_ready` 0, `training_flags` 8 and `cpu_seconds` 362.1. None of the changes here reaches the training, and the offset bank that the sequencer is to step from such a rail is not in the logic yet, so the block decks were not reached at that corner.
+At fs_n40C_1v89 the model bench on ed90c72 stopped after training, before any block deck: the duty loop's phase codes reached the rail (flags 0x08, `dcc_rail`), and ready stayed low for the 40 us watched (cold codes: delay 44.5, duty 30.5). It printed `training_us` 40 (the span watched, a lower bound), `training_ready` 0, `training_flags` 8 and `cpu_seconds` 362.1. The model bench on f7b38ee stopped in the same place with the same figures and `cpu_seconds` 281.9. None of the changes here reaches the training, and the offset bank that the sequencer is to step from such a rail is not in the logic yet, so the block decks were not reached at that corner.
