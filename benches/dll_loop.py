@@ -15,7 +15,10 @@ if str(ROOT) not in sys.path:
 from dewtap import measure  # noqa: E402
 from dewtap.loops import Loop  # noqa: E402
 
-CODES = (4, 32, 60)
+# The held code lies between 36 and 45 at every corner and sample, so the loop is read at two codes
+# inside that span. Through 4, 32 and 60 alone the held code sat 1.3 to 1.7 codes from the
+# transistors' own balance at ss_100C_1v71 and ff_n40C_1v89.
+CODES = (4, 36, 44, 60)
 BITS = 6
 TRIM_BITS = 5
 

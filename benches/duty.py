@@ -113,6 +113,8 @@ def pad_deck(header, netlist, top, dll_code, dll_half, runs, wells=None):
               ".ic v(xmux2.a1p)={vdd-0.2} v(xmux2.a1n)={vdd-0.2}", ""]
     lines += ["* duty sense on the clock buffer as in the lane, its capacitors at their settled values",
               "xsense ck1gp ck1gn sense_p sense_n vdd 0 duty_sense",
+              "cw_sense_ck1gp ck1gp 0 20f",
+              "cw_sense_ck1gn ck1gn 0 20f",
               ".ic v(xsense.midp)={midp_ic} v(xsense.midn)={midn_ic} v(sense_p)={outp_ic} v(sense_n)={outn_ic}", "",
               "* delay line, pre-drivers and the segmented driver at the preset",
               "xline serp sern t0p t0n t2p t2n t4p t4n vtune ib_line vdd 0 delay_line"]

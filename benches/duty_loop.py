@@ -134,6 +134,9 @@ def clock_path_lines(data=("vdd", "0"), bank=BANK_RESET):
             "vdd 0 dcc",
             "cw_ck1g ck1g 0 10f",
             "xclk ck1g ck1gp ck1gn ib_clk vdd 0 clk_cml",
+            "* wire of dewtap_tx, beside the one inside dewtap_loops",
+            "cw_ck1gp ck1gp 0 15f",
+            "cw_ck1gn ck1gn 0 15f",
             "* The corrector's output latch starts high, as the bench clock's low level leaves it, so",
             "* every run begins from the same state.",
             ".ic v(xdcc.cko_low)=0 v(xdcc.cko_high)={vdd}",
@@ -304,8 +307,10 @@ def sweep_deck(header, netlist, dll_code, dll_half, runs, wells=None):
         lines.append(f"rdcc{k} dcc{k}_src dcc{k} 50")
     lines.append(static_line("dcc_half", 0))
     lines += [""] + clock_path_lines(bank=None) + [""]
-    lines += ["* duty sense as the clock buffer's second load",
-              "xsense ck1gp ck1gn sense_p sense_n vdd 0 duty_sense", ""]
+    lines += ["* duty sense as the clock buffer's second load, with the wire of dewtap_loops",
+              "xsense ck1gp ck1gn sense_p sense_n vdd 0 duty_sense",
+              "cw_sense_ck1gp ck1gp 0 20f",
+              "cw_sense_ck1gn ck1gn 0 20f", ""]
     lines += load_lines(UNUSED_BIAS + ("ib_rep", "ib_ref", "ib_mult")) + [""]
     # Both sense sides start at the buffer's mid level, so the sense loads the two clock outputs
     # alike and settled_clock has only a small pull to take out.

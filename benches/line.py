@@ -29,10 +29,6 @@ PULSE_START = 1e-9
 PULSE_STOP = 5e-9
 PRESET = 2
 
-# The held code lies between 36 and 45 at every corner and sample, so the delay loop is read at two
-# codes inside that span. Through 4, 32 and 60 alone the held code sat 1.3 to 1.7 codes from the
-# transistors' own balance at ss_100C_1v71 and ff_n40C_1v89, and the held-code check failed there.
-LOOP_CODES = (4, 36, 44, 60)
 FULL_SCALE = 2 ** dll_loop.BITS - 1
 
 # the logic's delay-loop wait, counted in word clock cycles of two clk250 periods
@@ -252,7 +248,7 @@ def main():
 
     cpu = {}
     try:
-        loop, result = dll_loop.characterise(header, netlist, work / "dll_loop", codes=LOOP_CODES)
+        loop, result = dll_loop.characterise(header, netlist, work / "dll_loop")
         wrong, judged = dll_loop.polarity_errors(result, loop)
         before = children_cpu()
         cmp = comparator.characterise(header, netlist, work / "comparator")
