@@ -1042,7 +1042,9 @@ def clock_jitter(stages, noise, levels, t, waves, first):
     for cell in {stage.cell for stage in stages if stage.cell}:
         signal = waves[f"xdcc.{cell}_ramp"] - waves[f"xdcc.{cell}_mid"]
         times, slopes = crossings(t, signal, 0.0)
-        ramps[cell] = times[slopes < 0]
+        # At ss the converter's last stage crosses about 80 ps after its ramp, so a ramp in the
+        # run's last half period may have no crossing of its own stages yet.
+        ramps[cell] = times[(slopes < 0) & (times < t[-1] - CLOCK_PERIOD / 2)]
 
     table = {}
     shares = {block: 0.0 for block in CLOCK_BLOCKS}

@@ -705,3 +705,26 @@ def test_a_cosh_overflow_counts_unless_a_stepping_recovers_it(pulses):
     assert pulses.failures(alone) == ["Error: -1.7e+10 out of range for cosh"]
     other = "Error: singular matrix\nNote: Starting source stepping\nNote: Source stepping completed\n"
     assert pulses.failures(other) == ["Error: singular matrix"]
+
+
+def test_a_ramp_at_the_end_of_the_run_is_left_out(pulses):
+    # The corrector stage crosses 0.6 ns after its ramp, so the ramp 0.3 ns before the run's end
+    # has no crossing yet, while every earlier ramp's still reads 4 mV/ps.
+    t = np.arange(0, 6.1e-9, 1e-12)
+    waves = {"xdcc.rise_ramp": triangle_wave(t + 0.2e-9, 2e9, 5e9),
+             "xdcc.rise_mid": np.zeros(t.size),
+             "xdcc.xrise_conv.amp": triangle_wave(t - 0.6e-9, 4e9, 40e9)}
+    stage = pulses.Stage("dcc", "t1", "rise", ("xdcc.xrise_conv.amp",), ("xdcc.x",), "path", "rise")
+    rj, shares, table = pulses.clock_jitter([stage], [2e-3], [0.0], t, waves, 1e-9)
+    assert table["t1"][1] == pytest.approx(4e9, rel=1e-3)
+    assert shares["dcc"] == pytest.approx(0.5e-12 / np.sqrt(2), rel=1e-3)
+
+
+def test_a_corrector_stage_that_misses_a_whole_cycle_fails(pulses):
+    t = np.arange(0, 6e-9, 1e-12)
+    waves = {"xdcc.rise_ramp": triangle_wave(t + 0.2e-9, 2e9, 5e9),
+             "xdcc.rise_mid": np.zeros(t.size),
+             "xdcc.xrise_conv.amp": np.where(t < 3.5e-9, triangle_wave(t - 0.4e-9, 4e9, 40e9), -0.2)}
+    stage = pulses.Stage("dcc", "t1", "rise", ("xdcc.xrise_conv.amp",), ("xdcc.x",), "path", "rise")
+    with pytest.raises(pulses.BenchError, match="does not cross"):
+        pulses.clock_jitter([stage], [2e-3], [0.0], t, waves, 1e-9)
