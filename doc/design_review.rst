@@ -240,3 +240,187 @@ Findings from the first lane and the review of the changes
      - risks the duty row
      - Not used. The corrector's ramps are built from copies of the tuned stage (L2).
      - Rows ``dcc_step`` and ``dcc_range``.
+
+Findings from the trained lane and the review of the changes
+------------------------------------------------------------
+
+The trained lane was read again, netlists, benches, logic and model, and its benches were run on
+cases outside CI (T1 to T18). The fixes were then read once more by a reviewer who had no part in
+them, by arithmetic and two small scripts (B1 to B5). The figures in the last column come from the
+benches named there, on the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1, B4
+     - The duty bench read the pad on one 1010 pattern at the channel preset, where the even bits
+       are always the ones, so an offset in the line, pre-drivers or driver read as even/odd
+       mismatch. At P2 the pre and post taps bring the other clock parity's edges to each pad
+       crossing, which scales the mux's even/odd error by about 0.31.
+     - blocks the duty row with mismatch
+     - The pad is read at the flat preset P0 on 1010, one repeated bit and 0101 in one
+       transient. Half the sum of the two signed readings is the even/odd mismatch and half
+       their difference the pulse-width distortion. The figure at P2 is printed beside it.
+     - Row ``ui_mismatch`` on the duty bench's ``ui_mismatch_ps`` at P0, with
+       ``pulse_width_distortion_ps`` and ``ui_mismatch_p2_ps`` printed at every corner and
+       sample. Tests of the read on synthetic waves with a known even/odd offset and crossing
+       shift in both orders and signs, and on waves with too few bits or a garbled pattern.
+   * - T2
+     - The corrector's held bank was one unit scaled by 25, and its varactor carried ``m``
+       without ``vm``, so the bank drew as one unit.
+     - risks the duty row with mismatch
+     - The varactors carry their count in ``vm``, which the kit both multiplies by and divides
+       its draw by, and every other arrayed device carries ``mult`` beside ``m``. The bank is
+       21 fixed units and switched groups of 1, 2 and 4.
+     - ``tests/test_arrays.py`` reads every block in ``analog/``.
+   * - T3, B2
+     - The corrector's own shift under mismatch spread 22 ps at one sigma, and with the 3.41 ps
+       step at ff a 45 % clock stays off the rail only while that shift is below 0.5 ps.
+     - blocks the duty row with mismatch
+     - An offset bank of 21 to 28 units on the held edge (``dcc_bank``, reset 4), which cold
+       training steps one code toward the middle whenever a duty search ends at code 0 or 31.
+       The corrector's converters in regular-threshold pairs (attempt 9 of the mismatch note)
+       were tried again and not kept, because they lost 5.6 ps of range at ss and 3.8 ps at ff.
+     - Logic bench cases ``duty_balance_31.6``, ``duty_bank_high``, ``duty_bank_low`` (ready,
+       bank moved) and ``dcc_beyond_bank_high`` (time-out), all passing. The duty
+       bench's three samples at tt with the bank: 5.11 ps at bank 3, then two samples whose
+       balance lies about eight codes above the fine range, so the bank ends at 0 and the loop
+       times out (27.35 and 0.16 ps read at the rail). Row ``ui_mismatch_with_mismatch`` stays
+       pending.
+   * - T4
+     - A phase that touched full scale set the rail flag, which held ``ready`` low, so a duty
+       balance of 30.3 was refused although it holds a valid mean.
+     - blocks the duty row at ff
+     - The rail flags are status. Only a time-out holds ``ready`` low.
+     - Logic bench cases ``duty_balance_30.3`` and ``duty_balance_30.7`` (ready, rail set, 30.5
+       held) and the beyond-range cases (time-out), all passing.
+   * - T5
+     - With both time-out bits removed from ``flags`` the logic bench still passed.
+     - risks S3
+     - Cases with a drift during idle that reaches no rail, one for each loop.
+     - Logic bench cases ``idle_drift_dll_timeout`` and ``idle_drift_dcc_timeout``. With the
+       time-out bits removed on a scratch copy both fail.
+   * - T6
+     - The planted logic slip was judged by a pytest test, not by the logic bench row.
+     - fault coverage
+     - The fault ``logic_chop_late`` names ``spec:logic_bench``.
+     - The faults in ``signoff run``. On a scratch copy the patched bench reports 26 failures
+       of 30.
+   * - T7
+     - With the trim residual the two trackers of the S1 cases sat on different code pairs, so
+       a half bit forced to 0 still passed.
+     - risks S1
+     - The S1 cases run on a comparator whose offset the trim cancels exactly.
+     - Logic bench cases ``balance_28.05`` and ``balance_28.95`` (28.5 held, both passing). With
+       the half bit forced to 0 on a scratch copy ``balance_28.95`` fails.
+   * - T8
+     - The model's RJ was the clock buffer's output noise at its DC balance, where the chain's
+       gain is 800 to 17,000, over its transient slew, so it read 9.21 ps at ff.
+     - model eye wrong at ff
+     - Each stage of the clock path from the corrector to the mux is read by ``.noise`` at an
+       operating point that puts it at its own transition, divided by its own slope in the
+       transient, and the stages add in quadrature. The bench prints each block's share.
+     - Model bench ``rj_ps`` with ``rj_dcc_ps``, ``rj_clk_cml_ps`` and ``rj_mux_ps``: 1.68 ps at
+       tt and 1.44 ps at ff, of which the buffer and the mux give 0.21 and 0.14 ps. The
+       corrector's slow ramp gives the rest (note on the clock path's random jitter).
+   * - T9
+     - The model's clock bench loaded the CML clock with the mux alone.
+     - model DJ inconsistent
+     - Every block deck of the model reads its wire loads from ``dewtap_tx`` and
+       ``dewtap_loops``, and the duty sense loads the CML clock. The duty bench's decks carry the
+       same wires.
+     - Model bench ``duty_mismatch_ps`` against the duty bench's ``ui_mismatch_raw_ps`` and
+       ``ui_mismatch_ps`` in the README's results. The model's figure is at the mux and the
+       duty bench's at the pad, and they still differ (note on the model's block loads).
+   * - T10
+     - The model was compared with the transistors on eye height alone, which 25 ps of duty
+       mismatch moves by 0.2 %.
+     - model validity
+     - The lane bench also prints the model's error on eye width, and the near-end even/odd
+       mismatch and pulse-width distortion of the counted bits, fitted jointly by least squares
+       to every near-end crossing, from the transistors and from the model.
+     - Lane bench ``model_eye_width_error_pct``, ``near_even_odd_ps`` and
+       ``model_near_even_odd_ps``, with tests of the fit on synthetic crossings.
+   * - T11, B3
+     - The loop curves between the characterised codes are straight lines, and the settling wait
+       and the comparator's delay were constants.
+     - risks the loop rows at the held code
+     - After training, each loop bench takes the comparator's decision on transistors at each
+       chop phase's own held average minus and plus one code, with the half bit kept and the
+       rail's setting where a side would pass it. The comparator's delay is measured at the
+       corner from both edges, and the loops' settling times are measured at the corner.
+     - Rows ``delay_held_code`` and ``duty_held_code``. The line bench's check found the delay
+       loop 1.3 to 1.7 codes off its balance at ss and ff through codes 4, 32 and 60, so it now
+       reads 4, 36, 44 and 60 (note on the delay loop's held-code check). The
+       comparator's delay reads 1.54, 2.35 and 1.01 ns at tt, ss and ff, and the settling
+       times sit well inside the logic's waits (line bench ``dll_settle_ns`` about 60 ns against
+       152 ns, duty bench ``duty_settle_ns`` 17 to 32 ns against 104 ns).
+   * - T12
+     - The channel's pulse was checked over 30 ns, while the lane counts bits to about 80 ns and
+       the model carries 524 ns of tail.
+     - risks the channel row's meaning
+     - The pulse is checked over the model's 524 ns, with the FFT's wrapped tail taken out.
+     - Row ``channel_pulse_fit``, 0.0276 % over 524 ns (0.0349 % over 30 ns before).
+   * - T13
+     - A preset with a tap of zero units could not be modelled, because the tap's step was
+       divided by its unit count.
+     - blocks the model's presets
+     - Each tap's step is measured with its segment on and taken per unit.
+     - Model tests for each of P0 to P3.
+   * - T14
+     - The four-stage gain at 50 MHz is -2.41, -0.28 and -6.56 dB at tt, ss and ff.
+     - risks flatness extracted
+     - Printed as ``lowfreq_gain_db`` at every corner and sample. The negative capacitance is to
+       be set again on the extracted line.
+     - Line bench: -2.405, -0.266 and -6.587 dB (tt, ss, ff), -2.40, -2.10 and -2.20 dB in the
+       three samples at tt. The extracted line is not drawn yet.
+   * - T15, B5
+     - Offsets in the line and pre-drivers shift each pad crossing, and the pulse-width
+       distortion that T1 separates had no budget line.
+     - risks the eye width under mismatch
+     - Budget 100 ps at 3 sigma for the length of a one-bit minus a zero-bit, printed as
+       ``pulse_width_distortion_ps``. Its cure if missed is larger line and pre-driver pairs or a
+       trim at each tap's pre-driver.
+     - Duty bench ``pulse_width_distortion_ps``: 0.19, -0.25 and 1.43 ps nominal at tt, ss and
+       ff, and -41.2, +32.5 and -107.5 ps in the three samples at tt, an rms of about 67 ps
+       against the 100 ps at 3 sigma, so the budget is missed under mismatch (pending row
+       ``pulse_width_distortion``).
+   * - T16
+     - At a process corner outside CI's three the model part stopped on the tap deck's operating
+       point, a varactor ``cosh`` overflow during source stepping.
+     - blocks the recorded PVT sweep
+     - An overflow that ngspice leaves for a stepping that then completes is not a failure.
+       The clock decks start from the tuning node and varactor wells set by ``.nodeset`` at the
+       held code. The tap and lane decks keep their chain of steppings, because the same cards
+       made source stepping fail at ff.
+     - Model bench at sf_100C_1v71 and fs_n40C_1v89 from a scratch configuration (note on the
+       operating points of the model's decks).
+   * - T17
+     - A channel 27 % longer overflowed in the ABCD to S conversion at 500 GHz.
+     - blocks the channel sweeps
+     - Every ABCD term is scaled by exp(-gamma l) in closed form, so S21 stays finite for any
+       length and loss. Today's channel gives the same S-parameters to 8.8e-16.
+     - Channel tests against the matched and mismatched line at 4 times today's length and at
+       1000 m.
+   * - T18
+     - The duty loop was characterised at codes 16 and 31 only, so a 55 % clock stopped the duty
+       bench.
+     - blocks the 55 % case
+     - The duty loop is characterised at codes 0 and 31, with the shape between them from the
+       corrector sweep. At tt the bench also trains for a 55 % clock on the typical
+       characterisation, with the sweep's codes 0 and 16 run again at 55 %, and reads the pad.
+     - Row ``ui_mismatch_55``. Duty bench ``ui_mismatch_55_ps`` 3.81 ps at tt with the
+       bank (15.10 ps before the logic moved the bank).
+   * - B1
+     - A second pad run, a code more and four held-code runs would at least double a duty run,
+       about 260 CPU minutes for CI.
+     - blocks CI on a smaller machine
+     - Both polarities in one transient, the held-code points in as few runs as hold, the 55 %
+       case at typical alone.
+     - The CPU of each bench in the CI log (README, CPU).
