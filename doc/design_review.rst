@@ -289,9 +289,9 @@ benches named there, on the schematic with estimated wire loads.
        were tried again and not kept, because they lost 5.6 ps of range at ss and 3.8 ps at ff.
      - Logic bench cases ``duty_balance_31.6``, ``duty_bank_high``, ``duty_bank_low`` (ready,
        bank moved) and ``dcc_beyond_bank_high`` (time-out), all passing. The duty
-       bench's three samples at tt with the bank: 5.11 ps at bank 3, then two samples whose
+       bench's three samples at tt with the bank: 5.49 ps at bank 3, then two samples whose
        balance lies about eight codes above the fine range, so the bank ends at 0 and the loop
-       times out (27.35 and 0.16 ps read at the rail). Row ``ui_mismatch_with_mismatch`` stays
+       times out (25.07 and 0.42 ps read at the rail). Row ``ui_mismatch_with_mismatch`` stays
        pending.
    * - T4
      - A phase that touched full scale set the rail flag, which held ``ready`` low, so a duty
@@ -326,8 +326,8 @@ benches named there, on the schematic with estimated wire loads.
      - Each stage of the clock path from the corrector to the mux is read by ``.noise`` at an
        operating point that puts it at its own transition, divided by its own slope in the
        transient, and the stages add in quadrature. The bench prints each block's share.
-     - Model bench ``rj_ps`` with ``rj_dcc_ps``, ``rj_clk_cml_ps`` and ``rj_mux_ps``: 1.68 ps at
-       tt and 1.44 ps at ff, of which the buffer and the mux give 0.21 and 0.14 ps. The
+     - Model bench ``rj_ps`` with ``rj_dcc_ps``, ``rj_clk_cml_ps`` and ``rj_mux_ps``: 1.64, 1.84
+       and 1.40 ps at tt, ss and ff, of which the buffer and the mux give 0.21, 0.32 and 0.14 ps. The
        corrector's slow ramp gives the rest (note on the clock path's random jitter).
    * - T9
      - The model's clock bench loaded the CML clock with the mux alone.
@@ -360,7 +360,9 @@ benches named there, on the schematic with estimated wire loads.
        reads 4, 36, 44 and 60 (note on the delay loop's held-code check). The
        comparator's delay reads 1.54, 2.35 and 1.01 ns at tt, ss and ff, and the settling
        times sit well inside the logic's waits (line bench ``dll_settle_ns`` about 60 ns against
-       152 ns, duty bench ``duty_settle_ns`` 17 to 32 ns against 104 ns).
+       152 ns, duty bench ``duty_settle_ns`` 17 to 32 ns against 104 ns). The line bench's check
+       reads 1 in the three samples at ss and in one at ff, which no row judges (pending row
+       ``delay_held_code_samples``).
    * - T12
      - The channel's pulse was checked over 30 ns, while the lane counts bits to about 80 ns and
        the model carries 524 ns of tail.
@@ -387,10 +389,10 @@ benches named there, on the schematic with estimated wire loads.
      - Budget 100 ps at 3 sigma for the length of a one-bit minus a zero-bit, printed as
        ``pulse_width_distortion_ps``. Its cure if missed is larger line and pre-driver pairs or a
        trim at each tap's pre-driver.
-     - Duty bench ``pulse_width_distortion_ps``: 0.19, -0.25 and 1.43 ps nominal at tt, ss and
-       ff, and -41.2, +32.5 and -107.5 ps in the three samples at tt, an rms of about 67 ps
+     - Duty bench ``pulse_width_distortion_ps``: 0.16, -0.30 and 1.58 ps nominal at tt, ss and
+       ff, and -41.2, +31.1 and -103.8 ps in the three samples at tt, an rms of about 65 ps
        against the 100 ps at 3 sigma, so the budget is missed under mismatch (pending row
-       ``pulse_width_distortion``).
+       ``pulse_width_distortion_budget``).
    * - T16
      - At a process corner outside CI's three the model part stopped on the tap deck's operating
        point, a varactor ``cosh`` overflow during source stepping.
@@ -415,7 +417,7 @@ benches named there, on the schematic with estimated wire loads.
      - The duty loop is characterised at codes 0 and 31, with the shape between them from the
        corrector sweep. At tt the bench also trains for a 55 % clock on the typical
        characterisation, with the sweep's codes 0 and 16 run again at 55 %, and reads the pad.
-     - Row ``ui_mismatch_55``. Duty bench ``ui_mismatch_55_ps`` 3.81 ps at tt with the
+     - Row ``ui_mismatch_55``. Duty bench ``ui_mismatch_55_ps`` 4.92 ps at tt with the
        bank (15.10 ps before the logic moved the bank).
    * - B1
      - A second pad run, a code more and four held-code runs would at least double a duty run,

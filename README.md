@@ -6,7 +6,9 @@ pair through a three-tap FFE. The taps are spaced by tunable first-order all-pas
 than flip-flops, and a 16 mA segmented CML driver with 50 ohm loads sums them at the pad. The lane
 trains itself: the logic trims the comparator, locks two replica stages in quadrature at 500 MHz
 through a Gilbert multiplier, and calibrates the duty cycle of the half-rate mux clock, each loop
-with one search and one tracker per chop phase. A Python model gives the statistical eye.
+with one search and one tracker per chop phase. The duty corrector's fine range is centred by an
+offset bank that cold training steps whenever a duty search ends on a rail. A Python model gives
+the statistical eye.
 
 ```
  ser_data[7:0] @250M      clk250        clk500         clk1g -> [dcc] -> [clk_cml]
@@ -25,7 +27,7 @@ with one search and one tracker per chop phase. A Python model gives the statist
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of revision f0e552e (its `signoff
+Every figure below comes from one `.ci/run` on a clean clone of revision 8a640ed (its `signoff
 run signoff/lane.toml`), on the schematics with estimated wire loads (nothing is drawn yet), at the
 three corners of the specification: tt_025C_1v80, ss_100C_1v71 (1.71 V, 100 C, resistors and
 capacitors high) and ff_n40C_1v89 (1.89 V, -40 C, low). Loop rows are measured at the codes that
@@ -40,22 +42,33 @@ at a BER of 1e-12 with the RJ and DJ it states as a dual-Dirac pair and no volta
 |---|---|---|---|---|---|---|
 | bit_errors (of bits_counted) | 0 | 0 | 0 | 0 | met | lane |
 | bits_counted | at least 127 | 127 | 127 | 127 | met | lane |
-| eye_height (mV) | at least 60 at ss | 143.3 | 156.8 | 131.1 | met at ss on the schematic, extracted line not drawn | lane |
-| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.8906 | 0.8594 | 0.9062 | met at ss on the schematic | lane |
+| eye_height (mV) | at least 60 at ss | 143.4 | 158.3 | 130.7 | met at ss on the schematic, extracted line not drawn | lane |
+| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.9062 | 0.875 | 0.9062 | met at ss on the schematic | lane |
 | power (mW) | at most 200 at tt | 125.9 | 116.9 | 132.8 | met | lane |
-| model_eye_error (%) | at most 20 | 1.957 | 0.2607 | 3.091 | met | lane |
-| lane CPU (s), whole bench / transient |  | 1078 / 724 | 1097 / 744 | 1156 / 769 |  | lane |
-| delay_two_stage, nominal (ps) | 470 to 530 | 495.16 | 489.82 | 503.44 | met | line |
-| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 480.51, 478.53, 474.58 | 476.43, 477.83, 478.58 | 488.23, 488.93, 476.72 | met | line |
-| pulse_peak_spacing (ps) | printed (stretch) | 374.3 | 341.14 | 412.6 | printed | line |
-| gain_flatness (dB) | at most 1.5 | 0.529 | 0.765 | 0.99 | met | line |
+| model_eye_error (%), height | at most 20 | 1.974 | 0.5507 | 3.152 | met | lane |
+| model_eye_width_error (%) | printed | 5.172 | 5.357 | 3.448 | printed | lane |
+| near-end even/odd (ps), lane / model, P2 | printed | 3.902 / 4.819 | -11.39 / 2.418 | 1.294 / 2.198 | printed | lane |
+| near-end pulse-width distortion (ps), lane / model | printed | 2.482 / 1.369 | 5.997 / 2.758 | 3.106 / 1.606 | printed | lane |
+| lane CPU (s), whole bench / transient |  | 1745 / 1044 | 1793 / 1064 | 2034 / 1082 |  | lane |
+| delay_two_stage, nominal (ps) | 470 to 530 | 495.16 | 496.40 | 498.64 | met | line |
+| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 480.51, 478.53, 476.86 | 475.18, 477.83, 481.32 | 484.93, 485.53, 473.13 | met | line |
+| pulse_peak_spacing (ps) | printed (stretch) | 374.3 | 342.31 | 411.86 | printed | line |
+| gain_flatness (dB) | at most 1.5 | 0.529 | 0.657 | 1.034 | met | line |
+| lowfreq_gain (dB), four stages at 50 MHz | printed | -2.405 | -0.266 | -6.587 | printed | line |
 | delay_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | line |
-| ui_mismatch (ps) | at most 12 | 0.23 | 5.82 | 8.1 | met | duty |
-| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | every sample stopped: balance beyond code 31 |  |  | missed, pending | duty |
-| ui_mismatch_uncorrected (ps) | printed (stretch) | 58.19 | 18.29 | 106.11 | printed | duty |
-| dcc_step (ps) | at most 4 (stretch) | 3.85 | 3.954 | 3.408 | met | duty |
-| dcc_range (ps) | at least 120 (stretch) | 114.64 | 118.4 | 102.62 | missed | duty |
+| delay_held_code (phases) | 0 | 0 | 0 | 0 | met | line |
+| comparator delay (ns), delay loop settling (ns, logic waits 152) | printed | 1.544, 61.6 | 2.345, 61.9 | 1.012, 59.6 | printed | line |
+| ui_mismatch (ps), P0 | at most 12 | 3.36 | 14.29 | 6.07 | missed at ss, pending | duty |
+| ui_mismatch_p2 (ps), P2 | printed | 2.45 | 6.10 | 3.17 | printed | duty |
+| pulse_width_distortion (ps), P0 | printed | 0.16 | -0.30 | 1.58 | printed | duty |
+| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | 5.49, 25.07, 0.42 (the last two timed out, read at the rail) |  |  | missed, pending | duty |
+| ui_mismatch_55 (ps), 55 % clock | at most 12 at tt | 4.92 |  |  | met | duty |
+| ui_mismatch_uncorrected (ps) | printed (stretch) | 92.01 | 42.37 | 128.62 | printed | duty |
+| dcc_step (ps) | at most 4 (stretch) | 3.905 | 3.988 | 3.381 | met | duty |
+| dcc_range (ps) | at least 120 (stretch) | 116.65 | 120.44 | 104.25 | missed at tt and ff | duty |
 | duty_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | duty |
+| duty_held_code (phases) | 0 | 0 | 0 | 0 | met | duty |
+| held duty bank, bank step (codes), duty settling (ns, logic waits 104) | printed | 4, 0.994, 23.49 | 4, 0.921, 31.87 | 4, 1.033, 17.04 | printed | duty |
 | deemphasis_max (dB) | at least 8 | 8.49 | 8.6 | 8.46 | met | driver |
 | deemphasis_off (dB) | at most 0.1 | -0.00412 | 0.00804 | 0.0124 | met | driver |
 | pad_capacitance (fF) | at least 200 | 252 | 290 | 214 | met | driver |
@@ -63,25 +76,28 @@ at a BER of 1e-12 with the RJ and DJ it states as a dual-Dirac pair and no volta
 | cold_training (us) | at most 20 | 13.24 | 13.24 | 13.24 | met | model |
 | cold_training_stretch (us) | at most 8 (stretch) | 13.24 | 13.24 | 13.24 | missed | model |
 | idle_return (us) | printed (stretch) | 9.356 | 9.356 | 9.356 | printed | model |
-| model_eye_height (mV), BER 1e-12 | printed (stretch) | 124.0 | 137.6 | 101.6 | printed | model |
-| model_rj (ps rms) | printed (stretch) | 0.5658 | 0.2763 | 9.213 | printed | model |
-| model_dj (ps pp) | printed (stretch) | 12.66 | 14.22 | 7.015 | printed | model |
-| held delay and duty codes |  | 42.5, 27.5 | 36.5, 28.5 | 43, 25.5 |  | model |
-| model bench CPU (s) |  | 303 | 298 | 357 |  | model |
+| model_eye_height (mV), BER 1e-12 | printed (stretch) | 124.0 | 138.9 | 111.8 | printed | model |
+| model_rj (ps rms): whole path, corrector, CML clock buffer, mux | printed (stretch) | 1.638, 1.624, 0.206, 0.042 | 1.842, 1.814, 0.314, 0.066 | 1.401, 1.394, 0.140, 0.031 | printed | model |
+| model_dj (ps pp) | printed (stretch) | 3.072 | 0.4489 | 0.9225 | printed | model |
+| held delay and duty codes |  | 42.5, 25.5 | 38.5, 26.5 | 41.5, 24.5 |  | model |
+| model part CPU (s), in the lane bench |  | 696 | 723 | 946 |  | model |
 | channel_loss (dB) | 14 to 14.5 | 14.20 |  |  | met | channel |
-| channel_pulse_fit (%) | at most 5 | 0.0349 |  |  | met | channel |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0 failures of 21 cases, 0 unknowns |  |  | met | logic |
+| channel_pulse_fit (%), over 524 ns | at most 5 | 0.0276 |  |  | met | channel |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0 failures of 30 cases, 0 unknowns |  |  | met | logic |
 | flow rows | as locked |  |  |  | not built, pending |  |
 
-The logic bench runs the RTL in Icarus on synthetic plants, so no corner applies to it. The model's
-RJ is the clock buffer's output noise at its DC crossing over the clock's slew. At ff_n40C_1v89 the
-mirrored-edge buffer's crossing has a small-signal gain of about 800 in a DC sweep and 17,000 in the
-model's own noise deck (see the note on the CML clock buffer's duty offset), so its 9.21 ps reads
-high against 0.57 ps at tt and 1.29 ps with the first buffer; we have not found why the two decks
-differ.
-
-The far-end eye at tt_025C_1v80 from the lane bench of that run, the training trace from the lane
-bench's model part at tt_025C_1v80 (the RTL in Icarus on the loop curves measured on transistors at that corner),
+The logic bench runs the RTL in Icarus on synthetic plants, so no corner applies to it. The duty
+bench reads the pad at the flat preset P0 on 1010, one repeated bit and 0101 in one transient. Half
+the sum of the two signed readings is the even/odd mismatch and half their difference the
+pulse-width distortion (a one-bit's length minus a zero-bit's). At ss the pad reads 14.29 ps since
+the duty decks carry the CML clock's lane wire loads, against 10.85 ps without them at the same
+duty code (see the note on the duty bench's clock wire loads). The model's RJ is each clock-path
+stage's own noise at its own transition over its own slope, summed in quadrature, and the duty
+corrector's slow ramp gives nearly all of it. In the mismatch samples the line bench's held-code
+check found one phase off by more than a code in the three samples at ss and in one at ff, which
+no row judges yet (pending).
+The far-end eye at tt_025C_1v80 and the training trace from the lane bench's model part at
+tt_025C_1v80, both from the CI run of 8a640ed (the RTL in Icarus on the loop curves measured on transistors at that corner),
 and the channel's insertion loss from the channel model:
 
 ![far-end eye at typical](doc/plots/lane_eye_tt_025C_1v80.png)
@@ -89,7 +105,7 @@ and the channel's insertion loss from the channel model:
 ![channel insertion loss](doc/plots/channel_loss.png)
 
 Supply current at typical by block, from `tools/power_by_block.py` on the lane bench's run folder
-of that CI run at its held codes (dll 42.5, dcc 27.5): the whole lane deck with each block on its
+of the CI run of f0e552e (not rerun since) at its held codes (dll 42.5, dcc 27.5): the whole lane deck with each block on its
 own 0 V sense source, averaged from 8 to 12 ns after the operating point (schematic, one word-clock
 period of the RTL's PRBS7), against the budget of the architecture:
 
@@ -134,7 +150,7 @@ with pip (cocotb comes from `requirements.txt`), and the SKY130 PDK under `$PDK_
 | `analog/` | one SPICE subcircuit a block on the SKY130 kit; `delay_line.spice`, `replica.spice`, `dewtap_loops.spice` and `dewtap_tx.spice` are the levels above the leaves |
 | `rtl/` | `dewtap_ctrl` in SystemVerilog: sequencer, loop engine, trim, PRBS, 16:8 stage, registers; `make rtl` synthesises it for sky130hd |
 | `benches/` | sign-off benches (`lane.py` for the model and lane benches, `line.py`, `duty.py`, `driver.spice`, `channel.py`, `logic/`), loop characterisations (`dll_loop.py`, `duty_loop.py`, `comparator.py`, `pulses.py`), design benches in `blocks/`, and a behavioural stand-in in `behavioural/` that is never signed off |
-| `dewtap/` | Python: the channel, the statistical model, the loop plant, the training harness that runs the RTL in Icarus, PRBS generators and the lane's measurements |
+| `dewtap/` | Python: the channel, the statistical model, the loop plant, the training harness that runs the RTL in Icarus, the held-code points, PRBS generators and the lane's measurements |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `tools/` | `corner_header.py`, which writes the plain-ngspice corner headers that the design benches include (`make corners`), and `power_by_block.py`, which splits the lane's supply current by block from a lane run folder |
 | `tests/` | pytest tests of the measurements, the model, the plant and harness, the loop characterisations, and the fault patches in `faults/` |

@@ -46,3 +46,18 @@ At sf_100C_1v71 the model bench trained and ran every deck to its figures, both 
 | `cpu_seconds` | 523.6 | 636.6 |
 
 At fs_n40C_1v89 the model bench on ed90c72 stopped after training, before any block deck: the duty loop's phase codes reached the rail (flags 0x08, `dcc_rail`), and ready stayed low for the 40 us watched (cold codes: delay 44.5, duty 30.5). It printed `training_us` 40 (the span watched, a lower bound), `training_ready` 0, `training_flags` 8 and `cpu_seconds` 362.1. The model bench on f7b38ee stopped in the same place with the same figures and `cpu_seconds` 281.9. None of the changes here reaches the training, and the offset bank that the sequencer is to step from such a rail is not in the logic yet, so the block decks were not reached at that corner.
+
+## After the offset bank and the settled corrector wells
+
+The same scratch configuration was run again on the merged tree (8a640ed, schematic, nominal), with
+the logic's offset bank and the duty decks that start the corrector's wells settled. Both skewed
+corners then trained and ran every deck to its figures:
+
+| Figure | sf_100C_1v71 | fs_n40C_1v89 |
+|---|---|---|
+| `training_us` | 13.36 | 13.24 |
+| `eye_height_mv` | 135.6 | 112.3 |
+| `rj_ps` (corrector, buffer, mux) | 1.729 (1.709, 0.2592, 0.05591) | 1.499 (1.491, 0.1507, 0.0326) |
+| `dj_ps` | 5.458 | 2.015 |
+| `dll_applied`, `dcc_applied`, `dcc_bank` | 41.5, 23.5, 4 | 43, 27.5, 4 |
+| `model_cpu_seconds` | 726 | 789.4 |
