@@ -88,34 +88,13 @@ def data_sources(groups):
     return lines
 
 
-def subckt_bodies(text):
-    """Ports and instance lines of each subcircuit, by name; definitions may nest."""
-    bodies = {}
-    stack = []
-    for line in pulses.logical_lines(text):
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            stack.append(fields[1])
-            bodies[fields[1]] = {"ports": [f for f in fields[2:] if "=" not in f],
-                                 "instances": []}
-        elif keyword == ".ends" and stack:
-            stack.pop()
-        elif stack and keyword.startswith("x"):
-            nodes = [f for f in fields[1:] if "=" not in f]
-            bodies[stack[-1]]["instances"].append((fields[0], nodes[:-1], nodes[-1]))
-    return bodies
-
-
 def latch_conditions(text, top="dewtap_tx", instance="xtx"):
     """.ic lines that start every serializer latch holding a zero.
 
     Without them the operating point decides the latches' states, and the channel's long
     tail carries that start into the counted bits.
     """
-    bodies = subckt_bodies(text)
+    bodies = pulses.subckt_bodies(text)
     if top not in bodies:
         raise ValueError(f"no subcircuit {top} in the netlist")
     lines = []

@@ -512,11 +512,8 @@ def operating_points(indexed, levels=None):
     return lines
 
 
-def varactor_wells(text, instances):
-    """Flattened names of every kit varactor's well and internal plate under the given instances.
-
-    instances are (name, nets, subcircuit) of the deck's own level.
-    """
+def subckt_bodies(text):
+    """Ports and instance lines of each subcircuit, by name; definitions may nest."""
     bodies = {}
     stack = []
     for line in logical_lines(text):
@@ -533,7 +530,15 @@ def varactor_wells(text, instances):
         elif stack and keyword.startswith("x"):
             nodes = [f for f in fields[1:] if "=" not in f]
             bodies[stack[-1]]["instances"].append((fields[0], nodes[:-1], nodes[-1]))
+    return bodies
 
+
+def varactor_wells(text, instances):
+    """Flattened names of every kit varactor's well and internal plate under the given instances.
+
+    instances are (name, nets, subcircuit) of the deck's own level.
+    """
+    bodies = subckt_bodies(text)
     wells = set()
 
     def walk(name, nets, block, path):
