@@ -61,3 +61,12 @@ The corrector's CMOS gates ahead of the cells (the input buffers, the window gat
 - The whole path's DC balance with each stage's own devices (no held inputs): the pair gate drivers sat near the supply and read almost no noise, and the falling cell could not be balanced.
 - The corrector's points in the whole path's deck, with the line: each DC point took about 0.4 CPU s, and the two searches about 80 s. They now run in a deck of the corrector and the buffer alone.
 - Noise summaries printed as text took about 0.9 s a run, and are now written as ASCII raw files (0.2 s).
+
+## A ramp at the end of the run
+
+The first model bench at ss_100C_1v71 on the merged tree stopped with "stage rise_converter_third
+does not cross 0.5732 V after its ramp". The clock run ends at 8.5 ns and the last rising-edge ramp
+crossed at 8.423 ns, while the converter's third stage crosses about 80 ps after its ramp at ss,
+so that stage had no crossing inside the run. Ramps in the run's last half period are now left
+out, and the same run's waves then give `rj_ps` 1.842 (of which `rj_dcc_ps` 1.814). A test puts
+a ramp 0.3 ns before the end, and another, in which a stage misses a whole cycle, must still fail.
