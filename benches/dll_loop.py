@@ -54,6 +54,8 @@ UNUSED_BIAS = ("ib_mux", "ib_line", "ib_pre", "ib_main", "ib_post", "ib_drv", "i
 # 0.1 mV at tt_025C_1v80, where a hold alone left 0.3 to 0.6 mV.
 LEAD_TIME_CONSTANTS = 2
 
+KLU_CARD = ".options klu"
+
 LOOP_PORTS = ("clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half "
               "cmp_q ib_rep ib_ref ib_mult vdd 0 dewtap_loops")
 
@@ -79,17 +81,32 @@ def trim_bits(trim):
     return code_bits(int(trim) & 0x1F, TRIM_BITS)
 
 
-def pwl(levels, times):
-    """PWL text for a CMOS line that takes levels[k] (0, 1 or a parameter name) from times[k] on."""
-    def volts(level):
-        return "{vdd}" if level == 1 else "0" if level == 0 else "{" + level + "*vdd}"
-
+def pwl_points(levels, times):
     points = [(0.0, levels[0])]
     for level, time in zip(levels[1:], times[1:]):
         if level != points[-1][1]:
             points.append((time, points[-1][1]))
             points.append((time + EDGE, level))
-    return "pwl(" + " ".join(f"{t * 1e9:.4f}n {volts(b)}" for t, b in points) + ")"
+    return points
+
+
+def pwl(levels, times):
+    """PWL text for a CMOS line that takes levels[k] (0, 1 or a parameter name) from times[k] on."""
+    def volts(level):
+        return "{vdd}" if level == 1 else "0" if level == 0 else "{" + level + "*vdd}"
+
+    return "pwl(" + " ".join(f"{t * 1e9:.4f}n {volts(b)}" for t, b in pwl_points(levels, times)) + ")"
+
+
+def alter_pwl(source, levels, times):
+    """Control line that gives a CMOS line's PWL source the levels (0 or 1) from times on.
+
+    The rail comes from the vector vhigh, which the control block sets from the supply source.
+    """
+    if any(level not in (0, 1) for level in levels):
+        raise ValueError(f"levels must be 0 or 1, got {levels!r}")
+    values = " ".join(f"{t:.6g} {'$&vhigh' if b else '0'}" for t, b in pwl_points(levels, times))
+    return f"alter {source} pwl = [ {values} ]"
 
 
 def timeline():
@@ -100,7 +117,7 @@ def timeline():
 
 
 def circuit_lines(header, netlist, top, title, code_sources, half_source, chop_source, strobe_source, trim=0,
-                  trim_half=0, parameters=()):
+                  trim_half=0):
     """The loops through dewtap_loops with their bias, clocks and tuning DAC, and the logic's lines
     as CMOS sources behind 50 ohm.
 
@@ -111,9 +128,11 @@ def circuit_lines(header, netlist, top, title, code_sources, half_source, chop_s
         raise ValueError(f"trim_half must be 0 or 1, got {trim_half!r}")
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in top]
-    if parameters:
-        lines += [""] + list(parameters)
     lines += [
+        "",
+        # KLU runs these decks faster than the default Sparse solver, and the comparator input
+        # it gives agrees within 10 uV.
+        KLU_CARD,
         "",
         "* supply and reference current",
         "vdd vdd 0 {vdd}",
@@ -170,18 +189,9 @@ def circuit_lines(header, netlist, top, title, code_sources, half_source, chop_s
         "* reference filter at its running average",
     ]
     lines += [f".ic v(xloops.xref.{node})={{vdd-{REFERENCE_DROP}}}" for node in REFERENCE_FILTER]
-    lines += [
-        "",
-        # The reset before each code drops these options, so every operating point comes from
-        # direct iteration and gmin stepping, and the kit varactor's cosh overflow is reported
-        # on the way (see the note on the corrector plates under KLU).
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "option noinit",
-        "option noopiter",
-        "option gminsteps=0",
-    ]
+    # Every operating point comes from direct iteration and gmin stepping, and the kit varactor's
+    # cosh overflow is reported on the way (see the note on the corrector plates under KLU).
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "option noinit"]
     return lines
 
 
@@ -199,24 +209,21 @@ def deck(header, netlist, top, codes, step_code, trim=0):
 
     Each code is held in chop phase 0 with a strobe at the end. The first and last codes are then
     held in phase 1 with another strobe, and the last steps on to step_code, whose own run gives
-    the value it settles to.
+    the value it settles to. Only the code sources change between the codes, so they are altered
+    in place, which costs no reset.
     """
     toggle, phase_end, read_end, step_end = timeline()
-    parameters = [".param code=0 step=0"]
-    for k in range(BITS):
-        parameters.append(f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}")
-        parameters.append(f".param next{k}={{floor(step/{2 ** k})-2*floor(step/{2 ** (k + 1)})}}")
-    code_sources = [pwl([f"bit{k}", f"next{k}"], [0.0, phase_end]) for k in range(BITS)]
-    lines = circuit_lines(header, netlist, top, "delay loop through dewtap_loops", code_sources, "0",
+    idle = pwl([0], [0.0])
+    lines = circuit_lines(header, netlist, top, "delay loop through dewtap_loops", [idle] * BITS, "0",
                           pwl([0, 1], [0.0, toggle]), strobes_pwl([toggle - STROBE_LEAD, phase_end - STROBE_LEAD]),
-                          trim=trim, parameters=parameters)
+                          trim=trim)
     for k, code in enumerate(codes):
         last = k == len(codes) - 1
         end = step_end if last else read_end if k == 0 else toggle + STROBE_HIGH
+        lines.append("let vhigh = @vdd[dc]")
+        for bit, (now, then) in enumerate(zip(code_bits(code), code_bits(step_code if last else code))):
+            lines.append(alter_pwl(f"vcode{bit}", [now, then], [0.0, phase_end]))
         lines += [
-            f"alterparam code = {code}",
-            f"alterparam step = {step_code if last else code}",
-            "reset",
             f"tran {MAX_STEP * 1e12:.0f}p {end * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p",
             f"wrdata code{code}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
             "destroy all",
@@ -225,28 +232,43 @@ def deck(header, netlist, top, codes, step_code, trim=0):
     return "\n".join(lines) + "\n"
 
 
+def failures(log):
+    """Lines of an ngspice log that report a failed analysis."""
+    # The varactor's cosh overflow is reported while the operating point is found.
+    return [line for line in log.splitlines()
+            if (line.lower().startswith("error") and "out of range for cosh" not in line)
+            or "simulation(s) aborted" in line or "timestep too small" in line.lower()]
+
+
 def run(work_dir, name, text, codes, stems=None):
     """Runs the deck and returns, for each code, its time and three waveform columns, and the CPU seconds.
 
-    Each code's waves are read from its stem (code{code} unless stems maps it) with .txt.
+    Each code's waves are read from its stem (code{code} unless stems maps it) with .txt. A deck
+    that fails on KLU is run once more on the default solver, and the CPU of both runs is counted.
     """
     work_dir = pathlib.Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
     stems = stems or {code: f"code{code}" for code in codes}
-    for code in codes:
-        (work_dir / f"{stems[code]}.txt").unlink(missing_ok=True)
-    (work_dir / f"{name}.sp").write_text(text)
-    before = os.times()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work_dir)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    log_path = work_dir / f"{name}.log"
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    # The varactor's cosh overflow is reported while the operating point is found.
-    failed = [line for line in log.splitlines()
-              if line.lower().startswith("error") and "out of range for cosh" not in line]
-    missing = [code for code in codes if not (work_dir / f"{stems[code]}.txt").exists()]
-    if result.returncode != 0 or failed or missing:
+    attempts = [text, text.replace(KLU_CARD + "\n", "")] if KLU_CARD in text else [text]
+    cpu = 0.0
+    for attempt in attempts:
+        for code in codes:
+            (work_dir / f"{stems[code]}.txt").unlink(missing_ok=True)
+        (work_dir / f"{name}.sp").write_text(attempt)
+        before = os.times()
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work_dir)
+        after = os.times()
+        cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        log_path = work_dir / f"{name}.log"
+        log = log_path.read_text(errors="replace") if log_path.exists() else ""
+        missing = [code for code in codes if not (work_dir / f"{stems[code]}.txt").exists()]
+        if result.returncode == 0 and not failures(log) and not missing:
+            break
+        if attempt is not attempts[-1]:
+            print(f"dll_loop: {name} failed on KLU, run again on the default solver", flush=True)
+            if log_path.exists():
+                log_path.rename(work_dir / f"{name}_klu.log")
+    else:
         raise BenchError(f"dll_loop: ngspice failed on {name} (exit {result.returncode}), see {log_path}")
     waves = {}
     for code in codes:
@@ -479,20 +501,13 @@ def held_timeline(count, hold, lead=0.0):
     return starts, [start + hold for start in starts]
 
 
-def parameter_pwl(levels, times):
-    """PWL text whose times are expressions in the parameter lead."""
-    points = [("0", levels[0])]
-    for level, time in zip(levels[1:], times[1:]):
-        if level != points[-1][1]:
-            points.append((f"{{lead+{time:.6g}}}", points[-1][1]))
-            points.append((f"{{lead+{time + EDGE:.6g}}}", level))
-    return "pwl(" + " ".join(f"{t} {{{b}*vdd}}" if isinstance(b, str) else f"{t} {'{vdd}' if b else '0'}"
-                             for t, b in points) + ")"
-
-
 def held_deck(header, netlist, top, runs, hold, trim=0, trim_half=0, lead=0.0):
     """One ngspice run through held_runs(), each transient from its own operating point after a
-    lead-in of lead seconds, each point held for hold seconds and then strobed."""
+    lead-in of lead seconds, each point held for hold seconds and then strobed.
+
+    The trim is the same in every transient, so only the sources of the code, half, chop and
+    strobe lines are altered between them.
+    """
     if not runs or any(not 1 <= len(points) <= 2 for points in runs):
         raise ValueError("each transient holds one or two points")
     for points in runs:
@@ -502,26 +517,22 @@ def held_deck(header, netlist, top, runs, hold, trim=0, trim_half=0, lead=0.0):
         code_bits(code)
         if half not in (0, 1):
             raise ValueError(f"half must be 0 or 1, got {half!r}")
-    parameters = [".param code=0 half=0 first=0 second=0 lead=0"]
-    parameters += [f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}" for k in range(BITS)]
-    starts, strobes = held_timeline(2, hold)
+    starts, strobes = held_timeline(2, hold, lead)
     strobe_levels = [0] + [1, 0] * len(strobes)
     strobe_times = [0.0] + [time for strobe in strobes for time in (strobe, strobe + STROBE_HIGH)]
-    lines = circuit_lines(header, netlist, top, "delay loop at the held code's points",
-                          [pwl([f"bit{k}"], [0.0]) for k in range(BITS)], pwl(["half"], [0.0]),
-                          parameter_pwl(["first", "second"], starts), parameter_pwl(strobe_levels, strobe_times),
-                          trim=trim, trim_half=trim_half, parameters=parameters)
+    idle = pwl([0], [0.0])
+    lines = circuit_lines(header, netlist, top, "delay loop at the held code's points", [idle] * BITS, idle,
+                          idle, idle, trim=trim, trim_half=trim_half)
     for index, points in enumerate(runs):
         code, half = points[0][2]
         phases = [phase for phase, _, _ in points]
-        end = lead + strobes[len(points) - 1] + STROBE_HIGH
+        end = strobes[len(points) - 1] + STROBE_HIGH
+        lines.append("let vhigh = @vdd[dc]")
+        lines += [alter_pwl(f"vcode{k}", [bit], [0.0]) for k, bit in enumerate(code_bits(code))]
         lines += [
-            f"alterparam code = {code}",
-            f"alterparam half = {half}",
-            f"alterparam first = {phases[0]}",
-            f"alterparam second = {phases[-1]}",
-            f"alterparam lead = {lead:.6g}",
-            "reset",
+            alter_pwl("vhalf", [half], [0.0]),
+            alter_pwl("vchop", [phases[0], phases[-1]], [0.0, starts[1]]),
+            alter_pwl("vstrobe", strobe_levels, strobe_times),
             f"tran {MAX_STEP * 1e12:.0f}p {end * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p",
             f"wrdata held{index}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
             "destroy all",

@@ -2,6 +2,8 @@
 
 import math
 import pathlib
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -184,30 +186,66 @@ def test_held_runs_refuse_bad_points():
         dll_loop.held_runs({0: ((43, 1), (41, 1)), 1: HELD[1]})
 
 
+def control_blocks(text):
+    """The control lines of each transient of a deck, up to its destroy."""
+    control = text[text.index(".control"):]
+    return [block.strip().splitlines() for block in control.split("destroy all")[:-1]]
+
+
+def test_characterisation_deck_alters_the_code_lines_in_place():
+    text = dll_loop.deck("header", "cells", ["top"], dll_loop.CODES, dll_loop.CODES[0])
+    assert "reset" not in text and "alterparam" not in text
+    blocks = control_blocks(text)
+    assert len(blocks) == len(dll_loop.CODES)
+
+    # code 36 is 100100, and 60 steps on to 4 (000100) at the end of its phase 1 hold
+    assert "alter vcode0 pwl = [ 0 0 ]" in blocks[1] and "alter vcode2 pwl = [ 0 $&vhigh ]" in blocks[1]
+    assert "alter vcode5 pwl = [ 0 $&vhigh ]" in blocks[1] and "tran 50p 48.000n 0 50p" in blocks[1]
+    assert "alter vcode5 pwl = [ 0 $&vhigh 8e-08 $&vhigh 8.005e-08 0 ]" in blocks[3]
+    assert "alter vcode2 pwl = [ 0 $&vhigh ]" in blocks[3]
+    assert "tran 50p 88.000n 0 50p" in blocks[0] and "tran 50p 120.000n 0 50p" in blocks[3]
+    for block in blocks:
+        assert block.index("let vhigh = @vdd[dc]") < min(k for k, line in enumerate(block) if line.startswith("alter"))
+        assert sum(line.startswith("alter vcode") for line in block) == dll_loop.BITS
+
+
+def test_alter_pwl_has_an_edge_at_each_change_only():
+    assert dll_loop.alter_pwl("vchop", [0, 1, 1], [0.0, 40e-9, 50e-9]) == \
+        "alter vchop pwl = [ 0 0 4e-08 0 4.005e-08 $&vhigh ]"
+    assert dll_loop.alter_pwl("vhalf", [1, 1], [0.0, 40e-9]) == "alter vhalf pwl = [ 0 $&vhigh ]"
+    with pytest.raises(ValueError):
+        dll_loop.alter_pwl("vcode0", ["bit0"], [0.0])
+
+
 def test_held_deck_holds_each_point_and_shares_the_characterisation_devices():
     runs = dll_loop.held_runs(SHARED)
     hold = 60e-9
     text = dll_loop.held_deck("header", "cells", ["top"], runs, hold, trim=-3, trim_half=1, lead=30e-9)
-    starts, strobes = dll_loop.held_timeline(2, hold)
-    assert starts == pytest.approx([0, 68e-9])
-    assert strobes == pytest.approx([60e-9, 128e-9])
-    source = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
-    assert source["vchop"].endswith("pwl(0 {first*vdd} {lead+6.8e-08} {first*vdd} {lead+6.805e-08} {second*vdd})")
-    assert source["vcode0"].endswith("pwl(0.0000n {bit0*vdd})")
-    assert source["vhalf"].endswith("pwl(0.0000n {half*vdd})")
-    assert source["vstrobe"].endswith("pwl(0 0 {lead+6e-08} 0 {lead+6.005e-08} {vdd} {lead+6.8e-08} {vdd} "
-                                      "{lead+6.805e-08} 0 {lead+1.28e-07} 0 {lead+1.2805e-07} {vdd} {lead+1.36e-07} "
-                                      "{vdd} {lead+1.3605e-07} 0)")
-    control = text[text.index(".control"):]
+    starts, strobes = dll_loop.held_timeline(2, hold, 30e-9)
+    assert starts == pytest.approx([30e-9, 98e-9])
+    assert strobes == pytest.approx([90e-9, 158e-9])
+    assert "reset" not in text and "alterparam" not in text
+    blocks = control_blocks(text)
+    assert len(blocks) == 2
     for index, code in enumerate((41, 43)):
-        assert f"alterparam code = {code}\nalterparam half = 1\nalterparam first = 0\nalterparam second = 1\n" \
-               f"alterparam lead = 3e-08\nreset\ntran 50p 166.000n 0 50p\nwrdata held{index}.txt" in control
+        block = blocks[index]
+        bits = dll_loop.code_bits(code)
+        for k, bit in enumerate(bits):
+            assert f"alter vcode{k} pwl = [ 0 {'$&vhigh' if bit else '0'} ]" in block
+        assert "alter vhalf pwl = [ 0 $&vhigh ]" in block
+        assert "alter vchop pwl = [ 0 0 9.8e-08 0 9.805e-08 $&vhigh ]" in block
+        assert "alter vstrobe pwl = [ 0 0 9e-08 0 9.005e-08 $&vhigh 9.8e-08 $&vhigh 9.805e-08 0 1.58e-07 0 " \
+               "1.5805e-07 $&vhigh 1.66e-07 $&vhigh 1.6605e-07 0 ]" in block
+        assert block[-2:] == ["tran 50p 166.000n 0 50p",
+                              f"wrdata held{index}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)"]
     # trim -3 is 11101 in two's complement
     assert "rtrim0 trim0 vdd 50" in text and "rtrim1 trim1 0 50" in text and "rtrim4 trim4 vdd 50" in text
     assert "rtrim_half trim_half vdd 50" in text
 
     single = dll_loop.held_deck("header", "cells", ["top"], dll_loop.held_runs(HELD), hold, lead=30e-9)
     assert single.count("tran 50p 98.000n 0 50p") == 4
+    phase_one = control_blocks(single)[1]
+    assert "alter vchop pwl = [ 0 $&vhigh ]" in phase_one and "alter vhalf pwl = [ 0 0 ]" in phase_one
 
     characterisation = dll_loop.deck("header", "cells", ["top"], dll_loop.CODES, dll_loop.CODES[0])
     devices = [[line for line in deck.splitlines() if line.startswith("x")] for deck in (text, characterisation)]
@@ -245,3 +283,57 @@ def test_held_rows_read_each_strobe(lead):
     short = t < strobes[-1]
     with pytest.raises(dll_loop.BenchError):
         dll_loop.held_rows(points, hold, t[short], vin[short], q[short], np.full(short.sum(), 1.8), lead=lead)
+
+
+def fake_ngspice(fail_on_klu, fail_always=False):
+    """Stands in for ngspice: writes each held wave, or a log with a failed first time point."""
+    calls = []
+
+    def run(command, cwd):
+        deck = (pathlib.Path(cwd) / command[2]).read_text()
+        calls.append(dll_loop.KLU_CARD in deck)
+        log = pathlib.Path(cwd) / command[4]
+        if fail_always or (fail_on_klu and calls[-1]):
+            log.write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node dcc3\n"
+                           "tran simulation(s) aborted\n")
+            return subprocess.CompletedProcess(command, 0)
+        log.write_text("Error: -1505.27 out of range for cosh\n")
+        for name in re.findall(r"^wrdata (\S+)", deck, re.M):
+            (pathlib.Path(cwd) / name).write_text("".join(f"{k * 1e-9:.6e} {k * 1e-3:.6e} 0 1.8\n"
+                                                          for k in range(3)))
+        return subprocess.CompletedProcess(command, 0)
+    return run, calls
+
+
+def test_a_deck_that_fails_on_klu_runs_again_on_the_default_solver(tmp_path, monkeypatch):
+    runs = dll_loop.held_runs(SHARED)
+    text = dll_loop.held_deck("header", "cells", ["top"], runs, 60e-9, lead=30e-9)
+    stems = {index: f"held{index}" for index in range(len(runs))}
+    run, calls = fake_ngspice(fail_on_klu=True)
+    monkeypatch.setattr(dll_loop.subprocess, "run", run)
+    waves, _ = dll_loop.run(tmp_path, "held", text, list(stems), stems=stems)
+    assert calls == [True, False]
+    assert waves[1][1] == pytest.approx([0, 1e-3, 2e-3])
+    assert dll_loop.KLU_CARD not in (tmp_path / "held.sp").read_text()
+    assert "aborted" in (tmp_path / "held_klu.log").read_text()
+
+    run, calls = fake_ngspice(fail_on_klu=False)
+    monkeypatch.setattr(dll_loop.subprocess, "run", run)
+    dll_loop.run(tmp_path, "held", text, list(stems), stems=stems)
+    assert calls == [True]
+
+
+def test_a_deck_that_fails_on_both_solvers_fails(tmp_path, monkeypatch):
+    text = dll_loop.deck("header", "cells", ["top"], dll_loop.CODES, dll_loop.CODES[0])
+    run, calls = fake_ngspice(fail_on_klu=True, fail_always=True)
+    monkeypatch.setattr(dll_loop.subprocess, "run", run)
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.run(tmp_path, "dll_loop", text, dll_loop.CODES)
+    assert calls == [True, False]
+
+
+def test_failures_in_a_log():
+    assert dll_loop.failures("Error: -1505.27 out of range for cosh\nNote: Dynamic gmin stepping completed\n") == []
+    assert len(dll_loop.failures("Error: no such vector v(cmp_q)\n")) == 1
+    assert len(dll_loop.failures("doAnalyses: TRAN:  Timestep too small; initial timepoint\n"
+                                 "tran simulation(s) aborted\n")) == 2
