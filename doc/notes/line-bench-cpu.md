@@ -55,7 +55,7 @@ The training took 1 to 2 s in every run. The samples at ss hold four settings, s
 | ss_100C_1v71 sample 2 | 34.0 | 477.83 | 0.789 | -0.013 | 0 | 1 |
 | ss_100C_1v71 sample 3 | 37.0 | 481.32 | 0.687 | -0.036 | 0 | 1 |
 
-At tt_025C_1v80 every line that the bench prints, but its CPU, is the same as the baseline's to the last digit, the delay loop curves, settling times, comparator figures and held-code inputs included. The nominal figures at ss_100C_1v71 and ff_n40C_1v89 and the samples' delays are those of the CI run of 8a640ed, which also counted one held-code error in each sample at ss. No deck fell back to Sparse.
+At tt_025C_1v80 every line that the bench prints, but its CPU, is the same as the baseline's to the last digit, the delay loop curves, settling times, comparator figures and held-code inputs included. The nominal figures at ss_100C_1v71 and ff_n40C_1v89 and the samples' delays are those of the CI run of 8a640ed, which also counted one held-code error in each sample at ss. No deck fell back to Sparse. The characterisation deck of 8fb705c, run on the same corner headers at ss_100C_1v71 and ff_n40C_1v89 (scratch runs, Sparse with resets), gave curves within 4 uV of this bench's at every code and phase, the same three time constants within 0.01 ns and the same decisions.
 
 ## Tried and left out
 
