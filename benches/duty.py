@@ -72,6 +72,13 @@ def swap_time(capture_phase, after=SWAP_FROM, margin=SWAP_MARGIN):
     return after + (margin - since) % period
 
 
+def lane_alters(swap):
+    """alter lines for the mux lanes swapped at another time, rounded as its alterparam line writes it."""
+    swap = float(f"{swap:.4e}")
+    return [f"alter @vmux_d0[pwl] = [ 0 $&supply {swap!r} $&supply {swap + 5e-11!r} 0 ]",
+            f"alter @vmux_d1[pwl] = [ 0 0 {swap!r} 0 {swap + 5e-11!r} $&supply ]"]
+
+
 def pad_deck(header, netlist, top, dll_code, dll_half, runs, wells=None):
     """Clock through the corrector, CML mux on a pattern and its inverse, line, pre-drivers, driver and pads.
 
@@ -81,13 +88,15 @@ def pad_deck(header, netlist, top, dll_code, dll_half, runs, wells=None):
     the operating point its first nodes would load the two clock outputs unevenly and move the
     clock's crossings.
     """
+    runs = duty_loop.staged(runs, duty_loop.run_key)
+    first = runs[0]
     lines = ["* duty corrector to the pad, a pattern and its inverse at 2 Gb/s", f".include {header}",
              f".include {netlist}"]
     lines += [f".include {path}" for path in top]
-    lines += ["", ".param code=0", ".param half=0", f".param clock_high={duty_loop.CLOCK_HIGH}",
-              ".param swap=6e-9"]
-    lines += [f".param {node}_ic=1" for node in duty_loop.SENSE_NODES]
-    lines += [f".param seg_{pin}=0" for pin, _ in segment_pins(0)]
+    lines += ["", f".param code={first['code']}", f".param half={first['half']}",
+              f".param clock_high={first['high']:.4e}", f".param swap={first['swap']:.4e}"]
+    lines += [f".param {node}_ic={first['sense'][node]:.6f}" for node in duty_loop.SENSE_NODES]
+    lines += [f".param seg_{pin}={value}" for pin, value in segment_pins(first["preset"])]
     for k in range(duty_loop.BITS):
         lines.append(f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}")
     lines += [""] + duty_loop.bias_lines() + [""]
@@ -102,7 +111,8 @@ def pad_deck(header, netlist, top, dll_code, dll_half, runs, wells=None):
     lines += ["", "* mux lanes, static, swapped once between two captures"]
     lines += ["vmux_d0 mux_d0_src 0 pwl(0 {vdd} {swap} {vdd} {swap+5e-11} 0)",
               "vmux_d1 mux_d1_src 0 pwl(0 0 {swap} 0 {swap+5e-11} {vdd})"]
-    lines += [""] + duty_loop.clock_path_lines(data=("mux_d0_src", "mux_d1_src"), bank=None)
+    lines += [""] + duty_loop.clock_path_lines(data=("mux_d0_src", "mux_d1_src"), bank=None,
+                                                        first_bank=first["bank"])
     # The bench clock stands still at the operating point with ckp high, so the capture latches
     # and h1 hold. The capture latches start at the lanes' levels, and h1, which the selector
     # passes then, starts balanced, so the line starts from a balanced input and its varactor
@@ -129,18 +139,32 @@ def pad_deck(header, netlist, top, dll_code, dll_half, runs, wells=None):
               "rload txp txn 100", ""]
     lines += duty_loop.load_lines(("ib_rep", "ib_ref", "ib_mult")) + [""]
     if wells is not None:
-        lines += ["* unit wells at their settled means"] + duty_loop.well_params() + [""]
-    lines += duty_loop.control_lines()
-    for run in runs:
-        lines += duty_loop.well_alters(wells, run["code"], run["half"], run["bank"])
-        lines += [f"alterparam {node}_ic = {run['sense'][node]:.6f}" for node in duty_loop.SENSE_NODES]
-        lines += [f"alterparam seg_{pin} = {value}" for pin, value in segment_pins(run["preset"])]
-        lines += [f"alterparam code = {run['code']}", f"alterparam half = {run['half']}",
-                  f"alterparam bank = {run['bank']}",
-                  f"alterparam clock_high = {run['high']:.4e}", f"alterparam swap = {run['swap']:.4e}",
-                  "reset",
-                  f"tran {PAD_STEP * 1e12:.0f}p {(run['swap'] + PAD_AFTER) * 1e9:.3f}n 0 {PAD_STEP * 1e12:.0f}p",
-                  f"wrdata {run['name']}.txt v(txp)-v(txn) v(ck1g) v(vdd)", "destroy all"]
+        lines += ["* unit wells at their settled means"]
+        lines += duty_loop.well_params(wells, first["code"], first["half"], first["bank"]) + [""]
+
+    def reparsed(run):
+        return (duty_loop.well_alters(wells, run["code"], run["half"], run["bank"])
+                + [f"alterparam {node}_ic = {run['sense'][node]:.6f}" for node in duty_loop.SENSE_NODES]
+                + [f"alterparam seg_{pin} = {value}" for pin, value in segment_pins(run["preset"])]
+                + [f"alterparam code = {run['code']}", f"alterparam half = {run['half']}",
+                   f"alterparam bank = {run['bank']}",
+                   f"alterparam clock_high = {run['high']:.4e}", f"alterparam swap = {run['swap']:.4e}"])
+
+    def altered(run, before):
+        lines = [duty_loop.line_alter(f"vseg_{pin}", value)
+                 for (pin, value), (_, old) in zip(segment_pins(run["preset"]), segment_pins(before["preset"]))
+                 if value != old]
+        if f"{run['high']:.4e}" != f"{before['high']:.4e}":
+            lines.append(duty_loop.clock_alter(run["high"]))
+        if f"{run['swap']:.4e}" != f"{before['swap']:.4e}":
+            lines += lane_alters(run["swap"])
+        return lines
+
+    def analysis(run):
+        return [f"tran {PAD_STEP * 1e12:.0f}p {(run['swap'] + PAD_AFTER) * 1e9:.3f}n 0 {PAD_STEP * 1e12:.0f}p",
+                f"wrdata {run['name']}.txt v(txp)-v(txn) v(ck1g) v(vdd)", "destroy all"]
+
+    lines += duty_loop.control_lines() + duty_loop.staged_lines(runs, duty_loop.run_key, reparsed, altered, analysis)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -258,6 +282,56 @@ def bank_of(result):
     return getattr(result, "dcc_bank", duty_loop.BANK_RESET)
 
 
+def untrained(result):
+    """Why a training holds no trained code (not ready, or a time-out flag), or None once it has one."""
+    timeouts = [name for name in result.flag_names() if name.endswith("timeout")]
+    if result.ready and not timeouts:
+        return None
+    return ", ".join((["not ready"] if not result.ready else []) + timeouts)
+
+
+def figures(sweep, duty, wrong, trained, pad, held_errors=None, trained_55=None):
+    """Figures of the bench as (name, text), and a note for each training without a trained code.
+
+    A training that ends not ready or timed out holds no trained code, so the figures read at the
+    held code are left out and their rows fail on a missing figure. The pad's mid-code reading, the
+    sweep and the characterisation do not depend on the training and are still given.
+    """
+    notes = []
+    found = []
+    lost = untrained(trained)
+    if lost:
+        notes.append(f"duty: training ended {lost} at dcc_code {trained.dcc_code} half {trained.dcc_half} "
+                     f"bank {bank_of(trained)}, so no figure is read at the held code")
+    else:
+        found += [("ui_mismatch_ps", f"{abs(pad['held']['even_odd']) * 1e12:.2f}"),
+                  ("pulse_width_distortion_ps", f"{pad['held']['distortion'] * 1e12:.2f}")]
+    found.append(("ui_mismatch_raw_ps", f"{abs(pad['mid']['even_odd']) * 1e12:.2f}"))
+    if not lost:
+        found.append(("ui_mismatch_p2_ps", f"{abs(pad['held_p2']['even_odd']) * 1e12:.2f}"))
+    if trained_55 is not None:
+        lost_55 = untrained(trained_55)
+        if lost_55:
+            notes.append(f"duty: training of the 55 % clock ended {lost_55} at dcc_code {trained_55.dcc_code} half "
+                         f"{trained_55.dcc_half} bank {bank_of(trained_55)}, so no figure is read at its held code")
+        else:
+            found.append(("ui_mismatch_55_ps", f"{abs(pad['held_55']['even_odd']) * 1e12:.2f}"))
+    found += [("dcc_step_max_ps", f"{sweep['step_max'] * 1e12:.3f}"),
+              ("dcc_range_ps", f"{sweep['range'] * 1e12:.2f}")]
+    if not lost:
+        found.append(("dcc_bank", f"{bank_of(trained)}"))
+    found += [("dcc_bank_step_codes", f"{sweep['bank_step']:.3f}"),
+              ("duty_settle_ns", f"{duty.settle_ns:.2f}"),
+              ("polarity_errors", f"{wrong}")]
+    if not lost:
+        found.append(("held_code_errors", f"{held_errors}"))
+    found += [("training_ready", f"{int(bool(trained.ready))}"), ("training_flags", f"{trained.flags}")]
+    if trained_55 is not None:
+        found += [("training_55_ready", f"{int(bool(trained_55.ready))}"),
+                  ("training_55_flags", f"{trained_55.flags}")]
+    return found, notes
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -296,24 +370,30 @@ def main():
                              f"curve and {locked.dll_code} + {locked.dll_half}/2 without it")
         bank = bank_of(trained)
         starts = duty_result["sense_start"]
-        runs = [pad_run("mid", MID_CODE[0] + MID_CODE[1] / 2, 0, sweep, starts, bank),
-                pad_run("held", trained.dcc_applied, 0, sweep, starts, bank),
-                pad_run("held_p2", trained.dcc_applied, 2, sweep, starts, bank)]
+        runs = [pad_run("mid", MID_CODE[0] + MID_CODE[1] / 2, 0, sweep, starts, bank)]
+        if not untrained(trained):
+            runs += [pad_run("held", trained.dcc_applied, 0, sweep, starts, bank),
+                     pad_run("held_p2", trained.dcc_applied, 2, sweep, starts, bank)]
+        trained_55 = None
         if with_55:
             # The 55 % clock's curves lie on the same lines in corrected high time as the 45 % clock's.
             duty_55 = duty_loop.clock_loop(duty_result, duty, CLOCK_HIGH_55)
             trained_55 = train(Plant(dll=dll, dcc=duty_55, comparator=cmp), work / "training_55",
                                preset=PRESET, idle_return=False)
-            runs.append(pad_run("held_55", trained_55.dcc_applied, 0, sweep, starts, bank_of(trained_55),
-                                high=CLOCK_HIGH_55))
+            if not untrained(trained_55):
+                runs.append(pad_run("held_55", trained_55.dcc_applied, 0, sweep, starts, bank_of(trained_55),
+                                    high=CLOCK_HIGH_55))
         pad, pad_cpu = measure_pad(header, netlist, work / "pad", trained.dll_code, trained.dll_half, runs,
                                    sweep["wells"])
 
         averages = held.phase_averages(trained.trace, "dcc")
-        points = {phase: held.points(average, 31) for phase, average in averages.items()}
-        check = duty_loop.held_check(header, netlist, work / "held", trained.dll_code, trained.dll_half, bank,
-                                     points, sweep, starts)
-        held_errors = held.errors(check["decisions"])
+        check = {"rows": [], "cpu": 0.0}
+        held_errors = None
+        if not untrained(trained):
+            points = {phase: held.points(average, 31) for phase, average in averages.items()}
+            check = duty_loop.held_check(header, netlist, work / "held", trained.dll_code, trained.dll_half,
+                                         bank, points, sweep, starts)
+            held_errors = held.errors(check["decisions"])
     except (BenchError, duty_loop.BenchError, dll_loop.BenchError, RuntimeError, ValueError) as error:
         sys.exit(f"duty: {error}")
 
@@ -363,19 +443,11 @@ def main():
     print(f"duty: CPU {cpu.user + cpu.system + cpu.children_user + cpu.children_system:.0f} s, of which "
           f"delay loop {dll_result['cpu']:.0f} s, duty loop {duty_result['cpu']:.0f} s, pad "
           f"{pad_cpu:.0f} s and held codes {check['cpu']:.0f} s")
-    print(f"ui_mismatch_ps = {abs(pad['held']['even_odd']) * 1e12:.2f}")
-    print(f"pulse_width_distortion_ps = {pad['held']['distortion'] * 1e12:.2f}")
-    print(f"ui_mismatch_raw_ps = {abs(pad['mid']['even_odd']) * 1e12:.2f}")
-    print(f"ui_mismatch_p2_ps = {abs(pad['held_p2']['even_odd']) * 1e12:.2f}")
-    if with_55:
-        print(f"ui_mismatch_55_ps = {abs(pad['held_55']['even_odd']) * 1e12:.2f}")
-    print(f"dcc_step_max_ps = {sweep['step_max'] * 1e12:.3f}")
-    print(f"dcc_range_ps = {sweep['range'] * 1e12:.2f}")
-    print(f"dcc_bank = {bank}")
-    print(f"dcc_bank_step_codes = {sweep['bank_step']:.3f}")
-    print(f"duty_settle_ns = {duty.settle_ns:.2f}")
-    print(f"polarity_errors = {wrong}")
-    print(f"held_code_errors = {held_errors}")
+    found, notes = figures(sweep, duty, wrong, trained, pad, held_errors, trained_55)
+    for note in notes:
+        print(note, file=sys.stderr)
+    for name, value in found:
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

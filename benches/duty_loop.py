@@ -114,11 +114,12 @@ def dac_lines(dll_code, dll_half):
     return lines
 
 
-def bank_lines(bank):
-    """Offset bank lines from the logic behind 50 ohm; bank=None leaves the code to the parameter bank."""
+def bank_lines(bank, first_bank=BANK_RESET):
+    """Offset bank lines from the logic behind 50 ohm; bank=None leaves the code to the parameter
+    bank, which starts at first_bank."""
     if bank is not None:
         return [static_line(f"dcc_bank{k}", bank >> k & 1) for k in range(BANK_BITS)]
-    lines = [f".param bank={BANK_RESET}"]
+    lines = [f".param bank={first_bank}"]
     for k in range(BANK_BITS):
         lines += [f".param bank_bit{k}={{floor(bank/{2 ** k})-2*floor(bank/{2 ** (k + 1)})}}",
                   f"vdcc_bank{k} dcc_bank{k}_src 0 {{bank_bit{k}*vdd}}",
@@ -126,10 +127,10 @@ def bank_lines(bank):
     return lines
 
 
-def clock_path_lines(data=("vdd", "0"), bank=BANK_RESET):
+def clock_path_lines(data=("vdd", "0"), bank=BANK_RESET, first_bank=BANK_RESET):
     """Corrector, CML clock buffer and the CML mux that the clock drives in the lane."""
     return ["* corrector, CML clock buffer and the mux it clocks",
-            *bank_lines(bank),
+            *bank_lines(bank, first_bank),
             "xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half dcc_bank0 dcc_bank1 dcc_bank2 vtune ib_dcc ck1g "
             "vdd 0 dcc",
             "cw_ck1g ck1g 0 10f",
@@ -152,10 +153,58 @@ def pwl(levels, times):
 
 
 def control_lines():
-    """Control block start. A reset drops the operating-point options again, so a deck that resets
-    before each code finds its operating points by direct iteration and gmin stepping."""
-    return [".control", "set num_threads=1", "set wr_singlescale", "option noinit",
-            "option noopiter", "option gminsteps=0"]
+    """Control block start, with the supply's level for the source alters.
+
+    Every operating point comes from direct iteration and gmin stepping, which is what the
+    runs found after a reset, because a reset drops the operating-point options.
+    """
+    return [".control", "set num_threads=1", "set wr_singlescale", "option noinit", "let supply = @vdd[dc]"]
+
+
+def line_alter(source, level):
+    """alter line that holds a bench source at 0 or at the supply."""
+    return f"alter {source} dc = {'$&supply' if level else 0}"
+
+
+def code_alters(code, bank):
+    """alter lines for the corrector's code and bank lines."""
+    return ([line_alter(f"vdcc{k}", bit) for k, bit in enumerate(code_bits(code))]
+            + [line_alter(f"vdcc_bank{k}", bank >> k & 1) for k in range(BANK_BITS)])
+
+
+def clock_alter(high):
+    """alter line for the bench clock of clock_lines(high=None) at another high time.
+
+    The high time is rounded as its alterparam line writes it, so both give the same clock.
+    """
+    return f"alter @vclk1g[pulse] = [ 0 $&supply 0 50p 50p {float(f'{high:.4e}') - EDGE!r} {PERIOD * 1e12:.0f}p ]"
+
+
+def staged(runs, key):
+    """runs reordered so that the runs of one key follow each other, in order of first appearance."""
+    order = []
+    for run in runs:
+        if key(run) not in order:
+            order.append(key(run))
+    return [run for k in order for run in runs if key(run) == k]
+
+
+def staged_lines(runs, key, reparsed, altered, analysis):
+    """Control lines for runs in one load, in the order given.
+
+    The deck's own parameters hold the first run. A run whose key differs from the run before
+    sets its parameters and resets, because its .ic values change and only a reset reads them
+    again. A run of the same key alters the sources that differ from the run before
+    (altered(run, before)) and keeps the parsed circuit.
+    """
+    lines = []
+    for index, run in enumerate(runs):
+        if index and key(run) != key(runs[index - 1]):
+            lines += reparsed(run) + ["reset"]
+        elif index:
+            lines += altered(run, runs[index - 1])
+        lines += analysis(run)
+    return lines
 
 
 def run(work_dir, name, text, outputs):
@@ -168,16 +217,6 @@ def run(work_dir, name, text, outputs):
     result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work_dir)
     log_path = work_dir / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-
-    # Where source stepping finds no operating point (the corrector's varactor units at ff), the
-    # deck runs once more on gmin stepping.
-    lower = log.lower()
-    if result.returncode != 0 and ("source stepping failed" in lower or "solution failed" in lower):
-        fallback = [line for line in text.splitlines()
-                    if line.strip() not in ("option noopiter", "option gminsteps=0")]
-        (work_dir / f"{name}.sp").write_text("\n".join(fallback) + "\n")
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work_dir)
-        log = log_path.read_text(errors="replace") if log_path.exists() else ""
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     # The varactor's cosh overflow is reported while the operating point is found.
@@ -212,25 +251,29 @@ def unit_wells(code, half, bank):
     return wells
 
 
-def well_params():
-    """Parameters and .ic lines that start each well at the parameter of its own name."""
-    nodes = [node for node, _, _ in unit_wells(0, 0, 0)]
-    names = [node.split(".")[1] for node in nodes]
-    lines = [f".param {name}_ic=1" for name in names]
-    lines += [f".ic v({node})={{{name}_ic}}" for node, name in zip(nodes, names)]
+def well_params(wells, code, half, bank):
+    """Parameters and .ic lines that start each well at the parameter of its own name, settled at
+    this code, half bit and bank."""
+    starts = well_starts(wells, code, half, bank)
+    lines = [f".param {name}_ic={start}" for name, start in starts]
+    lines += [f".ic v({node})={{{name}_ic}}" for (node, _, _), (name, _) in zip(unit_wells(code, half, bank), starts)]
     return lines
+
+
+def well_starts(wells, code, half, bank):
+    """(parameter, start) of every well settled at this code, half bit and bank."""
+    starts = []
+    for node, cell, on in unit_wells(code, half, bank):
+        drop = ramp_drop(wells, cell, code + half / 2)
+        starts.append((node.split(".")[1], f"{wells['vtune'] + wells['share'][on] * drop:.6f}"))
+    return starts
 
 
 def well_alters(wells, code, half, bank):
     """alterparam lines that start every well settled at this code, half bit and bank."""
     if wells is None:
         return []
-    lines = []
-    for node, cell, on in unit_wells(code, half, bank):
-        drop = ramp_drop(wells, cell, code + half / 2)
-        start = wells["vtune"] + wells["share"][on] * drop
-        lines.append(f"alterparam {node.split('.')[1]}_ic = {start:.6f}")
-    return lines
+    return [f"alterparam {name}_ic = {start}" for name, start in well_starts(wells, code, half, bank)]
 
 
 def ramp_drop(wells, cell, code):
@@ -286,7 +329,7 @@ def sweep_name(code, bank=BANK_RESET, high=CLOCK_HIGH):
 
 
 def sweep_deck(header, netlist, dll_code, dll_half, runs, wells=None):
-    """Each (code, bank) from its own operating point, with the lane's loads on the clock buffer.
+    """Each (code, bank, high) from its own operating point, with the lane's loads on the clock buffer.
 
     Without wells the unit wells start at vtune, and each run records the ramps, the wells of
     units 1 and 31 and vtune for read_wells. With wells every well starts settled.
@@ -294,19 +337,24 @@ def sweep_deck(header, netlist, dll_code, dll_half, runs, wells=None):
     The corrector settles over tens of ns after a code change, so the codes are not stepped
     inside one run.
     """
+    def key(run):
+        return None if wells is None else run[:2]
+
+    runs = staged(runs, key)
+    first_code, first_bank, first_high = runs[0]
     lines = ["* duty corrector edge against code", f".include {header}", f".include {netlist}", ""]
-    lines.append(".param code=0")
+    lines.append(f".param code={first_code}")
     for k in range(BITS):
         lines.append(f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}")
     lines += [""] + bias_lines() + [""]
-    lines += [f".param clock_high={CLOCK_HIGH}"] + clock_lines(high=None) + [""]
+    lines += [f".param clock_high={first_high:.4e}"] + clock_lines(high=None) + [""]
     lines += dac_lines(dll_code, dll_half) + [""]
     lines.append("* corrector code lines from the logic behind 50 ohm")
     for k in range(BITS):
         lines.append(f"vdcc{k} dcc{k}_src 0 {{bit{k}*vdd}}")
         lines.append(f"rdcc{k} dcc{k}_src dcc{k} 50")
     lines.append(static_line("dcc_half", 0))
-    lines += [""] + clock_path_lines(bank=None) + [""]
+    lines += [""] + clock_path_lines(bank=None, first_bank=first_bank) + [""]
     lines += ["* duty sense as the clock buffer's second load, with the wire of dewtap_loops",
               "xsense ck1gp ck1gn sense_p sense_n vdd 0 duty_sense",
               "cw_sense_ck1gp ck1gp 0 20f",
@@ -322,20 +370,30 @@ def sweep_deck(header, netlist, dll_code, dll_half, runs, wells=None):
               f".ic v(xsense.midp)={levels[0]} v(xsense.midn)={levels[0]}",
               f".ic v(sense_p)={levels[1]} v(sense_n)={levels[1]}", ""]
     if wells is not None:
-        lines += ["* unit wells at their settled means"] + well_params() + [""]
-    lines += control_lines()
-    for code, bank, high in runs:
-        lines += well_alters(wells, code, 0, bank)
-        lines += [f"alterparam code = {code}", f"alterparam bank = {bank}", f"alterparam clock_high = {high:.4e}",
-                  "reset",
-                  f"tran {SWEEP_STEP * 1e12:.0f}p {SWEEP_STOP * 1e9:.3f}n 0 {SWEEP_STEP * 1e12:.0f}p"]
+        lines += ["* unit wells at their settled means"] + well_params(wells, first_code, 0, first_bank) + [""]
+
+    def reparsed(run):
+        code, bank, high = run
+        return well_alters(wells, code, 0, bank) + [
+            f"alterparam code = {code}", f"alterparam bank = {bank}", f"alterparam clock_high = {high:.4e}"]
+
+    def altered(run, before):
+        code, bank, high = run
+        lines = code_alters(code, bank) if run[:2] != before[:2] else []
+        return lines + ([clock_alter(high)] if high != before[2] else [])
+
+    def analysis(run):
+        code, bank, high = run
+        lines = [f"tran {SWEEP_STEP * 1e12:.0f}p {SWEEP_STOP * 1e9:.3f}n 0 {SWEEP_STEP * 1e12:.0f}p"]
         if wells is None:
             lines.append(f"wrdata well{code}.txt v(xdcc.fall_ramp) v(xdcc.rise_ramp) v(xdcc.xunit1.well) "
                          "v(xdcc.xunit31.well) v(vtune)")
         else:
             lines.append(f"wrdata {sweep_name(code, bank, high)} v(ck1g) v(vdd) v(ck1gp) v(ck1gn) v(xsense.midp) "
                          "v(xsense.midn) v(sense_p) v(sense_n)")
-        lines.append("destroy all")
+        return lines + ["destroy all"]
+
+    lines += control_lines() + staged_lines(runs, key, reparsed, altered, analysis)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -603,6 +661,11 @@ SENSE_NODES = {"midp": "xloops.xsense.midp", "midn": "xloops.xsense.midn", "outp
                "outn": "xloops.dccn"}
 
 
+def run_key(run):
+    """What a loop or pad run reads at its reset: the code, half bit and bank of its wells and its sense start."""
+    return run["code"], run["half"], run["bank"], tuple(f"{run['sense'][node]:.6f}" for node in SENSE_NODES)
+
+
 def loop_deck(header, netlist, top, dll_code, dll_half, runs, wells=None, decision_at=DECISION_AT):
     """Each run from its own operating point with its sense started settled, then one strobe.
 
@@ -610,10 +673,12 @@ def loop_deck(header, netlist, top, dll_code, dll_half, runs, wells=None, decisi
     charge-shares the sense outputs with the select's nodes, and the sense takes tens of ns to
     recover, so each phase starts with chop already at its level.
     """
+    runs = staged(runs, run_key)
+    first = runs[0]
     lines = ["* duty loop through dewtap_loops", f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in top]
-    lines += ["", ".param code=16", ".param half=0", ".param chop=0"]
-    lines += [f".param {node}_ic=1" for node in SENSE_NODES]
+    lines += ["", f".param code={first['code']}", f".param half={first['half']}", f".param chop={first['phase']}"]
+    lines += [f".param {node}_ic={first['sense'][node]:.6f}" for node in SENSE_NODES]
     for k in range(BITS):
         lines.append(f".param bit{k}={{floor(code/{2 ** k})-2*floor(code/{2 ** (k + 1)})}}")
     lines += [""] + bias_lines() + [""] + clock_lines() + [""]
@@ -624,7 +689,7 @@ def loop_deck(header, netlist, top, dll_code, dll_half, runs, wells=None, decisi
         lines.append(f"rdcc{k} dcc{k}_src dcc{k} 50")
     lines.append("vdcc_half dcc_half_src 0 {half*vdd}")
     lines.append("rdcc_half dcc_half_src dcc_half 50")
-    lines += [""] + clock_path_lines(bank=None) + [""]
+    lines += [""] + clock_path_lines(bank=None, first_bank=first["bank"]) + [""]
     strobe = STROBE_PHASE + STROBE_AT
     stop = strobe + decision_at + 0.2e-9
     lines += [
@@ -643,16 +708,24 @@ def loop_deck(header, netlist, top, dll_code, dll_half, runs, wells=None, decisi
     lines += ["* sense capacitors at their settled values"]
     lines += [f".ic v({path})={{{node}_ic}}" for node, path in SENSE_NODES.items()]
     if wells is not None:
-        lines += ["", "* unit wells at their settled means"] + well_params()
-    lines += [""] + control_lines()
-    for run in runs:
-        lines += [f"alterparam {node}_ic = {run['sense'][node]:.6f}" for node in SENSE_NODES]
-        lines += well_alters(wells, run["code"], run["half"], run["bank"])
-        lines += [f"alterparam code = {run['code']}", f"alterparam half = {run['half']}",
-                  f"alterparam bank = {run['bank']}", f"alterparam chop = {run['phase']}", "reset",
-                  f"tran {MAX_STEP * 1e12:.0f}p {stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p",
-                  f"wrdata {run['name']}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
-                  "destroy all"]
+        lines += ["", "* unit wells at their settled means"] + well_params(wells, first["code"], first["half"],
+                                                                           first["bank"])
+
+    def reparsed(run):
+        return ([f"alterparam {node}_ic = {run['sense'][node]:.6f}" for node in SENSE_NODES]
+                + well_alters(wells, run["code"], run["half"], run["bank"])
+                + [f"alterparam code = {run['code']}", f"alterparam half = {run['half']}",
+                   f"alterparam bank = {run['bank']}", f"alterparam chop = {run['phase']}"])
+
+    def altered(run, before):
+        return [line_alter("vchop", run["phase"])] if run["phase"] != before["phase"] else []
+
+    def analysis(run):
+        return [f"tran {MAX_STEP * 1e12:.0f}p {stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p",
+                f"wrdata {run['name']}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
+                "destroy all"]
+
+    lines += [""] + control_lines() + staged_lines(runs, run_key, reparsed, altered, analysis)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", strobe
 

@@ -1,0 +1,187 @@
+"""Duty bench decks in one load, and its figures after a training with and without ready."""
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+
+import duty  # noqa: E402
+import duty_loop  # noqa: E402
+from dewtap.loops import Loop  # noqa: E402
+from dewtap.training import FLAG_NAMES, TrainingResult  # noqa: E402
+
+WELLS = {"codes": (0, 31), "fall_drop": [-0.20, -0.12], "rise_drop": 0.18, "share": {True: 0.2, False: 0.6},
+         "vtune": 1.4}
+SENSE = {"midp": 0.9, "midn": 0.9, "outp": 1.0, "outn": 1.0}
+
+
+def control(text):
+    return text.split(".control\n")[1].splitlines()
+
+
+def test_staged_keeps_first_appearance_and_joins_keys():
+    runs = [(0, "a"), (1, "a"), (0, "b"), (2, "a"), (1, "b")]
+    assert duty_loop.staged(runs, lambda run: run[0]) == [(0, "a"), (0, "b"), (1, "a"), (1, "b"), (2, "a")]
+
+
+def test_staged_lines_reset_only_where_the_key_changes():
+    runs = [(0, "a"), (0, "b"), (1, "c")]
+    lines = duty_loop.staged_lines(runs, lambda run: run[0], lambda run: [f"set {run[1]}"],
+                                   lambda run, before: [f"alter {run[1]} after {before[1]}"],
+                                   lambda run: [f"tran {run[1]}"])
+    assert lines == ["tran a", "alter b after a", "tran b", "set c", "reset", "tran c"]
+
+
+def test_sweep_deck_resets_once_a_code_and_alters_the_clock():
+    runs = [(0, 4, 450e-12), (16, 4, 450e-12), (16, 5, 450e-12), (0, 4, 550e-12), (16, 4, 550e-12)]
+    lines = control(duty_loop.sweep_deck("h.spice", "n.spice", 40, 0, runs, WELLS))
+    trans = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(trans) == 5
+    assert lines.count("reset") == 2
+    # the 55 % run follows its own code's 45 % run on an altered clock
+    written = [line.split()[1] for line in lines if line.startswith("wrdata")]
+    assert written == ["sweep0.txt", "sweep0_clock550.txt", "sweep16.txt", "sweep16_clock550.txt",
+                       "sweep16_bank5.txt"]
+    between = lines[trans[0] + 1:trans[1]]
+    assert "reset" not in between
+    # the width is written to the last digit, as ngspice computes {clock_high-5e-11}
+    assert f"alter @vclk1g[pulse] = [ 0 $&supply 0 50p 50p {5.5e-10 - 5e-11!r} 1000p ]" in between
+
+
+def test_sweep_deck_starts_at_its_first_run():
+    text = duty_loop.sweep_deck("h.spice", "n.spice", 40, 0, [(31, 5, 450e-12), (0, 4, 450e-12)], WELLS)
+    assert ".param code=31" in text and ".param bank=5" in text
+    start = dict(line.split(" = ") for line in duty_loop.well_alters(WELLS, 31, 0, 5))
+    assert f".param unit1_ic={start['alterparam xunit1_ic']}" in text.replace("xunit1_ic", "unit1_ic")
+
+
+def test_well_deck_alters_the_code_without_a_reset():
+    lines = control(duty_loop.sweep_deck("h.spice", "n.spice", 40, 0, [(0, 4, 450e-12), (31, 4, 450e-12)]))
+    assert "reset" not in lines
+    assert [line for line in lines if line.startswith("alter vdcc")][:5] == [
+        f"alter vdcc{k} dc = $&supply" for k in range(5)]
+
+
+def loop_runs(points):
+    return [{"name": f"run{index}", "code": code, "half": half, "bank": 4, "phase": phase, "sense": SENSE}
+            for index, (code, half, phase) in enumerate(points)]
+
+
+def test_loop_deck_runs_both_phases_of_a_code_in_one_parse():
+    runs = loop_runs([(0, 0, 0), (31, 0, 0), (0, 0, 1), (31, 0, 1)])
+    text, _ = duty_loop.loop_deck("h.spice", "n.spice", ["top.spice"], 40, 0, runs, WELLS)
+    lines = control(text)
+    assert lines.count("reset") == 1
+    written = [line.split()[1] for line in lines if line.startswith("wrdata")]
+    assert written == ["run0.txt", "run2.txt", "run1.txt", "run3.txt"]
+    chops = [line for line in lines if line.startswith("alter vchop") or line.startswith("alterparam chop")]
+    assert chops == ["alter vchop dc = $&supply", "alterparam chop = 0", "alter vchop dc = $&supply"]
+    assert ".param chop=0" in text
+
+
+def test_loop_deck_resets_for_another_half_bit():
+    runs = loop_runs([(26, 0, 0), (26, 1, 0)])
+    text, _ = duty_loop.loop_deck("h.spice", "n.spice", ["top.spice"], 40, 0, runs, WELLS)
+    assert control(text).count("reset") == 1
+
+
+def pad_runs():
+    sweep = {"codes": (0, 1, 15, 16, 30, 31), "high": [387e-12, 390e-12, 441e-12, 445e-12, 497e-12, 501e-12],
+             "bank_shift": 3.7e-12, "capture_phase": 0.864e-9}
+    starts = {0: SENSE, 31: SENSE}
+    return [duty.pad_run("mid", 15.5, 0, sweep, starts, 4), duty.pad_run("held", 25.5, 0, sweep, starts, 4),
+            duty.pad_run("held_p2", 25.5, 2, sweep, starts, 4)]
+
+
+def test_pad_deck_alters_the_preset_at_the_held_code():
+    lines = control(duty.pad_deck("h.spice", "n.spice", ["top.spice"], 40, 0, pad_runs(), WELLS))
+    trans = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(trans) == 3 and lines.count("reset") == 1
+    between = lines[trans[1] + 1:trans[2]]
+    assert "reset" not in between
+    # P0 holds main 32 and the rest 0, P2 main 21 (010101), pre 3 and post 8, so only the pins
+    # that differ are altered, and the clock and lanes stay
+    alters = [line for line in between if line.startswith("alter")]
+    assert "alter vseg_main0 dc = $&supply" in alters and "alter vseg_main5 dc = 0" in alters
+    assert "alter vseg_post3 dc = $&supply" in alters
+    assert "alter vseg_main2 dc = $&supply" in alters and "alter vseg_main1 dc = 0" not in alters
+    assert len(alters) == 2 + 4 + 1
+
+
+def test_lane_alters_round_the_swap_as_the_parameter():
+    first, second = duty.lane_alters(5.123456e-9)
+    assert first == "alter @vmux_d0[pwl] = [ 0 $&supply 5.1235e-09 $&supply 5.1735e-09 0 ]"
+    assert second.endswith("[ 0 0 5.1235e-09 0 5.1735e-09 $&supply ]")
+
+
+def training(ready=True, flags=(), code=25, half=1):
+    bits = sum(1 << FLAG_NAMES.index(name) for name in flags)
+    return TrainingResult(ready=ready, flags=bits, dll_code=42, dll_half=1, dcc_code=code, dcc_half=half, trim=0,
+                          training_us=12.0, idle_return_us=0.0, trace=[], dcc_bank=3)
+
+
+def reading(even_odd, distortion=1e-12):
+    return {"even_odd": even_odd, "distortion": distortion}
+
+
+SWEEP = {"step_max": 3.905e-12, "range": 116.65e-12, "bank_step": 0.994}
+PAD = {"mid": reading(-94.1e-12), "held": reading(-4.2e-12, 0.19e-12), "held_p2": reading(3.11e-12),
+       "held_55": reading(4.92e-12)}
+LOOP = Loop.chopped(codes=[0.0, 31.0], signal=[0.02, -0.02], path_v=0.0, settle_ns=23.5)
+
+
+def test_figures_of_a_trained_lane():
+    found, notes = duty.figures(SWEEP, LOOP, 0, training(), PAD, 0, training(code=2, half=1))
+    found = dict(found)
+    assert notes == []
+    assert found["ui_mismatch_ps"] == "4.20"
+    assert found["pulse_width_distortion_ps"] == "0.19"
+    assert found["ui_mismatch_p2_ps"] == "3.11"
+    assert found["ui_mismatch_raw_ps"] == "94.10"
+    assert found["ui_mismatch_55_ps"] == "4.92"
+    assert found["dcc_bank"] == "3" and found["held_code_errors"] == "0"
+    assert found["training_ready"] == "1" and found["training_flags"] == "0"
+
+
+@pytest.mark.parametrize("ready, flags", [(False, ("dcc_timeout", "dcc_rail")), (True, ("dcc_timeout",)),
+                                          (False, ())])
+def test_figures_without_a_trained_code(ready, flags):
+    result = training(ready=ready, flags=flags, code=31, half=0)
+    pad = {"mid": PAD["mid"]}
+    found, notes = duty.figures(SWEEP, LOOP, 1, result, pad, None, None)
+    found = dict(found)
+    for name in ("ui_mismatch_ps", "pulse_width_distortion_ps", "ui_mismatch_p2_ps", "dcc_bank",
+                 "held_code_errors"):
+        assert name not in found
+    assert found["ui_mismatch_raw_ps"] == "94.10"
+    assert found["dcc_step_max_ps"] == "3.905" and found["dcc_range_ps"] == "116.65"
+    assert found["polarity_errors"] == "1"
+    assert found["training_ready"] == str(int(ready))
+    assert int(found["training_flags"]) == result.flags
+    assert len(notes) == 1 and "no figure is read at the held code" in notes[0]
+    if not ready:
+        assert "not ready" in notes[0]
+    if "dcc_timeout" in flags:
+        assert "dcc_timeout" in notes[0]
+
+
+def test_figures_leave_out_an_untrained_55_clock_alone():
+    found, notes = duty.figures(SWEEP, LOOP, 0, training(), PAD, 0, training(ready=False, code=0, half=0))
+    found = dict(found)
+    assert "ui_mismatch_55_ps" not in found
+    assert found["ui_mismatch_ps"] == "4.20"
+    assert found["training_55_ready"] == "0"
+    assert len(notes) == 1 and "55 %" in notes[0]
+
+
+def test_a_rail_flag_alone_keeps_the_trained_code():
+    assert duty.untrained(training(flags=("dcc_rail",))) is None
+    assert duty.untrained(training(ready=False)) == "not ready"
+    assert duty.untrained(training(flags=("dll_timeout",))) == "dll_timeout"
+
+
+def test_figures_of_a_trained_lane_need_its_held_reading():
+    with pytest.raises(KeyError):
+        duty.figures(SWEEP, LOOP, 0, training(), {"mid": PAD["mid"]}, 0)
