@@ -90,6 +90,24 @@ transient would need each step to settle: a step of two codes has to fall below 
 1.4 settling times, so three steps take more than 100 ns at 5 to 6 CPU s a ns, against four runs
 of 6.6 ns from settled starts.
 
+## A training without ready
+
+A training that ends without ready, or with a time-out flag, holds no trained code, so nothing
+read at its last code is a trained figure. In that case the bench skips the pad runs and the
+held-code runs at that code. It prints no `ui_mismatch_ps`, `pulse_width_distortion_ps`,
+`ui_mismatch_p2_ps`, `dcc_bank` or `held_code_errors`, so their rows fail on a missing figure,
+and it says so on stderr. The sweep's figures, `ui_mismatch_raw_ps`, `dcc_bank_step_codes`,
+`duty_settle_ns` and `polarity_errors` do not depend on the training and are still printed. The
+same holds for the 55 % clock's own training and `ui_mismatch_55_ps`. Every run prints the
+training's ready bit and flag bits as `training_ready` and `training_flags` (and
+`training_55_ready`, `training_55_flags` at typical), with the flags in the order `dll_timeout`,
+`dll_rail`, `dcc_timeout`, `dcc_rail`, `preset_timeout`, `trim_rail` from bit 0. A rail flag
+alone, with ready, keeps the trained code.
+
+Before this, a sample whose loop timed out at the bank's end still printed the pad's reading at
+the code where it stopped. Sample 3 at tt did so in the CI run of 8a640ed and read a passing
+0.42 ps at the rail.
+
 ## Results
 
 The duty bench (`signoff sim signoff/lane.toml duty --corner ... --samples 0`, commit 46a1d5f,
