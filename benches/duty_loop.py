@@ -155,8 +155,9 @@ def pwl(levels, times):
 def control_lines():
     """Control block start, with the supply's level for the source alters.
 
-    Every operating point comes from direct iteration and gmin stepping, which is what the
-    runs found after a reset, because a reset drops the operating-point options.
+    No operating-point option is set, because a reset drops it again, and a run after a reset
+    must find its operating point as the first run does. Every run therefore uses direct
+    iteration and gmin stepping.
     """
     return [".control", "set num_threads=1", "set wr_singlescale", "option noinit", "let supply = @vdd[dc]"]
 
