@@ -234,7 +234,7 @@ def measuring_units(units, tap):
     return measured
 
 
-def taps_deck(header, netlist, codes, units, analysis):
+def taps_deck(header, netlist, codes, units):
     includes = line_includes(netlist)
     text = netlist_text(netlist, includes)
     lines = ["* dewtap tap steps: line, pre-drivers, driver and pads into 100 ohm",
@@ -300,22 +300,19 @@ def taps_deck(header, netlist, codes, units, analysis):
         lines.append(f"rfar{side} out{side}_main far{side} 1g")
     lines.append("iprobe_far farn farp dc 0 ac 1")
 
+    # One load serves both analyses. The transient comes first, so that its waves are those of a
+    # deck of its own, and the AC run that follows it on KLU moves the impedances by about 1e-9.
     differences = " ".join(f"v(outp_{tap})-v(outn_{tap})" for tap in TAPS)
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", *OP_OPTIONS]
-    if analysis == "ac":
-        lines.append(f"ac {AC_SWEEP}")
-        for name in (*TAPS, "far"):
-            node = "far" if name == "far" else "out"
-            suffix = "" if name == "far" else f"_{name}"
-            lines += [f"let z_{name} = v({node}p{suffix})-v({node}n{suffix})",
-                      f"wrdata ac_{name}.txt real(z_{name}) imag(z_{name})"]
-    elif analysis == "tran":
-        outputs = " ".join(f"v(out{side}_{tap})" for tap in TAPS for side in "pn")
-        lines += [*TRANSIENT_OPTIONS, f"save {outputs}",
-                  f"tran 1p {T_STOP * 1e9:.3f}n 0 {TAPS_MAX_STEP * 1e12:g}p",
-                  f"wrdata taps.txt {differences}"]
-    else:
-        raise ValueError(f"taps deck: no analysis {analysis!r}")
+    outputs = " ".join(f"v(out{side}_{tap})" for tap in TAPS for side in "pn")
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", *OP_OPTIONS,
+              *TRANSIENT_OPTIONS, f"save {outputs}",
+              f"tran 1p {T_STOP * 1e9:.3f}n 0 {TAPS_MAX_STEP * 1e12:g}p",
+              f"wrdata taps.txt {differences}", "destroy all", "save all", f"ac {AC_SWEEP}"]
+    for name in (*TAPS, "far"):
+        node = "far" if name == "far" else "out"
+        suffix = "" if name == "far" else f"_{name}"
+        lines += [f"let z_{name} = v({node}p{suffix})-v({node}n{suffix})",
+                  f"wrdata ac_{name}.txt real(z_{name}) imag(z_{name})"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -890,10 +887,7 @@ def measure_blocks(work, header, netlist, codes, units):
     """Tap steps per unit, source impedances and far-end pads at the held codes."""
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    # The varactor overflows cosh in a second operating point after the AC run, so the two
-    # analyses run in separate decks.
-    run_ngspice(work, "taps_ac", taps_deck(header, netlist, codes, units, "ac"))
-    run_ngspice(work, "taps", taps_deck(header, netlist, codes, units, "tran"))
+    run_ngspice(work, "taps", taps_deck(header, netlist, codes, units))
 
     impedances = {}
     for name in (*TAPS, "far"):

@@ -617,6 +617,43 @@ def test_each_tap_is_measured_with_its_segment_on(pulses, preset):
             assert measured["main"] == units["main"] - pulses.MEASURE_UNITS[tap]
 
 
+TAP_BLOCKS = """
+.subckt bias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
++ ib_dcc vcm vdd vss
+.ends bias
+.subckt tune_dac code0 code1 code2 code3 code4 code5 half vcm vtune ibias vdd vss
+.ends tune_dac
+.subckt delay_line inp inn t0p t0n t2p t2n t4p t4n vtune ibias vdd vss
+.ends delay_line
+.subckt predrv inp inn outp outn ibias vdd vss
+.ends predrv
+.subckt driver prep pren mainp mainn postp postn pre0 pre1 pre2 main0 main1 main2 main3 main4
++ main5 post0 post1 post2 post3 iunit outp outn vdd vss
+.ends driver
+.subckt pad_esd pad vdd vss
+.ends pad_esd
+"""
+
+
+def test_tap_steps_and_impedances_come_from_one_load(pulses, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(TAP_BLOCKS)
+    units = dict(zip(pulses.TAPS, model.PRESETS["P2"]))
+    deck = pulses.taps_deck(tmp_path / "header.spice", netlist,
+                            pulses.Codes((3, 21, 8), 42, 1, 26, 1), units).splitlines()
+    tran = [k for k, line in enumerate(deck) if line.startswith("tran ")]
+    ac = [k for k, line in enumerate(deck) if line.startswith("ac ")]
+    assert len(tran) == 1 and len(ac) == 1
+    assert deck.index("option klu") < tran[0] < deck.index("wrdata taps.txt "
+                                                           + " ".join(f"v(outp_{tap})-v(outn_{tap})"
+                                                                      for tap in pulses.TAPS))
+    # the transient's save list would leave the AC run without the far-end pads
+    assert tran[0] < deck.index("save all") < ac[0]
+    written = [k for k, line in enumerate(deck) if line.startswith("wrdata ac_")]
+    assert len(written) == 4 and min(written) > ac[0]
+    assert sum(line.strip() == ".control" for line in deck) == 1
+
+
 def test_units_that_fit_no_segment_fail(pulses):
     with pytest.raises(pulses.BenchError, match="pre segment"):
         pulses.measuring_units({"pre": 9, "main": 15, "post": 8}, "main")
