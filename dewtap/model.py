@@ -150,10 +150,24 @@ def tap_step(rising, falling, units):
     return Wave(start=0.0, step=rising.step, volts=volts)
 
 
+_abcd_kept = {}
+
+
 def differential_abcd(f):
-    """(A, 2B, C/2, D) of the pair in the differential mode, from one leg's scikit-rf network."""
+    """(A, 2B, C/2, D) of the pair in the differential mode, from one leg's scikit-rf network.
+
+    Every tap of a step asks for the same grid, so the last grid's terms are kept.
+    """
+    f = np.asarray(f, dtype=float)
+    kept = _abcd_kept.get("terms")
+    if kept is not None and np.array_equal(kept[0], f):
+        return kept[1]
     matrix = channel.network(f).a
-    return matrix[:, 0, 0], 2 * matrix[:, 0, 1], matrix[:, 1, 0] / 2, matrix[:, 1, 1]
+    terms = (matrix[:, 0, 0], 2 * matrix[:, 0, 1], matrix[:, 1, 0] / 2, matrix[:, 1, 1])
+    for term in terms:
+        term.flags.writeable = False
+    _abcd_kept["terms"] = (f.copy(), terms)
+    return terms
 
 
 def far_end_gain(f, source, termination_ohm, far_pads):

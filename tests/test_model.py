@@ -765,3 +765,13 @@ def test_a_corrector_stage_that_misses_a_whole_cycle_fails(pulses):
     stage = pulses.Stage("dcc", "t1", "rise", ("xdcc.xrise_conv.amp",), ("xdcc.x",), "path", "rise")
     with pytest.raises(pulses.BenchError, match="does not cross"):
         pulses.clock_jitter([stage], [2e-3], [0.0], t, waves, 1e-9)
+
+
+def test_kept_channel_terms_follow_the_grid():
+    first, second = np.array([1e8, 1e9]), np.array([2e8, 3e9, 5e9])
+    for grid in (first, second, first, second):
+        direct = channel.network(grid).a
+        a, b, c, d = model.differential_abcd(grid)
+        assert a.size == grid.size
+        assert np.array_equal(b, 2 * direct[:, 0, 1]) and np.array_equal(c, direct[:, 1, 0] / 2)
+        assert np.array_equal(a, direct[:, 0, 0]) and np.array_equal(d, direct[:, 1, 1])
