@@ -453,6 +453,57 @@ def crossing_search(searches, low, high, resolution):
     return lines
 
 
+def falsi_search(searches, low, high, resolution, tolerance, limit=24):
+    """Illinois regula falsi of each source between low and high (fractions of the supply) for
+    the level where its condition crosses zero, all on one op a step.
+
+    searches are (source, condition, name). A search stops once its condition is within
+    tolerance or its bracket is narrower than resolution, and its source then stays put, so the
+    op of the last step holds every level found and the stages are read from it. While both ends
+    sit on the condition's rails the step falls in the middle, as in a bisection, and near the
+    crossing it closes in along the slope.
+    """
+    lines = ["setplot const"]
+    for k, _ in enumerate(searches):
+        lines += [f"let lo{k} = {low}*supply", f"let hi{k} = {high}*supply", f"let flo{k} = 0",
+                  f"let fhi{k} = 0", f"let m{k} = 0", f"let last{k} = 0", f"let done{k} = 0"]
+    for end in ("lo", "hi"):
+        lines += [f"alter {source} dc = {end}{k}" for k, (source, _, _) in enumerate(searches)]
+        lines.append("op")
+        lines += [f"let f{end}{k} = {condition}" for k, (_, condition, _) in enumerate(searches)]
+        lines.append("destroy all")
+
+    finished = " * ".join(f"done{k}" for k, _ in enumerate(searches))
+    lines += [f"repeat {limit}", f"let finished = {finished}", "if finished > 0", "break", "end",
+              "destroy all"]
+    for k, (source, _, _) in enumerate(searches):
+        lines += [f"if done{k} < 0.5", f"let m{k} = (lo{k} + hi{k}) / 2",
+                  f"let same = flo{k} * fhi{k}", "if same < 0",
+                  f"let m{k} = (lo{k} * fhi{k} - hi{k} * flo{k}) / (fhi{k} - flo{k})", "end",
+                  f"alter {source} dc = m{k}", "end"]
+    lines.append("op")
+    for k, (_, condition, _) in enumerate(searches):
+        lines += [f"if done{k} < 0.5", f"let value = {condition}", f"let same = value * flo{k}",
+                  "if same > 0", f"let lo{k} = m{k}", f"let flo{k} = value",
+                  f"if last{k} < 0", f"let fhi{k} = fhi{k} / 2", "end", f"let last{k} = -1",
+                  "else", f"let hi{k} = m{k}", f"let fhi{k} = value",
+                  f"if last{k} > 0", f"let flo{k} = flo{k} / 2", "end", f"let last{k} = 1",
+                  "end", "let gap = abs(value)", f"let width = hi{k} - lo{k}",
+                  f"if gap < {tolerance}", f"let done{k} = 1", "end",
+                  f"if width < {resolution}", f"let done{k} = 1", "end", "end"]
+    lines.append("end")
+    for k, (_, condition, name) in enumerate(searches):
+        lines += [f"let {name} = m{k}", f"print {name}", f"let residual = {condition}",
+                  f"echo \"edge {name}_residual = $&residual\""]
+    return lines
+
+
+# Points searched by regula falsi, with the tolerance on their condition (V). Every op of the
+# corrector's deck costs about 0.7 CPU s, and its ramps' high gain leaves the bisection's last
+# steps far inside the residual that the noise reading needs.
+FALSI_POINTS = {"cells": 0.5e-3}
+
+
 # How each operating point is reached: pins set, the searches (source, condition and the level
 # found), the span and resolution of the bisection, and the pins released. A ramp cell is held
 # at its measuring window's input, and its reset switch is held off as it is while the cell
@@ -495,6 +546,8 @@ def operating_points(indexed, levels=None):
             pins, residual = HELD[point]
             lines += pins(levels) + ["op", f"let residual = {residual}",
                                      f"echo \"edge {point}_held_residual = $&residual\""]
+        elif point in FALSI_POINTS:
+            lines += setup + falsi_search(searches, low, high, resolution, FALSI_POINTS[point])
         else:
             lines += setup + crossing_search(searches, low, high, resolution)
         for index, stage in members:

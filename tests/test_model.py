@@ -362,8 +362,7 @@ def clock_decks(pulses, tmp_path, corrector=False):
 
 def test_noise_searches_bisect_to_their_resolution(pulses, tmp_path):
     path, buffer, corrector = clock_decks(pulses, tmp_path, corrector=True)
-    for deck, sources, steps in ((corrector, [("vpin_rise", "rise"), ("vpin_fall", "fall")], 16),
-                                 (buffer, [("vclk", "clock")], 22),
+    for deck, sources, steps in ((buffer, [("vclk", "clock")], 22),
                                  (buffer, [("vpin_split", "drivers")], 16)):
         held = [deck.index(f"alter {source} dc = {point}_level") for source, point in sources]
         assert [deck[k + 1] for k in held] == [f"print {point}_level" for _, point in sources]
@@ -374,6 +373,59 @@ def test_noise_searches_bisect_to_their_resolution(pulses, tmp_path):
         assert len(ops) == 1
         for k, (source, _) in enumerate(sources):
             assert f"alter {source} dc = m{k}" in deck[loop:ops[0]]
+
+
+def test_corrector_cells_share_each_step_of_their_search(pulses, tmp_path):
+    _, _, corrector = clock_decks(pulses, tmp_path, corrector=True)
+    loop = corrector.index("repeat 24")
+    end = loop + corrector[loop:].index("let rise_level = m0")
+    ops = [k for k in range(loop, end) if corrector[k] == "op"]
+    assert len(ops) == 1
+    for k, source in enumerate(("vpin_rise", "vpin_fall")):
+        assert f"alter {source} dc = m{k}" in corrector[loop:ops[0]]
+        assert f"alter {source} dc = lo{k}" in corrector[:loop]
+        assert f"alter {source} dc = hi{k}" in corrector[:loop]
+
+    # the stages are read from the last step's op, and no op comes between
+    first_read = corrector.index("echo \"edge level7 = $&level\"")
+    assert "op" not in corrector[end:first_read]
+    assert corrector.index("let fall_level = m1") < first_read
+
+
+def falsi_levels(pulses, tmp_path, targets, low=0.2, high=0.8, tolerance=1e-6):
+    """Two saturating stages searched together; each output is tanh(200 (input - target))."""
+    searches = [(f"v{k}", f"v(out{k})", f"x{k}_level") for k, _ in enumerate(targets)]
+    lines = pulses.falsi_search(searches, low, high, 1e-9, tolerance)
+    deck = tmp_path / "falsi.sp"
+    circuit = "".join(f"v{k} in{k} 0 dc 0\nr{k} in{k} 0 1k\n"
+                      f"b{k} out{k} 0 v = tanh(200*(v(in{k})-{target}))\nrl{k} out{k} 0 1k\n"
+                      for k, target in enumerate(targets))
+    deck.write_text("* regula falsi\nvdd vdd 0 1.8\n" + circuit
+                    + ".control\nset numdgt=12\nlet supply = @vdd[dc]\n" + "\n".join(lines)
+                    + "\nlet last = v(out1)\necho \"edge last_out1 = $&last\"\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True)
+    log = result.stdout + result.stderr
+    names = [f"x{k}_level" for k, _ in enumerate(targets)]
+    return pulses.printed(log, names), pulses.echoed(log, [f"{name}_residual" for name in names]
+                                                     + ["last_out1"])
+
+
+def test_regula_falsi_finds_two_known_levels(pulses, tmp_path):
+    # Unequal targets in both orders, each crossing far from the middle of the bracket
+    for targets in ((0.4123456, 1.1987654), (1.1987654, 0.4123456)):
+        levels, residuals = falsi_levels(pulses, tmp_path, targets)
+        for k, target in enumerate(targets):
+            assert levels[f"x{k}_level"] == pytest.approx(target, abs=1e-8)
+            assert abs(residuals[f"x{k}_level_residual"]) < 1e-6
+        assert residuals["last_out1"] == pytest.approx(residuals["x1_level_residual"])
+
+
+def test_regula_falsi_reports_a_bracket_without_a_crossing(pulses, tmp_path):
+    # The second target lies above the bracket, so its residual stays on the rail.
+    levels, residuals = falsi_levels(pulses, tmp_path, (0.9, 1.7), high=0.7)
+    assert levels["x0_level"] == pytest.approx(0.9, abs=1e-8)
+    assert residuals["x1_level_residual"] == pytest.approx(-1.0, abs=1e-6)
 
 
 def test_bisection_finds_a_known_level(pulses, tmp_path):
