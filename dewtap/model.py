@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from functools import cached_property
 
 import numpy as np
-from scipy.signal import fftconvolve
+from scipy.fft import irfft, next_fast_len, rfft
 from scipy.special import ndtr
 
 from . import channel, measure
@@ -35,15 +35,16 @@ class Wave:
 
     @cached_property
     def _grid(self):
-        grid = self.start + self.step * np.arange(self.volts.size)
-        grid.flags.writeable = False
-        return grid
+        return self.start + self.step * np.arange(self.volts.size)
 
     def times(self):
-        return self._grid
+        view = self._grid.view()
+        view.flags.writeable = False
+        return view
 
     def at(self, t):
-        return np.interp(t, self.times(), self.volts, left=self.volts[0], right=self.volts[-1])
+        # np.interp copies a read-only grid on every call, which is 4 MB for a pulse.
+        return np.interp(t, self._grid, self.volts, left=self.volts[0], right=self.volts[-1])
 
 
 @dataclass(frozen=True)
@@ -241,6 +242,18 @@ def cursors(pulse_wave, t_sample, ui=UI):
     return pulse_wave.at(t_sample + k * ui), -first
 
 
+def near_cursors(pulse_wave, t_sample, pre, post, ui=UI):
+    """c_k = p(t_sample + k T) for -pre <= k <= post inside the waveform, with the index of k = 0.
+
+    These are exactly the values that cursors() gives for the same k.
+    """
+    t = pulse_wave.times()
+    first = -int(np.floor((t_sample - t[0]) / ui))
+    last = int(np.floor((t[-1] - t_sample) / ui))
+    k = np.arange(max(first, -pre), min(last, post) + 1)
+    return pulse_wave.at(t_sample + k * ui), -k[0]
+
+
 def _shift(pdf, bins):
     """pdf moved by a fractional number of bins, its mass split between neighbours."""
     whole = int(np.floor(bins))
@@ -264,19 +277,29 @@ def isi_pdf(cursor_values, bin_volts, bins=VOLT_BINS):
     """
     pdf = np.zeros(bins)
     pdf[bins // 2] = 1.0
+
+    # Only the bins that hold mass are moved, which gives the same sums as moving them all.
+    low, high = bins // 2, bins // 2 + 1
     for c in cursor_values:
         moved = np.zeros(bins)
+        reach_low, reach_high = bins, 0
         for shift in (c / 2 / bin_volts, -c / 2 / bin_volts):
             whole = int(np.floor(shift))
             part = shift - whole
             for offset, weight in ((whole, 0.5 * (1 - part)), (whole + 1, 0.5 * part)):
                 if weight == 0:
                     continue
-                if offset >= 0:
-                    moved[offset:] += weight * pdf[:bins - offset]
-                else:
-                    moved[:offset] += weight * pdf[-offset:]
+                start = max(low, -offset, 0)
+                stop = min(high, bins - offset, bins)
+                if start >= stop:
+                    continue
+                moved[start + offset:stop + offset] += weight * pdf[start:stop]
+                reach_low = min(reach_low, start + offset)
+                reach_high = max(reach_high, stop + offset)
         pdf = moved
+        low, high = reach_low, reach_high
+        if low >= high:
+            break
     return pdf
 
 
@@ -322,20 +345,23 @@ def statistical_eye(pulse_wave, rj, dj, ber, ui=UI, phases=EYE_PHASES):
     bin_volts = 1.2 * span / VOLT_BINS
     grid = bin_volts * (np.arange(VOLT_BINS) - VOLT_BINS // 2)
 
+    # The far cursors' PDF is convolved with every jitter offset's near one, so its transform is
+    # taken once a phase. This is the full linear convolution, as scipy's fftconvolve gives it.
+    length = next_fast_len(2 * VOLT_BINS - 1, True)
+
     best = None
     for phase in ui / 2 * (np.arange(phases) - phases // 2) / phases:
         values, zero = cursors(pulse_wave, t_main + phase, ui)
         far = np.ones(values.size, dtype=bool)
         far[max(zero - pre, 0):zero + post + 1] = False
-        tail = isi_pdf(values[far], bin_volts)
+        tail = rfft(isi_pdf(values[far], bin_volts), length)
 
         ones = np.zeros(VOLT_BINS)
         for tau, weight in zip(offsets, weights):
-            near, zero_tau = cursors(pulse_wave, t_main + phase + tau, ui)
-            window = near[max(zero_tau - pre, 0):zero_tau + post + 1]
-            main = near[zero_tau]
-            others = np.delete(window, min(zero_tau, pre))
-            full = fftconvolve(isi_pdf(others, bin_volts), tail)
+            window, main_index = near_cursors(pulse_wave, t_main + phase + tau, pre, post, ui)
+            main = window[main_index]
+            others = np.delete(window, main_index)
+            full = irfft(rfft(isi_pdf(others, bin_volts), length) * tail, length)
             combined = full[VOLT_BINS // 2:VOLT_BINS // 2 + VOLT_BINS]
             ones += weight * _shift(np.clip(combined, 0, None), main / 2 / bin_volts)
 

@@ -110,6 +110,50 @@ def test_isi_pdf_of_two_cursors():
     assert all(pdf[index] == pytest.approx(mass) for index, mass in atoms.items())
 
 
+def every_bin_isi_pdf(cursor_values, bin_volts, bins):
+    """The PDF with every bin moved for every cursor."""
+    pdf = np.zeros(bins)
+    pdf[bins // 2] = 1.0
+    for c in cursor_values:
+        moved = np.zeros(bins)
+        for shift in (c / 2 / bin_volts, -c / 2 / bin_volts):
+            whole = int(np.floor(shift))
+            part = shift - whole
+            for offset, weight in ((whole, 0.5 * (1 - part)), (whole + 1, 0.5 * part)):
+                if offset >= 0:
+                    moved[offset:] += weight * pdf[:bins - offset]
+                else:
+                    moved[:offset] += weight * pdf[-offset:]
+        pdf = moved
+    return pdf
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_isi_pdf_moves_only_its_mass_with_the_same_sums(order):
+    # Fractional shifts, a zero cursor and a large one that pushes mass past both ends
+    cursors = np.array([0.0213, -0.0071, 0.0, 0.00033, 0.5, -0.0149, 0.3])[::order]
+    fast = model.isi_pdf(cursors, 0.001, bins=801)
+    assert np.array_equal(fast, every_bin_isi_pdf(cursors, 0.001, 801))
+    assert 0 < fast.sum() < 1
+
+
+def test_near_cursors_are_those_of_the_whole_set():
+    wave = triangle(0.3)
+    for t_sample in (wave.times()[0] + 2.3 * UI, 10e-9 + 0.37 * UI, wave.times()[-1] - 3.1 * UI):
+        values, zero = model.cursors(wave, t_sample)
+        window, main = model.near_cursors(wave, t_sample, 8, 24)
+        assert np.array_equal(window, values[max(zero - 8, 0):zero + 25])
+        assert main == min(zero, 8) and window[main] == values[zero]
+
+
+def test_wave_times_stay_read_only():
+    wave = triangle(0.3)
+    with pytest.raises(ValueError):
+        wave.times()[0] = 1.0
+    t = np.array([0.0, 1.5e-12, 20e-9])
+    assert np.array_equal(wave.at(t), np.interp(t, wave.times(), wave.volts))
+
+
 def test_dual_dirac_moments():
     offsets, weights = model.dual_dirac(2e-12, 10e-12)
     assert weights.sum() == pytest.approx(1.0)
