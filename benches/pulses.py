@@ -735,10 +735,11 @@ def corrector_noise_deck(header, netlist, codes, stages=CLOCK_STAGES, nodesets=(
               "rpin_fall_switch pin_high xdcc.xfall.drive_switch 1e12"]
     lines += nodeset_lines(nodesets)
 
-    # Every operating point of this deck needs a stepping, which ngspice's own order (direct
-    # iterations, then gmin stepping) finishes in about 60 % of the time of source stepping.
+    # The ops of this deck go straight to gmin stepping. Where the direct iterations fail (every
+    # op at ff, some at ss) they cost 1.4 to 1.6 CPU s an op before the stepping starts, and where
+    # they converge (tt) they save 0.15 s. Source stepping takes longer than either.
     lines += ["", ".control", "set num_threads=1", "set numdgt=12", "set filetype=ascii",
-              OP_OPTIONS[0], "let supply = @vdd[dc]"]
+              OP_OPTIONS[0], OP_OPTIONS[1], "let supply = @vdd[dc]"]
     lines += operating_points([(index, stage) for index, stage in enumerate(stages)
                                if stage.deck == "corrector"])
     lines += [".endc", ".end"]

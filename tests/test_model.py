@@ -430,6 +430,11 @@ def test_corrector_cells_share_each_step_of_their_search(pulses, tmp_path):
         assert f"alter {source} dc = lo{k}" in corrector[:loop]
         assert f"alter {source} dc = hi{k}" in corrector[:loop]
 
+    # every op goes straight to gmin stepping
+    control = corrector.index(".control")
+    assert "option noopiter" in corrector[control:loop]
+    assert "option gminsteps=0" not in corrector
+
     # the stages are read from the last step's op, and no op comes between
     first_read = corrector.index("echo \"edge level7 = $&level\"")
     assert "op" not in corrector[end:first_read]
