@@ -301,7 +301,7 @@ def taps_deck(header, netlist, codes, units):
     lines.append("iprobe_far farn farp dc 0 ac 1")
 
     # One load serves both analyses. The transient comes first, so that its waves are those of a
-    # deck of its own, and the AC run that follows it on KLU moves the impedances by about 1e-9.
+    # deck of its own, and the AC run that follows it on KLU moves the impedances by up to 6e-5.
     differences = " ".join(f"v(outp_{tap})-v(outn_{tap})" for tap in TAPS)
     outputs = " ".join(f"v(out{side}_{tap})" for tap in TAPS for side in "pn")
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", *OP_OPTIONS,
@@ -498,8 +498,8 @@ def falsi_search(searches, low, high, resolution, tolerance, limit=24):
     return lines
 
 
-# Points searched by regula falsi, with the tolerance on their condition (V). Every op of the
-# corrector's deck costs about 0.7 CPU s, and its ramps' high gain leaves the bisection's last
+# Points searched by regula falsi, with the tolerance on their condition (V). An op of the
+# corrector's deck costs 0.6 to 1.6 CPU s, and its ramps' high gain leaves the bisection's last
 # steps far inside the residual that the noise reading needs.
 FALSI_POINTS = {"cells": 0.5e-3}
 

@@ -2,7 +2,55 @@
 
 Beyond the loop characterisations, the model bench measures the taps and the clock path on transistors, trains the RTL twice in Icarus and computes the statistical eye. Both benches now print each part's CPU seconds as a figure (`taps_cpu_seconds`, `clock_cpu_seconds`, `training_dll_cpu_seconds`, `training_cpu_seconds`, `eye_model_cpu_seconds`, and one for each loop characterisation), and the lane bench adds `lane_transient_cpu_seconds`. In the lane bench every model figure carries the prefix `model_`.
 
-The clock-path transient is most of what remains, and it is kept as it was, so the block benches and trainings still take about 176 CPU s at tt against the 60 s we aimed for.
+The clock-path transient is most of what remains, and it is kept exactly as it was (see the section on why), so the block benches and trainings still take about 200 CPU s at tt against the 60 s we aimed for.
+
+## One tap deck, a shorter corrector search and a faster eye
+
+Four changes cut the block benches and the eye model without touching the clock path's transient.
+
+- The tap deck runs its transient and then its AC run in one ngspice load, where it used to expand the same line, drivers and pads twice. The transient comes first, so its waves are bit for bit those of the former transient deck. The AC run that follows on KLU moved the impedances by at most 6e-5 (far-end pads at 1 GHz, ss).
+- The corrector's noise deck finds the ramp cells' crossings by Illinois regula falsi instead of bisection and reads its stages from the search's last op. It takes 12 to 14 ops at the three corners where the bisection took 18, and each op of that deck costs 0.7 CPU s at tt and more at ff. The search stops once both ramps are within 0.5 mV of their crossing levels, where the bisection's last steps left them 0.06 to 0.4 mV off. That spread is the op's own convergence tolerance on the ramp nodes, and within it the converters' third stages read up to 6 % apart, which moves `rj_ps` by about 0.2 %.
+- Every op of the corrector's deck now goes straight to gmin stepping (`option noopiter`). With its nodesets the direct iterations converge at tt in about 46 iterations, but at ff they failed on every op and at ss on some, after about 100 iterations and 1.4 to 1.6 CPU s, before the gmin stepping that found the op anyway. Without them an op costs 0.15 s more at tt, and the ops' node voltages agree to 1e-13 V.
+- The model computes the channel's ABCD terms once for all taps of a step, reads each jitter offset's near cursors alone and moves only the bins of the ISI PDF that hold mass. `Wave.at` used to hand `np.interp` the read-only time grid, which numpy copies (4 MB for a pulse) on every call. Every figure of the eye is the same to the last bit.
+
+Scratch runs of the changed decks at held codes near the bench's, nominal, on the schematic with estimated wire loads. The corrector rows include the tuning level's deck (under 2 s). Each pair ran side by side on the same machine load, except the last two rows, whose new runs came later and ran together.
+
+| Deck | Corner | Before (CPU s) | After (CPU s) |
+|---|---|---|---|
+| taps | ss_100C_1v71 | 26.8 | 19.3 |
+| taps | ff_n40C_1v89 | 25.0 | 18.3 |
+| corrector noise, regula falsi | tt_025C_1v80 | 33.8 | 27.8 |
+| corrector noise, regula falsi | ss_100C_1v71 | 46.6 | 39.7 |
+| corrector noise, regula falsi | ff_n40C_1v89 | 102.1 | 83.9 |
+| corrector noise, regula falsi and gmin stepping alone | tt_025C_1v80 | 33.8 | 22.2 |
+| corrector noise, regula falsi and gmin stepping alone | ff_n40C_1v89 | 102.1 | 53.6 |
+| statistical eye (Python) | tt_025C_1v80 | 7.6 | 4.1 |
+
+The model bench before (main at 8fb705c) and after (59a4ec9), nominal, schematic with estimated wire loads, on a machine that ran three to six other simulations. The loop characterisations did not change, and their CPU moved by up to 40 % between runs, which is the size of the machine's noise on every CPU figure here. The first "before" run shared the machine with more simulations than the second, which ran beside the "after" run at ff.
+
+| Model bench | tt before, first | tt before, second | tt after | ss after | ff after |
+|---|---|---|---|---|---|
+| `taps_cpu_seconds` | 18.15 | 12.86 | 11.70 | 10.14 | 10.44 |
+| `clock_cpu_seconds` | 225.3 | 198.7 | 180.6 | 175.5 | 228.5 |
+| `eye_model_cpu_seconds` | 11.53 | 7.82 | 4.75 | 5.66 | 4.39 |
+| `dll_loop_cpu_seconds` and `duty_loop_cpu_seconds` (not changed) | 183, 292 | 124.5, 226.8 | 112, 242.4 | 120.1, 239.1 | 128.6, 318.2 |
+| `model_cpu_seconds` | 782.6 | 600.7 | 584.5 | 580.8 | 732.5 |
+
+Every figure of these runs other than RJ is the same as before to the digits printed, and the held codes are those of the CI run of 8a640ed (42.5 / 25.5, 38.5 / 26.5, 41.5 / 24.5). `rj_ps` reads 1.634, 1.844 and 1.401 ps against 1.638, 1.842 and 1.401 ps in that CI run, `duty_mismatch_ps` 6.144, 0.8979 and 1.845 ps, and the model's eye 124.0, 138.9 and 111.8 mV. The lane bench at tt_025C_1v80 on 31d34f2 (the changes above without gmin stepping alone, which reaches only RJ) counted 0 errors in 127 bits with an eye of 143.4 mV and 0.9062 UI and `model_eye_error_pct` 1.974, as in that CI run. Its model part took 737.2 CPU s (taps 14.39, clock 237.3, eye 6.42) and its transient 1053 s, on a machine that also ran the model bench and four other simulations.
+
+The clock part still takes about 175 to 240 CPU s, and about 120 s of it is the clock-path transient (4361 time points, 13127 iterations at tt, three quarters of it device loading), which was left exactly as it was. Its deck costs 18 s to expand and 2.5 s for each of its two source-stepped ops.
+
+## Why the clock transient stays as it is
+
+The duty residual is extrapolated from the last three cycles of the mux output, whose even/odd difference still drifts by a ratio of about 0.92 a cycle at tt. The extrapolation then multiplies an error in one crossing by several hundred, and the deck's echoes give the crossings to six digits (10 fs), so `duty_mismatch_ps` moves with the last digit of a crossing. Read from the same run's `meas` values, which carry seven digits, the tt residual of the scratch run at duty code 29.5 is -22.64 ps against -23.19 ps from the echoes. Any change that touches the transient's numerics moves that figure by far more than 0.1 ps:
+
+| Scratch run at tt_025C_1v80, delay code 42.5, duty code 29.5 | `duty_mismatch_ps` |
+|---|---|
+| the deck as it is, from its echoes | -23.19 |
+| the mux's held op and noise on ngspice's own order, source stepping set again before the transient | -20.79 |
+| the same run's saved waves, over the cycles of runs that stop at 8.5, 7.0 and 6.0 ns | -22.36, -23.72, -19.42 |
+
+So the clock transient keeps its length, its step, its solver and everything ahead of it in its deck, and the corrector's noise points were not moved into it, because their pins would add elements to the transient's circuit. The CML clock buffer's deck on ngspice's own order took 15.0 CPU s against 11.5 s on source stepping, and it keeps its bisections.
 
 ## Figures
 
@@ -68,7 +116,7 @@ The duty bench is unchanged and still takes 316, 312 and 366 CPU s at tt, ss and
 
 ## Per-stage noise of the clock path
 
-The clock part now runs four decks: the tuning level (under 1 s), the clock buffer's noise (bisections to its balance and to the drivers' middle, seven noise runs), the corrector's noise (one bisection for both ramp cells, six noise runs) and the whole path (the mux's noise at a held point, then the transient). Every DC point of the corrector's deck needs a stepping past the kit varactor's overflow (about 1.4 CPU s each under ngspice's own order, 3.3 s under source stepping), so the searches are bisections, and both cells share each of their 16 operating points.
+The clock part now runs four decks: the tuning level (under 1 s), the clock buffer's noise (bisections to its balance and to the drivers' middle, seven noise runs), the corrector's noise (one bisection for both ramp cells, six noise runs) and the whole path (the mux's noise at a held point, then the transient). Every DC point of the corrector's deck needs a stepping past the kit varactor's overflow (about 1.4 CPU s each under ngspice's own order, 3.3 s under source stepping), so the searches are bisections, and both cells share each of their 16 operating points. The corrector's search has since become a regula falsi on gmin stepping alone (see the first section).
 
 | Model bench at tt_025C_1v80, schematic, nominal, on a machine shared with four to six other simulations | ed90c72 (former RJ) | bd6c421 |
 |---|---|---|
