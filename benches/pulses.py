@@ -234,7 +234,7 @@ def measuring_units(units, tap):
     return measured
 
 
-def taps_deck(header, netlist, codes, units, analysis):
+def taps_deck(header, netlist, codes, units):
     includes = line_includes(netlist)
     text = netlist_text(netlist, includes)
     lines = ["* dewtap tap steps: line, pre-drivers, driver and pads into 100 ohm",
@@ -300,22 +300,19 @@ def taps_deck(header, netlist, codes, units, analysis):
         lines.append(f"rfar{side} out{side}_main far{side} 1g")
     lines.append("iprobe_far farn farp dc 0 ac 1")
 
+    # One load serves both analyses. The transient comes first, so that its waves are those of a
+    # deck of its own, and the AC run that follows it on KLU moves the impedances by up to 6e-5.
     differences = " ".join(f"v(outp_{tap})-v(outn_{tap})" for tap in TAPS)
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", *OP_OPTIONS]
-    if analysis == "ac":
-        lines.append(f"ac {AC_SWEEP}")
-        for name in (*TAPS, "far"):
-            node = "far" if name == "far" else "out"
-            suffix = "" if name == "far" else f"_{name}"
-            lines += [f"let z_{name} = v({node}p{suffix})-v({node}n{suffix})",
-                      f"wrdata ac_{name}.txt real(z_{name}) imag(z_{name})"]
-    elif analysis == "tran":
-        outputs = " ".join(f"v(out{side}_{tap})" for tap in TAPS for side in "pn")
-        lines += [*TRANSIENT_OPTIONS, f"save {outputs}",
-                  f"tran 1p {T_STOP * 1e9:.3f}n 0 {TAPS_MAX_STEP * 1e12:g}p",
-                  f"wrdata taps.txt {differences}"]
-    else:
-        raise ValueError(f"taps deck: no analysis {analysis!r}")
+    outputs = " ".join(f"v(out{side}_{tap})" for tap in TAPS for side in "pn")
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", *OP_OPTIONS,
+              *TRANSIENT_OPTIONS, f"save {outputs}",
+              f"tran 1p {T_STOP * 1e9:.3f}n 0 {TAPS_MAX_STEP * 1e12:g}p",
+              f"wrdata taps.txt {differences}", "destroy all", "save all", f"ac {AC_SWEEP}"]
+    for name in (*TAPS, "far"):
+        node = "far" if name == "far" else "out"
+        suffix = "" if name == "far" else f"_{name}"
+        lines += [f"let z_{name} = v({node}p{suffix})-v({node}n{suffix})",
+                  f"wrdata ac_{name}.txt real(z_{name}) imag(z_{name})"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -456,6 +453,57 @@ def crossing_search(searches, low, high, resolution):
     return lines
 
 
+def falsi_search(searches, low, high, resolution, tolerance, limit=24):
+    """Illinois regula falsi of each source between low and high (fractions of the supply) for
+    the level where its condition crosses zero, all on one op a step.
+
+    searches are (source, condition, name). A search stops once its condition is within
+    tolerance or its bracket is narrower than resolution, and its source then stays put, so the
+    op of the last step holds every level found and the stages are read from it. While both ends
+    sit on the condition's rails the step falls in the middle, as in a bisection, and near the
+    crossing it closes in along the slope.
+    """
+    lines = ["setplot const"]
+    for k, _ in enumerate(searches):
+        lines += [f"let lo{k} = {low}*supply", f"let hi{k} = {high}*supply", f"let flo{k} = 0",
+                  f"let fhi{k} = 0", f"let m{k} = 0", f"let last{k} = 0", f"let done{k} = 0"]
+    for end in ("lo", "hi"):
+        lines += [f"alter {source} dc = {end}{k}" for k, (source, _, _) in enumerate(searches)]
+        lines.append("op")
+        lines += [f"let f{end}{k} = {condition}" for k, (_, condition, _) in enumerate(searches)]
+        lines.append("destroy all")
+
+    finished = " * ".join(f"done{k}" for k, _ in enumerate(searches))
+    lines += [f"repeat {limit}", f"let finished = {finished}", "if finished > 0", "break", "end",
+              "destroy all"]
+    for k, (source, _, _) in enumerate(searches):
+        lines += [f"if done{k} < 0.5", f"let m{k} = (lo{k} + hi{k}) / 2",
+                  f"let same = flo{k} * fhi{k}", "if same < 0",
+                  f"let m{k} = (lo{k} * fhi{k} - hi{k} * flo{k}) / (fhi{k} - flo{k})", "end",
+                  f"alter {source} dc = m{k}", "end"]
+    lines.append("op")
+    for k, (_, condition, _) in enumerate(searches):
+        lines += [f"if done{k} < 0.5", f"let value = {condition}", f"let same = value * flo{k}",
+                  "if same > 0", f"let lo{k} = m{k}", f"let flo{k} = value",
+                  f"if last{k} < 0", f"let fhi{k} = fhi{k} / 2", "end", f"let last{k} = -1",
+                  "else", f"let hi{k} = m{k}", f"let fhi{k} = value",
+                  f"if last{k} > 0", f"let flo{k} = flo{k} / 2", "end", f"let last{k} = 1",
+                  "end", "let gap = abs(value)", f"let width = hi{k} - lo{k}",
+                  f"if gap < {tolerance}", f"let done{k} = 1", "end",
+                  f"if width < {resolution}", f"let done{k} = 1", "end", "end"]
+    lines.append("end")
+    for k, (_, condition, name) in enumerate(searches):
+        lines += [f"let {name} = m{k}", f"print {name}", f"let residual = {condition}",
+                  f"echo \"edge {name}_residual = $&residual\""]
+    return lines
+
+
+# Points searched by regula falsi, with the tolerance on their condition (V). An op of the
+# corrector's deck costs 0.6 to 1.6 CPU s, and its ramps' high gain leaves the bisection's last
+# steps far inside the residual that the noise reading needs.
+FALSI_POINTS = {"cells": 0.5e-3}
+
+
 # How each operating point is reached: pins set, the searches (source, condition and the level
 # found), the span and resolution of the bisection, and the pins released. A ramp cell is held
 # at its measuring window's input, and its reset switch is held off as it is while the cell
@@ -498,6 +546,8 @@ def operating_points(indexed, levels=None):
             pins, residual = HELD[point]
             lines += pins(levels) + ["op", f"let residual = {residual}",
                                      f"echo \"edge {point}_held_residual = $&residual\""]
+        elif point in FALSI_POINTS:
+            lines += setup + falsi_search(searches, low, high, resolution, FALSI_POINTS[point])
         else:
             lines += setup + crossing_search(searches, low, high, resolution)
         for index, stage in members:
@@ -685,10 +735,11 @@ def corrector_noise_deck(header, netlist, codes, stages=CLOCK_STAGES, nodesets=(
               "rpin_fall_switch pin_high xdcc.xfall.drive_switch 1e12"]
     lines += nodeset_lines(nodesets)
 
-    # Every operating point of this deck needs a stepping, which ngspice's own order (direct
-    # iterations, then gmin stepping) finishes in about 60 % of the time of source stepping.
+    # The ops of this deck go straight to gmin stepping. Where the direct iterations fail (every
+    # op at ff, some at ss) they cost 1.4 to 1.6 CPU s an op before the stepping starts, and where
+    # they converge (tt) they save 0.15 s. Source stepping takes longer than either.
     lines += ["", ".control", "set num_threads=1", "set numdgt=12", "set filetype=ascii",
-              OP_OPTIONS[0], "let supply = @vdd[dc]"]
+              OP_OPTIONS[0], OP_OPTIONS[1], "let supply = @vdd[dc]"]
     lines += operating_points([(index, stage) for index, stage in enumerate(stages)
                                if stage.deck == "corrector"])
     lines += [".endc", ".end"]
@@ -890,10 +941,7 @@ def measure_blocks(work, header, netlist, codes, units):
     """Tap steps per unit, source impedances and far-end pads at the held codes."""
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    # The varactor overflows cosh in a second operating point after the AC run, so the two
-    # analyses run in separate decks.
-    run_ngspice(work, "taps_ac", taps_deck(header, netlist, codes, units, "ac"))
-    run_ngspice(work, "taps", taps_deck(header, netlist, codes, units, "tran"))
+    run_ngspice(work, "taps", taps_deck(header, netlist, codes, units))
 
     impedances = {}
     for name in (*TAPS, "far"):

@@ -110,6 +110,50 @@ def test_isi_pdf_of_two_cursors():
     assert all(pdf[index] == pytest.approx(mass) for index, mass in atoms.items())
 
 
+def every_bin_isi_pdf(cursor_values, bin_volts, bins):
+    """The PDF with every bin moved for every cursor."""
+    pdf = np.zeros(bins)
+    pdf[bins // 2] = 1.0
+    for c in cursor_values:
+        moved = np.zeros(bins)
+        for shift in (c / 2 / bin_volts, -c / 2 / bin_volts):
+            whole = int(np.floor(shift))
+            part = shift - whole
+            for offset, weight in ((whole, 0.5 * (1 - part)), (whole + 1, 0.5 * part)):
+                if offset >= 0:
+                    moved[offset:] += weight * pdf[:bins - offset]
+                else:
+                    moved[:offset] += weight * pdf[-offset:]
+        pdf = moved
+    return pdf
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_isi_pdf_moves_only_its_mass_with_the_same_sums(order):
+    # Fractional shifts, a zero cursor and a large one that pushes mass past both ends
+    cursors = np.array([0.0213, -0.0071, 0.0, 0.00033, 0.5, -0.0149, 0.3])[::order]
+    fast = model.isi_pdf(cursors, 0.001, bins=801)
+    assert np.array_equal(fast, every_bin_isi_pdf(cursors, 0.001, 801))
+    assert 0 < fast.sum() < 1
+
+
+def test_near_cursors_are_those_of_the_whole_set():
+    wave = triangle(0.3)
+    for t_sample in (wave.times()[0] + 2.3 * UI, 10e-9 + 0.37 * UI, wave.times()[-1] - 3.1 * UI):
+        values, zero = model.cursors(wave, t_sample)
+        window, main = model.near_cursors(wave, t_sample, 8, 24)
+        assert np.array_equal(window, values[max(zero - 8, 0):zero + 25])
+        assert main == min(zero, 8) and window[main] == values[zero]
+
+
+def test_wave_times_stay_read_only():
+    wave = triangle(0.3)
+    with pytest.raises(ValueError):
+        wave.times()[0] = 1.0
+    t = np.array([0.0, 1.5e-12, 20e-9])
+    assert np.array_equal(wave.at(t), np.interp(t, wave.times(), wave.volts))
+
+
 def test_dual_dirac_moments():
     offsets, weights = model.dual_dirac(2e-12, 10e-12)
     assert weights.sum() == pytest.approx(1.0)
@@ -362,8 +406,7 @@ def clock_decks(pulses, tmp_path, corrector=False):
 
 def test_noise_searches_bisect_to_their_resolution(pulses, tmp_path):
     path, buffer, corrector = clock_decks(pulses, tmp_path, corrector=True)
-    for deck, sources, steps in ((corrector, [("vpin_rise", "rise"), ("vpin_fall", "fall")], 16),
-                                 (buffer, [("vclk", "clock")], 22),
+    for deck, sources, steps in ((buffer, [("vclk", "clock")], 22),
                                  (buffer, [("vpin_split", "drivers")], 16)):
         held = [deck.index(f"alter {source} dc = {point}_level") for source, point in sources]
         assert [deck[k + 1] for k in held] == [f"print {point}_level" for _, point in sources]
@@ -374,6 +417,64 @@ def test_noise_searches_bisect_to_their_resolution(pulses, tmp_path):
         assert len(ops) == 1
         for k, (source, _) in enumerate(sources):
             assert f"alter {source} dc = m{k}" in deck[loop:ops[0]]
+
+
+def test_corrector_cells_share_each_step_of_their_search(pulses, tmp_path):
+    _, _, corrector = clock_decks(pulses, tmp_path, corrector=True)
+    loop = corrector.index("repeat 24")
+    end = loop + corrector[loop:].index("let rise_level = m0")
+    ops = [k for k in range(loop, end) if corrector[k] == "op"]
+    assert len(ops) == 1
+    for k, source in enumerate(("vpin_rise", "vpin_fall")):
+        assert f"alter {source} dc = m{k}" in corrector[loop:ops[0]]
+        assert f"alter {source} dc = lo{k}" in corrector[:loop]
+        assert f"alter {source} dc = hi{k}" in corrector[:loop]
+
+    # every op goes straight to gmin stepping
+    control = corrector.index(".control")
+    assert "option noopiter" in corrector[control:loop]
+    assert "option gminsteps=0" not in corrector
+
+    # the stages are read from the last step's op, and no op comes between
+    first_read = corrector.index("echo \"edge level7 = $&level\"")
+    assert "op" not in corrector[end:first_read]
+    assert corrector.index("let fall_level = m1") < first_read
+
+
+def falsi_levels(pulses, tmp_path, targets, low=0.2, high=0.8, tolerance=1e-6):
+    """Two saturating stages searched together; each output is tanh(200 (input - target))."""
+    searches = [(f"v{k}", f"v(out{k})", f"x{k}_level") for k, _ in enumerate(targets)]
+    lines = pulses.falsi_search(searches, low, high, 1e-9, tolerance)
+    deck = tmp_path / "falsi.sp"
+    circuit = "".join(f"v{k} in{k} 0 dc 0\nr{k} in{k} 0 1k\n"
+                      f"b{k} out{k} 0 v = tanh(200*(v(in{k})-{target}))\nrl{k} out{k} 0 1k\n"
+                      for k, target in enumerate(targets))
+    deck.write_text("* regula falsi\nvdd vdd 0 1.8\n" + circuit
+                    + ".control\nset numdgt=12\nlet supply = @vdd[dc]\n" + "\n".join(lines)
+                    + "\nlet last = v(out1)\necho \"edge last_out1 = $&last\"\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True)
+    log = result.stdout + result.stderr
+    names = [f"x{k}_level" for k, _ in enumerate(targets)]
+    return pulses.printed(log, names), pulses.echoed(log, [f"{name}_residual" for name in names]
+                                                     + ["last_out1"])
+
+
+def test_regula_falsi_finds_two_known_levels(pulses, tmp_path):
+    # Unequal targets in both orders, each crossing far from the middle of the bracket
+    for targets in ((0.4123456, 1.1987654), (1.1987654, 0.4123456)):
+        levels, residuals = falsi_levels(pulses, tmp_path, targets)
+        for k, target in enumerate(targets):
+            assert levels[f"x{k}_level"] == pytest.approx(target, abs=1e-8)
+            assert abs(residuals[f"x{k}_level_residual"]) < 1e-6
+        assert residuals["last_out1"] == pytest.approx(residuals["x1_level_residual"])
+
+
+def test_regula_falsi_reports_a_bracket_without_a_crossing(pulses, tmp_path):
+    # The second target lies above the bracket, so its residual stays on the rail.
+    levels, residuals = falsi_levels(pulses, tmp_path, (0.9, 1.7), high=0.7)
+    assert levels["x0_level"] == pytest.approx(0.9, abs=1e-8)
+    assert residuals["x1_level_residual"] == pytest.approx(-1.0, abs=1e-6)
 
 
 def test_bisection_finds_a_known_level(pulses, tmp_path):
@@ -617,6 +718,43 @@ def test_each_tap_is_measured_with_its_segment_on(pulses, preset):
             assert measured["main"] == units["main"] - pulses.MEASURE_UNITS[tap]
 
 
+TAP_BLOCKS = """
+.subckt bias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
++ ib_dcc vcm vdd vss
+.ends bias
+.subckt tune_dac code0 code1 code2 code3 code4 code5 half vcm vtune ibias vdd vss
+.ends tune_dac
+.subckt delay_line inp inn t0p t0n t2p t2n t4p t4n vtune ibias vdd vss
+.ends delay_line
+.subckt predrv inp inn outp outn ibias vdd vss
+.ends predrv
+.subckt driver prep pren mainp mainn postp postn pre0 pre1 pre2 main0 main1 main2 main3 main4
++ main5 post0 post1 post2 post3 iunit outp outn vdd vss
+.ends driver
+.subckt pad_esd pad vdd vss
+.ends pad_esd
+"""
+
+
+def test_tap_steps_and_impedances_come_from_one_load(pulses, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(TAP_BLOCKS)
+    units = dict(zip(pulses.TAPS, model.PRESETS["P2"]))
+    deck = pulses.taps_deck(tmp_path / "header.spice", netlist,
+                            pulses.Codes((3, 21, 8), 42, 1, 26, 1), units).splitlines()
+    tran = [k for k, line in enumerate(deck) if line.startswith("tran ")]
+    ac = [k for k, line in enumerate(deck) if line.startswith("ac ")]
+    assert len(tran) == 1 and len(ac) == 1
+    assert deck.index("option klu") < tran[0] < deck.index("wrdata taps.txt "
+                                                           + " ".join(f"v(outp_{tap})-v(outn_{tap})"
+                                                                      for tap in pulses.TAPS))
+    # the transient's save list would leave the AC run without the far-end pads
+    assert tran[0] < deck.index("save all") < ac[0]
+    written = [k for k, line in enumerate(deck) if line.startswith("wrdata ac_")]
+    assert len(written) == 4 and min(written) > ac[0]
+    assert sum(line.strip() == ".control" for line in deck) == 1
+
+
 def test_units_that_fit_no_segment_fail(pulses):
     with pytest.raises(pulses.BenchError, match="pre segment"):
         pulses.measuring_units({"pre": 9, "main": 15, "post": 8}, "main")
@@ -728,3 +866,13 @@ def test_a_corrector_stage_that_misses_a_whole_cycle_fails(pulses):
     stage = pulses.Stage("dcc", "t1", "rise", ("xdcc.xrise_conv.amp",), ("xdcc.x",), "path", "rise")
     with pytest.raises(pulses.BenchError, match="does not cross"):
         pulses.clock_jitter([stage], [2e-3], [0.0], t, waves, 1e-9)
+
+
+def test_kept_channel_terms_follow_the_grid():
+    first, second = np.array([1e8, 1e9]), np.array([2e8, 3e9, 5e9])
+    for grid in (first, second, first, second):
+        direct = channel.network(grid).a
+        a, b, c, d = model.differential_abcd(grid)
+        assert a.size == grid.size
+        assert np.array_equal(b, 2 * direct[:, 0, 1]) and np.array_equal(c, direct[:, 1, 0] / 2)
+        assert np.array_equal(a, direct[:, 0, 0]) and np.array_equal(d, direct[:, 1, 1])
