@@ -3,7 +3,6 @@
 import math
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -14,6 +13,7 @@ if str(ROOT) not in sys.path:
 
 from dewtap import measure  # noqa: E402
 from dewtap.loops import Loop  # noqa: E402
+import spice_cache  # noqa: E402
 
 # The held code lies between 36 and 45 at every corner and sample, so the loop is read at two codes
 # inside that span. Through 4, 32 and 60 alone the held code sat 1.3 to 1.7 codes from the
@@ -256,7 +256,7 @@ def run(work_dir, name, text, codes, stems=None):
             (work_dir / f"{stems[code]}.txt").unlink(missing_ok=True)
         (work_dir / f"{name}.sp").write_text(attempt)
         before = os.times()
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work_dir)
+        result = spice_cache.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], work_dir, f"{name}.sp")
         after = os.times()
         cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
         log_path = work_dir / f"{name}.log"

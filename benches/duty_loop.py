@@ -4,7 +4,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -17,6 +16,7 @@ for path in (ROOT, ROOT / "benches"):
 import dll_loop  # noqa: E402
 from dewtap import measure  # noqa: E402
 from dewtap.loops import Loop, interpolate  # noqa: E402
+import spice_cache  # noqa: E402
 
 BITS = 5
 # offset bank of the corrector's held edge, reset to the middle of its 21 to 28 units
@@ -215,7 +215,7 @@ def run(work_dir, name, text, outputs):
         (work_dir / output).unlink(missing_ok=True)
     (work_dir / f"{name}.sp").write_text(text)
     before = os.times()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work_dir)
+    result = spice_cache.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], work_dir, f"{name}.sp")
     log_path = work_dir / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     after = os.times()

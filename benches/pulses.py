@@ -3,7 +3,6 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
@@ -13,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dewtap import model  # noqa: E402
+import spice_cache  # noqa: E402
 
 UI = model.UI
 TAPS = ("pre", "main", "post")
@@ -867,8 +867,7 @@ def ngspice(work, name, deck):
                      (plain, False), (without(plain, stepping), True)]
     for attempt, (text_in, fallback) in enumerate(attempts):
         path.write_text(text_in)
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True,
-                                text=True)
+        result = spice_cache.run(["ngspice", "-b", path.name], work, path.name, capture_output=True)
         text = result.stdout + result.stderr
         log.write_text(text)
         failed = failures(text, fallback=fallback)
