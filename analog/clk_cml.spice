@@ -48,8 +48,9 @@ xpair_n ckp ck_comp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=
 
 * loads
 * The shared resistor drops the common mode to about 1 V, which keeps the mux
-* clock pairs out of the data pairs' headroom.
-xload_common vdd load vss sky130_fd_pr__res_high_po w=2.85 l=1.48 $ 310 ohm level shift
+* clock pairs out of the data pairs' headroom. At ss its 310 ohm first value left the mux
+* latches' clock switches weak across the crossing, so it is 277 ohm, 53 mV higher.
+xload_common vdd load vss sky130_fd_pr__res_high_po w=2.85 l=1.2 $ 277 ohm level shift
 xload_p load ckp vss sky130_fd_pr__res_high_po w=2.85 l=2.03 $ 375 ohm, 0.6 V swing
 xload_n load ckn vss sky130_fd_pr__res_high_po w=2.85 l=2.03
 

@@ -33,7 +33,10 @@ xinv_d1b d1_n d1_p vdd vss cml_mux2_inverter
 * The lanes reach the latches 150 to 250 ps after each clk500 edge, close to the falling edge
 * of ckp at every corner, so the rising edge is taken. It lies near the middle of their eye.
 xm0 d0_p d0_n ckn ckp m0p m0n ibias vdd vss cml_mux2_latch
-xs0 m0p m0n ckp ckn a0p a0n ibias vdd vss cml_mux2_latch units=3 $ drives the selector
+* s0 closes on the falling edge of ckp just as the selector takes a0, where the clock crosses
+* lower than on the rising edge. At ss a0 then loses about half its swing, so s0 runs four units
+* on 400 ohm as h1 does, and a0 recovers as fast as a1.
+xs0 m0p m0n ckp ckn a0p a0n ibias vdd vss cml_mux2_latch units=4 $ drives the selector, as h1
 xm1 d1_p d1_n ckn ckp m1p m1n ibias vdd vss cml_mux2_latch
 xs1 m1p m1n ckp ckn s1p s1n ibias vdd vss cml_mux2_latch units=1 $ slow on purpose, see below
 
