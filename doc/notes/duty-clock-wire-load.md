@@ -18,8 +18,8 @@ duty code 26 with its half step at bank 4:
 At tt_025C_1v80 the same change gave 3.36 ps against 4.20 ps. The wires do not move the sense's
 balance (the duty loop's curves at codes 0 to 31 agree within 0.16 mV), so the 3.4 ps come from
 the clock's edges at the mux and beyond, which the sense does not see. The model's clock deck,
-loaded the same way, reads 0.90 ps of even/odd at the mux output at the same code at ss, so most
-of the pad's 14 ps arise between the mux output and the pad, in the line, pre-drivers or driver at
-the slow corner. That has not been traced yet. The row ``ui_mismatch`` is therefore missed at ss
-on the bench that loads the clock as the lane does, and stands in the pending list with these
-figures.
+loaded the same way, reads 0.90 ps of even/odd at the mux output at the same code at ss, and the
+duty bench's own pad deck reads -1.80 ps there. The rest arises in the delay line, which turns the
+mux output's two unequal edges into a difference of crossings (see the note on the duty row at ss
+and the mux's output edges). With s0 at four units and a 277 ohm level shift in the clock buffer,
+the bench that loads the clock as the lane does reads 5.09 ps at ss.
