@@ -28,9 +28,9 @@ the swap. The line's inner nodes are near-sinusoidal, so their edges are left ou
 
 The crossings at the mux output are nearly even, but its two edges are not alike. On 1010 the
 rising edge is the one that selects a0, on the falling edge of `ckp`, and it takes 86 ps against
-65 ps for the edge that selects a1. The line is linear, but its all-pass stages delay the 1 GHz
-fundamental and the 2 GHz part of the waveform by different amounts, so an edge that differs in
-shape comes out of each stage as an edge that differs in time. The mismatch grows to -20 ps at the
+65 ps for the edge that selects a1. The line is linear, but an edge that differs in shape comes
+out of each stage as an edge that differs in time, which we take to be because its all-pass stages
+delay the 1 GHz fundamental and the 2 GHz part of the waveform by different amounts. The mismatch grows to -20 ps at the
 main tap, and the main pre-driver, which limits, passes about 70 % of it to the pad.
 
 The unequal edges come from the mux. Each of s0 and h1 closes on the clock edge on which the
@@ -121,6 +121,22 @@ The last column is the same deck with the cells of 8fb705c. With the lane's cloc
 serializer the slowest edge at ss falls from 147 ps to 118 ps, still above the 100 ps that the mux
 was designed for. The margins of the hand-off move by less than 1 ps.
 
-The mux testbench `benches/blocks/cml_mux_tb.spice` did not run. Its operating point fails
-("Transient op failed, timestep too small") at all three corners, with the cells of 8fb705c as
-well, so it broke before this change, and `cml_mux_eye.py` had no waveform to read.
+The mux testbench `benches/blocks/cml_mux_tb.spice` had stopped at its operating point at every
+corner since the corrector gained its bank pins, because one bank pin was tied to a net named
+`vdd` that the testbench does not drive. It now sits on the corrector's own supply. The testbench
+(70 words of PRBS7, code 15, delay line as load, plain ngspice on a copy with the corner's header,
+schematic with estimated wire loads, nominal) then gave:
+
+| Figure | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 | ss, cells of 8fb705c |
+|---|---|---|---|---|
+| rise mean / worst (ps) | 62.7 / 66.1 | 81.6 / 95.8 | 47.2 / 48.0 | 87.3 / 111.5 |
+| fall mean / worst (ps) | 63.9 / 66.2 | 87.3 / 95.6 | 47.4 / 48.4 | 96.9 / 111.2 |
+| eye width (UI), height (mV) | 0.94, 389.6 | 0.94, 416.1 | 0.94, 334.7 | 0.94, 402.5 |
+| errors in 117 bits | 0 | 0 | 0 | 0 |
+| output swing (mVppd) | 826 | 886 | 716 | 850 |
+| mux / clock buffer current (mA) | 4.78 / 1.78 | 4.32 / 1.68 | 4.95 / 1.81 | 3.90 / 1.66 |
+| CPU (s) | 874 | 861 | 1042 | 1004 |
+
+The slowest edge at ss is now 95.8 ps against the 100 ps that the mux must meet there, and the
+mux and its clock buffer draw at most 6.76 mA (ff) of their 8 mA. The fourth unit of s0 adds 0.25 mA to the mux, 0.45 mW at tt, so the lane should draw about 126.4 mW against
+the 125.9 mW of its last run. The lane and model benches were not run on this change.
