@@ -34,8 +34,8 @@ xinv_d1b d1_n d1_p vdd vss cml_mux2_inverter
 * of ckp at every corner, so the rising edge is taken. It lies near the middle of their eye.
 xm0 d0_p d0_n ckn ckp m0p m0n ibias vdd vss cml_mux2_latch
 * s0 closes on the falling edge of ckp just as the selector takes a0, where the clock crosses
-* lower than on the rising edge. At ss a0 then loses about half its swing, so s0 runs four units
-* on 400 ohm as h1 does, and a0 recovers as fast as a1.
+* lower than on the rising edge, and at ss a0 then loses about half its swing. s0 runs four
+* units on 400 ohm, as h1 does, so the two latches that the selector takes drive it alike.
 xs0 m0p m0n ckp ckn a0p a0n ibias vdd vss cml_mux2_latch units=4 $ drives the selector, as h1
 xm1 d1_p d1_n ckn ckp m1p m1n ibias vdd vss cml_mux2_latch
 xs1 m1p m1n ckp ckn s1p s1n ibias vdd vss cml_mux2_latch units=1 $ slow on purpose, see below
