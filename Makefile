@@ -6,7 +6,7 @@ CHANNEL := build/channel/channel.spice
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all deps channel corners lane rtl test signoff plots clean
+.PHONY: all deps channel corners lane rtl test signoff plots held-samples clean
 
 all: channel corners rtl
 
@@ -71,6 +71,10 @@ build/rtl/dewtap_ctrl.v: $(RTL_SOURCES) $(RTL_SMOKE)
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# the line bench's held-code check in its nine mismatch samples, which CI leaves out for its CPU
+held-samples: all
+	DEWTAP_HELD_SAMPLES=1 signoff sim signoff/lane.toml line --samples 3 -j 3 --out build/sim/held_samples
 
 plots: build/.deps
 	$(PYTHON) -m dewtap.channel plot doc/plots/channel_loss.png

@@ -246,7 +246,12 @@ def main():
     from dewtap.loops import Comparator, Plant
     from dewtap.training import CLK250_NS, train
 
-    cpu = {}
+    # The held-code row judges the nominal runs. In the nine mismatch samples the check would
+    # cost about 30 CPU minutes of CI, so there it runs from `make held-samples` alone.
+    sample = "MC_MM_SWITCH=1" in pathlib.Path(header).read_text()
+    check_held = not sample or os.environ.get("DEWTAP_HELD_SAMPLES") == "1"
+
+    cpu = {"held": 0.0}
     try:
         loop, result = dll_loop.characterise(header, netlist, work / "dll_loop")
         wrong, judged = dll_loop.polarity_errors(result, loop)
@@ -267,7 +272,8 @@ def main():
                                                   trim=trained.trim, trim_half=trained.trim_half, lead=lead)
             return rows
 
-        held_errors, averages, rows = held_code_check(trained.trace, transistors)
+        if check_held:
+            held_errors, averages, rows = held_code_check(trained.trace, transistors)
         figures = measure_line(header, netlist, work / "line", trained.dll_code, trained.dll_half)
         wait_ns = logic_wait_ns(CLK250_NS)
     except (BenchError, dll_loop.BenchError, RuntimeError, ValueError, OSError) as error:
@@ -288,13 +294,17 @@ def main():
     print(f"line: the logic waits {wait_ns:.0f} ns after a code change, "
           f"{wait_ns / loop.settle_ns:.2f} settling times")
     residual = cmp.v_cmp(trained.trim, trained.trim_half)
-    print(f"line: phase averages {averages[0]:.3f} and {averages[1]:.3f}; held-code points, each held "
-          f"{loop.settle_ns:.1f} ns, {lead * 1e9:.1f} ns more from an operating point "
-          f"(phase, code, input on transistors, plant input with the trimmed offset, q):")
-    for row in rows:
-        applied = row["code"] + row["half"] / 2
-        print(f"line:   {row['phase']} {applied:4.1f} {row['input_v'] * 1e3:8.3f} mV "
-              f"{(loop.v(applied, row['phase']) + residual) * 1e3:8.3f} mV  {row['q']}")
+    if check_held:
+        print(f"line: phase averages {averages[0]:.3f} and {averages[1]:.3f}; held-code points, each held "
+              f"{loop.settle_ns:.1f} ns, {lead * 1e9:.1f} ns more from an operating point "
+              f"(phase, code, input on transistors, plant input with the trimmed offset, q):")
+        for row in rows:
+            applied = row["code"] + row["half"] / 2
+            print(f"line:   {row['phase']} {applied:4.1f} {row['input_v'] * 1e3:8.3f} mV "
+                  f"{(loop.v(applied, row['phase']) + residual) * 1e3:8.3f} mV  {row['q']}")
+    else:
+        print("line: a mismatch sample, so the held-code check is left out (make held-samples runs it)",
+              file=sys.stderr)
     total = os.times()
     print(f"line: CPU {total.user + total.system + total.children_user + total.children_system:.0f} s, of which "
           f"delay loop {result['cpu']:.0f} s, comparator {cpu['comparator']:.0f} s, "
@@ -304,7 +314,8 @@ def main():
     print(f"gain_flatness_db = {figures['gain_flatness_db']:.3f}")
     print(f"lowfreq_gain_db = {figures['lowfreq_gain_db']:.3f}")
     print(f"polarity_errors = {wrong}")
-    print(f"held_code_errors = {held_errors}")
+    if check_held:
+        print(f"held_code_errors = {held_errors}")
     print(f"comparator_delay_ns = {cmp.delay_ns:.3f}")
     print(f"dll_settle_ns = {loop.settle_ns:.1f}")
     print(f"dll_wait_ns = {wait_ns:.0f}")
