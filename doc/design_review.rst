@@ -203,7 +203,9 @@ Findings from the first lane and the review of the changes
        96.4 ps worst with the delay line itself as the load. The mirrored-edge clock buffer and the
        rising-edge capture that the duty row needs brought the worst edge at ss to 111.6 ps, and
        the two fixes tried (a wider complement inverter, a lower level shift) each broke the duty
-       row at ff, so the row stays pending.
+       row at ff. With s0 at four units and a 277 ohm level shift (R1) the design bench reads
+       95.8 ps worst at ss, but the hand-off deck with the lane's clock wires reads 117.5 ps, so
+       the row stays pending.
      - The mux's design bench (not run in CI), and the lane at ss.
    * - L6, A4
      - The lane costs 3.3 to 6 CPU seconds a simulated bit, and the plan's CPU budget did not
@@ -291,8 +293,8 @@ benches named there, on the schematic with estimated wire loads.
        bank moved) and ``dcc_beyond_bank_high`` (time-out), all passing. The duty
        bench's three samples at tt with the bank: 5.49 ps at bank 3, then two samples whose
        balance lies about eight codes above the fine range, so the bank ends at 0 and the loop
-       times out (25.07 and 0.42 ps read at the rail). Row ``ui_mismatch_with_mismatch`` stays
-       pending.
+       times out (25.07 and 0.42 ps read at the rail in CI of 8a640ed, no figure since R2). Row
+       ``ui_mismatch_with_mismatch`` stays pending.
    * - T4
      - A phase that touched full scale set the rail flag, which held ``ready`` low, so a duty
        balance of 30.3 was refused although it holds a valid mean.
@@ -426,3 +428,54 @@ benches named there, on the schematic with estimated wire loads.
      - Both polarities in one transient, the held-code points in as few runs as hold, the 55 %
        case at typical alone.
      - The CPU of each bench in the CI log (README, CPU).
+
+Findings of the repaired benches
+--------------------------------
+
+The repaired benches of the trained lane were run in CI, and three of their results asked for more
+work (R1 to R3). The figures come from the CI run of e7286ff on a clean clone, on the schematic
+with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the lane's 35 fF of wire a side on the CML clock, the duty row read 14.29 ps at ss.
+       The mux's crossings were nearly even, but the edge that selects a0 took 86 ps against
+       65 ps, because s0 closes at the clock's low crossing and a0 kept only 45 % of its swing.
+       The delay line turns the unequal edges into a difference of crossings (-20 ps at the main
+       tap), and the main pre-driver passes about 70 % of it to the pad.
+     - blocks the duty row at ss
+     - s0 runs four units, as h1 does, and the clock buffer's level shift is 277 ohm instead of
+       310 ohm, which lifts the clock's common mode by 53 mV. A tail capacitor on the latches
+       made it worse and was not kept.
+     - Row ``ui_mismatch``: 5.64, 5.09 and 3.31 ps at tt, ss and ff (3.36, 14.29 and 6.07 ps
+       before). The mux's design bench reads 95.8 ps worst at ss against 100 ps, and the
+       hand-off deck with the lane's loads 117.5 ps (pending row ``cml_mux_edges_ss``). Note on
+       the duty row at ss.
+   * - R2
+     - The duty bench printed its pad figures when training ended without ready, so a sample that
+       timed out at the bank's end read a passing 0.42 ps at the rail.
+     - hides a miss of the duty row with mismatch
+     - A training that ends without ready or with a time-out prints no trained figure, and the
+       bench prints ``training_ready`` and ``training_flags``.
+     - Tests with a stand-in training result. Samples 2 and 3 at tt print no ``ui_mismatch_ps``,
+       so row ``ui_mismatch_with_mismatch`` fails on them (pending).
+   * - R3
+     - CI took 285 CPU minutes against about 200, so on a 2-core machine it would take about 150
+       minutes against CI's 120. The four benches trained the loops at each corner on the same
+       decks, and every ``alterparam`` and ``reset`` re-expanded the kit's subcircuits.
+     - blocks CI on a smaller machine
+     - Identical ngspice runs are shared between the benches of one sign-off run, keyed by
+       everything ngspice reads. The loop and duty decks change sources with ``alter`` and keep
+       one reset for each set of initial conditions, the loop decks run on KLU, and the tap deck
+       runs its two analyses in one load. The line bench's held-code check runs at the nominal
+       corners, where its row judges it, and in the samples from ``make held-samples``.
+     - The CPU that each bench prints in CI (README, CPU). Tests of the run keys and of reuse.
+       Note on the benches' shared runs.

@@ -27,7 +27,7 @@ the statistical eye.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of revision 8a640ed (its `signoff
+Every figure below comes from one `.ci/run` on a clean clone of revision e7286ff (its `signoff
 run signoff/lane.toml`), on the schematics with estimated wire loads (nothing is drawn yet), at the
 three corners of the specification: tt_025C_1v80, ss_100C_1v71 (1.71 V, 100 C, resistors and
 capacitors high) and ff_n40C_1v89 (1.89 V, -40 C, low). Loop rows are measured at the codes that
@@ -42,30 +42,30 @@ at a BER of 1e-12 with the RJ and DJ it states as a dual-Dirac pair and no volta
 |---|---|---|---|---|---|---|
 | bit_errors (of bits_counted) | 0 | 0 | 0 | 0 | met | lane |
 | bits_counted | at least 127 | 127 | 127 | 127 | met | lane |
-| eye_height (mV) | at least 60 at ss | 143.4 | 158.3 | 130.7 | met at ss on the schematic, extracted line not drawn | lane |
-| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.9062 | 0.875 | 0.9062 | met at ss on the schematic | lane |
-| power (mW) | at most 200 at tt | 125.9 | 116.9 | 132.8 | met | lane |
-| model_eye_error (%), height | at most 20 | 1.974 | 0.5507 | 3.152 | met | lane |
-| model_eye_width_error (%) | printed | 5.172 | 5.357 | 3.448 | printed | lane |
-| near-end even/odd (ps), lane / model, P2 | printed | 3.902 / 4.819 | -11.39 / 2.418 | 1.294 / 2.198 | printed | lane |
-| near-end pulse-width distortion (ps), lane / model | printed | 2.482 / 1.369 | 5.997 / 2.758 | 3.106 / 1.606 | printed | lane |
-| lane CPU (s), whole bench / transient |  | 1745 / 1044 | 1793 / 1064 | 2034 / 1082 |  | lane |
+| eye_height (mV) | at least 60 at ss | 143.5 | 159.2 | 130.7 | met at ss on the schematic, extracted line not drawn | lane |
+| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.9062 | 0.8906 | 0.9062 | met at ss on the schematic | lane |
+| power (mW) | at most 200 at tt | 126.4 | 117.7 | 133.3 | met | lane |
+| model_eye_error (%), height | at most 20 | 2.055 | 1.141 | 3.167 | met | lane |
+| model_eye_width_error (%) | printed | 5.172 | 5.263 | 3.448 | printed | lane |
+| near-end even/odd (ps), lane / model, P2 | printed | 4.892 / 5.348 | -5.301 / 8.451 | 2.425 / 1.742 | printed | lane |
+| near-end pulse-width distortion (ps), lane / model | printed | 2.548 / 1.322 | 5.499 / 2.735 | 3.223 / 1.628 | printed | lane |
+| lane CPU (s), whole bench / transient |  | 1766 / 961 | 1870 / 952 | 2021 / 1010 |  | lane |
 | delay_two_stage, nominal (ps) | 470 to 530 | 495.16 | 496.40 | 498.64 | met | line |
 | delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 480.51, 478.53, 476.86 | 475.18, 477.83, 481.32 | 484.93, 485.53, 473.13 | met | line |
 | pulse_peak_spacing (ps) | printed (stretch) | 374.3 | 342.31 | 411.86 | printed | line |
 | gain_flatness (dB) | at most 1.5 | 0.529 | 0.657 | 1.034 | met | line |
 | lowfreq_gain (dB), four stages at 50 MHz | printed | -2.405 | -0.266 | -6.587 | printed | line |
 | delay_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | line |
-| delay_held_code (phases) | 0 | 0 | 0 | 0 | met | line |
+| delay_held_code (phases), nominal | 0 | 0 | 0 | 0 | met | line |
 | comparator delay (ns), delay loop settling (ns, logic waits 152) | printed | 1.544, 61.6 | 2.345, 61.9 | 1.012, 59.6 | printed | line |
-| ui_mismatch (ps), P0 | at most 12 | 3.36 | 14.29 | 6.07 | missed at ss, pending | duty |
-| ui_mismatch_p2 (ps), P2 | printed | 2.45 | 6.10 | 3.17 | printed | duty |
-| pulse_width_distortion (ps), P0 | printed | 0.16 | -0.30 | 1.58 | printed | duty |
-| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | 5.49, 25.07, 0.42 (the last two timed out, read at the rail) |  |  | missed, pending | duty |
-| ui_mismatch_55 (ps), 55 % clock | at most 12 at tt | 4.92 |  |  | met | duty |
-| ui_mismatch_uncorrected (ps) | printed (stretch) | 92.01 | 42.37 | 128.62 | printed | duty |
+| ui_mismatch (ps), P0 | at most 12 | 5.64 | 5.09 | 3.31 | met | duty |
+| ui_mismatch_p2 (ps), P2 | printed | 3.83 | 2.22 | 1.62 | printed | duty |
+| pulse_width_distortion (ps), P0 | printed | 0.18 | -0.32 | 1.62 | printed | duty |
+| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | 4.27 (bank 3), then none in two samples that timed out at bank 0 |  |  | missed, pending | duty |
+| ui_mismatch_55 (ps), 55 % clock | at most 12 at tt | 2.84 |  |  | met | duty |
+| ui_mismatch_uncorrected (ps) | printed (stretch) | 94.65 | 53.18 | 129.75 | printed | duty |
 | dcc_step (ps) | at most 4 (stretch) | 3.905 | 3.988 | 3.381 | met | duty |
-| dcc_range (ps) | at least 120 (stretch) | 116.65 | 120.44 | 104.25 | missed at tt and ff | duty |
+| dcc_range (ps) | at least 120 (stretch) | 116.65 | 120.43 | 104.25 | missed at tt and ff | duty |
 | duty_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | duty |
 | duty_held_code (phases) | 0 | 0 | 0 | 0 | met | duty |
 | held duty bank, bank step (codes), duty settling (ns, logic waits 104) | printed | 4, 0.994, 23.49 | 4, 0.921, 31.87 | 4, 1.033, 17.04 | printed | duty |
@@ -76,11 +76,11 @@ at a BER of 1e-12 with the RJ and DJ it states as a dual-Dirac pair and no volta
 | cold_training (us) | at most 20 | 13.24 | 13.24 | 13.24 | met | model |
 | cold_training_stretch (us) | at most 8 (stretch) | 13.24 | 13.24 | 13.24 | missed | model |
 | idle_return (us) | printed (stretch) | 9.356 | 9.356 | 9.356 | printed | model |
-| model_eye_height (mV), BER 1e-12 | printed (stretch) | 124.0 | 138.9 | 111.8 | printed | model |
-| model_rj (ps rms): whole path, corrector, CML clock buffer, mux | printed (stretch) | 1.638, 1.624, 0.206, 0.042 | 1.842, 1.814, 0.314, 0.066 | 1.401, 1.394, 0.140, 0.031 | printed | model |
-| model_dj (ps pp) | printed (stretch) | 3.072 | 0.4489 | 0.9225 | printed | model |
+| model_eye_height (mV), BER 1e-12 | printed (stretch) | 124.0 | 138.9 | 111.9 | printed | model |
+| model_rj (ps rms): whole path, corrector, CML clock buffer, mux | printed (stretch) | 1.634, 1.621, 0.207, 0.041 | 1.844, 1.816, 0.315, 0.058 | 1.401, 1.394, 0.140, 0.031 | printed | model |
+| model_dj (ps pp) | printed (stretch) | 3.532 | 4.755 | 0.6179 | printed | model |
 | held delay and duty codes |  | 42.5, 25.5 | 38.5, 26.5 | 41.5, 24.5 |  | model |
-| model part CPU (s), in the lane bench |  | 696 | 723 | 946 |  | model |
+| model part CPU (s), in the lane bench, which ran the shared decks first |  | 802 | 915 | 1009 |  | model |
 | channel_loss (dB) | 14 to 14.5 | 14.20 |  |  | met | channel |
 | channel_pulse_fit (%), over 524 ns | at most 5 | 0.0276 |  |  | met | channel |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0 failures of 30 cases, 0 unknowns |  |  | met | logic |
@@ -89,15 +89,24 @@ at a BER of 1e-12 with the RJ and DJ it states as a dual-Dirac pair and no volta
 The logic bench runs the RTL in Icarus on synthetic plants, so no corner applies to it. The duty
 bench reads the pad at the flat preset P0 on 1010, one repeated bit and 0101 in one transient. Half
 the sum of the two signed readings is the even/odd mismatch and half their difference the
-pulse-width distortion (a one-bit's length minus a zero-bit's). At ss the pad reads 14.29 ps since
-the duty decks carry the CML clock's lane wire loads, against 10.85 ps without them at the same
-duty code (see the note on the duty bench's clock wire loads). The model's RJ is each clock-path
-stage's own noise at its own transition over its own slope, summed in quadrature, and the duty
-corrector's slow ramp gives nearly all of it. In the mismatch samples the line bench's held-code
-check found one phase off by more than a code in the three samples at ss and in one at ff, which
-no row judges yet (pending).
+pulse-width distortion (a one-bit's length minus a zero-bit's). With the lane's wire loads on the
+CML clock the mux's two output edges differed at ss, and the delay line turned that into 14.29 ps
+at the pad. The mux's s0 latch now runs four units and the clock buffer's level shift is 277 ohm
+(see the note on the duty row at ss). A sample whose training ends without ready prints no trained
+mismatch. The model's RJ is each clock-path stage's own noise at its own transition over its own
+slope, summed in quadrature, and the duty corrector's slow ramp gives nearly all of it. The line
+bench's held-code check runs at the nominal corners, where its row judges it. In the CI run of
+8a640ed it also ran in the mismatch samples and found one phase off by more than a code in the three
+samples at ss and in one at ff (pending), and `make held-samples` runs it there.
+CPU: that CI run took 2493 s on 8 cores. The benches that print their CPU add up to 198 CPU
+minutes: the lane 94.3 (its transient 48.7), the line 49.3, the duty bench 45.0, the fault's model
+runs 8.8, the model bench 0.6 and the channel 0.1. The benches share identical ngspice runs inside
+one sign-off run (see the note on the benches' shared runs), so the lane bench, which reached the
+loop and clock decks first, carries the model part that the model bench then reused. The logic
+bench, the driver deck and the tests are not in that sum.
+
 The far-end eye at tt_025C_1v80 and the training trace from the lane bench's model part at
-tt_025C_1v80, both from the CI run of 8a640ed (the RTL in Icarus on the loop curves measured on transistors at that corner),
+tt_025C_1v80, both from the CI run of e7286ff (the RTL in Icarus on the loop curves measured on transistors at that corner),
 and the channel's insertion loss from the channel model:
 
 ![far-end eye at typical](doc/plots/lane_eye_tt_025C_1v80.png)

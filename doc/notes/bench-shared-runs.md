@@ -30,6 +30,24 @@ byte-identical delay loop waves at all four codes and byte-identical comparator 
 ## CPU
 
 The benches' CPU figures count only their own ngspice runs, so a bench that reused a run prints a
-smaller delay loop or duty loop part than the bench that ran it. The sum over the benches is then
-the CPU that the run really took. The first run of the four benches at tt_025C_1v80 with shared
-runs is described in the model bench CPU note's section on shared runs.
+smaller loop or clock part than the bench that ran it, and the sum over the benches is the CPU
+that the run took. In a scratch run of the four benches side by side at tt_025C_1v80 (these benches
+on the cells of 8fb705c) the line bench ran the delay loop deck, the duty bench the comparator
+and the model bench the duty loop, tap and clock decks, and the lane bench reused all of them: its
+model part took 28 CPU s against 696 s in CI of 8a640ed, and it gave the same eye (143.4 mV), bit
+errors (0 of 127) and model error (1.974 %) as that CI run.
+
+CI of e7286ff on a clean clone, 8 cores, schematic:
+
+| Bench | Runs | CPU minutes, 8a640ed | CPU minutes, e7286ff |
+|---|---|---|---|
+| lane, with the model part it ran first | 3 | 93 | 94.3 |
+| model | 3 | 38 | 0.6 |
+| line | 12 | 77 | 49.3 |
+| duty | 6 | 78 | 45.0 |
+| the fault's model bench | 3 | 8.5 | 8.8 |
+| in all |  | 294 | 198 |
+
+Without the fault's runs the two CI runs took 285 and 189 CPU minutes. The line bench's figure also
+drops the held-code check in its nine samples, and the duty bench's the pad runs of the two samples
+that end without ready. CI took 2493 s against 3081 s.

@@ -61,6 +61,9 @@ run each had stopped the same way when we ended those runs. One loop run without
 passed on KLU (see the note on the model bench's CPU), but a run for each code would lose the
 single mismatch draw that a sample keeps inside one ngspice run, so those decks stay on Sparse.
 
-Note that the same `reset` also drops `noopiter` and `gminsteps=0` in the delay loop, duty loop
-and pad decks, so their operating points come from a direct iteration (with a cosh overflow
-message) and dynamic gmin stepping, not from source stepping as their comments say.
+Note that the same `reset` also dropped `noopiter` and `gminsteps=0` in the delay loop, duty loop
+and pad decks, so their operating points came from a direct iteration (with a cosh overflow
+message) and dynamic gmin stepping, not from source stepping as their comments said. Those decks
+now set no operating-point option at all and keep a reset only where a run's initial conditions
+change (notes on the line bench's and the duty bench's CPU), so they find their operating points
+exactly as before.

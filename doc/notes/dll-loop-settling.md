@@ -29,7 +29,7 @@ Comparator input at the end codes, line-bench deck at nominal, schematic with es
 | 40 ns phase 0, extrapolated from the 48 ns run | 42.69 | | -24.16 | | 55.86 | -23.04 |
 | 32 ns phase 0, extrapolated from the 48 ns run | 41.82 | | -25.10 | | 55.64 | -23.25 |
 
-So the 64 ns holds were still 1 to 2 mV short, and the extrapolation from 40 ns agrees with that from 48 and 64 ns within 0.2 mV, while 32 ns leaves up to 0.8 mV. Two other ways were tried and left out. A 100 ps maximum step saved about 20 % but read code 32 1.0 mV (tt) and 1.6 mV (ff) low against the 50 ps step, and KLU saved under 5 %, which is within the spread that the machine's load gives.
+So the 64 ns holds were still 1 to 2 mV short, and the extrapolation from 40 ns agrees with that from 48 and 64 ns within 0.2 mV, while 32 ns leaves up to 0.8 mV. Two other ways were tried and left out. A 100 ps maximum step saved about 20 % but read code 32 1.0 mV (tt) and 1.6 mV (ff) low against the 50 ps step, and KLU saved under 5 % in a whole-bench comparison, which is within the spread that the machine's load gives. Alternated short runs later showed about 15 % of a loop transient (note on the line bench's CPU), so the loop decks now run on KLU.
 
 The code step is now read 38 ns after it, against 62 ns before, so its first-order equivalent grows from 42 to 47 ns to 59 to 62 ns over the corners and samples, because the response starts the wrong way. That makes `settle_ns` pessimistic for the training plant.
 

@@ -286,3 +286,13 @@ of about 30 ps needs eight bank steps down where the bank has four below its res
 sample whose loop does lock can still miss at the pad, as sample 1 of attempt 9 did, because
 the line, pre-drivers and driver add their own even/odd mismatch, which the sense on the clock
 cannot see, and their pulse-width distortion spreads far beyond its budget.
+
+## With the mux's new s0 and the duty bench without ready
+
+The CML mux's s0 now runs four units and the clock buffer's level shift is 277 ohm (note on the
+duty row at ss), and the duty bench prints no trained figure for a training that ends without
+ready. In CI of e7286ff (duty bench, three samples at tt_025C_1v80, schematic) sample 1 holds code
+30 + 1/2 at bank 3 with the rail flag set and reads 4.27 ps, with a pulse-width distortion of
+-40.67 ps. It also counts one duty loop decision of the wrong sign, which no row judges in a
+sample. Samples 2 and 3 end at code 31 and bank 0 with a time-out, as before, and print no
+`ui_mismatch_ps`, so the row fails on them.

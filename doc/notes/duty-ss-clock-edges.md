@@ -140,3 +140,12 @@ schematic with estimated wire loads, nominal) then gave:
 The slowest edge at ss is now 95.8 ps against the 100 ps that the mux must meet there, and the
 mux and its clock buffer draw at most 6.76 mA (ff) of their 8 mA. The fourth unit of s0 adds 0.25 mA to the mux, 0.45 mW at tt, so the lane should draw about 126.4 mW against
 the 125.9 mW of its last run. The lane and model benches were not run on this change.
+
+## The model's clock deck after the change
+
+CI of e7286ff (model bench, nominal, schematic) reads the even/odd mismatch at the mux output as
+7.06, 9.51 and 1.24 ps at tt, ss and ff, where CI of 8a640ed read 6.14, 0.90 and 1.84 ps (twice the
+printed DJ). The pad reads 5.64, 5.09 and 3.31 ps in the duty bench of the same run. The clock
+deck extrapolates its last three cycles, which turns a small change in crossing times into
+picoseconds, so its figure at ss does not follow the pad's. It sets only the model's DJ
+(4.755 ps at ss), which is a stretch row, and the model's eye error at ss stays at 1.141 %.

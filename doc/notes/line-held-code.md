@@ -48,4 +48,4 @@ At ss the curve is shallow (about 0.6 mV a code near the held code), so the poin
 
 ## CPU
 
-Each point costs its hold, and each transient its lead-in and its operating point, so the held-code run simulates about 345 ns with the points at two settings and about 410 ns at four, at about 0.5 CPU s a simulated nanosecond, as the characterisation does. In the runs above it took 150 to 220 CPU s against 137 to 181 s for the characterisation at four codes, and the whole bench 339 to 449 s, with the machine's load near 7 of its 8 cores. Giving the lead-in only to transients that start below the balance would save about a tenth at two settings and a sixth at four.
+Each point costs its hold, and each transient its lead-in and its operating point, so the held-code run simulates about 345 ns with the points at two settings and about 410 ns at four, at about 0.5 CPU s a simulated nanosecond, as the characterisation does. In the runs above it took 150 to 220 CPU s against 137 to 181 s for the characterisation at four codes, and the whole bench 339 to 449 s, with the machine's load near 7 of its 8 cores. Giving the lead-in only to transients that start below the balance would save about a tenth at two settings and a sixth at four. The transients now follow each other with their sources altered in place of a reset (note on the line bench's CPU), and CI runs the check at the nominal corners only, where its row judges it, because in the nine samples it cost about 30 CPU minutes. `make held-samples` runs it in the samples.

@@ -12,7 +12,7 @@ The first RJ read the CML clock buffer's output noise at the input level where i
 |---|---|---|---|
 | clock | buffer | bench clock into the buffer, bisected until its outputs balance (to 256 nV) | first inverters, split nodes |
 | drivers | buffer | both split nodes held through 1 ohm, bisected until the pair gate drivers sit at half the supply (to 20 uV) | pair gate drivers, pair |
-| cells | corrector | each cell's window input held through 1 ohm and its reset switch held off, both cells bisected on shared operating points until each ramp meets its crossing level (to 20 uV) | the converters' three stages |
+| cells | corrector | each cell's window input held through 1 ohm and its reset switch held off, both cells searched by regula falsi on shared operating points, each straight on gmin stepping, until each ramp meets its crossing level (to 0.5 mV) | the converters' three stages |
 | drivers, held | path | split nodes held at the level the buffer deck found | mux selector |
 
 The bench fails when a point's condition is left more than 5 mV off (2 mV for the clock's balance, 50 mV for the mux's held point). Every DC point of these decks is an operating point that takes a stepping, so the searches are bisections, about a fifth of the points of the sweeps that would close in as far. The buffer deck drives the buffer from the bench clock because the corrector only passes edges and has no DC crossing. The mux is read in the whole path's deck, because the line is its load, and the line draws no DC current, so the level found without it holds there.
