@@ -12,7 +12,9 @@ import tempfile
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+for path in (ROOT, ROOT / "benches"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
 
 from dewtap.loops import Comparator  # noqa: E402
 from dewtap.measure import read_wave  # noqa: E402

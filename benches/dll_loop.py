@@ -8,8 +8,9 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+for path in (ROOT, ROOT / "benches"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
 
 from dewtap import measure  # noqa: E402
 from dewtap.loops import Loop  # noqa: E402

@@ -9,7 +9,9 @@ from dataclasses import dataclass
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+for path in (ROOT, ROOT / "benches"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
 
 from dewtap import model  # noqa: E402
 import spice_cache  # noqa: E402

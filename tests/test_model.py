@@ -371,20 +371,23 @@ def test_a_duty_that_runs_away_fails(pulses):
         pulses.even_odd_mismatch(rises, falls)
 
 
-CLOCK_BLOCKS = """
+# bias, tuning DAC and line stubs that the clock and tap decks both instance
+SHARED_BLOCKS = """
 .subckt bias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
 + ib_dcc vcm vdd vss
 .ends bias
 .subckt tune_dac code0 code1 code2 code3 code4 code5 half vcm vtune ibias vdd vss
 .ends tune_dac
-.subckt dcc ck code0 code1 code2 code3 code4 half bank0 bank1 bank2 vtune ibias cko vdd vss
+.subckt delay_line inp inn t0p t0n t2p t2n t4p t4n vtune ibias vdd vss
+.ends delay_line
+"""
+
+CLOCK_BLOCKS = SHARED_BLOCKS + """.subckt dcc ck code0 code1 code2 code3 code4 half bank0 bank1 bank2 vtune ibias cko vdd vss
 .ends dcc
 .subckt clk_cml ck ckp ckn ibias vdd vss
 .ends clk_cml
 .subckt cml_mux2 d0 d1 ckp ckn outp outn ibias vdd vss
 .ends cml_mux2
-.subckt delay_line inp inn t0p t0n t2p t2n t4p t4n vtune ibias vdd vss
-.ends delay_line
 .subckt duty_sense ckp ckn outp outn vdd vss
 .ends duty_sense
 """
@@ -718,15 +721,7 @@ def test_each_tap_is_measured_with_its_segment_on(pulses, preset):
             assert measured["main"] == units["main"] - pulses.MEASURE_UNITS[tap]
 
 
-TAP_BLOCKS = """
-.subckt bias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
-+ ib_dcc vcm vdd vss
-.ends bias
-.subckt tune_dac code0 code1 code2 code3 code4 code5 half vcm vtune ibias vdd vss
-.ends tune_dac
-.subckt delay_line inp inn t0p t0n t2p t2n t4p t4n vtune ibias vdd vss
-.ends delay_line
-.subckt predrv inp inn outp outn ibias vdd vss
+TAP_BLOCKS = SHARED_BLOCKS + """.subckt predrv inp inn outp outn ibias vdd vss
 .ends predrv
 .subckt driver prep pren mainp mainn postp postn pre0 pre1 pre2 main0 main1 main2 main3 main4
 + main5 post0 post1 post2 post3 iunit outp outn vdd vss
