@@ -18,6 +18,11 @@ the sign-off run's folder, which signoff empties at the start of every run, and 
 its own folder, so a patched cell never meets a run of the unpatched one. Outside a sign-off run
 (no `SIGNOFF_DIR` of the form `RUN/spec/BENCH/CORNER`) nothing is kept.
 
+The benches import the module by name, so every bench module that uses it puts `benches/` on
+the path itself. At first only the bench scripts did, and `tests/test_model.py` failed when it
+ran on its own, although the whole test run passed because an earlier test file had added the
+folder.
+
 ## Why unused cells are left out of the key
 
 Each bench's cell netlist holds only the cells that its `[[bench]]` entry lists, so the line
