@@ -30,17 +30,17 @@ xmn outp gaten srcn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd
 xmtp srcp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 xmtn srcn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 
-* degeneration, 970 ohm across the sources
+* degeneration, 970 ohm across the sources, at the kit's 2.85 um high-poly width
 * More degeneration flattens tt and ff further but lets ss peak, and 970 ohm splits the two.
-xrs srcp srcn vss sky130_fd_pr__res_high_po w=3 l=7.7
+xrs srcp srcn vss sky130_fd_pr__res_high_po w=2.85 l=7.255
 
 * loads, two 624 ohm units in series
 * Each drain carries 0.3 mA (pair and negative capacitance), so the drop is that of the bias
 * block's common-mode replica, which runs 0.6 mA into one unit.
-xrdp vdd loadp vss sky130_fd_pr__res_high_po w=3 l=4.5
-xrdp2 loadp outp vss sky130_fd_pr__res_high_po w=3 l=4.5
-xrdn vdd loadn vss sky130_fd_pr__res_high_po w=3 l=4.5
-xrdn2 loadn outn vss sky130_fd_pr__res_high_po w=3 l=4.5
+xrdp vdd loadp vss sky130_fd_pr__res_high_po w=2.85 l=4.215
+xrdp2 loadp outp vss sky130_fd_pr__res_high_po w=2.85 l=4.215
+xrdn vdd loadn vss sky130_fd_pr__res_high_po w=2.85 l=4.215
+xrdn2 loadn outn vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 
 * negative capacitance on the drains, cross-coupled 3 um lvt pair with a MOS capacitor on each source
 * It cancels the drain capacitance that is not Ct (next follower, tap follower, junctions, wire)
@@ -73,17 +73,5 @@ xcvn outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=8
 * varactor well bias from vtune, 60 kohm
 xrvp varp vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrvn varn vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
-
-* estimated wire load, local
-cw_drvp drvp vss 3f
-cw_drvn drvn vss 3f
-cw_gatep gatep vss 2f
-cw_gaten gaten vss 2f
-cw_srcp srcp vss 2f
-cw_srcn srcn vss 2f
-cw_outp outp vss 2f
-cw_outn outn vss 2f
-cw_ncp ncp vss 1f
-cw_ncn ncn vss 1f
 
 .ends ap_stage

@@ -73,12 +73,12 @@ xmrpl drpl gmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=8
 xmcrpl rdiode gmk drpl vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmrdd rdiode rdiode vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrsk vraw rdiode vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrr1 vdd vr1 vss sky130_fd_pr__res_high_po w=3 l=4.5
-xrr2 vr1 vr2 vss sky130_fd_pr__res_high_po w=3 l=4.5
-xrr3 vr2 vr3 vss sky130_fd_pr__res_high_po w=3 l=4.5
-xrr4 vr3 vr4 vss sky130_fd_pr__res_high_po w=3 l=4.5
-xrr5 vr4 vr5 vss sky130_fd_pr__res_high_po w=3 l=4.5
-xrr6 vr5 vraw vss sky130_fd_pr__res_high_po w=3 l=4.5
+xrr1 vdd vr1 vss sky130_fd_pr__res_high_po w=2.85 l=4.215
+xrr2 vr1 vr2 vss sky130_fd_pr__res_high_po w=2.85 l=4.215
+xrr3 vr2 vr3 vss sky130_fd_pr__res_high_po w=2.85 l=4.215
+xrr4 vr3 vr4 vss sky130_fd_pr__res_high_po w=2.85 l=4.215
+xrr5 vr4 vr5 vss sky130_fd_pr__res_high_po w=2.85 l=4.215
+xrr6 vr5 vraw vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 
 * replica buffer, two-stage amplifier in unity gain
 * The DAC draws up to 252 uA through vcm, so vcm is buffered rather than taken off the replica's

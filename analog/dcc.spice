@@ -64,17 +64,17 @@ xsm ramp drive_measure tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 a
 xsd dummy drive_reset tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12 $ 0.6 mA
 xreset vdd drive_switch ramp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ resets code 31 within 250 ps
-xrc1 vdd top vss sky130_fd_pr__res_high_po w=3 l=4.5 $ three stage loads in parallel
-xrc2 vdd top vss sky130_fd_pr__res_high_po w=3 l=4.5
-xrc3 vdd top vss sky130_fd_pr__res_high_po w=3 l=4.5
-xrr top ramp vss sky130_fd_pr__res_high_po w=3 l=4.5 $ stage load copy, 624 ohm
-xrd top dummy vss sky130_fd_pr__res_high_po w=3 l=4.5
+xrc1 vdd top vss sky130_fd_pr__res_high_po w=2.85 l=4.215 $ three stage loads in parallel
+xrc2 vdd top vss sky130_fd_pr__res_high_po w=2.85 l=4.215
+xrc3 vdd top vss sky130_fd_pr__res_high_po w=2.85 l=4.215
+xrr top ramp vss sky130_fd_pr__res_high_po w=2.85 l=4.215 $ stage load copy, 624 ohm
+xrd top dummy vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 
 * crossing level, a quarter of the tail through two loads
 * The replica repeats the tail and the steering device at a quarter of their width, so its current
 * keeps the tail's ratio at the same drain voltage.
-xmid1 top mid_inner vss sky130_fd_pr__res_high_po w=3 l=4.5
-xmid2 mid_inner mid vss sky130_fd_pr__res_high_po w=3 l=4.5
+xmid1 top mid_inner vss sky130_fd_pr__res_high_po w=2.85 l=4.215
+xmid2 mid_inner mid vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 xsr mid vdd tail_mid vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xtr tail_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 
