@@ -6,7 +6,7 @@ CHANNEL := build/channel/channel.spice
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all deps channel corners lane rtl test signoff plots held-samples clean
+.PHONY: all deps channel corners lane rtl test signoff plots layout-png held-samples clean
 
 all: channel corners rtl
 
@@ -78,6 +78,13 @@ held-samples: all
 
 plots: build/.deps
 	$(PYTHON) -m dewtap.channel plot doc/plots/channel_loss.png
+
+# picture of the drawn delay core, in the Python that has the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-png:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-png: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/delay_core.gds doc/plots/delay_core_layout.png
 
 signoff: all
 	@for config in $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS)); do \
