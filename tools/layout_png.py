@@ -9,7 +9,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 # (name, GDS layer, datatype, colour, KLayout dither pattern)
-# Pattern 0 is solid, 1 hollow, 5 and 9 are light hatches. Contacts, vias and implants are left out,
+# Pattern 1 is hollow, 5 and 9 are light hatches. Contacts, vias and implants are left out,
 # because at block scale they only darken the picture.
 LAYERS = (
     ("nwell", 64, 20, "#8a8a00", 1),
