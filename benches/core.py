@@ -173,7 +173,8 @@ def final_commands(offset, ac_file):
 
 
 def failures(lines):
-    """ngspice lines that void a step: errors other than the varactor's cosh note, and aborts."""
+    """ngspice lines that void a step: errors other than the varactor's cosh note, aborts and
+    singular matrices."""
     found = []
     for text in lines:
         lower = text.strip().lower()
