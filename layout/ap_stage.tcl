@@ -1,0 +1,636 @@
+# all-pass delay stage ap_stage, drawn from the kit's device generators
+
+# grid and shapes
+
+proc stage_i {um} {
+    return [expr {int(round($um * 200.0))}]
+}
+
+proc stage_box {x1 y1 x2 y2} {
+    box values [stage_i [expr {min($x1, $x2)}]]i [stage_i [expr {min($y1, $y2)}]]i \
+        [stage_i [expr {max($x1, $x2)}]]i [stage_i [expr {max($y1, $y2)}]]i
+}
+
+proc stage_rect {layer x1 y1 x2 y2} {
+    stage_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# A wire of width w from (x1, y1) to (x2, y2); an L is drawn horizontal first.
+proc stage_wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    if {$x1 != $x2} {
+        stage_rect $layer [expr {min($x1, $x2) - $h}] [expr {$y1 - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {$y1 + $h}]
+    }
+    if {$y1 != $y2} {
+        stage_rect $layer [expr {$x2 - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {$x2 + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+# A wire that goes vertical first.
+proc stage_wirev {layer w x1 y1 x2 y2} {
+    stage_wire $layer $w $x1 $y1 $x1 $y2
+    stage_wire $layer $w $x1 $y2 $x2 $y2
+}
+
+# vias through the kit's own generators; a box larger than one cut becomes an array
+
+proc stage_via {kind x y {w 0} {h 0}} {
+    set size [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $kind]
+    set w [expr {max($w, $size) / 2.0}]
+    set h [expr {max($h, $size) / 2.0}]
+    stage_box [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
+
+    # metal3 pads meet the minimum area on their own
+    if {$kind in {via2 via3}} {
+        stage_rect metal3 [expr {$x - max($w, 0.25)}] [expr {$y - max($h, 0.25)}] \
+            [expr {$x + max($w, 0.25)}] [expr {$y + max($h, 0.25)}]
+        stage_box [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
+    }
+    switch $kind {
+        mcon {sky130::mcon_draw}
+        via1 {sky130::via1_draw}
+        via2 {sky130::via2_draw}
+        via3 {sky130::via3_draw}
+    }
+}
+
+# A stack from metal1 up to metal n at one point.
+proc stage_stack {top x y} {
+    stage_via via1 $x $y
+    if {$top >= 3} {stage_via via2 $x $y}
+    if {$top >= 4} {stage_via via3 $x $y}
+}
+
+# devices
+
+# Places a kit device with its own origin at (x, y) and keeps its contact shapes, which the
+# wiring reads back, because the generators' offsets change with type, length and fingers.
+proc stage_device {name type x y args} {
+    global stage_at stage_shapes stage_dir
+    set flip 0
+    if {[lindex $args 0] eq "-flip"} {
+        set flip 1
+        set args [lrange $args 1 end]
+    }
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args
+    set cell [instance list celldef $name]
+    cellname filepath $cell $stage_dir
+    pushstack $cell
+    select top cell
+    set own [box values]
+    save
+    popstack
+    select cell $name
+    set llx [expr {[stage_i $x] + [lindex $own 0]}]
+    set lly [expr {[stage_i $y] + [lindex $own 1]}]
+    move to ${llx}i ${lly}i
+    if {$flip} {sideways}
+    select clear
+    set stage_at($name) [list $x $y]
+    set stage_at($name,flip) [expr {$flip ? ([lindex $own 0] + [lindex $own 2]) / 200.0 : ""}]
+    if {![info exists stage_shapes($cell)]} {
+        set stage_shapes($cell) [stage_read_mag $stage_dir/$cell.mag]
+    }
+    set stage_at($name,cell) $cell
+}
+
+proc stage_read_mag {path} {
+    set scale 0.01
+    set shapes [dict create]
+    set layer ""
+    set file [open $path]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line all num den]} {
+            set scale [expr {0.01 * $num / $den}]
+        } elseif {[regexp {^<< (\S+) >>} $line all layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line all x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    close $file
+    return $shapes
+}
+
+# A device's shapes on one layer in the stage's coordinates, sorted by x then y.
+proc stage_shapes {name layer} {
+    global stage_at stage_shapes
+    lassign $stage_at($name) x y
+    set all $stage_shapes($stage_at($name,cell))
+    if {![dict exists $all $layer]} {return {}}
+    set out {}
+    set flip $stage_at($name,flip)
+    foreach r [dict get $all $layer] {
+        lassign $r x1 y1 x2 y2
+        if {$flip ne ""} {
+            lassign [list [expr {$flip - $x2}] [expr {$flip - $x1}]] x1 x2
+        }
+        lappend out [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+    }
+    return [lsort -real -index 0 [lsort -real -index 1 $out]]
+}
+
+# Source and drain contacts, left to right: {x ylow yhigh} of each stripe.
+proc stage_stripes {name} {
+    set out {}
+    foreach layer {ndiffc pdiffc} {
+        foreach r [stage_shapes $name $layer] {
+            lassign $r x1 y1 x2 y2
+            lappend out [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+        }
+    }
+    return [lsort -real -index 0 $out]
+}
+
+# Gate contacts: {x y} of each, the top row (side 1) or the bottom row (side -1).
+proc stage_gates {name side} {
+    global stage_at
+    set cy [lindex $stage_at($name) 1]
+    set out {}
+    foreach r [stage_shapes $name polycont] {
+        lassign $r x1 y1 x2 y2
+        set yc [expr {($y1 + $y2) / 2.0}]
+        if {($yc - $cy) * $side > 0} {
+            lappend out [list [expr {($x1 + $x2) / 2.0}] $yc]
+        }
+    }
+    return [lsort -real -index 0 $out]
+}
+
+# One metal1 strap over a row of gate contacts, reaching xfrom and xto as well.
+proc stage_gate_strap {name side {xfrom ""} {xto ""}} {
+    set gates [stage_gates $name $side]
+    set y [lindex $gates 0 1]
+    set x1 [lindex $gates 0 0]
+    set x2 [lindex $gates end 0]
+    if {$xfrom ne ""} {set x1 [expr {min($x1, $xfrom)}]}
+    if {$xto ne ""} {set x2 [expr {max($x2, $xto)}]}
+    stage_rect metal1 [expr {$x1 - 0.145}] [expr {$y - 0.115}] [expr {$x2 + 0.145}] [expr {$y + 0.115}]
+    return $y
+}
+
+# Vias from every other stripe (parity 0 for the outer ones) to a metal2 strap of width w at y.
+proc stage_stripe_strap {name parity y w {xfrom ""} {xto ""}} {
+    set xs {}
+    set i 0
+    foreach s [stage_stripes $name] {
+        if {$i % 2 == $parity} {
+            lappend xs [lindex $s 0]
+            stage_via via1 [lindex $s 0] $y 0.26 [expr {max($w - 0.1, 0.26)}]
+        }
+        incr i
+    }
+    set x1 [lindex $xs 0]
+    set x2 [lindex $xs end]
+    if {$xfrom ne ""} {set x1 [expr {min($x1, $xfrom)}]}
+    if {$xto ne ""} {set x2 [expr {max($x2, $xto)}]}
+    stage_rect metal2 [expr {$x1 - 0.13}] [expr {$y - $w / 2.0}] [expr {$x2 + 0.13}] [expr {$y + $w / 2.0}]
+    return $xs
+}
+
+# Stripes of one parity carried to a metal1 line at y (below or above the device).
+proc stage_stripes_to {name parity y} {
+    set i 0
+    foreach s [stage_stripes $name] {
+        if {$i % 2 == $parity} {
+            lassign $s x y1 y2
+            if {$y < $y1} {
+                stage_rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $y2
+            } else {
+                stage_rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y
+            }
+        }
+        incr i
+    }
+}
+
+
+# x of each stripe of one parity (0 for the outer ones)
+proc stage_xs {name parity} {
+    set out {}
+    set i 0
+    foreach s [stage_stripes $name] {
+        if {$i % 2 == $parity} {lappend out [lindex $s 0]}
+        incr i
+    }
+    return $out
+}
+
+# centre of a device's shapes on one layer
+proc stage_centre {name layer {index 0}} {
+    lassign [lindex [stage_shapes $name $layer] $index] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# bounding box of a device's shapes on one layer
+proc stage_extent {name layer} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r [stage_shapes $name $layer] {
+        set x1 [expr {min($x1, [lindex $r 0])}]
+        set y1 [expr {min($y1, [lindex $r 1])}]
+        set x2 [expr {max($x2, [lindex $r 2])}]
+        set y2 [expr {max($y2, [lindex $r 3])}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc stage_label {name layer x1 y1 x2 y2} {
+    stage_box $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# the stage
+
+proc draw_ap_stage {} {
+    global stage_at stage_shapes stage_dir
+    array unset stage_at
+    array unset stage_shapes
+    set stage_dir build/layout
+    file mkdir $stage_dir
+
+    set width 60.0
+    set height 43.5
+    set xc [expr {$width / 2.0}]
+
+    load ap_stage -silent
+    box values 0 0 0 0
+    snap internal
+
+    # rails with a substrate tie under vss
+    stage_rect metal1 0 0 $width 1.0
+    stage_rect metal1 0 [expr {$height - 1.0}] $width $height
+    stage_box 1.3 0.33 [expr {$width - 1.3}] 0.67
+    sky130::subconn_draw
+    stage_via mcon $xc 0.5 [expr {$width - 3.0}] 0.17
+
+    # band of tracks between the pair and the followers, metal3
+    set tn2 15.3
+    set yn 16.1
+    set yp 16.9
+
+    # shared devices on the centre line
+    stage_device xrs sky130_fd_pr__res_high_po_2p85 $xc 8.0 w 2.85 l 7.255 guard 0
+    stage_device xmpd sky130_fd_pr__pfet_01v8 $xc 37.7 w 5 l 0.5 nf 4 guard 1 topc 0 botc 1
+    stage_device xmb sky130_fd_pr__nfet_01v8 [expr {$xc - 7.1}] 4.055 w 4 l 0.5 nf 2 guard 0 topc 1 botc 0
+    stage_device xmpm sky130_fd_pr__nfet_01v8 [expr {$xc + 7.1}] 4.055 w 4 l 0.5 nf 2 guard 0 topc 1 botc 0
+
+    # ibias line over the sinks, vss down from every sink's outer stripes
+    set ybias [lindex [stage_gates xmb 1] 0 1]
+    stage_rect metal1 [expr {$xc - 27.3}] [expr {$ybias - 0.115}] [expr {$xc + 27.3}] [expr {$ybias + 0.115}]
+    foreach dev {xmb xmpm} {
+        stage_stripes_to $dev 0 0.5
+        stage_stripe_strap $dev 1 3.9 0.4
+    }
+
+    # bias diode, and ibias up to its stub on metal4
+    set xb [expr {$xc - 7.1}]
+    stage_wire metal2 0.3 $xb 3.9 $xb $ybias
+    stage_via via1 $xb $ybias
+    stage_via via2 $xb $ybias
+    stage_via via3 $xb $ybias
+    stage_wire metal4 0.3 $xb $ybias $xb 41.6
+    stage_via via3 $xb 41.6
+    stage_via via2 $xb 41.6
+    stage_wire metal2 0.3 $xb 41.6 $xb $height
+
+    # pmos bias: diode at the top, mirror drain up on metal4
+    set ypb [lindex [stage_gates xmpd -1] 0 1]
+    stage_rect metal1 [expr {$xc - 10.2}] [expr {$ypb - 0.115}] [expr {$xc + 10.2}] [expr {$ypb + 0.115}]
+    stage_stripes_to xmpd 0 [expr {$height - 0.5}]
+    foreach x [stage_stripe_strap xmpd 1 36.5 0.4] {
+        stage_wire metal2 0.3 $x 36.5 $x $ypb
+        stage_via via1 $x $ypb
+    }
+    set xm [expr {$xc + 7.1}]
+    stage_via via2 $xm 3.9
+    stage_via via3 $xm 3.9
+    stage_wire metal4 0.3 $xm 3.9 $xm $ypb
+    stage_via via3 $xm $ypb
+    stage_via via2 $xm $ypb
+    stage_via via1 $xm $ypb
+
+    # vss up the centre line to the pmos followers and the MOS capacitors
+    stage_via via1 $xc 0.5
+    stage_wire metal2 0.3 $xc 0.5 $xc 30.5
+
+    # degeneration resistor: srcp on its top head, srcn on its bottom head
+    set heads [lsort -real -index 1 [stage_shapes xrs xpolycontact]]
+    set ylow [expr {([lindex $heads 0 1] + [lindex $heads 0 3]) / 2.0}]
+    set yhigh [expr {([lindex $heads 1 1] + [lindex $heads 1 3]) / 2.0}]
+
+    # band of tracks, metal3, and the stubs on metal2
+    set xl 2.3
+    set xr [expr {$width - 2.3}]
+    stage_wire metal3 0.3 $xl $yp [expr {$xc - 8.9}] $yp
+    stage_wire metal3 0.3 [expr {$xc - 0.6}] $yp $xr $yp
+    stage_wire metal3 0.3 $xl $yn [expr {$xc + 8.9}] $yn
+    stage_wire metal3 0.3 [expr {$xc - 22.5}] $tn2 $xr $tn2
+    foreach {x y} [list $xl $yp $xl $yn $xr $yp $xr $tn2] {
+        stage_via via2 $x $y
+    }
+    stage_rect metal2 0 [expr {$yp - 0.25}] [expr {$xl + 0.2}] [expr {$yp + 0.25}]
+    stage_rect metal2 0 [expr {$yn - 0.25}] [expr {$xl + 0.2}] [expr {$yn + 0.25}]
+    stage_rect metal2 [expr {$xr - 0.2}] [expr {$yp - 0.25}] $width [expr {$yp + 0.25}]
+    stage_rect metal2 [expr {$xr - 0.2}] [expr {$yn - 0.25}] $width [expr {$yn + 0.25}]
+    stage_wire metal2 0.3 $xr $tn2 $xr $yn
+
+    # vtune on metal5 across the top
+    set yv 42.4
+    stage_rect metal5 0 [expr {$yv - 0.8}] $width [expr {$yv + 0.8}]
+
+    # nwell joining the pmos bias diode to its mirrors
+    set well [stage_extent xmpd nwell]
+    stage_rect nwell [expr {$xc - 3.0}] [lindex $well 1] [expr {$xc + 3.0}] [lindex $well 3]
+
+    foreach side {-1 1} {
+        if {$side < 0} {
+            set s p; set o n; set out outn; set flip -flip; set noflip ""
+        } else {
+            set s n; set o p; set out outp; set flip ""; set noflip -flip
+        }
+        set X [list apply {{xc side d} {expr {$xc + $side * $d}}} $xc $side]
+
+        # sinks, all 8/0.5 units on one ibias line
+        stage_device xmt$s sky130_fd_pr__nfet_01v8 [{*}$X 4.0] 4.055 w 4 l 0.5 nf 4 guard 0 topc 1 botc 0
+        stage_device xmnct$o sky130_fd_pr__nfet_01v8 [{*}$X 9.5] 4.055 w 4 l 0.5 nf 2 guard 0 topc 1 botc 0
+        stage_device xms$s sky130_fd_pr__nfet_01v8 [{*}$X 19.1] 4.055 w 4 l 0.5 nf 20 guard 0 topc 1 botc 0
+        foreach dev [list xmt$s xmnct$o xms$s] {
+            stage_stripes_to $dev 0 0.5
+            stage_stripe_strap $dev 1 3.9 0.4
+        }
+
+        # pair
+        stage_device xm$s sky130_fd_pr__nfet_01v8_lvt [{*}$X 4.0] 11.0 w 5 l 0.15 nf 2 guard 0
+        set top [lindex [stage_gates xm$s 1] 0]
+        set bottom [lindex [stage_gates xm$s -1] 0]
+        set xlink [{*}$X 5.0]
+        stage_wire metal1 0.23 [lindex $top 0] [lindex $top 1] $xlink [lindex $bottom 1]
+        stage_wire metal1 0.23 [lindex $bottom 0] [lindex $bottom 1] $xlink [lindex $bottom 1]
+        stage_stripe_strap xm$s 0 9.3 0.4
+        stage_wire metal2 0.3 [{*}$X 4.48] 9.3 [{*}$X 4.48] 3.9
+        set xd [lindex [stage_xs xm$s 1] 0]
+        stage_via via1 $xd 12.4 0.26 1.2
+        if {$side < 0} {
+            stage_wire metal2 0.3 $xd 12.4 $xd $tn2
+            stage_via via2 $xd $tn2
+            stage_wire metal1 0.3 [{*}$X 3.52] $yhigh $xc $yhigh
+        } else {
+            stage_wire metal2 0.3 $xd 12.4 $xd $yp
+            stage_via via2 $xd $yp
+            stage_via via1 [expr {$xc + 0.7}] $ylow
+            stage_wire metal2 0.3 [expr {$xc + 0.7}] $ylow [{*}$X 3.21] 3.9
+        }
+
+        # gatep from the level follower down to the pair
+        stage_via via1 $xlink [lindex $top 1]
+        stage_wire metal2 0.3 $xlink [lindex $top 1] $xlink 27.5
+
+        # negative capacitance: drain to this side's output, gate to the other's
+        stage_device xmnc$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 1.6] 20.2 w 3 l 0.15 nf 1 guard 0
+        stage_device xmcc$o sky130_fd_pr__nfet_01v8 [{*}$X 4.3] 20.2 w 4 l 2.1 nf 1 guard 0
+        set stripes [stage_stripes xmnc$o]
+        if {$side < 0} {
+            set drain [lindex $stripes 0 0]; set source [lindex $stripes 1 0]
+        } else {
+            set drain [lindex $stripes 1 0]; set source [lindex $stripes 0 0]
+        }
+        set ydrain [expr {[lindex $stripes 0 1] + 0.3}]
+        stage_via via1 $drain $ydrain
+        set pad [lindex [stage_gates xmnc$o 1] 0]
+        stage_rect metal1 [expr {[lindex $pad 0] - 0.25}] [expr {[lindex $pad 1] - 0.115}] \
+            [expr {[lindex $pad 0] + 0.25}] [expr {[lindex $pad 1] + 0.115}]
+        set gate [lindex [stage_gates xmnc$o -1] 0]
+        set xgate [{*}$X 0.6]
+        stage_wire metal1 0.23 [lindex $gate 0] [lindex $gate 1] $xgate [lindex $gate 1]
+        stage_via via1 $xgate [lindex $gate 1]
+        if {$side < 0} {
+            stage_wire metal2 0.3 $drain $ydrain $drain $tn2
+            stage_via via2 $drain $tn2
+            stage_wire metal2 0.3 $xgate [lindex $gate 1] $xgate $yp
+            stage_via via2 $xgate $yp
+        } else {
+            stage_wire metal2 0.3 $drain $ydrain $drain $yp
+            stage_via via2 $drain $yp
+            stage_wire metal2 0.3 $xgate [lindex $gate 1] $xgate $tn2
+            stage_via via2 $xgate $tn2
+        }
+
+        # its source node: tail, MOS capacitor gate and pair source on metal2 and metal3
+        set ync [expr {[lindex $stripes 0 2] - 0.3}]
+        stage_via via1 $source $ync
+        stage_via via2 $source $ync
+        set xnc [{*}$X 5.94]
+        stage_wire metal3 0.3 $source $ync $xnc $ync
+        stage_via via2 $xnc $ync
+        set xtail [lindex [stage_xs xmnct$o 1] 0]
+        stage_wire metal2 0.3 $xnc $ync $xnc 2.6
+        stage_wire metal2 0.3 $xnc 2.6 $xtail 3.9
+        set cap [lindex [stage_gates xmcc$o -1] 0]
+        stage_wire metal1 0.23 [lindex $cap 0] [lindex $cap 1] $xnc [lindex $cap 1]
+        stage_via via1 $xnc [lindex $cap 1]
+
+        # MOS capacitor plates to vss on metal3
+        set plates {}
+        foreach r [stage_stripes xmcc$o] {
+            lappend plates [lindex $r 0]
+            stage_via via1 [lindex $r 0] 20.2
+            stage_via via2 [lindex $r 0] 20.2
+        }
+        stage_wire metal3 0.3 $xc 20.2 [lindex $plates [expr {$side < 0 ? 0 : 1}]] 20.2
+        stage_via via2 $xc 20.2
+
+        # input follower
+        stage_device xmf$s sky130_fd_pr__nfet_01v8_lvt [{*}$X 8.9] 21.5 w 5 l 0.15 nf 8 guard 0
+        set xout [{*}$X 11.3]
+        set ylow_gate [stage_gate_strap xmf$s -1]
+        set yhigh_gate [stage_gate_strap xmf$s 1]
+        stage_wire metal1 0.23 [lindex [stage_gates xmf$s -1] [expr {$side < 0 ? 0 : "end"}] 0] $ylow_gate $xout $yhigh_gate
+        stage_wire metal1 0.23 [lindex [stage_gates xmf$s 1] [expr {$side < 0 ? 0 : "end"}] 0] $yhigh_gate $xout $yhigh_gate
+        set xin [{*}$X 8.9]
+        stage_via via1 $xin $ylow_gate
+        if {$side < 0} {
+            stage_via via2 $xin $yp
+            stage_wire metal2 0.3 $xin $yp $xin $ylow_gate
+        } else {
+            stage_via via2 $xin $yn
+            stage_wire metal2 0.3 $xin $yn $xin $ylow_gate
+        }
+        stage_stripe_strap xmf$s 1 20.0 0.4 [{*}$X 6.4] [{*}$X 6.4]
+        stage_stripe_strap xmf$s 0 22.8 0.4 $xout $xout
+
+        # vdd down to the follower drains and the loads
+        stage_wire metal2 0.3 $xout 14.3 $xout [expr {$height - 0.5}]
+        stage_via via1 $xout [expr {$height - 0.5}]
+
+        # drvp to the level follower's gate
+        set xdrv [{*}$X 6.4]
+        stage_device xmg$s sky130_fd_pr__pfet_01v8 [{*}$X 4.0] 29.3 w 5 l 0.15 nf 8 guard 1
+        set gl [stage_gate_strap xmg$s -1 $xdrv $xdrv]
+        set gh [stage_gate_strap xmg$s 1 $xdrv $xdrv]
+        stage_via via1 $xdrv $gl
+        stage_via via1 $xdrv $gh
+        stage_wire metal2 0.3 $xdrv 20.0 $xdrv $gh
+
+        # level follower: gatep strap low, vss strap high, body to gatep
+        stage_stripe_strap xmg$s 1 27.5 0.4
+        stage_stripe_strap xmg$s 0 30.5 0.4 $xc $xc
+        set ring [lindex [lsort -real -index 1 [stage_shapes xmg$s nsubdiffcont]] 0]
+        set yring [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
+        set xring [{*}$X 4.0]
+        stage_via mcon $xring $yring
+        stage_via via1 $xring $yring
+        stage_wire metal2 0.3 $xring $yring $xring 27.5
+
+        # pmos current source: vdd to the rail, gatep down on metal3
+        stage_device xmc$s sky130_fd_pr__pfet_01v8 [{*}$X 6.6] 37.7 w 5 l 0.5 nf 8 guard 1 topc 0 botc 1
+        stage_stripes_to xmc$s 0 [expr {$height - 0.5}]
+        set ring [lindex [lsort -real -index 1 [stage_shapes xmc$s nsubdiffcont]] end]
+        set yring [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
+        foreach x [stage_xs xmc$s 0] {
+            stage_via mcon $x $yring
+        }
+        stage_stripe_strap xmc$s 1 36.5 0.4 $xlink $xlink
+        stage_via via2 $xlink 36.5
+        stage_wire metal3 0.3 $xlink 36.5 $xlink 27.5
+        stage_via via2 $xlink 27.5
+
+        # loads: vdd on the first unit's top head, the output on the second's
+        stage_device xrd$o sky130_fd_pr__res_high_po_2p85 [{*}$X 13.5] 11.2 w 2.85 l 4.215 guard 0
+        stage_device xrd${o}2 sky130_fd_pr__res_high_po_2p85 [{*}$X 17.0] 11.2 w 2.85 l 4.215 guard 0
+        set ytop [lindex [stage_centre xrd$o xpolycontact 1] 1]
+        set ybot [lindex [stage_centre xrd$o xpolycontact 0] 1]
+        stage_wire metal1 0.6 [{*}$X 13.5] $ybot [{*}$X 17.0] $ybot
+        stage_via via1 [{*}$X 13.5] $ytop
+        stage_wire metal2 0.3 [{*}$X 13.5] $ytop $xout $ytop
+        set xo [{*}$X 17.0]
+        stage_via via1 $xo $ytop
+        stage_via via2 $xo $ytop
+        if {$side < 0} {
+            stage_wire metal3 0.3 $xo $ytop $xo $tn2
+        } else {
+            stage_wire metal2 0.3 $xo $ytop $xo $yp
+            stage_via via2 $xo $yp
+        }
+
+        # fixed tuning capacitor: bottom plate to this side's output
+        stage_device xcf$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 22.5] 11.0 {*}$flip w 3.52 l 3.52
+        set plate [stage_extent xcf$s metal3]
+        set xplate [{*}$X 22.5]
+        if {$side < 0} {
+            stage_wire metal3 0.3 $xplate [lindex $plate 3] $xplate $tn2
+        } else {
+            set xfree [expr {$xplate + 1.5}]
+            stage_via via2 $xfree 12.5
+            stage_wire metal2 0.3 $xfree 12.5 $xfree $yp
+            stage_via via2 $xfree $yp
+        }
+
+        # drvp spine on metal4: sink, follower, both MIM top plates
+        set xs4 [{*}$X 9.8]
+        set xsink [{*}$X 12.0]
+        stage_via via2 $xsink 3.9
+        stage_via via3 $xsink 3.9
+        stage_wire metal4 0.3 $xsink 3.9 $xs4 26.5
+        stage_via via2 $xs4 20.0
+        stage_via via3 $xs4 20.0
+        set top4 [lindex [lsort -real -index 0 [stage_shapes xcf$s metal4]] [expr {$side < 0 ? "end" : 0}]]
+        stage_wire metal4 0.6 $xs4 11.0 $xplate 11.0
+
+        # series MIM over its varactor, its free bottom plate on the outer side
+        stage_device xcc$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 18.0] 33.0 {*}$flip w 15.73 l 15.73
+        # the varactor's eight fingers as two rows of four, each row in its own guard ring
+        stage_device xcv$s sky130_fd_pr__cap_var_lvt [{*}$X 18.0] 28.0 w 5 l 0.5 nf 4 guard 1
+        stage_device xcv${s}2 sky130_fd_pr__cap_var_lvt [{*}$X 18.0] 35.2 w 5 l 0.5 nf 4 guard 1
+
+        # varactor gates to the output
+        set rows {}
+        foreach r [concat [stage_shapes xcv$s polycont] [stage_shapes xcv${s}2 polycont]] {
+            lappend rows [format %.3f [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]]
+        }
+        set rows [lsort -unique -real $rows]
+        set xg [{*}$X 11.9]
+        set xv [{*}$X 24.6]
+        foreach y $rows {
+            stage_wire metal1 0.23 [{*}$X 23.4] $y $xg $y
+        }
+        stage_wire metal1 0.3 $xg [lindex $rows 0] $xg [lindex $rows end]
+        set xgo [{*}$X 15.25]
+        stage_via via1 $xgo [lindex $rows 0]
+        stage_wire metal2 0.3 $xgo [lindex $rows 0] $xgo $tn2
+        if {$side < 0} {
+            stage_via via2 $xgo $tn2
+        } else {
+            stage_wire metal2 0.3 $xgo $tn2 $xgo $yp
+            stage_via via2 $xgo $yp
+        }
+
+        # varactor wells on metal2 out to the MIM's free plate and the well resistor
+        set wells {}
+        set contacts [concat [stage_shapes xcv$s nsubdiffcont] [stage_shapes xcv${s}2 nsubdiffcont]]
+        foreach r $contacts {
+            lappend wells [format %.3f [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]]
+        }
+        foreach y [lsort -unique -real $wells] {
+            foreach r $contacts {
+                if {abs(([lindex $r 1] + [lindex $r 3]) / 2.0 - $y) < 0.01} {
+                    stage_via via1 [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] $y
+                }
+            }
+            stage_wire metal2 0.4 [{*}$X 12.6] $y $xv $y
+        }
+        set wells [lsort -unique -real $wells]
+        stage_wire metal2 0.4 $xv [lindex $wells 0] $xv [lindex $wells end]
+        set xfree [{*}$X 25.9]
+        stage_wire metal2 0.4 $xv [lindex $wells end] $xfree [lindex $wells end]
+        stage_via via2 $xfree [lindex $wells end]
+
+        # well resistor, varp on the inner head, vtune on the outer
+        stage_device xrv$s sky130_fd_pr__res_high_po_0p35 [{*}$X 27.0] 32.0 w 0.35 l 15.94 nx 4 snake 1 guard 0
+        set heads [stage_shapes xrv$s xpolycontact]
+        set hin [lindex $heads [expr {$side < 0 ? "end" : 0}]]
+        set hout [lindex $heads [expr {$side < 0 ? 0 : "end"}]]
+        set xhin [expr {([lindex $hin 0] + [lindex $hin 2]) / 2.0}]
+        set yhin [expr {([lindex $hin 1] + [lindex $hin 3]) / 2.0}]
+        set xhout [expr {([lindex $hout 0] + [lindex $hout 2]) / 2.0}]
+        foreach head [list $hin $hout] {
+            stage_rect locali {*}$head
+            stage_via mcon [expr {([lindex $head 0] + [lindex $head 2]) / 2.0}] $yhin 0.17 0.6
+        }
+        stage_via via1 $xhin $yhin
+        stage_wire metal2 0.4 $xhin $yhin $xv [lindex $wells 0]
+        set xstack [{*}$X 26.9]
+        stage_wire metal1 0.3 $xhout $yhin $xhout 41.9
+        stage_via via1 $xhout 41.9
+        stage_wire metal2 0.3 $xhout 41.9 $xstack $yv
+        stage_rect metal4 [expr {$xstack - 0.75}] [expr {$yv - 0.75}] [expr {$xstack + 0.75}] [expr {$yv + 0.75}]
+        stage_via via2 $xstack $yv
+        stage_via via3 $xstack $yv
+        stage_box [expr {$xstack - 0.6}] [expr {$yv - 0.6}] [expr {$xstack + 0.6}] [expr {$yv + 0.6}]
+        sky130::via4_draw
+    }
+
+    # ports
+    stage_label vss metal1 0 0 $width 1.0
+    stage_label vdd metal1 0 [expr {$height - 1.0}] $width $height
+    stage_label inp metal2 0 [expr {$yp - 0.25}] 0.5 [expr {$yp + 0.25}]
+    stage_label inn metal2 0 [expr {$yn - 0.25}] 0.5 [expr {$yn + 0.25}]
+    stage_label outp metal2 [expr {$width - 0.5}] [expr {$yp - 0.25}] $width [expr {$yp + 0.25}]
+    stage_label outn metal2 [expr {$width - 0.5}] [expr {$yn - 0.25}] $width [expr {$yn + 0.25}]
+    stage_label ibias metal2 [expr {$xb - 0.15}] [expr {$height - 0.5}] [expr {$xb + 0.15}] $height
+    stage_label vtune metal5 0 [expr {$yv - 0.8}] $width [expr {$yv + 0.8}]
+
+    cellname filepath ap_stage $stage_dir
+    save
+}
+
+# run alone, the stage is drawn and written as GDS
+if {[file tail [info script]] eq "ap_stage.tcl"} {
+    draw_ap_stage
+    gds write build/layout/ap_stage.gds
+    quit -noprompt
+}
