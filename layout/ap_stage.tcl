@@ -314,9 +314,14 @@ proc draw_ap_stage {} {
     stage_via via2 $xm $ypb
     stage_via via1 $xm $ypb
 
-    # vss up the centre line to the pmos followers and the MOS capacitors
+    # vss up the centre line to the pmos followers and the MOS capacitors, with a second
+    # substrate tie for the followers and the negative capacitance (LU.2)
     stage_via via1 $xc 0.5
     stage_wire metal2 0.3 $xc 0.5 $xc 30.5
+    stage_box [expr {$xc - 3.0}] 24.45 [expr {$xc + 3.0}] 24.75
+    sky130::subconn_draw
+    stage_via mcon $xc 24.6
+    stage_via via1 $xc 24.6
 
     # degeneration resistor: srcp on its top head, srcn on its bottom head
     set heads [lsort -real -index 1 [stage_shapes xrs xpolycontact]]
@@ -544,8 +549,17 @@ proc draw_ap_stage {} {
         # series MIM over its varactor, its free bottom plate on the outer side
         stage_device xcc$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 18.0] 33.0 {*}$flip w 15.73 l 15.73
         # the varactor's eight fingers as two rows of four, each row in its own guard ring
-        stage_device xcv$s sky130_fd_pr__cap_var_lvt [{*}$X 18.0] 28.0 w 5 l 0.5 nf 4 guard 1
-        stage_device xcv${s}2 sky130_fd_pr__cap_var_lvt [{*}$X 18.0] 35.2 w 5 l 0.5 nf 4 guard 1
+        stage_device xcv$s sky130_fd_pr__cap_var_lvt [{*}$X 18.0] 28.0 w 5 l 0.5 nf 4 guard 0
+        stage_device xcv${s}2 sky130_fd_pr__cap_var_lvt [{*}$X 18.0] 35.5 w 5 l 0.5 nf 4 guard 0
+
+        # Each finger's well is carried 0.15 um past its gate poly, which the generator leaves at
+        # 0.015 um and the kit's varactor rule (varac.5) wants at 0.15 um.
+        foreach dev [list xcv$s xcv${s}2] {
+            foreach r [stage_shapes $dev nwell] {
+                lassign $r x1 y1 x2 y2
+                stage_rect nwell $x1 [expr {$y1 - 0.15}] $x2 [expr {$y2 + 0.15}]
+            }
+        }
 
         # varactor gates to the output
         set rows {}
