@@ -254,8 +254,31 @@ proc draw_ap_stage {} {
     file mkdir $stage_dir
 
     set width 60.0
-    set height 43.5
+    set height 46.0
     set xc [expr {$width / 2.0}]
+    set xl 2.3
+    set xr [expr {$width - 2.3}]
+
+    # rows above the band
+    set yneg 22.7
+    set yfol 24.0
+    set ytie 27.1
+    set ylev 31.8
+    set ysrc 40.2
+    set yv 44.9
+
+    # band of tracks, metal3: inn, outn, inp, outp from the bottom, so that neither pair
+    # of a differential signal runs side by side
+    set tinn 15.9
+    set toutn 16.9
+    set tinp 17.9
+    set toutp 18.9
+    set yn $tinn
+    set yp $tinp
+
+    # follower outputs cross the centre line above the band, drvp low and drvn high
+    set ydrvp 19.9
+    set ydrvn 20.6
 
     load ap_stage -silent
     box values 0 0 0 0
@@ -268,14 +291,9 @@ proc draw_ap_stage {} {
     sky130::subconn_draw
     stage_via mcon $xc 0.5 [expr {$width - 3.0}] 0.17
 
-    # band of tracks between the pair and the followers, metal3
-    set tn2 15.3
-    set yn 16.1
-    set yp 16.9
-
     # shared devices on the centre line
     stage_device xrs sky130_fd_pr__res_high_po_2p85 $xc 8.0 w 2.85 l 7.255 guard 0
-    stage_device xmpd sky130_fd_pr__pfet_01v8 $xc 37.7 w 5 l 0.5 nf 4 guard 1 topc 0 botc 1
+    stage_device xmpd sky130_fd_pr__pfet_01v8 $xc $ysrc w 5 l 0.5 nf 4 guard 1 topc 0 botc 1
     stage_device xmb sky130_fd_pr__nfet_01v8 [expr {$xc - 7.1}] 4.055 w 4 l 0.5 nf 2 guard 0 topc 1 botc 0
     stage_device xmpm sky130_fd_pr__nfet_01v8 [expr {$xc + 7.1}] 4.055 w 4 l 0.5 nf 2 guard 0 topc 1 botc 0
 
@@ -289,21 +307,23 @@ proc draw_ap_stage {} {
 
     # bias diode, and ibias up to its stub on metal4
     set xb [expr {$xc - 7.1}]
+    set ystub [expr {$yv - 0.8}]
     stage_wire metal2 0.3 $xb 3.9 $xb $ybias
     stage_via via1 $xb $ybias
     stage_via via2 $xb $ybias
     stage_via via3 $xb $ybias
-    stage_wire metal4 0.3 $xb $ybias $xb 41.6
-    stage_via via3 $xb 41.6
-    stage_via via2 $xb 41.6
-    stage_wire metal2 0.3 $xb 41.6 $xb $height
+    stage_wire metal4 0.3 $xb $ybias $xb $ystub
+    stage_via via3 $xb $ystub
+    stage_via via2 $xb $ystub
+    stage_wire metal2 0.3 $xb $ystub $xb $height
 
     # pmos bias: diode at the top, mirror drain up on metal4
     set ypb [lindex [stage_gates xmpd -1] 0 1]
+    set ypd [expr {$ysrc - 1.2}]
     stage_rect metal1 [expr {$xc - 10.2}] [expr {$ypb - 0.115}] [expr {$xc + 10.2}] [expr {$ypb + 0.115}]
     stage_stripes_to xmpd 0 [expr {$height - 0.5}]
-    foreach x [stage_stripe_strap xmpd 1 36.5 0.4] {
-        stage_wire metal2 0.3 $x 36.5 $x $ypb
+    foreach x [stage_stripe_strap xmpd 1 $ypd 0.4] {
+        stage_wire metal2 0.3 $x $ypd $x $ypb
         stage_via via1 $x $ypb
     }
     set xm [expr {$xc + 7.1}]
@@ -316,47 +336,48 @@ proc draw_ap_stage {} {
 
     # vss up the centre line to the pmos followers and the MOS capacitors, with a second
     # substrate tie for the followers and the negative capacitance (LU.2)
+    set yvss [expr {$ylev + 1.2}]
     stage_via via1 $xc 0.5
-    stage_wire metal2 0.3 $xc 0.5 $xc 30.5
-    stage_box [expr {$xc - 3.0}] 24.45 [expr {$xc + 3.0}] 24.75
+    stage_wire metal2 0.3 $xc 0.5 $xc $yvss
+    stage_box [expr {$xc - 3.0}] [expr {$ytie - 0.15}] [expr {$xc + 3.0}] [expr {$ytie + 0.15}]
     sky130::subconn_draw
-    stage_via mcon $xc 24.6
-    stage_via via1 $xc 24.6
+    stage_via mcon $xc $ytie
+    stage_via via1 $xc $ytie
 
     # degeneration resistor: srcp on its top head, srcn on its bottom head
     set heads [lsort -real -index 1 [stage_shapes xrs xpolycontact]]
     set ylow [expr {([lindex $heads 0 1] + [lindex $heads 0 3]) / 2.0}]
     set yhigh [expr {([lindex $heads 1 1] + [lindex $heads 1 3]) / 2.0}]
 
-    # band of tracks, metal3, and the stubs on metal2
-    set xl 2.3
-    set xr [expr {$width - 2.3}]
-    stage_wire metal3 0.3 $xl $yp [expr {$xc - 8.9}] $yp
-    stage_wire metal3 0.3 [expr {$xc - 0.6}] $yp $xr $yp
-    stage_wire metal3 0.3 $xl $yn [expr {$xc + 8.9}] $yn
-    stage_wire metal3 0.3 [expr {$xc - 22.5}] $tn2 $xr $tn2
-    foreach {x y} [list $xl $yp $xl $yn $xr $yp $xr $tn2] {
+    # stubs on metal2, the outputs stepping down from their tracks at the right edge
+    foreach {y x1 x2} [list $yp 0 [expr {$xl + 0.2}] $yn 0 [expr {$xl + 0.2}] \
+            $yp [expr {$xr - 0.2}] $width $yn [expr {$xr - 0.2}] $width] {
+        stage_rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    }
+    foreach {x y} [list $xl $tinn $xl $tinp $xr $toutn $xr $toutp] {
         stage_via via2 $x $y
     }
-    stage_rect metal2 0 [expr {$yp - 0.25}] [expr {$xl + 0.2}] [expr {$yp + 0.25}]
-    stage_rect metal2 0 [expr {$yn - 0.25}] [expr {$xl + 0.2}] [expr {$yn + 0.25}]
-    stage_rect metal2 [expr {$xr - 0.2}] [expr {$yp - 0.25}] $width [expr {$yp + 0.25}]
-    stage_rect metal2 [expr {$xr - 0.2}] [expr {$yn - 0.25}] $width [expr {$yn + 0.25}]
-    stage_wire metal2 0.3 $xr $tn2 $xr $yn
+    stage_wire metal2 0.3 $xr $toutn $xr $yn
+    stage_wire metal2 0.3 $xr $toutp $xr $yp
 
     # vtune on metal5 across the top
-    set yv 42.4
     stage_rect metal5 0 [expr {$yv - 0.8}] $width [expr {$yv + 0.8}]
 
     # nwell joining the pmos bias diode to its mirrors
     set well [stage_extent xmpd nwell]
     stage_rect nwell [expr {$xc - 3.0}] [lindex $well 1] [expr {$xc + 3.0}] [lindex $well 3]
 
+    # leftmost point that each output track must reach
+    set reach(outn) [expr {$xc - 0.6}]
+    set reach(outp) [expr {$xc - 0.6}]
+
     foreach side {-1 1} {
         if {$side < 0} {
-            set s p; set o n; set out outn; set flip -flip; set noflip ""
+            set s p; set o n; set out outn; set other outp; set flip -flip
+            set tout $toutn; set tother $toutp; set tin $tinn; set ydrv $ydrvp; set yfdrv $ydrvn
         } else {
-            set s n; set o p; set out outp; set flip ""; set noflip -flip
+            set s n; set o p; set out outp; set other outn; set flip ""
+            set tout $toutp; set tother $toutn; set tin $tinp; set ydrv $ydrvn; set yfdrv $ydrvp
         }
         set X [list apply {{xc side d} {expr {$xc + $side * $d}}} $xc $side]
 
@@ -369,7 +390,7 @@ proc draw_ap_stage {} {
             stage_stripe_strap $dev 1 3.9 0.4
         }
 
-        # pair
+        # pair, drain up to this side's output track
         stage_device xm$s sky130_fd_pr__nfet_01v8_lvt [{*}$X 4.0] 11.0 w 5 l 0.15 nf 2 guard 0
         set top [lindex [stage_gates xm$s 1] 0]
         set bottom [lindex [stage_gates xm$s -1] 0]
@@ -380,24 +401,23 @@ proc draw_ap_stage {} {
         stage_wire metal2 0.3 [{*}$X 4.48] 9.3 [{*}$X 4.48] 3.9
         set xd [lindex [stage_xs xm$s 1] 0]
         stage_via via1 $xd 12.4 0.26 1.2
+        stage_wire metal2 0.3 $xd 12.4 $xd $tout
+        stage_via via2 $xd $tout
         if {$side < 0} {
-            stage_wire metal2 0.3 $xd 12.4 $xd $tn2
-            stage_via via2 $xd $tn2
             stage_wire metal1 0.3 [{*}$X 3.52] $yhigh $xc $yhigh
         } else {
-            stage_wire metal2 0.3 $xd 12.4 $xd $yp
-            stage_via via2 $xd $yp
             stage_via via1 [expr {$xc + 0.7}] $ylow
             stage_wire metal2 0.3 [expr {$xc + 0.7}] $ylow [{*}$X 3.21] 3.9
         }
 
         # gatep from the level follower down to the pair
+        set ygate [expr {$ylev - 1.8}]
         stage_via via1 $xlink [lindex $top 1]
-        stage_wire metal2 0.3 $xlink [lindex $top 1] $xlink 27.5
+        stage_wire metal2 0.3 $xlink [lindex $top 1] $xlink $ygate
 
         # negative capacitance: drain to this side's output, gate to the other's
-        stage_device xmnc$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 1.6] 20.2 w 3 l 0.15 nf 1 guard 0
-        stage_device xmcc$o sky130_fd_pr__nfet_01v8 [{*}$X 4.3] 20.2 w 4 l 2.1 nf 1 guard 0
+        stage_device xmnc$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 1.6] $yneg w 3 l 0.15 nf 1 guard 0
+        stage_device xmcc$o sky130_fd_pr__nfet_01v8 [{*}$X 4.3] $yneg w 4 l 2.1 nf 1 guard 0
         set stripes [stage_stripes xmnc$o]
         if {$side < 0} {
             set drain [lindex $stripes 0 0]; set source [lindex $stripes 1 0]
@@ -406,6 +426,8 @@ proc draw_ap_stage {} {
         }
         set ydrain [expr {[lindex $stripes 0 1] + 0.3}]
         stage_via via1 $drain $ydrain
+        stage_wire metal2 0.3 $drain $ydrain $drain $tout
+        stage_via via2 $drain $tout
         set pad [lindex [stage_gates xmnc$o 1] 0]
         stage_rect metal1 [expr {[lindex $pad 0] - 0.25}] [expr {[lindex $pad 1] - 0.115}] \
             [expr {[lindex $pad 0] + 0.25}] [expr {[lindex $pad 1] + 0.115}]
@@ -413,17 +435,8 @@ proc draw_ap_stage {} {
         set xgate [{*}$X 0.6]
         stage_wire metal1 0.23 [lindex $gate 0] [lindex $gate 1] $xgate [lindex $gate 1]
         stage_via via1 $xgate [lindex $gate 1]
-        if {$side < 0} {
-            stage_wire metal2 0.3 $drain $ydrain $drain $tn2
-            stage_via via2 $drain $tn2
-            stage_wire metal2 0.3 $xgate [lindex $gate 1] $xgate $yp
-            stage_via via2 $xgate $yp
-        } else {
-            stage_wire metal2 0.3 $drain $ydrain $drain $yp
-            stage_via via2 $drain $yp
-            stage_wire metal2 0.3 $xgate [lindex $gate 1] $xgate $tn2
-            stage_via via2 $xgate $tn2
-        }
+        stage_wire metal2 0.3 $xgate [lindex $gate 1] $xgate $tother
+        stage_via via2 $xgate $tother
 
         # its source node: tail, MOS capacitor gate and pair source on metal2 and metal3
         set ync [expr {[lindex $stripes 0 2] - 0.3}]
@@ -443,66 +456,69 @@ proc draw_ap_stage {} {
         set plates {}
         foreach r [stage_stripes xmcc$o] {
             lappend plates [lindex $r 0]
-            stage_via via1 [lindex $r 0] 20.2
-            stage_via via2 [lindex $r 0] 20.2
+            stage_via via1 [lindex $r 0] $yneg
+            stage_via via2 [lindex $r 0] $yneg
         }
-        stage_wire metal3 0.3 $xc 20.2 [lindex $plates [expr {$side < 0 ? 0 : 1}]] 20.2
-        stage_via via2 $xc 20.2
+        stage_wire metal3 0.3 $xc $yneg [lindex $plates [expr {$side < 0 ? 0 : 1}]] $yneg
+        stage_via via2 $xc $yneg
 
-        # input follower
-        stage_device xmf$s sky130_fd_pr__nfet_01v8_lvt [{*}$X 8.9] 21.5 w 5 l 0.15 nf 8 guard 0
+        # Each input follower sits on the side of the other polarity's output, so that a
+        # stage's output and the next stage's input on each polarity add up to the same
+        # length of track. Its output crosses back over the centre line.
+        stage_device xmf$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 8.9] $yfol w 5 l 0.15 nf 8 guard 0
         set xout [{*}$X 11.3]
-        set ylow_gate [stage_gate_strap xmf$s -1]
-        set yhigh_gate [stage_gate_strap xmf$s 1]
-        stage_wire metal1 0.23 [lindex [stage_gates xmf$s -1] [expr {$side < 0 ? 0 : "end"}] 0] $ylow_gate $xout $yhigh_gate
-        stage_wire metal1 0.23 [lindex [stage_gates xmf$s 1] [expr {$side < 0 ? 0 : "end"}] 0] $yhigh_gate $xout $yhigh_gate
+        set ylow_gate [stage_gate_strap xmf$o -1]
+        set yhigh_gate [stage_gate_strap xmf$o 1]
+        stage_wire metal1 0.23 [lindex [stage_gates xmf$o -1] [expr {$side < 0 ? 0 : "end"}] 0] $ylow_gate $xout $yhigh_gate
+        stage_wire metal1 0.23 [lindex [stage_gates xmf$o 1] [expr {$side < 0 ? 0 : "end"}] 0] $yhigh_gate $xout $yhigh_gate
         set xin [{*}$X 8.9]
         stage_via via1 $xin $ylow_gate
-        if {$side < 0} {
-            stage_via via2 $xin $yp
-            stage_wire metal2 0.3 $xin $yp $xin $ylow_gate
-        } else {
-            stage_via via2 $xin $yn
-            stage_wire metal2 0.3 $xin $yn $xin $ylow_gate
-        }
-        stage_stripe_strap xmf$s 1 20.0 0.4 [{*}$X 6.4] [{*}$X 6.4]
-        stage_stripe_strap xmf$s 0 22.8 0.4 $xout $xout
+        stage_via via2 $xin $tin
+        stage_wire metal2 0.3 $xin $tin $xin $ylow_gate
+        set ysource [expr {$yfol - 1.5}]
+        set xs [stage_stripe_strap xmf$o 1 $ysource 0.4]
+        set xfo [lindex $xs [expr {$side < 0 ? "end" : 0}]]
+        stage_wire metal2 0.3 $xfo $ysource $xfo $yfdrv
+        stage_via via2 $xfo $yfdrv
+        stage_wire metal3 0.3 $xfo $yfdrv [expr {$xc - $side * 9.8}] $yfdrv
+        stage_stripe_strap xmf$o 0 [expr {$yfol + 1.3}] 0.4 $xout $xout
 
         # vdd down to the follower drains and the loads
         stage_wire metal2 0.3 $xout 14.3 $xout [expr {$height - 0.5}]
         stage_via via1 $xout [expr {$height - 0.5}]
 
-        # drvp to the level follower's gate
+        # drvp from the other side's follower to the level follower's gate
         set xdrv [{*}$X 6.4]
-        stage_device xmg$s sky130_fd_pr__pfet_01v8 [{*}$X 4.0] 29.3 w 5 l 0.15 nf 8 guard 1
+        stage_device xmg$s sky130_fd_pr__pfet_01v8 [{*}$X 4.0] $ylev w 5 l 0.15 nf 8 guard 1
         set gl [stage_gate_strap xmg$s -1 $xdrv $xdrv]
         set gh [stage_gate_strap xmg$s 1 $xdrv $xdrv]
         stage_via via1 $xdrv $gl
         stage_via via1 $xdrv $gh
-        stage_wire metal2 0.3 $xdrv 20.0 $xdrv $gh
+        stage_via via2 $xdrv $ydrv
+        stage_wire metal2 0.3 $xdrv $ydrv $xdrv $gh
 
         # level follower: gatep strap low, vss strap high, body to gatep
-        stage_stripe_strap xmg$s 1 27.5 0.4
-        stage_stripe_strap xmg$s 0 30.5 0.4 $xc $xc
+        stage_stripe_strap xmg$s 1 $ygate 0.4
+        stage_stripe_strap xmg$s 0 [expr {$ylev + 1.2}] 0.4 $xc $xc
         set ring [lindex [lsort -real -index 1 [stage_shapes xmg$s nsubdiffcont]] 0]
         set yring [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
         set xring [{*}$X 4.0]
         stage_via mcon $xring $yring
         stage_via via1 $xring $yring
-        stage_wire metal2 0.3 $xring $yring $xring 27.5
+        stage_wire metal2 0.3 $xring $yring $xring $ygate
 
         # pmos current source: vdd to the rail, gatep down on metal3
-        stage_device xmc$s sky130_fd_pr__pfet_01v8 [{*}$X 6.6] 37.7 w 5 l 0.5 nf 8 guard 1 topc 0 botc 1
+        stage_device xmc$s sky130_fd_pr__pfet_01v8 [{*}$X 6.6] $ysrc w 5 l 0.5 nf 8 guard 1 topc 0 botc 1
         stage_stripes_to xmc$s 0 [expr {$height - 0.5}]
         set ring [lindex [lsort -real -index 1 [stage_shapes xmc$s nsubdiffcont]] end]
         set yring [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
         foreach x [stage_xs xmc$s 0] {
             stage_via mcon $x $yring
         }
-        stage_stripe_strap xmc$s 1 36.5 0.4 $xlink $xlink
-        stage_via via2 $xlink 36.5
-        stage_wire metal3 0.3 $xlink 36.5 $xlink 27.5
-        stage_via via2 $xlink 27.5
+        stage_stripe_strap xmc$s 1 $ypd 0.4 $xlink $xlink
+        stage_via via2 $xlink $ypd
+        stage_wire metal3 0.3 $xlink $ypd $xlink $ygate
+        stage_via via2 $xlink $ygate
 
         # loads: vdd on the first unit's top head, the output on the second's
         stage_device xrd$o sky130_fd_pr__res_high_po_2p85 [{*}$X 13.5] 11.2 w 2.85 l 4.215 guard 0
@@ -514,43 +530,34 @@ proc draw_ap_stage {} {
         stage_wire metal2 0.3 [{*}$X 13.5] $ytop $xout $ytop
         set xo [{*}$X 17.0]
         stage_via via1 $xo $ytop
-        stage_via via2 $xo $ytop
-        if {$side < 0} {
-            stage_wire metal3 0.3 $xo $ytop $xo $tn2
-        } else {
-            stage_wire metal2 0.3 $xo $ytop $xo $yp
-            stage_via via2 $xo $yp
-        }
+        stage_wire metal2 0.3 $xo $ytop $xo $tout
+        stage_via via2 $xo $tout
 
         # fixed tuning capacitor: bottom plate to this side's output
         stage_device xcf$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 22.5] 11.0 {*}$flip w 3.52 l 3.52
-        set plate [stage_extent xcf$s metal3]
         set xplate [{*}$X 22.5]
-        if {$side < 0} {
-            stage_wire metal3 0.3 $xplate [lindex $plate 3] $xplate $tn2
-        } else {
-            set xfree [expr {$xplate + 1.5}]
-            stage_via via2 $xfree 12.5
-            stage_wire metal2 0.3 $xfree 12.5 $xfree $yp
-            stage_via via2 $xfree $yp
-        }
+        set xfree [{*}$X 24.0]
+        stage_via via2 $xfree 12.5
+        stage_wire metal2 0.3 $xfree 12.5 $xfree $tout
+        stage_via via2 $xfree $tout
+        set reach($out) [expr {min($reach($out), $xfree)}]
 
         # drvp spine on metal4: sink, follower, both MIM top plates
         set xs4 [{*}$X 9.8]
         set xsink [{*}$X 12.0]
         stage_via via2 $xsink 3.9
         stage_via via3 $xsink 3.9
-        stage_wire metal4 0.3 $xsink 3.9 $xs4 26.5
-        stage_via via2 $xs4 20.0
-        stage_via via3 $xs4 20.0
-        set top4 [lindex [lsort -real -index 0 [stage_shapes xcf$s metal4]] [expr {$side < 0 ? "end" : 0}]]
+        stage_wire metal4 0.3 $xsink 3.9 $xs4 [expr {$ylev - 2.8}]
+        stage_via via3 $xs4 $ydrv
+        stage_wire metal3 0.3 $xs4 $ydrv $xdrv $ydrv
         stage_wire metal4 0.6 $xs4 11.0 $xplate 11.0
 
         # series MIM over its varactor, its free bottom plate on the outer side
-        stage_device xcc$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 18.0] 33.0 {*}$flip w 15.73 l 15.73
-        # the varactor's eight fingers as two rows of four, each row in its own guard ring
-        stage_device xcv$s sky130_fd_pr__cap_var_lvt [{*}$X 18.0] 28.0 w 5 l 0.5 nf 4 guard 0
-        stage_device xcv${s}2 sky130_fd_pr__cap_var_lvt [{*}$X 18.0] 35.5 w 5 l 0.5 nf 4 guard 0
+        stage_device xcc$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 18.0] [expr {$ysrc - 4.7}] {*}$flip w 15.73 l 15.73
+
+        # the varactor's eight fingers as two rows of four
+        stage_device xcv$s sky130_fd_pr__cap_var_lvt [{*}$X 18.0] [expr {$ylev - 1.3}] w 5 l 0.5 nf 4 guard 0
+        stage_device xcv${s}2 sky130_fd_pr__cap_var_lvt [{*}$X 18.0] [expr {$ylev + 6.2}] w 5 l 0.5 nf 4 guard 0
 
         # Each finger's well is carried 0.15 um past its gate poly, which the generator leaves at
         # 0.015 um and the kit's varactor rule (varac.5) wants at 0.15 um.
@@ -575,13 +582,8 @@ proc draw_ap_stage {} {
         stage_wire metal1 0.3 $xg [lindex $rows 0] $xg [lindex $rows end]
         set xgo [{*}$X 15.25]
         stage_via via1 $xgo [lindex $rows 0]
-        stage_wire metal2 0.3 $xgo [lindex $rows 0] $xgo $tn2
-        if {$side < 0} {
-            stage_via via2 $xgo $tn2
-        } else {
-            stage_wire metal2 0.3 $xgo $tn2 $xgo $yp
-            stage_via via2 $xgo $yp
-        }
+        stage_wire metal2 0.3 $xgo [lindex $rows 0] $xgo $tout
+        stage_via via2 $xgo $tout
 
         # varactor wells on metal2 out to the MIM's free plate and the well resistor
         set wells {}
@@ -604,7 +606,7 @@ proc draw_ap_stage {} {
         stage_via via2 $xfree [lindex $wells end]
 
         # well resistor, varp on the inner head, vtune on the outer
-        stage_device xrv$s sky130_fd_pr__res_high_po_0p35 [{*}$X 27.0] 32.0 w 0.35 l 15.94 nx 4 snake 1 guard 0
+        stage_device xrv$s sky130_fd_pr__res_high_po_0p35 [{*}$X 27.0] [expr {$ylev + 2.7}] w 0.35 l 15.94 nx 4 snake 1 guard 0
         set heads [stage_shapes xrv$s xpolycontact]
         set hin [lindex $heads [expr {$side < 0 ? "end" : 0}]]
         set hout [lindex $heads [expr {$side < 0 ? 0 : "end"}]]
@@ -618,15 +620,22 @@ proc draw_ap_stage {} {
         stage_via via1 $xhin $yhin
         stage_wire metal2 0.4 $xhin $yhin $xv [lindex $wells 0]
         set xstack [{*}$X 26.9]
-        stage_wire metal1 0.3 $xhout $yhin $xhout 41.9
-        stage_via via1 $xhout 41.9
-        stage_wire metal2 0.3 $xhout 41.9 $xstack $yv
+        set yturn [expr {$yv - 0.5}]
+        stage_wire metal1 0.3 $xhout $yhin $xhout $yturn
+        stage_via via1 $xhout $yturn
+        stage_wire metal2 0.3 $xhout $yturn $xstack $yv
         stage_rect metal4 [expr {$xstack - 0.75}] [expr {$yv - 0.75}] [expr {$xstack + 0.75}] [expr {$yv + 0.75}]
         stage_via via2 $xstack $yv
         stage_via via3 $xstack $yv
         stage_box [expr {$xstack - 0.6}] [expr {$yv - 0.6}] [expr {$xstack + 0.6}] [expr {$yv + 0.6}]
         sky130::via4_draw
     }
+
+    # the tracks themselves
+    stage_wire metal3 0.3 $xl $tinn [expr {$xc - 8.9}] $tinn
+    stage_wire metal3 0.3 $xl $tinp [expr {$xc + 8.9}] $tinp
+    stage_wire metal3 0.3 $reach(outn) $toutn $xr $toutn
+    stage_wire metal3 0.3 $reach(outp) $toutp $xr $toutp
 
     # ports
     stage_label vss metal1 0 0 $width 1.0
