@@ -315,7 +315,7 @@ proc draw_ap_stage {} {
     stage_wire metal4 0.3 $xb $ybias $xb $ystub
     stage_via via3 $xb $ystub
     stage_via via2 $xb $ystub
-    stage_wire metal2 0.3 $xb $ystub $xb $height
+    stage_wire metal2 0.3 $xb $ystub $xb [expr {$height - 0.15}]
 
     # pmos bias: diode at the top, mirror drain up on metal4
     set ypb [lindex [stage_gates xmpd -1] 0 1]
@@ -373,10 +373,10 @@ proc draw_ap_stage {} {
 
     foreach side {-1 1} {
         if {$side < 0} {
-            set s p; set o n; set out outn; set other outp; set flip -flip
+            set s p; set o n; set out outn; set other outp; set flip -flip; set noflip ""
             set tout $toutn; set tother $toutp; set tin $tinn; set ydrv $ydrvp; set yfdrv $ydrvn
         } else {
-            set s n; set o p; set out outp; set other outn; set flip ""
+            set s n; set o p; set out outp; set other outn; set flip ""; set noflip -flip
             set tout $toutp; set tother $toutn; set tin $tinp; set ydrv $ydrvn; set yfdrv $ydrvp
         }
         set X [list apply {{xc side d} {expr {$xc + $side * $d}}} $xc $side]
@@ -520,27 +520,27 @@ proc draw_ap_stage {} {
         stage_wire metal3 0.3 $xlink $ypd $xlink $ygate
         stage_via via2 $xlink $ygate
 
-        # loads: vdd on the first unit's top head, the output on the second's
-        stage_device xrd$o sky130_fd_pr__res_high_po_2p85 [{*}$X 13.5] 11.2 w 2.85 l 4.215 guard 0
-        stage_device xrd${o}2 sky130_fd_pr__res_high_po_2p85 [{*}$X 17.0] 11.2 w 2.85 l 4.215 guard 0
+        # loads beside the pair: vdd on the outer unit's top head, the output on the inner's
+        stage_device xrd$o sky130_fd_pr__res_high_po_2p85 [{*}$X 10.9] 11.2 w 2.85 l 4.215 guard 0
+        stage_device xrd${o}2 sky130_fd_pr__res_high_po_2p85 [{*}$X 7.5] 11.2 w 2.85 l 4.215 guard 0
         set ytop [lindex [stage_centre xrd$o xpolycontact 1] 1]
         set ybot [lindex [stage_centre xrd$o xpolycontact 0] 1]
-        stage_wire metal1 0.6 [{*}$X 13.5] $ybot [{*}$X 17.0] $ybot
-        stage_via via1 [{*}$X 13.5] $ytop
-        stage_wire metal2 0.3 [{*}$X 13.5] $ytop $xout $ytop
-        set xo [{*}$X 17.0]
+        stage_wire metal1 0.6 [{*}$X 10.9] $ybot [{*}$X 7.5] $ybot
+        stage_via via1 [{*}$X 10.9] $ytop
+        stage_wire metal2 0.4 [{*}$X 10.9] $ytop $xout $ytop
+        set xo [{*}$X 7.5]
         stage_via via1 $xo $ytop
         stage_wire metal2 0.3 $xo $ytop $xo $tout
         stage_via via2 $xo $tout
 
-        # fixed tuning capacitor: bottom plate to this side's output
-        stage_device xcf$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 22.5] 11.0 {*}$flip w 3.52 l 3.52
-        set xplate [{*}$X 22.5]
-        set xfree [{*}$X 24.0]
-        stage_via via2 $xfree 12.5
-        stage_wire metal2 0.3 $xfree 12.5 $xfree $tout
-        stage_via via2 $xfree $tout
-        set reach($out) [expr {min($reach($out), $xfree)}]
+        # fixed tuning capacitor above the band, beside the follower: the varactor's gate feed
+        # passes its free bottom plate on the way down to the output track, and its top plate
+        # climbs to the series MIM's
+        stage_device xcf$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 14.5] 23.0 {*}$noflip w 3.52 l 3.52
+        set xfeed [{*}$X 13.0]
+        stage_via via2 $xfeed 23.0
+        set reach($out) [expr {min($reach($out), $xfeed)}]
+        stage_wire metal4 0.6 [{*}$X 15.2] 23.0 [{*}$X 15.2] 29.0
 
         # drvp spine on metal4: sink, follower, both MIM top plates
         set xs4 [{*}$X 9.8]
@@ -550,7 +550,6 @@ proc draw_ap_stage {} {
         stage_wire metal4 0.3 $xsink 3.9 $xs4 [expr {$ylev - 2.8}]
         stage_via via3 $xs4 $ydrv
         stage_wire metal3 0.3 $xs4 $ydrv $xdrv $ydrv
-        stage_wire metal4 0.6 $xs4 11.0 $xplate 11.0
 
         # series MIM over its varactor, its free bottom plate on the outer side
         stage_device xcc$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 18.0] [expr {$ysrc - 4.7}] {*}$flip w 15.73 l 15.73
@@ -580,10 +579,10 @@ proc draw_ap_stage {} {
             stage_wire metal1 0.23 [{*}$X 23.4] $y $xg $y
         }
         stage_wire metal1 0.3 $xg [lindex $rows 0] $xg [lindex $rows end]
-        set xgo [{*}$X 15.25]
-        stage_via via1 $xgo [lindex $rows 0]
-        stage_wire metal2 0.3 $xgo [lindex $rows 0] $xgo $tout
-        stage_via via2 $xgo $tout
+        stage_wire metal1 0.23 $xg [lindex $rows 0] $xfeed [lindex $rows 0]
+        stage_via via1 $xfeed [lindex $rows 0]
+        stage_wire metal2 0.3 $xfeed [lindex $rows 0] $xfeed $tout
+        stage_via via2 $xfeed $tout
 
         # varactor wells on metal2 out to the MIM's free plate and the well resistor
         set wells {}
