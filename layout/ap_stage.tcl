@@ -2,13 +2,13 @@
 
 # grid and shapes
 
-proc stage_i {um} {
+proc stage_internal {um} {
     return [expr {int(round($um * 200.0))}]
 }
 
 proc stage_box {x1 y1 x2 y2} {
-    box values [stage_i [expr {min($x1, $x2)}]]i [stage_i [expr {min($y1, $y2)}]]i \
-        [stage_i [expr {max($x1, $x2)}]]i [stage_i [expr {max($y1, $y2)}]]i
+    box values [stage_internal [expr {min($x1, $x2)}]]i [stage_internal [expr {min($y1, $y2)}]]i \
+        [stage_internal [expr {max($x1, $x2)}]]i [stage_internal [expr {max($y1, $y2)}]]i
 }
 
 proc stage_rect {layer x1 y1 x2 y2} {
@@ -27,12 +27,6 @@ proc stage_wire {layer w x1 y1 x2 y2} {
         stage_rect $layer [expr {$x2 - $h}] [expr {min($y1, $y2) - $h}] \
             [expr {$x2 + $h}] [expr {max($y1, $y2) + $h}]
     }
-}
-
-# A wire that goes vertical first.
-proc stage_wirev {layer w x1 y1 x2 y2} {
-    stage_wire $layer $w $x1 $y1 $x1 $y2
-    stage_wire $layer $w $x1 $y2 $x2 $y2
 }
 
 # vias through the kit's own generators; a box larger than one cut becomes an array
@@ -57,13 +51,6 @@ proc stage_via {kind x y {w 0} {h 0}} {
     }
 }
 
-# A stack from metal1 up to metal n at one point.
-proc stage_stack {top x y} {
-    stage_via via1 $x $y
-    if {$top >= 3} {stage_via via2 $x $y}
-    if {$top >= 4} {stage_via via3 $x $y}
-}
-
 # devices
 
 # Places a kit device with its own origin at (x, y) and keeps its contact shapes, which the
@@ -85,8 +72,8 @@ proc stage_device {name type x y args} {
     save
     popstack
     select cell $name
-    set llx [expr {[stage_i $x] + [lindex $own 0]}]
-    set lly [expr {[stage_i $y] + [lindex $own 1]}]
+    set llx [expr {[stage_internal $x] + [lindex $own 0]}]
+    set lly [expr {[stage_internal $y] + [lindex $own 1]}]
     move to ${llx}i ${lly}i
     if {$flip} {sideways}
     select clear
@@ -256,16 +243,16 @@ proc draw_ap_stage {} {
     set width 60.0
     set height 46.0
     set xc [expr {$width / 2.0}]
-    set xl 2.3
-    set xr [expr {$width - 2.3}]
+    set xleft 2.3
+    set xright [expr {$width - 2.3}]
 
     # rows above the band
-    set yneg 22.7
-    set yfol 24.0
+    set ynegative 22.7
+    set yfollower 24.0
     set ytie 27.1
-    set ylev 31.8
-    set ysrc 40.2
-    set yv 44.9
+    set ylevel 31.8
+    set ysource 40.2
+    set yvtune 44.9
 
     # band of tracks, metal3: inn, outn, inp, outp from the bottom, so that neither pair
     # of a differential signal runs side by side
@@ -293,7 +280,7 @@ proc draw_ap_stage {} {
 
     # shared devices on the centre line
     stage_device xrs sky130_fd_pr__res_high_po_2p85 $xc 8.0 w 2.85 l 7.255 guard 0
-    stage_device xmpd sky130_fd_pr__pfet_01v8 $xc $ysrc w 5 l 0.5 nf 4 guard 1 topc 0 botc 1
+    stage_device xmpd sky130_fd_pr__pfet_01v8 $xc $ysource w 5 l 0.5 nf 4 guard 1 topc 0 botc 1
     stage_device xmb sky130_fd_pr__nfet_01v8 [expr {$xc - 7.1}] 4.055 w 4 l 0.5 nf 2 guard 0 topc 1 botc 0
     stage_device xmpm sky130_fd_pr__nfet_01v8 [expr {$xc + 7.1}] 4.055 w 4 l 0.5 nf 2 guard 0 topc 1 botc 0
 
@@ -306,37 +293,37 @@ proc draw_ap_stage {} {
     }
 
     # bias diode, and ibias up to its stub on metal4
-    set xb [expr {$xc - 7.1}]
-    set ystub [expr {$yv - 0.8}]
-    stage_wire metal2 0.3 $xb 3.9 $xb $ybias
-    stage_via via1 $xb $ybias
-    stage_via via2 $xb $ybias
-    stage_via via3 $xb $ybias
-    stage_wire metal4 0.3 $xb $ybias $xb $ystub
-    stage_via via3 $xb $ystub
-    stage_via via2 $xb $ystub
-    stage_wire metal2 0.3 $xb $ystub $xb [expr {$height - 0.15}]
+    set xbias [expr {$xc - 7.1}]
+    set ystub [expr {$yvtune - 0.8}]
+    stage_wire metal2 0.3 $xbias 3.9 $xbias $ybias
+    stage_via via1 $xbias $ybias
+    stage_via via2 $xbias $ybias
+    stage_via via3 $xbias $ybias
+    stage_wire metal4 0.3 $xbias $ybias $xbias $ystub
+    stage_via via3 $xbias $ystub
+    stage_via via2 $xbias $ystub
+    stage_wire metal2 0.3 $xbias $ystub $xbias [expr {$height - 0.15}]
 
     # pmos bias: diode at the top, mirror drain up on metal4
-    set ypb [lindex [stage_gates xmpd -1] 0 1]
-    set ypd [expr {$ysrc - 1.2}]
-    stage_rect metal1 [expr {$xc - 10.2}] [expr {$ypb - 0.115}] [expr {$xc + 10.2}] [expr {$ypb + 0.115}]
+    set ypbias [lindex [stage_gates xmpd -1] 0 1]
+    set ydiode [expr {$ysource - 1.2}]
+    stage_rect metal1 [expr {$xc - 10.2}] [expr {$ypbias - 0.115}] [expr {$xc + 10.2}] [expr {$ypbias + 0.115}]
     stage_stripes_to xmpd 0 [expr {$height - 0.5}]
-    foreach x [stage_stripe_strap xmpd 1 $ypd 0.4] {
-        stage_wire metal2 0.3 $x $ypd $x $ypb
-        stage_via via1 $x $ypb
+    foreach x [stage_stripe_strap xmpd 1 $ydiode 0.4] {
+        stage_wire metal2 0.3 $x $ydiode $x $ypbias
+        stage_via via1 $x $ypbias
     }
-    set xm [expr {$xc + 7.1}]
-    stage_via via2 $xm 3.9
-    stage_via via3 $xm 3.9
-    stage_wire metal4 0.3 $xm 3.9 $xm $ypb
-    stage_via via3 $xm $ypb
-    stage_via via2 $xm $ypb
-    stage_via via1 $xm $ypb
+    set xmirror [expr {$xc + 7.1}]
+    stage_via via2 $xmirror 3.9
+    stage_via via3 $xmirror 3.9
+    stage_wire metal4 0.3 $xmirror 3.9 $xmirror $ypbias
+    stage_via via3 $xmirror $ypbias
+    stage_via via2 $xmirror $ypbias
+    stage_via via1 $xmirror $ypbias
 
     # vss up the centre line to the pmos followers and the MOS capacitors, with a second
     # substrate tie for the followers and the negative capacitance (LU.2)
-    set yvss [expr {$ylev + 1.2}]
+    set yvss [expr {$ylevel + 1.2}]
     stage_via via1 $xc 0.5
     stage_wire metal2 0.3 $xc 0.5 $xc $yvss
     stage_box [expr {$xc - 3.0}] [expr {$ytie - 0.15}] [expr {$xc + 3.0}] [expr {$ytie + 0.15}]
@@ -350,18 +337,18 @@ proc draw_ap_stage {} {
     set yhigh [expr {([lindex $heads 1 1] + [lindex $heads 1 3]) / 2.0}]
 
     # stubs on metal2, the outputs stepping down from their tracks at the right edge
-    foreach {y x1 x2} [list $yp 0 [expr {$xl + 0.2}] $yn 0 [expr {$xl + 0.2}] \
-            $yp [expr {$xr - 0.2}] $width $yn [expr {$xr - 0.2}] $width] {
+    foreach {y x1 x2} [list $yp 0 [expr {$xleft + 0.2}] $yn 0 [expr {$xleft + 0.2}] \
+            $yp [expr {$xright - 0.2}] $width $yn [expr {$xright - 0.2}] $width] {
         stage_rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     }
-    foreach {x y} [list $xl $tinn $xl $tinp $xr $toutn $xr $toutp] {
+    foreach {x y} [list $xleft $tinn $xleft $tinp $xright $toutn $xright $toutp] {
         stage_via via2 $x $y
     }
-    stage_wire metal2 0.3 $xr $toutn $xr $yn
-    stage_wire metal2 0.3 $xr $toutp $xr $yp
+    stage_wire metal2 0.3 $xright $toutn $xright $yn
+    stage_wire metal2 0.3 $xright $toutp $xright $yp
 
     # vtune on metal5 across the top
-    stage_rect metal5 0 [expr {$yv - 0.8}] $width [expr {$yv + 0.8}]
+    stage_rect metal5 0 [expr {$yvtune - 0.8}] $width [expr {$yvtune + 0.8}]
 
     # nwell joining the pmos bias diode to its mirrors
     set well [stage_extent xmpd nwell]
@@ -373,10 +360,10 @@ proc draw_ap_stage {} {
 
     foreach side {-1 1} {
         if {$side < 0} {
-            set s p; set o n; set out outn; set other outp; set flip -flip; set noflip ""
+            set s p; set o n; set out outn; set flip -flip; set noflip ""
             set tout $toutn; set tother $toutp; set tin $tinn; set ydrv $ydrvp; set yfdrv $ydrvn
         } else {
-            set s n; set o p; set out outp; set other outn; set flip ""; set noflip -flip
+            set s n; set o p; set out outp; set flip ""; set noflip -flip
             set tout $toutp; set tother $toutn; set tin $tinp; set ydrv $ydrvn; set yfdrv $ydrvp
         }
         set X [list apply {{xc side d} {expr {$xc + $side * $d}}} $xc $side]
@@ -399,10 +386,10 @@ proc draw_ap_stage {} {
         stage_wire metal1 0.23 [lindex $bottom 0] [lindex $bottom 1] $xlink [lindex $bottom 1]
         stage_stripe_strap xm$s 0 9.3 0.4
         stage_wire metal2 0.3 [{*}$X 4.48] 9.3 [{*}$X 4.48] 3.9
-        set xd [lindex [stage_xs xm$s 1] 0]
-        stage_via via1 $xd 12.4 0.26 1.2
-        stage_wire metal2 0.3 $xd 12.4 $xd $tout
-        stage_via via2 $xd $tout
+        set xdrain [lindex [stage_xs xm$s 1] 0]
+        stage_via via1 $xdrain 12.4 0.26 1.2
+        stage_wire metal2 0.3 $xdrain 12.4 $xdrain $tout
+        stage_via via2 $xdrain $tout
         if {$side < 0} {
             stage_wire metal1 0.3 [{*}$X 3.52] $yhigh $xc $yhigh
         } else {
@@ -411,13 +398,13 @@ proc draw_ap_stage {} {
         }
 
         # gatep from the level follower down to the pair
-        set ygate [expr {$ylev - 1.8}]
+        set ygate [expr {$ylevel - 1.8}]
         stage_via via1 $xlink [lindex $top 1]
         stage_wire metal2 0.3 $xlink [lindex $top 1] $xlink $ygate
 
         # negative capacitance: drain to this side's output, gate to the other's
-        stage_device xmnc$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 1.6] $yneg w 3 l 0.15 nf 1 guard 0
-        stage_device xmcc$o sky130_fd_pr__nfet_01v8 [{*}$X 4.3] $yneg w 4 l 2.1 nf 1 guard 0
+        stage_device xmnc$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 1.6] $ynegative w 3 l 0.15 nf 1 guard 0
+        stage_device xmcc$o sky130_fd_pr__nfet_01v8 [{*}$X 4.3] $ynegative w 4 l 2.1 nf 1 guard 0
         set stripes [stage_stripes xmnc$o]
         if {$side < 0} {
             set drain [lindex $stripes 0 0]; set source [lindex $stripes 1 0]
@@ -439,67 +426,67 @@ proc draw_ap_stage {} {
         stage_via via2 $xgate $tother
 
         # its source node: tail, MOS capacitor gate and pair source on metal2 and metal3
-        set ync [expr {[lindex $stripes 0 2] - 0.3}]
-        stage_via via1 $source $ync
-        stage_via via2 $source $ync
-        set xnc [{*}$X 5.94]
-        stage_wire metal3 0.3 $source $ync $xnc $ync
-        stage_via via2 $xnc $ync
+        set yncn [expr {[lindex $stripes 0 2] - 0.3}]
+        stage_via via1 $source $yncn
+        stage_via via2 $source $yncn
+        set xncn [{*}$X 5.94]
+        stage_wire metal3 0.3 $source $yncn $xncn $yncn
+        stage_via via2 $xncn $yncn
         set xtail [lindex [stage_xs xmnct$o 1] 0]
-        stage_wire metal2 0.3 $xnc $ync $xnc 2.6
-        stage_wire metal2 0.3 $xnc 2.6 $xtail 3.9
+        stage_wire metal2 0.3 $xncn $yncn $xncn 2.6
+        stage_wire metal2 0.3 $xncn 2.6 $xtail 3.9
         set cap [lindex [stage_gates xmcc$o -1] 0]
-        stage_wire metal1 0.23 [lindex $cap 0] [lindex $cap 1] $xnc [lindex $cap 1]
-        stage_via via1 $xnc [lindex $cap 1]
+        stage_wire metal1 0.23 [lindex $cap 0] [lindex $cap 1] $xncn [lindex $cap 1]
+        stage_via via1 $xncn [lindex $cap 1]
 
         # MOS capacitor plates to vss on metal3
         set plates {}
         foreach r [stage_stripes xmcc$o] {
             lappend plates [lindex $r 0]
-            stage_via via1 [lindex $r 0] $yneg
-            stage_via via2 [lindex $r 0] $yneg
+            stage_via via1 [lindex $r 0] $ynegative
+            stage_via via2 [lindex $r 0] $ynegative
         }
-        stage_wire metal3 0.3 $xc $yneg [lindex $plates [expr {$side < 0 ? 0 : 1}]] $yneg
-        stage_via via2 $xc $yneg
+        stage_wire metal3 0.3 $xc $ynegative [lindex $plates [expr {$side < 0 ? 0 : 1}]] $ynegative
+        stage_via via2 $xc $ynegative
 
         # Each input follower sits on the side of the other polarity's output, so that a
         # stage's output and the next stage's input on each polarity add up to the same
         # length of track. Its output crosses back over the centre line.
-        stage_device xmf$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 8.9] $yfol w 5 l 0.15 nf 8 guard 0
-        set xout [{*}$X 11.3]
-        set ylow_gate [stage_gate_strap xmf$o -1]
-        set yhigh_gate [stage_gate_strap xmf$o 1]
-        stage_wire metal1 0.23 [lindex [stage_gates xmf$o -1] [expr {$side < 0 ? 0 : "end"}] 0] $ylow_gate $xout $yhigh_gate
-        stage_wire metal1 0.23 [lindex [stage_gates xmf$o 1] [expr {$side < 0 ? 0 : "end"}] 0] $yhigh_gate $xout $yhigh_gate
-        set xin [{*}$X 8.9]
-        stage_via via1 $xin $ylow_gate
-        stage_via via2 $xin $tin
-        stage_wire metal2 0.3 $xin $tin $xin $ylow_gate
-        set ysource [expr {$yfol - 1.5}]
-        set xs [stage_stripe_strap xmf$o 1 $ysource 0.4]
-        set xfo [lindex $xs [expr {$side < 0 ? "end" : 0}]]
-        stage_wire metal2 0.3 $xfo $ysource $xfo $yfdrv
-        stage_via via2 $xfo $yfdrv
-        stage_wire metal3 0.3 $xfo $yfdrv [expr {$xc - $side * 9.8}] $yfdrv
-        stage_stripe_strap xmf$o 0 [expr {$yfol + 1.3}] 0.4 $xout $xout
+        stage_device xmf$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 8.9] $yfollower w 5 l 0.15 nf 8 guard 0
+        set xvdd [{*}$X 11.3]
+        set ylow_strap [stage_gate_strap xmf$o -1]
+        set yhigh_strap [stage_gate_strap xmf$o 1]
+        stage_wire metal1 0.23 [lindex [stage_gates xmf$o -1] [expr {$side < 0 ? 0 : "end"}] 0] $ylow_strap $xvdd $yhigh_strap
+        stage_wire metal1 0.23 [lindex [stage_gates xmf$o 1] [expr {$side < 0 ? 0 : "end"}] 0] $yhigh_strap $xvdd $yhigh_strap
+        set xgate [{*}$X 8.9]
+        stage_via via1 $xgate $ylow_strap
+        stage_via via2 $xgate $tin
+        stage_wire metal2 0.3 $xgate $tin $xgate $ylow_strap
+        set ystrap [expr {$yfollower - 1.5}]
+        set xs [stage_stripe_strap xmf$o 1 $ystrap 0.4]
+        set xcross [lindex $xs [expr {$side < 0 ? "end" : 0}]]
+        stage_wire metal2 0.3 $xcross $ystrap $xcross $yfdrv
+        stage_via via2 $xcross $yfdrv
+        stage_wire metal3 0.3 $xcross $yfdrv [expr {$xc - $side * 9.8}] $yfdrv
+        stage_stripe_strap xmf$o 0 [expr {$yfollower + 1.3}] 0.4 $xvdd $xvdd
 
         # vdd down to the follower drains and the loads
-        stage_wire metal2 0.3 $xout 14.3 $xout [expr {$height - 0.5}]
-        stage_via via1 $xout [expr {$height - 0.5}]
+        stage_wire metal2 0.3 $xvdd 14.3 $xvdd [expr {$height - 0.5}]
+        stage_via via1 $xvdd [expr {$height - 0.5}]
 
         # drvp from the other side's follower to the level follower's gate
-        set xdrv [{*}$X 6.4]
-        stage_device xmg$s sky130_fd_pr__pfet_01v8 [{*}$X 4.0] $ylev w 5 l 0.15 nf 8 guard 1
-        set gl [stage_gate_strap xmg$s -1 $xdrv $xdrv]
-        set gh [stage_gate_strap xmg$s 1 $xdrv $xdrv]
-        stage_via via1 $xdrv $gl
-        stage_via via1 $xdrv $gh
-        stage_via via2 $xdrv $ydrv
-        stage_wire metal2 0.3 $xdrv $ydrv $xdrv $gh
+        set xdrive [{*}$X 6.4]
+        stage_device xmg$s sky130_fd_pr__pfet_01v8 [{*}$X 4.0] $ylevel w 5 l 0.15 nf 8 guard 1
+        set ylow_pad [stage_gate_strap xmg$s -1 $xdrive $xdrive]
+        set yhigh_pad [stage_gate_strap xmg$s 1 $xdrive $xdrive]
+        stage_via via1 $xdrive $ylow_pad
+        stage_via via1 $xdrive $yhigh_pad
+        stage_via via2 $xdrive $ydrv
+        stage_wire metal2 0.3 $xdrive $ydrv $xdrive $yhigh_pad
 
         # level follower: gatep strap low, vss strap high, body to gatep
         stage_stripe_strap xmg$s 1 $ygate 0.4
-        stage_stripe_strap xmg$s 0 [expr {$ylev + 1.2}] 0.4 $xc $xc
+        stage_stripe_strap xmg$s 0 [expr {$ylevel + 1.2}] 0.4 $xc $xc
         set ring [lindex [lsort -real -index 1 [stage_shapes xmg$s nsubdiffcont]] 0]
         set yring [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
         set xring [{*}$X 4.0]
@@ -508,16 +495,16 @@ proc draw_ap_stage {} {
         stage_wire metal2 0.3 $xring $yring $xring $ygate
 
         # pmos current source: vdd to the rail, gatep down on metal3
-        stage_device xmc$s sky130_fd_pr__pfet_01v8 [{*}$X 6.6] $ysrc w 5 l 0.5 nf 8 guard 1 topc 0 botc 1
+        stage_device xmc$s sky130_fd_pr__pfet_01v8 [{*}$X 6.6] $ysource w 5 l 0.5 nf 8 guard 1 topc 0 botc 1
         stage_stripes_to xmc$s 0 [expr {$height - 0.5}]
         set ring [lindex [lsort -real -index 1 [stage_shapes xmc$s nsubdiffcont]] end]
         set yring [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
         foreach x [stage_xs xmc$s 0] {
             stage_via mcon $x $yring
         }
-        stage_stripe_strap xmc$s 1 $ypd 0.4 $xlink $xlink
-        stage_via via2 $xlink $ypd
-        stage_wire metal3 0.3 $xlink $ypd $xlink $ygate
+        stage_stripe_strap xmc$s 1 $ydiode 0.4 $xlink $xlink
+        stage_via via2 $xlink $ydiode
+        stage_wire metal3 0.3 $xlink $ydiode $xlink $ygate
         stage_via via2 $xlink $ygate
 
         # loads beside the pair: vdd on the outer unit's top head, the output on the inner's
@@ -527,11 +514,11 @@ proc draw_ap_stage {} {
         set ybot [lindex [stage_centre xrd$o xpolycontact 0] 1]
         stage_wire metal1 0.6 [{*}$X 10.9] $ybot [{*}$X 7.5] $ybot
         stage_via via1 [{*}$X 10.9] $ytop
-        stage_wire metal2 0.4 [{*}$X 10.9] $ytop $xout $ytop
-        set xo [{*}$X 7.5]
-        stage_via via1 $xo $ytop
-        stage_wire metal2 0.3 $xo $ytop $xo $tout
-        stage_via via2 $xo $tout
+        stage_wire metal2 0.4 [{*}$X 10.9] $ytop $xvdd $ytop
+        set xload [{*}$X 7.5]
+        stage_via via1 $xload $ytop
+        stage_wire metal2 0.3 $xload $ytop $xload $tout
+        stage_via via2 $xload $tout
 
         # fixed tuning capacitor above the band, beside the follower: the varactor's gate feed
         # passes its free bottom plate on the way down to the output track, and its top plate
@@ -543,20 +530,20 @@ proc draw_ap_stage {} {
         stage_wire metal4 0.6 [{*}$X 15.2] 23.0 [{*}$X 15.2] 29.0
 
         # drvp spine on metal4: sink, follower, both MIM top plates
-        set xs4 [{*}$X 9.8]
+        set xspine [{*}$X 9.8]
         set xsink [{*}$X 12.0]
         stage_via via2 $xsink 3.9
         stage_via via3 $xsink 3.9
-        stage_wire metal4 0.3 $xsink 3.9 $xs4 [expr {$ylev - 2.8}]
-        stage_via via3 $xs4 $ydrv
-        stage_wire metal3 0.3 $xs4 $ydrv $xdrv $ydrv
+        stage_wire metal4 0.3 $xsink 3.9 $xspine [expr {$ylevel - 2.8}]
+        stage_via via3 $xspine $ydrv
+        stage_wire metal3 0.3 $xspine $ydrv $xdrive $ydrv
 
         # series MIM over its varactor, its free bottom plate on the outer side
-        stage_device xcc$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 18.0] [expr {$ysrc - 4.7}] {*}$flip w 15.73 l 15.73
+        stage_device xcc$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 18.0] [expr {$ysource - 4.7}] {*}$flip w 15.73 l 15.73
 
         # the varactor's eight fingers as two rows of four
-        stage_device xcv$s sky130_fd_pr__cap_var_lvt [{*}$X 18.0] [expr {$ylev - 1.3}] w 5 l 0.5 nf 4 guard 0
-        stage_device xcv${s}2 sky130_fd_pr__cap_var_lvt [{*}$X 18.0] [expr {$ylev + 6.2}] w 5 l 0.5 nf 4 guard 0
+        stage_device xcv$s sky130_fd_pr__cap_var_lvt [{*}$X 18.0] [expr {$ylevel - 1.3}] w 5 l 0.5 nf 4 guard 0
+        stage_device xcv${s}2 sky130_fd_pr__cap_var_lvt [{*}$X 18.0] [expr {$ylevel + 6.2}] w 5 l 0.5 nf 4 guard 0
 
         # Each finger's well is carried 0.15 um past its gate poly, which the generator leaves at
         # 0.015 um and the kit's varactor rule (varac.5) wants at 0.15 um.
@@ -573,13 +560,13 @@ proc draw_ap_stage {} {
             lappend rows [format %.3f [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]]
         }
         set rows [lsort -unique -real $rows]
-        set xg [{*}$X 11.9]
-        set xv [{*}$X 24.6]
+        set xjoin [{*}$X 11.9]
+        set xwell [{*}$X 24.6]
         foreach y $rows {
-            stage_wire metal1 0.23 [{*}$X 23.4] $y $xg $y
+            stage_wire metal1 0.23 [{*}$X 23.4] $y $xjoin $y
         }
-        stage_wire metal1 0.3 $xg [lindex $rows 0] $xg [lindex $rows end]
-        stage_wire metal1 0.23 $xg [lindex $rows 0] $xfeed [lindex $rows 0]
+        stage_wire metal1 0.3 $xjoin [lindex $rows 0] $xjoin [lindex $rows end]
+        stage_wire metal1 0.23 $xjoin [lindex $rows 0] $xfeed [lindex $rows 0]
         stage_via via1 $xfeed [lindex $rows 0]
         stage_wire metal2 0.3 $xfeed [lindex $rows 0] $xfeed $tout
         stage_via via2 $xfeed $tout
@@ -596,45 +583,45 @@ proc draw_ap_stage {} {
                     stage_via via1 [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] $y
                 }
             }
-            stage_wire metal2 0.4 [{*}$X 12.6] $y $xv $y
+            stage_wire metal2 0.4 [{*}$X 12.6] $y $xwell $y
         }
         set wells [lsort -unique -real $wells]
-        stage_wire metal2 0.4 $xv [lindex $wells 0] $xv [lindex $wells end]
+        stage_wire metal2 0.4 $xwell [lindex $wells 0] $xwell [lindex $wells end]
         set xfree [{*}$X 25.9]
-        stage_wire metal2 0.4 $xv [lindex $wells end] $xfree [lindex $wells end]
+        stage_wire metal2 0.4 $xwell [lindex $wells end] $xfree [lindex $wells end]
         stage_via via2 $xfree [lindex $wells end]
 
         # well resistor, varp on the inner head, vtune on the outer
-        stage_device xrv$s sky130_fd_pr__res_high_po_0p35 [{*}$X 27.0] [expr {$ylev + 2.7}] w 0.35 l 15.94 nx 4 snake 1 guard 0
+        stage_device xrv$s sky130_fd_pr__res_high_po_0p35 [{*}$X 27.0] [expr {$ylevel + 2.7}] w 0.35 l 15.94 nx 4 snake 1 guard 0
         set heads [stage_shapes xrv$s xpolycontact]
-        set hin [lindex $heads [expr {$side < 0 ? "end" : 0}]]
-        set hout [lindex $heads [expr {$side < 0 ? 0 : "end"}]]
-        set xhin [expr {([lindex $hin 0] + [lindex $hin 2]) / 2.0}]
-        set yhin [expr {([lindex $hin 1] + [lindex $hin 3]) / 2.0}]
-        set xhout [expr {([lindex $hout 0] + [lindex $hout 2]) / 2.0}]
-        foreach head [list $hin $hout] {
+        set inner [lindex $heads [expr {$side < 0 ? "end" : 0}]]
+        set outer [lindex $heads [expr {$side < 0 ? 0 : "end"}]]
+        set xinner [expr {([lindex $inner 0] + [lindex $inner 2]) / 2.0}]
+        set yhead [expr {([lindex $inner 1] + [lindex $inner 3]) / 2.0}]
+        set xouter [expr {([lindex $outer 0] + [lindex $outer 2]) / 2.0}]
+        foreach head [list $inner $outer] {
             stage_rect locali {*}$head
-            stage_via mcon [expr {([lindex $head 0] + [lindex $head 2]) / 2.0}] $yhin 0.17 0.6
+            stage_via mcon [expr {([lindex $head 0] + [lindex $head 2]) / 2.0}] $yhead 0.17 0.6
         }
-        stage_via via1 $xhin $yhin
-        stage_wire metal2 0.4 $xhin $yhin $xv [lindex $wells 0]
+        stage_via via1 $xinner $yhead
+        stage_wire metal2 0.4 $xinner $yhead $xwell [lindex $wells 0]
         set xstack [{*}$X 26.9]
-        set yturn [expr {$yv - 0.5}]
-        stage_wire metal1 0.3 $xhout $yhin $xhout $yturn
-        stage_via via1 $xhout $yturn
-        stage_wire metal2 0.3 $xhout $yturn $xstack $yv
-        stage_rect metal4 [expr {$xstack - 0.75}] [expr {$yv - 0.75}] [expr {$xstack + 0.75}] [expr {$yv + 0.75}]
-        stage_via via2 $xstack $yv
-        stage_via via3 $xstack $yv
-        stage_box [expr {$xstack - 0.6}] [expr {$yv - 0.6}] [expr {$xstack + 0.6}] [expr {$yv + 0.6}]
+        set yturn [expr {$yvtune - 0.5}]
+        stage_wire metal1 0.3 $xouter $yhead $xouter $yturn
+        stage_via via1 $xouter $yturn
+        stage_wire metal2 0.3 $xouter $yturn $xstack $yvtune
+        stage_rect metal4 [expr {$xstack - 0.75}] [expr {$yvtune - 0.75}] [expr {$xstack + 0.75}] [expr {$yvtune + 0.75}]
+        stage_via via2 $xstack $yvtune
+        stage_via via3 $xstack $yvtune
+        stage_box [expr {$xstack - 0.6}] [expr {$yvtune - 0.6}] [expr {$xstack + 0.6}] [expr {$yvtune + 0.6}]
         sky130::via4_draw
     }
 
     # the tracks themselves
-    stage_wire metal3 0.3 $xl $tinn [expr {$xc - 8.9}] $tinn
-    stage_wire metal3 0.3 $xl $tinp [expr {$xc + 8.9}] $tinp
-    stage_wire metal3 0.3 $reach(outn) $toutn $xr $toutn
-    stage_wire metal3 0.3 $reach(outp) $toutp $xr $toutp
+    stage_wire metal3 0.3 $xleft $tinn [expr {$xc - 8.9}] $tinn
+    stage_wire metal3 0.3 $xleft $tinp [expr {$xc + 8.9}] $tinp
+    stage_wire metal3 0.3 $reach(outn) $toutn $xright $toutn
+    stage_wire metal3 0.3 $reach(outp) $toutp $xright $toutp
 
     # ports
     stage_label vss metal1 0 0 $width 1.0
@@ -643,8 +630,8 @@ proc draw_ap_stage {} {
     stage_label inn metal2 0 [expr {$yn - 0.25}] 0.5 [expr {$yn + 0.25}]
     stage_label outp metal2 [expr {$width - 0.5}] [expr {$yp - 0.25}] $width [expr {$yp + 0.25}]
     stage_label outn metal2 [expr {$width - 0.5}] [expr {$yn - 0.25}] $width [expr {$yn + 0.25}]
-    stage_label ibias metal2 [expr {$xb - 0.15}] [expr {$height - 0.5}] [expr {$xb + 0.15}] $height
-    stage_label vtune metal5 0 [expr {$yv - 0.8}] $width [expr {$yv + 0.8}]
+    stage_label ibias metal2 [expr {$xbias - 0.15}] [expr {$height - 0.5}] [expr {$xbias + 0.15}] $height
+    stage_label vtune metal5 0 [expr {$yvtune - 0.8}] $width [expr {$yvtune + 0.8}]
 
     cellname filepath ap_stage $stage_dir
     save
