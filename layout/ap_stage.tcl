@@ -554,38 +554,34 @@ proc draw_ap_stage {} {
             }
         }
 
-        # varactor gates to the output
-        set rows {}
-        foreach r [concat [stage_shapes xcv$s polycont] [stage_shapes xcv${s}2 polycont]] {
-            lappend rows [format %.3f [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]]
-        }
-        set rows [lsort -unique -real $rows]
-        set xjoin [{*}$X 11.9]
+        # Varactor wiring. Each row's well contacts are joined on metal1 through the middle of
+        # its fingers, and its gate contacts by metal1 along both ends. The gate rows meet on a
+        # metal2 line over the innermost finger, which then runs down to the output track, so
+        # that the gate wiring lies over the wells (varp) rather than over the substrate.
         set xwell [{*}$X 24.6]
-        foreach y $rows {
-            stage_wire metal1 0.23 [{*}$X 23.4] $y $xjoin $y
+        set wells {}
+        set rows {}
+        foreach dev [list xcv$s xcv${s}2] {
+            set yrow [lindex $stage_at($dev) 1]
+            lappend wells $yrow
+            lassign [stage_extent $dev nsubdiffcont] x1 y1 x2 y2
+            stage_rect metal1 $x1 [expr {$yrow - 0.4}] $x2 [expr {$yrow + 0.4}]
+            set xexit [expr {$side < 0 ? $x1 + 0.085 : $x2 - 0.085}]
+            stage_via via1 $xexit $yrow
+            stage_wire metal2 0.4 $xexit $yrow $xwell $yrow
+            foreach end {-1 1} {
+                set pads [stage_gates $dev $end]
+                set y [lindex $pads 0 1]
+                stage_wire metal1 0.23 [lindex $pads 0 0] $y [lindex $pads end 0] $y
+                stage_via via1 $xfeed $y
+                lappend rows $y
+            }
         }
-        stage_wire metal1 0.3 $xjoin [lindex $rows 0] $xjoin [lindex $rows end]
-        stage_wire metal1 0.23 $xjoin [lindex $rows 0] $xfeed [lindex $rows 0]
-        stage_via via1 $xfeed [lindex $rows 0]
-        stage_wire metal2 0.3 $xfeed [lindex $rows 0] $xfeed $tout
+        set rows [lsort -real $rows]
+        stage_wire metal2 0.3 $xfeed [lindex $rows end] $xfeed $tout
         stage_via via2 $xfeed $tout
 
-        # varactor wells on metal2 out to the MIM's free plate and the well resistor
-        set wells {}
-        set contacts [concat [stage_shapes xcv$s nsubdiffcont] [stage_shapes xcv${s}2 nsubdiffcont]]
-        foreach r $contacts {
-            lappend wells [format %.3f [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]]
-        }
-        foreach y [lsort -unique -real $wells] {
-            foreach r $contacts {
-                if {abs(([lindex $r 1] + [lindex $r 3]) / 2.0 - $y) < 0.01} {
-                    stage_via via1 [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] $y
-                }
-            }
-            stage_wire metal2 0.4 [{*}$X 12.6] $y $xwell $y
-        }
-        set wells [lsort -unique -real $wells]
+        # the wells out to the series MIM's free bottom plate and to the well resistor
         stage_wire metal2 0.4 $xwell [lindex $wells 0] $xwell [lindex $wells end]
         set xfree [{*}$X 25.9]
         stage_wire metal2 0.4 $xwell [lindex $wells end] $xfree [lindex $wells end]
