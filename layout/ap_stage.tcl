@@ -65,11 +65,13 @@ proc stage_device {name type x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$type $name {*}$args
     set cell [instance list celldef $name]
-    cellname filepath $cell $stage_dir
     pushstack $cell
     select top cell
     set own [box values]
-    save
+    if {![info exists stage_shapes($cell)]} {
+        cellname filepath $cell $stage_dir
+        save
+    }
     popstack
     select cell $name
     set llx [expr {[stage_internal $x] + [lindex $own 0]}]
@@ -269,7 +271,6 @@ proc draw_ap_stage {} {
 
     load ap_stage -silent
     box values 0 0 0 0
-    snap internal
 
     # rails with a substrate tie under vss
     stage_rect metal1 0 0 $width 1.0
