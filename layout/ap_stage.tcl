@@ -454,7 +454,7 @@ proc draw_ap_stage {} {
         # stage's output and the next stage's input on each polarity add up to the same
         # length of track. Its output crosses back over the centre line.
         stage_device xmf$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 8.9] $yfollower w 5 l 0.15 nf 8 guard 0
-        set xvdd [{*}$X 11.3]
+        set xvdd [{*}$X 11.65]
         set ylow_strap [stage_gate_strap xmf$o -1]
         set yhigh_strap [stage_gate_strap xmf$o 1]
         stage_wire metal1 0.23 [lindex [stage_gates xmf$o -1] [expr {$side < 0 ? 0 : "end"}] 0] $ylow_strap $xvdd $yhigh_strap
@@ -524,8 +524,8 @@ proc draw_ap_stage {} {
         # fixed tuning capacitor above the band, beside the follower: the varactor's gate feed
         # passes its free bottom plate on the way down to the output track, and its top plate
         # climbs to the series MIM's
-        stage_device xcf$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 14.5] 23.0 {*}$noflip w 3.52 l 3.52
-        set xfeed [{*}$X 13.0]
+        stage_device xcf$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 14.8] 23.0 {*}$noflip w 3.52 l 3.52
+        set xfeed [{*}$X 13.35]
         stage_via via2 $xfeed 23.0
         set reach($out) [expr {min($reach($out), $xfeed)}]
         stage_wire metal4 0.6 [{*}$X 15.2] 23.0 [{*}$X 15.2] 29.0
