@@ -270,6 +270,7 @@ proc draw_ap_stage {} {
     set ydrvn 20.6
 
     load ap_stage -silent
+    cellname filepath ap_stage $stage_dir
     box values 0 0 0 0
 
     # rails with a substrate tie under vss
@@ -630,7 +631,6 @@ proc draw_ap_stage {} {
     stage_label ibias metal2 [expr {$xbias - 0.15}] [expr {$height - 0.5}] [expr {$xbias + 0.15}] $height
     stage_label vtune metal5 0 [expr {$yvtune - 0.8}] $width [expr {$yvtune + 0.8}]
 
-    cellname filepath ap_stage $stage_dir
     save
 }
 
