@@ -427,7 +427,7 @@ proc draw_ap_stage {} {
         stage_wire metal2 0.3 $xgate [lindex $gate 1] $xgate $tother
         stage_via via2 $xgate $tother
 
-        # its source node: tail, MOS capacitor gate and pair source on metal2 and metal3
+        # its source node: tail and MOS capacitor gate, on metal2 and metal3
         set yncn [expr {[lindex $stripes 0 2] - 0.3}]
         stage_via via1 $source $yncn
         stage_via via2 $source $yncn
@@ -531,7 +531,7 @@ proc draw_ap_stage {} {
         set reach($out) [expr {min($reach($out), $xfeed)}]
         stage_wire metal4 0.6 [{*}$X 15.2] 23.0 [{*}$X 15.2] 29.0
 
-        # drvp spine on metal4: sink, follower, both MIM top plates
+        # drvp spine on metal4: sink, the far follower's crossing, the series MIM's top plate
         set xspine [{*}$X 9.8]
         set xsink [{*}$X 12.0]
         stage_via via2 $xsink 3.9
