@@ -1,10 +1,9 @@
 * delay and duty loops from the reference to the comparator decision
-.subckt dewtap_loops clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk
-+ trim0 trim1 trim2 trim3 trim4 trim_half cmp_q ib_rep ib_ref ib_mult vdd vss
+.subckt dewtap_loops clk500 ck1gp ck1gn refp refn repp repn chop cmp_sel cmp_zero cmp_clk
++ trim0 trim1 trim2 trim3 trim4 trim_half cmp_q ib_ref ib_mult vdd vss
 
-* reference into the replica
+* reference out to the replica in the delay core
 xref clk500 refp refn ib_ref vdd vss ref_buf
-xreplica refp refn repp repn vtune ib_rep vdd vss replica
 
 * phase detector
 * Port a takes the reference at the replica input pins, so the replica's own delay is all that
@@ -20,13 +19,12 @@ xsense ck1gp ck1gn dccp dccn vdd vss duty_sense
 xselect dllp dlln dccp dccn cmp_sel cmp_zero chop cmpp cmpn vdd vss cmp_mux
 xcmp cmpp cmpn cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half cmp_q vdd vss strongarm
 
-* estimated wire load, reference and replica
+* estimated wire load, reference out to the replica and back
 cw_clk500 clk500 vss 20f
 cw_refp refp vss 10f
 cw_refn refn vss 10f
 cw_repp repp vss 10f
 cw_repn repn vss 10f
-cw_vtune vtune vss 20f
 
 * estimated wire load, loop outputs across to the select
 cw_dllp dllp vss 20f

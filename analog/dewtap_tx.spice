@@ -21,13 +21,13 @@ xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half dcc_bank0 dcc_bank1 dcc_bank2 vtune
 xclk ck1g ck1gp ck1gn ib_clk vdd vss clk_cml
 xmux2 lane2_0 lane2_1 ck1gp ck1gn serp sern ib_mux vdd vss cml_mux2
 
-* all-pass delay line and its tuning DAC
-xline serp sern t0p t0n t2p t2n t4p t4n vtune ib_line vdd vss delay_line
+* delay core, the line on the mux output and the replica between the reference and the multiplier
+xcore serp sern t0p t0n t2p t2n t4p t4n refp refn repp repn vtune ib_line ib_rep vdd vss delay_core
 xdac dll0 dll1 dll2 dll3 dll4 dll5 dll_half vcm vtune ib_dac vdd vss tune_dac
 
 * delay and duty loops, read through one comparator
-xloops clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half
-+ cmp_q ib_rep ib_ref ib_mult vdd vss dewtap_loops
+xloops clk500 ck1gp ck1gn refp refn repp repn chop cmp_sel cmp_zero cmp_clk
++ trim0 trim1 trim2 trim3 trim4 trim_half cmp_q ib_ref ib_mult vdd vss dewtap_loops
 
 * pre-drivers, t0 pre-cursor, t2 main, t4 post-cursor
 xpre_pre t0p t0n prep pren ib_pre vdd vss predrv units=8

@@ -14,6 +14,7 @@ for path in (ROOT, ROOT / "benches"):
 
 from dewtap import measure  # noqa: E402
 from dewtap.loops import Loop  # noqa: E402
+import core_deck  # noqa: E402
 import spice_cache  # noqa: E402
 
 # The held code lies between 36 and 45 at every corner and sample, so the loop is read at two codes
@@ -47,7 +48,7 @@ REFERENCE_FILTER = ("limp", "limn", "midp", "midn", "endp", "endn")
 REFERENCE_DROP = 0.5
 
 # bias outputs with no consumer in these decks
-UNUSED_BIAS = ("ib_mux", "ib_line", "ib_pre", "ib_main", "ib_post", "ib_drv", "ib_dcc")
+UNUSED_BIAS = ("ib_mux", "ib_pre", "ib_main", "ib_post", "ib_drv", "ib_dcc")
 
 # Lead-in of a held-code transient, in time constants of the input's start from the operating
 # point. The start transient peaks near 8 mV about 10 ns in and decays with about the filter's own
@@ -57,8 +58,12 @@ LEAD_TIME_CONSTANTS = 2
 
 KLU_CARD = ".options klu"
 
-LOOP_PORTS = ("clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half "
-              "cmp_q ib_rep ib_ref ib_mult vdd 0 dewtap_loops")
+LOOP_PORTS = ("clk500 ck1gp ck1gn refp refn repp repn chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 "
+              "trim4 trim_half cmp_q ib_ref ib_mult vdd 0 dewtap_loops")
+
+# the replica between the loops' reference and multiplier, as in dewtap_tx
+REPLICA_NETS = {"rinp": "refp", "rinn": "refn", "routp": "repp", "routn": "repn", "vtune": "vtune",
+                "ib_line": "ib_line", "ib_rep": "ib_rep", "vdd": "vdd"}
 
 
 class BenchError(RuntimeError):
@@ -66,8 +71,8 @@ class BenchError(RuntimeError):
 
 
 def default_top():
-    """Levels above the leaf cells: the replica holds two ap_stage."""
-    return [str(ROOT / "analog/replica.spice"), str(ROOT / "analog/dewtap_loops.spice")]
+    """Level above the leaf cells; the delay core is one of the leaves."""
+    return [str(ROOT / "analog/dewtap_loops.spice")]
 
 
 def code_bits(code, width=BITS):
@@ -183,6 +188,9 @@ def circuit_lines(header, netlist, top, title, code_sources, half_source, chop_s
         "",
         "* loops",
         "xloops " + LOOP_PORTS,
+        "",
+        "* delay core, the replica in the loop and the line idle",
+        *core_deck.with_idle_line("xcore", REPLICA_NETS),
         "",
         # The reference filter is coupled to its output, and from a static clock it would start
         # half a swing away from its running average, which still left 3.6 mV on the comparator

@@ -14,6 +14,7 @@ for path in (ROOT, ROOT / "benches"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
+import core_deck  # noqa: E402
 import dll_loop  # noqa: E402
 import duty_loop  # noqa: E402
 from dewtap import measure  # noqa: E402
@@ -48,6 +49,11 @@ STAND_IN_SIGNAL = (20e-3, -20e-3)
 STAND_IN_SETTLE_NS = 21.0
 
 TAPS = (("t0", 8, "ib_pre", "pre"), ("t2", 32, "ib_main", "main"), ("t4", 16, "ib_post", "post"))
+
+# the line on the mux output, as in dewtap_tx
+LINE_NETS = {"inp": "serp", "inn": "sern", "t0p": "t0p", "t0n": "t0n", "t2p": "t2p", "t2n": "t2n",
+             "t4p": "t4p", "t4n": "t4n", "vtune": "vtune", "ib_line": "ib_line", "ib_rep": "ib_rep",
+             "vdd": "vdd"}
 
 
 class BenchError(RuntimeError):
@@ -126,8 +132,8 @@ def pad_deck(header, netlist, top, dll_code, dll_half, runs, wells=None):
               "cw_sense_ck1gp ck1gp 0 20f",
               "cw_sense_ck1gn ck1gn 0 20f",
               ".ic v(xsense.midp)={midp_ic} v(xsense.midn)={midn_ic} v(sense_p)={outp_ic} v(sense_n)={outn_ic}", "",
-              "* delay line, pre-drivers and the segmented driver at the preset",
-              "xline serp sern t0p t0n t2p t2n t4p t4n vtune ib_line vdd 0 delay_line"]
+              "* delay core with the replica idle, pre-drivers and the segmented driver at the preset"]
+    lines += core_deck.with_idle_replica("xcore", LINE_NETS)
     for tap, units, bias, name in TAPS:
         lines.append(f"xpre_{name} {tap}p {tap}n {name}p {name}n {bias} vdd 0 predrv units={units}")
     pins = [pin for pin, _ in segment_pins(0)]
@@ -137,7 +143,7 @@ def pad_deck(header, netlist, top, dll_code, dll_half, runs, wells=None):
               "xpadp txp vdd 0 pad_esd",
               "xpadn txn vdd 0 pad_esd",
               "rload txp txn 100", ""]
-    lines += duty_loop.load_lines(("ib_rep", "ib_ref", "ib_mult")) + [""]
+    lines += duty_loop.load_lines(("ib_ref", "ib_mult")) + [""]
     if wells is not None:
         lines += ["* unit wells at their settled means"]
         lines += duty_loop.well_params(wells, first["code"], first["half"], first["bank"]) + [""]
@@ -250,7 +256,7 @@ def held_split(applied):
 
 def measure_pad(header, netlist, work_dir, dll_code, dll_half, runs, wells=None, top=None):
     """Even/odd mismatch and pulse-width distortion at the pad for each run, and the corrector's high time."""
-    top = top or [str(ROOT / "analog/delay_line.spice")]
+    top = top or []
     text = pad_deck(header, netlist, top, dll_code, dll_half, runs, wells)
     cpu = duty_loop.run(work_dir, "pad", text, [f"{run['name']}.txt" for run in runs])
     found = {}

@@ -13,6 +13,7 @@ for path in (ROOT, ROOT / "benches"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
+import core_deck  # noqa: E402
 import dll_loop  # noqa: E402
 from dewtap import measure  # noqa: E402
 from dewtap.loops import Loop, interpolate  # noqa: E402
@@ -50,9 +51,9 @@ SWEEP_READ = 1.3e-9
 SWEEP_STEP = 5e-12
 
 UNUSED_BIAS = ("ib_line", "ib_pre", "ib_main", "ib_post", "ib_drv")
+LOOP_UNUSED_BIAS = ("ib_pre", "ib_main", "ib_post", "ib_drv")
 
-LOOP_PORTS = ("clk500 ck1gp ck1gn vtune chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half "
-              "cmp_q ib_rep ib_ref ib_mult vdd 0 dewtap_loops")
+LOOP_PORTS = dll_loop.LOOP_PORTS
 
 # the logic's clock, whose cycles count its settling waits
 LOGIC_PERIOD_NS = 8.0
@@ -63,7 +64,7 @@ class BenchError(RuntimeError):
 
 
 def default_top():
-    return [str(ROOT / "analog/replica.spice"), str(ROOT / "analog/dewtap_loops.spice")]
+    return dll_loop.default_top()
 
 
 def code_bits(code):
@@ -705,7 +706,9 @@ def loop_deck(header, netlist, top, dll_code, dll_half, runs, wells=None, decisi
     ]
     lines += [static_line(f"trim{k}", 0) for k in range(5)] + [static_line("trim_half", 0)]
     lines += ["", "* loops", "xloops " + LOOP_PORTS, ""]
-    lines += load_lines() + [""]
+    lines += ["* delay core, the replica in the loop and the line idle"]
+    lines += core_deck.with_idle_line("xcore", dll_loop.REPLICA_NETS) + [""]
+    lines += load_lines(LOOP_UNUSED_BIAS) + [""]
     lines += ["* sense capacitors at their settled values"]
     lines += [f".ic v({path})={{{node}_ic}}" for node, path in SENSE_NODES.items()]
     if wells is not None:

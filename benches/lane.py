@@ -532,7 +532,7 @@ def main():
     parser.add_argument("bench", choices=("model", "lane"))
     parser.add_argument("--codes", help="fixed codes instead of training, dll=N,dcc=N")
     parser.add_argument("--top", action="append",
-                        help="level above the leaf cells, in order (default: delay line, lane)")
+                        help="level above the leaf cells, in order (default: the loops, the lane)")
     parser.add_argument("--channel", default=str(ROOT / "build/channel/channel.spice"))
     args = parser.parse_args()
 
@@ -545,9 +545,7 @@ def main():
         work.mkdir(parents=True, exist_ok=True)
         corner = os.environ.get("SIGNOFF_CORNER", "unknown")
         top = ([str(pathlib.Path(path).resolve()) for path in args.top] if args.top
-               else pulses.line_includes(netlist)
-               + [str(ROOT / "analog/replica.spice"), str(ROOT / "analog/dewtap_loops.spice"),
-                  str(ROOT / "analog/dewtap_tx.spice")])
+               else [str(ROOT / "analog/dewtap_loops.spice"), str(ROOT / "analog/dewtap_tx.spice")])
         if args.bench == "lane" and not pathlib.Path(args.channel).is_file():
             raise pulses.BenchError(f"missing channel netlist {args.channel}")
 

@@ -16,7 +16,9 @@ for path in (ROOT, ROOT / "benches"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
+import core_deck  # noqa: E402
 import dll_loop  # noqa: E402
+import pulses  # noqa: E402
 from dewtap import held, measure  # noqa: E402
 
 FREQUENCY = 500e6
@@ -41,7 +43,7 @@ DUTY_CODES = (0.0, 31.0)
 DUTY_SIGNAL = (20e-3, -20e-3)
 DUTY_SETTLE_NS = 20.0
 
-UNUSED_BIAS = ("ib_clk", "ib_mux", "ib_rep", "ib_drv", "ib_ref", "ib_mult", "ib_dcc")
+UNUSED_BIAS = ("ib_clk", "ib_mux", "ib_drv", "ib_ref", "ib_dcc")
 
 # tap, pre-driver units and bias output, as in the lane
 TAPS = (("t0", 8, "ib_pre"), ("t2", 32, "ib_main"), ("t4", 16, "ib_post"))
@@ -49,13 +51,21 @@ TAPS = (("t0", 8, "ib_pre"), ("t2", 32, "ib_main"), ("t4", 16, "ib_post"))
 # Driver segment inputs seen by each pre-driver output, an estimate of the driver's gates.
 DRIVER_INPUT = "60f"
 
+REPLICA_LEVEL, REPLICA_OHMS = core_deck.REPLICA_DRIVE
+
+# the lane's wire loads on the replica's nets, by their names in dewtap_loops
+REPLICA_WIRES = {"refp": "rinp", "refn": "rinn", "repp": "routp", "repn": "routn"}
+
+OUTPUTS = ("line_ac.txt", "replica_ac.txt", "line_pulse.txt")
+
 
 class BenchError(RuntimeError):
     """A simulation failed or left a result that cannot be read."""
 
 
 def default_top():
-    return [str(ROOT / "analog/delay_line.spice")]
+    """The delay core is a leaf cell of signoff's netlist, so no level above it is needed."""
+    return []
 
 
 def line_deck(header, netlist, top, code, half):
@@ -96,8 +106,25 @@ def line_deck(header, netlist, top, code, half):
         "rsrcp srcp inp 270",
         "rsrcn srcn inn 270",
         "",
-        "* line",
-        "xline inp inn t0p t0n t2p t2n t4p t4n vtune ib_line vdd 0 delay_line",
+        # The replica is driven only in its own AC run, after the line's, and is held at the
+        # reference buffer's level otherwise.
+        "* replica input at the reference buffer's level",
+        f"vrinp rsrcp 0 dc {REPLICA_LEVEL} ac 0",
+        f"vrinn rsrcn 0 dc {REPLICA_LEVEL} ac 0",
+        f"rrsrcp rsrcp rinp {REPLICA_OHMS}",
+        f"rrsrcn rsrcn rinn {REPLICA_OHMS}",
+        "",
+        "* delay core",
+        core_deck.instance("xcore", {"inp": "inp", "inn": "inn", "t0p": "t0p", "t0n": "t0n",
+                                     "t2p": "t2p", "t2n": "t2n", "t4p": "t4p", "t4n": "t4n",
+                                     "rinp": "rinp", "rinn": "rinn", "routp": "routp",
+                                     "routn": "routn", "vtune": "vtune", "ib_line": "ib_line",
+                                     "ib_rep": "ib_rep", "vdd": "vdd"}),
+        "",
+        "* multiplier on the replica as in the loop, its chop in phase 0",
+        "rchop chop 0 50",
+        "xmult rinp rinn routp routn chop dllp dlln ib_mult vdd 0 gilbert",
+        *pulses.wire_loads(REPLICA_WIRES),
         "",
         "* pre-drivers on the taps",
     ]
@@ -118,10 +145,30 @@ def line_deck(header, netlist, top, code, half):
         f"ac lin {AC_POINTS} {FLAT_LOW:.6g} {FLAT_HIGH:.6g}",
         "let h2 = (v(t2p)-v(t2n))/(v(t0p)-v(t0n))",
         "let h4 = (v(t4p)-v(t4n))/(v(t0p)-v(t0n))",
+        "let hpins = (v(t2p)-v(t2n))/(v(inp)-v(inn))",
         "let h2_re = real(h2)",
         "let h2_im = imag(h2)",
         "let h4_db = db(h4)",
-        "wrdata line_ac.txt h2_re h2_im h4_db",
+        "let hpins_re = real(hpins)",
+        "let hpins_im = imag(hpins)",
+        "wrdata line_ac.txt h2_re h2_im h4_db hpins_re hpins_im",
+        "destroy all",
+        "",
+        "* replica alone, from its input pins to its output",
+        "alter vinp acmag = 0",
+        "alter vinn acmag = 0",
+        "alter vrinp acmag = 0.5",
+        "alter vrinn acmag = 0.5",
+        "alter vrinn acphase = 180",
+        f"ac lin {AC_POINTS} {FLAT_LOW:.6g} {FLAT_HIGH:.6g}",
+        "let hrep = (v(routp)-v(routn))/(v(rinp)-v(rinn))",
+        "let hrep_re = real(hrep)",
+        "let hrep_im = imag(hrep)",
+        "wrdata replica_ac.txt hrep_re hrep_im",
+        "destroy all",
+        "alter vrinp acmag = 0",
+        "alter vrinn acmag = 0",
+        "",
         f"tran 5p {PULSE_STOP * 1e9:.3f}n 0 5p",
         "wrdata line_pulse.txt v(t0p)-v(t0n) v(t2p)-v(t2n)",
         ".endc",
@@ -167,7 +214,7 @@ def peak_time(t, v):
 def measure_line(header, netlist, work_dir, code, half, top=None):
     work_dir = pathlib.Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
-    for name in ("line_ac.txt", "line_pulse.txt"):
+    for name in OUTPUTS:
         (work_dir / name).unlink(missing_ok=True)
     (work_dir / "line.sp").write_text(line_deck(header, netlist, top or default_top(), code, half))
     before = os.times()
@@ -177,19 +224,27 @@ def measure_line(header, netlist, work_dir, code, half, top=None):
     log = (work_dir / "line.log").read_text(errors="replace") if (work_dir / "line.log").exists() else ""
     failed = [line for line in log.splitlines()
               if line.lower().startswith("error") and "out of range for cosh" not in line]
-    missing = [name for name in ("line_ac.txt", "line_pulse.txt") if not (work_dir / name).exists()]
+    missing = [name for name in OUTPUTS if not (work_dir / name).exists()]
     if run.returncode != 0 or failed or missing:
         raise BenchError(f"line: ngspice failed (exit {run.returncode}), see {work_dir / 'line.log'}")
 
     frequency, h2_re = measure.read_wave(work_dir / "line_ac.txt", 1)
     _, h2_im = measure.read_wave(work_dir / "line_ac.txt", 2)
     _, h4_db = measure.read_wave(work_dir / "line_ac.txt", 3)
+    _, pins_re = measure.read_wave(work_dir / "line_ac.txt", 4)
+    _, pins_im = measure.read_wave(work_dir / "line_ac.txt", 5)
+    replica_frequency, replica_re = measure.read_wave(work_dir / "replica_ac.txt", 1)
+    _, replica_im = measure.read_wave(work_dir / "replica_ac.txt", 2)
     t, tap0 = measure.read_wave(work_dir / "line_pulse.txt", 1)
     _, tap2 = measure.read_wave(work_dir / "line_pulse.txt", 2)
     if frequency[0] > FLAT_LOW * 1.001 or frequency[-1] < FLAT_HIGH * 0.999:
         raise BenchError(f"the AC sweep covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz only")
+    replica = phase_delay(replica_frequency, replica_re, replica_im, FREQUENCY)
+    pins = phase_delay(frequency, pins_re, pins_im, FREQUENCY)
     return {
         "delay_two_stage_ps": phase_delay(frequency, h2_re, h2_im, FREQUENCY) * 1e12,
+        "replica_delay_ps": replica * 1e12,
+        "replica_line_mismatch_ps": (replica - pins) * 1e12,
         "gain_flatness_db": flatness(h4_db),
         "lowfreq_gain_db": gain_at(frequency, h4_db, LOW_FREQUENCY),
         "pulse_peak_spacing_ps": (peak_time(t, tap2) - peak_time(t, tap0)) * 1e12,
@@ -313,6 +368,8 @@ def main():
     print(f"pulse_peak_spacing_ps = {figures['pulse_peak_spacing_ps']:.2f}")
     print(f"gain_flatness_db = {figures['gain_flatness_db']:.3f}")
     print(f"lowfreq_gain_db = {figures['lowfreq_gain_db']:.3f}")
+    print(f"replica_delay_ps = {figures['replica_delay_ps']:.2f}")
+    print(f"replica_line_mismatch_ps = {figures['replica_line_mismatch_ps']:.2f}")
     print(f"polarity_errors = {wrong}")
     if check_held:
         print(f"held_code_errors = {held_errors}")

@@ -14,6 +14,7 @@ for path in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(path))
 
 from dewtap import model  # noqa: E402
+import core_deck  # noqa: E402
 import spice_cache  # noqa: E402
 
 UI = model.UI
@@ -63,6 +64,12 @@ HELD_LIMIT = 50e-3             # clock off balance where the mux is read from a 
 # The sense starts on the clock's mean, 0.8 V below the supply
 SENSE_START_DROP = 0.8
 WIRE_TOPS = (ROOT / "analog/dewtap_tx.spice", ROOT / "analog/dewtap_loops.spice")
+CORE = "xcore"
+
+# the line behind the mux in the clock path deck
+CLOCK_LINE_NETS = {"inp": "serp", "inn": "sern", "t0p": "t0p", "t0n": "t0n", "t2p": "t2p",
+                   "t2n": "t2n", "t4p": "t4p", "t4n": "t4n", "vtune": "vtune",
+                   "ib_line": "ib_line", "ib_rep": "ib_rep", "vdd": "vdd"}
 VARACTOR = "sky130_fd_pr__cap_var_lvt"
 
 # Kit nfet diode that stands in for the consumer of a bias output the bench does not use
@@ -181,12 +188,24 @@ def netlist_text(netlist, includes):
     return text
 
 
-def line_includes(netlist):
-    """The delay line is a level above the leaf cells until it is drawn as one block."""
-    text = pathlib.Path(netlist).read_text(errors="replace")
-    if re.search(r"^\.subckt\s+delay_line\s", text, re.MULTILINE | re.IGNORECASE):
-        return []
-    return [str(ROOT / "analog/delay_line.spice")]
+def core_nets(nets):
+    """Every port of the delay core: the line's from nets, the idle replica's own."""
+    replica, _ = core_deck.idle_replica("idle")
+    return {**nets, **replica, "vss": "0"}
+
+
+def core_lines(text, nets):
+    """The delay core with the line on nets and the replica idle, as in the lane's wiring.
+
+    The port list is checked against the netlist's own delay_core, which is the extracted one
+    once the block is drawn.
+    """
+    _, lines = core_deck.idle_replica("idle")
+    ports = core_nets(nets)
+    if subckt_ports(text, core_deck.CELL) != list(core_deck.PORTS):
+        raise BenchError(f"{core_deck.CELL} in the netlist does not have the ports "
+                         f"{' '.join(core_deck.PORTS)}")
+    return lines + instance(text, CORE, core_deck.CELL, ports)
 
 
 def dac_lines(text, codes):
@@ -237,17 +256,15 @@ def measuring_units(units, tap):
 
 
 def taps_deck(header, netlist, codes, units):
-    includes = line_includes(netlist)
-    text = netlist_text(netlist, includes)
+    text = netlist_text(netlist, [])
     lines = ["* dewtap tap steps: line, pre-drivers, driver and pads into 100 ohm",
              f".include {header}", f".include {netlist}"]
-    lines += [f".include {path}" for path in includes]
     lines += ["", "vdd vdd 0 {vdd}", ""]
 
     # bias, one block for each driver
     lines += ["* bias, the main block also feeds line, pre-drivers and DAC"]
     lines += bias_lines(text, "bias_main", {"iref": "iref_main", "ib_line": "ib_line",
-                                            "ib_pre": "ib_pre", "ib_main": "ib_main",
+                                            "ib_rep": "ib_rep", "ib_pre": "ib_pre", "ib_main": "ib_main",
                                             "ib_post": "ib_post", "ib_drv": "ib_drv_main",
                                             "ib_dac": "ib_dac", "vcm": "vcm"})
     for tap in ("pre", "post"):
@@ -257,11 +274,11 @@ def taps_deck(header, netlist, codes, units):
     lines += ["", "* tuning DAC at the held code"] + dac_lines(text, codes)
     lines += ["", "* line input"] + line_source()
     lines += wire_loads({"serp": "inp", "sern": "inn", "vtune": "vtune"})
-    lines += ["", "* line and pre-drivers"]
-    lines += instance(text, "xline", "delay_line",
-                      {"inp": "inp", "inn": "inn", "t0p": "t0p", "t0n": "t0n", "t2p": "t2p",
-                       "t2n": "t2n", "t4p": "t4p", "t4n": "t4n", "vtune": "vtune",
-                       "ibias": "ib_line", "vdd": "vdd", "vss": "0"})
+    lines += ["", "* delay core with the replica idle, and pre-drivers"]
+    lines += core_lines(text, {"inp": "inp", "inn": "inn", "t0p": "t0p", "t0n": "t0n",
+                               "t2p": "t2p", "t2n": "t2n", "t4p": "t4p", "t4n": "t4n",
+                               "vtune": "vtune", "ib_line": "ib_line", "ib_rep": "ib_rep",
+                               "vdd": "vdd"})
     for tap in TAPS:
         line_tap = LINE_TAPS[tap]
         lines += instance(text, f"xpredrv_{tap}", "predrv",
@@ -617,9 +634,12 @@ def nodeset_lines(nodesets):
     return [".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
 
 
-def supply_bias_dac(text, codes):
+def supply_bias_dac(text, codes, core=False):
+    """Supply, bias and DAC; core=True takes the replica's bias output to the delay core."""
     nets = {"iref": "iref", "ib_clk": "ib_clk", "ib_mux": "ib_mux", "ib_line": "ib_line",
             "ib_dac": "ib_dac", "vcm": "vcm"}
+    if core:
+        nets["ib_rep"] = "ib_rep"
     if "ib_dcc" in subckt_ports(text, "bias"):
         nets["ib_dcc"] = "ib_dcc"
     lines = ["vdd vdd 0 {vdd}", ""] + bias_lines(text, "bias", nets)
@@ -668,10 +688,7 @@ def buffer_and_mux(text, line):
                        "outp": "serp", "outn": "sern", "ibias": "ib_mux", "vdd": "vdd",
                        "vss": "0"})
     if line:
-        lines += instance(text, "xline", "delay_line",
-                          {"inp": "serp", "inn": "sern", "t0p": "t0p", "t0n": "t0n",
-                           "t2p": "t2p", "t2n": "t2n", "t4p": "t4p", "t4n": "t4n",
-                           "vtune": "vtune", "ibias": "ib_line", "vdd": "vdd", "vss": "0"})
+        lines += core_lines(text, CLOCK_LINE_NETS)
 
     # The sense starts with both sides at the clock's mean, so it draws no differential current
     # from the clock outputs while it settles.
@@ -757,12 +774,10 @@ def clock_deck(header, netlist, codes, stages=CLOCK_STAGES, nodesets=(), levels=
     """
     if levels is None:
         raise BenchError("clock bench: the path deck needs the buffer deck's levels")
-    includes = line_includes(netlist)
-    text = netlist_text(netlist, includes)
+    text = netlist_text(netlist, [])
     lines = ["* dewtap clock path, duty residual at the mux and noise of its stages",
-             f".include {header}", f".include {netlist}"]
-    lines += [f".include {path}" for path in includes] + [""]
-    lines += supply_bias_dac(text, codes) + [""] + bench_clock("clk1g") + [""]
+             f".include {header}", f".include {netlist}", ""]
+    lines += supply_bias_dac(text, codes, core=True) + [""] + bench_clock("clk1g") + [""]
     lines += corrector(text, codes) + buffer_and_mux(text, line=True)
     lines += nodeset_lines(nodesets)
     lines += ["", ".control", "set num_threads=1", "set filetype=ascii", *OP_OPTIONS,
@@ -1119,8 +1134,8 @@ def clock_nodesets(text, vtune):
     instances = [("xdcc", ["clk1g", "dcc0", "dcc1", "dcc2", "dcc3", "dcc4", "dcc_half",
                            "dcc_bank0", "dcc_bank1", "dcc_bank2", "vtune", "ib_dcc", "ck1g",
                            "vdd", "0"], "dcc"),
-                 ("xline", ["serp", "sern", "t0p", "t0n", "t2p", "t2n", "t4p", "t4n", "vtune",
-                            "ib_line", "vdd", "0"], "delay_line")]
+                 (CORE, [core_nets(CLOCK_LINE_NETS)[port] for port in core_deck.PORTS],
+                  core_deck.CELL)]
     return {node: vtune for node in ["vtune"] + varactor_wells(text, instances)}
 
 
@@ -1130,10 +1145,10 @@ def measure_clock(work, header, netlist, codes, stages=CLOCK_STAGES):
     work.mkdir(parents=True, exist_ok=True)
     log = run_ngspice(work, "clock_buffer", buffer_noise_deck(header, netlist, codes, stages))
     levels = printed(log, [f"{point}_level" for point in HELD])
-    text = netlist_text(netlist, line_includes(netlist))
+    text = netlist_text(netlist, [])
     nodesets = clock_nodesets(text, tuning_volts(work, header, netlist, codes))
     corrector_nodesets = {node: volts for node, volts in nodesets.items()
-                          if not node.startswith("xline.")}
+                          if not node.startswith(f"{CORE}.")}
     log += run_ngspice(work, "clock_corrector", corrector_noise_deck(
         header, netlist, codes, stages, corrector_nodesets))
     log += run_ngspice(work, "clock", clock_deck(header, netlist, codes, stages, nodesets, levels))

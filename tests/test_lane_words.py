@@ -290,7 +290,6 @@ def untrained_run(lane, tmp_path, monkeypatch, capsys, result, reason, bench):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setattr(lane.pulses, "line_includes", lambda netlist: [])
 
     def untrained(*args):
         raise lane.NotTrained(result, reason)

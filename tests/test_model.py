@@ -378,8 +378,8 @@ SHARED_BLOCKS = """
 .ends bias
 .subckt tune_dac code0 code1 code2 code3 code4 code5 half vcm vtune ibias vdd vss
 .ends tune_dac
-.subckt delay_line inp inn t0p t0n t2p t2n t4p t4n vtune ibias vdd vss
-.ends delay_line
+.subckt delay_core inp inn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_line ib_rep vdd vss
+.ends delay_core
 """
 
 CLOCK_BLOCKS = SHARED_BLOCKS + """.subckt dcc ck code0 code1 code2 code3 code4 half bank0 bank1 bank2 vtune ibias cko vdd vss
@@ -541,7 +541,25 @@ def test_clock_path_is_loaded_as_in_the_lane(pulses, tmp_path):
         assert "cw_dewtap_tx_serp serp 0 10f" in deck
         assert "xsense ck1gp ck1gn dccp dccn vdd 0 duty_sense" in deck
     assert "rdcc_bank1 dcc_bank1 vdd 1k" in path and "rdcc_bank0 dcc_bank0 0 1k" in path
-    assert any(line.startswith("xline serp sern ") for line in path)
+    core = [line for line in path if line.startswith("xcore ")]
+    assert core == ["xcore serp sern t0p t0n t2p t2n t4p t4n idle_rinp idle_rinn idle_routp "
+                    "idle_routn vtune ib_line ib_rep vdd 0 delay_core"]
+    assert "rbias_ib_rep" not in "\n".join(path) and "xbias_ib_rep_load" not in "\n".join(path)
+
+
+def test_the_idle_replica_is_held_and_loaded(pulses, tmp_path):
+    path, _ = clock_decks(pulses, tmp_path)
+    assert "ridle_rinp idle_cm idle_rinp 5000" in path
+    assert "vidle_cm idle_cm 0 {vdd-0.2}" in path
+    assert sum(line.startswith(("xidle_routp_load ", "xidle_routn_load ")) for line in path) == 2
+
+
+def test_a_core_with_other_ports_fails(pulses, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CLOCK_BLOCKS.replace("ib_rep vdd vss\n.ends delay_core",
+                                            "vdd vss\n.ends delay_core"))
+    with pytest.raises(pulses.BenchError, match="delay_core in the netlist"):
+        pulses.core_lines(netlist.read_text(), pulses.CLOCK_LINE_NETS)
 
 
 def test_missing_wire_loads_fail(pulses, tmp_path):

@@ -134,3 +134,16 @@ def test_outside_a_sign_off_run_nothing_is_kept(tmp_path, monkeypatch):
     (work / "op.sp").write_text("* one\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
     assert spice_cache.run(["ngspice", "-b", "op.sp"], work, "op.sp").returncode == 0
     assert not (tmp_path / "shared_runs").exists()
+
+
+def test_the_stage_inside_the_delay_core_is_in_the_key(tmp_path, environment):
+    core = (".subckt ap_stage a b\nr1 a b 1k\n.ends\n"
+            ".subckt delay_core a b\nxs1 a b ap_stage\n.ends\n")
+    deck = DECK.replace("xtop in out top", "xcore in out delay_core")
+    keys = []
+    for load in ("1k", "2k"):
+        folder, work = bench_run(tmp_path, f"line_{load}", extra=core.replace("1k", load))
+        (work / "op.sp").write_text(deck.format(run=folder))
+        keys.append(key_of(environment, folder, work))
+        assert "ap_stage" in spice_cache.netlist_part(folder / "cells.spice", [deck])
+    assert keys[0] != keys[1]

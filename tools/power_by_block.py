@@ -71,7 +71,7 @@ def main():
 
     loops, loop_blocks = split_supply(ROOT / "analog/dewtap_loops.spice", work)
     top, top_blocks = split_supply(ROOT / "analog/dewtap_tx.spice", work)
-    includes = pulses.line_includes(netlist) + [str(ROOT / "analog/replica.spice"), loops, top]
+    includes = [loops, top]
     units = lane.PRESETS[lane.PRESET]
     pins = lane.code_pins(units, int(dll), int(dcc), round(2 * (dll % 1)), round(2 * (dcc % 1)),
                           dcc_bank=bank)

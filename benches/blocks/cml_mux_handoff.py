@@ -11,13 +11,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import core_deck  # noqa: E402
 import lane  # noqa: E402
 from dewtap import prbs  # noqa: E402
 
 UI = 500e-12
 CELLS = ["ckbuf", "mux8to4", "mux4to2", "dcc", "clk_cml", "cml_mux2", "bias", "tune_dac",
-         "ap_stage", "delay_line", "duty_sense"]
-UNUSED_BIAS = ["ib_rep", "ib_pre", "ib_main", "ib_post", "ib_drv", "ib_ref", "ib_mult"]
+         "ap_stage", "delay_core", "duty_sense"]
+UNUSED_BIAS = ["ib_pre", "ib_main", "ib_post", "ib_drv", "ib_ref", "ib_mult"]
 SAVED = ["serp", "sern", "ck1gp", "ck1gn", "ck500p", "ck500n",
          "xmux2.d0_p", "xmux2.d0_n", "xmux2.d1_p", "xmux2.d1_n"]
 
@@ -55,12 +56,12 @@ def deck(header, work, stop, dll, dcc, dcc_half):
     lines += ["vdll_half dll_half 0 0", f"vdcc_half dcc_half 0 {{vdd*{dcc_half}}}"]
 
     lines += ["", "* bias, unused outputs into diode loads",
-              "xbias iref ib_clk ib_mux ib_line " + " ".join(UNUSED_BIAS)
-              + " ib_dac ib_dcc vcm vdd 0 bias"]
+              "xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref "
+              "ib_mult ib_dcc vcm vdd 0 bias"]
     lines += [f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 "
               "pd=16.58 ps=16.58" for net in UNUSED_BIAS]
     lines += [
-        "", "* lane from the serializer to the delay line",
+        "", "* lane from the serializer to the delay core",
         "xck250 clk250 ck250p ck250n vdd 0 ckbuf",
         "xck500 clk500 ck500p ck500n vdd 0 ckbuf",
         "xmux8 ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 ck250p ck250n lane4_0 lane4_1 lane4_2 "
@@ -69,7 +70,10 @@ def deck(header, work, stop, dll, dcc, dcc_half):
         "xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half 0 0 vdd vtune ib_dcc ck1g vdd 0 dcc",
         "xclk ck1g ck1gp ck1gn ib_clk vdd 0 clk_cml",
         "xmux2 lane2_0 lane2_1 ck1gp ck1gn serp sern ib_mux vdd 0 cml_mux2",
-        "xline serp sern t0p t0n t2p t2n t4p t4n vtune ib_line vdd 0 delay_line",
+        *core_deck.with_idle_replica("xcore", {
+            "inp": "serp", "inn": "sern", "t0p": "t0p", "t0n": "t0n", "t2p": "t2p", "t2n": "t2n",
+            "t4p": "t4p", "t4n": "t4n", "vtune": "vtune", "ib_line": "ib_line", "ib_rep": "ib_rep",
+            "vdd": "vdd"}),
         "xdac dll0 dll1 dll2 dll3 dll4 dll5 dll_half vcm vtune ib_dac vdd 0 tune_dac",
         "xsense ck1gp ck1gn dccp dccn vdd 0 duty_sense",
         "csense_p dccp 0 20f",

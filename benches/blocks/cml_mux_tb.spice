@@ -4,7 +4,7 @@ CML 2:1 mux on the corrected 1 GHz clock, PRBS7 at 2 Gb/s
 .include ../../analog/clk_cml.spice
 .include ../../analog/cml_mux2.spice
 .include ../../analog/ap_stage.spice
-.include ../../analog/delay_line.spice
+.include ../../analog/delay_core.spice
 .include ../../analog/tune_dac.spice
 .include ../../analog/bias.spice
 
@@ -29,7 +29,6 @@ vvss vss 0 0
 iref vdd_bias iref 100u
 xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
 + ib_dcc vcm vdd_bias vss bias
-xload_ib_rep ib_rep ib_rep vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_ib_pre ib_pre ib_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_ib_main ib_main ib_main vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_ib_post ib_post ib_post vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -92,8 +91,15 @@ xsrc1n lane1 src1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xsrc1p lane1 src1 vdd_src vdd_src sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_lane1 lane1 vss 10f $ estimated wire load
 
-* delay line as the load, at the delay loop's code
-xline outp outn t0p t0n t2p t2n t4p t4n vtune ib_line vdd_line vss delay_line
+* delay core as the load, the line at the delay loop's code and the replica idle
+* The replica's inputs sit at the reference buffer's level behind its 5 kohm re-bias, and its
+* output carries the multiplier port's input pair as gate loads.
+vrep_cm rep_cm vss {vdd-0.2}
+rrep_inp rep_cm rinp 5k
+rrep_inn rep_cm rinn 5k
+xrep_routp_load vss routp vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrep_routn_load vss routn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcore outp outn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_line ib_rep vdd_line vss delay_core
 cw_outp outp vss 10f $ estimated wire load, mux to line
 cw_outn outn vss 10f $ estimated wire load, mux to line
 

@@ -14,7 +14,7 @@ import cml_mux_eye as eye  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
-CELLS = ["dcc", "clk_cml", "cml_mux2", "ap_stage", "delay_line"]
+CELLS = ["dcc", "clk_cml", "cml_mux2", "ap_stage", "delay_core"]
 
 
 def deck(header, netlist, phase_ps, code, words, folder):

@@ -81,7 +81,7 @@ def cells():
     # the leaf cells from signoff's netlist when it runs the bench, else from analog/
     if NETLIST:
         return f".include {NETLIST}"
-    files = [STAGE] + [ROOT / f"analog/{cell}.spice" for cell in ("tune_dac", "bias", "predrv")]
+    files = [STAGE] + [ROOT / f"analog/{cell}.spice" for cell in ("delay_core", "tune_dac", "bias", "predrv")]
     return "\n".join(f".include {path}" for path in files)
 
 
@@ -90,12 +90,9 @@ def deck(header, vdd, body, nodesets=""):
     return f"""* delay line at one corner
 .include {header}
 {cells()}
-.include {ROOT}/analog/delay_line.spice
-.include {ROOT}/analog/replica.spice
 
 * supplies, one a block for the current figures
-vline vdd_line 0 {vdd}
-vrep vdd_rep 0 {vdd}
+vcore vdd_core 0 {vdd}
 vdac vdd_dac 0 {vdd}
 vbias vdd_bias 0 {vdd}
 vpre vdd_pre 0 {vdd}
@@ -120,8 +117,7 @@ rsp srcp inp 50
 rsn srcn inn 50
 rrp srcp rinp 50
 rrn srcn rinn 50
-xline inp inn t0p t0n t2p t2n t4p t4n vtune ib_line vdd_line 0 delay_line
-xrep rinp rinn routp routn vtune ib_rep vdd_rep 0 replica
+xcore inp inn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_line ib_rep vdd_core 0 delay_core
 
 * pre-drivers on the taps, and one on the replica output in place of the multiplier port
 xpre_pre t0p t0n prep pren ib_pre vdd_pre 0 predrv units=8
@@ -148,7 +144,7 @@ def code_lines(code, half, vdd):
 
 DELAY_AT_500 = """ac lin 1 500e6 500e6
 let hline = (v(t2p)-v(t2n))/(v(t0p)-v(t0n))
-let hrep = (v(routp)-v(routn))/(v(xrep.t0p)-v(xrep.t0n))
+let hrep = (v(routp)-v(routn))/(v(xcore.rt0p)-v(xcore.rt0n))
 let hrepin = (v(routp)-v(routn))/(v(rinp)-v(rinn))
 let dline = -cph(hline)/(2*pi*frequency)*1e12
 let drep = -cph(hrep)/(2*pi*frequency)*1e12
@@ -159,7 +155,7 @@ let drepin = -cph(hrepin)/(2*pi*frequency)*1e12
 def sweep_body(vdd):
     # delay against code, and the second stage's drive and drain levels for the Ct probe
     body = [code_lines(0, 0, vdd), "op",
-            "let drive0 = v(xline.xs2.drvp)", "let drain0 = v(xline.d2p)",
+            "let drive0 = v(xcore.xs2.drvp)", "let drain0 = v(xcore.d2p)",
             "echo \"LEVELS $&drive0 $&drain0\""]
     for code in range(CODES):
         body += [code_lines(code, 0, vdd), "op", "let vt = v(vtune)", f"echo \"TUNE {code} $&vt\"",
@@ -214,11 +210,11 @@ def held_body(vdd, code, half):
 
         # held code: operating point, currents and headroom
         code_lines(code, half, vdd), "op",
-        "let iline = -1e3*i(vline)", "let irep = -1e3*i(vrep)", "let idac = -1e3*i(vdac)",
-        *[f"let s{n}{side} = v(xline.xs{n}.src{side})" for n in (1, 2, 3, 4) for side in "pn"],
+        "let icore = -1e3*i(vcore)", "let idac = -1e3*i(vdac)",
+        *[f"let s{n}{side} = v(xcore.xs{n}.src{side})" for n in (1, 2, 3, 4) for side in "pn"],
         "echo \"SOURCES " + " ".join(f"$&s{n}{side}" for n in (1, 2, 3, 4) for side in "pn") + "\"",
-        "let drain = v(xline.d2p)", "let vcmv = v(vcm)", "let vt = v(vtune)",
-        "echo \"OP $&iline $&irep $&idac $&drain $&vcmv $&vt\"",
+        "let drain = v(xcore.d2p)", "let vcmv = v(vcm)", "let vt = v(vtune)",
+        "echo \"OP $&icore $&idac $&drain $&vcmv $&vt\"",
 
         # delay and four-stage gain
         DELAY_AT_500, "echo \"DELAY $&dline $&drep $&drepin\"", "destroy all",
@@ -342,7 +338,7 @@ def main():
         sys.exit("line_corners: the half-step runs are incomplete")
     without, with_half = halves[0][1], halves[1][1]
     source_min = min(rows(text, "SOURCES", 8)[0])
-    iline, irep, idac, drain, vcm, vtune = rows(text, "OP", 6)[0]
+    icore, idac, drain, vcm, vtune = rows(text, "OP", 5)[0]
     delay, replica, replica_input = rows(text, "DELAY", 3)[0]
 
     # Ct at code 0, at the held code and at code 63
@@ -390,9 +386,8 @@ def main():
         "vcm_v": vcm,
         "vtune_v": vtune,
         "tune_span_v": tune[0][1] - tune[-1][1],
-        "line_current_ma": iline,
-        "line_power_mw": iline * vdd,
-        "replica_current_ma": irep,
+        "core_current_ma": icore,
+        "core_power_mw": icore * vdd,
         "dac_current_ma": idac,
     }
     for name, value in figures.items():

@@ -1,7 +1,7 @@
 * four-stage chain with and without source followers
 .include ../../build/corners/tt_025C_1v80.spice
 .include ../../analog/ap_stage.spice
-.include ../../analog/delay_line.spice
+.include ../../analog/delay_core.spice
 
 * unbuffered stage for the comparison, Ct straight from the previous drain
 * Same pair, loads and tuning capacitance as ap_stage, degeneration set for unity Gm*Rd.
@@ -34,6 +34,7 @@ ib3 vdd b2 100u
 ib4 vdd b3 100u
 ib5 vdd b4 100u
 ib6 vdd b5 100u
+ib7 vdd br 100u
 
 * tuning voltage at the 500 ps point at typical (code 36)
 vtn vtune 0 1.24
@@ -48,14 +49,22 @@ vbn srcbn 0 dc {vdd-0.35} ac -0.5
 rbp srcbp inbp 50
 rbn srcbn inbn 50
 
-* with followers, the delay line with its taps loaded
-xline inap inan t0p t0n t2p t2n t4p t4n vtune bl vdd 0 delay_line
+* with followers, the delay core's line with its taps loaded
+xcore inap inan t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune bl br vdd 0 delay_core
 cl0p t0p 0 20f
 cl0n t0n 0 20f
 cl2p t2p 0 20f
 cl2n t2n 0 20f
 cl4p t4p 0 20f
 cl4n t4n 0 20f
+
+* idle replica, inputs at the reference buffer's level behind its 5 kohm re-bias, the output
+* gate-loaded like the multiplier port
+vrep_cm rep_cm 0 {vdd-0.2}
+rrep_inp rep_cm rinp 5k
+rrep_inn rep_cm rinn 5k
+xrep_routp_load 0 routp 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrep_routn_load 0 routn 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * without followers, four pairs and a dummy fifth
 xp1 inbp inbn e1p e1n vtune b1 vdd 0 pair_only
@@ -68,7 +77,7 @@ xp5 e4p e4n e5p e5n vtune b5 vdd 0 pair_only
 set num_threads=1
 set width=200
 ac lin 20 50e6 1e9
-let with_db = db((v(xline.d4p)-v(xline.d4n))/(v(inap)-v(inan)))
+let with_db = db((v(xcore.d4p)-v(xcore.d4n))/(v(inap)-v(inan)))
 let without_db = db((v(e4p)-v(e4n))/(v(inbp)-v(inbn)))
 let first_without_db = db((v(e1p)-v(e1n))/(v(inbp)-v(inbn)))
 let w50 = with_db[0]

@@ -1,7 +1,7 @@
 * delay line: 2 Gb/s PRBS7 through the taps
 .include ../../build/corners/tt_025C_1v80.spice
 .include ../../analog/ap_stage.spice
-.include ../../analog/delay_line.spice
+.include ../../analog/delay_core.spice
 .include ../../analog/tune_dac.spice
 .include ../../analog/bias.spice
 
@@ -28,7 +28,6 @@ xl3 ib_pre ib_pre 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 
 xl4 ib_main ib_main 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 xl5 ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 xl6 ib_drv ib_drv 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xl7 ib_rep ib_rep 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xl8 ib_ref ib_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xl9 ib_mult ib_mult 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xl10 ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -46,7 +45,15 @@ vhalf chalf 0 0
 xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
 + ib_dcc vcm vdd_bias 0 bias
 xdac c0 c1 c2 c3 c4 c5 chalf vcm vtune ib_dac vdd_dac 0 tune_dac
-xline inp inn t0p t0n t2p t2n t4p t4n vtune ib_line vdd_line 0 delay_line
+xcore inp inn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_line ib_rep vdd_line 0 delay_core
+
+* idle replica, inputs at the reference buffer's level behind its 5 kohm re-bias, the output
+* gate-loaded like the multiplier port
+vrep_cm rep_cm 0 {vdd-0.2}
+rrep_inp rep_cm rinp 5k
+rrep_inn rep_cm rinn 5k
+xrep_routp_load 0 routp 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrep_routn_load 0 routn 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * PRBS7 at 2 Gb/s, 500 mVppd around the CML mux's common mode, 50 ps edges, 50 ohm source
 vdp srcp cmp pwl(
@@ -114,7 +121,7 @@ set num_threads=1
 save v(inp) v(inn) v(t0p) v(t0n) v(t2p) v(t2n) v(t4p) v(t4n) i(vline) i(vdac) i(vbias)
 tran 5p 71n
 wrdata line_prbs.txt v(inp) v(inn) v(t0p) v(t0n) v(t2p) v(t2n) v(t4p) v(t4n)
-meas tran i_line_avg avg i(vline) from=10n to=70n
+meas tran i_core_avg avg i(vline) from=10n to=70n
 meas tran i_dac_avg avg i(vdac) from=10n to=70n
 meas tran i_bias_avg avg i(vbias) from=10n to=70n
 .endc

@@ -3,7 +3,7 @@ Reference buffer: third harmonic, amplitude and common mode at the replica input
 .include ../../analog/bias.spice
 .include ../../analog/tune_dac.spice
 .include ../../analog/ap_stage.spice
-.include ../../analog/replica.spice
+.include ../../analog/delay_core.spice
 .include ../../analog/ref_buf.spice
 .include ../../analog/gilbert.spice
 
@@ -17,7 +17,6 @@ xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_
 + ib_dcc vcm vdd 0 bias
 xl1 ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xl2 ib_mux ib_mux 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xl3 ib_line ib_line 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xl4 ib_pre ib_pre 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xl5 ib_main ib_main 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xl6 ib_post ib_post 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -38,12 +37,24 @@ xdac c0 c1 c2 c3 c4 c5 half vcm vtune ib_dac vdd 0 tune_dac
 vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 950p 2n)
 rclk clk_src clk500 50
 
-* buffer with its loads, the replica and the multiplier's reference port
+* buffer with its loads, the delay core's replica and the multiplier's reference port
 xref clk500 refp refn ib_ref vdd_ref 0 ref_buf
-xreplica refp refn repp repn vtune ib_rep vdd 0 replica
+xcore linep linen t0p t0n t2p t2n t4p t4n refp refn repp repn vtune ib_line ib_rep vdd 0 delay_core
 xmult refp refn repp repn 0 dllp dlln ib_mult vdd 0 gilbert
 cw_refp refp 0 10f
 cw_refn refn 0 10f
+
+* idle line, inputs at the CML mux's level behind its 270 ohm loads, the taps gate-loaded like
+* the pre-driver inputs
+vline_cm line_cm 0 {vdd-0.2}
+rline_inp line_cm linep 270
+rline_inn line_cm linen 270
+xline_t0p_load 0 t0p 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xline_t0n_load 0 t0n 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xline_t2p_load 0 t2p 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xline_t2n_load 0 t2n 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xline_t4p_load 0 t4p 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xline_t4n_load 0 t4n 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * The varactor's model overflows cosh in the direct operating point, so source stepping finds it.
 .control

@@ -16,7 +16,7 @@ the statistical eye.
         |              [ckbuf]        [ckbuf]                                |
         +--8--> [mux8to4] --4--> [mux4to2] --2 x 1 Gb/s--> [cml_mux2] -- 2 Gb/s
                                                                 |
-              [delay_line: F - ap - F - ap - F - ap - F - ap - dummy]  <- vtune <- [tune_dac]
+              [delay_core: F - ap - F - ap - F - ap - F - ap - dummy]  <- vtune <- [tune_dac]
                   |t0                  |t2                  |t4
               [predrv]             [predrv]             [predrv]
                   |  pre (-)           |  main (+)          |  post (-)
@@ -156,7 +156,7 @@ with pip (cocotb comes from `requirements.txt`), and the SKY130 PDK under `$PDK_
 
 | Path | Contents |
 |---|---|
-| `analog/` | one SPICE subcircuit a block on the SKY130 kit; `delay_line.spice`, `replica.spice`, `dewtap_loops.spice` and `dewtap_tx.spice` are the levels above the leaves |
+| `analog/` | one SPICE subcircuit a block on the SKY130 kit; `dewtap_loops.spice` and `dewtap_tx.spice` are the levels above the leaves, and `delay_core.spice` holds the line and its replica as one leaf that is drawn whole |
 | `rtl/` | `dewtap_ctrl` in SystemVerilog: sequencer, loop engine, trim, PRBS, 16:8 stage, registers; `make rtl` synthesises it for sky130hd |
 | `benches/` | sign-off benches (`lane.py` for the model and lane benches, `line.py`, `duty.py`, `driver.spice`, `channel.py`, `logic/`), loop characterisations (`dll_loop.py`, `duty_loop.py`, `comparator.py`, `pulses.py`), design benches in `blocks/`, and a behavioural stand-in in `behavioural/` that is never signed off |
 | `dewtap/` | Python: the channel, the statistical model, the loop plant, the training harness that runs the RTL in Icarus, the held-code points, PRBS generators and the lane's measurements |
