@@ -1,6 +1,6 @@
 # CML mux: output edges at the slow corner
 
-The 2:1 mux must give output edges below 100 ps (10 to 90 %) at ss_100C_1v71 into the delay line's own input, which is the first stage's follower pair, the tap-0 followers and about 20 fF of wire. The mux testbench now loads the mux with `analog/delay_line.spice` itself, biased at 100 uA and tuned near its locked code, instead of 30 fF.
+The 2:1 mux must give output edges below 100 ps (10 to 90 %) at ss_100C_1v71 into the delay line's own input, which is the first stage's follower pair, the tap-0 followers and about 20 fF of wire. The mux testbench now loads the mux with the line itself (today the line half of `analog/delay_core.spice`, its replica idle), biased at 100 uA and tuned near its locked code, instead of 30 fF.
 
 ## What failed
 
