@@ -64,12 +64,13 @@ HELD_LIMIT = 50e-3             # clock off balance where the mux is read from a 
 # The sense starts on the clock's mean, 0.8 V below the supply
 SENSE_START_DROP = 0.8
 WIRE_TOPS = (ROOT / "analog/dewtap_tx.spice", ROOT / "analog/dewtap_loops.spice")
-CORE = "xcore"
 
-# the line behind the mux in the clock path deck
+# delay core instance, and its line behind the mux in the clock path deck
+CORE = "xcore"
 CLOCK_LINE_NETS = {"inp": "serp", "inn": "sern", "t0p": "t0p", "t0n": "t0n", "t2p": "t2p",
                    "t2n": "t2n", "t4p": "t4p", "t4n": "t4n", "vtune": "vtune",
                    "ib_line": "ib_line", "ib_rep": "ib_rep", "vdd": "vdd"}
+
 VARACTOR = "sky130_fd_pr__cap_var_lvt"
 
 # Kit nfet diode that stands in for the consumer of a bias output the bench does not use
@@ -264,9 +265,10 @@ def taps_deck(header, netlist, codes, units):
     # bias, one block for each driver
     lines += ["* bias, the main block also feeds line, pre-drivers and DAC"]
     lines += bias_lines(text, "bias_main", {"iref": "iref_main", "ib_line": "ib_line",
-                                            "ib_rep": "ib_rep", "ib_pre": "ib_pre", "ib_main": "ib_main",
-                                            "ib_post": "ib_post", "ib_drv": "ib_drv_main",
-                                            "ib_dac": "ib_dac", "vcm": "vcm"})
+                                            "ib_rep": "ib_rep", "ib_pre": "ib_pre",
+                                            "ib_main": "ib_main", "ib_post": "ib_post",
+                                            "ib_drv": "ib_drv_main", "ib_dac": "ib_dac",
+                                            "vcm": "vcm"})
     for tap in ("pre", "post"):
         lines += bias_lines(text, f"bias_{tap}", {"iref": f"iref_{tap}",
                                                   "ib_drv": f"ib_drv_{tap}"})
