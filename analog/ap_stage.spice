@@ -68,9 +68,23 @@ xccp drvp varp sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
 xccn drvn varn sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
 * varactor, eight 5 x 0.5 um fingers, 35 to 175 fF
 * Longer fingers have a Q below 1 at 1 GHz in the transition, so the gate length stays at 0.5 um.
-* The fingers are drawn as eight devices, which m gives and the extraction finds.
-xcvp outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=8
-xcvn outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=8
+* Each finger is its own device, as drawn, so each keeps its own draw.
+xcvp1 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp2 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp3 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp4 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp5 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp6 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp7 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp8 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn1 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn2 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn3 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn4 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn5 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn6 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn7 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn8 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 * varactor well bias from vtune, 60 kohm
 xrvp varp vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrvn varn vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
