@@ -242,6 +242,11 @@ proc draw_ap_stage {} {
     set stage_dir build/layout
     file mkdir $stage_dir
 
+    # The negative capacitance's MOS capacitors (3.5 to 6 um wide) and the fixed tuning MIM
+    # (2.0 to 3.6 um a side) are set by four-stage AC runs, and the layout has room for either range.
+    set capacitor_width 4.0
+    set fixed_side 3.52
+
     set width 60.0
     set height 46.0
     set xc [expr {$width / 2.0}]
@@ -406,7 +411,7 @@ proc draw_ap_stage {} {
 
         # negative capacitance: drain to this side's output, gate to the other's
         stage_device xmnc$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 1.6] $ynegative w 3 l 0.15 nf 1 guard 0
-        stage_device xmcc$o sky130_fd_pr__nfet_01v8 [{*}$X 4.3] $ynegative w 4 l 2.1 nf 1 guard 0
+        stage_device xmcc$o sky130_fd_pr__nfet_01v8 [{*}$X 4.3] $ynegative w $capacitor_width l 2.1 nf 1 guard 0
         set stripes [stage_stripes xmnc$o]
         if {$side < 0} {
             set drain [lindex $stripes 0 0]; set source [lindex $stripes 1 0]
@@ -522,13 +527,10 @@ proc draw_ap_stage {} {
         stage_wire metal2 0.3 $xload $ytop $xload $tout
         stage_via via2 $xload $tout
 
-        # fixed tuning capacitor above the band, beside the follower: the varactor's gate feed
-        # passes its free bottom plate on the way down to the output track, and its top plate
-        # climbs to the series MIM's
-        stage_device xcf$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 14.8] 23.0 {*}$noflip w 3.52 l 3.52
-        set xfeed [{*}$X 13.35]
-        stage_via via2 $xfeed 23.0
-        set reach($out) [expr {min($reach($out), $xfeed)}]
+        # fixed tuning capacitor over the upper varactor row, whose gate drop ends on its free
+        # bottom plate, and its top plate up to the series MIM's
+        stage_device xcf$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 14.8] 23.0 {*}$noflip w $fixed_side l $fixed_side
+        set yplate 23.0
         stage_wire metal4 0.6 [{*}$X 15.2] 23.0 [{*}$X 15.2] 29.0
 
         # drvp spine on metal4: sink, the far follower's crossing, the series MIM's top plate
@@ -540,12 +542,13 @@ proc draw_ap_stage {} {
         stage_via via3 $xspine $ydrv
         stage_wire metal3 0.3 $xspine $ydrv $xdrive $ydrv
 
-        # series MIM over its varactor, its free bottom plate on the outer side
+        # series MIM above the varactor, its free bottom plate on the outer side
         stage_device xcc$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 18.0] [expr {$ysource - 4.7}] {*}$flip w 15.73 l 15.73
 
-        # the varactor's eight fingers as two rows of four
-        stage_device xcv$s sky130_fd_pr__cap_var_lvt [{*}$X 18.0] [expr {$ylevel - 1.3}] w 5 l 0.5 nf 4 guard 0
-        stage_device xcv${s}2 sky130_fd_pr__cap_var_lvt [{*}$X 18.0] [expr {$ylevel + 6.2}] w 5 l 0.5 nf 4 guard 0
+        # The varactor's eight fingers are two rows of four on either side of the band, each
+        # contacted only at the end that faces the band, so that the gate wiring stays short.
+        stage_device xcv$s sky130_fd_pr__cap_var_lvt [{*}$X 18.6] 12.0 w 5 l 0.5 nf 4 guard 0 topc 1 botc 0
+        stage_device xcv${s}2 sky130_fd_pr__cap_var_lvt [{*}$X 18.0] 22.8 w 5 l 0.5 nf 4 guard 0 topc 0 botc 1
 
         # Each finger's well is carried 0.15 um past its gate poly, which the generator leaves at
         # 0.015 um and the kit's varactor rule (varac.5) wants at 0.15 um.
@@ -557,13 +560,13 @@ proc draw_ap_stage {} {
         }
 
         # Varactor wiring. Each row's well contacts are joined on metal1 through the middle of
-        # its fingers, and its gate contacts by metal1 along both ends. The gate rows meet on a
-        # metal2 line over the innermost finger, which then runs down to the output track, so
-        # that the gate wiring lies over the wells (varp) rather than over the substrate.
+        # its fingers and its gate contacts by metal1 along the end nearest the band. Each gate
+        # row drops to the output track over its innermost finger, and the upper one carries
+        # on to the fixed MIM's free bottom plate.
         set xwell [{*}$X 24.6]
         set wells {}
-        set rows {}
-        foreach dev [list xcv$s xcv${s}2] {
+        set drops {}
+        foreach dev [list xcv$s xcv${s}2] end {1 -1} {
             set yrow [lindex $stage_at($dev) 1]
             lappend wells $yrow
             lassign [stage_extent $dev nsubdiffcont] x1 y1 x2 y2
@@ -571,23 +574,30 @@ proc draw_ap_stage {} {
             set xexit [expr {$side < 0 ? $x1 + 0.085 : $x2 - 0.085}]
             stage_via via1 $xexit $yrow
             stage_wire metal2 0.4 $xexit $yrow $xwell $yrow
-            foreach end {-1 1} {
-                set pads [stage_gates $dev $end]
-                set y [lindex $pads 0 1]
-                stage_wire metal1 0.23 [lindex $pads 0 0] $y [lindex $pads end 0] $y
-                stage_via via1 $xfeed $y
-                lappend rows $y
+            set pads [stage_gates $dev $end]
+            set y [lindex $pads 0 1]
+            stage_wire metal1 0.23 [lindex $pads 0 0] $y [lindex $pads end 0] $y
+            set xgate [lindex $pads [expr {$side < 0 ? "end" : 0}] 0]
+            set reach($out) [expr {min($reach($out), $xgate)}]
+            stage_via via1 $xgate $y
+            if {$end > 0} {
+                stage_wire metal2 0.3 $xgate $y $xgate $tout
+            } else {
+                stage_wire metal2 0.3 $xgate $yplate $xgate $tout
+                stage_via via2 $xgate $yplate
             }
+            stage_via via2 $xgate $tout
+            lappend drops $xgate
         }
-        set rows [lsort -real $rows]
-        stage_wire metal2 0.3 $xfeed [lindex $rows end] $xfeed $tout
-        stage_via via2 $xfeed $tout
+        lassign [lsort -real $drops] x1 x2
+        stage_rect metal3 [expr {$x1 - 0.25}] [expr {$tout - 0.25}] [expr {$x2 + 0.25}] [expr {$tout + 0.25}]
 
-        # the wells out to the series MIM's free bottom plate and to the well resistor
-        stage_wire metal2 0.4 $xwell [lindex $wells 0] $xwell [lindex $wells end]
+        # the wells up to the series MIM's free bottom plate and to the well resistor
+        set yfree [expr {$ylevel + 6.2}]
+        stage_wire metal2 0.4 $xwell [lindex $wells 0] $xwell $yfree
         set xfree [{*}$X 25.9]
-        stage_wire metal2 0.4 $xwell [lindex $wells end] $xfree [lindex $wells end]
-        stage_via via2 $xfree [lindex $wells end]
+        stage_wire metal2 0.4 $xwell $yfree $xfree $yfree
+        stage_via via2 $xfree $yfree
 
         # well resistor, varp on the inner head, vtune on the outer
         stage_device xrv$s sky130_fd_pr__res_high_po_0p35 [{*}$X 27.0] [expr {$ylevel + 2.7}] w 0.35 l 15.94 nx 4 snake 1 guard 0
