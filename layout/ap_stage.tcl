@@ -261,14 +261,15 @@ proc draw_ap_stage {} {
     set ysource 40.2
     set yvtune 44.9
 
-    # band of tracks, metal3: inn, outn, inp, outp from the bottom, so that neither pair
-    # of a differential signal runs side by side
+    # Band of tracks on metal3: outn, inn, outp, inp from the bottom. Tracks of opposite
+    # polarity that overlap are kept two pitches apart, and inn and outp, which sit side by
+    # side, never overlap.
+    set toutn 13.9
     set tinn 15.9
-    set toutn 16.9
+    set toutp 16.9
     set tinp 17.9
-    set toutp 18.9
-    set yn $tinn
-    set yp $tinp
+    set yn 15.9
+    set yp 17.9
 
     # follower outputs cross the centre line above the band, drvp low and drvn high
     set ydrvp 19.9
@@ -343,7 +344,7 @@ proc draw_ap_stage {} {
     set ylow [expr {([lindex $heads 0 1] + [lindex $heads 0 3]) / 2.0}]
     set yhigh [expr {([lindex $heads 1 1] + [lindex $heads 1 3]) / 2.0}]
 
-    # stubs on metal2, the outputs stepping down from their tracks at the right edge
+    # stubs on metal2, stepping to their tracks at the edges
     foreach {y x1 x2} [list $yp 0 [expr {$xleft + 0.2}] $yn 0 [expr {$xleft + 0.2}] \
             $yp [expr {$xright - 0.2}] $width $yn [expr {$xright - 0.2}] $width] {
         stage_rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
@@ -351,8 +352,9 @@ proc draw_ap_stage {} {
     foreach {x y} [list $xleft $tinn $xleft $tinp $xright $toutn $xright $toutp] {
         stage_via via2 $x $y
     }
-    stage_wire metal2 0.3 $xright $toutn $xright $yn
-    stage_wire metal2 0.3 $xright $toutp $xright $yp
+    foreach {x y track} [list $xleft $yn $tinn $xleft $yp $tinp $xright $yn $toutn $xright $yp $toutp] {
+        stage_wire metal2 0.3 $x $track $x $y
+    }
 
     # vtune on metal5 across the top
     stage_rect metal5 0 [expr {$yvtune - 0.8}] $width [expr {$yvtune + 0.8}]
