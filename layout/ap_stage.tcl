@@ -262,8 +262,8 @@ proc draw_ap_stage {} {
     set yvtune 44.9
 
     # Band of tracks on metal3: outn, inn, outp, inp from the bottom. Tracks of opposite
-    # polarity that overlap are kept two pitches apart, and inn and outp, which sit side by
-    # side, never overlap.
+    # polarity that run over the same stretch are two pitches apart, and the neighbours inn
+    # and outp share no stretch.
     set toutn 13.9
     set tinn 15.9
     set toutp 16.9
