@@ -6,9 +6,9 @@ CHANNEL := build/channel/channel.spice
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all deps channel corners lane rtl test signoff plots held-samples clean
+.PHONY: all deps channel corners layout lane rtl test signoff plots held-samples clean
 
-all: channel corners rtl
+all: channel corners rtl layout
 
 deps: build/.deps
 
@@ -28,6 +28,24 @@ corners: build/corners/tt_025C_1v80.spice
 
 build/corners/tt_025C_1v80.spice: tools/corner_header.py
 	$(PYTHON) tools/corner_header.py build/corners
+
+# delay core layout in Magic, batch
+# Magic exits 0 after a Tcl error outside the script's own catch, so the outputs are removed first
+# and their absence fails the target.
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_SCRIPTS := layout/delay_core.tcl $(wildcard layout/ap_stage.tcl)
+
+layout: build/layout/delay_core.gds
+
+build/layout/delay_core.gds: $(LAYOUT_SCRIPTS)
+	@test -f "$(MAGICRC)" || { echo "layout: no Magic rc file at '$(MAGICRC)'; set PDK_ROOT and PDK" >&2; exit 1; }
+	@mkdir -p build/layout
+	rm -f build/layout/*.gds build/layout/*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_core.tcl < /dev/null > build/layout/magic.log 2>&1 || \
+	  { cat build/layout/magic.log; exit 1; }
+	@grep -q '^delay_core: .* um2' build/layout/magic.log && test -s build/layout/delay_core.gds -a -s build/layout/ap_stage.gds || \
+	  { cat build/layout/magic.log; echo "layout: Magic did not write build/layout/delay_core.gds and ap_stage.gds" >&2; exit 1; }
+	@grep '^delay_core: ' build/layout/magic.log
 
 # whole transistor lane at one corner; prints the figures and keeps the eye plot
 lane: all
