@@ -180,6 +180,17 @@ proc stage_label {name} {
     return [list [magic::i2u $x1] [magic::i2u $y1] [magic::i2u $x2] [magic::i2u $y2]]
 }
 
+# true where the stage cell holds paint of layer at (x, y)
+proc stage_has {layer x y} {
+    load ap_stage
+    select clear
+    box [um [expr {$x - 0.01}]] [um [expr {$y - 0.01}]] [um [expr {$x + 0.01}]] [um [expr {$y + 0.01}]]
+    select area $layer
+    set found [expr {[llength [lindex [what -list] 0]] > 0}]
+    select clear
+    return $found
+}
+
 proc stage_layer {name} {
     lassign [stage_label $name] x1 y1 x2 y2
     foreach layer {metal2 metal3 metal4 metal1 locali} {
@@ -197,17 +208,19 @@ proc stage_layer {name} {
 # side): the follower right above the stage rail, its sinks above that, and an optional dummy
 # pre-driver gate. yr is the row edge, s the direction away from the row, stub the y of the
 # node's metal2 stub. The column returns the y of its tap bar.
+# The p and n gate wires run up the two stages' edge channels as far apart as the channels allow,
+# which halves their coupling, and each tap wire runs outside its gate wire.
+array set column_at {gate 1.45 tap 2.2 edge 2.9 ib 9.6 vss 10.5}
+
 proc column {tag xj h yr s stub dummy} {
-    global bus
-    set edge [expr {$xj + $h * 2.4}]
-    set ib_x [expr {$xj + $h * 9.1}]
-    set vss_x [expr {$xj + $h * 10.0}]
-    set gate_x [expr {$xj + $h * 0.75}]
-    set tap_x [expr {$xj + $h * 1.6}]
+    global bus column_at
+    foreach name {edge ib vss gate tap} {
+        set ${name}_x [expr {$xj + $h * $column_at($name)}]
+    }
 
     # follower, one two-finger native device
     set width [expr {2 * 1.46}]
-    set x0 [expr {$h < 0 ? $edge - $width : $edge}]
+    set x0 [expr {$h < 0 ? $edge_x - $width : $edge_x}]
     set f [group ${tag}_f NV2 1 $x0 [expr {$yr + $s * 7.81}] $s]
     set yg [gate_bar $f $gate_x]
     via 2 $gate_x $yg
@@ -224,7 +237,7 @@ proc column {tag xj h yr s stub dummy} {
 
     # sinks, three units
     set width [expr {6 * 0.965}]
-    set x0 [expr {$h < 0 ? $edge - $width : $edge}]
+    set x0 [expr {$h < 0 ? $edge_x - $width : $edge_x}]
     set k [group ${tag}_s N8 3 $x0 [expr {$yr + $s * 19.13}] $s]
     tie $k L
     set ysink [strip_bar $k R 0.0 $tap_x]
@@ -240,7 +253,7 @@ proc column {tag xj h yr s stub dummy} {
     # dummy pre-driver gate
     if {$dummy} {
         set width [expr {2 * 0.865}]
-        set x0 [expr {$h < 0 ? $edge - $width : $edge}]
+        set x0 [expr {$h < 0 ? $edge_x - $width : $edge_x}]
         set d [group ${tag}_d LD 1 $x0 [expr {$yr + $s * 29.23}] $s]
         tie $d {L R}
         set top [gate_bar $d $tap_x]
@@ -259,6 +272,13 @@ proc band_ties {g yr s} {
     foreach cx [dict get $g xs] {
         rect metal1 [expr {$cx - 0.3}] [dict get $g guard] [expr {$cx + 0.3}] [expr {$yr + $s * 0.6}]
     }
+}
+
+# a tap wire from its follower to the block's edge at y, labelled there
+proc exit_tap {name x from y} {
+    rect metal3 [expr {$x - 0.2}] $from [expr {$x + 0.2}] $y
+    set inward [expr {$y > $from ? -0.5 : 0.5}]
+    pin $name metal3 [expr {$x - 0.2}] [expr {$y + $inward}] [expr {$x + 0.2}] $y
 }
 
 # one stage's pmos mirror output, centred on the stage's ibias stub
@@ -401,6 +421,13 @@ proc draw_delay_core {} {
     set xB [expr {($bx1 + $bx2) / 2.0}]
     puts "delay_core: ap_stage W $W H $H yP $yP yN $yN vtune $tune_layer at $yV ibias x $xB"
 
+    # the gate wires drop their vias on the stubs, and the mirror meets ibias at the top edge
+    global column_at
+    set reach [expr {$column_at(gate) + 0.2}]
+    foreach {x y} [list $reach $yP $reach $yN [expr {$W - $reach}] $yP [expr {$W - $reach}] $yN $xB [expr {$H - 0.05}]] {
+        if {![stage_has metal2 $x $y]} { error "ap_stage has no metal2 stub at ($x, $y)" }
+    }
+
     # floorplan
     set side 41.5
     set X0 17.0
@@ -452,9 +479,7 @@ proc draw_delay_core {} {
     foreach {name y} [list inp [expr {$YL + $yP}] inn [expr {$YL + $yN}] \
             rinp [expr {$YL - $yP}] rinn [expr {$YL - $yN}]] {
         hwire metal2 0.25 [expr {$X0 + 0.5}] $y 0.5
-        box [um 0] [um [expr {$y - 0.25}]] [um 0.5] [um [expr {$y + 0.25}]]
-        label $name center metal2
-        port make
+        pin $name metal2 0 [expr {$y - 0.25}] 0.5 [expr {$y + 0.25}]
     }
 
     # line taps
@@ -467,11 +492,7 @@ proc draw_delay_core {} {
         column t${j}n $xj 1 $ytop 1 $yn $dummy
         if {!$dummy} {
             foreach pol {p n} h {-1 1} {
-                set x [expr {$xj + $h * 1.6}]
-                vwire metal3 $x [expr {$ytop + 9.81}] [expr {$top - 0.25}]
-                box [um [expr {$x - 0.2}]] [um [expr {$top - 0.5}]] [um [expr {$x + 0.2}]] [um $top]
-                label t$j$pol center metal3
-                port make
+                exit_tap t$j$pol [expr {$xj + $h * $column_at(tap)}] [expr {$ytop + 9.81}] $top
             }
         }
     }
@@ -498,11 +519,7 @@ proc draw_delay_core {} {
         column rt${j}n $xj 1 $ybot -1 $yn $dummy
     }
     foreach pol {p n} h {-1 1} {
-        set x [expr {$XR + $h * 1.6}]
-        vwire metal3 $x [expr {$ybot - 9.81}] 0.25
-        box [um [expr {$x - 0.2}]] [um 0] [um [expr {$x + 0.2}]] [um 0.5]
-        label rout$pol center metal3
-        port make
+        exit_tap rout$pol [expr {$XR + $h * $column_at(tap)}] [expr {$ybot - 9.81}] 0
     }
     for {set k 1} {$k <= 2} {incr k} {
         set xb [expr {$X0 + ($k - 1) * $W + $xB}]
@@ -516,7 +533,7 @@ proc draw_delay_core {} {
     dummy_stage rep_dum $XR $YL -1 $H $yp $yn [dict get $bus ib]
 
     # vtune, shared by all six stages, joined at the left of the rows
-    set xv [expr {$X0 - 1.5}]
+    set xv [expr {$X0 - 3.0}]
     set tune_top [expr {$YL + $yV}]
     set tune_bottom [expr {$YL - $yV}]
     set level [string index $tune_layer end]
@@ -525,10 +542,8 @@ proc draw_delay_core {} {
         stack $xv $y $level 4
     }
     vwire metal4 $xv $tune_bottom $tune_top
-    hwire metal4 0.25 $xv $YL
-    box [um 0] [um [expr {$YL - 0.2}]] [um 0.5] [um [expr {$YL + 0.2}]]
-    label vtune center metal4
-    port make
+    hwire metal4 0.2 $xv $YL
+    pin vtune metal4 0 [expr {$YL - 0.2}] 0.5 [expr {$YL + 0.2}]
 
     # vss and vdd straps at the left edge
     rect metal3 1.0 [dict get $rep_bus vss] 3.0 [dict get $line_bus vss]
