@@ -49,7 +49,7 @@ proc stack {x y low high} {
 
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
+    label $name center $layer
     port make
 }
 
@@ -59,13 +59,13 @@ proc pin {name layer x1 y1 x2 y2} {
 # drawn as rows of units at the guard pitch, whose rings then coincide. The native follower is
 # one two-finger device, because two native units side by side break the 0.7 um HVNTM spacing.
 # Numbers are read from the generated cells: fingers, half width and height of the fixed box,
-# strip pitch, strip ends, gate contact height and guard-bar half length.
+# strip pitch, strip ends and gate contact height.
 array set unit_kind {
-    N8  {sky130_fd_pr__nfet_01v8     8 0.5  1 0.965 4.63  0.79 -4.095 3.785 4.12 0.94}
-    NV2 {sky130_fd_pr__nfet_03v3_nvt 10 0.5 2 1.46  5.81  0.79 -5.095 4.785 5.12 1.435}
-    L10 {sky130_fd_pr__nfet_01v8_lvt 10 0.15 1 0.79 5.63  0.44 -5.095 4.785 5.12 0.765}
-    LD  {sky130_fd_pr__nfet_01v8_lvt 8 0.3  1 0.865 4.63  0.59 -4.095 3.785 4.12 0.84}
-    P10 {sky130_fd_pr__pfet_01v8     10 0.5 1 0.965 5.655 0.79 -5.12 4.76 5.14 0.94}
+    N8  {sky130_fd_pr__nfet_01v8     8 0.5  1 0.965 4.63  0.79 -4.095 3.785 4.12}
+    NV2 {sky130_fd_pr__nfet_03v3_nvt 10 0.5 2 1.46  5.81  0.79 -5.095 4.785 5.12}
+    L10 {sky130_fd_pr__nfet_01v8_lvt 10 0.15 1 0.79 5.63  0.44 -5.095 4.785 5.12}
+    LD  {sky130_fd_pr__nfet_01v8_lvt 8 0.3  1 0.865 4.63  0.59 -4.095 3.785 4.12}
+    P10 {sky130_fd_pr__pfet_01v8     10 0.5 1 0.965 5.655 0.79 -5.12 4.76 5.14}
 }
 array set unit_cell {}
 
@@ -93,7 +93,7 @@ proc unit {kind facing name cx cy} {
 # A group is a row of n units with its left edge at x0, centred on yc.
 proc group {name kind n x0 yc facing} {
     global unit_kind
-    lassign $unit_kind($kind) device w l nf fx fy pitch low high gate bar
+    lassign $unit_kind($kind) device w l nf fx fy pitch low high gate
     set xs {}
     set gates {}
     for {set i 0} {$i < $n} {incr i} {
@@ -110,7 +110,7 @@ proc group {name kind n x0 yc facing} {
     rect metal1 $x0 [expr {$guard - 0.13}] [expr {$x0 + 2 * $n * $fx}] [expr {$guard + 0.13}]
     return [dict create kind $kind xs $xs gates $gates yc $yc s $facing x0 $x0 \
         x1 [expr {$x0 + 2 * $n * $fx}] fx $fx fy $fy nf $nf pitch $pitch strip [expr {$pitch / 2.0}] \
-        low $low high $high gate [expr {$yc + $facing * $gate}] guard [expr {$yc - $facing * $fy}] bar $bar]
+        low $low high $high gate [expr {$yc + $facing * $gate}] guard $guard]
 }
 
 # strips of a side: L holds the even ones from the left, R the odd ones
@@ -171,7 +171,7 @@ proc guard_out {g x} {
 
 # stage cell
 
-proc stage_label {name} {
+proc read_label {name} {
     load ap_stage
     box 0 0 0 0
     findlabel $name
@@ -181,7 +181,7 @@ proc stage_label {name} {
 }
 
 # true where the stage cell holds paint of layer at (x, y)
-proc stage_has {layer x y} {
+proc has_paint {layer x y} {
     load ap_stage
     select clear
     box [um [expr {$x - 0.01}]] [um [expr {$y - 0.01}]] [um [expr {$x + 0.01}]] [um [expr {$y + 0.01}]]
@@ -191,8 +191,8 @@ proc stage_has {layer x y} {
     return $found
 }
 
-proc stage_layer {name} {
-    lassign [stage_label $name] x1 y1 x2 y2
+proc label_layer {name} {
+    lassign [read_label $name] x1 y1 x2 y2
     foreach layer {metal2 metal3 metal4 metal1 locali} {
         select clear
         box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -412,12 +412,12 @@ proc draw_delay_core {} {
     select clear
     set W [magic::i2u [expr {$sx2 - $sx1}]]
     set H [magic::i2u [expr {$sy2 - $sy1}]]
-    set yP [expr {([lindex [stage_label outp] 1] + [lindex [stage_label outp] 3]) / 2.0}]
-    set yN [expr {([lindex [stage_label outn] 1] + [lindex [stage_label outn] 3]) / 2.0}]
-    lassign [stage_label vtune] vx1 vy1 vx2 vy2
+    set yP [expr {([lindex [read_label outp] 1] + [lindex [read_label outp] 3]) / 2.0}]
+    set yN [expr {([lindex [read_label outn] 1] + [lindex [read_label outn] 3]) / 2.0}]
+    lassign [read_label vtune] vx1 vy1 vx2 vy2
     set yV [expr {($vy1 + $vy2) / 2.0}]
-    set tune_layer [stage_layer vtune]
-    lassign [stage_label ibias] bx1 by1 bx2 by2
+    set tune_layer [label_layer vtune]
+    lassign [read_label ibias] bx1 by1 bx2 by2
     set xB [expr {($bx1 + $bx2) / 2.0}]
     puts "delay_core: ap_stage W $W H $H yP $yP yN $yN vtune $tune_layer at $yV ibias x $xB"
 
@@ -425,7 +425,7 @@ proc draw_delay_core {} {
     global column_at
     set reach [expr {$column_at(gate) + 0.2}]
     foreach {x y} [list $reach $yP $reach $yN [expr {$W - $reach}] $yP [expr {$W - $reach}] $yN $xB [expr {$H - 0.05}]] {
-        if {![stage_has metal2 $x $y]} { error "ap_stage has no metal2 stub at ($x, $y)" }
+        if {![has_paint metal2 $x $y]} { error "ap_stage has no metal2 stub at ($x, $y)" }
     }
 
     # floorplan
