@@ -352,7 +352,6 @@ proc bias_head {tag p yr s} {
 proc dummy_stage {tag xd yr s top stub_p stub_n ib} {
     foreach side {p n} stub [list $stub_p $stub_n] gate_x [list [expr {$xd + 2.4}] [expr {$xd + 3.2}]] \
             base {15.76 2.0} {
-        hwire metal2 $xd [expr {$xd + 3.5}] $stub 0.5
         set f [group ${tag}_f$side L10 4 [expr {$xd + 4.1}] [expr {$yr + $s * ($base + 5.63)}] $s]
         set k [group ${tag}_s$side N8 10 [expr {$xd + 12.0}] [expr {$yr + $s * ($base + 4.63)}] $s]
 
@@ -482,10 +481,11 @@ proc draw_delay_core {} {
         pin $name metal2 0 [expr {$y - 0.25}] 0.5 [expr {$y + 0.25}]
     }
 
-    # line taps
+    # line taps, with the last output's stubs carried past the stage for its n-side tap and the dummy
     set bus $line_bus
     set yp [expr {$YL + $yP}]
     set yn [expr {$YL + $yN}]
+    foreach y [list $yp $yn] { hwire metal2 $XE [expr {$XE + 3.5}] $y 0.5 }
     foreach j {0 1 2 3 4} dummy {0 1 0 1 0} {
         set xj [expr {$X0 + $j * $W}]
         column t${j}p $xj -1 $ytop 1 $yp $dummy
@@ -513,6 +513,7 @@ proc draw_delay_core {} {
     set bus $rep_bus
     set yp [expr {$YL - $yP}]
     set yn [expr {$YL - $yN}]
+    foreach y [list $yp $yn] { hwire metal2 $XR [expr {$XR + 3.5}] $y 0.5 }
     foreach j {0 1 2} dummy {1 1 0} {
         set xj [expr {$X0 + $j * $W}]
         column rt${j}p $xj -1 $ybot -1 $yp $dummy
