@@ -171,13 +171,25 @@ proc guard_out {g x} {
 
 # stage cell
 
-proc read_label {name} {
-    load ap_stage
-    box 0 0 0 0
-    findlabel $name
-    if {[box values] eq {0 0 0 0}} { error "ap_stage has no label $name" }
-    lassign [box values] x1 y1 x2 y2
-    return [list [magic::i2u $x1] [magic::i2u $y1] [magic::i2u $x2] [magic::i2u $y2]]
+# The stage's ports are read from its saved .mag: the layer and box of each label, in um.
+proc stage_ports {path} {
+    set scale 0.01
+    set ports [dict create]
+    set file [open $path]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line all num den]} {
+            set scale [expr {0.01 * $num / $den}]
+        } elseif {[regexp {^[rf]label (\S+) .*?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line \
+                all layer x1 y1 x2 y2 name]} {
+            dict set ports $name [list $layer [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    close $file
+    foreach name {inp inn outp outn vtune ibias vdd vss} {
+        if {![dict exists $ports $name]} { error "ap_stage has no label $name" }
+    }
+    return $ports
 }
 
 # true where the stage cell holds paint of layer at (x, y)
@@ -189,17 +201,6 @@ proc has_paint {layer x y} {
     set found [expr {[llength [lindex [what -list] 0]] > 0}]
     select clear
     return $found
-}
-
-proc label_layer {name} {
-    lassign [read_label $name] x1 y1 x2 y2
-    foreach layer {metal2 metal3 metal4 metal1 locali} {
-        select clear
-        box [um $x1] [um $y1] [um $x2] [um $y2]
-        select area $layer
-        if {[llength [lindex [what -list] 0]] > 0} { select clear; return $layer }
-    }
-    error "no metal under the ap_stage label $name"
 }
 
 # one junction's tap columns
@@ -404,20 +405,24 @@ proc dummy_stage {tag xd yr s top stub_p stub_n ib} {
 proc draw_delay_core {} {
     global bus out
 
-    # stage interface, read from the drawn cell
+    # stage interface, read from the drawn cell: W and H from the vdd rail, which spans the cell
+    set ports [stage_ports [file join $out ap_stage.mag]]
+    lassign [dict get $ports vdd] layer x1 y1 W H
+    lassign [dict get $ports outp] layer x1 y1 x2 y2
+    set yP [expr {($y1 + $y2) / 2.0}]
+    lassign [dict get $ports outn] layer x1 y1 x2 y2
+    set yN [expr {($y1 + $y2) / 2.0}]
+    lassign [dict get $ports vtune] tune_layer vx1 vy1 vx2 vy2
+    set yV [expr {($vy1 + $vy2) / 2.0}]
+    lassign [dict get $ports ibias] layer bx1 by1 bx2 by2
+    set xB [expr {($bx1 + $bx2) / 2.0}]
     load ap_stage
     select top cell
     lassign [box values] sx1 sy1 sx2 sy2
     select clear
-    set W [magic::i2u [expr {$sx2 - $sx1}]]
-    set H [magic::i2u [expr {$sy2 - $sy1}]]
-    set yP [expr {([lindex [read_label outp] 1] + [lindex [read_label outp] 3]) / 2.0}]
-    set yN [expr {([lindex [read_label outn] 1] + [lindex [read_label outn] 3]) / 2.0}]
-    lassign [read_label vtune] vx1 vy1 vx2 vy2
-    set yV [expr {($vy1 + $vy2) / 2.0}]
-    set tune_layer [label_layer vtune]
-    lassign [read_label ibias] bx1 by1 bx2 by2
-    set xB [expr {($bx1 + $bx2) / 2.0}]
+    set sx1 [magic::i2u $sx1]
+    set sy1 [magic::i2u $sy1]
+    set sy2 [magic::i2u $sy2]
     puts "delay_core: ap_stage W $W H $H yP $yP yN $yN vtune $tune_layer at $yV ibias x $xB"
 
     # the gate wires drop their vias on the stubs, and the mirror meets ibias at the top edge
@@ -442,14 +447,17 @@ proc draw_delay_core {} {
     box 0 0 0 0
 
     # stages, the line above the shared vss rail and the replica mirrored below it
+    # getcell puts the cell's bounding box at the box, and upsidedown turns it about its centre
     for {set k 1} {$k <= 4} {incr k} {
-        box [um [expr {$X0 + ($k - 1) * $W}]] [um $YL] [um [expr {$X0 + ($k - 1) * $W}]] [um $YL]
+        set x [expr {$X0 + ($k - 1) * $W + $sx1}]
+        box [um $x] [um [expr {$YL + $sy1}]] [um $x] [um [expr {$YL + $sy1}]]
         getcell ap_stage
         identify xs$k
         select clear
     }
     for {set k 1} {$k <= 2} {incr k} {
-        box [um [expr {$X0 + ($k - 1) * $W}]] [um $ybot] [um [expr {$X0 + ($k - 1) * $W}]] [um $ybot]
+        set x [expr {$X0 + ($k - 1) * $W + $sx1}]
+        box [um $x] [um [expr {$YL - $sy2}]] [um $x] [um [expr {$YL - $sy2}]]
         getcell ap_stage
         identify xrs$k
         upsidedown
@@ -538,13 +546,21 @@ proc draw_delay_core {} {
     set tune_top [expr {$YL + $yV}]
     set tune_bottom [expr {$YL - $yV}]
     set level [string index $tune_layer end]
-    foreach y [list $tune_top $tune_bottom] {
-        rect $tune_layer [expr {$xv - 0.2}] [expr {$y - ($vy2 - $vy1) / 2.0}] $X0 [expr {$y + ($vy2 - $vy1) / 2.0}]
-        stack $xv $y $level 4
+    set half [expr {($vy2 - $vy1) / 2.0}]
+    if {$level >= 4} {
+        set join $tune_layer
+        set width [expr {2 * $half}]
+    } else {
+        set join metal4
+        set width 0.4
     }
-    vwire metal4 $xv $tune_bottom $tune_top
-    hwire metal4 0.2 $xv $YL
-    pin vtune metal4 0 [expr {$YL - 0.2}] 0.5 [expr {$YL + 0.2}]
+    foreach y [list $tune_top $tune_bottom] {
+        rect $tune_layer [expr {$xv - $width / 2.0}] [expr {$y - $half}] $X0 [expr {$y + $half}]
+        if {$level < 4} { stack $xv $y $level 4 }
+    }
+    vwire $join $xv $tune_bottom $tune_top $width
+    hwire $join [expr {$width / 2.0}] $xv $YL $width
+    pin vtune $join 0 [expr {$YL - $width / 2.0}] [expr {$width / 2.0}] [expr {$YL + $width / 2.0}]
 
     # vss and vdd straps at the left edge
     rect metal3 1.0 [dict get $rep_bus vss] 3.0 [dict get $line_bus vss]
@@ -578,20 +594,28 @@ proc draw_delay_core {} {
 # run
 
 # Every cell is drawn afresh: a .mag left from an earlier run would be loaded and drawn over.
+# The stage's file is read and evaluated rather than sourced, because its own guard for a run
+# alone tests the name of the script being sourced.
 file mkdir $out
 foreach old [glob -nocomplain -directory $out *.mag *.gds] { file delete $old }
 if {[catch {
     set stage [file join $root layout ap_stage.tcl]
     if {[info exists env(DELAY_CORE_STAGE)]} { set stage $env(DELAY_CORE_STAGE) }
-    source $stage
-    cd $out
+    set file [open $stage]
+    set text [read $file]
+    close $file
+    eval $text
     draw_ap_stage
     draw_delay_core
+
+    # write every cell under build/layout
     load delay_core
+    catch {cellname delete (UNNAMED)}
+    foreach cell [cellname list allcells] { cellname filepath $cell $out }
     writeall force
-    gds write delay_core
+    gds write [file join $out delay_core.gds]
     load ap_stage
-    gds write ap_stage
+    gds write [file join $out ap_stage.gds]
 } message]} {
     puts stderr "delay_core.tcl: $message"
     puts stderr $errorInfo
