@@ -423,7 +423,8 @@ proc draw_delay_core {} {
     set sx1 [magic::i2u $sx1]
     set sy1 [magic::i2u $sy1]
     set sy2 [magic::i2u $sy2]
-    puts "delay_core: ap_stage W $W H $H yP $yP yN $yN vtune $tune_layer at $yV ibias x $xB"
+    puts [format "delay_core: ap_stage W %.2f H %.2f yP %.2f yN %.2f vtune %s at %.2f ibias x %.2f" \
+        $W $H $yP $yN $tune_layer $yV $xB]
 
     # the gate wires drop their vias on the stubs, and the mirror meets ibias at the top edge
     global column_at
