@@ -2,13 +2,13 @@
 
 # grid and shapes
 
-proc stage_i {um} {
+proc stage_internal {um} {
     return [expr {int(round($um * 200.0))}]
 }
 
 proc stage_box {x1 y1 x2 y2} {
-    box values [stage_i [expr {min($x1, $x2)}]]i [stage_i [expr {min($y1, $y2)}]]i \
-        [stage_i [expr {max($x1, $x2)}]]i [stage_i [expr {max($y1, $y2)}]]i
+    box values [stage_internal [expr {min($x1, $x2)}]]i [stage_internal [expr {min($y1, $y2)}]]i \
+        [stage_internal [expr {max($x1, $x2)}]]i [stage_internal [expr {max($y1, $y2)}]]i
 }
 
 proc stage_rect {layer x1 y1 x2 y2} {
@@ -27,12 +27,6 @@ proc stage_wire {layer w x1 y1 x2 y2} {
         stage_rect $layer [expr {$x2 - $h}] [expr {min($y1, $y2) - $h}] \
             [expr {$x2 + $h}] [expr {max($y1, $y2) + $h}]
     }
-}
-
-# A wire that goes vertical first.
-proc stage_wirev {layer w x1 y1 x2 y2} {
-    stage_wire $layer $w $x1 $y1 $x1 $y2
-    stage_wire $layer $w $x1 $y2 $x2 $y2
 }
 
 # vias through the kit's own generators; a box larger than one cut becomes an array
@@ -57,13 +51,6 @@ proc stage_via {kind x y {w 0} {h 0}} {
     }
 }
 
-# A stack from metal1 up to metal n at one point.
-proc stage_stack {top x y} {
-    stage_via via1 $x $y
-    if {$top >= 3} {stage_via via2 $x $y}
-    if {$top >= 4} {stage_via via3 $x $y}
-}
-
 # devices
 
 # Places a kit device with its own origin at (x, y) and keeps its contact shapes, which the
@@ -78,15 +65,17 @@ proc stage_device {name type x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$type $name {*}$args
     set cell [instance list celldef $name]
-    cellname filepath $cell $stage_dir
     pushstack $cell
     select top cell
     set own [box values]
-    save
+    if {![info exists stage_shapes($cell)]} {
+        cellname filepath $cell $stage_dir
+        save
+    }
     popstack
     select cell $name
-    set llx [expr {[stage_i $x] + [lindex $own 0]}]
-    set lly [expr {[stage_i $y] + [lindex $own 1]}]
+    set llx [expr {[stage_internal $x] + [lindex $own 0]}]
+    set lly [expr {[stage_internal $y] + [lindex $own 1]}]
     move to ${llx}i ${lly}i
     if {$flip} {sideways}
     select clear
@@ -254,12 +243,34 @@ proc draw_ap_stage {} {
     file mkdir $stage_dir
 
     set width 60.0
-    set height 43.5
+    set height 46.0
     set xc [expr {$width / 2.0}]
+    set xleft 2.3
+    set xright [expr {$width - 2.3}]
+
+    # rows above the band
+    set ynegative 22.7
+    set yfollower 24.0
+    set ytie 27.1
+    set ylevel 31.8
+    set ysource 40.2
+    set yvtune 44.9
+
+    # band of tracks, metal3: inn, outn, inp, outp from the bottom, so that neither pair
+    # of a differential signal runs side by side
+    set tinn 15.9
+    set toutn 16.9
+    set tinp 17.9
+    set toutp 18.9
+    set yn $tinn
+    set yp $tinp
+
+    # follower outputs cross the centre line above the band, drvp low and drvn high
+    set ydrvp 19.9
+    set ydrvn 20.6
 
     load ap_stage -silent
     box values 0 0 0 0
-    snap internal
 
     # rails with a substrate tie under vss
     stage_rect metal1 0 0 $width 1.0
@@ -268,14 +279,9 @@ proc draw_ap_stage {} {
     sky130::subconn_draw
     stage_via mcon $xc 0.5 [expr {$width - 3.0}] 0.17
 
-    # band of tracks between the pair and the followers, metal3
-    set tn2 15.3
-    set yn 16.1
-    set yp 16.9
-
     # shared devices on the centre line
     stage_device xrs sky130_fd_pr__res_high_po_2p85 $xc 8.0 w 2.85 l 7.255 guard 0
-    stage_device xmpd sky130_fd_pr__pfet_01v8 $xc 37.7 w 5 l 0.5 nf 4 guard 1 topc 0 botc 1
+    stage_device xmpd sky130_fd_pr__pfet_01v8 $xc $ysource w 5 l 0.5 nf 4 guard 1 topc 0 botc 1
     stage_device xmb sky130_fd_pr__nfet_01v8 [expr {$xc - 7.1}] 4.055 w 4 l 0.5 nf 2 guard 0 topc 1 botc 0
     stage_device xmpm sky130_fd_pr__nfet_01v8 [expr {$xc + 7.1}] 4.055 w 4 l 0.5 nf 2 guard 0 topc 1 botc 0
 
@@ -288,75 +294,78 @@ proc draw_ap_stage {} {
     }
 
     # bias diode, and ibias up to its stub on metal4
-    set xb [expr {$xc - 7.1}]
-    stage_wire metal2 0.3 $xb 3.9 $xb $ybias
-    stage_via via1 $xb $ybias
-    stage_via via2 $xb $ybias
-    stage_via via3 $xb $ybias
-    stage_wire metal4 0.3 $xb $ybias $xb 41.6
-    stage_via via3 $xb 41.6
-    stage_via via2 $xb 41.6
-    stage_wire metal2 0.3 $xb 41.6 $xb $height
+    set xbias [expr {$xc - 7.1}]
+    set ystub [expr {$yvtune - 0.8}]
+    stage_wire metal2 0.3 $xbias 3.9 $xbias $ybias
+    stage_via via1 $xbias $ybias
+    stage_via via2 $xbias $ybias
+    stage_via via3 $xbias $ybias
+    stage_wire metal4 0.3 $xbias $ybias $xbias $ystub
+    stage_via via3 $xbias $ystub
+    stage_via via2 $xbias $ystub
+    stage_wire metal2 0.3 $xbias $ystub $xbias [expr {$height - 0.15}]
 
     # pmos bias: diode at the top, mirror drain up on metal4
-    set ypb [lindex [stage_gates xmpd -1] 0 1]
-    stage_rect metal1 [expr {$xc - 10.2}] [expr {$ypb - 0.115}] [expr {$xc + 10.2}] [expr {$ypb + 0.115}]
+    set ypbias [lindex [stage_gates xmpd -1] 0 1]
+    set ydiode [expr {$ysource - 1.2}]
+    stage_rect metal1 [expr {$xc - 10.2}] [expr {$ypbias - 0.115}] [expr {$xc + 10.2}] [expr {$ypbias + 0.115}]
     stage_stripes_to xmpd 0 [expr {$height - 0.5}]
-    foreach x [stage_stripe_strap xmpd 1 36.5 0.4] {
-        stage_wire metal2 0.3 $x 36.5 $x $ypb
-        stage_via via1 $x $ypb
+    foreach x [stage_stripe_strap xmpd 1 $ydiode 0.4] {
+        stage_wire metal2 0.3 $x $ydiode $x $ypbias
+        stage_via via1 $x $ypbias
     }
-    set xm [expr {$xc + 7.1}]
-    stage_via via2 $xm 3.9
-    stage_via via3 $xm 3.9
-    stage_wire metal4 0.3 $xm 3.9 $xm $ypb
-    stage_via via3 $xm $ypb
-    stage_via via2 $xm $ypb
-    stage_via via1 $xm $ypb
+    set xmirror [expr {$xc + 7.1}]
+    stage_via via2 $xmirror 3.9
+    stage_via via3 $xmirror 3.9
+    stage_wire metal4 0.3 $xmirror 3.9 $xmirror $ypbias
+    stage_via via3 $xmirror $ypbias
+    stage_via via2 $xmirror $ypbias
+    stage_via via1 $xmirror $ypbias
 
     # vss up the centre line to the pmos followers and the MOS capacitors, with a second
     # substrate tie for the followers and the negative capacitance (LU.2)
+    set yvss [expr {$ylevel + 1.2}]
     stage_via via1 $xc 0.5
-    stage_wire metal2 0.3 $xc 0.5 $xc 30.5
-    stage_box [expr {$xc - 3.0}] 24.45 [expr {$xc + 3.0}] 24.75
+    stage_wire metal2 0.3 $xc 0.5 $xc $yvss
+    stage_box [expr {$xc - 3.0}] [expr {$ytie - 0.15}] [expr {$xc + 3.0}] [expr {$ytie + 0.15}]
     sky130::subconn_draw
-    stage_via mcon $xc 24.6
-    stage_via via1 $xc 24.6
+    stage_via mcon $xc $ytie
+    stage_via via1 $xc $ytie
 
     # degeneration resistor: srcp on its top head, srcn on its bottom head
     set heads [lsort -real -index 1 [stage_shapes xrs xpolycontact]]
     set ylow [expr {([lindex $heads 0 1] + [lindex $heads 0 3]) / 2.0}]
     set yhigh [expr {([lindex $heads 1 1] + [lindex $heads 1 3]) / 2.0}]
 
-    # band of tracks, metal3, and the stubs on metal2
-    set xl 2.3
-    set xr [expr {$width - 2.3}]
-    stage_wire metal3 0.3 $xl $yp [expr {$xc - 8.9}] $yp
-    stage_wire metal3 0.3 [expr {$xc - 0.6}] $yp $xr $yp
-    stage_wire metal3 0.3 $xl $yn [expr {$xc + 8.9}] $yn
-    stage_wire metal3 0.3 [expr {$xc - 22.5}] $tn2 $xr $tn2
-    foreach {x y} [list $xl $yp $xl $yn $xr $yp $xr $tn2] {
+    # stubs on metal2, the outputs stepping down from their tracks at the right edge
+    foreach {y x1 x2} [list $yp 0 [expr {$xleft + 0.2}] $yn 0 [expr {$xleft + 0.2}] \
+            $yp [expr {$xright - 0.2}] $width $yn [expr {$xright - 0.2}] $width] {
+        stage_rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    }
+    foreach {x y} [list $xleft $tinn $xleft $tinp $xright $toutn $xright $toutp] {
         stage_via via2 $x $y
     }
-    stage_rect metal2 0 [expr {$yp - 0.25}] [expr {$xl + 0.2}] [expr {$yp + 0.25}]
-    stage_rect metal2 0 [expr {$yn - 0.25}] [expr {$xl + 0.2}] [expr {$yn + 0.25}]
-    stage_rect metal2 [expr {$xr - 0.2}] [expr {$yp - 0.25}] $width [expr {$yp + 0.25}]
-    stage_rect metal2 [expr {$xr - 0.2}] [expr {$yn - 0.25}] $width [expr {$yn + 0.25}]
-    stage_wire metal2 0.3 $xr $tn2 $xr $yn
+    stage_wire metal2 0.3 $xright $toutn $xright $yn
+    stage_wire metal2 0.3 $xright $toutp $xright $yp
 
     # vtune on metal5 across the top
-    set yv 42.4
-    stage_rect metal5 0 [expr {$yv - 0.8}] $width [expr {$yv + 0.8}]
+    stage_rect metal5 0 [expr {$yvtune - 0.8}] $width [expr {$yvtune + 0.8}]
 
     # nwell joining the pmos bias diode to its mirrors
     set well [stage_extent xmpd nwell]
     stage_rect nwell [expr {$xc - 3.0}] [lindex $well 1] [expr {$xc + 3.0}] [lindex $well 3]
 
+    # leftmost point that each output track must reach
+    set reach(outn) [expr {$xc - 0.6}]
+    set reach(outp) [expr {$xc - 0.6}]
+
     foreach side {-1 1} {
         if {$side < 0} {
             set s p; set o n; set out outn; set flip -flip; set noflip ""
+            set tout $toutn; set tother $toutp; set tin $tinn; set ydrv $ydrvp; set yfdrv $ydrvn
         } else {
             set s n; set o p; set out outp; set flip ""; set noflip -flip
+            set tout $toutp; set tother $toutn; set tin $tinp; set ydrv $ydrvn; set yfdrv $ydrvp
         }
         set X [list apply {{xc side d} {expr {$xc + $side * $d}}} $xc $side]
 
@@ -369,7 +378,7 @@ proc draw_ap_stage {} {
             stage_stripe_strap $dev 1 3.9 0.4
         }
 
-        # pair
+        # pair, drain up to this side's output track
         stage_device xm$s sky130_fd_pr__nfet_01v8_lvt [{*}$X 4.0] 11.0 w 5 l 0.15 nf 2 guard 0
         set top [lindex [stage_gates xm$s 1] 0]
         set bottom [lindex [stage_gates xm$s -1] 0]
@@ -378,26 +387,25 @@ proc draw_ap_stage {} {
         stage_wire metal1 0.23 [lindex $bottom 0] [lindex $bottom 1] $xlink [lindex $bottom 1]
         stage_stripe_strap xm$s 0 9.3 0.4
         stage_wire metal2 0.3 [{*}$X 4.48] 9.3 [{*}$X 4.48] 3.9
-        set xd [lindex [stage_xs xm$s 1] 0]
-        stage_via via1 $xd 12.4 0.26 1.2
+        set xdrain [lindex [stage_xs xm$s 1] 0]
+        stage_via via1 $xdrain 12.4 0.26 1.2
+        stage_wire metal2 0.3 $xdrain 12.4 $xdrain $tout
+        stage_via via2 $xdrain $tout
         if {$side < 0} {
-            stage_wire metal2 0.3 $xd 12.4 $xd $tn2
-            stage_via via2 $xd $tn2
             stage_wire metal1 0.3 [{*}$X 3.52] $yhigh $xc $yhigh
         } else {
-            stage_wire metal2 0.3 $xd 12.4 $xd $yp
-            stage_via via2 $xd $yp
             stage_via via1 [expr {$xc + 0.7}] $ylow
             stage_wire metal2 0.3 [expr {$xc + 0.7}] $ylow [{*}$X 3.21] 3.9
         }
 
         # gatep from the level follower down to the pair
+        set ygate [expr {$ylevel - 1.8}]
         stage_via via1 $xlink [lindex $top 1]
-        stage_wire metal2 0.3 $xlink [lindex $top 1] $xlink 27.5
+        stage_wire metal2 0.3 $xlink [lindex $top 1] $xlink $ygate
 
         # negative capacitance: drain to this side's output, gate to the other's
-        stage_device xmnc$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 1.6] 20.2 w 3 l 0.15 nf 1 guard 0
-        stage_device xmcc$o sky130_fd_pr__nfet_01v8 [{*}$X 4.3] 20.2 w 4 l 2.1 nf 1 guard 0
+        stage_device xmnc$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 1.6] $ynegative w 3 l 0.15 nf 1 guard 0
+        stage_device xmcc$o sky130_fd_pr__nfet_01v8 [{*}$X 4.3] $ynegative w 4 l 2.1 nf 1 guard 0
         set stripes [stage_stripes xmnc$o]
         if {$side < 0} {
             set drain [lindex $stripes 0 0]; set source [lindex $stripes 1 0]
@@ -406,6 +414,8 @@ proc draw_ap_stage {} {
         }
         set ydrain [expr {[lindex $stripes 0 1] + 0.3}]
         stage_via via1 $drain $ydrain
+        stage_wire metal2 0.3 $drain $ydrain $drain $tout
+        stage_via via2 $drain $tout
         set pad [lindex [stage_gates xmnc$o 1] 0]
         stage_rect metal1 [expr {[lindex $pad 0] - 0.25}] [expr {[lindex $pad 1] - 0.115}] \
             [expr {[lindex $pad 0] + 0.25}] [expr {[lindex $pad 1] + 0.115}]
@@ -413,144 +423,128 @@ proc draw_ap_stage {} {
         set xgate [{*}$X 0.6]
         stage_wire metal1 0.23 [lindex $gate 0] [lindex $gate 1] $xgate [lindex $gate 1]
         stage_via via1 $xgate [lindex $gate 1]
-        if {$side < 0} {
-            stage_wire metal2 0.3 $drain $ydrain $drain $tn2
-            stage_via via2 $drain $tn2
-            stage_wire metal2 0.3 $xgate [lindex $gate 1] $xgate $yp
-            stage_via via2 $xgate $yp
-        } else {
-            stage_wire metal2 0.3 $drain $ydrain $drain $yp
-            stage_via via2 $drain $yp
-            stage_wire metal2 0.3 $xgate [lindex $gate 1] $xgate $tn2
-            stage_via via2 $xgate $tn2
-        }
+        stage_wire metal2 0.3 $xgate [lindex $gate 1] $xgate $tother
+        stage_via via2 $xgate $tother
 
         # its source node: tail, MOS capacitor gate and pair source on metal2 and metal3
-        set ync [expr {[lindex $stripes 0 2] - 0.3}]
-        stage_via via1 $source $ync
-        stage_via via2 $source $ync
-        set xnc [{*}$X 5.94]
-        stage_wire metal3 0.3 $source $ync $xnc $ync
-        stage_via via2 $xnc $ync
+        set yncn [expr {[lindex $stripes 0 2] - 0.3}]
+        stage_via via1 $source $yncn
+        stage_via via2 $source $yncn
+        set xncn [{*}$X 5.94]
+        stage_wire metal3 0.3 $source $yncn $xncn $yncn
+        stage_via via2 $xncn $yncn
         set xtail [lindex [stage_xs xmnct$o 1] 0]
-        stage_wire metal2 0.3 $xnc $ync $xnc 2.6
-        stage_wire metal2 0.3 $xnc 2.6 $xtail 3.9
+        stage_wire metal2 0.3 $xncn $yncn $xncn 2.6
+        stage_wire metal2 0.3 $xncn 2.6 $xtail 3.9
         set cap [lindex [stage_gates xmcc$o -1] 0]
-        stage_wire metal1 0.23 [lindex $cap 0] [lindex $cap 1] $xnc [lindex $cap 1]
-        stage_via via1 $xnc [lindex $cap 1]
+        stage_wire metal1 0.23 [lindex $cap 0] [lindex $cap 1] $xncn [lindex $cap 1]
+        stage_via via1 $xncn [lindex $cap 1]
 
         # MOS capacitor plates to vss on metal3
         set plates {}
         foreach r [stage_stripes xmcc$o] {
             lappend plates [lindex $r 0]
-            stage_via via1 [lindex $r 0] 20.2
-            stage_via via2 [lindex $r 0] 20.2
+            stage_via via1 [lindex $r 0] $ynegative
+            stage_via via2 [lindex $r 0] $ynegative
         }
-        stage_wire metal3 0.3 $xc 20.2 [lindex $plates [expr {$side < 0 ? 0 : 1}]] 20.2
-        stage_via via2 $xc 20.2
+        stage_wire metal3 0.3 $xc $ynegative [lindex $plates [expr {$side < 0 ? 0 : 1}]] $ynegative
+        stage_via via2 $xc $ynegative
 
-        # input follower
-        stage_device xmf$s sky130_fd_pr__nfet_01v8_lvt [{*}$X 8.9] 21.5 w 5 l 0.15 nf 8 guard 0
-        set xout [{*}$X 11.3]
-        set ylow_gate [stage_gate_strap xmf$s -1]
-        set yhigh_gate [stage_gate_strap xmf$s 1]
-        stage_wire metal1 0.23 [lindex [stage_gates xmf$s -1] [expr {$side < 0 ? 0 : "end"}] 0] $ylow_gate $xout $yhigh_gate
-        stage_wire metal1 0.23 [lindex [stage_gates xmf$s 1] [expr {$side < 0 ? 0 : "end"}] 0] $yhigh_gate $xout $yhigh_gate
-        set xin [{*}$X 8.9]
-        stage_via via1 $xin $ylow_gate
-        if {$side < 0} {
-            stage_via via2 $xin $yp
-            stage_wire metal2 0.3 $xin $yp $xin $ylow_gate
-        } else {
-            stage_via via2 $xin $yn
-            stage_wire metal2 0.3 $xin $yn $xin $ylow_gate
-        }
-        stage_stripe_strap xmf$s 1 20.0 0.4 [{*}$X 6.4] [{*}$X 6.4]
-        stage_stripe_strap xmf$s 0 22.8 0.4 $xout $xout
+        # Each input follower sits on the side of the other polarity's output, so that a
+        # stage's output and the next stage's input on each polarity add up to the same
+        # length of track. Its output crosses back over the centre line.
+        stage_device xmf$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 8.9] $yfollower w 5 l 0.15 nf 8 guard 0
+        set xvdd [{*}$X 11.3]
+        set ylow_strap [stage_gate_strap xmf$o -1]
+        set yhigh_strap [stage_gate_strap xmf$o 1]
+        stage_wire metal1 0.23 [lindex [stage_gates xmf$o -1] [expr {$side < 0 ? 0 : "end"}] 0] $ylow_strap $xvdd $yhigh_strap
+        stage_wire metal1 0.23 [lindex [stage_gates xmf$o 1] [expr {$side < 0 ? 0 : "end"}] 0] $yhigh_strap $xvdd $yhigh_strap
+        set xgate [{*}$X 8.9]
+        stage_via via1 $xgate $ylow_strap
+        stage_via via2 $xgate $tin
+        stage_wire metal2 0.3 $xgate $tin $xgate $ylow_strap
+        set ystrap [expr {$yfollower - 1.5}]
+        set xs [stage_stripe_strap xmf$o 1 $ystrap 0.4]
+        set xcross [lindex $xs [expr {$side < 0 ? "end" : 0}]]
+        stage_wire metal2 0.3 $xcross $ystrap $xcross $yfdrv
+        stage_via via2 $xcross $yfdrv
+        stage_wire metal3 0.3 $xcross $yfdrv [expr {$xc - $side * 9.8}] $yfdrv
+        stage_stripe_strap xmf$o 0 [expr {$yfollower + 1.3}] 0.4 $xvdd $xvdd
 
         # vdd down to the follower drains and the loads
-        stage_wire metal2 0.3 $xout 14.3 $xout [expr {$height - 0.5}]
-        stage_via via1 $xout [expr {$height - 0.5}]
+        stage_wire metal2 0.3 $xvdd 14.3 $xvdd [expr {$height - 0.5}]
+        stage_via via1 $xvdd [expr {$height - 0.5}]
 
-        # drvp to the level follower's gate
-        set xdrv [{*}$X 6.4]
-        stage_device xmg$s sky130_fd_pr__pfet_01v8 [{*}$X 4.0] 29.3 w 5 l 0.15 nf 8 guard 1
-        set gl [stage_gate_strap xmg$s -1 $xdrv $xdrv]
-        set gh [stage_gate_strap xmg$s 1 $xdrv $xdrv]
-        stage_via via1 $xdrv $gl
-        stage_via via1 $xdrv $gh
-        stage_wire metal2 0.3 $xdrv 20.0 $xdrv $gh
+        # drvp from the other side's follower to the level follower's gate
+        set xdrive [{*}$X 6.4]
+        stage_device xmg$s sky130_fd_pr__pfet_01v8 [{*}$X 4.0] $ylevel w 5 l 0.15 nf 8 guard 1
+        set ylow_pad [stage_gate_strap xmg$s -1 $xdrive $xdrive]
+        set yhigh_pad [stage_gate_strap xmg$s 1 $xdrive $xdrive]
+        stage_via via1 $xdrive $ylow_pad
+        stage_via via1 $xdrive $yhigh_pad
+        stage_via via2 $xdrive $ydrv
+        stage_wire metal2 0.3 $xdrive $ydrv $xdrive $yhigh_pad
 
         # level follower: gatep strap low, vss strap high, body to gatep
-        stage_stripe_strap xmg$s 1 27.5 0.4
-        stage_stripe_strap xmg$s 0 30.5 0.4 $xc $xc
+        stage_stripe_strap xmg$s 1 $ygate 0.4
+        stage_stripe_strap xmg$s 0 [expr {$ylevel + 1.2}] 0.4 $xc $xc
         set ring [lindex [lsort -real -index 1 [stage_shapes xmg$s nsubdiffcont]] 0]
         set yring [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
         set xring [{*}$X 4.0]
         stage_via mcon $xring $yring
         stage_via via1 $xring $yring
-        stage_wire metal2 0.3 $xring $yring $xring 27.5
+        stage_wire metal2 0.3 $xring $yring $xring $ygate
 
         # pmos current source: vdd to the rail, gatep down on metal3
-        stage_device xmc$s sky130_fd_pr__pfet_01v8 [{*}$X 6.6] 37.7 w 5 l 0.5 nf 8 guard 1 topc 0 botc 1
+        stage_device xmc$s sky130_fd_pr__pfet_01v8 [{*}$X 6.6] $ysource w 5 l 0.5 nf 8 guard 1 topc 0 botc 1
         stage_stripes_to xmc$s 0 [expr {$height - 0.5}]
         set ring [lindex [lsort -real -index 1 [stage_shapes xmc$s nsubdiffcont]] end]
         set yring [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
         foreach x [stage_xs xmc$s 0] {
             stage_via mcon $x $yring
         }
-        stage_stripe_strap xmc$s 1 36.5 0.4 $xlink $xlink
-        stage_via via2 $xlink 36.5
-        stage_wire metal3 0.3 $xlink 36.5 $xlink 27.5
-        stage_via via2 $xlink 27.5
+        stage_stripe_strap xmc$s 1 $ydiode 0.4 $xlink $xlink
+        stage_via via2 $xlink $ydiode
+        stage_wire metal3 0.3 $xlink $ydiode $xlink $ygate
+        stage_via via2 $xlink $ygate
 
-        # loads: vdd on the first unit's top head, the output on the second's
-        stage_device xrd$o sky130_fd_pr__res_high_po_2p85 [{*}$X 13.5] 11.2 w 2.85 l 4.215 guard 0
-        stage_device xrd${o}2 sky130_fd_pr__res_high_po_2p85 [{*}$X 17.0] 11.2 w 2.85 l 4.215 guard 0
+        # loads beside the pair: vdd on the outer unit's top head, the output on the inner's
+        stage_device xrd$o sky130_fd_pr__res_high_po_2p85 [{*}$X 10.9] 11.2 w 2.85 l 4.215 guard 0
+        stage_device xrd${o}2 sky130_fd_pr__res_high_po_2p85 [{*}$X 7.5] 11.2 w 2.85 l 4.215 guard 0
         set ytop [lindex [stage_centre xrd$o xpolycontact 1] 1]
         set ybot [lindex [stage_centre xrd$o xpolycontact 0] 1]
-        stage_wire metal1 0.6 [{*}$X 13.5] $ybot [{*}$X 17.0] $ybot
-        stage_via via1 [{*}$X 13.5] $ytop
-        stage_wire metal2 0.3 [{*}$X 13.5] $ytop $xout $ytop
-        set xo [{*}$X 17.0]
-        stage_via via1 $xo $ytop
-        stage_via via2 $xo $ytop
-        if {$side < 0} {
-            stage_wire metal3 0.3 $xo $ytop $xo $tn2
-        } else {
-            stage_wire metal2 0.3 $xo $ytop $xo $yp
-            stage_via via2 $xo $yp
-        }
+        stage_wire metal1 0.6 [{*}$X 10.9] $ybot [{*}$X 7.5] $ybot
+        stage_via via1 [{*}$X 10.9] $ytop
+        stage_wire metal2 0.4 [{*}$X 10.9] $ytop $xvdd $ytop
+        set xload [{*}$X 7.5]
+        stage_via via1 $xload $ytop
+        stage_wire metal2 0.3 $xload $ytop $xload $tout
+        stage_via via2 $xload $tout
 
-        # fixed tuning capacitor: bottom plate to this side's output
-        stage_device xcf$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 22.5] 11.0 {*}$flip w 3.52 l 3.52
-        set plate [stage_extent xcf$s metal3]
-        set xplate [{*}$X 22.5]
-        if {$side < 0} {
-            stage_wire metal3 0.3 $xplate [lindex $plate 3] $xplate $tn2
-        } else {
-            set xfree [expr {$xplate + 1.5}]
-            stage_via via2 $xfree 12.5
-            stage_wire metal2 0.3 $xfree 12.5 $xfree $yp
-            stage_via via2 $xfree $yp
-        }
+        # fixed tuning capacitor above the band, beside the follower: the varactor's gate feed
+        # passes its free bottom plate on the way down to the output track, and its top plate
+        # climbs to the series MIM's
+        stage_device xcf$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 14.5] 23.0 {*}$noflip w 3.52 l 3.52
+        set xfeed [{*}$X 13.0]
+        stage_via via2 $xfeed 23.0
+        set reach($out) [expr {min($reach($out), $xfeed)}]
+        stage_wire metal4 0.6 [{*}$X 15.2] 23.0 [{*}$X 15.2] 29.0
 
         # drvp spine on metal4: sink, follower, both MIM top plates
-        set xs4 [{*}$X 9.8]
+        set xspine [{*}$X 9.8]
         set xsink [{*}$X 12.0]
         stage_via via2 $xsink 3.9
         stage_via via3 $xsink 3.9
-        stage_wire metal4 0.3 $xsink 3.9 $xs4 26.5
-        stage_via via2 $xs4 20.0
-        stage_via via3 $xs4 20.0
-        set top4 [lindex [lsort -real -index 0 [stage_shapes xcf$s metal4]] [expr {$side < 0 ? "end" : 0}]]
-        stage_wire metal4 0.6 $xs4 11.0 $xplate 11.0
+        stage_wire metal4 0.3 $xsink 3.9 $xspine [expr {$ylevel - 2.8}]
+        stage_via via3 $xspine $ydrv
+        stage_wire metal3 0.3 $xspine $ydrv $xdrive $ydrv
 
         # series MIM over its varactor, its free bottom plate on the outer side
-        stage_device xcc$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 18.0] 33.0 {*}$flip w 15.73 l 15.73
-        # the varactor's eight fingers as two rows of four, each row in its own guard ring
-        stage_device xcv$s sky130_fd_pr__cap_var_lvt [{*}$X 18.0] 28.0 w 5 l 0.5 nf 4 guard 0
-        stage_device xcv${s}2 sky130_fd_pr__cap_var_lvt [{*}$X 18.0] 35.5 w 5 l 0.5 nf 4 guard 0
+        stage_device xcc$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 18.0] [expr {$ysource - 4.7}] {*}$flip w 15.73 l 15.73
+
+        # the varactor's eight fingers as two rows of four
+        stage_device xcv$s sky130_fd_pr__cap_var_lvt [{*}$X 18.0] [expr {$ylevel - 1.3}] w 5 l 0.5 nf 4 guard 0
+        stage_device xcv${s}2 sky130_fd_pr__cap_var_lvt [{*}$X 18.0] [expr {$ylevel + 6.2}] w 5 l 0.5 nf 4 guard 0
 
         # Each finger's well is carried 0.15 um past its gate poly, which the generator leaves at
         # 0.015 um and the kit's varactor rule (varac.5) wants at 0.15 um.
@@ -561,72 +555,70 @@ proc draw_ap_stage {} {
             }
         }
 
-        # varactor gates to the output
-        set rows {}
-        foreach r [concat [stage_shapes xcv$s polycont] [stage_shapes xcv${s}2 polycont]] {
-            lappend rows [format %.3f [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]]
-        }
-        set rows [lsort -unique -real $rows]
-        set xg [{*}$X 11.9]
-        set xv [{*}$X 24.6]
-        foreach y $rows {
-            stage_wire metal1 0.23 [{*}$X 23.4] $y $xg $y
-        }
-        stage_wire metal1 0.3 $xg [lindex $rows 0] $xg [lindex $rows end]
-        set xgo [{*}$X 15.25]
-        stage_via via1 $xgo [lindex $rows 0]
-        stage_wire metal2 0.3 $xgo [lindex $rows 0] $xgo $tn2
-        if {$side < 0} {
-            stage_via via2 $xgo $tn2
-        } else {
-            stage_wire metal2 0.3 $xgo $tn2 $xgo $yp
-            stage_via via2 $xgo $yp
-        }
-
-        # varactor wells on metal2 out to the MIM's free plate and the well resistor
+        # Varactor wiring. Each row's well contacts are joined on metal1 through the middle of
+        # its fingers, and its gate contacts by metal1 along both ends. The gate rows meet on a
+        # metal2 line over the innermost finger, which then runs down to the output track, so
+        # that the gate wiring lies over the wells (varp) rather than over the substrate.
+        set xwell [{*}$X 24.6]
         set wells {}
-        set contacts [concat [stage_shapes xcv$s nsubdiffcont] [stage_shapes xcv${s}2 nsubdiffcont]]
-        foreach r $contacts {
-            lappend wells [format %.3f [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]]
-        }
-        foreach y [lsort -unique -real $wells] {
-            foreach r $contacts {
-                if {abs(([lindex $r 1] + [lindex $r 3]) / 2.0 - $y) < 0.01} {
-                    stage_via via1 [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] $y
-                }
+        set rows {}
+        foreach dev [list xcv$s xcv${s}2] {
+            set yrow [lindex $stage_at($dev) 1]
+            lappend wells $yrow
+            lassign [stage_extent $dev nsubdiffcont] x1 y1 x2 y2
+            stage_rect metal1 $x1 [expr {$yrow - 0.4}] $x2 [expr {$yrow + 0.4}]
+            set xexit [expr {$side < 0 ? $x1 + 0.085 : $x2 - 0.085}]
+            stage_via via1 $xexit $yrow
+            stage_wire metal2 0.4 $xexit $yrow $xwell $yrow
+            foreach end {-1 1} {
+                set pads [stage_gates $dev $end]
+                set y [lindex $pads 0 1]
+                stage_wire metal1 0.23 [lindex $pads 0 0] $y [lindex $pads end 0] $y
+                stage_via via1 $xfeed $y
+                lappend rows $y
             }
-            stage_wire metal2 0.4 [{*}$X 12.6] $y $xv $y
         }
-        set wells [lsort -unique -real $wells]
-        stage_wire metal2 0.4 $xv [lindex $wells 0] $xv [lindex $wells end]
+        set rows [lsort -real $rows]
+        stage_wire metal2 0.3 $xfeed [lindex $rows end] $xfeed $tout
+        stage_via via2 $xfeed $tout
+
+        # the wells out to the series MIM's free bottom plate and to the well resistor
+        stage_wire metal2 0.4 $xwell [lindex $wells 0] $xwell [lindex $wells end]
         set xfree [{*}$X 25.9]
-        stage_wire metal2 0.4 $xv [lindex $wells end] $xfree [lindex $wells end]
+        stage_wire metal2 0.4 $xwell [lindex $wells end] $xfree [lindex $wells end]
         stage_via via2 $xfree [lindex $wells end]
 
         # well resistor, varp on the inner head, vtune on the outer
-        stage_device xrv$s sky130_fd_pr__res_high_po_0p35 [{*}$X 27.0] 32.0 w 0.35 l 15.94 nx 4 snake 1 guard 0
+        stage_device xrv$s sky130_fd_pr__res_high_po_0p35 [{*}$X 27.0] [expr {$ylevel + 2.7}] w 0.35 l 15.94 nx 4 snake 1 guard 0
         set heads [stage_shapes xrv$s xpolycontact]
-        set hin [lindex $heads [expr {$side < 0 ? "end" : 0}]]
-        set hout [lindex $heads [expr {$side < 0 ? 0 : "end"}]]
-        set xhin [expr {([lindex $hin 0] + [lindex $hin 2]) / 2.0}]
-        set yhin [expr {([lindex $hin 1] + [lindex $hin 3]) / 2.0}]
-        set xhout [expr {([lindex $hout 0] + [lindex $hout 2]) / 2.0}]
-        foreach head [list $hin $hout] {
+        set inner [lindex $heads [expr {$side < 0 ? "end" : 0}]]
+        set outer [lindex $heads [expr {$side < 0 ? 0 : "end"}]]
+        set xinner [expr {([lindex $inner 0] + [lindex $inner 2]) / 2.0}]
+        set yhead [expr {([lindex $inner 1] + [lindex $inner 3]) / 2.0}]
+        set xouter [expr {([lindex $outer 0] + [lindex $outer 2]) / 2.0}]
+        foreach head [list $inner $outer] {
             stage_rect locali {*}$head
-            stage_via mcon [expr {([lindex $head 0] + [lindex $head 2]) / 2.0}] $yhin 0.17 0.6
+            stage_via mcon [expr {([lindex $head 0] + [lindex $head 2]) / 2.0}] $yhead 0.17 0.6
         }
-        stage_via via1 $xhin $yhin
-        stage_wire metal2 0.4 $xhin $yhin $xv [lindex $wells 0]
+        stage_via via1 $xinner $yhead
+        stage_wire metal2 0.4 $xinner $yhead $xwell [lindex $wells 0]
         set xstack [{*}$X 26.9]
-        stage_wire metal1 0.3 $xhout $yhin $xhout 41.9
-        stage_via via1 $xhout 41.9
-        stage_wire metal2 0.3 $xhout 41.9 $xstack $yv
-        stage_rect metal4 [expr {$xstack - 0.75}] [expr {$yv - 0.75}] [expr {$xstack + 0.75}] [expr {$yv + 0.75}]
-        stage_via via2 $xstack $yv
-        stage_via via3 $xstack $yv
-        stage_box [expr {$xstack - 0.6}] [expr {$yv - 0.6}] [expr {$xstack + 0.6}] [expr {$yv + 0.6}]
+        set yturn [expr {$yvtune - 0.5}]
+        stage_wire metal1 0.3 $xouter $yhead $xouter $yturn
+        stage_via via1 $xouter $yturn
+        stage_wire metal2 0.3 $xouter $yturn $xstack $yvtune
+        stage_rect metal4 [expr {$xstack - 0.75}] [expr {$yvtune - 0.75}] [expr {$xstack + 0.75}] [expr {$yvtune + 0.75}]
+        stage_via via2 $xstack $yvtune
+        stage_via via3 $xstack $yvtune
+        stage_box [expr {$xstack - 0.6}] [expr {$yvtune - 0.6}] [expr {$xstack + 0.6}] [expr {$yvtune + 0.6}]
         sky130::via4_draw
     }
+
+    # the tracks themselves
+    stage_wire metal3 0.3 $xleft $tinn [expr {$xc - 8.9}] $tinn
+    stage_wire metal3 0.3 $xleft $tinp [expr {$xc + 8.9}] $tinp
+    stage_wire metal3 0.3 $reach(outn) $toutn $xright $toutn
+    stage_wire metal3 0.3 $reach(outp) $toutp $xright $toutp
 
     # ports
     stage_label vss metal1 0 0 $width 1.0
@@ -635,8 +627,8 @@ proc draw_ap_stage {} {
     stage_label inn metal2 0 [expr {$yn - 0.25}] 0.5 [expr {$yn + 0.25}]
     stage_label outp metal2 [expr {$width - 0.5}] [expr {$yp - 0.25}] $width [expr {$yp + 0.25}]
     stage_label outn metal2 [expr {$width - 0.5}] [expr {$yn - 0.25}] $width [expr {$yn + 0.25}]
-    stage_label ibias metal2 [expr {$xb - 0.15}] [expr {$height - 0.5}] [expr {$xb + 0.15}] $height
-    stage_label vtune metal5 0 [expr {$yv - 0.8}] $width [expr {$yv + 0.8}]
+    stage_label ibias metal2 [expr {$xbias - 0.15}] [expr {$height - 0.5}] [expr {$xbias + 0.15}] $height
+    stage_label vtune metal5 0 [expr {$yvtune - 0.8}] $width [expr {$yvtune + 0.8}]
 
     cellname filepath ap_stage $stage_dir
     save
