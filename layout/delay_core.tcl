@@ -349,23 +349,46 @@ proc bias_head {tag p yr s} {
 # the next stage's input on the last output: lvt followers, their m=10 sinks and the 2Ct MIMs
 
 # xd is the junction, yr the row's vss edge, s the direction into the row, top the row's vdd
-# rail (distance from yr), stubs the p and n stub heights, ib the bus y outside the row.
-proc dummy_stage {tag xd yr s top stub_p stub_n ib} {
+# rail (distance from yr), stubs the p and n stub heights, ib the bus y outside the row. The
+# inputs carry copies of a stage's own input tracks, whose x extents are given in tracks, so
+# that the last node of the line and of the replica sees the wiring of a real next stage. The
+# tracks take a band between the n and p halves, which the n-side vdd and the ib risers cross
+# on metal4. The p half stands 1 um clear of the band to keep its MIM 1.34 um from the tracks.
+proc dummy_stage {tag xd yr s top stub_p stub_n ib tracks} {
+    set dy_p [expr {$s * ($stub_p - $yr)}]
+    set dy_n [expr {$s * ($stub_n - $yr)}]
+    set band_low [expr {min($dy_p, $dy_n) - 0.8}]
+    set band_high [expr {max($dy_p, $dy_n) + 0.8}]
+    if {$band_low < 13.7 || $band_high + 12.3 > $top - 1.5} {
+        error "the stage's stubs leave no room for the dummy stage's halves"
+    }
+    set yrail [expr {$yr + $s * ($top - 0.5)}]
     foreach side {p n} stub [list $stub_p $stub_n] gate_x [list [expr {$xd + 2.4}] [expr {$xd + 3.2}]] \
-            base {15.76 2.0} {
+            base [list [expr {$band_high + 1.0}] 2.0] {
         set f [group ${tag}_f$side L10 4 [expr {$xd + 4.1}] [expr {$yr + $s * ($base + 5.63)}] $s]
         set k [group ${tag}_s$side N8 10 [expr {$xd + 12.0}] [expr {$yr + $s * ($base + 4.63)}] $s]
 
-        # follower gate from the stub, drains to the vdd rail
+        # input track from the stub, and the follower gate from the track
+        lassign [dict get $tracks $side] x1 x2
+        via 2 [expr {$xd + $x1}] $stub
+        hwire metal3 [expr {$xd + $x1}] [expr {$xd + $x2}] $stub 0.3
         set yg [gate_bar $f $gate_x]
         via 2 $gate_x $yg
-        via 2 $gate_x $stub
         vwire metal3 $gate_x $stub $yg
+
+        # follower drains to the vdd rail
         set yv [strip_bar $f R -2.0]
-        set xv [expr {$xd + ($side eq "p" ? 8.2 : 6.0)}]
-        via 2 $xv $yv
-        vwire metal3 $xv $yv [expr {$yr + $s * ($top - 0.5)}]
-        stack $xv [expr {$yr + $s * ($top - 0.5)}] 1 3
+        if {$side eq "p"} {
+            set xv [expr {$xd + 8.2}]
+            via 2 $xv $yv
+            vwire metal3 $xv $yv $yrail
+            stack $xv $yrail 1 3
+        } else {
+            set xv [expr {$xd + 6.0}]
+            stack $xv $yv 2 4
+            vwire metal4 $xv $yv $yrail
+            stack $xv $yrail 1 4
+        }
 
         # follower sources to the sink drains and the MIM's top plate
         set yf [strip_bar $f L 2.0 [expr {$xd + 11.2}]]
@@ -375,28 +398,36 @@ proc dummy_stage {tag xd yr s top stub_p stub_n ib} {
         via 2 [expr {$xd + 11.2}] $yk
         vwire metal3 [expr {$xd + 11.2}] $yf $yk
         stack [expr {$xd + 31.6}] $yk 2 4
-        set cx [expr {$xd + 33.6 + 5.38}]
         box [um [expr {$xd + 33.6}]] [um [expr {$yk - 4.65}]] [um [expr {$xd + 33.6}]] [um [expr {$yk - 4.65}]]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${tag}_c$side w 8.9 l 8.9
         select clear
         hwire metal4 [expr {$xd + 31.6}] [expr {$xd + 34.6}] $yk 0.6
+        dict set plate $side $yk
 
         # sink gates to the ib riser
         set yb [gate_bar $k [expr {$xd + 30.7}]]
         via 2 [expr {$xd + 30.7}] $yb
-        lappend gates $yb
+        dict set gates $side $yb
 
         # guard bars to the vss rail through the gap between follower and sinks
         set yguard [guard_out $f [expr {$xd + 10.75}]]
         guard_out $k [expr {$xd + 10.75}]
         vwire metal1 [expr {$xd + 10.75}] $yguard [expr {$yr + $s * 0.5}] 0.3
-        set low $yk
     }
-    vwire metal3 [expr {$xd + 30.7}] [lindex $gates 1] $ib
-    via 3 [expr {$xd + 30.7}] $ib
+
+    # ib riser, on metal4 across the band of tracks
+    set xi [expr {$xd + 30.7}]
+    set low [expr {$yr + $s * ($band_low - 0.2)}]
+    set high [expr {$yr + $s * ($band_high + 0.2)}]
+    vwire metal3 $xi [dict get $gates n] $low
+    stack $xi $low 3 4
+    vwire metal4 $xi $low $high
+    stack $xi $high 3 4
+    vwire metal3 $xi $high $ib
+    via 3 $xi $ib
 
     # bottom plates to the vss rail along their right edges
-    rect metal3 [expr {$xd + 44.0}] [expr {$yr + $s * 0.2}] [expr {$xd + 45.0}] [expr {$yr + $s * 25.04}]
+    rect metal3 [expr {$xd + 44.0}] [expr {$yr + $s * 0.2}] [expr {$xd + 45.0}] [expr {[dict get $plate p] + $s * 4.65}]
     stack [expr {$xd + 44.5}] [expr {$yr + $s * 0.5}] 1 3
 }
 
@@ -425,6 +456,22 @@ proc draw_delay_core {} {
     set sy2 [magic::i2u $sy2]
     puts [format "delay_core: ap_stage W %.2f H %.2f yP %.2f yN %.2f vtune %s at %.2f ibias x %.2f" \
         $W $H $yP $yN $tune_layer $yV $xB]
+
+    # the stage's input tracks, metal3 from near the stubs inwards
+    foreach side {p n} y [list $yP $yN] {
+        set x1 ""
+        set x2 ""
+        for {set step 0} {$step < 1200} {incr step} {
+            set x [expr {2.0 + 0.05 * $step}]
+            if {$x > $W - 2.0} { break }
+            set found [expr {[has_paint metal3 $x $y] || [has_paint via2 $x $y] || [has_paint via3 $x $y]}]
+            if {$found && $x1 eq ""} { set x1 $x }
+            if {!$found && $x1 ne ""} { set x2 [expr {$x - 0.05}]; break }
+        }
+        if {$x1 eq "" || $x2 eq ""} { error "no input track on metal3 at y $y in ap_stage" }
+        dict set tracks $side [list [expr {$x1 + 0.19}] [expr {$x2 - 0.15}]]
+        puts [format "delay_core: ap_stage input track %s from x %.2f to %.2f" $side $x1 $x2]
+    }
 
     # the gate wires drop their vias on the stubs, and the mirror meets ibias at the top edge
     global column_at
@@ -516,7 +563,7 @@ proc draw_delay_core {} {
             pbias_up $p [expr {[dict get $p x1] + 0.6}]
         }
     }
-    dummy_stage line_dum $XE $YL 1 $H $yp $yn [dict get $bus ib]
+    dummy_stage line_dum $XE $YL 1 $H $yp $yn [dict get $bus ib] $tracks
 
     # replica taps, mirror and dummy
     set bus $rep_bus
@@ -540,7 +587,7 @@ proc draw_delay_core {} {
             pbias_up $p [expr {[dict get $p x1] + 0.6}]
         }
     }
-    dummy_stage rep_dum $XR $YL -1 $H $yp $yn [dict get $bus ib]
+    dummy_stage rep_dum $XR $YL -1 $H $yp $yn [dict get $bus ib] $tracks
 
     # vtune, shared by all six stages, joined at the left of the rows
     set xv [expr {$X0 - 3.0}]
