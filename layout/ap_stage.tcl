@@ -270,6 +270,7 @@ proc draw_ap_stage {} {
     set ydrvn 20.6
 
     load ap_stage -silent
+    cellname filepath ap_stage $stage_dir
     box values 0 0 0 0
 
     # rails with a substrate tie under vss
@@ -426,7 +427,7 @@ proc draw_ap_stage {} {
         stage_wire metal2 0.3 $xgate [lindex $gate 1] $xgate $tother
         stage_via via2 $xgate $tother
 
-        # its source node: tail, MOS capacitor gate and pair source on metal2 and metal3
+        # its source node: tail and MOS capacitor gate, on metal2 and metal3
         set yncn [expr {[lindex $stripes 0 2] - 0.3}]
         stage_via via1 $source $yncn
         stage_via via2 $source $yncn
@@ -454,7 +455,7 @@ proc draw_ap_stage {} {
         # stage's output and the next stage's input on each polarity add up to the same
         # length of track. Its output crosses back over the centre line.
         stage_device xmf$o sky130_fd_pr__nfet_01v8_lvt [{*}$X 8.9] $yfollower w 5 l 0.15 nf 8 guard 0
-        set xvdd [{*}$X 11.3]
+        set xvdd [{*}$X 11.65]
         set ylow_strap [stage_gate_strap xmf$o -1]
         set yhigh_strap [stage_gate_strap xmf$o 1]
         stage_wire metal1 0.23 [lindex [stage_gates xmf$o -1] [expr {$side < 0 ? 0 : "end"}] 0] $ylow_strap $xvdd $yhigh_strap
@@ -524,13 +525,13 @@ proc draw_ap_stage {} {
         # fixed tuning capacitor above the band, beside the follower: the varactor's gate feed
         # passes its free bottom plate on the way down to the output track, and its top plate
         # climbs to the series MIM's
-        stage_device xcf$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 14.5] 23.0 {*}$noflip w 3.52 l 3.52
-        set xfeed [{*}$X 13.0]
+        stage_device xcf$s sky130_fd_pr__cap_mim_m3_1 [{*}$X 14.8] 23.0 {*}$noflip w 3.52 l 3.52
+        set xfeed [{*}$X 13.35]
         stage_via via2 $xfeed 23.0
         set reach($out) [expr {min($reach($out), $xfeed)}]
         stage_wire metal4 0.6 [{*}$X 15.2] 23.0 [{*}$X 15.2] 29.0
 
-        # drvp spine on metal4: sink, follower, both MIM top plates
+        # drvp spine on metal4: sink, the far follower's crossing, the series MIM's top plate
         set xspine [{*}$X 9.8]
         set xsink [{*}$X 12.0]
         stage_via via2 $xsink 3.9
@@ -630,7 +631,6 @@ proc draw_ap_stage {} {
     stage_label ibias metal2 [expr {$xbias - 0.15}] [expr {$height - 0.5}] [expr {$xbias + 0.15}] $height
     stage_label vtune metal5 0 [expr {$yvtune - 0.8}] $width [expr {$yvtune + 0.8}]
 
-    cellname filepath ap_stage $stage_dir
     save
 }
 
