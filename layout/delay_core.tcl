@@ -206,9 +206,9 @@ proc has_paint {layer x y} {
 # one junction's tap columns
 
 # Each side of a junction at x = xj gets a column towards h (-1 for the p side, +1 for the n
-# side): the follower right above the stage rail, its sinks above that, and an optional dummy
-# pre-driver gate. yr is the row edge, s the direction away from the row, stub the y of the
-# node's metal2 stub. The column returns the y of its tap bar.
+# side): the follower right above the stage rail with an optional dummy pre-driver gate beside
+# it, and its sinks above. yr is the row edge, s the direction away from the row, stub the y of
+# the node's metal2 stub. The column returns the y of its tap bar.
 # The p and n gate wires run up the two stages' edge channels as far apart as the channels allow,
 # which halves their coupling, and each tap wire runs outside its gate wire.
 array set column_at {gate 1.45 tap 2.2 edge 2.9 ib 9.6 vss 10.5}
@@ -249,20 +249,17 @@ proc column {tag xj h yr s stub dummy} {
     via 3 $ib_x [dict get $bus ib]
     set y [guard_out $k $vss_x]
     stack $vss_x $y 1 3
-    set top $ysink
+    vwire metal3 $tap_x $ytap $ysink
 
-    # dummy pre-driver gate
+    # dummy pre-driver gate beside the follower, 1.5 um clear of its thick-oxide implants
     if {$dummy} {
         set width [expr {2 * 0.865}]
-        set x0 [expr {$h < 0 ? $edge_x - $width : $edge_x}]
-        set d [group ${tag}_d LD 1 $x0 [expr {$yr + $s * 29.23}] $s]
+        set gap [expr {2 * 1.46 + 1.5}]
+        set x0 [expr {$h < 0 ? $edge_x - $gap - $width : $edge_x + $gap}]
+        set d [group ${tag}_d LD 1 $x0 [expr {$yr + $s * 6.63}] $s]
         tie $d {L R}
-        set top [gate_bar $d $tap_x]
-        via 2 $tap_x $top
-        set y [guard_out $d $vss_x]
-        stack $vss_x $y 1 3
+        via 2 $tap_x [gate_bar $d $tap_x]
     }
-    vwire metal3 $tap_x $ytap $top
     vwire metal3 $vss_x [dict get $f guard] [dict get $bus vss]
     stack $vss_x [dict get $bus vss] 3 4
     return $ytap
@@ -481,7 +478,7 @@ proc draw_delay_core {} {
     }
 
     # floorplan
-    set side 41.5
+    set side 31.0
     set X0 17.0
     set YL [expr {$side + $H}]
     set XE [expr {$X0 + 4 * $W}]
@@ -520,12 +517,12 @@ proc draw_delay_core {} {
     rect metal1 $XR $ybot [expr {$right - 0.5}] [expr {$ybot + 1.0}]
 
     # buses outside the rows, away from the row edge by dy
-    foreach {name dy width} {vss 36.0 2.0 ib 38.2 0.8 pbias 39.8 0.8} {
+    foreach {name dy width} {vss 25.5 2.0 ib 27.7 0.8 pbias 29.3 0.8} {
         dict set bus $name [expr {$ytop + $dy}]
         hwire metal4 1.0 [expr {$right - 1.0}] [expr {$ytop + $dy}] $width
     }
     set line_bus $bus
-    foreach {name dy width} {vss 36.0 2.0 ib 38.2 0.8 pbias 39.8 0.8} {
+    foreach {name dy width} {vss 25.5 2.0 ib 27.7 0.8 pbias 29.3 0.8} {
         dict set rep_bus $name [expr {$ybot - $dy}]
         hwire metal4 1.0 [expr {$right - 1.0}] [expr {$ybot - $dy}] $width
     }
