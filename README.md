@@ -148,7 +148,7 @@ repository's root:
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `CORNER=ss_100C_1v71
 make lane` runs the lane at another corner. The project needs these tools on the PATH: `signoff`
-(the project's sign-off command), ngspice 45, Icarus Verilog, Yosys with `read_slang`, python3
+(the project's sign-off command), ngspice 45, Icarus Verilog, Yosys with `read_slang`, Magic, python3
 with pip (cocotb comes from `requirements.txt`), and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 
@@ -157,6 +157,7 @@ with pip (cocotb comes from `requirements.txt`), and the SKY130 PDK under `$PDK_
 | Path | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block on the SKY130 kit; `delay_line.spice`, `replica.spice`, `dewtap_loops.spice` and `dewtap_tx.spice` are the levels above the leaves |
+| `layout/` | the Magic script of the drawn block `delay_core` (`delay_core.tcl`) and of its stage cell (`ap_stage.tcl`); `make layout` writes their GDS and .mag files under `build/layout/` |
 | `rtl/` | `dewtap_ctrl` in SystemVerilog: sequencer, loop engine, trim, PRBS, 16:8 stage, registers; `make rtl` synthesises it for sky130hd |
 | `benches/` | sign-off benches (`lane.py` for the model and lane benches, `line.py`, `duty.py`, `driver.spice`, `channel.py`, `logic/`), loop characterisations (`dll_loop.py`, `duty_loop.py`, `comparator.py`, `pulses.py`), design benches in `blocks/`, and a behavioural stand-in in `behavioural/` that is never signed off |
 | `dewtap/` | Python: the channel, the statistical model, the loop plant, the training harness that runs the RTL in Icarus, the held-code points, PRBS generators and the lane's measurements |
