@@ -431,7 +431,7 @@ proc dummy_stage {tag xd yr s top stub_p stub_n ib tracks} {
 # block
 
 proc draw_delay_core {} {
-    global bus out
+    global bus out column_at
 
     # stage interface, read from the drawn cell: W and H from the vdd rail, which spans the cell
     set ports [stage_ports [file join $out ap_stage.mag]]
@@ -471,7 +471,6 @@ proc draw_delay_core {} {
     }
 
     # the gate wires drop their vias on the stubs, and the mirror meets ibias at the top edge
-    global column_at
     set reach [expr {$column_at(gate) + 0.2}]
     foreach {x y} [list $reach $yP $reach $yN [expr {$W - $reach}] $yP [expr {$W - $reach}] $yN $xB [expr {$H - 0.05}]] {
         if {![has_paint metal2 $x $y]} { error "ap_stage has no metal2 stub at ($x, $y)" }
@@ -517,14 +516,11 @@ proc draw_delay_core {} {
     rect metal1 $XR $ybot [expr {$right - 0.5}] [expr {$ybot + 1.0}]
 
     # buses outside the rows, away from the row edge by dy
-    foreach {name dy width} {vss 25.5 2.0 ib 27.7 0.8 pbias 29.3 0.8} {
-        dict set bus $name [expr {$ytop + $dy}]
-        hwire metal4 1.0 [expr {$right - 1.0}] [expr {$ytop + $dy}] $width
-    }
-    set line_bus $bus
-    foreach {name dy width} {vss 25.5 2.0 ib 27.7 0.8 pbias 29.3 0.8} {
-        dict set rep_bus $name [expr {$ybot - $dy}]
-        hwire metal4 1.0 [expr {$right - 1.0}] [expr {$ybot - $dy}] $width
+    foreach buses {line_bus rep_bus} edge [list $ytop $ybot] s {1 -1} {
+        foreach {name dy width} {vss 25.5 2.0 ib 27.7 0.8 pbias 29.3 0.8} {
+            dict set $buses $name [expr {$edge + $s * $dy}]
+            hwire metal4 1.0 [expr {$right - 1.0}] [expr {$edge + $s * $dy}] $width
+        }
     }
 
     # inputs to the left edge
@@ -541,12 +537,9 @@ proc draw_delay_core {} {
     foreach y [list $yp $yn] { hwire metal2 $XE [expr {$XE + 3.5}] $y 0.5 }
     foreach j {0 1 2 3 4} dummy {0 1 0 1 0} {
         set xj [expr {$X0 + $j * $W}]
-        column t${j}p $xj -1 $ytop 1 $yp $dummy
-        column t${j}n $xj 1 $ytop 1 $yn $dummy
-        if {!$dummy} {
-            foreach pol {p n} h {-1 1} {
-                exit_tap t$j$pol [expr {$xj + $h * $column_at(tap)}] [expr {$ytop + 9.81}] $top
-            }
+        foreach pol {p n} h {-1 1} y [list $yp $yn] {
+            set ytap [column t$j$pol $xj $h $ytop 1 $y $dummy]
+            if {!$dummy} { exit_tap t$j$pol [expr {$xj + $h * $column_at(tap)}] $ytap $top }
         }
     }
 
@@ -569,11 +562,10 @@ proc draw_delay_core {} {
     foreach y [list $yp $yn] { hwire metal2 $XR [expr {$XR + 3.5}] $y 0.5 }
     foreach j {0 1 2} dummy {1 1 0} {
         set xj [expr {$X0 + $j * $W}]
-        column rt${j}p $xj -1 $ybot -1 $yp $dummy
-        column rt${j}n $xj 1 $ybot -1 $yn $dummy
-    }
-    foreach pol {p n} h {-1 1} {
-        exit_tap rout$pol [expr {$XR + $h * $column_at(tap)}] [expr {$ybot - 9.81}] 0
+        foreach pol {p n} h {-1 1} y [list $yp $yn] {
+            set ytap [column rt$j$pol $xj $h $ybot -1 $y $dummy]
+            if {!$dummy} { exit_tap rout$pol [expr {$xj + $h * $column_at(tap)}] $ytap 0 }
+        }
     }
     for {set k 1} {$k <= 2} {incr k} {
         set xb [expr {$X0 + ($k - 1) * $W + $xB}]
@@ -619,18 +611,12 @@ proc draw_delay_core {} {
     }
 
     # supply and bias ports
-    box [um 0.5] [um [expr {$YL - 0.5}]] [um 1.0] [um [expr {$YL + 0.5}]]
-    label vss center metal1
-    port make
-    box [um 0.5] [um $ytop] [um 1.0] [um [expr {$ytop + 1.2}]]
-    label vdd center metal1
-    port make
-    box [um 0.75] [um [expr {[dict get $line_bus ib] - 0.4}]] [um 1.25] [um [expr {[dict get $line_bus ib] + 0.4}]]
-    label ib_line center metal4
-    port make
-    box [um 0.75] [um [expr {[dict get $rep_bus ib] - 0.4}]] [um 1.25] [um [expr {[dict get $rep_bus ib] + 0.4}]]
-    label ib_rep center metal4
-    port make
+    pin vss metal1 0.5 [expr {$YL - 0.5}] 1.0 [expr {$YL + 0.5}]
+    pin vdd metal1 0.5 $ytop 1.0 [expr {$ytop + 1.2}]
+    foreach name {ib_line ib_rep} buses {line_bus rep_bus} {
+        set y [dict get [set $buses] ib]
+        pin $name metal4 0.75 [expr {$y - 0.4}] 1.25 [expr {$y + 0.4}]
+    }
 
     box 0 0 [um $right] [um $top]
     puts [format "delay_core: %.2f x %.2f um, %.0f um2" $right $top [expr {$right * $top}]]
@@ -644,6 +630,7 @@ proc draw_delay_core {} {
 file mkdir $out
 foreach old [glob -nocomplain -directory $out *.mag *.gds] { file delete $old }
 if {[catch {
+    # DELAY_CORE_STAGE may name another stage script, such as a stand-in with the stage's ports
     set stage [file join $root layout ap_stage.tcl]
     if {[info exists env(DELAY_CORE_STAGE)]} { set stage $env(DELAY_CORE_STAGE) }
     set file [open $stage]
