@@ -33,18 +33,17 @@ build/corners/tt_025C_1v80.spice: tools/corner_header.py
 # Magic exits 0 after a Tcl error outside the script's own catch, so the outputs are removed first
 # and their absence fails the target.
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_SCRIPTS := layout/delay_core.tcl $(wildcard layout/ap_stage.tcl)
 
 layout: build/layout/delay_core.gds
 
-build/layout/delay_core.gds: $(LAYOUT_SCRIPTS)
+build/layout/delay_core.gds: layout/delay_core.tcl
 	@test -f "$(MAGICRC)" || { echo "layout: no Magic rc file at '$(MAGICRC)'; set PDK_ROOT and PDK" >&2; exit 1; }
 	@mkdir -p build/layout
 	rm -f build/layout/*.gds build/layout/*.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_core.tcl < /dev/null > build/layout/magic.log 2>&1 || \
 	  { cat build/layout/magic.log; exit 1; }
-	@grep -q '^delay_core: .* um2' build/layout/magic.log && test -s build/layout/delay_core.gds -a -s build/layout/ap_stage.gds || \
-	  { cat build/layout/magic.log; echo "layout: Magic did not write build/layout/delay_core.gds and ap_stage.gds" >&2; exit 1; }
+	@grep -q '^delay_core: .* um2' build/layout/magic.log && test -s build/layout/delay_core.gds || \
+	  { cat build/layout/magic.log; echo "layout: Magic did not write build/layout/delay_core.gds" >&2; exit 1; }
 	@grep '^delay_core: ' build/layout/magic.log
 
 # whole transistor lane at one corner; prints the figures and keeps the eye plot

@@ -51,18 +51,19 @@ xrdn2 loadn outn vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 * pair small, so that its own capacitance adds little to the drains
 xmncp outp outn ncp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmncn outn outp ncn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* capacitors set by four-stage AC runs at the locked code at all three corners
-xmccp vss ncp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2.1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmccn vss ncn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2.1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* capacitors set by four-stage AC runs of the extracted line at the delay loop's zero, all corners
+* The flatness is sharp in this width: 4.5 and 5.25 um each leave one corner near 1.6 dB.
+xmccp vss ncp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmccn vss ncn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * tails, 0.1 mA each
 xmnctp ncp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnctn ncn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tuning capacitance, gate side to its own drain
 * Ct is driven from the lvt follower output, which carries the gate signal at its own DC level.
-* fixed part, 25 fF
-xcfp drvp outn sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
-xcfn drvn outp sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+* fixed part, 20 fF, small enough that the extracted replica reaches quadrature at ss
+xcfp drvp outn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcfn drvn outp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * series MIM, 500 fF, three times the varactor's maximum
 xccp drvp varp sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
 xccn drvn varn sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73

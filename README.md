@@ -157,7 +157,7 @@ with pip (cocotb comes from `requirements.txt`), and the SKY130 PDK under `$PDK_
 | Path | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block on the SKY130 kit; `dewtap_loops.spice` and `dewtap_tx.spice` are the levels above the leaves, and `delay_core.spice` holds the line and its replica as one leaf that is drawn whole |
-| `layout/` | the Magic script of the drawn block `delay_core` (`delay_core.tcl`) and of its stage cell (`ap_stage.tcl`); `make layout` writes their GDS and .mag files under `build/layout/` |
+| `layout/` | the Magic script of the drawn block `delay_core` and its stage cell `ap_stage` (`delay_core.tcl`); `make layout` writes their .mag files and one GDS under `build/layout/` |
 | `rtl/` | `dewtap_ctrl` in SystemVerilog: sequencer, loop engine, trim, PRBS, 16:8 stage, registers; `make rtl` synthesises it for sky130hd |
 | `benches/` | sign-off benches (`lane.py` for the model and lane benches, `line.py`, `duty.py`, `driver.spice`, `channel.py`, `logic/`), loop characterisations (`dll_loop.py`, `duty_loop.py`, `comparator.py`, `pulses.py`), design benches in `blocks/`, and a behavioural stand-in in `behavioural/` that is never signed off |
 | `dewtap/` | Python: the channel, the statistical model, the loop plant, the training harness that runs the RTL in Icarus, the held-code points, PRBS generators and the lane's measurements |
