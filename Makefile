@@ -34,7 +34,7 @@ build/corners/tt_025C_1v80.spice: tools/corner_header.py
 # and their absence fails the target.
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-layout: build/layout/delay_core.gds
+layout: build/layout/delay_core.gds build/layout/delay_core_sim.spice
 
 build/layout/delay_core.gds: layout/delay_core.tcl
 	@test -f "$(MAGICRC)" || { echo "layout: no Magic rc file at '$(MAGICRC)'; set PDK_ROOT and PDK" >&2; exit 1; }
@@ -45,6 +45,12 @@ build/layout/delay_core.gds: layout/delay_core.tcl
 	@grep -q '^delay_core: .* um2' build/layout/magic.log && test -s build/layout/delay_core.gds || \
 	  { cat build/layout/magic.log; echo "layout: Magic did not write build/layout/delay_core.gds" >&2; exit 1; }
 	@grep '^delay_core: ' build/layout/magic.log
+
+# Magic's extraction of the block, matched to its schematic, with parallel fingers merged for the
+# benches
+build/layout/delay_core_sim.spice: build/layout/delay_core.gds analog/delay_core.spice analog/ap_stage.spice tools/merge_fingers.py
+	signoff extract -D merged= --out build/signoff/extract signoff/delay_core.toml delay_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/delay_core.spice $@
 
 # whole transistor lane at one corner; prints the figures and keeps the eye plot
 lane: all
