@@ -17,10 +17,11 @@ from dewtap.loops import Loop  # noqa: E402
 import core_deck  # noqa: E402
 import spice_cache  # noqa: E402
 
-# The held code lies between 36 and 45 at every corner and sample, so the loop is read at two codes
-# inside that span. Through 4, 32 and 60 alone the held code sat 1.3 to 1.7 codes from the
-# transistors' own balance at ss_100C_1v71 and ff_n40C_1v89.
-CODES = (4, 36, 44, 60)
+# On the extracted line the held code lies near 22 at ss, 30 at ff and 32 at tt, so the loop is read
+# at two codes inside that span. Through 4, 32 and 60 alone the held code sat 1.3 to 1.7 codes from
+# the transistors' own balance at ss_100C_1v71 and ff_n40C_1v89 on the schematic, and through 4,
+# 36, 44 and 60 it sat seven codes off at ss, where the tuning is flat below code 20.
+CODES = (4, 22, 32, 60)
 BITS = 6
 TRIM_BITS = 5
 

@@ -198,9 +198,10 @@ def test_characterisation_deck_alters_the_code_lines_in_place():
     blocks = control_blocks(text)
     assert len(blocks) == len(dll_loop.CODES)
 
-    # code 36 is 100100, and 60 steps on to 4 (000100) at the end of its phase 1 hold
-    assert "alter vcode0 pwl = [ 0 0 ]" in blocks[1] and "alter vcode2 pwl = [ 0 $&vhigh ]" in blocks[1]
-    assert "alter vcode5 pwl = [ 0 $&vhigh ]" in blocks[1] and "tran 50p 48.000n 0 50p" in blocks[1]
+    # code 22 is 010110, and 60 steps on to 4 (000100) at the end of its phase 1 hold
+    assert "alter vcode0 pwl = [ 0 0 ]" in blocks[1] and "alter vcode1 pwl = [ 0 $&vhigh ]" in blocks[1]
+    assert "alter vcode2 pwl = [ 0 $&vhigh ]" in blocks[1] and "alter vcode4 pwl = [ 0 $&vhigh ]" in blocks[1]
+    assert "alter vcode5 pwl = [ 0 0 ]" in blocks[1] and "tran 50p 48.000n 0 50p" in blocks[1]
     assert "alter vcode5 pwl = [ 0 $&vhigh 8e-08 $&vhigh 8.005e-08 0 ]" in blocks[3]
     assert "alter vcode2 pwl = [ 0 $&vhigh ]" in blocks[3]
     assert "tran 50p 88.000n 0 50p" in blocks[0] and "tran 50p 120.000n 0 50p" in blocks[3]
