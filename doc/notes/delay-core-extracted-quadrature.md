@@ -26,6 +26,6 @@ These runs scaled the two devices in a copy of the extracted netlist. The drawn 
 
 ## At the held code
 
-The line bench judges flatness at the code that the RTL holds after training on the loop's curves, which is not the core bench's AC quadrature. With the loop read at codes 4, 36, 44 and 60, as for the schematic, the held codes were 32.5, 14.5 and 29.5 at tt, ss and ff, and the flatness 1.568, 1.581 and 1.258 dB. At ss the held-code check found both chop phases a code or more off (their balances near 21.6), because below code 22 the tuning at ss moves the loop's product by only about 0.2 mV a code, and the curves between codes 4 and 36 are straight lines. The loop is now read at 4, 22, 32 and 60, which put the held codes at 33.5 (tt) and 19.0 (ss) and the flatness at 1.49 and 1.502 dB (line bench, `signoff sim` of 08a6358 with that change). ss still misses by 0.002 dB and one of its chop phases lies just past a code from its balance.
+The line bench judges flatness at the code that the RTL holds after training on the loop's curves, which is not the core bench's AC quadrature. With the loop read at codes 4, 36, 44 and 60, as for the schematic, the held codes were 32.5, 14.5 and 29.5 at tt, ss and ff, and the flatness 1.568, 1.581 and 1.258 dB. At ss the held-code check found both chop phases a code or more off (their balances near 21.6), because below code 22 the tuning at ss moves the loop's product by only about 0.2 mV a code, and the curves between codes 4 and 36 are straight lines. The loop is now read at 4, 22, 32 and 60, which put the held codes at 33.5 (tt) and 19.0 (ss) and the flatness at 1.49 and 1.502 dB (line bench, `signoff sim` of 08f91a9). ss still misses by 0.002 dB and one of its chop phases lies just past a code from its balance.
 
 These are the three recorded attempts at the row on the extracted line: the first extraction (no lock at ss), the shorter drain tracks with the negative capacitance and fixed MIM set again (1.568 and 1.581 dB at tt and ss), and the loop read nearer its lock (1.49 and 1.502 dB). The sizes leave no setting that brings ss under 1.4 dB at the core bench's quadrature, so the next step is in the layout: a stage with its halves stacked rather than mirrored, so that each drain net runs from one stage's right edge to the next stage's left edge instead of about a stage width.
