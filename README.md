@@ -27,10 +27,12 @@ the statistical eye.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of revision e7286ff (its `signoff
-run signoff/lane.toml`), on the schematics with estimated wire loads (nothing is drawn yet), at the
-three corners of the specification: tt_025C_1v80, ss_100C_1v71 (1.71 V, 100 C, resistors and
-capacitors high) and ff_n40C_1v89 (1.89 V, -40 C, low). Loop rows are measured at the codes that
+Every figure below comes from one `.ci/run` on a clean clone of revision fb095c3 (its `signoff
+run signoff/lane.toml`), at the three corners of the specification: tt_025C_1v80, ss_100C_1v71
+(1.71 V, 100 C, resistors and capacitors high) and ff_n40C_1v89 (1.89 V, -40 C, low). The delay
+core (the line and its replica) is the drawn block, simulated from its Magic extraction
+(capacitance only, parallel fingers merged). Every other block is a schematic with estimated wire
+loads, and the lane's wire loads between the blocks stay. Loop rows are measured at the codes that
 the RTL held after training in Icarus on curves that each bench measured on transistors at its
 corner. The lane bench sends 197 bits of the RTL's PRBS7 through the whole transistor lane (loop
 blocks included), the channel and the far-end pads in ngspice from a 45 % bench clock, and compares
@@ -42,76 +44,112 @@ at a BER of 1e-12 with the RJ and DJ it states as a dual-Dirac pair and no volta
 |---|---|---|---|---|---|---|
 | bit_errors (of bits_counted) | 0 | 0 | 0 | 0 | met | lane |
 | bits_counted | at least 127 | 127 | 127 | 127 | met | lane |
-| eye_height (mV) | at least 60 at ss | 143.5 | 159.2 | 130.7 | met at ss on the schematic, extracted line not drawn | lane |
-| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.9062 | 0.8906 | 0.9062 | met at ss on the schematic | lane |
-| power (mW) | at most 200 at tt | 126.4 | 117.7 | 133.3 | met | lane |
-| model_eye_error (%), height | at most 20 | 2.055 | 1.141 | 3.167 | met | lane |
-| model_eye_width_error (%) | printed | 5.172 | 5.263 | 3.448 | printed | lane |
-| near-end even/odd (ps), lane / model, P2 | printed | 4.892 / 5.348 | -5.301 / 8.451 | 2.425 / 1.742 | printed | lane |
-| near-end pulse-width distortion (ps), lane / model | printed | 2.548 / 1.322 | 5.499 / 2.735 | 3.223 / 1.628 | printed | lane |
-| lane CPU (s), whole bench / transient |  | 1766 / 961 | 1870 / 952 | 2021 / 1010 |  | lane |
-| delay_two_stage, nominal (ps) | 470 to 530 | 495.16 | 496.40 | 498.64 | met | line |
-| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 480.51, 478.53, 476.86 | 475.18, 477.83, 481.32 | 484.93, 485.53, 473.13 | met | line |
-| pulse_peak_spacing (ps) | printed (stretch) | 374.3 | 342.31 | 411.86 | printed | line |
-| gain_flatness (dB) | at most 1.5 | 0.529 | 0.657 | 1.034 | met | line |
-| lowfreq_gain (dB), four stages at 50 MHz | printed | -2.405 | -0.266 | -6.587 | printed | line |
+| eye_height (mV) | at least 60 at ss | 147.1 | 158.7 | 132.9 | met at ss, extracted line | lane |
+| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.875 | 0.8438 | 0.9062 | met at ss, extracted line | lane |
+| power (mW) | at most 200 at tt | 126.4 | 117.8 | 133.2 | met | lane |
+| model_eye_error (%), height | at most 20 | 2.453 | 1.403 | 3.331 | met | lane |
+| model_eye_width_error (%) | printed | 3.571 | 0 | 3.448 | printed | lane |
+| near-end even/odd (ps), lane / model, P2 | printed | 0.083 / 1.992 | -6.470 / 6.815 | 1.919 / 3.050 | printed | lane |
+| near-end pulse-width distortion (ps), lane / model | printed | 2.686 / 1.979 | 9.551 / 2.861 | 0.972 / 1.268 | printed | lane |
+| lane CPU (s), whole bench / transient |  | 1625 / 730 | 1614 / 731 | 1889 / 826 |  | lane |
+| delay_two_stage, nominal (ps) | 470 to 530 | 496.80 | 498.42 | 498.16 | met | line |
+| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 501.50, 462.46, 519.01 | 501.51, 491.21, 508.09 | 494.30, 462.02, 528.23 | missed in sample 2 at tt and ff, pending | line |
+| replica_line_mismatch (ps), nominal; 3 samples | printed (15 ps at 3 sigma budgeted) | 3.77; -4.17, 45.59, 22.90 | 5.19; 0.79, 19.59, 13.22 | 2.91; -6.17, 54.04, 22.50 | printed | line |
+| pulse_peak_spacing (ps) | printed (stretch) | 389.62 | 351.29 | 643.10 | printed | line |
+| gain_flatness (dB), extracted | at most 1.5 | 1.490 | 1.502 | 1.258 | missed at ss, pending | line |
+| lowfreq_gain (dB), four stages at 50 MHz | printed | -2.231 | -0.608 | -4.616 | printed | line |
 | delay_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | line |
-| delay_held_code (phases), nominal | 0 | 0 | 0 | 0 | met | line |
-| comparator delay (ns), delay loop settling (ns, logic waits 152) | printed | 1.544, 61.6 | 2.345, 61.9 | 1.012, 59.6 | printed | line |
-| ui_mismatch (ps), P0 | at most 12 | 5.64 | 5.09 | 3.31 | met | duty |
-| ui_mismatch_p2 (ps), P2 | printed | 3.83 | 2.22 | 1.62 | printed | duty |
-| pulse_width_distortion (ps), P0 | printed | 0.18 | -0.32 | 1.62 | printed | duty |
-| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | 4.27 (bank 3), then none in two samples that timed out at bank 0 |  |  | missed, pending | duty |
-| ui_mismatch_55 (ps), 55 % clock | at most 12 at tt | 2.84 |  |  | met | duty |
-| ui_mismatch_uncorrected (ps) | printed (stretch) | 94.65 | 53.18 | 129.75 | printed | duty |
-| dcc_step (ps) | at most 4 (stretch) | 3.905 | 3.988 | 3.381 | met | duty |
-| dcc_range (ps) | at least 120 (stretch) | 116.65 | 120.43 | 104.25 | missed at tt and ff | duty |
+| delay_held_code (phases), nominal | 0 | 0 | 1 | 0 | missed at ss, pending | line |
+| comparator delay (ns), delay loop settling (ns, logic waits 152) | printed | 1.544, 76.9 | 2.345, 73.0 | 1.012, 76.4 | printed | line |
+| ui_mismatch (ps), P0 | at most 12 | 1.36 | 4.80 | 0.31 | met | duty |
+| ui_mismatch_p2 (ps), P2 | printed | 0.63 | 2.68 | 0.20 | printed | duty |
+| pulse_width_distortion (ps), P0 | printed | 0.39 | 0.50 | 0.88 | printed | duty |
+| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | 3.30 (bank 3), then none in two samples that timed out at bank 0 |  |  | missed, pending | duty |
+| ui_mismatch_55 (ps), 55 % clock | at most 12 at tt | none, the training timed out at code 0 and bank 7 |  |  | missed, pending | duty |
+| ui_mismatch_uncorrected (ps) | printed (stretch) | 54.98 | 46.06 | 76.71 | printed | duty |
+| dcc_step (ps) | at most 4 (stretch) | 3.759 | 3.352 | 3.402 | met | duty |
+| dcc_range (ps) | at least 120 (stretch) | 110.99 | 100.95 | 99.90 | missed | duty |
 | duty_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | duty |
 | duty_held_code (phases) | 0 | 0 | 0 | 0 | met | duty |
-| held duty bank, bank step (codes), duty settling (ns, logic waits 104) | printed | 4, 0.994, 23.49 | 4, 0.921, 31.87 | 4, 1.033, 17.04 | printed | duty |
+| held duty bank, bank step (codes), duty settling (ns, logic waits 104) | printed | 4, 0.998, 23.49 | 4, 0.941, 31.87 | 4, 1.023, 17.04 | printed | duty |
 | deemphasis_max (dB) | at least 8 | 8.49 | 8.6 | 8.46 | met | driver |
 | deemphasis_off (dB) | at most 0.1 | -0.00412 | 0.00804 | 0.0124 | met | driver |
 | pad_capacitance (fF) | at least 200 | 252 | 290 | 214 | met | driver |
 | launch amplitude, P0 (mVppd) | printed | 788 | 842 | 735 | printed | driver |
-| cold_training (us) | at most 20 | 13.24 | 13.24 | 13.24 | met | model |
-| cold_training_stretch (us) | at most 8 (stretch) | 13.24 | 13.24 | 13.24 | missed | model |
+| cold_training (us) | at most 20 | 13.56 | 13.24 | 13.24 | met | model |
+| cold_training_stretch (us) | at most 8 (stretch) | 13.56 | 13.24 | 13.24 | missed | model |
 | idle_return (us) | printed (stretch) | 9.356 | 9.356 | 9.356 | printed | model |
-| model_eye_height (mV), BER 1e-12 | printed (stretch) | 124.0 | 138.9 | 111.9 | printed | model |
-| model_rj (ps rms): whole path, corrector, CML clock buffer, mux | printed (stretch) | 1.634, 1.621, 0.207, 0.041 | 1.844, 1.816, 0.315, 0.058 | 1.401, 1.394, 0.140, 0.031 | printed | model |
-| model_dj (ps pp) | printed (stretch) | 3.532 | 4.755 | 0.6179 | printed | model |
-| held delay and duty codes |  | 42.5, 25.5 | 38.5, 26.5 | 41.5, 24.5 |  | model |
-| model part CPU (s), in the lane bench, which ran the shared decks first |  | 802 | 915 | 1009 |  | model |
+| model_eye_height (mV), BER 1e-12 | printed (stretch) | 126.9 | 137.7 | 114.2 | printed | model |
+| model_rj (ps rms): whole path, corrector, CML clock buffer, mux | printed (stretch) | 1.580, 1.566, 0.206, 0.042 | 1.657, 1.626, 0.314, 0.059 | 1.354, 1.347, 0.140, 0.031 | printed | model |
+| model_dj (ps pp) | printed (stretch) | 0.614 | 3.859 | 1.841 | printed | model |
+| held delay and duty codes |  | 33, 26.5 | 19.5, 27.5 | 29.5, 24.5 |  | model |
+| model part CPU (s), in the lane bench, which ran the shared decks first |  | 893 | 881 | 1061 |  | model |
 | channel_loss (dB) | 14 to 14.5 | 14.20 |  |  | met | channel |
 | channel_pulse_fit (%), over 524 ns | at most 5 | 0.0276 |  |  | met | channel |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0 failures of 30 cases, 0 unknowns |  |  | met | logic |
 | flow rows | as locked |  |  |  | not built, pending |  |
 
+The delay core's own configuration, `signoff run signoff/delay_core.toml` in the same CI run,
+holds the extracted block alone:
+
+| Row or check | Limit | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 | Status |
+|---|---|---|---|---|---|
+| flatness_extracted (dB), at the replica's quadrature | at most 1.5 | 1.326 | 1.426 | 1.175 | met |
+| drain_cap_margin (fF), drawn stage | at least 0 | 66.17 | 75.71 | 72.06 | met |
+| drain_conductance (uS), drawn stage | at least 0 | 682.1 | 557.5 | 874.6 | met |
+| LVS, both cells |  | match |  |  | met |
+| DRC, KLayout deck |  | 0 errors |  |  | met |
+| DRC, Magic full rules |  | licon.16 on every varactor finger only |  |  | open, tool |
+| layout fault (replica without its dummy stage) | caught by LVS | caught |  |  | met |
+
+Drawn against schematic, for the delay core. The schematic column is the CI run of e7286ff,
+with the line and the replica as separate schematics carrying estimated wire loads; the drawn
+column is this CI run, on the extraction.
+
+| Figure | Schematic, tt / ss / ff | Extracted, tt / ss / ff |
+|---|---|---|
+| two-stage delay at the locked code (ps) | 495.16 / 496.40 / 498.64 | 496.80 / 498.42 / 498.16 |
+| held delay code | 42.5 / 38.5 / 41.5 | 33.5 / 19.0 / 29.5 |
+| pulse-peak spacing (ps) | 374.3 / 342.31 / 411.86 | 389.62 / 351.29 / 643.10 |
+| four-stage flatness (dB) | 0.529 / 0.657 / 1.034 | 1.490 / 1.502 / 1.258 |
+| far-end eye at ss (mV, UI) | 159.2, 0.8906 | 158.7, 0.8438 |
+| wiring capacitance of the block (fF) | 520, estimated | 3110.1 (delay_core.wiring_fF) |
+| area (um2) | not drawn | 46,662 (303.0 x 154.0 um) |
+
 The logic bench runs the RTL in Icarus on synthetic plants, so no corner applies to it. The duty
 bench reads the pad at the flat preset P0 on 1010, one repeated bit and 0101 in one transient. Half
 the sum of the two signed readings is the even/odd mismatch and half their difference the
-pulse-width distortion (a one-bit's length minus a zero-bit's). With the lane's wire loads on the
-CML clock the mux's two output edges differed at ss, and the delay line turned that into 14.29 ps
-at the pad. The mux's s0 latch now runs four units and the clock buffer's level shift is 277 ohm
-(see the note on the duty row at ss). A sample whose training ends without ready prints no trained
-mismatch. The model's RJ is each clock-path stage's own noise at its own transition over its own
-slope, summed in quadrature, and the duty corrector's slow ramp gives nearly all of it. The line
-bench's held-code check runs at the nominal corners, where its row judges it. In the CI run of
-8a640ed it also ran in the mismatch samples and found one phase off by more than a code in the three
-samples at ss and in one at ff (pending), and `make held-samples` runs it there.
-CPU: that CI run took 2493 s on 8 cores. The benches that print their CPU add up to 198 CPU
-minutes: the lane 94.3 (its transient 48.7), the line 49.3, the duty bench 45.0, the fault's model
-runs 8.8, the model bench 0.6 and the channel 0.1. The benches share identical ngspice runs inside
-one sign-off run (see the note on the benches' shared runs), so the lane bench, which reached the
-loop and clock decks first, carries the model part that the model bench then reused. The logic
-bench, the driver deck and the tests are not in that sum.
+pulse-width distortion (a one-bit's length minus a zero-bit's). A sample whose training ends
+without ready prints no trained mismatch. The model's RJ is each clock-path stage's own noise at
+its own transition over its own slope, summed in quadrature, and the duty corrector's slow ramp
+gives nearly all of it. The line bench's held-code check runs at the nominal corners, where its row
+judges it, and `make held-samples` runs it in the mismatch samples.
+
+The extracted drain nets carry about 37 fF against the 7 fF that the stage was sized for, so the
+negative capacitance and the fixed tuning MIM were set again on the extracted line and the loop is
+read at codes nearer its new lock (notes on the delay core). The line then locks lower on the
+varactor, which leaves the flatness at ss 0.002 dB over its limit and one chop phase at ss just
+past a code from its balance. The lower lock also moves the duty corrector's range, whose ramp
+follows the locked tuning, so the 55 % clock no longer trains. In the mismatch samples the block's
+own replica-to-line mismatch reaches 54 ps, far past the 15 ps budgeted at 3 sigma, which puts two
+samples below 470 ps. These four rows are pending with their figures.
+
+CPU: that CI run took 2400 s on 8 cores. The benches that print their CPU add up to about 212 CPU
+minutes: the lane 85.5 (its transient 38.1), the line 66.7, the duty bench 46.6, the faults' model
+runs 10.3, the model bench 0.3 and the delay core's configuration about 2.5. The benches share
+identical ngspice runs inside one sign-off run (see the note on the benches' shared runs), so the
+lane bench, which reached the loop and clock decks first, carries the model part that the model
+bench then reused. The logic bench, the driver deck and the tests are not in that sum.
 
 The far-end eye at tt_025C_1v80 and the training trace from the lane bench's model part at
-tt_025C_1v80, both from the CI run of e7286ff (the RTL in Icarus on the loop curves measured on transistors at that corner),
-and the channel's insertion loss from the channel model:
+tt_025C_1v80, both from the CI run of e7286ff (schematic line; the RTL in Icarus on the loop curves measured on transistors at that corner),
+the channel's insertion loss from the channel model, and the drawn delay core (`make layout-png`
+writes the picture with `tools/layout_png.py` from the block's GDS):
 
 ![far-end eye at typical](doc/plots/lane_eye_tt_025C_1v80.png)
 ![training trace at typical](doc/plots/training_tt_025C_1v80.png)
 ![channel insertion loss](doc/plots/channel_loss.png)
+![drawn delay core](doc/plots/delay_core_layout.png)
 
 Supply current at typical by block, from `tools/power_by_block.py` on the lane bench's run folder
 of the CI run of f0e552e (not rerun since) at its held codes (dll 42.5, dcc 27.5): the whole lane deck with each block on its
@@ -143,8 +181,8 @@ repository's root:
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages, builds the channel netlist and the logic, characterises the loops, trains the RTL on the model, runs the whole transistor lane at tt_025C_1v80 at the held codes, prints its figures and writes `doc/plots/lane_eye_tt_025C_1v80.png` |
-| `make test` | installs the Python packages, builds the channel netlist and the logic, and runs the tests (`pytest`) |
+| `make lane` | installs the Python packages, builds the channel netlist and the logic, draws and extracts the delay core in Magic, characterises the loops, trains the RTL on the model, runs the whole transistor lane at tt_025C_1v80 at the held codes, prints its figures and writes `doc/plots/lane_eye_tt_025C_1v80.png` |
+| `make test` | installs the Python packages, builds the channel netlist, the logic and the delay core's layout, and runs the tests (`pytest`) |
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `CORNER=ss_100C_1v71
 make lane` runs the lane at another corner. The project needs these tools on the PATH: `signoff`

@@ -14,7 +14,7 @@ The stage cell is 60.0 by 46.0 um. Its p and n halves are mirrored about the cen
 
 | Check | delay_core | ap_stage | Run |
 |---|---|---|---|
-| KLayout deck | 0 errors | 0 errors | `signoff run signoff/delay_core.toml` |
+| KLayout deck | 0 errors | 0 errors | `signoff run signoff/delay_core.toml` in the CI rehearsal of fb095c3 |
 | Magic full rules | 96 of licon.16, none else | 16 of licon.16, none else | same |
 | LVS | 268 devices and 17 ports match | match | same |
 | wiring_fF | 3110.1 | 362.5 | same |
@@ -27,3 +27,31 @@ The benches simulate Magic's extraction with parallel transistor fingers merged 
 ## Drain capacitance
 
 Extracted in the block, each inter-stage drain net carries 37.1 to 37.6 fF, of which about 6 fF couples to its own varactor's well and so sits in parallel with the varactor. The taps carry 13.9 to 14.1 fF, vtune 89.5 fF, and a stage's drvp and gatep 58.8 and 26.8 fF. The schematic was sized with about 7 fF on each drain, so the negative capacitance and the fixed tuning MIM were set again on the extracted line (delay core quadrature note). The stage bench (`signoff sim signoff/delay_core.toml stage` of 08a6358, extracted stage) reads a net drain capacitance of 66.17, 75.71 and 72.06 fF and a net conductance of 682, 558 and 875 uS at 1 GHz at tt, ss and ff, least over the tuning range, so the negative capacitance stays well inside the drain's own capacitance.
+
+## Drawn against schematic
+
+The schematic column is the CI run of e7286ff, where the line and the replica were separate schematics with estimated wire loads. The extracted column is the CI rehearsal of fb095c3 on a clean clone, with every bench on the extraction (line bench for the delay, spacing and flatness at the RTL's held code, lane bench for the eye).
+
+| Figure | Schematic, tt / ss / ff | Extracted, tt / ss / ff |
+|---|---|---|
+| two-stage delay at the locked code (ps) | 495.16 / 496.40 / 498.64 | 496.80 / 498.42 / 498.16 |
+| held delay code | 42.5 / 38.5 / 41.5 | 33.5 / 19.0 / 29.5 |
+| pulse-peak spacing (ps) | 374.3 / 342.31 / 411.86 | 389.62 / 351.29 / 643.10 |
+| four-stage flatness (dB), limit 1.5 | 0.529 / 0.657 / 1.034 | 1.490 / 1.502 / 1.258 |
+| far-end eye at ss, 127 bits, noiseless (mV, UI) | 159.2, 0.8906 | 158.7, 0.8438 |
+| wiring capacitance (fF) | 520, estimated | 3110.1 |
+| area (um2) | | 46,662 |
+
+The held codes are lower because the extracted drains add delay, so the loop needs less of the varactor, and the smaller fixed MIM takes back only part of that shift. At ff the pulse-peak spacing reads 643 ps against 412 ps on the schematic. We have not looked into the pulse shapes behind it, and no row judges the figure.
+
+## Matching
+
+The line bench measures the replica and the line in one ngspice run, so both see one mismatch draw: the replica's delay from its input pins to routp/routn and the line's from its input pins to t2, at 500 MHz and the RTL's held code. The architecture budgets 15 ps at 3 sigma for the difference.
+
+| Corner | Nominal (ps) | Samples 1, 2, 3 (ps) |
+|---|---|---|
+| tt_025C_1v80 | 3.77 | -4.17, 45.59, 22.90 |
+| ss_100C_1v71 | 5.19 | 0.79, 19.59, 13.22 |
+| ff_n40C_1v89 | 2.91 | -6.17, 54.04, 22.50 |
+
+A sample carries the same draw at every corner, so these are three draws, and two of them lie far outside the budget. The core bench, which drives the replica and the line with the same AC source, reads 0.36, 0.98 and 0.16 ps nominal, so most of the 3 to 5 ps in the line bench comes from the lane's own loads on the replica (the multiplier's port and the loop's wires). The spread in the samples is not yet explained. Each stage's delay depends on its drain common mode, which sets its varactor's bias against vtune, and every stage has its own mirror output and loads, so a few percent of current or resistance mismatch moves one stage's delay by several picoseconds; with the smaller fixed MIM more of Ct sits in the varactor. On the schematic the delay samples read 473.13 to 485.53 ps, but there the replica and the line ran in separate ngspice runs with separate draws, so that figure does not compare directly.
