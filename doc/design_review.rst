@@ -479,3 +479,69 @@ with estimated wire loads.
        corners, where its row judges it, and in the samples from ``make held-samples``.
      - The CPU that each bench prints in CI (README, CPU). Tests of the run keys and of reuse.
        Note on the benches' shared runs.
+
+Findings of the drawn delay core
+--------------------------------
+
+The delay line and its replica were drawn as one block and every bench of the lane now simulates
+its extraction. The figures come from the CI rehearsal of fb095c3 on a clean clone (D1 to D3 fixed,
+D4 to D7 open and pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The first extraction put about 45 fF on every drain net against the 7 fF that the stage
+       was sized for, and the extracted replica could not reach quadrature at ss.
+     - blocks the delay lock at ss
+     - Shorter drain tracks in the stage (38 to 31 fF on a chained net), the negative
+       capacitance's MOS capacitors at 5 um and the fixed MIM at 3.0 um, set by AC runs of the
+       extracted line at all corners.
+     - Row ``flatness_extracted`` in the delay core's configuration: 1.326, 1.426 and 1.175 dB.
+       Note on the extracted replica's quadrature.
+   * - D2
+     - A second GDS written in the same Magic run lost the resistors' implant, so the stage
+       extracted generic poly resistors.
+     - blocks LVS of the stage
+     - One GDS holds the block and its stage cell.
+     - LVS of both cells. Note on the GDS implant.
+   * - D3
+     - Magic extracts every finger as a device, so the block had 1026 instances and the line
+       bench did not finish in 20 minutes.
+     - blocks CI
+     - ``tools/merge_fingers.py`` merges parallel transistor fingers into arrayed instances
+       for the benches, keeping every capacitor, and signoff matches the result.
+     - Tests of the merge; the same core-bench figures on both netlists. Note on the
+       extraction's CPU.
+   * - D4
+     - At the RTL's held code the extracted line is 1.502 dB flat at ss, and one chop phase at ss
+       lies a code off its balance, because the lock sits where the varactor is nearly at its
+       least.
+     - misses rows ``gain_flatness`` and ``delay_held_code`` at ss
+     - The loop is read at codes 4, 22, 32 and 60. A stage with stacked halves, for shorter
+       drains, is not drawn.
+     - Pending rows, with three recorded attempts at the flatness.
+   * - D5
+     - In the mismatch samples the replica-to-line mismatch reaches 45.6 and 54.0 ps, and the
+       line's two-stage delay falls to 462 ps at tt and ff.
+     - misses row ``delay_two_stage`` with mismatch
+     - Not yet found.
+     - Pending row; the line bench's ``replica_line_mismatch_ps``.
+   * - D6
+     - The duty corrector's range follows the delay loop's locked tuning, which moved down, and
+       the 55 % clock's training times out at code 0 and bank 7.
+     - misses row ``ui_mismatch_55``
+     - Not yet made.
+     - Pending row.
+   * - D7
+     - Magic's full rules report licon.16 on every varactor finger, also on the kit's own
+       generator varactor drawn alone.
+     - the DRC item of the drawn block
+     - None in the layout; a tool row in the pending list, with the kit's KLayout deck clean.
+     - ``signoff run signoff/delay_core.toml``.
