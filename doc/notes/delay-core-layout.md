@@ -54,4 +54,4 @@ The line bench measures the replica and the line in one ngspice run, so both see
 | ss_100C_1v71 | 5.19 | 0.79, 19.59, 13.22 |
 | ff_n40C_1v89 | 2.91 | -6.17, 54.04, 22.50 |
 
-A sample carries the same draw at every corner, so these are three draws, and two of them lie far outside the budget. The core bench, which drives the replica and the line with the same AC source, reads 0.36, 0.98 and 0.16 ps nominal, so most of the 3 to 5 ps in the line bench comes from the lane's own loads on the replica (the multiplier's port and the loop's wires). The spread in the samples is not yet explained. Each stage's delay depends on its drain common mode, which sets its varactor's bias against vtune, and every stage has its own mirror output and loads, so a few percent of current or resistance mismatch moves one stage's delay by several picoseconds; with the smaller fixed MIM more of Ct sits in the varactor. On the schematic the delay samples read 473.13 to 485.53 ps, but there the replica and the line ran in separate ngspice runs with separate draws, so that figure does not compare directly.
+A sample carries the same draw at every corner, so these are three draws, and two of them lie far outside the budget. The block alone shows the same spread. The core bench, with the replica and the line driven by one AC source at the replica's quadrature, reads 17.44, -10.74 and -26.57 ps in three samples at tt on the extraction (sigma 22 ps), and -8.39 to 20.81 ps (sigma 14.6 ps) on the schematic without wires (`signoff sim signoff/delay_core.toml core --samples 3`, with and without `--schematic`, of 52a684e). So the spread belongs to the stage's design rather than to the lane's loop or the layout. The core bench, which drives the replica and the line with the same AC source, reads 0.36, 0.98 and 0.16 ps nominal, so most of the 3 to 5 ps in the line bench comes from the lane's own loads on the replica (the multiplier's port and the loop's wires). The spread in the samples is not yet explained. Each stage's delay depends on its drain common mode, which sets its varactor's bias against vtune, and every stage has its own mirror output and loads, so a few percent of current or resistance mismatch moves one stage's delay by several picoseconds; with the smaller fixed MIM more of Ct sits in the varactor. On the schematic the delay samples read 473.13 to 485.53 ps, but there the replica and the line ran in separate ngspice runs with separate draws, so that figure does not compare directly.
