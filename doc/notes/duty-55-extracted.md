@@ -1,0 +1,11 @@
+# Duty loop: the 55 % clock after the delay core's extraction
+
+With the extracted delay core the duty bench's 55 % clock no longer trains at tt. Its training ends at code 0 and bank 7 with a time-out (CI rehearsal of 3ee9c5c, duty bench), so the bench prints no `ui_mismatch_55_ps` and the row fails. The 45 % clock still trains (1.36, 4.80 and 0.31 ps at tt, ss and ff). On the schematic the 55 % clock gave 2.84 ps (CI of e7286ff).
+
+## Cause
+
+The corrector's ramp is built from copies of the stage's load and tuned capacitance, so its time constant follows the delay loop's locked tuning. The extracted line holds the delay loop at code 33.5 at tt against 43.5 on the schematic, which means less varactor capacitance in the copies and a faster ramp. The corrector's high time from the 450 ps input now spans 403.56 to 514.55 ps over codes 0 to 31 at bank 4, a range of 110.99 ps against 116.65 ps on the schematic. The 55 % clock needs its 550 ps high time brought to 500 ps, which the fine range at the reachable banks no longer covers.
+
+## Fix
+
+Not made yet. The corrector's range has to be centred again for the tuning that the extracted line locks at, for example with a larger fixed part in the ramp's capacitance or a wider bank, and then checked at both clocks and all three corners. The row stays pending.
