@@ -6,6 +6,7 @@ import math
 import os
 import pathlib
 import re
+import subprocess
 import sys
 import tempfile
 
@@ -18,7 +19,6 @@ for path in (ROOT, ROOT / "benches"):
 
 from dewtap.loops import Comparator  # noqa: E402
 from dewtap.measure import read_wave  # noqa: E402
-import spice_cache  # noqa: E402
 
 CELLS = ("strongarm", "cmp_mux")
 COMMON_MODE = 1.0
@@ -365,8 +365,8 @@ def measure(header, netlist, work_dir, common_mode=COMMON_MODE, input_shift=0.0,
     work.mkdir(parents=True, exist_ok=True)
     (work / TIMING_FILE).unlink(missing_ok=True)
     (work / "comparator.sp").write_text(deck(header, netlist, common_mode, input_shift, full))
-    run = spice_cache.run(["ngspice", "-b", "comparator.sp", "-o", "comparator.log"], work,
-                          "comparator.sp", capture_output=True)
+    run = subprocess.run(["ngspice", "-b", "comparator.sp", "-o", "comparator.log"], cwd=work,
+                         capture_output=True, text=True)
     log_path = work / "comparator.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     if run.returncode != 0:

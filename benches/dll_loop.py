@@ -3,6 +3,7 @@
 import math
 import os
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -15,7 +16,6 @@ for path in (ROOT, ROOT / "benches"):
 from dewtap import measure  # noqa: E402
 from dewtap.loops import Loop  # noqa: E402
 import core_deck  # noqa: E402
-import spice_cache  # noqa: E402
 
 # On the extracted line the held code lies near 22 at ss, 30 at ff and 32 at tt, so the loop is read
 # at two codes inside that span. Through 4, 32 and 60 alone the held code sat 1.3 to 1.7 codes from
@@ -266,7 +266,7 @@ def run(work_dir, name, text, codes, stems=None):
             (work_dir / f"{stems[code]}.txt").unlink(missing_ok=True)
         (work_dir / f"{name}.sp").write_text(attempt)
         before = os.times()
-        result = spice_cache.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], work_dir, f"{name}.sp")
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work_dir)
         after = os.times()
         cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
         log_path = work_dir / f"{name}.log"

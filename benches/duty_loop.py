@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -17,7 +18,6 @@ import core_deck  # noqa: E402
 import dll_loop  # noqa: E402
 from dewtap import measure  # noqa: E402
 from dewtap.loops import Loop, interpolate  # noqa: E402
-import spice_cache  # noqa: E402
 
 BITS = 5
 # offset bank of the corrector's held edge, reset to the middle of its 21 to 28 units
@@ -216,7 +216,7 @@ def run(work_dir, name, text, outputs):
         (work_dir / output).unlink(missing_ok=True)
     (work_dir / f"{name}.sp").write_text(text)
     before = os.times()
-    result = spice_cache.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], work_dir, f"{name}.sp")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work_dir)
     log_path = work_dir / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     after = os.times()

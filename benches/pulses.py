@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 
@@ -15,7 +16,6 @@ for path in (ROOT, ROOT / "benches"):
 
 from dewtap import model  # noqa: E402
 import core_deck  # noqa: E402
-import spice_cache  # noqa: E402
 
 UI = model.UI
 TAPS = ("pre", "main", "post")
@@ -886,7 +886,7 @@ def ngspice(work, name, deck):
                      (plain, False), (without(plain, stepping), True)]
     for attempt, (text_in, fallback) in enumerate(attempts):
         path.write_text(text_in)
-        result = spice_cache.run(["ngspice", "-b", path.name], work, path.name, capture_output=True)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
         text = result.stdout + result.stderr
         log.write_text(text)
         failed = failures(text, fallback=fallback)

@@ -311,7 +311,7 @@ def test_a_deck_that_fails_on_klu_runs_again_on_the_default_solver(tmp_path, mon
     text = dll_loop.held_deck("header", "cells", ["top"], runs, 60e-9, lead=30e-9)
     stems = {index: f"held{index}" for index in range(len(runs))}
     run, calls = fake_ngspice(fail_on_klu=True)
-    monkeypatch.setattr(dll_loop.spice_cache.subprocess, "run", run)
+    monkeypatch.setattr(dll_loop.subprocess, "run", run)
     waves, _ = dll_loop.run(tmp_path, "held", text, list(stems), stems=stems)
     assert calls == [True, False]
     assert waves[1][1] == pytest.approx([0, 1e-3, 2e-3])
@@ -319,7 +319,7 @@ def test_a_deck_that_fails_on_klu_runs_again_on_the_default_solver(tmp_path, mon
     assert "aborted" in (tmp_path / "held_klu.log").read_text()
 
     run, calls = fake_ngspice(fail_on_klu=False)
-    monkeypatch.setattr(dll_loop.spice_cache.subprocess, "run", run)
+    monkeypatch.setattr(dll_loop.subprocess, "run", run)
     dll_loop.run(tmp_path, "held", text, list(stems), stems=stems)
     assert calls == [True]
 
@@ -327,7 +327,7 @@ def test_a_deck_that_fails_on_klu_runs_again_on_the_default_solver(tmp_path, mon
 def test_a_deck_that_fails_on_both_solvers_fails(tmp_path, monkeypatch):
     text = dll_loop.deck("header", "cells", ["top"], dll_loop.CODES, dll_loop.CODES[0])
     run, calls = fake_ngspice(fail_on_klu=True, fail_always=True)
-    monkeypatch.setattr(dll_loop.spice_cache.subprocess, "run", run)
+    monkeypatch.setattr(dll_loop.subprocess, "run", run)
     with pytest.raises(dll_loop.BenchError):
         dll_loop.run(tmp_path, "dll_loop", text, dll_loop.CODES)
     assert calls == [True, False]

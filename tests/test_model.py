@@ -681,7 +681,7 @@ def test_klu_deck_tries_the_shunt_before_the_default_solver(pulses, tmp_path, mo
         decks.append((pathlib.Path(cwd) / command[-1]).read_text())
         return subprocess.CompletedProcess(command, 1 if len(decks) < 3 else 0, logs[len(decks) - 1], "")
 
-    monkeypatch.setattr(pulses.spice_cache.subprocess, "run", fake_run)
+    monkeypatch.setattr(pulses.subprocess, "run", fake_run)
     deck = "\n".join([".control", *pulses.OP_OPTIONS, *pulses.TRANSIENT_OPTIONS, "tran 1p 1n", ".endc"])
     code, _, failed, _ = pulses.ngspice(tmp_path, "lane", deck)
     assert code == 0 and not failed and len(decks) == 3
