@@ -433,7 +433,7 @@ Findings of the repaired benches
 --------------------------------
 
 The repaired benches of the trained lane were run in CI, and three of their results asked for more
-work (R1 to R3). The figures come from the CI run of e7286ff on a clean clone, on the schematic
+work (C1 to C3). The figures come from the CI run of e7286ff on a clean clone, on the schematic
 with estimated wire loads.
 
 .. list-table::
@@ -445,7 +445,7 @@ with estimated wire loads.
      - Severity
      - Fix
      - Covered by
-   * - R1
+   * - C1
      - With the lane's 35 fF of wire a side on the CML clock, the duty row read 14.29 ps at ss.
        The mux's crossings were nearly even, but the edge that selects a0 took 86 ps against
        65 ps, because s0 closes at the clock's low crossing and a0 kept only 45 % of its swing.
@@ -459,7 +459,7 @@ with estimated wire loads.
        before). The mux's design bench reads 95.8 ps worst at ss against 100 ps, and the
        hand-off deck with the lane's loads 117.5 ps (pending row ``cml_mux_edges_ss``). Note on
        the duty row at ss.
-   * - R2
+   * - C2
      - The duty bench printed its pad figures when training ended without ready, so a sample that
        timed out at the bank's end read a passing 0.42 ps at the rail.
      - hides a miss of the duty row with mismatch
@@ -467,7 +467,7 @@ with estimated wire loads.
        bench prints ``training_ready`` and ``training_flags``.
      - Tests with a stand-in training result. Samples 2 and 3 at tt print no ``ui_mismatch_ps``,
        so row ``ui_mismatch_with_mismatch`` fails on them (pending).
-   * - R3
+   * - C3
      - CI took 285 CPU minutes against about 200, so on a 2-core machine it would take about 150
        minutes against CI's 120. The four benches trained the loops at each corner on the same
        decks, and every ``alterparam`` and ``reset`` re-expanded the kit's subcircuits.
@@ -477,15 +477,15 @@ with estimated wire loads.
        one reset for each set of initial conditions, the loop decks run on KLU, and the tap deck
        runs its two analyses in one load. The line bench's held-code check runs at the nominal
        corners, where its row judges it, and in the samples from ``make held-samples``.
-     - The CPU that each bench prints in CI (README, CPU). Tests of the run keys and of reuse.
-       Note on the benches' shared runs.
+     - The CPU that each bench prints in CI. The shared runs were removed again, because
+       benches share no results (D1 below); note on the benches' shared runs.
 
-Findings of the drawn delay core
---------------------------------
+Findings while drawing the delay core
+-------------------------------------
 
 The delay line and its replica were drawn as one block and every bench of the lane now simulates
-its extraction. The figures come from the CI rehearsal of fb095c3 on a clean clone (D1 to D3 fixed,
-D4 to D7 open and pending).
+its extraction. The figures come from the CI rehearsal of fb095c3 on a clean clone (M1 to M3 fixed,
+M4 to M7 open and pending).
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +496,7 @@ D4 to D7 open and pending).
      - Severity
      - Fix
      - Covered by
-   * - D1
+   * - M1
      - The first extraction put about 45 fF on every drain net against the 7 fF that the stage
        was sized for, and the extracted replica could not reach quadrature at ss.
      - blocks the delay lock at ss
@@ -505,13 +505,13 @@ D4 to D7 open and pending).
        extracted line at all corners.
      - Row ``flatness_extracted`` in the delay core's configuration: 1.326, 1.426 and 1.175 dB.
        Note on the extracted replica's quadrature.
-   * - D2
+   * - M2
      - A second GDS written in the same Magic run lost the resistors' implant, so the stage
        extracted generic poly resistors.
      - blocks LVS of the stage
      - One GDS holds the block and its stage cell.
      - LVS of both cells. Note on the GDS implant.
-   * - D3
+   * - M3
      - Magic extracts every finger as a device, so the block had 1026 instances and the line
        bench did not finish in 20 minutes.
      - blocks CI
@@ -519,7 +519,7 @@ D4 to D7 open and pending).
        for the benches, keeping every capacitor, and signoff matches the result.
      - Tests of the merge; the same core-bench figures on both netlists. Note on the
        extraction's CPU.
-   * - D4
+   * - M4
      - At the RTL's held code the extracted line is 1.502 dB flat at ss, and one chop phase at ss
        lies a code off its balance, because the lock sits where the varactor is nearly at its
        least.
@@ -527,19 +527,19 @@ D4 to D7 open and pending).
      - The loop is read at codes 4, 22, 32 and 60. A stage with stacked halves, for shorter
        drains, is not drawn.
      - Pending rows, with three recorded attempts at the flatness.
-   * - D5
+   * - M5
      - In the mismatch samples the replica-to-line mismatch reaches 45.6 and 54.0 ps, and the
        line's two-stage delay falls to 462 ps at tt and ff.
      - misses row ``delay_two_stage`` with mismatch
      - Not yet found.
      - Pending row; the line bench's ``replica_line_mismatch_ps``.
-   * - D6
+   * - M6
      - The duty corrector's range follows the delay loop's locked tuning, which moved down, and
        the 55 % clock's training times out at code 0 and bank 7.
      - misses row ``ui_mismatch_55``
      - Not yet made.
      - Pending row.
-   * - D7
+   * - M7
      - Magic's full rules report licon.16 on every varactor finger, also on the kit's own
        generator varactor drawn alone.
      - the DRC item of the drawn block
