@@ -5,10 +5,12 @@ import io
 import os
 import tempfile
 import warnings
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import skrf
+from scipy.optimize import brentq
 from skrf.vectorFitting import VectorFitting
 
 # Line per leg and per metre
@@ -36,36 +38,55 @@ PASSIVITY_MARGIN = 1e-4       # 0.001 dB
 NETLIST_COMMAND = "python3 -m dewtap.channel netlist build/channel/channel.spice"
 
 
+@dataclass(frozen=True)
+class Terms:
+    """Skin resistance (ohm/m at REFERENCE_HZ) and loss tangent of a pair of this construction.
+
+    Every function here takes None for the project's own RESISTANCE_SKIN and LOSS_TANGENT.
+    """
+
+    resistance_skin: float
+    loss_tangent: float
+
+
+def _terms(terms):
+    if terms is None:
+        return RESISTANCE_SKIN, LOSS_TANGENT
+    return terms.resistance_skin, terms.loss_tangent
+
+
 def _dielectric_shape(f_hz):
     return (np.log((DIELECTRIC_HIGH_HZ + 1j * f_hz) / (DIELECTRIC_LOW_HZ + 1j * f_hz))
             / np.log(DIELECTRIC_HIGH_HZ / DIELECTRIC_LOW_HZ))
 
 
-def _dielectric_terms():
+def _dielectric_terms(terms=None):
+    _, loss_tangent = _terms(terms)
     shape = _dielectric_shape(REFERENCE_HZ)
-    capacitance_delta = LOSS_TANGENT * CAPACITANCE / -shape.imag
+    capacitance_delta = loss_tangent * CAPACITANCE / -shape.imag
     capacitance_infinity = CAPACITANCE - capacitance_delta * shape.real
     return capacitance_infinity, capacitance_delta
 
 
-def resistance(f_hz):
+def resistance(f_hz, terms=None):
     """R(f) = R_dc + R_skin sqrt(f / f_ref), in ohm/m."""
-    return RESISTANCE_DC + RESISTANCE_SKIN * np.sqrt(np.asarray(f_hz, dtype=float) / REFERENCE_HZ)
+    resistance_skin, _ = _terms(terms)
+    return RESISTANCE_DC + resistance_skin * np.sqrt(np.asarray(f_hz, dtype=float) / REFERENCE_HZ)
 
 
-def series_impedance(f_hz):
+def series_impedance(f_hz, terms=None):
     """Z = R(f) + j w L + j (R(f) - R_dc), in ohm/m."""
     omega = 2 * np.pi * np.asarray(f_hz, dtype=float)
 
     # The skin term carries an equal internal reactance, because a resistance
     # growing as sqrt(f) alone is not causal.
-    skin = resistance(f_hz) - RESISTANCE_DC
-    return resistance(f_hz) + 1j * omega * INDUCTANCE + 1j * skin
+    skin = resistance(f_hz, terms) - RESISTANCE_DC
+    return resistance(f_hz, terms) + 1j * omega * INDUCTANCE + 1j * skin
 
 
-def capacitance(f_hz):
+def capacitance(f_hz, terms=None):
     """Complex C(f) = C_inf + C_delta ln((f_high + j f) / (f_low + j f)) / ln(f_high / f_low)."""
-    capacitance_infinity, capacitance_delta = _dielectric_terms()
+    capacitance_infinity, capacitance_delta = _dielectric_terms(terms)
 
     # Wideband Debye dielectric (Djordjevic and Sarkar). Between its corners G
     # grows as f at a constant loss tangent, and Re C falls about 4 % a decade.
@@ -74,26 +95,70 @@ def capacitance(f_hz):
     return capacitance_infinity + capacitance_delta * _dielectric_shape(np.asarray(f_hz, dtype=float))
 
 
-def conductance(f_hz):
+def conductance(f_hz, terms=None):
     """G(f) = -w Im C(f), in S/m."""
-    return -2 * np.pi * np.asarray(f_hz, dtype=float) * capacitance(f_hz).imag
+    return -2 * np.pi * np.asarray(f_hz, dtype=float) * capacitance(f_hz, terms).imag
 
 
-def shunt_admittance(f_hz):
+def shunt_admittance(f_hz, terms=None):
     """Y = G(f) + j w Re C(f) = j w C(f), in S/m."""
     omega = 2 * np.pi * np.asarray(f_hz, dtype=float)
-    return conductance(f_hz) + 1j * omega * capacitance(f_hz).real
+    return conductance(f_hz, terms) + 1j * omega * capacitance(f_hz, terms).real
 
 
-def propagation_constant(f_hz):
+def propagation_constant(f_hz, terms=None):
     """gamma = sqrt(Z Y) = alpha + j beta, per metre."""
-    return np.sqrt(series_impedance(f_hz) * shunt_admittance(f_hz))
+    return np.sqrt(series_impedance(f_hz, terms) * shunt_admittance(f_hz, terms))
 
 
-def characteristic_impedance(f_hz):
+def characteristic_impedance(f_hz, terms=None):
     """Zc = sqrt(Z / Y), in ohm, which is infinite at DC where Y is zero."""
     with np.errstate(divide="ignore"):
-        return np.sqrt(series_impedance(f_hz) / shunt_admittance(f_hz))
+        return np.sqrt(series_impedance(f_hz, terms) / shunt_admittance(f_hz, terms))
+
+
+def _loss_shares(resistance_skin, loss_tangent):
+    """Low-loss attenuation of the skin and dielectric terms at REFERENCE_HZ, Np/m.
+
+    alpha_skin = R_skin / 2 Z0 and alpha_dielectric = G Z0 / 2 with Z0 = sqrt(L / C), and
+    G = w C tan(d) at REFERENCE_HZ, where Re C is CAPACITANCE for any loss tangent.
+    """
+    z0 = np.sqrt(INDUCTANCE / CAPACITANCE)
+    return (resistance_skin / (2 * z0),
+            2 * np.pi * REFERENCE_HZ * CAPACITANCE * loss_tangent * z0 / 2)
+
+
+def skin_share(terms=None):
+    """Share of the skin term in the loss at REFERENCE_HZ that skin and dielectric make."""
+    skin, dielectric = _loss_shares(*_terms(terms))
+    return float(skin / (skin + dielectric))
+
+
+def split_terms(share):
+    """Terms whose loss at REFERENCE_HZ has the skin share given and the project's attenuation.
+
+    The low-loss shares fix the ratio of R_skin to tan(d), and one common scale on both is
+    solved so that Re(gamma) at REFERENCE_HZ, R_dc included, stays exactly the project's.
+    None is returned for the project's own share, so that its own terms are used unrounded.
+    """
+    share = float(share)
+    if not 0 <= share <= 1:
+        raise ValueError(f"skin share {share} must lie between 0 and 1")
+    if share == skin_share():
+        return None
+    skin, dielectric = _loss_shares(RESISTANCE_SKIN, LOSS_TANGENT)
+    total = skin + dielectric
+    z0 = np.sqrt(INDUCTANCE / CAPACITANCE)
+    per_skin = share * total * 2 * z0
+    per_tangent = (1 - share) * total * 2 / (2 * np.pi * REFERENCE_HZ * CAPACITANCE * z0)
+    target = propagation_constant(REFERENCE_HZ).real
+
+    def excess(scale):
+        terms = Terms(scale * per_skin, scale * per_tangent)
+        return propagation_constant(REFERENCE_HZ, terms).real - target
+
+    scale = brentq(excess, 0.0, 4.0, xtol=1e-15, rtol=4 * np.finfo(float).eps)
+    return Terms(float(scale * per_skin), float(scale * per_tangent))
 
 
 def _length(length):
@@ -103,9 +168,9 @@ def _length(length):
     return length
 
 
-def delay(length=None):
+def delay(length=None, terms=None):
     """Delay of the line at high frequency, in s."""
-    capacitance_infinity, _ = _dielectric_terms()
+    capacitance_infinity, _ = _dielectric_terms(terms)
     return _length(length) * np.sqrt(INDUCTANCE * capacitance_infinity)
 
 
@@ -124,17 +189,17 @@ def _scaled_sinh_ratio(x):
     return ratio
 
 
-def abcd(f_hz, length=None):
+def abcd(f_hz, length=None, terms=None):
     """A = D = cosh(gamma l), B = Zc sinh(gamma l), C = sinh(gamma l) / Zc, shape (n, 2, 2).
 
     The terms overflow once Re(gamma l) passes about 710, where scaled_abcd still holds.
     """
     length = _length(length)
-    impedance = np.atleast_1d(series_impedance(f_hz))
-    admittance = np.atleast_1d(shunt_admittance(f_hz))
+    impedance = np.atleast_1d(series_impedance(f_hz, terms))
+    admittance = np.atleast_1d(shunt_admittance(f_hz, terms))
 
     # Zc = Z / gamma, so B and C are written with sinh(x) / x to stay finite at DC
-    x = np.atleast_1d(propagation_constant(f_hz) * length)
+    x = np.atleast_1d(propagation_constant(f_hz, terms) * length)
     ratio = _sinh_ratio(x)
     matrix = np.empty((x.size, 2, 2), dtype=complex)
     matrix[:, 0, 0] = np.cosh(x)
@@ -144,7 +209,7 @@ def abcd(f_hz, length=None):
     return matrix
 
 
-def scaled_abcd(f_hz, length=None):
+def scaled_abcd(f_hz, length=None, terms=None):
     """ABCD times exp(-gamma l), and exp(-gamma l), shapes (n, 2, 2) and (n,).
 
     Both stay finite for any length and loss, and exp(-gamma l) goes to zero where
@@ -155,10 +220,10 @@ def scaled_abcd(f_hz, length=None):
     f_hz = np.atleast_1d(np.asarray(f_hz, dtype=float))
     if not np.all(np.isfinite(f_hz)) or np.any(f_hz < 0):
         raise ValueError("channel frequencies must be finite and not negative")
-    impedance = series_impedance(f_hz)
-    admittance = shunt_admittance(f_hz)
+    impedance = series_impedance(f_hz, terms)
+    admittance = shunt_admittance(f_hz, terms)
 
-    x = propagation_constant(f_hz) * length
+    x = propagation_constant(f_hz, terms) * length
     decay = np.exp(-x)
     ratio = _scaled_sinh_ratio(x)
     matrix = np.empty((x.size, 2, 2), dtype=complex)
@@ -169,14 +234,14 @@ def scaled_abcd(f_hz, length=None):
     return matrix, decay
 
 
-def s_parameters(f_hz, reference_ohm=REFERENCE_OHM, length=None):
+def s_parameters(f_hz, reference_ohm=REFERENCE_OHM, length=None, terms=None):
     """S matrix of one leg, shape (n, 2, 2), against a reference that may vary with frequency.
 
     The line is symmetric and reciprocal (A = D, AD - BC = 1), so with every ABCD
     term scaled by exp(-gamma l) the denominator stays of order one and
     S21 = 2 exp(-gamma l) / (2 A + B / z0 + C z0) goes to zero instead of inf / inf.
     """
-    matrix, decay = scaled_abcd(f_hz, length)
+    matrix, decay = scaled_abcd(f_hz, length, terms)
     a, b, c = matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0]
     z0 = np.broadcast_to(np.asarray(reference_ohm), a.shape)
     denominator = 2 * a + b / z0 + c * z0
@@ -189,17 +254,18 @@ def s_parameters(f_hz, reference_ohm=REFERENCE_OHM, length=None):
     return s
 
 
-def network(freqs_hz, length=None):
+def network(freqs_hz, length=None, terms=None):
     """One leg as a 2-port skrf.Network referred to 50 ohm, LENGTH long unless given."""
     freqs_hz = np.atleast_1d(np.asarray(freqs_hz, dtype=float))
     frequency = skrf.Frequency.from_f(freqs_hz, unit="hz")
-    return skrf.Network(frequency=frequency, s=s_parameters(freqs_hz, length=length),
+    return skrf.Network(frequency=frequency,
+                        s=s_parameters(freqs_hz, length=length, terms=terms),
                         z0=REFERENCE_OHM, name="channel")
 
 
-def loss_db(f_hz):
+def loss_db(f_hz, length=None, terms=None):
     """Insertion loss of the pair at f_hz, positive dB, pads excluded."""
-    s21 = network([f_hz]).s[0, 1, 0]
+    s21 = network([f_hz], length, terms).s[0, 1, 0]
     return float(-20 * np.log10(np.abs(s21)))
 
 
