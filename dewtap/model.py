@@ -154,24 +154,25 @@ def tap_step(rising, falling, units):
 _abcd_kept = {}
 
 
-def differential_abcd(f):
+def differential_abcd(f, pair=None):
     """(A, 2B, C/2, D) of the pair in the differential mode, from one leg's scikit-rf network.
 
+    pair is any channel with a network(freqs) method, and None is the project's own channel.
     Every tap of a step asks for the same grid, so the last grid's terms are kept.
     """
     f = np.asarray(f, dtype=float)
     kept = _abcd_kept.get("terms")
-    if kept is not None and np.array_equal(kept[0], f):
+    if kept is not None and kept[2] == pair and np.array_equal(kept[0], f):
         return kept[1]
-    matrix = channel.network(f).a
+    matrix = (channel.network(f) if pair is None else pair.network(f)).a
     terms = (matrix[:, 0, 0], 2 * matrix[:, 0, 1], matrix[:, 1, 0] / 2, matrix[:, 1, 1])
     for term in terms:
         term.flags.writeable = False
-    _abcd_kept["terms"] = (f.copy(), terms)
+    _abcd_kept["terms"] = (f.copy(), terms, pair)
     return terms
 
 
-def far_end_gain(f, source, termination_ohm, far_pads):
+def far_end_gain(f, source, termination_ohm, far_pads, pair=None):
     """V_far / V_term, with the driver as a Norton source.
 
     I = V_term (1/Zs + 1/R_term), V_far = I Zs Zl / (A Zl + B + Zs (C Zl + D)),
@@ -179,27 +180,28 @@ def far_end_gain(f, source, termination_ohm, far_pads):
     """
     zs = source.at(f)
     zl = 1 / (1 / RECEIVER_OHM + 1 / far_pads.at(f))
-    a, b, c, d = differential_abcd(f)
+    a, b, c, d = differential_abcd(f, pair)
     norton = 1 / zs + 1 / termination_ohm
     return norton * zs * zl / (a * zl + b + zs * (c * zl + d))
 
 
-def near_end_gain(f, source, termination_ohm, far_pads):
+def near_end_gain(f, source, termination_ohm, far_pads, pair=None):
     """V_near / V_term, the same Norton source into the channel's input impedance.
 
     V_near = I Zs (A Zl + B) / (A Zl + B + Zs (C Zl + D)).
     """
     zs = source.at(f)
     zl = 1 / (1 / RECEIVER_OHM + 1 / far_pads.at(f))
-    a, b, c, d = differential_abcd(f)
+    a, b, c, d = differential_abcd(f, pair)
     norton = 1 / zs + 1 / termination_ohm
     return norton * zs * (a * zl + b) / (a * zl + b + zs * (c * zl + d))
 
 
-def far_end_step(taps, units, far_pads, step=STEP, window=WINDOW, gain=far_end_gain):
+def far_end_step(taps, units, far_pads, step=STEP, window=WINDOW, gain=far_end_gain, pair=None):
     """Far-end step of a preset: s(t) = sum_k n_k s_k(t) through driver, channel and pads.
 
     A tap of zero units adds nothing, and gain=near_end_gain gives the step at the near end.
+    pair is another channel for the gain, and None keeps the project's own.
     """
     if set(units) != {tap.name for tap in taps}:
         raise ValueError(f"units {sorted(units)} do not name the taps "
@@ -213,7 +215,8 @@ def far_end_step(taps, units, far_pads, step=STEP, window=WINDOW, gain=far_end_g
 
         # The step settles, so its increments have compact support and a finite transform.
         delta = np.diff(on_grid, prepend=0.0)
-        through = gain(f, tap.source, tap.termination_ohm, far_pads)
+        through = (gain(f, tap.source, tap.termination_ohm, far_pads) if pair is None
+                   else gain(f, tap.source, tap.termination_ohm, far_pads, pair=pair))
         increments += units[tap.name] * np.fft.rfft(delta) * through
 
     # The increments go back too, because the periodic wave folds them onto its period.
@@ -327,6 +330,37 @@ def lower_quantile(pdf, grid, probability):
     return grid[min(index, grid.size - 1)]
 
 
+def _voltage_bins(pulse_wave, t_main, ui):
+    """Bin width and bin voltages of the eye's PDFs, 1.2 times the pulse's whole cursor span."""
+    span = np.abs(cursors(pulse_wave, t_main, ui)[0]).sum()
+    bin_volts = 1.2 * span / VOLT_BINS
+    return bin_volts, bin_volts * (np.arange(VOLT_BINS) - VOLT_BINS // 2)
+
+
+def _ones(pulse_wave, t_sample, offsets, weights, bin_volts, ui):
+    """PDF of a one sampled at t_sample under the jitter, on the eye's bins and not normalised.
+
+    The far cursors' PDF is convolved with every jitter offset's near one, so its transform is
+    taken once a phase. This is the full linear convolution, as scipy's fftconvolve gives it.
+    """
+    pre, post = NEAR_CURSORS
+    length = next_fast_len(2 * VOLT_BINS - 1, True)
+    values, zero = cursors(pulse_wave, t_sample, ui)
+    far = np.ones(values.size, dtype=bool)
+    far[max(zero - pre, 0):zero + post + 1] = False
+    tail = rfft(isi_pdf(values[far], bin_volts), length)
+
+    ones = np.zeros(VOLT_BINS)
+    for tau, weight in zip(offsets, weights):
+        window, main_index = near_cursors(pulse_wave, t_sample + tau, pre, post, ui)
+        main = window[main_index]
+        others = np.delete(window, main_index)
+        full = irfft(rfft(isi_pdf(others, bin_volts), length) * tail, length)
+        combined = full[VOLT_BINS // 2:VOLT_BINS // 2 + VOLT_BINS]
+        ones += weight * _shift(np.clip(combined, 0, None), main / 2 / bin_volts)
+    return ones
+
+
 def statistical_eye(pulse_wave, rj, dj, ber, ui=UI, phases=EYE_PHASES):
     """Vertical opening at BER, at the best sampling phase near the main cursor, under jitter.
 
@@ -339,36 +373,39 @@ def statistical_eye(pulse_wave, rj, dj, ber, ui=UI, phases=EYE_PHASES):
         raise ValueError(f"BER must lie between 0 and 0.5, got {ber}")
     offsets, weights = dual_dirac(rj, dj)
     t_main = main_cursor_time(pulse_wave)
-    pre, post = NEAR_CURSORS
-
-    span = np.abs(cursors(pulse_wave, t_main, ui)[0]).sum()
-    bin_volts = 1.2 * span / VOLT_BINS
-    grid = bin_volts * (np.arange(VOLT_BINS) - VOLT_BINS // 2)
-
-    # The far cursors' PDF is convolved with every jitter offset's near one, so its transform is
-    # taken once a phase. This is the full linear convolution, as scipy's fftconvolve gives it.
-    length = next_fast_len(2 * VOLT_BINS - 1, True)
+    bin_volts, grid = _voltage_bins(pulse_wave, t_main, ui)
 
     best = None
     for phase in ui / 2 * (np.arange(phases) - phases // 2) / phases:
-        values, zero = cursors(pulse_wave, t_main + phase, ui)
-        far = np.ones(values.size, dtype=bool)
-        far[max(zero - pre, 0):zero + post + 1] = False
-        tail = rfft(isi_pdf(values[far], bin_volts), length)
-
-        ones = np.zeros(VOLT_BINS)
-        for tau, weight in zip(offsets, weights):
-            window, main_index = near_cursors(pulse_wave, t_main + phase + tau, pre, post, ui)
-            main = window[main_index]
-            others = np.delete(window, main_index)
-            full = irfft(rfft(isi_pdf(others, bin_volts), length) * tail, length)
-            combined = full[VOLT_BINS // 2:VOLT_BINS // 2 + VOLT_BINS]
-            ones += weight * _shift(np.clip(combined, 0, None), main / 2 / bin_volts)
-
+        ones = _ones(pulse_wave, t_main + phase, offsets, weights, bin_volts, ui)
         height = 2 * lower_quantile(ones / ones.sum(), grid, ber)
         if best is None or height > best.height:
             best = StatisticalEye(height=float(height), phase=float(phase), ber=ber, rj=rj, dj=dj)
     return best
+
+
+def phase_scan(pulse_wave, rj, dj, ber, phases, ui=UI):
+    """Opening at BER and error rate at each phase from the main cursor, as statistical_eye has them.
+
+    The error rate is the chance that a one reads below zero, which is also the chance that a
+    zero reads above it. Rates below about 1e-15 are the FFT's round-off and not a figure.
+    """
+    if not 0 < ber < 0.5:
+        raise ValueError(f"BER must lie between 0 and 0.5, got {ber}")
+    offsets, weights = dual_dirac(rj, dj)
+    t_main = main_cursor_time(pulse_wave)
+    bin_volts, grid = _voltage_bins(pulse_wave, t_main, ui)
+    phases = np.atleast_1d(np.asarray(phases, dtype=float))
+    if not np.all(np.isfinite(phases)):
+        raise ValueError("phases must be finite")
+    heights = np.empty(phases.size)
+    rates = np.empty(phases.size)
+    for index, phase in enumerate(phases):
+        ones = _ones(pulse_wave, t_main + phase, offsets, weights, bin_volts, ui)
+        ones /= ones.sum()
+        heights[index] = 2 * lower_quantile(ones, grid, ber)
+        rates[index] = ones[:VOLT_BINS // 2].sum() + ones[VOLT_BINS // 2] / 2
+    return heights, rates
 
 
 def edge_impulses(change, duty_mismatch, length, ui=UI, step=STEP, first=0, even=0):
