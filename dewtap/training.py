@@ -86,6 +86,7 @@ class TrainingResult:
     trim_half: int = 0
     watched_us: float = float("nan")
     dcc_bank: int = BANK_RESET
+    plant: Plant = None
 
     @property
     def dll_applied(self):
@@ -520,7 +521,7 @@ def train(plant, work_dir, preset=2, idle_return=True, idle_us=2.0, drift=None, 
         idle_return_us=saved["idle_return_us"],
         trace=[tuple(row) for row in saved["trace"]], decisions=saved["decisions"],
         cold=saved["cold"], final=final, idle=saved["idle"],
-        segments=(final["seg_pre"], final["seg_main"], final["seg_post"]))
+        segments=(final["seg_pre"], final["seg_main"], final["seg_post"]), plant=plant)
 
 
 def serializer_bytes(work_dir, count, prbs="prbs7"):
