@@ -6,7 +6,8 @@ CHANNEL := build/channel/channel.spice
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all deps channel corners layout lane rtl test signoff plots layout-png held-samples clean
+.PHONY: all deps channel corners layout lane rtl test signoff plots layout-png held-samples params \
+  bathtub clean
 
 all: channel corners rtl layout
 
@@ -98,6 +99,21 @@ test: all
 # the line bench's held-code check in its nine mismatch samples, which CI leaves out for its CPU
 held-samples: all
 	DEWTAP_HELD_SAMPLES=1 signoff sim signoff/lane.toml line --samples 3 -j 3 --out build/sim/held_samples
+
+# The model's parameters at one corner for dewtap.api, from a run of the model bench. The file holds
+# step responses, which are waveforms, so it stays under build/ and no bench reads it.
+PARAMS = build/params/$(CORNER).npz
+
+params: all
+	@mkdir -p build/params
+	rm -f $(PARAMS)
+	DEWTAP_PARAMS_OUT=$(abspath $(PARAMS)) signoff sim signoff/lane.toml model --corner $(CORNER) \
+	  --out build/sim/params_$(CORNER)
+	@test -s $(PARAMS) || { echo "params: the model bench wrote no $(PARAMS)" >&2; exit 1; }
+
+# bathtub at the channel preset from the typical corner's parameter file
+bathtub: build/.deps
+	$(PYTHON) -m dewtap.api bathtub tt_025C_1v80 doc/plots/bathtub_P2.png
 
 plots: build/.deps
 	$(PYTHON) -m dewtap.channel plot doc/plots/channel_loss.png

@@ -385,6 +385,10 @@ def rtl_bytes(work, count):
 def run_model(work, header, netlist, code_source):
     start = cpu_seconds()
     laps = CpuLaps()
+    params_out = os.environ.get("DEWTAP_PARAMS_OUT")
+    if params_out:
+        from dewtap import api
+        stamped = api.run_stamp(os.environ.get("SIGNOFF_CORNER", ""), netlist)
     if code_source:
         codes, training = fixed_codes(code_source)
     else:
@@ -401,6 +405,10 @@ def run_model(work, header, netlist, code_source):
     dj = abs(clock.duty_mismatch) / 2
     statistical = model.statistical_eye(far_pulse, clock.rj, dj, BER)
     noiseless = model.noiseless_eye(increments, prbs.prbs7(COUNTED_BITS), clock.duty_mismatch)
+
+    if params_out:
+        api.write_bench_parameters(params_out, stamped, blocks, clock, codes, training,
+                                   statistical, dj, pulses.NOISE_SWEEP)
 
     figures = {}
     if training is not None:
