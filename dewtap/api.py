@@ -122,7 +122,12 @@ class Channel:
         object.__setattr__(self, "terms", channel.split_terms(share))
 
     def network(self, freqs_hz):
+        """One leg as a scikit-rf network referred to 50 ohm."""
         return channel.network(freqs_hz, length=self.length, terms=self.terms)
+
+    def scaled_abcd(self, freqs_hz):
+        """One leg's ABCD times exp(-gamma l), and exp(-gamma l), as channel.scaled_abcd."""
+        return channel.scaled_abcd(freqs_hz, length=self.length, terms=self.terms)
 
     @property
     def loss_db(self):
@@ -492,8 +497,10 @@ class Lane:
         if key not in self._steps:
             # One channel's steps at a time are kept, which is what a sweep asks for.
             self._steps = {kept: value for kept, value in self._steps.items() if kept[1] == pair}
+            # The benches' channel goes through the benches' own terms, so its figures are theirs.
             self._steps[key] = model.far_end_step(self.taps, dict(zip(TAPS, units)),
-                                                  self.far_pads, pair=pair)
+                                                  self.far_pads,
+                                                  pair=None if pair == Channel() else pair)
         return self._steps[key]
 
     def pulse(self, preset="P2", channel=None):
@@ -554,13 +561,16 @@ class Lane:
             walls.append((open_phase + closed_phase) / 2)
         return float((walls[1] - walls[0]) / model.UI)
 
-    def bathtub(self, preset="P2", channel=None, points=BATHTUB_POINTS):
-        """Error rate against sampling phase over one UI either side of the pulse's peak."""
+    def bathtub(self, preset="P2", channel=None, points=BATHTUB_POINTS, phases=None):
+        """Error rate against sampling phase, at points over one UI either side of the pulse's
+        peak or at the phases given (s from the peak)."""
         units = preset_units(preset)
         pair = _channel(channel)
-        if int(points) != points or points < 3:
-            raise ValueError(f"a bathtub needs three points or more, got {points!r}")
-        phases = np.linspace(-model.UI, model.UI, int(points))
+        if phases is None:
+            if int(points) != points or points < 3:
+                raise ValueError(f"a bathtub needs three points or more, got {points!r}")
+            phases = np.linspace(-model.UI, model.UI, int(points))
+        phases = np.atleast_1d(np.asarray(phases, dtype=float))
         _, rates = model.phase_scan(self.pulse(units, pair), self.rj, self.dj, BER, phases)
         return Bathtub(preset_name(units), units, pair, phases, rates, self.rj, self.dj,
                        self.rj_band_hz)
@@ -602,3 +612,70 @@ class Lane:
                 best = max(eyes, key=lambda name: eyes[name].height)
                 points.append(SweepPoint(pair, eyes, best))
         return points
+
+
+# plot and command line
+
+def run_name(lane):
+    stamped = lane.stamp
+    dirty = ", dirty tree" if stamped["dirty"] else ""
+    return (f"{stamped['source']} at {stamped['commit'][:7]}{dirty}, {lane.corner}, "
+            f"{stamped['delay_core']} delay core")
+
+
+def plot_bathtub(lane, tub, path, floor=1e-16):
+    """Bathtub picture, with the BER of the eye marked and rates under the floor drawn on it."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=80)
+    axes.semilogy(tub.phase * 1e12, np.clip(tub.ber, floor, None), color="tab:blue", lw=1.2)
+    axes.axhline(BER, color="tab:red", lw=0.8, ls="--")
+    axes.text(tub.phase[0] * 1e12, BER * 3, f"BER {BER:.0e}", color="tab:red", fontsize=7)
+    axes.set_ylim(floor, 1)
+    axes.set_xlabel("sampling phase from the pulse's peak (ps)")
+    axes.set_ylabel("bit error rate")
+    axes.set_title(f"bathtub at {tub.preset}, model estimate, {tub.channel.describe()}\n"
+                   f"{run_name(lane)}\n"
+                   f"RJ {tub.rj * 1e12:.3g} ps rms ({tub.rj_band_hz[0] / 1e6:.3g} MHz to "
+                   f"{tub.rj_band_hz[1] / 1e9:.3g} GHz), DJ {tub.dj * 1e12:.3g} ps pp, "
+                   "no voltage noise", fontsize=7)
+    axes.grid(True, lw=0.3)
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+    return path
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python3 -m dewtap.api")
+    commands = parser.add_subparsers(dest="command", required=True)
+    eye = commands.add_parser("eye", help="print the statistical eye of every preset")
+    eye.add_argument("corner")
+    bathtub = commands.add_parser("bathtub", help="draw the bathtub of a preset")
+    bathtub.add_argument("corner")
+    bathtub.add_argument("path")
+    bathtub.add_argument("--preset", default="P2")
+    for command in (eye, bathtub):
+        command.add_argument("--params", help="parameter file (default build/params/CORNER.npz)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        lane = Lane(arguments.corner, arguments.params)
+        print(f"{lane.path}: {run_name(lane)}")
+        if arguments.command == "eye":
+            for preset in model.PRESETS:
+                print(lane.eye(preset).summary())
+        else:
+            print(plot_bathtub(lane, lane.bathtub(arguments.preset), arguments.path))
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"dewtap.api: {error}") from None
+
+
+if __name__ == "__main__":
+    main()

@@ -154,21 +154,39 @@ def tap_step(rising, falling, units):
 _abcd_kept = {}
 
 
-def differential_abcd(f, pair=None):
+def differential_abcd(f):
     """(A, 2B, C/2, D) of the pair in the differential mode, from one leg's scikit-rf network.
 
-    pair is any channel with a network(freqs) method, and None is the project's own channel.
     Every tap of a step asks for the same grid, so the last grid's terms are kept.
     """
     f = np.asarray(f, dtype=float)
     kept = _abcd_kept.get("terms")
-    if kept is not None and kept[2] == pair and np.array_equal(kept[0], f):
+    if kept is not None and np.array_equal(kept[0], f):
         return kept[1]
-    matrix = (channel.network(f) if pair is None else pair.network(f)).a
+    matrix = channel.network(f).a
     terms = (matrix[:, 0, 0], 2 * matrix[:, 0, 1], matrix[:, 1, 0] / 2, matrix[:, 1, 1])
     for term in terms:
         term.flags.writeable = False
-    _abcd_kept["terms"] = (f.copy(), terms, pair)
+    _abcd_kept["terms"] = (f.copy(), terms)
+    return terms
+
+
+def pair_terms(f, pair=None):
+    """Differential (A, 2B, C/2, D) and a factor that the far-end gain takes into its numerator.
+
+    pair is None for the project's own channel, whose terms and a factor of 1 are the benches'.
+    Any other pair gives its ABCD scaled by exp(-gamma l) (channel.scaled_abcd) and that factor,
+    so the gain stays finite for any length and loss, where cosh(gamma l) would overflow.
+    """
+    if pair is None:
+        return differential_abcd(f), 1.0
+    f = np.asarray(f, dtype=float)
+    kept = _abcd_kept.get("scaled")
+    if kept is not None and kept[0] == pair and np.array_equal(kept[1], f):
+        return kept[2]
+    matrix, decay = pair.scaled_abcd(f)
+    terms = ((matrix[:, 0, 0], 2 * matrix[:, 0, 1], matrix[:, 1, 0] / 2, matrix[:, 1, 1]), decay)
+    _abcd_kept["scaled"] = (pair, f.copy(), terms)
     return terms
 
 
@@ -180,19 +198,20 @@ def far_end_gain(f, source, termination_ohm, far_pads, pair=None):
     """
     zs = source.at(f)
     zl = 1 / (1 / RECEIVER_OHM + 1 / far_pads.at(f))
-    a, b, c, d = differential_abcd(f, pair)
+    (a, b, c, d), factor = pair_terms(f, pair)
     norton = 1 / zs + 1 / termination_ohm
-    return norton * zs * zl / (a * zl + b + zs * (c * zl + d))
+    return norton * zs * zl * factor / (a * zl + b + zs * (c * zl + d))
 
 
 def near_end_gain(f, source, termination_ohm, far_pads, pair=None):
     """V_near / V_term, the same Norton source into the channel's input impedance.
 
-    V_near = I Zs (A Zl + B) / (A Zl + B + Zs (C Zl + D)).
+    V_near = I Zs (A Zl + B) / (A Zl + B + Zs (C Zl + D)), where a common scale of the ABCD
+    terms cancels.
     """
     zs = source.at(f)
     zl = 1 / (1 / RECEIVER_OHM + 1 / far_pads.at(f))
-    a, b, c, d = differential_abcd(f, pair)
+    (a, b, c, d), _ = pair_terms(f, pair)
     norton = 1 / zs + 1 / termination_ohm
     return norton * zs * (a * zl + b) / (a * zl + b + zs * (c * zl + d))
 
