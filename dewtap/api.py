@@ -595,10 +595,13 @@ class Lane:
     def sweep(self, lengths, skin_share=None, presets=tuple(model.PRESETS), ber=BER):
         """The eye at every preset for each length and each skin share, with the best preset.
 
-        skin_share is one share, several, or None for the benches' own split.
+        skin_share is one share or several, and None is the benches' own split.
         """
         lengths = np.atleast_1d(np.asarray(lengths, dtype=float))
-        shares = [None] if skin_share is None else list(np.atleast_1d(skin_share))
+        if skin_share is None or np.isscalar(skin_share):
+            shares = [skin_share]
+        else:
+            shares = list(skin_share)
         if lengths.ndim != 1 or not lengths.size or not shares:
             raise ValueError("a sweep needs at least one length and one skin share")
         points = []

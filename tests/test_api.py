@@ -270,6 +270,18 @@ def test_sweep_over_the_skin_share(exponential):
     assert heights[3] == exponential.eye("P1", api.Channel(channel.LENGTH, 1.0)).height
 
 
+def test_sweep_takes_the_benches_split_as_none(exponential):
+    default, other = exponential.sweep(0.5, [None, 0.3], presets=("P0",))
+    assert default.channel == api.Channel(length=0.5)
+    assert default.channel.skin_share == channel.skin_share() and other.channel.skin_share == 0.3
+
+
+def test_package_exports_the_api():
+    from dewtap import Channel, Lane, ParameterError
+
+    assert (Channel, Lane, ParameterError) == (api.Channel, api.Lane, api.ParameterError)
+
+
 def test_bad_sweep_fails(exponential):
     with pytest.raises(ValueError, match="length"):
         exponential.sweep([-1.0])
