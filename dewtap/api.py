@@ -34,6 +34,7 @@ TRAINING_PRESET = "P2"
 WALL_STEP = model.UI / 16
 WALL_BISECTIONS = 6            # 0.49 ps
 BATHTUB_POINTS = 65
+PLOT_POINTS = 201              # 5 ps over one UI
 
 
 class ParameterError(ValueError):
@@ -626,8 +627,9 @@ def run_name(lane):
             f"{stamped['delay_core']} delay core")
 
 
-def plot_bathtub(lane, tub, path, floor=1e-16):
-    """Bathtub picture, with the BER of the eye marked and rates under the floor drawn on it."""
+def plot_bathtub(lane, tub, path, floor=1e-15):
+    """Bathtub picture with the eye's BER marked. Rates below the floor, where the PDF's FFT
+    round-off sets them, are drawn on it."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -636,6 +638,7 @@ def plot_bathtub(lane, tub, path, floor=1e-16):
     axes.semilogy(tub.phase * 1e12, np.clip(tub.ber, floor, None), color="tab:blue", lw=1.2)
     axes.axhline(BER, color="tab:red", lw=0.8, ls="--")
     axes.text(tub.phase[0] * 1e12, BER * 3, f"BER {BER:.0e}", color="tab:red", fontsize=7)
+    axes.text(tub.phase[0] * 1e12, floor * 3, "floor of the model's round-off", fontsize=7)
     axes.set_ylim(floor, 1)
     axes.set_xlabel("sampling phase from the pulse's peak (ps)")
     axes.set_ylabel("bit error rate")
@@ -675,7 +678,9 @@ def main(argv=None):
             for preset in model.PRESETS:
                 print(lane.eye(preset).summary())
         else:
-            print(plot_bathtub(lane, lane.bathtub(arguments.preset), arguments.path))
+            phases = np.linspace(-model.UI / 2, model.UI / 2, PLOT_POINTS)
+            tub = lane.bathtub(arguments.preset, phases=phases)
+            print(plot_bathtub(lane, tub, arguments.path))
     except (OSError, ValueError) as error:
         raise SystemExit(f"dewtap.api: {error}") from None
 
