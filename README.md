@@ -190,6 +190,71 @@ make lane` runs the lane at another corner. The project needs these tools on the
 with pip (cocotb comes from `requirements.txt`), and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 
+## Python API
+
+`dewtap.api` gives the model to a script or a notebook without signoff. A lane is read from the
+parameter file of one model bench run at its corner, which `make params CORNER=tt_025C_1v80`
+writes to `build/params/tt_025C_1v80.npz` (1451 CPU s for the run below, on a loaded machine).
+The file holds the tap step responses, the source and far-pad impedances, the clock's RJ and duty
+residual, the loop curves and the comparator, and the held codes. It is stamped with the commit,
+whether the tree was dirty, the configuration and whether the delay core was the schematic or the
+extraction. It holds waveforms, so it is never committed and no bench reads it.
+
+| Call | Gives |
+|---|---|
+| `Lane(corner, params=None)` | the lane at a corner, from `build/params/CORNER.npz` unless another file is given |
+| `lane.eye(preset, channel)` | height, width, best phase, BER, the RJ and DJ assumed and the RJ's integration band |
+| `lane.bathtub(preset, channel)` | the error rate against sampling phase |
+| `lane.train()` | the codes that the RTL holds after training in Icarus on the stored loop curves, and its trace |
+| `lane.sweep(lengths, skin_share)` | the eye at every preset for each length and skin share, and the best preset |
+| `Channel(length, skin_share)` | the backplane pair at another length (m), with its 1 GHz loss split between skin and dielectric as given; `Channel()` is the benches' own |
+
+A preset is a name (P0 to P3) or (pre, main, post) units summing to 32. The skin share is the skin
+term's part of the 1 GHz loss that the skin and dielectric terms make, and the attenuation per
+metre at 1 GHz stays the benches' for any share. An unknown corner or preset, a negative length, a
+skin share outside 0 to 1, and a parameter file that is missing, unstamped, garbled or from another
+corner each raise an error that says which.
+
+This example, from the repository's root, read the file of the model bench run at 7cc9954
+(tt_025C_1v80, extracted delay core). It took 170 CPU s (2 min 49 s of wall time, with other runs
+on the machine), most of it in the 24 eyes of the sweep:
+
+```python
+from dewtap import Lane
+
+lane = Lane("tt_025C_1v80")
+print(lane)
+print(lane.eye("P2").summary())
+for point in lane.sweep([1.0, 1.38, 1.75], skin_share=[None, 0.3]):
+    heights = ", ".join(f"{name} {eye.height * 1e3:.1f}" for name, eye in point.eyes.items())
+    print(f"{point.channel.describe()}: {heights} mV, best {point.best}")
+training = lane.train()
+print(training.held, training.units, f"{training.training_us:.2f} us", training.matches_stored)
+```
+
+```
+Lane('tt_025C_1v80', model bench at 7cc9954, extracted delay core)
+P2: 126.9 mV, 0.724 UI, phase +31.3 ps, BER 1e-12, RJ 1.58 ps rms (10 MHz to 30 GHz), DJ 0.614 ps pp
+1 m, 10.29 dB at 1 GHz, skin share 0.515: P0 120.0, P1 213.6, P2 162.1, P3 197.1 mV, best P1
+1 m, 10.29 dB at 1 GHz, skin share 0.3: P0 137.2, P1 228.4, P2 175.6, P3 212.8 mV, best P1
+1.38 m, 14.20 dB at 1 GHz, skin share 0.515: P0 -40.5, P1 75.7, P2 126.9, P3 148.2 mV, best P3
+1.38 m, 14.20 dB at 1 GHz, skin share 0.3: P0 -22.8, P1 90.2, P2 145.0, P3 156.4 mV, best P3
+1.75 m, 18.00 dB at 1 GHz, skin share 0.515: P0 -150.9, P1 -21.1, P2 59.7, P3 66.4 mV, best P3
+1.75 m, 18.00 dB at 1 GHz, skin share 0.3: P0 -131.7, P1 -5.9, P2 72.8, P3 79.4 mV, best P3
+{'dll_code': 33, 'dll_half': 0, 'dcc_code': 26, 'dcc_half': 1, 'trim': 0, 'trim_half': 0, 'dcc_bank': 4} (3, 21, 8) 13.56 us True
+```
+
+Every eye is a model estimate at a BER of 1e-12 under the RJ and DJ it states, as a dual-Dirac
+pair and with no voltage noise. The RJ is the clock bench's noise integrated over the band of its
+noise runs, which the file keeps. At 1.38 m with the benches' split the P2 eye is the model bench's
+own 126.9 mV, and training on the stored curves holds the bench's codes (the last `True`). In this
+model P3 opens more than the channel preset P2 at the benches' channel (148.2 against 126.9 mV).
+
+`make bathtub` generates the bathtub below from the same file. It is the model's estimate at P2
+through the benches' channel, with its RJ and DJ in the title.
+
+![bathtub at P2, model estimate](doc/plots/bathtub_P2.png)
+
 ## Layout
 
 | Path | Contents |
@@ -198,8 +263,8 @@ with pip (cocotb comes from `requirements.txt`), and the SKY130 PDK under `$PDK_
 | `layout/` | the Magic script of the drawn block `delay_core` and its stage cell `ap_stage` (`delay_core.tcl`); `make layout` writes their .mag files and one GDS under `build/layout/` |
 | `rtl/` | `dewtap_ctrl` in SystemVerilog: sequencer, loop engine, trim, PRBS, 16:8 stage, registers; `make rtl` synthesises it for sky130hd |
 | `benches/` | sign-off benches (`lane.py` for the model and lane benches, `line.py`, `duty.py`, `driver.spice`, `channel.py`, `logic/`), loop characterisations (`dll_loop.py`, `duty_loop.py`, `comparator.py`, `pulses.py`), design benches in `blocks/`, and a behavioural stand-in in `behavioural/` that is never signed off |
-| `dewtap/` | Python: the channel, the statistical model, the loop plant, the training harness that runs the RTL in Icarus, the held-code points, PRBS generators and the lane's measurements |
+| `dewtap/` | Python: the channel, the statistical model, the loop plant, the training harness that runs the RTL in Icarus, the held-code points, PRBS generators, the lane's measurements and the Python API (`api.py`) |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `tools/` | `corner_header.py`, which writes the plain-ngspice corner headers that the design benches include (`make corners`), and `power_by_block.py`, which splits the lane's supply current by block from a lane run folder |
-| `tests/` | pytest tests of the measurements, the model, the plant and harness, the loop characterisations, and the fault patches in `faults/` |
+| `tests/` | pytest tests of the measurements, the model, the plant and harness, the loop characterisations, the API on synthetic parameter sets that `cases/api/synthetic.py` writes, and the fault patches in `faults/` |
 | `doc/` | control logic and registers, design review, design notes, plots |
