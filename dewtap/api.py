@@ -583,9 +583,11 @@ class Lane:
         if preset not in model.PRESETS:
             raise ValueError(f"training presets are {', '.join(model.PRESETS)}, got {preset!r}")
         plant = loops.Plant(dll=self.dll, dcc=self.dcc, comparator=self.comparator)
-        with tempfile.TemporaryDirectory(prefix="dewtap_train_") as scratch:
-            result = train(plant, Path(work_dir) if work_dir is not None else Path(scratch),
-                           preset=int(preset[1:]), idle_return=True)
+        if work_dir is not None:
+            result = train(plant, Path(work_dir), preset=int(preset[1:]), idle_return=True)
+        else:
+            with tempfile.TemporaryDirectory(prefix="dewtap_train_") as scratch:
+                result = train(plant, Path(scratch), preset=int(preset[1:]), idle_return=True)
         held = {"dll_code": result.dll_code, "dll_half": result.dll_half,
                 "dcc_code": result.dcc_code, "dcc_half": result.dcc_half, "trim": result.trim,
                 "trim_half": result.trim_half, "dcc_bank": result.dcc_bank}
