@@ -6,7 +6,7 @@ CHANNEL := build/channel/channel.spice
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all deps channel corners layout lane rtl test signoff plots layout-png held-samples clean
+.PHONY: all deps channel corners layout lane rtl flow flow-png test signoff plots layout-png held-samples clean
 
 all: channel corners rtl layout
 
@@ -92,6 +92,14 @@ build/rtl/dewtap_ctrl.v: $(RTL_SOURCES) $(RTL_SMOKE)
 	  END { if (!done) { print "rtl: no cell count in build/rtl/cells.txt" > "/dev/stderr"; exit 1 } }' \
 	  build/rtl/cells.txt
 
+# the logic in the stock OpenROAD flow, with the figures of its reports
+FLOW_WORK := build/flow
+LOGIC_GDS := $(FLOW_WORK)/results/sky130hd/dewtap_ctrl/base/6_final.gds
+
+flow:
+	flow/run.sh $(FLOW_WORK)
+	$(PYTHON) benches/flow.py --read $(FLOW_WORK)
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -108,6 +116,11 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-png:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-png: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/delay_core.gds doc/plots/delay_core_layout.png
+
+# picture of the routed logic from the flow's GDS
+flow-png:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "flow-png: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) tools/logic_png.py $(LOGIC_GDS) doc/plots/logic_routed.png
 
 signoff: all
 	@for config in $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS)); do \

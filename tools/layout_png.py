@@ -36,17 +36,17 @@ MARGIN_PIXELS = 20
 RULER_PIXELS = 60
 
 
-def drawn_box(layout, top):
+def drawn_box(layout, top, layers=LAYERS):
     """Extent of the layers drawn in the picture, which leaves out boundary and marker layers."""
     box = db.DBox()
-    for _, layer, datatype, _, _ in LAYERS:
+    for _, layer, datatype, _, _ in layers:
         index = layout.find_layer(layer, datatype)
         if index is not None:
             box += top.dbbox(index)
     return box
 
 
-def add_legend(layout, top, block, width, height):
+def add_legend(layout, top, block, width, height, layers=LAYERS):
     """A frame cell holding the block and, to its right, one swatch and name for each layer.
 
     Returns the frame and the box to show, which leaves room for the names and the ruler.
@@ -55,10 +55,10 @@ def add_legend(layout, top, block, width, height):
     frame.insert(db.DCellInstArray(top.cell_index(), db.DTrans()))
 
     # Swatches are sized on the block, so the legend keeps its share of the picture at any size.
-    size = max(block.height(), block.width() * height / width) / (2 * len(LAYERS) + 1)
+    size = max(block.height(), block.width() * height / width) / (2 * len(layers) + 1)
     left = block.right + 2 * size
     text_layer = layout.layer(*LEGEND_TEXT)
-    for row, (name, layer, datatype, _, _) in enumerate(LAYERS):
+    for row, (name, layer, datatype, _, _) in enumerate(layers):
         bottom = block.top - (2 * row + 1) * size
         frame.shapes(layout.layer(layer, datatype)).insert(db.DBox(left, bottom, left + size, bottom + size))
         label = db.DText(name, db.DTrans(db.DVector(left + 1.5 * size, bottom + size / 2)))
@@ -73,7 +73,7 @@ def add_legend(layout, top, block, width, height):
                 frame.shapes(text_layer).insert(shape.dtext)
 
     # The names are drawn in a fixed font, so their room is counted in pixels of the picture.
-    text_pixels = CHARACTER_PIXELS * max(len(name) for name, *_ in LAYERS) + 2 * MARGIN_PIXELS
+    text_pixels = CHARACTER_PIXELS * max(len(name) for name, *_ in layers) + 2 * MARGIN_PIXELS
     drawn = left + 1.5 * size - block.left
     span = drawn / (1 - text_pixels / width)
     scale = max(span / width, block.height() / (height - RULER_PIXELS - MARGIN_PIXELS))
@@ -93,7 +93,7 @@ def layer_node(source, colour, pattern, name=""):
     return node
 
 
-def render(gds, png, cell=None, width=WIDTH, height=HEIGHT):
+def render(gds, png, cell=None, width=WIDTH, height=HEIGHT, layers=LAYERS):
     layout = db.Layout()
     layout.read(str(gds))
     if cell:
@@ -105,10 +105,10 @@ def render(gds, png, cell=None, width=WIDTH, height=HEIGHT):
         if len(tops) != 1:
             raise SystemExit(f"layout_png: {gds} has {len(tops)} top cells, name one with --cell")
         top = layout.cell(tops[0])
-    block = drawn_box(layout, top)
+    block = drawn_box(layout, top, layers)
     if block.empty():
         raise SystemExit(f"layout_png: cell {top.name} in {gds} has nothing on the layers drawn")
-    frame, shown = add_legend(layout, top, block, width, height)
+    frame, shown = add_legend(layout, top, block, width, height, layers)
 
     view = lay.LayoutView()
     for key, value in (
@@ -127,7 +127,7 @@ def render(gds, png, cell=None, width=WIDTH, height=HEIGHT):
     index = view.show_layout(layout, False)
     view.select_cell(frame.cell_index(), index)
     view.clear_layers()
-    for name, layer, datatype, colour, pattern in LAYERS:
+    for name, layer, datatype, colour, pattern in layers:
         view.insert_layer(view.end_layers(), layer_node(f"{layer}/{datatype}@1", colour, pattern, name))
     view.insert_layer(view.end_layers(), layer_node(f"{LEGEND_TEXT[0]}/{LEGEND_TEXT[1]}@1", "#000000", 1))
     view.max_hier()
