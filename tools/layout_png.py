@@ -46,7 +46,7 @@ def drawn_box(layout, top, layers=LAYERS):
     return box
 
 
-def add_legend(layout, top, block, width, height, layers=LAYERS):
+def add_legend(layout, top, block, width, height, layers=LAYERS, labels=LABELS):
     """A frame cell holding the block and, to its right, one swatch and name for each layer.
 
     Returns the frame and the box to show, which leaves room for the names and the ruler.
@@ -66,7 +66,7 @@ def add_legend(layout, top, block, width, height, layers=LAYERS):
         frame.shapes(text_layer).insert(label)
 
     # Pin labels come from the top cell alone, since every stage carries its own.
-    for layer, datatype in LABELS:
+    for layer, datatype in labels:
         index = layout.find_layer(layer, datatype)
         if index is not None:
             for shape in top.shapes(index).each(db.Shapes.STexts):
@@ -93,7 +93,7 @@ def layer_node(source, colour, pattern, name=""):
     return node
 
 
-def render(gds, png, cell=None, width=WIDTH, height=HEIGHT, layers=LAYERS):
+def render(gds, png, cell=None, width=WIDTH, height=HEIGHT, layers=LAYERS, labels=LABELS):
     layout = db.Layout()
     layout.read(str(gds))
     if cell:
@@ -108,7 +108,7 @@ def render(gds, png, cell=None, width=WIDTH, height=HEIGHT, layers=LAYERS):
     block = drawn_box(layout, top, layers)
     if block.empty():
         raise SystemExit(f"layout_png: cell {top.name} in {gds} has nothing on the layers drawn")
-    frame, shown = add_legend(layout, top, block, width, height, layers)
+    frame, shown = add_legend(layout, top, block, width, height, layers, labels)
 
     view = lay.LayoutView()
     for key, value in (

@@ -30,7 +30,8 @@ def main():
     arguments = parser.parse_args()
     if not arguments.gds.is_file():
         sys.exit(f"logic_png: no GDS at {arguments.gds} (make flow writes it)")
-    layout_png.render(arguments.gds, arguments.png, "dewtap_ctrl", WIDTH, HEIGHT, LAYERS)
+    # The 88 pin names would cover the routing, so they are left out.
+    layout_png.render(arguments.gds, arguments.png, "dewtap_ctrl", WIDTH, HEIGHT, LAYERS, labels=())
     if arguments.png.stat().st_size > SIZE_LIMIT:
         sys.exit(f"logic_png: {arguments.png} is over {SIZE_LIMIT // 1024} kB")
 
