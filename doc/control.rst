@@ -318,3 +318,99 @@ balances, so one tracker of each loop needs a decision more before it reverses. 
 cold_training case measured 9.36 us for that return, from the write that leaves idle to
 ``ready``. The smoke test's own return takes 13.26 us, because its balances drift by 7.7 and
 4.7 codes during idle.
+
+Place and route
+---------------
+
+``make flow`` runs the stock OpenROAD flow (ORFS at ``$FLOW_HOME``) on ``dewtap_ctrl`` for
+sky130hd into ``build/flow/``, on two cores, and prints the figures that the flow bench reads
+from its reports. The configuration is in ``flow/``. Synthesis reads the RTL with Yosys's
+``read_slang`` (``SYNTH_HDL_FRONTEND = slang``), from the same source list as ``make rtl``. The
+core is sized for 40 % utilisation and placed at a density of 0.6. The flow bench
+(``benches/flow.py``, bench ``flow`` in ``signoff/lane.toml``) runs the same script in its own
+run folder.
+
+The flow repairs and reports timing at two Liberty corners, which bound the lane's supply of
+1.8 V +/-5 % from -40 to 100 C. Hold is repaired with a margin of 0.1 ns
+(``HOLD_SLACK_MARGIN``).
+
+======  ===============================  ==========================================
+Corner  Liberty                          Use
+======  ===============================  ==========================================
+slow    sky130_fd_sc_hd__ss_100C_1v60    setup, at 1.60 V, below the lane's 1.71 V
+fast    sky130_fd_sc_hd__ff_n40C_1v95    hold, at 1.95 V, above the lane's 1.89 V
+======  ===============================  ==========================================
+
+The SDC (``flow/constraint.sdc``) declares the clocks below, with 0.1 ns of setup and 0.05 ns of
+hold uncertainty, and a derate of 5 % early and late (``set_timing_derate -early 0.95`` and
+``-late 1.05``) on cell and net delays, so every slack that the flow reports includes it.
+
+==========  ========  =================================================================
+Clock       Period    Definition
+==========  ========  =================================================================
+clk250      4.0 ns    on the clk250 port
+word_clk    8.0 ns    generated from clk250, divided by two, on the divider flop's Q
+==========  ========  =================================================================
+
+Until the clock tree is built the clocks are ideal. After it, a hook (``flow/post_cts.tcl``)
+sources the SDC again with the tree built, so the clocks are propagated for the repair and for
+every later step. The port budgets count from each clock's mean arrival at its registers, which
+is where the ASIC's copy of ``word_clk`` and the kit's output flip-flops sit in time.
+
+=============================================  ========  ===================================
+Ports                                          Clock     Budget outside the logic
+=============================================  ========  ===================================
+tx_data, reg_addr, reg_wdata, reg_we           word_clk  input delay 2.0 ns, at least 0.5 ns
+cmp_q, rst_n                                   none      2.0 ns to the synchroniser's first
+                                                         stage, no hold check
+ser_data                                       clk250    output delay 1.0 ns, at least 0
+word_clk                                       none      none, it is the ASIC's clock
+every other output                             word_clk  output delay 2.0 ns, at least 0
+=============================================  ========  ===================================
+
+``cmp_q`` and ``rst_n`` are asynchronous and each enters a two-flop synchroniser, so only the
+bound on the wire to its first stage is kept (``set_max_delay -ignore_clock_latency``).
+
+The low byte's hand-off from the word registers to the 16:8 stage is the path that needed work.
+The word clock reaches its registers through the divider and a tree of 493 sinks, about 2.9 ns
+after clk250 at the slow corner, while the stage's output flops sit on clk250's own short tree.
+The divider is therefore a ``dfrtp_4``, the ``word_clk`` pin is placed beside clk250, and the
+hook delays the clk250 branch to the eight output flops with ``clkdlybuf4s50_1`` stages until
+the hand-off has 1.0 ns of setup slack. The design note "Word clock hand-off in the stock flow"
+has the figures before and after.
+
+With both corners in one session, OpenSTA takes the word clock's latency up to the divider from
+the slow corner at the fast one too, so the stock final report misses hold at the register read
+port where the layout does not. The flow therefore ends with a timing run of the finished
+layout (database, SDC and extracted SPEF) for each corner alone (``flow/sta.tcl``), as sign-off
+does. The bench takes its slacks from those runs and prints the stock session's figures beside
+them.
+
+The figures below are from the run of commit 60abf09 by ``signoff sim signoff/lane.toml flow
+--corner tt_025C_1v80``, on the layout extracted by the flow's OpenRCX. The corner of the
+command does not enter the flow.
+
+=====================================  ==========================
+Figure                                 Run of 60abf09
+=====================================  ==========================
+router violations after routing        0
+setup slack, slow / fast               0.238 / 1.795 ns
+hold slack, slow / fast                0.349 / 0.135 ns
+stock session, setup / hold            -0.069 / -0.154 ns
+period of clk250 / word_clk            4.00 / 8.00 ns
+derate, early and late                 5 %
+cells after synthesis                  2201, 24305 um2
+cells placed (no taps or fill)         2402, 27659 um2
+die                                    248.5 x 248.5 um
+wall time / CPU time                   15 min 17 s / 1608 s
+=====================================  ==========================
+
+The worst setup path at the slow corner runs inside the delay loop's tracker (``late`` into
+``held``), and the worst hold path at the fast corner is a data register's removal check against
+the word clock's reset synchroniser. The hand-off itself has 1.48 ns of setup slack at the slow
+corner and 0.30 ns of hold slack at the fast one.
+
+.. figure:: plots/logic_routed.png
+
+   The routed logic, met1 to met5. The picture is generated by ``make flow-png`` from the flow's
+   GDS.
