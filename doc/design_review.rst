@@ -545,3 +545,138 @@ M4 to M7 open and pending).
      - the DRC item of the drawn block
      - None in the layout; a tool row in the pending list, with the kit's KLayout deck clean.
      - ``signoff run signoff/delay_core.toml``.
+
+Review of the drawn delay core
+------------------------------
+
+The drawn delay core was reviewed as a whole (D1 to D13), and the fixes in the plan were then read
+by a reviewer who had no part in them (E1 to E5). The last column names the test or run that
+covers each finding and whether it has run. Findings whose fix belongs to the stage's redraw and
+the corrector's bank have not been worked yet, and their rows stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The benches shared identical ngspice runs inside one sign-off run, against the rule that
+       benches share no results and nothing writes a cache. The sharing hid about 90 CPU
+       minutes.
+     - breaks a project rule
+     - The shared-run module and every reuse are removed. Each bench runs its own decks, and the
+       CPU came down inside the benches (D11, E3).
+     - CI's bench CPU by bench (README, CPU). Ran in CI of RUN_CI.
+   * - D2
+     - In three mismatch samples the replica-to-line difference reads up to 54 ps, and two
+       samples fall below 470 ps, because each stage's drain common mode sets its varactor's
+       bias and the line and replica had their own bias chains.
+     - blocks ``delay_two_stage`` with mismatch
+     - One bias chain for all six stages, and devices sized for the drain common mode's
+       tracking. Not built yet.
+     - The line and core benches' samples. Pending row ``delay_two_stage``.
+   * - D3
+     - Each drawn drain net carries 37 fF against the 7 fF sized for, because the stage's
+       mirrored halves run each drain the cell's length.
+     - blocks ``gain_flatness`` at ss
+     - The stage drawn with the signal flowing one way on both halves, 15 fF a drain. Not drawn
+       yet.
+     - ``delay_core.wiring_fF`` and the line bench. Pending row ``gain_flatness``.
+   * - D4
+     - The offset bank reaches 3 fine steps toward a shorter high time and 4 toward a longer one,
+       where a 55 % clock needs about 5 and two mismatch samples 8 to 10.
+     - blocks ``ui_mismatch_55`` and ``ui_mismatch_with_mismatch``
+     - A four-bit bank with steps of 5 to 8 fine steps. Not built yet.
+     - The duty bench at typical and in its samples. Pending rows.
+   * - D5
+     - The corrector's range follows the locked tuning, which moved with the extraction.
+     - risks the duty rows after any change of the line
+     - The bank's reach absorbs it. Not built yet.
+     - The duty bench's range and centre at every corner.
+   * - D6
+     - At ss the extracted line locks at code 19, where the loop's product moves 0.2 mV a code,
+       and the held-code check reads 1.
+     - blocks ``delay_held_code`` at ss
+     - Shorter drains bring the lock back between codes 12 and 52. Not drawn yet.
+     - The line bench's held-code check. Pending row ``delay_held_code``.
+   * - D7
+     - The duty bench's pad deck loaded the mux outputs with 30 fF where the lane has 10 fF.
+     - skews ``ui_mismatch``
+     - The pad deck loads the mux outputs with the lane's own wire.
+     - The duty bench, in CI of RUN_CI.
+   * - D8
+     - The RJ was integrated from 10 MHz, with no stated reason for the lower edge.
+     - model RJ possibly low
+     - The band runs from the bit rate over 1667 (1.2 MHz) to 30 GHz and is printed with the
+       figure.
+     - The model bench's ``rj_ps`` and ``rj_band_low_hz``, in CI of RUN_CI.
+   * - D9
+     - The layout script holds two sets of drawing primitives and two placement schemes.
+     - the script is no longer short
+     - One set of primitives and one placement scheme in the redrawn stage. Not drawn yet.
+     - The layout script.
+   * - D10
+     - The held-code points ran as separate transients or two to a transient without the choice
+       resting on their cost.
+     - CPU
+     - Separate or chained, whichever costs less, with each point's settling shown.
+     - The line and duty benches' logs, in CI of RUN_CI.
+   * - D11
+     - A clean-clone CI on another machine took 448 CPU minutes and 86 minutes of wall time
+       with the shared runs, and would need 400 to 600 without them.
+     - blocks CI on a slower machine
+     - The model part characterises each plant from its equation with short runs, and every
+       bench prints its CPU.
+     - CI's bench CPU by bench and the plant bench's rows, in CI of RUN_CI. Pending row
+       ``ci_cpu_budget`` where a target is missed.
+   * - D12
+     - At three corners inside the specification's range but outside CI's three, the drawn
+       line's delay loop finds no balance.
+     - blocks the PVT sweep
+     - A tuning range that holds a lock at every point of the sweep. Not built yet.
+     - The line bench at the skewed corners, not run yet.
+   * - D13
+     - At a fast, hot corner outside CI's three the four-stage flatness reads 2.21 dB.
+     - risks ``gain_flatness`` across the range
+     - Flatness set with margin over every MOS corner at the supply and temperature ends. Not
+       built yet.
+     - The line bench at the corner ends, not run yet.
+   * - E1
+     - The kit draws the varactor's own capacitance mismatch, which alone gives 6 to 7 ps at one
+       sigma over the four stages compared.
+     - blocks ``delay_two_stage`` with mismatch
+     - The matching line budgeted term by term, with the varactor term cut by more fingers or a
+       coarse switched MIM range. Not built yet.
+     - Core bench samples with each device class's draw flipped, not run yet.
+   * - E2
+     - Each row's supply is a 1 um metal1 rail fed from one pin, so the line's drains sit 18 to
+       44 mV below their replica twins.
+     - blocks ``delay_two_stage`` in silicon, unseen by CI
+     - Rails strapped on upper metal at every stage junction and fed from both ends. Not drawn
+       yet.
+     - The core bench's rail-drop figures, not built yet.
+   * - E3
+     - Without shared runs CI costs about 300 CPU minutes, the listed savings reach about 50, and
+       a wake bench of its own would characterise the loops a fifth time.
+     - blocks CI on a 2-core machine
+     - The one-transient corrector sweep is dropped, the wake figures come from the model bench,
+       the loops are characterised from their equations, and the target is 240 CPU minutes
+       with 200 as the stretch.
+     - CI's bench CPU total, in CI of RUN_CI.
+   * - E4
+     - A bank stepping only at codes 0 and 31 leaves a balance at 30.2 unmoved, and a drift in
+       idle then puts it past the rail.
+     - risks ``ready`` after idle and the duty rows
+     - The bank steps at code 3 or below and 28 or above, in steps of 5 to 8 fine steps, with at
+       least 4 codes either side of its reset. Not built yet.
+     - Logic bench cases, not written yet.
+   * - E5
+     - The API's parameter file holds step responses, which are waveforms.
+     - breaks the rule on committed waveforms
+     - The file is written under ``build/`` by ``make params``, stamped with its commit,
+       configuration and corner, never committed and never read by a bench.
+     - ``tests/test_api.py`` on a synthetic set in ``tests/cases/api``, in CI of RUN_CI.
