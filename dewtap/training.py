@@ -86,6 +86,9 @@ class TrainingResult:
     trim_half: int = 0
     watched_us: float = float("nan")
     dcc_bank: int = BANK_RESET
+    reset: dict = field(default_factory=dict)
+    released_us: float = float("nan")
+    started_us: float = float("nan")
 
     @property
     def dll_applied(self):
@@ -145,6 +148,7 @@ class Harness:
         self.plant = plant
         self.trace = []
         self.decisions = []
+        self.released_ns = float("nan")
 
     # clock and reset
 
@@ -176,6 +180,7 @@ class Harness:
         for _ in range(cycles):
             await FallingEdge(self.dut.clk250)
         self.dut.rst_n.value = 1
+        self.released_ns = now_ns()
         await Timer(1, unit="ns")
         self.apply()
 
@@ -344,6 +349,7 @@ async def training_run(dut):
     plant = job["plant"]
     bench = Harness(dut, plant)
     await bench.start()
+    reset = bench.codes()
     await bench.wait_us(0.1)
 
     prbs = job["prbs"]
@@ -391,7 +397,8 @@ async def training_run(dut):
 
     save_result(job, {"cold": cold, "final": final, "idle": idle, "training_us": training_us,
                 "watched_us": watched_us, "idle_return_us": idle_return_us, "trace": bench.trace,
-                "decisions": bench.decisions})
+                "decisions": bench.decisions, "reset": reset,
+                "released_us": bench.released_ns / 1e3, "started_us": start_ns / 1e3})
 
 
 @cocotb.test()
@@ -520,7 +527,8 @@ def train(plant, work_dir, preset=2, idle_return=True, idle_us=2.0, drift=None, 
         idle_return_us=saved["idle_return_us"],
         trace=[tuple(row) for row in saved["trace"]], decisions=saved["decisions"],
         cold=saved["cold"], final=final, idle=saved["idle"],
-        segments=(final["seg_pre"], final["seg_main"], final["seg_post"]))
+        segments=(final["seg_pre"], final["seg_main"], final["seg_post"]),
+        reset=saved["reset"], released_us=saved["released_us"], started_us=saved["started_us"])
 
 
 def serializer_bytes(work_dir, count, prbs="prbs7"):
