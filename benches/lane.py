@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 import pulses  # noqa: E402
+import wake  # noqa: E402
 from dewtap import measure, model, prbs  # noqa: E402
 
 UI = 500e-12
@@ -382,7 +383,7 @@ def rtl_bytes(work, count):
 
 # benches
 
-def run_model(work, header, netlist, code_source):
+def run_model(work, header, netlist, code_source, wake_figures=False):
     start = cpu_seconds()
     laps = CpuLaps()
     if code_source:
@@ -425,6 +426,9 @@ def run_model(work, header, netlist, code_source):
     for tap in pulses.TAPS:
         figures[f"tap_{tap}_mv_per_unit"] = blocks.tap_swing_mv[tap]
     laps.lap("eye_model")
+    if wake_figures and training is not None:
+        figures.update(wake.figures(work / "wake", header, netlist, training))
+        laps.lap("wake")
     figures.update(laps.figures)
     figures["model_cpu_seconds"] = cpu_seconds() - start
     return codes, figures, (increments, blocks), clock.duty_mismatch
@@ -550,7 +554,7 @@ def main():
             raise pulses.BenchError(f"missing channel netlist {args.channel}")
 
         codes, figures, (increments, blocks), duty_mismatch = run_model(
-            work, header, netlist, args.codes)
+            work, header, netlist, args.codes, wake_figures=args.bench == "model")
         print(f"{args.bench}: the model's eye height is an estimate at BER {BER:.0e} with "
               f"{figures['rj_ps']:.3g} ps rms RJ and {figures['dj_ps']:.3g} ps pp DJ as a "
               "dual-Dirac and no voltage noise", file=sys.stderr)

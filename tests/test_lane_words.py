@@ -291,7 +291,7 @@ def untrained_run(lane, tmp_path, monkeypatch, capsys, result, reason, bench):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
 
-    def untrained(*args):
+    def untrained(*args, **keywords):
         raise lane.NotTrained(result, reason)
 
     monkeypatch.setattr(lane, "run_model", untrained)
