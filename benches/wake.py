@@ -378,6 +378,17 @@ def wake_time(training, bias_settle):
     return ready + late, first, late
 
 
+def step_starts(training):
+    """First decision of the trim, the delay loop and the duty loop after reset, in seconds."""
+    starts = {}
+    for time_us, loop, _, _ in training.trace:
+        starts.setdefault(loop, (time_us - training.released_us) * 1e-6)
+    missing = {"trim", "dll", "dcc"} - set(starts)
+    if missing:
+        raise pulses.BenchError(f"the training took no {', '.join(sorted(missing))} decision")
+    return starts
+
+
 def figures(work, header, netlist, training, tops=TOPS):
     """Wake figures of the model bench."""
     settled, started = measure(work, header, netlist, reset_codes(training), tops)
@@ -395,5 +406,6 @@ def figures(work, header, netlist, training, tops=TOPS):
         "vtune_settle_ns": settled["vtune"] * 1e9,
         "first_decision_ns": first * 1e9,
         "bias_late_ns": late * 1e9,
+        **{f"{loop}_start_us": time * 1e6 for loop, time in step_starts(training).items()},
         "wake_us": wake * 1e6,
     }

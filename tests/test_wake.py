@@ -121,6 +121,19 @@ def test_late_bias_adds_its_lateness():
     assert total == pytest.approx((13.35 + 0.158) * 1e-6, abs=1e-12)
 
 
+def test_step_starts_are_first_decisions_after_reset():
+    result = training()
+    result.trace += [(0.9, "dll", 0, 32), (1.1, "dll", 1, 32), (7.2, "dcc", 0, 16)]
+    starts = wake.step_starts(result)
+    assert starts == pytest.approx({"trim": 0.242e-6, "dll": 0.822e-6, "dcc": 7.122e-6},
+                                   abs=1e-12)
+
+
+def test_training_without_a_loop_fails():
+    with pytest.raises(pulses.BenchError, match="dcc, dll"):
+        wake.step_starts(training())
+
+
 def test_training_without_ready_has_no_wake():
     with pytest.raises(pulses.BenchError):
         wake.wake_time(training(float("nan")), 0.0)
