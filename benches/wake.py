@@ -352,7 +352,10 @@ def measure(work, header, netlist, codes, tops=TOPS):
     text, names = deck(header, netlist, codes, tops)
     pulses.run_ngspice(work, "wake", text)
     t, waves = read_waves(work / WAVE_FILE, names)
-    return settling(t, waves)
+    try:
+        return settling(t, waves)
+    except NotStarted as error:
+        raise NotStarted(f"wake deck: {error}, waves in {work / WAVE_FILE}") from None
 
 
 def reset_codes(training):
