@@ -318,3 +318,59 @@ balances, so one tracker of each loop needs a decision more before it reverses. 
 cold_training case measured 9.36 us for that return, from the write that leaves idle to
 ``ready``. The smoke test's own return takes 13.26 us, because its balances drift by 7.7 and
 4.7 codes during idle.
+
+Wake
+----
+
+At power-up the supply ramps from zero, the bias starts, and the ASIC holds ``rst_n`` low until
+its own power-good. We take that power-good as supply good, the moment the supply reaches its
+value, so reset is released at supply good. Training does not start by itself, so the ASIC then
+writes CTRL with the train bit set. In the model bench the write lands on the ``word_clk`` edge
+106 ns after the release (the harness waits 0.1 us and then writes on the next word clock).
+
+The logic's first analog decision is the trim's first strobe, 17 ``word_clk`` cycles after the
+write (the two PRESET cycles, two to start the trim and its 13-cycle settling wait), which is
+242 ns after reset. Every bias output must
+be within 1 % of its final current by then, and the tuning DAC's output within 1 % of its final
+voltage. The model bench checks this on transistors. It runs the bias and the tuning DAC from a
+1 us supply ramp that starts at zero, so the constant-gm cell has to leave its zero-current state
+through its start-up device, with each bias output loaded by the devices that the lane's blocks
+put on its net (their diodes, the gates of their mirrors and their wiring) and the DAC at the
+codes that the logic holds from reset. The bench reference follows the supply during the ramp and
+is 100 uA from supply good, and the bench clocks are held still, so the run shows the bias's own
+start and not its ripple. An output that never starts stops the bench with its name.
+
+``wake_us`` is the time from supply good to ``ready``: the write's delay and the cold training on
+the model, plus the time by which the bias settles after the first decision, if it does
+(``bias_late_ns``), because a late bias would shift every decision by as much. The table gives
+each step's start after supply good, with the first decision of each loop for its step. The
+times are from ``signoff sim signoff/lane.toml model`` at each corner at commit c0b9826, on the
+schematic blocks with the extracted delay core, the logic running on the model of that run's
+own loop curves.
+
+=================  ========  ========  ========  ================================================
+Step               tt (us)   ss (us)   ff (us)   What the ASIC sees
+=================  ========  ========  ========  ================================================
+supply ramp        -1.000    -1.000    -1.000    ``rst_n`` held low, ``word_clk`` low, ``ready``
+                                                 and flags low; no read means anything yet
+bias start         -0.320    -0.290    -0.326    the constant-gm outputs at half their current
+bias settled       -0.005    -0.005    -0.006    every output and ``vtune`` within 1 %
+reset release      0         0         0         ``word_clk`` starts on the second clk250 edge,
+                                                 STATUS reads 0x40 and FLAGS 0x00
+preset load        0.106     0.106     0.106     the ASIC's CTRL write (0x21, train with P2),
+                                                 STATUS 0x44; P2 is already loaded, two cycles
+comparator trim    0.242     0.242     0.242     ``cmp_zero`` high, TRIM reads each trial
+delay lock         1.122     1.122     1.122     DLL reads the applied code, FLAGS[1:0] the
+                                                 delay loop's time-out and rail
+duty calibration   8.802     8.482     8.482     DCC reads the applied code, STATUS[6:4] the
+                                                 bank, FLAGS[3:2] the duty loop's flags
+ready              13.67     13.35     13.35     ``ready`` high, STATUS 0x41, FLAGS 0x00
+=================  ========  ========  ========  ================================================
+
+The bias settles during the ramp at all three corners, 5 to 6 ns before supply good, because its
+mirrors follow the reference to the ramp's end. So ``bias_late_ns`` is zero and ``wake_us`` is
+the cold training's own time plus the 106 ns of the write, against a limit of 25 us. The wake
+deck costs 1.8 to 3.4 CPU seconds. With the start-up device removed, on a scratch copy of the
+cells, the line outputs stay at 0.026 uA (tt) and 0.0005 uA (ff) to the end of the run and the
+bench stops on ``ib_line never started``. At ss_100C_1v71 the cell then starts from its own
+leakage 0.67 us after supply good, which would add about 0.46 us to ``wake_us``.
