@@ -118,7 +118,7 @@ def pad_deck(header, netlist, top, dll_code, dll_half, runs, wells=None):
     lines += ["vmux_d0 mux_d0_src 0 pwl(0 {vdd} {swap} {vdd} {swap+5e-11} 0)",
               "vmux_d1 mux_d1_src 0 pwl(0 0 {swap} 0 {swap+5e-11} {vdd})"]
     lines += [""] + duty_loop.clock_path_lines(data=("mux_d0_src", "mux_d1_src"), bank=None,
-                                                        first_bank=first["bank"])
+                                                        first_bank=first["bank"], mux_load=duty_loop.MUX_WIRE)
     # The bench clock stands still at the operating point with ckp high, so the capture latches
     # and h1 hold. The capture latches start at the lanes' levels, and h1, which the selector
     # passes then, starts balanced, so the line starts from a balanced input and its varactor

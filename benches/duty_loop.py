@@ -128,7 +128,13 @@ def bank_lines(bank, first_bank=BANK_RESET):
     return lines
 
 
-def clock_path_lines(data=("vdd", "0"), bank=BANK_RESET, first_bank=BANK_RESET):
+# The mux output carries the line's input where a deck leaves the line idle, and the wire of
+# dewtap_tx alone where the line is in the deck.
+MUX_LOAD = "30f"
+MUX_WIRE = "10f"
+
+
+def clock_path_lines(data=("vdd", "0"), bank=BANK_RESET, first_bank=BANK_RESET, mux_load=MUX_LOAD):
     """Corrector, CML clock buffer and the CML mux that the clock drives in the lane."""
     return ["* corrector, CML clock buffer and the mux it clocks",
             *bank_lines(bank, first_bank),
@@ -145,8 +151,8 @@ def clock_path_lines(data=("vdd", "0"), bank=BANK_RESET, first_bank=BANK_RESET):
             f"rmux_d0 mux_d0 {data[0]} 50",
             f"rmux_d1 mux_d1 {data[1]} 50",
             "xmux2 mux_d0 mux_d1 ck1gp ck1gn serp sern ib_mux vdd 0 cml_mux2",
-            "cw_serp serp 0 30f",
-            "cw_sern sern 0 30f"]
+            f"cw_serp serp 0 {mux_load}",
+            f"cw_sern sern 0 {mux_load}"]
 
 
 def pwl(levels, times):
