@@ -367,7 +367,7 @@ def main():
                                           locked.dll_code, locked.dll_half, clock_runs=clock_runs)
         duty, duty_result = duty_loop.characterise(header, netlist, work / "duty_loop",
                                                    locked.dll_code, locked.dll_half, sweep=sweep)
-        wrong, judged = duty_loop.polarity_errors(duty_result, duty)
+        wrong, judged = duty_loop.polarity_errors(duty_result)
 
         trained = train(Plant(dll=dll, dcc=duty, comparator=cmp), work / "training", preset=PRESET,
                         idle_return=False)
@@ -420,11 +420,16 @@ def main():
     print(f"duty: duty loop curves at codes {[int(code) for code in duty.codes]}: phase 0 "
           f"{[round(float(v) * 1e3, 3) for v in duty.volts[0]]} mV, phase 1 "
           f"{[round(float(v) * 1e3, 3) for v in duty.volts[1]]} mV")
-    print(f"duty: comparator input drift before each strobe (code, phase): "
-          f"{[(code, phase, round(rate * 1e-6, 3)) for (code, phase), rate in duty_result['drift'].items()]} mV/ns")
+    print(f"duty: corrected clock at codes (code, mean ckp - ckn mV, outp and outn ripple before the strobe uV): "
+          f"{[(code, round((d['mean_p'] - d['mean_n']) * 1e3, 3), round(d['ripple_p'] * 1e6, 2), round(d['ripple_n'] * 1e6, 2)) for code, d in sweep['drives'].items()]}")
+    for phase, found in duty_result["maps"].items():
+        print(f"duty: chop phase {phase}, sense outp {found['gain_p']:.5f} of ckn + {found['offset_p'] * 1e3:.3f} mV, "
+              f"outn {found['gain_n']:.5f} of ckp + {found['offset_n'] * 1e3:.3f} mV, comparator input "
+              f"{found['sigma']:+.5f} of outp - outn + {found['offset'] * 1e3:.4f} mV")
     print(f"duty: comparator offset {cmp.offset_v * 1e3:.3f} mV, trim step {cmp.trim_step_v * 1e3:.3f} mV")
-    print(f"duty: decisions judged (code, phase, q): {judged}, balance "
-          f"{duty_loop.chopped_balance(duty):.2f} at bank {duty_loop.BANK_RESET}")
+    balances = [duty.balance(phase) for phase in (0, 1)]
+    print(f"duty: decisions judged (clock level, phase, q): {judged}, phase balances "
+          f"{[None if b is None else round(b, 2) for b in balances]} at bank {duty_loop.BANK_RESET}")
     print(f"duty: sense time scale {duty_result['sense_scale']:.3f} of drawn, settling {duty.settle_ns:.1f} ns "
           f"against the logic's wait of {duty_result['wait_ns']:.0f} ns")
     print(f"duty: RTL held dcc_code {trained.dcc_code} half {trained.dcc_half} bank {bank}, trim {trained.trim}, "
@@ -442,13 +447,14 @@ def main():
     if with_55:
         print(f"duty: 55 % clock, RTL held dcc_code {trained_55.dcc_code} half {trained_55.dcc_half} bank "
               f"{bank_of(trained_55)}, ready {int(trained_55.ready)}, flags {trained_55.flag_names() or 'none'}")
-    print(f"duty: held-code points (code, half, phase, side, input mV, q, drift mV/ns): "
+    print(f"duty: held-code points (code, half, phase, side, input mV, q, drift of the one-period mean over the "
+          f"last period before the strobe mV/ns): "
           f"{[(c, h, phase, side, round(v * 1e3, 3), q, round(d * 1e-6, 3)) for c, h, phase, side, v, q, d in check['rows']]}"
           f", phase averages {averages}")
     cpu = os.times()
     print(f"duty: CPU {cpu.user + cpu.system + cpu.children_user + cpu.children_system:.0f} s, of which "
-          f"delay loop {dll_result['cpu']:.0f} s, duty loop {duty_result['cpu']:.0f} s, pad "
-          f"{pad_cpu:.0f} s and held codes {check['cpu']:.0f} s")
+          f"delay loop {dll_result['cpu']:.0f} s, corrector sweep {sweep['cpu']:.0f} s, duty plant "
+          f"{duty_result['sense_cpu']:.0f} s, pad {pad_cpu:.0f} s and held codes {check['cpu']:.0f} s")
     found, notes = figures(sweep, duty, wrong, trained, pad, held_errors, trained_55)
     for note in notes:
         print(note, file=sys.stderr)

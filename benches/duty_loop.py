@@ -331,16 +331,26 @@ def read_wells(work_dir, codes=WELL_CODES):
 
 # corrector sweep
 
-def sweep_name(code, bank=BANK_RESET, high=CLOCK_HIGH):
-    name = f"sweep{code}" if bank == BANK_RESET else f"sweep{code}_bank{bank}"
+def sweep_name(code, bank=BANK_RESET, high=CLOCK_HIGH, stem="sweep"):
+    name = f"{stem}{code}" if bank == BANK_RESET else f"{stem}{code}_bank{bank}"
     return name + (".txt" if high == CLOCK_HIGH else f"_clock{high * 1e12:.0f}.txt")
 
 
-def sweep_deck(header, netlist, dll_code, dll_half, runs, wells=None):
+def well_name(code, bank=BANK_RESET, high=CLOCK_HIGH):
+    return sweep_name(code, bank, high, stem="well")
+
+
+# columns of a sweep run's record, after the well columns in a well run
+CLOCK_COLUMNS = "v(ck1g) v(vdd) v(ck1gp) v(ck1gn) v(xsense.midp) v(xsense.midn) v(sense_p) v(sense_n)"
+WELL_COLUMNS = "v(xdcc.fall_ramp) v(xdcc.rise_ramp) v(xdcc.xunit1.well) v(xdcc.xunit31.well) v(vtune)"
+
+
+def sweep_deck(header, netlist, dll_code, dll_half, runs, wells=None, step=SWEEP_STEP):
     """Each (code, bank, high) from its own operating point, with the lane's loads on the clock buffer.
 
     Without wells the unit wells start at vtune, and each run records the ramps, the wells of
-    units 1 and 31 and vtune for read_wells. With wells every well starts settled.
+    units 1 and 31 and vtune for read_wells, then the clock columns of a sweep run. With wells
+    every well starts settled.
 
     The corrector settles over tens of ns after a code change, so the codes are not stepped
     inside one run.
@@ -391,14 +401,11 @@ def sweep_deck(header, netlist, dll_code, dll_half, runs, wells=None):
         return lines + ([clock_alter(high)] if high != before[2] else [])
 
     def analysis(run):
-        code, bank, high = run
-        lines = [f"tran {SWEEP_STEP * 1e12:.0f}p {SWEEP_STOP * 1e9:.3f}n 0 {SWEEP_STEP * 1e12:.0f}p"]
+        lines = [f"tran {step * 1e12:.0f}p {SWEEP_STOP * 1e9:.3f}n 0 {step * 1e12:.0f}p"]
         if wells is None:
-            lines.append(f"wrdata well{code}.txt v(xdcc.fall_ramp) v(xdcc.rise_ramp) v(xdcc.xunit1.well) "
-                         "v(xdcc.xunit31.well) v(vtune)")
+            lines.append(f"wrdata {well_name(*run)} {WELL_COLUMNS} {CLOCK_COLUMNS}")
         else:
-            lines.append(f"wrdata {sweep_name(code, bank, high)} v(ck1g) v(vdd) v(ck1gp) v(ck1gn) v(xsense.midp) "
-                         "v(xsense.midn) v(sense_p) v(sense_n)")
+            lines.append(f"wrdata {sweep_name(*run)} {CLOCK_COLUMNS}")
         return lines + ["destroy all"]
 
     lines += control_lines() + staged_lines(runs, key, reparsed, altered, analysis)
@@ -452,6 +459,26 @@ def bank_shift(highs, low_bank, high_bank):
     return (highs[low_bank] - highs[high_bank]) / (high_bank - low_bank)
 
 
+def clock_run(path, first=1):
+    """High time, supply level, clock outputs and settled clock of one sweep run's record.
+
+    first is the column of v(ck1g), after the well columns in a well run.
+    """
+    t, clock = measure.read_wave(path, first)
+    columns = [measure.read_wave(path, column)[1] for column in range(first + 1, first + 8)]
+    supply, clock_p, clock_n, mid_p, mid_n, out_p, out_n = columns
+    level = float(np.median(supply)) / 2
+    # the second period, after the operating point's first edges
+    high = high_time(t, clock, level, SWEEP_READ, SWEEP_READ + PERIOD)
+    settled = settled_clock(t, clock_p, clock_n, mid_p, mid_n, 2 * level)
+    settled["scale"] = sense_scale(t, ((clock_n, mid_p, out_p), (clock_p, mid_n, out_n)))
+    # sense nodes of the sweep at its start and at the settled period's start, for sense_start
+    settled["sweep_sense"] = {
+        name: (float(wave[0]), float(np.interp(SWEEP_STOP - PERIOD, t, wave)))
+        for name, wave in (("midp", mid_p), ("midn", mid_n), ("outp", out_p), ("outn", out_n))}
+    return {"t": t, "high": high, "level": level, "clock": settled, "outputs": (clock_p, clock_n)}
+
+
 def corrector_sweep(header, netlist, work_dir, dll_code, dll_half, codes=SWEEP_CODES, bank_code=BANK_CODE,
                     banks=BANK_SWEEP, clock_runs=()):
     """High time of the corrected clock at each code, the steps, range and bank step it gives, and the clock.
@@ -466,7 +493,7 @@ def corrector_sweep(header, netlist, work_dir, dll_code, dll_half, codes=SWEEP_C
         raise ValueError(f"the bank is swept at code {bank_code}, which the sweep does not hold")
     cpu = run(work_dir, "well", sweep_deck(header, netlist, dll_code, dll_half,
                                            [(code, BANK_RESET, CLOCK_HIGH) for code in WELL_CODES]),
-              [f"well{code}.txt" for code in WELL_CODES])
+              [well_name(code) for code in WELL_CODES])
     wells = read_wells(work_dir)
     runs = ([(code, BANK_RESET, CLOCK_HIGH) for code in codes] + [(bank_code, bank, CLOCK_HIGH) for bank in banks]
             + [(code, BANK_RESET, high) for code, high in clock_runs])
@@ -479,13 +506,8 @@ def corrector_sweep(header, netlist, work_dir, dll_code, dll_half, codes=SWEEP_C
     clock_highs = {}
     phase = None
     for code, bank, clock_high in runs:
-        path = pathlib.Path(work_dir) / sweep_name(code, bank, clock_high)
-        t, clock = measure.read_wave(path, 1)
-        columns = [measure.read_wave(path, column)[1] for column in range(2, 9)]
-        supply, clock_p, clock_n, mid_p, mid_n, out_p, out_n = columns
-        level = float(np.median(supply)) / 2
-        # the second period, after the operating point's first edges
-        high = high_time(t, clock, level, SWEEP_READ, SWEEP_READ + PERIOD)
+        found = clock_run(pathlib.Path(work_dir) / sweep_name(code, bank, clock_high))
+        high = found["high"]
         if clock_high != CLOCK_HIGH:
             clock_highs[(code, clock_high)] = high
             continue
@@ -493,16 +515,11 @@ def corrector_sweep(header, netlist, work_dir, dll_code, dll_half, codes=SWEEP_C
             bank_highs[bank] = high
         if bank != BANK_RESET:
             continue
-        levels.append(level)
+        levels.append(found["level"])
         highs.append(high)
         if code == bank_code:
-            phase = capture_phase(t, clock_p, clock_n, SWEEP_READ)
-        clocks[code] = settled_clock(t, clock_p, clock_n, mid_p, mid_n, 2 * level)
-        clocks[code]["scale"] = sense_scale(t, ((clock_n, mid_p, out_p), (clock_p, mid_n, out_n)))
-        # sense nodes of the sweep at its start and at the settled period's start, for sense_start
-        clocks[code]["sweep_sense"] = {
-            name: (float(wave[0]), float(np.interp(SWEEP_STOP - PERIOD, t, wave)))
-            for name, wave in (("midp", mid_p), ("midn", mid_n), ("outp", out_p), ("outn", out_n))}
+            phase = capture_phase(found["t"], *found["outputs"], SWEEP_READ)
+        clocks[code] = found["clock"]
     step_list = steps(codes, highs)
     if 0 not in codes or 31 not in codes:
         raise ValueError("the sweep must hold codes 0 and 31 for the range")
@@ -514,7 +531,73 @@ def corrector_sweep(header, netlist, work_dir, dll_code, dll_half, codes=SWEEP_C
             "range": full, "clocks": clocks, "bank_highs": bank_highs, "bank_shift": shift, "wells": wells,
             "clock_highs": clock_highs,
             "bank_step": shift / (full / 31), "capture_phase": phase,
+            "drives": {code: clock_drive(clocks[code]) for code in CODES},
             "vdd": 2 * levels[0], "cpu": cpu}
+
+
+# The model's plant takes the corrector at one code only with its wells settled. Its slope against
+# the code, the bank's shift and the clock's slope come from runs with every well at vtune, whose
+# high times all sit about 15 ps short of the settled ones at typical, and by nearly the same at
+# every code, so that offset is read at the settled code and added to all of them. The settled
+# code lies near the 45 % clock's balance, where the error of that offset matters most.
+PLANT_CODE = 25
+PLANT_STEP = 10e-12
+PLANT_FREE_RUNS = ((0, BANK_RESET), (31, BANK_RESET), (31, BANK_RESET + 1))
+
+
+def plant_sweep(header, netlist, work_dir, dll_code, dll_half, code=PLANT_CODE):
+    """The corrector's high time at codes 0, code and 31, its bank shift and the clock at each of them.
+
+    The well runs have every well at vtune and a 10 ps step, and code runs alone with its wells
+    settled and the sweep's 5 ps step. The step's own error (0.3 ps at code 16, typical) is
+    nearly the same in every well run, so it leaves the free runs' slopes and the offset read at
+    code.
+    """
+    code = int(code)
+    code_bits(code)
+    if not 0 < code < 2 ** BITS - 1:
+        raise ValueError(f"the settled code must lie inside the range, got {code}")
+    work_dir = pathlib.Path(work_dir)
+    free_runs = [(free, bank, CLOCK_HIGH) for free, bank in PLANT_FREE_RUNS]
+    cpu = run(work_dir, "well", sweep_deck(header, netlist, dll_code, dll_half, free_runs, step=PLANT_STEP),
+              [well_name(*free) for free in free_runs])
+    wells = read_wells(work_dir)
+    settled_run = (code, BANK_RESET, CLOCK_HIGH)
+    cpu += run(work_dir, "sweep", sweep_deck(header, netlist, dll_code, dll_half, [settled_run], wells),
+               [sweep_name(*settled_run)])
+    free = {run[:2]: clock_run(work_dir / well_name(*run), first=6) for run in free_runs}
+    settled = clock_run(work_dir / sweep_name(*settled_run))
+    return plant_sweep_of(free, settled, code, wells, cpu)
+
+
+def plant_sweep_of(free, settled, code, wells=None, cpu=0.0):
+    """Sweep of the plant from its free runs (keyed by code and bank) and its settled run at code."""
+    top = 2 ** BITS - 1
+    low_run, top_run = free[(0, BANK_RESET)], free[(top, BANK_RESET)]
+    slope = (top_run["high"] - low_run["high"]) / top
+    if not slope > 0:
+        raise BenchError(f"the free runs' high time falls by {-slope * 1e12:.3g} ps a code")
+    offset = settled["high"] - (low_run["high"] + slope * code)
+    highs = [low_run["high"] + offset, settled["high"], top_run["high"] + offset]
+    shift = bank_shift({bank: run["high"] for (run_code, bank), run in free.items() if run_code == top},
+                       BANK_RESET, BANK_RESET + 1)
+    full = highs[-1] - highs[0]
+    drives = along_high(clock_drive(settled["clock"]), settled["high"], clock_drive(low_run["clock"]),
+                        clock_drive(top_run["clock"]), low_run["high"], top_run["high"],
+                        {0: highs[0], top: highs[-1]})
+    return {"codes": (0, code, top), "high": highs, "range": full, "clocks": {code: settled["clock"]},
+            "bank_shift": shift, "bank_step": shift / (full / top), "wells": wells, "offset": offset,
+            "free_high": {key: run["high"] for key, run in free.items()}, "drives": drives,
+            "vdd": 2 * settled["level"], "cpu": cpu}
+
+
+def along_high(drive, high, low_drive, top_drive, low_high, top_high, highs):
+    """The settled drive carried to other high times along the slope of two free runs' drives."""
+    carried = {}
+    for code, target in highs.items():
+        carried[code] = {name: value + (top_drive[name] - low_drive[name]) / (top_high - low_high) * (target - high)
+                         for name, value in drive.items()}
+    return carried
 
 
 def high_at(sweep, code, bank=BANK_RESET):
@@ -562,7 +645,7 @@ def settled_clock(t, clock_p, clock_n, mid_p, mid_n, vdd):
         for _ in range(4):
             shift = CLOCK_PULL / (1 + CLOCK_PULL) * (sense_dc(measured + shift, vdd)[0] - mid_mean)
         waves.append(np.interp(grid, t, clock) + shift)
-    return {"p": waves[0], "n": waves[1], "step": START_STEP, "vdd": vdd}
+    return {"p": waves[0], "n": waves[1], "step": START_STEP, "vdd": vdd, "start": start}
 
 
 def sense_scale(t, sides):
@@ -821,14 +904,16 @@ def shaped_curves(volts, codes, sweep, extra_high=0.0):
     return np.array(sweep["codes"], dtype=float), tuple(curves)
 
 
-def characterise(header, netlist, work_dir, dll_code, dll_half, sweep=None, codes=CODES, top=None,
-                 settle_ns=None):
-    """dewtap.loops.Loop of the duty loop at this corner and sample, and the runs it came from.
+def loop_characterise(header, netlist, work_dir, dll_code, dll_half, sweep=None, codes=CODES, top=None,
+                      settle_ns=None):
+    """The duty loop from the loop deck alone, a transient through dewtap_loops at each code and chop phase.
 
     vtune comes from the tune_dac at the delay loop's held code (dll_code, dll_half), because the
     corrector's step is set by copies of the stage's tuned capacitance. The comparator input is
     read just before each strobe, so the sense ripple at the strobe's phase is part of it. The
     settling time comes from the sense's time scale fitted in the sweep, unless settle_ns is given.
+    The plant in characterise takes a fifth of its CPU, and compare_with_loop holds the two side
+    by side.
     """
     work_dir = pathlib.Path(work_dir)
     codes = dll_loop.check_codes(codes)
@@ -844,6 +929,13 @@ def characterise(header, netlist, work_dir, dll_code, dll_half, sweep=None, code
              "sense": sense_ic[code]} for code in codes for phase in (0, 1)]
     text, strobe = loop_deck(header, netlist, top or default_top(), dll_code, dll_half, runs, sweep.get("wells"))
     cpu = run(work_dir, "duty_loop", text, [f"{run['name']}.txt" for run in runs])
+    loop, result = loop_from_runs(work_dir, runs, strobe, sweep, codes, settle_ns)
+    result.update({"sense_start": sense_ic, "cpu": cpu + sweep["cpu"]})
+    return loop, result
+
+
+def loop_from_runs(work_dir, runs, strobe, sweep, codes=CODES, settle_ns=None):
+    """The loop deck's Loop and readings from its runs' records."""
     found = read_runs(work_dir, runs, strobe)
     volts = {(run["code"], run["phase"]): found[run["name"]]["v"] for run in runs}
     decisions = {(run["code"], run["phase"]): found[run["name"]]["q"] for run in runs}
@@ -855,9 +947,254 @@ def characterise(header, netlist, work_dir, dll_code, dll_half, sweep=None, code
     curve_codes, curves = shaped_curves(volts, codes, sweep)
     loop = Loop(codes=curve_codes, volts=curves, settle_ns=settle_ns, bank_step=sweep["bank_step"])
     path_v = sum(volts.values()) / len(volts)
-    return loop, {"codes": codes, "volts": volts, "decisions": decisions, "path_v": path_v,
-                  "drift": drift, "sense_start": sense_ic, "sweep": sweep, "settle_ns": settle_ns,
-                  "sense_scale": scale, "wait_ns": wait, "cpu": cpu + sweep["cpu"]}
+    return loop, {"codes": codes, "volts": volts, "decisions": decisions, "path_v": path_v, "drift": drift,
+                  "sweep": sweep, "settle_ns": settle_ns, "sense_scale": scale, "wait_ns": wait}
+
+
+# duty loop plant
+
+# The comparator input follows the corrected clock's means through the sense, whose two sides are
+# linear, and through the select, so the clock buffer's two static levels give each side's gain and
+# offset and the select's in each chop phase. The same runs take a decision each, through chop,
+# cmp_sel and the swap, with an input far beyond the comparator's offset.
+SENSE_STATES = ("low", "high")
+SENSE_STROBE_AT = 0.2e-9
+SENSE_READS = ("ck1gp", "ck1gn", "xloops.dccp", "xloops.dccn", "xloops.cmpp", "xloops.cmpn")
+
+# The multiplier's replica port sits at the replica's output level (1.33 V at typical), behind
+# about the replica follower's output resistance. With the duty pair selected its level reached
+# the comparator input by less than 1 uV, so the delay core is left out.
+REPLICA_HOLD = ("{vdd-0.47}", 200)
+
+# bias outputs with no consumer in the sense deck
+SENSE_UNUSED_BIAS = ("ib_mux", "ib_line", "ib_rep", "ib_pre", "ib_main", "ib_post", "ib_drv", "ib_dac", "ib_dcc")
+
+# the clock buffer's two levels must differ by this much, and a sense side's gain lie in this span
+MIN_CLOCK_SWING = 0.2
+SENSE_GAIN = (0.5, 1.0)
+SELECT_GAIN = (0.9, 1.1)
+
+
+def sense_name(state, phase):
+    return f"sense_{state}_{phase}.txt"
+
+
+def sense_deck(header, netlist, top):
+    """The clock buffer at each static level into dewtap_loops, a strobe in each chop phase.
+
+    In a mismatch sample this deck draws the loops after fewer devices than the held-code deck, so
+    the two are separate draws of the sense and the select.
+    """
+    level, ohms = REPLICA_HOLD
+    lines = ["* duty sense, select and comparator at the clock buffer's static levels", f".include {header}",
+             f".include {netlist}"]
+    lines += [f".include {path}" for path in top]
+    lines += [""] + bias_lines() + [""]
+    lines += ["* clock buffer input held by the bench behind 50 ohm, as the corrector's output stands between edges",
+              "vck1g ck1g_src 0 dc 0",
+              "rck1g ck1g_src ck1g 50",
+              "cw_ck1g ck1g 0 10f",
+              "xclk ck1g ck1gp ck1gn ib_clk vdd 0 clk_cml",
+              "* wire of dewtap_tx, beside the one inside dewtap_loops",
+              "cw_ck1gp ck1gp 0 15f",
+              "cw_ck1gn ck1gn 0 15f",
+              "",
+              "* delay loop idle, reference static and the replica port at the replica's output level",
+              "rclk500 clk500 0 50",
+              f"vrep rep_cm 0 {level}",
+              f"rrepp rep_cm repp {ohms}",
+              f"rrepn rep_cm repn {ohms}",
+              "",
+              "* chop, strobe, select and zero",
+              "vchop chop_src 0 dc 0",
+              "rchop chop_src chop 50",
+              f"vstrobe cmp_clk_src 0 {pwl([0, 1], [0.0, SENSE_STROBE_AT])}",
+              "rstrobe cmp_clk_src cmp_clk 50",
+              "rsel cmp_sel vdd 50",
+              "rzero cmp_zero 0 50"]
+    lines += [static_line(f"trim{k}", 0) for k in range(5)] + [static_line("trim_half", 0)]
+    lines += ["", "* loops", "xloops " + LOOP_PORTS, ""]
+    lines += load_lines(SENSE_UNUSED_BIAS) + [""]
+    stop = SENSE_STROBE_AT + DECISION_AT + 0.2e-9
+    lines += control_lines()
+    for state in SENSE_STATES:
+        lines.append(line_alter("vck1g", state == "high"))
+        for phase in (0, 1):
+            lines += [line_alter("vchop", phase),
+                      f"tran {MAX_STEP * 1e12:.0f}p {stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p",
+                      f"wrdata {sense_name(state, phase)} {' '.join(f'v({node})' for node in SENSE_READS)} "
+                      "v(cmp_q) v(vdd)",
+                      "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sense(work_dir):
+    """Node voltages at the operating point and the decision of each (state, phase) run."""
+    points, decisions = {}, {}
+    for state in SENSE_STATES:
+        for phase in (0, 1):
+            path = pathlib.Path(work_dir) / sense_name(state, phase)
+            columns = [measure.read_wave(path, column) for column in range(1, len(SENSE_READS) + 3)]
+            t = columns[0][0]
+            points[(state, phase)] = {node.split(".")[-1]: float(wave[0])
+                                      for node, (_, wave) in zip(SENSE_READS, columns)}
+            q, supply = columns[-2][1], columns[-1][1]
+            decisions[(state, phase)] = dll_loop.read_decision(t, q, supply, SENSE_STROBE_AT + DECISION_AT)
+    return points, decisions
+
+
+def sense_map(points):
+    """Each chop phase's sense gains and offsets and the select's gain and offset, from the two static levels.
+
+    dccp = g_p ckn + k_p and dccn = g_n ckp + k_n, and the comparator input is
+    sigma (dccp - dccn) + offset, with sigma near 1 in phase 0 and near -1 in phase 1 when the
+    swap acts once.
+    """
+    maps = {}
+    for phase in (0, 1):
+        low, high = points[("low", phase)], points[("high", phase)]
+        swing_n, swing_p = low["ck1gn"] - high["ck1gn"], high["ck1gp"] - low["ck1gp"]
+        if not min(swing_n, swing_p) > MIN_CLOCK_SWING:
+            raise BenchError(f"the clock buffer's outputs moved {swing_p * 1e3:.1f} and {swing_n * 1e3:.1f} mV "
+                             f"between its static levels in chop phase {phase}")
+        gain_p = (low["dccp"] - high["dccp"]) / swing_n
+        gain_n = (high["dccn"] - low["dccn"]) / swing_p
+        for side, gain in (("outp", gain_p), ("outn", gain_n)):
+            if not SENSE_GAIN[0] < gain < SENSE_GAIN[1]:
+                raise BenchError(f"the sense's {side} follows {gain:.3g} of its clock output in chop phase {phase}")
+        difference = {state: point["dccp"] - point["dccn"] for state, point in (("low", low), ("high", high))}
+        inputs = {state: point["cmpp"] - point["cmpn"] for state, point in (("low", low), ("high", high))}
+        sigma = (inputs["low"] - inputs["high"]) / (difference["low"] - difference["high"])
+        if not SELECT_GAIN[0] < abs(sigma) < SELECT_GAIN[1]:
+            raise BenchError(f"the comparator input follows {sigma:.3g} of the sense's output in chop phase {phase}")
+        maps[phase] = {"gain_p": gain_p, "offset_p": high["dccp"] - gain_p * high["ck1gn"],
+                       "gain_n": gain_n, "offset_n": high["dccn"] - gain_n * high["ck1gp"],
+                       "sigma": sigma, "offset": inputs["high"] - sigma * difference["high"]}
+    return maps
+
+
+def sense_trace(wave, step, vdd, scale=1.0):
+    """Output node of one sense side over one period of a periodic clock output, from its periodic state."""
+    a, b, c = sense_matrices(scale)
+    forward, source_gain = trapezoid(a, step)
+    state = sense_periodic(wave, step, vdd, scale)
+    drive = np.append(wave, wave[0])
+    out = np.empty(wave.size)
+    for k in range(wave.size):
+        out[k] = state[1]
+        state = forward @ state + source_gain @ (b * (drive[k] + drive[k + 1]) / 2 + c * vdd)
+    return out
+
+
+def clock_drive(clock, strobe=STROBE_PHASE, aperture=APERTURE):
+    """Means of both clock outputs and each sense output's ripple in the comparator's window before a strobe.
+
+    outp follows ckn and outn follows ckp. The ripple is taken from the drawn sense at its fitted
+    time scale, because at 1 GHz it is a fraction of a mV and its gain needs no more than that.
+    """
+    step = clock["step"]
+    count = int(round(aperture / step))
+    # samples from the wave's start to the strobe's phase
+    shift = int(round(((strobe - clock["start"]) % PERIOD) / step))
+    found = {}
+    for side, wave in (("p", clock["n"]), ("n", clock["p"])):
+        out = np.roll(sense_trace(wave, step, clock["vdd"], clock["scale"]), -shift)
+        found[f"ripple_{side}"] = float(np.mean(out[-count:]) - np.mean(out))
+    found["mean_p"], found["mean_n"] = float(np.mean(clock["p"])), float(np.mean(clock["n"]))
+    return found
+
+
+def plant_volts(maps, drives, codes=CODES):
+    """Comparator input of each chop phase at each code, without the comparator's own offset."""
+    volts = {}
+    for code in codes:
+        drive = drives[code]
+        for phase in (0, 1):
+            found = maps[phase]
+            out_p = found["gain_p"] * drive["mean_n"] + found["offset_p"] + drive["ripple_p"]
+            out_n = found["gain_n"] * drive["mean_p"] + found["offset_n"] + drive["ripple_n"]
+            volts[(code, phase)] = found["sigma"] * (out_p - out_n) + found["offset"]
+    return volts
+
+
+def characterise(header, netlist, work_dir, dll_code, dll_half, sweep=None, codes=CODES, top=None,
+                 settle_ns=None):
+    """dewtap.loops.Loop of the duty loop at this corner and sample, and the runs it came from.
+
+    The comparator input at codes 0 and 31 follows from the corrected clock of the sweep through
+    the sense and select maps of the sense deck, and the curve between them from the sweep's high
+    times. vtune comes from the tune_dac at the delay loop's held code (dll_code, dll_half),
+    because the corrector's step is set by copies of the stage's tuned capacitance. Without a
+    sweep the plant's own (plant_sweep) is run.
+    """
+    work_dir = pathlib.Path(work_dir)
+    codes = dll_loop.check_codes(codes)
+    if sweep is None:
+        sweep = plant_sweep(header, netlist, work_dir / "sweep", dll_code, dll_half)
+    missing = [code for code in codes if code not in sweep["drives"]]
+    if missing:
+        raise ValueError(f"the sweep holds no clock for codes {missing}")
+    cpu = run(work_dir, "sense", sense_deck(header, netlist, top or default_top()),
+              [sense_name(state, phase) for state in SENSE_STATES for phase in (0, 1)])
+    loop, result = plant(work_dir, sweep, codes, settle_ns)
+    result.update({"cpu": cpu + sweep["cpu"], "sense_cpu": cpu})
+    return loop, result
+
+
+def plant(work_dir, sweep, codes=CODES, settle_ns=None):
+    """The plant's Loop and readings from the sense deck's records and the sweep."""
+    points, decisions = read_sense(work_dir)
+    maps = sense_map(points)
+    volts = plant_volts(maps, sweep["drives"], codes)
+    settled = [code for code in codes if code in sweep["clocks"]] or list(sweep["clocks"])
+    scale = float(np.mean([sweep["clocks"][code]["scale"] for code in settled]))
+    wait = logic_wait_ns()
+    if settle_ns is None:
+        settle_ns = settling_ns(scale, wait)
+    curve_codes, curves = shaped_curves(volts, codes, sweep)
+    loop = Loop(codes=curve_codes, volts=curves, settle_ns=settle_ns, bank_step=sweep["bank_step"])
+    result = {"codes": codes, "volts": volts, "decisions": decisions, "path_v": sum(volts.values()) / len(volts),
+              "points": points, "maps": maps, "sweep": sweep, "settle_ns": settle_ns, "sense_scale": scale,
+              "wait_ns": wait}
+    # the held-code and pad runs start their sense from the sweep's settled clocks at both codes
+    if all(code in sweep["clocks"] for code in codes):
+        result["sense_start"] = {code: sense_start(sweep["clocks"][code]) for code in codes}
+    return loop, result
+
+
+def plant_against_loop(plant_loop, loop, loop_volts):
+    """Each chop phase's balance on the plant and on the loop deck, and the plant's error at the loop's codes.
+
+    A balance is None where that phase's curve does not cross inside the codes, and its error is
+    then None too.
+    """
+    balances, errors = {}, {}
+    for phase in (0, 1):
+        found = plant_loop.balance(phase), loop.balance(phase)
+        balances[phase] = found
+        errors[phase] = None if None in found else found[0] - found[1]
+    volts = {key: plant_loop.v(key[0], key[1]) - value for key, value in loop_volts.items()}
+    return {"balance": balances, "balance_error": errors, "volts_error": volts,
+            "volts_error_max": max(abs(value) for value in volts.values())}
+
+
+def compare_with_loop(header, netlist, work_dir, dll_code, dll_half, top=None):
+    """The plant against the loop deck at one corner, on the full corrector sweep.
+
+    The model's plant runs its own sweep, as the model and lane benches do, and the duty bench's
+    plant and the loop deck share the full sweep.
+    """
+    work_dir = pathlib.Path(work_dir)
+    full = corrector_sweep(header, netlist, work_dir / "sweep", dll_code, dll_half)
+    transistor, found = loop_characterise(header, netlist, work_dir / "loop", dll_code, dll_half, sweep=full,
+                                          top=top)
+    bench, bench_result = characterise(header, netlist, work_dir / "bench", dll_code, dll_half, sweep=full, top=top)
+    model, model_result = characterise(header, netlist, work_dir / "model", dll_code, dll_half, top=top)
+    return {"model": plant_against_loop(model, transistor, found["volts"]),
+            "bench": plant_against_loop(bench, transistor, found["volts"]),
+            "cpu": {"sweep": full["cpu"], "loop": found["cpu"] - full["cpu"], "bench": bench_result["sense_cpu"],
+                    "model": model_result["cpu"]}}
 
 
 def clock_loop(result, loop, high):
@@ -888,12 +1225,16 @@ def chopped_balance(loop):
     return float(codes[0] - signal[0] / slope)
 
 
-def polarity_errors(result, loop):
-    """Wrong decision signs at the characterised codes against the balance, in both chop phases."""
-    balance = chopped_balance(loop)
-    judged = [(code, phase, result["decisions"][(code, phase)])
-              for code in result["codes"] for phase in (0, 1)]
-    return dll_loop.count_wrong(judged, balance), judged
+def polarity_errors(result):
+    """Wrong decisions at the clock buffer's two static levels, in both chop phases.
+
+    A clock held low has no high time, which lies below every balance, so phase 0 must ask for a
+    higher code (1) and phase 1, whose decisions the logic inverts, for a lower one (0). A clock
+    held high asks the reverse.
+    """
+    judged = [(state, phase, result["decisions"][(state, phase)]) for state in SENSE_STATES for phase in (0, 1)]
+    wrong = sum(q != int((state == "low") == (phase == 0)) for state, phase, q in judged)
+    return wrong, judged
 
 
 # held-code check after training

@@ -206,31 +206,38 @@ def test_settled_clock_takes_out_the_pull_of_an_unsettled_sense():
     assert pulled["p"][0] == pytest.approx(1.0, abs=1e-6)
 
 
+GOOD_DECISIONS = {("low", 0): 1, ("low", 1): 0, ("high", 0): 0, ("high", 1): 1}
+
+
 def test_polarity_errors_count_wrong_signs():
-    loop = Loop.chopped(codes=np.array([16.0, 31.0]), signal=np.array([10e-3, -5e-3]), path_v=0.0,
-                        settle_ns=20.0)
-    good = {(16, 0): 1, (16, 1): 0, (31, 0): 0, (31, 1): 1}
-    result = {"codes": (16, 31), "decisions": good}
-    assert duty_loop.polarity_errors(result, loop)[0] == 0
-    swapped = {key: 1 - value for key, value in good.items()}
-    assert duty_loop.polarity_errors({"codes": (16, 31), "decisions": swapped}, loop)[0] == 4
+    assert duty_loop.polarity_errors({"decisions": GOOD_DECISIONS})[0] == 0
+    swapped = {key: 1 - value for key, value in GOOD_DECISIONS.items()}
+    assert duty_loop.polarity_errors({"decisions": swapped})[0] == 4
 
 
-def test_polarity_errors_judge_a_balance_beyond_the_codes():
+def test_polarity_errors_catch_a_phase_inverted_twice():
+    # phase 1 not inverted at all: its decisions copy phase 0's
+    twice = {(state, phase): GOOD_DECISIONS[(state, 0)] for state, phase in GOOD_DECISIONS}
+    wrong, judged = duty_loop.polarity_errors({"decisions": twice})
+    assert wrong == 2
+    assert [row for row in judged if row[1] == 1] == [("low", 1, 1), ("high", 1, 0)]
+
+
+def test_polarity_errors_need_every_decision():
+    partial = dict(GOOD_DECISIONS)
+    del partial[("high", 1)]
+    with pytest.raises(KeyError):
+        duty_loop.polarity_errors({"decisions": partial})
+
+
+def test_chopped_balance_beyond_the_codes():
     loop = Loop.chopped(codes=np.array([0.0, 31.0]), signal=np.array([40e-3, 5e-3]), path_v=0.0,
                         settle_ns=20.0)
     assert duty_loop.chopped_balance(loop) == pytest.approx(31 + 31 * 5 / 35)
-    both_low = {(0, 0): 1, (0, 1): 0, (31, 0): 1, (31, 1): 0}
-    assert duty_loop.polarity_errors({"codes": (0, 31), "decisions": both_low}, loop)[0] == 0
-    assert duty_loop.polarity_errors({"codes": (0, 31), "decisions": {k: 1 - q for k, q in both_low.items()}},
-                                     loop)[0] == 4
-
-
-def test_polarity_errors_refuse_a_signal_that_rises():
-    loop = Loop.chopped(codes=np.array([0.0, 31.0]), signal=np.array([5e-3, 10e-3]), path_v=0.0,
-                        settle_ns=20.0)
+    rising = Loop.chopped(codes=np.array([0.0, 31.0]), signal=np.array([5e-3, 10e-3]), path_v=0.0,
+                          settle_ns=20.0)
     with pytest.raises(duty_loop.BenchError):
-        duty_loop.polarity_errors({"codes": (0, 31), "decisions": {}}, loop)
+        duty_loop.chopped_balance(rising)
 
 
 def test_missing_wave_file_fails(tmp_path):

@@ -199,3 +199,26 @@ def test_duty_decks_carry_the_delay_core_with_one_half_idle():
     assert cores == ["xcore serp sern t0p t0n t2p t2n t4p t4n idle_rinp idle_rinn idle_routp idle_routn "
                      "vtune ib_line ib_rep vdd 0 delay_core"]
     assert "xload_ib_rep" not in text and "xload_ib_mult" in text
+
+
+def test_plant_free_runs_share_one_parse_and_record_the_clock():
+    runs = [(code, bank, 450e-12) for code, bank in duty_loop.PLANT_FREE_RUNS]
+    lines = control(duty_loop.sweep_deck("h.spice", "n.spice", 40, 0, runs, step=duty_loop.PLANT_STEP))
+    assert "reset" not in lines
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 10p 2.800n 0 10p"] * 3
+    written = [line.split()[1] for line in lines if line.startswith("wrdata")]
+    assert written == ["well0.txt", "well31.txt", "well31_bank5.txt"]
+    record = next(line for line in lines if line.startswith("wrdata")).split()[2:]
+    assert record[:5] == duty_loop.WELL_COLUMNS.split()
+    assert record[5:] == duty_loop.CLOCK_COLUMNS.split()
+    # the bank run follows code 31 on altered code and bank lines, bank 5 being 101
+    bank_run = next(k for k, line in enumerate(lines) if line.startswith("wrdata well31_bank5.txt"))
+    before = next(k for k in range(bank_run - 1, 0, -1) if lines[k].startswith("wrdata"))
+    alters = [line for line in lines[before:bank_run] if line.startswith("alter ")]
+    assert alters[-3:] == ["alter vdcc_bank0 dc = $&supply", "alter vdcc_bank1 dc = 0", "alter vdcc_bank2 dc = $&supply"]
+
+
+def test_plant_settled_run_keeps_the_sweep_step():
+    lines = control(duty_loop.sweep_deck("h.spice", "n.spice", 40, 0, [(duty_loop.PLANT_CODE, 4, 450e-12)], WELLS))
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 5p 2.800n 0 5p"]
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == [f"sweep{duty_loop.PLANT_CODE}.txt"]
