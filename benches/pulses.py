@@ -46,7 +46,11 @@ SETTLE = 3.0e-9
 TAPS_MAX_STEP = 10e-12
 
 AC_SWEEP = "dec 20 1e6 1e11"
-NOISE_SWEEP = "dec 10 1e7 3e10"
+
+# RJ band: from the bit rate over 1667, the corner of a receiver's clock recovery below which the
+# far end tracks the jitter, to 30 GHz
+RJ_BAND = (1 / UI / 1667, 30e9)
+NOISE_SWEEP = f"dec 10 {RJ_BAND[0]:.7g} {RJ_BAND[1]:.7g}"
 CLOCK_PERIOD = 1e-9
 CLOCK_DUTY = 0.45
 CLOCK_STOP = 8.5e-9
@@ -551,13 +555,13 @@ HELD = {"drivers": (lambda levels: [
     f"alter vpin_split dc = {levels['drivers_level']:.9f}"], "v(ck1gp)-v(ck1gn)")}
 
 
-def operating_points(indexed, levels=None):
+def operating_points(indexed, levels=None, noise=True):
     """Control lines that set each operating point, then read the noise of its stages.
 
     indexed are (number, stage) pairs, and each stage writes its level, noise and summary under
     its number. A point is found by bisection, and its stages' levels are read from an op held at
     the levels found. A point in HELD is instead set from the level that the other deck found
-    (levels by name).
+    (levels by name). Without noise the points are set as before and no noise is read.
     """
     lines = []
     for point in dict.fromkeys(stage.point for _, stage in indexed):
@@ -575,7 +579,7 @@ def operating_points(indexed, levels=None):
             lines += [f"let level = {node_difference(stage.nodes)}",
                       f"echo \"edge level{index} = $&level\""]
         lines.append("destroy all")
-        for index, stage in members:
+        for index, stage in members if noise else ():
             lines += [f"noise {node_vector(stage.nodes)} vclk {NOISE_SWEEP} {NOISE_SUMMARY}",
                       f"echo \"edge noise{index} = $&onoise_total\"",
                       f"write noise{index}.raw", "destroy all"]
@@ -714,11 +718,12 @@ def buffer_and_mux(text, line):
     return lines
 
 
-def buffer_noise_deck(header, netlist, codes, stages=CLOCK_STAGES):
+def buffer_noise_deck(header, netlist, codes, stages=CLOCK_STAGES, noise=True):
     """The clock buffer's stages, each at its own transition, and their output noise there.
 
     The corrector only passes edges, so the bench clock drives the buffer here, and the line,
-    which draws no DC current, is left out.
+    which draws no DC current, is left out. Without noise the deck finds its points alone, for
+    the level at which the path deck holds the mux.
     """
     text = netlist_text(netlist, [])
     lines = ["* dewtap CML clock buffer, noise of each stage at its transition",
@@ -728,7 +733,7 @@ def buffer_noise_deck(header, netlist, codes, stages=CLOCK_STAGES):
     lines += ["", ".control", "set num_threads=1", "set numdgt=12", "set filetype=ascii",
               *OP_OPTIONS, "let supply = @vdd[dc]"]
     lines += operating_points([(index, stage) for index, stage in enumerate(stages)
-                               if stage.deck == "buffer"])
+                               if stage.deck == "buffer"], noise=noise)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -767,12 +772,13 @@ def corrector_noise_deck(header, netlist, codes, stages=CLOCK_STAGES, nodesets=(
     return "\n".join(lines) + "\n"
 
 
-def clock_deck(header, netlist, codes, stages=CLOCK_STAGES, nodesets=(), levels=None):
+def clock_deck(header, netlist, codes, stages=CLOCK_STAGES, nodesets=(), levels=None, noise=True):
     """The clock path as in the lane: the mux at its transition and its output noise, then the
     transient into the line.
 
     The mux is set from the level that the buffer deck found. The noise comes first, because a
-    save list would leave the noise analysis without its vectors.
+    save list would leave the noise analysis without its vectors. Without noise the mux's held op
+    still comes first, so the transient's matrix takes the same order and the same operating point.
     """
     if levels is None:
         raise BenchError("clock bench: the path deck needs the buffer deck's levels")
@@ -785,7 +791,7 @@ def clock_deck(header, netlist, codes, stages=CLOCK_STAGES, nodesets=(), levels=
     lines += ["", ".control", "set num_threads=1", "set filetype=ascii", *OP_OPTIONS,
               "let supply = @vdd[dc]"]
     lines += operating_points([(index, stage) for index, stage in enumerate(stages)
-                               if stage.deck == "path"], levels)
+                               if stage.deck == "path"], levels, noise)
 
     # This deck stays on the default solver and the 2 ps step. The extrapolated duty residual
     # moves by 0.4 to 5.2 ps on KLU with the shunt, and by 0.9 to 3.9 ps with a longer step.
@@ -1141,54 +1147,67 @@ def clock_nodesets(text, vtune):
     return {node: vtune for node in ["vtune"] + varactor_wells(text, instances)}
 
 
-def measure_clock(work, header, netlist, codes, stages=CLOCK_STAGES):
-    """Even minus odd UI at the CML mux output, and the RJ of the path from the corrector on."""
+def measure_clock(work, header, netlist, codes, stages=CLOCK_STAGES, noise=True):
+    """Even minus odd UI at the CML mux output, and the RJ of the path from the corrector on.
+
+    Without noise the corrector's noise deck and every noise analysis are left out, and the RJ is
+    returned as zero with no share. The buffer deck still finds its points, because the path deck
+    holds the mux at the level found there before the transient.
+    """
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    log = run_ngspice(work, "clock_buffer", buffer_noise_deck(header, netlist, codes, stages))
+    log = run_ngspice(work, "clock_buffer", buffer_noise_deck(header, netlist, codes, stages, noise))
     levels = printed(log, [f"{point}_level" for point in HELD])
     text = netlist_text(netlist, [])
     nodesets = clock_nodesets(text, tuning_volts(work, header, netlist, codes))
-    corrector_nodesets = {node: volts for node, volts in nodesets.items()
-                          if not node.startswith(f"{CORE}.")}
-    log += run_ngspice(work, "clock_corrector", corrector_noise_deck(
-        header, netlist, codes, stages, corrector_nodesets))
-    log += run_ngspice(work, "clock", clock_deck(header, netlist, codes, stages, nodesets, levels))
+    if noise:
+        corrector_nodesets = {node: volts for node, volts in nodesets.items()
+                              if not node.startswith(f"{CORE}.")}
+        log += run_ngspice(work, "clock_corrector", corrector_noise_deck(
+            header, netlist, codes, stages, corrector_nodesets))
+    log += run_ngspice(work, "clock", clock_deck(header, netlist, codes, stages, nodesets, levels, noise))
 
     cycles = range(1, CLOCK_CYCLES_MEASURED + 1)
     count = len(stages)
+    read = {stage.point for stage in stages if noise or stage.deck != "corrector"}
     residuals = {f"{name}_residual": RESIDUAL_LIMIT[name]
                  for point in {stage.point for stage in stages
-                               if stage.deck != "path" or stage.point not in HELD}
+                               if stage.deck != "path" or stage.point not in HELD} & read
                  for _, _, name in POINTS[point][1]}
     residuals.update({f"{point}_held_residual": HELD_LIMIT
                       for point in {stage.point for stage in stages
                                     if stage.deck == "path" and stage.point in HELD}})
     names = [f"{name}{k}" for k in cycles for name in ("rise", "fall")]
-    names += [f"level{k}" for k in range(count)] + [f"noise{k}" for k in range(count)]
+    if noise:
+        names += [f"level{k}" for k in range(count)] + [f"noise{k}" for k in range(count)]
     values = echoed(log, names + sorted(residuals))
     for name, limit in residuals.items():
         if abs(values[name]) > limit:
             raise BenchError(f"clock bench: the {name.rsplit('_', 1)[0].replace('_', ' ')} "
                              f"operating point sits {values[name] * 1e3:.3g} mV off its "
                              "transition")
+    mismatch = even_odd_mismatch([values[f"rise{k}"] for k in cycles],
+                                 [values[f"fall{k}"] for k in cycles])
+    if not noise:
+        return Clock(duty_mismatch=mismatch, rj=0.0, shares={}, stages={})
 
-    noise = []
+    noise_rms = []
     for index, stage in enumerate(stages):
         own = stage_noise(device_noise(work / f"noise{index}.raw"), stage)
         if own > values[f"noise{index}"] * (1 + 1e-6):
             raise BenchError(f"clock bench: stage {stage.name} has more noise than its output")
-        noise.append(own)
+        noise_rms.append(own)
 
     probes = clock_probes(stages)
     data = read_columns(work / "clock_nodes.txt", len(probes))
     waves = {probe[2:-1]: data[:, column] for column, probe in enumerate(probes, start=1)}
     first = CLOCK_STOP - (CLOCK_CYCLES_MEASURED + 0.5) * CLOCK_PERIOD
-    rj, shares, table = clock_jitter(stages, noise,
+    rj, shares, table = clock_jitter(stages, noise_rms,
                                      [values[f"level{k}"] for k in range(count)],
                                      data[:, 0], waves, first)
-    mismatch = even_odd_mismatch([values[f"rise{k}"] for k in cycles],
-                                 [values[f"fall{k}"] for k in cycles])
+    # The band is printed with the RJ it bounds.
+    print(f"rj_band_low_hz = {RJ_BAND[0]:.7g}")
+    print(f"rj_band_high_hz = {RJ_BAND[1]:.7g}")
     return Clock(duty_mismatch=mismatch, rj=rj, shares=shares, stages=table)
 
 

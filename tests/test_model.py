@@ -532,6 +532,45 @@ def test_transient_holds_the_mux_at_the_level_found(pulses, tmp_path):
                           pulses.Codes((3, 21, 8), 42, 1, 26, 1))
 
 
+def without_noise(lines):
+    """A deck's lines with each noise analysis, its echo, its summary and its destroy taken out."""
+    kept, skip = [], 0
+    for line in lines:
+        if line.startswith("noise "):
+            skip = 4
+        if skip:
+            skip -= 1
+            continue
+        kept.append(line)
+    return kept
+
+
+def test_quiet_decks_drop_every_noise_analysis_and_nothing_else(pulses, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CLOCK_BLOCKS)
+    codes = pulses.Codes((3, 21, 8), 42, 1, 26, 1, dcc_bank=6)
+    header = tmp_path / "header.spice"
+    for loud, quiet in ((pulses.clock_deck(header, netlist, codes, levels=LEVELS),
+                         pulses.clock_deck(header, netlist, codes, levels=LEVELS, noise=False)),
+                        (pulses.buffer_noise_deck(header, netlist, codes),
+                         pulses.buffer_noise_deck(header, netlist, codes, noise=False))):
+        loud, quiet = loud.splitlines(), quiet.splitlines()
+        assert sum(line.startswith("noise ") for line in loud) > 0
+        assert not any(line.startswith(("noise ", "write noise")) or "edge noise" in line for line in quiet)
+        # the held op and every search stay in their places ahead of the transient
+        assert quiet == without_noise(loud)
+
+
+def test_rj_band_runs_from_the_bit_rate_over_1667(pulses):
+    assert pulses.RJ_BAND[0] == pytest.approx(2e9 / 1667)
+    assert pulses.RJ_BAND[1] == pytest.approx(30e9)
+    kind, points, start, stop = pulses.NOISE_SWEEP.split()
+    assert (kind, points) == ("dec", "10")
+    assert float(start) == pytest.approx(1.19976e6, rel=1e-6) and float(stop) == pytest.approx(3e10)
+    lines = pulses.operating_points([(0, pulses.CLOCK_STAGES[0])])
+    assert f"noise v(xclk.true1) vclk {pulses.NOISE_SWEEP} {pulses.NOISE_SUMMARY}" in lines
+
+
 def test_clock_path_is_loaded_as_in_the_lane(pulses, tmp_path):
     path, buffer = clock_decks(pulses, tmp_path)
     for deck in (path, buffer):
