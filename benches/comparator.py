@@ -21,15 +21,19 @@ from dewtap.loops import Comparator  # noqa: E402
 from dewtap.measure import read_wave  # noqa: E402
 
 CELLS = ("strongarm", "cmp_mux")
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
 COMMON_MODE = 1.0
 
 # Bisections: the one at trim zero spans the whole input range, and the others are centred on
-# it or on the threshold that a step of STEP_GUESS predicts
+# it or on the threshold that a step of STEP_GUESS predicts. Each search run costs about 0.4 CPU s
+# whatever its length, so the count of runs sets the deck's CPU. A threshold ends within half its
+# last interval: 12 uV at trim zero, 38 uV at the trim's ends (2.4 uV on the step over 31 codes)
+# and 5 uV with the half step.
 SPAN = 12e-3
-STEPS = 11
+STEPS = 10
 STEP_GUESS = 0.5e-3
 FIT_SPAN = 1.2e-3
-FIT_STEPS = 7
+FIT_STEPS = 5
 HALF_SPAN = 0.15e-3
 HALF_STEPS = 5
 PATH_SPAN = 1e-3
@@ -48,16 +52,19 @@ STROBE_START = 0.5e-9
 STROBE_HIGH = 7.95e-9
 READ_AT = 5.5e-9
 
-# Timing and current: strobes 14 word clock cycles apart, as the logic's shortest decision, with
-# the input stepped by 1 mV about its threshold in the 100 ns between them
-DECISION_PERIOD = 112e-9
+# Timing: three strobes, the input stepped by 1 mV about its threshold after each of the first two.
+# The inputs settle with about 10 ns, and each strobe kicks them by about a millivolt, so a shorter
+# period reads a slower decision. Against strobes 112 ns apart with a 50 ps step limit, 40 ns apart
+# with 100 ps read 1.580 against 1.531 ns at tt_025C_1v80 and 2.441 against 2.277 ns at
+# ss_100C_1v71, where 56 ns read 1.544 and 2.352 ns. The plant waits the longer time.
+TIMING_PERIOD = 40e-9
 TIMING_STEP = 1e-3
-
-# The plant's decision time is read with strobes half as far apart and the search's step limit,
-# which still leaves the inputs four of their 10 ns time constants to settle after each step. At
-# tt_025C_1v80 it read 1.544 ns against 1.531 ns at 112 ns and 50 ps, for 1 CPU s instead of 15.
-PLANT_PERIOD = 56e-9
 TIMING_FILE = "timing.txt"
+
+# The supply current is given at the logic's shortest decision, 14 word clock cycles apart, from the
+# charge of the timing run's strobes and the current between them.
+DECISION_PERIOD = 112e-9
+QUIET_WINDOW = 4e-9
 
 TRIM_SEARCHES = ("threshold_zero", "threshold_low", "threshold_high", "threshold_half")
 SEARCHES = TRIM_SEARCHES + ("threshold_duty", "threshold_swapped", "threshold_trimmed")
@@ -74,6 +81,17 @@ def design_netlist(work_dir):
     path = pathlib.Path(work_dir) / "cells.spice"
     path.write_text("".join(f".include {ROOT / 'analog' / cell}.spice\n" for cell in CELLS))
     return path
+
+
+def flop_lines():
+    """The synchroniser flop's subcircuit from the kit's cell library, whose whole parse costs a few
+    CPU seconds."""
+    path = standard_cells()
+    found = re.search(rf"^\.subckt\s+{FLOP}\s.*?^\.ends\b[^\n]*", path.read_text(errors="replace"),
+                      re.I | re.M | re.S)
+    if not found:
+        raise SimulationError(f"comparator: no subcircuit {FLOP} in {path}")
+    return [f"* {FLOP} from {path}"] + found.group(0).splitlines()
 
 
 def standard_cells():
@@ -135,7 +153,7 @@ def trim_lines(code_vector, half_vector=None):
     return lines
 
 
-def timing_lines(threshold, period=DECISION_PERIOD, max_step=MAX_STEP):
+def timing_lines(threshold, period=TIMING_PERIOD, max_step=MAX_STEP):
     """Three strobes period apart, with the input TIMING_STEP below, above and below the threshold
     at the trim applied, written to TIMING_FILE for decision_delays()."""
     starts = [STROBE_START + period * k for k in range(3)]
@@ -176,7 +194,7 @@ def control_lines(common_mode, full=True):
     lines += search_lines("threshold_half", "threshold_zero + step / 2", HALF_SPAN, HALF_STEPS)
     lines += ["let half_step = threshold_half - threshold_zero", "let half = 0"] + trim_lines("code", "half")
     if not full:
-        return lines + timing_lines("threshold_zero", PLANT_PERIOD, SEARCH_MAX_STEP) + [".endc"]
+        return lines + timing_lines("threshold_zero", max_step=SEARCH_MAX_STEP) + [".endc"]
 
     # the duty pair in both orders at trim zero
     lines += ["let code = 0"] + trim_lines("code")
@@ -205,23 +223,29 @@ def control_lines(common_mode, full=True):
     lines += search_lines("threshold_trimmed", "threshold_zero + code * step + half * half_step", TRIMMED_SPAN,
                           TRIMMED_STEPS)
 
-    # decision time and supply current at the trimmed code, strobes as often as the logic gives them
+    # decision time and supply current at the trimmed code
     lines += timing_lines("threshold_trimmed")
-    lines += [
-        f"meas tran i_cmp avg i(vvdd_cmp) from={STROBE_START:.4g} to={STROBE_START + 2 * DECISION_PERIOD:.4g}",
-        f"meas tran i_mux avg i(vvdd_mux) from={STROBE_START:.4g} to={STROBE_START + 2 * DECISION_PERIOD:.4g}",
-        "let current_cmp = -i_cmp",
-        "let current_mux = -i_mux",
-    ]
+    lines += current_lines("cmp") + current_lines("mux")
     lines += [f"echo result {name} = $&{name}" for name in ("current_cmp", "current_mux")]
     return lines + [".endc"]
 
 
+def current_lines(supply):
+    """Supply current of the timing run's first two strobe periods at the logic's decision rate:
+    the current between strobes, and each strobe's charge above it once every DECISION_PERIOD."""
+    start, stop = STROBE_START, STROBE_START + 2 * TIMING_PERIOD
+    return [
+        f"meas tran charge_{supply} integ i(vvdd_{supply}) from={start:.4g} to={stop:.4g}",
+        f"meas tran quiet_{supply} avg i(vvdd_{supply}) from={stop - QUIET_WINDOW:.4g} to={stop:.4g}",
+        f"let current_{supply} = -(quiet_{supply} + (charge_{supply} - quiet_{supply} * {stop - start:.4g}) "
+        f"/ {2 * DECISION_PERIOD:.4g})",
+    ]
+
+
 def deck(header, netlist, common_mode=COMMON_MODE, input_shift=0.0, full=True):
     lines = ["* comparator through its input mux", f".include {header}", f".include {netlist}"]
-    if not re.search(r"^\.subckt\s+sky130_fd_sc_hd__dfxtp_1\b", pathlib.Path(netlist).read_text(errors="replace"),
-                     re.I | re.M):
-        lines.append(f".include {standard_cells()}")
+    if not re.search(rf"^\.subckt\s+{FLOP}\b", pathlib.Path(netlist).read_text(errors="replace"), re.I | re.M):
+        lines += flop_lines()
     lines += ["",
              "* supplies",
              "vvdd_cmp vdd_cmp 0 {vdd}", "vvdd_mux vdd_mux 0 {vdd}", "vvdd_logic vdd_logic 0 {vdd}",
@@ -232,12 +256,12 @@ def deck(header, netlist, common_mode=COMMON_MODE, input_shift=0.0, full=True):
     lines += ["", "* controls and trim, CMOS levels", "vsel sel vss 0", "vzero zero vss 0", "vswap swap vss 0"]
     lines += [f"vtrim{k} trim{k} vss 0" for k in range(5)] + ["vtrim_half trim_half vss 0"]
     lines += ["", "* strobe behind 50 ohm",
-              f"vclk clk_src vss pulse(0 {{vdd}} {STROBE_START:.4g} 50p 50p {STROBE_HIGH:.4g} {DECISION_PERIOD:.4g})",
+              f"vclk clk_src vss pulse(0 {{vdd}} {STROBE_START:.4g} 50p 50p {STROBE_HIGH:.4g} {TIMING_PERIOD:.4g})",
               "rclk clk_src clk 50", "",
               "xmux dllp dlln dccp dccn sel zero swap inp inn vdd_mux vss cmp_mux",
               "xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 trim_half q vdd_cmp vss strongarm", "",
               "* synchroniser flop of the logic as the load",
-              "xsync vss q vss vss vdd_logic vdd_logic q_sync sky130_fd_sc_hd__dfxtp_1",
+              f"xsync vss q vss vss vdd_logic vdd_logic q_sync {FLOP}",
               "cw_q q vss 10f", ""]
     lines += control_lines(common_mode, full) + [".end"]
     return "\n".join(lines) + "\n"
