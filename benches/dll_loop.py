@@ -3,6 +3,7 @@
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -58,6 +59,36 @@ UNUSED_BIAS = ("ib_mux", "ib_pre", "ib_main", "ib_post", "ib_drv", "ib_dcc")
 LEAD_TIME_CONSTANTS = 2
 
 KLU_CARD = ".options klu"
+
+# Plant: the ratio of the multiplier's ports at the AC codes, and two transients of the whole loop
+# PIN_DEG either side of the AC phase at which the loop balances. On the extracted line the
+# transient loop balanced 0.6 to 1.0 degree short of the ports' AC quadrature at tt, ss and ff.
+# Splines through these codes follow the phase of every code within 0.04 code at those corners.
+PHASE_CODES = (0, 9, 18, 27, 36, 45, 54, 63)
+PHASE_HZ = 500e6
+AC_CURRENT = 1e-6
+PORT_A = "v(xloops.xmult.gap)-v(xloops.xmult.gan)"
+PORT_B = "v(xloops.xmult.gbp)-v(xloops.xmult.gbn)"
+LEAST_PORT_GAIN = 0.05
+BALANCE_DEG = -89.0
+PIN_DEG = 5.0
+PIN_SPAN = 4
+AC_RESULT = re.compile(r"^plant_ac (\d+) (\S+) (\S+)$")
+MARKER = "dll_loop_step_done"
+
+# The input from an operating point, extrapolated as in run_loop, reads within 0.15 mV of an 80 ns
+# hold after 40 ns, and after a chop edge within 0.1 mV after 32 ns (tt_025C_1v80, extracted).
+PIN_START_HOLD = 40e-9
+PIN_PHASE_HOLD = 32e-9
+
+# Near the balance the start peaks 8 to 16 ns in and falls off slowly at first, so three windows
+# from 14 ns, as in run_loop, read a decay of 73 ns at ss_100C_1v71 where the input's distance
+# from its held value shrinks with 19 ns. The pins read the start from that distance instead.
+FILTER_FIT = (24e-9, 34e-9)
+
+# Every operating point comes from direct iteration and gmin stepping, and the kit varactor's cosh
+# overflow is reported on the way (see the note on the corrector plates under KLU).
+CONTROL_SETUP = ["set num_threads=1", "set wr_singlescale", "option noinit"]
 
 LOOP_PORTS = ("clk500 ck1gp ck1gn refp refn repp repn chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 "
               "trim4 trim_half cmp_q ib_ref ib_mult vdd 0 dewtap_loops")
@@ -182,9 +213,9 @@ def circuit_lines(header, netlist, top, title, code_sources, half_source, chop_s
         "rsel cmp_sel 0 50",
         "rzero cmp_zero 0 50",
     ]
-    for k, bit in enumerate(trim_bits(trim)):
-        lines.append(f"rtrim{k} trim{k} {'vdd' if bit else '0'} 50")
-    lines.append(f"rtrim_half trim_half {'vdd' if trim_half else '0'} 50")
+    for k, bit in enumerate(trim_bits(trim) + [trim_half]):
+        name = f"trim{k}" if k < TRIM_BITS else "trim_half"
+        lines += [f"v{name} {name}_src 0 {pwl([bit], [0.0])}", f"r{name} {name}_src {name} 50"]
     lines += [
         "",
         "* loops",
@@ -193,16 +224,19 @@ def circuit_lines(header, netlist, top, title, code_sources, half_source, chop_s
         "* delay core, the replica in the loop and the line idle",
         *core_deck.with_idle_line("xcore", REPLICA_NETS),
         "",
+        # These carry no current in a transient. The AC runs of the plant read the ratio of the
+        # multiplier's two ports, which the drive does not change.
+        "* AC drive of the replica and port a",
+        f"iac_refp 0 refp dc 0 ac {AC_CURRENT:g}",
+        f"iac_refn 0 refn dc 0 ac {AC_CURRENT:g} 180",
+        "",
         # The reference filter is coupled to its output, and from a static clock it would start
         # half a swing away from its running average, which still left 3.6 mV on the comparator
         # input 50 ns in. The operating point therefore holds the filter at that average.
         "* reference filter at its running average",
     ]
     lines += [f".ic v(xloops.xref.{node})={{vdd-{REFERENCE_DROP}}}" for node in REFERENCE_FILTER]
-    # Every operating point comes from direct iteration and gmin stepping, and the kit varactor's
-    # cosh overflow is reported on the way (see the note on the corrector plates under KLU).
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "option noinit"]
-    return lines
+    return lines + ["", ".control"] + CONTROL_SETUP
 
 
 def strobes_pwl(rises):
@@ -247,7 +281,8 @@ def failures(log):
     # The varactor's cosh overflow is reported while the operating point is found.
     return [line for line in log.splitlines()
             if (line.lower().startswith("error") and "out of range for cosh" not in line)
-            or "simulation(s) aborted" in line or "timestep too small" in line.lower()]
+            or "simulation(s) aborted" in line or "timestep too small" in line.lower()
+            or "no such vector" in line.lower()]
 
 
 def run(work_dir, name, text, codes, stems=None):
@@ -280,12 +315,16 @@ def run(work_dir, name, text, codes, stems=None):
                 log_path.rename(work_dir / f"{name}_klu.log")
     else:
         raise BenchError(f"dll_loop: ngspice failed on {name} (exit {result.returncode}), see {log_path}")
+    return read_waves(work_dir, stems), cpu
+
+
+def read_waves(work_dir, stems):
+    """Time, comparator input, cmp_q and supply of each stem's .txt, by the stems' keys."""
     waves = {}
-    for code in codes:
-        path = work_dir / f"{stems[code]}.txt"
-        columns = [measure.read_wave(path, column) for column in (1, 2, 3)]
-        waves[code] = (columns[0][0], columns[0][1], columns[1][1], columns[2][1])
-    return waves, cpu
+    for key, stem in stems.items():
+        columns = [measure.read_wave(pathlib.Path(work_dir) / f"{stem}.txt", column) for column in (1, 2, 3)]
+        waves[key] = (columns[0][0], columns[0][1], columns[1][1], columns[2][1])
+    return waves
 
 
 def window_mean(t, v, t_end, width=WINDOW):
@@ -419,10 +458,419 @@ def loop_from(result):
                 settle_ns=settle * 1e9)
 
 
-def characterise(header, netlist, work_dir, codes=CODES, trim=0, top=None):
-    """dewtap.loops.Loop of the delay loop at this corner and sample, and the run it came from."""
+def transistor_loop(header, netlist, work_dir, codes=CODES, trim=0, top=None):
+    """The loop's curves read on transistors at each code, each code from its own operating point,
+    as a dewtap.loops.Loop and the run it came from."""
     result = run_loop(header, netlist, work_dir, codes=codes, trim=trim, top=top)
     return loop_from(result), result
+
+
+class StepFailed(BenchError):
+    """ngspice reported a failed analysis in a pipe session."""
+
+
+class Session:
+    """One ngspice process in pipe mode, which keeps the deck loaded between analyses."""
+
+    def __init__(self, work_dir, name, text):
+        self.work_dir = pathlib.Path(work_dir)
+        (self.work_dir / f"{name}.sp").write_text(text)
+        self.log_path = self.work_dir / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.before = os.times()
+        self.spent = None
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.work_dir, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def run(self, commands):
+        """Output lines of the commands, up to the marker echoed after them."""
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {MARKER}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"dll_loop: ngspice ended, see {self.log_path}") from None
+        out = []
+        while True:
+            text = self.process.stdout.readline()
+            if not text:
+                raise StepFailed(f"dll_loop: ngspice ended (exit {self.process.wait()}), see {self.log_path}")
+            self.log.write(text)
+            if text.strip() == MARKER:
+                break
+            out.append(text.rstrip("\n"))
+        found = failures("\n".join(out))
+        if found:
+            raise StepFailed(f"dll_loop: ngspice reported '{found[0].strip()[:160]}', see {self.log_path}")
+        return out
+
+    def cpu_seconds(self):
+        """CPU seconds of the process so far, or in all once it is closed."""
+        if self.spent is not None:
+            return self.spent
+        try:
+            fields = pathlib.Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        except (OSError, IndexError, ValueError):
+            return None
+
+    def close(self):
+        """Ends the process and returns its CPU seconds.
+
+        The process's own count is read before it quits, because other children of this process,
+        such as a training run while the session waits, end in the meantime.
+        """
+        if self.spent is not None:
+            return self.spent
+        spent = self.cpu_seconds() if self.process.poll() is None else None
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("rusage all\nquit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+        rest, _ = self.process.communicate()
+        self.log.write(rest or "")
+        self.log.close()
+        if spent is None:
+            after = os.times()
+            spent = (after.children_user - self.before.children_user) + (after.children_system - self.before.children_system)
+        self.spent = spent
+        return spent
+
+
+def pin_timeline():
+    """Chop edge, end of the second phase, end of a run that reads its decision, end of the step run."""
+    toggle = PIN_START_HOLD
+    phase_end = toggle + PIN_PHASE_HOLD
+    return toggle, phase_end, phase_end + STROBE_HIGH, phase_end + STEP_HOLD
+
+
+def plant_deck(header, netlist, top, trim=0):
+    """The loops' deck for a pipe session: no control block, the strobes of the pin transients."""
+    toggle, phase_end, _, _ = pin_timeline()
+    idle = pwl([0], [0.0])
+    lines = circuit_lines(header, netlist, top, "delay loop plant through dewtap_loops", [idle] * BITS, "0", idle,
+                          strobes_pwl([toggle - STROBE_LEAD, phase_end - STROBE_LEAD]), trim=trim)
+    return "\n".join(lines[:lines.index(".control")] + [".end"]) + "\n"
+
+
+def code_alters(levels, times):
+    """Control lines that give the code lines the codes levels from times on."""
+    return [alter_pwl(f"vcode{bit}", [code_bits(code)[bit] for code in levels], times) for bit in range(BITS)]
+
+
+def phase_commands(codes):
+    """AC runs at PHASE_HZ, one for each code, echoing the ratio of the multiplier's ports."""
+    lines = []
+    for code in codes:
+        lines += ["let vhigh = @vdd[dc]", *code_alters([code], [0.0]),
+                  f"ac lin 1 {PHASE_HZ:.6g} {PHASE_HZ:.6g}",
+                  f"let port_ratio = ({PORT_B})/({PORT_A})",
+                  "let ratio_re = real(port_ratio)",
+                  "let ratio_im = imag(port_ratio)",
+                  f"echo plant_ac {code} $&ratio_re $&ratio_im",
+                  "destroy all"]
+    return lines
+
+
+def pin_commands(pins):
+    """The two pin transients: the lower code from phase 0 into phase 1, the upper from phase 1
+    into phase 0 and then a step to the lower code, each from its own operating point."""
+    low, high = pins
+    toggle, phase_end, read_end, step_end = pin_timeline()
+    runs = [(low, [low], [0.0], [0, 1], read_end), (high, [high, low], [0.0, phase_end], [1, 0], step_end)]
+    lines = []
+    for code, levels, times, chop, end in runs:
+        lines += ["let vhigh = @vdd[dc]", *code_alters(levels, times), alter_pwl("vchop", chop, [0.0, toggle]),
+                  f"tran {MAX_STEP * 1e12:.0f}p {end * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p",
+                  f"wrdata plant{code}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
+                  "destroy all"]
+    return lines
+
+
+def read_phases(lines, codes):
+    """Phase in radians (unwrapped along the codes) and gain of port b against port a at each code."""
+    found = {}
+    for text in lines:
+        match = AC_RESULT.match(text.strip())
+        if not match:
+            continue
+        code = int(match.group(1))
+        if code in found:
+            raise BenchError(f"dll_loop: the AC run at code {code} echoed twice")
+        try:
+            found[code] = complex(float(match.group(2)), float(match.group(3)))
+        except ValueError:
+            raise BenchError(f"dll_loop: the AC run at code {code} echoed {text.strip()!r}") from None
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise BenchError(f"dll_loop: no AC result at codes {missing}")
+    ratios = np.array([found[code] for code in codes])
+    if not np.all(np.isfinite(ratios)):
+        raise BenchError("dll_loop: an AC ratio of the multiplier's ports is not finite")
+    gain = np.abs(ratios)
+    if np.any(gain < LEAST_PORT_GAIN):
+        raise BenchError(f"dll_loop: port b reads {gain.min():.3g} of port a at {PHASE_HZ / 1e6:.0f} MHz, "
+                         "so the replica's path is open")
+    return np.unwrap(np.angle(ratios)), gain
+
+
+def phase_curve(codes, phase, gain, every=np.arange(2 ** BITS)):
+    """Phase and gain at every code, by cubic splines through the AC codes."""
+    from scipy.interpolate import CubicSpline
+
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < 4 or np.any(np.diff(codes) <= 0) or codes[0] > every[0] or codes[-1] < every[-1]:
+        raise ValueError(f"the AC codes {list(codes)} must rise and span {every[0]} to {every[-1]}")
+    return {"codes": np.asarray(every, dtype=float), "phase": CubicSpline(codes, phase)(every),
+            "gain": CubicSpline(codes, gain)(every)}
+
+
+def phase_crossing(curve, degrees):
+    """Code where the phase falls through degrees, or None outside the codes."""
+    phase = np.degrees(curve["phase"])
+    if not phase[-1] < degrees < phase[0]:
+        return None
+    return float(np.interp(-degrees, -phase, curve["codes"]))
+
+
+def pin_codes(curve):
+    """Codes PIN_DEG either side of where the loop is expected to balance, at least PIN_SPAN apart."""
+    phase = np.degrees(curve["phase"])
+    if np.any(np.diff(phase) >= 0):
+        raise BenchError("dll_loop: the replica's phase does not fall steadily with the code, so no balance "
+                         "can be bracketed")
+    low = int(np.argmin(np.abs(phase - (BALANCE_DEG + PIN_DEG))))
+    high = int(np.argmin(np.abs(phase - (BALANCE_DEG - PIN_DEG))))
+    top = phase.size - 1
+    while high - low < PIN_SPAN and (low > 0 or high < top):
+        low = max(low - 1, 0)
+        if high - low < PIN_SPAN:
+            high = min(high + 1, top)
+    return int(curve["codes"][low]), int(curve["codes"][high])
+
+
+def fitted_signal(curve, pins, signals):
+    """Signal g (a sin phi + b cos phi) at every code, through its value at both pins.
+
+    A multiplier of two sines gives the sine of their phase difference from quadrature, scaled by
+    the ports' amplitudes, so the AC phase sets the shape and the pins its zero and scale.
+    """
+    codes = list(curve["codes"])
+    rows = [codes.index(code) for code in pins]
+    basis = np.stack([curve["gain"] * np.sin(curve["phase"]), curve["gain"] * np.cos(curve["phase"])], axis=1)
+    weights = np.linalg.solve(basis[rows], np.asarray(signals, dtype=float))
+    return basis @ weights, weights
+
+
+def fitted_curves(curve, pins, volts, path):
+    """Comparator input of each chop phase at every code: the path offset and a signal of
+    fitted_signal() through that phase's own pin readings.
+
+    Each phase is fitted on its own, so a chop that swaps nothing, or a wiring that inverts one
+    phase twice, stays in the curves that the logic trains on.
+    """
+    return tuple(path + fitted_signal(curve, pins, [volts[(code, phase)] - path for code in pins])[0]
+                 for phase in (0, 1))
+
+
+def start_tau(t, vin, held):
+    """Time constant with which the input nears its held value between the FILTER_FIT windows, or
+    None where it does not near it steadily."""
+    first, second = (window_mean(t, vin, time, FIT_WINDOW) - held for time in FILTER_FIT)
+    if first == 0 or first * second <= 0 or abs(second) >= abs(first):
+        return None
+    return (FILTER_FIT[1] - FILTER_FIT[0]) / math.log(first / second)
+
+
+def pin_readings(waves, pins):
+    """Held values, decisions and settling of the two pin transients (see pin_commands).
+
+    Returns volts and decisions by (code, phase), path_v, filter_tau, chop_tau and code_tau. The
+    chop and code time constants are read as in run_loop and the start's with start_tau, each the
+    slower of the runs that give one.
+    """
+    low, high = pins
+    toggle, phase_end, _, _ = pin_timeline()
+    first, second = toggle - STROBE_LEAD, phase_end - STROBE_LEAD
+    order = {low: ((0, first), (1, second)), high: ((1, first), (0, second))}
+    volts = {}
+    decisions = {}
+    for code in pins:
+        t, vin, q, supply = waves[code]
+        for phase, strobe in order[code]:
+            volts[(code, phase)] = settled_mean(t, vin, strobe)
+            decisions[(code, phase)] = read_decision(t, q, supply, strobe + STROBE_HIGH - 1e-9)
+    path = sum(volts.values()) / 4
+
+    # A start that does not near its held value steadily (one that rings through it) gives no
+    # time constant, and at least one of the two runs must give one.
+    starts = []
+    chop_share = 0.0
+    swing = abs(volts[(high, 0)] - volts[(low, 0)])
+    for code in pins:
+        t, vin, _, _ = waves[code]
+        before, after = order[code][0][0], order[code][1][0]
+        tau = start_tau(t, vin, volts[(code, before)])
+        if tau is not None:
+            starts.append(tau)
+        step = volts[(code, before)] - volts[(code, after)]
+
+        # A chop edge that moves the input by less than SETTLED of the code swing leaves nothing to
+        # settle (a chop that does not swap the port), and its share would be read from noise.
+        if abs(step) >= SETTLED * swing:
+            read = window_mean(t, vin, toggle + CHOP_SETTLE, FIT_WINDOW)
+            chop_share = max(chop_share, (read - volts[(code, after)]) / step)
+    if not starts:
+        raise BenchError("the comparator input of neither pin transient neared its held value steadily from "
+                         "its operating point")
+    filter_tau = max(starts)
+
+    t, vin, _, _ = waves[high]
+    read = window_mean(t, vin, phase_end + STEP_HOLD - STROBE_LEAD, FIT_WINDOW)
+    step_share = (read - volts[(low, 0)]) / (volts[(high, 0)] - volts[(low, 0)])
+
+    # A share beyond the whole step means the held values had not settled, as in run_loop.
+    if chop_share >= 1 or step_share >= 1:
+        if filter_tau < PIN_PHASE_HOLD / 3:
+            raise BenchError(f"the comparator input moved beyond its step after the chop edge or the code "
+                             f"step, with a filter of {filter_tau * 1e9:.1f} ns")
+        chop_tau = code_tau = filter_tau
+    else:
+        chop_tau = equivalent_tau(chop_share, CHOP_SETTLE)
+        code_tau = equivalent_tau(step_share, STEP_HOLD - STROBE_LEAD)
+    return {"volts": volts, "decisions": decisions, "path_v": path, "filter_tau": filter_tau,
+            "chop_tau": chop_tau, "code_tau": code_tau}
+
+
+def run_plant(header, netlist, work_dir, trim=0, top=None, name="plant", keep=False):
+    """The replica's phase from AC runs at PHASE_CODES, then the pin transients, in one ngspice process.
+
+    Returns the pin readings of pin_readings() with codes (the pins), curves (both phases at every
+    code, see fitted_curves) and signal (their chopped signal), phase_codes, phase_deg and gain at
+    them, expected_code (where the AC phase
+    meets BALANCE_DEG) and cpu in seconds. A run that fails on KLU is made once more on the default
+    solver, and the CPU of both is counted. With keep the session stays open as session, for
+    run_held, and finish() closes it.
+    """
+    work_dir = pathlib.Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    text = plant_deck(header, netlist, top or default_top(), trim=trim)
+    attempts = [text, text.replace(KLU_CARD + "\n", "")]
+    cpu = 0.0
+    for attempt in attempts:
+        for path in work_dir.glob("plant*.txt"):
+            path.unlink()
+        session = Session(work_dir, name, attempt)
+        failed = None
+        try:
+            session.run(CONTROL_SETUP)
+            phase, gain = read_phases(session.run(phase_commands(PHASE_CODES)), PHASE_CODES)
+            curve = phase_curve(PHASE_CODES, phase, gain)
+            pins = pin_codes(curve)
+            session.run(pin_commands(pins))
+        except StepFailed as error:
+            failed = error
+        except BaseException:
+            session.close()
+            raise
+        missing = [] if failed else [code for code in pins if not (work_dir / f"plant{code}.txt").exists()]
+        if not failed and not missing:
+            break
+        cpu += session.close()
+        if attempt is not attempts[-1]:
+            print(f"dll_loop: {name} failed on KLU, run again on the default solver", flush=True)
+            session.log_path.rename(work_dir / f"{name}_klu.log")
+    else:
+        raise failed or BenchError(f"dll_loop: {name} wrote no waves at codes {missing}, see {session.log_path}")
+
+    try:
+        result = pin_readings(read_waves(work_dir, {code: f"plant{code}" for code in pins}), pins)
+    except BaseException:
+        session.close()
+        raise
+    curves = fitted_curves(curve, pins, result["volts"], result["path_v"])
+    result.update({"codes": pins, "curves": curves, "signal": (curves[0] - curves[1]) / 2, "phase_codes": PHASE_CODES,
+                   "phase_deg": np.degrees(phase), "gain": gain, "expected_code": phase_crossing(curve, BALANCE_DEG)})
+    if keep:
+        result.update({"session": session, "cpu": cpu + (session.cpu_seconds() or 0.0), "closed_cpu": cpu})
+    else:
+        result["cpu"] = cpu + session.close()
+    return result
+
+
+def finish(result):
+    """Closes a kept plant session and returns the CPU seconds of the plant's runs in all."""
+    session = result.pop("session", None)
+    if session is not None:
+        result["cpu"] = result.pop("closed_cpu") + session.close()
+    return result["cpu"]
+
+
+def plant_loop(result):
+    """Loop of every code from a run_plant result, settling with the slowest of its three edges."""
+    settle = max(result["filter_tau"], result["chop_tau"], result["code_tau"])
+    curves = result["curves"]
+    return Loop(codes=np.arange(curves[0].size, dtype=float), volts=curves, settle_ns=settle * 1e9)
+
+
+def characterise(header, netlist, work_dir, trim=0, top=None, keep=False):
+    """dewtap.loops.Loop of the delay loop at this corner and sample, from the replica's AC phase
+    pinned by two short transients of the whole loop, and the run it came from (see run_plant)."""
+    result = run_plant(header, netlist, work_dir, trim=trim, top=top, keep=keep)
+    try:
+        return plant_loop(result), result
+    except BaseException:
+        finish(result)
+        raise
+
+
+def comparison(plant, transistors, measured):
+    """Plant against the transistor curve: each chop phase's balance on both (applied code), the
+    chopped balance, and the plant's error at each point the transistor run measured.
+
+    measured maps (code, phase) to the transistor run's held comparator input in volts.
+    """
+    figures = {}
+    for phase in (0, 1):
+        on_plant, on_transistors = plant.balance(phase), transistors.balance(phase)
+        if on_plant is None or on_transistors is None:
+            raise BenchError(f"chop phase {phase} has no balance on the "
+                             f"{'plant' if on_plant is None else 'transistor curve'}")
+        figures[f"plant_balance_{phase}"] = on_plant
+        figures[f"transistor_balance_{phase}"] = on_transistors
+        figures[f"balance_error_{phase}"] = on_plant - on_transistors
+    on_plant, on_transistors = chopped_balance(plant), chopped_balance(transistors)
+    if on_plant is None or on_transistors is None:
+        raise BenchError("the chopped signal does not cross zero on both curves")
+    figures.update({"plant_balance": on_plant, "transistor_balance": on_transistors,
+                    "balance_error": on_plant - on_transistors})
+    errors = {key: plant.v(key[0], key[1]) - value for key, value in sorted(measured.items())}
+    if not errors:
+        raise BenchError("the transistor run measured no point")
+    figures["curve_errors_mv"] = {key: error * 1e3 for key, error in errors.items()}
+    figures["curve_error_max_mv"] = max(abs(error) for error in errors.values()) * 1e3
+    return figures
+
+
+def measured_points(result):
+    """The points that run_loop held on transistors: phase 0 at every code and phase 1 at the ends."""
+    codes = result["codes"]
+    return {(code, phase): result["volts"][(code, phase)] for code in codes
+            for phase in ((0, 1) if code in (codes[0], codes[-1]) else (0,))}
+
+
+def compare_plant(header, netlist, work_dir, codes=CODES, trim=0, top=None):
+    """The plant and the four-code transistor curve at one corner, each in its own run, and their
+    comparison (see comparison) with the CPU seconds of both."""
+    work_dir = pathlib.Path(work_dir)
+    plant, plant_result = characterise(header, netlist, work_dir / "plant", trim=trim, top=top)
+    transistors, result = transistor_loop(header, netlist, work_dir / "transistors", codes=codes, trim=trim,
+                                          top=top)
+    figures = comparison(plant, transistors, measured_points(result))
+    figures.update({"pins": plant_result["codes"], "plant_cpu_seconds": plant_result["cpu"],
+                    "transistor_cpu_seconds": result["cpu"]})
+    return figures
 
 
 def chopped_balance(loop):
@@ -470,6 +918,9 @@ def polarity_errors(result, loop):
                          "so no code lies on either side of the balance")
     below = [code for code in result["codes"] if code < balance]
     above = [code for code in result["codes"] if code > balance]
+    if not below or not above:
+        raise BenchError(f"the chopped delay-loop signal crosses zero at code {balance:.2f}, outside the codes "
+                         f"{list(result['codes'])} whose decisions were read")
     judged = [(code, phase, result["decisions"][(code, phase)])
               for code in (below[0], above[-1]) for phase in (0, 1)]
     return count_wrong(judged, balance), judged
@@ -527,16 +978,40 @@ def held_deck(header, netlist, top, runs, hold, trim=0, trim_half=0, lead=0.0):
         code_bits(code)
         if half not in (0, 1):
             raise ValueError(f"half must be 0 or 1, got {half!r}")
-    starts, strobes = held_timeline(2, hold, lead)
-    strobe_levels = [0] + [1, 0] * len(strobes)
-    strobe_times = [0.0] + [time for strobe in strobes for time in (strobe, strobe + STROBE_HIGH)]
     idle = pwl([0], [0.0])
     lines = circuit_lines(header, netlist, top, "delay loop at the held code's points", [idle] * BITS, idle,
                           idle, idle, trim=trim, trim_half=trim_half)
+    lines += held_commands(runs, hold, lead) + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def held_commands(runs, hold, lead=0.0, folder=None, trim=None):
+    """Control lines of the held transients, writing held{index}.txt into folder (or the run's own).
+
+    trim, given as (trim, trim_half), is set on the trim lines first, as a pipe session needs.
+    """
+    if not runs or any(not 1 <= len(points) <= 2 for points in runs):
+        raise ValueError("each transient holds one or two points")
+    for points in runs:
+        if len({setting for _, _, setting in points}) != 1:
+            raise ValueError(f"the points {points!r} of one transient are not at one setting")
+        code, half = points[0][2]
+        code_bits(code)
+        if half not in (0, 1):
+            raise ValueError(f"half must be 0 or 1, got {half!r}")
+    starts, strobes = held_timeline(2, hold, lead)
+    strobe_levels = [0] + [1, 0] * len(strobes)
+    strobe_times = [0.0] + [time for strobe in strobes for time in (strobe, strobe + STROBE_HIGH)]
+    lines = []
+    if trim is not None:
+        bits = trim_bits(trim[0]) + [trim[1]]
+        names = [f"vtrim{k}" for k in range(TRIM_BITS)] + ["vtrim_half"]
+        lines += ["let vhigh = @vdd[dc]"] + [alter_pwl(name, [bit], [0.0]) for name, bit in zip(names, bits)]
     for index, points in enumerate(runs):
         code, half = points[0][2]
         phases = [phase for phase, _, _ in points]
         end = strobes[len(points) - 1] + STROBE_HIGH
+        path = f"{folder}/held{index}.txt" if folder else f"held{index}.txt"
         lines.append("let vhigh = @vdd[dc]")
         lines += [alter_pwl(f"vcode{k}", [bit], [0.0]) for k, bit in enumerate(code_bits(code))]
         lines += [
@@ -544,24 +1019,43 @@ def held_deck(header, netlist, top, runs, hold, trim=0, trim_half=0, lead=0.0):
             alter_pwl("vchop", [phases[0], phases[-1]], [0.0, starts[1]]),
             alter_pwl("vstrobe", strobe_levels, strobe_times),
             f"tran {MAX_STEP * 1e12:.0f}p {end * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p",
-            f"wrdata held{index}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
+            f"wrdata {path} v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)",
             "destroy all",
         ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
-def run_held(header, netlist, work_dir, runs, hold, trim=0, trim_half=0, lead=0.0, top=None):
+def run_held(header, netlist, work_dir, runs, hold, trim=0, trim_half=0, lead=0.0, top=None, session=None):
     """Decision and comparator input at each point of held_runs(), on transistors.
 
-    Returns the points' rows as dicts with phase, side, code, half, q and input_v (the mean over
-    the last FIT_WINDOW before the strobe), and the CPU seconds.
+    With session, the plant's open pipe session (characterise with keep), the points run on the
+    plant's own devices, and a session that fails falls back to a run of their own. Returns the
+    points' rows as dicts with phase, side, code, half, q, input_v (the mean over the last
+    FIT_WINDOW before the strobe) and settled_v (its final value, extrapolated as in
+    settled_mean), and the CPU seconds.
     """
     if not hold > FIT_WINDOW:
         raise ValueError(f"a hold of {hold * 1e9:.1f} ns is shorter than the input's read window")
-    text = held_deck(header, netlist, top or default_top(), runs, hold, trim=trim, trim_half=trim_half, lead=lead)
-    waves, cpu = run(work_dir, "held", text, list(range(len(runs))),
-                     stems={index: f"held{index}" for index in range(len(runs))})
+    work_dir = pathlib.Path(work_dir).resolve()
+    work_dir.mkdir(parents=True, exist_ok=True)
+    stems = {index: f"held{index}" for index in range(len(runs))}
+    waves = None
+    if session is not None:
+        for stem in stems.values():
+            (work_dir / f"{stem}.txt").unlink(missing_ok=True)
+        before = session.cpu_seconds()
+        try:
+            session.run(held_commands(runs, hold, lead, folder=work_dir, trim=(trim, trim_half)))
+            waves = read_waves(work_dir, stems)
+        except (StepFailed, ValueError) as error:
+            print(f"dll_loop: the held points failed in the plant's session ({error}), so they run on their own",
+                  flush=True)
+        cpu = session.cpu_seconds() - before
+    if waves is None:
+        text = held_deck(header, netlist, top or default_top(), runs, hold, trim=trim, trim_half=trim_half,
+                         lead=lead)
+        waves, own = run(work_dir, "held", text, list(stems), stems=stems)
+        cpu = own if session is None else cpu + own
     rows = []
     for index, points in enumerate(runs):
         rows += held_rows(points, hold, *waves[index], lead=lead)
@@ -574,5 +1068,5 @@ def held_rows(points, hold, t, vin, q, supply, lead=0.0):
     for (phase, side, (code, half)), strobe in zip(points, strobes):
         rows.append({"phase": phase, "side": side, "code": code, "half": half,
                      "q": read_decision(t, q, supply, strobe + STROBE_HIGH - 1e-9),
-                     "input_v": window_mean(t, vin, strobe, FIT_WINDOW)})
+                     "input_v": window_mean(t, vin, strobe, FIT_WINDOW), "settled_v": settled_mean(t, vin, strobe)})
     return rows

@@ -1,6 +1,8 @@
 """Measurements of the delay-loop and line benches on signals with known answers."""
 
+import importlib.util
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -239,9 +241,10 @@ def test_held_deck_holds_each_point_and_shares_the_characterisation_devices():
                "1.5805e-07 $&vhigh 1.66e-07 $&vhigh 1.6605e-07 0 ]" in block
         assert block[-2:] == ["tran 50p 166.000n 0 50p",
                               f"wrdata held{index}.txt v(xloops.cmpp)-v(xloops.cmpn) v(cmp_q) v(vdd)"]
-    # trim -3 is 11101 in two's complement
-    assert "rtrim0 trim0 vdd 50" in text and "rtrim1 trim1 0 50" in text and "rtrim4 trim4 vdd 50" in text
-    assert "rtrim_half trim_half vdd 50" in text
+    # trim -3 is 11101 in two's complement, each line a CMOS level behind 50 ohm
+    assert "vtrim0 trim0_src 0 pwl(0.0000n {vdd})" in text and "vtrim1 trim1_src 0 pwl(0.0000n 0)" in text
+    assert "vtrim4 trim4_src 0 pwl(0.0000n {vdd})" in text and "rtrim4 trim4_src trim4 50" in text
+    assert "vtrim_half trim_half_src 0 pwl(0.0000n {vdd})" in text
 
     single = dll_loop.held_deck("header", "cells", ["top"], dll_loop.held_runs(HELD), hold, lead=30e-9)
     assert single.count("tran 50p 98.000n 0 50p") == 4
@@ -338,3 +341,321 @@ def test_failures_in_a_log():
     assert len(dll_loop.failures("Error: no such vector v(cmp_q)\n")) == 1
     assert len(dll_loop.failures("doAnalyses: TRAN:  Timestep too small; initial timepoint\n"
                                  "tran simulation(s) aborted\n")) == 2
+
+
+# plant from the loop's equation
+
+def ac_lines(codes, phase_deg, gain=1.0):
+    lines = ["Doing analysis at TEMP = 25.000000", "Error: 735.7 out of range for cosh"]
+    for code, degrees in zip(codes, phase_deg):
+        ratio = gain * np.exp(1j * math.radians(degrees))
+        lines.append(f"plant_ac {code} {ratio.real:.9g} {ratio.imag:.9g}")
+    return lines
+
+
+def test_read_phases_unwraps_along_the_codes():
+    codes = (0, 20, 40, 63)
+    degrees = [-150.0, -170.0, -190.0, -213.0]
+    phase, gain = dll_loop.read_phases(ac_lines(codes, degrees, 0.9), codes)
+    assert np.degrees(phase) == pytest.approx(degrees, abs=1e-6)
+    assert gain == pytest.approx([0.9] * 4)
+
+
+@pytest.mark.parametrize("change", ["missing", "twice", "garbled", "open"])
+def test_read_phases_refuses_a_missing_repeated_garbled_or_open_result(change):
+    codes = (0, 20, 40, 63)
+    lines = ac_lines(codes, [-70.0, -84.0, -98.0, -114.0], 0.01 if change == "open" else 1.0)
+    if change == "missing":
+        lines.pop()
+    elif change == "twice":
+        lines.append(lines[-1])
+    elif change == "garbled":
+        lines[-1] = "plant_ac 63 -0.4 nan"
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.read_phases(lines, codes)
+
+
+def test_phase_curve_follows_a_smooth_phase_at_every_code():
+    every = np.arange(64)
+    phase = np.radians(-73.0 - 0.25 * every - 0.006 * every ** 2 + 2e-5 * every ** 3)
+    codes = dll_loop.PHASE_CODES
+    curve = dll_loop.phase_curve(codes, phase[list(codes)], 1 - 0.002 * np.array(codes))
+    assert curve["codes"] == pytest.approx(every)
+    assert curve["phase"] == pytest.approx(phase, abs=1e-9)
+    assert curve["gain"] == pytest.approx(1 - 0.002 * every, abs=1e-9)
+    with pytest.raises(ValueError):
+        dll_loop.phase_curve((4, 20, 40, 63), phase[[4, 20, 40, 63]], np.ones(4))
+
+
+def linear_curve(start_deg, slope_deg, gain=1.0):
+    codes = np.arange(64, dtype=float)
+    return {"codes": codes, "phase": np.radians(start_deg + slope_deg * codes), "gain": np.full(64, gain)}
+
+
+def test_pins_lie_either_side_of_the_expected_balance():
+    # -89 degrees at code 27.1; the pins aim at -84 and -94 degrees
+    curve = linear_curve(-70.0, -0.7)
+    assert dll_loop.pin_codes(curve) == (20, 34)
+    assert dll_loop.phase_crossing(curve, dll_loop.BALANCE_DEG) == pytest.approx(19 / 0.7)
+
+    # a flat start puts the lower pin on code 0, and a steep curve is widened to PIN_SPAN
+    assert dll_loop.pin_codes(linear_curve(-86.4, -0.15))[0] == 0
+    low, high = dll_loop.pin_codes(linear_curve(-70.0, -5.0))
+    assert high - low == dll_loop.PIN_SPAN and low <= 3 <= 5 <= high
+    assert dll_loop.phase_crossing(linear_curve(-95.0, -0.3), dll_loop.BALANCE_DEG) is None
+
+
+def test_pins_need_a_phase_that_falls_with_the_code():
+    curve = linear_curve(-70.0, -0.7)
+    curve["phase"][30] = curve["phase"][28]
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.pin_codes(curve)
+
+
+@pytest.mark.parametrize("zero_deg", [-87.5, -91.0])
+def test_fitted_signal_reproduces_a_multiplier_of_two_sines(zero_deg):
+    curve = linear_curve(-72.0, -0.65)
+    curve["gain"] = 1 - 0.003 * curve["codes"]
+    truth = 0.08 * curve["gain"] * np.sin(curve["phase"] - math.radians(zero_deg))
+    pins = (22, 36)
+    signal, _ = dll_loop.fitted_signal(curve, pins, truth[list(pins)])
+    assert signal == pytest.approx(truth, abs=1e-12)
+    loop = Loop.chopped(curve["codes"], signal, 0.0, 50.0)
+    assert dll_loop.chopped_balance(loop) == pytest.approx((zero_deg + 72.0) / -0.65, abs=0.02)
+
+
+def exponential(t, start, final, tau):
+    return final + (start - final) * np.exp(-t / tau)
+
+
+def pin_waves(finals, filter_tau=(12e-9, 20e-9), chop_tau=(10e-9, 2e-9), code_tau=45e-9, decisions=None):
+    """Stand-in waves of the two pin transients, each segment a decaying exponential.
+
+    finals holds the settled input at (low, 0), (low, 1), (high, 1) and (high, 0).
+    """
+    low, high = 27, 40
+    toggle, phase_end, read_end, step_end = dll_loop.pin_timeline()
+    decisions = decisions or {key: int(value > 0) for key, value in finals.items()}
+    waves = {}
+    for code, phases, end, start_tau, chop in ((low, (0, 1), read_end, filter_tau[0], chop_tau[0]),
+                                               (high, (1, 0), step_end, filter_tau[1], chop_tau[1])):
+        t = np.linspace(0, end, int(round(end / 10e-12)) + 1)
+        first, second = finals[(code, phases[0])], finals[(code, phases[1])]
+        v = exponential(t, first + 8e-3, first, start_tau)
+        at_toggle = float(np.interp(toggle, t, v))
+        after = t >= toggle
+        v[after] = exponential(t[after] - toggle, at_toggle, second, chop)
+        if code == high:
+            stepped = t >= phase_end
+            v[stepped] = exponential(t[stepped] - phase_end, float(np.interp(phase_end, t, v)), finals[(low, 0)],
+                                     code_tau)
+        q = np.zeros(t.size)
+        for phase, strobe in ((phases[0], toggle - dll_loop.STROBE_LEAD), (phases[1], phase_end - dll_loop.STROBE_LEAD)):
+            q[t > strobe + 1e-9] = 1.8 * decisions[(code, phase)]
+        waves[code] = (t, v, q, np.full(t.size, 1.8))
+    return waves
+
+
+FINALS = {(27, 0): 7.6e-3, (27, 1): -7.4e-3, (40, 1): 9.2e-3, (40, 0): -9.4e-3}
+
+
+def test_pin_readings_of_known_waves():
+    result = dll_loop.pin_readings(pin_waves(FINALS), (27, 40))
+    assert {key: value for key, value in result["volts"].items()} == pytest.approx(FINALS, abs=2e-6)
+    assert result["decisions"] == {(27, 0): 1, (27, 1): 0, (40, 1): 1, (40, 0): 0}
+    assert result["path_v"] == pytest.approx(sum(FINALS.values()) / 4, abs=1e-6)
+    assert result["filter_tau"] == pytest.approx(20e-9, rel=0.02)
+    assert result["chop_tau"] == pytest.approx(10e-9, rel=0.05)
+    assert result["code_tau"] == pytest.approx(45e-9, rel=0.03)
+
+
+@pytest.mark.parametrize("filter_tau, chop_tau", [((20e-9, 12e-9), (3e-9, 9e-9)), ((12e-9, 20e-9), (9e-9, 3e-9))])
+def test_pin_readings_take_the_slower_run_in_both_orders(filter_tau, chop_tau):
+    result = dll_loop.pin_readings(pin_waves(FINALS, filter_tau, chop_tau), (27, 40))
+    assert result["filter_tau"] == pytest.approx(20e-9, rel=0.02)
+    assert result["chop_tau"] == pytest.approx(9e-9, rel=0.05)
+
+
+def test_start_tau_of_a_known_approach():
+    t = np.linspace(0, 40e-9, 4001)
+    assert dll_loop.start_tau(t, 2e-3 + 6e-3 * np.exp(-t / 15e-9), 2e-3) == pytest.approx(15e-9, rel=0.01)
+    assert dll_loop.start_tau(t, 2e-3 - 6e-3 * np.exp(-t / 25e-9), 2e-3) == pytest.approx(25e-9, rel=0.01)
+    # ringing through the held value, moving away from it, or already on it
+    assert dll_loop.start_tau(t, 2e-3 + 3e-3 * np.cos(2 * math.pi * t / 20e-9), 2e-3) is None
+    assert dll_loop.start_tau(t, 2e-3 + 1e-3 * np.exp(t / 15e-9), 2e-3) is None
+    assert dll_loop.start_tau(t, np.full(t.size, 2e-3), 2e-3) is None
+
+
+def test_a_start_that_gives_no_time_constant_leaves_it_to_the_other_run():
+    def flat(wave, held):
+        t, v, q, supply = wave
+        v = v.copy()
+        v[t < 40e-9] = held
+        return t, v, q, supply
+
+    waves = pin_waves(FINALS, filter_tau=(12e-9, 20e-9))
+    waves[40] = flat(waves[40], FINALS[(40, 1)])
+    assert dll_loop.pin_readings(waves, (27, 40))["filter_tau"] == pytest.approx(12e-9, rel=0.02)
+    waves[27] = flat(waves[27], FINALS[(27, 0)])
+    with pytest.raises(dll_loop.BenchError, match="neither"):
+        dll_loop.pin_readings(waves, (27, 40))
+
+
+def test_pin_readings_refuse_a_garbled_decision_or_a_short_run():
+    waves = pin_waves(FINALS)
+    t, v, q, supply = waves[27]
+    waves[27] = (t, v, np.full(t.size, 0.9), supply)
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.pin_readings(waves, (27, 40))
+    waves = pin_waves(FINALS)
+    t, v, q, supply = waves[40]
+    short = t < 100e-9
+    waves[40] = (t[short], v[short], q[short], supply[short])
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.pin_readings(waves, (27, 40))
+
+
+def test_plant_loop_covers_every_code():
+    signal = 0.05 * np.sin(np.radians(0.7 * (27.1 - np.arange(64))))
+    result = {"curves": (0.3e-3 + signal, 0.3e-3 - signal), "filter_tau": 20e-9, "chop_tau": 18e-9,
+              "code_tau": 80e-9}
+    loop = dll_loop.plant_loop(result)
+    assert loop.codes == pytest.approx(np.arange(64))
+    assert loop.settle_ns == pytest.approx(80.0)
+    assert loop.v(10, 0) - loop.v(10, 1) == pytest.approx(2 * signal[10])
+    assert dll_loop.chopped_balance(loop) == pytest.approx(27.1, abs=0.01)
+
+
+def test_each_phase_is_fitted_through_its_own_pins():
+    curve = linear_curve(-72.0, -0.65)
+    chopped = 0.08 * np.sin(curve["phase"] - math.radians(-89.0))
+    path = 0.7e-3
+    pins = (20, 34)
+    good = {(code, phase): path + (-1) ** phase * chopped[code] for code in pins for phase in (0, 1)}
+    curves = dll_loop.fitted_curves(curve, pins, good, path)
+    assert curves[0] == pytest.approx(path + chopped, abs=1e-12)
+    assert curves[1] == pytest.approx(path - chopped, abs=1e-12)
+
+    # with a chop that swaps nothing both phases keep the unswapped curve
+    unswapped = {(code, phase): path + chopped[code] for code in pins for phase in (0, 1)}
+    curves = dll_loop.fitted_curves(curve, pins, unswapped, path)
+    assert curves[1] == pytest.approx(path + chopped, abs=1e-12)
+    loop = Loop(curve["codes"], curves, 60.0)
+    assert loop.balance(0) is not None and loop.balance(1) is None
+
+
+def test_polarity_needs_the_balance_between_the_pins():
+    curve = loop([3e-3, 1e-3, -1e-3])
+    decisions = {(4, 0): 1, (4, 1): 0, (32, 0): 1, (32, 1): 0}
+    with pytest.raises(dll_loop.BenchError, match="outside"):
+        dll_loop.polarity_errors(result(decisions, codes=(4, 32)), curve)
+
+
+def straight(balance, path=0.0, codes=np.arange(64.0), slope=1e-3):
+    return Loop.chopped(codes=np.asarray(codes, dtype=float), signal=slope * (balance - np.asarray(codes)),
+                        path_v=path, settle_ns=60.0)
+
+
+@pytest.mark.parametrize("plant_balance, transistor_balance", [(33.4, 33.0), (32.7, 33.1)])
+def test_comparison_of_known_curves_in_both_orders(plant_balance, transistor_balance):
+    plant = straight(plant_balance, path=0.5e-3)
+    transistors = straight(transistor_balance, path=0.5e-3, codes=(4, 22, 32, 60))
+    measured = {(code, phase): transistors.v(code, phase) for code in (4, 22, 32, 60) for phase in (0, 1)}
+    figures = dll_loop.comparison(plant, transistors, measured)
+    assert figures["balance_error"] == pytest.approx(plant_balance - transistor_balance)
+    # a path offset of half a code moves phase 0 up and phase 1 down by half a code
+    assert figures["plant_balance_0"] == pytest.approx(plant_balance + 0.5)
+    assert figures["transistor_balance_1"] == pytest.approx(transistor_balance - 0.5)
+    assert figures["balance_error_1"] == pytest.approx(plant_balance - transistor_balance)
+    assert figures["curve_errors_mv"][(60, 1)] == pytest.approx(-(plant_balance - transistor_balance))
+    assert figures["curve_error_max_mv"] == pytest.approx(abs(plant_balance - transistor_balance))
+
+
+def test_comparison_needs_a_balance_on_both_and_a_point():
+    transistors = straight(33.0, codes=(4, 22, 32, 60))
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.comparison(straight(70.0), transistors, {(4, 0): 0.0})
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.comparison(straight(33.0), transistors, {})
+
+
+def test_measured_points_leave_out_the_inner_codes_phase_one():
+    volts = {(code, phase): 1e-3 * code for code in (4, 22, 32, 60) for phase in (0, 1)}
+    points = dll_loop.measured_points({"codes": (4, 22, 32, 60), "volts": volts})
+    assert sorted(points) == [(4, 0), (4, 1), (22, 0), (32, 0), (60, 0), (60, 1)]
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """ngspice on PATH replaced by tests/cases/stand_in_ngspice.py."""
+    script = pathlib.Path(__file__).parent / "cases" / "stand_in_ngspice.py"
+    shim = tmp_path / "bin" / "ngspice"
+    shim.parent.mkdir()
+    shim.write_text(f"#!{sys.executable}\nimport runpy\nrunpy.run_path({str(script)!r}, run_name='__main__')\n")
+    shim.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{shim.parent}:{os.environ['PATH']}")
+    spec = importlib.util.spec_from_file_location("stand_in_ngspice", script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_plant_and_transistor_curve_of_a_stand_in_loop(stand_in, tmp_path):
+    figures = dll_loop.compare_plant("header", "cells", tmp_path / "compare", top=["top"])
+
+    # the stand-in balances where its phase meets its zero, -89.6 degrees at code 28.0
+    codes = np.array(dll_loop.CODES, dtype=float)
+    chopped = stand_in.GAIN * np.sin(np.radians(stand_in.phase_deg(codes) - stand_in.ZERO_DEG))
+    k = int(np.nonzero(chopped[:-1] * chopped[1:] <= 0)[0][0])
+    chord = codes[k] + chopped[k] / (chopped[k] - chopped[k + 1]) * (codes[k + 1] - codes[k])
+    assert figures["plant_balance"] == pytest.approx(28.0, abs=0.01)
+    assert figures["transistor_balance"] == pytest.approx(chord, abs=0.01)
+    assert figures["pins"] == (20, 34)
+    assert figures["curve_error_max_mv"] < 0.05
+    for phase in (0, 1):
+        assert figures[f"plant_balance_{phase}"] == pytest.approx(
+            28.0 + (-1) ** phase * math.degrees(math.asin(stand_in.PATH_V / stand_in.GAIN)) / 0.7, abs=0.02)
+
+    plant, result = dll_loop.characterise("header", "cells", tmp_path / "plant", top=["top"])
+    assert dll_loop.polarity_errors(result, plant)[0] == 0
+    assert result["decisions"] == {(20, 0): 1, (20, 1): 0, (34, 1): 1, (34, 0): 0}
+    assert result["path_v"] == pytest.approx(stand_in.PATH_V, abs=1e-6)
+    assert result["expected_code"] == pytest.approx(19 / 0.7)
+    assert plant.settle_ns == pytest.approx(result["code_tau"] * 1e9)
+    assert dll_loop.KLU_CARD in (tmp_path / "plant" / "plant.sp").read_text()
+
+
+def test_a_plant_that_fails_on_klu_runs_again_on_the_default_solver(stand_in, tmp_path, monkeypatch):
+    monkeypatch.setenv("STAND_IN_FAIL_KLU", "1")
+    _, result = dll_loop.characterise("header", "cells", tmp_path, top=["top"])
+    assert dll_loop.KLU_CARD not in (tmp_path / "plant.sp").read_text()
+    assert "aborted" in (tmp_path / "plant_klu.log").read_text()
+    assert result["codes"] == (20, 34)
+
+
+def test_a_chop_that_swaps_nothing_leaves_the_plant_without_a_balance(stand_in, tmp_path, monkeypatch):
+    monkeypatch.setenv("STAND_IN_NO_CHOP", "1")
+    plant, result = dll_loop.characterise("header", "cells", tmp_path, top=["top"])
+    assert np.max(np.abs(result["signal"])) < 1e-5
+    assert plant.balance(0) == pytest.approx(28.0 + math.degrees(math.asin(stand_in.PATH_V / stand_in.GAIN)) / 0.7,
+                                             abs=0.02)
+    assert plant.balance(1) is None
+    with pytest.raises(dll_loop.BenchError):
+        dll_loop.polarity_errors(result, plant)
+
+
+def test_held_points_run_in_the_kept_plant_session(stand_in, tmp_path):
+    plant, result = dll_loop.characterise("header", "cells", tmp_path / "plant", top=["top"], keep=True)
+    try:
+        assert result["session"].cpu_seconds() >= 0
+        # the stand-in balances at code 28.0, phase 0 at 28.3 and phase 1 at 27.7
+        runs = dll_loop.held_runs({0: ((27, 0), (29, 0)), 1: ((26, 0), (28, 0))})
+        rows, cpu = dll_loop.run_held("header", "cells", tmp_path / "held", runs, 40e-9, trim=-2, trim_half=1,
+                                      lead=10e-9, session=result["session"])
+    finally:
+        total = dll_loop.finish(result)
+    assert "session" not in result and total == result["cpu"] and cpu >= 0
+    assert [(row["phase"], row["side"], row["q"]) for row in rows] == [(0, 0, 1), (1, 0, 0), (0, 1, 0), (1, 1, 1)]
+    for row in rows:
+        assert row["settled_v"] == pytest.approx(plant.v(row["code"], row["phase"]), abs=3e-5)
+    assert not (tmp_path / "held" / "held.sp").exists()
