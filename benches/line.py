@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Line bench: the delay loop trained by the RTL on its transistor curves, then the main line at the held code."""
+"""Line bench: the delay loop trained by the RTL on its plant, the held code checked on the transistor loop, then
+the main line at the held code."""
 
 import math
 import os
@@ -277,6 +278,10 @@ def held_code_check(trace, decide):
     return held.errors({phase: tuple(pair) for phase, pair in decisions.items()}), averages, rows
 
 
+def shown_code(code):
+    return "none" if code is None else f"{code:.2f}"
+
+
 def children_cpu():
     now = os.times()
     return now.children_user + now.children_system
@@ -308,37 +313,53 @@ def main():
 
     cpu = {"held": 0.0}
     try:
-        loop, result = dll_loop.characterise(header, netlist, work / "dll_loop")
-        wrong, judged = dll_loop.polarity_errors(result, loop)
-        before = children_cpu()
-        cmp = comparator.characterise(header, netlist, work / "comparator")
-        cpu["comparator"] = children_cpu() - before
-        if not isinstance(cmp, Comparator):
-            raise BenchError(f"comparator.characterise returned a {type(cmp).__name__}")
-        plant = Plant(dll=loop, dcc=duty_stand_in(), comparator=cmp)
-        before = children_cpu()
-        trained = train(plant, work / "training", preset=PRESET, idle_return=False)
-        cpu["training"] = children_cpu() - before
+        # The plant's ngspice process stays open for the held-code points, which then run on the
+        # plant's own devices and cost no second load of the deck.
+        loop, result = dll_loop.characterise(header, netlist, work / "dll_loop", keep=check_held)
+        cpu["dll_loop"] = result["cpu"]
+        try:
+            wrong, judged = dll_loop.polarity_errors(result, loop)
+            balances = {phase: loop.balance(phase) for phase in (0, 1)}
+            before = children_cpu()
+            cmp = comparator.characterise(header, netlist, work / "comparator")
+            cpu["comparator"] = children_cpu() - before
+            if not isinstance(cmp, Comparator):
+                raise BenchError(f"comparator.characterise returned a {type(cmp).__name__}")
+            plant = Plant(dll=loop, dcc=duty_stand_in(), comparator=cmp)
+            before = children_cpu()
+            trained = train(plant, work / "training", preset=PRESET, idle_return=False)
+            cpu["training"] = children_cpu() - before
 
-        lead = dll_loop.LEAD_TIME_CONSTANTS * result["filter_tau"]
+            lead = dll_loop.LEAD_TIME_CONSTANTS * result["filter_tau"]
 
-        def transistors(runs):
-            rows, cpu["held"] = dll_loop.run_held(header, netlist, work / "held", runs, loop.settle_ns * 1e-9,
-                                                  trim=trained.trim, trim_half=trained.trim_half, lead=lead)
-            return rows
+            def transistors(runs):
+                rows, cpu["held"] = dll_loop.run_held(header, netlist, work / "held", runs, loop.settle_ns * 1e-9,
+                                                      trim=trained.trim, trim_half=trained.trim_half, lead=lead,
+                                                      session=result.get("session"))
+                return rows
 
-        if check_held:
-            held_errors, averages, rows = held_code_check(trained.trace, transistors)
+            if check_held:
+                held_errors, averages, rows = held_code_check(trained.trace, transistors)
+        finally:
+            dll_loop.finish(result)
         figures = measure_line(header, netlist, work / "line", trained.dll_code, trained.dll_half)
         wait_ns = logic_wait_ns(CLK250_NS)
     except (BenchError, dll_loop.BenchError, RuntimeError, ValueError, OSError) as error:
         sys.exit(f"line: {error}")
 
-    codes = [int(code) for code in loop.codes]
-    phase0 = [round(float(v) * 1e3, 3) for v in loop.volts[0]]
-    phase1 = [round(float(v) * 1e3, 3) for v in loop.volts[1]]
-    print(f"line: delay loop curves at codes {codes}: phase 0 {phase0} mV, phase 1 {phase1} mV, "
-          f"settling {loop.settle_ns:.1f} ns (filter {result['filter_tau'] * 1e9:.1f} ns, "
+    phases = [round(float(value), 2) for value in result["phase_deg"]]
+    print(f"line: delay loop plant, port b against port a at {dll_loop.PHASE_HZ / 1e6:.0f} MHz at codes "
+          f"{list(result['phase_codes'])}: {phases} deg, {dll_loop.BALANCE_DEG:.1f} deg at code "
+          f"{shown_code(result['expected_code'])}")
+    pins = [(code, phase, round(value * 1e3, 3)) for (code, phase), value in sorted(result["volts"].items())]
+    print(f"line: pin transients (code, phase, comparator input in mV): {pins}, path offset "
+          f"{result['path_v'] * 1e3:.3f} mV")
+    shown = (0, 4, 12, 22, 32, 44, 52, 60, 63)
+    print(f"line: plant's chopped signal at codes {list(shown)}: "
+          f"{[round(float(result['signal'][code]) * 1e3, 3) for code in shown]} mV, balance "
+          f"{shown_code(dll_loop.chopped_balance(loop))}, phase 0 at {shown_code(balances[0])}, "
+          f"phase 1 at {shown_code(balances[1])}")
+    print(f"line: settling {loop.settle_ns:.1f} ns (filter {result['filter_tau'] * 1e9:.1f} ns, "
           f"chop {result['chop_tau'] * 1e9:.1f} ns, code {result['code_tau'] * 1e9:.1f} ns)")
     print(f"line: comparator offset {cmp.offset_v * 1e3:.3f} mV, trim step {cmp.trim_step_v * 1e3:.3f} mV, "
           f"decision {cmp.delay_ns:.3f} ns")
@@ -351,19 +372,21 @@ def main():
     residual = cmp.v_cmp(trained.trim, trained.trim_half)
     if check_held:
         print(f"line: phase averages {averages[0]:.3f} and {averages[1]:.3f}; held-code points, each held "
-              f"{loop.settle_ns:.1f} ns, {lead * 1e9:.1f} ns more from an operating point "
-              f"(phase, code, input on transistors, plant input with the trimmed offset, q):")
+              f"{loop.settle_ns:.1f} ns, {lead * 1e9:.1f} ns more from an operating point (phase, code, input "
+              f"on transistors at the strobe, its extrapolated final value, plant input with the trimmed offset, q):")
         for row in rows:
             applied = row["code"] + row["half"] / 2
             print(f"line:   {row['phase']} {applied:4.1f} {row['input_v'] * 1e3:8.3f} mV "
-                  f"{(loop.v(applied, row['phase']) + residual) * 1e3:8.3f} mV  {row['q']}")
+                  f"{row['settled_v'] * 1e3:8.3f} mV {(loop.v(applied, row['phase']) + residual) * 1e3:8.3f} mV  "
+                  f"{row['q']}")
     else:
         print("line: a mismatch sample, so the held-code check is left out (make held-samples runs it)",
               file=sys.stderr)
     total = os.times()
-    print(f"line: CPU {total.user + total.system + total.children_user + total.children_system:.0f} s, of which "
-          f"delay loop {result['cpu']:.0f} s, comparator {cpu['comparator']:.0f} s, "
-          f"training {cpu['training']:.0f} s, held code {cpu['held']:.0f} s and main line {figures['cpu']:.0f} s")
+    cpu_seconds = total.user + total.system + total.children_user + total.children_system
+    print(f"line: CPU {cpu_seconds:.0f} s, of which delay loop plant {cpu['dll_loop']:.0f} s, comparator "
+          f"{cpu['comparator']:.0f} s, training {cpu['training']:.0f} s, held code {cpu['held']:.0f} s and main "
+          f"line {figures['cpu']:.0f} s")
     print(f"delay_two_stage_ps = {figures['delay_two_stage_ps']:.2f}")
     print(f"pulse_peak_spacing_ps = {figures['pulse_peak_spacing_ps']:.2f}")
     print(f"gain_flatness_db = {figures['gain_flatness_db']:.3f}")
@@ -376,6 +399,10 @@ def main():
     print(f"comparator_delay_ns = {cmp.delay_ns:.3f}")
     print(f"dll_settle_ns = {loop.settle_ns:.1f}")
     print(f"dll_wait_ns = {wait_ns:.0f}")
+    print(f"dll_loop_cpu_seconds = {cpu['dll_loop']:.1f}")
+    print(f"comparator_cpu_seconds = {cpu['comparator']:.1f}")
+    print(f"held_code_cpu_seconds = {cpu['held']:.1f}")
+    print(f"cpu_seconds = {cpu_seconds:.1f}")
 
 
 if __name__ == "__main__":
