@@ -460,6 +460,7 @@ def main():
         print(note, file=sys.stderr)
     for name, value in found:
         print(f"{name} = {value}")
+    print(f"cpu_seconds = {cpu.user + cpu.system + cpu.children_user + cpu.children_system:.0f}")
 
 
 if __name__ == "__main__":

@@ -453,6 +453,8 @@ def main():
 
     print(f"failures = {failures}")
     print(f"cases = {len(CASES)}")
+    used = os.times()
+    print(f"cpu_seconds = {used.user + used.system + used.children_user + used.children_system:.0f}")
     if reset_unknowns is not None:
         print(f"reset_unknowns = {reset_unknowns}")
     if crashed:
