@@ -420,11 +420,12 @@ def main():
     print(f"duty: duty loop curves at codes {[int(code) for code in duty.codes]}: phase 0 "
           f"{[round(float(v) * 1e3, 3) for v in duty.volts[0]]} mV, phase 1 "
           f"{[round(float(v) * 1e3, 3) for v in duty.volts[1]]} mV")
-    print(f"duty: corrected clock at codes (code, mean ckp - ckn mV, outp and outn ripple before the strobe uV): "
-          f"{[(code, round((d['mean_p'] - d['mean_n']) * 1e3, 3), round(d['ripple_p'] * 1e6, 2), round(d['ripple_n'] * 1e6, 2)) for code, d in sweep['drives'].items()]}")
+    drives = [(code, round((d["mean_p"] - d["mean_n"]) * 1e3, 3), round(d["ripple_p"] * 1e6, 2),
+               round(d["ripple_n"] * 1e6, 2)) for code, d in sweep["drives"].items()]
+    print(f"duty: corrected clock (code, mean ckp - ckn mV, outp and outn ripple before the strobe uV): {drives}")
     for phase, found in duty_result["maps"].items():
-        print(f"duty: chop phase {phase}, sense outp {found['gain_p']:.5f} of ckn + {found['offset_p'] * 1e3:.3f} mV, "
-              f"outn {found['gain_n']:.5f} of ckp + {found['offset_n'] * 1e3:.3f} mV, comparator input "
+        print(f"duty: chop phase {phase}, sense outp {found['gain_p']:.5f} of ckn + {found['offset_p'] * 1e3:.3f} "
+              f"mV, outn {found['gain_n']:.5f} of ckp + {found['offset_n'] * 1e3:.3f} mV, comparator input "
               f"{found['sigma']:+.5f} of outp - outn + {found['offset'] * 1e3:.4f} mV")
     print(f"duty: comparator offset {cmp.offset_v * 1e3:.3f} mV, trim step {cmp.trim_step_v * 1e3:.3f} mV")
     balances = [duty.balance(phase) for phase in (0, 1)]

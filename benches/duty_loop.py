@@ -1,4 +1,4 @@
-"""Duty loop on transistors: corrector edge against code, and the comparator input through dewtap_loops."""
+"""Duty loop on transistors: corrector edge against code, the plant through dewtap_loops and the loop deck."""
 
 import math
 import os
@@ -537,21 +537,21 @@ def corrector_sweep(header, netlist, work_dir, dll_code, dll_half, codes=SWEEP_C
 
 # The model's plant takes the corrector at one code only with its wells settled. Its slope against
 # the code, the bank's shift and the clock's slope come from runs with every well at vtune, whose
-# high times all sit about 15 ps short of the settled ones at typical, and by nearly the same at
-# every code, so that offset is read at the settled code and added to all of them. The settled
-# code lies near the 45 % clock's balance, where the error of that offset matters most.
+# high times sit 13 to 16 ps short of the settled ones at typical, so that offset is read at the
+# settled code and added to the others. The settled code lies near the 45 % clock's balance,
+# where the error of that offset matters most.
 PLANT_CODE = 25
 PLANT_STEP = 10e-12
 PLANT_FREE_RUNS = ((0, BANK_RESET), (31, BANK_RESET), (31, BANK_RESET + 1))
 
 
 def plant_sweep(header, netlist, work_dir, dll_code, dll_half, code=PLANT_CODE):
-    """The corrector's high time at codes 0, code and 31, its bank shift and the clock at each of them.
+    """The corrector's high time at codes 0, code and 31, its bank shift and the clock's means there.
 
     The well runs have every well at vtune and a 10 ps step, and code runs alone with its wells
-    settled and the sweep's 5 ps step. The step's own error (0.3 ps at code 16, typical) is
-    nearly the same in every well run, so it leaves the free runs' slopes and the offset read at
-    code.
+    settled and the sweep's 5 ps step. At typical the longer step moved the code runs' high times
+    by 0.15 and 0.19 ps, which drops out of their slope and of the offset read at code, and the
+    bank run's by 0.35 ps, which leaves the bank shift 5 % long.
     """
     code = int(code)
     code_bits(code)

@@ -393,7 +393,8 @@ def run_model(work, header, netlist, code_source):
 
     blocks = pulses.measure_blocks(work / "taps", header, netlist, codes, units)
     laps.lap("taps")
-    clock = pulses.measure_clock(work / "clock", header, netlist, codes, noise=sys.argv[1:2] != ["lane"])
+    clock = pulses.measure_clock(work / "clock", header, netlist, codes,
+                                 noise=sys.argv[1:2] != ["lane"])
     laps.lap("clock")
 
     far_step, increments = model.far_end_step(blocks.taps, units, blocks.far_pads)
@@ -555,7 +556,8 @@ def main():
               + (f"{figures['rj_ps']:.3g} ps rms RJ from {pulses.RJ_BAND[0] / 1e6:.3g} MHz to "
                  f"{pulses.RJ_BAND[1] / 1e9:.3g} GHz" if args.bench == "model"
                  else "no RJ (the RJ noise decks are the model bench's)")
-              + f" and {figures['dj_ps']:.3g} ps pp DJ as a dual-Dirac and no voltage noise", file=sys.stderr)
+              + f" and {figures['dj_ps']:.3g} ps pp DJ as a dual-Dirac and no voltage noise",
+              file=sys.stderr)
         if args.bench == "lane":
             sent, (near_bits, first), lane_figures, eye = run_lane(
                 work, header, netlist, vdd, codes, args.channel, top, corner)

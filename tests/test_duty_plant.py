@@ -150,7 +150,8 @@ def test_plant_sweep_moves_the_free_runs_onto_the_settled_code():
     # the clock means follow the free runs' slope from the settled run's own means
     slope = (1.06 - 0.99) / 110e-12
     assert sweep["drives"][0]["mean_p"] == pytest.approx(1.058 + slope * (sweep["high"][0] - 493.0e-12))
-    assert sweep["drives"][31]["mean_n"] == pytest.approx(1.047 + (1.05 - 1.12) / 110e-12 * (sweep["high"][2] - 493e-12))
+    carried = 1.047 + (1.05 - 1.12) / 110e-12 * (sweep["high"][2] - 493e-12)
+    assert sweep["drives"][31]["mean_n"] == pytest.approx(carried)
     assert duty_loop.high_at(sweep, 25) == pytest.approx(493.0e-12)
 
 
@@ -203,7 +204,8 @@ def full_sweep():
 
     clocks = {0: clock(0.997, 1.111), 31: clock(1.064, 1.043)}
     return {"codes": (0, 16, 31), "high": [403.6e-12, 460.5e-12, 514.6e-12], "bank_shift": 3.6e-12,
-            "bank_step": 1.0, "clocks": clocks, "drives": {code: duty_loop.clock_drive(c) for code, c in clocks.items()}}
+            "bank_step": 1.0, "clocks": clocks,
+            "drives": {code: duty_loop.clock_drive(c) for code, c in clocks.items()}}
 
 
 def write_loop_runs(directory, volts, step=20e-12, stop=5.6e-9):

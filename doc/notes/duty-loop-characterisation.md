@@ -60,3 +60,9 @@ changes, delay loop code 43, first clock buffer). Comparator input in mV.
 In attempt 3 the phase-1 run at code 16 started its corrector latch in the other state and took a
 different start. In attempt 4 the two phases agree to 0.01 mV and the path offset is zero, as it
 must be without mismatch. The CPU column is the loop runs alone, beside a sweep of 115 to 150 s. The drift is that of phase 0.
+
+## Later
+
+The benches now take the duty loop from the plant of the note on the duty loop plant, which reads
+the sense and the select at the clock buffer's static levels. The loop deck above is kept for the
+comparison that note describes, and the held-code and pad runs still start their sense as above.
