@@ -383,10 +383,12 @@ def rtl_bytes(work, count):
 
 # benches
 
-def run_model(work, header, netlist, code_source, wake_figures=False):
+def run_model(work, header, netlist, code_source, wake_figures=False, noise=True):
     start = cpu_seconds()
     laps = CpuLaps()
     params_out = os.environ.get("DEWTAP_PARAMS_OUT")
+    if params_out and not noise:
+        raise pulses.BenchError("the parameter file holds the RJ, which only the model bench measures")
     if params_out:
         from dewtap import api
         stamped = api.run_stamp(os.environ.get("SIGNOFF_CORNER", ""), netlist)
@@ -398,14 +400,13 @@ def run_model(work, header, netlist, code_source, wake_figures=False):
 
     blocks = pulses.measure_blocks(work / "taps", header, netlist, codes, units)
     laps.lap("taps")
-    clock = pulses.measure_clock(work / "clock", header, netlist, codes,
-                                 noise=sys.argv[1:2] != ["lane"])
+    clock = pulses.measure_clock(work / "clock", header, netlist, codes, noise=noise)
     laps.lap("clock")
 
     far_step, increments = model.far_end_step(blocks.taps, units, blocks.far_pads)
     far_pulse = model.pulse(far_step)
     dj = abs(clock.duty_mismatch) / 2
-    statistical = model.statistical_eye(far_pulse, clock.rj, dj, BER)
+    statistical = model.statistical_eye(far_pulse, clock.rj, dj, BER) if noise else None
     noiseless = model.noiseless_eye(increments, prbs.prbs7(COUNTED_BITS), clock.duty_mismatch)
 
     if params_out:
@@ -417,12 +418,16 @@ def run_model(work, header, netlist, code_source, wake_figures=False):
         trace_plot(work / "training.png", training.trace, os.environ.get("SIGNOFF_CORNER", ""))
         figures["training_us"] = training.training_us
         figures["idle_return_us"] = training.idle_return_us
+    # Without the noise decks the clock has no RJ, so the statistical eye is left out.
+    if noise:
+        figures.update({
+            "eye_height_mv": statistical.height * 1e3,
+            "rj_ps": clock.rj * 1e12,
+            **{f"rj_{block}_ps": share * 1e12 for block, share in clock.shares.items()},
+            "eye_ber": BER,
+        })
     figures.update({
-        "eye_height_mv": statistical.height * 1e3,
-        "rj_ps": clock.rj * 1e12,
-        **{f"rj_{block}_ps": share * 1e12 for block, share in clock.shares.items()},
         "dj_ps": dj * 1e12,
-        "eye_ber": BER,
         "noiseless_eye_height_mv": noiseless.height * 1e3,
         "noiseless_eye_width_ui": noiseless.width_ui,
         "duty_mismatch_ps": clock.duty_mismatch * 1e12,
@@ -563,7 +568,8 @@ def main():
             raise pulses.BenchError(f"missing channel netlist {args.channel}")
 
         codes, figures, (increments, blocks), duty_mismatch = run_model(
-            work, header, netlist, args.codes, wake_figures=args.bench == "model")
+            work, header, netlist, args.codes, wake_figures=args.bench == "model",
+            noise=args.bench == "model")
         print(f"{args.bench}: the model's eye height is an estimate at BER {BER:.0e} with "
               + (f"{figures['rj_ps']:.3g} ps rms RJ from {pulses.RJ_BAND[0] / 1e6:.3g} MHz to "
                  f"{pulses.RJ_BAND[1] / 1e9:.3g} GHz" if args.bench == "model"
