@@ -186,8 +186,8 @@ repository's root:
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `CORNER=ss_100C_1v71
 make lane` runs the lane at another corner. The project needs these tools on the PATH: `signoff`
-(the project's sign-off command), ngspice 45, Icarus Verilog, Yosys with `read_slang`, Magic, python3
-with pip (cocotb comes from `requirements.txt`), and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of
+(the project's sign-off command), ngspice 45, Icarus Verilog, Yosys with `read_slang`, Magic, OpenROAD
+with the stock flow (ORFS) at `$FLOW_HOME`, python3 with pip (cocotb comes from `requirements.txt`), and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 
 ## Python API
@@ -262,7 +262,8 @@ through the benches' channel, with its RJ and DJ in the title.
 | `analog/` | one SPICE subcircuit a block on the SKY130 kit; `dewtap_loops.spice` and `dewtap_tx.spice` are the levels above the leaves, and `delay_core.spice` holds the line and its replica as one leaf that is drawn whole |
 | `layout/` | the Magic script of the drawn block `delay_core` and its stage cell `ap_stage` (`delay_core.tcl`); `make layout` writes their .mag files and one GDS under `build/layout/` |
 | `rtl/` | `dewtap_ctrl` in SystemVerilog: sequencer, loop engine, trim, PRBS, 16:8 stage, registers; `make rtl` synthesises it for sky130hd |
-| `benches/` | sign-off benches (`lane.py` for the model and lane benches, `line.py`, `duty.py`, `driver.spice`, `channel.py`, `logic/`), loop characterisations (`dll_loop.py`, `duty_loop.py`, `comparator.py`, `pulses.py`), design benches in `blocks/`, and a behavioural stand-in in `behavioural/` that is never signed off |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and hooks for `dewtap_ctrl` on sky130hd; `make flow` runs it into `build/flow/` |
+| `benches/` | sign-off benches (`lane.py` for the model and lane benches, `line.py`, `duty.py`, `plant.py`, `driver.spice`, `channel.py`, `logic/`, `flow.py`), the loop plants and their transistor decks (`dll_loop.py`, `duty_loop.py`, `comparator.py`), the block decks of the model (`pulses.py`) and the wake deck (`wake.py`), design benches in `blocks/`, and a behavioural stand-in in `behavioural/` that is never signed off |
 | `dewtap/` | Python: the channel, the statistical model, the loop plant, the training harness that runs the RTL in Icarus, the held-code points, PRBS generators, the lane's measurements and the Python API (`api.py`) |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `tools/` | `corner_header.py`, which writes the plain-ngspice corner headers that the design benches include (`make corners`), and `power_by_block.py`, which splits the lane's supply current by block from a lane run folder |
