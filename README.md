@@ -219,7 +219,7 @@ This example, from the repository's root, read the file of the model bench run a
 (tt_025C_1v80, extracted delay core). It took 170 CPU s (2 min 49 s of wall time, with other runs
 on the machine), most of it in the 24 eyes of the sweep. That run integrated
 the RJ from 10 MHz; the model bench now integrates it from 1.2 MHz (the bit rate over 1667), which
-moved `rj_ps` at tt_025C_1v80 from 1.580 to 1.584 ps in a later model bench run:
+left `rj_ps` at 1.580 ps at the same held codes (note on the duty loop's plant):
 
 ```python
 from dewtap import Lane
