@@ -1,8 +1,8 @@
 # Delay loop: decisions at the held code
 
-The plant that the logic trains on interpolates the delay loop's curves between the characterised codes (4, 36, 44 and 60 in the line bench), so the line bench checks the lock on transistors after training. For each chop phase it takes the mean of that phase's last 16 decision codes from the training trace, rounds it to a half step and sets the tuning DAC one code below and one code above it, keeping the half bit (the half step goes through the DAC's `half` pin). The comparator must decide differently at the two points of a phase, and `held_code_errors` counts the phases where it does not. Each phase is checked at its own average because the two phases' balances differ by the path and comparator offsets, which the chop cancels only in their mean. With 1.5 codes of offset a phase, a balance of 32.3 holds 32.0, and points at 31 and 33 would give each phase the same sign twice. That case is a test of the bench (phase averages 33.5 and 30.5 from two trackers on a plant loop, no error at their own points, two at the mean's).
+The plant that the logic trains on is built from the replica's AC phase and two short transients of the loop (see the note on the delay loop's plant), so the line bench checks the lock on transistors after training. For each chop phase it takes the mean of that phase's last 16 decision codes from the training trace, rounds it to a half step and sets the tuning DAC one code below and one code above it, keeping the half bit (the half step goes through the DAC's `half` pin). The comparator must decide differently at the two points of a phase, and `held_code_errors` counts the phases where it does not. Each phase is checked at its own average because the two phases' balances differ by the path and comparator offsets, which the chop cancels only in their mean. With 1.5 codes of offset a phase, a balance of 32.3 holds 32.0, and points at 31 and 33 would give each phase the same sign twice. That case is a test of the bench (phase averages 33.5 and 30.5 from two trackers on a plant loop, no error at their own points, two at the mean's).
 
-The points run through the same deck as the characterisation, from `chop`, the code lines and `trim` of the logic through `dewtap_loops` to `cmp_q`, at the trim that the logic held. Both decks instantiate the same devices in the same order, so a mismatch sample draws the same loop in both. Each point is held for the plant's settling time (`settle_ns`, 61.6 ns at tt_025C_1v80) before the strobe, and the next point is applied as the strobe falls, as in the logic.
+The points run in the plant's own ngspice process, kept open through the training, from `chop`, the code lines and `trim` of the logic through `dewtap_loops` to `cmp_q`, at the trim that the logic held. So a mismatch sample holds the very devices of the plant's runs. A point that fails there runs again in a deck of its own, which instantiates the same devices in the same order. Each point is held for the plant's settling time (`settle_ns`, 84.4 ns at tt_025C_1v80 on the extracted line) before the strobe, and the next point is applied as the strobe falls, as in the logic.
 
 | Point | Run | Comparator input at the strobe | Plant's input | q |
 |---|---|---|---|---|

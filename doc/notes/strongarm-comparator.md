@@ -49,9 +49,34 @@ The mismatch figures come from `benches/comparator.py`, which reads the comparat
 
 Every residual was positive and below the half step, as the search leaves it. At typical the trims found ran from -4 to 2, and four of the ten samples kept the half step. The path spread is the largest difference between the offsets read through the delay pair, the duty pair and the swapped duty pair, and the bisection resolves 4 uV there. Without mismatch at typical the bench gave an offset of +0.03 mV, a step of 0.498 mV, a half step of 0.235 mV (the design bench's 0.244 mV, within the 9 uV that this bisection resolves on each of its two thresholds), trim 0 without the half step, a residual of 0.034 mV and 1.53 ns. The mux draws no more than 0.015 uA. Three samples give only a rough sigma, so the rows at the extreme corners mainly show the trim and the timing under mismatch. These are from the schematic with estimated wire loads, as is every figure in this note.
 
-The model, line, duty and lane benches take the offset, the step, the half step and the decision time through `characterise()`, which runs the first four bisections (30 strobes) and then three timing strobes at trim zero. In the model bench at tt_025C_1v80 it gave an offset of +0.03 mV, a step of 0.498 mV and a half step of 0.235 mV, and training ended ready in 13.24 us with trim 0 and no half step. The bisections took 25.5 CPU seconds on the same header and cells, where the whole run took about 67. Its search strobes run with a 100 ps step limit, which gave the same thresholds to the last bit as 50 ps and saves a fifth of the time (31.7 CPU seconds at 50 ps). The mismatch rows above were run at 50 ps.
+The model, line, duty and lane benches take the offset, the step, the half step and the decision time through `characterise()`, which runs the first four bisections and then three timing strobes at trim zero. In the model bench at tt_025C_1v80 it gave an offset of +0.03 mV, a step of 0.498 mV and a half step of 0.235 mV, and training ended ready in 13.24 us with trim 0 and no half step. Its search strobes run with a 100 ps step limit, which gave the same thresholds to the last bit as 50 ps and saves a fifth of the time (31.7 CPU seconds at 50 ps). The mismatch rows above were run at 50 ps.
 
-The training harness waits the decision time before it answers `cmp_q`, so the plant's wait is the one measured at the corner and in the sample. The timing strobes of `characterise()` come 56 ns apart with the 100 ps limit, which still leaves the inputs four of their 10 ns time constants after each 2 mV step, and the full run keeps the logic's 112 ns and 50 ps. The delay runs from `clk` at half supply to `q` at half supply, read from the waves in Python for both edges (the first strobe must leave `q` low, the second raise it and the third lower it, each while its strobe is high), and the slower edge is taken. The time is rounded to 1 ps for the harness, which Icarus runs in 1 ps steps and which refuses a wait between them. With the design netlist at tt_025C_1v80 nominal the rising edge took 1.466 ns and the falling edge 1.544 ns, against 1.531 ns for the slower edge at 112 ns and 50 ps and 1.551 ns at 56 ns and 50 ps, and the timing strobes cost about 1 CPU second against 15 s at the full run's settings. The line bench at tt_025C_1v80 prints `comparator_delay_ns = 1.544`.
+Each search strobe is a transient from its own operating point and costs about 0.4 CPU s whatever its length (reading `q` at 3.0 ns instead of 5.5 ns saved nothing that a scratch run on a loaded machine could show), so the count of strobes sets the deck's CPU. The bisections now take 10 strobes at trim zero, 5 at each end of the trim and 5 with the half step, 25 against 30. They leave each threshold within 12 uV at trim zero, 38 uV at the ends (2.4 uV on the step over 31 codes) and 5 uV with the half step, so the half step is known within about 17 uV. The deck takes only the synchroniser flop from the kit's cell library, which saved 1.4 s of its load.
+
+The training harness waits the decision time before it answers `cmp_q`, so the plant's wait is the one measured at the corner and in the sample. The delay runs from `clk` at half supply to `q` at half supply, read from the waves in Python for both edges (the first strobe must leave `q` low, the second raise it and the third lower it, each while its strobe is high), and the slower edge is taken. The time is rounded to 1 ps for the harness, which Icarus runs in 1 ps steps and which refuses a wait between them. The inputs settle with about 10 ns after each 1 mV step, and each strobe kicks them by about a millivolt, so strobes closer together read a slower decision. Scratch runs of the timing strobes alone on the comparator's cells, nominal, at the threshold of trim zero:
+
+| Strobes apart, step limit | tt_025C_1v80 (ns) | ss_100C_1v71 (ns) |
+|---|---|---|
+| 112 ns, 50 ps | 1.531 | 2.277 |
+| 56 ns, 100 ps | 1.544 | 2.352 |
+| 48 ns, 100 ps | 1.553 | 2.377 |
+| 40 ns, 100 ps | 1.580 | 2.441 |
+| 36 ns, 100 ps | 1.613 | 2.527 |
+
+The timing strobes of both `characterise()` and the full run now come 40 ns apart, which reads the decision at most 0.16 ns slow, on the side where the harness waits longer. The full run gives the current at the logic's shortest decision interval, 112 ns: the current between strobes (the last 4 ns before the third strobe) and the charge of two strobe periods above it, spread over two such intervals.
+
+`characterise()` before and after, scratch runs of both versions side by side on the line bench's headers and cells (nominal, with the sign-off's ngspice settings), on a machine that ran other simulations beside them:
+
+| Corner | Offset (uV) | Step (uV) | Half step (uV) | Decision (ns) | CPU s |
+|---|---|---|---|---|---|
+| tt_025C_1v80 before | 29.3 | 497.6 | 234.7 | 1.544 | 40.4 |
+| tt_025C_1v80 after | 35.2 | 500.0 | 245.3 | 1.573 | 32.0 |
+| ss_100C_1v71 before | 29.3 | 497.0 | 243.8 | 2.345 | 39.9 |
+| ss_100C_1v71 after | 35.2 | 495.2 | 252.3 | 2.409 | 32.1 |
+| ff_n40C_1v89 before | 41.0 | 506.1 | 248.3 | 1.012 | 44.3 |
+| ff_n40C_1v89 after | 35.2 | 504.8 | 247.7 | 1.046 | 40.8 |
+
+An earlier pair at tt, on a lighter load, took 17.6 and 19.7 CPU s before and 13.7 and 14.4 s after. The full design run at tt gave 33.15 uA against 33.15 uA before (decision 1.596 ns against 1.528 ns, residual 0.030 mV against 0.034 mV).
 
 ## Design failures
 
