@@ -8,9 +8,9 @@ The multiplier takes the reference on port a and the replica's output on port b,
 
 v_p(code) = v_path + g(code) (a_p sin phi(code) + b_p cos phi(code)),
 
-where phi and g are the phase and gain of port b against port a at 500 MHz. They come from AC runs of the loop deck itself (the replica driven by the reference buffer and loaded by the multiplier, as in the lane) at codes 0, 9, 18, ..., 63, with the tuning DAC set to each code by `alter` on its code lines. The AC drive is a pair of current sources on the reference nets, which carry no current in a transient. The ratio of the two ports does not depend on how those nets are driven. Cubic splines through the eight codes give phi and g at every code. Against AC runs at all 64 codes the splines are within 0.04 code of the phase at tt, ss and ff.
+where phi and g are the phase and gain of port b against port a at 500 MHz. They come from AC runs of the loop deck itself (the replica driven by the reference buffer and loaded by the multiplier, as in the lane) at codes 0, 9, 18, ..., 63, with the tuning DAC set to each code by `alter` on its code lines. The AC drive is a pair of current sources on the reference nets, which carry no current in a transient. The ratio of the two ports does not depend on how those nets are driven. Cubic splines through the eight codes give phi and g at every code. Against scratch AC runs at all 64 codes the splines are within 0.04 code of the phase at tt, ss and ff.
 
-The AC phase sets the shape. The zero and the scale are moved by what a small-signal run leaves out (the multiplier's port skew, the reference's harmonics, the replica's large-signal phase), so two transients of the whole loop pin them. The pins are the codes where the AC phase reads -84 and -94 degrees, 5 degrees either side of the -89 degrees at which the transient loop balanced at all three corners, and at least 4 codes apart:
+The AC phase sets the shape. The zero and the scale are moved by what a small-signal run leaves out (the multiplier's port skew, the reference's harmonics, the replica's large-signal phase), so two transients of the whole loop pin them. The pins are the codes where the AC phase reads -84 and -94 degrees, 5 degrees either side of -89 degrees, and at least 4 codes apart. Scratch AC runs at every code put the held codes of the four-code deck at tt, ss and ff 0.6 to 1.0 degree short of the ports' AC quadrature.
 
 | Run | From its operating point | Then | Then |
 |---|---|---|---|
@@ -45,13 +45,13 @@ At tt the plant and the four-code curve agree within a tenth of a code, and betw
 | ss_100C_1v71 | 19.0 | 20.0 | 1, 0 | 0 | 498.42, 499.81 | 1.502, 1.489 |
 | ff_n40C_1v89 | 29.5 | 29.5 | 0, 0 | 0 | 498.16, 498.16 | 1.258, 1.258 |
 
-The "before" delays are those of the CI rehearsal of fb095c3 and the flatness that of the runs in the quadrature note, at the same held codes. The other figures now read -2.231, -0.615 and -4.616 dB of low-frequency gain, 518.45, 528.00 and 514.59 ps of replica delay, 3.77, 5.19 and 2.91 ps of replica-to-line mismatch and 389.62, 352.03 and 643.10 ps of pulse peak spacing. Training ended ready in 13.24 us at every corner with trim 0, and the logic waits 1.80, 2.33 and 2.24 settling times (84.4, 65.3 and 67.8 ns). Both phases held 33.5 at tt and 29.5 at ff, and 19.5 and 20.5 at ss, so at ss the bench ran four held-code transients and at tt and ff two.
+The "before" delays are those of the CI rehearsal of fb095c3 and the flatness that of the runs in the quadrature note. At tt and ff the held code is unchanged and this run repeats them to the last digit. The other figures now read -2.231, -0.615 and -4.616 dB of low-frequency gain, 518.45, 528.00 and 514.59 ps of replica delay, 3.77, 5.19 and 2.91 ps of replica-to-line mismatch and 389.62, 352.03 and 643.10 ps of pulse peak spacing. Training ended ready in 13.24 us at every corner with trim 0, and the logic waits 1.80, 2.33 and 2.24 settling times (84.4, 65.3 and 67.8 ns). Both phases held 33.5 at tt and 29.5 at ff, and 19.5 and 20.5 at ss, so at ss the bench ran four held-code transients and at tt and ff two.
 
 At ss both phases now hold codes whose points lie either side of their balance, where the curve interpolated through codes 4, 22, 32 and 60 held 19.0 and left phase 0 just past a code from its balance. The points at ss read 0.417 and -0.106 mV in phase 0 and -0.159 and 0.387 mV in phase 1, with the plant within 0.11 mV of each.
 
 ## CPU
 
-Every CPU figure here comes from a machine that ran other simulations beside these, where the same deck's CPU moved by up to a factor of two between runs (the plant took 161 to 281 CPU s at tt). So each "before" is set beside an "after" run under the same load. All runs are nominal, on the extracted delay core, with the sign-off's ngspice settings.
+Every CPU figure here comes from a machine that ran other simulations beside these, where the same deck's CPU moved by up to a factor of two between runs (the plant took 161 to 274 CPU s at tt). So each "before" is set beside an "after" run under the same load, except the model benches, which ran at different times under similar loads. All runs are nominal, on the extracted delay core, and all but the first delay-loop pair and the first comparator pair with the sign-off's ngspice settings (`ngbehavior=hsa`). The loop deck gave the same waves at tt without them.
 
 | Part, run | Before (CPU s) | After (CPU s) |
 |---|---|---|
@@ -63,7 +63,7 @@ Every CPU figure here comes from a machine that ran other simulations beside the
 | of which comparator | 38 | 26 |
 | of which held-code points | 541 | 588 |
 | of which main line | 40 | 45 |
-| model bench at tt_025C_1v80 (before run directly, after through `signoff sim`): `dll_loop_cpu_seconds` | 417.9 | 269.4 |
+| model bench at tt_025C_1v80 (before run directly, after through `signoff sim`, not side by side): `dll_loop_cpu_seconds` | 417.9 | 269.4 |
 | `comparator_cpu_seconds` | 35.44 | 30.74 |
 | `model_cpu_seconds` | 1373 | 1212 |
 
@@ -77,7 +77,7 @@ The plant reached its operating point and gave no wrong decision at two corners 
 
 ## A chop that swaps nothing
 
-With `tests/faults/gilbert_chop_unconnected.patch` applied to a copy of the project, the model bench at tt_025C_1v80 read the lower pin at 7.654 and 7.483 mV and the upper pin at -9.387 and -9.233 mV in phases 0 and 1, so the plant's phase 0 balances at 33.15 and its phase 1 never does. Training did not end ready (flags `dll_timeout` and `dll_rail`, `training_us = 40` as the span watched), so `cold_training` fails. The fault takes the chop's swap away at every corner, and each phase's curve is fitted through that phase's own pins, so the plant keeps the unswapped phase 1 wherever the pins lie.
+With `tests/faults/gilbert_chop_unconnected.patch` applied to a copy of the project, the model bench at tt_025C_1v80 read the lower pin at 7.654 and 7.483 mV and the upper pin at -9.387 and -9.233 mV in phases 0 and 1, so the plant's phase 0 balances at 33.15 and its phase 1 never does. Training did not end ready (flags `dll_timeout` and `dll_rail`, `training_us = 40` as the span watched), so `cold_training` fails. Only tt was run. The fault takes the chop's swap away at every corner, and each phase's curve is fitted through that phase's own pins, so the plant keeps the unswapped phase 1 wherever the pins lie.
 
 ## What the plant leaves out
 

@@ -76,7 +76,7 @@ The timing strobes of both `characterise()` and the full run now come 40 ns apar
 | ff_n40C_1v89 before | 41.0 | 506.1 | 248.3 | 1.012 | 44.3 |
 | ff_n40C_1v89 after | 35.2 | 504.8 | 247.7 | 1.046 | 40.8 |
 
-An earlier pair at tt, on a lighter load, took 17.6 and 19.7 CPU s before and 13.7 and 14.4 s after. The full design run at tt gave 33.15 uA against 33.15 uA before (decision 1.596 ns against 1.528 ns, residual 0.030 mV against 0.034 mV).
+An earlier pair at tt, on a lighter load and without the sign-off's ngspice settings, took 17.6 and 19.7 CPU s before and 13.7 and 14.4 s after with the same figures. The full design run at tt gave 33.15 uA against 33.15 uA before (decision 1.596 ns against 1.528 ns, residual 0.030 mV against 0.034 mV).
 
 ## Design failures
 
