@@ -570,7 +570,7 @@ the corrector's bank have not been worked yet, and their rows stand in the pendi
      - breaks a project rule
      - The shared-run module and every reuse are removed. Each bench runs its own decks, and the
        CPU came down inside the benches (D11, E3).
-     - CI's bench CPU by bench (README, CPU). Ran in CI of RUN_CI.
+     - CI's bench CPU by bench (README, CPU). Ran in CI of 492e44b.
    * - D2
      - In three mismatch samples the replica-to-line difference reads up to 54 ps, and two
        samples fall below 470 ps, because each stage's drain common mode sets its varactor's
@@ -607,13 +607,13 @@ the corrector's bank have not been worked yet, and their rows stand in the pendi
      - The duty bench's pad deck loaded the mux outputs with 30 fF where the lane has 10 fF.
      - skews ``ui_mismatch``
      - The pad deck loads the mux outputs with the lane's own wire.
-     - The duty bench, in CI of RUN_CI.
+     - The duty bench, in CI of 492e44b.
    * - D8
      - The RJ was integrated from 10 MHz, with no stated reason for the lower edge.
      - model RJ possibly low
      - The band runs from the bit rate over 1667 (1.2 MHz) to 30 GHz and is printed with the
        figure.
-     - The model bench's ``rj_ps`` and ``rj_band_low_hz``, in CI of RUN_CI.
+     - The model bench's ``rj_ps`` and ``rj_band_low_hz``, in CI of 492e44b.
    * - D9
      - The layout script holds two sets of drawing primitives and two placement schemes.
      - the script is no longer short
@@ -624,14 +624,14 @@ the corrector's bank have not been worked yet, and their rows stand in the pendi
        resting on their cost.
      - CPU
      - Separate or chained, whichever costs less, with each point's settling shown.
-     - The line and duty benches' logs, in CI of RUN_CI.
+     - The line and duty benches' logs, in CI of 492e44b.
    * - D11
      - A clean-clone CI on another machine took 448 CPU minutes and 86 minutes of wall time
        with the shared runs, and would need 400 to 600 without them.
      - blocks CI on a slower machine
      - The model part characterises each plant from its equation with short runs, and every
        bench prints its CPU.
-     - CI's bench CPU by bench and the plant bench's rows, in CI of RUN_CI. Pending row
+     - CI's bench CPU by bench and the plant bench's rows, in CI of 492e44b. Pending row
        ``ci_cpu_budget`` where a target is missed.
    * - D12
      - At three corners inside the specification's range but outside CI's three, the drawn
@@ -666,7 +666,7 @@ the corrector's bank have not been worked yet, and their rows stand in the pendi
      - The one-transient corrector sweep is dropped, the wake figures come from the model bench,
        the loops are characterised from their equations, and the target is 240 CPU minutes
        with 200 as the stretch.
-     - CI's bench CPU total, in CI of RUN_CI.
+     - CI's bench CPU total, in CI of 492e44b.
    * - E4
      - A bank stepping only at codes 0 and 31 leaves a balance at 30.2 unmoved, and a drift in
        idle then puts it past the rail.
@@ -679,4 +679,4 @@ the corrector's bank have not been worked yet, and their rows stand in the pendi
      - breaks the rule on committed waveforms
      - The file is written under ``build/`` by ``make params``, stamped with its commit,
        configuration and corner, never committed and never read by a bench.
-     - ``tests/test_api.py`` on a synthetic set in ``tests/cases/api``, in CI of RUN_CI.
+     - ``tests/test_api.py`` on a synthetic set in ``tests/cases/api``, in CI of 492e44b.

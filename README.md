@@ -27,67 +27,70 @@ the statistical eye.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of revision fb095c3 (its `signoff
-run signoff/lane.toml`), at the three corners of the specification: tt_025C_1v80, ss_100C_1v71
-(1.71 V, 100 C, resistors and capacitors high) and ff_n40C_1v89 (1.89 V, -40 C, low). The delay
-core (the line and its replica) is the drawn block, simulated from its Magic extraction
-(capacitance only, parallel fingers merged). Every other block is a schematic with estimated wire
-loads, and the lane's wire loads between the blocks stay. Loop rows are measured at the codes that
-the RTL held after training in Icarus on curves that each bench measured on transistors at its
-corner. The lane bench sends 197 bits of the RTL's PRBS7 through the whole transistor lane (loop
-blocks included), the channel and the far-end pads in ngspice from a 45 % bench clock, and compares
-127 of them with its own PRBS7, so it proves no low error rate. ngspice's devices are noiseless in
-transient, so the lane's eye is the noiseless eye of that pattern. The model's eye is an estimate
-at a BER of 1e-12 with the RJ and DJ it states as a dual-Dirac pair and no voltage noise.
+Every figure below comes from one `.ci/run` on a clean clone of revision 492e44b with an empty
+HOME (its `signoff run signoff/lane.toml`), at the three corners of the specification:
+tt_025C_1v80, ss_100C_1v71 (1.71 V, 100 C, resistors and capacitors high) and ff_n40C_1v89 (1.89 V,
+-40 C, low). The delay core (the line and its replica) is the drawn block, simulated from its Magic
+extraction (capacitance only, parallel fingers merged). Every other block is a schematic with
+estimated wire loads, and the lane's wire loads between the blocks stay. Loop rows are measured at
+the codes that the RTL held after training in Icarus on plants that each bench characterised on
+transistors at its corner, and each bench runs every deck that its figures rest on. The lane bench
+sends 197 bits of the RTL's PRBS7 through the whole transistor lane (loop blocks included), the
+channel and the far-end pads in ngspice from a 45 % bench clock, and compares 127 of them with its
+own PRBS7, so it proves no low error rate. ngspice's devices are noiseless in transient, so the
+lane's eye is the noiseless eye of that pattern. The model's eye is an estimate at a BER of 1e-12
+with the RJ (integrated from 1.2 MHz to 30 GHz) and DJ it states as a dual-Dirac pair and no
+voltage noise.
 
 | Row | Limit | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 | Status | Bench |
 |---|---|---|---|---|---|---|
 | bit_errors (of bits_counted) | 0 | 0 | 0 | 0 | met | lane |
 | bits_counted | at least 127 | 127 | 127 | 127 | met | lane |
-| eye_height (mV) | at least 60 at ss | 147.1 | 158.7 | 132.9 | met at ss, extracted line | lane |
-| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.875 | 0.8438 | 0.9062 | met at ss, extracted line | lane |
+| eye_height (mV) | at least 60 at ss | 147.3 | 158.8 | 132.9 | met at ss, extracted line | lane |
+| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.8594 | 0.8438 | 0.9062 | met at ss, extracted line | lane |
 | power (mW) | at most 200 at tt | 126.4 | 117.8 | 133.2 | met | lane |
-| model_eye_error (%), height | at most 20 | 2.453 | 1.403 | 3.331 | met | lane |
-| model_eye_width_error (%) | printed | 3.571 | 0 | 3.448 | printed | lane |
-| near-end even/odd (ps), lane / model, P2 | printed | 0.083 / 1.992 | -6.470 / 6.815 | 1.919 / 3.050 | printed | lane |
-| near-end pulse-width distortion (ps), lane / model | printed | 2.686 / 1.979 | 9.551 / 2.861 | 0.972 / 1.268 | printed | lane |
-| lane CPU (s), whole bench / transient |  | 1625 / 730 | 1614 / 731 | 1889 / 826 |  | lane |
-| delay_two_stage, nominal (ps) | 470 to 530 | 496.80 | 498.42 | 498.16 | met | line |
-| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 501.50, 462.46, 519.01 | 501.51, 491.21, 508.09 | 494.30, 462.02, 528.23 | missed in sample 2 at tt and ff, pending | line |
-| replica_line_mismatch (ps), nominal; 3 samples | printed (15 ps at 3 sigma budgeted) | 3.77; -4.17, 45.59, 22.90 | 5.19; 0.79, 19.59, 13.22 | 2.91; -6.17, 54.04, 22.50 | printed | line |
-| pulse_peak_spacing (ps) | printed (stretch) | 389.62 | 351.29 | 643.10 | printed | line |
-| gain_flatness (dB), extracted | at most 1.5 | 1.490 | 1.502 | 1.258 | missed at ss, pending | line |
-| lowfreq_gain (dB), four stages at 50 MHz | printed | -2.231 | -0.608 | -4.616 | printed | line |
+| model_eye_error (%), height | at most 20 | 2.402 | 1.345 | 3.331 | met | lane |
+| model_eye_width_error (%) | printed | 0 | 1.852 | 3.448 | printed | lane |
+| near-end even/odd (ps), lane / model, P2 | printed | -0.127 / 1.575 | -6.615 / 4.076 | 1.919 / 3.050 | printed | lane |
+| near-end pulse-width distortion (ps), lane / model | printed | 2.641 / 2.023 | 9.563 / 2.913 | 0.972 / 1.268 | printed | lane |
+| delay_two_stage, nominal (ps) | 470 to 530 | 496.80 | 499.81 | 498.16 | met | line |
+| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 501.50, 466.14, 519.01 | 502.83, 491.21, 509.91 | 494.30, 464.03, 526.14 | missed in sample 2 at tt and ff, pending | line |
+| replica_line_mismatch (ps), nominal; 3 samples | printed (15 ps at 3 sigma budgeted) | 3.77; -4.17, 46.50, 22.90 | 5.19; 0.73, 19.59, 13.50 | 2.91; -6.17, 54.00, 22.75 | printed | line |
+| pulse_peak_spacing (ps) | printed (stretch) | 389.62 | 352.03 | 643.10 | printed | line |
+| gain_flatness (dB), extracted | at most 1.5 | 1.490 | 1.489 | 1.258 | met | line |
 | delay_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | line |
-| delay_held_code (phases), nominal | 0 | 0 | 1 | 0 | missed at ss, pending | line |
-| comparator delay (ns), delay loop settling (ns, logic waits 152) | printed | 1.544, 76.9 | 2.345, 73.0 | 1.012, 76.4 | printed | line |
-| ui_mismatch (ps), P0 | at most 12 | 1.36 | 4.80 | 0.31 | met | duty |
-| ui_mismatch_p2 (ps), P2 | printed | 0.63 | 2.68 | 0.20 | printed | duty |
-| pulse_width_distortion (ps), P0 | printed | 0.39 | 0.50 | 0.88 | printed | duty |
-| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | 3.30 (bank 3), then none in two samples that timed out at bank 0 |  |  | missed, pending | duty |
+| delay_held_code (phases), nominal | 0 | 0 | 0 | 0 | met | line |
+| held delay code | | 33.5 | 20.0 | 29.5 | | line |
+| plant_delay_balance (codes), plant against the four-code transistor deck | at most 1 (project) | 0.092 | 0.832 | 0.378 | met | plant |
+| plant_duty_balance, model / duty bench plant (codes) | at most 1 (project) | 0.153 / 0.240 | 0.145 / 0.230 | 0.251 / 0.317 | met | plant |
+| ui_mismatch (ps), P0 | at most 12 | 1.35 | 5.05 | 0.39 | met | duty |
+| ui_mismatch_p2 (ps), P2 | printed | 0.67 | 2.86 | 0.23 | printed | duty |
+| pulse_width_distortion (ps), P0 | printed | 0.38 | 0.49 | 0.86 | printed | duty |
+| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | 3.46 (code 30.5, bank 3, flagged at the rail), then none in two samples that timed out at code 31 and bank 0 |  |  | missed, pending | duty |
 | ui_mismatch_55 (ps), 55 % clock | at most 12 at tt | none, the training timed out at code 0 and bank 7 |  |  | missed, pending | duty |
-| ui_mismatch_uncorrected (ps) | printed (stretch) | 54.98 | 46.06 | 76.71 | printed | duty |
-| dcc_step (ps) | at most 4 (stretch) | 3.759 | 3.352 | 3.402 | met | duty |
-| dcc_range (ps) | at least 120 (stretch) | 110.99 | 100.95 | 99.90 | missed | duty |
-| duty_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | duty |
-| duty_held_code (phases) | 0 | 0 | 0 | 0 | met | duty |
-| held duty bank, bank step (codes), duty settling (ns, logic waits 104) | printed | 4, 0.998, 23.49 | 4, 0.941, 31.87 | 4, 1.023, 17.04 | printed | duty |
-| deemphasis_max (dB) | at least 8 | 8.49 | 8.6 | 8.46 | met | driver |
-| deemphasis_off (dB) | at most 0.1 | -0.00412 | 0.00804 | 0.0124 | met | driver |
+| ui_mismatch_uncorrected (ps) | printed (stretch) | 55.87 | 45.95 | 79.37 | printed | duty |
+| dcc_step (ps) | at most 4 (stretch) | 3.759 | 3.391 | 3.402 | met | duty |
+| dcc_range (ps) | at least 120 (stretch) | 110.99 | 102.01 | 99.90 | missed | duty |
+| duty_loop_polarity, duty_held_code | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | duty |
+| held duty code, bank, bank step (codes), duty settling (ns, logic waits 104) | printed | 26.5, 4, 0.998, 23.49 | 27.5, 4, 0.944, 31.87 | 24.5, 4, 1.023, 17.04 | printed | duty |
+| deemphasis_max (dB) | at least 8 | 8.49 | 8.60 | 8.46 | met | driver |
+| deemphasis_off (dB) | at most 0.1 | -0.0041 | 0.0080 | 0.0124 | met | driver |
 | pad_capacitance (fF) | at least 200 | 252 | 290 | 214 | met | driver |
-| launch amplitude, P0 (mVppd) | printed | 788 | 842 | 735 | printed | driver |
-| cold_training (us) | at most 20 | 13.56 | 13.24 | 13.24 | met | model |
-| cold_training_stretch (us) | at most 8 (stretch) | 13.56 | 13.24 | 13.24 | missed | model |
+| cold_training (us) | at most 20 | 13.24 | 13.24 | 13.24 | met | model |
+| cold_training_stretch (us) | at most 8 (stretch) | 13.24 | 13.24 | 13.24 | missed | model |
 | idle_return (us) | printed (stretch) | 9.356 | 9.356 | 9.356 | printed | model |
-| model_eye_height (mV), BER 1e-12 | printed (stretch) | 126.9 | 137.7 | 114.2 | printed | model |
-| model_rj (ps rms): whole path, corrector, CML clock buffer, mux | printed (stretch) | 1.580, 1.566, 0.206, 0.042 | 1.657, 1.626, 0.314, 0.059 | 1.354, 1.347, 0.140, 0.031 | printed | model |
-| model_dj (ps pp) | printed (stretch) | 0.614 | 3.859 | 1.841 | printed | model |
-| held delay and duty codes |  | 33, 26.5 | 19.5, 27.5 | 29.5, 24.5 |  | model |
-| model part CPU (s), in the lane bench, which ran the shared decks first |  | 893 | 881 | 1061 |  | model |
+| wake (us), supply good to ready | at most 25 (project) | 13.35 | 13.35 | 13.35 | met | model |
+| bias_settle (ns), from supply good | printed | -5.263 | -4.615 | -5.866 | printed | model |
+| model_eye_height (mV), BER 1e-12 | printed (stretch) | 127.1 | 137.9 | 114.2 | printed | model |
+| model_rj (ps rms), 1.2 MHz to 30 GHz: whole path, corrector, CML clock buffer, mux | printed (stretch) | 1.584, 1.568, 0.222, 0.041 | 1.666, 1.629, 0.345, 0.059 | 1.351, 1.343, 0.149, 0.031 | printed | model |
+| model_dj (ps pp) | printed (stretch) | 0.289 | 1.862 | 1.841 | printed | model |
+| held delay and duty codes | | 33.5, 26.5 | 20.0, 27.5 | 29.5, 24.5 | | model |
 | channel_loss (dB) | 14 to 14.5 | 14.20 |  |  | met | channel |
 | channel_pulse_fit (%), over 524 ns | at most 5 | 0.0276 |  |  | met | channel |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0 failures of 30 cases, 0 unknowns |  |  | met | logic |
-| flow rows | as locked |  |  |  | not built, pending |  |
+| route_violations | 0 | 0 |  |  | met | flow |
+| setup_slack, hold_slack (ns), worst of the slow and fast corners | at least 0 | 0.238 (slow), 0.135 (fast) |  |  | met | flow |
+| derate (%), period_250, period_125 (ns) | at least 5; at most 4, 8 | 5; 4.0, 8.0 |  |  | met | flow |
 
 The delay core's own configuration, `signoff run signoff/delay_core.toml` in the same CI run,
 holds the extracted block alone:
@@ -103,18 +106,35 @@ holds the extracted block alone:
 | layout fault (replica without its dummy stage) | caught by LVS | caught |  |  | met |
 
 Drawn against schematic, for the delay core. The schematic column is the CI run of e7286ff,
-with the line and the replica as separate schematics carrying estimated wire loads; the drawn
-column is this CI run, on the extraction.
+with the line and the replica as separate schematics carrying estimated wire loads and the loop
+read at four codes; the drawn column is this CI run, on the extraction, trained on the delay loop's
+plant.
 
 | Figure | Schematic, tt / ss / ff | Extracted, tt / ss / ff |
 |---|---|---|
-| two-stage delay at the locked code (ps) | 495.16 / 496.40 / 498.64 | 496.80 / 498.42 / 498.16 |
-| held delay code | 42.5 / 38.5 / 41.5 | 33.5 / 19.0 / 29.5 |
-| pulse-peak spacing (ps) | 374.3 / 342.31 / 411.86 | 389.62 / 351.29 / 643.10 |
-| four-stage flatness (dB) | 0.529 / 0.657 / 1.034 | 1.490 / 1.502 / 1.258 |
-| far-end eye at ss (mV, UI) | 159.2, 0.8906 | 158.7, 0.8438 |
+| two-stage delay at the locked code (ps) | 495.16 / 496.40 / 498.64 | 496.80 / 499.81 / 498.16 |
+| held delay code | 42.5 / 38.5 / 41.5 | 33.5 / 20.0 / 29.5 |
+| pulse-peak spacing (ps) | 374.3 / 342.31 / 411.86 | 389.62 / 352.03 / 643.10 |
+| four-stage flatness (dB) | 0.529 / 0.657 / 1.034 | 1.490 / 1.489 / 1.258 |
+| far-end eye at ss (mV, UI) | 159.2, 0.8906 | 158.8, 0.8438 |
 | wiring capacitance of the block (fF) | 520, estimated | 3110.1 (delay_core.wiring_fF) |
 | area (um2) | not drawn | 46,662 (303.0 x 154.0 um) |
+
+Both loops are trained on plants built from their equations with short runs. The delay loop's
+plant takes the replica's phase against code from AC runs of the loop deck at eight codes and pins
+its zero and scale with two short transients of the whole loop, both chop phases each, in one
+ngspice process. The duty loop's plant takes the corrected clock from the corrector's sweep and
+carries it through the sense and select maps of a static deck. The plant bench compares each plant
+with its transistor loop deck at every nominal corner, and the line and duty benches take the
+decision on transistors one code either side of each chop phase's held average, so a plant that
+drifts from the loop fails in both places. At ss the plant holds code 20.0 where the four-code
+curve held 19.0, and both the flatness (1.489 dB) and the held-code check are met there now.
+
+The flow bench times each of the stock flow's slow and fast corners in a session of its own on
+the routed, extracted logic (2402 cells on a 248.5 um square die). The flow's own report, which
+loads both corners in one session, reads -0.069 ns of setup and -0.154 ns of hold slack, because
+that session takes the divided word clock's latency from the slow corner at the fast one too
+(note on the flow's corner sessions, and `doc/control.rst` for the constraints).
 
 The logic bench runs the RTL in Icarus on synthetic plants, so no corner applies to it. The duty
 bench reads the pad at the flat preset P0 on 1010, one repeated bit and 0101 in one transient. Half
@@ -122,34 +142,38 @@ the sum of the two signed readings is the even/odd mismatch and half their diffe
 pulse-width distortion (a one-bit's length minus a zero-bit's). A sample whose training ends
 without ready prints no trained mismatch. The model's RJ is each clock-path stage's own noise at
 its own transition over its own slope, summed in quadrature, and the duty corrector's slow ramp
-gives nearly all of it. The line bench's held-code check runs at the nominal corners, where its row
-judges it, and `make held-samples` runs it in the mismatch samples.
+gives nearly all of it; the lane bench leaves the noise decks out and prints no RJ. The line
+bench's held-code check runs at the nominal corners, where its row judges it, and `make
+held-samples` runs it in the mismatch samples.
 
-The extracted drain nets carry about 37 fF against the 7 fF that the stage was sized for, so the
-negative capacitance and the fixed tuning MIM were set again on the extracted line and the loop is
-read at codes nearer its new lock (notes on the delay core). The line then locks lower on the
-varactor, which leaves the flatness at ss 0.002 dB over its limit and one chop phase at ss just
-past a code from its balance. The lower lock also moves the duty corrector's range, whose ramp
-follows the locked tuning, so the 55 % clock no longer trains. In the mismatch samples the block's
-own replica-to-line mismatch reaches 54 ps, far past the 15 ps budgeted at 3 sigma, which puts two
-samples below 470 ps. These four rows are pending with their figures.
+In the mismatch samples the block's own replica-to-line mismatch reaches 54 ps, far past the 15 ps
+budgeted at 3 sigma, which puts sample 2 below 470 ps at tt and ff. The duty corrector's range
+follows the locked tuning, so the 55 % clock and two of the three duty samples do not train. These
+rows are pending with their figures.
 
-CPU: that CI run took 2400 s on 8 cores. The benches that print their CPU add up to about 212 CPU
-minutes: the lane 85.5 (its transient 38.1), the line 66.7, the duty bench 46.6, the faults' model
-runs 10.3, the model bench 0.3 and the delay core's configuration about 2.5. The benches share
-identical ngspice runs inside one sign-off run (see the note on the benches' shared runs), so the
-lane bench, which reached the loop and clock decks first, carries the model part that the model
-bench then reused. The logic bench, the driver deck and the tests are not in that sum.
+CPU: the lane configuration's benches took 4167 s of wall time on 8 cores in that CI run, and
+the benches that print their CPU add up to about 453 CPU minutes before the faults: the lane 114.5
+(its transient 66.8), the line 103.8, the duty bench 99.8, the plant bench 61.2, the model bench
+46.9, the flow 23.8, the logic bench 1.2 and the channel 0.2. Every bench runs every deck that its
+figures rest on, so the loop plants run in the model, lane, line and duty benches at every corner
+and sample. The model part of the lane bench (the loop plants, the comparator, the taps and the
+clock path before the lane's transient) takes 914 to 977 CPU s a corner, of which the clock-path
+transient is about 490 s and the delay loop's plant about 270 s, against the 4 minutes aimed at.
+The CI run of fb095c3 read 212 CPU minutes on another machine with the shared runs, and its lane
+transient 730 to 826 s against 1273 to 1459 s here, so machines and load move every figure by up
+to two to one. The targets stand in the pending row `ci_cpu_budget`.
 
 The far-end eye at tt_025C_1v80 and the training trace from the lane bench's model part at
-tt_025C_1v80, both from the CI run of e7286ff (schematic line; the RTL in Icarus on the loop curves measured on transistors at that corner),
-the channel's insertion loss from the channel model, and the drawn delay core (`make layout-png`
-writes the picture with `tools/layout_png.py` from the block's GDS):
+tt_025C_1v80, both from the CI run of e7286ff (schematic line; the RTL in Icarus on the loop curves
+measured on transistors at that corner), the channel's insertion loss from the channel model, the
+drawn delay core (`make layout-png` writes the picture with `tools/layout_png.py` from the block's
+GDS), and the routed logic (`make flow-png`, from the flow's GDS):
 
 ![far-end eye at typical](doc/plots/lane_eye_tt_025C_1v80.png)
 ![training trace at typical](doc/plots/training_tt_025C_1v80.png)
 ![channel insertion loss](doc/plots/channel_loss.png)
 ![drawn delay core](doc/plots/delay_core_layout.png)
+![routed logic](doc/plots/logic_routed.png)
 
 Supply current at typical by block, from `tools/power_by_block.py` on the lane bench's run folder
 of the CI run of f0e552e (not rerun since) at its held codes (dll 42.5, dcc 27.5): the whole lane deck with each block on its
