@@ -151,10 +151,11 @@ budgeted at 3 sigma, which puts sample 2 below 470 ps at tt and ff. The duty cor
 follows the locked tuning, so the 55 % clock and two of the three duty samples do not train. These
 rows are pending with their figures.
 
-CPU: the lane configuration's benches took 4167 s of wall time on 8 cores in that CI run, and
-the benches that print their CPU add up to about 453 CPU minutes before the faults: the lane 114.5
-(its transient 66.8), the line 103.8, the duty bench 99.8, the plant bench 61.2, the model bench
-46.9, the flow 23.8, the logic bench 1.2 and the channel 0.2. Every bench runs every deck that its
+CPU: that CI run took 5083 s of wall time on 8 cores (the lane configuration's benches 4167 s and
+its faults 663 s), and the benches that print their CPU add up to about 471 CPU minutes: the lane
+114.5 (its transient 66.8), the line 103.8, the duty bench 99.8, the plant bench 61.2, the model
+bench 46.9, the flow 23.8, the faults' model and logic runs 17.5, the logic bench 1.2 and the
+channel 0.2. Every bench runs every deck that its
 figures rest on, so the loop plants run in the model, lane, line and duty benches at every corner
 and sample. The model part of the lane bench (the loop plants, the comparator, the taps and the
 clock path before the lane's transient) takes 914 to 977 CPU s a corner, of which the clock-path
