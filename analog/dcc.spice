@@ -1,5 +1,5 @@
 * 5-bit duty corrector on the 1 GHz CMOS clock
-.subckt dcc ck code0 code1 code2 code3 code4 half bank0 bank1 bank2 vtune ibias cko vdd vss
+.subckt dcc ck code0 code1 code2 code3 code4 half bank0 bank1 bank2 bank3 vtune ibias cko vdd vss
 
 * decode gates
 .subckt dcc_inverter a y vdd vss
@@ -285,24 +285,63 @@ xunit29 fall_ramp on29 vtune vss dcc_unit
 xunit30 fall_ramp on30 vtune vss dcc_unit
 xunit31 fall_ramp on31 vtune vss dcc_unit
 xunit_half fall_ramp half vtune vss dcc_half_unit
+* A unit that is off still loads its ramp by most of a unit's delay, because its floating plate
+* follows the ramp below ground and opens its switch. The bank puts 54 units and the half unit on
+* the rising ramp, so 23 units that are always off sit on the falling ramp beside its 31 and the
+* half unit. Both ramps then carry the same units at every corner and the mid code stays near
+* the input duty.
+xunit_dummy fall_ramp vss vtune vss dcc_unit units=23
 xfall_conv fall_mid fall_ramp fall_out bias_fall vdd vss dcc_converter
 
 * rising-edge cell, the falling-edge cell held at an offset-bank code
 * The two edges take different gate paths to the output, so bank code 4 (25 units on, the half
-* unit off) puts the mid code within 2 ps of the input duty at typical. The sequencer moves the
-* bank a unit at a time in cold training when a search ends on a rail, which recentres the fine
-* range on the balance whatever the corrector's own shift under mismatch.
+* unit off) puts the mid code near the input duty at typical. Each bank code turns on a group of
+* the fine code's own units, so a bank step is a fixed number of fine steps at every corner and a
+* search after a step lands well inside the fine range. Bank code 0 leaves one unit on, 4 codes
+* toward a longer high time, and code 8 turns on 54, 4 codes toward a shorter one. Codes 9 to 15
+* hold code 8, which the sequencer's four re-searches never pass.
 xrise measure_rise rise_ramp rise_mid bias_rise vdd vss dcc_cell
-xheld_on rise_ramp vdd vtune vss dcc_unit units=21 $ bank code 0
+xheld_on rise_ramp vdd vtune vss dcc_unit units=1 $ bank code 0, 24 units below the reset code
+
+* bank thermometer, group k is on from bank code k
 xbank_buffer0 bank0 bank0_b vdd vss dcc_inverter
 xbank_on0 bank0_b bank_on0 vdd vss dcc_inverter
 xbank_buffer1 bank1 bank1_b vdd vss dcc_inverter
 xbank_on1 bank1_b bank_on1 vdd vss dcc_inverter
 xbank_buffer2 bank2 bank2_b vdd vss dcc_inverter
 xbank_on2 bank2_b bank_on2 vdd vss dcc_inverter
-xbank0 rise_ramp bank_on0 vtune vss dcc_unit units=1
-xbank1 rise_ramp bank_on1 vtune vss dcc_unit units=2
-xbank2 rise_ramp bank_on2 vtune vss dcc_unit units=4
+xbank_buffer3 bank3 bank3_b vdd vss dcc_inverter
+xbank_on3 bank3_b bank_on3 vdd vss dcc_inverter
+xbank_low_none bank_on0 bank_on1 bank_low_none vdd vss dcc_nor2
+xbank_high_none bank_on2 bank_on3 bank_high_none vdd vss dcc_nor2
+xbank_low_any bank_low_none bank_low_any vdd vss dcc_inverter
+xbank_mid_none bank_on1 bank_on2 bank_mid_none vdd vss dcc_nor2
+xbank_low_both_b bank_on0 bank_on1 bank_low_both_b vdd vss dcc_nand2
+xbank_low_both bank_low_both_b bank_low_both vdd vss dcc_inverter
+xgroup1_on bank_low_none bank_high_none group_on1 vdd vss dcc_nand2
+xgroup2_on bank_mid_none bank3_b group_on2 vdd vss dcc_nand2
+xgroup4_on bank_high_none group_on4 vdd vss dcc_inverter
+xgroup3_b bank_on0 bank_on1 group_on4 group3_b vdd vss dcc_aoi21
+xgroup3_on group3_b group_on3 vdd vss dcc_inverter
+xgroup5_b bank_on2 bank_low_any bank_on3 group5_b vdd vss dcc_aoi21
+xgroup5_on group5_b group_on5 vdd vss dcc_inverter
+xgroup6_b bank_on2 bank_on1 bank_on3 group6_b vdd vss dcc_aoi21
+xgroup6_on group6_b group_on6 vdd vss dcc_inverter
+xgroup7_b bank_on2 bank_low_both bank_on3 group7_b vdd vss dcc_aoi21
+xgroup7_on group7_b group_on7 vdd vss dcc_inverter
+
+* bank groups
+* A unit turned on in a ramp that already carries many units on moves the edge less, so the
+* groups above the reset code are larger. With six units in every group the step from code 7 to
+* 8 read 4.5 fine steps at ss.
+xgroup1 rise_ramp group_on1 vtune vss dcc_unit units=6 $ 5.6 to 6.1 fine steps at every corner
+xgroup2 rise_ramp group_on2 vtune vss dcc_unit units=6
+xgroup3 rise_ramp group_on3 vtune vss dcc_unit units=6
+xgroup4 rise_ramp group_on4 vtune vss dcc_unit units=6 $ 5.1 fine steps at ss, the least
+xgroup5 rise_ramp group_on5 vtune vss dcc_unit units=7 $ 5.3 to 6.8 fine steps
+xgroup6 rise_ramp group_on6 vtune vss dcc_unit units=7
+xgroup7 rise_ramp group_on7 vtune vss dcc_unit units=7
+xgroup8 rise_ramp bank_on3 vtune vss dcc_unit units=8 $ 5.8 to 7.4 fine steps, 8 at most
 xheld_half rise_ramp vss vtune vss dcc_half_unit
 xrise_conv rise_mid rise_ramp rise_out bias_rise vdd vss dcc_converter
 
@@ -322,8 +361,8 @@ xlatch_low reset_b cko_high cko_low vdd vss dcc_clock_nand2
 xout cko_low cko vdd vss dcc_driver_inverter $ drives the CML clock buffer
 
 * estimated wire loads
-cw_fall_ramp fall_ramp vss 10f $ across the unit bank
-cw_rise_ramp rise_ramp vss 10f
+cw_fall_ramp fall_ramp vss 17f $ across 54 units and the half unit
+cw_rise_ramp rise_ramp vss 17f
 cw_vtune vtune vss 10f
 
 .ends dcc

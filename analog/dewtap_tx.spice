@@ -1,6 +1,7 @@
 * dewtap transmitter lane, top level
 .subckt dewtap_tx ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 clk250 clk500 clk1g iref
 + dll0 dll1 dll2 dll3 dll4 dll5 dll_half dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half dcc_bank0 dcc_bank1 dcc_bank2
++ dcc_bank3
 + pre0 pre1 pre2 main0 main1 main2 main3 main4 main5 post0 post1 post2 post3
 + chop cmp_sel cmp_zero cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half cmp_q
 + txp txn vdd vss
@@ -17,7 +18,8 @@ xmux8 ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 ck250p ck250n lane4_0 lane4_1 lane
 xmux4 lane4_0 lane4_1 lane4_2 lane4_3 ck500p ck500n lane2_0 lane2_1 vdd vss mux4to2
 
 * duty-corrected 1 GHz clock and CML 2:1 mux
-xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half dcc_bank0 dcc_bank1 dcc_bank2 vtune ib_dcc ck1g vdd vss dcc
+xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half dcc_bank0 dcc_bank1 dcc_bank2 dcc_bank3 vtune ib_dcc ck1g vdd
++ vss dcc
 xclk ck1g ck1gp ck1gn ib_clk vdd vss clk_cml
 xmux2 lane2_0 lane2_1 ck1gp ck1gn serp sern ib_mux vdd vss cml_mux2
 

@@ -67,7 +67,7 @@ def deck(header, work, stop, dll, dcc, dcc_half):
         "xmux8 ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 ck250p ck250n lane4_0 lane4_1 lane4_2 "
         "lane4_3 vdd 0 mux8to4",
         "xmux4 lane4_0 lane4_1 lane4_2 lane4_3 ck500p ck500n lane2_0 lane2_1 vdd 0 mux4to2",
-        "xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half 0 0 vdd vtune ib_dcc ck1g vdd 0 dcc",
+        "xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half 0 0 vdd 0 vtune ib_dcc ck1g vdd 0 dcc",
         "xclk ck1g ck1gp ck1gn ib_clk vdd 0 clk_cml",
         "xmux2 lane2_0 lane2_1 ck1gp ck1gn serp sern ib_mux vdd 0 cml_mux2",
         *core_deck.with_idle_replica("xcore", {

@@ -57,7 +57,7 @@ vcode2 code2 vss {vdd*(floor(code/4)-2*floor(code/8))}
 vcode3 code3 vss {vdd*(floor(code/8)-2*floor(code/16))}
 vcode4 code4 vss {vdd*(floor(code/16)-2*floor(code/32))}
 vhalf half vss {vdd*half}
-xdcc clk1g code0 code1 code2 code3 code4 half vss vss vdd_dcc vtune ib_dcc ck1g vdd_dcc vss dcc $ bank code 4
+xdcc clk1g code0 code1 code2 code3 code4 half vss vss vdd_dcc vss vtune ib_dcc ck1g vdd_dcc vss dcc $ bank code 4
 cw_ck1g ck1g vss 10f $ estimated wire load
 
 xclk ck1g ck1gp ck1gn ib_clk vdd_clk vss clk_cml

@@ -57,7 +57,7 @@ vhalf half_src 0 {vdd*half}
 rhalf half_src half 50
 
 * offset bank at its reset code 4
-xdcc clk1g code0 code1 code2 code3 code4 half 0 0 vdd vtune ib_dcc ck1g vdd_dcc 0 dcc
+xdcc clk1g code0 code1 code2 code3 code4 half 0 0 vdd 0 vtune ib_dcc ck1g vdd_dcc 0 dcc
 cw_ck1g ck1g 0 10f
 
 * CML clock buffer, the CML mux and the duty sense as its loads
