@@ -32,7 +32,7 @@ module dewtap_ctrl #(
   output logic        dll_half,
   output logic [4:0]  dcc_code,
   output logic        dcc_half,
-  output logic [2:0]  dcc_bank,
+  output logic [3:0]  dcc_bank,
   output logic [2:0]  seg_pre,
   output logic [5:0]  seg_main,
   output logic [3:0]  seg_post,

@@ -8,7 +8,8 @@
 module dewtap_loop #(
   parameter int WIDTH          = 6,
   parameter int SETTLE_CYCLES  = 19,
-  parameter int TIMEOUT_CYCLES = 960
+  parameter int TIMEOUT_CYCLES = 960,
+  parameter int NEAR_RAIL      = 3
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -35,6 +36,8 @@ module dewtap_loop #(
   localparam logic [WIDTH-1:0]         TOP_BIT      = WIDTH'(1) << (WIDTH - 1);
   localparam logic [WIDTH-1:0]         FULL_SCALE   = '1;
   localparam logic [WIDTH-1:0]         NEAR_TOP     = FULL_SCALE - 1'b1;
+  localparam logic [WIDTH-1:0]         SEARCH_LOW   = WIDTH'(NEAR_RAIL);
+  localparam logic [WIDTH-1:0]         SEARCH_HIGH  = FULL_SCALE - WIDTH'(NEAR_RAIL);
   localparam logic [SETTLE_WIDTH-1:0]  SETTLE_LAST  = SETTLE_WIDTH'(SETTLE_CYCLES - 1);
   localparam logic [TIMEOUT_WIDTH-1:0] TIMEOUT_LAST = TIMEOUT_WIDTH'(TIMEOUT_CYCLES - 1);
 
@@ -59,6 +62,7 @@ module dewtap_loop #(
   logic [WIDTH-1:0]          next_bit;
   logic                      searching, search_ends;
   logic                      kept_rail, dropped_rail, raised_rail, lowered_rail;
+  logic                      kept_high, kept_low, dropped_high, dropped_low;
   logic                      averaging, was_decided, was_up, was_reversed;
   logic [SUM_WIDTH-1:0]      accumulated;
   logic [4:0]                counted;
@@ -164,6 +168,10 @@ module dewtap_loop #(
       dropped_rail <= 1'b0;
       raised_rail  <= 1'b0;
       lowered_rail <= 1'b0;
+      kept_high    <= 1'b0;
+      kept_low     <= 1'b0;
+      dropped_high <= 1'b0;
+      dropped_low  <= 1'b0;
       averaging    <= 1'b0;
       was_decided  <= 1'b0;
       was_up       <= 1'b0;
@@ -182,6 +190,10 @@ module dewtap_loop #(
       dropped_rail <= tagged_code == '0;
       raised_rail  <= tagged_code >= NEAR_TOP;
       lowered_rail <= tagged_code <= WIDTH'(1);
+      kept_high    <= (tagged_code | tagged_bit) >= SEARCH_HIGH;
+      kept_low     <= (tagged_code | tagged_bit) <= SEARCH_LOW;
+      dropped_high <= tagged_code >= SEARCH_HIGH;
+      dropped_low  <= tagged_code <= SEARCH_LOW;
       averaging    <= reversed[phase_d1] && !done[phase_d1];
       was_decided  <= decided[phase_d1];
       was_up       <= last_up[phase_d1];
@@ -235,8 +247,9 @@ module dewtap_loop #(
             phase_code[k] <= up ? kept_code : current_code;
             trial_bit[k]  <= next_bit;
             if (search_ends && (up ? kept_rail : dropped_rail)) rail <= 1'b1;
-            if (search_ends && up && kept_rail)                 search_high <= 1'b1;
-            if (search_ends && !up && dropped_rail)             search_low  <= 1'b1;
+            // a search that ends within NEAR_RAIL codes of a rail
+            if (search_ends && (up ? kept_high : dropped_high)) search_high <= 1'b1;
+            if (search_ends && (up ? kept_low : dropped_low))   search_low  <= 1'b1;
           end else begin
             phase_code[k] <= up ? raised_code : lowered_code;
             decided[k]    <= 1'b1;

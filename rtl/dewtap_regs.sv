@@ -26,7 +26,7 @@ module dewtap_regs (
   input  logic       dll_half,
   input  logic [4:0] dcc_code,
   input  logic       dcc_half,
-  input  logic [2:0] dcc_bank,
+  input  logic [3:0] dcc_bank,
   input  logic [4:0] cmp_trim,
   input  logic       cmp_trim_half
 );
@@ -130,7 +130,7 @@ module dewtap_regs (
   always_comb
     case (reg_addr)
       ADDR_CTRL:     reg_rdata = {2'b00, preset, prbs15, prbs_on, idle_request, 1'b0};
-      ADDR_STATUS:   reg_rdata = {1'b0, dcc_bank, refused, training, idle, ready};
+      ADDR_STATUS:   reg_rdata = {dcc_bank, refused, training, idle, ready};
       ADDR_FLAGS:    reg_rdata = {2'b00, flags};
       ADDR_DLL:      reg_rdata = {1'b0, dll_half, dll_code};
       ADDR_DCC:      reg_rdata = {2'b00, dcc_half, dcc_code};

@@ -2,8 +2,9 @@
 // Training sequencer: preset load, comparator trim, delay lock, duty calibration, idle and
 // re-track. Every step runs to its end so that all flags of a failed training can be read, and
 // the driver units always walk toward the selected preset, so a preset change in idle is loaded.
-// In cold training a duty search that ends on a rail steps the corrector's offset bank one code
-// toward the balance and searches again, until a search ends off the rails or the bank runs out.
+// In cold training a duty search that ends within three codes of a rail steps the corrector's
+// offset bank one code toward the balance and searches again, at most four times, until a search
+// ends clear of the rails or the bank runs out. The duty loop then tracks as usual.
 
 module dewtap_sequencer #(
   parameter int PRESET_TIMEOUT_CYCLES = 64
@@ -32,7 +33,7 @@ module dewtap_sequencer #(
   output logic [2:0] seg_pre,
   output logic [5:0] seg_main,
   output logic [3:0] seg_post,
-  output logic [2:0] dcc_bank,
+  output logic [3:0] dcc_bank,
   output logic       preset_timed_out,
   output logic [3:0] state,
   output logic       ready,
@@ -51,7 +52,9 @@ module dewtap_sequencer #(
   } step_t;
 
   localparam int TIMER_WIDTH = $clog2(PRESET_TIMEOUT_CYCLES);
-  localparam logic [2:0] BANK_RESET = 3'd4;
+  localparam logic [3:0] BANK_RESET    = 4'd4;
+  localparam logic [3:0] BANK_LAST     = 4'd15;
+  localparam logic [2:0] RESEARCH_LAST = 3'd4;
   localparam logic [TIMER_WIDTH-1:0] TIMER_LAST = TIMER_WIDTH'(PRESET_TIMEOUT_CYCLES - 1);
 
   step_t                  step;
@@ -64,6 +67,7 @@ module dewtap_sequencer #(
   logic                   give_pre, give_main, give_post;
   logic                   take_pre, take_main, take_post;
   logic                   bank_down, bank_up;
+  logic [2:0]             researches;    // bank steps in this cold training
 
   assign state    = step;
   // The rail flags are status. A phase whose balance lies beyond a rail never reverses and
@@ -71,10 +75,12 @@ module dewtap_sequencer #(
   assign ready    = step == RUN && !loop_timed_out && !preset_timed_out;
   assign training = step == PRESET || step == TRIM || step == DLL || step == DCC;
 
-  // A search that ends at full scale leaves the balance above the fine range, and a lower bank
-  // code moves the balance down. One that ends at zero asks for a higher bank code.
-  assign bank_down = dcc_search_high && !dcc_search_low && dcc_bank != 3'd0;
-  assign bank_up   = dcc_search_low && !dcc_search_high && dcc_bank != 3'd7;
+  // A search that ends near full scale leaves the balance near or above the top of the fine
+  // range, and a lower bank code moves the balance down. One that ends near zero asks for a
+  // higher bank code. After four steps the loop tracks from wherever its last search ended.
+  assign bank_down = dcc_search_high && !dcc_search_low && dcc_bank != '0 && researches != RESEARCH_LAST;
+  assign bank_up   = dcc_search_low && !dcc_search_high && dcc_bank != BANK_LAST
+                     && researches != RESEARCH_LAST;
 
   // step order
   always_comb begin
@@ -146,6 +152,7 @@ module dewtap_sequencer #(
       cmp_sel          <= 1'b0;
       idle             <= 1'b0;
       dcc_bank         <= BANK_RESET;
+      researches       <= '0;
     end else begin
       step       <= step_next;
       trim_start <= trim_launch;
@@ -164,10 +171,15 @@ module dewtap_sequencer #(
         if (!loaded && timer == TIMER_LAST) preset_timed_out <= 1'b1;
       end
 
-      // bank from the middle at each cold duty search, then a step for each search again
-      if (dcc_launch && step == DLL && cold)           dcc_bank <= BANK_RESET;
-      else if (dcc_launch && step == DCC && bank_down) dcc_bank <= dcc_bank - 1'b1;
-      else if (dcc_launch && step == DCC && bank_up)   dcc_bank <= dcc_bank + 1'b1;
+      // bank from its reset code at each cold duty search, then a step for each search again
+      if (dcc_launch && step == DLL && cold) begin
+        dcc_bank   <= BANK_RESET;
+        researches <= '0;
+      end else if (dcc_launch && step == DCC) begin
+        researches <= researches + 1'b1;
+        if (bank_down)    dcc_bank <= dcc_bank - 1'b1;
+        else if (bank_up) dcc_bank <= dcc_bank + 1'b1;
+      end
 
       if (step == IDLE && step_next == DLL) cold <= 1'b0;
       if (step == DCC && step_next == RUN)  trained <= 1'b1;

@@ -21,7 +21,7 @@ module dewtap_ctrl_smoke;
   logic        dll_half;
   logic [4:0]  dcc_code;
   logic        dcc_half;
-  logic [2:0]  dcc_bank;
+  logic [3:0]  dcc_bank;
   logic [2:0]  seg_pre;
   logic [5:0]  seg_main;
   logic [3:0]  seg_post;
@@ -35,7 +35,7 @@ module dewtap_ctrl_smoke;
   always #2 clk250 = ~clk250;
 
   // plant: balances and path offsets in codes, comparator offset and trim step in mV, 1 mV a code;
-  // the duty balance is given at bank code 4 and moves one code for each bank code
+  // the duty balance is given at bank code 4 and moves six codes for each bank code
   real dll_balance  = 30.3;
   real dll_path     = 0.8;
   real dcc_balance  = 20.7;
@@ -51,7 +51,7 @@ module dewtap_ctrl_smoke;
     real code, balance, path, sign;
     if (cmp_zero) return trimmed_offset();
     code    = cmp_sel ? dcc_code + 0.5 * dcc_half : dll_code + 0.5 * dll_half;
-    balance = cmp_sel ? dcc_balance + (int'(dcc_bank) - 4) : dll_balance;
+    balance = cmp_sel ? dcc_balance + 6.0 * (int'(dcc_bank) - 4) : dll_balance;
     path    = cmp_sel ? dcc_path : dll_path;
     sign    = chop ? -1.0 : 1.0;
     return sign * (balance - code) + path + trimmed_offset();
@@ -185,9 +185,11 @@ module dewtap_ctrl_smoke;
     // reset
     rst_n = 1'b0;
     #50;
-    if ($isunknown({word_clk, reg_rdata, ser_data, cmp_clk, cmp_sel, cmp_zero, chop, cmp_trim,
-                    cmp_trim_half, dll_code, dll_half, dcc_code, dcc_half, dcc_bank, seg_pre, seg_main,
-                    seg_post, ready, idle, flags})) begin
+    // Icarus's $isunknown misreads some concatenations wider than 32 bits, so the outputs are
+    // checked through their XOR, which is x whenever any bit is x or z.
+    if ((^{word_clk, reg_rdata, ser_data, cmp_clk, cmp_sel, cmp_zero, chop, cmp_trim,
+           cmp_trim_half, dll_code, dll_half, dcc_code, dcc_half, dcc_bank, seg_pre, seg_main,
+           seg_post, ready, idle, flags}) === 1'bx) begin
       $display("FAIL an output is unknown in reset");
       failures++;
     end else
@@ -274,14 +276,14 @@ module dewtap_ctrl_smoke;
     wait_trained(5000, cold_time);
     $display("training with the bank %0.3f us, bank %0d, flags %b", cold_time / 1000.0, dcc_bank,
              flags);
-    if (!ready || dcc_bank != 1 || flags[2]) begin
+    if (!ready || dcc_bank != 3 || flags[2]) begin
       $display("FAIL bank: ready %b, bank %0d, flags %b", ready, dcc_bank, flags);
       failures++;
     end
-    expect_close("dcc held with the bank", dcc_code + 0.5 * dcc_half, dcc_balance - 3.0, 0.5);
+    expect_close("dcc held with the bank", dcc_code + 0.5 * dcc_half, dcc_balance - 6.0, 0.5);
 
     // duty balance beyond the bank's reach
-    dcc_balance = 36.0;
+    dcc_balance = 58.0;
     write_reg(4'h0, 8'h21);
     wait_trained(5000, fail_time);
     $display("failing training %0.3f us, bank %0d, flags %b", fail_time / 1000.0, dcc_bank, flags);
