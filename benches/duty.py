@@ -288,6 +288,29 @@ def bank_of(result):
     return getattr(result, "dcc_bank", duty_loop.BANK_RESET)
 
 
+def fine_range(sweep):
+    """Centre of the fine range at the bank's reset code against the 450 ps input, and its span.
+
+    The centre is the mid code 15 + 1/2, halfway between codes 15 and 16, and a positive centre is
+    a longer high time than the input's.
+    """
+    highs = dict(zip(sweep["codes"], sweep["high"]))
+    for code in (0, 15, 16, 31):
+        if code not in highs:
+            raise BenchError(f"the corrector sweep holds no code {code}")
+    return (highs[15] + highs[16]) / 2 - duty_loop.CLOCK_HIGH, highs[31] - highs[0]
+
+
+def bank_reach(sweep):
+    """High time that the bank adds at its lowest code, and takes away at its highest code swept,
+    against its reset code, at the sweep's bank code."""
+    highs = sweep["bank_highs"]
+    reset = duty_loop.BANK_RESET
+    if reset not in highs or min(highs) >= reset or max(highs) <= reset:
+        raise BenchError(f"the bank sweep {sorted(highs)} does not straddle the reset code {reset}")
+    return {"longer": highs[min(highs)] - highs[reset], "shorter": highs[reset] - highs[max(highs)]}
+
+
 def untrained(result):
     """Why a training holds no trained code (not ready, or a time-out flag), or None once it has one."""
     timeouts = [name for name in result.flag_names() if name.endswith("timeout")]
@@ -324,9 +347,18 @@ def figures(sweep, duty, wrong, trained, pad, held_errors=None, trained_55=None)
             found.append(("ui_mismatch_55_ps", f"{abs(pad['held_55']['even_odd']) * 1e12:.2f}"))
     found += [("dcc_step_max_ps", f"{sweep['step_max'] * 1e12:.3f}"),
               ("dcc_range_ps", f"{sweep['range'] * 1e12:.2f}")]
+    centre, span = fine_range(sweep)
+    found += [("dcc_fine_centre_ps", f"{centre * 1e12:.2f}"), ("dcc_fine_span_ps", f"{span * 1e12:.2f}")]
     if not lost:
         found.append(("dcc_bank", f"{bank_of(trained)}"))
+    reach = bank_reach(sweep)
     found += [("dcc_bank_step_codes", f"{sweep['bank_step']:.3f}"),
+              ("dcc_bank_step_min_codes", f"{min(codes for _, _, codes in sweep['bank_steps']):.3f}"),
+              ("dcc_bank_step_max_codes", f"{max(codes for _, _, codes in sweep['bank_steps']):.3f}"),
+              ("dcc_bank_reach_longer_ps", f"{reach['longer'] * 1e12:.2f}"),
+              ("dcc_bank_reach_shorter_ps", f"{reach['shorter'] * 1e12:.2f}"),
+              ("dcc_bank_reach_longer_codes", f"{reach['longer'] / (sweep['range'] / 31):.2f}"),
+              ("dcc_bank_reach_shorter_codes", f"{reach['shorter'] / (sweep['range'] / 31):.2f}"),
               ("duty_settle_ns", f"{duty.settle_ns:.2f}"),
               ("polarity_errors", f"{wrong}")]
     if not lost:
@@ -412,7 +444,8 @@ def main():
           f"{[ps(h) for h in sweep['high']]} ps from a 450 ps input, at bank {duty_loop.BANK_RESET}")
     print(f"duty: at code {duty_loop.BANK_CODE}, bank codes {sorted(sweep['bank_highs'])} give "
           f"{[ps(sweep['bank_highs'][b]) for b in sorted(sweep['bank_highs'])]} ps, "
-          f"{ps(sweep['bank_shift'])} ps a bank step")
+          f"{ps(sweep['bank_shift'])} ps a bank step on average, in fine steps "
+          f"{[(low, high, round(codes, 3)) for low, high, codes in sweep['bank_steps']]} between the codes swept")
     print(f"duty: measured steps {[(code, ps(step)) for code, step in sweep['steps']]} ps, "
           f"the smallest {sweep['step_min'] * 1e12:.2f} ps")
     print(f"duty: comparator input at codes {list(duty_result['codes'])}: "

@@ -20,9 +20,10 @@ from dewtap import measure  # noqa: E402
 from dewtap.loops import Loop, interpolate  # noqa: E402
 
 BITS = 5
-# offset bank of the corrector's held edge, reset to the middle of its 21 to 28 units
-BANK_BITS = 3
+# offset bank of the corrector's held edge, 1 + 6 x code units up to code 8, reset to code 4
+BANK_BITS = 4
 BANK_RESET = 4
+BANK_GROUPS = 8
 PERIOD = 1e-9
 EDGE = 50e-12
 
@@ -41,11 +42,12 @@ DECISION_AT = 2e-9
 # flop's clock to output) after an edge of the phase-aligned bench clocks.
 STROBE_PHASE = 0.4e-9
 
-# corrector sweep, the steps at both ends and across the middle, and the bank either side of its
-# reset code at one fine code
+# corrector sweep, the steps at both ends and across the middle, and the bank at one fine code
+# over the four codes either side of its reset that training can reach, with the carries into
+# bank2 (code 3 to 4) and bank3 (code 7 to 8) measured on their own
 SWEEP_CODES = (0, 1, 15, 16, 30, 31)
 BANK_CODE = 16
-BANK_SWEEP = (BANK_RESET + 1,)
+BANK_SWEEP = (BANK_RESET - 4, BANK_RESET - 1, BANK_RESET + 1, BANK_RESET + 3, BANK_RESET + 4)
 SWEEP_STOP = 2.8e-9
 SWEEP_READ = 1.3e-9
 SWEEP_STEP = 5e-12
@@ -138,8 +140,8 @@ def clock_path_lines(data=("vdd", "0"), bank=BANK_RESET, first_bank=BANK_RESET, 
     """Corrector, CML clock buffer and the CML mux that the clock drives in the lane."""
     return ["* corrector, CML clock buffer and the mux it clocks",
             *bank_lines(bank, first_bank),
-            "xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half dcc_bank0 dcc_bank1 dcc_bank2 vtune ib_dcc ck1g "
-            "vdd 0 dcc",
+            "xdcc clk1g dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half dcc_bank0 dcc_bank1 dcc_bank2 dcc_bank3 vtune ib_dcc "
+            "ck1g vdd 0 dcc",
             "cw_ck1g ck1g 0 10f",
             "xclk ck1g ck1gp ck1gn ib_clk vdd 0 clk_cml",
             "* wire of dewtap_tx, beside the one inside dewtap_loops",
@@ -253,8 +255,9 @@ def unit_wells(code, half, bank):
     """(node, cell, switched on) of every unit well of the corrector at a code, half bit and bank."""
     wells = [(f"xdcc.xunit{j}.well", "fall", j <= code) for j in range(1, 2 ** BITS)]
     wells.append(("xdcc.xunit_half.well", "fall", bool(half)))
+    wells.append(("xdcc.xunit_dummy.well", "fall", False))
     wells.append(("xdcc.xheld_on.well", "rise", True))
-    wells += [(f"xdcc.xbank{k}.well", "rise", bool(bank >> k & 1)) for k in range(BANK_BITS)]
+    wells += [(f"xdcc.xgroup{k}.well", "rise", k <= bank) for k in range(1, BANK_GROUPS + 1)]
     wells.append(("xdcc.xheld_half.well", "rise", False))
     return wells
 
@@ -525,12 +528,16 @@ def corrector_sweep(header, netlist, work_dir, dll_code, dll_half, codes=SWEEP_C
         raise ValueError("the sweep must hold codes 0 and 31 for the range")
     full = highs[codes.index(31)] - highs[codes.index(0)]
     shift = bank_shift(bank_highs, min(bank_highs), max(bank_highs))
+    fine = full / 31
+    banks_measured = sorted(bank_highs)
+    bank_steps = [(low, high, bank_shift(bank_highs, low, high) / fine)
+                  for low, high in zip(banks_measured, banks_measured[1:])]
     return {"codes": codes, "high": highs, "steps": step_list,
             "step_max": max(step for _, step in step_list),
             "step_min": min(step for _, step in step_list),
             "range": full, "clocks": clocks, "bank_highs": bank_highs, "bank_shift": shift, "wells": wells,
             "clock_highs": clock_highs,
-            "bank_step": shift / (full / 31), "capture_phase": phase,
+            "bank_step": shift / fine, "bank_steps": bank_steps, "capture_phase": phase,
             "drives": {code: clock_drive(clocks[code]) for code in CODES},
             "vdd": 2 * levels[0], "cpu": cpu}
 

@@ -48,7 +48,7 @@ def bus(name, width, value):
 def code_pins(units, dll_code, dcc_code, dll_half=0, dcc_half=0, trim=0, trim_half=0, dcc_bank=4):
     """Static pins of the lane at its held codes; the comparator is idle while data runs."""
     pre, main, post = PRESETS[units] if isinstance(units, str) else units
-    return (bus("dll", 6, dll_code) + bus("dcc", 5, dcc_code) + bus("dcc_bank", 3, dcc_bank)
+    return (bus("dll", 6, dll_code) + bus("dcc", 5, dcc_code) + bus("dcc_bank", pulses.BANK_BITS, dcc_bank)
             + bus("pre", 3, pre)
             + bus("main", 6, main) + bus("post", 4, post)
             + [("dll_half", dll_half), ("dcc_half", dcc_half), ("chop", 0), ("cmp_sel", 0),
@@ -173,7 +173,7 @@ def deck(header, netlist, top, channel, groups, pins, t_stop):
     ports = pulses.subckt_ports(text, "dewtap_tx")
     static = [(pin, value) for pin, value in pins if pin in ports]
     lost = [pin for pin, value in pins if value and pin not in ports and pin.endswith("_half")]
-    reset_bank = dict(bus("dcc_bank", 3, 4))
+    reset_bank = dict(bus("dcc_bank", pulses.BANK_BITS, 4))
     lost += [pin for pin, value in pins
              if pin in reset_bank and pin not in ports and value != reset_bank[pin]]
     if lost:

@@ -21,6 +21,7 @@ UI = model.UI
 TAPS = ("pre", "main", "post")
 LINE_TAPS = {"pre": "t0", "main": "t2", "post": "t4"}
 SEGMENT_BITS = {"pre": 3, "main": 6, "post": 4}
+BANK_BITS = 4
 DRIVER_UNITS = 32
 
 # A tap that the preset leaves at zero units is measured with as many as the channel preset
@@ -390,8 +391,8 @@ def converter_stages(cell):
     path, its units and its bias filter besides its own pair.
     """
     inner = f"xdcc.x{cell}"
-    units = {"rise": ["xheld_on", "xbank0", "xbank1", "xbank2", "xheld_half"],
-             "fall": [f"xunit{k}" for k in range(1, 32)] + ["xunit_half"]}[cell]
+    units = {"rise": ["xheld_on"] + [f"xgroup{k}" for k in range(1, 9)] + ["xheld_half"],
+             "fall": [f"xunit{k}" for k in range(1, 32)] + ["xunit_half", "xunit_dummy"]}[cell]
     ramp = [f"{inner}.{device}" for device in ("xsm", "xsd", "xtail", "xreset", "xrc1", "xrc2",
                                                "xrc3", "xrr", "xrd", "xmid1", "xmid2", "xsr",
                                                "xtr")]
@@ -667,8 +668,8 @@ def corrector(text, codes):
     nets.update({f"code{k}": f"dcc{k}" for k in range(5)})
     ports = subckt_ports(text, "dcc")
     if "bank0" in ports:
-        pins += bits("dcc_bank", 3, codes.dcc_bank)
-        nets.update({f"bank{k}": f"dcc_bank{k}" for k in range(3)})
+        pins += bits("dcc_bank", BANK_BITS, codes.dcc_bank)
+        nets.update({f"bank{k}": f"dcc_bank{k}" for k in range(BANK_BITS)})
     elif codes.dcc_bank != 4:
         raise BenchError("the corrector has no bank pins for the held bank code")
     for optional in ("half", "vtune", "ibias"):
@@ -1140,7 +1141,7 @@ def clock_jitter(stages, noise, levels, t, waves, first):
 def clock_nodesets(text, vtune):
     """Tuning node and every varactor well of the clock deck at the DAC's output."""
     instances = [("xdcc", ["clk1g", "dcc0", "dcc1", "dcc2", "dcc3", "dcc4", "dcc_half",
-                           "dcc_bank0", "dcc_bank1", "dcc_bank2", "vtune", "ib_dcc", "ck1g",
+                           "dcc_bank0", "dcc_bank1", "dcc_bank2", "dcc_bank3", "vtune", "ib_dcc", "ck1g",
                            "vdd", "0"], "dcc"),
                  (CORE, [core_nets(CLOCK_LINE_NETS)[port] for port in core_deck.PORTS],
                   core_deck.CELL)]

@@ -7,9 +7,9 @@ import numpy as np
 TRIM_LOW = -16
 TRIM_HIGH = 15
 
-# the corrector's offset bank starts at its middle code
+# the corrector's offset bank, four bits, reset four codes above its lowest
 BANK_RESET = 4
-BANK_HIGH = 7
+BANK_HIGH = 15
 
 
 def _finite_array(values, name):

@@ -50,7 +50,7 @@ STATUS_IDLE = 1 << 1
 STATUS_TRAINING = 1 << 2
 STATUS_REFUSED = 1 << 3
 STATUS_BANK_SHIFT = 4
-STATUS_BANK = 0x7 << STATUS_BANK_SHIFT
+STATUS_BANK = 0xF << STATUS_BANK_SHIFT
 
 FLAG_NAMES = ("dll_timeout", "dll_rail", "dcc_timeout", "dcc_rail", "preset_timeout", "trim_rail")
 

@@ -365,11 +365,12 @@ def test_well_coupling_of_a_known_share():
 
 def test_unit_wells_follow_the_code_and_bank():
     wells = dict((node, (cell, on)) for node, cell, on in duty_loop.unit_wells(27, 1, 4))
-    assert len(wells) == 31 + 1 + 1 + 3 + 1
+    assert len(wells) == 31 + 1 + 1 + 1 + 8 + 1
     assert wells["xdcc.xunit27.well"] == ("fall", True)
     assert wells["xdcc.xunit28.well"] == ("fall", False)
     assert wells["xdcc.xunit_half.well"] == ("fall", True)
-    assert [wells[f"xdcc.xbank{k}.well"][1] for k in range(3)] == [False, False, True]
+    assert [wells[f"xdcc.xgroup{k}.well"][1] for k in range(1, 9)] == [True] * 4 + [False] * 4
+    assert wells["xdcc.xunit_dummy.well"] == ("fall", False)
     assert wells["xdcc.xheld_half.well"] == ("rise", False)
 
 
@@ -380,7 +381,7 @@ def test_wells_start_at_vtune_plus_their_share_of_the_drop():
     assert float(lines["alterparam xunit8_ic"]) == pytest.approx(1.4 + 0.2 * -0.18)
     assert float(lines["alterparam xunit9_ic"]) == pytest.approx(1.4 + 0.6 * -0.18)
     assert float(lines["alterparam xheld_on_ic"]) == pytest.approx(1.4 + 0.2 * 0.18)
-    assert float(lines["alterparam xbank0_ic"]) == pytest.approx(1.4 + 0.6 * 0.18)
+    assert float(lines["alterparam xgroup5_ic"]) == pytest.approx(1.4 + 0.6 * 0.18)
     assert duty_loop.well_alters(None, 8, 0, 4) == []
 
 

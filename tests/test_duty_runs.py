@@ -126,7 +126,10 @@ def reading(even_odd, distortion=1e-12):
     return {"even_odd": even_odd, "distortion": distortion}
 
 
-SWEEP = {"step_max": 3.905e-12, "range": 116.65e-12, "bank_step": 0.994}
+SWEEP = {"step_max": 3.905e-12, "range": 116.65e-12, "bank_step": 6.1,
+         "codes": (0, 1, 15, 16, 30, 31), "high": [400e-12, 403e-12, 455e-12, 459e-12, 512e-12, 516.65e-12],
+         "bank_highs": {0: 545e-12, 3: 479e-12, 4: 457e-12, 5: 435e-12, 7: 392e-12, 8: 370e-12},
+         "bank_steps": [(0, 3, 5.9), (3, 4, 5.8), (4, 5, 6.2), (5, 7, 6.0), (7, 8, 6.4)]}
 PAD = {"mid": reading(-94.1e-12), "held": reading(-4.2e-12, 0.19e-12), "held_p2": reading(3.11e-12),
        "held_55": reading(4.92e-12)}
 LOOP = Loop.chopped(codes=[0.0, 31.0], signal=[0.02, -0.02], path_v=0.0, settle_ns=23.5)
@@ -143,6 +146,29 @@ def test_figures_of_a_trained_lane():
     assert found["ui_mismatch_55_ps"] == "4.92"
     assert found["dcc_bank"] == "3" and found["held_code_errors"] == "0"
     assert found["training_ready"] == "1" and found["training_flags"] == "0"
+    # mid code at 457 ps against the 450 ps input, codes 0 to 31 spanning 116.65 ps
+    assert found["dcc_fine_centre_ps"] == "7.00" and found["dcc_fine_span_ps"] == "116.65"
+    assert found["dcc_bank_step_min_codes"] == "5.800" and found["dcc_bank_step_max_codes"] == "6.400"
+    assert found["dcc_bank_reach_longer_ps"] == "88.00" and found["dcc_bank_reach_shorter_ps"] == "87.00"
+    assert found["dcc_bank_reach_longer_codes"] == f"{88 / (116.65 / 31):.2f}"
+
+
+def test_fine_range_is_signed_against_the_input():
+    short = dict(SWEEP, high=[390e-12, 393e-12, 440e-12, 444e-12, 500e-12, 504e-12])
+    centre, span = duty.fine_range(short)
+    assert centre == pytest.approx(-8e-12) and span == pytest.approx(114e-12)
+    with pytest.raises(duty.BenchError):
+        duty.fine_range(dict(SWEEP, codes=(0, 1, 14, 16, 30, 31)))
+
+
+def test_bank_reach_on_either_side_of_the_reset_code():
+    reach = duty.bank_reach(SWEEP)
+    assert reach["longer"] == pytest.approx(88e-12) and reach["shorter"] == pytest.approx(87e-12)
+    # a sweep on one side of the reset code, or without it, has no reach on the other
+    with pytest.raises(duty.BenchError):
+        duty.bank_reach(dict(SWEEP, bank_highs={4: 457e-12, 5: 435e-12, 8: 370e-12}))
+    with pytest.raises(duty.BenchError):
+        duty.bank_reach(dict(SWEEP, bank_highs={0: 545e-12, 8: 370e-12}))
 
 
 @pytest.mark.parametrize("ready, flags", [(False, ("dcc_timeout", "dcc_rail")), (True, ("dcc_timeout",)),
@@ -211,11 +237,12 @@ def test_plant_free_runs_share_one_parse_and_record_the_clock():
     record = next(line for line in lines if line.startswith("wrdata")).split()[2:]
     assert record[:5] == duty_loop.WELL_COLUMNS.split()
     assert record[5:] == duty_loop.CLOCK_COLUMNS.split()
-    # the bank run follows code 31 on altered code and bank lines, bank 5 being 101
+    # the bank run follows code 31 on altered code and bank lines, bank 5 being 0101
     bank_run = next(k for k, line in enumerate(lines) if line.startswith("wrdata well31_bank5.txt"))
     before = next(k for k in range(bank_run - 1, 0, -1) if lines[k].startswith("wrdata"))
     alters = [line for line in lines[before:bank_run] if line.startswith("alter ")]
-    assert alters[-3:] == ["alter vdcc_bank0 dc = $&supply", "alter vdcc_bank1 dc = 0", "alter vdcc_bank2 dc = $&supply"]
+    assert alters[-4:] == ["alter vdcc_bank0 dc = $&supply", "alter vdcc_bank1 dc = 0", "alter vdcc_bank2 dc = $&supply",
+                           "alter vdcc_bank3 dc = 0"]
 
 
 def test_plant_settled_run_keeps_the_sweep_step():

@@ -171,7 +171,7 @@ def test_the_held_bank_reaches_the_codes(lane, loop_benches, tmp_path):
     assert codes.dcc_bank == 6
     pins = dict(lane.code_pins(codes.units, codes.dll_code, codes.dcc_code,
                                dcc_bank=codes.dcc_bank))
-    assert [pins[f"dcc_bank{k}"] for k in range(3)] == [0, 1, 1]
+    assert [pins[f"dcc_bank{k}"] for k in range(4)] == [0, 1, 1, 0]
 
 
 def test_training_with_a_flag_fails(lane, loop_benches, tmp_path):

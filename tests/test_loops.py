@@ -124,11 +124,11 @@ def test_a_higher_bank_code_moves_the_balance_up():
     assert loop.v(20.0, 1, bank=6) == pytest.approx(-GAIN * 2.2)
 
 
-def test_bank_outside_three_bits_raises():
+def test_bank_outside_four_bits_raises():
     loop = linear_loop(16.0)
     loop.v(16.0, 0, bank=0)
-    loop.v(16.0, 0, bank=7)
-    for bank in (-1, 8, 2.5, True):
+    loop.v(16.0, 0, bank=15)
+    for bank in (-1, 16, 2.5, True):
         with pytest.raises(ValueError):
             loop.v(16.0, 0, bank=bank)
 
@@ -141,7 +141,7 @@ def test_bank_moves_the_duty_loop_alone():
     assert plant.filtered(1000.0, "dcc") == pytest.approx(GAIN * 2.0)
     assert plant.applied == (30.0, 16.0, 0, 6)
     with pytest.raises(ValueError):
-        plant.apply(1100.0, 30.0, 16.0, 0, dcc_bank=8)
+        plant.apply(1100.0, 30.0, 16.0, 0, dcc_bank=16)
 
 
 # settling

@@ -99,12 +99,14 @@ def test_training_without_ready_is_watched(tmp_path):
 
 
 def test_bank_brings_the_duty_balance_back(tmp_path):
+    # one code a bank step, so the searches end at 31 or 29 at banks 4 to 1 and the fourth
+    # re-search leaves the balance at 29.4, which the loop tracks
     result = train(plant(dcc_balance=33.4), tmp_path, idle_return=False)
     assert result.ready
-    assert result.dcc_bank == 1
-    assert result.cold["dcc_bank"] == 1
-    assert abs(result.dcc_applied - 30.4) <= 0.5
-    assert result.flag_names() == ["dcc_rail"]
+    assert result.dcc_bank == 0
+    assert result.cold["dcc_bank"] == 0
+    assert abs(result.dcc_applied - 29.4) <= 0.5
+    assert result.flag_names() == []
     assert result.cold["register_mismatches"] == []
     assert 0 < result.training_us < 20
 

@@ -61,7 +61,7 @@ def main():
             sys.exit(__doc__)
         bank = int(arguments[at + 1])
         del arguments[at:at + 2]
-    if len(arguments) not in (3, 4) or not 0 <= bank < 8:
+    if len(arguments) not in (3, 4) or not 0 <= bank < 16:
         sys.exit(__doc__)
     run = pathlib.Path(arguments[0]).resolve()
     dll, dcc = float(arguments[1]), float(arguments[2])
