@@ -24,6 +24,8 @@ BITS = 5
 BANK_BITS = 4
 BANK_RESET = 4
 BANK_GROUPS = 8
+# units on the rising ramp at bank codes 0 to 8
+BANK_UNITS = (1, 7, 13, 19, 25, 32, 39, 46, 54)
 PERIOD = 1e-9
 EDGE = 50e-12
 
@@ -250,6 +252,11 @@ def run(work_dir, name, text, outputs):
 WELL_CODES = (0, 31)
 WELL_READ = (SWEEP_STOP - PERIOD, SWEEP_STOP)
 
+# The rising ramp's drop follows the units that the bank turns on. Started from its drop at the
+# reset code, the corrector drifted by 4 ps over a pad run at bank 3 and by 8 ps at bank 5, so the
+# well runs also take the bank's two ends at code 0.
+WELL_BANKS = (BANK_RESET - 4, BANK_RESET + 4)
+
 
 def unit_wells(code, half, bank):
     """(node, cell, switched on) of every unit well of the corrector at a code, half bit and bank."""
@@ -275,7 +282,7 @@ def well_starts(wells, code, half, bank):
     """(parameter, start) of every well settled at this code, half bit and bank."""
     starts = []
     for node, cell, on in unit_wells(code, half, bank):
-        drop = ramp_drop(wells, cell, code + half / 2)
+        drop = ramp_drop(wells, cell, code + half / 2, bank)
         starts.append((node.split(".")[1], f"{wells['vtune'] + wells['share'][on] * drop:.6f}"))
     return starts
 
@@ -287,10 +294,23 @@ def well_alters(wells, code, half, bank):
     return [f"alterparam {name}_ic = {start}" for name, start in well_starts(wells, code, half, bank)]
 
 
-def ramp_drop(wells, cell, code):
-    """Mean of a ramp over a period below its operating point, the fall cell's along its code."""
+def bank_units(bank):
+    """Units on the rising ramp at a bank code; codes above 8 hold code 8."""
+    if isinstance(bank, bool) or int(bank) != bank or not 0 <= bank < 2 ** BANK_BITS:
+        raise ValueError(f"bank must be an integer from 0 to {2 ** BANK_BITS - 1}, got {bank!r}")
+    return BANK_UNITS[min(int(bank), len(BANK_UNITS) - 1)]
+
+
+def ramp_drop(wells, cell, code, bank=BANK_RESET):
+    """Mean of a ramp over a period below its operating point, the fall cell's along its code and
+    the rise cell's along the units its bank code turns on."""
     if cell == "rise":
-        return wells["rise_drop"]
+        drops = wells.get("rise_drops")
+        if not drops:
+            return wells["rise_drop"]
+        banks = sorted(drops)
+        units = np.array([bank_units(b) for b in banks], dtype=float)
+        return interpolate(float(bank_units(bank)), units, np.array([drops[b] for b in banks]))
     return interpolate(code, np.array(wells["codes"], dtype=float), np.array(wells["fall_drop"]))
 
 
@@ -302,13 +322,22 @@ def coupling(well, ramp):
     return float(np.dot(well - np.mean(well), ramp) / np.dot(ramp, ramp))
 
 
-def read_wells(work_dir, codes=WELL_CODES):
+def read_wells(work_dir, codes=WELL_CODES, banks=()):
     """Well coupling of a switched-on and a switched-off unit and each ramp's mean drop, from the well runs.
 
-    Unit 31 is switched off at code 0 and unit 1 is switched on at code 31.
+    Unit 31 is switched off at code 0 and unit 1 is switched on at code 31. The runs at code 0 and
+    each of banks give the rising ramp's drop at those bank codes beside the reset code's.
     """
     fall_drop, rise_drop, share = [], [], {}
     vtune = None
+    rise_drops = {}
+    for bank in banks:
+        path = pathlib.Path(work_dir) / well_name(0, bank)
+        t, _ = measure.read_wave(path, 1)
+        rise = measure.read_wave(path, 2)[1]
+        if np.count_nonzero((t >= WELL_READ[0]) & (t <= WELL_READ[1])) < 10:
+            raise BenchError(f"the well run at bank {bank} holds too few points in its last period")
+        rise_drops[bank] = float(rise[0] - dll_loop.window_mean(t, rise, WELL_READ[1], PERIOD))
     for code in codes:
         path = pathlib.Path(work_dir) / f"well{code}.txt"
         t, fall = measure.read_wave(path, 1)
@@ -328,8 +357,11 @@ def read_wells(work_dir, codes=WELL_CODES):
     for on, value in share.items():
         if not 0 < value < 1:
             raise BenchError(f"a switched-{'on' if on else 'off'} unit's well follows {value:.3g} of its ramp")
-    return {"codes": tuple(codes), "fall_drop": fall_drop, "rise_drop": float(np.mean(rise_drop)),
-            "share": share, "vtune": vtune}
+    wells = {"codes": tuple(codes), "fall_drop": fall_drop, "rise_drop": float(np.mean(rise_drop)),
+             "share": share, "vtune": vtune}
+    if rise_drops:
+        wells["rise_drops"] = {**rise_drops, BANK_RESET: wells["rise_drop"]}
+    return wells
 
 
 # corrector sweep
@@ -494,10 +526,11 @@ def corrector_sweep(header, netlist, work_dir, dll_code, dll_half, codes=SWEEP_C
         code_bits(code)
     if bank_code not in codes:
         raise ValueError(f"the bank is swept at code {bank_code}, which the sweep does not hold")
-    cpu = run(work_dir, "well", sweep_deck(header, netlist, dll_code, dll_half,
-                                           [(code, BANK_RESET, CLOCK_HIGH) for code in WELL_CODES]),
-              [well_name(code) for code in WELL_CODES])
-    wells = read_wells(work_dir)
+    well_runs = ([(code, BANK_RESET, CLOCK_HIGH) for code in WELL_CODES]
+                 + [(0, bank, CLOCK_HIGH) for bank in WELL_BANKS])
+    cpu = run(work_dir, "well", sweep_deck(header, netlist, dll_code, dll_half, well_runs),
+              [well_name(*well) for well in well_runs])
+    wells = read_wells(work_dir, banks=WELL_BANKS)
     runs = ([(code, BANK_RESET, CLOCK_HIGH) for code in codes] + [(bank_code, bank, CLOCK_HIGH) for bank in banks]
             + [(code, BANK_RESET, high) for code, high in clock_runs])
     cpu += run(work_dir, "sweep", sweep_deck(header, netlist, dll_code, dll_half, runs, wells),

@@ -408,6 +408,31 @@ def test_read_wells_takes_each_share_from_its_own_code(tmp_path):
     assert wells["vtune"] == pytest.approx(1.25)
 
 
+def test_rise_drop_follows_the_units_of_the_bank(tmp_path):
+    write_well_run(tmp_path / "well0.txt", share_on=0.9, share_off=0.55)
+    write_well_run(tmp_path / "well31.txt", share_on=0.18, share_off=0.9)
+    write_well_run(tmp_path / "well0_bank0.txt", share_on=0.9, share_off=0.55, rise_top=1.70)
+    write_well_run(tmp_path / "well0_bank8.txt", share_on=0.9, share_off=0.55, rise_top=1.90)
+    wells = duty_loop.read_wells(tmp_path, banks=(0, 8))
+    reset = wells["rise_drop"]
+    # each run's drop is taken against its own start, so the three agree here
+    assert wells["rise_drops"] == {0: pytest.approx(reset, rel=1e-3), 4: reset, 8: pytest.approx(reset, rel=1e-3)}
+    # unequal drops, read along the units on: 1, 25 and 54 at codes 0, 4 and 8
+    wells["rise_drops"] = {0: 0.10, 4: 0.20, 8: 0.30}
+    assert duty_loop.ramp_drop(wells, "rise", 16, 4) == pytest.approx(0.20)
+    assert duty_loop.ramp_drop(wells, "rise", 16, 2) == pytest.approx(0.10 + 0.10 * 12 / 24)
+    assert duty_loop.ramp_drop(wells, "rise", 16, 6) == pytest.approx(0.20 + 0.10 * 14 / 29)
+    assert duty_loop.ramp_drop(wells, "rise", 16, 15) == pytest.approx(0.30)
+    with pytest.raises(ValueError):
+        duty_loop.ramp_drop(wells, "rise", 16, 16)
+    # without the bank runs every bank code starts from the reset code's drop
+    del wells["rise_drops"]
+    assert duty_loop.ramp_drop(wells, "rise", 16, 8) == pytest.approx(reset)
+    # a bank run that is missing fails
+    with pytest.raises(ValueError):
+        duty_loop.read_wells(tmp_path, banks=(0, 7))
+
+
 def test_read_wells_need_both_end_codes(tmp_path):
     write_well_run(tmp_path / "well0.txt", share_on=0.9, share_off=0.55)
     write_well_run(tmp_path / "well16.txt", share_on=0.2, share_off=0.6)
