@@ -283,7 +283,8 @@ def well_starts(wells, code, half, bank):
     starts = []
     for node, cell, on in unit_wells(code, half, bank):
         drop = ramp_drop(wells, cell, code + half / 2, bank)
-        starts.append((node.split(".")[1], f"{wells['vtune'] + wells['share'][on] * drop:.6f}"))
+        share = wells.get("rise_share", wells["share"]) if cell == "rise" else wells["share"]
+        starts.append((node.split(".")[1], f"{wells['vtune'] + share[on] * drop:.6f}"))
     return starts
 
 
@@ -329,6 +330,7 @@ def read_wells(work_dir, codes=WELL_CODES, banks=()):
     each of banks give the rising ramp's drop at those bank codes beside the reset code's.
     """
     fall_drop, rise_drop, share = [], [], {}
+    rise_share = {True: [], False: []}
     vtune = None
     rise_drops = {}
     for bank in banks:
@@ -341,24 +343,28 @@ def read_wells(work_dir, codes=WELL_CODES, banks=()):
     for code in codes:
         path = pathlib.Path(work_dir) / f"well{code}.txt"
         t, fall = measure.read_wave(path, 1)
-        rise, well_on, well_off, tune = (measure.read_wave(path, column)[1] for column in (2, 3, 4, 5))
+        rise, well_on, well_off, tune, rise_off, rise_on = (measure.read_wave(path, column)[1]
+                                                            for column in (2, 3, 4, 5, 6, 7))
         inside = (t >= WELL_READ[0]) & (t <= WELL_READ[1])
         if np.count_nonzero(inside) < 10:
             raise BenchError(f"the well run at code {code} holds too few points in its last period")
         fall_drop.append(fall[0] - dll_loop.window_mean(t, fall, WELL_READ[1], PERIOD))
         rise_drop.append(rise[0] - dll_loop.window_mean(t, rise, WELL_READ[1], PERIOD))
         vtune = float(tune[0])
+        rise_share[False].append(coupling(rise_off[inside], rise[inside]))
+        rise_share[True].append(coupling(rise_on[inside], rise[inside]))
         if code == 0:
             share[False] = coupling(well_off[inside], fall[inside])
         if code == 2 ** BITS - 1:
             share[True] = coupling(well_on[inside], fall[inside])
     if set(share) != {True, False}:
         raise ValueError(f"the well runs must hold codes 0 and {2 ** BITS - 1}, got {codes}")
-    for on, value in share.items():
+    rise_share = {on: float(np.mean(values)) for on, values in rise_share.items()}
+    for on, value in list(share.items()) + list(rise_share.items()):
         if not 0 < value < 1:
             raise BenchError(f"a switched-{'on' if on else 'off'} unit's well follows {value:.3g} of its ramp")
     wells = {"codes": tuple(codes), "fall_drop": fall_drop, "rise_drop": float(np.mean(rise_drop)),
-             "share": share, "vtune": vtune}
+             "share": share, "rise_share": rise_share, "vtune": vtune}
     if rise_drops:
         wells["rise_drops"] = {**rise_drops, BANK_RESET: wells["rise_drop"]}
     return wells
@@ -377,7 +383,11 @@ def well_name(code, bank=BANK_RESET, high=CLOCK_HIGH):
 
 # columns of a sweep run's record, after the well columns in a well run
 CLOCK_COLUMNS = "v(ck1g) v(vdd) v(ck1gp) v(ck1gn) v(xsense.midp) v(xsense.midn) v(sense_p) v(sense_n)"
-WELL_COLUMNS = "v(xdcc.fall_ramp) v(xdcc.rise_ramp) v(xdcc.xunit1.well) v(xdcc.xunit31.well) v(vtune)"
+# Group 8 is off and the held unit on at the bank's reset code, so they give the rising ramp's own
+# shares, which at typical read 0.60 and 0.17 against 0.51 and 0.15 on the falling ramp.
+WELL_COLUMNS = ("v(xdcc.fall_ramp) v(xdcc.rise_ramp) v(xdcc.xunit1.well) v(xdcc.xunit31.well) v(vtune) "
+                "v(xdcc.xgroup8.well) v(xdcc.xheld_on.well)")
+WELL_FIRST = 1 + len(WELL_COLUMNS.split())
 
 
 def sweep_deck(header, netlist, dll_code, dll_half, runs, wells=None, step=SWEEP_STEP):
@@ -605,7 +615,7 @@ def plant_sweep(header, netlist, work_dir, dll_code, dll_half, code=PLANT_CODE):
     settled_run = (code, BANK_RESET, CLOCK_HIGH)
     cpu += run(work_dir, "sweep", sweep_deck(header, netlist, dll_code, dll_half, [settled_run], wells),
                [sweep_name(*settled_run)])
-    free = {run[:2]: clock_run(work_dir / well_name(*run), first=6) for run in free_runs}
+    free = {run[:2]: clock_run(work_dir / well_name(*run), first=WELL_FIRST) for run in free_runs}
     settled = clock_run(work_dir / sweep_name(*settled_run))
     return plant_sweep_of(free, settled, code, wells, cpu)
 

@@ -382,17 +382,26 @@ def test_wells_start_at_vtune_plus_their_share_of_the_drop():
     assert float(lines["alterparam xunit9_ic"]) == pytest.approx(1.4 + 0.6 * -0.18)
     assert float(lines["alterparam xheld_on_ic"]) == pytest.approx(1.4 + 0.2 * 0.18)
     assert float(lines["alterparam xgroup5_ic"]) == pytest.approx(1.4 + 0.6 * 0.18)
+    # the rising ramp's units take its own shares where the well runs gave them
+    wells["rise_share"] = {True: 0.17, False: 0.60}
+    lines = dict(line.split(" = ") for line in duty_loop.well_alters(wells, 8, 0, 4))
+    assert float(lines["alterparam xheld_on_ic"]) == pytest.approx(1.4 + 0.17 * 0.18)
+    assert float(lines["alterparam xgroup5_ic"]) == pytest.approx(1.4 + 0.60 * 0.18)
+    assert float(lines["alterparam xunit9_ic"]) == pytest.approx(1.4 + 0.6 * -0.18)
     assert duty_loop.well_alters(None, 8, 0, 4) == []
 
 
-def write_well_run(path, share_on, share_off, fall_foot=1.20, rise_top=1.80, vtune=1.25, step=1e-12):
+def write_well_run(path, share_on, share_off, fall_foot=1.20, rise_top=1.80, vtune=1.25, step=1e-12,
+                   rise_on=0.17, rise_off=0.60):
     t = np.arange(0, duty_loop.SWEEP_STOP + step / 2, step)
     swing = np.clip(np.sin(2 * np.pi * t / duty_loop.PERIOD), 0, 1)
     fall = fall_foot + 0.30 * swing
     rise = rise_top - 0.35 * swing
     well_on = vtune + share_on * (fall - fall_foot)
     well_off = vtune + share_off * (fall - fall_foot)
-    np.savetxt(path, np.column_stack((t, fall, rise, well_on, well_off, np.full(t.size, vtune))))
+    group_off = vtune + rise_off * (rise - rise_top)
+    held_on = vtune + rise_on * (rise - rise_top)
+    np.savetxt(path, np.column_stack((t, fall, rise, well_on, well_off, np.full(t.size, vtune), group_off, held_on)))
 
 
 def test_read_wells_takes_each_share_from_its_own_code(tmp_path):
@@ -401,6 +410,9 @@ def test_read_wells_takes_each_share_from_its_own_code(tmp_path):
     wells = duty_loop.read_wells(tmp_path)
     assert wells["share"][True] == pytest.approx(0.18, rel=1e-3)
     assert wells["share"][False] == pytest.approx(0.55, rel=1e-3)
+    # the rising ramp's own shares, from its off group and its held unit
+    assert wells["rise_share"][True] == pytest.approx(0.17, rel=1e-3)
+    assert wells["rise_share"][False] == pytest.approx(0.60, rel=1e-3)
     # the ramp's mean over its last period, against its start
     mean = 0.30 * np.mean(np.clip(np.sin(2 * np.pi * np.arange(0, 1e-9, 1e-12) / 1e-9), 0, 1))
     assert wells["fall_drop"][0] == pytest.approx(-mean, rel=1e-2)

@@ -235,8 +235,9 @@ def test_plant_free_runs_share_one_parse_and_record_the_clock():
     written = [line.split()[1] for line in lines if line.startswith("wrdata")]
     assert written == ["well0.txt", "well31.txt", "well31_bank5.txt"]
     record = next(line for line in lines if line.startswith("wrdata")).split()[2:]
-    assert record[:5] == duty_loop.WELL_COLUMNS.split()
-    assert record[5:] == duty_loop.CLOCK_COLUMNS.split()
+    wells = duty_loop.WELL_COLUMNS.split()
+    assert record[:len(wells)] == wells and duty_loop.WELL_FIRST == len(wells) + 1
+    assert record[len(wells):] == duty_loop.CLOCK_COLUMNS.split()
     # the bank run follows code 31 on altered code and bank lines, bank 5 being 0101
     bank_run = next(k for k, line in enumerate(lines) if line.startswith("wrdata well31_bank5.txt"))
     before = next(k for k in range(bank_run - 1, 0, -1) if lines[k].startswith("wrdata"))
