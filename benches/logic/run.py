@@ -19,7 +19,9 @@ from dewtap.training import (FLAG_NAMES, STATUS_IDLE, STATUS_READY, STATUS_TRAIN
                              serializer_bytes, simulate, train)
 
 DLL_CODES = np.arange(0.0, 64.0, 0.5)
-DCC_CODES = np.arange(0.0, 32.0, 0.5)
+# The duty curve is given at the bank's reset code and read at code - (bank - 4) x step, so it
+# spans the fine codes shifted by the bank's whole reach.
+DCC_CODES = np.arange(-96.0, 128.0, 0.5)
 
 # loop gains at the balance, filter time constants
 DLL_GAIN_V = 2.0e-3
@@ -39,6 +41,12 @@ FAST_DCC_GAIN_V = 0.8e-3 * FAST_STEP_PS
 FAST_DUTY_BALANCE = 15.5 + 50.0 / FAST_STEP_PS
 MID_CODE_ERROR_PS = 2.0
 
+# A bank code is six fine units, and the fine step at typical is about 3.6 ps. The corrector's own
+# shift under mismatch reads up to 23.8 ps at one sigma, so 71.4 ps at 3 sigma.
+BANK_STEP = 6.0
+TYPICAL_STEP_PS = 3.6
+SHIFT_3SIGMA_PS = 3 * 23.8
+
 DLL_BALANCE = 31.3
 COLD_TRAINING_LIMIT_US = 20.0
 HALF_STEP = 0.5
@@ -54,7 +62,8 @@ TRIM_RAIL = 1 << 5
 DLL_FLAGS = DLL_TIMEOUT | DLL_RAIL
 DCC_FLAGS = DCC_TIMEOUT | DCC_RAIL
 BANK_LOW = 0
-BANK_HIGH = 7
+BANK_HIGH = 15
+RESEARCHES = 4
 
 
 def multiplier_signal(codes, balance, gain_v=DLL_GAIN_V, limit_v=40e-3):
@@ -68,7 +77,7 @@ def sense_signal(codes, balance, gain_v=DCC_GAIN_V, limit_v=150e-3):
 
 
 def make_plant(dll_balance=DLL_BALANCE, dcc_balance=16.2, dll_path_codes=0.0, dcc_path_codes=0.0,
-               comparator_v=0.0, dcc_gain_v=DCC_GAIN_V, bank_step=1.0):
+               comparator_v=0.0, dcc_gain_v=DCC_GAIN_V, bank_step=BANK_STEP):
     """Plant with the duty balance given at the bank's reset code."""
     dll = Loop.chopped(DLL_CODES, multiplier_signal(DLL_CODES, dll_balance), dll_path_codes * DLL_GAIN_V,
                        DLL_SETTLE_NS)
@@ -77,7 +86,7 @@ def make_plant(dll_balance=DLL_BALANCE, dcc_balance=16.2, dll_path_codes=0.0, dc
     return Plant(dll, dcc, Comparator(comparator_v, TRIM_STEP_V))
 
 
-def seen(dcc_balance, bank, bank_step=1.0):
+def seen(dcc_balance, bank, bank_step=BANK_STEP):
     """Duty balance as the corrector sees it at a bank code."""
     return dcc_balance + (bank - BANK_RESET) * bank_step
 
@@ -176,7 +185,10 @@ def duty_at_fast_step(comparator_v, mid_code_error_ps=0.0):
         dcc_balance = FAST_DUTY_BALANCE + mid_code_error_ps / FAST_STEP_PS
         plant = make_plant(dll_balance, dcc_balance, comparator_v=comparator_v, dcc_gain_v=FAST_DCC_GAIN_V)
         result = train(plant, work, idle_return=False)
-        case.trained(result.cold, dll_balance, dcc_balance)
+
+        # the search ends at 29, within three codes of the top, so the bank steps down once
+        bank = BANK_RESET - 1
+        case.trained(result.cold, dll_balance, seen(dcc_balance, bank), bank=bank)
         duty_codes = [code for _, loop, _, code in result.trace if loop == "dcc"]
         case.check("dcc never at a rail", duty_codes and 0 < min(duty_codes) and max(duty_codes) < 31)
         residual = plant.comparator.v_cmp(result.cold["trim"], result.cold["trim_half"])
@@ -192,7 +204,10 @@ def balance(value):
         case = Case()
         plant = make_plant(value, value, comparator_v=EXACT_TRIM_V)
         result = train(plant, work, idle_return=False)
-        case.trained(result.cold, value, value)
+
+        # a duty search that ends at 28 steps the bank down once, a delay search has no bank
+        bank = BANK_RESET - 1 if value >= 28 else BANK_RESET
+        case.trained(result.cold, value, seen(value, bank), bank=bank)
         residual = plant.comparator.v_cmp(result.cold["trim"], result.cold["trim_half"])
         text = []
         for loop in ("dll", "dcc"):
@@ -204,18 +219,25 @@ def balance(value):
     return run
 
 
-def duty_at_rail(dcc_balance):
-    """A duty balance that the tracker reaches by dithering on full scale and the code below."""
+def duty_at_rail(balance_seen):
+    """A duty balance that the tracker reaches by dithering on full scale and the code below.
+
+    The balance is given as the corrector sees it after the four re-searches have taken the bank
+    to code 0, the only way a cold training ends near the top rail.
+    """
     def run(work):
         case = Case()
+        bank = BANK_RESET - RESEARCHES
+        dcc_balance = balance_seen - (bank - BANK_RESET) * BANK_STEP
         result = train(make_plant(dcc_balance=dcc_balance), work, idle_return=False)
-        case.trained(result.cold, DLL_BALANCE, dcc_balance, flags=DCC_RAIL)
-        case.figure(f"training {result.training_us:.2f} us")
+        case.trained(result.cold, DLL_BALANCE, balance_seen, flags=DCC_RAIL, bank=bank)
+        case.check("training time", result.training_us <= COLD_TRAINING_LIMIT_US)
+        case.figure(f"balance {dcc_balance:.1f} at bank {BANK_RESET}, training {result.training_us:.2f} us")
         return case
     return run
 
 
-def bank_brings_back(dcc_balance, bank, bank_step=1.0):
+def bank_brings_back(dcc_balance, bank, bank_step=BANK_STEP):
     """A duty balance beyond the fine range, which the bank brings back in cold training."""
     def run(work):
         case = Case()
@@ -261,7 +283,7 @@ def kept_while_idle(case, result):
 
 def idle_drift(work):
     case = Case()
-    dll_before, dcc_before = 31.4, 28.3
+    dll_before, dcc_before = 31.4, 24.3
     dll_after, dcc_after = dll_before + 8, dcc_before - 5
     plant = make_plant(dll_before, dcc_before)
     drifted = make_plant(dll_after, dcc_after)
@@ -274,17 +296,55 @@ def idle_drift(work):
     return case
 
 
-def drift_beyond_reach(dll_move, dcc_move, flags, other, dll_before=31.4, dcc_before=28.3):
-    """A drift in idle that a tracker cannot follow within its time-out."""
+def drift_beyond_reach(dll_move, dcc_move, flags, other, dll_before=31.4, dcc_before=27.3, bank=BANK_RESET):
+    """A drift in idle that a tracker cannot follow within its time-out.
+
+    dcc_before is the duty balance as the corrector sees it at the bank code that cold training
+    is expected to end on.
+    """
     def run(work):
         case = Case()
-        plant = make_plant(dll_before, dcc_before)
-        drifted = make_plant(dll_before + dll_move, dcc_before + dcc_move)
+        at_reset = dcc_before - (bank - BANK_RESET) * BANK_STEP
+        plant = make_plant(dll_before, at_reset)
+        drifted = make_plant(dll_before + dll_move, at_reset + dcc_move)
         result = train(plant, work, drift=(drifted.dll, drifted.dcc))
-        case.trained(result.cold, dll_before, dcc_before, "before idle, ")
+        case.trained(result.cold, dll_before, dcc_before, "before idle, ", bank=bank)
         kept_while_idle(case, result)
-        case.refused(result.final, flags, other, BANK_RESET, "after idle, ")
+        case.refused(result.final, flags, other, bank, "after idle, ")
         case.figure(f"drift {dll_move:+.1f} delay and {dcc_move:+.1f} duty codes")
+        return case
+    return run
+
+
+def duty_drift_returns(dcc_balance, dcc_move):
+    """A duty balance near the top at cold training, which the bank moves down, then a drift in
+    idle that the tracker follows on its return without a search."""
+    def run(work):
+        case = Case()
+        bank = BANK_RESET - 1
+        plant = make_plant(DLL_BALANCE, dcc_balance)
+        drifted = make_plant(DLL_BALANCE, dcc_balance + dcc_move)
+        result = train(plant, work, drift=(drifted.dll, drifted.dcc))
+        case.trained(result.cold, DLL_BALANCE, seen(dcc_balance, bank), "before idle, ", bank=bank)
+        kept_while_idle(case, result)
+        case.trained(result.final, DLL_BALANCE, seen(dcc_balance + dcc_move, bank), "after idle, ", bank=bank)
+        case.figure(f"balance {dcc_balance:.1f} at bank {BANK_RESET}, drift {dcc_move:+.1f} duty codes, "
+                    f"training {result.training_us:.2f} us, idle return {result.idle_return_us:.2f} us")
+        return case
+    return run
+
+
+def shifted_clock(clock_error_ps, shift_ps, bank):
+    """A 45 % or 55 % clock at the typical step with the corrector's own shift added to what the
+    corrector must correct. clock_error_ps is the high time to add (+50 ps for 45 %)."""
+    def run(work):
+        case = Case()
+        dcc_balance = 15.5 + (clock_error_ps + shift_ps) / TYPICAL_STEP_PS
+        plant = make_plant(dcc_balance=dcc_balance)
+        result = train(plant, work, idle_return=False)
+        case.trained(result.cold, DLL_BALANCE, seen(dcc_balance, bank), bank=bank)
+        case.check("training time", result.training_us <= COLD_TRAINING_LIMIT_US)
+        case.figure(f"balance {dcc_balance:.2f} at bank {BANK_RESET}, training {result.training_us:.2f} us")
         return case
     return run
 
@@ -396,17 +456,22 @@ CASES = [
     ("duty_balance_30.3", duty_at_rail(30.3)),
     ("duty_balance_30.7", duty_at_rail(30.7)),
     ("duty_balance_31.6", bank_brings_back(31.6, 3)),
-    ("duty_bank_high", bank_brings_back(33.4, 1)),
-    ("duty_bank_low", bank_brings_back(-1.6, 7, bank_step=1.1)),
+    ("duty_bank_high", bank_brings_back(47.4, 0)),
+    ("duty_bank_low", bank_brings_back(-14.0, 7, bank_step=1.1 * BANK_STEP)),
+    ("duty55_shift_3sigma", shifted_clock(-50.0, -SHIFT_3SIGMA_PS, BANK_RESET + 4)),
+    ("duty45_shift_3sigma", shifted_clock(50.0, SHIFT_3SIGMA_PS, BANK_RESET - 4)),
     ("dll_balance_beyond_range", cannot_succeed(DLL_TIMEOUT | DLL_RAIL, DCC_FLAGS, dll_balance=70.0)),
-    ("dcc_balance_beyond_range", cannot_succeed(DCC_TIMEOUT | DCC_RAIL, DLL_FLAGS, BANK_HIGH, dcc_balance=-4.0)),
-    ("dcc_beyond_bank_high", cannot_succeed(DCC_TIMEOUT | DCC_RAIL, DLL_FLAGS, BANK_LOW, dcc_balance=36.0)),
+    ("dcc_balance_beyond_range", cannot_succeed(DCC_TIMEOUT | DCC_RAIL, DLL_FLAGS, BANK_RESET + RESEARCHES,
+                                                dcc_balance=-30.0)),
+    ("dcc_beyond_bank_high", cannot_succeed(DCC_TIMEOUT | DCC_RAIL, DLL_FLAGS, BANK_LOW, dcc_balance=60.0)),
     ("comparator_stuck_high", stuck_comparator(0.5)),
     ("comparator_stuck_low", stuck_comparator(-0.5)),
     ("idle_drift", idle_drift),
-    ("idle_drift_duty_to_31.6", drift_beyond_reach(0.0, 2.4, DCC_TIMEOUT | DCC_RAIL, DLL_FLAGS, dcc_before=29.2)),
+    ("idle_drift_duty_from_29", duty_drift_returns(29.0, 2.0)),
+    ("idle_drift_duty_to_31.6", drift_beyond_reach(0.0, 2.4, DCC_TIMEOUT | DCC_RAIL, DLL_FLAGS, dcc_before=29.2,
+                                                   bank=BANK_LOW)),
     ("idle_drift_dll_timeout", drift_beyond_reach(25.0, 0.0, DLL_TIMEOUT, DLL_RAIL | DCC_FLAGS)),
-    ("idle_drift_dcc_timeout", drift_beyond_reach(0.0, -25.7, DCC_TIMEOUT, DCC_RAIL | DLL_FLAGS)),
+    ("idle_drift_dcc_timeout", drift_beyond_reach(0.0, -25.0, DCC_TIMEOUT, DCC_RAIL | DLL_FLAGS)),
     ("preset_while_idle", preset_while_idle),
     ("idle_asked_in_training", idle_asked_in_training),
     ("refused_write", refused_write),
