@@ -34,7 +34,7 @@ cmp_trim[4:0]                                 out    comparator offset trim, two
 cmp_trim_half                                 out    comparator offset trim half step
 dll_code[5:0], dll_half                       out    tuning DAC code and its half step
 dcc_code[4:0], dcc_half                       out    duty corrector code and its half step
-dcc_bank[2:0]                                 out    duty corrector offset bank, 21 + dcc_bank held units
+dcc_bank[3:0]                                 out    duty corrector offset bank, 1 + 6 x dcc_bank held units
 seg_pre[2:0], seg_main[5:0], seg_post[3:0]    out    driver segment units of the loaded preset
 ready, idle, flags[5:0]                       out    trained, idle, and the flags below
 ============================================  =====  ==========================================
@@ -113,7 +113,7 @@ Address   Name          Access  Fields
 0x0       CTRL          rw      [0] train (write 1 to start a cold training), [1] idle,
                                 [2] PRBS on, [3] PRBS15 (0 gives PRBS7), [5:4] preset
 0x1       STATUS        ro      [0] ready, [1] idle, [2] training, [3] last write refused,
-                                [6:4] dcc_bank
+                                [7:4] dcc_bank
 0x2       FLAGS         ro      flags[5:0]
 0x3       DLL           ro      [5:0] dll_code, [6] dll_half
 0x4       DCC           ro      [4:0] dcc_code, [5] dcc_half
@@ -224,28 +224,39 @@ effect when training ends, and leaving an idle entered before any training retur
 Offset bank
 -----------
 
-The duty corrector's rising edge carries a held bank of 21 + ``dcc_bank`` units beside its fine
-code. More bank units delay the rising edge, so one bank code moves the duty balance up by about
-one fine code. The bank lets the 31 fine steps be centred on the balance whatever the
-corrector's own shift, without a change to the fine step or its range.
+The duty corrector's rising edge carries a held bank of 1 + 6 x ``dcc_bank`` units beside its
+fine code, up to 49 units at code 8. Codes 9 to 15 hold the units of code 8. The bank's units are
+the fine code's own, so one bank code moves the duty balance by about 6 fine codes at every
+corner, and more bank units delay the rising edge, which moves the balance up. The bank lets the
+31 fine steps be centred on the balance whatever the corrector's own shift, without a change to
+the fine step or its range. The reset code 4 (25 units) leaves 4 codes below it, about 24 fine
+steps toward a longer high time, and the four re-searches below reach code 8, 24 steps the other
+way.
 
 The bank is chosen in cold training only. The duty loop's first search starts with the bank at
-code 4. When both phases' searches have ended and one of them ended at code 31, the balance lies
-above the fine range, so the sequencer lowers the bank code by one and both phases search again
-from mid scale. A search that ended at code 0 raises the bank code by one in the same way. This
-repeats until no search ends on a rail or the bank has reached code 0 or 7, and the loop then
-tracks as usual. At the end of the bank a balance out of reach never reverses and times out.
-When one phase ends at 0 and the other at 31 the bank cannot help either, so it stays where it
-is. Every new search restarts the loop's time-out. Note that a search ends at 0 whenever the
-balance lies below code 1, so a balance between 0 and 1 raises the bank as well and is then
-held one code higher up the fine range.
+code 4. When both phases' searches have ended and one of them ended at code 28 or above, the
+balance lies within three codes of the top of the fine range or beyond it, so the sequencer
+lowers the bank code by one and both phases search again from mid scale. A search that ended at
+code 3 or below raises the bank code by one in the same way. This repeats until no search ends
+within three codes of a rail, the bank has reached code 0 or 15, or four re-searches have been
+made, and the loop then tracks as usual under its reversal rule and time-out. A balance still
+out of reach then never reverses and times out. When one phase ends near 0 and the other near 31
+the bank cannot help either, so it stays where it is. Every new search restarts the loop's
+time-out.
 
-For example, a duty balance of 33.4 codes at bank 4 ends its searches at 31 at banks 4, 3 and 2.
-At bank 1 the balance reads 30.4, the searches end at 30, and the trackers dither between 30 and
-31. The loop holds 30.5 with the rail flag set and ``ready`` high, and the bank stays at 1.
+A balance three codes inside a rail is moved because the return from idle re-tracks without a
+search. For example, a duty balance of 29.0 at bank 4 ends its searches at 29, so the bank steps
+to 3 and the balance reads 23.0. A drift of two codes in idle then leaves it at 25.0, which the
+trackers follow. Had the bank stayed at 4, the same drift would have put the balance at 31.0 and
+the return would have timed out.
+
+A duty balance of 47.4 codes at bank 4 ends its searches at 31 at banks 4, 3 and 2 and at 29 at
+bank 1. At bank 0 it reads 23.4, and the loop tracks there after four re-searches. A balance
+that still lies above 30 after the fourth (for example 54.3 at bank 4, 30.3 at bank 0) is held
+as a dither between 30 and 31 with the rail flag set and ``ready`` high.
 
 Tracking never moves the bank, so a dither between 30 and 31 leaves it alone. The bank is held
-through idle and the return from idle, and it reads in STATUS[6:4].
+through idle and the return from idle, and it reads in STATUS[7:4].
 
 Decision timing
 ---------------
@@ -309,9 +320,10 @@ The smoke test in ``rtl/smoke``, whose comparator follows the straight-line mode
 instant settling, measures 13.24 us for its cold training.
 
 Each bank step adds a search in each phase, 10 duty decisions and a cycle or two to restart,
-about 144 cycles (1.15 us). The logic bench, run at commit 90d2b6b on its own plant, measured
-14.40 us for a cold training with one bank step (case duty_balance_31.6) and 16.70 us with three
-(duty_bank_high), so the four steps from code 4 to code 0 come to about 17.9 us.
+about 144 cycles (1.15 us). The logic bench, run on the tree of commit 43a2618 on its own plant,
+measured 14.40 us for a cold training with one bank step (case duty_balance_31.6), 16.70 us with
+three (duty_bank_low) and 17.85 us with the most the sequencer makes, four (duty_bank_high and
+the two cases with the corrector's shift at 3 sigma).
 
 A return from idle without drift starts both trackers half a step or more from their phase
 balances, so one tracker of each loop needs a decision more before it reverses. The same run's
@@ -458,7 +470,7 @@ preset load        0.106     0.106     0.106     the ASIC's CTRL write (0x21, tr
 comparator trim    0.242     0.242     0.242     ``cmp_zero`` high, TRIM reads each trial
 delay lock         1.122     1.122     1.122     DLL reads the applied code, FLAGS[1:0] the
                                                  delay loop's time-out and rail
-duty calibration   8.802     8.482     8.482     DCC reads the applied code, STATUS[6:4] the
+duty calibration   8.802     8.482     8.482     DCC reads the applied code, STATUS[7:4] the
                                                  bank, FLAGS[3:2] the duty loop's flags
 ready              13.67     13.35     13.35     ``ready`` high, STATUS 0x41, FLAGS 0x00
 =================  ========  ========  ========  ================================================

@@ -590,13 +590,16 @@ the corrector's bank have not been worked yet, and their rows stand in the pendi
      - The offset bank reaches 3 fine steps toward a shorter high time and 4 toward a longer one,
        where a 55 % clock needs about 5 and two mismatch samples 8 to 10.
      - blocks ``ui_mismatch_55`` and ``ui_mismatch_with_mismatch``
-     - A four-bit bank with steps of 5 to 8 fine steps. Not built yet.
-     - The duty bench at typical and in its samples. Pending rows.
+     - A four-bit bank of unit groups, 1 to 54 units, reset at 25, with steps of 5.1 to 7.4 fine
+       steps at the three corners and always-off units on the falling ramp to keep the mid code.
+       Built (duty offset bank note).
+     - The duty bench at typical and in its samples, ``dcc_bank_step_min_codes`` and
+       ``dcc_bank_step_max_codes`` at every corner.
    * - D5
      - The corrector's range follows the locked tuning, which moved with the extraction.
      - risks the duty rows after any change of the line
-     - The bank's reach absorbs it. Not built yet.
-     - The duty bench's range and centre at every corner.
+     - The bank's reach absorbs it. Built with the four-bit bank.
+     - The duty bench's ``dcc_fine_centre_ps`` and ``dcc_fine_span_ps`` at every corner.
    * - D6
      - At ss the extracted line locks at code 19, where the loop's product moves 0.2 mV a code,
        and the held-code check reads 1.
@@ -672,8 +675,9 @@ the corrector's bank have not been worked yet, and their rows stand in the pendi
        idle then puts it past the rail.
      - risks ``ready`` after idle and the duty rows
      - The bank steps at code 3 or below and 28 or above, in steps of 5 to 8 fine steps, with at
-       least 4 codes either side of its reset. Not built yet.
-     - Logic bench cases, not written yet.
+       least 4 codes either side of its reset, at most four times. Built.
+     - Logic bench cases ``idle_drift_duty_from_29``, ``duty55_shift_3sigma``,
+       ``duty45_shift_3sigma``, ``dcc_balance_beyond_range`` and ``dcc_beyond_bank_high``.
    * - E5
      - The API's parameter file holds step responses, which are waveforms.
      - breaks the rule on committed waveforms

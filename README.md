@@ -7,8 +7,8 @@ than flip-flops, and a 16 mA segmented CML driver with 50 ohm loads sums them at
 trains itself: the logic trims the comparator, locks two replica stages in quadrature at 500 MHz
 through a Gilbert multiplier, and calibrates the duty cycle of the half-rate mux clock, each loop
 with one search and one tracker per chop phase. The duty corrector's fine range is centred by an
-offset bank that cold training steps whenever a duty search ends on a rail. A Python model gives
-the statistical eye.
+offset bank that cold training steps whenever a duty search ends within three codes of a rail. A
+Python model gives the statistical eye.
 
 ```
  ser_data[7:0] @250M      clk250        clk500         clk1g -> [dcc] -> [clk_cml]

@@ -27,3 +27,12 @@ rail flag set. The half step is kept, because the fast-corner duty cases also ch
 code reaches 31, which keeps both phases inside the corrector's fine range. The bench's cases
 `duty_balance_30.3` and `duty_balance_30.7` cover the new rule ("Control logic and loop
 interface", section Flags).
+
+## With the four-bit bank
+
+The sequencer now steps the offset bank whenever a duty search ends at code 28 or above (or 3 or
+below), so the fast-corner 45 % cases above, whose searches end at 29, train one bank code lower,
+at bank 3, where their balances read about six codes lower (23.31 and 23.86 in the logic bench).
+A dither between 30 and 31 in cold training is then reached only at the end of the bank's four
+re-searches, and the cases `duty_balance_30.3` and `duty_balance_30.7` set their balances there
+(54.3 and 54.7 at bank 4, 30.3 and 30.7 at bank 0). The rail rule itself is unchanged.
