@@ -2,7 +2,7 @@
 
 The logic bench runs `rtl/dewtap_ctrl` in Icarus under cocotb and closes both loops on the Python plant of `dewtap.loops`. At every comparator strobe the plant answers `cmp_q` from the codes, chop phase, select, zero, trim and trim half step that the RTL drives. Each loop's filtered input settles toward its new value with the loop's own time constant after every change of code or chop, so a decision taken before the settling wait is over reads the old value. The plant follows the section "Decision polarity" of "Control logic and loop interface".
 
-Run it with `python3 benches/logic/run.py`. It prints one line for every case, `pass` or `miss` with its figures, and then `failures`, `cases` and `reset_unknowns`. A case whose simulation fails counts as a miss, and the bench then exits non-zero. Build folders go under `$SIGNOFF_DIR`, or `build/logic` when that is not set. A whole run takes about 85 CPU seconds.
+Run it with `python3 benches/logic/run.py`. It prints one line for every case, `pass` or `miss` with its figures, and then `failures`, `cases` and `reset_unknowns`. A case whose simulation fails counts as a miss, and the bench then exits non-zero. Build folders go under `$SIGNOFF_DIR`, or `build/logic` when that is not set. A whole run takes about 100 CPU seconds.
 
 ## Plant curves
 
@@ -47,6 +47,6 @@ The S1 cases use a comparator offset of 1 mV + 1 nV, which the trim cancels to 1
 
 ## Planted fault
 
-`tests/faults/logic_chop_late.patch` pairs each decision with the chop phase of the decision after it. The bench must then report failures above zero, and the fault is judged by the logic bench row. With the patch applied to a copy of commit 90d2b6b, the bench reported 26 failures of 30 cases (the PRBS streams and the stuck comparators still pass).
+`tests/faults/logic_chop_late.patch` pairs each decision with the chop phase of the decision after it. The bench must then report failures above zero, and the fault is judged by the logic bench row. With the patch applied to a copy of commit 43a2618, the bench reported 29 failures of 33 cases (the PRBS streams and the stuck comparators still pass), and without it none.
 
 Two more slips were tried on copies of the same commit and are not kept. A half bit forced to 0 in `dewtap_loop` fails balance_28.95 (both loops hold 28.0) while balance_28.05 still passes, and the time-out bits removed from `flags` fail idle_drift_dll_timeout and idle_drift_dcc_timeout.

@@ -78,3 +78,20 @@ high time at the corrector output from the 45 % clock. The mid code is taken hal
 
 The step window and the centring are still missed at ff, and the first step is still the smallest
 at every corner.
+
+## With the four-bit bank
+
+The falling ramp now carries 23 always-off units beside its 31 and its half unit, so that both
+ramps carry the units of the four-bit bank (duty offset bank note). That slows the falling ramp,
+and the fine range and largest step fall by a few percent at every corner. Duty bench, nominal,
+schematic blocks with the extracted delay core, bank at its reset code 4.
+
+| Corner | run | delay loop code | step 0 to 1 (ps) | step 15 to 16 (ps) | step 30 to 31 (ps) | range 0 to 31 (ps) | mid code against the input (ps) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | tree of f038fbd | 33 + 1/2 | 3.56 | 3.45 | 3.29 | 106.86 | -2.14 |
+| ss_100C_1v71 | tree of 2f7efb7 | 20 | 3.32 | 3.13 | 2.86 | 96.39 | +3.35 |
+| ff_n40C_1v89 | tree of 2f7efb7 | 29 + 1/2 | 3.09 | 3.21 | 3.02 | 96.48 | +5.96 |
+
+In CI of 492e44b, on the same delay core, the ranges were 110.99, 102.01 and 99.90 ps and the mid
+code lay 8.6, 13.3 and 14.3 ps above the input. The centring improved and the step window
+(3.62 to 4.0 ps) is now missed at all three corners, where it was met at tt before.

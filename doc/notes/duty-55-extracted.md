@@ -9,3 +9,21 @@ The corrector's ramp is built from copies of the stage's load and tuned capacita
 ## Fix
 
 Not made yet. The corrector's range has to be centred again for the tuning that the extracted line locks at, for example with a larger fixed part in the ramp's capacitance or a wider bank, and then checked at both clocks and all three corners. The row stays pending.
+
+## With the four-bit bank
+
+The offset bank now steps by about six fine codes (duty offset bank note), and the sequencer steps
+it whenever a search ends at code 3 or below. The 55 % clock's first search at bank 4 ends at code
+0, one bank step to code 5 moves its balance about six codes up the fine range, and its training
+ends ready at 4 + 1/2, bank 5, with no flag. Duty bench at tt, nominal, schematic blocks with the
+extracted delay core:
+
+| Run | held code, bank | ui_mismatch_55_ps | corrector high time at the held code, start and end of the pad run (ps) | cold training (us) |
+|---|---|---|---|---|
+| tree of f038fbd | 4 + 1/2, 5 | 8.63 | 498.81, 506.98 | 14.40 |
+| tree of 4eb099d | 4 + 1/2, 5 | 10.04 | 500.84, 507.64 | 14.40 |
+
+The row is met in both runs. The second run starts the rising ramp's unit wells from that ramp's
+own shares and drops, which moved the 45 % clock's held code from 24 + 1/2 to 23 + 1/2. At bank 5
+the corrector still drifts by about 7 ps over the pad run, so the wells of the groups that bank 5
+turns on are not yet started at their settled level, and the 55 % figure carries that drift.

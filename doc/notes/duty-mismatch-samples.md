@@ -296,3 +296,65 @@ ready. In CI of e7286ff (duty bench, three samples at tt_025C_1v80, schematic) s
 -40.67 ps. It also counts one duty loop decision of the wrong sign, which no row judges in a
 sample. Samples 2 and 3 end at code 31 and bank 0 with a time-out, as before, and print no
 `ui_mismatch_ps`, so the row fails on them.
+
+## With the four-bit bank
+
+The corrector now carries a four-bit offset bank of unit groups (duty offset bank note), whose
+step is 5.4 to 7.5 fine steps in these runs, and the sequencer steps it whenever a search ends
+within three codes of a rail. The figures are from
+`signoff sim signoff/lane.toml duty --corner tt_025C_1v80 --samples 3 -j 3` on the tree of
+commit f038fbd, schematic blocks with the extracted delay core. The samples draw other devices
+than the samples above, because the corrector's netlist has changed.
+
+| Figure | nominal | sample 1 | sample 2 | sample 3 |
+|---|---|---|---|---|
+| corrector high time at code 16, bank 4 (ps) | 449.58 | 458.21 | 414.92 | 458.52 |
+| fine range centre against the input, bank 4 (ps) | -2.14 | +6.75 | -36.95 | +6.73 |
+| duty loop held code, bank | 24 + 1/2, 3 | 22 + 1/2, 3 | 26 + 1/2, 2 | 27 + 1/2, 4 |
+| ready, flags | ready, none | ready, none | ready, none | ready, none |
+| ui_mismatch_ps (P0, held code) | 3.14 | 4.19 | 3.56 | 2.51 |
+| ui_mismatch_p2_ps | 1.69 | 2.60 | 1.72 | 1.45 |
+| pulse_width_distortion_ps | +1.29 | +41.04 | +65.68 | -10.09 |
+| bank step, least and most (fine steps) | 5.63, 6.76 | 5.42, 6.06 | 6.08, 7.47 | 5.50, 6.95 |
+| bank reach, longer and shorter high time (ps) | 81.26, 87.68 | 75.28, 77.19 | 91.10, 96.31 | 83.43, 92.82 |
+| held_code_errors | 2 | 0 | 0 | 0 |
+| cold training (us) | 14.40 | 14.72 | 15.87 | 13.24 |
+| CPU of the bench | 1417 s | 1547 s | 1317 s | 1260 s |
+
+All three samples now train to `ready` and read 2.51 to 4.19 ps, so the 12 ps row with mismatch
+is met in these runs. Sample 2, whose corrector is 37 ps short at the mid code, needed two bank
+steps, which the first bank could not give. The corrector's own shift still spreads as before,
+and the bank's reach of 75 to 96 ps either side holds it in these three samples. The pulse-width
+distortion of the line and pre-drivers is unchanged in kind and stays over its budget in two
+samples (pending row of its own).
+
+The nominal run's held-code check failed in both phases, one code below the held average
+(+0.52 mV at 23 + 1/2, decided as above the balance). The unit wells of the rising ramp started
+from their settled level at bank 4 whatever the bank, so at bank 3 the corrector drifted by about
+4 ps over a run (497.46 ps at the start of the held pad run, 501.19 ps at its end, against 0.6 ps
+at bank 4 in CI of 492e44b) and the loop deck, which strobes later than the sweep reads, balanced
+about half a code below the plant. The bench now starts those wells from well runs at the bank's
+two ends (commit 2f7efb7) and with the rising ramp's own coupling shares (commit 4eb099d), which
+read 0.60 for a unit that is off and 0.17 for one that is on, against 0.51 and 0.15 on the
+falling ramp. The nominal run again (`--samples 0`, tree of 4eb099d) then held 23 + 1/2 at bank
+3 and read 0.93 ps, and the drift at bank 3 fell to 1.5 ps, but the held-code check still failed
+in both phases (+0.80 mV at 22 + 1/2, balance near 22.7 by the two held points). The plant puts
+the balance at bank 3 at 29.45 - 6.29 = 23.16, from the bank's mean shift over codes 0 to 8 in
+the sweep, where the loop deck balances about 0.45 code lower, so one bank step moves the balance
+on transistors by about 6.7 codes against 6.3 in the plant. With the first bank, one unit a code,
+the same share of error was a few hundredths of a code. The samples were not run again on this
+tree. The ways open are to read the bank's shift from runs as long as the loop deck's, or to
+characterise the duty loop at the bank codes that training visits.
+
+At ss and ff (`--corner ss_100C_1v71,ff_n40C_1v89 --samples 0 -j 2`, tree of 2f7efb7) both
+trainings step the bank once, to 3, and the held-code check passes.
+
+| Figure | ss_100C_1v71 | ff_n40C_1v89 |
+|---|---|---|
+| duty loop held code, bank | 26 + 1/2, 3 | 21 + 1/2, 3 |
+| ui_mismatch_ps, ui_mismatch_p2_ps | 7.58, 4.53 | 0.06, 0.06 |
+| fine range centre, span (ps) | +3.35, 96.39 | +5.96, 96.48 |
+| bank step, least and most (fine steps) | 5.25, 5.81 | 6.02, 7.49 |
+| bank reach, longer and shorter high time (ps) | 70.35, 69.56 | 76.63, 86.26 |
+| held_code_errors | 0 | 0 |
+| CPU of the bench | 1162 s | 1338 s |
