@@ -382,7 +382,7 @@ SHARED_BLOCKS = """
 .ends delay_core
 """
 
-CLOCK_BLOCKS = SHARED_BLOCKS + """.subckt dcc ck code0 code1 code2 code3 code4 half bank0 bank1 bank2 vtune ibias cko vdd vss
+CLOCK_BLOCKS = SHARED_BLOCKS + """.subckt dcc ck code0 code1 code2 code3 code4 half bank0 bank1 bank2 bank3 vtune ibias cko vdd vss
 .ends dcc
 .subckt clk_cml ck ckp ckn ibias vdd vss
 .ends clk_cml
