@@ -1,12 +1,5 @@
 * all-pass delay stage
-.subckt ap_stage inp inn outp outn vtune ibias vdd vss
-
-* bias diode, 100 uA
-xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* pmos bias for the level-restoring followers
-xmpm pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.subckt ap_stage inp inn outp outn vtune ibias pbias vref vdd vss
 
 * input followers, 40 um lvt at 1 mA against the Miller load of Ct
 xmfp vdd inp drvp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -64,30 +57,36 @@ xmnctn ncn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 * fixed part, 20 fF, small enough that the extracted replica reaches quadrature at ss
 xcfp drvp outn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcfn drvn outp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* series MIM, 500 fF, three times the varactor's maximum
-xccp drvp varp sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
-xccn drvn varn sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
+* series MIMs either side of the varactor, 1 pF each, so 500 fF in series as before
+* The drain side is a MIM as well, so the varactor's gate sits at vref rather than at its own
+* drain's common mode, which moves with every stage's own tail and loads.
+xccp drvp varp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xccn drvn varn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcgp polyp outn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcgn polyn outp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 * varactor, eight 5 x 0.5 um fingers, 35 to 175 fF
 * Longer fingers have a Q below 1 at 1 GHz in the transition, so the gate length stays at 0.5 um.
 * Each finger is its own device, as drawn, so each keeps its own draw.
-xcvp1 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp2 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp3 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp4 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp5 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp6 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp7 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp8 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn1 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn2 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn3 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn4 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn5 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn6 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn7 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn8 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-* varactor well bias from vtune, 60 kohm
+xcvp1 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp2 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp3 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp4 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp5 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp6 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp7 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp8 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn1 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn2 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn3 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn4 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn5 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn6 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn7 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn8 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+* varactor well bias from vtune and gate bias from vref, 60 kohm each
 xrvp varp vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrvn varn vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrgp polyp vref vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrgn polyn vref vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 .ends ap_stage

@@ -1,5 +1,5 @@
 * lane bias: reference mirrors, constant-gm line current, stage common-mode replica
-.subckt bias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
+.subckt bias iref ib_clk ib_mux ib_core ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
 + ib_dcc vcm vdd vss
 
 * reference, self-biased cascode
@@ -59,11 +59,9 @@ xmsu1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.
 xmsu2 start gmn vss vss sky130_fd_pr__nfet_01v8 w=3.45 l=1 ad=1.0 as=1.0 pd=7.48 ps=7.48
 xmsu3 gmk start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* line and replica outputs, 100 uA each
-xmoline dline gmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmcline ib_line gmk dline vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmorep drep gmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmcrep ib_rep gmk drep vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* delay core output, 100 uA into the one bias chain of the line and the replica
+xmocore dcore gmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmccore ib_core gmk dcore vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * common-mode replica, 100 uA through six stage loads in series
 * The sink copies the line's tail chain (pmos out, diode, nmos unit), so the drop tracks one
@@ -96,8 +94,7 @@ xcbc bz vcm sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * estimated wire load, bias lines across the lane
 cw_ib_clk ib_clk vss 30f
 cw_ib_mux ib_mux vss 30f
-cw_ib_line ib_line vss 30f
-cw_ib_rep ib_rep vss 30f
+cw_ib_core ib_core vss 30f
 cw_ib_pre ib_pre vss 30f
 cw_ib_main ib_main vss 30f
 cw_ib_post ib_post vss 30f

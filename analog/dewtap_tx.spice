@@ -6,7 +6,7 @@
 + txp txn vdd vss
 
 * bias
-xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult ib_dcc
+xbias iref ib_clk ib_mux ib_core ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult ib_dcc
 + vcm vdd vss bias
 
 * CMOS serializer, 8:4 on clk250 and 4:2 on clk500
@@ -22,7 +22,7 @@ xclk ck1g ck1gp ck1gn ib_clk vdd vss clk_cml
 xmux2 lane2_0 lane2_1 ck1gp ck1gn serp sern ib_mux vdd vss cml_mux2
 
 * delay core, the line on the mux output and the replica between the reference and the multiplier
-xcore serp sern t0p t0n t2p t2n t4p t4n refp refn repp repn vtune ib_line ib_rep vdd vss delay_core
+xcore serp sern t0p t0n t2p t2n t4p t4n refp refn repp repn vtune ib_core vdd vss delay_core
 xdac dll0 dll1 dll2 dll3 dll4 dll5 dll_half vcm vtune ib_dac vdd vss tune_dac
 
 * delay and duty loops, read through one comparator

@@ -63,7 +63,7 @@ def core_deck(header, netlist, neighbours=None):
         "iref vdd iref 100u",
         "",
         "* bias, unused outputs into diode loads",
-        "xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult",
+        "xbias iref ib_clk ib_mux ibias ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult",
         "+ ib_dcc vcm vdd 0 bias",
     ]
     for name in UNUSED_BIAS:
@@ -95,7 +95,7 @@ def core_deck(header, netlist, neighbours=None):
         "rsrcn line_srcn inn 270",
         "",
         "* block",
-        "xcore inp inn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_line ib_rep vdd 0 delay_core",
+        "xcore inp inn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ibias vdd 0 delay_core",
         "",
         "* multiplier, the reference on port a and the replica on port b, chop phase 0",
         "xmult rinp rinn routp routn 0 dllp dlln ib_mult vdd 0 gilbert",

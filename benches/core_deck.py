@@ -2,7 +2,7 @@
 
 CELL = "delay_core"
 PORTS = ("inp", "inn", "t0p", "t0n", "t2p", "t2n", "t4p", "t4n", "rinp", "rinn", "routp", "routn",
-         "vtune", "ib_line", "ib_rep", "vdd", "vss")
+         "vtune", "ibias", "vdd", "vss")
 LINE_PORTS = ("inp", "inn", "t0p", "t0n", "t2p", "t2n", "t4p", "t4n")
 REPLICA_PORTS = ("rinp", "rinn", "routp", "routn")
 
@@ -57,14 +57,14 @@ def idle_replica(prefix, ground="0"):
 
 
 def with_idle_replica(name, line_nets, prefix="idle", ground="0"):
-    """Core instance with the line on line_nets (and vtune, ib_line, ib_rep, vdd) and an idle
+    """Core instance with the line on line_nets (and vtune, ibias, vdd) and an idle
     replica, as bench lines."""
     replica, lines = idle_replica(prefix, ground)
     return lines + [instance(name, {**line_nets, **replica}, ground)]
 
 
 def with_idle_line(name, replica_nets, prefix="idle", ground="0"):
-    """Core instance with the replica on replica_nets (and vtune, ib_line, ib_rep, vdd) and an
+    """Core instance with the replica on replica_nets (and vtune, ibias, vdd) and an
     idle line, as bench lines."""
     line, lines = idle_line(prefix, ground)
     return lines + [instance(name, {**replica_nets, **line}, ground)]

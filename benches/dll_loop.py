@@ -95,7 +95,7 @@ LOOP_PORTS = ("clk500 ck1gp ck1gn refp refn repp repn chop cmp_sel cmp_zero cmp_
 
 # the replica between the loops' reference and multiplier, as in dewtap_tx
 REPLICA_NETS = {"rinp": "refp", "rinn": "refn", "routp": "repp", "routn": "repn", "vtune": "vtune",
-                "ib_line": "ib_line", "ib_rep": "ib_rep", "vdd": "vdd"}
+                "ibias": "ib_core", "vdd": "vdd"}
 
 
 class BenchError(RuntimeError):
@@ -177,7 +177,7 @@ def circuit_lines(header, netlist, top, title, code_sources, half_source, chop_s
         "iref vdd iref 100u",
         "",
         "* bias, unused outputs into diode loads",
-        "xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult",
+        "xbias iref ib_clk ib_mux ib_core ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult",
         "+ ib_dcc vcm vdd 0 bias",
     ]
     for name in UNUSED_BIAS:

@@ -9,7 +9,7 @@ vss vss 0 0
 
 * lane bias from the 100 uA reference
 iref vdd iref 100u
-xbias iref ib_clk ib_mux ib_line ib_rep bias_pre bias_main bias_post bias_driver ib_dac ib_ref ib_mult
+xbias iref ib_clk ib_mux ib_core bias_pre bias_main bias_post bias_driver ib_dac ib_ref ib_mult
 + ib_dcc vcm vdd vss bias
 
 * delay-line taps at 2 Gb/s, 1.0 V common mode, 400 mVppd, 50 ps edges behind 50 ohm

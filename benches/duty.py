@@ -52,7 +52,7 @@ TAPS = (("t0", 8, "ib_pre", "pre"), ("t2", 32, "ib_main", "main"), ("t4", 16, "i
 
 # the line on the mux output, as in dewtap_tx
 LINE_NETS = {"inp": "serp", "inn": "sern", "t0p": "t0p", "t0n": "t0n", "t2p": "t2p", "t2n": "t2n",
-             "t4p": "t4p", "t4n": "t4n", "vtune": "vtune", "ib_line": "ib_line", "ib_rep": "ib_rep",
+             "t4p": "t4p", "t4n": "t4n", "vtune": "vtune", "ibias": "ib_core",
              "vdd": "vdd"}
 
 

@@ -50,7 +50,7 @@ SWEEP_STOP = 2.8e-9
 SWEEP_READ = 1.3e-9
 SWEEP_STEP = 5e-12
 
-UNUSED_BIAS = ("ib_line", "ib_pre", "ib_main", "ib_post", "ib_drv")
+UNUSED_BIAS = ("ib_core", "ib_pre", "ib_main", "ib_post", "ib_drv")
 LOOP_UNUSED_BIAS = ("ib_pre", "ib_main", "ib_post", "ib_drv")
 
 LOOP_PORTS = dll_loop.LOOP_PORTS
@@ -87,7 +87,7 @@ def bias_lines():
     return ["* supply, reference current and bias",
             "vdd vdd 0 {vdd}",
             "iref vdd iref 100u",
-            "xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult",
+            "xbias iref ib_clk ib_mux ib_core ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult",
             "+ ib_dcc vcm vdd 0 bias"]
 
 
@@ -377,7 +377,7 @@ def sweep_deck(header, netlist, dll_code, dll_half, runs, wells=None, step=SWEEP
               "xsense ck1gp ck1gn sense_p sense_n vdd 0 duty_sense",
               "cw_sense_ck1gp ck1gp 0 20f",
               "cw_sense_ck1gn ck1gn 0 20f", ""]
-    lines += load_lines(UNUSED_BIAS + ("ib_rep", "ib_ref", "ib_mult")) + [""]
+    lines += load_lines(UNUSED_BIAS + ("ib_ref", "ib_mult")) + [""]
     # Both sense sides start at the buffer's mid level, so the sense loads the two clock outputs
     # alike and settled_clock has only a small pull to take out.
     levels = []
@@ -967,7 +967,7 @@ SENSE_READS = ("ck1gp", "ck1gn", "xloops.dccp", "xloops.dccn", "xloops.cmpp", "x
 REPLICA_HOLD = ("{vdd-0.47}", 200)
 
 # bias outputs with no consumer in the sense deck
-SENSE_UNUSED_BIAS = ("ib_mux", "ib_line", "ib_rep", "ib_pre", "ib_main", "ib_post", "ib_drv", "ib_dac", "ib_dcc")
+SENSE_UNUSED_BIAS = ("ib_mux", "ib_core", "ib_pre", "ib_main", "ib_post", "ib_drv", "ib_dac", "ib_dcc")
 
 # the clock buffer's two levels must differ by this much, and a sense side's gain lie in this span
 MIN_CLOCK_SWING = 0.2

@@ -82,7 +82,7 @@ def line_deck(header, netlist, top, code, half):
         "iref vdd iref 100u",
         "",
         "* bias, unused outputs into diode loads",
-        "xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult",
+        "xbias iref ib_clk ib_mux ib_core ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult",
         "+ ib_dcc vcm vdd 0 bias",
     ]
     for name in UNUSED_BIAS:
@@ -119,8 +119,8 @@ def line_deck(header, netlist, top, code, half):
         core_deck.instance("xcore", {"inp": "inp", "inn": "inn", "t0p": "t0p", "t0n": "t0n",
                                      "t2p": "t2p", "t2n": "t2n", "t4p": "t4p", "t4n": "t4n",
                                      "rinp": "rinp", "rinn": "rinn", "routp": "routp",
-                                     "routn": "routn", "vtune": "vtune", "ib_line": "ib_line",
-                                     "ib_rep": "ib_rep", "vdd": "vdd"}),
+                                     "routn": "routn", "vtune": "vtune", "ibias": "ib_core",
+                                     "vdd": "vdd"}),
         "",
         "* multiplier on the replica as in the loop, its chop in phase 0",
         "rchop chop 0 50",

@@ -73,7 +73,7 @@ WIRE_TOPS = (ROOT / "analog/dewtap_tx.spice", ROOT / "analog/dewtap_loops.spice"
 CORE = "xcore"
 CLOCK_LINE_NETS = {"inp": "serp", "inn": "sern", "t0p": "t0p", "t0n": "t0n", "t2p": "t2p",
                    "t2n": "t2n", "t4p": "t4p", "t4n": "t4n", "vtune": "vtune",
-                   "ib_line": "ib_line", "ib_rep": "ib_rep", "vdd": "vdd"}
+                   "ibias": "ib_core", "vdd": "vdd"}
 
 VARACTOR = "sky130_fd_pr__cap_var_lvt"
 
@@ -268,8 +268,8 @@ def taps_deck(header, netlist, codes, units):
 
     # bias, one block for each driver
     lines += ["* bias, the main block also feeds line, pre-drivers and DAC"]
-    lines += bias_lines(text, "bias_main", {"iref": "iref_main", "ib_line": "ib_line",
-                                            "ib_rep": "ib_rep", "ib_pre": "ib_pre",
+    lines += bias_lines(text, "bias_main", {"iref": "iref_main", "ib_core": "ib_core",
+                                            "ib_pre": "ib_pre",
                                             "ib_main": "ib_main", "ib_post": "ib_post",
                                             "ib_drv": "ib_drv_main", "ib_dac": "ib_dac",
                                             "vcm": "vcm"})
@@ -283,8 +283,7 @@ def taps_deck(header, netlist, codes, units):
     lines += ["", "* delay core with the replica idle, and pre-drivers"]
     lines += core_lines(text, {"inp": "inp", "inn": "inn", "t0p": "t0p", "t0n": "t0n",
                                "t2p": "t2p", "t2n": "t2n", "t4p": "t4p", "t4n": "t4n",
-                               "vtune": "vtune", "ib_line": "ib_line", "ib_rep": "ib_rep",
-                               "vdd": "vdd"})
+                               "vtune": "vtune", "ibias": "ib_core", "vdd": "vdd"})
     for tap in TAPS:
         line_tap = LINE_TAPS[tap]
         lines += instance(text, f"xpredrv_{tap}", "predrv",
@@ -640,12 +639,9 @@ def nodeset_lines(nodesets):
     return [".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
 
 
-def supply_bias_dac(text, codes, core=False):
-    """Supply, bias and DAC; core=True takes the replica's bias output to the delay core."""
-    nets = {"iref": "iref", "ib_clk": "ib_clk", "ib_mux": "ib_mux", "ib_line": "ib_line",
+def supply_bias_dac(text, codes):
+    nets = {"iref": "iref", "ib_clk": "ib_clk", "ib_mux": "ib_mux", "ib_core": "ib_core",
             "ib_dac": "ib_dac", "vcm": "vcm"}
-    if core:
-        nets["ib_rep"] = "ib_rep"
     if "ib_dcc" in subckt_ports(text, "bias"):
         nets["ib_dcc"] = "ib_dcc"
     lines = ["vdd vdd 0 {vdd}", ""] + bias_lines(text, "bias", nets)
@@ -785,7 +781,7 @@ def clock_deck(header, netlist, codes, stages=CLOCK_STAGES, nodesets=(), levels=
     text = netlist_text(netlist, [])
     lines = ["* dewtap clock path, duty residual at the mux and noise of its stages",
              f".include {header}", f".include {netlist}", ""]
-    lines += supply_bias_dac(text, codes, core=True) + [""] + bench_clock("clk1g") + [""]
+    lines += supply_bias_dac(text, codes) + [""] + bench_clock("clk1g") + [""]
     lines += corrector(text, codes) + buffer_and_mux(text, line=True)
     lines += nodeset_lines(nodesets)
     lines += ["", ".control", "set num_threads=1", "set filetype=ascii", *OP_OPTIONS,

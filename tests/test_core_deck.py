@@ -12,10 +12,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import core_deck  # noqa: E402
 
 LINE = {"inp": "serp", "inn": "sern", "t0p": "t0p", "t0n": "t0n", "t2p": "t2p", "t2n": "t2n",
-        "t4p": "t4p", "t4n": "t4n", "vtune": "vtune", "ib_line": "ib_line", "ib_rep": "ib_rep",
+        "t4p": "t4p", "t4n": "t4n", "vtune": "vtune", "ibias": "ib_core",
         "vdd": "vdd"}
 REPLICA = {"rinp": "refp", "rinn": "refn", "routp": "repp", "routn": "repn", "vtune": "vtune",
-           "ib_line": "ib_line", "ib_rep": "ib_rep", "vdd": "vdd"}
+           "ibias": "ib_core", "vdd": "vdd"}
 
 
 def test_ports_are_those_of_the_schematic():
@@ -27,7 +27,7 @@ def test_ports_are_those_of_the_schematic():
 def test_an_idle_replica_is_held_and_loaded():
     lines = core_deck.with_idle_replica("xcore", LINE)
     assert lines[-1] == ("xcore serp sern t0p t0n t2p t2n t4p t4n idle_rinp idle_rinn idle_routp "
-                         "idle_routn vtune ib_line ib_rep vdd 0 delay_core")
+                         "idle_routn vtune ib_core vdd 0 delay_core")
     assert "vidle_cm idle_cm 0 {vdd-0.2}" in lines
     assert "ridle_rinp idle_cm idle_rinp 5000" in lines and "ridle_rinn idle_cm idle_rinn 5000" in lines
     loads = [line for line in lines if line.startswith("xidle_rout")]
@@ -37,14 +37,14 @@ def test_an_idle_replica_is_held_and_loaded():
 def test_an_idle_line_is_held_and_loaded():
     lines = core_deck.with_idle_line("xcore", REPLICA, prefix="spare")
     assert lines[-1] == ("xcore spare_inp spare_inn spare_t0p spare_t0n spare_t2p spare_t2n "
-                         "spare_t4p spare_t4n refp refn repp repn vtune ib_line ib_rep vdd 0 delay_core")
+                         "spare_t4p spare_t4n refp refn repp repn vtune ib_core vdd 0 delay_core")
     assert "rspare_inp spare_cm spare_inp 270" in lines
     loads = [line for line in lines if line.startswith("xspare_t")]
     assert len(loads) == 6 and all(core_deck.PREDRIVER_INPUT in line for line in loads)
 
 
 def test_every_port_must_be_given():
-    with pytest.raises(core_deck.CoreError, match="missing ports \\['ib_rep'\\]"):
-        core_deck.instance("xcore", {port: port for port in core_deck.PORTS if port != "ib_rep"})
-    with pytest.raises(core_deck.CoreError, match="unknown ports \\['ibias'\\]"):
-        core_deck.instance("xcore", {**{port: port for port in core_deck.PORTS}, "ibias": "x"})
+    with pytest.raises(core_deck.CoreError, match="missing ports \\['ibias'\\]"):
+        core_deck.instance("xcore", {port: port for port in core_deck.PORTS if port != "ibias"})
+    with pytest.raises(core_deck.CoreError, match="unknown ports \\['ib_rep'\\]"):
+        core_deck.instance("xcore", {**{port: port for port in core_deck.PORTS}, "ib_rep": "x"})

@@ -191,14 +191,14 @@ def test_duty_decks_carry_the_delay_core_with_one_half_idle():
     text, _ = duty_loop.loop_deck("h.spice", "n.spice", ["top.spice"], 40, 0, loop_runs([(0, 0, 0)]), WELLS)
     cores = [line for line in text.splitlines() if line.startswith("xcore ")]
     assert cores == ["xcore idle_inp idle_inn idle_t0p idle_t0n idle_t2p idle_t2n idle_t4p idle_t4n refp "
-                     "refn repp repn vtune ib_line ib_rep vdd 0 delay_core"]
-    assert "xload_ib_line" not in text and "xload_ib_rep" not in text
+                     "refn repp repn vtune ib_core vdd 0 delay_core"]
+    assert "xload_ib_core" not in text
 
     text = duty.pad_deck("h.spice", "n.spice", ["top.spice"], 40, 0, pad_runs(), WELLS)
     cores = [line for line in text.splitlines() if line.startswith("xcore ")]
     assert cores == ["xcore serp sern t0p t0n t2p t2n t4p t4n idle_rinp idle_rinn idle_routp idle_routn "
-                     "vtune ib_line ib_rep vdd 0 delay_core"]
-    assert "xload_ib_rep" not in text and "xload_ib_mult" in text
+                     "vtune ib_core vdd 0 delay_core"]
+    assert "xload_ib_core" not in text and "xload_ib_mult" in text
 
 
 def test_plant_free_runs_share_one_parse_and_record_the_clock():

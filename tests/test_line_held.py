@@ -121,11 +121,11 @@ def test_logic_wait_from_the_rtl(tmp_path):
 def test_line_deck_drives_the_replica_in_its_own_ac_run():
     text = line.line_deck("header", "cells", [], 43, 1)
     core = [row for row in text.splitlines() if row.startswith("xcore ")]
-    assert core == ["xcore inp inn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_line ib_rep "
+    assert core == ["xcore inp inn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_core "
                     "vdd 0 delay_core"]
     assert "xmult rinp rinn routp routn chop dllp dlln ib_mult vdd 0 gilbert" in text
     assert "cw_dewtap_loops_repp routp 0 10f" in text and "cw_dewtap_loops_refn rinn 0 10f" in text
-    assert "xload_ib_rep" not in text and "xload_ib_mult" not in text
+    assert "xload_ib_core" not in text and "xload_ib_mult" not in text
     control = text[text.index(".control"):]
     line_ac, replica_ac = control.split("ac lin")[1:3]
     assert "wrdata line_ac.txt" in line_ac and "replica_ac.txt" not in line_ac
@@ -141,5 +141,5 @@ def test_loop_decks_carry_the_replica_between_reference_and_multiplier():
     assert "refp refn repp repn" in next(row for row in text.splitlines() if row.startswith("xloops "))
     core = [row for row in text.splitlines() if row.startswith("xcore ")]
     assert core == ["xcore idle_inp idle_inn idle_t0p idle_t0n idle_t2p idle_t2n idle_t4p idle_t4n refp "
-                    "refn repp repn vtune ib_line ib_rep vdd 0 delay_core"]
-    assert "xload_ib_line" not in text and "xload_ib_rep" not in text
+                    "refn repp repn vtune ib_core vdd 0 delay_core"]
+    assert "xload_ib_core" not in text

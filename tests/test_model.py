@@ -373,12 +373,12 @@ def test_a_duty_that_runs_away_fails(pulses):
 
 # bias, tuning DAC and line stubs that the clock and tap decks both instance
 SHARED_BLOCKS = """
-.subckt bias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
+.subckt bias iref ib_clk ib_mux ib_core ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
 + ib_dcc vcm vdd vss
 .ends bias
 .subckt tune_dac code0 code1 code2 code3 code4 code5 half vcm vtune ibias vdd vss
 .ends tune_dac
-.subckt delay_core inp inn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_line ib_rep vdd vss
+.subckt delay_core inp inn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ibias vdd vss
 .ends delay_core
 """
 
@@ -582,8 +582,8 @@ def test_clock_path_is_loaded_as_in_the_lane(pulses, tmp_path):
     assert "rdcc_bank1 dcc_bank1 vdd 1k" in path and "rdcc_bank0 dcc_bank0 0 1k" in path
     core = [line for line in path if line.startswith("xcore ")]
     assert core == ["xcore serp sern t0p t0n t2p t2n t4p t4n idle_rinp idle_rinn idle_routp "
-                    "idle_routn vtune ib_line ib_rep vdd 0 delay_core"]
-    assert "rbias_ib_rep" not in "\n".join(path) and "xbias_ib_rep_load" not in "\n".join(path)
+                    "idle_routn vtune ib_core vdd 0 delay_core"]
+    assert "rbias_ib_core" not in "\n".join(path) and "xbias_ib_core_load" not in "\n".join(path)
 
 
 def test_the_idle_replica_is_held_and_loaded(pulses, tmp_path):
@@ -595,7 +595,7 @@ def test_the_idle_replica_is_held_and_loaded(pulses, tmp_path):
 
 def test_a_core_with_other_ports_fails(pulses, tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(CLOCK_BLOCKS.replace("ib_rep vdd vss\n.ends delay_core",
+    netlist.write_text(CLOCK_BLOCKS.replace("ibias vdd vss\n.ends delay_core",
                                             "vdd vss\n.ends delay_core"))
     with pytest.raises(pulses.BenchError, match="delay_core in the netlist"):
         pulses.core_lines(netlist.read_text(), pulses.CLOCK_LINE_NETS)

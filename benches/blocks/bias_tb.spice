@@ -5,7 +5,7 @@ bias testbench, every output into its consumer's diode, compliance and start-up
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 
-xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
+xbias iref ib_clk ib_mux ib_core ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
 + ib_dcc vcm vdd 0 bias
 
 * consumer diodes, each behind a meter
@@ -14,10 +14,8 @@ vm_clk ib_clk load_clk 0
 xd_clk load_clk load_clk 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vm_mux ib_mux load_mux 0
 xd_mux load_mux load_mux 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4
-vm_line ib_line load_line 0
-xd_line load_line load_line 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-vm_rep ib_rep load_rep 0
-xd_rep load_rep load_rep 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vm_core ib_core load_core 0
+xd_core load_core load_core 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vm_pre ib_pre load_pre 0
 xd_pre load_pre load_pre 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 vm_main ib_main load_main 0
@@ -50,22 +48,18 @@ set num_threads=1
 
 * start-up
 tran 10n 4u
-meas tran startup_line find i(vm_line) at=4u
-let startup_line = 1e6*startup_line
-meas tran startup_rep find i(vm_rep) at=4u
-let startup_rep = 1e6*startup_rep
+meas tran startup_core find i(vm_core) at=4u
+let startup_core = 1e6*startup_core
 meas tran startup_clk find i(vm_clk) at=4u
 let startup_clk = 1e6*startup_clk
-set startup_line_ua = "$&startup_line"
-set startup_rep_ua = "$&startup_rep"
+set startup_core_ua = "$&startup_core"
 set startup_clk_ua = "$&startup_clk"
 
 * operating point
 op
 let ib_clk = 1e6*i(vm_clk)
 let ib_mux = 1e6*i(vm_mux)
-let ib_line = 1e6*i(vm_line)
-let ib_rep = 1e6*i(vm_rep)
+let ib_core = 1e6*i(vm_core)
 let ib_pre = 1e6*i(vm_pre)
 let ib_main = 1e6*i(vm_main)
 let ib_post = 1e6*i(vm_post)
@@ -87,11 +81,9 @@ let outputs[8] = ib_mult
 let outputs[9] = ib_dcc
 let error_pct = abs(outputs - 100)
 let worst = vecmax(error_pct)
-let line_rep_pct = 100*abs(ib_rep/ib_line - 1)
 echo "ib_clk_ua = $&ib_clk"
 echo "ib_mux_ua = $&ib_mux"
-echo "ib_line_ua = $&ib_line"
-echo "ib_rep_ua = $&ib_rep"
+echo "ib_core_ua = $&ib_core"
 echo "ib_pre_ua = $&ib_pre"
 echo "ib_main_ua = $&ib_main"
 echo "ib_post_ua = $&ib_post"
@@ -101,7 +93,6 @@ echo "ib_ref_ua = $&ib_ref"
 echo "ib_mult_ua = $&ib_mult"
 echo "ib_dcc_ua = $&ib_dcc"
 echo "mirror_worst_error_pct = $&worst"
-echo "line_rep_mismatch_pct = $&line_rep_pct"
 echo "load_clk_v = $&v(load_clk)"
 echo "load_drv_v = $&v(load_drv)"
 echo "load_dac_v = $&v(load_dac)"
@@ -118,14 +109,13 @@ let mult_low = 1e6*vecmin(i(vm_mult))
 let mult_high = 1e6*vecmax(i(vm_mult))
 echo "mult_compliance_min_ua = $&mult_low"
 echo "mult_compliance_max_ua = $&mult_high"
-dc vm_rep -0.3 0.3 0.05
-let rep_low = 1e6*vecmin(i(vm_rep))
-let rep_high = 1e6*vecmax(i(vm_rep))
-echo "rep_compliance_min_ua = $&rep_low"
-echo "rep_compliance_max_ua = $&rep_high"
+dc vm_core -0.3 0.3 0.05
+let core_low = 1e6*vecmin(i(vm_core))
+let core_high = 1e6*vecmax(i(vm_core))
+echo "core_compliance_min_ua = $&core_low"
+echo "core_compliance_max_ua = $&core_high"
 
-echo "startup_line_ua = $startup_line_ua"
-echo "startup_rep_ua = $startup_rep_ua"
+echo "startup_core_ua = $startup_core_ua"
 echo "startup_clk_ua = $startup_clk_ua"
 .endc
 .end

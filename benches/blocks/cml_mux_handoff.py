@@ -56,7 +56,7 @@ def deck(header, work, stop, dll, dcc, dcc_half):
     lines += ["vdll_half dll_half 0 0", f"vdcc_half dcc_half 0 {{vdd*{dcc_half}}}"]
 
     lines += ["", "* bias, unused outputs into diode loads",
-              "xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref "
+              "xbias iref ib_clk ib_mux ib_core ib_pre ib_main ib_post ib_drv ib_dac ib_ref "
               "ib_mult ib_dcc vcm vdd 0 bias"]
     lines += [f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 "
               "pd=16.58 ps=16.58" for net in UNUSED_BIAS]
@@ -72,7 +72,7 @@ def deck(header, work, stop, dll, dcc, dcc_half):
         "xmux2 lane2_0 lane2_1 ck1gp ck1gn serp sern ib_mux vdd 0 cml_mux2",
         *core_deck.with_idle_replica("xcore", {
             "inp": "serp", "inn": "sern", "t0p": "t0p", "t0n": "t0n", "t2p": "t2p", "t2n": "t2n",
-            "t4p": "t4p", "t4n": "t4n", "vtune": "vtune", "ib_line": "ib_line", "ib_rep": "ib_rep",
+            "t4p": "t4p", "t4n": "t4n", "vtune": "vtune", "ibias": "ib_core",
             "vdd": "vdd"}),
         "xdac dll0 dll1 dll2 dll3 dll4 dll5 dll_half vcm vtune ib_dac vdd 0 tune_dac",
         "xsense ck1gp ck1gn dccp dccn vdd 0 duty_sense",

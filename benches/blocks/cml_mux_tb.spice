@@ -27,7 +27,7 @@ vvss vss 0 0
 
 * bias block from the 100 uA reference, unused outputs into diode loads
 iref vdd_bias iref 100u
-xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
+xbias iref ib_clk ib_mux ib_core ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
 + ib_dcc vcm vdd_bias vss bias
 xload_ib_pre ib_pre ib_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_ib_main ib_main ib_main vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -99,7 +99,7 @@ rrep_inp rep_cm rinp 5k
 rrep_inn rep_cm rinn 5k
 xrep_routp_load vss routp vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrep_routn_load vss routn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcore outp outn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_line ib_rep vdd_line vss delay_core
+xcore outp outn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_core vdd_line vss delay_core
 cw_outp outp vss 10f $ estimated wire load, mux to line
 cw_outn outn vss 10f $ estimated wire load, mux to line
 

@@ -33,7 +33,7 @@ def bias_instance():
     if not match:
         raise SystemExit("line_corners: no bias subcircuit in analog/bias.spice")
     ports = match.group(1).replace("\n+", " ").split()
-    used = {"iref", "ib_line", "ib_rep", "ib_dac", "ib_pre", "ib_main", "ib_post", "vcm"}
+    used = {"iref", "ib_core", "ib_dac", "ib_pre", "ib_main", "ib_post", "vcm"}
     nodes, loads = [], []
     for port in ports:
         if port == "vdd":
@@ -44,8 +44,8 @@ def bias_instance():
             nodes.append(port)
             if port not in used:
                 loads.append(f"xload_{port} {port} {port} 0 0 {DIODE}")
-    if "ib_rep" not in ports:
-        raise SystemExit("line_corners: the bias block has no ib_rep output for the replica")
+    if "ib_core" not in ports:
+        raise SystemExit("line_corners: the bias block has no ib_core output for the delay core")
     return "xbias " + " ".join(nodes) + " bias\n" + "\n".join(loads)
 
 
@@ -117,7 +117,7 @@ rsp srcp inp 50
 rsn srcn inn 50
 rrp srcp rinp 50
 rrn srcn rinn 50
-xcore inp inn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_line ib_rep vdd_core 0 delay_core
+xcore inp inn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_core vdd_core 0 delay_core
 
 * pre-drivers on the taps, and one on the replica output in place of the multiplier port
 xpre_pre t0p t0n prep pren ib_pre vdd_pre 0 predrv units=8

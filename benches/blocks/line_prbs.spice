@@ -42,10 +42,10 @@ vc5 c5 0 {b5*vdd}
 vhalf chalf 0 0
 
 * blocks
-xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
+xbias iref ib_clk ib_mux ib_core ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
 + ib_dcc vcm vdd_bias 0 bias
 xdac c0 c1 c2 c3 c4 c5 chalf vcm vtune ib_dac vdd_dac 0 tune_dac
-xcore inp inn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_line ib_rep vdd_line 0 delay_core
+xcore inp inn t0p t0n t2p t2n t4p t4n rinp rinn routp routn vtune ib_core vdd_line 0 delay_core
 
 * idle replica, inputs at the reference buffer's level behind its 5 kohm re-bias, the output
 * gate-loaded like the multiplier port

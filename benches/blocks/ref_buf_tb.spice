@@ -13,7 +13,7 @@ vvdd vdd 0 {vdd}
 iref vdd iref 100u
 
 * bias, unused outputs into diode loads
-xbias iref ib_clk ib_mux ib_line ib_rep ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
+xbias iref ib_clk ib_mux ib_core ib_pre ib_main ib_post ib_drv ib_dac ib_ref ib_mult
 + ib_dcc vcm vdd 0 bias
 xl1 ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xl2 ib_mux ib_mux 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -39,7 +39,7 @@ rclk clk_src clk500 50
 
 * buffer with its loads, the delay core's replica and the multiplier's reference port
 xref clk500 refp refn ib_ref vdd_ref 0 ref_buf
-xcore linep linen t0p t0n t2p t2n t4p t4n refp refn repp repn vtune ib_line ib_rep vdd 0 delay_core
+xcore linep linen t0p t0n t2p t2n t4p t4n refp refn repp repn vtune ib_core vdd 0 delay_core
 xmult refp refn repp repn 0 dllp dlln ib_mult vdd 0 gilbert
 cw_refp refp 0 10f
 cw_refn refn 0 10f
