@@ -9,16 +9,16 @@ xmpm pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * varactor gate reference, made once for the six stages
-* Six load units at 0.1 mA drop what a stage's two units drop at 0.3 mA, so vref sits at the
-* stages' drain level. Its own error moves every varactor alike and leaves the replica-to-line
-* difference alone.
+* A stage's load unit carrying a mirrored copy of the negative capacitance's 0.1 mA, five units in
+* series, so vref follows the stages' drain level over corners and sits about 60 mV above it,
+* which puts the lock near the DAC's mid code. Its own error moves every varactor alike and
+* leaves the replica-to-line difference alone.
 xmref vref ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrref1 vdd vref1 vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 xrref2 vref1 vref2 vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 xrref3 vref2 vref3 vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 xrref4 vref3 vref4 vss sky130_fd_pr__res_high_po w=2.85 l=4.215
-xrref5 vref4 vref5 vss sky130_fd_pr__res_high_po w=2.85 l=4.215
-xrref6 vref5 vref vss sky130_fd_pr__res_high_po w=2.85 l=4.215
+xrref5 vref4 vref vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * line
