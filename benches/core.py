@@ -15,6 +15,7 @@ for path in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(path))
 
 import line  # noqa: E402
+import rails  # noqa: E402
 from dewtap import measure  # noqa: E402
 
 NEIGHBOURS = ("bias", "gilbert", "predrv")
@@ -273,8 +274,8 @@ def find_quadrature(phase_at, low, high, target=QUADRATURE_DEG, tolerance=TOLERA
 class Session:
     """One ngspice process in pipe mode, which keeps the circuit loaded between analyses."""
 
-    def __init__(self, deck, work_dir):
-        self.log = open(work_dir / "core.log", "w")
+    def __init__(self, deck, work_dir, log="core.log"):
+        self.log = open(work_dir / log, "w")
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=work_dir, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
 
@@ -307,9 +308,40 @@ class Session:
         self.log.close()
 
 
-def measure_core(header, netlist, work_dir):
+def rail_drops(header, netlist, work_dir, offset, rails_path):
+    """Each stage's rail drop from the block's supply currents at the tuning offset and the drawn
+    rails' resistance, with the probe currents."""
+    try:
+        ports, resistors = rails.read_rails(rails_path)
+        text, groups = rails.with_probes(pathlib.Path(netlist).read_text(errors="replace"))
+    except rails.RailError as error:
+        raise BenchError(str(error)) from None
+    probed = work_dir / "core_probe_cells.spice"
+    probed.write_text(text)
+    deck = work_dir / "core_probe.sp"
+    deck.write_text(core_deck(header, probed))
+    session = Session(deck, work_dir, log="core_probe.log")
+    try:
+        out = session.run(SETUP + [f"alter vtune_offset dc = {offset:.6f}", "op", *rails.probe_commands(groups)])
+    finally:
+        session.close()
+    currents = printed(out, [name.lower() for name in rails.probe_names(groups)])
+    try:
+        drops = rails.drops(ports, resistors, currents)
+        return rails.figures(drops), currents
+    except rails.RailError as error:
+        raise BenchError(str(error)) from None
+
+
+def measure_core(header, netlist, work_dir, rails_path=None):
+    """The core bench's figures; with rails_path, the rail drops as well."""
     work_dir = pathlib.Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
+    if rails_path is not None:
+        try:
+            rails.read_rails(rails_path)
+        except rails.RailError as error:
+            raise BenchError(str(error)) from None
     ac_file = work_dir / "core_ac.txt"
     ac_file.unlink(missing_ok=True)
     deck = work_dir / "core.sp"
@@ -330,9 +362,12 @@ def measure_core(header, netlist, work_dir):
         out = session.run(final_commands(offset, ac_file.name))
     finally:
         session.close()
+    drops = rail_drops(header, netlist, work_dir, offset, rails_path) if rails_path is not None else ({}, {})
     after = os.times()
-    return figures(out, ac_file, offset, tried, pins[offset],
-                   (after.children_user - before.children_user) + (after.children_system - before.children_system))
+    result = figures(out, ac_file, offset, tried, pins[offset],
+                     (after.children_user - before.children_user) + (after.children_system - before.children_system))
+    result["rail_drops"], result["supply_currents"] = drops
+    return result
 
 
 def figures(out, ac_file, offset, tried, replica_deg, cpu):
@@ -381,7 +416,7 @@ def main():
         sys.exit("core: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it through signoff)")
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="core_"))
     try:
-        result = measure_core(header, netlist, work)
+        result = measure_core(header, netlist, work, rails.RAILS)
     except (BenchError, OSError) as error:
         sys.exit(f"core: {error}")
 
@@ -391,6 +426,8 @@ def main():
           f"{len(result['tried'])} AC points, CPU {result['cpu']:.1f} s")
     for name, digits in FIGURES:
         print(f"{name} = {result[name]:.{digits}f}")
+    for name, value in result["rail_drops"].items():
+        print(f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":
