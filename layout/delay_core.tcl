@@ -269,11 +269,12 @@ proc stripes_to {name parity v} {
 # Heights in a half, from the stage's centre line: the vss rail with its substrate tie, the m4
 # tracks of the shared bias nets, then the nmos bias row, the signal row and the pmos row, and
 # the vdd rail at the cell's edge. The input and output ports sit at the port height.
-array set row {tie 0.8 vtune 0 ibias 0.9 pbias 1.8 vref 2.7 drvp 3.6 bias 5.35 port 9.95 \
+array set row {tie 0.8 vtune 0 ibias 0.9 pbias 1.8 vref 2.7 drvp 3.6 bias 5.35 port 9.95 spine 10.6 \
     signal 12.9 pmos 22.6 vdd 27.4 edge 28.4 mim 4.2}
 
-# Along a half: the input follower, the series MIM on the follower side, the pair with its
-# loads and the fixed MIM, then the drain-side MIM over the varactors at the output edge.
+# Along a half: the input follower, the series MIM on the follower side, the drain-side MIM over
+# the varactors, then the pair with its loads and the fixed MIM at the output edge, so the drain
+# runs only from the drain-side MIM to the next stage.
 array set zone {follower 0 series 10.0}
 
 # One polarity's input follower and its sink at u0, the input on metal2 at the port height.
@@ -325,7 +326,7 @@ proc stage_half {pol} {
     # input follower
     lassign [follower $pol $zone(follower) 5 [fingers xmf$pol 5] [fingers xms$pol 8]] udrv vdrv
 
-    # series MIM on the follower side, its top plate on the follower, well resistor underneath
+    # series MIM on the follower side, its top plate on the follower and on to the pair's zone
     set u0 $zone(series)
     set w [size xcc$pol w]
     set l [size xcc$pol l]
@@ -335,6 +336,71 @@ proc stage_half {pol} {
     wire metal4 0.6 [expr {$cx2 - 4.0}] [expr {$cy1 + 1.0}] [expr {$cx2 - 4.0}] $row(drvp) \
         [expr {$zone(pair) + 9.2}] $row(drvp)
 
+    # Drain-side MIM over the varactors, the drain on its top plate, so its bottom plate's
+    # parasitic lands on polyp, over polyp's own gates. It is mirrored, so its top plate opens
+    # toward the pair and its bottom plate's strip faces the series MIM.
+    set u0 $zone(drain)
+    set count [llength [lsearch -all [dict keys $::spice] xcv$pol*]]
+    set fw [size xcv${pol}1 w]
+    set uc [expr {$u0 + 4.2 + 1.55 * $count}]
+    set vrow [expr {$row(mim) + $fw / 2.0 + 1.2}]
+    device xcv$pol sky130_fd_pr__cap_var_lvt $uc $vrow 1 w $fw l [size xcv${pol}1 l] \
+        nf $count guard 0 topc 1 botc 0
+    foreach r [shapes xcv$pol nwell] {
+        lassign $r x1 y1 x2 y2
+        rect nwell $x1 [expr {$y1 - 0.15}] $x2 [expr {$y2 + 0.15}]
+    }
+    lassign [extent xcv$pol nwell] vx1 vy1 vx2 vy2
+    set w [size xcg$pol w]
+    set l [size xcg$pol l]
+    if {[lindex [size xcg$pol nets] 0] ne "out$out"} { error "xcg$pol: the drain must be its top plate" }
+    device xcg$pol sky130_fd_pr__cap_mim_m3_1 $uc [expr {$row(mim) + ($l + 0.4) / 2.0}] 1 -mirror w $w l $l
+    lassign [extent xcg$pol metal3] gx1 gy1 gx2 gy2
+
+    # the spine from the top plate through the pair's zone to the output edge
+    set uup [expr {$gx2 + 1.7}]
+    stack $uup $row(spine) 2 4
+    wire metal4 0.6 $uup $row(spine) [expr {$gx2 - 1.2}] $row(spine)
+    wire metal2 0.4 $uup $row(spine) [expr {$W - 0.8}] $row(spine) [expr {$W - 0.8}] $row(port) $W $row(port)
+
+    # polyp: the gate row to the bottom plate's strip above the MIM, and to its bias resistor
+    set vg [gate_strap xcv$pol 1]
+    lassign [extent xcg$pol via3] x1 y1 x2 y2
+    set ustrip [expr {($x1 + $x2) / 2.0}]
+    set vtop [expr {$gy2 + 1.6}]
+    wire metal4 0.4 $ustrip [expr {$y2 - 0.2}] $ustrip $vtop
+    stack $ustrip $vtop 1 4
+    set ugate [lindex [gates xcv$pol 1] 0 0]
+    wire metal1 0.3 $ustrip $vtop $ugate $vtop $ugate $vg
+    resistor xrg$pol [expr {$u0 + 1.6}] $row(mim) [size xrg$pol l]
+    lassign [dict get $::heads_of xrg$pol] left right
+    lassign $right ul vl
+    wire metal1 0.3 $ul $vl $ul [expr {$vg + 1.0}] $ugate [expr {$vg + 1.0}] $ugate $vg
+    lassign $left ur vr
+    via via1 $ur $vr
+    wire metal2 0.3 $ur $vr $ur $row(vref)
+    stack $ur $row(vref) 2 4
+
+    # varp: the wells on a metal1 bar, the well resistor past the varactors, and back through
+    # the gap to the series MIM's bottom plate on metal3
+    set vbar [expr {$vrow - $fw / 2.0 + 1.0}]
+    lassign [extent xcv$pol nsubdiffcont] x1 y1 x2 y2
+    set uwell [expr {$u0 + 3.6}]
+    rect metal1 $uwell [expr {$vbar - 0.4}] $x2 [expr {$vbar + 0.4}]
+    via via1 $uwell $vbar
+    resistor xrv$pol [expr {$vx2 + 2.3}] $row(mim) [size xrv$pol l]
+    lassign [dict get $::heads_of xrv$pol] left right
+    lassign $left uv vv
+    lassign $right ut vt
+    via via1 $ut $vt
+    wire metal2 0.3 $ut $vt $ut $row(vtune)
+    stack $ut $row(vtune) 2 4
+    via via1 $uv $vv
+    set vvar [expr {$row(port) - 1.6}]
+    wire metal2 0.4 $uv $vv $uv $vbar $uwell $vbar $uwell $vvar [expr {$zone(drain) - 1.5}] $vvar
+    via via2 [expr {$zone(drain) - 1.5}] $vvar
+    wire metal3 0.5 [expr {$zone(drain) - 1.5}] $vvar $cx2 $vvar
+
     # pair above its tail, degeneration resistor at the centre line beside them
     set u0 $zone(pair)
     set upair [expr {$u0 + 6.2}]
@@ -343,23 +409,27 @@ proc stage_half {pol} {
     device xmnct$out sky130_fd_pr__nfet_01v8 [expr {$u0 + 8.5}] $row(bias) 1 w 8 l 0.5 nf 1 guard 0 topc 1 botc 0
     device xmnc$out sky130_fd_pr__nfet_01v8_lvt [expr {$u0 + 10.4}] 3.6 1 w [size xmnc$out w] l 0.15 nf 1 guard 0 topc 0 botc 1
     device xmcc$out sky130_fd_pr__nfet_01v8 [expr {$u0 + 12.8}] 4.5 1 w [size xmcc$out w] l [size xmcc$out l] nf 1 guard 0 topc 1 botc 0
-
-    # drain down to the spine, which runs to the drain-side MIM
     set udrain [lindex [stripes xm$pol 1] 0 0]
     via via1 $udrain [expr {$row(signal) - 1.6}] 0.26 0.6
-    wire metal2 0.4 $udrain [expr {$row(signal) - 1.6}] $udrain $row(port)
-    wire metal2 0.4 $udrain $row(port) [expr {$zone(drain) - 1.4}] $row(port)
+    wire metal2 0.4 $udrain [expr {$row(signal) - 1.6}] $udrain $row(spine)
 
-    # sources and the tail's drain to the resistor's head
+    # sources and the tail's drain to the resistor's head, under the spine on metal3
     set usource [expr {$u0 + 4.6}]
+    set vunder [expr {$row(spine) - 1.4}]
     stripe_strap xm$pol 0 [expr {$row(signal) + 1.6}] $usource
     stripe_strap xmt$pol 1 [expr {$row(bias) - 1.0}] $usource
-    wire metal2 0.3 $usource [expr {$row(signal) + 1.6}] $usource 4.6 [expr {$u0 + 2.7}] 4.6
+    via via2 $usource [expr {$row(signal) + 1.6}]
+    wire metal3 0.3 $usource [expr {$row(signal) + 1.6}] $usource $vunder
+    via via2 $usource $vunder
+    wire metal2 0.3 $usource $vunder $usource 4.6 [expr {$u0 + 2.7}] 4.6
     via via1 [expr {$u0 + 2.7}] 4.6 0.6 0.26
 
-    # Tails and the bias row's gates take ibias from the follower's sink along metal1 under the
-    # series MIM, because the spine leaves no room for a drop to the track here.
-    gate_strap xmt$pol 1 [lindex [gates xmnct$out 1] end 0] [expr {$zone(follower) + 10.0}]
+    # tails and the bias row's gates to the ibias track
+    set uib [expr {$u0 + 7.9}]
+    set vib [gate_strap xmt$pol 1 [lindex [gates xmnct$out 1] end 0] $uib]
+    via via1 $uib $vib
+    wire metal2 0.3 $uib $vib $uib $row(ibias)
+    stack $uib $row(ibias) 2 4
     stripes_to xmt$pol 0 $row(tie)
     stripes_to xmnct$out 0 $row(tie)
 
@@ -368,7 +438,7 @@ proc stage_half {pol} {
     set unc [lindex $stripes 1 0]
     set usrc [lindex $stripes 0 0]
     via via1 $unc [expr {[lindex $stripes 1 2] - 0.3}]
-    wire metal2 0.3 $unc [expr {[lindex $stripes 1 2] - 0.3}] $unc $row(port)
+    wire metal2 0.3 $unc [expr {[lindex $stripes 1 2] - 0.3}] $unc $row(spine)
     set tail [lindex [stripes xmnct$out 1] 0 0]
     set vn [expr {[lindex $stripes 0 1] + 0.3}]
     wire metal1 0.23 $tail $vn $usrc $vn
@@ -382,10 +452,10 @@ proc stage_half {pol} {
     device xcf$pol sky130_fd_pr__cap_mim_m3_1 $ufixed $row(signal) 1 w [size xcf$pol w] l [size xcf$pol l]
     lassign [extent xcf$pol via3] x1 y1 x2 y2
     set ubottom [expr {$x2 - 0.16}]
-    set vstack [expr {$row(port) - 0.65}]
+    set vstack [expr {$row(spine) - 1.0}]
     wire metal4 0.4 $ubottom [expr {$y1 + 0.2}] $ubottom $vstack
     stack $ubottom $vstack 2 4
-    wire metal2 0.4 $ubottom $vstack $ubottom $row(port)
+    wire metal2 0.4 $ubottom $vstack $ubottom $row(spine)
     set udrvp [expr {$u0 + 9.2}]
     wire metal4 0.6 $udrvp $row(drvp) $udrvp [expr {$row(pmos) - 3.3}]
 
@@ -393,12 +463,12 @@ proc stage_half {pol} {
     device xmc$pol sky130_fd_pr__pfet_01v8 [expr {$u0 + 4.4}] $row(pmos) 1 w 5 l 0.5 nf [fingers xmc$pol 5] guard 1 topc 0 botc 1
     device xmg$pol sky130_fd_pr__pfet_01v8 [expr {$u0 + 12.6}] $row(pmos) 1 w 5 l 0.15 nf [fingers xmg$pol 5] guard 1
 
-    # pbias along the current source's gates to its track
+    # pbias along the current source's gates, down over the spine on metal3 to its track
     set upb $u0
     set vpb [gate_strap xmc$pol -1 $upb]
-    via via1 $upb $vpb
-    wire metal2 0.3 $upb $vpb $upb $row(pbias)
-    stack $upb $row(pbias) 2 4
+    stack $upb $vpb 1 3
+    wire metal3 0.3 $upb $vpb $upb $row(pbias)
+    via via3 $upb $row(pbias)
 
     # current source to vdd, with its guard ring's contacts where the stripes cross it
     stripes_to xmc$pol 0 [expr {$row(vdd) + 0.5}]
@@ -440,76 +510,13 @@ proc stage_half {pol} {
 
     # loads in series from vdd to the spine
     set uload [expr {$u0 + 17.7}]
-    device xrd${out}2 sky130_fd_pr__res_high_po_2p85 $uload [expr {$row(port) + 3.11}] 1 w 2.85 l [size xrd${out}2 l] guard 0
-    device xrd$out sky130_fd_pr__res_high_po_2p85 $uload [expr {$row(port) + 11.9}] 1 w 2.85 l [size xrd$out l] guard 0
+    device xrd${out}2 sky130_fd_pr__res_high_po_2p85 $uload [expr {$row(spine) + 3.11}] 1 w 2.85 l [size xrd${out}2 l] guard 0
+    device xrd$out sky130_fd_pr__res_high_po_2p85 $uload [expr {$row(spine) + 11.9}] 1 w 2.85 l [size xrd$out l] guard 0
     set low [lsort -real -index 1 [shapes xrd${out}2 xpolycontact]]
     set high [lsort -real -index 1 [shapes xrd$out xpolycontact]]
-    via via1 $uload $row(port) 1.0 0.4
+    via via1 $uload $row(spine) 1.0 0.4
     wire metal1 1.0 $uload [lindex [centre [lindex $low 1]] 1] $uload [lindex [centre [lindex $high 0]] 1]
     wire metal1 1.0 $uload [lindex [centre [lindex $high 1]] 1] $uload [expr {$row(vdd) + 0.5}]
-
-    # Drain-side MIM over the varactors, the drain on its top plate, so its bottom plate's
-    # parasitic lands on polyp, over polyp's own gates. It is mirrored, so the spine runs on
-    # under it and rises to the top plate past its far edge, away from the bottom plate's strip.
-    set u0 $zone(drain)
-    set count [llength [lsearch -all [dict keys $::spice] xcv$pol*]]
-    set fw [size xcv${pol}1 w]
-    set uc [expr {$u0 + 4.2 + 1.55 * $count}]
-    set vrow [expr {$row(mim) + $fw / 2.0 + 1.2}]
-    device xcv$pol sky130_fd_pr__cap_var_lvt $uc $vrow 1 w $fw l [size xcv${pol}1 l] \
-        nf $count guard 0 topc 1 botc 0
-    foreach r [shapes xcv$pol nwell] {
-        lassign $r x1 y1 x2 y2
-        rect nwell $x1 [expr {$y1 - 0.15}] $x2 [expr {$y2 + 0.15}]
-    }
-    lassign [extent xcv$pol nwell] vx1 vy1 vx2 vy2
-    set w [size xcg$pol w]
-    set l [size xcg$pol l]
-    if {[lindex [size xcg$pol nets] 0] ne "out$out"} { error "xcg$pol: the drain must be its top plate" }
-    device xcg$pol sky130_fd_pr__cap_mim_m3_1 $uc [expr {$row(mim) + ($l + 0.4) / 2.0}] 1 -mirror w $w l $l
-    lassign [extent xcg$pol metal3] gx1 gy1 gx2 gy2
-    set uup [expr {$gx2 + 1.7}]
-    wire metal2 0.4 [expr {$zone(drain) - 1.4}] $row(port) $W $row(port)
-    stack $uup $row(port) 2 4
-    wire metal4 0.6 $uup $row(port) [expr {$gx2 - 1.2}] $row(port)
-
-    # polyp: the gate row to the bottom plate's strip above the MIM, and to its bias resistor
-    set vg [gate_strap xcv$pol 1]
-    lassign [extent xcg$pol via3] x1 y1 x2 y2
-    set ustrip [expr {($x1 + $x2) / 2.0}]
-    set vtop [expr {$gy2 + 1.6}]
-    wire metal4 0.4 $ustrip [expr {$y2 - 0.2}] $ustrip $vtop
-    stack $ustrip $vtop 1 4
-    set ugate [lindex [gates xcv$pol 1] 0 0]
-    wire metal1 0.3 $ustrip $vtop $ugate $vtop $ugate $vg
-    resistor xrg$pol [expr {$u0 + 1.6}] $row(mim) [size xrg$pol l]
-    lassign [dict get $::heads_of xrg$pol] left right
-    lassign $right ul vl
-    wire metal1 0.3 $ul $vl $ul [expr {$vg + 1.0}] $ugate [expr {$vg + 1.0}] $ugate $vg
-    lassign $left ur vr
-    via via1 $ur $vr
-    wire metal2 0.3 $ur $vr $ur $row(vref)
-    stack $ur $row(vref) 2 4
-
-    # varp: the wells on a metal1 bar below the spine, to the well resistor and back through the
-    # gap to the series MIM's bottom plate on metal3
-    set vbar [expr {$vrow - $fw / 2.0 + 1.0}]
-    lassign [extent xcv$pol nsubdiffcont] x1 y1 x2 y2
-    set uwell [expr {$u0 + 3.6}]
-    rect metal1 $uwell [expr {$vbar - 0.4}] $x2 [expr {$vbar + 0.4}]
-    via via1 $uwell $vbar
-    resistor xrv$pol [expr {$vx2 + 2.3}] $row(mim) [size xrv$pol l]
-    lassign [dict get $::heads_of xrv$pol] left right
-    lassign $left uv vv
-    lassign $right ut vt
-    via via1 $ut $vt
-    wire metal2 0.3 $ut $vt $ut $row(vtune)
-    stack $ut $row(vtune) 2 4
-    via via1 $uv $vv
-    set vvar [expr {$row(port) - 1.6}]
-    wire metal2 0.4 $uv $vv $uv $vbar $uwell $vbar $uwell $vvar [expr {$zone(drain) - 1.5}] $vvar
-    via via2 [expr {$zone(drain) - 1.5}] $vvar
-    wire metal3 0.5 [expr {$zone(drain) - 1.5}] $vvar $cx2 $vvar
 
     return [list cross [lindex [gates xmnc$out -1] 0]]
 }
@@ -533,9 +540,10 @@ proc resistor {name u v0 length} {
 # keeps its rails and ports. Returns its interface.
 proc draw_stage {} {
     global row zone
-    set zone(pair) [expr {$zone(series) + [size xccp w] + 1.86 + 0.8}]
-    set zone(drain) [expr {$zone(pair) + 22.0}]
-    set zone(width) [expr {$zone(drain) + 4.2 + 1.55 * [llength [lsearch -all [dict keys $::spice] xcvp*]] + 16.2}]
+    set count [llength [lsearch -all [dict keys $::spice] xcvp*]]
+    set zone(drain) [expr {$zone(series) + [size xccp w] + 1.86 + 3.0}]
+    set zone(pair) [expr {$zone(drain) + 4.2 + 1.55 * $count + 16.3}]
+    set zone(width) [expr {$zone(pair) + 20.0}]
     set W $zone(width)
     set yc $row(edge)
     load ap_stage -silent
@@ -579,7 +587,7 @@ proc draw_stage {} {
         set u [expr {$ug + $du}]
         wire metal1 0.23 $ug [expr {$s * $vg}] $u [expr {$s * $vg}]
         via via1 $u [expr {$s * $vg}]
-        wire metal2 0.3 $u [expr {$s * $vg}] $u [expr {-$s * $row(port)}]
+        wire metal2 0.3 $u [expr {$s * $vg}] $u [expr {-$s * $row(spine)}]
     }
 
     # shared nets: each half's track joined across the centre on metal3
