@@ -504,9 +504,7 @@ proc stage_half {pol} {
     set uvss [expr {$u0 + 16.0}]
     stripe_strap xmg$pol 0 $vdrain $uvss
     stack $uvss $vdrain 2 4
-    wire metal4 0.4 $uvss $vdrain $uvss $row(drvp)
-    via via3 $uvss $row(drvp)
-    wire metal3 0.3 $uvss $row(drvp) $uvss 0
+    wire metal4 0.4 $uvss $vdrain $uvss 4.0
 
     # loads in series from vdd to the spine
     set uload [expr {$u0 + 17.7}]
@@ -564,7 +562,7 @@ proc draw_stage {} {
     }
 
     # the two vdd rails joined west of the series MIM
-    set ulink [expr {$zone(series) - 2.0}]
+    set ulink [expr {$zone(series) - 1.6}]
     wire metal3 0.6 $ulink [expr {$row(vdd) + 0.5}] $ulink [expr {-$row(vdd) - 0.5}]
     foreach s {1 -1} { stack $ulink [expr {$s * ($row(vdd) + 0.5)}] 1 3 0.6 0.6 }
 
@@ -578,8 +576,18 @@ proc draw_stage {} {
     # degeneration resistor across the centre line, its heads on the sources' wires
     device xrs sky130_fd_pr__res_high_po_2p85 $ures 0 1 w 2.85 l [size xrs l] guard 0
 
-    # level followers' drains to the vss rail
-    stack [expr {$zone(pair) + 16.0}] 0 1 3
+    # rail stacks in the follower's and the pair's zones, the second one taking the level
+    # followers' drains
+    set stacks {}
+    set uvdd [lindex [xs [stripes xmcp 0]] 1]
+    foreach uss [list 6.8 [expr {$zone(pair) + 16.0}]] udd [list 3.0 $uvdd] wss {0.6 1.2} {
+        lassign [rail_stacks $uss $udd 1.2 $wss 27.2] rss rdd
+        lappend stacks [list $uss $udd $rss $rdd]
+    }
+
+    # metal5 over the rails, which the block's straps continue
+    rect metal5 0 -4.8 $W 4.8
+    foreach s {1 -1} { rect metal5 0 [expr {$s * 26.4}] $W [expr {$s * $row(edge)}] }
 
     # negative capacitance gates, each to the other half's spine
     lassign [dict get $half(p) cross] ug vg
@@ -612,7 +620,8 @@ proc draw_stage {} {
     select top cell
     lassign [lmap value [box values] {expr {$value / 200.0}}] x1 y1 x2 y2
     select clear
-    return [dict create width $W height [expr {2 * $yc}] centre $yc port $row(port) corner [list $x1 $y1 $x2 $y2]]
+    return [dict create width $W height [expr {2 * $yc}] centre $yc port $row(port) corner [list $x1 $y1 $x2 $y2] \
+        stacks $stacks]
 }
 # rails netlist
 
@@ -621,10 +630,14 @@ proc draw_stage {} {
 array set sheet {metal1 0.125 metal2 0.125 metal3 0.047 metal4 0.047 metal5 0.029}
 array set cut {via1 {4.5 0.15 0.17 0.085} via2 {3.41 0.2 0.2 0.085} via3 {3.41 0.2 0.2 0.09} via4 {0.38 0.8 0.8 0.19}}
 
-proc via_ohms {kind side} {
+proc via_ohms {kind side {other ""}} {
     lassign $::cut($kind) ohms size space enclosure
-    set n [expr {max(1, int(($side - 2 * $enclosure + $space) / ($size + $space)))}]
-    return [expr {$ohms / ($n * $n)}]
+    if {$other eq ""} { set other $side }
+    set n 1
+    foreach length [list $side $other] {
+        set n [expr {$n * max(1, int(($length - 2 * $enclosure + $space) / ($size + $space)))}]
+    }
+    return [expr {$ohms / $n}]
 }
 
 proc bar_ohms {layer length width} { expr {$::sheet($layer) * abs($length) / $width} }
@@ -633,17 +646,25 @@ proc bar_ohms {layer length width} { expr {$::sheet($layer) * abs($length) / $wi
 # joined by the stacks; stages draw from the middle of their rails, columns and the bias block at
 # their stacks, and the straps end in pins at both edges.
 proc write_rails {path lines groups length} {
-    set vdd_stack [expr {[via_ohms via1 1.2] + [via_ohms via2 1.2] + [via_ohms via3 1.2] + [via_ohms via4 1.18]}]
-    set vss_stack [expr {[via_ohms via1 1.2] + [via_ohms via2 1.2] + [bar_ohms metal3 4.0 1.2] + [via_ohms via3 1.2] + [via_ohms via4 1.18]}]
     set out {}
     set count 0
     set ports {}
     foreach line $lines {
-        lassign $line name net rail strap xs
-        set xs [lsort -real -unique $xs]
-        set stack [expr {$net eq "vdd" ? $vdd_stack : $vss_stack}]
+        lassign $line name net rail strap found
+        set found [lsort -real -index 0 $found]
+        set xs {}
+        set ohms {}
+        foreach item $found {
+            lassign $item x r
+            if {[llength $xs] && abs($x - [lindex $xs end]) < 1e-6} {
+                lset ohms end [expr {1.0 / (1.0 / [lindex $ohms end] + 1.0 / $r)}]
+            } else {
+                lappend xs $x
+                lappend ohms $r
+            }
+        }
         set previous ""
-        foreach x $xs k [lsearch -all $xs *] {
+        foreach x $xs k [lsearch -all $xs *] stack $ohms {
             lappend out "R[incr count] ${name}_m1_$k ${name}_m5_$k [format %.4g $stack]"
             if {$previous ne ""} {
                 lappend out "R[incr count] ${name}_m5_[expr {$k - 1}] ${name}_m5_$k [format %.4g [bar_ohms metal5 [expr {$x - $previous}] $strap]]"
@@ -774,23 +795,26 @@ proc column {tag u0 dummy} {
         lappend taps [list 5.6 $vtap]
     }
     frame [expr {$ox + $u0}] $oy $s
-    rail_stacks 6.8 1.0
+    lassign [rail_stacks 6.8 1.8 2.8] rss rdd
+    lappend ::stacks [list [expr {$ox + $u0 + 6.8}] $oy [expr {$ox + $u0 + 1.8}] $rss $rdd]
     frame $ox $oy $s
     return $taps
 }
 
 # The rails' stacks up to the metal5 straps: vss from the centre rail on metal3 past the bias
-# tracks to the strap at uss, vdd at both edges at udd. Each stack is kept for the rails netlist.
-proc rail_stacks {uss udd} {
-    global row stacks
-    stack $uss 0 1 3 1.2 1.2
-    wire metal3 1.2 $uss -4.0 $uss 4.0
+# tracks to the strap at uss, vdd at both edges at udd, wide w. Returns each stack's resistance.
+proc rail_stacks {uss udd {w 1.2} {wss 1.2} {vdd 27.9}} {
+    global row
+    stack $uss 0 1 3 $wss 1.2
+    wire metal3 $wss $uss -4.0 $uss 4.0
     foreach s {1 -1} {
         stack $uss [expr {$s * 4.0}] 3 5 1.2 1.2
-        stack $udd [expr {$s * ($row(vdd) + 0.5)}] 1 5 1.2 1.2
+        stack $udd [expr {$s * $vdd}] 1 5 $w 1.2
     }
-    lassign $::frame ox oy
-    lappend stacks [list [expr {$ox + $uss}] $oy [expr {$ox + $udd}]]
+    set vss [expr {([via_ohms via1 1.2 $wss] + [via_ohms via2 1.2 $wss] + [bar_ohms metal3 4.0 $wss]) / 2.0 \
+        + ([via_ohms via3 1.2] + [via_ohms via4 1.18]) / 2.0}]
+    set vdd [expr {[via_ohms via1 1.2 $w] + [via_ohms via2 1.2 $w] + [via_ohms via3 1.2 $w] + [via_ohms via4 1.18 $w]}]
+    return [list $vss $vdd]
 }
 
 # The last stage's load at u0: a next stage's two input followers, as the stage draws them, and
@@ -819,7 +843,8 @@ proc bias_block {u0} {
     lassign $::frame ox oy s
     frame [expr {$ox + $u0}] $oy $s
     row_fill 0 40.0
-    rail_stacks 38.6 38.6
+    lassign [rail_stacks 38.6 38.6] rss rdd
+    lappend ::stacks [list [expr {$ox + $u0 + 38.6}] $oy [expr {$ox + $u0 + 38.6}] $rss $rdd]
 
     # nmos diode, pbias and vref sinks on ibias
     foreach name {xmb xmpm xmref} u {2.5 5.0 7.5} {
@@ -988,10 +1013,19 @@ proc draw_block {stage} {
     # rails netlist: lines by their stacks, groups by where they draw
     set xs {}
     foreach item $stacks {
-        lassign $item xss y xdd
+        lassign $item xss y xdd rss rdd
         set r [expr {$y > $yrep + 1.0 ? "line" : "rep"}]
-        dict lappend xs ${r}_vdd $xdd
-        dict lappend xs ${r}_vss $xss
+        dict lappend xs ${r}_vdd [list $xdd $rdd]
+        dict lappend xs ${r}_vss [list $xss $rss]
+    }
+    foreach {name k y} [list xs1 1 $yline xs2 2 $yline xs3 3 $yline xs4 4 $yline xrs1 1 $yrep xrs2 2 $yrep] {
+        set r [expr {$y == $yline ? "line" : "rep"}]
+        foreach item [dict get $stage stacks] {
+            lassign $item uss udd rss rdd
+            set x [expr {$C + ($k - 1) * $pitch}]
+            dict lappend xs ${r}_vdd [list [expr {$x + $udd}] $rdd]
+            dict lappend xs ${r}_vss [list [expr {$x + $uss}] $rss]
+        }
     }
     set lines [list [list top vdd 1.0 [expr {$e + $block(margin) - 26.9}] [dict get $xs line_vdd]] \
         [list line vss [expr {2 * $row(tie)}] 9.6 [dict get $xs line_vss]] \
