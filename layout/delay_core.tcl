@@ -822,8 +822,6 @@ proc rail_stacks {uss udd {w 1.2} {wss 1.2} {vdd 27.9}} {
 proc dummy_stage {tag u0} {
     global row block
     lassign $::frame ox oy s
-    frame [expr {$ox + $u0}] $oy $s
-    row_fill 0 $block(dummy)
     foreach half {1 -1} pol {p n} {
         frame [expr {$ox + $u0}] $oy [expr {$s * $half}]
         lassign [follower $tag$pol 0 5 [fingers core/xmdfp 5] [fingers core/xmdsp 8]] ud vd
@@ -842,7 +840,6 @@ proc bias_block {u0} {
     global row
     lassign $::frame ox oy s
     frame [expr {$ox + $u0}] $oy $s
-    row_fill 0 40.0
     lassign [rail_stacks 38.6 38.6] rss rdd
     lappend ::stacks [list [expr {$ox + $u0 + 38.6}] $oy [expr {$ox + $u0 + 38.6}] $rss $rdd]
 
@@ -955,9 +952,9 @@ proc draw_block {stage} {
         }
     }
     set udummy [expr {4 * $pitch + $C}]
-    dummy_stage line_dummy $udummy
     set uend [expr {$udummy + $block(dummy)}]
-    row_fill $uend $length
+    row_fill $udummy $length
+    dummy_stage line_dummy $udummy
 
     # replica: columns, its dummy stage and the bias block, routp and routn at the bottom edge
     frame 0 $yrep -1
@@ -967,9 +964,9 @@ proc draw_block {stage} {
         if {$dummy} { exit_taps $u $taps routp routn [expr {$H / 2.0 + $block(margin)}] }
     }
     set udummy [expr {2 * $pitch + $C}]
+    row_fill $udummy $length
     dummy_stage rep_dummy $udummy
     bias_block [expr {$udummy + $block(dummy)}]
-    row_fill [expr {$udummy + $block(dummy) + 40.0}] $length
 
     # inputs at the left edge
     frame 0 0 1
