@@ -23,10 +23,11 @@ LAYERS = (
     ("met3", 70, 20, "#ff7f0e", 9),
     ("MIM top plate", 89, 44, "#7f7f7f", 1),
     ("met4", 71, 20, "#bcbd22", 5),
+    ("met5", 72, 20, "#17becf", 1),
 )
 
 # pin labels on li1 and the metals
-LABELS = ((67, 5), (68, 5), (69, 5), (70, 5), (71, 5))
+LABELS = ((67, 5), (68, 5), (69, 5), (70, 5), (71, 5), (72, 5))
 LEGEND_TEXT = (1000, 0)
 
 WIDTH = 1600
@@ -54,9 +55,21 @@ def add_legend(layout, top, block, width, height, layers=LAYERS, labels=LABELS):
     frame = layout.create_cell(f"{top.name}_picture")
     frame.insert(db.DCellInstArray(top.cell_index(), db.DTrans()))
 
-    # Swatches are sized on the block, so the legend keeps its share of the picture at any size.
-    size = max(block.height(), block.width() * height / width) / (2 * len(layers) + 1)
+    # The legend fills the picture's height beside the block. Its width sets the scale, which
+    # sets the height shown, so the swatch size is found by a few passes.
+    text_pixels = CHARACTER_PIXELS * max(len(name) for name, *_ in layers) + 2 * MARGIN_PIXELS
+    size = block.height() / (2 * len(layers) + 1)
+    for _ in range(4):
+        left = block.right + 2 * size
+        span = (left + 1.5 * size - block.left) / (1 - text_pixels / width)
+        scale = max(span / width, block.height() / (height - RULER_PIXELS - MARGIN_PIXELS))
+        size = (height - RULER_PIXELS - 2 * MARGIN_PIXELS) * scale / (2 * len(layers) + 1)
     left = block.right + 2 * size
+    span = (left + 1.5 * size - block.left) / (1 - text_pixels / width)
+    scale = max(span / width, block.height() / (height - RULER_PIXELS - MARGIN_PIXELS))
+    shown = db.DBox(block.left - MARGIN_PIXELS * scale, block.top + MARGIN_PIXELS * scale - height * scale,
+                    block.left + span, block.top + MARGIN_PIXELS * scale)
+
     text_layer = layout.layer(*LEGEND_TEXT)
     for row, (name, layer, datatype, _, _) in enumerate(layers):
         bottom = block.top - (2 * row + 1) * size
@@ -71,14 +84,6 @@ def add_legend(layout, top, block, width, height, layers=LAYERS, labels=LABELS):
         if index is not None:
             for shape in top.shapes(index).each(db.Shapes.STexts):
                 frame.shapes(text_layer).insert(shape.dtext)
-
-    # The names are drawn in a fixed font, so their room is counted in pixels of the picture.
-    text_pixels = CHARACTER_PIXELS * max(len(name) for name, *_ in layers) + 2 * MARGIN_PIXELS
-    drawn = left + 1.5 * size - block.left
-    span = drawn / (1 - text_pixels / width)
-    scale = max(span / width, block.height() / (height - RULER_PIXELS - MARGIN_PIXELS))
-    shown = db.DBox(block.left - MARGIN_PIXELS * scale, block.bottom - RULER_PIXELS * scale,
-                    block.left + span, block.top + MARGIN_PIXELS * scale)
     return frame, shown
 
 
