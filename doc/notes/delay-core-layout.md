@@ -1,57 +1,79 @@
 # Delay core layout
 
-The four-stage line and its two-stage replica are drawn as one block, `delay_core`, by one Magic script, `layout/delay_core.tcl`. It places the kit's own devices from Magic's SKY130 generators and draws every wire, label and via itself. `make layout` runs it in batch and writes the .mag files and one GDS, `build/layout/delay_core.gds`, which holds the block and its stage cell `ap_stage`. Neither is committed.
+The four-stage line and its two-stage replica are drawn as one block, `delay_core`, by one Magic script, `layout/delay_core.tcl`. The script reads every device size from `analog/ap_stage.spice` and `analog/delay_core.spice`, places the kit's own devices from Magic's SKY130 generators and draws every wire, label and via itself. `make layout` runs it in batch and writes one GDS, `build/layout/delay_core.gds`, which holds the block and its stage cell `ap_stage`, the rails netlist `build/layout/delay_core_rails.spice`, and the merged extraction that the benches simulate. None of these is committed.
 
 ![delay core](../plots/delay_core_layout.png)
 
-## Floorplan
+## Stage
 
-The block is 303.0 by 154.0 um (46,662 um2). The four line stages sit abutted in the upper row, and the replica's two stages sit under line stages 1 and 2, flipped so that the two rows share one vss rail. Each replica stage thus lies next to the line stage it stands for and has the same orientation, wiring and neighbours. At every stage junction a column holds the native tap follower right beside the rail, its three sinks above it, and on t1, t3, rt0 and rt1 the dummy pre-driver gate beside the follower. The gate wires run up the stages' edge channels 1.45 um either side of the junction, which halves the p-to-n coupling against 0.75 um. The dummy stage of the line sits to the right of stage 4, and the replica's sits in the free row under line stage 3. Both dummies carry copies of a stage's input tracks, so the last drain of the line and of the replica sees a next stage's wiring. vss, the bias inputs and the mirrors' gate lines run on metal4 above the line and below the replica. t0, t2 and t4 leave at the top edge on metal3, toward the pre-drivers, and routp/routn leave at the bottom edge, toward the multiplier.
+The stage cell is 82.76 by 56.8 um. Its two halves are mirror images about the vss rail on the centre line, with a vdd rail on each edge, so a stage turned upside down keeps its rails and ports. The p half (inp to outn) is drawn above the centre line and the n half (inn to outp) below it. The signal flows one way on both halves. Along each half we find, from the input edge:
 
-The stage cell is 60.0 by 46.0 um. Its p and n halves are mirrored about the centre line, with the bias sinks at the bottom, then the degeneration resistor on the centre line, the pair with its loads beside it, a band of four metal3 tracks (outn, inn, outp, inp from the bottom), the negative capacitance, fixed MIMs and input followers, the pmos level-restoring followers in their own wells, and the pmos mirrors at the top. Each 500 fF series MIM sits over its own varactor rows, with the 60 kohm well resistors at the outer edges. Both inputs arrive on the left and both outputs leave on the right, so each input follower sits on the side of the opposite output, which makes a stage's output and the next stage's input the same length on both polarities. The cell's interface is fixed: metal1 rails on its bottom and top edges, metal2 input and output stubs at 17.9 um (p) and 15.9 um (n) on its left and right edges, vtune on metal5 across its full width at 44.9 um, and the ibias stub at x = 22.9 um on its top edge.
+- the input follower and its sink,
+- the series MIM on the follower side (drvp to varp),
+- the drain-side MIM (outn on its top plate, polyp on its bottom plate) over the eight varactor fingers, with the two 60 kohm bias resistors beside them,
+- the pair with its tail, the degeneration resistor across the centre line, the negative capacitance, the fixed tuning MIM, the level follower with its pmos current source, and the loads at the output edge.
+
+The drain therefore starts at the drain-side MIM's top plate and runs on metal2 through the pair's zone to the next stage's follower, so no drain crosses the cell. The drain-side MIM is mirrored, so its top plate opens toward the pair and its bottom plate's strip faces the series MIM. The bottom plate lies over the varactor gates, which are on polyp too. Every stage of the line alternates in orientation, so a drain stays in its half from the pair to the next follower: the output of a half is the other polarity, and the next stage, turned over, takes it in the same half.
+
+The shared bias nets run on metal4 tracks across the centre band, vtune on the centre line and ibias, pbias and vref at 0.9, 1.8 and 2.7 um either side of it. Each half connects to its own track, and the two tracks of a net are joined inside the cell on metal3, which keeps the cell the same when turned over.
+
+| Port | Layer | Place in the cell |
+|---|---|---|
+| inp, inn | metal2 | left edge, 9.95 um above and below the centre line |
+| outn, outp | metal2 | right edge, 9.95 um above and below the centre line |
+| vss | metal1 | centre rail, 1.6 um wide, with metal5 over it |
+| vdd | metal1 | both edge rails, 1 um wide, with metal5 over them |
+| vtune | metal4 | centre line, full width |
+| ibias, pbias, vref | metal4 | tracks at 0.9, 1.8 and 2.7 um either side of the centre line, full width |
+
+## Block
+
+The block is 399.2 by 119.9 um (47,869 um2). The line's four stages sit in the upper row, stages 2 and 4 turned upside down, with a junction column before each stage and after the last. The replica's row below is the mirror image of the line's first two stages and their columns, so the rows share one vdd rail and each replica stage has the same orientation, wiring and neighbours as its twin. Each column holds, for each half, the native tap follower on the drain that passes through on metal2, its sink, and on the untapped junctions (t1, t3, rt0 and rt1) the dummy pre-driver gate in its own substrate ring. t0, t2 and t4 leave at the top edge on metal3, and routp and routn at the bottom edge. The dummy stage after line stage 4, and the one after replica stage 2, are a next stage's two input followers drawn by the stage's own follower procedure, each with its 2Ct MIM. The bias chain (xmb, xmpm, xmpd) and the varactor gate reference (xmref, its five load units and its MIM) sit once in the replica row beside the replica's dummy stage. The rows' tracks are joined at the right end, where vtune and ibias are brought out.
+
+## Rails
+
+Every rail is strapped on metal5 along its row: a 4.5 um strap over each outer vdd rail, a 3 um strap over the shared vdd rail between the rows and a 9.6 um strap over each row's vss rail. Stacks from metal1 to metal5 tie the rails to the straps in every column, in two places inside every stage (the follower's zone and the pair's zone) and in the bias block. Each strap ends in a labelled pin at both edges of the block, so every rail is fed from both ends. The two rows' vss rails are also joined on metal2 at the right end, because otherwise the replica's vss would reach the line's only through the substrate.
+
+`make layout` writes `build/layout/delay_core_rails.spice`, the subcircuit `delay_core_rails`, from the same strap widths and stack positions that the script paints, with the kit's typical sheet and cut resistance from its Magic technology. Each strap is a chain of resistors between stacks, each stack is a resistor from its rail to its strap, and each stage, column, dummy stage and the bias block draws from its own node (`vdd_line_s1`, `vss_rep_s2`, `vdd_bias`), which reaches the nearest stacks on either side through its metal1 rail. The pins are `vdd_pin_left_top` to `vss_pin_right_rep`. A stage's node sits at its middle, so the model overstates each stage's own drop, alike for the line and the replica. With a flat 3 mA a stage, 0.6 mA a column, 2 mA a dummy stage and 0.3 mA for the bias block, the netlist gives 11.2 to 14.7 mV of drop (vdd and vss together) and a line-to-replica difference of twin stages of 0.20 and 0.33 mV. These currents are assumed, not simulated; the core bench takes each group's current from the block's own operating point.
 
 ## Checks
 
-| Check | delay_core | ap_stage | Run |
-|---|---|---|---|
-| KLayout deck | 0 errors | 0 errors | `signoff run signoff/delay_core.toml` in the CI rehearsal of fb095c3 |
-| Magic full rules | 96 of licon.16, none else | 16 of licon.16, none else | same |
-| LVS | 268 devices and 17 ports match | match | same |
-| wiring_fF | 3110.1 | 362.5 | same |
-| area_um2 | 46,662 | 2,760 | same |
+Run: `signoff run signoff/delay_core.toml --only drc,lvs` on commit 4f9bf16, and `make layout`.
 
-Magic's full rules flag licon.16 ('All taps must be contacted') on every varactor finger's channel, and on a varactor that the kit's generator draws alone at its default size, so it is listed as a tool item in the pending list. The stage's varactors are written in the schematic as eight single-finger devices a side, as drawn, because the sign-off's match sizes a varactor by w and m and does not read vm.
+| Check | delay_core | ap_stage |
+|---|---|---|
+| KLayout deck | 0 errors | 0 errors |
+| Magic full rules | licon.16 only, on the 96 varactor channels (112 marks, 16 channels reported in two pieces) | licon.16 only, 16 marks on the 16 varactor channels |
+| LVS | 272 devices, 114 nets, match | 43 devices, 22 nets, match |
+| finger merge | 895 devices into 356, 999 capacitors of 4356.18 fF in both | |
+| area_um2 | 47,869 | 4,723.5 |
 
-The benches simulate Magic's extraction with parallel transistor fingers merged into arrayed instances (see the extraction CPU note). Extraction is capacitance only, so wire resistance is not in any figure, and neither is the varactor gate resistance of the single-ended contacts that the shortened drain tracks use.
+The finger merge keeps every device count and total width of each device type. Magic's licon.16 on the varactor channels is the kit's own rule deck, as before. The layout fault leaves the replica's dummy stage out (one line), and in a copy with it applied `make build/layout/delay_core.gds` and LVS fail: 39 MIMs against 41, 69 nfet_01v8 against 71 and 46 nfet_01v8_lvt against 48.
 
 ## Drain capacitance
 
-Extracted in the block, each inter-stage drain net carries 37.1 to 37.6 fF, of which about 6 fF couples to its own varactor's well and so sits in parallel with the varactor. The taps carry 13.9 to 14.1 fF, vtune 89.5 fF, and a stage's drvp and gatep 58.8 and 26.8 fF. The schematic was sized with about 7 fF on each drain, so the negative capacitance and the fixed tuning MIM were set again on the extracted line (delay core quadrature note). The stage bench (`signoff sim signoff/delay_core.toml stage` of 08a6358, extracted stage) reads a net drain capacitance of 66.17, 75.71 and 72.06 fF and a net conductance of 682, 558 and 875 uS at 1 GHz at tt, ss and ff, least over the tuning range, so the negative capacitance stays well inside the drain's own capacitance.
+The numbers are the extracted block's capacitors on one inter-stage drain net (d1p), from `build/extracted/delay_core.spice` of commit 376bd2b, and the stage bench on the extracted stage chain (`signoff sim signoff/delay_core.toml stage --corner tt_025C_1v80`).
+
+| Drain net d1p, extracted | Before (CI rehearsal of fb095c3) | Now |
+|---|---|---|
+| all wiring capacitance (fF) | 37.1 to 37.6 | 46.0 |
+| of which to the drain MIM's own bottom plate (fF) | none, there was no drain MIM | 20.7 |
+| of which to vss (fF) | 11.0 | 11.3 |
+| of which to vdd (fF) | 3.5 | 2.9 |
+| the rest (fF) | 22.6 | 11.0 |
+
+The 20.7 fF is the drain-side MIM's top-plate metal4 over its own bottom plate, which Magic counts as wiring. It lies in parallel with that 450 fF MIM and loads nothing else. Without it a drain carries 25.3 fF, against the 15 fF that the stage was drawn for. Of the rest, 2.5 fF couples to the stage's own drvn (in parallel with the fixed tuning MIM), 0.9 fF to the next follower's output and 1.5 fF to the tap follower's output, which follow the drain. The stage bench reads `drain_wiring_ff = 41.39` and `drain_wiring_shunt_ff = 20.71` at tt on the stage chain, which has no junction column, and the stretch row `drain_wiring` holds the second figure to 15 fF. The target is not met. By our estimate from the drawn lengths, the largest parts left are the metal2 run through the pair's zone and the column (about 35 um, near 3 fF), the drain MIM's top-plate fringe (about 2 fF), and the contacts and straps of the loads, the negative capacitance and the two followers on the drain (1 to 1.5 fF each).
 
 ## Drawn against schematic
 
-The schematic column is the CI run of e7286ff, where the line and the replica were separate schematics with estimated wire loads. The extracted column is the CI rehearsal of fb095c3 on a clean clone, with every bench on the extraction (line bench for the delay, spacing and flatness at the RTL's held code, lane bench for the eye).
+The figures of the redrawn block come from the final CI run and are not yet measured. On this extraction the core bench at tt finds no quadrature between -0.05 and 0.40 V of tuning offset (-91.8 to -139.8 degrees), so the negative capacitance and the tuning MIM are still to be set on it.
 
 | Figure | Schematic, tt / ss / ff | Extracted, tt / ss / ff |
 |---|---|---|
-| two-stage delay at the locked code (ps) | 495.16 / 496.40 / 498.64 | 496.80 / 498.42 / 498.16 |
-| held delay code | 42.5 / 38.5 / 41.5 | 33.5 / 19.0 / 29.5 |
-| pulse-peak spacing (ps) | 374.3 / 342.31 / 411.86 | 389.62 / 351.29 / 643.10 |
-| four-stage flatness (dB), limit 1.5 | 0.529 / 0.657 / 1.034 | 1.490 / 1.502 / 1.258 |
-| far-end eye at ss, 127 bits, noiseless (mV, UI) | 159.2, 0.8906 | 158.7, 0.8438 |
-| wiring capacitance (fF) | 520, estimated | 3110.1 |
-| area (um2) | | 46,662 |
-
-The held codes are lower because the extracted drains add delay, so the loop needs less of the varactor, and the smaller fixed MIM takes back only part of that shift. At ff the pulse-peak spacing reads 643 ps against 412 ps on the schematic. We have not looked into the pulse shapes behind it, and no row judges the figure.
-
-## Matching
-
-The line bench measures the replica and the line in one ngspice run, so both see one mismatch draw: the replica's delay from its input pins to routp/routn and the line's from its input pins to t2, at 500 MHz and the RTL's held code. The architecture budgets 15 ps at 3 sigma for the difference.
-
-| Corner | Nominal (ps) | Samples 1, 2, 3 (ps) |
-|---|---|---|
-| tt_025C_1v80 | 3.77 | -4.17, 45.59, 22.90 |
-| ss_100C_1v71 | 5.19 | 0.79, 19.59, 13.22 |
-| ff_n40C_1v89 | 2.91 | -6.17, 54.04, 22.50 |
-
-A sample carries the same draw at every corner, so these are three draws, and two of them lie far outside the budget. The block alone shows the same spread. The core bench, with the replica and the line driven by one AC source at the replica's quadrature, reads 17.44, -10.74 and -26.57 ps in three samples at tt on the extraction (sigma 22 ps), and -8.39 to 20.81 ps (sigma 14.6 ps) on the schematic without wires (`signoff sim signoff/delay_core.toml core --samples 3`, with and without `--schematic`, of 52a684e). So the spread belongs to the stage's design rather than to the lane's loop or the layout. The core bench, which drives the replica and the line with the same AC source, reads 0.36, 0.98 and 0.16 ps nominal, so most of the 3 to 5 ps in the line bench comes from the lane's own loads on the replica (the multiplier's port and the loop's wires). The spread in the samples is not yet explained. Each stage's delay depends on its drain common mode, which sets its varactor's bias against vtune, and every stage has its own mirror output and loads, so a few percent of current or resistance mismatch moves one stage's delay by several picoseconds; with the smaller fixed MIM more of Ct sits in the varactor. On the schematic the delay samples read 473.13 to 485.53 ps, but there the replica and the line ran in separate ngspice runs with separate draws, so that figure does not compare directly.
+| two-stage delay at the locked code (ps) | not yet measured | not yet measured |
+| held delay code | not yet measured | not yet measured |
+| pulse-peak spacing (ps) | not yet measured | not yet measured |
+| four-stage flatness (dB), limit 1.5 | not yet measured | not yet measured |
+| far-end eye at ss (mV, UI) | not yet measured | not yet measured |
+| rail drop difference of twin stages (mV), limit 1 | | not yet measured |
+| area (um2) | | 47,869 |
