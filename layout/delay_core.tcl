@@ -269,8 +269,8 @@ proc stripes_to {name parity v} {
 # Heights in a half, from the stage's centre line: the vss rail with its substrate tie, the m4
 # tracks of the shared bias nets, then the nmos bias row, the signal row and the pmos row, and
 # the vdd rail at the cell's edge. The input and output ports sit at the port height.
-array set row {tie 0.8 vtune 0 ibias 0.9 pbias 1.8 vref 2.7 drvp 3.6 bias 5.35 port 9.95 spine 10.6 \
-    signal 12.9 pmos 22.6 vdd 27.4 edge 28.4 mim 4.2}
+array set row {tie 0.8 vtune 0 ibias 0.9 pbias 1.8 vref 2.7 drvp 3.6 bias 5.35 port 9.95 spine 11.0 \
+    signal 12.9 pmos 22.6 vdd 27.4 edge 28.4 mim 4.8}
 
 # Along a half: the input follower, the series MIM on the follower side, the drain-side MIM over
 # the varactors, then the pair with its loads and the fixed MIM at the output edge, so the drain
