@@ -35,58 +35,60 @@ xrdp2 loadp outp vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 xrdn vdd loadn vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 xrdn2 loadn outn vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 
-* negative capacitance on the drains, cross-coupled 3 um lvt pair with a MOS capacitor on each source
+* negative capacitance on the drains, cross-coupled lvt pair with a MOS capacitor on each source
 * It cancels the drain capacitance that is not Ct (next follower, tap follower, junctions, wire)
 * and a little more, which makes up the follower's loss into the Miller load near 1 GHz. The
 * capacitors keep the pair out of DC, and the node stays stable while this stays below the drain's
 * total capacitance. They are MOS rather than MIM because a MIM here over-cancels at ss and
 * under-cancels at ff.
-* pair small, so that its own capacitance adds little to the drains
-xmncp outp outn ncp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmncn outn outp ncn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* capacitors set by four-stage AC runs of the schematic at the delay loop's zero, all corners
-* The flatness is sharp in this width: 3 and 4 um each leave one corner near 1.6 dB.
-xmccp vss ncp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmccn vss ncn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* pair 7 um, whose gm at 0.1 mA keeps the cancellation up to 1 GHz at ss
+* At 3 um the gain at ss rose to a bump near 560 MHz and fell 0.9 dB below its low-frequency value
+* by 1 GHz, 1.5 dB of flatness, where 7 um reads 0.98 dB.
+xmncp outp outn ncp vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmncn outn outp ncn vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* capacitors set by four-stage AC runs of the extracted line at the delay loop's zero, all corners
+* The flatness is sharp in this width: 4.5 and 5.25 um each leave one corner near 1.4 dB.
+xmccp vss ncp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmccn vss ncn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * tails, 0.1 mA each
 xmnctp ncp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnctn ncn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tuning capacitance, gate side to its own drain
 * Ct is driven from the lvt follower output, which carries the gate signal at its own DC level.
-* fixed part, 20 fF, small enough that the extracted replica reaches quadrature at ss
-xcfp drvp outn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcfn drvn outp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* series MIMs either side of the varactor, 450 fF each
+* fixed part, 8 fF, small because the extracted drains already carry 25 fF of wiring
+* With 12 fF the lock at ss falls from code 38 to 20, where the varactor's curve flattens.
+xcfp drvp outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcfn drvn outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* series MIMs either side of the varactor, 1 pF each, so 500 fF in series
 * The drain side is a MIM as well, so the varactor's gate sits at vref rather than at its own
 * drain's common mode, which moves with every stage's own tail and loads. Its bottom plate is on
 * the varactor's gate, which keeps the plate's parasitic off the drain.
-xccp drvp varp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xccn drvn varn sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcgp outn polyp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcgn outp polyn sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* varactor, eight 10 x 0.5 um fingers, 70 to 350 fF
-* Twice the area of 5 um fingers cuts the varactor's own draw by the square root of two at the same
-* delay per code. Four times the area behind smaller series MIMs halves the delay per code
-* instead, because the series MIMs then set most of Ct, and the DAC's span no longer covers the
-* corners. Longer fingers have a Q below 1 at 1 GHz in the transition, so the gate length stays
-* at 0.5 um. Each finger is its own device, as drawn, so each keeps its own draw.
-xcvp1 polyp varp vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvp2 polyp varp vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvp3 polyp varp vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvp4 polyp varp vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvp5 polyp varp vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvp6 polyp varp vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvp7 polyp varp vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvp8 polyp varp vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvn1 polyn varn vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvn2 polyn varn vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvn3 polyn varn vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvn4 polyn varn vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvn5 polyn varn vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvn6 polyn varn vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvn7 polyn varn vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
-xcvn8 polyn varn vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
+xccp drvp varp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xccn drvn varn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcgp outn polyp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcgn outp polyn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+* varactor, eight 5 x 0.5 um fingers, 35 to 175 fF
+* A larger varactor needs smaller series MIMs to keep Ct, which narrows its tuning range. On the
+* extracted line 10 um fingers left ss with no lock, and 6 um put the lock at ss near code 20, where
+* the curve flattens, so the area stays as it was. Longer fingers have a Q below 1 at 1 GHz in the transition, so the
+* gate length stays at 0.5 um. Each finger is its own device, as drawn, so each keeps its own draw.
+xcvp1 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp2 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp3 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp4 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp5 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp6 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp7 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp8 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn1 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn2 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn3 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn4 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn5 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn6 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn7 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn8 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 * varactor well bias from vtune and gate bias from vref, 60 kohm each
 xrvp varp vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrvn varn vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
