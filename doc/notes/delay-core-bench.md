@@ -12,7 +12,7 @@ The block's neighbours are taken from the project as they stand in the lane:
 | t0, t2, t4 | pre-drivers of 8, 32 and 16 units, each output with the line bench's 60 fF driver estimate |
 | rinp, rinn | the reference at vdd - 0.2 V behind the kit's 2 kohm with 225 fF of MIM at the pins, which gives the reference buffer's own output impedance at 500 MHz (about 670 - j920 ohm at typical) |
 | routp, routn | the multiplier's port b, with the reference on port a and chop in phase 0 |
-| ib_line, ib_rep | the bias block from 100 uA, its other outputs into diode loads |
+| ibias | the bias block's delay core output from 100 uA, its other outputs into diode loads |
 | vtune | a source at vcm less an offset, behind the DAC's span resistor and with its 1 pF filter |
 
 One ngspice process runs in pipe mode and keeps the circuit loaded. The bench steps the offset with `alter` and runs one AC point at 500 MHz for each step. A regula falsi search (Illinois form) starts from a bracket of 50 mV above vcm to 400 mV below it and stops within 0.01 degree, after at most 12 points. At the offset found it reads the operating point, the line's two-stage point at 500 MHz and the four-stage sweep, with the line driven alone. The flatness is the line bench's own figure, from `line.flatness` on the same 40-point sweep from 50 MHz to 1 GHz.
@@ -38,3 +38,27 @@ Locking the pins in quadrature instead puts the tuning 20 to 35 mV (five to nine
 A whole `signoff sim` of the bench takes 3.8 to 5.1 CPU s a corner. With the line's and replica's own schematics (which carry the estimated wire loads) in place of the block, the same bench gave 0.427, 0.691 and 1.046 dB, close to the line bench's 0.529, 0.657 and 1.034 dB at its held codes. The negative capacitance in each stage was sized with those wire loads, and without them the figures move by +0.11, -0.09 and +0.33 dB, most at ff.
 
 Wires outside the block (the taps across to the pre-drivers, the replica's output across to the multiplier) are not in the bench, and the extracted block brings only its own.
+
+## Rail drops
+
+`make layout` writes the drawn vdd and vss rails, straps and via stacks as one resistor subcircuit,
+`build/layout/delay_core_rails.spice`, with a node for every pin and one for every stage and column
+where the block draws current. After the search the bench runs one operating point of the block at
+the tuning found, with each device's supply pins moved onto its group's own nodes and fed through
+0 V sources, so it reads each stage's and column's vdd and vss current from the block's own
+operating point. The schematic block is grouped by instance (xs1 to xs4, xrs1, xrs2, the tap
+columns, the dummies and the bias chain), and the extracted block by the nets its devices touch,
+a tap before a stage's own nets before a drain. The currents then go into the rails' resistor
+network, with every pin held at its supply, and a stage's drop is its vdd node's fall plus its vss
+node's rise.
+
+| Figure | Meaning |
+|---|---|
+| rail_drop_line_s1_mv to rail_drop_line_s4_mv, rail_drop_rep_s1_mv, rail_drop_rep_s2_mv | each stage's supply drop |
+| rail_drop_difference_s1_mv, rail_drop_difference_s2_mv | line stage's drop less its replica twin's |
+| rail_drop_difference_mv | the larger of the two in magnitude, which the architecture holds within 1 mV |
+
+The bench fails when the rails netlist is missing, has a port it does not know, holds anything but
+resistors, joins a vdd pin to a vss pin, or leaves a node the block draws from without a path to a
+pin.
+

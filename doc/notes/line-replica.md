@@ -1,6 +1,6 @@
 # Delay line: the two-stage replica
 
-The delay loop locks two replica stages in quadrature at 500 MHz and applies the same vtune to the line, so the replica must give the line's two-stage delay at every code. The replica sits beside the line in `analog/delay_core.spice` as the first section of the line cut out as it stands: the first two ap_stage instances, the tap followers on the input, the middle node and the output, and on the output the next stage's followers with their 2Ct dummy, exactly as the line's last stage is loaded. Its bias comes from its own 100 uA constant-gm output (ib_rep) through the same pmos mirror as in the line.
+The delay loop locks two replica stages in quadrature at 500 MHz and applies the same vtune to the line, so the replica must give the line's two-stage delay at every code. The replica sits beside the line in `analog/delay_core.spice` as the first section of the line cut out as it stands: the first two ap_stage instances, the tap followers on the input, the middle node and the output, and on the output the next stage's followers with their 2Ct dummy, exactly as the line's last stage is loaded. It shares the line's one bias chain, so the two differ only in each stage's own output devices (see the note on replica-to-line matching).
 
 The replica's output is the tap follower on its second stage's drain, the copy of the line's t2. The line's two-stage delay is taken from t0 to t2, which are both follower outputs, so the replica's own delay from rinp to routp is one tap follower longer than the line's. The multiplier therefore has to take the reference through a copy of that follower, and its b port must load routp and routn like the main pre-driver's input, about 20 fF a side.
 
