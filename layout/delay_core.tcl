@@ -270,7 +270,7 @@ proc stripes_to {name parity v} {
 # tracks of the shared bias nets, then the nmos bias row, the signal row and the pmos row, and
 # the vdd rail at the cell's edge. The input and output ports sit at the port height.
 array set row {tie 0.8 vtune 0 ibias 0.9 pbias 1.8 vref 2.7 drvp 3.6 bias 5.35 port 9.95 spine 11.0 \
-    signal 12.9 pmos 22.6 vdd 27.4 edge 28.4 mim 4.8}
+    signal 12.9 pmos 22.6 vdd 27.8 edge 28.8 mim 4.2 stack 3.9 strap 4.65 top 27.05}
 
 # Along a half: the input follower, the series MIM on the follower side, the drain-side MIM over
 # the varactors, then the pair with its loads and the fixed MIM at the output edge, so the drain
@@ -342,7 +342,7 @@ proc stage_half {pol} {
     set u0 $zone(drain)
     set count [llength [lsearch -all [dict keys $::spice] xcv$pol*]]
     set fw [size xcv${pol}1 w]
-    set uc [expr {$u0 + 4.2 + 1.55 * $count}]
+    set uc [expr {$u0 + 4.2 + $zone(inner) / 2.0}]
     set vrow [expr {$row(mim) + $fw / 2.0 + 1.2}]
     device xcv$pol sky130_fd_pr__cap_var_lvt $uc $vrow 1 w $fw l [size xcv${pol}1 l] \
         nf $count guard 0 topc 1 botc 0
@@ -363,15 +363,17 @@ proc stage_half {pol} {
     wire metal4 0.6 $uup $row(spine) [expr {$gx2 - 1.2}] $row(spine)
     wire metal2 0.4 $uup $row(spine) [expr {$W - 0.8}] $row(spine) [expr {$W - 0.8}] $row(port) $W $row(port)
 
-    # polyp: the gate row to the bottom plate's strip above the MIM, and to its bias resistor
+    # polyp: the gate row to the bottom plate's strip, which is reached past the MIM's edge, and to
+    # its bias resistor
     set vg [gate_strap xcv$pol 1]
     lassign [extent xcg$pol via3] x1 y1 x2 y2
     set ustrip [expr {($x1 + $x2) / 2.0}]
-    set vtop [expr {$gy2 + 1.6}]
-    wire metal4 0.4 $ustrip [expr {$y2 - 0.2}] $ustrip $vtop
-    stack $ustrip $vtop 1 4
+    set uout [expr {$gx1 - 1.6}]
+    set vpoly [expr {$vg + 3.0}]
+    wire metal4 0.4 $ustrip $vpoly $uout $vpoly
+    stack $uout $vpoly 1 4
     set ugate [lindex [gates xcv$pol 1] 0 0]
-    wire metal1 0.3 $ustrip $vtop $ugate $vtop $ugate $vg
+    wire metal1 0.3 $uout $vpoly $ugate $vpoly $ugate $vg
     resistor xrg$pol [expr {$u0 + 1.6}] $row(mim) [size xrg$pol l]
     lassign [dict get $::heads_of xrg$pol] left right
     lassign $right ul vl
@@ -388,7 +390,7 @@ proc stage_half {pol} {
     set uwell [expr {$u0 + 3.6}]
     rect metal1 $uwell [expr {$vbar - 0.4}] $x2 [expr {$vbar + 0.4}]
     via via1 $uwell $vbar
-    resistor xrv$pol [expr {$vx2 + 2.3}] $row(mim) [size xrv$pol l]
+    resistor xrv$pol [expr {max($vx2, $gx2) + 2.3}] $row(mim) [size xrv$pol l]
     lassign [dict get $::heads_of xrv$pol] left right
     lassign $left uv vv
     lassign $right ut vt
@@ -407,8 +409,9 @@ proc stage_half {pol} {
     device xm$pol sky130_fd_pr__nfet_01v8_lvt $upair $row(signal) 1 w 5 l 0.15 nf [fingers xm$pol 5] guard 0 topc 1 botc 0
     device xmt$pol sky130_fd_pr__nfet_01v8 $upair $row(bias) 1 w 8 l 0.5 nf [fingers xmt$pol 8] guard 0 topc 1 botc 0
     device xmnct$out sky130_fd_pr__nfet_01v8 [expr {$u0 + 8.5}] $row(bias) 1 w 8 l 0.5 nf 1 guard 0 topc 1 botc 0
-    device xmnc$out sky130_fd_pr__nfet_01v8_lvt [expr {$u0 + 10.4}] 3.6 1 w [size xmnc$out w] l 0.15 nf 1 guard 0 topc 0 botc 1
-    device xmcc$out sky130_fd_pr__nfet_01v8 [expr {$u0 + 12.8}] 4.5 1 w [size xmcc$out w] l [size xmcc$out l] nf 1 guard 0 topc 1 botc 0
+    device xmnc$out sky130_fd_pr__nfet_01v8_lvt [expr {$u0 + 10.8}] [expr {1.6 + [size xmnc$out w] / 2.0}] 1 \
+        w [size xmnc$out w] l 0.15 nf 1 guard 0 topc 0 botc 1
+    device xmcc$out sky130_fd_pr__nfet_01v8 [expr {$u0 + 13.3}] 4.5 1 w [size xmcc$out w] l [size xmcc$out l] nf 1 guard 0 topc 1 botc 0
     set udrain [lindex [stripes xm$pol 1] 0 0]
     via via1 $udrain [expr {$row(signal) - 1.6}] 0.26 0.6
     wire metal2 0.4 $udrain [expr {$row(signal) - 1.6}] $udrain $row(spine)
@@ -442,8 +445,10 @@ proc stage_half {pol} {
     set tail [lindex [stripes xmnct$out 1] 0 0]
     set vn [expr {[lindex $stripes 0 1] + 0.3}]
     wire metal1 0.23 $tail $vn $usrc $vn
-    set cap [lindex [gates xmcc$out 1] 0]
-    wire metal1 0.23 $usrc $vn $usrc [lindex $cap 1] [lindex $cap 0] [lindex $cap 1]
+    lassign [lindex [gates xmcc$out 1] 0] ucap vcap
+    via via1 $usrc $vn
+    via via1 $ucap $vcap
+    wire metal2 0.3 $usrc $vn $ucap $vn $ucap $vcap
     stripes_to xmcc$out 0 $row(tie)
     stripes_to xmcc$out 1 $row(tie)
 
@@ -499,12 +504,12 @@ proc stage_half {pol} {
     wire metal3 0.3 $ug [expr {$row(pmos) - 3.3}] $ug $low
     stack $ug $low 1 3
 
-    # level follower drains to vss, on metal4 over the spine, then metal3 to the rail
+    # level follower drains on metal4 down to the pair zone's vss stack, over the spine
     set vdrain [expr {$row(pmos) + 1.4}]
     set uvss [expr {$u0 + 16.0}]
     stripe_strap xmg$pol 0 $vdrain $uvss
     stack $uvss $vdrain 2 4
-    wire metal4 0.4 $uvss $vdrain $uvss 4.0
+    wire metal4 0.4 $uvss $vdrain $uvss $row(stack)
 
     # loads in series from vdd to the spine
     set uload [expr {$u0 + 17.7}]
@@ -540,7 +545,8 @@ proc draw_stage {} {
     global row zone
     set count [llength [lsearch -all [dict keys $::spice] xcvp*]]
     set zone(drain) [expr {$zone(series) + [size xccp w] + 1.86 + 3.0}]
-    set zone(pair) [expr {$zone(drain) + 4.2 + 1.55 * $count + 16.3}]
+    set zone(inner) [expr {max(3.1 * $count - 0.7, [size xcgp w] + 1.86)}]
+    set zone(pair) [expr {$zone(drain) + 4.2 + $zone(inner) + 4.6}]
     set zone(width) [expr {$zone(pair) + 20.0}]
     set W $zone(width)
     set yc $row(edge)
@@ -581,17 +587,17 @@ proc draw_stage {} {
     set stacks {}
     set uvdd [lindex [xs [stripes xmcp 0]] 1]
     foreach uss [list 6.8 [expr {$zone(pair) + 16.0}]] udd [list 3.0 $uvdd] wss {0.6 1.2} {
-        lassign [rail_stacks $uss $udd 1.2 $wss 27.2] rss rdd
+        lassign [rail_stacks $uss $udd 1.2 $wss [expr {$row(edge) - 0.99}]] rss rdd
         lappend stacks [list $uss $udd $rss $rdd]
     }
 
     # metal5 over the rails, which the block's straps continue
-    rect metal5 0 -4.8 $W 4.8
-    foreach s {1 -1} { rect metal5 0 [expr {$s * 26.4}] $W [expr {$s * $row(edge)}] }
+    rect metal5 0 -$row(strap) $W $row(strap)
+    foreach s {1 -1} { rect metal5 0 [expr {$s * $row(top)}] $W [expr {$s * $row(edge)}] }
 
     # negative capacitance gates, each to the other half's spine
     lassign [dict get $half(p) cross] ug vg
-    foreach s {1 -1} du {-0.4 -0.9} {
+    foreach s {1 -1} du {-0.7 -1.2} {
         set u [expr {$ug + $du}]
         wire metal1 0.23 $ug [expr {$s * $vg}] $u [expr {$s * $vg}]
         via via1 $u [expr {$s * $vg}]
@@ -686,7 +692,6 @@ proc write_rails {path lines groups length} {
         lappend ports ${net}_$name
         foreach line $names {
             lassign [dict get $at $line] xs rail
-            set left [lindex [lsort -real [lmap x $xs {expr {$x <= $centre + 1e-6 ? $x : 1e9}}]] 0]
             foreach x $xs k [lsearch -all $xs *] {
                 if {$x <= $centre + 1e-6 && ($k == [llength $xs] - 1 || [lindex $xs [expr {$k + 1}]] > $centre + 1e-6)} {
                     set sides [list $k]
@@ -790,7 +795,7 @@ proc column {tag u0 dummy} {
             via via1 $ur $vr
             wire metal2 0.3 $ur $vr $ur $vd
             stack 6.8 $vd 2 4
-            wire metal4 0.6 6.8 $vd 6.8 4.0
+            wire metal4 0.6 6.8 $vd 6.8 $row(stack)
         }
         lappend taps [list 5.6 $vtap]
     }
@@ -803,15 +808,16 @@ proc column {tag u0 dummy} {
 
 # The rails' stacks up to the metal5 straps: vss from the centre rail on metal3 past the bias
 # tracks to the strap at uss, vdd at both edges at udd, wide w. Returns each stack's resistance.
-proc rail_stacks {uss udd {w 1.2} {wss 1.2} {vdd 27.9}} {
+proc rail_stacks {uss udd {w 1.2} {wss 1.2} {vdd ""}} {
     global row
+    if {$vdd eq ""} { set vdd [expr {$row(vdd) + 0.5}] }
     stack $uss 0 1 3 $wss 1.2
-    wire metal3 $wss $uss -4.0 $uss 4.0
+    wire metal3 $wss $uss -$row(stack) $uss $row(stack)
     foreach s {1 -1} {
-        stack $uss [expr {$s * 4.0}] 3 5 1.2 1.2
+        stack $uss [expr {$s * $row(stack)}] 3 5 1.2 1.2
         stack $udd [expr {$s * $vdd}] 1 5 $w 1.2
     }
-    set vss [expr {([via_ohms via1 1.2 $wss] + [via_ohms via2 1.2 $wss] + [bar_ohms metal3 4.0 $wss]) / 2.0 \
+    set vss [expr {([via_ohms via1 1.2 $wss] + [via_ohms via2 1.2 $wss] + [bar_ohms metal3 $row(stack) $wss]) / 2.0 \
         + ([via_ohms via3 1.2] + [via_ohms via4 1.18]) / 2.0}]
     set vdd [expr {[via_ohms via1 1.2 $w] + [via_ohms via2 1.2 $w] + [via_ohms via3 1.2 $w] + [via_ohms via4 1.18 $w]}]
     return [list $vss $vdd]
@@ -830,8 +836,8 @@ proc dummy_stage {tag u0} {
         wire metal4 0.6 $ud $vd [expr {$x1 + 1.0}] $vd
         lassign [extent xcd$tag$pol via3] x1 y1 x2 y2
         set ub [expr {($x1 + $x2) / 2.0}]
-        wire metal4 0.4 $ub [expr {$y1 + 0.2}] $ub 4.0
-        via via4 $ub 4.0
+        wire metal4 0.4 $ub [expr {$y1 + 0.2}] $ub $row(stack)
+        via via4 $ub $row(stack)
     }
     frame $ox $oy $s
 }
@@ -882,8 +888,8 @@ proc bias_block {u0} {
     wire metal4 0.6 [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x1 + 1.0}] $row(vref)
     lassign [extent xcref via3] x1 y1 x2 y2
     set ub [expr {($x1 + $x2) / 2.0}]
-    wire metal4 0.4 $ub [expr {$y1 + 0.2}] $ub 4.0
-    via via4 $ub 4.0
+    wire metal4 0.4 $ub [expr {$y1 + 0.2}] $ub $row(stack)
+    via via4 $ub $row(stack)
 
     # the reference's load units in series from vdd, in the inner half
     frame [expr {$ox + $u0}] $oy [expr {-$s}]
@@ -987,11 +993,11 @@ proc draw_block {stage} {
 
     # metal5 straps over both rows' rails, fed from both ends
     set e $row(edge)
-    foreach {net y1 y2} [list vdd [expr {$yline + 26.9}] [expr {$yline + $e + $block(margin)}] \
-            vss [expr {$yline - 4.8}] [expr {$yline + 4.8}] \
-            vdd [expr {$yrep + 26.9}] [expr {$yline - 26.9}] \
-            vss [expr {$yrep - 4.8}] [expr {$yrep + 4.8}] \
-            vdd [expr {$yrep - $e - $block(margin)}] [expr {$yrep - 26.9}]] {
+    foreach {net y1 y2} [list vdd [expr {$yline + $row(top)}] [expr {$yline + $e + $block(margin)}] \
+            vss [expr {$yline - $row(strap)}] [expr {$yline + $row(strap)}] \
+            vdd [expr {$yrep + $row(top)}] [expr {$yline - $row(top)}] \
+            vss [expr {$yrep - $row(strap)}] [expr {$yrep + $row(strap)}] \
+            vdd [expr {$yrep - $e - $block(margin)}] [expr {$yrep - $row(top)}]] {
         rect metal5 0 $y1 $length $y2
         lappend rails [list $net $y1 $y2]
     }
@@ -1024,11 +1030,11 @@ proc draw_block {stage} {
             dict lappend xs ${r}_vss [list [expr {$x + $uss}] $rss]
         }
     }
-    set lines [list [list top vdd 1.0 [expr {$e + $block(margin) - 26.9}] [dict get $xs line_vdd]] \
-        [list line vss [expr {2 * $row(tie)}] 9.6 [dict get $xs line_vss]] \
-        [list mid vdd 2.0 [expr {2 * ($e - 26.9)}] [concat [dict get $xs line_vdd] [dict get $xs rep_vdd]]] \
-        [list rep vss [expr {2 * $row(tie)}] 9.6 [dict get $xs rep_vss]] \
-        [list bottom vdd 1.0 [expr {$e + $block(margin) - 26.9}] [dict get $xs rep_vdd]]]
+    set lines [list [list top vdd 1.0 [expr {$e + $block(margin) - $row(top)}] [dict get $xs line_vdd]] \
+        [list line vss [expr {2 * $row(tie)}] [expr {2 * $row(strap)}] [dict get $xs line_vss]] \
+        [list mid vdd 2.0 [expr {2 * ($e - $row(top))}] [concat [dict get $xs line_vdd] [dict get $xs rep_vdd]]] \
+        [list rep vss [expr {2 * $row(tie)}] [expr {2 * $row(strap)}] [dict get $xs rep_vss]] \
+        [list bottom vdd 1.0 [expr {$e + $block(margin) - $row(top)}] [dict get $xs rep_vdd]]]
     set groups {}
     foreach {name centre rows} [list line_s1 [expr {$C + $W / 2}] line line_s2 [expr {$C + $pitch + $W / 2}] line \
             line_s3 [expr {$C + 2 * $pitch + $W / 2}] line line_s4 [expr {$C + 3 * $pitch + $W / 2}] line \
