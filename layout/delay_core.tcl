@@ -270,7 +270,7 @@ proc stripes_to {name parity v} {
 # tracks of the shared bias nets, then the nmos bias row, the signal row and the pmos row, and
 # the vdd rail at the cell's edge. The input and output ports sit at the port height.
 array set row {tie 0.8 vtune 0 ibias 0.9 pbias 1.8 vref 2.7 drvp 3.6 bias 5.35 port 9.95 spine 11.0 \
-    signal 12.9 pmos 22.6 vdd 27.8 edge 28.8 mim 4.2 stack 3.9 strap 4.65 top 27.05}
+    signal 12.9 pmos 22.6 vdd 29.2 edge 30.2 mim 5.4 stack 3.9 strap 4.65 top 28.45}
 
 # Along a half: the input follower, the series MIM on the follower side, the drain-side MIM over
 # the varactors, then the pair with its loads and the fixed MIM at the output edge, so the drain
@@ -296,7 +296,7 @@ proc follower {tag u0 width fingers sink_fingers} {
     set vvdd [expr {$row(signal) + 1.5}]
     set vdrv [expr {$row(signal) - 1.3}]
     set udrv [expr {$u0 + 6.0}]
-    set uvdd [expr {$u0 + 0.4}]
+    set uvdd [expr {$u0 + 5.5}]
     stripe_strap xmf$tag 0 $vvdd $uvdd
     wire metal2 0.3 $uvdd $vvdd $uvdd [expr {$row(vdd) + 0.5}]
     via via1 $uvdd [expr {$row(vdd) + 0.5}]
@@ -356,6 +356,7 @@ proc stage_half {pol} {
     if {[lindex [size xcg$pol nets] 0] ne "out$out"} { error "xcg$pol: the drain must be its top plate" }
     device xcg$pol sky130_fd_pr__cap_mim_m3_1 $uc [expr {$row(mim) + ($l + 0.4) / 2.0}] 1 -mirror w $w l $l
     lassign [extent xcg$pol metal3] gx1 gy1 gx2 gy2
+
 
     # the spine from the top plate through the pair's zone to the output edge
     set uup [expr {$gx2 + 1.7}]
@@ -761,8 +762,8 @@ proc column {tag u0 dummy} {
         wire metal2 0.3 1.0 $low 1.0 $row(port)
 
         # drain to vdd and the rails' stacks, source to the tap
-        stripe_strap xmt$name 0 [expr {$row(signal) + 1.5}] 1.0
-        wire metal2 0.3 1.0 [expr {$row(signal) + 1.5}] 1.0 [expr {$row(vdd) + 0.5}]
+        stripe_strap xmt$name 0 [expr {$row(signal) + 1.5}] 2.6
+        wire metal2 0.3 2.6 [expr {$row(signal) + 1.5}] 2.6 [expr {$row(vdd) + 0.5}]
         set vtap [expr {$row(signal) - 1.3}]
         stripe_strap xmt$name 1 $vtap 5.6
         stack 5.6 $vtap 2 3
