@@ -762,8 +762,8 @@ proc column {tag u0 dummy} {
         wire metal2 0.3 1.0 $low 1.0 $row(port)
 
         # drain to vdd and the rails' stacks, source to the tap
-        stripe_strap xmt$name 0 [expr {$row(signal) + 1.5}] 2.6
-        wire metal2 0.3 2.6 [expr {$row(signal) + 1.5}] 2.6 [expr {$row(vdd) + 0.5}]
+        stripe_strap xmt$name 0 [expr {$row(signal) + 1.5}] 1.0
+        wire metal2 0.3 1.0 [expr {$row(signal) + 1.5}] 1.0 [expr {$row(vdd) + 0.5}]
         set vtap [expr {$row(signal) - 1.3}]
         stripe_strap xmt$name 1 $vtap 5.6
         stack 5.6 $vtap 2 3
