@@ -10,10 +10,13 @@ xmsn drvn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 * level-restoring followers, 0.2 mA, they only drive the pair gates
 * An lvt follower alone leaves the pair sources near 0 V at ss, so this pmos stage lifts the gate
 * back by one Vgs. Its gain is taken up by the pair's degeneration.
-xmgp vss drvp gatep gatep sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmgn vss drvn gaten gaten sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmcp gatep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
-xmcn gaten pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
+* Both are twice the width that the current needs, for the source's headroom at -40 C and 1.71 V,
+* where the lift leaves it under 0.1 V. At half the width the four stages' gain at 50 MHz fell to
+* -18.9 dB at sf_n40C_1v71, and it is still -11.9 dB at this width (extracted line).
+xmgp vss drvp gatep gatep sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 mult=2
+xmgn vss drvn gaten gaten sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 mult=2
+xmcp gatep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
+xmcn gaten pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
 
 * degenerated pair, 10 um lvt at 0.2 mA a side, narrow for a small drain junction
 xmp outn gatep srcp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -41,25 +44,26 @@ xrdn2 loadn outn vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 * capacitors keep the pair out of DC, and the node stays stable while this stays below the drain's
 * total capacitance. They are MOS rather than MIM because a MIM here over-cancels at ss and
 * under-cancels at ff.
-* pair 7 um, whose gm at 0.1 mA keeps the cancellation up to 1 GHz at ss
+* pair 8 um, whose gm at 0.1 mA keeps the cancellation up to 1 GHz at ss
 * At 3 um the gain at ss rose to a bump near 560 MHz and fell 0.9 dB below its low-frequency value
-* by 1 GHz, 1.5 dB of flatness, where 7 um reads 0.98 dB.
-xmncp outp outn ncp vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmncn outn outp ncn vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* by 1 GHz, 1.5 dB of flatness.
+xmncp outp outn ncp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmncn outn outp ncn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * capacitors set by four-stage AC runs of the extracted line at the delay loop's zero, all corners
-* The flatness is sharp in this width: 4.5 and 5.25 um each leave one corner near 1.4 dB.
-xmccp vss ncp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmccn vss ncn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The flatness is sharp in this width: 5 um leaves ss drooping to 1.35 dB and 6 um peaks every
+* corner past 1.3 dB.
+xmccp vss ncp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2.1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmccn vss ncn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2.1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 * tails, 0.1 mA each
 xmnctp ncp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnctn ncn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tuning capacitance, gate side to its own drain
 * Ct is driven from the lvt follower output, which carries the gate signal at its own DC level.
-* fixed part, 8 fF, small because the extracted drains already carry 25 fF of wiring
-* With 12 fF the lock at ss falls from code 38 to 20, where the varactor's curve flattens.
-xcfp drvp outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcfn drvn outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* fixed part, 12 fF, small because the extracted drains already carry 25 fF of wiring
+* It also lifts the gain near 1 GHz, most at ss. At 16 fF the lock at ss falls to code 3.
+xcfp drvp outn sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+xcfn drvn outp sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 * series MIMs either side of the varactor, 1 pF each, so 500 fF in series
 * The drain side is a MIM as well, so the varactor's gate sits at vref rather than at its own
 * drain's common mode, which moves with every stage's own tail and loads. Its bottom plate is on
