@@ -334,7 +334,7 @@ proc stage_half {pol} {
     lassign [extent xcc$pol metal3] cx1 cy1 cx2 cy2
     wire metal4 0.6 $udrv $vdrv [expr {$cx1 + 1.0}] $vdrv
     wire metal4 0.6 [expr {$cx2 - 4.0}] [expr {$cy1 + 1.0}] [expr {$cx2 - 4.0}] $row(drvp) \
-        [expr {$zone(pair) + 9.2}] $row(drvp)
+        [expr {$zone(pair) + 10.2}] $row(drvp)
 
     # Drain-side MIM over the varactors, the drain on its top plate, so its bottom plate's
     # parasitic lands on polyp, over polyp's own gates. It is mirrored, so its top plate opens
@@ -462,12 +462,12 @@ proc stage_half {pol} {
     wire metal4 0.4 $ubottom [expr {$y1 + 0.2}] $ubottom $vstack
     stack $ubottom $vstack 2 4
     wire metal2 0.4 $ubottom $vstack $ubottom $row(spine)
-    set udrvp [expr {$u0 + 9.2}]
+    set udrvp [expr {$u0 + 10.2}]
     wire metal4 0.6 $udrvp $row(drvp) $udrvp [expr {$row(pmos) - 3.3}]
 
     # current source and level follower, each in its own well
-    device xmc$pol sky130_fd_pr__pfet_01v8 [expr {$u0 + 4.4}] $row(pmos) 1 w 5 l 0.5 nf [fingers xmc$pol 5] guard 1 topc 0 botc 1
-    device xmg$pol sky130_fd_pr__pfet_01v8 [expr {$u0 + 12.6}] $row(pmos) 1 w 5 l 0.15 nf [fingers xmg$pol 5] guard 1
+    device xmc$pol sky130_fd_pr__pfet_01v8 [expr {$u0 + 5.0}] $row(pmos) 1 w 10 l 0.5 nf [fingers xmc$pol 10] guard 1 topc 0 botc 1
+    device xmg$pol sky130_fd_pr__pfet_01v8 [expr {$u0 + 14.0}] $row(pmos) 1 w 10 l 0.15 nf [fingers xmg$pol 10] guard 1
 
     # pbias along the current source's gates, down over the spine on metal3 to its track
     set upb $u0
@@ -513,7 +513,7 @@ proc stage_half {pol} {
     wire metal4 0.4 $uvss $vdrain $uvss $row(stack)
 
     # loads in series from vdd to the spine
-    set uload [expr {$u0 + 17.7}]
+    set uload [expr {$u0 + 19.0}]
     device xrd${out}2 sky130_fd_pr__res_high_po_2p85 $uload [expr {$row(spine) + 3.11}] 1 w 2.85 l [size xrd${out}2 l] guard 0
     device xrd$out sky130_fd_pr__res_high_po_2p85 $uload [expr {$row(spine) + 11.9}] 1 w 2.85 l [size xrd$out l] guard 0
     set low [lsort -real -index 1 [shapes xrd${out}2 xpolycontact]]
@@ -548,7 +548,7 @@ proc draw_stage {} {
     set zone(drain) [expr {$zone(series) + [size xccp w] + 1.86 + 3.0}]
     set zone(inner) [expr {max(3.1 * $count - 0.7, [size xcgp w] + 1.86)}]
     set zone(pair) [expr {$zone(drain) + 4.2 + $zone(inner) + 4.6}]
-    set zone(width) [expr {$zone(pair) + 20.0}]
+    set zone(width) [expr {$zone(pair) + 21.3}]
     set W $zone(width)
     set yc $row(edge)
     load ap_stage -silent
