@@ -6,7 +6,7 @@ The four-stage line and its two-stage replica are drawn as one block, `delay_cor
 
 ## Stage
 
-The stage cell is 82.76 by 56.8 um. Its two halves are mirror images about the vss rail on the centre line, with a vdd rail on each edge, so a stage turned upside down keeps its rails and ports. The p half (inp to outn) is drawn above the centre line and the n half (inn to outp) below it. The signal flows one way on both halves. Along each half we find, from the input edge:
+The stage cell is 91.54 by 60.4 um. Its two halves are mirror images about the vss rail on the centre line, with a vdd rail on each edge, so a stage turned upside down keeps its rails and ports. The p half (inp to outn) is drawn above the centre line and the n half (inn to outp) below it. The signal flows one way on both halves. Along each half we find, from the input edge:
 
 - the input follower and its sink,
 - the series MIM on the follower side (drvp to varp),
@@ -28,45 +28,46 @@ The shared bias nets run on metal4 tracks across the centre band, vtune on the c
 
 ## Block
 
-The block is 399.2 by 119.9 um (47,869 um2). The line's four stages sit in the upper row, stages 2 and 4 turned upside down, with a junction column before each stage and after the last. The replica's row below is the mirror image of the line's first two stages and their columns, so the rows share one vdd rail and each replica stage has the same orientation, wiring and neighbours as its twin. Each column holds, for each half, the native tap follower on the drain that passes through on metal2, its sink, and on the untapped junctions (t1, t3, rt0 and rt1) the dummy pre-driver gate in its own substrate ring. t0, t2 and t4 leave at the top edge on metal3, and routp and routn at the bottom edge. The dummy stage after line stage 4, and the one after replica stage 2, are a next stage's two input followers drawn by the stage's own follower procedure, each with its 2Ct MIM. The bias chain (xmb, xmpm, xmpd) and the varactor gate reference (xmref, its five load units and its MIM) sit once in the replica row beside the replica's dummy stage. The rows' tracks are joined at the right end, where vtune and ibias are brought out.
+The block is 434.2 by 126.8 um (55,207 um2). The line's four stages sit in the upper row, stages 2 and 4 turned upside down, with a junction column before each stage and after the last. The replica's row below is the mirror image of the line's first two stages and their columns, so the rows share one vdd rail and each replica stage has the same orientation, wiring and neighbours as its twin. Each column holds, for each half, the native tap follower on the drain that passes through on metal2, its sink, and on the untapped junctions (t1, t3, rt0 and rt1) the dummy pre-driver gate in its own substrate ring. t0, t2 and t4 leave at the top edge on metal3, and routp and routn at the bottom edge. The dummy stage after line stage 4, and the one after replica stage 2, are a next stage's two input followers drawn by the stage's own follower procedure, each with its 2Ct MIM. The bias chain (xmb, xmpm, xmpd) and the varactor gate reference (xmref, its five load units and its MIM) sit once in the replica row beside the replica's dummy stage. The rows' tracks are joined at the right end, where vtune and ibias are brought out.
 
 ## Rails
 
-Every rail is strapped on metal5 along its row: a 4.5 um strap over each outer vdd rail, a 3 um strap over the shared vdd rail between the rows and a 9.6 um strap over each row's vss rail. Stacks from metal1 to metal5 tie the rails to the straps in every column, in two places inside every stage (the follower's zone and the pair's zone) and in the bias block. Each strap ends in a labelled pin at both edges of the block, so every rail is fed from both ends. The two rows' vss rails are also joined on metal2 at the right end, because otherwise the replica's vss would reach the line's only through the substrate.
+Every rail is strapped on metal5 along its row: a 4.75 um strap over each outer vdd rail, a 3.5 um strap over the shared vdd rail between the rows and a 9.3 um strap over each row's vss rail. The MIMs sit 1.15 um clear of the vss strap and 0.7 um clear of the vdd straps, because a strap over the drain MIM's top plate edge added about 2.5 fF to the drain. Stacks from metal1 to metal5 tie the rails to the straps in every column, in two places inside every stage (the follower's zone and the pair's zone) and in the bias block. Each strap ends in a labelled pin at both edges of the block, so every rail is fed from both ends. The two rows' vss rails are also joined on metal2 at the right end, because otherwise the replica's vss would reach the line's only through the substrate.
 
-`make layout` writes `build/layout/delay_core_rails.spice`, the subcircuit `delay_core_rails`, from the same strap widths and stack positions that the script paints, with the kit's typical sheet and cut resistance from its Magic technology. Each strap is a chain of resistors between stacks, each stack is a resistor from its rail to its strap, and each stage, column, dummy stage and the bias block draws from its own node (`vdd_line_s1`, `vss_rep_s2`, `vdd_bias`), which reaches the nearest stacks on either side through its metal1 rail. The pins are `vdd_pin_left_top` to `vss_pin_right_rep`. A stage's node sits at its middle, so the model overstates each stage's own drop, alike for the line and the replica. With a flat 3 mA a stage, 0.6 mA a column, 2 mA a dummy stage and 0.3 mA for the bias block, the netlist gives 11.2 to 14.7 mV of drop (vdd and vss together) and a line-to-replica difference of twin stages of 0.20 and 0.33 mV. These currents are assumed, not simulated; the core bench takes each group's current from the block's own operating point.
+`make layout` writes `build/layout/delay_core_rails.spice`, the subcircuit `delay_core_rails`, from the same strap widths and stack positions that the script paints, with the kit's typical sheet and cut resistance from its Magic technology. Each strap is a chain of resistors between stacks, each stack is a resistor from its rail to its strap, and each stage, column, dummy stage and the bias block draws from its own node (`vdd_line_s1`, `vss_rep_s2`, `vdd_bias`), which reaches the nearest stacks on either side through its metal1 rail. The pins are `vdd_pin_left_top` to `vss_pin_right_rep`. A stage's node sits at its middle, so the model overstates each stage's own drop, alike for the line and the replica. The core bench takes each group's current from the block's own operating point and reads, on the extraction at tt, 11.91, 14.82, 14.89 and 13.47 mV of drop (vdd and vss together) on line stages 1 to 4 and 11.71 and 14.46 mV on replica stages 1 and 2. The line-to-replica difference of twin stages, `rail_drop_difference_mv`, is 0.353, 0.355 and 0.342 mV at tt, ss and ff, against the row's 1 mV.
 
 ## Checks
 
-Run: `signoff run signoff/delay_core.toml --only drc,lvs` on commit 4f9bf16, and `make layout`.
+Run: `signoff run signoff/delay_core.toml` on commit 7b0b980 (the sizes of 509f3e0), and `make layout`.
 
 | Check | delay_core | ap_stage |
 |---|---|---|
 | KLayout deck | 0 errors | 0 errors |
-| Magic full rules | licon.16 only, on the 96 varactor channels (112 marks, 16 channels reported in two pieces) | licon.16 only, 16 marks on the 16 varactor channels |
+| Magic full rules | licon.16 only, 96 marks on the 96 varactor channels | licon.16 only, 16 marks on the 16 varactor channels |
 | LVS | 272 devices, 114 nets, match | 43 devices, 22 nets, match |
-| finger merge | 895 devices into 356, 999 capacitors of 4356.18 fF in both | |
-| area_um2 | 47,869 | 4,723.5 |
+| finger merge | 899 devices into 356, 1029 capacitors of 5304.65 fF in both | |
+| area_um2 | 55,207 | 5,553.2 |
+| layout fault | fails LVS | |
 
-The finger merge keeps every device count and total width of each device type. Magic's licon.16 on the varactor channels is the kit's own rule deck, as before. The layout fault leaves the replica's dummy stage out (one line), and in a copy with it applied `make build/layout/delay_core.gds` and LVS fail: 39 MIMs against 41, 69 nfet_01v8 against 71 and 46 nfet_01v8_lvt against 48.
+The finger merge keeps every device count and total width of each device type. Magic's licon.16 on the varactor channels is the kit's own rule deck, as before; on some builds Magic reports a channel in two or three pieces, so the number of marks can exceed the number of channels. The layout fault leaves the replica's dummy stage out (one line). In a copy with it applied, `make build/layout/delay_core.gds` and LVS fail on 39 MIMs against 41, 69 nfet_01v8 against 71 and 46 nfet_01v8_lvt against 48, and the configuration's own fault check passes.
 
 ## Drain capacitance
 
-The numbers are the extracted block's capacitors on one inter-stage drain net (d1p), from `build/extracted/delay_core.spice` of commit 376bd2b, and the stage bench on the extracted stage chain (`signoff sim signoff/delay_core.toml stage --corner tt_025C_1v80`).
+The numbers are the extracted block's capacitors on one inter-stage drain net (d1p), from `build/extracted/delay_core.spice` of commit 7b0b980, and the stage bench on the extracted stage chain in the same run. Every inter-stage drain of the line and the replica reads within 0.1 fF of d1p.
 
 | Drain net d1p, extracted | Before (CI rehearsal of fb095c3) | Now |
 |---|---|---|
-| all wiring capacitance (fF) | 37.1 to 37.6 | 46.0 |
-| of which to the drain MIM's own bottom plate (fF) | none, there was no drain MIM | 20.7 |
-| of which to vss (fF) | 11.0 | 11.3 |
-| of which to vdd (fF) | 3.5 | 2.9 |
-| the rest (fF) | 22.6 | 11.0 |
+| all wiring capacitance (fF) | 37.1 to 37.6 | 70.7 |
+| of which to the drain MIM's own bottom plate (fF) | none, there was no drain MIM | 44.6 |
+| of which to vss (fF) | 11.0 | 10.3 |
+| of which to vdd (fF) | 3.5 | 4.4 |
+| the rest (fF) | 22.6 | 11.4 |
 
-The 20.7 fF is the drain-side MIM's top-plate metal4 over its own bottom plate, which Magic counts as wiring. It lies in parallel with that 450 fF MIM and loads nothing else. Without it a drain carries 25.3 fF, against the 15 fF that the stage was drawn for. Of the rest, 2.5 fF couples to the stage's own drvn (in parallel with the fixed tuning MIM), 0.9 fF to the next follower's output and 1.5 fF to the tap follower's output, which follow the drain. The stage bench reads `drain_wiring_ff = 41.39` and `drain_wiring_shunt_ff = 20.71` at tt on the stage chain, which has no junction column, and the stretch row `drain_wiring` holds the second figure to 15 fF. The target is not met. By our estimate from the drawn lengths, the largest parts left are the metal2 run through the pair's zone and the column (about 35 um, near 3 fF), the drain MIM's top-plate fringe (about 2 fF), and the contacts and straps of the loads, the negative capacitance and the two followers on the drain (1 to 1.5 fF each).
+The 44.6 fF is the drain-side MIM's top-plate metal4 over its own bottom plate, which Magic counts as wiring. It lies in parallel with that 1 pF MIM and loads nothing else. Without it a drain carries 26.1 fF, against the 15 fF target. Of that, 2.0 fF couples to the stage's own drvn (in parallel with the fixed tuning MIM), 0.9 fF to the next follower's output and 1.5 fF to the tap follower's output, which follow the drain. The stage bench reads `drain_wiring_ff = 66.02` and `drain_wiring_shunt_ff = 21.39` at every corner on the stage chain, which has no junction column, and the stretch row `drain_wiring` holds the second figure to 15 fF. The target is not met. By our estimate from the drawn lengths, the largest parts left are the metal2 run through the pair's zone and the column (about 32 um, near 3 fF), the drain MIM's top-plate fringe (about 2 fF), and the contacts and straps of the loads, the negative capacitance and the two followers on the drain (1 to 1.5 fF each).
 
 ## Drawn against schematic
 
-The figures of the redrawn block come from the final CI run and are not yet measured. On this extraction the core bench at tt finds no quadrature between -0.05 and 0.40 V of tuning offset (-91.8 to -139.8 degrees), so the negative capacitance and the tuning MIM are still to be set on it.
+The figures of the redrawn block come from the final CI run and are not yet measured. The core bench of the same sign-off run, with the block alone at the replica's quadrature, reads a four-stage flatness of 1.247, 1.501 and 1.035 dB and a two-stage delay of 506.6, 508.4 and 505.1 ps on the extraction at tt, ss and ff, so the flatness row still misses by 0.001 dB at ss.
 
 | Figure | Schematic, tt / ss / ff | Extracted, tt / ss / ff |
 |---|---|---|
@@ -76,4 +77,4 @@ The figures of the redrawn block come from the final CI run and are not yet meas
 | four-stage flatness (dB), limit 1.5 | not yet measured | not yet measured |
 | far-end eye at ss (mV, UI) | not yet measured | not yet measured |
 | rail drop difference of twin stages (mV), limit 1 | | not yet measured |
-| area (um2) | | 47,869 |
+| area (um2) | | 55,207 |
