@@ -37,14 +37,16 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout: build/layout/delay_core.gds build/layout/delay_core_sim.spice
 
-build/layout/delay_core.gds: layout/delay_core.tcl
+build/layout/delay_core.gds: layout/delay_core.tcl analog/ap_stage.spice analog/delay_core.spice
 	@test -f "$(MAGICRC)" || { echo "layout: no Magic rc file at '$(MAGICRC)'; set PDK_ROOT and PDK" >&2; exit 1; }
 	@mkdir -p build/layout
-	rm -f build/layout/*.gds build/layout/*.mag
+	rm -f build/layout/*.gds build/layout/*.mag build/layout/delay_core_rails.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_core.tcl < /dev/null > build/layout/magic.log 2>&1 || \
 	  { cat build/layout/magic.log; exit 1; }
 	@grep -q '^delay_core: .* um2' build/layout/magic.log && test -s build/layout/delay_core.gds || \
 	  { cat build/layout/magic.log; echo "layout: Magic did not write build/layout/delay_core.gds" >&2; exit 1; }
+	@grep -q '^\.ends delay_core_rails' build/layout/delay_core_rails.spice || \
+	  { echo "layout: Magic did not write build/layout/delay_core_rails.spice" >&2; exit 1; }
 	@grep '^delay_core: ' build/layout/magic.log
 
 # Magic's extraction of the block, matched to its schematic, with parallel fingers merged for the
