@@ -46,6 +46,7 @@ Run: `signoff run signoff/delay_core.toml` on commit 7b0b980 (the sizes of 509f3
 | Magic full rules | licon.16 only, 96 marks on the 96 varactor channels | licon.16 only, 16 marks on the 16 varactor channels |
 | LVS | 272 devices, 114 nets, match | 43 devices, 22 nets, match |
 | finger merge | 899 devices into 356, 1029 capacitors of 5304.65 fF in both | |
+| wiring_fF | 5,304.6 | 717.6 |
 | area_um2 | 55,207 | 5,553.2 |
 | layout fault | fails LVS | |
 
