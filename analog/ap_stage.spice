@@ -50,20 +50,20 @@ xrdn2 loadn outn vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 xmncp outp outn ncp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmncn outn outp ncn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * capacitors set by four-stage AC runs of the extracted line at the delay loop's zero, all corners
-* The flatness is sharp in this width: 5 um leaves ss drooping to 1.35 dB and 6 um peaks every
-* corner past 1.3 dB.
-xmccp vss ncp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2.1 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xmccn vss ncn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2.1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* The flatness is sharp in this width: on the same extraction 5.5 um peaks ss to 1.50 dB, and on
+* each redraw it moved by a quarter micron.
+xmccp vss ncp vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=2.1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+xmccn vss ncn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=2.1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 * tails, 0.1 mA each
 xmnctp ncp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnctn ncn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tuning capacitance, gate side to its own drain
 * Ct is driven from the lvt follower output, which carries the gate signal at its own DC level.
-* fixed part, 12 fF, small because the extracted drains already carry 25 fF of wiring
-* It also lifts the gain near 1 GHz, most at ss. At 16 fF the lock at ss falls to code 3.
-xcfp drvp outn sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-xcfn drvn outp sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+* fixed part, 8 fF, small because the extracted drains already carry about 25 fF of wiring
+* The lock at ss moves most with it: 12 fF puts it at code 11 and 16 fF near code 3.
+xcfp drvp outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcfn drvn outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * series MIMs either side of the varactor, 1 pF each, so 500 fF in series
 * The drain side is a MIM as well, so the varactor's gate sits at vref rather than at its own
 * drain's common mode, which moves with every stage's own tail and loads. Its bottom plate is on
