@@ -6,4 +6,4 @@ Magic extracts every finger as a device of its own, so the block's 268 matched d
 
 `tools/merge_fingers.py` now rewrites the extraction for the benches. Transistor fingers of one size on the same four nets become one instance with m and mult, as the schematics write arrays, with the mean junction area and perimeter so that the total junction capacitance stays. Capacitors, resistors, MIMs and varactors stay as extracted. The varactors stay split because the kit multiplies their draw by vm, which the sign-off's match does not read, and the stage's schematic now lists each varactor finger too. The result has 352 instances. `make layout` writes it, and both configurations name it with `extracted`, so signoff matches it against the schematic before any bench reads it. The core bench gave the same figures to the last digit on both netlists (flatness 1.326 dB, vtune 1.2648 V at tt) and took 14.4 s of CPU against 25.
 
-On the redrawn block (one bias chain, one-way stage) the merge turns Magic's 899 extracted devices into 356 and keeps all 1029 capacitors, 5304.65 fF in both netlists (`make layout` of commit 7b0b980).
+On the redrawn block (one bias chain, one-way stage) the merge turns Magic's 899 extracted devices into 356 and keeps all 1029 capacitors, 5299.58 fF in both netlists (`make layout` of commit f0de15e).

@@ -38,15 +38,15 @@ Every rail is strapped on metal5 along its row: a 4.75 um strap over each outer 
 
 ## Checks
 
-Run: `signoff run signoff/delay_core.toml` on commit 7b0b980 (the sizes of 509f3e0), and `make layout`.
+Run: `signoff run signoff/delay_core.toml` and `make layout` on commit f0de15e (the drawing of 7b0b980 at the sizes of e429ebc). The configuration reads SIGNOFF OPEN: lvs, pex, the fault and every spec row pass, and drc is open on the pending licon.16 rows alone.
 
 | Check | delay_core | ap_stage |
 |---|---|---|
 | KLayout deck | 0 errors | 0 errors |
 | Magic full rules | licon.16 only, 96 marks on the 96 varactor channels | licon.16 only, 16 marks on the 16 varactor channels |
 | LVS | 272 devices, 114 nets, match | 43 devices, 22 nets, match |
-| finger merge | 899 devices into 356, 1029 capacitors of 5304.65 fF in both | |
-| wiring_fF | 5,304.6 | 717.6 |
+| finger merge | 899 devices into 356, 1029 capacitors of 5299.58 fF in both | |
+| wiring_fF | 5,299.6 | 716.7 |
 | area_um2 | 55,207 | 5,553.2 |
 | layout fault | fails LVS | |
 
@@ -54,21 +54,21 @@ The finger merge keeps every device count and total width of each device type. M
 
 ## Drain capacitance
 
-The numbers are the extracted block's capacitors on one inter-stage drain net (d1p), from `build/extracted/delay_core.spice` of commit 7b0b980, and the stage bench on the extracted stage chain in the same run. Every inter-stage drain of the line and the replica reads within 0.1 fF of d1p.
+The numbers are the extracted block's capacitors on one inter-stage drain net (d1p), from `build/extracted/delay_core.spice` of that build, and the stage bench on the extracted stage chain in the same run. Every inter-stage drain of the line and the replica reads within 0.1 fF of d1p.
 
 | Drain net d1p, extracted | Before (CI rehearsal of fb095c3) | Now |
 |---|---|---|
-| all wiring capacitance (fF) | 37.1 to 37.6 | 70.7 |
+| all wiring capacitance (fF) | 37.1 to 37.6 | 70.3 |
 | of which to the drain MIM's own bottom plate (fF) | none, there was no drain MIM | 44.6 |
 | of which to vss (fF) | 11.0 | 10.3 |
 | of which to vdd (fF) | 3.5 | 4.4 |
-| the rest (fF) | 22.6 | 11.4 |
+| the rest (fF) | 22.6 | 11.1 |
 
-The 44.6 fF is the drain-side MIM's top-plate metal4 over its own bottom plate, which Magic counts as wiring. It lies in parallel with that 1 pF MIM and loads nothing else. Without it a drain carries 26.1 fF, against the 15 fF target. Of that, 2.0 fF couples to the stage's own drvn (in parallel with the fixed tuning MIM), 0.9 fF to the next follower's output and 1.5 fF to the tap follower's output, which follow the drain. The stage bench reads `drain_wiring_ff = 66.02` and `drain_wiring_shunt_ff = 21.39` at every corner on the stage chain, which has no junction column, and the stretch row `drain_wiring` holds the second figure to 15 fF. The target is not met. By our estimate from the drawn lengths, the largest parts left are the metal2 run through the pair's zone and the column (about 32 um, near 3 fF), the drain MIM's top-plate fringe (about 2 fF), and the contacts and straps of the loads, the negative capacitance and the two followers on the drain (1 to 1.5 fF each).
+The 44.6 fF is the drain-side MIM's top-plate metal4 over its own bottom plate, which Magic counts as wiring. It lies in parallel with that 1 pF MIM and loads nothing else. Without it a drain carries 25.7 fF, against the 15 fF target. Of that, 1.8 fF couples to the stage's own drvn (in parallel with the fixed tuning MIM), 0.9 fF to the next follower's output and 1.5 fF to the tap follower's output, which follow the drain. The stage bench reads `drain_wiring_ff = 65.66` and `drain_wiring_shunt_ff = 21.03` at every corner on the stage chain, which has no junction column, and the stretch row `drain_wiring` holds the second figure to 15 fF. The target is not met. By our estimate from the drawn lengths, the largest parts left are the metal2 run through the pair's zone and the column (about 32 um, near 3 fF), the drain MIM's top-plate fringe (about 2 fF), and the contacts and straps of the loads, the negative capacitance and the two followers on the drain (1 to 1.5 fF each).
 
 ## Drawn against schematic
 
-The figures of the redrawn block come from the final CI run and are not yet measured. The core bench of the same sign-off run, with the block alone at the replica's quadrature, reads a four-stage flatness of 1.247, 1.501 and 1.035 dB and a two-stage delay of 506.6, 508.4 and 505.1 ps on the extraction at tt, ss and ff, so the flatness row still misses by 0.001 dB at ss.
+The figures of the redrawn block come from the final CI run and are not yet measured. The core bench of the same sign-off run, with the block alone at the replica's quadrature, reads a four-stage flatness of 0.708, 0.993 and 0.596 dB and a two-stage delay of 506.6, 508.3 and 505.1 ps on the extraction at tt, ss and ff.
 
 | Figure | Schematic, tt / ss / ff | Extracted, tt / ss / ff |
 |---|---|---|

@@ -11,4 +11,4 @@ The redrawn block met these faults before its first clean LVS and rule check. Ea
 | rpm.2 between the two 0.35 um bias resistors | their implant reaches past the generated cell, so 1.5 um between the cells is not enough | the two resistors sit on either side of the varactors |
 | LU.2 on the input followers and the pair | the signal row's n-diffusion reached 15.6 um from the centre tie | a 1.2 um tie under the vss rail and the signal row 0.2 um lower |
 
-One fault of the design is still open. Each drain carries 26.1 fF of wiring besides its own MIM's plate overlap, against a target of 15 fF (see the delay core layout note, section Drain capacitance). A metal5 strap along the edge of the drain MIM's top plate had added about 2.5 fF, so the MIMs now sit clear of the straps. The next step is a shorter pair zone, for example with the level followers and their current sources moved under the series MIM, so the drain's metal2 run shrinks.
+One fault of the design is still open. Each drain carries 25.7 fF of wiring besides its own MIM's plate overlap, against a target of 15 fF (see the delay core layout note, section Drain capacitance). A metal5 strap along the edge of the drain MIM's top plate had added about 2.5 fF, so the MIMs now sit clear of the straps. The next step is a shorter pair zone, for example with the level followers and their current sources moved under the series MIM, so the drain's metal2 run shrinks.
