@@ -1,12 +1,5 @@
 * all-pass delay stage
-.subckt ap_stage inp inn outp outn vtune ibias vdd vss
-
-* bias diode, 100 uA
-xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* pmos bias for the level-restoring followers
-xmpm pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.subckt ap_stage inp inn outp outn vtune ibias pbias vref vdd vss
 
 * input followers, 40 um lvt at 1 mA against the Miller load of Ct
 xmfp vdd inp drvp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -17,10 +10,13 @@ xmsn drvn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 * level-restoring followers, 0.2 mA, they only drive the pair gates
 * An lvt follower alone leaves the pair sources near 0 V at ss, so this pmos stage lifts the gate
 * back by one Vgs. Its gain is taken up by the pair's degeneration.
-xmgp vss drvp gatep gatep sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmgn vss drvn gaten gaten sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmcp gatep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
-xmcn gaten pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
+* Both are twice the width that the current needs, for the source's headroom at -40 C and 1.71 V,
+* where the lift leaves it under 0.1 V. At half the width the four stages' gain at 50 MHz fell to
+* -18.9 dB at sf_n40C_1v71, and it is still -11.9 dB at this width (extracted line).
+xmgp vss drvp gatep gatep sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 mult=2
+xmgn vss drvn gaten gaten sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 mult=2
+xmcp gatep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
+xmcn gaten pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
 
 * degenerated pair, 10 um lvt at 0.2 mA a side, narrow for a small drain junction
 xmp outn gatep srcp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -42,52 +38,65 @@ xrdp2 loadp outp vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 xrdn vdd loadn vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 xrdn2 loadn outn vss sky130_fd_pr__res_high_po w=2.85 l=4.215
 
-* negative capacitance on the drains, cross-coupled 3 um lvt pair with a MOS capacitor on each source
+* negative capacitance on the drains, cross-coupled lvt pair with a MOS capacitor on each source
 * It cancels the drain capacitance that is not Ct (next follower, tap follower, junctions, wire)
 * and a little more, which makes up the follower's loss into the Miller load near 1 GHz. The
 * capacitors keep the pair out of DC, and the node stays stable while this stays below the drain's
 * total capacitance. They are MOS rather than MIM because a MIM here over-cancels at ss and
 * under-cancels at ff.
-* pair small, so that its own capacitance adds little to the drains
-xmncp outp outn ncp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmncn outn outp ncn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* pair 8 um, whose gm at 0.1 mA keeps the cancellation up to 1 GHz at ss
+* At 3 um the gain at ss rose to a bump near 560 MHz and fell 0.9 dB below its low-frequency value
+* by 1 GHz, 1.5 dB of flatness.
+xmncp outp outn ncp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmncn outn outp ncn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * capacitors set by four-stage AC runs of the extracted line at the delay loop's zero, all corners
-* The flatness is sharp in this width: 4.5 and 5.25 um each leave one corner near 1.6 dB.
-xmccp vss ncp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmccn vss ncn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The flatness is sharp in this width: on the same extraction 5.5 um peaks ss to 1.50 dB, and on
+* each redraw it moved by a quarter micron.
+xmccp vss ncp vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=2.1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+xmccn vss ncn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=2.1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 * tails, 0.1 mA each
 xmnctp ncp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnctn ncn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tuning capacitance, gate side to its own drain
 * Ct is driven from the lvt follower output, which carries the gate signal at its own DC level.
-* fixed part, 20 fF, small enough that the extracted replica reaches quadrature at ss
-xcfp drvp outn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcfn drvn outp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* series MIM, 500 fF, three times the varactor's maximum
-xccp drvp varp sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
-xccn drvn varn sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
+* fixed part, 8 fF, small because the extracted drains already carry about 25 fF of wiring
+* The lock at ss moves most with it: 12 fF puts it at code 11 and 16 fF near code 3.
+xcfp drvp outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcfn drvn outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* series MIMs either side of the varactor, 1 pF each, so 500 fF in series
+* The drain side is a MIM as well, so the varactor's gate sits at vref rather than at its own
+* drain's common mode, which moves with every stage's own tail and loads. Its bottom plate is on
+* the varactor's gate, which keeps the plate's parasitic off the drain.
+xccp drvp varp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xccn drvn varn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcgp outn polyp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcgn outp polyn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 * varactor, eight 5 x 0.5 um fingers, 35 to 175 fF
-* Longer fingers have a Q below 1 at 1 GHz in the transition, so the gate length stays at 0.5 um.
-* Each finger is its own device, as drawn, so each keeps its own draw.
-xcvp1 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp2 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp3 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp4 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp5 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp6 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp7 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp8 outn varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn1 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn2 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn3 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn4 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn5 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn6 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn7 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn8 outp varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-* varactor well bias from vtune, 60 kohm
+* A larger varactor needs smaller series MIMs to keep Ct, which narrows its tuning range. On the
+* extracted line 10 um fingers left ss with no lock, and 6 um put the lock at ss near code 20, where
+* the curve flattens, so the area stays as it was. Longer fingers have a Q below 1 at 1 GHz in the transition, so the
+* gate length stays at 0.5 um. Each finger is its own device, as drawn, so each keeps its own draw.
+xcvp1 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp2 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp3 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp4 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp5 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp6 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp7 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvp8 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn1 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn2 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn3 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn4 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn5 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn6 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn7 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xcvn8 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+* varactor well bias from vtune and gate bias from vref, 60 kohm each
 xrvp varp vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrvn varn vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrgp polyp vref vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrgn polyn vref vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 .ends ap_stage
