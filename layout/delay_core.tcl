@@ -1,15 +1,10 @@
-# delay_core: the four-stage line, its two-stage replica, tap followers, bias chain and dummies
-
-# Run from the project's root:
+# delay_core: the four-stage line and its two-stage replica, drawn from the schematics' sizes
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/delay_core.tcl
 
 set root [pwd]
 set out [file join $root build layout]
 
-# sizes from the schematics
-
-# Device sizes come from the schematics, so a resized device is redrawn at its new size. Each
-# line's nets and parameters are kept by device name, with the block's names under "core/".
+# schematic sizes, by device name, with the block's under "core/"
 proc read_spice {path {prefix ""}} {
     global spice
     set file [open $path]
@@ -29,15 +24,14 @@ proc read_spice {path {prefix ""}} {
     close $file
 }
 
-# a parameter of a schematic device, m defaulting to 1
 proc size {name key} {
-    global spice
-    if {![dict exists $spice $name]} { error "no device $name in the schematics" }
-    if {$key eq "m" && ![dict exists $spice $name m]} { return 1 }
-    return [dict get $spice $name $key]
+    if {![dict exists $::spice $name]} { error "no device $name in the schematics" }
+    if {$key eq "m" && ![dict exists $::spice $name m]} { return 1 }
+    return [dict get $::spice $name $key]
 }
 
-# fingers of a given width for a device's total width
+proc device_count {pattern} { llength [lsearch -all [dict keys $::spice] $pattern] }
+
 proc fingers {name width} {
     set total [expr {[size $name w] * [size $name m]}]
     set count [expr {int(round($total / $width))}]
@@ -47,8 +41,8 @@ proc fingers {name width} {
 
 # frame and shapes
 
-# Drawing coordinates are in um inside a frame: x = ox + u, y = oy + s v, so one half of the
-# stage is drawn once for each sign of s.
+# Coordinates are in um inside a frame, x = ox + u and y = oy + s v, so each half of a stage is
+# drawn once for each sign of s.
 set frame {0 0 1}
 
 proc frame {ox oy s} { set ::frame [list $ox $oy $s] }
@@ -57,16 +51,19 @@ proc internal {um} { return [expr {int(round($um * 200.0))}]i }
 
 proc place_box {u1 v1 u2 v2} {
     lassign $::frame ox oy s
-    set x1 [expr {$ox + min($u1, $u2)}]
-    set x2 [expr {$ox + max($u1, $u2)}]
     set y1 [expr {$oy + $s * $v1}]
     set y2 [expr {$oy + $s * $v2}]
-    box values [internal $x1] [internal [expr {min($y1, $y2)}]] [internal $x2] [internal [expr {max($y1, $y2)}]]
+    box values [internal [expr {$ox + min($u1, $u2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {$ox + max($u1, $u2)}]] [internal [expr {max($y1, $y2)}]]
 }
 
 proc rect {layer u1 v1 u2 v2} {
     place_box $u1 $v1 $u2 $v2
     paint $layer
+}
+
+proc around {layer u v hw hh} {
+    rect $layer [expr {$u - $hw}] [expr {$v - $hh}] [expr {$u + $hw}] [expr {$v + $hh}]
 }
 
 # a wire of width w through the points given, each step horizontal or vertical
@@ -79,26 +76,28 @@ proc wire {layer w args} {
     }
 }
 
-# a via from the kit's generators, w by h where an array is wanted
+# a via from the kit's generators, an array where w by h is given
 proc via {kind u v {w 0} {h 0}} {
     set cut [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18} $kind]
     set w [expr {max($w, $cut) / 2.0}]
     set h [expr {max($h, $cut) / 2.0}]
 
-    # metal3 and metal4 pads are drawn to the minimum area
-    if {$kind in {via2 via3}} {
-        rect metal3 [expr {$u - max($w, 0.26)}] [expr {$v - max($h, 0.26)}] [expr {$u + max($w, 0.26)}] [expr {$v + max($h, 0.26)}]
-    }
-    if {$kind eq "via3"} {
-        rect metal4 [expr {$u - max($w, 0.3)}] [expr {$v - max($h, 0.3)}] [expr {$u + max($w, 0.3)}] [expr {$v + max($h, 0.3)}]
-    }
+    # metal3 and metal4 pads at the minimum area
+    if {$kind in {via2 via3}} { around metal3 $u $v [expr {max($w, 0.26)}] [expr {max($h, 0.26)}] }
+    if {$kind eq "via3"} { around metal4 $u $v [expr {max($w, 0.3)}] [expr {max($h, 0.3)}] }
     place_box [expr {$u - $w}] [expr {$v - $h}] [expr {$u + $w}] [expr {$v + $h}]
     sky130::${kind}_draw
 }
 
-# vias from metal low to metal high
 proc stack {u v low high {w 0} {h 0}} {
     for {set level $low} {$level < $high} {incr level} { via via$level $u $v $w $h }
+}
+
+# down to a metal4 track from metal1 at (u, v)
+proc track {u v net} {
+    via via1 $u $v
+    wire metal2 0.3 $u $v $u $::row($net)
+    stack $u $::row($net) 2 4
 }
 
 proc pin {name layer u1 v1 u2 v2} {
@@ -109,9 +108,9 @@ proc pin {name layer u1 v1 u2 v2} {
 
 # devices
 
-# Places a kit device with its own origin at (u, v), turned upside down in the frame for flip -1,
-# and keeps its shapes in frame coordinates, which the wiring reads back because the generators'
-# offsets change with type, length and fingers.
+# A kit device with its origin at (u, v), upside down in the frame for flip -1. Its shapes are
+# kept in frame coordinates for the wiring, because the generators' offsets change with type,
+# length and fingers.
 proc device {name type u v flip args} {
     global shapes_of cell_of at_of out
     set mirror [expr {[lindex $args 0] eq "-mirror"}]
@@ -142,7 +141,7 @@ proc device {name type u v flip args} {
     set at_of($name) [list $u $v $flip [expr {$mirror ? -1 : 1}]]
 }
 
-# The shapes of a .mag file by layer, in um.
+# a .mag file's rectangles by layer, in um
 proc read_mag {path} {
     set scale 0.01
     set shapes [dict create]
@@ -153,8 +152,7 @@ proc read_mag {path} {
             set scale [expr {0.01 * $num / $den}]
         } elseif {[regexp {^<< (\S+) >>} $line all layer]} {
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line all x1 y1 x2 y2]} {
-            dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
-                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+            dict lappend shapes $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
         }
     }
     close $file
@@ -163,9 +161,8 @@ proc read_mag {path} {
 
 # a device's rectangles on one layer in frame coordinates, sorted by u then v
 proc shapes {name layer} {
-    global shapes_of cell_of at_of
-    lassign $at_of($name) u v flip mirror
-    set all [lindex $shapes_of($cell_of($name)) 1]
+    lassign $::at_of($name) u v flip mirror
+    set all [lindex $::shapes_of($::cell_of($name)) 1]
     if {![dict exists $all $layer]} { return {} }
     set out {}
     foreach r [dict get $all $layer] {
@@ -185,14 +182,12 @@ proc centre {r} {
 }
 
 proc extent {name layer} {
-    set u1 1e9; set v1 1e9; set u2 -1e9; set v2 -1e9
-    foreach r [shapes $name $layer] {
-        lassign $r a b c d
-        set u1 [expr {min($u1, $a)}]; set v1 [expr {min($v1, $b)}]
-        set u2 [expr {max($u2, $c)}]; set v2 [expr {max($v2, $d)}]
-    }
-    return [list $u1 $v1 $u2 $v2]
+    set rects [shapes $name $layer]
+    lmap index {0 1 2 3} pick {min min max max} { tcl::mathfunc::$pick {*}[lmap r $rects {lindex $r $index}] }
 }
+
+# the lowest or highest contact of a device's ring, {u v}
+proc ring {name layer end} { centre [lindex [lsort -real -index 1 [shapes $name $layer]] $end] }
 
 # source and drain stripes from the left, {u vlow vhigh}, parity 0 for the outer ones
 proc stripes {name {parity ""}} {
@@ -205,20 +200,15 @@ proc stripes {name {parity ""}} {
     }
     set all [lsort -real -index 0 $all]
     if {$parity eq ""} { return $all }
-    set out {}
-    foreach stripe $all index [lsearch -all $all *] {
-        if {$index % 2 == $parity} { lappend out $stripe }
-    }
-    return $out
+    set index -1
+    return [lmap stripe $all { if {[incr index] % 2 != $parity} continue; set stripe }]
 }
-
-proc nearer {u a b} { expr {abs($a - $u) < abs($b - $u) ? -1 : 1} }
 
 proc xs {stripes} { lmap stripe $stripes {lindex $stripe 0} }
 
-# gate contacts {u v} from the left, above the centre (side 1) or below it (side -1)
+# gate contacts {u v} from the left, above the device's origin (side 1) or below it (side -1)
 proc gates {name side} {
-    lassign $::at_of($name) u v
+    set v [lindex $::at_of($name) 1]
     set out {}
     foreach r [shapes $name polycont] {
         lassign [centre $r] cu cv
@@ -245,7 +235,7 @@ proc gate_loop {name u} {
     return [list $low $high]
 }
 
-# vias from one parity's stripes to a metal2 strap at v, reaching out to the u values given
+# one parity's stripes on vias to a metal2 strap at v, reaching out to the u values given
 proc stripe_strap {name parity v args} {
     set us [xs [stripes $name $parity]]
     foreach u $us { via via1 $u $v 0.26 0.4 }
@@ -255,7 +245,7 @@ proc stripe_strap {name parity v args} {
     return $us
 }
 
-# one parity's stripes carried on metal1 to a line at v
+# one parity's stripes on metal1 out to v
 proc stripes_to {name parity v} {
     foreach stripe [stripes $name $parity] {
         lassign $stripe u v1 v2
@@ -263,6 +253,20 @@ proc stripes_to {name parity v} {
     }
 }
 
+# a pmos's sources to vdd, with its ring's contacts where they cross it
+proc sources_to_vdd {name} {
+    stripes_to $name 0 [expr {$::row(vdd) + 0.5}]
+    set vring [lindex [ring $name nsubdiffcont end] 1]
+    foreach u [xs [stripes $name 0]] { via mcon $u $vring }
+}
+
+# a MIM's bottom plate down to the vss strap
+proc mim_to_vss {name} {
+    lassign [extent $name via3] x1 y1 x2 y2
+    set u [expr {($x1 + $x2) / 2.0}]
+    wire metal4 0.4 $u [expr {$y1 + 0.2}] $u $::row(stack)
+    via via4 $u $::row(stack)
+}
 
 # the stage
 
@@ -310,9 +314,7 @@ proc follower {tag u0 width fingers sink_fingers} {
     # sink gates to the ibias track
     set uib [expr {$u0 + 10.0}]
     set vg [gate_strap xms$tag 1 $uib]
-    via via1 $uib $vg
-    wire metal2 0.3 $uib $vg $uib $row(ibias)
-    stack $uib $row(ibias) 2 4
+    track $uib $vg ibias
     return [list [expr {$udrv + 0.4}] $vdrv]
 }
 
@@ -340,7 +342,7 @@ proc stage_half {pol} {
     # parasitic lands on polyp, over polyp's own gates. It is mirrored, so its top plate opens
     # toward the pair and its bottom plate's strip faces the series MIM.
     set u0 $zone(drain)
-    set count [llength [lsearch -all [dict keys $::spice] xcv$pol*]]
+    set count [device_count xcv$pol*]
     set fw [size xcv${pol}1 w]
     set uc [expr {$u0 + 4.2 + $zone(inner) / 2.0}]
     set vrow [expr {$row(mim) + $fw / 2.0 + 1.2}]
@@ -380,9 +382,7 @@ proc stage_half {pol} {
     lassign $right ul vl
     wire metal1 0.3 $ul $vl $ul [expr {$vg + 1.0}] $ugate [expr {$vg + 1.0}] $ugate $vg
     lassign $left ur vr
-    via via1 $ur $vr
-    wire metal2 0.3 $ur $vr $ur $row(vref)
-    stack $ur $row(vref) 2 4
+    track $ur $vr vref
 
     # varp: the wells on a metal1 bar, the well resistor past the varactors, and back through
     # the gap to the series MIM's bottom plate on metal3
@@ -395,9 +395,7 @@ proc stage_half {pol} {
     lassign [dict get $::heads_of xrv$pol] left right
     lassign $left uv vv
     lassign $right ut vt
-    via via1 $ut $vt
-    wire metal2 0.3 $ut $vt $ut $row(vtune)
-    stack $ut $row(vtune) 2 4
+    track $ut $vt vtune
     via via1 $uv $vv
     set vvar [expr {$row(port) - 1.6}]
     wire metal2 0.4 $uv $vv $uv $vbar $uwell $vbar $uwell $vvar [expr {$zone(drain) - 1.5}] $vvar
@@ -431,9 +429,7 @@ proc stage_half {pol} {
     # tails and the bias row's gates to the ibias track
     set uib [expr {$u0 + 7.9}]
     set vib [gate_strap xmt$pol 1 [lindex [gates xmnct$out 1] end 0] $uib]
-    via via1 $uib $vib
-    wire metal2 0.3 $uib $vib $uib $row(ibias)
-    stack $uib $row(ibias) 2 4
+    track $uib $vib ibias
     stripes_to xmt$pol 0 $row(tie)
     stripes_to xmnct$out 0 $row(tie)
 
@@ -477,23 +473,19 @@ proc stage_half {pol} {
     via via3 $upb $row(pbias)
 
     # current source to vdd, with its guard ring's contacts where the stripes cross it
-    stripes_to xmc$pol 0 [expr {$row(vdd) + 0.5}]
-    set ring [lindex [lsort -real -index 1 [shapes xmc$pol nsubdiffcont]] end]
-    lassign [centre $ring] uring vring
-    foreach u [xs [stripes xmc$pol 0]] { via mcon $u $vring }
+    sources_to_vdd xmc$pol
 
     # gatep: current source drains, level follower sources and body, pair gate
     set vgatep [expr {$row(pmos) - 1.4}]
     stripe_strap xmc$pol 1 $vgatep [lindex [stripes xmg$pol 1] end 0]
     stripe_strap xmg$pol 1 $vgatep
-    set ring [lindex [lsort -real -index 1 [shapes xmg$pol nsubdiffcont]] 0]
-    lassign [centre $ring] uring vring
+    lassign [ring xmg$pol nsubdiffcont 0] uring vring
     via mcon $uring $vring
     via via1 $uring $vring
     wire metal2 0.3 $uring $vring $uring $vgatep
     lassign [gate_loop xm$pol [expr {$upair - 1.0}]] low high
     lassign [lindex [gates xm$pol 1] 0] ug vg
-    set ustripe [lindex [lsort -real -command [list nearer $ug] [xs [stripes xmc$pol 1]]] 0]
+    set ustripe [lindex [lsort -real -index 0 [lmap u [xs [stripes xmc$pol 1]] {list [expr {abs($u - $ug)}] $u}]] 0 1]
     via via1 $ug $vg
     wire metal2 0.3 $ug $vg $ug [expr {$vgatep - 1.0}] $ustripe [expr {$vgatep - 1.0}] $ustripe $vgatep
 
@@ -544,7 +536,7 @@ proc resistor {name u v0 length} {
 # keeps its rails and ports. Returns its interface.
 proc draw_stage {} {
     global row zone
-    set count [llength [lsearch -all [dict keys $::spice] xcvp*]]
+    set count [device_count xcvp*]
     set zone(drain) [expr {$zone(series) + [size xccp w] + 1.86 + 3.0}]
     set zone(inner) [expr {max(3.1 * $count - 0.7, [size xcgp w] + 1.86)}]
     set zone(pair) [expr {$zone(drain) + 4.2 + $zone(inner) + 4.6}]
@@ -772,9 +764,7 @@ proc column {tag u0 dummy} {
         set fingers [expr {[fingers core/xms0p 8]}]
         device xms$name sky130_fd_pr__nfet_01v8 3.5 $row(bias) 1 w 8 l 0.5 nf $fingers guard 0 topc 0 botc 1
         set vg [gate_strap xms$name -1 2.4]
-        via via1 2.4 $vg
-        wire metal2 0.3 2.4 $vg 2.4 $row(ibias)
-        stack 2.4 $row(ibias) 2 4
+        track 2.4 $vg ibias
         stripe_strap xms$name 0 3.0 6.2
         wire metal2 0.3 6.2 3.0 6.2 0.6
         stripe_strap xms$name 1 7.5 5.6
@@ -790,8 +780,7 @@ proc column {tag u0 dummy} {
             wire metal3 0.3 5.6 $vtap 5.6 $dlow
             stripe_strap xmd$name 0 $vd 6.8
             stripe_strap xmd$name 1 $vd
-            set ring [lindex [lsort -real -index 1 [shapes xmd$name psubdiffcont]] end]
-            lassign [centre $ring] ur vr
+            lassign [ring xmd$name psubdiffcont end] ur vr
             via mcon $ur $vr
             via via1 $ur $vr
             wire metal2 0.3 $ur $vr $ur $vd
@@ -835,10 +824,7 @@ proc dummy_stage {tag u0} {
         device xcd$tag$pol sky130_fd_pr__cap_mim_m3_1 17.0 [expr {$row(mim) + 7.0}] 1 w [size core/xcdp w] l [size core/xcdp l]
         lassign [extent xcd$tag$pol metal4] x1 y1 x2 y2
         wire metal4 0.6 $ud $vd [expr {$x1 + 1.0}] $vd
-        lassign [extent xcd$tag$pol via3] x1 y1 x2 y2
-        set ub [expr {($x1 + $x2) / 2.0}]
-        wire metal4 0.4 $ub [expr {$y1 + 0.2}] $ub $row(stack)
-        via via4 $ub $row(stack)
+        mim_to_vss xcd$tag$pol
     }
     frame $ox $oy $s
 }
@@ -856,46 +842,34 @@ proc bias_block {u0} {
         stripes_to $name 0 $row(tie)
     }
     set vg [gate_strap xmb 1 1.0 [lindex [gates xmref 1] end 0]]
-    via via1 1.0 $vg
-    wire metal2 0.3 1.0 $vg 1.0 $row(ibias)
-    stack 1.0 $row(ibias) 2 4
+    track 1.0 $vg ibias
     lassign [lindex [stripes xmb 1] 0] u v1 v2
     rect metal1 [expr {$u - 0.115}] $v1 [expr {$u + 0.115}] $vg
     foreach name {xmpm xmref} net {pbias vref} {
         set u [lindex [stripes $name 1] 0 0]
-        via via1 $u [expr {$row(bias) - 1.0}]
-        wire metal2 0.3 $u [expr {$row(bias) - 1.0}] $u $row($net)
-        stack $u $row($net) 2 4
+        track $u [expr {$row(bias) - 1.0}] $net
         set at($net) $u
     }
 
     # pmos diode on pbias
     device xmpd sky130_fd_pr__pfet_01v8 5.0 $row(pmos) 1 w 5 l 0.5 nf [fingers core/xmpd 5] guard 1 topc 0 botc 1
-    stripes_to xmpd 0 [expr {$row(vdd) + 0.5}]
-    set ring [lindex [lsort -real -index 1 [shapes xmpd nsubdiffcont]] end]
-    lassign [centre $ring] uring vring
-    foreach u [xs [stripes xmpd 0]] { via mcon $u $vring }
+    sources_to_vdd xmpd
     set vp [gate_strap xmpd -1 1.8]
     foreach u [xs [stripes xmpd 1]] {
         rect metal1 [expr {$u - 0.115}] $vp [expr {$u + 0.115}] $row(pmos)
     }
-    via via1 1.8 $vp
-    wire metal2 0.3 1.8 $vp 1.8 $row(pbias)
-    stack 1.8 $row(pbias) 2 4
+    track 1.8 $vp pbias
 
     # vref's MIM to vss, top plate down to its track, bottom plate to the vss strap
     device xcref sky130_fd_pr__cap_mim_m3_1 22.0 [expr {$row(mim) + 9.5}] 1 w [size core/xcref w] l [size core/xcref l]
     lassign [extent xcref metal4] x1 y1 x2 y2
     wire metal4 0.6 [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x1 + 1.0}] $row(vref)
-    lassign [extent xcref via3] x1 y1 x2 y2
-    set ub [expr {($x1 + $x2) / 2.0}]
-    wire metal4 0.4 $ub [expr {$y1 + 0.2}] $ub $row(stack)
-    via via4 $ub $row(stack)
+    mim_to_vss xcref
 
     # the reference's load units in series from vdd, in the inner half
     frame [expr {$ox + $u0}] $oy [expr {-$s}]
     set heads {}
-    set count [llength [lsearch -all [dict keys $::spice] core/xrref*]]
+    set count [device_count core/xrref*]
     for {set k 1} {$k <= $count} {incr k} {
         set u [expr {8.0 + 4.2 * $k}]
         device xrref$k sky130_fd_pr__res_high_po_2p85 $u 20.0 1 w 2.85 l [size core/xrref$k l] guard 0
