@@ -270,139 +270,140 @@ proc mim_to_vss {name} {
 
 # the stage
 
-# Heights in a half, from the stage's centre line: the vss rail with its substrate tie, the m4
-# tracks of the shared bias nets, then the nmos bias row, the signal row and the pmos row, and
-# the vdd rail at the cell's edge. The input and output ports sit at the port height.
+# Heights in a half from the stage's centre line, with the metal4 tracks of the shared nets
+# nearest the vss rail and the vdd rail at the cell's edge
 array set row {tie 0.8 vtune 0 ibias 0.9 pbias 1.8 vref 2.7 drvp 3.6 bias 5.35 port 9.95 spine 11.0 \
     signal 12.9 pmos 22.6 vdd 29.2 edge 30.2 mim 5.4 stack 3.9 strap 4.65 top 28.45}
-
-# Along a half: the input follower, the series MIM on the follower side, the drain-side MIM over
-# the varactors, then the pair with its loads and the fixed MIM at the output edge, so the drain
-# runs only from the drain-side MIM to the next stage.
 array set zone {follower 0 series 10.0}
+
+# a pin 0.4 um high on the line v
+proc pin_on {name layer u1 u2 v} { pin $name $layer $u1 [expr {$v - 0.2}] $u2 [expr {$v + 0.2}] }
+
+# a MIM at its schematic size, its origin at (u, v)
+proc mim {name size u v args} {
+    device $name sky130_fd_pr__cap_mim_m3_1 $u $v 1 {*}$args w [size $size w] l [size $size l]
+}
+
+# A 0.35 um high-poly resistor folded in four upwards from v0, its heads at v0 + 1 on local
+# interconnect and contacts. Returns the heads' centres, left and right.
+proc resistor {name u v0 length} {
+    device $name sky130_fd_pr__res_high_po_0p35 $u [expr {$v0 + 7.97}] 1 w 0.35 l [expr {$length / 4.0 + 0.94}] nx 4 snake 1 guard 0
+    set heads {}
+    foreach head [lsort -real -index 0 [shapes $name xpolycontact]] {
+        rect locali {*}$head
+        lassign [centre $head] uh vh
+        via mcon $uh $vh 0.17 0.6
+        lappend heads [list $uh $vh]
+    }
+    return $heads
+}
 
 # One polarity's input follower and its sink at u0, the input on metal2 at the port height.
 # Returns the follower's output on metal4.
-proc follower {tag u0 width fingers sink_fingers} {
+proc follower {tag u0 fingers sink_fingers} {
     global row
-    device xmf$tag sky130_fd_pr__nfet_01v8_lvt [expr {$u0 + 3.3}] $row(signal) 1 \
-        w $width l 0.15 nf $fingers guard 0
-    device xms$tag sky130_fd_pr__nfet_01v8 [expr {$u0 + 5.3}] $row(bias) 1 \
-        w 8 l 0.5 nf $sink_fingers guard 0 topc 1 botc 0
+    device xmf$tag sky130_fd_pr__nfet_01v8_lvt [expr {$u0 + 3.3}] $row(signal) 1 w 5 l 0.15 nf $fingers guard 0
+    device xms$tag sky130_fd_pr__nfet_01v8 [expr {$u0 + 5.3}] $row(bias) 1 w 8 l 0.5 nf $sink_fingers guard 0 topc 1 botc 0
 
     # gate from the port
     set ugate [expr {$u0 + 0.8}]
-    lassign [gate_loop xmf$tag $ugate] low high
+    set low [lindex [gate_loop xmf$tag $ugate] 0]
     via via1 $ugate $low
     wire metal2 0.4 $u0 $row(port) $ugate $row(port) $ugate $low
 
     # drain to vdd, source to metal4 and to the sink
     set vvdd [expr {$row(signal) + 1.5}]
     set vdrv [expr {$row(signal) - 1.3}]
+    set vsink [expr {$row(bias) - 1.0}]
     set udrv [expr {$u0 + 6.0}]
+    set uout [expr {$udrv + 0.4}]
     set uvdd [expr {$u0 + 5.5}]
     stripe_strap xmf$tag 0 $vvdd $uvdd
     wire metal2 0.3 $uvdd $vvdd $uvdd [expr {$row(vdd) + 0.5}]
     via via1 $uvdd [expr {$row(vdd) + 0.5}]
-    stripe_strap xmf$tag 1 $vdrv [expr {$udrv + 0.4}]
-    stack [expr {$udrv + 0.4}] $vdrv 2 4
+    stripe_strap xmf$tag 1 $vdrv $uout
+    stack $uout $vdrv 2 4
     stripes_to xms$tag 0 $row(tie)
-    set vsink [expr {$row(bias) - 1.0}]
     stripe_strap xms$tag 1 $vsink $udrv
     wire metal2 0.3 $udrv $vsink $udrv $vdrv
 
-    # sink gates to the ibias track
+    # sink gates to ibias
     set uib [expr {$u0 + 10.0}]
-    set vg [gate_strap xms$tag 1 $uib]
-    track $uib $vg ibias
-    return [list [expr {$udrv + 0.4}] $vdrv]
+    track $uib [gate_strap xms$tag 1 $uib] ibias
+    return [list $uout $vdrv]
 }
 
-# One half of the stage in its frame: p's chain from inp to outn above the centre line, or n's
-# from inn to outp below it. Returns what the stage joins across the centre line.
+# One half of the stage in its frame, p's chain from inp to outn above the centre line or n's
+# from inn to outp below it
 proc stage_half {pol} {
     global row zone
     set out [expr {$pol eq "p" ? "n" : "p"}]
     set W $zone(width)
+    lassign [follower $pol $zone(follower) [fingers xmf$pol 5] [fingers xms$pol 8]] udrv vdrv
 
-    # input follower
-    lassign [follower $pol $zone(follower) 5 [fingers xmf$pol 5] [fingers xms$pol 8]] udrv vdrv
-
-    # series MIM on the follower side, its top plate on the follower and on to the pair's zone
-    set u0 $zone(series)
-    set w [size xcc$pol w]
+    # series MIM, its top plate from the follower on to the pair's zone
     set l [size xcc$pol l]
-    device xcc$pol sky130_fd_pr__cap_mim_m3_1 [expr {$u0 + ($w + 1.86) / 2.0}] [expr {$row(mim) + ($l + 0.4) / 2.0}] 1 w $w l $l
+    mim xcc$pol xcc$pol [expr {$zone(series) + ([size xcc$pol w] + 1.86) / 2.0}] [expr {$row(mim) + ($l + 0.4) / 2.0}]
     lassign [extent xcc$pol metal3] cx1 cy1 cx2 cy2
     wire metal4 0.6 $udrv $vdrv [expr {$cx1 + 1.0}] $vdrv
     wire metal4 0.6 [expr {$cx2 - 4.0}] [expr {$cy1 + 1.0}] [expr {$cx2 - 4.0}] $row(drvp) \
         [expr {$zone(pair) + 10.2}] $row(drvp)
 
-    # Drain-side MIM over the varactors, the drain on its top plate, so its bottom plate's
-    # parasitic lands on polyp, over polyp's own gates. It is mirrored, so its top plate opens
-    # toward the pair and its bottom plate's strip faces the series MIM.
+    # The drain-side MIM is drawn over the varactors with the drain on its top plate, so its bottom
+    # plate's parasitic lands on polyp, which the varactor gates carry anyway. It is mirrored to
+    # open its top plate toward the pair.
     set u0 $zone(drain)
-    set count [device_count xcv$pol*]
     set fw [size xcv${pol}1 w]
     set uc [expr {$u0 + 4.2 + $zone(inner) / 2.0}]
     set vrow [expr {$row(mim) + $fw / 2.0 + 1.2}]
     device xcv$pol sky130_fd_pr__cap_var_lvt $uc $vrow 1 w $fw l [size xcv${pol}1 l] \
-        nf $count guard 0 topc 1 botc 0
+        nf [device_count xcv$pol*] guard 0 topc 1 botc 0
     foreach r [shapes xcv$pol nwell] {
         lassign $r x1 y1 x2 y2
         rect nwell $x1 [expr {$y1 - 0.15}] $x2 [expr {$y2 + 0.15}]
     }
-    lassign [extent xcv$pol nwell] vx1 vy1 vx2 vy2
-    set w [size xcg$pol w]
-    set l [size xcg$pol l]
+    set vx2 [lindex [extent xcv$pol nwell] 2]
     if {[lindex [size xcg$pol nets] 0] ne "out$out"} { error "xcg$pol: the drain must be its top plate" }
-    device xcg$pol sky130_fd_pr__cap_mim_m3_1 $uc [expr {$row(mim) + ($l + 0.4) / 2.0}] 1 -mirror w $w l $l
+    mim xcg$pol xcg$pol $uc [expr {$row(mim) + ([size xcg$pol l] + 0.4) / 2.0}] -mirror
     lassign [extent xcg$pol metal3] gx1 gy1 gx2 gy2
 
-
-    # the spine from the top plate through the pair's zone to the output edge
+    # spine from the top plate to the output edge
     set uup [expr {$gx2 + 1.7}]
     stack $uup $row(spine) 2 4
     wire metal4 0.6 $uup $row(spine) [expr {$gx2 - 1.2}] $row(spine)
     wire metal2 0.4 $uup $row(spine) [expr {$W - 0.8}] $row(spine) [expr {$W - 0.8}] $row(port) $W $row(port)
 
-    # polyp: the gate row to the bottom plate's strip, which is reached past the MIM's edge, and to
-    # its bias resistor
+    # polyp, from the gate row past the MIM's edge to its bottom plate and to the bias resistor
     set vg [gate_strap xcv$pol 1]
     lassign [extent xcg$pol via3] x1 y1 x2 y2
-    set ustrip [expr {($x1 + $x2) / 2.0}]
     set uout [expr {$gx1 - 1.6}]
     set vpoly [expr {$vg + 3.0}]
-    wire metal4 0.4 $ustrip $vpoly $uout $vpoly
+    wire metal4 0.4 [expr {($x1 + $x2) / 2.0}] $vpoly $uout $vpoly
     stack $uout $vpoly 1 4
     set ugate [lindex [gates xcv$pol 1] 0 0]
     wire metal1 0.3 $uout $vpoly $ugate $vpoly $ugate $vg
-    resistor xrg$pol [expr {$u0 + 1.6}] $row(mim) [size xrg$pol l]
-    lassign [dict get $::heads_of xrg$pol] left right
+    lassign [resistor xrg$pol [expr {$u0 + 1.6}] $row(mim) [size xrg$pol l]] left right
     lassign $right ul vl
     wire metal1 0.3 $ul $vl $ul [expr {$vg + 1.0}] $ugate [expr {$vg + 1.0}] $ugate $vg
-    lassign $left ur vr
-    track $ur $vr vref
+    track {*}$left vref
+    set uvref [lindex $left 0]
 
-    # varp: the wells on a metal1 bar, the well resistor past the varactors, and back through
-    # the gap to the series MIM's bottom plate on metal3
+    # varp, from the wells' bar through the well resistor and back to the series MIM's bottom plate
     set vbar [expr {$vrow - $fw / 2.0 + 1.0}]
-    lassign [extent xcv$pol nsubdiffcont] x1 y1 x2 y2
     set uwell [expr {$u0 + 3.6}]
-    rect metal1 $uwell [expr {$vbar - 0.4}] $x2 [expr {$vbar + 0.4}]
+    rect metal1 $uwell [expr {$vbar - 0.4}] [lindex [extent xcv$pol nsubdiffcont] 2] [expr {$vbar + 0.4}]
     via via1 $uwell $vbar
-    resistor xrv$pol [expr {max($vx2, $gx2) + 2.3}] $row(mim) [size xrv$pol l]
-    lassign [dict get $::heads_of xrv$pol] left right
+    lassign [resistor xrv$pol [expr {max($vx2, $gx2) + 2.3}] $row(mim) [size xrv$pol l]] left right
+    track {*}$right vtune
     lassign $left uv vv
-    lassign $right ut vt
-    track $ut $vt vtune
     via via1 $uv $vv
     set vvar [expr {$row(port) - 1.6}]
-    wire metal2 0.4 $uv $vv $uv $vbar $uwell $vbar $uwell $vvar [expr {$zone(drain) - 1.5}] $vvar
-    via via2 [expr {$zone(drain) - 1.5}] $vvar
-    wire metal3 0.5 [expr {$zone(drain) - 1.5}] $vvar $cx2 $vvar
+    set ugap [expr {$u0 - 1.5}]
+    wire metal2 0.4 $uv $vv $uv $vbar $uwell $vbar $uwell $vvar $ugap $vvar
+    via via2 $ugap $vvar
+    wire metal3 0.5 $ugap $vvar $cx2 $vvar
 
-    # pair above its tail, degeneration resistor at the centre line beside them
+    # pair above its tail, negative capacitance and its MOS capacitor beside them
     set u0 $zone(pair)
     set upair [expr {$u0 + 6.2}]
     device xm$pol sky130_fd_pr__nfet_01v8_lvt $upair $row(signal) 1 w 5 l 0.15 nf [fingers xm$pol 5] guard 0 topc 1 botc 0
@@ -415,33 +416,32 @@ proc stage_half {pol} {
     via via1 $udrain [expr {$row(signal) - 1.6}] 0.26 0.6
     wire metal2 0.4 $udrain [expr {$row(signal) - 1.6}] $udrain $row(spine)
 
-    # sources and the tail's drain to the resistor's head, under the spine on metal3
+    # sources and the tail's drain to the degeneration resistor's head, under the spine on metal3
     set usource [expr {$u0 + 4.6}]
+    set vsource [expr {$row(signal) + 1.6}]
     set vunder [expr {$row(spine) - 1.4}]
-    stripe_strap xm$pol 0 [expr {$row(signal) + 1.6}] $usource
+    stripe_strap xm$pol 0 $vsource $usource
     stripe_strap xmt$pol 1 [expr {$row(bias) - 1.0}] $usource
-    via via2 $usource [expr {$row(signal) + 1.6}]
-    wire metal3 0.3 $usource [expr {$row(signal) + 1.6}] $usource $vunder
+    via via2 $usource $vsource
+    wire metal3 0.3 $usource $vsource $usource $vunder
     via via2 $usource $vunder
     wire metal2 0.3 $usource $vunder $usource 4.6 [expr {$u0 + 2.7}] 4.6
     via via1 [expr {$u0 + 2.7}] 4.6 0.6 0.26
 
-    # tails and the bias row's gates to the ibias track
+    # bias row's gates to ibias, sources to vss
     set uib [expr {$u0 + 7.9}]
-    set vib [gate_strap xmt$pol 1 [lindex [gates xmnct$out 1] end 0] $uib]
-    track $uib $vib ibias
+    track $uib [gate_strap xmt$pol 1 [lindex [gates xmnct$out 1] end 0] $uib] ibias
     stripes_to xmt$pol 0 $row(tie)
     stripes_to xmnct$out 0 $row(tie)
 
     # negative capacitance: drain up to the spine, source to its tail and the MOS capacitor's gate
-    set stripes [stripes xmnc$out]
-    set unc [lindex $stripes 1 0]
-    set usrc [lindex $stripes 0 0]
-    via via1 $unc [expr {[lindex $stripes 1 2] - 0.3}]
-    wire metal2 0.3 $unc [expr {[lindex $stripes 1 2] - 0.3}] $unc $row(spine)
-    set tail [lindex [stripes xmnct$out 1] 0 0]
-    set vn [expr {[lindex $stripes 0 1] + 0.3}]
-    wire metal1 0.23 $tail $vn $usrc $vn
+    lassign [stripes xmnc$out] source drain
+    set unc [lindex $drain 0]
+    set usrc [lindex $source 0]
+    set vn [expr {[lindex $source 1] + 0.3}]
+    via via1 $unc [expr {[lindex $drain 2] - 0.3}]
+    wire metal2 0.3 $unc [expr {[lindex $drain 2] - 0.3}] $unc $row(spine)
+    wire metal1 0.23 [lindex [stripes xmnct$out 1] 0 0] $vn $usrc $vn
     lassign [lindex [gates xmcc$out 1] 0] ucap vcap
     via via1 $usrc $vn
     via via1 $ucap $vcap
@@ -449,9 +449,8 @@ proc stage_half {pol} {
     stripes_to xmcc$out 0 $row(tie)
     stripes_to xmcc$out 1 $row(tie)
 
-    # fixed tuning MIM beside the pair, bottom plate down to the spine, top plate on metal4
-    set ufixed [expr {$u0 + 10.7}]
-    device xcf$pol sky130_fd_pr__cap_mim_m3_1 $ufixed $row(signal) 1 w [size xcf$pol w] l [size xcf$pol l]
+    # fixed tuning MIM, bottom plate down to the spine, top plate on drvp
+    mim xcf$pol xcf$pol [expr {$u0 + 10.7}] $row(signal)
     lassign [extent xcf$pol via3] x1 y1 x2 y2
     set ubottom [expr {$x2 - 0.16}]
     set vstack [expr {$row(spine) - 1.0}]
@@ -459,20 +458,18 @@ proc stage_half {pol} {
     stack $ubottom $vstack 2 4
     wire metal2 0.4 $ubottom $vstack $ubottom $row(spine)
     set udrvp [expr {$u0 + 10.2}]
-    wire metal4 0.6 $udrvp $row(drvp) $udrvp [expr {$row(pmos) - 3.3}]
+    set vdrvp [expr {$row(pmos) - 3.3}]
+    wire metal4 0.6 $udrvp $row(drvp) $udrvp $vdrvp
 
     # current source and level follower, each in its own well
     device xmc$pol sky130_fd_pr__pfet_01v8 [expr {$u0 + 5.0}] $row(pmos) 1 w 10 l 0.5 nf [fingers xmc$pol 10] guard 1 topc 0 botc 1
     device xmg$pol sky130_fd_pr__pfet_01v8 [expr {$u0 + 14.0}] $row(pmos) 1 w 10 l 0.15 nf [fingers xmg$pol 10] guard 1
 
-    # pbias along the current source's gates, down over the spine on metal3 to its track
-    set upb $u0
-    set vpb [gate_strap xmc$pol -1 $upb]
-    stack $upb $vpb 1 3
-    wire metal3 0.3 $upb $vpb $upb $row(pbias)
-    via via3 $upb $row(pbias)
-
-    # current source to vdd, with its guard ring's contacts where the stripes cross it
+    # pbias from the current source's gates over the spine on metal3
+    set vpb [gate_strap xmc$pol -1 $u0]
+    stack $u0 $vpb 1 3
+    wire metal3 0.3 $u0 $vpb $u0 $row(pbias)
+    via via3 $u0 $row(pbias)
     sources_to_vdd xmc$pol
 
     # gatep: current source drains, level follower sources and body, pair gate
@@ -483,21 +480,21 @@ proc stage_half {pol} {
     via mcon $uring $vring
     via via1 $uring $vring
     wire metal2 0.3 $uring $vring $uring $vgatep
-    lassign [gate_loop xm$pol [expr {$upair - 1.0}]] low high
+    gate_loop xm$pol [expr {$upair - 1.0}]
     lassign [lindex [gates xm$pol 1] 0] ug vg
     set ustripe [lindex [lsort -real -index 0 [lmap u [xs [stripes xmc$pol 1]] {list [expr {abs($u - $ug)}] $u}]] 0 1]
     via via1 $ug $vg
     wire metal2 0.3 $ug $vg $ug [expr {$vgatep - 1.0}] $ustripe [expr {$vgatep - 1.0}] $ustripe $vgatep
 
-    # drvp from metal4 down to the level follower's gates
+    # drvp down to the level follower's gates
     set ug [expr {$udrvp + 0.2}]
-    lassign [gate_loop xmg$pol $ug] low high
-    wire metal4 0.6 $udrvp [expr {$row(pmos) - 3.3}] $ug [expr {$row(pmos) - 3.3}]
-    via via3 $ug [expr {$row(pmos) - 3.3}]
-    wire metal3 0.3 $ug [expr {$row(pmos) - 3.3}] $ug $low
+    set low [lindex [gate_loop xmg$pol $ug] 0]
+    wire metal4 0.6 $udrvp $vdrvp $ug $vdrvp
+    via via3 $ug $vdrvp
+    wire metal3 0.3 $ug $vdrvp $ug $low
     stack $ug $low 1 3
 
-    # level follower drains on metal4 down to the pair zone's vss stack, over the spine
+    # level follower drains on metal4 down to the vss stack, over the spine
     set vdrain [expr {$row(pmos) + 1.4}]
     set uvss [expr {$u0 + 16.0}]
     stripe_strap xmg$pol 0 $vdrain $uvss
@@ -506,39 +503,22 @@ proc stage_half {pol} {
 
     # loads in series from vdd to the spine
     set uload [expr {$u0 + 19.0}]
-    device xrd${out}2 sky130_fd_pr__res_high_po_2p85 $uload [expr {$row(spine) + 3.11}] 1 w 2.85 l [size xrd${out}2 l] guard 0
-    device xrd$out sky130_fd_pr__res_high_po_2p85 $uload [expr {$row(spine) + 11.9}] 1 w 2.85 l [size xrd$out l] guard 0
-    set low [lsort -real -index 1 [shapes xrd${out}2 xpolycontact]]
-    set high [lsort -real -index 1 [shapes xrd$out xpolycontact]]
-    via via1 $uload $row(spine) 1.0 0.4
-    wire metal1 1.0 $uload [lindex [centre [lindex $low 1]] 1] $uload [lindex [centre [lindex $high 0]] 1]
-    wire metal1 1.0 $uload [lindex [centre [lindex $high 1]] 1] $uload [expr {$row(vdd) + 0.5}]
-
-    return [list cross [lindex [gates xmnc$out -1] 0]]
-}
-
-# A 0.35 um high-poly resistor folded in four at (u, v0) upwards, its heads at v0 + 1 with
-# local interconnect and contacts; keeps the heads' centres, left and right.
-proc resistor {name u v0 length} {
-    device $name sky130_fd_pr__res_high_po_0p35 $u [expr {$v0 + 7.97}] 1 w 0.35 l [expr {$length / 4.0 + 0.94}] nx 4 snake 1 guard 0
-    set heads {}
-    foreach head [lsort -real -index 0 [shapes $name xpolycontact]] {
-        rect locali {*}$head
-        lassign [centre $head] uh vh
-        via mcon $uh $vh 0.17 0.6
-        lappend heads [list $uh $vh]
+    foreach name [list xrd${out}2 xrd$out] v {3.11 11.9} {
+        device $name sky130_fd_pr__res_high_po_2p85 $uload [expr {$row(spine) + $v}] 1 w 2.85 l [size $name l] guard 0
+        lappend heads {*}[lmap r [lsort -real -index 1 [shapes $name xpolycontact]] {lindex [centre $r] 1}]
     }
-    dict set ::heads_of $name $heads
+    via via1 $uload $row(spine) 1.0 0.4
+    wire metal1 1.0 $uload [lindex $heads 1] $uload [lindex $heads 2]
+    wire metal1 1.0 $uload [lindex $heads 3] $uload [expr {$row(vdd) + 0.5}]
+    return [dict create cross [lindex [gates xmnc$out -1] 0] vref $uvref]
 }
 
-# The stage cell. Its halves mirror about the vss rail on the centre line, with vdd on both edges
-# and the shared bias nets on metal4 tracks either side of vtune, so a stage turned upside down
-# keeps its rails and ports. Returns its interface.
+# The stage cell. Its halves mirror about the vss rail on the centre line, with vdd on both edges,
+# so a stage turned upside down keeps its rails and ports. Returns its interface.
 proc draw_stage {} {
     global row zone
-    set count [device_count xcvp*]
     set zone(drain) [expr {$zone(series) + [size xccp w] + 1.86 + 3.0}]
-    set zone(inner) [expr {max(3.1 * $count - 0.7, [size xcgp w] + 1.86)}]
+    set zone(inner) [expr {max(3.1 * [device_count xcvp*] - 0.7, [size xcgp w] + 1.86)}]
     set zone(pair) [expr {$zone(drain) + 4.2 + $zone(inner) + 4.6}]
     set zone(width) [expr {$zone(pair) + 21.3}]
     set W $zone(width)
@@ -548,7 +528,7 @@ proc draw_stage {} {
     box values 0 0 0 0
     frame 0 $yc 1
 
-    # rails, with a substrate tie under vss but for the resistor's gap
+    # rails, the substrate tie broken for the degeneration resistor
     set ures [expr {$zone(pair) + 2.7}]
     rect metal1 0 -$row(tie) $W $row(tie)
     foreach {u1 u2} [list 1.0 [expr {$ures - 2.1}] [expr {$ures + 2.1}] [expr {$W - 1.0}]] {
@@ -556,11 +536,9 @@ proc draw_stage {} {
         sky130::subconn_draw
         via mcon [expr {($u1 + $u2) / 2.0}] 0 [expr {$u2 - $u1 - 0.6}] 0.6
     }
-    foreach s {1 -1} {
-        rect metal1 0 [expr {$s * $row(vdd)}] $W [expr {$s * $row(edge)}]
-    }
+    foreach s {1 -1} { rect metal1 0 [expr {$s * $row(vdd)}] $W [expr {$s * $row(edge)}] }
 
-    # the two vdd rails joined west of the series MIM
+    # vdd rails joined before the series MIM
     set ulink [expr {$zone(series) - 1.6}]
     wire metal3 0.6 $ulink [expr {$row(vdd) + 0.5}] $ulink [expr {-$row(vdd) - 0.5}]
     foreach s {1 -1} { stack $ulink [expr {$s * ($row(vdd) + 0.5)}] 1 3 0.6 0.6 }
@@ -575,16 +553,14 @@ proc draw_stage {} {
     # degeneration resistor across the centre line, its heads on the sources' wires
     device xrs sky130_fd_pr__res_high_po_2p85 $ures 0 1 w 2.85 l [size xrs l] guard 0
 
-    # rail stacks in the follower's and the pair's zones, the second one taking the level
-    # followers' drains
+    # rail stacks in the follower's and the pair's zones, the second taking the level followers' drains
     set stacks {}
-    set uvdd [lindex [xs [stripes xmcp 0]] 1]
-    foreach uss [list 6.8 [expr {$zone(pair) + 16.0}]] udd [list 3.0 $uvdd] wss {0.6 1.2} {
+    foreach uss [list 6.8 [expr {$zone(pair) + 16.0}]] udd [list 3.0 [lindex [xs [stripes xmcp 0]] 1]] wss {0.6 1.2} {
         lassign [rail_stacks $uss $udd 1.2 $wss [expr {$row(edge) - 0.99}]] rss rdd
         lappend stacks [list $uss $udd $rss $rdd]
     }
 
-    # metal5 over the rails, which the block's straps continue
+    # metal5 over the rails, continued by the block's straps
     rect metal5 0 -$row(strap) $W $row(strap)
     foreach s {1 -1} { rect metal5 0 [expr {$s * $row(top)}] $W [expr {$s * $row(edge)}] }
 
@@ -597,31 +573,27 @@ proc draw_stage {} {
         wire metal2 0.3 $u [expr {$s * $vg}] $u [expr {-$s * $row(spine)}]
     }
 
-    # shared nets: each half's track joined across the centre on metal3
-    foreach name {ibias pbias vref} u [list [expr {$zone(follower) + 10.0}] $zone(pair) \
-            [lindex [dict get $::heads_of xrgp] 0 0]] {
+    # shared nets, each half's track joined across the centre line on metal3
+    foreach name {ibias pbias vref} u [list [expr {$zone(follower) + 10.0}] $zone(pair) [dict get $half(p) vref]] {
         wire metal3 0.3 $u -$row($name) $u $row($name)
-        foreach s {1 -1} {
-            pin $name metal4 0 [expr {$s * $row($name) - 0.2}] $W [expr {$s * $row($name) + 0.2}]
-        }
+        foreach s {1 -1} { pin_on $name metal4 0 $W [expr {$s * $row($name)}] }
     }
-    pin vtune metal4 0 -0.2 $W 0.2
+    pin_on vtune metal4 0 $W 0
 
     # ports
     pin vss metal1 0 -$row(tie) $W $row(tie)
     pin vdd metal1 0 $row(vdd) $W $row(edge)
     pin vdd metal1 0 -$row(edge) $W -$row(vdd)
-    pin inp metal2 0 [expr {$row(port) - 0.2}] 0.5 [expr {$row(port) + 0.2}]
-    pin inn metal2 0 [expr {-$row(port) - 0.2}] 0.5 [expr {-$row(port) + 0.2}]
-    pin outn metal2 [expr {$W - 0.5}] [expr {$row(port) - 0.2}] $W [expr {$row(port) + 0.2}]
-    pin outp metal2 [expr {$W - 0.5}] [expr {-$row(port) - 0.2}] $W [expr {-$row(port) + 0.2}]
+    foreach name {inp inn outn outp} u1 [list 0 0 [expr {$W - 0.5}] [expr {$W - 0.5}]] s {1 -1 1 -1} {
+        pin_on $name metal2 $u1 [expr {$u1 + 0.5}] [expr {$s * $row(port)}]
+    }
     save
     select top cell
-    lassign [lmap value [box values] {expr {$value / 200.0}}] x1 y1 x2 y2
+    set corner [lmap value [box values] {expr {$value / 200.0}}]
     select clear
-    return [dict create width $W height [expr {2 * $yc}] centre $yc port $row(port) corner [list $x1 $y1 $x2 $y2] \
-        stacks $stacks]
+    return [dict create width $W height [expr {2 * $yc}] corner $corner stacks $stacks]
 }
+
 # rails netlist
 
 # Sheet resistance (ohm a square) and cut resistance (ohm) from the kit's Magic technology, with
@@ -820,7 +792,7 @@ proc dummy_stage {tag u0} {
     lassign $::frame ox oy s
     foreach half {1 -1} pol {p n} {
         frame [expr {$ox + $u0}] $oy [expr {$s * $half}]
-        lassign [follower $tag$pol 0 5 [fingers core/xmdfp 5] [fingers core/xmdsp 8]] ud vd
+        lassign [follower $tag$pol 0 [fingers core/xmdfp 5] [fingers core/xmdsp 8]] ud vd
         device xcd$tag$pol sky130_fd_pr__cap_mim_m3_1 17.0 [expr {$row(mim) + 7.0}] 1 w [size core/xcdp w] l [size core/xcdp l]
         lassign [extent xcd$tag$pol metal4] x1 y1 x2 y2
         wire metal4 0.6 $ud $vd [expr {$x1 + 1.0}] $vd
