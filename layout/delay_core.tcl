@@ -554,10 +554,9 @@ proc draw_stage {} {
     device xrs sky130_fd_pr__res_high_po_2p85 $ures 0 1 w 2.85 l [size xrs l] guard 0
 
     # rail stacks in the follower's and the pair's zones, the second taking the level followers' drains
-    set stacks {}
+    set ::stacks {}
     foreach uss [list 6.8 [expr {$zone(pair) + 16.0}]] udd [list 3.0 [lindex [xs [stripes xmcp 0]] 1]] wss {0.6 1.2} {
-        lassign [rail_stacks $uss $udd 1.2 $wss [expr {$row(edge) - 0.99}]] rss rdd
-        lappend stacks [list $uss $udd $rss $rdd]
+        rail_stacks $uss $udd 1.2 $wss [expr {$row(edge) - 0.99}]
     }
 
     # metal5 over the rails, continued by the block's straps
@@ -591,13 +590,13 @@ proc draw_stage {} {
     select top cell
     set corner [lmap value [box values] {expr {$value / 200.0}}]
     select clear
-    return [dict create width $W height [expr {2 * $yc}] corner $corner stacks $stacks]
+    return [dict create width $W height [expr {2 * $yc}] corner $corner stacks $::stacks]
 }
 
 # rails netlist
 
 # Sheet resistance (ohm a square) and cut resistance (ohm) from the kit's Magic technology, with
-# each via's cut, spacing and enclosure (um) for counting the cuts of a drawn array.
+# each via's cut, spacing and enclosure (um) for counting the cuts of a drawn array
 array set sheet {metal1 0.125 metal2 0.125 metal3 0.047 metal4 0.047 metal5 0.029}
 array set cut {via1 {4.5 0.15 0.17 0.085} via2 {3.41 0.2 0.2 0.085} via3 {3.41 0.2 0.2 0.09} via4 {0.38 0.8 0.8 0.19}}
 
@@ -613,19 +612,38 @@ proc via_ohms {kind side {other ""}} {
 
 proc bar_ohms {layer length width} { expr {$::sheet($layer) * abs($length) / $width} }
 
-# The drawn rails as resistors: each rail line is its metal1 rail and the metal5 strap over it,
-# joined by the stacks; stages draw from the middle of their rails, columns and the bias block at
-# their stacks, and the straps end in pins at both edges.
-proc write_rails {path lines groups length} {
+# The rails' stacks up to the metal5 straps, vss from the centre rail on metal3 past the bias
+# tracks at uss and vdd at both edges at udd. Each is kept with its resistance for the netlist.
+proc rail_stacks {uss udd {w 1.2} {wss 1.2} {vdd ""}} {
+    global row
+    if {$vdd eq ""} { set vdd [expr {$row(vdd) + 0.5}] }
+    stack $uss 0 1 3 $wss 1.2
+    wire metal3 $wss $uss -$row(stack) $uss $row(stack)
+    foreach s {1 -1} {
+        stack $uss [expr {$s * $row(stack)}] 3 5 1.2 1.2
+        stack $udd [expr {$s * $vdd}] 1 5 $w 1.2
+    }
+    set rss [expr {([via_ohms via1 1.2 $wss] + [via_ohms via2 1.2 $wss] + [bar_ohms metal3 $row(stack) $wss]) / 2.0 \
+        + ([via_ohms via3 1.2] + [via_ohms via4 1.18]) / 2.0}]
+    set rdd [expr {[via_ohms via1 1.2 $w] + [via_ohms via2 1.2 $w] + [via_ohms via3 1.2 $w] + [via_ohms via4 1.18 $w]}]
+    lassign $::frame ox oy
+    lappend ::stacks [list [expr {$ox + $uss}] $oy [expr {$ox + $udd}] $rss $rdd]
+}
+
+# The drawn rails as resistors. Each line is a metal1 rail and the metal5 strap over it, joined
+# by the stacks, and the strap ends in a pin at both edges. Each group draws from its own middle
+# through the metal1 rail to the nearest stack on either side.
+proc write_rails {path lines groups found length} {
     set out {}
     set count 0
     set ports {}
     foreach line $lines {
-        lassign $line name net rail strap found
-        set found [lsort -real -index 0 $found]
+        lassign $line name net rail strap keys
+
+        # stacks at one place in parallel
         set xs {}
         set ohms {}
-        foreach item $found {
+        foreach item [lsort -real -index 0 [concat {*}[lmap key $keys {dict get $found $key}]]] {
             lassign $item x r
             if {[llength $xs] && abs($x - [lindex $xs end]) < 1e-6} {
                 lset ohms end [expr {1.0 / (1.0 / [lindex $ohms end] + 1.0 / $r)}]
@@ -634,13 +652,12 @@ proc write_rails {path lines groups length} {
                 lappend ohms $r
             }
         }
-        set previous ""
-        foreach x $xs k [lsearch -all $xs *] stack $ohms {
-            lappend out "R[incr count] ${name}_m1_$k ${name}_m5_$k [format %.4g $stack]"
-            if {$previous ne ""} {
-                lappend out "R[incr count] ${name}_m5_[expr {$k - 1}] ${name}_m5_$k [format %.4g [bar_ohms metal5 [expr {$x - $previous}] $strap]]"
+        foreach x $xs r $ohms k [lsearch -all $xs *] {
+            lappend out "R[incr count] ${name}_m1_$k ${name}_m5_$k [format %.4g $r]"
+            if {$k > 0} {
+                set ohms_strap [bar_ohms metal5 [expr {$x - [lindex $xs $k-1]}] $strap]
+                lappend out "R[incr count] ${name}_m5_[expr {$k - 1}] ${name}_m5_$k [format %.4g $ohms_strap]"
             }
-            set previous $x
         }
         foreach end {left right} x [list 0 $length] k [list 0 [expr {[llength $xs] - 1}]] {
             set pin ${net}_pin_${end}_$name
@@ -650,25 +667,18 @@ proc write_rails {path lines groups length} {
         dict set at $name [list $xs $rail]
     }
 
-    # Each group reaches the nearest stack on either side along each of its rails, through the
-    # metal1 rail from its own middle.
     foreach group $groups {
         lassign $group name net centre names
         lappend ports ${net}_$name
         foreach line $names {
             lassign [dict get $at $line] xs rail
-            foreach x $xs k [lsearch -all $xs *] {
-                if {$x <= $centre + 1e-6 && ($k == [llength $xs] - 1 || [lindex $xs [expr {$k + 1}]] > $centre + 1e-6)} {
-                    set sides [list $k]
-                    if {$k < [llength $xs] - 1 && abs($x - $centre) > 1e-6} { lappend sides [expr {$k + 1}] }
-                }
-            }
-            if {![info exists sides]} { set sides 0 }
+            set k [lsearch -sorted -real -bisect $xs [expr {$centre + 1e-6}]]
+            set sides [expr {max($k, 0)}]
+            if {$k >= 0 && $k < [llength $xs] - 1 && abs([lindex $xs $k] - $centre) > 1e-6} { lappend sides [expr {$k + 1}] }
             foreach k $sides {
                 set ohms [expr {max(0.01, [bar_ohms metal1 [expr {[lindex $xs $k] - $centre}] $rail])}]
                 lappend out "R[incr count] ${net}_$name ${line}_m1_$k [format %.4g $ohms]"
             }
-            unset sides
         }
     }
     set file [open $path w]
@@ -682,11 +692,10 @@ proc write_rails {path lines groups length} {
 
 # the block
 
-# Column, dummy and bias block widths, and the margin for the tap wires and straps outside the rows
+# column, dummy stage and end widths, and the margin outside the rows for the tap wires and straps
 array set block {column 7.6 dummy 24.0 end 6.0 margin 3.0}
 
-# The rails, substrate tie and metal4 tracks of a row, drawn from u1 to u2 in the row's frame
-# where no stage cell draws its own.
+# a row's rails, substrate tie and metal4 tracks from u1 to u2, where no stage cell draws them
 proc row_fill {u1 u2} {
     global row
     rect metal1 $u1 -$row(tie) $u2 $row(tie)
@@ -704,52 +713,50 @@ proc row_fill {u1 u2} {
     rect metal4 $u1 -0.2 $u2 0.2
 }
 
-# A junction column at u0: each half's native tap follower on the drain that passes through on
-# metal2, its sink, and a dummy pre-driver gate on the untapped junctions. The column also holds
-# the rails' via stacks up to the metal5 straps. Returns each half's tap point on metal3.
+# A junction column at u0, with each half's native tap follower on the drain that passes through
+# on metal2, its sink, and on an untapped junction a dummy pre-driver gate. Returns the tap point
+# on metal3, alike in both halves.
 proc column {tag u0 dummy} {
     global row block
     lassign $::frame ox oy s
     set W $block(column)
     frame [expr {$ox + $u0}] $oy $s
     row_fill 0 $W
-    set taps {}
-    foreach half {1 -1} {
+    set vvdd [expr {$row(signal) + 1.5}]
+    set vtap [expr {$row(signal) - 1.3}]
+    foreach half {1 -1} end {o i} {
         frame [expr {$ox + $u0}] $oy [expr {$s * $half}]
-        set name ${tag}[expr {$half > 0 ? "o" : "i"}]
+        set name $tag$end
 
-        # drain through the column, follower gate down onto it
+        # drain through the column, the follower's gate on it
         wire metal2 0.4 0 $row(port) $W $row(port)
         device xmt$name sky130_fd_pr__nfet_03v3_nvt 3.5 $row(signal) 1 w 5 l 0.5 nf [fingers core/xm0p 5] guard 0
-        lassign [gate_loop xmt$name 1.0] low high
+        set low [lindex [gate_loop xmt$name 1.0] 0]
         via via1 1.0 $low
         wire metal2 0.3 1.0 $low 1.0 $row(port)
 
-        # drain to vdd and the rails' stacks, source to the tap
-        stripe_strap xmt$name 0 [expr {$row(signal) + 1.5}] 1.0
-        wire metal2 0.3 1.0 [expr {$row(signal) + 1.5}] 1.0 [expr {$row(vdd) + 0.5}]
-        set vtap [expr {$row(signal) - 1.3}]
+        # follower drain to vdd, source to the tap
+        stripe_strap xmt$name 0 $vvdd 1.0
+        wire metal2 0.3 1.0 $vvdd 1.0 [expr {$row(vdd) + 0.5}]
         stripe_strap xmt$name 1 $vtap 5.6
         stack 5.6 $vtap 2 3
 
-        # sink: gates to ibias below, sources to vss, drains up to the tap on metal3
-        set fingers [expr {[fingers core/xms0p 8]}]
-        device xms$name sky130_fd_pr__nfet_01v8 3.5 $row(bias) 1 w 8 l 0.5 nf $fingers guard 0 topc 0 botc 1
-        set vg [gate_strap xms$name -1 2.4]
-        track 2.4 $vg ibias
+        # sink: gates to ibias, sources to vss, drains up to the tap on metal3
+        device xms$name sky130_fd_pr__nfet_01v8 3.5 $row(bias) 1 w 8 l 0.5 nf [fingers core/xms0p 8] guard 0 topc 0 botc 1
+        track 2.4 [gate_strap xms$name -1 2.4] ibias
         stripe_strap xms$name 0 3.0 6.2
         wire metal2 0.3 6.2 3.0 6.2 0.6
         stripe_strap xms$name 1 7.5 5.6
         stack 5.6 7.5 2 3
         wire metal3 0.3 5.6 7.5 5.6 $vtap
 
-        # dummy pre-driver gate in its own substrate ring, everything but the gate on vss
+        # dummy pre-driver gate in its own substrate ring, all but the gate on vss
         if {$dummy} {
             set vd 21.0
             device xmd$name sky130_fd_pr__nfet_01v8_lvt 3.5 $vd 1 w 4 l 0.3 nf 2 guard 1
-            lassign [gate_loop xmd$name 5.6] dlow dhigh
-            stack 5.6 $dlow 1 3
-            wire metal3 0.3 5.6 $vtap 5.6 $dlow
+            set low [lindex [gate_loop xmd$name 5.6] 0]
+            stack 5.6 $low 1 3
+            wire metal3 0.3 5.6 $vtap 5.6 $low
             stripe_strap xmd$name 0 $vd 6.8
             stripe_strap xmd$name 1 $vd
             lassign [ring xmd$name psubdiffcont end] ur vr
@@ -759,54 +766,45 @@ proc column {tag u0 dummy} {
             stack 6.8 $vd 2 4
             wire metal4 0.6 6.8 $vd 6.8 $row(stack)
         }
-        lappend taps [list 5.6 $vtap]
     }
     frame [expr {$ox + $u0}] $oy $s
-    lassign [rail_stacks 6.8 1.8 2.8] rss rdd
-    lappend ::stacks [list [expr {$ox + $u0 + 6.8}] $oy [expr {$ox + $u0 + 1.8}] $rss $rdd]
+    rail_stacks 6.8 1.8 2.8
     frame $ox $oy $s
-    return $taps
+    return [list 5.6 $vtap]
 }
 
-# The rails' stacks up to the metal5 straps: vss from the centre rail on metal3 past the bias
-# tracks to the strap at uss, vdd at both edges at udd, wide w. Returns each stack's resistance.
-proc rail_stacks {uss udd {w 1.2} {wss 1.2} {vdd ""}} {
-    global row
-    if {$vdd eq ""} { set vdd [expr {$row(vdd) + 0.5}] }
-    stack $uss 0 1 3 $wss 1.2
-    wire metal3 $wss $uss -$row(stack) $uss $row(stack)
-    foreach s {1 -1} {
-        stack $uss [expr {$s * $row(stack)}] 3 5 1.2 1.2
-        stack $udd [expr {$s * $vdd}] 1 5 $w 1.2
-    }
-    set vss [expr {([via_ohms via1 1.2 $wss] + [via_ohms via2 1.2 $wss] + [bar_ohms metal3 $row(stack) $wss]) / 2.0 \
-        + ([via_ohms via3 1.2] + [via_ohms via4 1.18]) / 2.0}]
-    set vdd [expr {[via_ohms via1 1.2 $w] + [via_ohms via2 1.2 $w] + [via_ohms via3 1.2 $w] + [via_ohms via4 1.18 $w]}]
-    return [list $vss $vdd]
+# a column's two taps out to the row's outer edge on metal3, the inner one beside the outer one
+proc exit_taps {u0 tap outer inner reach} {
+    lassign $tap ut vt
+    set uo [expr {$u0 + $ut}]
+    set ui [expr {$u0 + 4.0}]
+    wire metal3 0.3 $uo $vt $uo $reach
+    wire metal3 0.3 $uo -$vt $ui -$vt $ui $reach
+    pin $outer metal3 [expr {$uo - 0.15}] [expr {$reach - 0.5}] [expr {$uo + 0.15}] $reach
+    pin $inner metal3 [expr {$ui - 0.15}] [expr {$reach - 0.5}] [expr {$ui + 0.15}] $reach
 }
 
-# The last stage's load at u0: a next stage's two input followers, as the stage draws them, and
-# each one's 2Ct MIM to vss.
+# The last stage's load at u0, a next stage's two input followers as the stage draws them, each
+# with its 2Ct MIM to vss
 proc dummy_stage {tag u0} {
-    global row block
+    global row
     lassign $::frame ox oy s
     foreach half {1 -1} pol {p n} {
         frame [expr {$ox + $u0}] $oy [expr {$s * $half}]
         lassign [follower $tag$pol 0 [fingers core/xmdfp 5] [fingers core/xmdsp 8]] ud vd
-        device xcd$tag$pol sky130_fd_pr__cap_mim_m3_1 17.0 [expr {$row(mim) + 7.0}] 1 w [size core/xcdp w] l [size core/xcdp l]
-        lassign [extent xcd$tag$pol metal4] x1 y1 x2 y2
-        wire metal4 0.6 $ud $vd [expr {$x1 + 1.0}] $vd
+        mim xcd$tag$pol core/xcdp 17.0 [expr {$row(mim) + 7.0}]
+        wire metal4 0.6 $ud $vd [expr {[lindex [extent xcd$tag$pol metal4] 0] + 1.0}] $vd
         mim_to_vss xcd$tag$pol
     }
     frame $ox $oy $s
 }
-# The bias chain and the varactor gate reference at u0, shared by the line and the replica
+
+# the bias chain and the varactor gate reference at u0, shared by the line and the replica
 proc bias_block {u0} {
     global row
     lassign $::frame ox oy s
     frame [expr {$ox + $u0}] $oy $s
-    lassign [rail_stacks 38.6 38.6] rss rdd
-    lappend ::stacks [list [expr {$ox + $u0 + 38.6}] $oy [expr {$ox + $u0 + 38.6}] $rss $rdd]
+    rail_stacks 38.6 38.6
 
     # nmos diode, pbias and vref sinks on ibias
     foreach name {xmb xmpm xmref} u {2.5 5.0 7.5} {
@@ -818,23 +816,19 @@ proc bias_block {u0} {
     lassign [lindex [stripes xmb 1] 0] u v1 v2
     rect metal1 [expr {$u - 0.115}] $v1 [expr {$u + 0.115}] $vg
     foreach name {xmpm xmref} net {pbias vref} {
-        set u [lindex [stripes $name 1] 0 0]
-        track $u [expr {$row(bias) - 1.0}] $net
-        set at($net) $u
+        track [lindex [stripes $name 1] 0 0] [expr {$row(bias) - 1.0}] $net
     }
 
     # pmos diode on pbias
     device xmpd sky130_fd_pr__pfet_01v8 5.0 $row(pmos) 1 w 5 l 0.5 nf [fingers core/xmpd 5] guard 1 topc 0 botc 1
     sources_to_vdd xmpd
     set vp [gate_strap xmpd -1 1.8]
-    foreach u [xs [stripes xmpd 1]] {
-        rect metal1 [expr {$u - 0.115}] $vp [expr {$u + 0.115}] $row(pmos)
-    }
+    foreach u [xs [stripes xmpd 1]] { rect metal1 [expr {$u - 0.115}] $vp [expr {$u + 0.115}] $row(pmos) }
     track 1.8 $vp pbias
 
-    # vref's MIM to vss, top plate down to its track, bottom plate to the vss strap
-    device xcref sky130_fd_pr__cap_mim_m3_1 22.0 [expr {$row(mim) + 9.5}] 1 w [size core/xcref w] l [size core/xcref l]
-    lassign [extent xcref metal4] x1 y1 x2 y2
+    # vref's MIM to vss, top plate down to its track
+    mim xcref core/xcref 22.0 [expr {$row(mim) + 9.5}]
+    lassign [extent xcref metal4] x1 y1
     wire metal4 0.6 [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x1 + 1.0}] $row(vref)
     mim_to_vss xcref
 
@@ -843,31 +837,26 @@ proc bias_block {u0} {
     set heads {}
     set count [device_count core/xrref*]
     for {set k 1} {$k <= $count} {incr k} {
-        set u [expr {8.0 + 4.2 * $k}]
-        device xrref$k sky130_fd_pr__res_high_po_2p85 $u 20.0 1 w 2.85 l [size core/xrref$k l] guard 0
+        device xrref$k sky130_fd_pr__res_high_po_2p85 [expr {8.0 + 4.2 * $k}] 20.0 1 w 2.85 l [size core/xrref$k l] guard 0
         lappend heads [lmap r [lsort -real -index 1 [shapes xrref$k xpolycontact]] {centre $r}]
     }
     set first [lindex $heads 0 1]
     wire metal1 1.0 {*}$first [lindex $first 0] [expr {$row(vdd) + 0.5}]
     for {set k 0} {$k < $count - 1} {incr k} {
-        set end [expr {$k % 2}]
-        wire metal1 1.0 {*}[lindex $heads $k $end] {*}[lindex $heads [expr {$k + 1}] $end]
+        wire metal1 1.0 {*}[lindex $heads $k [expr {$k % 2}]] {*}[lindex $heads $k+1 [expr {$k % 2}]]
     }
-    lassign [lindex $heads end [expr {($count - 1) % 2 ? 1 : 0}]] u v
+    lassign [lindex $heads end [expr {($count - 1) % 2}]] u v
     via via1 $u $v 1.0 0.4
     wire metal2 0.4 $u $v $u $row(vref)
     stack $u $row(vref) 2 4
     frame $ox $oy $s
 }
 
-# The block: the line's row above, the replica's row below it as its mirror image, so the rows
-# share a vdd rail and each replica stage sits beside its twin with the same orientation, wiring
-# and neighbours. Alternate stages are turned upside down, so each drain stays in its half from
-# the pair to the next stage's follower.
+# The line's row above, and the replica's row below it as its mirror image, so the rows share a
+# vdd rail and each replica stage has its twin's orientation, wiring and neighbours. Alternate
+# stages are turned upside down, so each drain stays in its half up to the next stage's follower.
 proc draw_block {stage} {
-    global block row rails stacks
-    set rails {}
-    set stacks {}
+    global block row stacks
     set W [dict get $stage width]
     set H [dict get $stage height]
     set C $block(column)
@@ -876,16 +865,19 @@ proc draw_block {stage} {
     set yrep [expr {$H / 2.0 + $block(margin)}]
     set yline [expr {$yrep + $H}]
     set top [expr {$yline + $H / 2.0 + $block(margin)}]
+    set reach [expr {$H / 2.0 + $block(margin)}]
+    set stages {xs1 1 line 1 xs2 2 line -1 xs3 3 line 1 xs4 4 line -1 xrs1 1 rep -1 xrs2 2 rep 1}
+    set y(line) $yline
+    set y(rep) $yrep
     load delay_core -silent
     cellname filepath delay_core $::out
     box values 0 0 0 0
 
-    # stages, placed by the corner of their bounding box
+    # stages, placed by their bounding box's corner
     lassign [dict get $stage corner] cx cy cx2 cy2
-    foreach {name k y turn} [list xs1 1 $yline 1 xs2 2 $yline -1 xs3 3 $yline 1 xs4 4 $yline -1 \
-            xrs1 1 $yrep -1 xrs2 2 $yrep 1] {
+    foreach {name k rows turn} $stages {
         set x [expr {$C + ($k - 1) * $pitch + $cx}]
-        set yb [expr {$turn > 0 ? $y - $H / 2.0 + $cy : $y + $H / 2.0 - $cy2}]
+        set yb [expr {$turn > 0 ? $y($rows) - $H / 2.0 + $cy : $y($rows) + $H / 2.0 - $cy2}]
         box values [internal $x] [internal $yb] [internal $x] [internal $yb]
         getcell ap_stage
         identify $name
@@ -893,29 +885,26 @@ proc draw_block {stage} {
         select clear
     }
 
-    # line: tap columns, the dummy stage and the end, with t0, t2 and t4 out at the top edge
+    # line: columns with t0, t2 and t4 out at the top edge, and its dummy stage
+    set stacks {}
     frame 0 $yline 1
-    foreach j {0 1 2 3 4} dummy {1 0 1 0 1} {
+    foreach j {0 1 2 3 4} {
         set u [expr {$j * $pitch}]
-        set taps [column line$j $u [expr {!$dummy}]]
-        if {$dummy} {
-            set outer [expr {$j % 2 ? "n" : "p"}]
-            set inner [expr {$j % 2 ? "p" : "n"}]
-            exit_taps [expr {$u}] $taps t$j$outer t$j$inner [expr {$H / 2.0 + $block(margin)}]
-        }
+        set tap [column line$j $u [expr {$j % 2}]]
+        if {$j % 2 == 0} { exit_taps $u $tap t${j}p t${j}n $reach }
     }
     set udummy [expr {4 * $pitch + $C}]
     set uend [expr {$udummy + $block(dummy)}]
     row_fill $udummy $length
     dummy_stage line_dummy $udummy
 
-    # replica: columns, its dummy stage and the bias block, routp and routn at the bottom edge
+    # replica: columns with routp and routn out at the bottom edge, its dummy stage and the bias block
     frame 0 $yrep -1
-    foreach j {0 1 2} dummy {0 0 1} {
+    foreach j {0 1 2} {
         set u [expr {$j * $pitch}]
-        set taps [column rep$j $u [expr {!$dummy}]]
-        if {$dummy} { exit_taps $u $taps routp routn [expr {$H / 2.0 + $block(margin)}] }
+        set tap [column rep$j $u [expr {$j < 2}]]
     }
+    exit_taps $u $tap routp routn $reach
     set udummy [expr {2 * $pitch + $C}]
     row_fill $udummy $length
     dummy_stage rep_dummy $udummy
@@ -923,9 +912,9 @@ proc draw_block {stage} {
 
     # inputs at the left edge
     frame 0 0 1
-    foreach name {inp inn rinp rinn} y [list [expr {$yline + $row(port)}] [expr {$yline - $row(port)}] \
+    foreach name {inp inn rinp rinn} v [list [expr {$yline + $row(port)}] [expr {$yline - $row(port)}] \
             [expr {$yrep - $row(port)}] [expr {$yrep + $row(port)}]] {
-        pin $name metal2 0 [expr {$y - 0.2}] 0.5 [expr {$y + 0.2}]
+        pin_on $name metal2 0 0.5 $v
     }
 
     # the rows' shared nets joined at the end, vtune and ibias out at the right edge
@@ -935,85 +924,77 @@ proc draw_block {stage} {
         via via3 $u [expr {$yline - $t}]
         via via3 $u [expr {$yrep + $t}]
     }
-    pin vtune metal4 [expr {$length - 0.5}] [expr {$yline - 0.2}] $length [expr {$yline + 0.2}]
-    pin ibias metal4 [expr {$length - 0.5}] [expr {$yline + $row(ibias) - 0.2}] $length [expr {$yline + $row(ibias) + 0.2}]
+    pin_on vtune metal4 [expr {$length - 0.5}] $length $yline
+    pin_on ibias metal4 [expr {$length - 0.5}] $length [expr {$yline + $row(ibias)}]
 
-    # metal5 straps over both rows' rails, fed from both ends
+    # metal5 straps over both rows' rails, with pins at both ends
     set e $row(edge)
+    set straps {}
     foreach {net y1 y2} [list vdd [expr {$yline + $row(top)}] [expr {$yline + $e + $block(margin)}] \
             vss [expr {$yline - $row(strap)}] [expr {$yline + $row(strap)}] \
             vdd [expr {$yrep + $row(top)}] [expr {$yline - $row(top)}] \
             vss [expr {$yrep - $row(strap)}] [expr {$yrep + $row(strap)}] \
             vdd [expr {$yrep - $e - $block(margin)}] [expr {$yrep - $row(top)}]] {
         rect metal5 0 $y1 $length $y2
-        lappend rails [list $net $y1 $y2]
+        lappend straps [list $net $y1 $y2]
     }
     foreach u [list 0 [expr {$length - 1.6}]] {
-        foreach strap $rails {
+        foreach strap $straps {
             lassign $strap net y1 y2
             pin $net metal5 $u $y1 [expr {$u + 1.6}] $y2
         }
     }
 
-    # the rows' vss rails joined at the end
+    # The rows' vss rails are joined at the end too, because the replica's vss would otherwise
+    # reach the line's only through the substrate.
     set u [expr {$uend + 5.4}]
     wire metal2 0.6 $u $yline $u $yrep
     via via1 $u $yline 0.6 0.6
     via via1 $u $yrep 0.6 0.6
-    # rails netlist: lines by their stacks, groups by where they draw
-    set xs {}
+
+    # rails netlist, the stacks by line and the groups by where they draw
+    set found {}
     foreach item $stacks {
-        lassign $item xss y xdd rss rdd
-        set r [expr {$y > $yrep + 1.0 ? "line" : "rep"}]
-        dict lappend xs ${r}_vdd [list $xdd $rdd]
-        dict lappend xs ${r}_vss [list $xss $rss]
+        lassign $item xss v xdd rss rdd
+        set rows [expr {$v > $yrep + 1.0 ? "line" : "rep"}]
+        dict lappend found ${rows}_vdd [list $xdd $rdd]
+        dict lappend found ${rows}_vss [list $xss $rss]
     }
-    foreach {name k y} [list xs1 1 $yline xs2 2 $yline xs3 3 $yline xs4 4 $yline xrs1 1 $yrep xrs2 2 $yrep] {
-        set r [expr {$y == $yline ? "line" : "rep"}]
+    foreach {name k rows turn} $stages {
+        set x [expr {$C + ($k - 1) * $pitch}]
         foreach item [dict get $stage stacks] {
-            lassign $item uss udd rss rdd
-            set x [expr {$C + ($k - 1) * $pitch}]
-            dict lappend xs ${r}_vdd [list [expr {$x + $udd}] $rdd]
-            dict lappend xs ${r}_vss [list [expr {$x + $uss}] $rss]
+            lassign $item uss - udd rss rdd
+            dict lappend found ${rows}_vdd [list [expr {$x + $udd}] $rdd]
+            dict lappend found ${rows}_vss [list [expr {$x + $uss}] $rss]
         }
     }
-    set lines [list [list top vdd 1.0 [expr {$e + $block(margin) - $row(top)}] [dict get $xs line_vdd]] \
-        [list line vss [expr {2 * $row(tie)}] [expr {2 * $row(strap)}] [dict get $xs line_vss]] \
-        [list mid vdd 2.0 [expr {2 * ($e - $row(top))}] [concat [dict get $xs line_vdd] [dict get $xs rep_vdd]]] \
-        [list rep vss [expr {2 * $row(tie)}] [expr {2 * $row(strap)}] [dict get $xs rep_vss]] \
-        [list bottom vdd 1.0 [expr {$e + $block(margin) - $row(top)}] [dict get $xs rep_vdd]]]
+    set outer [expr {$e + $block(margin) - $row(top)}]
+    set lines [list [list top vdd 1.0 $outer line_vdd] \
+        [list line vss [expr {2 * $row(tie)}] [expr {2 * $row(strap)}] line_vss] \
+        [list mid vdd 2.0 [expr {2 * ($e - $row(top))}] {line_vdd rep_vdd}] \
+        [list rep vss [expr {2 * $row(tie)}] [expr {2 * $row(strap)}] rep_vss] \
+        [list bottom vdd 1.0 $outer rep_vdd]]
+    set centres {}
+    foreach {name k rows turn} $stages { lappend centres ${rows}_s$k [expr {$C + ($k - 1) * $pitch + $W / 2}] $rows }
+    lappend centres line_dummy [expr {4 * $pitch + $C + $block(dummy) / 2}] line \
+        rep_dummy [expr {2 * $pitch + $C + $block(dummy) / 2}] rep bias [expr {2 * $pitch + $C + $block(dummy) + 20.0}] rep
+    foreach {rows count} {line 4 rep 2} {
+        for {set j 0} {$j <= $count} {incr j} { lappend centres ${rows}_c$j [expr {$j * $pitch + $C / 2}] $rows }
+    }
     set groups {}
-    foreach {name centre rows} [list line_s1 [expr {$C + $W / 2}] line line_s2 [expr {$C + $pitch + $W / 2}] line \
-            line_s3 [expr {$C + 2 * $pitch + $W / 2}] line line_s4 [expr {$C + 3 * $pitch + $W / 2}] line \
-            rep_s1 [expr {$C + $W / 2}] rep rep_s2 [expr {$C + $pitch + $W / 2}] rep \
-            line_dummy [expr {4 * $pitch + $C + $block(dummy) / 2}] line \
-            rep_dummy [expr {2 * $pitch + $C + $block(dummy) / 2}] rep \
-            bias [expr {2 * $pitch + $C + $block(dummy) + 20.0}] rep \
-            line_c0 [expr {$C / 2}] line line_c1 [expr {$pitch + $C / 2}] line line_c2 [expr {2 * $pitch + $C / 2}] line \
-            line_c3 [expr {3 * $pitch + $C / 2}] line line_c4 [expr {4 * $pitch + $C / 2}] line \
-            rep_c0 [expr {$C / 2}] rep rep_c1 [expr {$pitch + $C / 2}] rep rep_c2 [expr {2 * $pitch + $C / 2}] rep] {
+    foreach {name centre rows} $centres {
         set outer [expr {$rows eq "line" ? "top" : "bottom"}]
         lappend groups [list $name vdd $centre [list $outer mid]] [list $name vss $centre [list $rows]]
     }
-    write_rails [file join $::out delay_core_rails.spice] $lines $groups $length
+    write_rails [file join $::out delay_core_rails.spice] $lines $groups $found $length
 
     box values 0 0 [internal $length] [internal $top]
     puts [format "delay_core: %.2f x %.2f um, %.0f um2" $length $top [expr {$length * $top}]]
 }
 
-# both taps of a column out to the row's outer edge on metal3, the inner one beside the outer one
-proc exit_taps {u0 taps outer inner reach} {
-    lassign [lindex $taps 0] uo vo
-    lassign [lindex $taps 1] ui vi
-    wire metal3 0.3 [expr {$u0 + $uo}] $vo [expr {$u0 + $uo}] $reach
-    wire metal3 0.3 [expr {$u0 + $ui}] -$vi [expr {$u0 + 4.0}] -$vi [expr {$u0 + 4.0}] $reach
-    pin $outer metal3 [expr {$u0 + $uo - 0.15}] [expr {$reach - 0.5}] [expr {$u0 + $uo + 0.15}] $reach
-    pin $inner metal3 [expr {$u0 + 3.85}] [expr {$reach - 0.5}] [expr {$u0 + 4.15}] $reach
-}
-
 # run
 
-# Every cell is drawn afresh: a .mag left from an earlier run would be loaded and drawn over.
+# Every cell is drawn afresh, because a .mag left from an earlier run would be loaded and drawn over.
 file mkdir $out
 foreach old [glob -nocomplain -directory $out *.mag *.gds] { file delete $old }
 if {[catch {
@@ -1021,7 +1002,7 @@ if {[catch {
     read_spice [file join $root analog delay_core.spice] core/
     set stage [draw_stage]
     puts "delay_core: ap_stage [dict get $stage width] x [dict get $stage height] um"
-    if {[info procs draw_block] ne ""} { draw_block $stage }
+    draw_block $stage
 
     # One GDS holds the block with its stage cell, because a second GDS written in the same run
     # lost most of the resistors' implant layer (rpm).
