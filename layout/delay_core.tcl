@@ -41,8 +41,7 @@ proc fingers {name width} {
 
 # frame and shapes
 
-# Coordinates are in um inside a frame, x = ox + u and y = oy + s v, so each half of a stage is
-# drawn once for each sign of s.
+# um in a frame, x = ox + u and y = oy + s v, so a stage's half is drawn once for each sign of s
 set frame {0 0 1}
 
 proc frame {ox oy s} { set ::frame [list $ox $oy $s] }
@@ -108,9 +107,8 @@ proc pin {name layer u1 v1 u2 v2} {
 
 # devices
 
-# A kit device with its origin at (u, v), upside down in the frame for flip -1. Its shapes are
-# kept in frame coordinates for the wiring, because the generators' offsets change with type,
-# length and fingers.
+# A kit device at (u, v), upside down for flip -1. Its shapes are kept for the wiring, because the
+# generators' offsets change with type, length and fingers.
 proc device {name type u v flip args} {
     global shapes_of cell_of at_of out
     set mirror [expr {[lindex $args 0] eq "-mirror"}]
@@ -270,8 +268,7 @@ proc mim_to_vss {name} {
 
 # the stage
 
-# Heights in a half from the stage's centre line, with the metal4 tracks of the shared nets
-# nearest the vss rail and the vdd rail at the cell's edge
+# heights in a half from the stage's centre line
 array set row {tie 0.8 vtune 0 ibias 0.9 pbias 1.8 vref 2.7 drvp 3.6 bias 5.35 port 9.95 spine 11.0 \
     signal 12.9 pmos 22.6 vdd 29.2 edge 30.2 mim 5.4 stack 3.9 strap 4.65 top 28.45}
 array set zone {follower 0 series 10.0}
@@ -284,8 +281,7 @@ proc mim {name size u v args} {
     device $name sky130_fd_pr__cap_mim_m3_1 $u $v 1 {*}$args w [size $size w] l [size $size l]
 }
 
-# A 0.35 um high-poly resistor folded in four upwards from v0, its heads at v0 + 1 on local
-# interconnect and contacts. Returns the heads' centres, left and right.
+# a 0.35 um high-poly resistor folded in four upwards from v0, returning its heads left and right
 proc resistor {name u v0 length} {
     device $name sky130_fd_pr__res_high_po_0p35 $u [expr {$v0 + 7.97}] 1 w 0.35 l [expr {$length / 4.0 + 0.94}] nx 4 snake 1 guard 0
     set heads {}
@@ -298,8 +294,7 @@ proc resistor {name u v0 length} {
     return $heads
 }
 
-# One polarity's input follower and its sink at u0, the input on metal2 at the port height.
-# Returns the follower's output on metal4.
+# input follower and its sink at u0, returning the output on metal4
 proc follower {tag u0 fingers sink_fingers} {
     global row
     device xmf$tag sky130_fd_pr__nfet_01v8_lvt [expr {$u0 + 3.3}] $row(signal) 1 w 5 l 0.15 nf $fingers guard 0
@@ -333,8 +328,7 @@ proc follower {tag u0 fingers sink_fingers} {
     return [list $uout $vdrv]
 }
 
-# One half of the stage in its frame, p's chain from inp to outn above the centre line or n's
-# from inn to outp below it
+# one half of the stage, inp to outn above the centre line or inn to outp below it
 proc stage_half {pol} {
     global row zone
     set out [expr {$pol eq "p" ? "n" : "p"}]
@@ -513,8 +507,7 @@ proc stage_half {pol} {
     return [dict create cross [lindex [gates xmnc$out -1] 0] vref $uvref]
 }
 
-# The stage cell. Its halves mirror about the vss rail on the centre line, with vdd on both edges,
-# so a stage turned upside down keeps its rails and ports. Returns its interface.
+# the stage cell, its halves mirrored about the vss rail, returning its interface
 proc draw_stage {} {
     global row zone
     set zone(drain) [expr {$zone(series) + [size xccp w] + 1.86 + 3.0}]
@@ -612,8 +605,7 @@ proc via_ohms {kind side {other ""}} {
 
 proc bar_ohms {layer length width} { expr {$::sheet($layer) * abs($length) / $width} }
 
-# The rails' stacks up to the metal5 straps, vss from the centre rail on metal3 past the bias
-# tracks at uss and vdd at both edges at udd. Each is kept with its resistance for the netlist.
+# rail stacks up to the metal5 straps, vss at uss and vdd at udd, kept for the netlist
 proc rail_stacks {uss udd {w 1.2} {wss 1.2} {vdd ""}} {
     global row
     if {$vdd eq ""} { set vdd [expr {$row(vdd) + 0.5}] }
@@ -630,9 +622,8 @@ proc rail_stacks {uss udd {w 1.2} {wss 1.2} {vdd ""}} {
     lappend ::stacks [list [expr {$ox + $uss}] $oy [expr {$ox + $udd}] $rss $rdd]
 }
 
-# The drawn rails as resistors. Each line is a metal1 rail and the metal5 strap over it, joined
-# by the stacks, and the strap ends in a pin at both edges. Each group draws from its own middle
-# through the metal1 rail to the nearest stack on either side.
+# Each line is a metal1 rail and its metal5 strap joined by the stacks, with a pin at both ends.
+# Each group draws from its own middle through the metal1 rail to the nearest stacks.
 proc write_rails {path lines groups found length} {
     set out {}
     set count 0
@@ -692,10 +683,10 @@ proc write_rails {path lines groups found length} {
 
 # the block
 
-# column, dummy stage and end widths, and the margin outside the rows for the tap wires and straps
+# column, dummy stage, end and margin widths
 array set block {column 7.6 dummy 24.0 end 6.0 margin 3.0}
 
-# a row's rails, substrate tie and metal4 tracks from u1 to u2, where no stage cell draws them
+# rails, substrate tie and tracks where no stage cell draws them
 proc row_fill {u1 u2} {
     global row
     rect metal1 $u1 -$row(tie) $u2 $row(tie)
@@ -713,9 +704,7 @@ proc row_fill {u1 u2} {
     rect metal4 $u1 -0.2 $u2 0.2
 }
 
-# A junction column at u0, with each half's native tap follower on the drain that passes through
-# on metal2, its sink, and on an untapped junction a dummy pre-driver gate. Returns the tap point
-# on metal3, alike in both halves.
+# junction column at u0, returning its tap point on metal3
 proc column {tag u0 dummy} {
     global row block
     lassign $::frame ox oy s
@@ -784,8 +773,7 @@ proc exit_taps {u0 tap outer inner reach} {
     pin $inner metal3 [expr {$ui - 0.15}] [expr {$reach - 0.5}] [expr {$ui + 0.15}] $reach
 }
 
-# The last stage's load at u0, a next stage's two input followers as the stage draws them, each
-# with its 2Ct MIM to vss
+# a next stage's two input followers at u0, each with its 2Ct MIM
 proc dummy_stage {tag u0} {
     global row
     lassign $::frame ox oy s
@@ -852,9 +840,8 @@ proc bias_block {u0} {
     frame $ox $oy $s
 }
 
-# The line's row above, and the replica's row below it as its mirror image, so the rows share a
-# vdd rail and each replica stage has its twin's orientation, wiring and neighbours. Alternate
-# stages are turned upside down, so each drain stays in its half up to the next stage's follower.
+# The replica's row is the mirror image of the line's, so each replica stage has its twin's
+# orientation, wiring and neighbours.
 proc draw_block {stage} {
     global block row stacks
     set W [dict get $stage width]
