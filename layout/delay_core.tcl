@@ -88,8 +88,9 @@ proc via {kind u v {w 0} {h 0}} {
     sky130::${kind}_draw
 }
 
+# vias from metal low (0 for local interconnect) to metal high
 proc stack {u v low high {w 0} {h 0}} {
-    for {set level $low} {$level < $high} {incr level} { via via$level $u $v $w $h }
+    for {set level $low} {$level < $high} {incr level} { via [expr {$level ? "via$level" : "mcon"}] $u $v $w $h }
 }
 
 # down to a metal4 track from metal1 at (u, v)
@@ -243,7 +244,7 @@ proc stripe_strap {name parity v args} {
     return $us
 }
 
-# one parity's stripes on metal1 out to v
+# one parity's stripes, or all, on metal1 out to v
 proc stripes_to {name parity v} {
     foreach stripe [stripes $name $parity] {
         lassign $stripe u v1 v2
@@ -440,8 +441,7 @@ proc stage_half {pol} {
     via via1 $usrc $vn
     via via1 $ucap $vcap
     wire metal2 0.3 $usrc $vn $ucap $vn $ucap $vcap
-    stripes_to xmcc$out 0 $row(tie)
-    stripes_to xmcc$out 1 $row(tie)
+    stripes_to xmcc$out "" $row(tie)
 
     # fixed tuning MIM, bottom plate down to the spine, top plate on drvp
     mim xcf$pol xcf$pol [expr {$u0 + 10.7}] $row(signal)
@@ -471,8 +471,7 @@ proc stage_half {pol} {
     stripe_strap xmc$pol 1 $vgatep [lindex [stripes xmg$pol 1] end 0]
     stripe_strap xmg$pol 1 $vgatep
     lassign [ring xmg$pol nsubdiffcont 0] uring vring
-    via mcon $uring $vring
-    via via1 $uring $vring
+    stack $uring $vring 0 2
     wire metal2 0.3 $uring $vring $uring $vgatep
     gate_loop xm$pol [expr {$upair - 1.0}]
     lassign [lindex [gates xm$pol 1] 0] ug vg
@@ -749,8 +748,7 @@ proc column {tag u0 dummy} {
             stripe_strap xmd$name 0 $vd 6.8
             stripe_strap xmd$name 1 $vd
             lassign [ring xmd$name psubdiffcont end] ur vr
-            via mcon $ur $vr
-            via via1 $ur $vr
+            stack $ur $vr 0 2
             wire metal2 0.3 $ur $vr $ur $vd
             stack 6.8 $vd 2 4
             wire metal4 0.6 6.8 $vd 6.8 $row(stack)
