@@ -41,7 +41,7 @@ proc fingers {name width} {
 
 # frame and shapes
 
-# um in a frame, x = ox + u and y = oy + s v, so a stage's half is drawn once for each sign of s
+# coordinates in um in a frame, x = ox + u and y = oy + s v, so a half is drawn for each sign of s
 set frame {0 0 1}
 
 proc frame {ox oy s} { set ::frame [list $ox $oy $s] }
