@@ -1,15 +1,10 @@
-# delay_core: the four-stage line, its two-stage replica, tap followers, bias chain and dummies
-
-# Run from the project's root:
+# delay_core: the four-stage line and its two-stage replica, drawn from the schematics' sizes
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/delay_core.tcl
 
 set root [pwd]
 set out [file join $root build layout]
 
-# sizes from the schematics
-
-# Device sizes come from the schematics, so a resized device is redrawn at its new size. Each
-# line's nets and parameters are kept by device name, with the block's names under "core/".
+# schematic sizes, by device name, with the block's under "core/"
 proc read_spice {path {prefix ""}} {
     global spice
     set file [open $path]
@@ -29,15 +24,14 @@ proc read_spice {path {prefix ""}} {
     close $file
 }
 
-# a parameter of a schematic device, m defaulting to 1
 proc size {name key} {
-    global spice
-    if {![dict exists $spice $name]} { error "no device $name in the schematics" }
-    if {$key eq "m" && ![dict exists $spice $name m]} { return 1 }
-    return [dict get $spice $name $key]
+    if {![dict exists $::spice $name]} { error "no device $name in the schematics" }
+    if {$key eq "m" && ![dict exists $::spice $name m]} { return 1 }
+    return [dict get $::spice $name $key]
 }
 
-# fingers of a given width for a device's total width
+proc device_count {pattern} { llength [lsearch -all [dict keys $::spice] $pattern] }
+
 proc fingers {name width} {
     set total [expr {[size $name w] * [size $name m]}]
     set count [expr {int(round($total / $width))}]
@@ -47,8 +41,7 @@ proc fingers {name width} {
 
 # frame and shapes
 
-# Drawing coordinates are in um inside a frame: x = ox + u, y = oy + s v, so one half of the
-# stage is drawn once for each sign of s.
+# coordinates in um in a frame, x = ox + u and y = oy + s v, so a half is drawn for each sign of s
 set frame {0 0 1}
 
 proc frame {ox oy s} { set ::frame [list $ox $oy $s] }
@@ -57,16 +50,19 @@ proc internal {um} { return [expr {int(round($um * 200.0))}]i }
 
 proc place_box {u1 v1 u2 v2} {
     lassign $::frame ox oy s
-    set x1 [expr {$ox + min($u1, $u2)}]
-    set x2 [expr {$ox + max($u1, $u2)}]
     set y1 [expr {$oy + $s * $v1}]
     set y2 [expr {$oy + $s * $v2}]
-    box values [internal $x1] [internal [expr {min($y1, $y2)}]] [internal $x2] [internal [expr {max($y1, $y2)}]]
+    box values [internal [expr {$ox + min($u1, $u2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {$ox + max($u1, $u2)}]] [internal [expr {max($y1, $y2)}]]
 }
 
 proc rect {layer u1 v1 u2 v2} {
     place_box $u1 $v1 $u2 $v2
     paint $layer
+}
+
+proc around {layer u v hw hh} {
+    rect $layer [expr {$u - $hw}] [expr {$v - $hh}] [expr {$u + $hw}] [expr {$v + $hh}]
 }
 
 # a wire of width w through the points given, each step horizontal or vertical
@@ -79,26 +75,29 @@ proc wire {layer w args} {
     }
 }
 
-# a via from the kit's generators, w by h where an array is wanted
+# a via from the kit's generators, an array where w by h is given
 proc via {kind u v {w 0} {h 0}} {
     set cut [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18} $kind]
     set w [expr {max($w, $cut) / 2.0}]
     set h [expr {max($h, $cut) / 2.0}]
 
-    # metal3 and metal4 pads are drawn to the minimum area
-    if {$kind in {via2 via3}} {
-        rect metal3 [expr {$u - max($w, 0.26)}] [expr {$v - max($h, 0.26)}] [expr {$u + max($w, 0.26)}] [expr {$v + max($h, 0.26)}]
-    }
-    if {$kind eq "via3"} {
-        rect metal4 [expr {$u - max($w, 0.3)}] [expr {$v - max($h, 0.3)}] [expr {$u + max($w, 0.3)}] [expr {$v + max($h, 0.3)}]
-    }
+    # metal3 and metal4 pads at the minimum area
+    if {$kind in {via2 via3}} { around metal3 $u $v [expr {max($w, 0.26)}] [expr {max($h, 0.26)}] }
+    if {$kind eq "via3"} { around metal4 $u $v [expr {max($w, 0.3)}] [expr {max($h, 0.3)}] }
     place_box [expr {$u - $w}] [expr {$v - $h}] [expr {$u + $w}] [expr {$v + $h}]
     sky130::${kind}_draw
 }
 
-# vias from metal low to metal high
+# vias from metal low (0 for local interconnect) to metal high
 proc stack {u v low high {w 0} {h 0}} {
-    for {set level $low} {$level < $high} {incr level} { via via$level $u $v $w $h }
+    for {set level $low} {$level < $high} {incr level} { via [expr {$level ? "via$level" : "mcon"}] $u $v $w $h }
+}
+
+# down to a metal4 track from metal1 at (u, v)
+proc track {u v net} {
+    via via1 $u $v
+    wire metal2 0.3 $u $v $u $::row($net)
+    stack $u $::row($net) 2 4
 }
 
 proc pin {name layer u1 v1 u2 v2} {
@@ -109,9 +108,8 @@ proc pin {name layer u1 v1 u2 v2} {
 
 # devices
 
-# Places a kit device with its own origin at (u, v), turned upside down in the frame for flip -1,
-# and keeps its shapes in frame coordinates, which the wiring reads back because the generators'
-# offsets change with type, length and fingers.
+# A kit device at (u, v), upside down for flip -1. Its shapes are kept for the wiring, because the
+# generators' offsets change with type, length and fingers.
 proc device {name type u v flip args} {
     global shapes_of cell_of at_of out
     set mirror [expr {[lindex $args 0] eq "-mirror"}]
@@ -142,7 +140,7 @@ proc device {name type u v flip args} {
     set at_of($name) [list $u $v $flip [expr {$mirror ? -1 : 1}]]
 }
 
-# The shapes of a .mag file by layer, in um.
+# a .mag file's rectangles by layer, in um
 proc read_mag {path} {
     set scale 0.01
     set shapes [dict create]
@@ -153,8 +151,7 @@ proc read_mag {path} {
             set scale [expr {0.01 * $num / $den}]
         } elseif {[regexp {^<< (\S+) >>} $line all layer]} {
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line all x1 y1 x2 y2]} {
-            dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
-                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+            dict lappend shapes $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
         }
     }
     close $file
@@ -163,9 +160,8 @@ proc read_mag {path} {
 
 # a device's rectangles on one layer in frame coordinates, sorted by u then v
 proc shapes {name layer} {
-    global shapes_of cell_of at_of
-    lassign $at_of($name) u v flip mirror
-    set all [lindex $shapes_of($cell_of($name)) 1]
+    lassign $::at_of($name) u v flip mirror
+    set all [lindex $::shapes_of($::cell_of($name)) 1]
     if {![dict exists $all $layer]} { return {} }
     set out {}
     foreach r [dict get $all $layer] {
@@ -185,14 +181,12 @@ proc centre {r} {
 }
 
 proc extent {name layer} {
-    set u1 1e9; set v1 1e9; set u2 -1e9; set v2 -1e9
-    foreach r [shapes $name $layer] {
-        lassign $r a b c d
-        set u1 [expr {min($u1, $a)}]; set v1 [expr {min($v1, $b)}]
-        set u2 [expr {max($u2, $c)}]; set v2 [expr {max($v2, $d)}]
-    }
-    return [list $u1 $v1 $u2 $v2]
+    set rects [shapes $name $layer]
+    lmap index {0 1 2 3} pick {min min max max} { tcl::mathfunc::$pick {*}[lmap r $rects {lindex $r $index}] }
 }
+
+# the lowest or highest contact of a device's ring, {u v}
+proc ring {name layer end} { centre [lindex [lsort -real -index 1 [shapes $name $layer]] $end] }
 
 # source and drain stripes from the left, {u vlow vhigh}, parity 0 for the outer ones
 proc stripes {name {parity ""}} {
@@ -205,20 +199,15 @@ proc stripes {name {parity ""}} {
     }
     set all [lsort -real -index 0 $all]
     if {$parity eq ""} { return $all }
-    set out {}
-    foreach stripe $all index [lsearch -all $all *] {
-        if {$index % 2 == $parity} { lappend out $stripe }
-    }
-    return $out
+    set index -1
+    return [lmap stripe $all { if {[incr index] % 2 != $parity} continue; set stripe }]
 }
-
-proc nearer {u a b} { expr {abs($a - $u) < abs($b - $u) ? -1 : 1} }
 
 proc xs {stripes} { lmap stripe $stripes {lindex $stripe 0} }
 
-# gate contacts {u v} from the left, above the centre (side 1) or below it (side -1)
+# gate contacts {u v} from the left, above the device's origin (side 1) or below it (side -1)
 proc gates {name side} {
-    lassign $::at_of($name) u v
+    set v [lindex $::at_of($name) 1]
     set out {}
     foreach r [shapes $name polycont] {
         lassign [centre $r] cu cv
@@ -245,7 +234,7 @@ proc gate_loop {name u} {
     return [list $low $high]
 }
 
-# vias from one parity's stripes to a metal2 strap at v, reaching out to the u values given
+# one parity's stripes on vias to a metal2 strap at v, reaching out to the u values given
 proc stripe_strap {name parity v args} {
     set us [xs [stripes $name $parity]]
     foreach u $us { via via1 $u $v 0.26 0.4 }
@@ -255,7 +244,7 @@ proc stripe_strap {name parity v args} {
     return $us
 }
 
-# one parity's stripes carried on metal1 to a line at v
+# one parity's stripes, or all, on metal1 out to v
 proc stripes_to {name parity v} {
     foreach stripe [stripes $name $parity] {
         lassign $stripe u v1 v2
@@ -263,148 +252,153 @@ proc stripes_to {name parity v} {
     }
 }
 
+# a pmos's sources to vdd, with its ring's contacts where they cross it
+proc sources_to_vdd {name} {
+    stripes_to $name 0 [expr {$::row(vdd) + 0.5}]
+    set vring [lindex [ring $name nsubdiffcont end] 1]
+    foreach u [xs [stripes $name 0]] { via mcon $u $vring }
+}
+
+# a MIM's bottom plate down to the vss strap
+proc mim_to_vss {name} {
+    lassign [extent $name via3] x1 y1 x2 y2
+    set u [expr {($x1 + $x2) / 2.0}]
+    wire metal4 0.4 $u [expr {$y1 + 0.2}] $u $::row(stack)
+    via via4 $u $::row(stack)
+}
 
 # the stage
 
-# Heights in a half, from the stage's centre line: the vss rail with its substrate tie, the m4
-# tracks of the shared bias nets, then the nmos bias row, the signal row and the pmos row, and
-# the vdd rail at the cell's edge. The input and output ports sit at the port height.
+# heights in a half from the stage's centre line
 array set row {tie 0.8 vtune 0 ibias 0.9 pbias 1.8 vref 2.7 drvp 3.6 bias 5.35 port 9.95 spine 11.0 \
     signal 12.9 pmos 22.6 vdd 29.2 edge 30.2 mim 5.4 stack 3.9 strap 4.65 top 28.45}
-
-# Along a half: the input follower, the series MIM on the follower side, the drain-side MIM over
-# the varactors, then the pair with its loads and the fixed MIM at the output edge, so the drain
-# runs only from the drain-side MIM to the next stage.
 array set zone {follower 0 series 10.0}
 
-# One polarity's input follower and its sink at u0, the input on metal2 at the port height.
-# Returns the follower's output on metal4.
-proc follower {tag u0 width fingers sink_fingers} {
+# a pin 0.4 um high on the line v
+proc pin_on {name layer u1 u2 v} { pin $name $layer $u1 [expr {$v - 0.2}] $u2 [expr {$v + 0.2}] }
+
+# a MIM at its schematic size, its origin at (u, v)
+proc mim {name size u v args} {
+    device $name sky130_fd_pr__cap_mim_m3_1 $u $v 1 {*}$args w [size $size w] l [size $size l]
+}
+
+# a 0.35 um high-poly resistor folded in four upwards from v0, returning its heads left and right
+proc resistor {name u v0 length} {
+    device $name sky130_fd_pr__res_high_po_0p35 $u [expr {$v0 + 7.97}] 1 w 0.35 l [expr {$length / 4.0 + 0.94}] nx 4 snake 1 guard 0
+    set heads {}
+    foreach head [lsort -real -index 0 [shapes $name xpolycontact]] {
+        rect locali {*}$head
+        lassign [centre $head] uh vh
+        via mcon $uh $vh 0.17 0.6
+        lappend heads [list $uh $vh]
+    }
+    return $heads
+}
+
+# input follower and its sink at u0, returning the output on metal4
+proc follower {tag u0 fingers sink_fingers} {
     global row
-    device xmf$tag sky130_fd_pr__nfet_01v8_lvt [expr {$u0 + 3.3}] $row(signal) 1 \
-        w $width l 0.15 nf $fingers guard 0
-    device xms$tag sky130_fd_pr__nfet_01v8 [expr {$u0 + 5.3}] $row(bias) 1 \
-        w 8 l 0.5 nf $sink_fingers guard 0 topc 1 botc 0
+    device xmf$tag sky130_fd_pr__nfet_01v8_lvt [expr {$u0 + 3.3}] $row(signal) 1 w 5 l 0.15 nf $fingers guard 0
+    device xms$tag sky130_fd_pr__nfet_01v8 [expr {$u0 + 5.3}] $row(bias) 1 w 8 l 0.5 nf $sink_fingers guard 0 topc 1 botc 0
 
     # gate from the port
     set ugate [expr {$u0 + 0.8}]
-    lassign [gate_loop xmf$tag $ugate] low high
+    set low [lindex [gate_loop xmf$tag $ugate] 0]
     via via1 $ugate $low
     wire metal2 0.4 $u0 $row(port) $ugate $row(port) $ugate $low
 
     # drain to vdd, source to metal4 and to the sink
     set vvdd [expr {$row(signal) + 1.5}]
     set vdrv [expr {$row(signal) - 1.3}]
+    set vsink [expr {$row(bias) - 1.0}]
     set udrv [expr {$u0 + 6.0}]
+    set uout [expr {$udrv + 0.4}]
     set uvdd [expr {$u0 + 5.5}]
     stripe_strap xmf$tag 0 $vvdd $uvdd
     wire metal2 0.3 $uvdd $vvdd $uvdd [expr {$row(vdd) + 0.5}]
     via via1 $uvdd [expr {$row(vdd) + 0.5}]
-    stripe_strap xmf$tag 1 $vdrv [expr {$udrv + 0.4}]
-    stack [expr {$udrv + 0.4}] $vdrv 2 4
+    stripe_strap xmf$tag 1 $vdrv $uout
+    stack $uout $vdrv 2 4
     stripes_to xms$tag 0 $row(tie)
-    set vsink [expr {$row(bias) - 1.0}]
     stripe_strap xms$tag 1 $vsink $udrv
     wire metal2 0.3 $udrv $vsink $udrv $vdrv
 
-    # sink gates to the ibias track
+    # sink gates to ibias
     set uib [expr {$u0 + 10.0}]
-    set vg [gate_strap xms$tag 1 $uib]
-    via via1 $uib $vg
-    wire metal2 0.3 $uib $vg $uib $row(ibias)
-    stack $uib $row(ibias) 2 4
-    return [list [expr {$udrv + 0.4}] $vdrv]
+    track $uib [gate_strap xms$tag 1 $uib] ibias
+    return [list $uout $vdrv]
 }
 
-# One half of the stage in its frame: p's chain from inp to outn above the centre line, or n's
-# from inn to outp below it. Returns what the stage joins across the centre line.
+# one half of the stage, inp to outn above the centre line or inn to outp below it
 proc stage_half {pol} {
     global row zone
     set out [expr {$pol eq "p" ? "n" : "p"}]
     set W $zone(width)
+    lassign [follower $pol $zone(follower) [fingers xmf$pol 5] [fingers xms$pol 8]] udrv vdrv
 
-    # input follower
-    lassign [follower $pol $zone(follower) 5 [fingers xmf$pol 5] [fingers xms$pol 8]] udrv vdrv
-
-    # series MIM on the follower side, its top plate on the follower and on to the pair's zone
-    set u0 $zone(series)
-    set w [size xcc$pol w]
+    # series MIM, its top plate from the follower on to the pair's zone
     set l [size xcc$pol l]
-    device xcc$pol sky130_fd_pr__cap_mim_m3_1 [expr {$u0 + ($w + 1.86) / 2.0}] [expr {$row(mim) + ($l + 0.4) / 2.0}] 1 w $w l $l
+    mim xcc$pol xcc$pol [expr {$zone(series) + ([size xcc$pol w] + 1.86) / 2.0}] [expr {$row(mim) + ($l + 0.4) / 2.0}]
     lassign [extent xcc$pol metal3] cx1 cy1 cx2 cy2
     wire metal4 0.6 $udrv $vdrv [expr {$cx1 + 1.0}] $vdrv
     wire metal4 0.6 [expr {$cx2 - 4.0}] [expr {$cy1 + 1.0}] [expr {$cx2 - 4.0}] $row(drvp) \
         [expr {$zone(pair) + 10.2}] $row(drvp)
 
-    # Drain-side MIM over the varactors, the drain on its top plate, so its bottom plate's
-    # parasitic lands on polyp, over polyp's own gates. It is mirrored, so its top plate opens
-    # toward the pair and its bottom plate's strip faces the series MIM.
+    # The drain-side MIM is drawn over the varactors with the drain on its top plate, so its bottom
+    # plate's parasitic lands on polyp, which the varactor gates carry anyway. It is mirrored to
+    # open its top plate toward the pair.
     set u0 $zone(drain)
-    set count [llength [lsearch -all [dict keys $::spice] xcv$pol*]]
     set fw [size xcv${pol}1 w]
     set uc [expr {$u0 + 4.2 + $zone(inner) / 2.0}]
     set vrow [expr {$row(mim) + $fw / 2.0 + 1.2}]
     device xcv$pol sky130_fd_pr__cap_var_lvt $uc $vrow 1 w $fw l [size xcv${pol}1 l] \
-        nf $count guard 0 topc 1 botc 0
+        nf [device_count xcv$pol*] guard 0 topc 1 botc 0
     foreach r [shapes xcv$pol nwell] {
         lassign $r x1 y1 x2 y2
         rect nwell $x1 [expr {$y1 - 0.15}] $x2 [expr {$y2 + 0.15}]
     }
-    lassign [extent xcv$pol nwell] vx1 vy1 vx2 vy2
-    set w [size xcg$pol w]
-    set l [size xcg$pol l]
+    set vx2 [lindex [extent xcv$pol nwell] 2]
     if {[lindex [size xcg$pol nets] 0] ne "out$out"} { error "xcg$pol: the drain must be its top plate" }
-    device xcg$pol sky130_fd_pr__cap_mim_m3_1 $uc [expr {$row(mim) + ($l + 0.4) / 2.0}] 1 -mirror w $w l $l
+    mim xcg$pol xcg$pol $uc [expr {$row(mim) + ([size xcg$pol l] + 0.4) / 2.0}] -mirror
     lassign [extent xcg$pol metal3] gx1 gy1 gx2 gy2
 
-
-    # the spine from the top plate through the pair's zone to the output edge
+    # spine from the top plate to the output edge
     set uup [expr {$gx2 + 1.7}]
     stack $uup $row(spine) 2 4
     wire metal4 0.6 $uup $row(spine) [expr {$gx2 - 1.2}] $row(spine)
     wire metal2 0.4 $uup $row(spine) [expr {$W - 0.8}] $row(spine) [expr {$W - 0.8}] $row(port) $W $row(port)
 
-    # polyp: the gate row to the bottom plate's strip, which is reached past the MIM's edge, and to
-    # its bias resistor
+    # polyp, from the gate row past the MIM's edge to its bottom plate and to the bias resistor
     set vg [gate_strap xcv$pol 1]
     lassign [extent xcg$pol via3] x1 y1 x2 y2
-    set ustrip [expr {($x1 + $x2) / 2.0}]
     set uout [expr {$gx1 - 1.6}]
     set vpoly [expr {$vg + 3.0}]
-    wire metal4 0.4 $ustrip $vpoly $uout $vpoly
+    wire metal4 0.4 [expr {($x1 + $x2) / 2.0}] $vpoly $uout $vpoly
     stack $uout $vpoly 1 4
     set ugate [lindex [gates xcv$pol 1] 0 0]
     wire metal1 0.3 $uout $vpoly $ugate $vpoly $ugate $vg
-    resistor xrg$pol [expr {$u0 + 1.6}] $row(mim) [size xrg$pol l]
-    lassign [dict get $::heads_of xrg$pol] left right
+    lassign [resistor xrg$pol [expr {$u0 + 1.6}] $row(mim) [size xrg$pol l]] left right
     lassign $right ul vl
     wire metal1 0.3 $ul $vl $ul [expr {$vg + 1.0}] $ugate [expr {$vg + 1.0}] $ugate $vg
-    lassign $left ur vr
-    via via1 $ur $vr
-    wire metal2 0.3 $ur $vr $ur $row(vref)
-    stack $ur $row(vref) 2 4
+    track {*}$left vref
+    set uvref [lindex $left 0]
 
-    # varp: the wells on a metal1 bar, the well resistor past the varactors, and back through
-    # the gap to the series MIM's bottom plate on metal3
+    # varp, from the wells' bar through the well resistor and back to the series MIM's bottom plate
     set vbar [expr {$vrow - $fw / 2.0 + 1.0}]
-    lassign [extent xcv$pol nsubdiffcont] x1 y1 x2 y2
     set uwell [expr {$u0 + 3.6}]
-    rect metal1 $uwell [expr {$vbar - 0.4}] $x2 [expr {$vbar + 0.4}]
+    rect metal1 $uwell [expr {$vbar - 0.4}] [lindex [extent xcv$pol nsubdiffcont] 2] [expr {$vbar + 0.4}]
     via via1 $uwell $vbar
-    resistor xrv$pol [expr {max($vx2, $gx2) + 2.3}] $row(mim) [size xrv$pol l]
-    lassign [dict get $::heads_of xrv$pol] left right
+    lassign [resistor xrv$pol [expr {max($vx2, $gx2) + 2.3}] $row(mim) [size xrv$pol l]] left right
+    track {*}$right vtune
     lassign $left uv vv
-    lassign $right ut vt
-    via via1 $ut $vt
-    wire metal2 0.3 $ut $vt $ut $row(vtune)
-    stack $ut $row(vtune) 2 4
     via via1 $uv $vv
     set vvar [expr {$row(port) - 1.6}]
-    wire metal2 0.4 $uv $vv $uv $vbar $uwell $vbar $uwell $vvar [expr {$zone(drain) - 1.5}] $vvar
-    via via2 [expr {$zone(drain) - 1.5}] $vvar
-    wire metal3 0.5 [expr {$zone(drain) - 1.5}] $vvar $cx2 $vvar
+    set ugap [expr {$u0 - 1.5}]
+    wire metal2 0.4 $uv $vv $uv $vbar $uwell $vbar $uwell $vvar $ugap $vvar
+    via via2 $ugap $vvar
+    wire metal3 0.5 $ugap $vvar $cx2 $vvar
 
-    # pair above its tail, degeneration resistor at the centre line beside them
+    # pair above its tail, negative capacitance and its MOS capacitor beside them
     set u0 $zone(pair)
     set upair [expr {$u0 + 6.2}]
     device xm$pol sky130_fd_pr__nfet_01v8_lvt $upair $row(signal) 1 w 5 l 0.15 nf [fingers xm$pol 5] guard 0 topc 1 botc 0
@@ -417,45 +411,40 @@ proc stage_half {pol} {
     via via1 $udrain [expr {$row(signal) - 1.6}] 0.26 0.6
     wire metal2 0.4 $udrain [expr {$row(signal) - 1.6}] $udrain $row(spine)
 
-    # sources and the tail's drain to the resistor's head, under the spine on metal3
+    # sources and the tail's drain to the degeneration resistor's head, under the spine on metal3
     set usource [expr {$u0 + 4.6}]
+    set vsource [expr {$row(signal) + 1.6}]
     set vunder [expr {$row(spine) - 1.4}]
-    stripe_strap xm$pol 0 [expr {$row(signal) + 1.6}] $usource
+    stripe_strap xm$pol 0 $vsource $usource
     stripe_strap xmt$pol 1 [expr {$row(bias) - 1.0}] $usource
-    via via2 $usource [expr {$row(signal) + 1.6}]
-    wire metal3 0.3 $usource [expr {$row(signal) + 1.6}] $usource $vunder
+    via via2 $usource $vsource
+    wire metal3 0.3 $usource $vsource $usource $vunder
     via via2 $usource $vunder
     wire metal2 0.3 $usource $vunder $usource 4.6 [expr {$u0 + 2.7}] 4.6
     via via1 [expr {$u0 + 2.7}] 4.6 0.6 0.26
 
-    # tails and the bias row's gates to the ibias track
+    # bias row's gates to ibias, sources to vss
     set uib [expr {$u0 + 7.9}]
-    set vib [gate_strap xmt$pol 1 [lindex [gates xmnct$out 1] end 0] $uib]
-    via via1 $uib $vib
-    wire metal2 0.3 $uib $vib $uib $row(ibias)
-    stack $uib $row(ibias) 2 4
+    track $uib [gate_strap xmt$pol 1 [lindex [gates xmnct$out 1] end 0] $uib] ibias
     stripes_to xmt$pol 0 $row(tie)
     stripes_to xmnct$out 0 $row(tie)
 
     # negative capacitance: drain up to the spine, source to its tail and the MOS capacitor's gate
-    set stripes [stripes xmnc$out]
-    set unc [lindex $stripes 1 0]
-    set usrc [lindex $stripes 0 0]
-    via via1 $unc [expr {[lindex $stripes 1 2] - 0.3}]
-    wire metal2 0.3 $unc [expr {[lindex $stripes 1 2] - 0.3}] $unc $row(spine)
-    set tail [lindex [stripes xmnct$out 1] 0 0]
-    set vn [expr {[lindex $stripes 0 1] + 0.3}]
-    wire metal1 0.23 $tail $vn $usrc $vn
+    lassign [stripes xmnc$out] source drain
+    set unc [lindex $drain 0]
+    set usrc [lindex $source 0]
+    set vn [expr {[lindex $source 1] + 0.3}]
+    via via1 $unc [expr {[lindex $drain 2] - 0.3}]
+    wire metal2 0.3 $unc [expr {[lindex $drain 2] - 0.3}] $unc $row(spine)
+    wire metal1 0.23 [lindex [stripes xmnct$out 1] 0 0] $vn $usrc $vn
     lassign [lindex [gates xmcc$out 1] 0] ucap vcap
     via via1 $usrc $vn
     via via1 $ucap $vcap
     wire metal2 0.3 $usrc $vn $ucap $vn $ucap $vcap
-    stripes_to xmcc$out 0 $row(tie)
-    stripes_to xmcc$out 1 $row(tie)
+    stripes_to xmcc$out "" $row(tie)
 
-    # fixed tuning MIM beside the pair, bottom plate down to the spine, top plate on metal4
-    set ufixed [expr {$u0 + 10.7}]
-    device xcf$pol sky130_fd_pr__cap_mim_m3_1 $ufixed $row(signal) 1 w [size xcf$pol w] l [size xcf$pol l]
+    # fixed tuning MIM, bottom plate down to the spine, top plate on drvp
+    mim xcf$pol xcf$pol [expr {$u0 + 10.7}] $row(signal)
     lassign [extent xcf$pol via3] x1 y1 x2 y2
     set ubottom [expr {$x2 - 0.16}]
     set vstack [expr {$row(spine) - 1.0}]
@@ -463,49 +452,42 @@ proc stage_half {pol} {
     stack $ubottom $vstack 2 4
     wire metal2 0.4 $ubottom $vstack $ubottom $row(spine)
     set udrvp [expr {$u0 + 10.2}]
-    wire metal4 0.6 $udrvp $row(drvp) $udrvp [expr {$row(pmos) - 3.3}]
+    set vdrvp [expr {$row(pmos) - 3.3}]
+    wire metal4 0.6 $udrvp $row(drvp) $udrvp $vdrvp
 
     # current source and level follower, each in its own well
     device xmc$pol sky130_fd_pr__pfet_01v8 [expr {$u0 + 5.0}] $row(pmos) 1 w 10 l 0.5 nf [fingers xmc$pol 10] guard 1 topc 0 botc 1
     device xmg$pol sky130_fd_pr__pfet_01v8 [expr {$u0 + 14.0}] $row(pmos) 1 w 10 l 0.15 nf [fingers xmg$pol 10] guard 1
 
-    # pbias along the current source's gates, down over the spine on metal3 to its track
-    set upb $u0
-    set vpb [gate_strap xmc$pol -1 $upb]
-    stack $upb $vpb 1 3
-    wire metal3 0.3 $upb $vpb $upb $row(pbias)
-    via via3 $upb $row(pbias)
-
-    # current source to vdd, with its guard ring's contacts where the stripes cross it
-    stripes_to xmc$pol 0 [expr {$row(vdd) + 0.5}]
-    set ring [lindex [lsort -real -index 1 [shapes xmc$pol nsubdiffcont]] end]
-    lassign [centre $ring] uring vring
-    foreach u [xs [stripes xmc$pol 0]] { via mcon $u $vring }
+    # pbias from the current source's gates over the spine on metal3
+    set vpb [gate_strap xmc$pol -1 $u0]
+    stack $u0 $vpb 1 3
+    wire metal3 0.3 $u0 $vpb $u0 $row(pbias)
+    via via3 $u0 $row(pbias)
+    sources_to_vdd xmc$pol
 
     # gatep: current source drains, level follower sources and body, pair gate
     set vgatep [expr {$row(pmos) - 1.4}]
     stripe_strap xmc$pol 1 $vgatep [lindex [stripes xmg$pol 1] end 0]
     stripe_strap xmg$pol 1 $vgatep
-    set ring [lindex [lsort -real -index 1 [shapes xmg$pol nsubdiffcont]] 0]
-    lassign [centre $ring] uring vring
-    via mcon $uring $vring
-    via via1 $uring $vring
+    lassign [ring xmg$pol nsubdiffcont 0] uring vring
+    stack $uring $vring 0 2
     wire metal2 0.3 $uring $vring $uring $vgatep
-    lassign [gate_loop xm$pol [expr {$upair - 1.0}]] low high
+    gate_loop xm$pol [expr {$upair - 1.0}]
     lassign [lindex [gates xm$pol 1] 0] ug vg
-    set ustripe [lindex [lsort -real -command [list nearer $ug] [xs [stripes xmc$pol 1]]] 0]
+    set ustripe [lindex [lsort -real -index 0 [lmap u [xs [stripes xmc$pol 1]] {list [expr {abs($u - $ug)}] $u}]] 0 1]
     via via1 $ug $vg
     wire metal2 0.3 $ug $vg $ug [expr {$vgatep - 1.0}] $ustripe [expr {$vgatep - 1.0}] $ustripe $vgatep
 
-    # drvp from metal4 down to the level follower's gates
+    # drvp down to the level follower's gates
     set ug [expr {$udrvp + 0.2}]
-    lassign [gate_loop xmg$pol $ug] low high
-    wire metal4 0.6 $udrvp [expr {$row(pmos) - 3.3}] $ug [expr {$row(pmos) - 3.3}]
-    via via3 $ug [expr {$row(pmos) - 3.3}]
-    wire metal3 0.3 $ug [expr {$row(pmos) - 3.3}] $ug $low
+    set low [lindex [gate_loop xmg$pol $ug] 0]
+    wire metal4 0.6 $udrvp $vdrvp $ug $vdrvp
+    via via3 $ug $vdrvp
+    wire metal3 0.3 $ug $vdrvp $ug $low
     stack $ug $low 1 3
 
-    # level follower drains on metal4 down to the pair zone's vss stack, over the spine
+    # level follower drains on metal4 down to the vss stack, over the spine
     set vdrain [expr {$row(pmos) + 1.4}]
     set uvss [expr {$u0 + 16.0}]
     stripe_strap xmg$pol 0 $vdrain $uvss
@@ -514,39 +496,21 @@ proc stage_half {pol} {
 
     # loads in series from vdd to the spine
     set uload [expr {$u0 + 19.0}]
-    device xrd${out}2 sky130_fd_pr__res_high_po_2p85 $uload [expr {$row(spine) + 3.11}] 1 w 2.85 l [size xrd${out}2 l] guard 0
-    device xrd$out sky130_fd_pr__res_high_po_2p85 $uload [expr {$row(spine) + 11.9}] 1 w 2.85 l [size xrd$out l] guard 0
-    set low [lsort -real -index 1 [shapes xrd${out}2 xpolycontact]]
-    set high [lsort -real -index 1 [shapes xrd$out xpolycontact]]
-    via via1 $uload $row(spine) 1.0 0.4
-    wire metal1 1.0 $uload [lindex [centre [lindex $low 1]] 1] $uload [lindex [centre [lindex $high 0]] 1]
-    wire metal1 1.0 $uload [lindex [centre [lindex $high 1]] 1] $uload [expr {$row(vdd) + 0.5}]
-
-    return [list cross [lindex [gates xmnc$out -1] 0]]
-}
-
-# A 0.35 um high-poly resistor folded in four at (u, v0) upwards, its heads at v0 + 1 with
-# local interconnect and contacts; keeps the heads' centres, left and right.
-proc resistor {name u v0 length} {
-    device $name sky130_fd_pr__res_high_po_0p35 $u [expr {$v0 + 7.97}] 1 w 0.35 l [expr {$length / 4.0 + 0.94}] nx 4 snake 1 guard 0
-    set heads {}
-    foreach head [lsort -real -index 0 [shapes $name xpolycontact]] {
-        rect locali {*}$head
-        lassign [centre $head] uh vh
-        via mcon $uh $vh 0.17 0.6
-        lappend heads [list $uh $vh]
+    foreach name [list xrd${out}2 xrd$out] v {3.11 11.9} {
+        device $name sky130_fd_pr__res_high_po_2p85 $uload [expr {$row(spine) + $v}] 1 w 2.85 l [size $name l] guard 0
+        lappend heads {*}[lmap r [lsort -real -index 1 [shapes $name xpolycontact]] {lindex [centre $r] 1}]
     }
-    dict set ::heads_of $name $heads
+    via via1 $uload $row(spine) 1.0 0.4
+    wire metal1 1.0 $uload [lindex $heads 1] $uload [lindex $heads 2]
+    wire metal1 1.0 $uload [lindex $heads 3] $uload [expr {$row(vdd) + 0.5}]
+    return [dict create cross [lindex [gates xmnc$out -1] 0] vref $uvref]
 }
 
-# The stage cell. Its halves mirror about the vss rail on the centre line, with vdd on both edges
-# and the shared bias nets on metal4 tracks either side of vtune, so a stage turned upside down
-# keeps its rails and ports. Returns its interface.
+# the stage cell, its halves mirrored about the vss rail, returning its interface
 proc draw_stage {} {
     global row zone
-    set count [llength [lsearch -all [dict keys $::spice] xcvp*]]
     set zone(drain) [expr {$zone(series) + [size xccp w] + 1.86 + 3.0}]
-    set zone(inner) [expr {max(3.1 * $count - 0.7, [size xcgp w] + 1.86)}]
+    set zone(inner) [expr {max(3.1 * [device_count xcvp*] - 0.7, [size xcgp w] + 1.86)}]
     set zone(pair) [expr {$zone(drain) + 4.2 + $zone(inner) + 4.6}]
     set zone(width) [expr {$zone(pair) + 21.3}]
     set W $zone(width)
@@ -556,7 +520,7 @@ proc draw_stage {} {
     box values 0 0 0 0
     frame 0 $yc 1
 
-    # rails, with a substrate tie under vss but for the resistor's gap
+    # rails, the substrate tie broken for the degeneration resistor
     set ures [expr {$zone(pair) + 2.7}]
     rect metal1 0 -$row(tie) $W $row(tie)
     foreach {u1 u2} [list 1.0 [expr {$ures - 2.1}] [expr {$ures + 2.1}] [expr {$W - 1.0}]] {
@@ -564,11 +528,9 @@ proc draw_stage {} {
         sky130::subconn_draw
         via mcon [expr {($u1 + $u2) / 2.0}] 0 [expr {$u2 - $u1 - 0.6}] 0.6
     }
-    foreach s {1 -1} {
-        rect metal1 0 [expr {$s * $row(vdd)}] $W [expr {$s * $row(edge)}]
-    }
+    foreach s {1 -1} { rect metal1 0 [expr {$s * $row(vdd)}] $W [expr {$s * $row(edge)}] }
 
-    # the two vdd rails joined west of the series MIM
+    # vdd rails joined before the series MIM
     set ulink [expr {$zone(series) - 1.6}]
     wire metal3 0.6 $ulink [expr {$row(vdd) + 0.5}] $ulink [expr {-$row(vdd) - 0.5}]
     foreach s {1 -1} { stack $ulink [expr {$s * ($row(vdd) + 0.5)}] 1 3 0.6 0.6 }
@@ -583,16 +545,13 @@ proc draw_stage {} {
     # degeneration resistor across the centre line, its heads on the sources' wires
     device xrs sky130_fd_pr__res_high_po_2p85 $ures 0 1 w 2.85 l [size xrs l] guard 0
 
-    # rail stacks in the follower's and the pair's zones, the second one taking the level
-    # followers' drains
-    set stacks {}
-    set uvdd [lindex [xs [stripes xmcp 0]] 1]
-    foreach uss [list 6.8 [expr {$zone(pair) + 16.0}]] udd [list 3.0 $uvdd] wss {0.6 1.2} {
-        lassign [rail_stacks $uss $udd 1.2 $wss [expr {$row(edge) - 0.99}]] rss rdd
-        lappend stacks [list $uss $udd $rss $rdd]
+    # rail stacks in the follower's and the pair's zones, the second taking the level followers' drains
+    set ::stacks {}
+    foreach uss [list 6.8 [expr {$zone(pair) + 16.0}]] udd [list 3.0 [lindex [xs [stripes xmcp 0]] 1]] wss {0.6 1.2} {
+        rail_stacks $uss $udd 1.2 $wss [expr {$row(edge) - 0.99}]
     }
 
-    # metal5 over the rails, which the block's straps continue
+    # metal5 over the rails, continued by the block's straps
     rect metal5 0 -$row(strap) $W $row(strap)
     foreach s {1 -1} { rect metal5 0 [expr {$s * $row(top)}] $W [expr {$s * $row(edge)}] }
 
@@ -605,35 +564,31 @@ proc draw_stage {} {
         wire metal2 0.3 $u [expr {$s * $vg}] $u [expr {-$s * $row(spine)}]
     }
 
-    # shared nets: each half's track joined across the centre on metal3
-    foreach name {ibias pbias vref} u [list [expr {$zone(follower) + 10.0}] $zone(pair) \
-            [lindex [dict get $::heads_of xrgp] 0 0]] {
+    # shared nets, each half's track joined across the centre line on metal3
+    foreach name {ibias pbias vref} u [list [expr {$zone(follower) + 10.0}] $zone(pair) [dict get $half(p) vref]] {
         wire metal3 0.3 $u -$row($name) $u $row($name)
-        foreach s {1 -1} {
-            pin $name metal4 0 [expr {$s * $row($name) - 0.2}] $W [expr {$s * $row($name) + 0.2}]
-        }
+        foreach s {1 -1} { pin_on $name metal4 0 $W [expr {$s * $row($name)}] }
     }
-    pin vtune metal4 0 -0.2 $W 0.2
+    pin_on vtune metal4 0 $W 0
 
     # ports
     pin vss metal1 0 -$row(tie) $W $row(tie)
     pin vdd metal1 0 $row(vdd) $W $row(edge)
     pin vdd metal1 0 -$row(edge) $W -$row(vdd)
-    pin inp metal2 0 [expr {$row(port) - 0.2}] 0.5 [expr {$row(port) + 0.2}]
-    pin inn metal2 0 [expr {-$row(port) - 0.2}] 0.5 [expr {-$row(port) + 0.2}]
-    pin outn metal2 [expr {$W - 0.5}] [expr {$row(port) - 0.2}] $W [expr {$row(port) + 0.2}]
-    pin outp metal2 [expr {$W - 0.5}] [expr {-$row(port) - 0.2}] $W [expr {-$row(port) + 0.2}]
+    foreach name {inp inn outn outp} u1 [list 0 0 [expr {$W - 0.5}] [expr {$W - 0.5}]] s {1 -1 1 -1} {
+        pin_on $name metal2 $u1 [expr {$u1 + 0.5}] [expr {$s * $row(port)}]
+    }
     save
     select top cell
-    lassign [lmap value [box values] {expr {$value / 200.0}}] x1 y1 x2 y2
+    set corner [lmap value [box values] {expr {$value / 200.0}}]
     select clear
-    return [dict create width $W height [expr {2 * $yc}] centre $yc port $row(port) corner [list $x1 $y1 $x2 $y2] \
-        stacks $stacks]
+    return [dict create width $W height [expr {2 * $yc}] corner $corner stacks $::stacks]
 }
+
 # rails netlist
 
 # Sheet resistance (ohm a square) and cut resistance (ohm) from the kit's Magic technology, with
-# each via's cut, spacing and enclosure (um) for counting the cuts of a drawn array.
+# each via's cut, spacing and enclosure (um) for counting the cuts of a drawn array
 array set sheet {metal1 0.125 metal2 0.125 metal3 0.047 metal4 0.047 metal5 0.029}
 array set cut {via1 {4.5 0.15 0.17 0.085} via2 {3.41 0.2 0.2 0.085} via3 {3.41 0.2 0.2 0.09} via4 {0.38 0.8 0.8 0.19}}
 
@@ -649,19 +604,36 @@ proc via_ohms {kind side {other ""}} {
 
 proc bar_ohms {layer length width} { expr {$::sheet($layer) * abs($length) / $width} }
 
-# The drawn rails as resistors: each rail line is its metal1 rail and the metal5 strap over it,
-# joined by the stacks; stages draw from the middle of their rails, columns and the bias block at
-# their stacks, and the straps end in pins at both edges.
-proc write_rails {path lines groups length} {
+# rail stacks up to the metal5 straps, vss at uss and vdd at udd, kept for the netlist
+proc rail_stacks {uss udd {w 1.2} {wss 1.2} {vdd ""}} {
+    global row
+    if {$vdd eq ""} { set vdd [expr {$row(vdd) + 0.5}] }
+    stack $uss 0 1 3 $wss 1.2
+    wire metal3 $wss $uss -$row(stack) $uss $row(stack)
+    foreach s {1 -1} {
+        stack $uss [expr {$s * $row(stack)}] 3 5 1.2 1.2
+        stack $udd [expr {$s * $vdd}] 1 5 $w 1.2
+    }
+    set rss [expr {([via_ohms via1 1.2 $wss] + [via_ohms via2 1.2 $wss] + [bar_ohms metal3 $row(stack) $wss]) / 2.0 \
+        + ([via_ohms via3 1.2] + [via_ohms via4 1.18]) / 2.0}]
+    set rdd [expr {[via_ohms via1 1.2 $w] + [via_ohms via2 1.2 $w] + [via_ohms via3 1.2 $w] + [via_ohms via4 1.18 $w]}]
+    lassign $::frame ox oy
+    lappend ::stacks [list [expr {$ox + $uss}] $oy [expr {$ox + $udd}] $rss $rdd]
+}
+
+# Each line is a metal1 rail and its metal5 strap joined by the stacks, with a pin at both ends.
+# Each group draws from its own middle through the metal1 rail to the nearest stacks.
+proc write_rails {path lines groups found length} {
     set out {}
     set count 0
     set ports {}
     foreach line $lines {
-        lassign $line name net rail strap found
-        set found [lsort -real -index 0 $found]
+        lassign $line name net rail strap keys
+
+        # stacks at one place in parallel
         set xs {}
         set ohms {}
-        foreach item $found {
+        foreach item [lsort -real -index 0 [concat {*}[lmap key $keys {dict get $found $key}]]] {
             lassign $item x r
             if {[llength $xs] && abs($x - [lindex $xs end]) < 1e-6} {
                 lset ohms end [expr {1.0 / (1.0 / [lindex $ohms end] + 1.0 / $r)}]
@@ -670,13 +642,12 @@ proc write_rails {path lines groups length} {
                 lappend ohms $r
             }
         }
-        set previous ""
-        foreach x $xs k [lsearch -all $xs *] stack $ohms {
-            lappend out "R[incr count] ${name}_m1_$k ${name}_m5_$k [format %.4g $stack]"
-            if {$previous ne ""} {
-                lappend out "R[incr count] ${name}_m5_[expr {$k - 1}] ${name}_m5_$k [format %.4g [bar_ohms metal5 [expr {$x - $previous}] $strap]]"
+        foreach x $xs r $ohms k [lsearch -all $xs *] {
+            lappend out "R[incr count] ${name}_m1_$k ${name}_m5_$k [format %.4g $r]"
+            if {$k > 0} {
+                set ohms_strap [bar_ohms metal5 [expr {$x - [lindex $xs $k-1]}] $strap]
+                lappend out "R[incr count] ${name}_m5_[expr {$k - 1}] ${name}_m5_$k [format %.4g $ohms_strap]"
             }
-            set previous $x
         }
         foreach end {left right} x [list 0 $length] k [list 0 [expr {[llength $xs] - 1}]] {
             set pin ${net}_pin_${end}_$name
@@ -686,25 +657,18 @@ proc write_rails {path lines groups length} {
         dict set at $name [list $xs $rail]
     }
 
-    # Each group reaches the nearest stack on either side along each of its rails, through the
-    # metal1 rail from its own middle.
     foreach group $groups {
         lassign $group name net centre names
         lappend ports ${net}_$name
         foreach line $names {
             lassign [dict get $at $line] xs rail
-            foreach x $xs k [lsearch -all $xs *] {
-                if {$x <= $centre + 1e-6 && ($k == [llength $xs] - 1 || [lindex $xs [expr {$k + 1}]] > $centre + 1e-6)} {
-                    set sides [list $k]
-                    if {$k < [llength $xs] - 1 && abs($x - $centre) > 1e-6} { lappend sides [expr {$k + 1}] }
-                }
-            }
-            if {![info exists sides]} { set sides 0 }
+            set k [lsearch -sorted -real -bisect $xs [expr {$centre + 1e-6}]]
+            set sides [expr {max($k, 0)}]
+            if {$k >= 0 && $k < [llength $xs] - 1 && abs([lindex $xs $k] - $centre) > 1e-6} { lappend sides [expr {$k + 1}] }
             foreach k $sides {
                 set ohms [expr {max(0.01, [bar_ohms metal1 [expr {[lindex $xs $k] - $centre}] $rail])}]
                 lappend out "R[incr count] ${net}_$name ${line}_m1_$k [format %.4g $ohms]"
             }
-            unset sides
         }
     }
     set file [open $path w]
@@ -718,11 +682,10 @@ proc write_rails {path lines groups length} {
 
 # the block
 
-# Column, dummy and bias block widths, and the margin for the tap wires and straps outside the rows
+# column, dummy stage, end and margin widths
 array set block {column 7.6 dummy 24.0 end 6.0 margin 3.0}
 
-# The rails, substrate tie and metal4 tracks of a row, drawn from u1 to u2 in the row's frame
-# where no stage cell draws its own.
+# rails, substrate tie and tracks where no stage cell draws them
 proc row_fill {u1 u2} {
     global row
     rect metal1 $u1 -$row(tie) $u2 $row(tie)
@@ -740,115 +703,94 @@ proc row_fill {u1 u2} {
     rect metal4 $u1 -0.2 $u2 0.2
 }
 
-# A junction column at u0: each half's native tap follower on the drain that passes through on
-# metal2, its sink, and a dummy pre-driver gate on the untapped junctions. The column also holds
-# the rails' via stacks up to the metal5 straps. Returns each half's tap point on metal3.
+# junction column at u0, returning its tap point on metal3
 proc column {tag u0 dummy} {
     global row block
     lassign $::frame ox oy s
     set W $block(column)
     frame [expr {$ox + $u0}] $oy $s
     row_fill 0 $W
-    set taps {}
-    foreach half {1 -1} {
+    set vvdd [expr {$row(signal) + 1.5}]
+    set vtap [expr {$row(signal) - 1.3}]
+    foreach half {1 -1} end {o i} {
         frame [expr {$ox + $u0}] $oy [expr {$s * $half}]
-        set name ${tag}[expr {$half > 0 ? "o" : "i"}]
+        set name $tag$end
 
-        # drain through the column, follower gate down onto it
+        # drain through the column, the follower's gate on it
         wire metal2 0.4 0 $row(port) $W $row(port)
         device xmt$name sky130_fd_pr__nfet_03v3_nvt 3.5 $row(signal) 1 w 5 l 0.5 nf [fingers core/xm0p 5] guard 0
-        lassign [gate_loop xmt$name 1.0] low high
+        set low [lindex [gate_loop xmt$name 1.0] 0]
         via via1 1.0 $low
         wire metal2 0.3 1.0 $low 1.0 $row(port)
 
-        # drain to vdd and the rails' stacks, source to the tap
-        stripe_strap xmt$name 0 [expr {$row(signal) + 1.5}] 1.0
-        wire metal2 0.3 1.0 [expr {$row(signal) + 1.5}] 1.0 [expr {$row(vdd) + 0.5}]
-        set vtap [expr {$row(signal) - 1.3}]
+        # follower drain to vdd, source to the tap
+        stripe_strap xmt$name 0 $vvdd 1.0
+        wire metal2 0.3 1.0 $vvdd 1.0 [expr {$row(vdd) + 0.5}]
         stripe_strap xmt$name 1 $vtap 5.6
         stack 5.6 $vtap 2 3
 
-        # sink: gates to ibias below, sources to vss, drains up to the tap on metal3
-        set fingers [expr {[fingers core/xms0p 8]}]
-        device xms$name sky130_fd_pr__nfet_01v8 3.5 $row(bias) 1 w 8 l 0.5 nf $fingers guard 0 topc 0 botc 1
-        set vg [gate_strap xms$name -1 2.4]
-        via via1 2.4 $vg
-        wire metal2 0.3 2.4 $vg 2.4 $row(ibias)
-        stack 2.4 $row(ibias) 2 4
+        # sink: gates to ibias, sources to vss, drains up to the tap on metal3
+        device xms$name sky130_fd_pr__nfet_01v8 3.5 $row(bias) 1 w 8 l 0.5 nf [fingers core/xms0p 8] guard 0 topc 0 botc 1
+        track 2.4 [gate_strap xms$name -1 2.4] ibias
         stripe_strap xms$name 0 3.0 6.2
         wire metal2 0.3 6.2 3.0 6.2 0.6
         stripe_strap xms$name 1 7.5 5.6
         stack 5.6 7.5 2 3
         wire metal3 0.3 5.6 7.5 5.6 $vtap
 
-        # dummy pre-driver gate in its own substrate ring, everything but the gate on vss
+        # dummy pre-driver gate in its own substrate ring, all but the gate on vss
         if {$dummy} {
             set vd 21.0
             device xmd$name sky130_fd_pr__nfet_01v8_lvt 3.5 $vd 1 w 4 l 0.3 nf 2 guard 1
-            lassign [gate_loop xmd$name 5.6] dlow dhigh
-            stack 5.6 $dlow 1 3
-            wire metal3 0.3 5.6 $vtap 5.6 $dlow
+            set low [lindex [gate_loop xmd$name 5.6] 0]
+            stack 5.6 $low 1 3
+            wire metal3 0.3 5.6 $vtap 5.6 $low
             stripe_strap xmd$name 0 $vd 6.8
             stripe_strap xmd$name 1 $vd
-            set ring [lindex [lsort -real -index 1 [shapes xmd$name psubdiffcont]] end]
-            lassign [centre $ring] ur vr
-            via mcon $ur $vr
-            via via1 $ur $vr
+            lassign [ring xmd$name psubdiffcont end] ur vr
+            stack $ur $vr 0 2
             wire metal2 0.3 $ur $vr $ur $vd
             stack 6.8 $vd 2 4
             wire metal4 0.6 6.8 $vd 6.8 $row(stack)
         }
-        lappend taps [list 5.6 $vtap]
     }
     frame [expr {$ox + $u0}] $oy $s
-    lassign [rail_stacks 6.8 1.8 2.8] rss rdd
-    lappend ::stacks [list [expr {$ox + $u0 + 6.8}] $oy [expr {$ox + $u0 + 1.8}] $rss $rdd]
+    rail_stacks 6.8 1.8 2.8
     frame $ox $oy $s
-    return $taps
+    return [list 5.6 $vtap]
 }
 
-# The rails' stacks up to the metal5 straps: vss from the centre rail on metal3 past the bias
-# tracks to the strap at uss, vdd at both edges at udd, wide w. Returns each stack's resistance.
-proc rail_stacks {uss udd {w 1.2} {wss 1.2} {vdd ""}} {
-    global row
-    if {$vdd eq ""} { set vdd [expr {$row(vdd) + 0.5}] }
-    stack $uss 0 1 3 $wss 1.2
-    wire metal3 $wss $uss -$row(stack) $uss $row(stack)
-    foreach s {1 -1} {
-        stack $uss [expr {$s * $row(stack)}] 3 5 1.2 1.2
-        stack $udd [expr {$s * $vdd}] 1 5 $w 1.2
-    }
-    set vss [expr {([via_ohms via1 1.2 $wss] + [via_ohms via2 1.2 $wss] + [bar_ohms metal3 $row(stack) $wss]) / 2.0 \
-        + ([via_ohms via3 1.2] + [via_ohms via4 1.18]) / 2.0}]
-    set vdd [expr {[via_ohms via1 1.2 $w] + [via_ohms via2 1.2 $w] + [via_ohms via3 1.2 $w] + [via_ohms via4 1.18 $w]}]
-    return [list $vss $vdd]
+# a column's two taps out to the row's outer edge on metal3, the inner one beside the outer one
+proc exit_taps {u0 tap outer inner reach} {
+    lassign $tap ut vt
+    set uo [expr {$u0 + $ut}]
+    set ui [expr {$u0 + 4.0}]
+    wire metal3 0.3 $uo $vt $uo $reach
+    wire metal3 0.3 $uo -$vt $ui -$vt $ui $reach
+    pin $outer metal3 [expr {$uo - 0.15}] [expr {$reach - 0.5}] [expr {$uo + 0.15}] $reach
+    pin $inner metal3 [expr {$ui - 0.15}] [expr {$reach - 0.5}] [expr {$ui + 0.15}] $reach
 }
 
-# The last stage's load at u0: a next stage's two input followers, as the stage draws them, and
-# each one's 2Ct MIM to vss.
+# a next stage's two input followers at u0, each with its 2Ct MIM
 proc dummy_stage {tag u0} {
-    global row block
+    global row
     lassign $::frame ox oy s
     foreach half {1 -1} pol {p n} {
         frame [expr {$ox + $u0}] $oy [expr {$s * $half}]
-        lassign [follower $tag$pol 0 5 [fingers core/xmdfp 5] [fingers core/xmdsp 8]] ud vd
-        device xcd$tag$pol sky130_fd_pr__cap_mim_m3_1 17.0 [expr {$row(mim) + 7.0}] 1 w [size core/xcdp w] l [size core/xcdp l]
-        lassign [extent xcd$tag$pol metal4] x1 y1 x2 y2
-        wire metal4 0.6 $ud $vd [expr {$x1 + 1.0}] $vd
-        lassign [extent xcd$tag$pol via3] x1 y1 x2 y2
-        set ub [expr {($x1 + $x2) / 2.0}]
-        wire metal4 0.4 $ub [expr {$y1 + 0.2}] $ub $row(stack)
-        via via4 $ub $row(stack)
+        lassign [follower $tag$pol 0 [fingers core/xmdfp 5] [fingers core/xmdsp 8]] ud vd
+        mim xcd$tag$pol core/xcdp 17.0 [expr {$row(mim) + 7.0}]
+        wire metal4 0.6 $ud $vd [expr {[lindex [extent xcd$tag$pol metal4] 0] + 1.0}] $vd
+        mim_to_vss xcd$tag$pol
     }
     frame $ox $oy $s
 }
-# The bias chain and the varactor gate reference at u0, shared by the line and the replica
+
+# the bias chain and the varactor gate reference at u0, shared by the line and the replica
 proc bias_block {u0} {
     global row
     lassign $::frame ox oy s
     frame [expr {$ox + $u0}] $oy $s
-    lassign [rail_stacks 38.6 38.6] rss rdd
-    lappend ::stacks [list [expr {$ox + $u0 + 38.6}] $oy [expr {$ox + $u0 + 38.6}] $rss $rdd]
+    rail_stacks 38.6 38.6
 
     # nmos diode, pbias and vref sinks on ibias
     foreach name {xmb xmpm xmref} u {2.5 5.0 7.5} {
@@ -856,72 +798,50 @@ proc bias_block {u0} {
         stripes_to $name 0 $row(tie)
     }
     set vg [gate_strap xmb 1 1.0 [lindex [gates xmref 1] end 0]]
-    via via1 1.0 $vg
-    wire metal2 0.3 1.0 $vg 1.0 $row(ibias)
-    stack 1.0 $row(ibias) 2 4
+    track 1.0 $vg ibias
     lassign [lindex [stripes xmb 1] 0] u v1 v2
     rect metal1 [expr {$u - 0.115}] $v1 [expr {$u + 0.115}] $vg
     foreach name {xmpm xmref} net {pbias vref} {
-        set u [lindex [stripes $name 1] 0 0]
-        via via1 $u [expr {$row(bias) - 1.0}]
-        wire metal2 0.3 $u [expr {$row(bias) - 1.0}] $u $row($net)
-        stack $u $row($net) 2 4
-        set at($net) $u
+        track [lindex [stripes $name 1] 0 0] [expr {$row(bias) - 1.0}] $net
     }
 
     # pmos diode on pbias
     device xmpd sky130_fd_pr__pfet_01v8 5.0 $row(pmos) 1 w 5 l 0.5 nf [fingers core/xmpd 5] guard 1 topc 0 botc 1
-    stripes_to xmpd 0 [expr {$row(vdd) + 0.5}]
-    set ring [lindex [lsort -real -index 1 [shapes xmpd nsubdiffcont]] end]
-    lassign [centre $ring] uring vring
-    foreach u [xs [stripes xmpd 0]] { via mcon $u $vring }
+    sources_to_vdd xmpd
     set vp [gate_strap xmpd -1 1.8]
-    foreach u [xs [stripes xmpd 1]] {
-        rect metal1 [expr {$u - 0.115}] $vp [expr {$u + 0.115}] $row(pmos)
-    }
-    via via1 1.8 $vp
-    wire metal2 0.3 1.8 $vp 1.8 $row(pbias)
-    stack 1.8 $row(pbias) 2 4
+    foreach u [xs [stripes xmpd 1]] { rect metal1 [expr {$u - 0.115}] $vp [expr {$u + 0.115}] $row(pmos) }
+    track 1.8 $vp pbias
 
-    # vref's MIM to vss, top plate down to its track, bottom plate to the vss strap
-    device xcref sky130_fd_pr__cap_mim_m3_1 22.0 [expr {$row(mim) + 9.5}] 1 w [size core/xcref w] l [size core/xcref l]
-    lassign [extent xcref metal4] x1 y1 x2 y2
+    # vref's MIM to vss, top plate down to its track
+    mim xcref core/xcref 22.0 [expr {$row(mim) + 9.5}]
+    lassign [extent xcref metal4] x1 y1
     wire metal4 0.6 [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x1 + 1.0}] $row(vref)
-    lassign [extent xcref via3] x1 y1 x2 y2
-    set ub [expr {($x1 + $x2) / 2.0}]
-    wire metal4 0.4 $ub [expr {$y1 + 0.2}] $ub $row(stack)
-    via via4 $ub $row(stack)
+    mim_to_vss xcref
 
     # the reference's load units in series from vdd, in the inner half
     frame [expr {$ox + $u0}] $oy [expr {-$s}]
     set heads {}
-    set count [llength [lsearch -all [dict keys $::spice] core/xrref*]]
+    set count [device_count core/xrref*]
     for {set k 1} {$k <= $count} {incr k} {
-        set u [expr {8.0 + 4.2 * $k}]
-        device xrref$k sky130_fd_pr__res_high_po_2p85 $u 20.0 1 w 2.85 l [size core/xrref$k l] guard 0
+        device xrref$k sky130_fd_pr__res_high_po_2p85 [expr {8.0 + 4.2 * $k}] 20.0 1 w 2.85 l [size core/xrref$k l] guard 0
         lappend heads [lmap r [lsort -real -index 1 [shapes xrref$k xpolycontact]] {centre $r}]
     }
     set first [lindex $heads 0 1]
     wire metal1 1.0 {*}$first [lindex $first 0] [expr {$row(vdd) + 0.5}]
     for {set k 0} {$k < $count - 1} {incr k} {
-        set end [expr {$k % 2}]
-        wire metal1 1.0 {*}[lindex $heads $k $end] {*}[lindex $heads [expr {$k + 1}] $end]
+        wire metal1 1.0 {*}[lindex $heads $k [expr {$k % 2}]] {*}[lindex $heads $k+1 [expr {$k % 2}]]
     }
-    lassign [lindex $heads end [expr {($count - 1) % 2 ? 1 : 0}]] u v
+    lassign [lindex $heads end [expr {($count - 1) % 2}]] u v
     via via1 $u $v 1.0 0.4
     wire metal2 0.4 $u $v $u $row(vref)
     stack $u $row(vref) 2 4
     frame $ox $oy $s
 }
 
-# The block: the line's row above, the replica's row below it as its mirror image, so the rows
-# share a vdd rail and each replica stage sits beside its twin with the same orientation, wiring
-# and neighbours. Alternate stages are turned upside down, so each drain stays in its half from
-# the pair to the next stage's follower.
+# The replica's row is the mirror image of the line's, so each replica stage has its twin's
+# orientation, wiring and neighbours.
 proc draw_block {stage} {
-    global block row rails stacks
-    set rails {}
-    set stacks {}
+    global block row stacks
     set W [dict get $stage width]
     set H [dict get $stage height]
     set C $block(column)
@@ -930,16 +850,19 @@ proc draw_block {stage} {
     set yrep [expr {$H / 2.0 + $block(margin)}]
     set yline [expr {$yrep + $H}]
     set top [expr {$yline + $H / 2.0 + $block(margin)}]
+    set reach [expr {$H / 2.0 + $block(margin)}]
+    set stages {xs1 1 line 1 xs2 2 line -1 xs3 3 line 1 xs4 4 line -1 xrs1 1 rep -1 xrs2 2 rep 1}
+    set y(line) $yline
+    set y(rep) $yrep
     load delay_core -silent
     cellname filepath delay_core $::out
     box values 0 0 0 0
 
-    # stages, placed by the corner of their bounding box
+    # stages, placed by their bounding box's corner
     lassign [dict get $stage corner] cx cy cx2 cy2
-    foreach {name k y turn} [list xs1 1 $yline 1 xs2 2 $yline -1 xs3 3 $yline 1 xs4 4 $yline -1 \
-            xrs1 1 $yrep -1 xrs2 2 $yrep 1] {
+    foreach {name k rows turn} $stages {
         set x [expr {$C + ($k - 1) * $pitch + $cx}]
-        set yb [expr {$turn > 0 ? $y - $H / 2.0 + $cy : $y + $H / 2.0 - $cy2}]
+        set yb [expr {$turn > 0 ? $y($rows) - $H / 2.0 + $cy : $y($rows) + $H / 2.0 - $cy2}]
         box values [internal $x] [internal $yb] [internal $x] [internal $yb]
         getcell ap_stage
         identify $name
@@ -947,29 +870,26 @@ proc draw_block {stage} {
         select clear
     }
 
-    # line: tap columns, the dummy stage and the end, with t0, t2 and t4 out at the top edge
+    # line: columns with t0, t2 and t4 out at the top edge, and its dummy stage
+    set stacks {}
     frame 0 $yline 1
-    foreach j {0 1 2 3 4} dummy {1 0 1 0 1} {
+    foreach j {0 1 2 3 4} {
         set u [expr {$j * $pitch}]
-        set taps [column line$j $u [expr {!$dummy}]]
-        if {$dummy} {
-            set outer [expr {$j % 2 ? "n" : "p"}]
-            set inner [expr {$j % 2 ? "p" : "n"}]
-            exit_taps [expr {$u}] $taps t$j$outer t$j$inner [expr {$H / 2.0 + $block(margin)}]
-        }
+        set tap [column line$j $u [expr {$j % 2}]]
+        if {$j % 2 == 0} { exit_taps $u $tap t${j}p t${j}n $reach }
     }
     set udummy [expr {4 * $pitch + $C}]
     set uend [expr {$udummy + $block(dummy)}]
     row_fill $udummy $length
     dummy_stage line_dummy $udummy
 
-    # replica: columns, its dummy stage and the bias block, routp and routn at the bottom edge
+    # replica: columns with routp and routn out at the bottom edge, its dummy stage and the bias block
     frame 0 $yrep -1
-    foreach j {0 1 2} dummy {0 0 1} {
+    foreach j {0 1 2} {
         set u [expr {$j * $pitch}]
-        set taps [column rep$j $u [expr {!$dummy}]]
-        if {$dummy} { exit_taps $u $taps routp routn [expr {$H / 2.0 + $block(margin)}] }
+        set tap [column rep$j $u [expr {$j < 2}]]
     }
+    exit_taps $u $tap routp routn $reach
     set udummy [expr {2 * $pitch + $C}]
     row_fill $udummy $length
     dummy_stage rep_dummy $udummy
@@ -977,9 +897,9 @@ proc draw_block {stage} {
 
     # inputs at the left edge
     frame 0 0 1
-    foreach name {inp inn rinp rinn} y [list [expr {$yline + $row(port)}] [expr {$yline - $row(port)}] \
+    foreach name {inp inn rinp rinn} v [list [expr {$yline + $row(port)}] [expr {$yline - $row(port)}] \
             [expr {$yrep - $row(port)}] [expr {$yrep + $row(port)}]] {
-        pin $name metal2 0 [expr {$y - 0.2}] 0.5 [expr {$y + 0.2}]
+        pin_on $name metal2 0 0.5 $v
     }
 
     # the rows' shared nets joined at the end, vtune and ibias out at the right edge
@@ -989,85 +909,77 @@ proc draw_block {stage} {
         via via3 $u [expr {$yline - $t}]
         via via3 $u [expr {$yrep + $t}]
     }
-    pin vtune metal4 [expr {$length - 0.5}] [expr {$yline - 0.2}] $length [expr {$yline + 0.2}]
-    pin ibias metal4 [expr {$length - 0.5}] [expr {$yline + $row(ibias) - 0.2}] $length [expr {$yline + $row(ibias) + 0.2}]
+    pin_on vtune metal4 [expr {$length - 0.5}] $length $yline
+    pin_on ibias metal4 [expr {$length - 0.5}] $length [expr {$yline + $row(ibias)}]
 
-    # metal5 straps over both rows' rails, fed from both ends
+    # metal5 straps over both rows' rails, with pins at both ends
     set e $row(edge)
+    set straps {}
     foreach {net y1 y2} [list vdd [expr {$yline + $row(top)}] [expr {$yline + $e + $block(margin)}] \
             vss [expr {$yline - $row(strap)}] [expr {$yline + $row(strap)}] \
             vdd [expr {$yrep + $row(top)}] [expr {$yline - $row(top)}] \
             vss [expr {$yrep - $row(strap)}] [expr {$yrep + $row(strap)}] \
             vdd [expr {$yrep - $e - $block(margin)}] [expr {$yrep - $row(top)}]] {
         rect metal5 0 $y1 $length $y2
-        lappend rails [list $net $y1 $y2]
+        lappend straps [list $net $y1 $y2]
     }
     foreach u [list 0 [expr {$length - 1.6}]] {
-        foreach strap $rails {
+        foreach strap $straps {
             lassign $strap net y1 y2
             pin $net metal5 $u $y1 [expr {$u + 1.6}] $y2
         }
     }
 
-    # the rows' vss rails joined at the end
+    # The rows' vss rails are joined at the end too, because the replica's vss would otherwise
+    # reach the line's only through the substrate.
     set u [expr {$uend + 5.4}]
     wire metal2 0.6 $u $yline $u $yrep
     via via1 $u $yline 0.6 0.6
     via via1 $u $yrep 0.6 0.6
-    # rails netlist: lines by their stacks, groups by where they draw
-    set xs {}
+
+    # rails netlist, the stacks by line and the groups by where they draw
+    set found {}
     foreach item $stacks {
-        lassign $item xss y xdd rss rdd
-        set r [expr {$y > $yrep + 1.0 ? "line" : "rep"}]
-        dict lappend xs ${r}_vdd [list $xdd $rdd]
-        dict lappend xs ${r}_vss [list $xss $rss]
+        lassign $item xss v xdd rss rdd
+        set rows [expr {$v > $yrep + 1.0 ? "line" : "rep"}]
+        dict lappend found ${rows}_vdd [list $xdd $rdd]
+        dict lappend found ${rows}_vss [list $xss $rss]
     }
-    foreach {name k y} [list xs1 1 $yline xs2 2 $yline xs3 3 $yline xs4 4 $yline xrs1 1 $yrep xrs2 2 $yrep] {
-        set r [expr {$y == $yline ? "line" : "rep"}]
+    foreach {name k rows turn} $stages {
+        set x [expr {$C + ($k - 1) * $pitch}]
         foreach item [dict get $stage stacks] {
-            lassign $item uss udd rss rdd
-            set x [expr {$C + ($k - 1) * $pitch}]
-            dict lappend xs ${r}_vdd [list [expr {$x + $udd}] $rdd]
-            dict lappend xs ${r}_vss [list [expr {$x + $uss}] $rss]
+            lassign $item uss - udd rss rdd
+            dict lappend found ${rows}_vdd [list [expr {$x + $udd}] $rdd]
+            dict lappend found ${rows}_vss [list [expr {$x + $uss}] $rss]
         }
     }
-    set lines [list [list top vdd 1.0 [expr {$e + $block(margin) - $row(top)}] [dict get $xs line_vdd]] \
-        [list line vss [expr {2 * $row(tie)}] [expr {2 * $row(strap)}] [dict get $xs line_vss]] \
-        [list mid vdd 2.0 [expr {2 * ($e - $row(top))}] [concat [dict get $xs line_vdd] [dict get $xs rep_vdd]]] \
-        [list rep vss [expr {2 * $row(tie)}] [expr {2 * $row(strap)}] [dict get $xs rep_vss]] \
-        [list bottom vdd 1.0 [expr {$e + $block(margin) - $row(top)}] [dict get $xs rep_vdd]]]
+    set outer [expr {$e + $block(margin) - $row(top)}]
+    set lines [list [list top vdd 1.0 $outer line_vdd] \
+        [list line vss [expr {2 * $row(tie)}] [expr {2 * $row(strap)}] line_vss] \
+        [list mid vdd 2.0 [expr {2 * ($e - $row(top))}] {line_vdd rep_vdd}] \
+        [list rep vss [expr {2 * $row(tie)}] [expr {2 * $row(strap)}] rep_vss] \
+        [list bottom vdd 1.0 $outer rep_vdd]]
+    set centres {}
+    foreach {name k rows turn} $stages { lappend centres ${rows}_s$k [expr {$C + ($k - 1) * $pitch + $W / 2}] $rows }
+    lappend centres line_dummy [expr {4 * $pitch + $C + $block(dummy) / 2}] line \
+        rep_dummy [expr {2 * $pitch + $C + $block(dummy) / 2}] rep bias [expr {2 * $pitch + $C + $block(dummy) + 20.0}] rep
+    foreach {rows count} {line 4 rep 2} {
+        for {set j 0} {$j <= $count} {incr j} { lappend centres ${rows}_c$j [expr {$j * $pitch + $C / 2}] $rows }
+    }
     set groups {}
-    foreach {name centre rows} [list line_s1 [expr {$C + $W / 2}] line line_s2 [expr {$C + $pitch + $W / 2}] line \
-            line_s3 [expr {$C + 2 * $pitch + $W / 2}] line line_s4 [expr {$C + 3 * $pitch + $W / 2}] line \
-            rep_s1 [expr {$C + $W / 2}] rep rep_s2 [expr {$C + $pitch + $W / 2}] rep \
-            line_dummy [expr {4 * $pitch + $C + $block(dummy) / 2}] line \
-            rep_dummy [expr {2 * $pitch + $C + $block(dummy) / 2}] rep \
-            bias [expr {2 * $pitch + $C + $block(dummy) + 20.0}] rep \
-            line_c0 [expr {$C / 2}] line line_c1 [expr {$pitch + $C / 2}] line line_c2 [expr {2 * $pitch + $C / 2}] line \
-            line_c3 [expr {3 * $pitch + $C / 2}] line line_c4 [expr {4 * $pitch + $C / 2}] line \
-            rep_c0 [expr {$C / 2}] rep rep_c1 [expr {$pitch + $C / 2}] rep rep_c2 [expr {2 * $pitch + $C / 2}] rep] {
+    foreach {name centre rows} $centres {
         set outer [expr {$rows eq "line" ? "top" : "bottom"}]
         lappend groups [list $name vdd $centre [list $outer mid]] [list $name vss $centre [list $rows]]
     }
-    write_rails [file join $::out delay_core_rails.spice] $lines $groups $length
+    write_rails [file join $::out delay_core_rails.spice] $lines $groups $found $length
 
     box values 0 0 [internal $length] [internal $top]
     puts [format "delay_core: %.2f x %.2f um, %.0f um2" $length $top [expr {$length * $top}]]
 }
 
-# both taps of a column out to the row's outer edge on metal3, the inner one beside the outer one
-proc exit_taps {u0 taps outer inner reach} {
-    lassign [lindex $taps 0] uo vo
-    lassign [lindex $taps 1] ui vi
-    wire metal3 0.3 [expr {$u0 + $uo}] $vo [expr {$u0 + $uo}] $reach
-    wire metal3 0.3 [expr {$u0 + $ui}] -$vi [expr {$u0 + 4.0}] -$vi [expr {$u0 + 4.0}] $reach
-    pin $outer metal3 [expr {$u0 + $uo - 0.15}] [expr {$reach - 0.5}] [expr {$u0 + $uo + 0.15}] $reach
-    pin $inner metal3 [expr {$u0 + 3.85}] [expr {$reach - 0.5}] [expr {$u0 + 4.15}] $reach
-}
-
 # run
 
-# Every cell is drawn afresh: a .mag left from an earlier run would be loaded and drawn over.
+# Every cell is drawn afresh, because a .mag left from an earlier run would be loaded and drawn over.
 file mkdir $out
 foreach old [glob -nocomplain -directory $out *.mag *.gds] { file delete $old }
 if {[catch {
@@ -1075,7 +987,7 @@ if {[catch {
     read_spice [file join $root analog delay_core.spice] core/
     set stage [draw_stage]
     puts "delay_core: ap_stage [dict get $stage width] x [dict get $stage height] um"
-    if {[info procs draw_block] ne ""} { draw_block $stage }
+    draw_block $stage
 
     # One GDS holds the block with its stage cell, because a second GDS written in the same run
     # lost most of the resistors' implant layer (rpm).
