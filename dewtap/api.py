@@ -254,6 +254,9 @@ def write_parameters(path, stamped, taps, far_pads, rj, dj, duty_mismatch, rj_ba
     arrays["jitter_s"] = np.array([rj, dj, duty_mismatch], dtype=float)
     arrays["rj_band_hz"] = np.array(rj_band_hz, dtype=float)
     for name, loop in (("dll", dll), ("dcc", dcc)):
+        if getattr(loop, "bank_shifts", None) is not None:
+            raise ValueError(f"the {name} loop carries a shift for each bank code, which the parameter file "
+                             "does not hold")
         arrays[f"{name}_codes"] = loop.codes
         arrays[f"{name}_volts"] = np.vstack(loop.volts)
         arrays[f"{name}_timing"] = np.array([loop.settle_ns, loop.bank_step])

@@ -56,10 +56,12 @@ class Loop:
     codes are applied codes (code + half / 2) and volts the comparator input at each of them
     without the comparator's own offset, one array per chop phase, taken at the offset bank's
     reset code. bank_step is how far the balance moves, in codes, for each step of the bank code
-    (the duty loop's bank; the delay loop has none).
+    (the duty loop's bank; the delay loop has none). bank_shifts, when given, holds that move for
+    every bank code from 0 to BANK_HIGH on its own, zero at the reset code, and replaces bank_step
+    in v.
     """
 
-    def __init__(self, codes, volts, settle_ns, bank_step=1.0):
+    def __init__(self, codes, volts, settle_ns, bank_step=1.0, bank_shifts=None):
         self.codes = _finite_array(codes, "codes")
         if self.codes.size < 2:
             raise ValueError("a loop needs at least two codes")
@@ -77,21 +79,35 @@ class Loop:
         if self.settle_ns <= 0:
             raise ValueError("settle_ns must be positive")
         self.bank_step = _finite_number(bank_step, "bank_step")
+        self.bank_shifts = None
+        if bank_shifts is not None:
+            shifts = _finite_array(bank_shifts, "bank_shifts")
+            if shifts.size != BANK_HIGH + 1:
+                raise ValueError(f"bank_shifts needs one shift for each bank code 0 to {BANK_HIGH}, got {shifts.size}")
+            if shifts[BANK_RESET] != 0:
+                raise ValueError(f"bank_shifts must be zero at the reset code, got {shifts[BANK_RESET]}")
+            if np.any(np.diff(shifts) < 0):
+                raise ValueError("bank_shifts must not fall with the bank code")
+            self.bank_shifts = shifts
 
     @classmethod
-    def chopped(cls, codes, signal, path_v, settle_ns, bank_step=1.0):
+    def chopped(cls, codes, signal, path_v, settle_ns, bank_step=1.0, bank_shifts=None):
         """Loop from its chopped signal s(code) and the path offset that the chop does not swap."""
         signal = _finite_array(signal, "signal")
         path_v = _finite_number(path_v, "path_v")
-        return cls(codes, (signal + path_v, -signal + path_v), settle_ns, bank_step)
+        return cls(codes, (signal + path_v, -signal + path_v), settle_ns, bank_step, bank_shifts)
 
     def v(self, code, phase, bank=BANK_RESET):
-        """v(code, phase) = (-1)^phase s(code - (bank - reset) bank_step) + v_path."""
+        """v(code, phase) = (-1)^phase s(code - (bank - reset) bank_step) + v_path, or the bank's own shift."""
         if phase not in (0, 1):
             raise ValueError(f"chop phase must be 0 or 1, got {phase!r}")
         if isinstance(bank, bool) or int(bank) != bank or not 0 <= bank <= BANK_HIGH:
             raise ValueError(f"bank must be an integer from 0 to {BANK_HIGH}, got {bank!r}")
-        shifted = _finite_number(code, "code") - (bank - BANK_RESET) * self.bank_step
+        if self.bank_shifts is None:
+            shift = (bank - BANK_RESET) * self.bank_step
+        else:
+            shift = self.bank_shifts[int(bank)]
+        shifted = _finite_number(code, "code") - shift
         return interpolate(shifted, self.codes, self.volts[phase])
 
     def balance(self, phase, offset_v=0.0):

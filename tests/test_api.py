@@ -452,3 +452,10 @@ def test_delay_core_of_neither_view_fails(tmp_path):
     missing.write_text(".subckt other a b\nr1 a b 1k\n.ends\n")
     with pytest.raises(api.ParameterError, match="no delay_core"):
         api.delay_core_view(missing)
+
+
+def test_a_loop_with_its_own_bank_shifts_is_not_written(tmp_path):
+    shifts = [-24.4, -18.3, -12.2, -5.9, 0.0, 6.8, 13.4, 20.0] + [27.2] * 8
+    with pytest.raises(ValueError, match="bank code"):
+        SYNTHETIC.write(tmp_path / "banked.npz", bank_shifts=shifts)
+    assert not (tmp_path / "banked.npz").exists()

@@ -124,6 +124,23 @@ def test_a_higher_bank_code_moves_the_balance_up():
     assert loop.v(20.0, 1, bank=6) == pytest.approx(-GAIN * 2.2)
 
 
+def test_each_bank_code_can_carry_its_own_shift():
+    shifts = [-24.4, -18.3, -12.2, -5.9, 0.0, 6.8, 13.4, 20.0] + [27.2] * 8
+    loop = Loop.chopped(CODES, GAIN * (20.0 - CODES), 0.0, 20.0, bank_step=6.3, bank_shifts=shifts)
+    assert loop.v(14.1, 0, bank=3) == pytest.approx(0.0)
+    assert loop.v(26.8, 1, bank=5) == pytest.approx(0.0)
+    assert loop.v(20.0, 0, bank=12) == pytest.approx(GAIN * 27.2)
+    # the average step no longer sets the balance
+    assert loop.v(20.0 - 6.3, 0, bank=3) == pytest.approx(GAIN * 0.4)
+
+
+@pytest.mark.parametrize("shifts", [[0.0] * 15, [1.0] * 16, [-1.0, -0.5, 0.2, 0.1] + [0.0] * 12,
+                                    [-4.0, -3.0, -2.0, -1.0, 0.0, float("nan")] + [1.0] * 10])
+def test_bad_bank_shifts_raise(shifts):
+    with pytest.raises(ValueError, match="bank_shifts"):
+        Loop.chopped(CODES, GAIN * (20.0 - CODES), 0.0, 20.0, bank_shifts=shifts)
+
+
 def test_bank_outside_four_bits_raises():
     loop = linear_loop(16.0)
     loop.v(16.0, 0, bank=0)

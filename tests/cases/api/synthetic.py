@@ -49,7 +49,7 @@ def ramp(edge, sign):
     return model.Wave(0.0, STEP, sign * UNIT_VOLTS * np.clip(t / UI, 0, 1))
 
 
-def write(path, shape=exponential, corner="tt_025C_1v80", rj=0.0, dj=0.0, held=HELD):
+def write(path, shape=exponential, corner="tt_025C_1v80", rj=0.0, dj=0.0, held=HELD, bank_shifts=None):
     """One file: three taps of the shape, a 100 ohm source and open far-end pads.
 
     The source and the 100 ohm termination make a Norton source of 50 ohm, and the receiver's
@@ -58,7 +58,8 @@ def write(path, shape=exponential, corner="tt_025C_1v80", rj=0.0, dj=0.0, held=H
     taps = [model.Tap(name, shape(FIRST_EDGE + k * UI, -1 if name != "main" else 1),
                       resistive(100.0), 100.0) for k, name in enumerate(api.TAPS)]
     dll = loops.Loop.chopped(LOOP_CODES, 2e-3 * (DLL_BALANCE - LOOP_CODES), 0.0, 30.0)
-    dcc = loops.Loop.chopped(LOOP_CODES[:64], 2e-3 * (DCC_BALANCE - LOOP_CODES[:64]), 0.0, 20.0)
+    dcc = loops.Loop.chopped(LOOP_CODES[:64], 2e-3 * (DCC_BALANCE - LOOP_CODES[:64]), 0.0, 20.0,
+                             bank_shifts=bank_shifts)
     comparator = loops.Comparator(COMPARATOR_V, 0.5e-3)
     stamped = api.stamp(corner, "schematic", "synthetic test set")
     return api.write_parameters(path, stamped, taps, resistive(1e12), rj, dj, 2 * dj,
