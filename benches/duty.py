@@ -464,6 +464,9 @@ def main():
     balances = [duty.balance(phase) for phase in (0, 1)]
     print(f"duty: decisions judged (clock level, phase, q): {judged}, phase balances "
           f"{[None if b is None else round(b, 2) for b in balances]} at bank {duty_loop.BANK_RESET}")
+    if duty.bank_shifts is not None:
+        print(f"duty: plant's balance shift at bank codes 0 to 8 {[round(float(s), 3) for s in duty.bank_shifts[:9]]} "
+              f"codes, {duty.bank_step:.3f} on average")
     print(f"duty: sense time scale {duty_result['sense_scale']:.3f} of drawn, settling {duty.settle_ns:.1f} ns "
           f"against the logic's wait of {duty_result['wait_ns']:.0f} ns")
     print(f"duty: RTL held dcc_code {trained.dcc_code} half {trained.dcc_half} bank {bank}, trim {trained.trim}, "

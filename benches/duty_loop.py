@@ -650,10 +650,56 @@ def along_high(drive, high, low_drive, top_drive, low_high, top_high, highs):
     return carried
 
 
+def bank_offset(sweep, bank):
+    """High time that a bank code adds against the reset code.
+
+    The full sweep's bank runs give each bank code its own offset, interpolated along the units on
+    the rising ramp for a code it did not run. The model's plant sweep has one bank step only.
+    """
+    highs = sweep.get("bank_highs")
+    if not highs or len(highs) < 2:
+        return -(bank - BANK_RESET) * sweep["bank_shift"]
+    if BANK_RESET not in highs:
+        raise BenchError(f"the bank sweep {sorted(highs)} does not hold the reset code {BANK_RESET}")
+    banks = sorted(highs)
+    units = np.array([bank_units(b) for b in banks], dtype=float)
+    offsets = np.array([highs[b] - highs[BANK_RESET] for b in banks])
+    return interpolate(float(bank_units(bank)), units, offsets)
+
+
 def high_at(sweep, code, bank=BANK_RESET):
-    """Corrected high time at any applied code and bank, along the sweep and its bank shift."""
+    """Corrected high time at any applied code and bank, along the sweep and its bank offsets."""
     return (interpolate(code, np.array(sweep["codes"], dtype=float), np.array(sweep["high"]))
-            - (bank - BANK_RESET) * sweep["bank_shift"])
+            + bank_offset(sweep, bank))
+
+
+def bank_shifts(sweep, balance):
+    """Code shift of the balance at every bank code, from the high time at the reset code's balance.
+
+    A bank code moves the high time by its own offset, and the balance moves to the code whose
+    high time at the reset code is that much further along the sweep. The fine step shrinks
+    toward code 31, so one average shift in codes puts a balance that lies high in the range
+    about half a code off after one bank step.
+    """
+    codes = np.array(sweep["codes"], dtype=float)
+    highs = np.array(sweep["high"])
+    if np.any(np.diff(highs) <= 0):
+        raise BenchError("the sweep's high time does not rise with the code")
+    target = interpolate(balance, codes, highs)
+    return tuple(interpolate(target - bank_offset(sweep, bank), highs, codes) - balance
+                 for bank in range(2 ** BANK_BITS))
+
+
+def banked(loop, sweep):
+    """The loop with each bank code's own shift, where the sweep ran more than one bank code."""
+    highs = sweep.get("bank_highs")
+    if not highs or len(highs) < 2:
+        return loop
+    shifts = np.array(bank_shifts(sweep, chopped_balance(loop)))
+    # the reset code's shift is zero up to rounding
+    shifts[BANK_RESET] = 0.0
+    return Loop(codes=loop.codes, volts=loop.volts, settle_ns=loop.settle_ns, bank_step=loop.bank_step,
+                bank_shifts=shifts)
 
 
 # sense start
@@ -995,7 +1041,7 @@ def loop_from_runs(work_dir, runs, strobe, sweep, codes=CODES, settle_ns=None):
     if settle_ns is None:
         settle_ns = settling_ns(scale, wait)
     curve_codes, curves = shaped_curves(volts, codes, sweep)
-    loop = Loop(codes=curve_codes, volts=curves, settle_ns=settle_ns, bank_step=sweep["bank_step"])
+    loop = banked(Loop(codes=curve_codes, volts=curves, settle_ns=settle_ns, bank_step=sweep["bank_step"]), sweep)
     path_v = sum(volts.values()) / len(volts)
     return loop, {"codes": codes, "volts": volts, "decisions": decisions, "path_v": path_v, "drift": drift,
                   "sweep": sweep, "settle_ns": settle_ns, "sense_scale": scale, "wait_ns": wait}
@@ -1203,7 +1249,7 @@ def plant(work_dir, sweep, codes=CODES, settle_ns=None):
     if settle_ns is None:
         settle_ns = settling_ns(scale, wait)
     curve_codes, curves = shaped_curves(volts, codes, sweep)
-    loop = Loop(codes=curve_codes, volts=curves, settle_ns=settle_ns, bank_step=sweep["bank_step"])
+    loop = banked(Loop(codes=curve_codes, volts=curves, settle_ns=settle_ns, bank_step=sweep["bank_step"]), sweep)
     result = {"codes": codes, "volts": volts, "decisions": decisions, "path_v": sum(volts.values()) / len(volts),
               "points": points, "maps": maps, "sweep": sweep, "settle_ns": settle_ns, "sense_scale": scale,
               "wait_ns": wait}
@@ -1251,7 +1297,8 @@ def clock_loop(result, loop, high):
     """The duty loop of a bench clock of another high time, from the same characterisation and the sweep."""
     extra = passed_on(result["sweep"], high)
     curve_codes, curves = shaped_curves(result["volts"], result["codes"], result["sweep"], extra)
-    return Loop(codes=curve_codes, volts=curves, settle_ns=loop.settle_ns, bank_step=loop.bank_step)
+    return banked(Loop(codes=curve_codes, volts=curves, settle_ns=loop.settle_ns, bank_step=loop.bank_step),
+                  result["sweep"])
 
 
 def chopped_balance(loop):

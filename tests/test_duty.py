@@ -280,6 +280,51 @@ def test_high_at_follows_the_bank():
     assert duty_loop.high_at(sweep, 15.5, bank=5) == pytest.approx(443e-12 - 3.7e-12)
 
 
+def banked_sweep():
+    """Fine steps of 4 ps below code 16 and 3 ps above, and a bank whose steps differ."""
+    return {"codes": (0, 16, 31), "high": [400e-12, 464e-12, 509e-12], "bank_shift": 22e-12,
+            "bank_highs": {0: 544e-12, 3: 488e-12, 4: 464e-12, 5: 444e-12, 8: 374e-12}}
+
+
+def test_high_at_takes_each_bank_code_its_own_offset():
+    sweep = banked_sweep()
+    assert duty_loop.high_at(sweep, 16, bank=3) == pytest.approx(488e-12)
+    assert duty_loop.high_at(sweep, 20, bank=5) == pytest.approx(476e-12 - 20e-12)
+    # bank 1 holds 7 units, between bank 0 (1) and bank 3 (19)
+    assert duty_loop.high_at(sweep, 16, bank=1) == pytest.approx(464e-12 + 80e-12 - 56e-12 / 3)
+    assert duty_loop.high_at(sweep, 16, bank=12) == duty_loop.high_at(sweep, 16, bank=8)
+
+
+def test_the_model_sweep_keeps_its_one_bank_step():
+    sweep = banked_sweep()
+    del sweep["bank_highs"]
+    assert duty_loop.high_at(sweep, 16, bank=3) == pytest.approx(486e-12)
+
+
+def test_a_bank_sweep_without_its_reset_code_fails():
+    sweep = banked_sweep()
+    del sweep["bank_highs"][4]
+    with pytest.raises(duty_loop.BenchError):
+        duty_loop.high_at(sweep, 16, bank=3)
+
+
+def test_the_balance_moves_by_each_bank_codes_own_offset_along_the_sweep():
+    sweep = banked_sweep()
+    shifts = duty_loop.bank_shifts(sweep, 28.0)
+    # balance at 500 ps: bank 3 adds 24 ps, so 476 ps at code 20, and bank 5 takes 20 ps, so
+    # 520 ps past code 31 at 3 ps a code
+    assert shifts[3] == pytest.approx(-8.0)
+    assert shifts[5] == pytest.approx(31 + 11 / 3 - 28.0)
+    assert shifts[4] == pytest.approx(0.0, abs=1e-12)
+    codes = np.array(sweep["codes"], dtype=float)
+    signal = 1e9 * (500e-12 - np.array(sweep["high"]))
+    loop = duty_loop.banked(Loop.chopped(codes, signal, 0.0, 20.0, bank_step=6.0), sweep)
+    assert loop.v(20.0, 0, bank=3) == pytest.approx(0.0, abs=1e-9)
+    assert loop.v(20.0, 1, bank=3) == pytest.approx(0.0, abs=1e-9)
+    assert loop.v(28.0 + shifts[5], 0, bank=5) == pytest.approx(0.0, abs=1e-9)
+    assert loop.v(28.0, 0, bank=3) < 0 < loop.v(28.0, 0, bank=5)
+
+
 def test_shaped_curves_follow_the_high_time():
     sweep = sweep_of()
     volts = {(0, 0): 60e-3, (0, 1): -58e-3, (31, 0): -20e-3, (31, 1): 22e-3}
