@@ -61,7 +61,7 @@ of 2f7efb7 held 26 + 1/2 at bank 3 and read 0 errors, but that tree's rising-ram
 otherwise, so it is not a before column. The ff run (`build/sim/duty_banks_ff`) had not finished
 when this note was written.
 
-The plant's balance now sits 0.30 code above the loop deck's at bank 3, as it did at bank 4
+At tt the plant's balance now sits 0.30 code above the loop deck's at bank 3, as it did at bank 4
 before the bank grew (0.23 to 0.32 code at the three corners, duty loop plant note). Each run now
 had a second duty bench beside it on a machine at a load of about 6 on 8 cores, which is the
 likely cause of the higher CPU, because the decks did not change.
@@ -69,4 +69,4 @@ likely cause of the higher CPU, because the decks did not change.
 In the run before, the comparator decided against the +0.80 mV and -0.80 mV readings in both
 chop phases, 1.9 ns after the strobe. A fixed comparator offset cannot do that in both phases,
 and the cause was not looked into, so we take a held-code point within about 1 mV of the balance
-as a weak reading of its sign.
+as a weak reading of its sign. The ss point below read +1.039 mV, which is that close.
