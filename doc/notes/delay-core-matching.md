@@ -91,7 +91,8 @@ times 60 kohm, microvolts. The short run agrees: on the schematic the bias chain
 16.1 ps rms to 0.01 ps and the tails' from 2.2 to 0.24 ps.
 
 The DAC is as it was. vref sits about 60 mV above the stages' drains, which puts the lock near the
-DAC's mid code and vtune at lock near where the drawn block held it (1.298 V at tt against 1.265 V),
+DAC's mid code and vtune at lock near where the first drawn block held it (1.277 V at tt on the
+extraction of e429ebc, against 1.265 V),
 so the duty corrector, whose ramp follows vtune, sees about the same tuning.
 
 ## The varactor's area
@@ -165,6 +166,58 @@ load that drew high also lowered its drain and so its varactor's bias, which par
 Against the 5 ps budget the terms are the varactors (2.6 ps), the loads (1.3 ps), the followers
 (0.6 ps) and the negative capacitance (0.4 ps), 3.0 ps in root sum square, with three samples
 behind each figure.
+
+On the drawn block of e429ebc (eight 5 um fingers behind 1 pF MIMs, extracted, `signoff sim
+signoff/delay_core.toml core --samples 3`), same method and samples at tt:
+
+| Class | Samples 1, 2, 3 (ps) | rms |
+|---|---|---|
+| every class | +5.77, +11.28, +1.71 | 7.38 |
+| bias chain | 0.00, -0.02, -0.02 | 0.01 |
+| tails | -0.04, -0.08, -0.04 | 0.06 |
+| loads | -0.74, -0.02, -0.19 | 0.44 |
+| varactors | +6.71, +11.93, +1.75 | 7.97 |
+| series MIMs | +0.01, +0.01, 0.00 | 0.01 |
+| followers | -0.31, +0.27, +0.49 | 0.37 |
+| negative capacitance | +0.15, -0.13, -0.20 | 0.16 |
+| pair and degeneration | +0.31, -0.69, +0.02 | 0.44 |
+| fixed MIM | -0.08, +0.05, -0.13 | 0.09 |
+| bias resistors | -0.02, 0.00, -0.01 | 0.01 |
+| rest | +0.01, -0.13, +0.04 | 0.08 |
+
+With the common-mode term gone, the varactors' own draw is the whole difference, 8 ps rms in these
+three samples against E1's estimate of 6 to 7 ps at one sigma, and the budget's 5 ps is missed by
+that term alone. Every other class stays under 0.5 ps. The core bench reads 7.70, 13.22 and
+3.65 ps at tt (nominal 1.93 ps), 3.38, 11.01 and 0.22 ps at ss (nominal 2.61 ps) and 9.52, 13.23
+and 5.33 ps at ff (nominal 1.42 ps). The varactor term needs its own cure, which the extracted
+line's tuning range does not leave room for in this stage (see the varactor's area above): a
+stage with a lower Rd and a larger Ct, so that four times the area fits, or a coarse range in
+switched MIM.
+
+## In the line bench
+
+The line bench measures the replica and the line in one ngspice run at the code that the RTL holds
+after training, so its difference also carries the lane's own loads on the replica (3 to 5 ps
+nominal). Before, the first drawn block in CI of 492e44b; after, the drawn block of e429ebc
+(`signoff sim signoff/lane.toml line --corner tt_025C_1v80,ss_100C_1v71,ff_n40C_1v89 --samples 3`,
+extracted delay core, schematics elsewhere). The limit on `delay_two_stage` is 470 to 530 ps.
+
+| Corner, sample | Before: difference (ps) | Before: delay (ps) | After: difference (ps) | After: delay (ps) | After: held code |
+|---|---|---|---|---|---|
+| tt, 1 | -4.17 | 501.50 | 6.72 | 495.00 | 27 |
+| tt, 2 | 46.50 | 466.14 | 8.17 | 510.17 | 35 + 1/2 |
+| tt, 3 | 22.90 | 519.01 | 9.81 | 483.26 | 30 |
+| ss, 1 | 0.73 | 502.83 | 12.75 | 497.69 | 17, no ready (time-out and rail) |
+| ss, 2 | 19.59 | 491.21 | 5.21 | 504.83 | 27 + 1/2 |
+| ss, 3 | 13.50 | 509.91 | 15.67 | 491.42 | 22 |
+| ff, 1 | -6.17 | 494.30 | 2.67 | 500.85 | 22 + 1/2 |
+| ff, 2 | 54.00 | 464.03 | 9.72 | 517.38 | 34 + 1/2 |
+| ff, 3 | 22.75 | 526.14 | 5.34 | 481.79 | 25 |
+
+Every sample now holds the delay, and the difference spans 2.7 to 15.7 ps against -6.2 to 54.0 ps
+before. In sample 1 at ss one chop phase finds no balance (see the note on a chop phase with no
+balance at ss), although the delay at the code held is in range. The samples' difference still
+leans one way, as the varactors' share does in the core bench.
 
 ## Headroom
 

@@ -1,0 +1,24 @@
+# Delay loop plant: transients that fail under KLU on the one-chain core
+
+On the drawn block of e429ebc the line bench's delay loop plant failed under KLU in every one of
+the twelve runs at tt, ss and ff (nominal and three samples each), and the bench ran it again on
+the default solver, as it does for any plant that fails. On the schematic of the topology commit
+it failed in two of the four runs at tt. Each failure costs the KLU attempt (about 200 CPU s) and a
+default-solver run that is slower than KLU, so the nine sample runs took 580 to 1090 CPU s, against
+330 to 710 s for the schematic samples of the schematic commit.
+
+## Cause
+
+The KLU run stops in a pin transient with "Timestep too small ... trouble with node xcore.x8.p2",
+after a run of "out of range for cosh" messages from another varactor. x8 is a varactor finger of
+the line's first stage, and p2 is the kit model's node between its gate charge and its series
+resistance. Since the one-chain topology, each varactor's gate sits on its own node (polyp,
+polyn), held only by a 1 pF MIM to the drain and a 60 kohm resistor to vref, where before it was
+the drain itself. We have not shown which step of the transient starts the run-away, nor why the
+default solver gets through it.
+
+## Fix
+
+Not made. The first thing to try is a `.nodeset` of every polyp and polyn at vref in the loop
+decks, as the decks already set the tuning node and the varactor wells from the held code. The
+CPU budget's pending row counts the line bench, so this also costs CI time until it is fixed.
