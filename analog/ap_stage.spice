@@ -12,7 +12,9 @@ xmsn drvn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 * back by one Vgs. Its gain is taken up by the pair's degeneration.
 * Both are twice the width that the current needs, for the source's headroom at -40 C and 1.71 V,
 * where the lift leaves it under 0.1 V. At half the width the four stages' gain at 50 MHz fell to
-* -18.9 dB at sf_n40C_1v71, and it is still -11.9 dB at this width (extracted line).
+* -18.9 dB at sf_n40C_1v71, and it is still -9.3 dB at this width (extracted line). The wider
+* follower lifts less, so at ss_100C_1v71 the pair sources sit at 0.41 V (0.46 V before), against
+* the tails' 0.23 V saturation voltage.
 xmgp vss drvp gatep gatep sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 mult=2
 xmgn vss drvn gaten gaten sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 mult=2
 xmcp gatep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4

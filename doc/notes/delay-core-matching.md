@@ -222,7 +222,8 @@ leans one way, as the varactors' share does in the core bench.
 ## Headroom
 
 The tails, sinks, pair and loads keep their sizes and currents, and their gates sit at the same
-diode voltage as before, so the headroom is unchanged. At ss_100C_1v71, with the lock's tuning, the
-second stage's pair sources sit at 0.463 V and the first stage's at 0.620 V, against a tail
-saturation voltage of 0.227 V (schematic operating point). vref reads 1.324 V there, with vcm at
-1.248 V.
+diode voltage as before. The level-restoring followers are twice as wide as in the first block,
+so they lift the pair's gates less. At ss_100C_1v71, with the lock's tuning, the second stage's
+pair sources sit at 0.409 V (0.463 V in the first block) and the first stage's at 0.568 V, against
+a tail saturation voltage of 0.227 V, and the followers' pmos sources keep 0.53 V across them
+against 0.20 V (schematic operating point). vref reads 1.324 V there, with vcm at 1.248 V.
