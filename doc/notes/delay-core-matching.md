@@ -197,8 +197,8 @@ switched MIM.
 ## In the line bench
 
 The line bench measures the replica and the line in one ngspice run at the code that the RTL holds
-after training, so its difference also carries the lane's own loads on the replica (3 to 5 ps
-nominal). Before, the first drawn block in CI of 492e44b; after, the drawn block of e429ebc
+after training, so its difference also carries the lane's own loads on the replica (5.42 ps at tt
+and 6.83 ps at ss nominal on the block of e429ebc). Before, the first drawn block in CI of 492e44b; after, the drawn block of e429ebc
 (`signoff sim signoff/lane.toml line --corner tt_025C_1v80,ss_100C_1v71,ff_n40C_1v89 --samples 3`,
 extracted delay core, schematics elsewhere). The limit on `delay_two_stage` is 470 to 530 ps.
 

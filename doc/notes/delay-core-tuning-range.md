@@ -18,7 +18,9 @@ flatness at that code):
 | ss_100C_1v71 | 17 (time-out, rail), 1.446 dB | 27 + 1/2, 1.077 dB | 22, 1.000 dB |
 | ff_n40C_1v89 | 22 + 1/2, 0.927 dB | 34 + 1/2, 0.417 dB | 25, 0.720 dB |
 
-The core bench on the same block reads the nominal flatness as 0.708, 0.993 and 0.596 dB at tt, ss
+Nominal, the same runs hold code 30 at tt (495.82 ps, 0.875 dB) and 21 + 1/2 at ss (499.10 ps,
+1.128 dB), each with `held_code_errors` 0. The nominal run at ff had not finished when this was
+written. The core bench on the same block reads the nominal flatness as 0.708, 0.993 and 0.596 dB at tt, ss
 and ff, with the replica's quadrature 129, 119 and 95 mV below vcm. At ss the samples reach down
 to code 17, where the loop's product is flat (see the note on a chop phase with no balance at ss).
 
