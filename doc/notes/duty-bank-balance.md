@@ -58,7 +58,7 @@ Duty bench, `signoff sim signoff/lane.toml duty --corner X --samples 0 -j 1 --ou
 
 Phase 1 reads the same inputs with the opposite sign at every point. At ss the run on the tree
 of 2f7efb7 held 26 + 1/2 at bank 3 and read 0 errors, but that tree's rising-ramp wells started
-otherwise, so it is not a before column. The ff run (`build/sim/duty_banks_ff`) had not finished
+otherwise, so it is not a before column. The ff run (`build/sim/duty_banks_ff`) trained to 27 + 1/2 at bank 4, where the shift does not act, and had not finished
 when this note was written.
 
 At tt the plant's balance now sits 0.30 code above the loop deck's at bank 3, as it did at bank 4
