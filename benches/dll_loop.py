@@ -168,10 +168,8 @@ def circuit_lines(header, netlist, top, title, code_sources, half_source, chop_s
     lines += [f".include {path}" for path in top]
     lines += [
         "",
-        # KLU runs these decks about 15 % faster than the default Sparse solver, and the
-        # comparator input it gives agrees within 10 uV.
-        KLU_CARD,
-        "",
+        # Default solver: on the one-chain core every plant and loop deck stopped under KLU at a
+        # varactor's gate node, and the failed attempt cost 200 to 570 CPU s a run.
         "* supply and reference current",
         "vdd vdd 0 {vdd}",
         "iref vdd iref 100u",
@@ -756,7 +754,7 @@ def run_plant(header, netlist, work_dir, trim=0, top=None, name="plant", keep=Fa
     work_dir = pathlib.Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
     text = plant_deck(header, netlist, top or default_top(), trim=trim)
-    attempts = [text, text.replace(KLU_CARD + "\n", "")]
+    attempts = [text, text.replace(KLU_CARD + "\n", "")] if KLU_CARD in text else [text]
     cpu = 0.0
     for attempt in attempts:
         for path in work_dir.glob("plant*.txt"):

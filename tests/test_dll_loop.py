@@ -311,7 +311,7 @@ def fake_ngspice(fail_on_klu, fail_always=False):
 
 def test_a_deck_that_fails_on_klu_runs_again_on_the_default_solver(tmp_path, monkeypatch):
     runs = dll_loop.held_runs(SHARED)
-    text = dll_loop.held_deck("header", "cells", ["top"], runs, 60e-9, lead=30e-9)
+    text = dll_loop.KLU_CARD + "\n" + dll_loop.held_deck("header", "cells", ["top"], runs, 60e-9, lead=30e-9)
     stems = {index: f"held{index}" for index in range(len(runs))}
     run, calls = fake_ngspice(fail_on_klu=True)
     monkeypatch.setattr(dll_loop.subprocess, "run", run)
@@ -328,7 +328,7 @@ def test_a_deck_that_fails_on_klu_runs_again_on_the_default_solver(tmp_path, mon
 
 
 def test_a_deck_that_fails_on_both_solvers_fails(tmp_path, monkeypatch):
-    text = dll_loop.deck("header", "cells", ["top"], dll_loop.CODES, dll_loop.CODES[0])
+    text = dll_loop.KLU_CARD + "\n" + dll_loop.deck("header", "cells", ["top"], dll_loop.CODES, dll_loop.CODES[0])
     run, calls = fake_ngspice(fail_on_klu=True, fail_always=True)
     monkeypatch.setattr(dll_loop.subprocess, "run", run)
     with pytest.raises(dll_loop.BenchError):
@@ -622,14 +622,14 @@ def test_plant_and_transistor_curve_of_a_stand_in_loop(stand_in, tmp_path):
     assert result["path_v"] == pytest.approx(stand_in.PATH_V, abs=1e-6)
     assert result["expected_code"] == pytest.approx(19 / 0.7)
     assert plant.settle_ns == pytest.approx(result["code_tau"] * 1e9)
-    assert dll_loop.KLU_CARD in (tmp_path / "plant" / "plant.sp").read_text()
+    assert dll_loop.KLU_CARD not in (tmp_path / "plant" / "plant.sp").read_text()
 
 
-def test_a_plant_that_fails_on_klu_runs_again_on_the_default_solver(stand_in, tmp_path, monkeypatch):
+def test_the_plant_runs_once_on_the_default_solver(stand_in, tmp_path, monkeypatch):
     monkeypatch.setenv("STAND_IN_FAIL_KLU", "1")
     _, result = dll_loop.characterise("header", "cells", tmp_path, top=["top"])
     assert dll_loop.KLU_CARD not in (tmp_path / "plant.sp").read_text()
-    assert "aborted" in (tmp_path / "plant_klu.log").read_text()
+    assert not (tmp_path / "plant_klu.log").exists()
     assert result["codes"] == (20, 34)
 
 

@@ -19,6 +19,10 @@ default solver gets through it.
 
 ## Fix
 
-Not made. The first thing to try is a `.nodeset` of every polyp and polyn at vref in the loop
-decks, as the decks already set the tuning node and the varactor wells from the held code. The
-CPU budget's pending row counts the line bench, so this also costs CI time until it is fixed.
+The delay loop's decks (the plant with its held-code points, the four-code loop deck and the held
+deck) now carry no KLU card and run once on the default solver. In the CI rehearsal of a5acb74 every
+one of the fourteen plant runs of the line and lane benches had failed under KLU and been run again
+on the default solver, so the figures are those of the same decks and only the failed attempt is
+saved. The fallback stays for any deck that asks for KLU. A `.nodeset` of every polyp and polyn at
+vref in the loop decks, which might let KLU through, is not tried; the held-code points on the
+default solver still cost about 1700 CPU s at tt.
