@@ -551,8 +551,8 @@ Review of the drawn delay core
 
 The drawn delay core was reviewed as a whole (D1 to D13), and the fixes in the plan were then read
 by a reviewer who had no part in them (E1 to E5). The last column names the test or run that
-covers each finding and whether it has run. Findings whose fix belongs to the stage's redraw and
-the corrector's bank have not been worked yet, and their rows stand in the pending list.
+covers each finding and whether it has run. Where a fix falls short, its row stands in the
+pending list with its best figure and the attempts made.
 
 .. list-table::
    :header-rows: 1
@@ -576,16 +576,24 @@ the corrector's bank have not been worked yet, and their rows stand in the pendi
        samples fall below 470 ps, because each stage's drain common mode sets its varactor's
        bias and the line and replica had their own bias chains.
      - blocks ``delay_two_stage`` with mismatch
-     - One bias chain for all six stages, and devices sized for the drain common mode's
-       tracking. Not built yet.
-     - The line and core benches' samples. Pending row ``delay_two_stage``.
+     - One bias chain for all six stages, one bias input, and each varactor's gate coupled to
+       its drain through a second series MIM and biased from one reference that the block makes
+       for all six stages, so no stage's own drain common mode reaches its varactor. Built (delay
+       core matching note). The bias chain's share of the difference fell from 19.5 to 0.01 ps
+       rms on the extraction.
+     - The line bench's samples (replica-to-line 2.67 to 15.67 ps, two-stage delay 481.8 to
+       517.4 ps in nine samples, run of e429ebc) and the core bench's samples, both in CI of
+       a5acb74.
    * - D3
      - Each drawn drain net carries 37 fF against the 7 fF sized for, because the stage's
        mirrored halves run each drain the cell's length.
      - blocks ``gain_flatness`` at ss
-     - The stage drawn with the signal flowing one way on both halves, 15 fF a drain. Not drawn
-       yet.
-     - ``delay_core.wiring_fF`` and the line bench. Pending row ``gain_flatness``.
+     - The stage drawn with the signal flowing one way on both halves. Drawn. Each drain
+       carries 25.7 fF of wiring in the block (21.0 fF in the stage bench's chain) against the
+       15 fF aimed at, besides 44.6 fF that Magic reads between the drain MIM's own plates. The
+       flatness at ss went from 1.489 to 1.128 dB.
+     - The stage bench's ``drain_wiring_shunt_ff`` (a stretch row, missed) and the line bench's
+       ``gain_flatness``, in CI of a5acb74.
    * - D4
      - The offset bank reaches 3 fine steps toward a shorter high time and 4 toward a longer one,
        where a 55 % clock needs about 5 and two mismatch samples 8 to 10.
@@ -604,8 +612,9 @@ the corrector's bank have not been worked yet, and their rows stand in the pendi
      - At ss the extracted line locks at code 19, where the loop's product moves 0.2 mV a code,
        and the held-code check reads 1.
      - blocks ``delay_held_code`` at ss
-     - Shorter drains bring the lock back between codes 12 and 52. Not drawn yet.
-     - The line bench's held-code check. Pending row ``delay_held_code``.
+     - The redrawn stage and its new tuning MIMs put the lock at codes 30 (tt) and 21.5 (ss) on
+       the extraction, and from 17 to 35.5 in the nine samples.
+     - The line bench's held-code check at the nominal corners, in CI of a5acb74.
    * - D7
      - The duty bench's pad deck loaded the mux outputs with 30 fF where the lane has 10 fF.
      - skews ``ui_mismatch``
@@ -620,8 +629,10 @@ the corrector's bank have not been worked yet, and their rows stand in the pendi
    * - D9
      - The layout script holds two sets of drawing primitives and two placement schemes.
      - the script is no longer short
-     - One set of primitives and one placement scheme in the redrawn stage. Not drawn yet.
-     - The layout script.
+     - One set of primitives, one placement scheme and one .mag reader, with the stage
+       procedure returning its interface. The script is 1004 lines against 1294, still long,
+       because its wiring reaches points read back from the kit's generators.
+     - The layout script, and the delay core configuration's LVS and fault in CI of a5acb74.
    * - D10
      - The held-code points ran as separate transients or two to a transient without the choice
        resting on their cost.
@@ -640,28 +651,44 @@ the corrector's bank have not been worked yet, and their rows stand in the pendi
      - At three corners inside the specification's range but outside CI's three, the drawn
        line's delay loop finds no balance.
      - blocks the PVT sweep
-     - A tuning range that holds a lock at every point of the sweep. Not built yet.
-     - The line bench at the skewed corners, not run yet.
+     - A tuning range that holds a lock at every point of the sweep. Not met: over the twenty
+       MOS corners at the supply and temperature ends the core bench puts the lock from code
+       -12.1 to 63.0, outside 12 to 52 at nine and outside the DAC at three, because the kit
+       moves the varactor's transition by 112 mV with the nmos corner and neither the gate
+       reference nor the DAC's common mode follows it (tuning range note).
+     - The core bench at the twenty corner ends, run once on the extraction of e429ebc; the
+       line-bench runs at those corners were not made. Pending row ``tuning_range``.
    * - D13
      - At a fast, hot corner outside CI's three the four-stage flatness reads 2.21 dB.
      - risks ``gain_flatness`` across the range
      - Flatness set with margin over every MOS corner at the supply and temperature ends. Not
-       built yet.
-     - The line bench at the corner ends, not run yet.
+       met: the same core-bench runs read 2.19 to 2.43 dB at the hot fast corners and up to
+       4.48 dB at the cold ones, where the level-restoring followers' current sources leave
+       saturation; followers twice as wide moved one cold corner's gain at 50 MHz from -18.9 to
+       -9.3 dB.
+     - The core bench at the twenty corner ends, as for D12. Pending row ``tuning_range``.
    * - E1
      - The kit draws the varactor's own capacitance mismatch, which alone gives 6 to 7 ps at one
        sigma over the four stages compared.
      - blocks ``delay_two_stage`` with mismatch
-     - The matching line budgeted term by term, with the varactor term cut by more fingers or a
-       coarse switched MIM range. Not built yet.
-     - Core bench samples with each device class's draw flipped, not run yet.
+     - The matching budgeted term by term from the core bench with each device class's draw
+       switched on its own (delay core matching note). The varactor term is left at 8.0 ps rms
+       against the 5 ps budget. Twice the area (10 um fingers) behind smaller series MIMs found
+       no lock at ss on the extraction, and 6 to 7.5 um put the ss lock between codes -7.6 and
+       19.5, so the area is unchanged; four times the area needs a stage with a lower Rd and a
+       larger Ct, or a coarse switched MIM range, neither built.
+     - The core bench's samples at tt with each class's draw alone, run on the schematic and the
+       extraction of e429ebc.
    * - E2
      - Each row's supply is a 1 um metal1 rail fed from one pin, so the line's drains sit 18 to
        44 mV below their replica twins.
      - blocks ``delay_two_stage`` in silicon, unseen by CI
-     - Rails strapped on upper metal at every stage junction and fed from both ends. Not drawn
-       yet.
-     - The core bench's rail-drop figures, not built yet.
+     - Both rows' rails strapped on metal5 at every stage and column, fed from both ends, with
+       the two rows' vss joined. Drawn. The core bench reads each stage's drop from the block's
+       supply currents and the drawn rails: 11.9 to 14.9 mV a stage at tt, and a line-to-replica
+       difference of 0.34 to 0.36 mV nominal and 0.28 to 0.47 mV in the samples.
+     - The row ``rail_drop_difference`` (at most 1 mV) in the delay core configuration, in CI of
+       a5acb74.
    * - E3
      - Without shared runs CI costs about 300 CPU minutes, the listed savings reach about 50, and
        a wake bench of its own would characterise the loops a fifth time.
