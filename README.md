@@ -27,98 +27,93 @@ Python model gives the statistical eye.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of revision 492e44b with an empty
-HOME (its `signoff run signoff/lane.toml`), at the three corners of the specification:
-tt_025C_1v80, ss_100C_1v71 (1.71 V, 100 C, resistors and capacitors high) and ff_n40C_1v89 (1.89 V,
--40 C, low). The delay core (the line and its replica) is the drawn block, simulated from its Magic
-extraction (capacitance only, parallel fingers merged). Every other block is a schematic with
-estimated wire loads, and the lane's wire loads between the blocks stay. Loop rows are measured at
-the codes that the RTL held after training in Icarus on plants that each bench characterised on
-transistors at its corner, and each bench runs every deck that its figures rest on. The lane bench
-sends 197 bits of the RTL's PRBS7 through the whole transistor lane (loop blocks included), the
-channel and the far-end pads in ngspice from a 45 % bench clock, and compares 127 of them with its
-own PRBS7, so it proves no low error rate. ngspice's devices are noiseless in transient, so the
-lane's eye is the noiseless eye of that pattern. The model's eye is an estimate at a BER of 1e-12
-with the RJ (integrated from 1.2 MHz to 30 GHz) and DJ it states as a dual-Dirac pair and no
-voltage noise.
+The figures below come from one `.ci/run` on a clean clone of revision a5acb74 with an empty HOME
+(its `signoff run signoff/lane.toml`), at the three corners of the specification: tt_025C_1v80,
+ss_100C_1v71 (1.71 V, 100 C, resistors and capacitors high) and ff_n40C_1v89 (1.89 V, -40 C, low).
+That run had not finished every bench when this table was written; a cell from another run names
+it, and a cell marked "not read" had no figure yet. The delay core (the line and its replica) is
+the redrawn block, simulated from its Magic extraction (capacitance only, parallel fingers merged).
+Every other block is a schematic with estimated wire loads, and the lane's wire loads between the
+blocks stay. Loop rows are measured at the codes that the RTL held after training in Icarus on
+plants that each bench characterised on transistors at its corner, and each bench runs every deck
+that its figures rest on. The lane bench sends 197 bits of the RTL's PRBS7 through the whole
+transistor lane (loop blocks included), the channel and the far-end pads in ngspice from a 45 %
+bench clock, and compares 127 of them with its own PRBS7, so it proves no low error rate.
+ngspice's devices are noiseless in transient, so the lane's eye is the noiseless eye of that
+pattern. The model's eye is an estimate at a BER of 1e-12 with the RJ (integrated from 1.2 MHz to
+30 GHz) and DJ it states as a dual-Dirac pair and no voltage noise.
 
 | Row | Limit | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 | Status | Bench |
 |---|---|---|---|---|---|---|
 | bit_errors (of bits_counted) | 0 | 0 | 0 | 0 | met | lane |
 | bits_counted | at least 127 | 127 | 127 | 127 | met | lane |
-| eye_height (mV) | at least 60 at ss | 147.3 | 158.8 | 132.9 | met at ss, extracted line | lane |
-| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.8594 | 0.8438 | 0.9062 | met at ss, extracted line | lane |
-| power (mW) | at most 200 at tt | 126.4 | 117.8 | 133.2 | met | lane |
-| model_eye_error (%), height | at most 20 | 2.402 | 1.345 | 3.331 | met | lane |
-| model_eye_width_error (%) | printed | 0 | 1.852 | 3.448 | printed | lane |
-| near-end even/odd (ps), lane / model, P2 | printed | -0.127 / 1.575 | -6.615 / 4.076 | 1.919 / 3.050 | printed | lane |
-| near-end pulse-width distortion (ps), lane / model | printed | 2.641 / 2.023 | 9.563 / 2.913 | 0.972 / 1.268 | printed | lane |
-| delay_two_stage, nominal (ps) | 470 to 530 | 496.80 | 499.81 | 498.16 | met | line |
-| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 501.50, 466.14, 519.01 | 502.83, 491.21, 509.91 | 494.30, 464.03, 526.14 | missed in sample 2 at tt and ff, pending | line |
-| replica_line_mismatch (ps), nominal; 3 samples | printed (15 ps at 3 sigma budgeted) | 3.77; -4.17, 46.50, 22.90 | 5.19; 0.73, 19.59, 13.50 | 2.91; -6.17, 54.00, 22.75 | printed | line |
-| pulse_peak_spacing (ps) | printed (stretch) | 389.62 | 352.03 | 643.10 | printed | line |
-| gain_flatness (dB), extracted | at most 1.5 | 1.490 | 1.489 | 1.258 | met | line |
+| eye_height (mV) | at least 60 at ss | 148.9 | 167.3 | 132.3 | met at ss, extracted line | lane |
+| eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.8594 | 0.8125 | 0.875 | met at ss, extracted line | lane |
+| power (mW) | at most 200 at tt | 125.6 | 116.8 | 132.3 | met | lane |
+| model_eye_error (%), height | at most 20 | 2.194 | 1.969 | 4.046 | met | lane |
+| model_eye_width_error (%) | printed | 1.818 | 1.923 | 0 | printed | lane |
+| near-end even/odd (ps), lane / model, P2 | printed | 1.922 / 7.1 | -15.95 / 1.089 | -0.485 / 0.679 | printed | lane |
+| near-end pulse-width distortion (ps), lane / model | printed | -9.717 / 1.956 | -2.842 / 3.731 | -18.29 / 1.485 | printed | lane |
+| delay_two_stage, nominal (ps) | 470 to 530 | 495.82 | 499.10 | 500.52 | met | line |
+| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 495.00, 510.17, 483.26 | 497.69, 504.83, 491.42 | 500.85, 517.38, 481.79 | met | line |
+| replica_line_mismatch (ps), nominal; 3 samples | printed (15 ps at 3 sigma budgeted) | 5.42; 6.72, 8.17, 9.81 | 6.83; 12.75, 5.21, 15.67 | 4.15; 2.67, 9.72, 5.34 | printed | line |
+| pulse_peak_spacing (ps) | printed (stretch) | 677.55 | 344.88 | 652.01 | printed | line |
+| gain_flatness (dB), extracted | at most 1.5 | 0.875 | 1.128 | 0.643 | met | line |
 | delay_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | line |
 | delay_held_code (phases), nominal | 0 | 0 | 0 | 0 | met | line |
-| held delay code | | 33.5 | 20.0 | 29.5 | | line |
-| plant_delay_balance (codes), plant against the four-code transistor deck | at most 1 (project) | 0.092 | 0.832 | 0.378 | met | plant |
-| plant_duty_balance, model / duty bench plant (codes) | at most 1 (project) | 0.153 / 0.240 | 0.145 / 0.230 | 0.251 / 0.317 | met | plant |
-| ui_mismatch (ps), P0 | at most 12 | 1.35 | 5.05 | 0.39 | met | duty |
-| ui_mismatch_p2 (ps), P2 | printed | 0.67 | 2.86 | 0.23 | printed | duty |
-| pulse_width_distortion (ps), P0 | printed | 0.38 | 0.49 | 0.86 | printed | duty |
-| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | 3.46 (code 30.5, bank 3, flagged at the rail), then none in two samples that timed out at code 31 and bank 0 |  |  | missed, pending | duty |
-| ui_mismatch_55 (ps), 55 % clock | at most 12 at tt | none, the training timed out at code 0 and bank 7 |  |  | missed, pending | duty |
-| ui_mismatch_uncorrected (ps) | printed (stretch) | 55.87 | 45.95 | 79.37 | printed | duty |
-| dcc_step (ps) | at most 4 (stretch) | 3.759 | 3.391 | 3.402 | met | duty |
-| dcc_range (ps) | at least 120 (stretch) | 110.99 | 102.01 | 99.90 | missed | duty |
-| duty_loop_polarity, duty_held_code | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | duty |
-| held duty code, bank, bank step (codes), duty settling (ns, logic waits 104) | printed | 26.5, 4, 0.998, 23.49 | 27.5, 4, 0.944, 31.87 | 24.5, 4, 1.023, 17.04 | printed | duty |
-| deemphasis_max (dB) | at least 8 | 8.49 | 8.60 | 8.46 | met | driver |
-| deemphasis_off (dB) | at most 0.1 | -0.0041 | 0.0080 | 0.0124 | met | driver |
-| pad_capacitance (fF) | at least 200 | 252 | 290 | 214 | met | driver |
-| cold_training (us) | at most 20 | 13.24 | 13.24 | 13.24 | met | model |
-| cold_training_stretch (us) | at most 8 (stretch) | 13.24 | 13.24 | 13.24 | missed | model |
-| idle_return (us) | printed (stretch) | 9.356 | 9.356 | 9.356 | printed | model |
-| wake (us), supply good to ready | at most 25 (project) | 13.35 | 13.35 | 13.35 | met | model |
-| bias_settle (ns), from supply good | printed | -5.263 | -4.615 | -5.866 | printed | model |
-| model_eye_height (mV), BER 1e-12 | printed (stretch) | 127.1 | 137.9 | 114.2 | printed | model |
-| model_rj (ps rms), 1.2 MHz to 30 GHz: whole path, corrector, CML clock buffer, mux | printed (stretch) | 1.584, 1.568, 0.222, 0.041 | 1.666, 1.629, 0.345, 0.059 | 1.351, 1.343, 0.149, 0.031 | printed | model |
-| model_dj (ps pp) | printed (stretch) | 0.289 | 1.862 | 1.841 | printed | model |
-| held delay and duty codes | | 33.5, 26.5 | 20.0, 27.5 | 29.5, 24.5 | | model |
+| held delay code | | 30 | 21.5 | 26.5 | | lane |
+| ui_mismatch (ps), P0 | at most 12 | 0.02 | 2.35 | not read | met at tt and ss | duty |
+| ui_mismatch_p2 (ps), P2 | printed | 0.02 | 1.51 | not read | printed | duty |
+| pulse_width_distortion (ps), P0 | printed | -0.64 | -0.78 | not read | printed | duty |
+| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | not read; 4.19, 3.56 and 2.51 in the duty run of f038fbd (banks 3, 2, 4) | | | | duty |
+| ui_mismatch_55 (ps), 55 % clock | at most 12 at tt | 12.96 (code 9 + 1/2, bank 6, ready) | | | missed, pending | duty |
+| ui_mismatch_uncorrected (ps) | printed (stretch) | 47.65 | 35.67 | not read | printed | duty |
+| dcc_step (ps) | at most 4 (stretch) | 3.470 | 3.371 | not read | met | duty |
+| dcc_range (ps) | at least 120 (stretch) | 104.60 | 97.73 | not read | missed | duty |
+| duty_loop_polarity, duty_held_code | 0, 0 | 0, 0 | 0, 0 | not read | met at tt and ss | duty |
+| held duty code, bank, bank step (fine steps, least to most), reach either side (fine steps) | printed | 23.5, 3, 5.81 to 6.92, 24.3 / 26.1 | 25.5, 3, 5.43 to 6.00, 23.4 / 23.2 | not read | printed | duty |
+| fine range centre, span (ps) | printed | 1.19, 104.60 | 6.78, 97.73 | not read | printed | duty |
+| cold training in the lane bench's model part (us) | at most 20 (cold_training, model bench) | 14.56 | 14.4 | 13.24 | met | lane |
 | channel_loss (dB) | 14 to 14.5 | 14.20 |  |  | met | channel |
 | channel_pulse_fit (%), over 524 ns | at most 5 | 0.0276 |  |  | met | channel |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknowns | 0 failures of 30 cases, 0 unknowns |  |  | met | logic |
-| route_violations | 0 | 0 |  |  | met | flow |
-| setup_slack, hold_slack (ns), worst of the slow and fast corners | at least 0 | 0.238 (slow), 0.135 (fast) |  |  | met | flow |
-| derate (%), period_250, period_125 (ns) | at least 5; at most 4, 8 | 5; 4.0, 8.0 |  |  | met | flow |
+
+The rows of the model, plant, driver, logic and flow benches and the wake row were not read from
+this run. In the runs of the corrector's branch on the first one-chain tree (model bench, tree of
+f038fbd) `cold_training` read 14.4, 14.4 and 13.24 us at tt, ss and ff; the logic bench ran 33 cases
+with no failure (the planted slip fails 29); the flow read 0 routing violations, 0.199 ns of setup
+and 0.117 ns of hold slack; and the plant bench on the merged tree before the last merges read
+0.149, 0.202 and 0.317 codes at tt (delay loop, duty model, duty bench).
 
 The delay core's own configuration, `signoff run signoff/delay_core.toml` in the same CI run,
 holds the extracted block alone:
 
 | Row or check | Limit | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| flatness_extracted (dB), at the replica's quadrature | at most 1.5 | 1.326 | 1.426 | 1.175 | met |
-| drain_cap_margin (fF), drawn stage | at least 0 | 66.17 | 75.71 | 72.06 | met |
-| drain_conductance (uS), drawn stage | at least 0 | 682.1 | 557.5 | 874.6 | met |
+| flatness_extracted (dB), at the replica's quadrature | at most 1.5 | 0.708 | 0.993 | 0.596 | met |
+| rail_drop_difference (mV), twin line and replica stages | at most 1 (project) | 0.353 | 0.355 | 0.342 | met |
+| drain_cap_margin (fF), drawn stage | at least 0 | 65.13 | 72.70 | 76.88 | met |
+| drain_conductance (uS), drawn stage | at least 0 | 714.0 | 569.6 | 926.6 | met |
+| drain_wiring (fF a drain, shunt), drawn stage | at most 15 (project, stretch) | 21.03 | 21.03 | 21.03 | missed |
 | LVS, both cells |  | match |  |  | met |
 | DRC, KLayout deck |  | 0 errors |  |  | met |
-| DRC, Magic full rules |  | licon.16 on every varactor finger only |  |  | open, tool |
+| DRC, Magic full rules |  | licon.16 on every varactor finger only (16 in the stage, 96 in the block) |  |  | open, tool |
 | layout fault (replica without its dummy stage) | caught by LVS | caught |  |  | met |
 
-Drawn against schematic, for the delay core. The schematic column is the CI run of e7286ff,
-with the line and the replica as separate schematics carrying estimated wire loads and the loop
-read at four codes; the drawn column is this CI run, on the extraction, trained on the delay loop's
-plant.
+Drawn against schematic, for the delay core. The schematic column is the CI run of e7286ff (the
+first schematics, with estimated wire loads), the first drawing's column the CI rehearsal of
+492e44b, and the redrawn column this CI run, all three on the line bench at the RTL's held code
+except the eye (lane bench).
 
-| Figure | Schematic, tt / ss / ff | Extracted, tt / ss / ff |
-|---|---|---|
-| two-stage delay at the locked code (ps) | 495.16 / 496.40 / 498.64 | 496.80 / 499.81 / 498.16 |
-| held delay code | 42.5 / 38.5 / 41.5 | 33.5 / 20.0 / 29.5 |
-| pulse-peak spacing (ps) | 374.3 / 342.31 / 411.86 | 389.62 / 352.03 / 643.10 |
-| four-stage flatness (dB) | 0.529 / 0.657 / 1.034 | 1.490 / 1.489 / 1.258 |
-| far-end eye at ss (mV, UI) | 159.2, 0.8906 | 158.8, 0.8438 |
-| wiring capacitance of the block (fF) | 520, estimated | 3110.1 (delay_core.wiring_fF) |
-| area (um2) | not drawn | 46,662 (303.0 x 154.0 um) |
+| Figure | Schematic, tt / ss / ff | First drawing, tt / ss / ff | Redrawn, tt / ss / ff |
+|---|---|---|---|
+| two-stage delay at the locked code (ps) | 495.16 / 496.40 / 498.64 | 496.80 / 499.81 / 498.16 | 495.82 / 499.10 / 500.52 |
+| held delay code | 42.5 / 38.5 / 41.5 | 33.5 / 20.0 / 29.5 | 30 / 21.5 / 26.5 |
+| replica-to-line difference in three samples, worst (ps) | not comparable | 46.50 / 19.59 / 54.00 | 9.81 / 15.67 / 9.72 |
+| pulse-peak spacing (ps) | 374.3 / 342.31 / 411.86 | 389.62 / 352.03 / 643.10 | 677.55 / 344.88 / 652.01 |
+| four-stage flatness (dB) | 0.529 / 0.657 / 1.034 | 1.490 / 1.489 / 1.258 | 0.875 / 1.128 / 0.643 |
+| far-end eye at ss (mV, UI) | 159.2, 0.8906 | 158.8, 0.8438 | 167.3, 0.8125 |
+| wiring capacitance of the block (fF) | 520, estimated | 3110.1 | 5299.6, of which 44.6 fF a drain between the drain MIM's own plates |
+| area (um2) | not drawn | 46,662 | 55,207 (434.2 x 126.8 um) |
 
 Both loops are trained on plants built from their equations with short runs. The delay loop's
 plant takes the replica's phase against code from AC runs of the loop deck at eight codes and pins
@@ -127,8 +122,7 @@ ngspice process. The duty loop's plant takes the corrected clock from the correc
 carries it through the sense and select maps of a static deck. The plant bench compares each plant
 with its transistor loop deck at every nominal corner, and the line and duty benches take the
 decision on transistors one code either side of each chop phase's held average, so a plant that
-drifts from the loop fails in both places. At ss the plant holds code 20.0 where the four-code
-curve held 19.0, and both the flatness (1.489 dB) and the held-code check are met there now.
+drifts from the loop fails in both places.
 
 The flow bench times each of the stock flow's slow and fast corners in a session of its own on
 the routed, extracted logic (2402 cells on a 248.5 um square die). The flow's own report, which
@@ -146,23 +140,22 @@ gives nearly all of it; the lane bench leaves the noise decks out and prints no 
 bench's held-code check runs at the nominal corners, where its row judges it, and `make
 held-samples` runs it in the mismatch samples.
 
-In the mismatch samples the block's own replica-to-line mismatch reaches 54 ps, far past the 15 ps
-budgeted at 3 sigma, which puts sample 2 below 470 ps at tt and ff. The duty corrector's range
-follows the locked tuning, so the 55 % clock and two of the three duty samples do not train. These
-rows are pending with their figures.
+One bias chain now feeds all six stages, and each varactor's gate is biased from one reference
+that the block makes for all of them, so the replica-to-line difference in the samples fell from
+up to 54 ps to at most 15.67 ps and every sample holds `delay_two_stage`. The varactor's own
+capacitance mismatch is what is left (about 8 ps rms over the four stages compared, delay core
+matching note). The tuning range does not yet hold a lock at every point of the specification's
+PVT range (tuning range note and pending row `tuning_range`). The four-bit offset bank trains the
+55 % clock and the duty samples to ready, and the 55 % clock's residual stands in the pending list.
 
-CPU: that CI run took 5083 s of wall time on 8 cores (the lane configuration's benches 4167 s and
-its faults 663 s), and the benches that print their CPU add up to about 471 CPU minutes: the lane
-114.5 (its transient 66.8), the line 103.8, the duty bench 99.8, the plant bench 61.2, the model
-bench 46.9, the flow 23.8, the faults' model and logic runs 17.5, the logic bench 1.2 and the
-channel 0.2. Every bench runs every deck that its
-figures rest on, so the loop plants run in the model, lane, line and duty benches at every corner
-and sample. The model part of the lane bench (the loop plants, the comparator, the taps and the
-clock path before the lane's transient) takes 914 to 977 CPU s a corner, of which the clock-path
-transient is about 490 s and the delay loop's plant about 270 s, against the 4 minutes aimed at.
-The CI run of fb095c3 read 212 CPU minutes on another machine with the shared runs, and its lane
-transient 730 to 826 s against 1273 to 1459 s here, so machines and load move every figure by up
-to two to one. The targets stand in the pending row `ci_cpu_budget`.
+CPU: the CI run of a5acb74 had not finished when this was written. The benches that had ended read,
+in CPU seconds a run: the lane 2545 to 3079 (its transient 1287 to 1659 and its model part 1254 to
+1433), the line 1703 to 2365 nominal and 736 to 1161 in the samples, the duty bench 1612 to 1909.
+Against the CI run of 492e44b (lane 2193 to 2440, line 843 to 964, duty 1156 to 1241) most of the
+rise is the delay loop's plant and its held-code points, which failed under KLU in every run on the
+redrawn block and ran again on the default solver (note on the plant under KLU). The decks now run
+on the default solver from the start, which drops the failed attempt (200 to 570 CPU s a run) and
+leaves the figures as they were. The targets stand in the pending row `ci_cpu_budget`.
 
 The far-end eye at tt_025C_1v80 and the training trace from the lane bench's model part at
 tt_025C_1v80, both from the CI run of e7286ff (schematic line; the RTL in Icarus on the loop curves
