@@ -68,14 +68,19 @@ The 44.6 fF is the drain-side MIM's top-plate metal4 over its own bottom plate, 
 
 ## Drawn against schematic
 
-The figures of the redrawn block come from the final CI run and are not yet measured. The core bench of the same sign-off run, with the block alone at the replica's quadrature, reads a four-stage flatness of 0.708, 0.993 and 0.596 dB and a two-stage delay of 506.6, 508.3 and 505.1 ps on the extraction at tt, ss and ff.
+The schematic column is the CI run of e7286ff (the first schematics with estimated wire loads),
+the first drawing's the CI rehearsal of 492e44b, and the redrawn block's the CI rehearsal of
+a5acb74, all on the line bench at the RTL's held code except the eye (lane bench) and the rail
+drops (core bench). The core bench of a5acb74, with the block alone at the replica's quadrature,
+reads a four-stage flatness of 0.708, 0.993 and 0.596 dB and a two-stage delay of 506.62, 508.31
+and 505.09 ps at tt, ss and ff.
 
-| Figure | Schematic, tt / ss / ff | Extracted, tt / ss / ff |
-|---|---|---|
-| two-stage delay at the locked code (ps) | not yet measured | not yet measured |
-| held delay code | not yet measured | not yet measured |
-| pulse-peak spacing (ps) | not yet measured | not yet measured |
-| four-stage flatness (dB), limit 1.5 | not yet measured | not yet measured |
-| far-end eye at ss (mV, UI) | not yet measured | not yet measured |
-| rail drop difference of twin stages (mV), limit 1 | | not yet measured |
-| area (um2) | | 55,207 |
+| Figure | Schematic, tt / ss / ff | First drawing, tt / ss / ff | Redrawn, tt / ss / ff |
+|---|---|---|---|
+| two-stage delay at the locked code (ps) | 495.16 / 496.40 / 498.64 | 496.80 / 499.81 / 498.16 | 495.82 / 499.10 / 500.52 |
+| held delay code | 42.5 / 38.5 / 41.5 | 33.5 / 20.0 / 29.5 | 30 / 21.5 / 26.5 |
+| pulse-peak spacing (ps) | 374.3 / 342.31 / 411.86 | 389.62 / 352.03 / 643.10 | 677.55 / 344.88 / 652.01 |
+| four-stage flatness (dB), limit 1.5 | 0.529 / 0.657 / 1.034 | 1.490 / 1.489 / 1.258 | 0.875 / 1.128 / 0.643 |
+| far-end eye at ss (mV, UI) | 159.2, 0.8906 | 158.8, 0.8438 | 167.3, 0.8125 |
+| rail drop difference of twin stages (mV), limit 1 | | not printed | 0.353 / 0.355 / 0.342 |
+| area (um2) | | 46,662 | 55,207 |
