@@ -62,25 +62,26 @@ pattern. The model's eye is an estimate at a BER of 1e-12 with the RJ (integrate
 | delay_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | line |
 | delay_held_code (phases), nominal | 0 | 0 | 0 | 0 | met | line |
 | held delay code | | 30 | 21.5 | 26.5 | | lane |
-| ui_mismatch (ps), P0 | at most 12 | 0.02 | 2.35 | not read | met at tt and ss | duty |
-| ui_mismatch_p2 (ps), P2 | printed | 0.02 | 1.51 | not read | printed | duty |
-| pulse_width_distortion (ps), P0 | printed | -0.64 | -0.78 | not read | printed | duty |
+| ui_mismatch (ps), P0 | at most 12 | 0.02 | 2.35 | 0.82 | met | duty |
+| ui_mismatch_p2 (ps), P2 | printed | 0.02 | 1.51 | 0.17 | printed | duty |
+| pulse_width_distortion (ps), P0 | printed | -0.64 | -0.78 | -0.07 | printed | duty |
 | ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | not read; 4.19, 3.56 and 2.51 in the duty run of f038fbd (banks 3, 2, 4) | | | | duty |
 | ui_mismatch_55 (ps), 55 % clock | at most 12 at tt | 12.96 (code 9 + 1/2, bank 6, ready) | | | missed, pending | duty |
-| ui_mismatch_uncorrected (ps) | printed (stretch) | 47.65 | 35.67 | not read | printed | duty |
-| dcc_step (ps) | at most 4 (stretch) | 3.470 | 3.371 | not read | met | duty |
-| dcc_range (ps) | at least 120 (stretch) | 104.60 | 97.73 | not read | missed | duty |
-| duty_loop_polarity, duty_held_code | 0, 0 | 0, 0 | 0, 0 | not read | met at tt and ss | duty |
-| held duty code, bank, bank step (fine steps, least to most), reach either side (fine steps) | printed | 23.5, 3, 5.81 to 6.92, 24.3 / 26.1 | 25.5, 3, 5.43 to 6.00, 23.4 / 23.2 | not read | printed | duty |
-| fine range centre, span (ps) | printed | 1.19, 104.60 | 6.78, 97.73 | not read | printed | duty |
+| ui_mismatch_uncorrected (ps) | printed (stretch) | 47.65 | 35.67 | 106.34 | printed | duty |
+| dcc_step (ps) | at most 4 (stretch) | 3.470 | 3.371 | 3.096 | met | duty |
+| dcc_range (ps) | at least 120 (stretch) | 104.60 | 97.73 | 95.38 | missed | duty |
+| duty_loop_polarity, duty_held_code | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | duty |
+| held duty code, bank, bank step (fine steps, least to most), reach either side (fine steps) | printed | 23.5, 3, 5.81 to 6.92, 24.3 / 26.1 | 24.5, 3, 5.43 to 6.00, 23.4 / 23.2 | 27.5, 4, 5.97 to 7.46, 24.5 / 27.8 | printed | duty |
+| fine range centre, span (ps) | printed | 1.19, 104.60 | 6.78, 97.73 | 7.62, 95.38 | printed | duty |
 | cold training in the lane bench's model part (us) | at most 20 (cold_training, model bench) | 14.56 | 14.4 | 13.24 | met | lane |
 | channel_loss (dB) | 14 to 14.5 | 14.20 |  |  | met | channel |
 | channel_pulse_fit (%), over 524 ns | at most 5 | 0.0276 |  |  | met | channel |
 
-The rows of the model, plant, driver, logic and flow benches and the wake row were not read from
-this run. In the runs of the corrector's branch on the first one-chain tree (model bench, tree of
-f038fbd) `cold_training` read 14.4, 14.4 and 13.24 us at tt, ss and ff; the logic bench ran 33 cases
-with no failure (the planted slip fails 29); the flow read 0 routing violations, 0.199 ns of setup
+The logic bench of this run read 0 failures in 33 cases with no unknowns after reset. The rows of
+the model, plant, driver and flow benches and the wake row were not read from this run. In the
+runs of the corrector's branch on the first one-chain tree (model bench, tree of f038fbd)
+`cold_training` read 14.4, 14.4 and 13.24 us at tt, ss and ff; the planted logic slip fails 29 of
+the 33 cases; the flow read 0 routing violations, 0.199 ns of setup
 and 0.117 ns of hold slack; and the plant bench on the merged tree before the last merges read
 0.149, 0.202 and 0.317 codes at tt (delay loop, duty model, duty bench).
 
