@@ -65,7 +65,7 @@ pattern. The model's eye is an estimate at a BER of 1e-12 with the RJ (integrate
 | ui_mismatch (ps), P0 | at most 12 | 0.02 | 2.35 | 0.82 | met | duty |
 | ui_mismatch_p2 (ps), P2 | printed | 0.02 | 1.51 | 0.17 | printed | duty |
 | pulse_width_distortion (ps), P0 | printed | -0.64 | -0.78 | -0.07 | printed | duty |
-| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | not read; 4.19, 3.56 and 2.51 in the duty run of f038fbd (banks 3, 2, 4) | | | | duty |
+| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | 3.99, 10.73, 5.57 (codes 23.5, 19.5 and the third at bank 4, each ready) | | | met | duty |
 | ui_mismatch_55 (ps), 55 % clock | at most 12 at tt | 12.96 (code 9 + 1/2, bank 6, ready) | | | missed, pending | duty |
 | ui_mismatch_uncorrected (ps) | printed (stretch) | 47.65 | 35.67 | 106.34 | printed | duty |
 | dcc_step (ps) | at most 4 (stretch) | 3.470 | 3.371 | 3.096 | met | duty |
@@ -77,13 +77,15 @@ pattern. The model's eye is an estimate at a BER of 1e-12 with the RJ (integrate
 | channel_loss (dB) | 14 to 14.5 | 14.20 |  |  | met | channel |
 | channel_pulse_fit (%), over 524 ns | at most 5 | 0.0276 |  |  | met | channel |
 
-The logic bench of this run read 0 failures in 33 cases with no unknowns after reset. The rows of
-the model, plant, driver and flow benches and the wake row were not read from this run. In the
-runs of the corrector's branch on the first one-chain tree (model bench, tree of f038fbd)
-`cold_training` read 14.4, 14.4 and 13.24 us at tt, ss and ff; the planted logic slip fails 29 of
-the 33 cases; the flow read 0 routing violations, 0.199 ns of setup
-and 0.117 ns of hold slack; and the plant bench on the merged tree before the last merges read
-0.149, 0.202 and 0.317 codes at tt (delay loop, duty model, duty bench).
+The logic bench of this run read 0 failures in 33 cases with no unknowns after reset, and the
+flow bench 0 routing violations, 0.199 ns of setup slack (slow corner) and 0.117 ns of hold slack
+(fast corner) at a 5 % derate on 2420 cells; the stock two-corner session reads -0.217 and
+-0.075 ns and is not judged (note on the flow's corner sessions). The rows of the model, plant and
+driver benches and the wake row were not read from this run. In the runs of the corrector's
+branch on the first one-chain tree (model bench, tree of f038fbd) `cold_training` read 14.4, 14.4
+and 13.24 us at tt, ss and ff; the planted logic slip fails 29 of the 33 cases; and the plant bench
+on the merged tree before the last merges read 0.149, 0.202 and 0.317 codes at tt (delay loop,
+duty model, duty bench).
 
 The delay core's own configuration, `signoff run signoff/delay_core.toml` in the same CI run,
 holds the extracted block alone:
