@@ -74,27 +74,24 @@ xccp drvp varp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xccn drvn varn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xcgp outn polyp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xcgn outp polyn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-* varactor, eight 5 x 0.5 um fingers, 35 to 175 fF
+* varactor, four 10 x 0.5 um fingers, 30 to 164 fF a side from -0.6 to 0.6 V (eight 5 um: 34 to 169)
+* The area of eight 5 um fingers, drawn as four: fewer finger ends leave 4 fF less at the bottom of
+* the range, the Q at 1 GHz falls from 7.5 to 6.1 in the transition and from 10.2 to 7.2 at the top,
+* and the kit model's charge and resistor elements, which cost most of every transient that holds
+* the block, are halved (a 30 ns loop deck on the extraction took 48 CPU s against 76).
 * A larger varactor needs smaller series MIMs to keep Ct, which narrows its tuning range. On the
-* extracted line 10 um fingers left ss with no lock, and 6 um put the lock at ss near code 20, where
-* the curve flattens, so the area stays as it was. Longer fingers have a Q below 1 at 1 GHz in the transition, so the
-* gate length stays at 0.5 um. Each finger is its own device, as drawn, so each keeps its own draw.
-xcvp1 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp2 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp3 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp4 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp5 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp6 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp7 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvp8 polyp varp vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn1 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn2 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn3 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn4 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn5 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn6 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn7 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xcvn8 polyn varn vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+* extracted line twice this area left ss with no lock, and 6 um of eight fingers put the lock at ss
+* near code 20, where the curve flattens, so the area stays as it was. Longer fingers have a Q below
+* 1 at 1 GHz in the transition, so the gate length stays at 0.5 um. Each finger is its own device,
+* as drawn, so each keeps its own draw.
+xcvp1 polyp varp vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
+xcvp2 polyp varp vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
+xcvp3 polyp varp vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
+xcvp4 polyp varp vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
+xcvn1 polyn varn vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
+xcvn2 polyn varn vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
+xcvn3 polyn varn vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
+xcvn4 polyn varn vss sky130_fd_pr__cap_var_lvt w=10 l=0.5
 * varactor well bias from vtune and gate bias from vref, 60 kohm each
 xrvp varp vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrvn varn vtune vss sky130_fd_pr__res_high_po w=0.35 l=60
