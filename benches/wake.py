@@ -147,13 +147,14 @@ def is_mos(block):
     return block.startswith((f"{KIT}nfet", f"{KIT}pfet"))
 
 
-def load_devices(blocks, net, through_resistors=True):
+def load_devices(blocks, net, through_resistors=True, keep=()):
     """Every device of the lane's other blocks on one net, as the bias or the DAC sees it.
 
     Kit resistors lead on to more gates (a corrector feeds its tails through 20 kohm), so the
     net's group reaches through them. The tuning line only feeds varactor wells through 60 kohm
     and more, which carry no DC current and settle within about 10 ns, so for vtune the group
-    stops at those resistors and the load is the line's wiring.
+    stops at those resistors and the load is the line's wiring. The lane's nets in keep keep
+    their names; every other net is named inside its instance.
     """
     top = blocks[TOP]
     rails = {"vdd": "vdd", "vss": "0"}
@@ -161,7 +162,7 @@ def load_devices(blocks, net, through_resistors=True):
     for element in top["elements"]:
         if element.block in ("bias", "tune_dac") or net not in element.nodes:
             continue
-        nodes = [rails.get(node, node if node == net else f"{element.name}.{node}")
+        nodes = [rails.get(node, node if node == net or node in keep else f"{element.name}.{node}")
                  for node in element.nodes]
         if element.block in blocks:
             values = {name: evaluate(value, {}) for name, value in element.parameters.items()}
@@ -184,22 +185,29 @@ def load_devices(blocks, net, through_resistors=True):
     return group, [device for device in devices if group & set(device.nodes)]
 
 
-def load_lines(blocks, net, load_net, through_resistors=True):
+def load_lines(blocks, net, load_net, through_resistors=True, carried=None, written=None):
     """Kit lines of one net's load, the net renamed to load_net.
 
     Gates, diodes and wiring on the net are kept. Where a kept transistor's drain, source or
     bulk goes elsewhere it is taken to its rail, an nfet's drain to vdd, so it stays saturated
-    and loads the net with its own gate.
+    and loads the net with its own gate. carried maps the lane's other nets that the deck holds
+    to their names there, so wiring between two of them joins both; written holds the devices
+    that the deck has already, each of which is left out here and added to it.
     """
-    group, devices = load_devices(blocks, net, through_resistors)
+    carried = carried or {}
+    written = set() if written is None else written
+    group, devices = load_devices(blocks, net, through_resistors, keep=set(carried) - {net})
     names = {node: f"{load_net}_{index}" for index, node in enumerate(sorted(group - {net}), 1)}
     names[net] = load_net
     names.update({"vdd": "vdd", "0": "0"})
     lines = []
     for device in devices:
+        if device.name in written:
+            continue
+        written.add(device.name)
         label = re.sub(r"\W", "_", device.name)
         if device.block == "c":
-            a, b = (names.get(node, "0") for node in device.nodes)
+            a, b = (names.get(node, carried.get(node, "0")) for node in device.nodes)
             lines.append(f"c{label} {a} {b} {device.parameters['value']:.6g}")
             continue
         if is_mos(device.block):
@@ -220,7 +228,7 @@ def load_lines(blocks, net, load_net, through_resistors=True):
             raise pulses.BenchError(f"{device.name} ({device.block}) on {net} has no load model")
         settings = " ".join(f"{name}={value:g}" for name, value in device.parameters.items())
         lines.append(f"x{label} {' '.join(nodes)} {device.block} {settings}".rstrip())
-    if not lines:
+    if not devices:
         raise pulses.BenchError(f"nothing in {TOP} loads {net}")
     return lines
 
@@ -255,15 +263,21 @@ def deck(header, netlist, codes, tops=TOPS):
     ]
 
     # Each output runs through a meter into the devices that the lane's blocks put on its net.
+    # Wiring between two of these nets (the delay core's bias line runs beside the tuning line) is
+    # written once, between both loads.
     lane_nets = bias_outputs(blocks)
+    loads = {port: "ib_dac" if port == "ib_dac" else f"load_{port}" for port in outputs}
+    carried = {lane_nets[port]: load for port, load in loads.items() if port != "ib_dac"}
+    carried["vtune"] = "vtune"
+    written = set()
     for port in outputs:
-        load = "ib_dac" if port == "ib_dac" else f"load_{port}"
+        load = loads[port]
         lines += ["", f"* {port} into the lane's load on {lane_nets[port]}",
                   f"vmeter_{port} bias_{port} {load} 0"]
         if port != "ib_dac":
-            lines += load_lines(blocks, lane_nets[port], load)
+            lines += load_lines(blocks, lane_nets[port], load, carried=carried, written=written)
     lines += ["", "* tuning line, the lane's wiring on it"]
-    lines += load_lines(blocks, "vtune", "vtune", through_resistors=False)
+    lines += load_lines(blocks, "vtune", "vtune", through_resistors=False, carried=carried, written=written)
 
     columns = [f"i(vmeter_{port})" for port in outputs] + ["v(vtune)"]
     lines += [

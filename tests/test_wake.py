@@ -169,3 +169,15 @@ def test_varactor_on_a_load_fails(small_lane):
 
 def test_bias_outputs_follow_the_lane(small_lane):
     assert wake.bias_outputs(small_lane)["ib_a"] == "ib_a"
+
+
+def test_wiring_between_two_loaded_nets_is_written_once():
+    lane = wake.top_level((CASES / "wake_lane_coupled.spice").read_text())
+    carried = {"ib_a": "load_a", "vtune": "vtune"}
+    written = set()
+    lines = wake.load_lines(lane, "ib_a", "load_a", carried=carried, written=written)
+    lines += wake.load_lines(lane, "vtune", "vtune", through_resistors=False, carried=carried,
+                             written=written)
+    couples = [line.split() for line in lines if line.startswith("ccw_couple")]
+    assert couples == [["ccw_couple", "load_a", "vtune", "5e-15"]]
+    assert len({line.split()[0] for line in lines}) == len(lines)
