@@ -45,11 +45,10 @@ DECISION_AT = 2e-9
 STROBE_PHASE = 0.4e-9
 
 # corrector sweep, the steps at both ends and across the middle, and the bank at one fine code
-# over the four codes either side of its reset that training can reach, with the carries into
-# bank2 (code 3 to 4) and bank3 (code 7 to 8) measured on their own
+# at every code from 0 to 8 that training can reach, so that the plant interpolates no bank code
 SWEEP_CODES = (0, 1, 15, 16, 30, 31)
 BANK_CODE = 16
-BANK_SWEEP = (BANK_RESET - 4, BANK_RESET - 1, BANK_RESET + 1, BANK_RESET + 3, BANK_RESET + 4)
+BANK_SWEEP = tuple(bank for bank in range(BANK_RESET - 4, BANK_RESET + 5) if bank != BANK_RESET)
 SWEEP_STOP = 2.8e-9
 SWEEP_READ = 1.3e-9
 SWEEP_STEP = 5e-12

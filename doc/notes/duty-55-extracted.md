@@ -27,3 +27,19 @@ The row is met in both runs. The second run starts the rising ramp's unit wells 
 own shares and drops, which moved the 45 % clock's held code from 24 + 1/2 to 23 + 1/2. At bank 5
 the corrector still drifts by about 7 ps over the pad run, so the wells of the groups that bank 5
 turns on are not yet started at their settled level, and the 55 % figure carries that drift.
+
+## On the four-finger delay core
+
+Duty bench at tt_025C_1v80, nominal, four-finger block (scratch runs of `signoff sim`):
+
+| Run | held code, bank | ui_mismatch_55_ps | corrector high time at the held code, start and end of the pad run (ps) |
+|---|---|---|---|
+| bank sweep at codes 0, 3, 4, 5, 7 and 8 | 4 + 1/2, 5 | 14.19 | 500.84, 507.63 |
+| bank sweep at every code from 0 to 8 | 4 + 1/2, 5 | 14.19 | 500.84, 507.63 |
+| and the well runs at every bank code | 4 + 1/2, 5 | 14.14 | 500.79, 507.61 |
+
+The corrector's high time at the start of the pad run is within 2.5 ps of what the sweep predicts
+for the held code, and the plant's shift at bank 5 is a measured one in the last two runs, so the
+trained code is where the plant puts the balance. The residual is the corrector's drift of about
+7 ps over the pad run, which well runs at every bank code do not remove (they cost 160 CPU s, and
+the bench keeps its runs at banks 0 and 8). The drift is not yet traced.

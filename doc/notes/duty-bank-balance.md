@@ -70,3 +70,12 @@ In the run before, the comparator decided against the +0.80 mV and -0.80 mV read
 chop phases, 1.9 ns after the strobe. A fixed comparator offset cannot do that in both phases,
 and the cause was not looked into, so we take a held-code point within about 1 mV of the balance
 as a weak reading of its sign. The ss point below read +1.039 mV, which is that close.
+
+## Every bank code swept
+
+The bank sweep now runs every code from 0 to 8 at fine code 16, so the plant interpolates no bank
+code. On the four-finger delay core at tt_025C_1v80 the measured shifts at banks 1, 2 and 6 are
+-18.149, -12.04 and +13.5 codes, against -18.332, -12.237 and +13.412 from the interpolation, and
+the three runs cost 26 CPU s more (corrector sweep 427 s against 401 s). The 55 % clock held the
+same code, 4 + 1/2 at bank 5, and the same 14.19 ps, so the interpolation was not what the 55 %
+residual comes from (note on the 55 % clock on the extracted line).
