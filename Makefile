@@ -106,9 +106,12 @@ flow:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# the line bench's held-code check in its nine mismatch samples, which CI leaves out for its CPU
+# the held-code checks in the mismatch samples, the line bench's nine and the duty bench's three
+# with its mid-code and P2 pad runs, which CI leaves out for their CPU
 held-samples: all
 	DEWTAP_HELD_SAMPLES=1 signoff sim signoff/lane.toml line --samples 3 -j 3 --out build/sim/held_samples
+	DEWTAP_HELD_SAMPLES=1 signoff sim signoff/lane.toml duty --corner tt_025C_1v80 --samples 3 -j 3 \
+	  --out build/sim/held_samples_duty
 
 # The model's parameters at one corner for dewtap.api, from a run of the model bench. The file holds
 # step responses, which are waveforms, so it stays under build/ and no bench reads it.

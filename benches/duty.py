@@ -335,8 +335,9 @@ def figures(sweep, duty, wrong, trained, pad, held_errors=None, trained_55=None)
     else:
         found += [("ui_mismatch_ps", f"{abs(pad['held']['even_odd']) * 1e12:.2f}"),
                   ("pulse_width_distortion_ps", f"{pad['held']['distortion'] * 1e12:.2f}")]
-    found.append(("ui_mismatch_raw_ps", f"{abs(pad['mid']['even_odd']) * 1e12:.2f}"))
-    if not lost:
+    if "mid" in pad:
+        found.append(("ui_mismatch_raw_ps", f"{abs(pad['mid']['even_odd']) * 1e12:.2f}"))
+    if not lost and "held_p2" in pad:
         found.append(("ui_mismatch_p2_ps", f"{abs(pad['held_p2']['even_odd']) * 1e12:.2f}"))
     if trained_55 is not None:
         lost_55 = untrained(trained_55)
@@ -361,7 +362,7 @@ def figures(sweep, duty, wrong, trained, pad, held_errors=None, trained_55=None)
               ("dcc_bank_reach_shorter_codes", f"{reach['shorter'] / (sweep['range'] / 31):.2f}"),
               ("duty_settle_ns", f"{duty.settle_ns:.2f}"),
               ("polarity_errors", f"{wrong}")]
-    if not lost:
+    if not lost and held_errors is not None:
         found.append(("held_code_errors", f"{held_errors}"))
     found += [("training_ready", f"{int(bool(trained.ready))}"), ("training_flags", f"{trained.flags}")]
     if trained_55 is not None:
@@ -379,6 +380,10 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     sample = "MC_MM_SWITCH=1" in pathlib.Path(header).read_text()
     with_55 = os.environ.get("SIGNOFF_CORNER") == CORNER_55 and not sample
+    # In a mismatch sample only ui_mismatch_with_mismatch is judged, which reads the pad at the held
+    # code. The mid-code and P2 pad runs and the held-code check, whose rows judge the nominal runs,
+    # cost about 500 CPU s a sample, so there they run from `make held-samples` alone.
+    full = not sample or os.environ.get("DEWTAP_HELD_SAMPLES") == "1"
 
     import comparator
     from dewtap import held
@@ -408,10 +413,11 @@ def main():
                              f"curve and {locked.dll_code} + {locked.dll_half}/2 without it")
         bank = bank_of(trained)
         starts = duty_result["sense_start"]
-        runs = [pad_run("mid", MID_CODE[0] + MID_CODE[1] / 2, 0, sweep, starts, bank)]
+        runs = [pad_run("mid", MID_CODE[0] + MID_CODE[1] / 2, 0, sweep, starts, bank)] if full else []
         if not untrained(trained):
-            runs += [pad_run("held", trained.dcc_applied, 0, sweep, starts, bank),
-                     pad_run("held_p2", trained.dcc_applied, 2, sweep, starts, bank)]
+            runs.append(pad_run("held", trained.dcc_applied, 0, sweep, starts, bank))
+            if full:
+                runs.append(pad_run("held_p2", trained.dcc_applied, 2, sweep, starts, bank))
         trained_55 = None
         if with_55:
             # The 55 % clock's curves lie on the same lines in corrected high time as the 45 % clock's.
@@ -421,13 +427,13 @@ def main():
             if not untrained(trained_55):
                 runs.append(pad_run("held_55", trained_55.dcc_applied, 0, sweep, starts, bank_of(trained_55),
                                     high=CLOCK_HIGH_55))
-        pad, pad_cpu = measure_pad(header, netlist, work / "pad", trained.dll_code, trained.dll_half, runs,
-                                   sweep["wells"])
+        pad, pad_cpu = ({}, 0.0) if not runs else measure_pad(header, netlist, work / "pad", trained.dll_code,
+                                                               trained.dll_half, runs, sweep["wells"])
 
         averages = held.phase_averages(trained.trace, "dcc")
         check = {"rows": [], "cpu": 0.0}
         held_errors = None
-        if not untrained(trained):
+        if full and not untrained(trained):
             points = {phase: held.points(average, 31) for phase, average in averages.items()}
             check = duty_loop.held_check(header, netlist, work / "held", trained.dll_code, trained.dll_half,
                                          bank, points, sweep, starts)
@@ -484,10 +490,14 @@ def main():
     if with_55:
         print(f"duty: 55 % clock, RTL held dcc_code {trained_55.dcc_code} half {trained_55.dcc_half} bank "
               f"{bank_of(trained_55)}, ready {int(trained_55.ready)}, flags {trained_55.flag_names() or 'none'}")
-    print(f"duty: held-code points (code, half, phase, side, input mV, q, drift of the one-period mean over the "
-          f"last period before the strobe mV/ns): "
-          f"{[(c, h, phase, side, round(v * 1e3, 3), q, round(d * 1e-6, 3)) for c, h, phase, side, v, q, d in check['rows']]}"
-          f", phase averages {averages}")
+    if full:
+        print(f"duty: held-code points (code, half, phase, side, input mV, q, drift of the one-period mean over "
+              f"the last period before the strobe mV/ns): "
+              f"{[(c, h, phase, side, round(v * 1e3, 3), q, round(d * 1e-6, 3)) for c, h, phase, side, v, q, d in check['rows']]}"
+              f", phase averages {averages}")
+    else:
+        print("duty: a mismatch sample, so the mid-code and P2 pad runs and the held-code check are left out "
+              "(make held-samples runs them)")
     cpu = os.times()
     print(f"duty: CPU {cpu.user + cpu.system + cpu.children_user + cpu.children_system:.0f} s, of which "
           f"delay loop {dll_result['cpu']:.0f} s, corrector sweep {sweep['cpu']:.0f} s, duty plant "

@@ -208,6 +208,17 @@ def test_a_rail_flag_alone_keeps_the_trained_code():
     assert duty.untrained(training(flags=("dll_timeout",))) == "dll_timeout"
 
 
+def test_figures_of_a_mismatch_sample_read_the_held_pad_alone():
+    # a sample runs the pad at the held code only and no held-code check
+    found, notes = duty.figures(SWEEP, LOOP, 0, training(), {"held": PAD["held"]}, None)
+    found = dict(found)
+    assert notes == []
+    assert found["ui_mismatch_ps"] == "4.20" and found["pulse_width_distortion_ps"] == "0.19"
+    for name in ("ui_mismatch_raw_ps", "ui_mismatch_p2_ps", "held_code_errors"):
+        assert name not in found
+    assert found["dcc_bank"] == "3" and found["training_ready"] == "1"
+
+
 def test_figures_of_a_trained_lane_need_its_held_reading():
     with pytest.raises(KeyError):
         duty.figures(SWEEP, LOOP, 0, training(), {"mid": PAD["mid"]}, 0)

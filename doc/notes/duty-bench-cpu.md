@@ -104,3 +104,13 @@ resets that remain are needed, because every code, half bit and bank starts its 
 differently, and a code change takes tens of ns to settle inside one run. So the bench stays
 near 600 to 800 CPU s a run on this machine, and 240 s a run would need fewer or shorter
 transients, which would change what is read.
+
+## Mismatch samples
+
+Only `ui_mismatch_with_mismatch` is judged in the duty bench's three mismatch samples, and it reads
+the pad at the held code. In a sample the bench now leaves out the pad runs at the mid code and at
+P2 and the held-code check, whose rows judge the nominal runs, and prints a line that says so, as
+the line bench does for its held-code check. In the nominal duty run at tt_025C_1v80 on the
+four-finger delay core the pad's four runs (mid code, held code, P2 and the 55 % clock's) took
+333 CPU s and the held-code check 236 s of 1382 s; a sample keeps one pad run of its three and no
+held-code check. `make held-samples` runs them in the samples.
