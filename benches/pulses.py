@@ -91,8 +91,11 @@ TRANSIENT_OPTIONS = ["option klu"]
 # Under KLU the duty corrector's switched-off plates, which see only junction leakage at DC, can
 # leave a singular matrix. A 1 Tohm shunt on every node (1 pS, a junction's default gmin) gives
 # them a DC level. It moves the tuning line's operating point by about 0.1 mV, so it is only
-# tried once KLU has failed without it.
-SHUNT_OPTIONS = ["option rshunt=1e12"]
+# tried once KLU has failed without it. With the shunt, source stepping of the lane deck at
+# tt_025C_1v80 on the four-finger delay core failed and ngspice went on to its transient operating
+# point, which ran for over an hour; with the junctions' gmin at 1e-15 S beside the shunt the
+# stepping completes there and at ss_100C_1v71 (note on the lane deck's start under KLU).
+SHUNT_OPTIONS = ["option rshunt=1e12", "option gmin=1e-15"]
 
 
 class BenchError(RuntimeError):

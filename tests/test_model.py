@@ -727,6 +727,7 @@ def test_klu_deck_tries_the_shunt_before_the_default_solver(pulses, tmp_path, mo
     assert "option noopiter" in decks[0] and "option noopiter" not in decks[1]
     assert "rshunt" not in decks[0] + decks[1]
     assert "option klu\noption rshunt=1e12" in decks[2] and "option noopiter" in decks[2]
+    assert "option rshunt=1e12\noption gmin=1e-15" in decks[2]
 
 
 # near end
