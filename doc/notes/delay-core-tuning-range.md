@@ -82,3 +82,42 @@ plant failed under KLU and ran again on the default solver (see the note on the 
 under KLU), and the twenty did not fit in the time left. The core bench figures above are the only
 record of the ends on the drawn line.
 
+
+## Core bench over the twenty corners, four varactor fingers a side
+
+The same twenty corners on the extraction of the four-finger block (commit 3b377cc's drawing), in a
+scratch configuration of these corners that is not committed (`signoff sim` of the core bench, one
+run a corner; resistors and capacitors high at ss, low at ff, typical at tt, sf and fs). Code as
+above, from the replica's quadrature below vcm over 3.75 mV:
+
+| Corner | Code | Flatness (dB) | Gain at 50 MHz (dB) |
+|---|---|---|---|
+| tt_n40C_1v71 | 36.4 | 1.596 | -4.03 |
+| tt_n40C_1v89 | 41.5 | 1.798 | -3.04 |
+| tt_100C_1v71 | 26.9 | 1.760 | -1.57 |
+| tt_100C_1v89 | 31.3 | 1.677 | -0.54 |
+| ss_n40C_1v71 | 34.9 | 3.002 | -3.69 |
+| ss_n40C_1v89 | no figure, the varactor model overflowed in an operating point | | |
+| ss_100C_1v71 | 38.9 | 1.120 | -0.69 |
+| ss_100C_1v89 | 47.8 | 1.172 | +0.24 |
+| ff_n40C_1v71 | 24.7 | 0.367 | -5.43 |
+| ff_n40C_1v89 | 28.2 | 0.370 | -4.61 |
+| ff_100C_1v71 | 10.8 | 2.672 | -3.22 |
+| ff_100C_1v89 | 13.5 | 2.908 | -2.06 |
+| sf_n40C_1v71 | 55.7 | 4.235 | -9.33 |
+| sf_n40C_1v89 | 66.7 | 3.397 | -5.71 |
+| sf_100C_1v71 | 61.8 | 0.934 | -1.96 |
+| sf_100C_1v89 | 66.0 | 1.031 | -0.78 |
+| fs_n40C_1v71 | 3.2 | 0.812 | -3.74 |
+| fs_n40C_1v89 | 8.5 | 1.387 | -2.86 |
+| fs_100C_1v71 | -7.8 | 3.002 | -0.60 |
+| fs_100C_1v89 | -3.6 | 2.853 | +0.18 |
+
+The lock moves 3 to 8 codes up against the eight-finger block, because the four fingers have 4 fF
+less at the bottom of their range, and it spreads as before, 74.5 codes between sf_n40C_1v89 and
+fs_100C_1v71: nine corners lie outside codes 12 to 52 and four outside the DAC (three before).
+The flatness is above 1.5 dB at eleven corners: at the hot fast ones (2.67 to 3.00 dB, against
+2.19 to 2.43), at the cold ss and sf ones (3.00 to 4.24 dB), and at all four tt ends (1.60 to 1.80
+dB, against two of them before). At the three CI corners the line bench on this block reads
+0.613, 0.975 and 0.398 dB (CI rehearsal of 0e7aea4), so it is the ends of supply and temperature
+that the stage does not hold. The twenty line-bench runs have still not been made.
