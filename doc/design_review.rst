@@ -676,7 +676,10 @@ pending list with its best figure and the attempts made.
        against the 5 ps budget. Twice the area (10 um fingers) behind smaller series MIMs found
        no lock at ss on the extraction, and 6 to 7.5 um put the ss lock between codes -7.6 and
        19.5, so the area is unchanged; four times the area needs a stage with a lower Rd and a
-       larger Ct, or a coarse switched MIM range, neither built.
+       larger Ct, or a coarse switched MIM range, neither built. The area is now drawn as four
+       10 um fingers a side, which halves the kit model's elements in every transient of the
+       block (note on the varactor fingers); the samples' replica-to-line difference stays within
+       10.34 ps in the CI rehearsal of 0e7aea4.
      - The core bench's samples at tt with each class's draw alone, run on the schematic and the
        extraction of e429ebc.
    * - E2
@@ -695,8 +698,8 @@ pending list with its best figure and the attempts made.
      - blocks CI on a 2-core machine
      - The one-transient corrector sweep is dropped, the wake figures come from the model bench,
        the loops are characterised from their equations, and the target is 240 CPU minutes
-       with 200 as the stretch.
-     - CI's bench CPU total, in CI of 492e44b.
+       with 200 as the stretch. Not met: pending row ``ci_cpu_budget``.
+     - CI's bench CPU total, in the CI rehearsals of 0e7aea4 and f2682dd.
    * - E4
      - A bank stepping only at codes 0 and 31 leaves a balance at 30.2 unmoved, and a drift in
        idle then puts it past the rail.

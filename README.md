@@ -27,96 +27,106 @@ Python model gives the statistical eye.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of revision a5acb74 with an empty HOME
-(its `signoff run signoff/lane.toml`), at the three corners of the specification: tt_025C_1v80,
-ss_100C_1v71 (1.71 V, 100 C, resistors and capacitors high) and ff_n40C_1v89 (1.89 V, -40 C, low).
-That run had not finished every bench when this table was written; a cell from another run names
-it, and a cell marked "not read" had no figure yet. The delay core (the line and its replica) is
-the redrawn block, simulated from its Magic extraction (capacitance only, parallel fingers merged).
-Every other block is a schematic with estimated wire loads, and the lane's wire loads between the
-blocks stay. Loop rows are measured at the codes that the RTL held after training in Icarus on
-plants that each bench characterised on transistors at its corner, and each bench runs every deck
-that its figures rest on. The lane bench sends 197 bits of the RTL's PRBS7 through the whole
-transistor lane (loop blocks included), the channel and the far-end pads in ngspice from a 45 %
-bench clock, and compares 127 of them with its own PRBS7, so it proves no low error rate.
-ngspice's devices are noiseless in transient, so the lane's eye is the noiseless eye of that
-pattern. The model's eye is an estimate at a BER of 1e-12 with the RJ (integrated from 1.2 MHz to
-30 GHz) and DJ it states as a dual-Dirac pair and no voltage noise.
+The figures below come from two `.ci/run`s on clean clones with an empty HOME (their `signoff run
+signoff/lane.toml`), at the three corners of the specification: tt_025C_1v80, ss_100C_1v71
+(1.71 V, 100 C, resistors and capacitors high) and ff_n40C_1v89 (1.89 V, -40 C, low). Every
+figure is from the CI rehearsal of 0e7aea4 except the lane bench at tt_025C_1v80 and the plant
+bench at ff_n40C_1v89: in 0e7aea4 the lane deck's start at tt fell into ngspice's transient
+operating point (note on the lane deck's start under KLU), and that run was stopped before the two
+had ended. The lane bench at tt comes from the CI rehearsal of f2682dd; the plant bench at ff had
+not ended in either run when this was written, and its cells give the figures of the eight-finger
+block (plant bench runs on the tree of cb41a0e). The two revisions differ only in that
+fallback of the lane deck. The delay core (the line and its replica) is the drawn block with four
+varactor fingers a side, simulated from its Magic extraction (capacitance only, parallel
+transistor fingers merged). Every other block is a schematic with estimated wire loads, and the
+lane's wire loads between the blocks stay. Loop rows are measured at the codes that the RTL held
+after training in Icarus on plants that each bench characterised on transistors at its corner,
+and each bench runs every deck that its figures rest on. The lane bench sends 197 bits of the
+RTL's PRBS7 through the whole transistor lane (loop blocks included), the channel and the far-end
+pads in ngspice from a 45 % bench clock, and compares 127 of them with its own PRBS7, so it proves
+no low error rate. ngspice's devices are noiseless in transient, so the lane's eye is the
+noiseless eye of that pattern. The model's eye is an estimate at a BER of 1e-12 with the RJ
+(integrated from 1.2 MHz to 30 GHz) and DJ it states as a dual-Dirac pair and no voltage noise.
 
 | Row | Limit | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 | Status | Bench |
 |---|---|---|---|---|---|---|
 | bit_errors (of bits_counted) | 0 | 0 | 0 | 0 | met | lane |
 | bits_counted | at least 127 | 127 | 127 | 127 | met | lane |
-| eye_height (mV) | at least 60 at ss | 148.9 | 167.3 | 132.3 | met at ss, extracted line | lane |
+| eye_height (mV) | at least 60 at ss | 148.1 | 167.2 | 132 | met at ss, extracted line | lane |
 | eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.8594 | 0.8125 | 0.875 | met at ss, extracted line | lane |
 | power (mW) | at most 200 at tt | 125.6 | 116.8 | 132.3 | met | lane |
-| model_eye_error (%), height | at most 20 | 2.194 | 1.969 | 4.046 | met | lane |
-| model_eye_width_error (%) | printed | 1.818 | 1.923 | 0 | printed | lane |
-| near-end even/odd (ps), lane / model, P2 | printed | 1.922 / 7.1 | -15.95 / 1.089 | -0.485 / 0.679 | printed | lane |
-| near-end pulse-width distortion (ps), lane / model | printed | -9.717 / 1.956 | -2.842 / 3.731 | -18.29 / 1.485 | printed | lane |
-| delay_two_stage, nominal (ps) | 470 to 530 | 495.82 | 499.10 | 500.52 | met | line |
-| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 495.00, 510.17, 483.26 | 497.69, 504.83, 491.42 | 500.85, 517.38, 481.79 | met | line |
-| replica_line_mismatch (ps), nominal; 3 samples | printed (15 ps at 3 sigma budgeted) | 5.42; 6.72, 8.17, 9.81 | 6.83; 12.75, 5.21, 15.67 | 4.15; 2.67, 9.72, 5.34 | printed | line |
-| pulse_peak_spacing (ps) | printed (stretch) | 677.55 | 344.88 | 652.01 | printed | line |
-| gain_flatness (dB), extracted | at most 1.5 | 0.875 | 1.128 | 0.643 | met | line |
+| model_eye_error (%), height | at most 20 | 2.426 | 2.047 | 4.296 | met | lane |
+| model_eye_width_error (%) | printed | 1.818 | 1.923 | 1.786 | printed | lane |
+| near-end even/odd (ps), lane / model, P2 | printed | 2.09 / 5.859 | -13.86 / 1.89 | -0.59 / 1.017 | printed | lane |
+| near-end pulse-width distortion (ps), lane / model | printed | -10.28 / 1.808 | -2.165 / 3.654 | -20.71 / 1.65 | printed | lane |
+| delay_two_stage, nominal (ps) | 470 to 530 | 497.88 | 498.47 | 501.89 | met | line |
+| delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 515.44, 484.71, 515.50 | 498.36, 492.20, 511.30 | 518.77, 493.98, 513.94 | met | line |
+| replica_line_mismatch (ps), nominal; 3 samples | printed (15 ps at 3 sigma budgeted) | 5.34; -2.37, 3.79, 10.29 | 6.83; 3.24, 8.00, 10.34 | 4.14; -4.96, 1.05, 9.46 | printed | line |
+| pulse_peak_spacing (ps) | printed (stretch) | 673.54 | 342.57 | 648.94 | printed | line |
+| gain_flatness (dB), extracted | at most 1.5 | 0.613 | 0.975 | 0.398 | met | line |
 | delay_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | line |
 | delay_held_code (phases), nominal | 0 | 0 | 0 | 0 | met | line |
-| held delay code | | 30 | 21.5 | 26.5 | | lane |
-| ui_mismatch (ps), P0 | at most 12 | 0.02 | 2.35 | 0.82 | met | duty |
-| ui_mismatch_p2 (ps), P2 | printed | 0.02 | 1.51 | 0.17 | printed | duty |
-| pulse_width_distortion (ps), P0 | printed | -0.64 | -0.78 | -0.07 | printed | duty |
-| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | 3.99, 10.73, 5.57 (codes 23.5, 19.5 and the third at bank 4, each ready) | | | met | duty |
-| ui_mismatch_55 (ps), 55 % clock | at most 12 at tt | 12.96 (code 9 + 1/2, bank 6, ready) | | | missed, pending | duty |
-| ui_mismatch_uncorrected (ps) | printed (stretch) | 47.65 | 35.67 | 106.34 | printed | duty |
-| dcc_step (ps) | at most 4 (stretch) | 3.470 | 3.371 | 3.096 | met | duty |
-| dcc_range (ps) | at least 120 (stretch) | 104.60 | 97.73 | 95.38 | missed | duty |
+| held delay code; 3 samples | | 33.5; 37, 33.5, 34 | 28.5; 27, 29, 29.5 | 30; 33.5, 31.5, 29.5 | | line |
+| ui_mismatch (ps), P0 | at most 12 | 0.98 | 4.25 | 2.57 | met | duty |
+| ui_mismatch_p2 (ps), P2 | printed | 0.42 | 2.59 | 0.98 | printed | duty |
+| pulse_width_distortion (ps), P0 | printed | -0.55 | -0.72 | -0.03 | printed | duty |
+| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | 3.93, 11.54, 5.46 (codes 23.5, 19.5 and 21.5 at bank 4, each ready) | | | met | duty |
+| ui_mismatch_55 (ps), 55 % clock | at most 12 at tt | 14.19 (code 4 + 1/2, bank 5, ready) | | | missed, pending | duty |
+| ui_mismatch_uncorrected (ps) | printed (stretch) | 50.66 | 37.90 | 106.57 | printed | duty |
+| dcc_step (ps) | at most 4 (stretch) | 3.561 | 3.604 | 3.203 | met | duty |
+| dcc_range (ps) | at least 120 (stretch) | 106.87 | 103.70 | 96.65 | missed | duty |
 | duty_loop_polarity, duty_held_code | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | duty |
-| held duty code, bank, bank step (fine steps, least to most), reach either side (fine steps) | printed | 23.5, 3, 5.81 to 6.92, 24.3 / 26.1 | 24.5, 3, 5.43 to 6.00, 23.4 / 23.2 | 27.5, 4, 5.97 to 7.46, 24.5 / 27.8 | printed | duty |
-| fine range centre, span (ps) | printed | 1.19, 104.60 | 6.78, 97.73 | 7.62, 95.38 | printed | duty |
-| cold training in the lane bench's model part (us) | at most 20 (cold_training, model bench) | 14.56 | 14.4 | 13.24 | met | lane |
+| held duty code, bank, bank step (fine steps, least to most), reach either side (fine steps) | printed | 23.5, 3, 5.80 to 6.92, 24.3 / 26.1 | 24.5, 3, 5.39 to 6.24, 23.2 / 23.0 | 27.5, 4, 5.99 to 7.52, 24.6 / 27.8 | printed | duty |
+| fine range centre, span (ps) | printed | 0.40, 106.87 | 5.65, 103.70 | 7.05, 96.65 | printed | duty |
+| cold_training (us) | at most 20 (stretch 8) | 14.4 | 14.56 | 13.4 | met (stretch missed) | model |
+| wake (us), supply good to ready | at most 25 | 14.5 | 14.66 | 13.51 | met | model |
+| idle_return (us) | printed (stretch) | 9.356 | 9.356 | 9.356 | printed | model |
+| model_eye_height (mV), estimate at BER 1e-12 | printed (stretch) | 128 | 139.1 | 111.5 | printed | model |
+| model_rj (ps rms), model_dj (ps pp) | printed (stretch) | 1.976, 3.402 | 2.193, 0.093 | 1.802, 0.229 | printed | model |
+| plant_delay_balance (codes) | at most 1 | 0.078 | 0.651 | not read (0.752 on the eight-finger block) | met at tt and ss | plant |
+| plant_duty_balance, plant_duty_bench_balance (codes) | at most 1, 1 | 0.194, 0.311 | 0.084, 0.284 | not read (0.444, 0.393 on the eight-finger block) | met at tt and ss | plant |
+| deemphasis_max (dB), deemphasis_off (dB) | at least 8, at most 0.1 | 8.490, -0.004 | 8.598, 0.008 | 8.463, 0.012 | met | driver |
+| pad_capacitance (fF) | at least 200 | 251.5 | 290.2 | 213.6 | met | driver |
 | channel_loss (dB) | 14 to 14.5 | 14.20 |  |  | met | channel |
 | channel_pulse_fit (%), over 524 ns | at most 5 | 0.0276 |  |  | met | channel |
 
-The logic bench of this run read 0 failures in 33 cases with no unknowns after reset, and the
+The logic bench of the rehearsal of 0e7aea4 read 0 failures in 33 cases with no unknowns after reset, and the
 flow bench 0 routing violations, 0.199 ns of setup slack (slow corner) and 0.117 ns of hold slack
-(fast corner) at a 5 % derate on 2420 cells; the stock two-corner session reads -0.217 and
--0.075 ns and is not judged (note on the flow's corner sessions). The rows of the model, plant and
-driver benches and the wake row were not read from this run. In the runs of the corrector's
-branch on the first one-chain tree (model bench, tree of f038fbd) `cold_training` read 14.4, 14.4
-and 13.24 us at tt, ss and ff; the planted logic slip fails 29 of the 33 cases; and the plant bench
-on the merged tree before the last merges read 0.149, 0.202 and 0.317 codes at tt (delay loop,
-duty model, duty bench).
+(fast corner) at a 5 % derate; the stock two-corner session is not judged (note on the flow's
+corner sessions). In the line bench's mismatch samples the unjudged `polarity_errors` read 2 at
+tt sample 1, 2 at ss sample 1 and 1 at ss sample 3; the row judges the nominal runs, which read 0.
 
-The delay core's own configuration, `signoff run signoff/delay_core.toml` in the same CI run,
-holds the extracted block alone:
+The delay core's own configuration, `signoff run signoff/delay_core.toml` in the rehearsal of
+0e7aea4, holds the extracted block alone:
 
 | Row or check | Limit | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| flatness_extracted (dB), at the replica's quadrature | at most 1.5 | 0.708 | 0.993 | 0.596 | met |
+| flatness_extracted (dB), at the replica's quadrature | at most 1.5 | 0.727 | 1.120 | 0.370 | met |
 | rail_drop_difference (mV), twin line and replica stages | at most 1 (project) | 0.353 | 0.355 | 0.342 | met |
-| drain_cap_margin (fF), drawn stage | at least 0 | 65.13 | 72.70 | 76.88 | met |
-| drain_conductance (uS), drawn stage | at least 0 | 714.0 | 569.6 | 926.6 | met |
-| drain_wiring (fF a drain, shunt), drawn stage | at most 15 (project, stretch) | 21.03 | 21.03 | 21.03 | missed |
+| drain_cap_margin (fF), drawn stage | at least 0 | 61.43 | 69.11 | 73.24 | met |
+| drain_conductance (uS), drawn stage | at least 0 | 713.8 | 569.2 | 926.8 | met |
+| drain_wiring (fF a drain, shunt), drawn stage | at most 15 (project, stretch) | 21.11 | 21.11 | 21.11 | missed |
 | LVS, both cells |  | match |  |  | met |
 | DRC, KLayout deck |  | 0 errors |  |  | met |
-| DRC, Magic full rules |  | licon.16 on every varactor finger only (16 in the stage, 96 in the block) |  |  | open, tool |
+| DRC, Magic full rules |  | licon.16 on every varactor finger only (8 in the stage, 48 in the block) |  |  | open, tool |
 | layout fault (replica without its dummy stage) | caught by LVS | caught |  |  | met |
 
 Drawn against schematic, for the delay core. The schematic column is the CI run of e7286ff (the
 first schematics, with estimated wire loads), the first drawing's column the CI rehearsal of
-492e44b, and the redrawn column this CI run, all three on the line bench at the RTL's held code
-except the eye (lane bench).
+492e44b, the redrawn column the CI rehearsal of a5acb74 (eight varactor fingers a side) and the
+last column the CI rehearsal of 0e7aea4 (four fingers a side), all on the line bench at the RTL's
+held code except the eye (lane bench).
 
-| Figure | Schematic, tt / ss / ff | First drawing, tt / ss / ff | Redrawn, tt / ss / ff |
-|---|---|---|---|
-| two-stage delay at the locked code (ps) | 495.16 / 496.40 / 498.64 | 496.80 / 499.81 / 498.16 | 495.82 / 499.10 / 500.52 |
-| held delay code | 42.5 / 38.5 / 41.5 | 33.5 / 20.0 / 29.5 | 30 / 21.5 / 26.5 |
-| replica-to-line difference in three samples, worst (ps) | not comparable | 46.50 / 19.59 / 54.00 | 9.81 / 15.67 / 9.72 |
-| pulse-peak spacing (ps) | 374.3 / 342.31 / 411.86 | 389.62 / 352.03 / 643.10 | 677.55 / 344.88 / 652.01 |
-| four-stage flatness (dB) | 0.529 / 0.657 / 1.034 | 1.490 / 1.489 / 1.258 | 0.875 / 1.128 / 0.643 |
-| far-end eye at ss (mV, UI) | 159.2, 0.8906 | 158.8, 0.8438 | 167.3, 0.8125 |
-| wiring capacitance of the block (fF) | 520, estimated | 3110.1 | 5299.6, of which 44.6 fF a drain between the drain MIM's own plates |
-| area (um2) | not drawn | 46,662 | 55,207 (434.2 x 126.8 um) |
+| Figure | Schematic, tt / ss / ff | First drawing, tt / ss / ff | Redrawn, tt / ss / ff | Four fingers, tt / ss / ff |
+|---|---|---|---|---|
+| two-stage delay at the locked code (ps) | 495.16 / 496.40 / 498.64 | 496.80 / 499.81 / 498.16 | 495.82 / 499.10 / 500.52 | 497.88 / 498.47 / 501.89 |
+| held delay code | 42.5 / 38.5 / 41.5 | 33.5 / 20.0 / 29.5 | 30 / 21.5 / 26.5 | 33.5 / 28.5 / 30 |
+| replica-to-line difference in three samples, worst (ps) | not comparable | 46.50 / 19.59 / 54.00 | 9.81 / 15.67 / 9.72 | 10.29 / 10.34 / 9.46 |
+| pulse-peak spacing (ps) | 374.3 / 342.31 / 411.86 | 389.62 / 352.03 / 643.10 | 677.55 / 344.88 / 652.01 | 673.54 / 342.57 / 648.94 |
+| four-stage flatness (dB) | 0.529 / 0.657 / 1.034 | 1.490 / 1.489 / 1.258 | 0.875 / 1.128 / 0.643 | 0.613 / 0.975 / 0.398 |
+| far-end eye at ss (mV, UI) | 159.2, 0.8906 | 158.8, 0.8438 | 167.3, 0.8125 | 167.2, 0.8125 |
+| wiring capacitance of the block (fF) | 520, estimated | 3110.1 | 5299.6, of which 44.6 fF a drain between the drain MIM's own plates | 5298.8 |
+| area (um2) | not drawn | 46,662 | 55,207 (434.2 x 126.8 um) | 55,207 |
 
 Both loops are trained on plants built from their equations with short runs. The delay loop's
 plant takes the replica's phase against code from AC runs of the loop deck at eight codes and pins
@@ -140,31 +150,39 @@ pulse-width distortion (a one-bit's length minus a zero-bit's). A sample whose t
 without ready prints no trained mismatch. The model's RJ is each clock-path stage's own noise at
 its own transition over its own slope, summed in quadrature, and the duty corrector's slow ramp
 gives nearly all of it; the lane bench leaves the noise decks out and prints no RJ. The line
-bench's held-code check runs at the nominal corners, where its row judges it, and `make
-held-samples` runs it in the mismatch samples.
+bench's held-code check, and the duty bench's held-code check with its mid-code and P2 pad runs,
+run at the nominal corners, where their rows judge them, and `make held-samples` runs them in the
+mismatch samples.
 
-One bias chain now feeds all six stages, and each varactor's gate is biased from one reference
-that the block makes for all of them, so the replica-to-line difference in the samples fell from
-up to 54 ps to at most 15.67 ps and every sample holds `delay_two_stage`. The varactor's own
-capacitance mismatch is what is left (about 8 ps rms over the four stages compared, delay core
-matching note). The tuning range does not yet hold a lock at every point of the specification's
-PVT range (tuning range note and pending row `tuning_range`). The four-bit offset bank trains the
-55 % clock and the duty samples to ready, and the 55 % clock's residual stands in the pending list.
+One bias chain feeds all six stages, and each varactor's gate is biased from one reference that
+the block makes for all of them, so the replica-to-line difference in the samples stays within
+10.34 ps and every sample holds `delay_two_stage`. The varactor's own capacitance mismatch is what
+is left (about 8 ps rms over the four stages compared on the eight-finger block, delay core
+matching note). The varactor keeps its area as four 10 um fingers a side instead of eight of 5 um,
+which halves the kit model's elements that every transient of the block evaluates (note on the
+varactor fingers). The tuning range does not yet hold a lock at every point of the
+specification's PVT range (tuning range note and pending row `tuning_range`). The four-bit offset
+bank trains the 55 % clock and the duty samples to ready, and the 55 % clock's residual stands in
+the pending list.
 
-CPU: the CI run of a5acb74 had not finished when this was written. The benches that had ended read,
-in CPU seconds a run: the lane 2545 to 3079 (its transient 1287 to 1659 and its model part 1254 to
-1433), the line 1703 to 2365 nominal and 736 to 1161 in the samples, the duty bench 1612 to 1909.
-Against the CI run of 492e44b (lane 2193 to 2440, line 843 to 964, duty 1156 to 1241) most of the
-rise is the delay loop's plant and its held-code points, which failed under KLU in every run on the
-redrawn block and ran again on the default solver (note on the plant under KLU). The decks now run
-on the default solver from the start, which drops the failed attempt (200 to 570 CPU s a run) and
-leaves the figures as they were. The targets stand in the pending row `ci_cpu_budget`.
+CPU, in CPU seconds a run in the rehearsal of 0e7aea4: the lane 2075 and 2521 at ss and ff (its
+transient 1233 and 1586, its model part 838 and 929), the line 1214 to 1429 nominal (held-code
+points 872 to 1038) and 348 to 430 in the samples, the duty bench 1270 to 1578 nominal and 927 to
+992 in the samples, the model bench 886 to 1085, the plant bench 1709 and 1751 at tt and ss, the
+flow 2509, the logic bench 92. Against the rehearsal of a5acb74 on the eight-finger block (lane 2545
+to 3079, line 1703 to 2365 and 736 to 1161, duty 1612 to 1909 and 1833 to 2107) the four fingers and
+the duty samples' shorter runs take about a third off. In the rehearsal of f2682dd the benches that
+had ended when this was written (the lane, line, channel, logic and most duty runs) add up to 334
+CPU minutes, and with the rest at the figures of 0e7aea4 the whole run comes to about 600 CPU
+minutes, against 240 (200 as the stretch); the run's lane configuration had then taken 54 minutes of
+wall time on 8 cores, with the model, plant and flow benches and the faults still running or to
+come. The targets stand in the pending row `ci_cpu_budget`.
 
 The far-end eye at tt_025C_1v80 and the training trace from the lane bench's model part at
 tt_025C_1v80, both from the CI run of e7286ff (schematic line; the RTL in Icarus on the loop curves
 measured on transistors at that corner), the channel's insertion loss from the channel model, the
 drawn delay core (`make layout-png` writes the picture with `tools/layout_png.py` from the block's
-GDS), and the routed logic (`make flow-png`, from the flow's GDS):
+GDS, here of fb4e377), and the routed logic (`make flow-png`, from the flow's GDS):
 
 ![far-end eye at typical](doc/plots/lane_eye_tt_025C_1v80.png)
 ![training trace at typical](doc/plots/training_tt_025C_1v80.png)
