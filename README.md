@@ -33,9 +33,8 @@ signoff/lane.toml`), at the three corners of the specification: tt_025C_1v80, ss
 figure is from the CI rehearsal of 0e7aea4 except the lane bench at tt_025C_1v80 and the plant
 bench at ff_n40C_1v89: in 0e7aea4 the lane deck's start at tt fell into ngspice's transient
 operating point (note on the lane deck's start under KLU), and that run was stopped before the two
-had ended. The lane bench at tt comes from the CI rehearsal of f2682dd; the plant bench at ff had
-not ended in either run when this was written, and its cells give the figures of the eight-finger
-block (plant bench runs on the tree of cb41a0e). The two revisions differ only in that
+had ended. Both come from the CI rehearsal of f2682dd, whose lane configuration's spec check ended OPEN
+with 35 of 36 rows passed (only `ui_mismatch_55`, pending) in 5237 s. The two revisions differ only in that
 fallback of the lane deck. The delay core (the line and its replica) is the drawn block with four
 varactor fingers a side, simulated from its Magic extraction (capacitance only, parallel
 transistor fingers merged). Every other block is a schematic with estimated wire loads, and the
@@ -83,8 +82,8 @@ noiseless eye of that pattern. The model's eye is an estimate at a BER of 1e-12 
 | idle_return (us) | printed (stretch) | 9.356 | 9.356 | 9.356 | printed | model |
 | model_eye_height (mV), estimate at BER 1e-12 | printed (stretch) | 128 | 139.1 | 111.5 | printed | model |
 | model_rj (ps rms), model_dj (ps pp) | printed (stretch) | 1.976, 3.402 | 2.193, 0.093 | 1.802, 0.229 | printed | model |
-| plant_delay_balance (codes) | at most 1 | 0.078 | 0.651 | not read (0.752 on the eight-finger block) | met at tt and ss | plant |
-| plant_duty_balance, plant_duty_bench_balance (codes) | at most 1, 1 | 0.194, 0.311 | 0.084, 0.284 | not read (0.444, 0.393 on the eight-finger block) | met at tt and ss | plant |
+| plant_delay_balance (codes) | at most 1 | 0.078 | 0.651 | 0.320 (f2682dd) | met | plant |
+| plant_duty_balance, plant_duty_bench_balance (codes) | at most 1, 1 | 0.194, 0.311 | 0.084, 0.284 | 0.415, 0.397 (f2682dd) | met | plant |
 | deemphasis_max (dB), deemphasis_off (dB) | at least 8, at most 0.1 | 8.490, -0.004 | 8.598, 0.008 | 8.463, 0.012 | met | driver |
 | pad_capacitance (fF) | at least 200 | 251.5 | 290.2 | 213.6 | met | driver |
 | channel_loss (dB) | 14 to 14.5 | 14.20 |  |  | met | channel |
