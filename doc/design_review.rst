@@ -581,9 +581,11 @@ pending list with its best figure and the attempts made.
        for all six stages, so no stage's own drain common mode reaches its varactor. Built (delay
        core matching note). The bias chain's share of the difference fell from 19.5 to 0.01 ps
        rms on the extraction.
-     - The line bench's samples (replica-to-line 2.67 to 15.67 ps, two-stage delay 481.8 to
-       517.4 ps in nine samples, run of e429ebc) and the core bench's samples, both in CI of
-       a5acb74.
+     - The line bench's samples and the core bench's samples, in CI of a5acb74 on the eight-finger
+       block (replica-to-line 2.67 to 15.67 ps, two-stage delay 481.8 to 517.4 ps in nine
+       samples, run of e429ebc) and in the CI rehearsals of 0e7aea4 and f2682dd on the
+       four-finger block (replica-to-line -4.96 to 10.34 ps, two-stage delay 484.71 to 518.77 ps
+       in nine samples).
    * - D3
      - Each drawn drain net carries 37 fF against the 7 fF sized for, because the stage's
        mirrored halves run each drain the cell's length.
@@ -591,9 +593,11 @@ pending list with its best figure and the attempts made.
      - The stage drawn with the signal flowing one way on both halves. Drawn. Each drain
        carries 25.7 fF of wiring in the block (21.0 fF in the stage bench's chain) against the
        15 fF aimed at, besides 44.6 fF that Magic reads between the drain MIM's own plates. The
-       flatness at ss went from 1.489 to 1.128 dB.
+       flatness at ss went from 1.489 to 1.128 dB. With four varactor fingers a side the stage
+       bench reads 21.11 fF at every corner and the line bench's flatness 0.613, 0.975 and 0.398 dB
+       at tt, ss and ff (CI rehearsals of 0e7aea4 and f2682dd).
      - The stage bench's ``drain_wiring_shunt_ff`` (a stretch row, missed) and the line bench's
-       ``gain_flatness``, in CI of a5acb74.
+       ``gain_flatness``, in CI of a5acb74 and the CI rehearsals of 0e7aea4 and f2682dd.
    * - D4
      - The offset bank reaches 3 fine steps toward a shorter high time and 4 toward a longer one,
        where a 55 % clock needs about 5 and two mismatch samples 8 to 10.
@@ -613,8 +617,10 @@ pending list with its best figure and the attempts made.
        and the held-code check reads 1.
      - blocks ``delay_held_code`` at ss
      - The redrawn stage and its new tuning MIMs put the lock at codes 30 (tt) and 21.5 (ss) on
-       the extraction, and from 17 to 35.5 in the nine samples.
-     - The line bench's held-code check at the nominal corners, in CI of a5acb74.
+       the extraction, and from 17 to 35.5 in the nine samples; the four varactor fingers a side
+       put it at 33.5, 28.5 and 30 at tt, ss and ff and from 27 to 37 in the nine samples.
+     - The line bench's held-code check at the nominal corners, in CI of a5acb74 and the CI
+       rehearsals of 0e7aea4 and f2682dd (0 at each).
    * - D7
      - The duty bench's pad deck loaded the mux outputs with 30 fF where the lane has 10 fF.
      - skews ``ui_mismatch``
@@ -652,21 +658,27 @@ pending list with its best figure and the attempts made.
        line's delay loop finds no balance.
      - blocks the PVT sweep
      - A tuning range that holds a lock at every point of the sweep. Not met: over the twenty
-       MOS corners at the supply and temperature ends the core bench puts the lock from code
-       -12.1 to 63.0, outside 12 to 52 at nine and outside the DAC at three, because the kit
-       moves the varactor's transition by 112 mV with the nmos corner and neither the gate
-       reference nor the DAC's common mode follows it (tuning range note).
-     - The core bench at the twenty corner ends, run once on the extraction of e429ebc; the
-       line-bench runs at those corners were not made. Pending row ``tuning_range``.
+       MOS corners at the supply and temperature ends the line bench on the four-finger
+       extraction finds no balance inside the DAC at three fs corners and holds a code outside
+       12 to 52 at six more (9 at ff_100C_1v71, 54.5 to 61.5 at the four sf ends), because the
+       kit moves the varactor's transition by 112 mV with the nmos corner and neither the gate
+       reference nor the DAC's common mode follows it (tuning range note). The core bench had
+       counted the same nine (lock from -12.1 to 63.0 on the eight-finger block, -7.8 to 66.7 on
+       the four-finger one).
+     - The line bench at the twenty corner ends, one nominal run each on the extraction of
+       d7ef001 (scratch configuration, not committed), and the core bench at the same corners on
+       the extractions of e429ebc and 3b377cc. Pending row ``tuning_range``.
    * - D13
      - At a fast, hot corner outside CI's three the four-stage flatness reads 2.21 dB.
      - risks ``gain_flatness`` across the range
      - Flatness set with margin over every MOS corner at the supply and temperature ends. Not
-       met: the same core-bench runs read 2.19 to 2.43 dB at the hot fast corners and up to
-       4.48 dB at the cold ones, where the level-restoring followers' current sources leave
-       saturation; followers twice as wide moved one cold corner's gain at 50 MHz from -18.9 to
-       -9.3 dB.
-     - The core bench at the twenty corner ends, as for D12. Pending row ``tuning_range``.
+       met: the line-bench runs of D12 read above 1.5 dB at nine of the seventeen corners that
+       lock: 2.51 and 2.84 dB at the hot ff ends, 3.10 to 3.99 dB at the cold ss and sf ends,
+       where the level-restoring followers' current sources leave saturation, 1.80 and 1.93 dB
+       at the cold tt ends and 1.61 dB at fs_n40C_1v89; followers twice as wide had moved one
+       cold corner's gain at 50 MHz from -18.9 to -9.3 dB.
+     - The line bench and the core bench at the twenty corner ends, as for D12. Pending row
+       ``tuning_range``.
    * - E1
      - The kit draws the varactor's own capacitance mismatch, which alone gives 6 to 7 ps at one
        sigma over the four stages compared.

@@ -160,7 +160,11 @@ is left (about 8 ps rms over the four stages compared on the eight-finger block,
 matching note). The varactor keeps its area as four 10 um fingers a side instead of eight of 5 um,
 which halves the kit model's elements that every transient of the block evaluates (note on the
 varactor fingers). The tuning range does not yet hold a lock at every point of the
-specification's PVT range (tuning range note and pending row `tuning_range`). The four-bit offset
+specification's PVT range: one nominal line-bench run at each of the twenty MOS corners at the
+supply and temperature ends (extraction of d7ef001, scratch configuration) found no balance inside
+the DAC at three fs corners and held a code outside 12 to 52 at six more, and read the flatness
+above 1.5 dB at nine of the seventeen that locked (tuning range note and pending row
+`tuning_range`). The four-bit offset
 bank trains the 55 % clock and the duty samples to ready, and the 55 % clock's residual stands in
 the pending list.
 

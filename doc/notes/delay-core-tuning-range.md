@@ -74,9 +74,9 @@ with less temperature coefficient than two stacked Vgs (for example a resistor l
 the follower's current), the second a negative capacitance whose pair current rises with
 temperature.
 
-## Line bench over the twenty corners
+## Line bench over the twenty corners, eight varactor fingers a side
 
-The twenty line-bench runs in a scratch configuration of these corners were not made: the line
+On the eight-finger block the twenty line-bench runs in a scratch configuration of these corners were not made: the line
 bench's runs at the CI corners took 580 to 1090 CPU s each on this block, because every delay loop
 plant failed under KLU and ran again on the default solver (see the note on the plant's transients
 under KLU), and the twenty did not fit in the time left. The core bench figures above are the only
@@ -120,4 +120,67 @@ The flatness is above 1.5 dB at eleven corners: at the hot fast ones (2.67 to 3.
 2.19 to 2.43), at the cold ss and sf ones (3.00 to 4.24 dB), and at all four tt ends (1.60 to 1.80
 dB, against two of them before). At the three CI corners the line bench on this block reads
 0.613, 0.975 and 0.398 dB (CI rehearsal of 0e7aea4), so it is the ends of supply and temperature
-that the stage does not hold. The twenty line-bench runs have still not been made.
+that the stage does not hold. The line-bench runs at the same twenty corners follow.
+
+## Line bench over the twenty corners, four varactor fingers a side
+
+The line bench on the four-finger extraction of d7ef001, one nominal run a corner, in a scratch
+configuration of these twenty corners that is not committed (`signoff sim ... line --samples 0
+-j 1`, seven runs at a time on this machine; resistors and capacitors as for the core bench). Each
+run trains the delay loop with the RTL on its plant, checks the held code on the transistor loop
+and runs the main line at the held code (extracted delay core, the other blocks as schematics with
+estimated wire loads). Held code in half steps; flatness from 50 MHz to 1 GHz at that code:
+
+| Corner | Held code | Two-stage delay (ps) | Flatness (dB) | Gain at 50 MHz (dB) | Replica to line (ps) | Wrong signs | Held-code errors | Settling (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_n40C_1v71 | 32.5 | 491.35 | 1.803 | -4.04 | 5.37 | 0 | 0 | 140.9 | 1271 |
+| tt_n40C_1v89 | 38.5 | 497.00 | 1.927 | -3.05 | 5.21 | 0 | 0 | 154.8 | 1319 |
+| tt_100C_1v71 | 21.5 | 496.91 | 1.438 | -1.58 | 5.83 | 0 | 0 | 156.8 | 1305 |
+| tt_100C_1v89 | 26 | 499.89 | 1.420 | -0.54 | 5.62 | 0 | 0 | 167.7 | 1417 |
+| ss_n40C_1v71 | 26 | 494.40 | 3.096 | -3.69 | 6.68 | 0 | 1 | 83.3 | 1107 |
+| ss_n40C_1v89 | 41.5 | 494.37 | 3.805 | -2.28 | 6.38 | 0 | 0 | 138.8 | 1231 |
+| ss_100C_1v71 | 28.5 | 498.47 | 0.975 | -0.71 | 6.83 | 0 | 0 | 132.9 | 1209 |
+| ss_100C_1v89 | 36 | 497.26 | 1.452 | +0.24 | 6.61 | 0 | 0 | 159.7 | 1439 |
+| ff_n40C_1v71 | 27 | 503.52 | 0.356 | -5.43 | 4.22 | 0 | 0 | 134.3 | 1342 |
+| ff_n40C_1v89 | 30 | 501.89 | 0.398 | -4.61 | 4.14 | 0 | 0 | 138.6 | 1392 |
+| ff_100C_1v71 | 9 | 501.68 | 2.508 | -3.23 | 5.00 | 0 | 0 | 137.6 | 1418 |
+| ff_100C_1v89 | 12.5 | 506.16 | 2.843 | -2.06 | 4.84 | 0 | 0 | 145.4 | 1300 |
+| sf_n40C_1v71 | 58 | 520.45 | 3.990 | -9.32 | 5.50 | 2 | 0 | 127.5 | 1221 |
+| sf_n40C_1v89 | 61.5 | 495.80 | 3.528 | -5.71 | 5.35 | 1 | 0 | 151.7 | 1337 |
+| sf_100C_1v71 | 54.5 | 499.00 | 0.800 | -1.97 | 5.83 | 0 | 0 | 161.1 | 1252 |
+| sf_100C_1v89 | 58.5 | 501.89 | 0.916 | -0.79 | 5.57 | 0 | 0 | 173.1 | 1314 |
+| fs_n40C_1v71 | no balance | | | | | | | | 297 |
+| fs_n40C_1v89 | 5.5 | 492.58 | 1.608 | -2.87 | 5.18 | 0 | 0 | 150.7 | 1283 |
+| fs_100C_1v71 | no balance | | | | | | | | 295 |
+| fs_100C_1v89 | no balance | | | | | | | | 315 |
+
+At fs_n40C_1v71, fs_100C_1v71 and fs_100C_1v89 the chopped delay-loop signal does not cross zero
+between codes 0 and 63: the replica's phase puts the balance at the DAC's low end (the plant pinned
+codes 0 and 4, or 0 and 8), where the core bench had put the lock at codes 3.2, -7.8 and -3.6, and
+the bench stops before training. The loop cannot lock there. Of the seventeen corners that
+trained (every one ready, 13.24 to 14.04 us), the held code lies outside 12 to 52 at six: 9 at
+ff_100C_1v71, 5.5 at fs_n40C_1v89, and 54.5 to 61.5 at all four sf ends. So nine of the twenty
+points fail the tuning range, as the core bench had counted, and the spread runs from below code
+0 at the hot fs corners to 61.5 at sf_n40C_1v89. The line bench's held code sits 3 to 9 codes
+below the core bench's quadrature at the tt and ss ends (32.5 against 36.4 at tt_n40C_1v71, 26
+against 34.9 at ss_n40C_1v71), where the core bench's AC view leaves out the multiplier's and
+comparator's offsets.
+
+Where the loop locks, the two-stage delay is 491.35 to 520.45 ps (the row's 470 to 530 ps holds at
+every one of the seventeen) and the replica-to-line difference 4.14 to 6.83 ps. The flatness is
+above 1.5 dB at nine of the seventeen: both tt ends at -40 C (1.80 and 1.93 dB), both ss ends at
+-40 C (3.10 and 3.81 dB), both ff ends at 100 C (2.51 and 2.84 dB), both sf ends at -40 C (3.99
+and 3.53 dB) and fs_n40C_1v89 (1.61 dB); it is 1.42 to 1.45 dB at tt_100C and ss_100C_1v89, with
+little margin. The same two causes as in the core bench hold: at -40 C the low-frequency gain
+falls (-9.32 dB at sf_n40C_1v71) as the follower's source leaves saturation, and at 100 C on the
+fast nmos corners the gain droops toward 1 GHz.
+
+At ss_n40C_1v71 the held-code check reads 1 (one chop phase's decisions one code either side of
+its own average agree), and the settling time there is 83.3 ns against 127.5 to 173.1 ns
+elsewhere; the two sf ends at -40 C count 2 and 1 wrong decision signs in the characterisation.
+Neither was looked into further. The settling time constant exceeds the logic's 152 ns wait at six
+corners (154.8 to 173.1 ns), so there the logic strobes before one time constant has passed; the
+model's plant carries the same time constant and trained ready at each of them.
+
+The twenty runs took 23,276 CPU s in all (one ngspice thread a run, seven at a time).
+
