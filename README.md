@@ -151,7 +151,9 @@ its own transition over its own slope, summed in quadrature, and the duty correc
 gives nearly all of it; the lane bench leaves the noise decks out and prints no RJ. The line
 bench's held-code check, and the duty bench's held-code check with its mid-code and P2 pad runs,
 run at the nominal corners, where their rows judge them, and `make held-samples` runs them in the
-mismatch samples.
+mismatch samples: on the tree of d7ef001 the line's check read 0 in every sample at tt and ff and
+1, 0 and 2 at ss, and the duty's 1, 0 and 0 at tt (pending rows `delay_held_code_samples` and
+`duty_held_code_samples`).
 
 One bias chain feeds all six stages, and each varactor's gate is biased from one reference that
 the block makes for all of them, so the replica-to-line difference in the samples stays within

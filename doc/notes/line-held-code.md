@@ -49,3 +49,26 @@ At ss the curve is shallow (about 0.6 mV a code near the held code), so the poin
 ## CPU
 
 Each point costs its hold, and each transient its lead-in and its operating point, so the held-code run simulates about 345 ns with the points at two settings and about 410 ns at four, at about 0.5 CPU s a simulated nanosecond, as the characterisation does. In the runs above it took 150 to 220 CPU s against 137 to 181 s for the characterisation at four codes, and the whole bench 339 to 449 s, with the machine's load near 7 of its 8 cores. Giving the lead-in only to transients that start below the balance would save about a tenth at two settings and a sixth at four. The transients now follow each other with their sources altered in place of a reset (note on the line bench's CPU), and CI runs the check at the nominal corners only, where its row judges it, because in the nine samples it cost about 30 CPU minutes. `make held-samples` runs it in the samples.
+
+## In the samples on the four-finger extraction
+
+`make held-samples`' two commands on the tree of d7ef001 (extracted delay core with four varactor
+fingers a side; the three nominal line runs that the command also starts were stopped, since CI
+runs the same decks). Held-code errors:
+
+| Corner | Sample 1 | Sample 2 | Sample 3 |
+|---|---|---|---|
+| line, tt_025C_1v80 | 0 | 0 | 0 |
+| line, ss_100C_1v71 | 1 | 0 | 2 |
+| line, ff_n40C_1v89 | 0 | 0 | 0 |
+| duty, tt_025C_1v80 | 1 | 0 | 0 |
+
+In line sample 1 at ss the chop phases average 42.5 and 11.5. Phase 1's points read -0.016 mV at
+code 10.5 and +0.390 mV at 12.5 on transistors, so its balance lies inside the window, less than a
+tenth of a code above 10.5, and the comparator decided 1 on both. In line sample 3 at ss (phase
+averages 30.5 and 28.5) the comparator decided 1 on -0.578 and -0.647 mV, and in duty sample 1 on
+-1.232 mV: the loop deck's comparator kept 0.6 to 1.2 mV of offset after a trim that the plant
+took from the comparator bench's own draw, the cause named above. Each of these samples trained
+ready and held its row (two-stage delay 498.36 and 511.30 ps, even/odd mismatch 3.93 ps). The
+line's samples took 1219 to 1537 CPU s each with the check, the duty's 1202 to 1229 s.
+
