@@ -711,7 +711,8 @@ pending list with its best figure and the attempts made.
      - The one-transient corrector sweep is dropped, the wake figures come from the model bench,
        the loops are characterised from their equations, and the target is 240 CPU minutes
        with 200 as the stretch. Not met: pending row ``ci_cpu_budget``.
-     - CI's bench CPU total, in the CI rehearsals of 0e7aea4 and f2682dd.
+     - CI's bench CPU total, in the CI rehearsals of 0e7aea4, f2682dd and 7754c37 (at least 487 CPU
+       minutes in the last).
    * - E4
      - A bank stepping only at codes 0 and 31 leaves a balance at 30.2 unmoved, and a drift in
        idle then puts it past the rail.

@@ -27,16 +27,13 @@ Python model gives the statistical eye.
 
 ## Results
 
-The figures below come from two `.ci/run`s on clean clones with an empty HOME (their `signoff run
-signoff/lane.toml`), at the three corners of the specification: tt_025C_1v80, ss_100C_1v71
-(1.71 V, 100 C, resistors and capacitors high) and ff_n40C_1v89 (1.89 V, -40 C, low). Every
-figure is from the CI rehearsal of 0e7aea4 except the lane bench at tt_025C_1v80 and the plant
-bench at ff_n40C_1v89: in 0e7aea4 the lane deck's start at tt fell into ngspice's transient
-operating point (note on the lane deck's start under KLU), and that run was stopped before the two
-had ended. Both come from the CI rehearsal of f2682dd, whose lane configuration's spec check ended OPEN
-with 35 of 36 rows passed (only `ui_mismatch_55`, pending) in 5237 s. The two revisions differ only in that
-fallback of the lane deck. The delay core (the line and its replica) is the drawn block with four
-varactor fingers a side, simulated from its Magic extraction (capacitance only, parallel
+The figures below come from the CI rehearsal of 7754c37 (`.ci/run` on a clean clone with an empty
+HOME, its `signoff run signoff/lane.toml`), at the three corners of the specification:
+tt_025C_1v80, ss_100C_1v71 (1.71 V, 100 C, resistors and capacitors high) and ff_n40C_1v89 (1.89
+V, -40 C, low). Its lane configuration's spec check ended OPEN with 35 of 36 rows passed (only
+`ui_mismatch_55`, pending) in 4326 s, and every bench figure equals that of the CI rehearsal of
+f2682dd, the same design, to the printed digit. The delay core (the line and its replica) is
+the drawn block with four varactor fingers a side, simulated from its Magic extraction (capacitance only, parallel
 transistor fingers merged). Every other block is a schematic with estimated wire loads, and the
 lane's wire loads between the blocks stay. Loop rows are measured at the codes that the RTL held
 after training in Icarus on plants that each bench characterised on transistors at its corner,
@@ -54,10 +51,10 @@ noiseless eye of that pattern. The model's eye is an estimate at a BER of 1e-12 
 | eye_height (mV) | at least 60 at ss | 148.1 | 167.2 | 132 | met at ss, extracted line | lane |
 | eye_width (UI) | at least 0.55 at ss (stretch 0.62) | 0.8594 | 0.8125 | 0.875 | met at ss, extracted line | lane |
 | power (mW) | at most 200 at tt | 125.6 | 116.8 | 132.3 | met | lane |
-| model_eye_error (%), height | at most 20 | 2.426 | 2.047 | 4.296 | met | lane |
+| model_eye_error (%), height | at most 20 | 2.426 | 2.044 | 4.296 | met | lane |
 | model_eye_width_error (%) | printed | 1.818 | 1.923 | 1.786 | printed | lane |
-| near-end even/odd (ps), lane / model, P2 | printed | 2.09 / 5.859 | -13.86 / 1.89 | -0.59 / 1.017 | printed | lane |
-| near-end pulse-width distortion (ps), lane / model | printed | -10.28 / 1.808 | -2.165 / 3.654 | -20.71 / 1.65 | printed | lane |
+| near-end even/odd (ps), lane / model, P2 | printed | 2.09 / 5.859 | -13.83 / 1.89 | -0.59 / 1.017 | printed | lane |
+| near-end pulse-width distortion (ps), lane / model | printed | -10.28 / 1.808 | -2.232 / 3.654 | -20.71 / 1.65 | printed | lane |
 | delay_two_stage, nominal (ps) | 470 to 530 | 497.88 | 498.47 | 501.89 | met | line |
 | delay_two_stage, 3 mismatch samples (ps) | 470 to 530 | 515.44, 484.71, 515.50 | 498.36, 492.20, 511.30 | 518.77, 493.98, 513.94 | met | line |
 | replica_line_mismatch (ps), nominal; 3 samples | printed (15 ps at 3 sigma budgeted) | 5.34; -2.37, 3.79, 10.29 | 6.83; 3.24, 8.00, 10.34 | 4.14; -4.96, 1.05, 9.46 | printed | line |
@@ -82,21 +79,21 @@ noiseless eye of that pattern. The model's eye is an estimate at a BER of 1e-12 
 | idle_return (us) | printed (stretch) | 9.356 | 9.356 | 9.356 | printed | model |
 | model_eye_height (mV), estimate at BER 1e-12 | printed (stretch) | 128 | 139.1 | 111.5 | printed | model |
 | model_rj (ps rms), model_dj (ps pp) | printed (stretch) | 1.976, 3.402 | 2.193, 0.093 | 1.802, 0.229 | printed | model |
-| plant_delay_balance (codes) | at most 1 | 0.078 | 0.651 | 0.320 (f2682dd) | met | plant |
-| plant_duty_balance, plant_duty_bench_balance (codes) | at most 1, 1 | 0.194, 0.311 | 0.084, 0.284 | 0.415, 0.397 (f2682dd) | met | plant |
+| plant_delay_balance (codes) | at most 1 | 0.078 | 0.651 | 0.320 | met | plant |
+| plant_duty_balance, plant_duty_bench_balance (codes) | at most 1, 1 | 0.194, 0.311 | 0.084, 0.284 | 0.415, 0.397 | met | plant |
 | deemphasis_max (dB), deemphasis_off (dB) | at least 8, at most 0.1 | 8.490, -0.004 | 8.598, 0.008 | 8.463, 0.012 | met | driver |
 | pad_capacitance (fF) | at least 200 | 251.5 | 290.2 | 213.6 | met | driver |
 | channel_loss (dB) | 14 to 14.5 | 14.20 |  |  | met | channel |
 | channel_pulse_fit (%), over 524 ns | at most 5 | 0.0276 |  |  | met | channel |
 
-The logic bench of the rehearsal of 0e7aea4 read 0 failures in 33 cases with no unknowns after reset, and the
+The logic bench read 0 failures in 33 cases with no unknowns after reset, and the
 flow bench 0 routing violations, 0.199 ns of setup slack (slow corner) and 0.117 ns of hold slack
 (fast corner) at a 5 % derate; the stock two-corner session is not judged (note on the flow's
 corner sessions). In the line bench's mismatch samples the unjudged `polarity_errors` read 2 at
 tt sample 1, 2 at ss sample 1 and 1 at ss sample 3; the row judges the nominal runs, which read 0.
 
 The delay core's own configuration, `signoff run signoff/delay_core.toml` in the rehearsal of
-0e7aea4, holds the extracted block alone:
+7754c37, holds the extracted block alone:
 
 | Row or check | Limit | tt_025C_1v80 | ss_100C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
@@ -113,7 +110,7 @@ The delay core's own configuration, `signoff run signoff/delay_core.toml` in the
 Drawn against schematic, for the delay core. The schematic column is the CI run of e7286ff (the
 first schematics, with estimated wire loads), the first drawing's column the CI rehearsal of
 492e44b, the redrawn column the CI rehearsal of a5acb74 (eight varactor fingers a side) and the
-last column the CI rehearsal of 0e7aea4 (four fingers a side), all on the line bench at the RTL's
+last column the CI rehearsal of 7754c37 (four fingers a side), all on the line bench at the RTL's
 held code except the eye (lane bench).
 
 | Figure | Schematic, tt / ss / ff | First drawing, tt / ss / ff | Redrawn, tt / ss / ff | Four fingers, tt / ss / ff |
@@ -170,18 +167,15 @@ above 1.5 dB at nine of the seventeen that locked (tuning range note and pending
 bank trains the 55 % clock and the duty samples to ready, and the 55 % clock's residual stands in
 the pending list.
 
-CPU, in CPU seconds a run in the rehearsal of 0e7aea4: the lane 2075 and 2521 at ss and ff (its
-transient 1233 and 1586, its model part 838 and 929), the line 1214 to 1429 nominal (held-code
-points 872 to 1038) and 348 to 430 in the samples, the duty bench 1270 to 1578 nominal and 927 to
-992 in the samples, the model bench 886 to 1085, the plant bench 1709 and 1751 at tt and ss, the
-flow 2509, the logic bench 92. Against the rehearsal of a5acb74 on the eight-finger block (lane 2545
-to 3079, line 1703 to 2365 and 736 to 1161, duty 1612 to 1909 and 1833 to 2107) the four fingers and
-the duty samples' shorter runs take about a third off. In the rehearsal of f2682dd the benches that
-had ended when this was written (the lane, line, channel, logic and most duty runs) add up to 334
-CPU minutes, and with the rest at the figures of 0e7aea4 the whole run comes to about 600 CPU
-minutes, against 240 (200 as the stretch); the run's lane configuration had then taken 54 minutes of
-wall time on 8 cores, with the model, plant and flow benches and the faults still running or to
-come. The targets stand in the pending row `ci_cpu_budget`.
+CPU, in CPU seconds a run in the CI rehearsal of 7754c37 (clean clone, empty HOME, 8 cores): the
+lane 1939 to 2290, the line 1206 to 1389 nominal and 300 to 355 in the samples, the duty bench 1295
+to 1343 nominal and 788 to 852 in the samples, the model bench 751 to 872, the plant bench 1324 to
+1478, the flow 2075, the logic bench 78 and the channel 14. The lane configuration's benches add up
+to 472 CPU minutes and its faults to 15, so the whole run is at least 487 CPU minutes (the driver
+decks, the delay core configuration and pytest print no CPU) against 240 (200 as the stretch); the rehearsal took 5122 s of wall time, of which the lane configuration's spec
+check 4326 s. Against the rehearsal of a5acb74 on the eight-finger block (lane 2545 to 3079, line
+1703 to 2365 and 736 to 1161, duty 1612 to 1909 and 1833 to 2107) the four fingers and the duty
+samples' shorter runs take about a third off. The targets stand in the pending row `ci_cpu_budget`.
 
 The far-end eye at tt_025C_1v80 and the training trace from the lane bench's model part at
 tt_025C_1v80, both from the CI run of e7286ff (schematic line; the RTL in Icarus on the loop curves
