@@ -620,7 +620,9 @@ pending list with its best figure and the attempts made.
        the extraction, and from 17 to 35.5 in the nine samples; the four varactor fingers a side
        put it at 33.5, 28.5 and 30 at tt, ss and ff and from 27 to 37 in the nine samples.
      - The line bench's held-code check at the nominal corners, in CI of a5acb74 and the CI
-       rehearsals of 0e7aea4 and f2682dd (0 at each).
+       rehearsals of 0e7aea4 and f2682dd (0 at each); in the nine samples by ``make held-samples``
+       (1 and 2 in two samples at ss, pending row ``delay_held_code_samples``), and at the twenty
+       PVT ends of D12 (1 at ss_n40C_1v71, 0 at the other sixteen that lock).
    * - D7
      - The duty bench's pad deck loaded the mux outputs with 30 fF where the lane has 10 fF.
      - skews ``ui_mismatch``
