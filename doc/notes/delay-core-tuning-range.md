@@ -161,19 +161,20 @@ the bench stops before training. The loop cannot lock there. Of the seventeen co
 trained (every one ready, 13.24 to 14.04 us), the held code lies outside 12 to 52 at six: 9 at
 ff_100C_1v71, 5.5 at fs_n40C_1v89, and 54.5 to 61.5 at all four sf ends. So nine of the twenty
 points fail the tuning range, as the core bench had counted, and the spread runs from below code
-0 at the hot fs corners to 61.5 at sf_n40C_1v89. The line bench's held code sits 3 to 9 codes
-below the core bench's quadrature at the tt and ss ends (32.5 against 36.4 at tt_n40C_1v71, 26
-against 34.9 at ss_n40C_1v71), where the core bench's AC view leaves out the multiplier's and
-comparator's offsets.
+0 at the hot fs corners to 61.5 at sf_n40C_1v89. The line bench's held code sits 3 to 12 codes
+below the core bench's quadrature at the tt and ss ends (32.5 against 36.4 at tt_n40C_1v71, 36
+against 47.8 at ss_100C_1v89); the core bench's AC view does not model the multiplier's and
+comparator's offsets, and the difference was not separated further.
 
 Where the loop locks, the two-stage delay is 491.35 to 520.45 ps (the row's 470 to 530 ps holds at
 every one of the seventeen) and the replica-to-line difference 4.14 to 6.83 ps. The flatness is
 above 1.5 dB at nine of the seventeen: both tt ends at -40 C (1.80 and 1.93 dB), both ss ends at
 -40 C (3.10 and 3.81 dB), both ff ends at 100 C (2.51 and 2.84 dB), both sf ends at -40 C (3.99
 and 3.53 dB) and fs_n40C_1v89 (1.61 dB); it is 1.42 to 1.45 dB at tt_100C and ss_100C_1v89, with
-little margin. The same two causes as in the core bench hold: at -40 C the low-frequency gain
-falls (-9.32 dB at sf_n40C_1v71) as the follower's source leaves saturation, and at 100 C on the
-fast nmos corners the gain droops toward 1 GHz.
+little margin. The pattern is the core bench's, whose runs traced it to two causes (above): at
+-40 C the low-frequency gain falls (-9.32 dB at sf_n40C_1v71 here) as the follower's source leaves
+saturation, and at 100 C on the fast nmos corners the gain droops toward 1 GHz; these line-bench
+runs did not probe the operating points.
 
 At ss_n40C_1v71 the held-code check reads 1 (one chop phase's decisions one code either side of
 its own average agree), and the settling time there is 83.3 ns against 127.5 to 173.1 ns
