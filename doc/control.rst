@@ -19,7 +19,7 @@ Ports
 ============================================  =====  ==========================================
 Port                                          Dir    Meaning
 ============================================  =====  ==========================================
-clk250, rst_n                                 in     serializer clock; reset, asserted low, asynchronous
+clk250, rst_n                                 in     serializer clock, rising at the lane's pins with clk500 and clk1g; reset, asserted low, asynchronous
 word_clk                                      out    125 MHz word clock for the ASIC (clk250 / 2)
 tx_data[15:0]                                 in     data word on word_clk, bit 0 sent first
 reg_addr[3:0], reg_wdata[7:0], reg_we         in     register port on word_clk
@@ -54,6 +54,16 @@ word changes, and the high byte on the next rising ``word_clk`` edge, before the
 again. A word written into the data register at a rising ``word_clk`` edge therefore leaves
 ``ser_data`` as its low byte 4 ns later and as its high byte 8 ns later. The byte select has its
 own flop, so ``word_clk`` is never used as data.
+
+No divider or aligner sits in the lane's analog clock path. The 8:4 mux captures on clk250, the
+4:2 mux on clk500 and the CML mux on clk1g (through the duty corrector and the CML clock buffer),
+each from its own pin of ``dewtap_tx``. The rising edges of the three clocks must therefore reach
+those pins together, as the lane bench drives them: each clock is a pulse from 0 to the supply
+with 50 ps edges behind 50 ohm, and all three start their rise at the same instant. No run with
+skew between the three clocks has been made. With them aligned, the lanes into the CML mux cross
+at least 368 ps from its capture edge at every corner (note on the CML mux's capture edge,
+``benches/blocks/cml_mux_handoff.py`` on the schematic with estimated wire loads, nominal), which
+is the margin at zero skew and not a measured skew tolerance.
 
 Reset is asserted asynchronously in both domains and released through a two-flop synchroniser in
 each. Every output has a known value as soon as ``rst_n`` is low, in Icarus too. While reset is

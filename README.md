@@ -62,12 +62,12 @@ noiseless eye of that pattern. The model's eye is an estimate at a BER of 1e-12 
 | delay_loop_polarity (decisions) | 0 | 0 | 0 | 0 | met | line |
 | delay_held_code (phases), nominal | 0 | 0 | 0 | 0 | met | line |
 | held delay code; 3 samples | | 33.5; 37, 33.5, 34 | 28.5; 27, 29, 29.5 | 30; 33.5, 31.5, 29.5 | | line |
-| ui_mismatch (ps), P0 | at most 12 | 0.98 | 4.25 | 2.57 | met | duty |
-| ui_mismatch_p2 (ps), P2 | printed | 0.42 | 2.59 | 0.98 | printed | duty |
-| pulse_width_distortion (ps), P0 | printed | -0.55 | -0.72 | -0.03 | printed | duty |
-| ui_mismatch_with_mismatch (ps) | at most 12, 3 samples at tt | 3.93, 11.54, 5.46 (codes 23.5, 19.5 and 21.5 at bank 4, each ready) | | | met | duty |
-| ui_mismatch_55 (ps), 55 % clock | at most 12 at tt | 9.49 (code 8 + 1/2, bank 6, ready) | | | met | duty |
-| ui_mismatch_uncorrected (ps) | printed (stretch) | 50.66 | 37.90 | 106.57 | printed | duty |
+| ui_mismatch (ps), P0, read on two bits either side of one phase swap of the duty bench's pad deck, not a steady-state figure | at most 12 | 0.98 | 4.25 | 2.57 | met | duty |
+| ui_mismatch_p2 (ps), P2, read as ui_mismatch | printed | 0.42 | 2.59 | 0.98 | printed | duty |
+| pulse_width_distortion (ps), P0, read as ui_mismatch | printed | -0.55 | -0.72 | -0.03 | printed | duty |
+| ui_mismatch_with_mismatch (ps), read on two bits either side of one phase swap of the duty bench's pad deck, not a steady-state figure | at most 12, 3 samples at tt | 3.93, 11.54, 5.46 (codes 23.5, 19.5 and 21.5 at bank 4, each ready) | | | met | duty |
+| ui_mismatch_55 (ps), 55 % clock, read as ui_mismatch | at most 12 at tt | 9.49 (code 8 + 1/2, bank 6, ready) | | | met | duty |
+| ui_mismatch_uncorrected (ps), at code 15 + 1/2 and the trained bank (3 at tt and ss, 4 at ff), read as ui_mismatch | printed (stretch) | 50.66 | 37.90 | 106.57 | printed | duty |
 | dcc_step (ps) | at most 4 (stretch) | 3.561 | 3.604 | 3.203 | met | duty |
 | dcc_range (ps) | at least 120 (stretch) | 106.87 | 103.70 | 96.65 | missed | duty |
 | duty_loop_polarity, duty_held_code | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | duty |
@@ -143,20 +143,26 @@ that session takes the divided word clock's latency from the slow corner at the 
 (note on the flow's corner sessions, and `doc/control.rst` for the constraints).
 
 The logic bench runs the RTL in Icarus on synthetic plants, so no corner applies to it. The duty
-bench reads the pad at the flat preset P0 on 1010, one repeated bit and 0101 in one transient. Half
-the sum of the two signed readings is the even/odd mismatch and half their difference the
-pulse-width distortion (a one-bit's length minus a zero-bit's). A sample whose training ends
-without ready prints no trained mismatch. The model's RJ is each clock-path stage's own noise at
-its own transition over its own slope, summed in quadrature, and the duty corrector's slow ramp
-gives nearly all of it. The lane bench runs the model part once a corner and prints its rows
-with a `model_` prefix before the transient. The line bench's held-code check, and the duty
-bench's held-code check with its mid-code and P2 pad runs, run at the nominal corners, where their
-rows judge them, and `make held-samples` runs them in the mismatch samples. With the comparator
-trimmed inside each loop deck, the working tree of 9e353e3 read the line's check 0 in every sample
-at tt and ff and 1, 0 and 0 at ss (pending row `delay_held_code_samples`, where ss sample 1's chop
-phases sit 31 codes apart), and the duty's 0, 0 and 0 at tt. With the trim taken from the
-comparator bench's own draw, the tree of d7ef001 had read the line's 1, 0 and 2 at ss and the
-duty's 1, 0 and 0.
+bench reads the pad at the flat preset P0 on 1010, one repeated bit and 0101 in one transient. Its
+pad deck runs the corrected clock through the CML mux, whose two lanes come from static sources and
+swap once between two captures, into the delay line with its replica idle, the pre-drivers, the
+driver and the pads, with 100 ohm in place of the channel. Each of the two readings takes the two
+bits on its side of the repeated bit, leaving out the two bits next to it, so the duty bench's pad
+figures are not the lane's steady-state even/odd mismatch. The lane bench's near-end row is a fit
+over the crossings of its 127 counted PRBS7 bits, at P2, where the pre and post taps scale the mux's
+even/odd error by about 0.31 (design review, T1). Half the sum of the two signed readings is the
+even/odd mismatch and half their difference the pulse-width distortion (a one-bit's length minus a
+zero-bit's). A sample whose training ends without ready prints no trained mismatch. The model's RJ
+is each clock-path stage's own noise at its own transition over its own slope, summed in quadrature,
+and the duty corrector's slow ramp gives nearly all of it. The lane bench runs the model part once a
+corner and prints its rows with a `model_` prefix before the transient. The line bench's held-code
+check, and the duty bench's held-code check with its mid-code and P2 pad runs, run at the nominal
+corners, where their rows judge them, and `make held-samples` runs them in the mismatch samples.
+With the comparator trimmed inside each loop deck, the working tree of 9e353e3 read the line's check
+0 in every sample at tt and ff and 1, 0 and 0 at ss (pending row `delay_held_code_samples`, where ss
+sample 1's chop phases sit 31 codes apart), and the duty's 0, 0 and 0 at tt. With the trim taken
+from the comparator bench's own draw, the tree of d7ef001 had read the line's 1, 0 and 2 at ss and
+the duty's 1, 0 and 0.
 
 One bias chain feeds all six stages, and each varactor's gate is biased from one reference that
 the block makes for all of them, so the replica-to-line difference in the samples stays within
@@ -234,6 +240,13 @@ repository's root:
 |---|---|
 | `make lane` | installs the Python packages, builds the channel netlist and the logic, draws and extracts the delay core in Magic, characterises the loops, trains the RTL on the model, runs the whole transistor lane at tt_025C_1v80 at the held codes, prints its figures and writes `doc/plots/lane_eye_tt_025C_1v80.png` |
 | `make test` | installs the Python packages, builds the channel netlist, the logic and the delay core's layout, and runs the tests (`pytest`) |
+
+The lane takes three clocks, clk250 for the 8:4 mux and the logic, clk500 for the 4:2 mux and the
+delay loop's reference, and clk1g for the duty corrector and the CML mux, and has no divider or
+aligner between them. Their rising edges must reach the lane's pins together, as the lane bench
+drives them (each behind 50 ohm with 50 ps edges, all three starting their rise at the same
+instant). No run with skew between them has been made. The margin of the CML mux's capture with the
+clocks aligned is given in Control logic and loop interface, under Clocks and reset.
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `CORNER=ss_100C_1v71
 make lane` runs the lane at another corner. The project needs these tools on the PATH: `signoff`
